@@ -1,0 +1,62 @@
+CXX = g++
+CXXFLAGS = -std=c++17 -O2 -Wall -Wextra -Werror
+CPPFLAGS = -Imeasure -MMD -MP
+
+BIN = build/bin
+OBJ = build/obj
+SCRATCH = build/test
+
+MEASURE_LIBRARY = $(filter-out measure/main.cpp,$(wildcard measure/*.cpp))
+MEASURE_OBJECTS = $(MEASURE_LIBRARY:%.cpp=$(OBJ)/%.o)
+TEST_OBJECTS = $(OBJ)/tests/test_measure.o
+
+.PHONY: all measure test clean
+
+all: measure
+
+measure: $(BIN)/cuatro_measure
+
+$(BIN)/cuatro_measure: $(OBJ)/measure/main.o $(MEASURE_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BIN)/test_measure: $(TEST_OBJECTS) $(MEASURE_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(OBJ)/%.o: %.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
+
+test: $(BIN)/test_measure $(BIN)/cuatro_measure
+	@mkdir -p $(SCRATCH)
+	$(BIN)/test_measure $(BIN)/cuatro_measure tests/cases $(SCRATCH)
+
+clean:
+	rm -rf $(BIN) $(OBJ)
+
+-include $(wildcard $(OBJ)/measure/*.d $(OBJ)/tests/*.d)
+
+# benches and sign-off
+CORNER ?= tt
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BEHAVIOURAL = build/behavioural
+
+.PHONY: check loop dline pump timing clockout behavioural plots
+
+check: test
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+loop dline pump timing clockout: measure
+	signoff sim signoff/cuatro.toml $@ --corner $(CORNER)
+
+behavioural: measure
+	@mkdir -p $(BEHAVIOURAL)
+	cp bench/loop_behavioural.cir $(BEHAVIOURAL)/
+	cd $(BEHAVIOURAL) && ngspice -b loop_behavioural.cir > loop_behavioural.log 2>&1
+	grep -E '^(line_delay_ps|kdl_ps_per_v|g|release_ns) = ' $(BEHAVIOURAL)/loop_behavioural.log
+	$(BIN)/cuatro_measure loop $(BEHAVIOURAL)/loop_behavioural.txt --ref ph0 --fb ph8 --threshold 0.35 \
+	  --release $$(awk '$$1 == "release_ns" { print $$3 * 1e-9 }' $(BEHAVIOURAL)/loop_behavioural.log) --end 50e-9

@@ -1,0 +1,144 @@
+# shared steps of the bench scripts
+
+calc() {
+  awk "BEGIN { printf \"%.9g\", $1 }"
+}
+
+# ngspice must exit 0, log no error and reach its end time (checked by the measurement's --end)
+run_spice() {
+  local deck=$1 log=$2
+  if ! (cd "$(dirname "$deck")" && ngspice -b "$deck" > "$log" 2>&1); then
+    echo "ngspice failed on $deck, see $log" >&2
+    return 1
+  fi
+  if grep -E -i -q '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|undefined parameter|singular matrix' "$log"; then
+    echo "ngspice reported a fault in $log:" >&2
+    grep -E -i '^(error|fatal)|aborted|timestep too small|no such vector|undefined parameter|singular matrix' "$log" | head -3 >&2
+    return 1
+  fi
+  if grep -E -q 'measurement .* failed|failed!' "$log"; then
+    echo "a measurement failed in $log" >&2
+    return 1
+  fi
+}
+
+# value of a .meas result in a log
+spice_value() {
+  local log=$1 name=$2 value
+  value=$(awk -v name="$name" 'tolower($1) == tolower(name) && $2 == "=" { print $3; exit }' "$log")
+  if [ -z "$value" ]; then
+    echo "no value of $name in $log" >&2
+    return 1
+  fi
+  echo "$value"
+}
+
+# the IP on vdd_ip, bench drivers on their own supply so that power counts the IP alone
+bench_supplies() {
+  cat <<LINES
+vdd_ip vdd 0 {vdd}
+vdd_bench vbench 0 {vdd}
+LINES
+}
+
+# reference with 15 ps edges through a kit inverter, so the IP sees a real source impedance
+bench_reference() {
+  local node=$1
+  cat <<LINES
+vsrc_$node src_$node 0 pulse(0 {vdd} 0 15p 15p {period/2-15p} {period})
+xdrv_$node 0 vbench src_$node $node INVx2_ASAP7_75t_R
+LINES
+}
+
+# a control level through a kit buffer: starts at the other level and takes this one at time t
+bench_control() {
+  local node=$1 level=$2 at=$3 from
+  from=$((1 - level))
+  if [ "$at" = 0 ]; then
+    echo "vsrc_$node src_$node 0 {$level*vdd}"
+  else
+    echo "vsrc_$node src_$node 0 pwl(0 {$from*vdd} $at {$from*vdd} $(calc "$at + 15e-12") {$level*vdd})"
+  fi
+  echo "xdrv_$node 0 vbench src_$node $node BUFx2_ASAP7_75t_R"
+}
+
+# thermometer code of a band
+band_controls() {
+  local band=$1 bit
+  for bit in 1 2 3; do
+    if [ "$band" -ge "$bit" ]; then
+      bench_control "t$bit" 1 0
+    else
+      bench_control "t$bit" 0 0
+    fi
+  done
+}
+
+# next stages of the IP's outputs
+bench_loads() {
+  cat <<LINES
+xload_x4 0 vbench x4 load_x4y INVx4_ASAP7_75t_R
+cload_x4 x4 0 {5f*cscale}
+cload_div clk_div 0 {4f*cscale}
+xload_sign 0 vbench sign load_signy INVx1_ASAP7_75t_R
+xload_win_in 0 vbench win_in load_winy INVx1_ASAP7_75t_R
+xload_win_out 0 vbench win_out load_wouty INVx1_ASAP7_75t_R
+xload_harm 0 vbench harm load_harmy INVx1_ASAP7_75t_R
+LINES
+}
+
+# line alone at vsearch, reference slow enough that one edge at a time runs through it
+line_delay_deck() {
+  local band=$1 root=$PWD
+  cat <<DECK
+* line delay at vsearch, band $band
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$root/spice/vcdl.sp"
+.param period=4n
+$(bench_supplies)
+$(bench_reference ref)
+$(band_controls "$band")
+$(bench_control en 1 0)
+$(bench_control run 1 0)
+$(bench_control lvl 1 0)
+xrefbuf ref refp refn refd vdd 0 ref_buf
+xvref en vref vsearch vdd 0 vref_gen
+xline refp refn vsearch t1 t2 t3 run lvl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
++ phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 pb0 pb3 pb8 vdd 0 vcdl
+xcomb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 x4i vdd 0 edge_comb
+xout x4i x4 vdd 0 out_buf
+xload_x4 0 vbench x4 load_x4y INVx4_ASAP7_75t_R
+cload_x4 x4 0 {5f*cscale}
+xload_pb0 0 vbench pb0 load_pb0y INVx2_ASAP7_75t_R
+xload_pb3 0 vbench pb3 load_pb3y INVx2_ASAP7_75t_R
+xload_pb8 0 vbench pb8 load_pb8y INVx2_ASAP7_75t_R
+.options method=trap
+.tran 1p 14n 0 1p
+.meas tran launch when v(ph0)={vdd/2} rise=2
+.meas tran arrival when v(ph8)={vdd/2} rise=2
+.meas tran line_delay param='arrival-launch'
+.end
+DECK
+}
+
+# the slowest band whose delay at vsearch is shorter than the period, as the search would pick it
+pick_band() {
+  local freq=$1 work=$2 band delay chosen=none period
+  period=$(calc "1/$freq")
+  mkdir -p "$work"
+  for band in 0 1 2 3; do
+    line_delay_deck "$band" > "$work/band$band.sp"
+    run_spice "$work/band$band.sp" "$work/band$band.log" || return 1
+    delay=$(spice_value "$work/band$band.log" line_delay) || return 1
+    echo "band $band delay $delay" >> "$work/bands.txt"
+    if awk "BEGIN { exit !($delay < $period) }"; then
+      chosen=$band
+    fi
+  done
+  if [ "$chosen" = none ]; then
+    echo "no band is faster than the period $period at vsearch" >&2
+    return 1
+  fi
+  echo "$chosen"
+}

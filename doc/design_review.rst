@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - Search and lock detector read the line delay only modulo T. At ss and 1200 MHz the search keeps a slow band, and the loop locks at D = 2T with lock asserted.
+     - blocker
+     - Each search decision is a race through an empty line, sampled with zero offset at the next ph0 edge. A harm sample (ph3 at ph0) gates lock. A band write goes through hold, quiet line and release.
+     - retime has the run/lvl gate, the zero-offset sign sampler and harm (timing bench, schematic, tt). The logic bench cases at 1200 MHz on ss tables, above band 0 and a band write 0 to 3 come with the logic and the model, not built yet.
+   * - R2
+     - The PFD's reset overlap meets a pump whose switches never conduct together, so small errors deliver no charge (dead zone 9 to 15 ps at ss), and full pulses in turn cost current mismatch.
+     - blocker
+     - With s high only the non-overlapping parts drive a small LVT-driven switch path. With s low DN is delayed by To of at least t_rst + 10 ps and the currents match within 5%. The off leg's drain is held at Vc.
+     - pump bench (dead zone in both modes, Iup against Idn), built, tt. Loop bench static phase and ripple rows, built, pending where unmet.
+   * - R3
+     - The spread of g did not close (about 3.6 against the allowed 2.4), with g at 0.24 for cscale 1.15 in band 0.
+     - blocker
+     - A switched-capacitor reference sets Icp = N·Cref·Vref·fref, so g follows Cref/C and the line's log-slope only. Band capacitors are kit transistors.
+     - model bench g_min and g_max for each direction, not built yet. The crossings with cscale 0.85 and 1.15 are a make target, not built yet.
+   * - R4
+     - A search biased by half the window, unequal band steps and no room for the 2% relock step.
+     - serious
+     - Zero-offset decisions, thermometer band capacitors of 0.30, 0.39 and 0.51 times the band-0 load (equal steps of 1.30, sized at ss), and the lock timeout instead of a bracket check.
+     - dline bench prints each band's slow-side and fast-side margins at every corner, built. The model sweep over every band boundary with both 2% steps comes with the model, not built yet.
+   * - R5
+     - The lock window was centred on the samplers' capture point, so a loop locked 3 ps late never asserted lock at tt, and at ss even a perfect lock fell outside.
+     - serious
+     - Data and clock of every sampler pass through the same kit buffer pair, and the window is placed against the PFD's lock point including setup, with edges at least 14 ps from it.
+     - timing bench prints the window edges against ph0 at tt, built. Edges at every corner, used by the model, come with the model bench, not built yet.
+   * - R6
+     - A narrow window alone drops lock on jitter many times a second.
+     - serious
+     - Lock is asserted on the narrow window and dropped after four samples outside a wide window of at least 40 ps half-width.
+     - timing bench prints the wide window, built. The check against five sigma of ph8 jitter needs the jitter bench, not built yet.
+   * - R7
+     - The steering mode s can change inside a pump pulse, or cycle between two lock points near Vref.
+     - serious
+     - s is latched on the falling edge of ph0 and frozen while lock is asserted. The comparator has at least 35 mV of hysteresis.
+     - cp_steer holds the latch and freeze, built. The make-target loop run with the lock point within the hysteresis of Vref is not built yet.
+   * - R8
+     - A phase-step comparison cannot see a factor of two in g, because the step passes straight through the line.
+     - serious
+     - The difference is divided by the transistor loop's first correction, for a phase step and a 2% frequency step.
+     - loop bench model_error_pct, not built yet (needs the model).
+   * - R9
+     - End taps and alternate taps were driven and loaded unlike the others (about 9 ps on ph7).
+     - serious
+     - Front and tail dl_cells, identical loads on ph0 to ph8, complements from outn, identical buffers towards the PFD and retime.
+     - vcdl carries the equal loads, built. The spacing bench's systematic part is not built yet.
+   * - R10
+     - The jitter bench and the loop deck were far over the CI budget.
+     - serious
+     - Phase loads are kit inverter inputs, kicks go on a few nodes and are shifted by k·T/8, and the CPU time of each run is measured.
+     - CPU times of the loop, dline and one kick transient are in the datasheet, measured. The two-run loop form is ready if a corner passes 30 minutes.
+   * - S1
+     - The PFD released in the same logic cycle as run pairs each ph0 edge with its own delayed copy, gives UP for about D every cycle, and runs Vc to vdd.
+     - blocker
+     - retime releases start (start_r) on the ph0 falling edge that follows the first ph0 rising edge at which start is high. The loop bench takes the same path.
+     - timing bench prints start_r against ph0, built. The loop bench releases through start_r, built. The model's timing comes with the model, not built yet.
+   * - S2
+     - The sign sampler runs every ph0 edge, so the logic can read 1 a period later for D between T and 2T and release the loop in a band that cannot reach T.
+     - blocker
+     - retime captures sign only at the first ph0 edge after lvl_r rises and holds it until lvl falls.
+     - timing bench with D of 0.9T, 1.2T and 1.6T after lvl rises, built, tt.
+   * - S3
+     - A band that runs out keeps lock asserted with ph8 up to 40 ps off, because lock is dropped only on the wide window.
+     - serious
+     - Lock is also dropped after eight consecutive logic samples with win_in low. A 2% step leaves the narrow window for three reference cycles at most, so it does not trip this.
+     - logic bench case with the line at its end stop, not built yet (the logic is not built).
+   * - S4
+     - The jitter estimate left out noise on vbn, vbp and Vc, which moves all stages together and adds linearly along the line, and it was taken at 1200 MHz only.
+     - serious
+     - The jitter bench adds kicks and device noise for vbn, vbp and Vc (with cp_ref and the pump), summed coherently over the stages, and reports the worse of 600 and 1200 MHz as rj_ps.
+     - jitter bench, not built yet.

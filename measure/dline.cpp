@@ -1,0 +1,154 @@
+#include "dline.h"
+
+#include "error.h"
+#include "waveform.h"
+
+#include <algorithm>
+#include <cmath>
+#include <iterator>
+#include <sstream>
+
+namespace measure {
+
+namespace {
+
+using Curve = std::vector<DelayPoint>;
+
+struct BandDelays {
+    double slowest = 0;
+    double fastest = 0;
+    double search = 0;
+
+    double low_mhz() const { return 1e6 / slowest; }
+    double high_mhz() const { return 1e6 / fastest; }
+};
+
+DelayPoint parse_point(const std::vector<std::string>& fields, const std::string& place)
+{
+    if (fields.size() != 3)
+        throw MeasureError(place + "row needs band, vc and delay_ps");
+
+    std::array<double, 3> values{};
+    for (size_t i = 0; i < fields.size(); ++i)
+        if (!parse_number(fields[i], values[i]))
+            throw MeasureError(place + "field '" + fields[i] + "' is not a number");
+
+    if (values[0] < 0 || values[0] >= band_count || std::floor(values[0]) != values[0])
+        throw MeasureError(place + "band must be 0 to " + std::to_string(band_count - 1));
+
+    DelayPoint point;
+    point.band = static_cast<int>(values[0]);
+    point.vc = values[1];
+    point.delay_ps = values[2];
+    if (point.delay_ps <= 0)
+        throw MeasureError(place + "delay must be positive");
+    return point;
+}
+
+Curve band_curve(const std::vector<DelayPoint>& points, int band)
+{
+    Curve curve;
+    std::copy_if(points.begin(), points.end(), std::back_inserter(curve),
+                 [band](const DelayPoint& point) { return point.band == band; });
+    std::sort(curve.begin(), curve.end(),
+              [](const DelayPoint& a, const DelayPoint& b) { return a.vc < b.vc; });
+
+    const std::string name = "band " + std::to_string(band);
+    if (curve.empty())
+        throw MeasureError(name + " is missing from the table");
+    if (curve.size() < 2)
+        throw MeasureError(name + " has fewer than two points");
+    for (size_t i = 1; i < curve.size(); ++i)
+        if (curve[i].vc <= curve[i - 1].vc || curve[i].delay_ps >= curve[i - 1].delay_ps)
+            throw MeasureError(name + ": delay does not fall as vc rises near vc = " +
+                               std::to_string(curve[i].vc));
+    return curve;
+}
+
+double delay_at(const Curve& curve, double vc, int band)
+{
+    if (vc < curve.front().vc || vc > curve.back().vc) {
+        std::ostringstream message;
+        message << "vc = " << vc << " V lies outside the sweep of band " << band << " ("
+                << curve.front().vc << " to " << curve.back().vc << " V)";
+        throw MeasureError(message.str());
+    }
+    auto upper = std::lower_bound(curve.begin(), curve.end(), vc,
+                                  [](const DelayPoint& point, double v) { return point.vc < v; });
+    if (upper == curve.begin())
+        return upper->delay_ps;
+    auto lower = std::prev(upper);
+    const double fraction = (vc - lower->vc) / (upper->vc - lower->vc);
+    return lower->delay_ps + fraction * (upper->delay_ps - lower->delay_ps);
+}
+
+double overlap_pct(const BandDelays& fast, const BandDelays& slow)
+{
+    const double shared = std::min(fast.high_mhz(), slow.high_mhz()) -
+                          std::max(fast.low_mhz(), slow.low_mhz());
+    const double narrower = std::min(fast.high_mhz() - fast.low_mhz(),
+                                     slow.high_mhz() - slow.low_mhz());
+    return 100 * shared / narrower;
+}
+
+}
+
+std::vector<DelayPoint> read_delay_table(const std::string& path)
+{
+    const auto lines = read_lines(path);
+    if (split_fields(lines.front()) != std::vector<std::string>{"band", "vc", "delay_ps"})
+        throw MeasureError(path + ": header must be 'band vc delay_ps'");
+
+    std::vector<DelayPoint> points;
+    for (size_t line = 1; line < lines.size(); ++line) {
+        const auto place = path + ":" + std::to_string(line + 1) + ": ";
+        points.push_back(parse_point(split_fields(lines[line]), place));
+    }
+    return points;
+}
+
+DlineResult measure_dline(const std::vector<DelayPoint>& points, const DlineSettings& settings)
+{
+    if (settings.vlow >= settings.vhigh)
+        throw MeasureError("vlow must lie below vhigh");
+
+    std::array<BandDelays, band_count> bands;
+    for (int b = 0; b < band_count; ++b) {
+        const auto curve = band_curve(points, b);
+        bands[b].slowest = delay_at(curve, settings.vlow, b);
+        bands[b].fastest = delay_at(curve, settings.vhigh, b);
+        bands[b].search = delay_at(curve, settings.vsearch, b);
+    }
+
+    DlineResult result;
+    result.fmax_mhz = bands[0].high_mhz();
+    result.fmin_mhz = bands[0].low_mhz();
+    for (const auto& band : bands) {
+        result.fmax_mhz = std::max(result.fmax_mhz, band.high_mhz());
+        result.fmin_mhz = std::min(result.fmin_mhz, band.low_mhz());
+    }
+
+    result.overlap_pct = INFINITY;
+    for (int b = 0; b + 1 < band_count; ++b) {
+        const double overlap = overlap_pct(bands[b], bands[b + 1]);
+        if (overlap < result.overlap_pct) {
+            result.overlap_pct = overlap;
+            result.overlap_pair = b;
+        }
+    }
+
+    result.margin_least_pct = INFINITY;
+    for (int b = 0; b < band_count; ++b) {
+        const auto& band = bands[b];
+        result.margin_fast_pct[b] = 100 * (band.search - band.fastest) / band.search;
+        result.margin_least_pct = std::min(result.margin_least_pct, result.margin_fast_pct[b]);
+        if (b + 1 == band_count)
+            continue;
+        const double next_search = bands[b + 1].search;
+        result.margin_slow_pct[b] = 100 * (band.slowest - next_search) / next_search;
+        result.margin_least_pct = std::min(result.margin_least_pct, result.margin_slow_pct[b]);
+    }
+    return result;
+}
+
+}

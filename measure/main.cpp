@@ -1,0 +1,224 @@
+#include "dline.h"
+#include "edges.h"
+#include "error.h"
+#include "loop.h"
+#include "spacing.h"
+#include "waveform.h"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace measure;
+
+namespace {
+
+struct Arguments {
+    std::string file;
+    std::map<std::string, std::string> values;
+    std::set<std::string> flags;
+
+    bool has(const std::string& name) const { return values.count(name) > 0; }
+    std::string text(const std::string& name) const;
+    double number(const std::string& name) const;
+    double number_or(const std::string& name, double fallback) const;
+    int count_or(const std::string& name, int fallback) const;
+};
+
+struct Command {
+    std::set<std::string> options;
+    std::set<std::string> flags;
+    std::function<void(const Arguments&)> run;
+};
+
+std::string Arguments::text(const std::string& name) const
+{
+    auto found = values.find(name);
+    if (found == values.end())
+        throw MeasureError("missing --" + name);
+    return found->second;
+}
+
+double Arguments::number(const std::string& name) const
+{
+    double value = 0;
+    if (!parse_number(text(name), value))
+        throw MeasureError("--" + name + " needs a number, not '" + text(name) + "'");
+    return value;
+}
+
+double Arguments::number_or(const std::string& name, double fallback) const
+{
+    return has(name) ? number(name) : fallback;
+}
+
+int Arguments::count_or(const std::string& name, int fallback) const
+{
+    const double value = number_or(name, fallback);
+    if (value < 1 || value > 1e6 || std::floor(value) != value)
+        throw MeasureError("--" + name + " needs a whole number of at least 1");
+    return static_cast<int>(value);
+}
+
+Arguments parse_arguments(int argc, char** argv, const Command& command)
+{
+    if (argc < 3)
+        throw MeasureError("missing input file");
+
+    Arguments arguments;
+    arguments.file = argv[2];
+    for (int i = 3; i < argc; ++i) {
+        const std::string word = argv[i];
+        const std::string name = word.rfind("--", 0) == 0 ? word.substr(2) : "";
+        if (command.flags.count(name)) {
+            arguments.flags.insert(name);
+        } else if (command.options.count(name) && i + 1 < argc) {
+            arguments.values[name] = argv[++i];
+        } else {
+            throw MeasureError("unexpected argument '" + word + "'");
+        }
+    }
+    return arguments;
+}
+
+std::vector<std::string> split_list(const std::string& list)
+{
+    std::vector<std::string> items;
+    std::istringstream stream(list);
+    std::string item;
+    while (std::getline(stream, item, ','))
+        items.push_back(item);
+    return items;
+}
+
+void print_count(const std::string& name, long value)
+{
+    std::printf("%s = %ld\n", name.c_str(), value);
+}
+
+void print_value(const std::string& name, double value, const char* format = "%.4f")
+{
+    std::printf("%s = ", name.c_str());
+    std::printf(format, value);
+    std::printf("\n");
+}
+
+std::vector<double> signal_edges(const Waveform& wave, const std::string& name,
+                                 double threshold, Edge edge)
+{
+    return crossings(wave.time(), wave.signal(name), threshold, edge);
+}
+
+void run_edges(const Arguments& arguments)
+{
+    const auto wave = read_waveform(arguments.file, arguments.number("end"));
+    const Edge edge = arguments.flags.count("falling") ? Edge::falling : Edge::rising;
+    const auto edges = signal_edges(wave, arguments.text("signal"),
+                                    arguments.number("threshold"), edge);
+
+    print_count("edges", static_cast<long>(edges.size()));
+    for (size_t k = 0; k < edges.size(); ++k)
+        print_value("edge_" + std::to_string(k), edges[k], "%.9e");
+}
+
+void run_loop(const Arguments& arguments)
+{
+    const auto wave = read_waveform(arguments.file, arguments.number("end"));
+    const double threshold = arguments.number("threshold");
+    const auto reference = signal_edges(wave, arguments.text("ref"), threshold, Edge::rising);
+    const auto feedback = signal_edges(wave, arguments.text("fb"), threshold, Edge::rising);
+
+    LoopSettings settings;
+    settings.release = arguments.number("release");
+    settings.data_end = wave.time().back();
+    settings.window = arguments.count_or("window", settings.window);
+    settings.band = arguments.number_or("band", settings.band);
+    const auto result = measure_loop(reference, feedback, settings);
+
+    print_value("start_error_ps", result.start_error * 1e12);
+    print_value("static_phase_ps", result.static_phase * 1e12);
+    print_value("ripple_pp_ps", result.ripple * 1e12);
+    print_count("settle_cycles", result.settle_cycles);
+    print_value("final_phase_ps", result.final_phase * 1e12);
+    print_count("cycles", result.paired);
+    print_count("settled", result.settled ? 1 : 0);
+}
+
+void run_spacing(const Arguments& arguments)
+{
+    const auto wave = read_waveform(arguments.file, arguments.number("end"));
+    const double threshold = arguments.number("threshold");
+
+    TapEdges rising;
+    TapEdges falling;
+    for (const auto& tap : split_list(arguments.text("taps"))) {
+        rising.push_back(signal_edges(wave, tap, threshold, Edge::rising));
+        falling.push_back(signal_edges(wave, tap, threshold, Edge::falling));
+    }
+    const auto result = measure_spacing(rising, falling, arguments.number("from"));
+
+    print_value("spacing_ps", result.worst * 1e12);
+    print_count("spacing_tap", result.tap);
+    print_count("chains", result.chains);
+}
+
+void run_dline(const Arguments& arguments)
+{
+    DlineSettings settings;
+    settings.vsearch = arguments.number("vsearch");
+    settings.vlow = arguments.number("vlow");
+    settings.vhigh = arguments.number("vhigh");
+    const auto result = measure_dline(read_delay_table(arguments.file), settings);
+
+    print_value("fmax_mhz", result.fmax_mhz, "%.3f");
+    print_value("fmin_mhz", result.fmin_mhz, "%.3f");
+    print_value("overlap_pct", result.overlap_pct, "%.3f");
+    print_count("overlap_pair", result.overlap_pair);
+    for (int b = 0; b < band_count; ++b)
+        print_value("margin_fast_b" + std::to_string(b) + "_pct", result.margin_fast_pct[b], "%.3f");
+    for (int b = 0; b + 1 < band_count; ++b)
+        print_value("margin_slow_b" + std::to_string(b) + "_pct", result.margin_slow_pct[b], "%.3f");
+    print_value("margin_least_pct", result.margin_least_pct, "%.3f");
+}
+
+const std::map<std::string, Command>& commands()
+{
+    static const std::map<std::string, Command> table = {
+        {"edges", {{"signal", "threshold", "end"}, {"falling"}, run_edges}},
+        {"loop", {{"ref", "fb", "threshold", "release", "end", "window", "band"}, {}, run_loop}},
+        {"spacing", {{"taps", "threshold", "from", "end"}, {}, run_spacing}},
+        {"dline", {{"vsearch", "vlow", "vhigh"}, {}, run_dline}},
+    };
+    return table;
+}
+
+const char* usage =
+    "usage: cuatro_measure edges FILE --signal S --threshold V --end T [--falling]\n"
+    "       cuatro_measure loop FILE --ref S --fb S --threshold V --release T0 --end T"
+    " [--window 16] [--band 2e-12]\n"
+    "       cuatro_measure spacing FILE --taps S,S,... --threshold V --from T1 --end T\n"
+    "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2\n";
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc < 2 || !commands().count(argv[1])) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+
+    try {
+        const auto& command = commands().at(argv[1]);
+        command.run(parse_arguments(argc, argv, command));
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "cuatro_measure %s: %s\n", argv[1], error.what());
+        return 2;
+    }
+    return 0;
+}

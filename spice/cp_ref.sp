@@ -1,0 +1,67 @@
+.subckt cp_ref refd vref en iref vdd vss
+* non-overlapping phases from refd
+Ni1 refdb refd vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+Npi1 refdb refd vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
+Ni2 refdd refdb vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+Npi2 refdd refdb vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
+Ni3 refdbd refdd vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+Npi3 refdbd refdd vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
+
+* phi1 = nor(refdb, refdbd), phi2 = nor(refd, refdd)
+N1a phi1 refdb vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+N1b phi1 refdbd vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+Np1a p1m refdb vdd vdd pmos_lvt l=20n nfin=2 $ series pair, doubled
+Np1b phi1 refdbd p1m vdd pmos_lvt l=20n nfin=2 $ series pair, doubled
+N2a phi2 refd vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+N2b phi2 refdd vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+Np2a p2m refd vdd vdd pmos_lvt l=20n nfin=2 $ series pair, doubled
+Np2b phi2 refdd p2m vdd pmos_lvt l=20n nfin=2 $ series pair, doubled
+Ni4 phi1b phi1 vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+Npi4 phi1b phi1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
+
+* switched capacitor
+Ntop top phi1 x vss nmos_slvt l=20n nfin=4 $ 4 fins: settles cref well inside phi1
+Nptop top phi1b x vdd pmos_slvt l=20n nfin=4 $ 4 fins: settles cref well inside phi1
+Ndis top phi2 vss vss nmos_lvt l=20n nfin=2 $ full vgs, settles in phi2
+Cref top vss {38f*cscale}
+Cx x vss {80f*cscale}
+
+* servo holds x at vref
+Nen foot en vss vss nmos_lvt l=20n nfin=4 $ off while disabled, carries both tails
+Nta sa vref foot vss nmos_lvt l=20n nfin=2 $ split tail, about 8 ua
+Ntb sb vref foot vss nmos_lvt l=20n nfin=2 $ split tail, about 8 ua
+Na da x sa vss nmos_slvt l=20n nfin=2 $ slvt: headroom at vdd/2 common mode
+Nb vg vref sb vss nmos_slvt l=20n nfin=2 $ matches na
+Rdeg sa sb {40k*rscale}
+Npla da da vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
+Nplb vg da vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
+Npoff vg en vdd vdd pmos_lvt l=20n nfin=1 $ holds the source off while disabled
+
+* zero near the pole at x
+Rz vg vgz {18k*rscale}
+Cg vgz vdd {120f*cscale}
+
+* source into x and its copy
+Np1 x vg vdd vdd pmos_lvt l=40n nfin=2 $ strong inversion keeps the gain to x low
+Np2 iref vg vdd vdd pmos_lvt l=40n nfin=2 $ same as np1, vds within 50 mv
+Nd iref iref vss vss nmos_lvt l=40n nfin=8 $ master of every bias copy
+Cir iref vss {20f*cscale}
+
+Cw_refdb refdb vss {0.15f*wire*cscale}
+Cw_refdd refdd vss {0.15f*wire*cscale}
+Cw_refdbd refdbd vss {0.15f*wire*cscale}
+Cw_phi1 phi1 vss {0.15f*wire*cscale}
+Cw_phi2 phi2 vss {0.15f*wire*cscale}
+Cw_phi1b phi1b vss {0.15f*wire*cscale}
+Cw_p1m p1m vss {0.15f*wire*cscale}
+Cw_p2m p2m vss {0.15f*wire*cscale}
+Cw_top top vss {0.15f*wire*cscale}
+Cw_x x vss {0.15f*wire*cscale}
+Cw_foot foot vss {0.15f*wire*cscale}
+Cw_sa sa vss {0.15f*wire*cscale}
+Cw_sb sb vss {0.15f*wire*cscale}
+Cw_da da vss {0.15f*wire*cscale}
+Cw_vg vg vss {0.15f*wire*cscale}
+Cw_vgz vgz vss {0.15f*wire*cscale}
+Cw_iref iref vss {0.15f*wire*cscale}
+.ends
