@@ -3,7 +3,6 @@ set -euo pipefail
 
 dir="$SIGNOFF_DIR"
 deck="$dir/deck.sp"
-kit_cells="$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"
 
 period=833.333e-12
 edge=15e-12
@@ -11,34 +10,6 @@ start=100e-12
 cycles=6
 stop=$(awk -v t="$period" -v s="$start" -v n="$cycles" 'BEGIN { printf "%.6e", s + n * t }')
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.6f", v / 2 }')
-
-# kit drivers and loads
-# no listed cell uses these, so they come from the kit file with their parasitics
-# unless another cell has already brought them into the netlist
-wanted="INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R"
-missing=""
-for cell in $wanted; do
-    grep -qi "^\.subckt $cell " "$SIGNOFF_NETLIST" || missing="$missing $cell"
-done
-: > "$dir/kit_cells.sp"
-if [ -n "$missing" ]; then
-    awk -v names="$missing" '
-        BEGIN { n = split(names, list, " "); for (i = 1; i <= n; i++) want[list[i]] = 1 }
-        tolower($1) == ".subckt" {
-            name = $2; sub(/^PM_/, "", name); sub(/%.*/, "", name)
-            keep = (name in want)
-        }
-        keep && /^[Mm]/ {
-            # ASAP7 devices are OSDI models, which take an N prefix and no width
-            line = "N" $0; gsub(/ [Ww]=[^ ]+/, "", line); print line; next
-        }
-        keep { print }
-        tolower($1) == ".ends" { keep = 0 }
-    ' "$kit_cells" > "$dir/kit_cells.sp"
-    for cell in $missing; do
-        grep -qi "^\.subckt $cell " "$dir/kit_cells.sp" || { echo "kit cell $cell not found" >&2; exit 1; }
-    done
-fi
 
 # inverted source for a clock that rises at start + delay + n*period
 source_line() {
@@ -60,7 +31,6 @@ source_line() {
     echo "* clock input and output blocks at 1200 MHz"
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
-    echo ".include \"$dir/kit_cells.sp\""
     echo ".options method=trap"
     echo
 

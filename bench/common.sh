@@ -41,25 +41,46 @@ vdd_bench vbench 0 {vdd}
 LINES
 }
 
-# reference with 15 ps edges through a kit inverter, so the IP sees a real source impedance
-bench_reference() {
-  local node=$1
+# Bench inverter with the devices of the kit's INVx2 but not its extracted wiring. With the
+# kit cell itself driving the IP's inputs, ngspice stopped silently within the first edges.
+bench_cells() {
   cat <<LINES
-vsrc_$node src_$node 0 pulse(0 {vdd} 0 15p 15p {period/2-15p} {period})
-xdrv_$node 0 vbench src_$node $node INVx2_ASAP7_75t_R
+.subckt bench_inv a y vdd vss
+Nn1 y a vss vss nmos_rvt l=20n nfin=3
+Nn2 y a vss vss nmos_rvt l=20n nfin=3
+Np1 y a vdd vdd pmos_rvt l=20n nfin=3
+Np2 y a vdd vdd pmos_rvt l=20n nfin=3
+.ends
 LINES
 }
 
-# a control level through a kit buffer: starts at the other level and takes this one at time t
+# Gear integration, reltol 1e-4 and a 1 Gohm shunt on every node. Trap, and gear at the
+# default reltol, stopped with a time step too small on this kit. The shunt (0.7 nA at most)
+# gives the idle gate nodes a path at DC.
+bench_options() {
+  echo ".options method=gear reltol=1e-4 rshunt=1e9"
+}
+
+# reference with 15 ps edges through a bench inverter, so the IP sees a real source impedance
+bench_reference() {
+  local node=$1
+  cat <<LINES
+vsrc_$node src_$node 0 pulse({vdd} 0 0 15p 15p {period/2-15p} {period})
+xdrv_$node src_$node $node vbench 0 bench_inv
+LINES
+}
+
+# a control level through a bench inverter, with a 15 ps edge: starts at the other level and
+# takes this one at time t
 bench_control() {
   local node=$1 level=$2 at=$3 from
   from=$((1 - level))
   if [ "$at" = 0 ]; then
-    echo "vsrc_$node src_$node 0 {$level*vdd}"
+    echo "vsrc_$node src_$node 0 {$from*vdd}"
   else
-    echo "vsrc_$node src_$node 0 pwl(0 {$from*vdd} $at {$from*vdd} $(calc "$at + 15e-12") {$level*vdd})"
+    echo "vsrc_$node src_$node 0 pwl(0 {$level*vdd} $at {$level*vdd} $(calc "$at + 15e-12") {$from*vdd})"
   fi
-  echo "xdrv_$node 0 vbench src_$node $node BUFx2_ASAP7_75t_R"
+  echo "xdrv_$node src_$node $node vbench 0 bench_inv"
 }
 
 # thermometer code of a band
@@ -95,13 +116,14 @@ line_delay_deck() {
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .include "$root/spice/vcdl.sp"
-.param period=4n
+.param period=3n
 $(bench_supplies)
 $(bench_reference ref)
 $(band_controls "$band")
 $(bench_control en 1 0)
 $(bench_control run 1 0)
 $(bench_control lvl 1 0)
+$(bench_cells)
 xrefbuf ref refp refn refd vdd 0 ref_buf
 xvref en vref vsearch vdd 0 vref_gen
 xline refp refn vsearch t1 t2 t3 run lvl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
@@ -113,11 +135,16 @@ cload_x4 x4 0 {5f*cscale}
 xload_pb0 0 vbench pb0 load_pb0y INVx2_ASAP7_75t_R
 xload_pb3 0 vbench pb3 load_pb3y INVx2_ASAP7_75t_R
 xload_pb8 0 vbench pb8 load_pb8y INVx2_ASAP7_75t_R
-.options method=trap
-.tran 1p 14n 0 1p
-.meas tran launch when v(ph0)={vdd/2} rise=2
-.meas tran arrival when v(ph8)={vdd/2} rise=2
-.meas tran line_delay param='arrival-launch'
+$(bench_options)
+.tran 1p 8n 0 5p
+.control
+run
+meas tran launch when v(ph0)=$(calc "$SIGNOFF_VDD/2") rise=2
+meas tran arrival when v(ph8)=$(calc "$SIGNOFF_VDD/2") rise=1 td=\$&launch
+let line_delay = arrival - launch
+echo "line_delay = \$&line_delay"
+quit
+.endc
 .end
 DECK
 }
@@ -134,6 +161,8 @@ pick_band() {
     echo "band $band delay $delay" >> "$work/bands.txt"
     if awk "BEGIN { exit !($delay < $period) }"; then
       chosen=$band
+    else
+      break
     fi
   done
   if [ "$chosen" = none ]; then

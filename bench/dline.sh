@@ -15,18 +15,19 @@ measure_tool=$root/build/bin/cuatro_measure
 vlow=0.12
 vhigh=$(calc "$vdd - 0.12")
 
-# vsearch from vref_gen
+# vsearch from vref_gen, at a plain operating point since this deck holds none of the line's latches
 cat > "$dir/vsearch.sp" <<DECK
 * dline bench, vsearch
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-vdd_ip vdd 0 {vdd}
-vdd_bench vbench 0 {vdd}
+$(bench_supplies)
+$(bench_cells)
 $(bench_control en 1 0)
 xvref en vref vsearch vdd 0 vref_gen
 .control
 op
 print v(vsearch)
+quit
 .endc
 .end
 DECK
@@ -37,39 +38,44 @@ vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch
 # one transient a band: vc held at vsearch while the line fills, then swept over the window.
 # band 0 fills at 1200 MHz so that the hold also gives the line's supply current there.
 band_deck() {
-  local band=$1 controls
+  local band=$1 supplies controls cells options
+  supplies=$(bench_supplies)
+  cells=$(bench_cells)
+  options=$(bench_options)
   controls=$(band_controls "$band"; bench_control run 1 0; bench_control lvl 0 0)
-  awk -v band="$band" -v controls="$controls" -v vdd="$vdd" -v vsearch="$vsearch" -v vlow="$vlow" -v vhigh="$vhigh" \
-      -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" -v root="$root" '
+  awk -v band="$band" -v supplies="$supplies" -v controls="$controls" -v cells="$cells" -v options="$options" -v vdd="$vdd" -v vsearch="$vsearch" \
+      -v vlow="$vlow" -v vhigh="$vhigh" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" -v root="$root" '
   BEGIN {
     period = 500e-12 * 1.3 ^ band
     fill_period = (band == 0) ? 833.333e-12 : period
     longest = 2 * period
-    start = 100e-12
+    start = 300e-12
+    record_from = 100e-12
+    search_from = start + 2 * fill_period
     hold_end = start + longest + 3 * fill_period
     top_time = hold_end + period
     ramp_end = top_time + 13 * period
     stop = ramp_end + longest + 100e-12
-    vtop = vhigh + 0.02
-    vbottom = vlow - 0.02
+    vtop = vhigh + 0.08
+    vbottom = vlow - 0.08
 
-    # reference, 15 ps edges, held low before start
-    ref = sprintf("0 0 %.6e 0", start)
+    # reference, 15 ps edges
+    ref = sprintf("0 %g %.6e %g", vdd, start, vdd)
     t = start
     while (t < ramp_end) {
       p = (t < hold_end) ? fill_period : period
-      ref = ref sprintf(" %.6e %g %.6e %g %.6e %g %.6e 0", t + 1e-12, 0, t + 16e-12, vdd, t + p / 2, vdd, t + p / 2 + 15e-12)
+      ref = ref sprintf(" %.6e %g %.6e 0 %.6e 0 %.6e %g", t + 1e-12, vdd, t + 16e-12, t + p / 2, t + p / 2 + 15e-12, vdd)
       t += p
     }
 
     print "* dline bench, band " band
     printf ".include \"%s\"\n.include \"%s\"\n.include \"%s/spice/vcdl.sp\"\n\n", header, netlist, root
-    print "vdd_ip vdd 0 {vdd}"
+    print supplies
     print "vdd_line vline 0 {vdd}"
-    print "vdd_bench vbench 0 {vdd}"
+    print cells
     print ""
     printf "vsrc_ref src_ref 0 pwl(%s)\n", ref
-    print "xdrv_ref 0 vbench src_ref ref INVx2_ASAP7_75t_R"
+    print "xdrv_ref src_ref ref vbench 0 bench_inv"
     printf "vsrc_vc vc 0 pwl(0 %g %.6e %g %.6e %g %.6e %g)\n", vsearch, hold_end, vsearch, top_time, vtop, ramp_end, vbottom
     print ""
     print "xref ref refp refn refd vdd 0 ref_buf"
@@ -87,55 +93,31 @@ band_deck() {
     print ""
     print controls
     print ""
-    printf ".param hold_end=%.6e top_time=%.6e stop=%.6e\n", hold_end, top_time, stop
-    print ".options method=trap"
-    printf ".tran 0.5p %.6e 0 1p\n", stop
+    printf ".param search_from=%.6e hold_end=%.6e top_time=%.6e stop=%.6e\n", search_from, hold_end, top_time, stop
+    # 2 ps maximum step: at 5 ps every band tried here aborted with a timestep too small
+    print ".save v(ph0) v(ph8) v(vc) i(vdd_line)"
+    print options
+    printf ".tran 1p %.6e %.6e 2p\n", stop, record_from
     print ""
     print ".control"
     print "set wr_singlescale"
     print "set wr_vecnames"
     print "run"
-    printf "wrdata band%d.dat v(ph0) v(ph8) v(vc) i(vdd_line)\n", band
     printf "meas tran line_current avg i(vdd_line) from=%.6e to=%.6e\n", hold_end - 2 * fill_period, hold_end
+    # ngspice can write the last time point twice, which the reader rejects, so the record goes on a 1 ps grid
+    print "linearize"
+    printf "wrdata band%d.dat v(ph0) v(ph8) v(vc) i(vdd_line)\n", band
+    print "quit"
     print ".endc"
     print ".end"
   }'
 }
 
-# ph0 and ph8 rising edges, paired in order; vc is averaged over each flight.
-# keeps the last flight inside the vsearch hold and every flight after the corner at the top.
-band_rows() {
-  local band=$1 data=$2 hold_end=$3 top_time=$4
-  awk -v band="$band" -v half="$(calc "$vdd / 2")" -v hold_end="$hold_end" -v top_time="$top_time" '
-  NR == 1 { next }
-  {
-    t = $1; a = $2; b = $3; v = $4
-    if (NR > 2) {
-      if (pa < half && a >= half) rise0[++n0] = pt + (half - pa) * (t - pt) / (a - pa)
-      if (pb < half && b >= half) rise8[++n8] = pt + (half - pb) * (t - pt) / (b - pb)
-      area += (v + pv) / 2 * (t - pt)
-    }
-    time[NR] = t; integral[NR] = area
-    pt = t; pa = a; pb = b; pv = v
-  }
-  function area_at(x,   lo, hi, mid) {
-    lo = 2; hi = NR
-    while (hi - lo > 1) { mid = int((lo + hi) / 2); if (time[mid] <= x) lo = mid; else hi = mid }
-    return integral[lo]
-  }
-  END {
-    if (n0 < 3 || n8 < 3) { print "too few edges" > "/dev/stderr"; exit 1 }
-    search = -1
-    for (i = 1; i <= n8; i++) {
-      if (rise8[i] <= rise0[i]) { print "ph8 edge " i " precedes its ph0 edge" > "/dev/stderr"; exit 1 }
-      vc = (area_at(rise8[i]) - area_at(rise0[i])) / (rise8[i] - rise0[i])
-      delay = (rise8[i] - rise0[i]) * 1e12
-      if (rise8[i] <= hold_end) { search = i; search_vc = vc; search_delay = delay }
-      else if (rise0[i] >= top_time) printf "%d %.4f %.3f\n", band, vc, delay
-    }
-    if (search < 0) { print "no flight inside the vsearch hold" > "/dev/stderr"; exit 1 }
-    printf "%d %.4f %.3f\n", band, search_vc, search_delay
-  }' "$data"
+deck_param() {
+  local deck=$1 name=$2
+  awk -v name="$name" '$1 == ".param" {
+    for (i = 2; i <= NF; i++) { split($i, pair, "="); if (pair[1] == name) { print pair[2]; exit } }
+  }' "$deck"
 }
 
 table=$dir/dline_table.txt
@@ -155,14 +137,20 @@ for band in 0 1 2 3; do
   fi
 done
 
+# swept rows are the flights from the top of the sweep. The hold row is the last flight before
+# them that reads vsearch, since a swept flight can read it too on the way down.
 for band in 0 1 2 3; do
-  log=$dir/band$band.log
-  stop=$(awk '/^\.param hold_end/ { split($4, s, "="); print s[2] }' "$dir/band$band.sp")
-  last=$(tail -n 1 "$dir/band$band.dat" | awk '{ print $1 }')
-  awk -v a="$last" -v b="$stop" 'BEGIN { exit !(a >= b * 0.999) }' || fail "band $band stopped at $last s, before $stop s"
-  hold_end=$(awk '/^\.param hold_end/ { split($2, s, "="); print s[2] }' "$dir/band$band.sp")
-  top_time=$(awk '/^\.param hold_end/ { split($3, s, "="); print s[2] }' "$dir/band$band.sp")
-  band_rows "$band" "$dir/band$band.dat" "$hold_end" "$top_time" | sort -k2,2g >> "$table" || fail "band $band edges"
+  deck=$dir/band$band.sp
+  flights=("$measure_tool" flights "$dir/band$band.dat" --launch ph0 --arrival ph8 --control vc
+    --threshold "$(calc "$vdd / 2")" --end "$(deck_param "$deck" stop)" --band "$band")
+  late_rows=$("${flights[@]}" --from "$(deck_param "$deck" search_from)") || fail "band $band: no flights in the hold"
+  swept_rows=$("${flights[@]}" --from "$(deck_param "$deck" top_time)") || fail "band $band: no swept flights"
+
+  hold_count=$(( $(wc -l <<< "$late_rows") - $(wc -l <<< "$swept_rows") ))
+  search_row=$(head -n "$hold_count" <<< "$late_rows" |
+    awk -v v="$vsearch" '$2 == sprintf("%.4f", v) { row = $0 } END { if (row == "") exit 1; print row }') ||
+    fail "band $band: no flight inside the vsearch hold"
+  printf '%s\n%s\n' "$search_row" "$swept_rows" | sort -k2,2g >> "$table"
 done
 
 line_current=$(spice_value "$dir/band0.log" line_current) || fail "no line current"

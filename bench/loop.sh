@@ -25,6 +25,7 @@ cat > "$dir/loop.sp" <<DECK
 .param period=$period
 
 $(bench_supplies)
+$(bench_cells)
 $(bench_reference ref)
 $(bench_control en 1 0)
 $(bench_control rst_n 1 2n)
@@ -39,15 +40,15 @@ xdut ref en rst_n start hold run lvl t1 t2 t3 freeze x4 clk_div sign win_in win_
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vc vdd 0 cuatro_delay
 $(bench_loads)
 
-.ic v(vc)=$(calc "0.743*$vdd")
-.options method=trap
-.tran 1p $stop 0 1p
+$(bench_options)
+.tran 1p $stop 0 2p
 .meas tran supply_a avg i(vdd_ip) from=$(calc "$stop-16*$period") to=$stop
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata $dir/loop.txt v(ph0) v(ph8) v(vc)
+quit
 .endc
 .end
 DECK

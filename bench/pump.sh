@@ -126,22 +126,24 @@ hold_dn 13 15
 $(level 0.20 15)
 $(sweep 20)
 $(level 0.12 43)
-end 48"
+end 49"
 
 # run low: settling with zero-error pulses, 0.50 with the s-low sweep, vdd - 0.12
+# the operating point is solved at the middle of the window, where it converges
 low="en 0 60
-vc 0 0.50
+vc 0 $mid
+vc 1 0.50
 err 0 10 0
 $(level 0.50 10)
 $(sweep 15)
 $(level $top 38)
-end 43"
+end 44"
 
 preset="en 0 30
 hold 1 9
 err 10 13 20
 err 13 16 -20
-end 16"
+end 17"
 
 for name in high low preset; do mkdir -p "$dir/$name"; done
 make_deck high "$high" source
@@ -155,9 +157,9 @@ wait $first || exit 1
 wait $second || exit 1
 run_deck preset
 
-check_run high 48
-check_run low 43
-check_run preset 16
+check_run high 49
+check_run low 44
+check_run preset 17
 
 # per-cycle averages: cycle index, mean of each column
 cycle_means() {

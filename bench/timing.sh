@@ -7,10 +7,13 @@ dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 period=833.333e-12
 
+# a failure inside a command substitution only ends the subshell, so it also leaves a mark
 fail() {
     echo "timing bench $block failed: $*" >&2
+    touch "$dir/failed"
     exit 1
 }
+rm -f "$dir/failed"
 
 # edge list to source
 # reads "time level" lines for the inverter output, writes the source ahead of it with 15 ps ramps
@@ -32,20 +35,11 @@ clock_edges() {
         { t = start + (NR - 1) * period + $1; print t, 1; print t + period / 2, 0 }'
 }
 
-# kit cells that only the testbench uses, with their parasitic subcircuits
-# the kit writes its fins as M lines, which the OSDI models only take as N lines without W
+# kit cells that only the testbench uses come in through the bench's cell list
 bench_cells() {
-    local kit=${PDK_ROOT:?}/asap7/netlist/asap7sc7p5t_28_R.sp
-    [[ -r $kit ]] || fail "kit netlist missing"
-    awk -v wanted="$*" '
-        FNR == NR { if (tolower($1) == ".subckt") have[$2] = 1; next }
-        FNR == 1 { n = split(wanted, w, " "); for (i = 1; i <= n; i++) if (!(w[i] in have)) keep[w[i]] = 1 }
-        tolower($1) == ".subckt" { name = $2; sub(/^PM_/, "", name); sub(/%.*/, "", name); copy = name in keep }
-        copy && /^M/ { sub(/^M/, "N"); sub(/ W=[^ ]*/, "") }
-        copy { print }
-        tolower($1) == ".ends" { copy = 0 }' "$SIGNOFF_NETLIST" "$kit" > "$dir/bench_cells.sp"
+    local cell
     for cell in "$@"; do
-        grep -qi "^.subckt $cell " "$SIGNOFF_NETLIST" "$dir/bench_cells.sp" || fail "kit cell $cell not found"
+        grep -qi "^.subckt $cell " "$SIGNOFF_NETLIST" || fail "kit cell $cell is not in the netlist; list it in the bench's cells"
     done
 }
 
@@ -54,7 +48,6 @@ deck_head() {
 * $1 testbench
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$dir/bench_cells.sp"
 .options method=trap
 EOF
 }
@@ -67,6 +60,7 @@ set wr_vecnames
 run
 let tlast = time[length(time)-1]
 echo "tlast = \$&tlast"
+quit
 .endc
 .end
 EOF
@@ -92,6 +86,7 @@ value() {
 }
 
 figure() {
+    [[ ! -e $dir/failed && $2 =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no value for $1"
     awk -v name="$1" -v x="$2" 'BEGIN { printf "%s = %.4g\n", name, x }'
 }
 
@@ -196,69 +191,194 @@ pfd_bench() {
     figure pfd_power_uw "$(awk -v a="$(value ilock "$log")" -v v="$vdd" 'BEGIN { print -a * v * 1e6 }')"
 }
 
-# window edges: first-stage samples read one cycle later from the second stage
-# sign: races through an empty line, timed from the launch that the window deck measures
-retime_bench() {
-    local lead=6 offsets=() e log tstop
-    bench_cells INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R
-    for e in $(seq -80 4 80); do offsets+=("$e"); done
-    local cycles=$(( lead + ${#offsets[@]} + 3 ))
-    tstop=$(awk -v p="$period" -v n="$cycles" 'BEGIN { print 0.5e-9 + n * p }')
-    local at
-    at() { awk -v p="$period" -v k="$1" 'BEGIN { printf "%.6g", 0.5e-9 + k * p }'; }
+# common drive of the retime decks: clocks and controls through kit inverters, outputs loaded
+# flops power up in any state, so the supply ramps with uic instead of an operating point
+retime_deck() {
+    local title=$1
+    deck_head "$title"
+    echo "Vdd vdd 0 pwl(0 0 100p {vdd})"
+    echo "Vss vss 0 0"
+    for net in ph0 ph3 ph8 run lvl start; do
+        echo "xi$net vss vdd ${net}s $net INVx2_ASAP7_75t_R"
+    done
+    echo "xdut ph0 ph3 ph8 run lvl start run_r lvl_r start_r sign win_in win_out harm vdd vss retime"
+    for net in run_r lvl_r; do
+        echo "xl$net vss vdd $net l$net INVx2_ASAP7_75t_R"
+        echo "Cl$net $net vss {0.5f*cscale}"
+    done
+    for net in start_r sign win_in win_out harm; do
+        echo "xl$net vss vdd $net l$net INVx1_ASAP7_75t_R"
+    done
+}
 
+at() {
+    awk -v p="$period" -v k="$1" 'BEGIN { printf "%.6g", 0.5e-9 + k * p }'
+}
+
+# first edge at which a sampled flag changes, interpolated between offsets
+flag_edge() {
+    awk -v want="$1" '{ if (NR > 1 && prev != $2 && $2 == want) { print (pe + $1) / 2; found = 1; exit } prev = $2; pe = $1 }
+        END { if (!found) exit 1 }'
+}
+
+retime_bench() {
+    local lead=6 offsets=() e log tstop cycles
+    bench_cells INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R
+    for e in $(seq -84 3 84); do offsets+=("$e"); done
+    cycles=$(( lead + ${#offsets[@]} + 3 ))
+    tstop=$(at $cycles)
+
+    # windows, release and launch
     {
-        deck_head "retime windows, release and launch"
-        echo "Vdd vdd 0 {vdd}"
-        echo "Vss vss 0 0"
-        for net in ph0 ph3 ph8 run lvl start; do
-            echo "xi$net vss vdd ${net}s $net INVx2_ASAP7_75t_R"
-        done
+        retime_deck "retime windows, release and launch"
         for k in $(seq 1 $cycles); do echo 0; done | clock_edges 0.5e-9 | inverted_pwl Vph0 ph0s
         {
             for k in $(seq 1 $lead); do echo 0; done
             for e in "${offsets[@]}"; do echo "${e}e-12"; done
-            for k in 1 2 3; do echo 0; done
+            echo 0; echo 0
         } | clock_edges 0.5e-9 | inverted_pwl Vph8 ph8s
-        for k in $(seq 1 $cycles); do echo "$period"; done |
-            awk -v p="$period" -v half=$(( cycles / 2 )) '{ print (NR <= half ? 3 : 6) * p / 8 }' |
-            clock_edges 0.5e-9 | inverted_pwl Vph3 ph3s
+        for k in $(seq 1 $cycles); do
+            if (( k <= cycles / 2 )); then echo 3; else echo 6; fi
+        done | awk -v p="$period" '{ print $1 * p / 8 }' | clock_edges 0.5e-9 | inverted_pwl Vph3 ph3s
         printf '0 0\n%s 1\n' "$(at 2.3)" | inverted_pwl Vstart starts
         printf '0 0\n%s 1\n' "$(at 3.6)" | inverted_pwl Vrun runs
         printf '0 0\n%s 1\n' "$(at 3.4)" | inverted_pwl Vlvl lvls
 
-        echo "xdut ph0 ph3 ph8 run lvl start run_r lvl_r start_r sign win_in win_out harm vdd vss retime"
-
-        # next-stage loads
-        for net in run_r lvl_r; do
-            echo "xl$net vss vdd $net l$net INVx2_ASAP7_75t_R"
-            echo "Cl$net $net vss {0.5f*cscale}"
-        done
-        for net in start_r sign win_in win_out harm; do
-            echo "xl$net vss vdd $net l$net INVx1_ASAP7_75t_R"
-        done
-
-        echo ".tran 1p $tstop 0 1p"
-        echo ".meas tran ph0_fall3 when v(ph0)={vdd/2} fall=3"
-        echo ".meas tran start_r_rise when v(start_r)={vdd/2} rise=1"
+        echo ".tran 1p $tstop 0 1p uic"
+        echo ".meas tran ph0_fall4 when v(ph0)={vdd/2} fall=4"
+        echo ".meas tran start_r_rise when v(start_r)={vdd/2} rise=1 from=$(at 1)"
+        echo ".meas tran start_r_early max v(start_r) from=$(at 1) to=$(at 3.4)"
         echo ".meas tran ph0_rise5 when v(ph0)={vdd/2} rise=5"
-        echo ".meas tran run_r_rise when v(run_r)={vdd/2} rise=1"
-        echo ".meas tran lvl_r_rise when v(lvl_r)={vdd/2} rise=1"
-        echo ".meas tran start_r_early max v(start_r) from=0 to=$(at 2.9)"
+        echo ".meas tran ph0_rise6 when v(ph0)={vdd/2} rise=6"
+        echo ".meas tran run_r_rise when v(run_r)={vdd/2} rise=1 from=$(at 4.6)"
+        echo ".meas tran lvl_r_rise when v(lvl_r)={vdd/2} rise=1 from=$(at 3.6)"
+        echo ".meas tran run_r_early max v(run_r) from=$(at 1) to=$(at 4.9)"
+        echo ".meas tran lvl_r_early max v(lvl_r) from=$(at 1) to=$(at 3.9)"
         for i in $(seq 1 ${#offsets[@]}); do
-            local t
-            t=$(at $(( lead + i )).5)
-            for net in early late wide_early wide_late; do
-                echo ".meas tran ${net}_$i find v(xdut.$net) at=$t"
+            for net in win_in win_out; do
+                echo ".meas tran ${net}_$i find v($net) at=$(at $(( lead + i )).2)"
             done
         done
-        echo ".meas tran harm_t find v(harm) at=$(at $(( cycles / 2 - 1 )).5)"
-        echo ".meas tran harm_2t find v(harm) at=$(at $(( cycles - 1 )).5)"
+        echo ".meas tran harm_t find v(harm) at=$(at $(( cycles / 2 )).2)"
+        echo ".meas tran harm_2t find v(harm) at=$(at $(( cycles - 1 )).6)"
         deck_tail
     } > "$dir/window.sp"
-
     simulate window "$tstop"
     log=$dir/window.log
+
+    # window edges from the flags, as offsets of ph8 against ph0
+    local table=$dir/window_flags.txt
+    : > "$table"
+    for i in $(seq 1 ${#offsets[@]}); do
+        local vin vout
+        vin=$(value "win_in_$i" "$log"); vout=$(value "win_out_$i" "$log")
+        awk -v e="${offsets[$((i - 1))]}" -v a="$vin" -v b="$vout" -v v="$vdd" \
+            'BEGIN { print e, (a > v / 2 ? 1 : 0), (b > v / 2 ? 1 : 0) }' >> "$table"
+    done
+    local edge
+    edge=$(awk '{ print $1, $2 }' "$table" | flag_edge 1) || fail "win_in never asserted"
+    figure narrow_early_ps "$edge"
+    edge=$(awk '$1 > 0 { print $1, $2 }' "$table" | flag_edge 0) || fail "win_in never dropped"
+    figure narrow_late_ps "$edge"
+    edge=$(awk '{ print $1, $3 }' "$table" | flag_edge 0) || fail "win_out never dropped"
+    figure wide_early_ps "$edge"
+    edge=$(awk '$1 > 0 { print $1, $3 }' "$table" | flag_edge 1) || fail "win_out never asserted"
+    figure wide_late_ps "$edge"
+
+    # release and alignment
+    local ph0_fall4 launch
+    ph0_fall4=$(value ph0_fall4 "$log")
+    figure start_r_after_ph0_fall_ps "$(awk -v a="$ph0_fall4" -v b="$(value start_r_rise "$log")" 'BEGIN { print (b - a) * 1e12 }')"
+    figure start_r_early_mv "$(awk -v a="$(value start_r_early "$log")" 'BEGIN { print a * 1e3 }')"
+    launch=$(awk -v a="$(value ph0_rise5 "$log")" -v b="$(value lvl_r_rise "$log")" 'BEGIN { print b - a }')
+    figure lvl_r_after_ph0_ps "$(awk -v a="$launch" 'BEGIN { print a * 1e12 }')"
+    figure run_r_after_ph0_ps "$(awk -v a="$(value ph0_rise6 "$log")" -v b="$(value run_r_rise "$log")" 'BEGIN { print (b - a) * 1e12 }')"
+    figure harm_at_t "$(awk -v a="$(value harm_t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
+    figure harm_at_2t "$(awk -v a="$(value harm_2t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
+
+    # search races, ph8 stepping a delay after each lvl_r edge
+    local delays=(0.9 1.2 1.6) r
+    cycles=$(( 7 + 6 * ${#delays[@]} ))
+    tstop=$(at $cycles)
+    {
+        retime_deck "retime search sample"
+        for k in $(seq 1 $cycles); do echo 0; done | clock_edges 0.5e-9 | inverted_pwl Vph0 ph0s
+        printf '0 0\n' | inverted_pwl Vph3 ph3s
+        printf '0 0\n' | inverted_pwl Vstart starts
+        printf '0 0\n' | inverted_pwl Vrun runs
+        for r in "${!delays[@]}"; do
+            echo "$(at $(( 6 * r + 6 )).4) 1"
+            echo "$(at $(( 6 * r + 9 )).4) 0"
+        done | awk 'BEGIN { print 0, 0 } { print }' | inverted_pwl Vlvl lvls
+        for r in "${!delays[@]}"; do
+            awk -v p="$period" -v d="${delays[$r]}" -v l="$launch" -v k=$(( 6 * r + 7 )) \
+                'BEGIN { t = 0.5e-9 + k * p + l + d * p; print t, 1; print t + 3 * p, 0 }'
+        done | awk 'BEGIN { print 0, 0 } { print }' | inverted_pwl Vph8 ph8s
+
+        echo ".tran 1p $tstop 0 1p uic"
+        for r in "${!delays[@]}"; do
+            echo ".meas tran launch_$r when v(lvl_r)={vdd/2} rise=1 from=$(at $(( 6 * r + 6 )).5)"
+            echo ".meas tran edge_$r when v(ph0)={vdd/2} rise=$(( 6 * r + 8 ))"
+            echo ".meas tran sign_a_$r find v(sign) at=$(at $(( 6 * r + 9 )).2)"
+            echo ".meas tran sign_b_$r find v(sign) at=$(at $(( 6 * r + 10 )).6)"
+        done
+        deck_tail
+    } > "$dir/sign.sp"
+    simulate sign "$tstop"
+    log=$dir/sign.log
+    for r in "${!delays[@]}"; do
+        local tag a b
+        tag=$(echo "${delays[$r]}" | tr . p)
+        a=$(awk -v x="$(value "sign_a_$r" "$log")" -v v="$vdd" 'BEGIN { print (x > v / 2 ? 1 : 0) }')
+        b=$(awk -v x="$(value "sign_b_$r" "$log")" -v v="$vdd" 'BEGIN { print (x > v / 2 ? 1 : 0) }')
+        figure "sign_d${tag}t" "$a"
+        figure "sign_d${tag}t_held" "$(( a == b ? 1 : 0 ))"
+        figure "launch_error_ps_d${tag}t" "$(awk -v e="$(value "edge_$r" "$log")" -v l="$launch" -v t="$(value "launch_$r" "$log")" \
+            'BEGIN { print (t - e - l) * 1e12 }')"
+    done
+}
+
+div4_bench() {
+    local log tstop cycles=24 freq
+    bench_cells INVx2_ASAP7_75t_R
+    for freq in 1200 600; do
+        local p
+        p=$(awk -v f="$freq" 'BEGIN { printf "%.6g", 1e-6 / f }')
+        tstop=$(awk -v p="$p" -v n="$cycles" 'BEGIN { print 0.5e-9 + (n + 1) * p }')
+        {
+            deck_head "div4 at $freq MHz"
+            echo "Vdd vdd 0 {vdd}"
+            echo "Vdut vddd 0 {vdd}"
+            echo "Vss vss 0 0"
+            echo "xir vss vdd refs refd INVx2_ASAP7_75t_R"
+            echo "xirst vss vdd rsts rst_n INVx2_ASAP7_75t_R"
+            for k in $(seq 1 $cycles); do echo 0; done | period=$p clock_edges 0.5e-9 | inverted_pwl Vref refs
+            printf '0 0\n%s 1\n' "$(awk -v p="$p" 'BEGIN { print 0.5e-9 + 3.75 * p }')" | inverted_pwl Vrst rsts
+            echo "xdut refd rst_n clk_div vddd vss div4"
+            echo "Cload clk_div vss {4f*cscale}"
+            echo ".tran 1p $tstop 0 1p"
+            echo ".meas tran held max v(clk_div) from=0 to=$(awk -v p="$p" 'BEGIN { print 0.5e-9 + 3.75 * p }')"
+            echo ".meas tran t1 when v(clk_div)={vdd/2} rise=2"
+            echo ".meas tran t2 when v(clk_div)={vdd/2} rise=4"
+            echo ".meas tran high when v(clk_div)={vdd/2} fall=2"
+            local from to
+            from=$(awk -v p="$p" -v n="$cycles" 'BEGIN { print 0.5e-9 + (n - 15) * p }')
+            to=$(awk -v p="$p" -v n="$cycles" 'BEGIN { print 0.5e-9 + (n - 7) * p }')
+            echo ".meas tran isupply avg i(Vdut) from=$from to=$to"
+            echo ".meas tran low min v(clk_div) from=$from to=$to"
+            echo ".meas tran top max v(clk_div) from=$from to=$to"
+            deck_tail
+        } > "$dir/div4_$freq.sp"
+        simulate "div4_$freq" "$tstop"
+        log=$dir/div4_$freq.log
+        local t1 t2 high
+        t1=$(value t1 "$log"); t2=$(value t2 "$log"); high=$(value high "$log")
+        figure "div4_fout_mhz_at_$freq" "$(awk -v a="$t1" -v b="$t2" 'BEGIN { print 2e-6 / (b - a) }')"
+        figure "div4_duty_pct_at_$freq" "$(awk -v a="$t1" -v b="$t2" -v h="$high" 'BEGIN { print 100 * (h - a) / ((b - a) / 2) }')"
+        figure "div4_swing_pct_at_$freq" "$(awk -v lo="$(value low "$log")" -v hi="$(value top "$log")" -v v="$vdd" 'BEGIN { print 100 * (hi - lo) / v }')"
+        figure "div4_power_uw_at_$freq" "$(awk -v i="$(value isupply "$log")" -v v="$vdd" 'BEGIN { print -i * v * 1e6 }')"
+        figure "div4_reset_high_mv_at_$freq" "$(awk -v a="$(value held "$log")" 'BEGIN { print a * 1e3 }')"
+    done
 }
 
 case $block in
@@ -267,3 +387,4 @@ case $block in
     div4) div4_bench ;;
     *) fail "unknown block" ;;
 esac
+[[ ! -e $dir/failed ]] || exit 1

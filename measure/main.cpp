@@ -1,6 +1,7 @@
 #include "dline.h"
 #include "edges.h"
 #include "error.h"
+#include "flights.h"
 #include "loop.h"
 #include "spacing.h"
 #include "waveform.h"
@@ -186,6 +187,30 @@ void run_dline(const Arguments& arguments)
     print_value("margin_least_pct", result.margin_least_pct, "%.3f");
 }
 
+int band_of(const Arguments& arguments)
+{
+    const double band = arguments.number_or("band", 0);
+    if (band < 0 || band >= band_count || std::floor(band) != band)
+        throw MeasureError("--band must be a whole number from 0 to " +
+                           std::to_string(band_count - 1));
+    return static_cast<int>(band);
+}
+
+void run_flights(const Arguments& arguments)
+{
+    const int band = band_of(arguments);
+    const auto wave = read_waveform(arguments.file, arguments.number("end"));
+    const double threshold = arguments.number("threshold");
+    const auto launch = signal_edges(wave, arguments.text("launch"), threshold, Edge::rising);
+    const auto arrival = signal_edges(wave, arguments.text("arrival"), threshold, Edge::rising);
+    const auto& control = wave.signal(arguments.text("control"));
+
+    const auto flights = measure_flights(wave.time(), control, launch, arrival,
+                                         arguments.number_or("from", wave.time().front()));
+    for (const auto& flight : flights)
+        std::printf("%d %.4f %.3f\n", band, flight.control, flight.delay() * 1e12);
+}
+
 const std::map<std::string, Command>& commands()
 {
     static const std::map<std::string, Command> table = {
@@ -193,6 +218,8 @@ const std::map<std::string, Command>& commands()
         {"loop", {{"ref", "fb", "threshold", "release", "end", "window", "band"}, {}, run_loop}},
         {"spacing", {{"taps", "threshold", "from", "end"}, {}, run_spacing}},
         {"dline", {{"vsearch", "vlow", "vhigh"}, {}, run_dline}},
+        {"flights", {{"launch", "arrival", "control", "threshold", "end", "from", "band"}, {},
+                     run_flights}},
     };
     return table;
 }
@@ -202,7 +229,9 @@ const char* usage =
     "       cuatro_measure loop FILE --ref S --fb S --threshold V --release T0 --end T"
     " [--window 16] [--band 2e-12]\n"
     "       cuatro_measure spacing FILE --taps S,S,... --threshold V --from T1 --end T\n"
-    "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2\n";
+    "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2\n"
+    "       cuatro_measure flights FILE --launch S --arrival S --control S --threshold V --end T"
+    " [--from T1] [--band B]\n";
 
 }
 

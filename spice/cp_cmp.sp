@@ -7,8 +7,8 @@ Nb nb vref tail vss nmos_slvt l=20n nfin=2 $ matches na
 * loads with cross-coupled pair for hysteresis
 Npda na na vdd vdd pmos_lvt l=20n nfin=2 $ diode load
 Npdb nb nb vdd vdd pmos_lvt l=20n nfin=2 $ diode load
-Npxa na nb vdd vdd pmos_lvt l=20n nfin=3 $ 3 to 2 on the diode sets the hysteresis
-Npxb nb na vdd vdd pmos_lvt l=20n nfin=3 $ 3 to 2 on the diode sets the hysteresis
+Npxa na nb vdd vdd pmos_lvt l=20n nfin=4 $ 4 to 2 on the diode sets the hysteresis
+Npxb nb na vdd vdd pmos_lvt l=20n nfin=4 $ 4 to 2 on the diode sets the hysteresis
 
 * output stage
 Npma ma na vdd vdd pmos_lvt l=20n nfin=2 $ copies na branch

@@ -1,31 +1,28 @@
 .subckt cp_core gup gdn vbp_cp vbn_cp vc vdd vss
 * switch drivers
-Nu1 gupb gup vss vss nmos_lvt l=20n nfin=3 $ 3 fins: under 10 ps into the switch gate
-Npu1 gupb gup vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: under 10 ps into the switch gate
-Nu2 gupd gupb vss vss nmos_lvt l=20n nfin=3 $ same edge for the steering partner
-Npu2 gupd gupb vdd vdd pmos_lvt l=20n nfin=3 $ same edge for the steering partner
-Nd1 gdnb gdn vss vss nmos_lvt l=20n nfin=3 $ 3 fins: under 10 ps into the switch gate
-Npd1 gdnb gdn vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: under 10 ps into the switch gate
-Nd2 gdnd gdnb vss vss nmos_lvt l=20n nfin=3 $ same edge for the steering partner
-Npd2 gdnd gdnb vdd vdd pmos_lvt l=20n nfin=3 $ same edge for the steering partner
+* the off switches take gup and gdn directly, so a short pulse still crosses the pair
+Nu1 gupb gup vss vss nmos_lvt l=20n nfin=6 $ 6 fins: fanout near 3 into the switch
+Npu1 gupb gup vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: fanout near 3 into the switch
+Nd1 gdnb gdn vss vss nmos_lvt l=20n nfin=6 $ 6 fins: fanout near 3 into the switch
+Npd1 gdnb gdn vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: fanout near 3 into the switch
 
 * source steered between vc and the buffer
-Npsrc sp vbp_cp vdd vdd pmos_lvt l=20n nfin=40 $ eight times the replica
-Npon sp gupb vc vdd pmos_slvt l=20n nfin=16 $ slvt: about 60 mv drop at the window edge
-Npoff sp gupd vbuf vdd pmos_slvt l=20n nfin=16 $ matches npon
+Npsrc sp vbp_cp vdd vdd pmos_lvt l=20n nfin=80 $ eight times the replica, weak inversion for headroom at the window edge
+Npon sp gupb vc vdd pmos_slvt l=20n nfin=16 $ slvt: about 50 mv drop at the window edge
+Npoff sp gup vbuf vdd pmos_slvt l=20n nfin=16 $ matches npon
 
 * sink steered between vc and the buffer
-Nsnk sn vbn_cp vss vss nmos_lvt l=20n nfin=40 $ eight times the replica
-Non sn gdnb vc vss nmos_slvt l=20n nfin=16 $ slvt: about 60 mv drop at the window edge
-Noff sn gdnd vbuf vss nmos_slvt l=20n nfin=16 $ matches non
+Nsnk sn vbn_cp vss vss nmos_lvt l=20n nfin=80 $ eight times the replica, weak inversion for headroom at the window edge
+Non sn gdnb vc vss nmos_slvt l=20n nfin=16 $ slvt: about 50 mv drop at the window edge
+Noff sn gdn vbuf vss nmos_slvt l=20n nfin=16 $ matches non
 
 * unity-gain buffer, both input pairs for the full window
-Nbt tn vbn_cp vss vss nmos_lvt l=20n nfin=4 $ about 13 ua tail
+Nbt tn vbn_cp vss vss nmos_lvt l=20n nfin=4 $ a twentieth of the core current
 Nba la vc tn vss nmos_slvt l=20n nfin=4 $ upper part of the window
 Nbb vbuf vbuf tn vss nmos_slvt l=20n nfin=4 $ matches nba
 Npla la la vdd vdd pmos_lvt l=20n nfin=4 $ mirror load
 Nplb vbuf la vdd vdd pmos_lvt l=20n nfin=4 $ mirror load
-Npbt tp vbp_cp vdd vdd pmos_lvt l=20n nfin=4 $ about 13 ua tail
+Npbt tp vbp_cp vdd vdd pmos_lvt l=20n nfin=4 $ a twentieth of the core current
 Npba lb vc tp vdd pmos_slvt l=20n nfin=4 $ lower part of the window
 Npbb vbuf vbuf tp vdd pmos_slvt l=20n nfin=4 $ matches npba
 Nla lb lb vss vss nmos_lvt l=20n nfin=4 $ mirror load
@@ -33,9 +30,7 @@ Nlb vbuf lb vss vss nmos_lvt l=20n nfin=4 $ mirror load
 Cbuf vbuf vss {300f*cscale}
 
 Cw_gupb gupb vss {0.15f*wire*cscale}
-Cw_gupd gupd vss {0.15f*wire*cscale}
 Cw_gdnb gdnb vss {0.15f*wire*cscale}
-Cw_gdnd gdnd vss {0.15f*wire*cscale}
 Cw_sp sp vss {0.15f*wire*cscale}
 Cw_sn sn vss {0.15f*wire*cscale}
 Cw_vc vc vss {0.15f*wire*cscale}

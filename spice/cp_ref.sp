@@ -23,7 +23,7 @@ Npi4 phi1b phi1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
 Ntop top phi1 x vss nmos_slvt l=20n nfin=4 $ 4 fins: settles cref well inside phi1
 Nptop top phi1b x vdd pmos_slvt l=20n nfin=4 $ 4 fins: settles cref well inside phi1
 Ndis top phi2 vss vss nmos_lvt l=20n nfin=2 $ full vgs, settles in phi2
-Cref top vss {38f*cscale}
+Cref top vss {43f*cscale}
 Cx x vss {80f*cscale}
 
 * servo holds x at vref

@@ -5,7 +5,7 @@ xflop vss vdd ph0b freeze s mode modeb SDFHx1_ASAP7_75t_R
 Nq1 mode modeb vss vss nmos_lvt l=20n nfin=1 $ minimum logic
 Npq1 mode modeb vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
 
-* to delay for the low mode, eight rvt inverters
+* dn delayed by To for the low mode
 Nt1 dn1 dn vss vss nmos_rvt l=20n nfin=1 $ rvt: slow on purpose
 Npt1 dn1 dn vdd vdd pmos_rvt l=20n nfin=1 $ rvt: slow on purpose
 Nt2 dn2 dn1 vss vss nmos_rvt l=20n nfin=1 $ rvt: slow on purpose
@@ -23,27 +23,33 @@ Npt7 dn7 dn6 vdd vdd pmos_rvt l=20n nfin=1 $ rvt: slow on purpose
 Nt8 dnd dn7 vss vss nmos_rvt l=20n nfin=1 $ rvt: slow on purpose
 Npt8 dnd dn7 vdd vdd pmos_rvt l=20n nfin=1 $ rvt: slow on purpose
 
-* gup = up and (dnb or modeb)
-Nu1 gupb up u1 vss nmos_lvt l=20n nfin=2 $ series stack, doubled
-Nu2 u1 dnb vss vss nmos_lvt l=20n nfin=2 $ series stack, doubled
+* up pass = up and (dnb or modeb)
+Nu1 gupb up u1 vss nmos_lvt l=20n nfin=4 $ series stack, doubled
+Nu2 u1 dnb vss vss nmos_lvt l=20n nfin=4 $ series stack, doubled
 Nu3 u1 modeb vss vss nmos_lvt l=20n nfin=2 $ static mode input
-Npu1 gupb up vdd vdd pmos_lvt l=20n nfin=1 $ single device
-Npu2 gupb dnb u2 vdd pmos_lvt l=20n nfin=2 $ series stack, doubled
+Npu1 gupb up vdd vdd pmos_lvt l=20n nfin=2 $ single device
+Npu2 gupb dnb u2 vdd pmos_lvt l=20n nfin=4 $ series stack, doubled
 Npu3 u2 modeb vdd vdd pmos_lvt l=20n nfin=2 $ static mode input
-Nu4 gup gupb vss vss nmos_lvt l=20n nfin=2 $ drives one inverter in the core
-Npu4 gup gupb vdd vdd pmos_lvt l=20n nfin=2 $ drives one inverter in the core
+Nu4 gup gupb vss vss nmos_lvt l=20n nfin=6 $ drives the off switch and the core inverter
+Npu4 gup gupb vdd vdd pmos_lvt l=20n nfin=6 $ drives the off switch and the core inverter
 
-* gdn, active low = not (mode and dn and upb, or modeb and dnd)
-Nd1 gdn dn d1 vss nmos_lvt l=20n nfin=3 $ three in series, tripled
-Nd2 d1 upb d2 vss nmos_lvt l=20n nfin=3 $ three in series, tripled
-Nd3 d2 mode vss vss nmos_lvt l=20n nfin=3 $ static mode input
-Nd4 gdn dnd d3 vss nmos_lvt l=20n nfin=2 $ series pair, doubled
-Nd5 d3 modeb vss vss nmos_lvt l=20n nfin=2 $ static mode input
-Npd1 d4 dn vdd vdd pmos_lvt l=20n nfin=2 $ parallel group
-Npd2 d4 upb vdd vdd pmos_lvt l=20n nfin=2 $ parallel group
-Npd3 d4 mode vdd vdd pmos_lvt l=20n nfin=2 $ parallel group
-Npd4 gdn dnd d4 vdd pmos_lvt l=20n nfin=2 $ parallel group
-Npd5 gdn modeb d4 vdd pmos_lvt l=20n nfin=2 $ parallel group
+* dn pass = mode and dn and upb, or modeb and dnd
+Nd1 dpb dn d1 vss nmos_lvt l=20n nfin=6 $ three in series, widened
+Nd2 d1 upb d2 vss nmos_lvt l=20n nfin=6 $ three in series, widened
+Nd3 d2 mode vss vss nmos_lvt l=20n nfin=6 $ static mode input
+Nd4 dpb dnd d3 vss nmos_lvt l=20n nfin=4 $ series pair, doubled
+Nd5 d3 modeb vss vss nmos_lvt l=20n nfin=4 $ static mode input
+Npd1 d4 dn vdd vdd pmos_lvt l=20n nfin=4 $ parallel group
+Npd2 d4 upb vdd vdd pmos_lvt l=20n nfin=4 $ parallel group
+Npd3 d4 mode vdd vdd pmos_lvt l=20n nfin=4 $ parallel group
+Npd4 dpb dnd d4 vdd pmos_lvt l=20n nfin=4 $ parallel group
+Npd5 dpb modeb d4 vdd pmos_lvt l=20n nfin=4 $ parallel group
+
+* two inverters keep the complex gate lightly loaded
+Nd6 dp dpb vss vss nmos_lvt l=20n nfin=3 $ fanout near 3
+Npd6 dp dpb vdd vdd pmos_lvt l=20n nfin=3 $ fanout near 3
+Nd7 gdn dp vss vss nmos_lvt l=20n nfin=6 $ drives the off switch and the core inverter
+Npd7 gdn dp vdd vdd pmos_lvt l=20n nfin=6 $ drives the off switch and the core inverter
 
 Cw_ph0b ph0b vss {0.15f*wire*cscale}
 Cw_mode mode vss {0.15f*wire*cscale}
@@ -64,5 +70,7 @@ Cw_d1 d1 vss {0.15f*wire*cscale}
 Cw_d2 d2 vss {0.15f*wire*cscale}
 Cw_d3 d3 vss {0.15f*wire*cscale}
 Cw_d4 d4 vss {0.15f*wire*cscale}
+Cw_dpb dpb vss {0.15f*wire*cscale}
+Cw_dp dp vss {0.15f*wire*cscale}
 Cw_gdn gdn vss {0.15f*wire*cscale}
 .ends

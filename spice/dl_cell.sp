@@ -28,13 +28,31 @@ Nknn outn outp vss vss nmos_lvt l=40n nfin=1 $ 1 fin at 2l: holds the pair witho
 Ntgn outp runb lvl vss nmos_lvt l=20n nfin=1 $ 1 fin: the keeper completes the swing
 Ntgp outp run lvl vdd pmos_lvt l=20n nfin=1 $ 1 fin: the keeper completes the swing
 
-* band capacitors, on while their bit is high
-Nc1p t1 outp t1 vdd pmos_lvt l=280n nfin=4 $ 4 fins at 280n: 0.30 of the band-0 load
-Nc2p t2 outp t2 vdd pmos_lvt l=365n nfin=4 $ 4 fins at 365n: 0.39 of the band-0 load
-Nc3p t3 outp t3 vdd pmos_lvt l=480n nfin=4 $ 4 fins at 480n: 0.51 of the band-0 load
-Nc1n t1 outn t1 vdd pmos_lvt l=280n nfin=4 $ 4 fins at 280n: 0.30 of the band-0 load
-Nc2n t2 outn t2 vdd pmos_lvt l=365n nfin=4 $ 4 fins at 365n: 0.39 of the band-0 load
-Nc3n t3 outn t3 vdd pmos_lvt l=480n nfin=4 $ 4 fins at 480n: 0.51 of the band-0 load
+* band capacitors: a switch onto the gates of a long dummy inverter, parked at vdd while the bit is low
+Nsw1p outp t1 c1p vss nmos_lvt l=20n nfin=2 $ 2 fins: switch well under the stage resistance
+Npark1p c1p t1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
+Ncn1p d1p c1p vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.30 of the band-0 load with its pair
+Ncp1p d1p c1p vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.30 of the band-0 load with its pair
+Nsw2p outp t2 c2p vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
+Npark2p c2p t2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
+Ncn2p d2p c2p vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.39 of the band-0 load with its pair
+Ncp2p d2p c2p vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.39 of the band-0 load with its pair
+Nsw3p outp t3 c3p vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
+Npark3p c3p t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
+Ncn3p d3p c3p vss vss nmos_lvt l=200n nfin=5 $ 5 fins at 200n: 0.51 of the band-0 load with its pair
+Ncp3p d3p c3p vdd vdd pmos_lvt l=200n nfin=5 $ 5 fins at 200n: 0.51 of the band-0 load with its pair
+Nsw1n outn t1 c1n vss nmos_lvt l=20n nfin=2 $ 2 fins: switch well under the stage resistance
+Npark1n c1n t1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
+Ncn1n d1n c1n vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.30 of the band-0 load with its pair
+Ncp1n d1n c1n vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.30 of the band-0 load with its pair
+Nsw2n outn t2 c2n vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
+Npark2n c2n t2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
+Ncn2n d2n c2n vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.39 of the band-0 load with its pair
+Ncp2n d2n c2n vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.39 of the band-0 load with its pair
+Nsw3n outn t3 c3n vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
+Npark3n c3n t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
+Ncn3n d3n c3n vss vss nmos_lvt l=200n nfin=5 $ 5 fins at 200n: 0.51 of the band-0 load with its pair
+Ncp3n d3n c3n vdd vdd pmos_lvt l=200n nfin=5 $ 5 fins at 200n: 0.51 of the band-0 load with its pair
 
 Cw_runb runb vss {0.15f*wire*cscale}
 Cw_head head vss {0.15f*wire*cscale}
@@ -45,4 +63,16 @@ Cw_xn xn vss {0.15f*wire*cscale}
 Cw_yn yn vss {0.15f*wire*cscale}
 Cw_outp outp vss {0.15f*wire*cscale}
 Cw_outn outn vss {0.15f*wire*cscale}
+Cw_c1p c1p vss {0.15f*wire*cscale}
+Cw_d1p d1p vss {0.15f*wire*cscale}
+Cw_c2p c2p vss {0.15f*wire*cscale}
+Cw_d2p d2p vss {0.15f*wire*cscale}
+Cw_c3p c3p vss {0.15f*wire*cscale}
+Cw_d3p d3p vss {0.15f*wire*cscale}
+Cw_c1n c1n vss {0.15f*wire*cscale}
+Cw_d1n d1n vss {0.15f*wire*cscale}
+Cw_c2n c2n vss {0.15f*wire*cscale}
+Cw_d2n d2n vss {0.15f*wire*cscale}
+Cw_c3n c3n vss {0.15f*wire*cscale}
+Cw_d3n d3n vss {0.15f*wire*cscale}
 .ends

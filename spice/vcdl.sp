@@ -159,6 +159,9 @@ Cw_smp_ph8 smp_ph8 vss {0.15f*wire*cscale}
 Cw_smp_phn8 smp_phn8 vss {0.15f*wire*cscale}
 Cw_bo_phn8 bo_phn8 vss {0.15f*wire*cscale}
 Cw_bol_phn8 bol_phn8 vss {0.15f*wire*cscale}
+Cw_pb0 pb0 vss {0.15f*wire*cscale}
+Cw_pb3 pb3 vss {0.15f*wire*cscale}
+Cw_pb8 pb8 vss {0.15f*wire*cscale}
 Cw_dc_ph8 dc_ph8 vss {0.15f*wire*cscale}
 Cw_dc_phn8 dc_phn8 vss {0.15f*wire*cscale}
 .ends

@@ -1,8 +1,8 @@
 .subckt vref_gen en vref vsearch vdd vss
-Rtop vdd vsearch {9k*rscale}
-Rmid vsearch vref {8.5k*rscale}
-Rbot vref foot {17.3k*rscale}
-Nfoot foot en vss vss nmos_lvt l=20n nfin=16 $ 16 fins: about 200 ohm, taken off rbot
+Rtop vdd vsearch {4.5k*rscale}
+Rmid vsearch vref {4.25k*rscale}
+Rbot vref foot {8.58k*rscale}
+Nfoot foot en vss vss nmos_lvt l=20n nfin=32 $ 32 fins: about 170 ohm, taken off rbot
 
 * kickback filter
 Cvref vref vss {100f*cscale}

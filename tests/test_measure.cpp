@@ -1,6 +1,7 @@
 #include "dline.h"
 #include "edges.h"
 #include "error.h"
+#include "flights.h"
 #include "loop.h"
 #include "spacing.h"
 #include "waveform.h"
@@ -194,6 +195,15 @@ void check_tool_passes(const std::string& arguments, const std::string& expected
     check_equal(code, 0, "exit code of: " + arguments + " (" + errors + ")");
     check(output.find(expected_line + "\n") != std::string::npos,
           "line '" + expected_line + "' from: " + arguments);
+}
+
+void check_tool_prints(const std::string& arguments, const std::string& expected)
+{
+    std::string output;
+    std::string errors;
+    const int code = run_tool(arguments, output, errors);
+    check_equal(code, 0, "exit code of: " + arguments + " (" + errors + ")");
+    check(output == expected, "output of: " + arguments + "\n" + output);
 }
 
 // edges
@@ -752,6 +762,137 @@ void test_tool_rejects_tables()
     check_tool_fails(dline("dline_good.txt", "--vsearch 0.55 --vlow 0.12"));
 }
 
+// flights
+
+struct FlightCase {
+    std::vector<double> launch;
+    std::vector<double> arrival;
+    std::vector<double> control;
+};
+
+// ph0 is high for 300 ps and ph8 for 200 ps, so falling edges would give delays 100 ps short.
+// vc holds 0.3 V up to 1 ns and then rises by 0.1 V/ns. The last launch is still in the line at the end.
+const double flight_end = 3600 * ps;
+
+FlightCase flight_case()
+{
+    FlightCase flights;
+    flights.launch = {200 * ps, 800 * ps, 1400 * ps, 2000 * ps, 2600 * ps, 3200 * ps};
+    const double delays[] = {450, 500, 550, 600, 650};
+    for (size_t k = 0; k < 5; ++k)
+        flights.arrival.push_back(flights.launch[k] + delays[k] * ps);
+    flights.control = {0.3, 0.309, 0.3675, 0.43, 0.4925};
+    return flights;
+}
+
+std::string write_flight_case(const FlightCase& flights)
+{
+    std::vector<double> launch_fall;
+    std::vector<double> arrival_fall;
+    for (double t : flights.launch)
+        launch_fall.push_back(t + 300 * ps);
+    for (double t : flights.arrival)
+        arrival_fall.push_back(t + 200 * ps);
+
+    Trace control;
+    control.name = "vc";
+    control.time = {0, 1000 * ps, flight_end};
+    control.value = {0.3, 0.3, 0.56};
+
+    const auto path = scratch_file("flights.txt");
+    write_table(path, {clock_trace("ph0", flights.launch, launch_fall),
+                       clock_trace("ph8", flights.arrival, arrival_fall), control},
+                flight_end);
+    return path;
+}
+
+void test_flights_time_average()
+{
+    const std::vector<double> time = {0, 1, 3, 4, 8};
+    const std::vector<double> value = {0, 2, 2, 6, 6};
+
+    check_near(time_average(time, value, 1, 3), 2, 1e-12, "flat segment");
+    check_near(time_average(time, value, 0.5, 1.5), 1.75, 1e-12, "across a sample");
+    check_near(time_average(time, value, 2, 6), 4.5, 1e-12, "over a ramp");
+    check_near(time_average(time, value, 0, 8), 33.0 / 8, 1e-12, "whole record");
+    check_throws([&] { time_average(time, value, 3, 9); }, "window past the record");
+    check_throws([&] { time_average(time, value, 3, 3); }, "empty window");
+}
+
+void test_flights_pairing()
+{
+    const std::vector<double> launch = {1, 3, 5, 7};
+
+    const auto one_short = pair_flights(launch, {2.5, 4.5, 6.5});
+    check_equal(one_short.size(), 3, "flight still in the line is dropped");
+    check_near(one_short.at(2).delay(), 1.5, 1e-12, "third flight");
+
+    const auto long_flights = pair_flights(launch, {4, 6, 8, 10});
+    check_near(long_flights.at(0).delay(), 3, 1e-12, "flight longer than the launch spacing");
+
+    check_throws([&] { pair_flights(launch, {2.5, 4.5}); }, "two launches without arrival");
+    check_throws([&] { pair_flights(launch, {2, 4, 6, 8, 9}); }, "more arrivals than launches");
+    check_throws([&] { pair_flights(launch, {0.5, 4, 6, 8}); }, "arrival ahead of its launch");
+    check_throws([&] { pair_flights(launch, {2, 3, 6}); }, "arrival on its launch");
+}
+
+void test_flights_from_file()
+{
+    const auto flights = flight_case();
+    const auto path = write_flight_case(flights);
+
+    const auto wave = read_waveform(path, flight_end);
+    const auto launch = crossings(wave.time(), wave.signal("ph0"), vdd / 2, Edge::rising);
+    const auto arrival = crossings(wave.time(), wave.signal("ph8"), vdd / 2, Edge::rising);
+    const auto found = measure_flights(wave.time(), wave.signal("vc"), launch, arrival, 0);
+    check_equal(found.size(), 5, "flights");
+    for (size_t k = 0; k < found.size() && k < flights.arrival.size(); ++k) {
+        const auto label = "flight " + std::to_string(k + 1);
+        check_near(found[k].delay(), flights.arrival[k] - flights.launch[k], 0.001 * ps,
+                   label + " delay");
+        check_near(found[k].control, flights.control[k], 1e-6, label + " vc");
+    }
+
+    const auto later = measure_flights(wave.time(), wave.signal("vc"), launch, arrival, 2000 * ps);
+    check_equal(later.size(), 2, "flights launched at or after 2 ns");
+    check_throws([&] { measure_flights(wave.time(), wave.signal("vc"), launch, arrival, 2700 * ps); },
+                 "no flight after the last complete one");
+
+    const auto command = "flights '" + path + "' --launch ph0 --arrival ph8 --control vc "
+                         "--threshold 0.35 --end 3.6e-9";
+    check_tool_prints(command,
+                      "0 0.3000 450.000\n0 0.3090 500.000\n0 0.3675 550.000\n"
+                      "0 0.4300 600.000\n0 0.4925 650.000\n");
+    check_tool_prints(command + " --from 2e-9 --band 3", "3 0.4300 600.000\n3 0.4925 650.000\n");
+    check_tool_fails("flights '" + path + "' --launch ph8 --arrival ph0 --control vc "
+                     "--threshold 0.35 --end 3.6e-9");
+    check_tool_fails(command + " --from 2.7e-9");
+    check_tool_fails(command + " --band 4");
+    check_tool_fails(command + " --band 1.5");
+    check_tool_fails(command + " --control vd");
+}
+
+void test_tool_rejects_flights()
+{
+    const auto flights = [](const std::string& name, const std::string& more = "") {
+        return "flights '" + case_file(name) + "' --launch ph0 --arrival ph8 --control vc "
+               "--threshold 0.35 --end 2e-9" + more;
+    };
+    check_tool_prints(flights("flights_one_short.txt"), "0 0.4000 500.000\n0 0.4000 500.000\n");
+    check_tool_prints(flights("flights_one_short.txt", " --from 0.5e-9 --band 2"),
+                      "2 0.4000 500.000\n");
+
+    const char* broken[] = {
+        "flights_arrival_first.txt", "flights_two_short.txt", "flights_cut_before_end.txt",
+        "flights_garbled.txt",       "wave_good.txt",         "wave_cut_mid_row.txt",
+        "wave_empty.txt",            "absent.txt",
+    };
+    for (const char* name : broken)
+        check_tool_fails(flights(name));
+    check_tool_fails(flights("flights_one_short.txt", " --end 2.1e-9"));
+    check_tool_fails(flights("flights_one_short.txt", " --falling"));
+}
+
 struct Test {
     const char* name;
     void (*body)();
@@ -781,6 +922,10 @@ const Test tests[] = {
     {"dline interpolates", test_dline_interpolates},
     {"dline failures", test_dline_failures},
     {"tool rejects tables", test_tool_rejects_tables},
+    {"flights time average", test_flights_time_average},
+    {"flights pairing", test_flights_pairing},
+    {"flights from a file", test_flights_from_file},
+    {"tool rejects flights", test_tool_rejects_flights},
 };
 
 }
