@@ -50,7 +50,7 @@ check: test
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-loop dline pump pfd retime div4 clockout: measure
+loop dline pump pfd retime div4 clockout kick: measure
 	signoff sim signoff/cuatro.toml $@ --corner $(CORNER)
 
 behavioural: measure

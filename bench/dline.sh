@@ -21,7 +21,6 @@ cat > "$dir/vsearch.sp" <<DECK
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 $(bench_supplies)
-$(bench_cells)
 $(bench_control en 1 0)
 xvref en vref vsearch vdd 0 vref_gen
 .control
@@ -38,12 +37,11 @@ vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch
 # one transient a band: vc held at vsearch while the line fills, then swept over the window.
 # band 0 fills at 1200 MHz so that the hold also gives the line's supply current there.
 band_deck() {
-  local band=$1 supplies controls cells options
+  local band=$1 supplies controls options
   supplies=$(bench_supplies)
-  cells=$(bench_cells)
   options=$(bench_options)
   controls=$(band_controls "$band"; bench_control run 1 0; bench_control lvl 0 0)
-  awk -v band="$band" -v supplies="$supplies" -v controls="$controls" -v cells="$cells" -v options="$options" -v vdd="$vdd" -v vsearch="$vsearch" \
+  awk -v band="$band" -v supplies="$supplies" -v controls="$controls" -v options="$options" -v vdd="$vdd" -v vsearch="$vsearch" \
       -v vlow="$vlow" -v vhigh="$vhigh" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" -v root="$root" '
   BEGIN {
     period = 500e-12 * 1.3 ^ band
@@ -60,11 +58,11 @@ band_deck() {
     vbottom = vlow - 0.08
 
     # reference, 15 ps edges
-    ref = sprintf("0 %g %.6e %g", vdd, start, vdd)
+    ref = sprintf("0 0 %.6e 0", start)
     t = start
     while (t < ramp_end) {
       p = (t < hold_end) ? fill_period : period
-      ref = ref sprintf(" %.6e %g %.6e 0 %.6e 0 %.6e %g", t + 1e-12, vdd, t + 16e-12, t + p / 2, t + p / 2 + 15e-12, vdd)
+      ref = ref sprintf(" %.6e 0 %.6e %g %.6e %g %.6e 0", t + 1e-12, t + 16e-12, vdd, t + p / 2, vdd, t + p / 2 + 15e-12)
       t += p
     }
 
@@ -72,10 +70,10 @@ band_deck() {
     printf ".include \"%s\"\n.include \"%s\"\n.include \"%s/spice/vcdl.sp\"\n\n", header, netlist, root
     print supplies
     print "vdd_line vline 0 {vdd}"
-    print cells
     print ""
     printf "vsrc_ref src_ref 0 pwl(%s)\n", ref
-    print "xdrv_ref src_ref ref vbench 0 bench_inv"
+    print "rdrv_ref src_ref ref 150"
+    print "croute_ref ref 0 {1f*cscale}"
     printf "vsrc_vc vc 0 pwl(0 %g %.6e %g %.6e %g %.6e %g)\n", vsearch, hold_end, vsearch, top_time, vtop, ramp_end, vbottom
     print ""
     print "xref ref refp refn refd vdd 0 ref_buf"
@@ -137,8 +135,8 @@ for band in 0 1 2 3; do
   fi
 done
 
-# swept rows are the flights from the top of the sweep. The hold row is the last flight before
-# them that reads vsearch, since a swept flight can read it too on the way down.
+# The table holds the swept flights only, since the hold runs at another reference period and
+# its flight does not line up with the sweep. The hold flight gives band 0's delay at vsearch.
 for band in 0 1 2 3; do
   deck=$dir/band$band.sp
   flights=("$measure_tool" flights "$dir/band$band.dat" --launch ph0 --arrival ph8 --control vc
@@ -150,7 +148,8 @@ for band in 0 1 2 3; do
   search_row=$(head -n "$hold_count" <<< "$late_rows" |
     awk -v v="$vsearch" '$2 == sprintf("%.4f", v) { row = $0 } END { if (row == "") exit 1; print row }') ||
     fail "band $band: no flight inside the vsearch hold"
-  printf '%s\n%s\n' "$search_row" "$swept_rows" | sort -k2,2g >> "$table"
+  echo "$swept_rows" | sort -k2,2g >> "$table"
+  [ "$band" != 0 ] || band0_search_delay=$(awk '{ print $3 }' <<< "$search_row")
 done
 
 line_current=$(spice_value "$dir/band0.log" line_current) || fail "no line current"
@@ -160,6 +159,6 @@ line_current=$(spice_value "$dir/band0.log" line_current) || fail "no line curre
 cat "$dir/measure.txt"
 
 echo "vsearch_v = $vsearch"
-awk -v v="$vsearch" '$1 == "0" && $2 == sprintf("%.4f", v) { print "band0_search_delay_ps = " $3; found = 1 }
-  END { exit !found }' "$table" || fail "no band 0 row at vsearch"
+echo "band0_search_delay_ps = $band0_search_delay"
 echo "line_power_mw = $(calc "-($line_current) * $vdd * 1e3")"
+echo "cpu_s = $(cat "$dir"/band[0-3].log | awk '/Total analysis time/ { total += $NF } END { print total }')"

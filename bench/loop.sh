@@ -24,16 +24,15 @@ cat > "$dir/loop.sp" <<DECK
 .include "$root/spice/cuatro_delay.sp"
 .param period=$period
 
-$(bench_supplies)
-$(bench_cells)
+$(bench_supplies ramp)
 $(bench_reference ref)
 $(bench_control en 1 0)
-$(bench_control rst_n 1 2n)
+$(bench_control rst_n 1 2e-9)
 $(bench_control run 1 0)
 $(bench_control lvl 1 0)
 $(bench_control freeze 0 0)
-$(bench_control start 0 $release)
-$(bench_control hold 1 $release)
+$(bench_control start 1 $release)
+$(bench_control hold 0 $release)
 $(band_controls "$band")
 
 xdut ref en rst_n start hold run lvl t1 t2 t3 freeze x4 clk_div sign win_in win_out harm
@@ -41,19 +40,27 @@ xdut ref en rst_n start hold run lvl t1 t2 t3 freeze x4 clk_div sign win_in win_
 $(bench_loads)
 
 $(bench_options)
-.tran 1p $stop 0 2p
+.tran 1p $stop 0 5p uic
 .meas tran supply_a avg i(vdd_ip) from=$(calc "$stop-16*$period") to=$stop
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $dir/loop.txt v(ph0) v(ph8) v(vc)
+wrdata $dir/loop.txt v(ph0) v(ph8) v(vc) v(xdut.start_r)
 quit
 .endc
 .end
 DECK
 
 run_spice "$dir/loop.sp" "$dir/loop.log"
+
+# the detector must have been released once, after the hold, or the figures mean nothing
+"$measure" edges "$dir/loop.txt" --signal xdut.start_r --threshold "$(calc "$vdd/2")" --end "$stop" > "$dir/start_r.edges"
+if ! awk -v release="$release" '$1 == "edges" { count = $3 } $1 == "edge_0" { first = $3 }
+    END { exit !(count == 1 && first > release) }' "$dir/start_r.edges"; then
+  echo "the detector was not released once after $release s, see $dir/start_r.edges" >&2
+  exit 1
+fi
 
 # figures
 "$measure" loop "$dir/loop.txt" --ref ph0 --fb ph8 --threshold "$(calc "$vdd/2")" \
@@ -62,3 +69,4 @@ grep -E '^(settle_cycles|start_error_ps|static_phase_ps|ripple_pp_ps|settled|cyc
 supply=$(spice_value "$dir/loop.log" supply_a)
 echo "power_mw = $(calc "-1000*$supply*$vdd")"
 echo "band = $band"
+echo "cpu_s = $(awk '/Total analysis time/ { print $NF; exit }' "$dir/loop.log")"

@@ -1,6 +1,7 @@
 .subckt vref_gen en vref vsearch vdd vss
-Rtop vdd vsearch {4.5k*rscale}
-Rmid vsearch vref {4.25k*rscale}
+* 17.5k string: vsearch at 0.65 vdd, 5% above the fastest delay of a band; vref at vdd/2
+Rtop vdd vsearch {6.12k*rscale}
+Rmid vsearch vref {2.63k*rscale}
 Rbot vref foot {8.58k*rscale}
 Nfoot foot en vss vss nmos_lvt l=20n nfin=32 $ 32 fins: about 170 ohm, taken off rbot
 

@@ -8,7 +8,9 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Kit cells driving the IP's inputs.** With the reference from a kit INVx2 and the controls from kit BUFx2 cells, ngspice crawled (over three minutes for 2 ns) or stopped within the first edges, often with exit code 0 and no error line, so a run could end short without a word. The same decks ran with a plain inverter of the INVx2's own devices (two 3-fin nmos_rvt and two 3-fin pmos_rvt) but without the cell's extracted wiring. Benches now drive the reference and every control through that bench inverter. Kit cells stay where they are loads inside the IP.
 
-**Trap integration.** Even with the operating point solved, trap integration stopped with a time step too small (the trouble node was ref), and so did gear at the default reltol. Every deck now uses gear with reltol = 1e-4 and a 1 Gohm shunt on each node, and each bench checks that its run reached its end time.
+**Integration method and solver.** Even with the operating point solved, trap integration stopped with a time step too small, and so did gear with the default sparse solver at a 5 ps maximum step, in some runs with no message but "run simulation(s) aborted" and exit code 0. The nodes named were ref, the lvl control and a kit driver's drain, all on pass gates. Every transient deck now runs gear with the KLU solver, reltol = 1e-4, abstol = 0.1 nA, gmin = 0.1 nS and a 1 Gohm shunt on each node, and each bench checks from its waveform file that the run reached its end time. The reference pin also carries 1 fF for its route, since with 0.15 fF alone the solver failed on that node.
+
+**Operating point of the whole loop.** Gmin stepping, source stepping and the transient fallback all failed on the whole loop, which holds TSPC flops, latches and high-impedance bias nodes. The loop deck starts with uic and ramps both supplies from zero over 200 ps, and releases the loop only after twelve reference cycles, by which time vc_preset has pulled vc to vsearch and cp_ref has settled.
 
 **vbp collapse in dl_bias.** With a one-fin pmos diode, vbp fell to 0.07 V and its replica went into triode. vbp is now taken through an nmos replica into a two-fin diode, and the cell's starving pmos devices have six fins.
 
@@ -41,5 +43,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 **Preset too slow.** The 140 kohm string of vref_gen left about 27 kohm behind vsearch, a time constant near 7 ns on the loop capacitor. The string is now about 17.5 kohm, and the preset takes six reference cycles at tt.
 
 ## Benches
+
+**start and hold swapped in the loop deck.** The loop deck first gave start and hold the opposite levels, so the detector ran from power-up with vc free and the preset closed at the intended release. The runs stalled at that moment. The levels were corrected (start low and hold high until the release), and the deck now checks from the waveform that the release happened.
 
 **Decks ran twice.** ngspice in batch mode with run in a .control block simulated the deck twice. Every .control block now ends with quit.

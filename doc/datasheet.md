@@ -1,0 +1,69 @@
+# cuatro-delay datasheet
+
+cuatro-delay locks an eight-stage delay line to one period of the reference and gives eight phases spaced by T/8, with a x4 clock built from them. This revision is pre-layout and first-cut. Every figure here comes from the schematic in ngspice (ASAP7 BSIM-CMG models, 0.15 fF on every local net) unless it says otherwise, and names the bench and corner that made it. The behavioural loop is named as such; the C++ loop model is not built yet.
+
+## Operation
+
+At power-up the reference runs through the line with Vc held at vsearch by vc_preset and the detector held in reset. After release, retime lets start through to the PFD on the ph0 falling edge that follows the first ph0 rising edge, so that each ph0 edge is compared with the ph8 edge launched one period earlier. The pump then moves Vc until ph8 lands on the next ph0 edge. vsearch sits near the fast end of each band, so the loop always approaches lock from a line that is too fast and pulls Vc down.
+
+The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches a capacitor onto both outputs of every stage, and each band is 1.30 times slower than the one before at the same Vc. In this revision the band comes from the bench, since the control logic is not built yet: the loop bench picks the slowest band whose delay at vsearch is shorter than the period, as the band search will.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ref | in | reference clock, 600 to 1200 MHz |
+| en | in | enables the bias string and the pump reference |
+| rst_n | in | resets div4, low active |
+| start | in | releases the detector (retimed inside) |
+| hold | in | holds Vc at vsearch |
+| run, lvl | in | stage 1 gate for the search race (retimed to ph0 inside) |
+| t1, t2, t3 | in | band code, thermometer |
+| freeze | in | holds the pump's steering mode (lock) |
+| ph0 to ph7 | out | the eight phases, ph8 the line's end |
+| x4 | out | x4 clock |
+| clk_div | out | reference divided by four, for the logic |
+| sign, win_in, win_out, harm | out | search and lock samples from retime |
+| vc | analog | control voltage on the loop capacitor |
+
+## Loop at the typical corner
+
+LOOP_TABLE
+
+## Delay line at the typical corner
+
+DLINE_TABLE
+
+## Blocks
+
+| Block | Figure | Value | Run |
+|---|---|---|---|
+| ref_buf | refp to refn skew, worst edge | 0.10 ps tt, 0.24 ps ss, 0.12 ps ff | clockout bench |
+| ref_buf | power at 1200 MHz | 0.005 mW tt | clockout bench |
+| edge_comb, out_buf | x4 duty | 49.98% tt, 49.87% ss, 49.89% ff | clockout bench, ideal-edged phases |
+| edge_comb, out_buf | x4 edge spacing error against T/8 | 0.04 ps tt, 0.27 ps ss, 0.23 ps ff | clockout bench, ideal-edged phases |
+| edge_comb, out_buf | power at 4.8 GHz out | 0.007 and 0.022 mW tt | clockout bench |
+| pfd | reset delay t_rst | 26.9 ps tt, 38.1 ps ss, 20.0 ps ff | pfd bench |
+| pfd | UP minus DN width against error, gain over ±20 ps | 1.054 tt, 1.084 ss, 1.038 ff | pfd bench |
+| pfd | input asymmetry | 0.05 ps tt | pfd bench |
+| retime | narrow window edges against ph0 | −28.5 / +22.5 ps tt, −19.5 / +16.5 ps ff | retime bench, 3 ps sweep steps |
+| retime | wide window edges against ph0 | −58.5 / +70.5 ps tt, −40.5 / +49.5 ps ff | retime bench, 3 ps sweep steps |
+| retime | start_r after the ph0 falling edge | 46.3 ps tt | retime bench |
+| retime | sign at D = 0.9T, 1.2T, 1.6T | 1, 0, 0, held | retime bench, tt and ff |
+| retime | harm at D = T and 2T | 0 and 1 | retime bench, tt and ff |
+| div4 | output at 1200 MHz in | 300 MHz, duty 50.1 to 50.3% | div4 bench, tt, ss, ff |
+| charge pump | Icp at 1200 MHz | 130 µA tt, 110 µA ss | pump bench |
+| charge pump | worst \|Iup − Idn\| over the window | 11.3% of Icp tt, 20.5% ss | pump bench |
+| charge pump | dead zone, s high / s low | 12 ps / 0 ps tt | pump bench |
+| charge pump | cp_ref settling from en | 8 reference cycles tt | pump bench |
+| cp_cmp | hysteresis | 42 mV tt | hand-run DC deck |
+
+The pump figures were measured before vsearch moved from 0.743 vdd to 0.65 vdd, which changes none of them but the preset time. The pump misses three of its own targets (|Iup − Idn| at most 5%, each current within 5% over the window, dead zone at most 4 ps at ss); they bear on the static phase and gain rows, which are open.
+
+## CPU time
+
+CPU_TABLE
+
+## Not run in this revision
+
+The loop and the delay line have run at tt only; ss and ff run in CI. No mismatch run, no jitter estimate, no crossing of corners, no run with wire = 2 and no model comparison exists yet, so the datasheet gives no spacing, jitter or margin-under-doubled-wire figures.
