@@ -4,22 +4,42 @@ calc() {
   awk "BEGIN { printf \"%.9g\", $1 }"
 }
 
-# ngspice must exit 0, log no error and reach its end time (checked by the measurement's --end)
+# Solver settings tried in turn. On this kit a deck that stops with a time step too small under
+# one setting often runs under another, and which one fails changes from deck to deck.
+solver_settings=(
+  "method=trap klu reltol=1e-4 rshunt=1e9"
+  "method=gear klu reltol=1e-4 abstol=1e-10 gmin=1e-10 rshunt=1e9"
+  "method=gear reltol=1e-4 rshunt=1e9"
+)
+
+bench_options() {
+  echo ".options ${solver_settings[0]}"
+}
+
+spice_faults() {
+  grep -E -i '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|undefined parameter' "$1"
+}
+
+# ngspice must exit 0 and log no fault under one of the settings, and every measure must succeed.
+# Each failed attempt keeps its log as LOG.N. The run's end time is checked from its waveforms.
 run_spice() {
-  local deck=$1 log=$2
-  if ! (cd "$(dirname "$deck")" && ngspice -b "$deck" > "$log" 2>&1); then
-    echo "ngspice failed on $deck, see $log" >&2
-    return 1
-  fi
-  if grep -E -i -q '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|undefined parameter' "$log"; then
-    echo "ngspice reported a fault in $log:" >&2
-    grep -E -i '^(error|fatal)|aborted|timestep too small|no such vector|undefined parameter' "$log" | head -3 >&2
-    return 1
-  fi
-  if grep -E -q 'measurement .* failed|failed!' "$log"; then
-    echo "a measurement failed in $log" >&2
-    return 1
-  fi
+  local deck=$1 log=$2 attempt=0 setting
+  for setting in "${solver_settings[@]}"; do
+    attempt=$((attempt + 1))
+    sed -i "s/^\.options .*/.options $setting/" "$deck"
+    if (cd "$(dirname "$deck")" && ngspice -b "$deck" > "$log" 2>&1) && ! spice_faults "$log" > /dev/null; then
+      if grep -E -q 'measurement .* failed|failed!' "$log"; then
+        echo "a measurement failed in $log" >&2
+        return 1
+      fi
+      [ "$attempt" = 1 ] || echo "$deck ran with .options $setting" >&2
+      return 0
+    fi
+    cp "$log" "$log.$attempt"
+  done
+  echo "ngspice failed on $deck under every solver setting, see $log.1 to $log.$attempt:" >&2
+  spice_faults "$log" | head -3 >&2
+  return 1
 }
 
 # value of a .meas result in a log
@@ -47,13 +67,6 @@ vdd_bench vbench 0 $level
 LINES
 }
 
-# Gear integration with the KLU solver, reltol 1e-4, abstol and gmin of 0.1 nA and 0.1 nS, and
-# a 1 Gohm shunt on every node. Trap, and gear with the default solver and tolerances, stopped
-# with a time step too small on this kit, sometimes with no message at all. The shunt (0.7 nA at
-# most) gives the idle gate nodes a path at DC. KLU is for transients only: it breaks .noise.
-bench_options() {
-  echo ".options method=gear klu reltol=1e-4 abstol=1e-10 gmin=1e-10 rshunt=1e9"
-}
 
 # Reference and controls come from sources with 15 ps edges through a source resistance, and
 # the reference pin carries 1 fF for its route. With a kit inverter or buffer, or an inverter of
