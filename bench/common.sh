@@ -20,6 +20,15 @@ spice_faults() {
   grep -E -i '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|undefined parameter' "$1"
 }
 
+# one ngspice run, its user and system CPU seconds written to LOG.cpu
+spice_timed() {
+  local deck=$1 log=$2 status TIMEFORMAT=%3U+%3S
+  { time (cd "$(dirname "$deck")" && ngspice -b "$deck" > "$log" 2>&1); } 2> "$log.time"
+  status=$?
+  awk -F+ '{ printf "%.1f\n", $1 + $2 }' "$log.time" > "$log.cpu"
+  return $status
+}
+
 # ngspice must exit 0 and log no fault under one of the settings, and every measure must succeed.
 # Each failed attempt keeps its log as LOG.N. The run's end time is checked from its waveforms.
 run_spice() {
@@ -27,7 +36,7 @@ run_spice() {
   for setting in "${solver_settings[@]}"; do
     attempt=$((attempt + 1))
     sed -i "s/^\.options .*/.options $setting/" "$deck"
-    if (cd "$(dirname "$deck")" && ngspice -b "$deck" > "$log" 2>&1) && ! spice_faults "$log" > /dev/null; then
+    if spice_timed "$deck" "$log" && ! spice_faults "$log" > /dev/null; then
       if grep -E -q 'measurement .* failed|failed!' "$log"; then
         echo "a measurement failed in $log" >&2
         return 1
@@ -118,15 +127,11 @@ xload_harm 0 vbench harm load_harmy INVx1_ASAP7_75t_R
 LINES
 }
 
-# line alone at vsearch, reference slow enough that one edge at a time runs through it
-line_delay_deck() {
-  local band=$1 root=$PWD
-  cat <<DECK
-* line delay at vsearch, band $band
-.include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
-.include "$root/spice/vcdl.sp"
-.param period=3n
+# the line at vsearch in one band, driven as in the IP and loaded by edge_comb, out_buf and
+# the buffered taps' next stages
+line_at_vsearch() {
+  local band=$1
+  cat <<LINES
 $(bench_supplies)
 $(bench_reference ref)
 $(band_controls "$band")
@@ -144,6 +149,19 @@ cload_x4 x4 0 {5f*cscale}
 xload_pb0 0 vbench pb0 load_pb0y INVx2_ASAP7_75t_R
 xload_pb3 0 vbench pb3 load_pb3y INVx2_ASAP7_75t_R
 xload_pb8 0 vbench pb8 load_pb8y INVx2_ASAP7_75t_R
+LINES
+}
+
+# line alone at vsearch, reference slow enough that one edge at a time runs through it
+line_delay_deck() {
+  local band=$1 root=$PWD
+  cat <<DECK
+* line delay at vsearch, band $band
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$root/spice/vcdl.sp"
+.param period=3n
+$(line_at_vsearch "$band")
 $(bench_options)
 .tran 1p 8n 0 5p
 .control

@@ -69,4 +69,4 @@ grep -E '^(settle_cycles|start_error_ps|static_phase_ps|ripple_pp_ps|settled|cyc
 supply=$(spice_value "$dir/loop.log" supply_a)
 echo "power_mw = $(calc "-1000*$supply*$vdd")"
 echo "band = $band"
-echo "cpu_s = $(awk '/Total analysis time/ { print $NF; exit }' "$dir/loop.log")"
+echo "cpu_s = $(cat "$dir/loop.log.cpu")"

@@ -20,20 +20,18 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn on this kit), from the run named beside it. doc/datasheet.md gives the block figures and the CPU times.
+This revision holds every block as first-cut transistors, but no row of the specification is met yet. The whole transistor loop does not yet run to its end in ngspice: at tt it stops with a time step too small on the reference pin under each of the three solver settings that the benches try (CI run of this revision). The behavioural loop locks. doc/datasheet.md gives each block's own figures and the runs that made them, and doc/failures.md the failures met on the way.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Transistor loop, cycles to settle within 2 ps (tt, 1200 MHz) | at most 32 | RESULT_SETTLE | `signoff sim signoff/cuatro.toml loop --corner tt` |
-| Initial error removed by the loop | at least 40 ps | RESULT_START | same run |
-| Static phase error of ph8 | at most 10 ps | RESULT_STATIC | same run |
-| Control ripple on ph8, peak to peak | at most 3 ps | RESULT_RIPPLE | same run |
-| Supply power at 1200 MHz | at most 12 mW | RESULT_POWER | same run |
-| Lowest reference reached (slowest band) | at most 600 MHz | RESULT_FMIN | `signoff sim signoff/cuatro.toml dline --corner tt` |
-| Highest reference reached (fastest band) | at least 1200 MHz | RESULT_FMAX | same run |
-| Least overlap of adjacent bands | at least 10% | RESULT_OVERLAP | same run |
+| Behavioural loop, cycles to settle within 2 ps (1200 MHz) | at most 32 on transistors | 8 | `make behavioural`, behavioural blocks |
+| Behavioural loop, static phase error | at most 10 ps on transistors | 0.39 ps | same run |
+| Line delay at vsearch, bands 0, 1, 2 (tt) | | 613.7, 802.9, 1037.3 ps | loop bench band search, CI run, schematic |
+| Line delay at vsearch, band 0 (ss) | under 833 ps for 1200 MHz | 913.1 ps | same, ss |
+| Transistor loop at tt, settling, static phase, ripple, power | see signoff/pending | not measured | loop bench stops early |
+| Range and band overlap | see signoff/pending | not measured | dline bench: tt over its time limit, ff loses flights |
 
-The other rows of the specification (loop gain, cold start and relock from the model, phase spacing, random jitter, the logic and its flow) are not built yet. They stand in signoff/pending with their reasons, and CI prints that list.
+The rows not met and the parts not built (loop gain, cold start and relock from the model, phase spacing, random jitter, the logic and its flow, and the four faults) stand in signoff/pending with their reasons, and CI prints that list.
 
 ## Commands
 

@@ -28,17 +28,23 @@ The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches
 
 ## Loop at the typical corner
 
-LOOP_TABLE
+The whole loop on transistors (bench/loop.sh) has not yet run to its end. Its deck starts with uic, ramps the supplies, holds Vc at vsearch for twelve reference cycles and then releases the loop for 44 cycles. At tt the band search picked band 1 (802.9 ps at vsearch against 833 ps), and the transient then stopped with a time step too small on the reference pin at 5.1, 14.3 and 6.0 ns under the three solver settings in turn (CI run of this revision). At ss no band is faster than the period at vsearch (band 0 is 913.1 ps), and at ff the band search's own line decks stop on the same pin. The behavioural loop (bench/loop_behavioural.cir, behavioural blocks with g = 0.39) settles within 2 ps in 8 cycles from 137 ps and holds 0.39 ps of static phase error, as plotted in doc/plots/lock_behavioural.png.
 
 ## Delay line at the typical corner
 
-DLINE_TABLE
+| Band | Delay at vsearch, tt | Run |
+|---|---|---|
+| 0 | 613.7 ps | loop bench band search, CI run, tt |
+| 1 | 802.9 ps | same |
+| 2 | 1037.3 ps | same |
+
+Hand-run line decks of the same line with the earlier ref_buf (a pass gate in place of the resistor match) and vsearch at 0.52 V gave 594.7, 779.8, 1010.3 and 1303.7 ps for the four bands at vsearch, steps of 1.31, 1.30 and 1.29. A swept table of that earlier revision at tt (dline bench, before its flights were split from the hold) gave a highest reference of 1723 MHz, a lowest of 426 MHz and a least overlap of 61%, with fast-side margins of only 1.6% at vsearch = 0.52 V, which is why vsearch moved to 0.65 vdd. The delay falls steeply at low Vc and flattens near the top of the window, so Kdl/T is uneven over the window: dl_bias's shaping is not done. The dline bench of this revision did not finish at tt within CI's 20-minute limit, so no figure of it is given.
 
 ## Blocks
 
 | Block | Figure | Value | Run |
 |---|---|---|---|
-| ref_buf | refp to refn skew, worst edge | 0.10 ps tt, 0.24 ps ss, 0.12 ps ff | clockout bench |
+| ref_buf | refp to refn skew, worst edge | 0.10 ps tt | clockout bench (ss and ff not rerun since the input became a resistor match) |
 | ref_buf | power at 1200 MHz | 0.005 mW tt | clockout bench |
 | edge_comb, out_buf | x4 duty | 49.98% tt, 49.87% ss, 49.89% ff | clockout bench, ideal-edged phases |
 | edge_comb, out_buf | x4 edge spacing error against T/8 | 0.04 ps tt, 0.27 ps ss, 0.23 ps ff | clockout bench, ideal-edged phases |
@@ -62,7 +68,14 @@ The pump figures were measured before vsearch moved from 0.743 vdd to 0.65 vdd, 
 
 ## CPU time
 
-CPU_TABLE
+| Run | CPU time | Note |
+|---|---|---|
+| one kick transient, 20 kicks on ph4, 40 cycles at 1200 MHz, tt | 9.6 min | bench/kick.sh, earlier bench drivers, whole signoff sim |
+| loop bench, tt | not measured | no run reached its end; CI spent 23 minutes of wall time on the loop and line benches together |
+| dline bench, tt | over 20 min of wall time | passed CI's limit after solver retries |
+| behavioural loop | 6.2 to 6.8 s | `make behavioural` |
+
+The loop deck holds 1339 transistors, 69 of the kit cells with their extracted wiring among them, and advanced at about 20 to 30 s of CPU per simulated ns at a 5 ps maximum step. The 46.7 ns run is therefore about 20 minutes a corner, under the 30 minutes that would call for the two-run form, which is not prepared yet.
 
 ## Not run in this revision
 

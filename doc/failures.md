@@ -6,9 +6,9 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Band capacitors that broke the operating point.** The first band capacitors were pmos devices with source, drain and body tied to the band bit. Gmin and source stepping failed with singular-matrix warnings on their internal nodes, and with uic and a supply ramp the transients crawled or stopped. An nmos gate capacitor behind a switch converged but gave steps of only 1.09, because the switch passes no more than about 0.45 V, where that gate is barely inverted. Each band capacitor is now a switch onto the gates of a long dummy inverter (l = 200 nm), with a one-fin pmos that parks the idle gate node at vdd, so that no device has its source and drain on one net. The bands at vsearch then measured 595, 780, 1010 and 1304 ps at tt (steps of 1.31, 1.30 and 1.29; hand-run line decks, schematic).
 
-**Kit cells driving the IP's inputs.** With the reference from a kit INVx2 and the controls from kit BUFx2 cells, ngspice crawled (over three minutes for 2 ns) or stopped within the first edges, often with exit code 0 and no error line, so a run could end short without a word. The same decks ran with a plain inverter of the INVx2's own devices (two 3-fin nmos_rvt and two 3-fin pmos_rvt) but without the cell's extracted wiring. Benches now drive the reference and every control through that bench inverter. Kit cells stay where they are loads inside the IP.
+**Drivers at the IP's pins.** With the reference from a kit INVx2 and the controls from kit BUFx2 cells, ngspice crawled (over three minutes for 2 ns) or stopped within the first edges, often with exit code 0 and no error line, so a run could end short without a word. An inverter of the INVx2's own devices without the cell's extracted wiring did no better on the reference pin. The benches now feed the reference from a source with 15 ps edges through 150 ohm, with 1 fF for its route, and every control through 1 kohm with a 15 ps edge. The always-on pass gate at ref_buf's input, on which the solver failed most often, became an 8 kohm resistor that matches the delay of the true side's first inverter (refp to refn skew 0.10 ps at tt, clockout bench).
 
-**Integration method and solver.** Even with the operating point solved, trap integration stopped with a time step too small, and so did gear with the default sparse solver at a 5 ps maximum step, in some runs with no message but "run simulation(s) aborted" and exit code 0. The nodes named were ref, the lvl control and a kit driver's drain, all on pass gates. Every transient deck now runs gear with the KLU solver, reltol = 1e-4, abstol = 0.1 nA, gmin = 0.1 nS and a 1 Gohm shunt on each node, and each bench checks from its waveform file that the run reached its end time. The reference pin also carries 1 fF for its route, since with 0.15 fF alone the solver failed on that node.
+**Integration method and solver.** Even with the operating point solved, runs stopped with a time step too small under trap, under gear with the sparse solver at a 5 ps maximum step, and under gear with KLU, in some runs with no message but "run simulation(s) aborted" and exit code 0. The nodes named were ref, the lvl control and a driver's drain, all at the pins. Which setting failed changed from deck to deck, so every bench deck now runs under a list of solver settings in turn (trap with KLU first, then gear with KLU and looser gmin and abstol, then gear with the sparse solver, each with reltol = 1e-4 and a 1 Gohm shunt on each node) and fails only when all of them fail. Each failed attempt keeps its log, and each bench checks from its waveform file that the run reached its end time.
 
 **Operating point of the whole loop.** Gmin stepping, source stepping and the transient fallback all failed on the whole loop, which holds TSPC flops, latches and high-impedance bias nodes. The loop deck starts with uic and ramps both supplies from zero over 200 ps, and releases the loop only after twelve reference cycles, by which time vc_preset has pulled vc to vsearch and cp_ref has settled.
 
@@ -16,7 +16,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 ## Clock outputs
 
-**refp and refn skew.** With a symmetric 2/2-fin pass gate, refn ran up to 1.5 ps ahead of refp, mostly on its falling edge. A 2-fin nmos with a 1-fin pmos in the pass gate brought the skew to 0.1 ps.
+**refp and refn skew.** With a symmetric 2/2-fin pass gate, refn ran up to 1.5 ps ahead of refp, mostly on its falling edge. A 2-fin nmos with a 1-fin pmos in the pass gate brought the skew to 0.1 ps. The pass gate later gave way to an 8 kohm resistor of the same skew (see the drivers at the pins).
 
 **x4 duty.** The end of each x4 pulse was faster than its start through the rotated NAND4 stacks, giving 49.4% duty and 1.3 ps of edge spacing error (2.3 ps at ss). Nine pmos fins in out_buf's last stage, against eight, gave 49.98% and 0.04 ps.
 
