@@ -17,9 +17,9 @@ Nla da da vss vss nmos_slvt l=20n nfin=4 $ slvt load keeps the pair out of triod
 Nlb vbn_cp da vss vss nmos_slvt l=20n nfin=4 $ matches nla
 
 * dominant pole with a zero
-Rz vbn_cp vbz {10k*rscale}
-Cb vbz vss {200f*cscale}
-Cd d vss {20f*cscale}
+Rz vbn_cp vbz {10k*rscale} $ 10k with cb: dominant pole of the bias loop
+Cb vbz vss {200f*cscale} $ 200f with rz: dominant pole of the bias loop
+Cd d vss {20f*cscale} $ 20f: holds the replica drain against switch kicks
 
 Cw_pb pb vss {0.15f*wire*cscale}
 Cw_tp tp vss {0.15f*wire*cscale}

@@ -15,9 +15,9 @@ Npla da da vdd vdd pmos_slvt l=20n nfin=4 $ slvt load keeps the pair out of trio
 Nplb vbp_cp da vdd vdd pmos_slvt l=20n nfin=4 $ matches npla
 
 * dominant pole with a zero
-Rz vbp_cp vbz {10k*rscale}
-Cb vbz vdd {200f*cscale}
-Cd d vss {20f*cscale}
+Rz vbp_cp vbz {10k*rscale} $ 10k with cb: dominant pole of the bias loop
+Cb vbz vdd {200f*cscale} $ 200f with rz: dominant pole of the bias loop
+Cd d vss {20f*cscale} $ 20f: holds the replica drain against switch kicks
 
 Cw_tn tn vss {0.15f*wire*cscale}
 Cw_d d vss {0.15f*wire*cscale}

@@ -27,7 +27,7 @@ Npba lb vc tp vdd pmos_slvt l=20n nfin=4 $ lower part of the window
 Npbb vbuf vbuf tp vdd pmos_slvt l=20n nfin=4 $ matches npba
 Nla lb lb vss vss nmos_lvt l=20n nfin=4 $ mirror load
 Nlb vbuf lb vss vss nmos_lvt l=20n nfin=4 $ mirror load
-Cbuf vbuf vss {300f*cscale}
+Cbuf vbuf vss {300f*cscale} $ 300f: the held drain rides through a pulse
 
 Cw_gupb gupb vss {0.15f*wire*cscale}
 Cw_gdnb gdnb vss {0.15f*wire*cscale}

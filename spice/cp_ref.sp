@@ -23,8 +23,8 @@ Npi4 phi1b phi1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
 Ntop top phi1 x vss nmos_slvt l=20n nfin=4 $ 4 fins: settles cref well inside phi1
 Nptop top phi1b x vdd pmos_slvt l=20n nfin=4 $ 4 fins: settles cref well inside phi1
 Ndis top phi2 vss vss nmos_lvt l=20n nfin=2 $ full vgs, settles in phi2
-Cref top vss {43f*cscale}
-Cx x vss {80f*cscale}
+Cref top vss {43f*cscale} $ 43f: with n = 8 gives n cref near 0.34 pF
+Cx x vss {80f*cscale} $ 80f: smooths the switched charge into the servo
 
 * servo holds x at vref
 Nen foot en vss vss nmos_lvt l=20n nfin=4 $ off while disabled, carries both tails
@@ -32,20 +32,20 @@ Nta sa vref foot vss nmos_lvt l=20n nfin=2 $ split tail, about 8 ua
 Ntb sb vref foot vss nmos_lvt l=20n nfin=2 $ split tail, about 8 ua
 Na da x sa vss nmos_slvt l=20n nfin=2 $ slvt: headroom at vdd/2 common mode
 Nb vg vref sb vss nmos_slvt l=20n nfin=2 $ matches na
-Rdeg sa sb {40k*rscale}
+Rdeg sa sb {40k*rscale} $ 40k: degenerates the servo pair
 Npla da da vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
 Nplb vg da vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
 Npoff vg en vdd vdd pmos_lvt l=20n nfin=1 $ holds the source off while disabled
 
 * zero near the pole at x
-Rz vg vgz {18k*rscale}
-Cg vgz vdd {120f*cscale}
+Rz vg vgz {18k*rscale} $ 18k with cg: compensation zero of the servo
+Cg vgz vdd {120f*cscale} $ 120f: dominant pole of the servo
 
 * source into x and its copy
 Np1 x vg vdd vdd pmos_lvt l=40n nfin=2 $ strong inversion keeps the gain to x low
 Np2 iref vg vdd vdd pmos_lvt l=40n nfin=2 $ same as np1, vds within 50 mv
 Nd iref iref vss vss nmos_lvt l=40n nfin=8 $ master of every bias copy
-Cir iref vss {20f*cscale}
+Cir iref vss {20f*cscale} $ 20f: quiets iref for the mirrors
 
 Cw_refdb refdb vss {0.15f*wire*cscale}
 Cw_refdd refdd vss {0.15f*wire*cscale}

@@ -14,8 +14,8 @@ Nrep vbp vbn vss vss nmos_lvt l=40n nfin=1 $ 1 fin at 2l: copies the nmos curren
 Npdp vbp vbp vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins at 2l: a third of each cell starving device
 
 * the stages kick both bias nets through their starving gates
-Cdn vbn vss {20f*cscale}
-Cdp vbp vdd {20f*cscale}
+Cdn vbn vss {20f*cscale} $ 20f: the stages kick vbn through their starving gates
+Cdp vbp vdd {20f*cscale} $ 20f: the stages kick vbp through their starving gates
 
 Cw_src src vss {0.15f*wire*cscale}
 Cw_g1 g1 vss {0.15f*wire*cscale}
