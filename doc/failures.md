@@ -8,7 +8,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Drivers at the IP's pins.** With the reference from a kit INVx2 and the controls from kit BUFx2 cells, ngspice crawled (over three minutes for 2 ns) or stopped within the first edges, often with exit code 0 and no error line, so a run could end short without a word. An inverter of the INVx2's own devices without the cell's extracted wiring did no better on the reference pin. The benches now feed the reference from a source with 15 ps edges through 150 ohm, with 1 fF for its route, and every control through 1 kohm with a 15 ps edge. The always-on pass gate at ref_buf's input, on which the solver failed most often, became an 8 kohm resistor that matches the delay of the true side's first inverter (refp to refn skew 0.10 ps at tt, clockout bench).
 
-**Integration method and solver.** Even with the operating point solved, runs stopped with a time step too small under trap, under gear with the sparse solver at a 5 ps maximum step, and under gear with KLU, in some runs with no message but "run simulation(s) aborted" and exit code 0. The nodes named were ref, the lvl control and a driver's drain, all at the pins. Which setting failed changed from deck to deck, so every bench deck now runs under a list of solver settings in turn (trap with KLU first, then gear with KLU and looser gmin and abstol, then gear with the sparse solver, each with reltol = 1e-4 and a 1 Gohm shunt on each node) and fails only when all of them fail. Each failed attempt keeps its log, and each bench checks from its waveform file that the run reached its end time.
+**Integration method and solver.** Even with the operating point solved, runs stopped with a time step too small under trap, under gear with the sparse solver at a 5 ps maximum step, and under gear with KLU, in some runs with no message but "run simulation(s) aborted" and exit code 0. The nodes named were ref, the lvl control and a driver's drain, all at the pins. Which setting failed changed from deck to deck, so every bench deck now runs under a list of solver settings in turn (trap with KLU first, then gear with KLU and looser gmin and abstol, then gear with the sparse solver, each with reltol = 1e-4 and a 1 Gohm shunt on each node) and fails only when all of them fail. Each failed attempt keeps its log, and each bench checks from its waveform file that the run reached its end time. This is not yet enough for the whole loop: at tt it stopped under all three settings. Two hand runs of the same tt loop deck to 7 ns, one with the reference fed through 1 mohm in place of 150 ohm and one with ref_buf's resistor match shorted, both ran past the 5.1 ns where trap with KLU had stopped, which points at the reference pin and its RC. That is the first lead for the next revision.
 
 **Operating point of the whole loop.** Gmin stepping, source stepping and the transient fallback all failed on the whole loop, which holds TSPC flops, latches and high-impedance bias nodes. The loop deck starts with uic and ramps both supplies from zero over 200 ps, and releases the loop only after twelve reference cycles, by which time vc_preset has pulled vc to vsearch and cp_ref has settled.
 
