@@ -29,7 +29,7 @@ This revision holds every block as first-cut transistors, but no row of the spec
 | Line delay at vsearch, bands 0, 1, 2 (tt) | | 613.7, 802.9, 1037.3 ps | loop bench band search, CI run, schematic |
 | Line delay at vsearch, band 0 (ss) | under 833 ps for 1200 MHz | 913.1 ps | same, ss |
 | Transistor loop at tt, settling, static phase, ripple, power | see signoff/pending | not measured | loop bench stops early |
-| Range and band overlap | see signoff/pending | not measured | dline bench: tt over its time limit, ff loses flights |
+| Lowest and highest reference, least band overlap (tt) | at most 600 MHz, at least 1200 MHz, at least 10% | 427 MHz, 1722 MHz, 60.4% | dline bench, CI run of this revision, schematic; ss and ff give no figure yet |
 
 The rows not met and the parts not built (loop gain, cold start and relock from the model, phase spacing, random jitter, the logic and its flow, and the four faults) stand in signoff/pending with their reasons, and CI prints that list.
 

@@ -38,7 +38,7 @@ The whole loop on transistors (bench/loop.sh) has not yet run to its end. Its de
 | 1 | 802.9 ps | same |
 | 2 | 1037.3 ps | same |
 
-Hand-run line decks of the same line with the earlier ref_buf (a pass gate in place of the resistor match) and vsearch at 0.52 V gave 594.7, 779.8, 1010.3 and 1303.7 ps for the four bands at vsearch, steps of 1.31, 1.30 and 1.29. A swept table of that earlier revision at tt (dline bench, before its flights were split from the hold) gave a highest reference of 1723 MHz, a lowest of 426 MHz and a least overlap of 61%, with fast-side margins of only 1.6% at vsearch = 0.52 V, which is why vsearch moved to 0.65 vdd. The delay falls steeply at low Vc and flattens near the top of the window, so Kdl/T is uneven over the window: dl_bias's shaping is not done. The dline bench of this revision did not finish at tt within CI's 20-minute limit, so no figure of it is given.
+Hand-run line decks of the same line with the earlier ref_buf (a pass gate in place of the resistor match) and vsearch at 0.52 V gave 594.7, 779.8, 1010.3 and 1303.7 ps for the four bands at vsearch, steps of 1.31, 1.30 and 1.29. A swept table of that earlier revision at tt (dline bench, before its flights were split from the hold) gave a highest reference of 1723 MHz, a lowest of 426 MHz and a least overlap of 61%, with fast-side margins of only 1.6% at vsearch = 0.52 V, which is why vsearch moved to 0.65 vdd. The delay falls steeply at low Vc and flattens near the top of the window, so Kdl/T is uneven over the window: dl_bias's shaping is not done. The dline bench of this revision at tt (CI run on a clean clone, schematic) gives a lowest reference of 427 MHz, a highest of 1722 MHz, a least overlap of 60.4%, a least search margin of 4.1%, band 0 at 614.9 ps at vsearch and 0.17 mW for the line at 1200 MHz, in 1090 s of CPU. At ss and ff it loses flights inside the vsearch hold and gives no figure.
 
 ## Blocks
 
@@ -72,7 +72,7 @@ The pump figures were measured before vsearch moved from 0.743 vdd to 0.65 vdd, 
 |---|---|---|
 | one kick transient, 20 kicks on ph4, 40 cycles at 1200 MHz, tt | 9.6 min | bench/kick.sh, earlier bench drivers, whole signoff sim |
 | loop bench, tt | not measured | no run reached its end; CI spent 23 minutes of wall time on the loop and line benches together |
-| dline bench, tt | over 20 min of wall time | passed CI's limit after solver retries |
+| dline bench, tt | 1090 s | CI run on a clean clone, one retry on band 3 |
 | behavioural loop | 6.2 to 6.8 s | `make behavioural` |
 
 The loop deck holds 1339 transistors, 69 of the kit cells with their extracted wiring among them, and advanced at about 20 to 30 s of CPU per simulated ns at a 5 ps maximum step. The 46.7 ns run is therefore about 20 minutes a corner, under the 30 minutes that would call for the two-run form, which is not prepared yet.
