@@ -64,7 +64,7 @@ Hand-run line decks of the same line with the earlier ref_buf (a pass gate in pl
 | charge pump | cp_ref settling from en | 8 reference cycles tt | pump bench |
 | cp_cmp | hysteresis | 42 mV tt | hand-run DC deck |
 
-The pump figures were measured before vsearch moved from 0.743 vdd to 0.65 vdd, which changes none of them but the preset time. The pump misses three of its own targets (|Iup − Idn| at most 5%, each current within 5% over the window, dead zone at most 4 ps at ss); they bear on the static phase and gain rows, which are open.
+The block figures in this table come from each block bench run once on the schematic while the block was designed. They were not rerun on the final revision of the benches, whose drivers and solver settings changed afterwards (see the failure notes); the block netlists they measured are the committed ones except where a row says otherwise. The pump figures were measured before vsearch moved from 0.743 vdd to 0.65 vdd, which changes none of them but the preset time. The pump misses three of its own targets (|Iup − Idn| at most 5%, each current within 5% over the window, dead zone at most 4 ps at ss); they bear on the static phase and gain rows, which are open.
 
 ## CPU time
 
