@@ -53,6 +53,12 @@ check: test
 loop dline pump pfd retime div4 clockout kick: measure
 	signoff sim signoff/cuatro.toml $@ --corner $(CORNER)
 
+# lock transient of the last `make loop` run (needs matplotlib)
+LOOP_RUN = build/signoff/cuatro.sim.loop/spec/loop/$(CORNER)
+plots:
+	python3 bench/plot_lock.py $(LOOP_RUN)/loop.txt ph0 ph8 $$(cat $(LOOP_RUN)/release_s) \
+	  doc/plots/lock_$(CORNER).png "transistor loop, $(CORNER), 1200 MHz (loop bench, schematic)"
+
 behavioural: measure
 	@mkdir -p $(BEHAVIOURAL)
 	cp bench/loop_behavioural.cir $(BEHAVIOURAL)/

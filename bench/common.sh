@@ -4,16 +4,10 @@ calc() {
   awk "BEGIN { printf \"%.9g\", $1 }"
 }
 
-# Solver settings tried in turn. On this kit a deck that stops with a time step too small under
-# one setting often runs under another, and which one fails changes from deck to deck.
-solver_settings=(
-  "method=trap klu reltol=1e-4 rshunt=1e9"
-  "method=gear klu reltol=1e-4 abstol=1e-10 gmin=1e-10 rshunt=1e9"
-  "method=gear reltol=1e-4 rshunt=1e9"
-)
-
+# One solver setting for every deck, with default tolerances. The kit needs a maximum step of 1 ps
+# or less in any deck with more than a few cells, so every .tran states it.
 bench_options() {
-  echo ".options ${solver_settings[0]}"
+  echo ".options method=trap rshunt=1e9"
 }
 
 spice_faults() {
@@ -29,26 +23,23 @@ spice_timed() {
   return $status
 }
 
-# ngspice must exit 0 and log no fault under one of the settings, and every measure must succeed.
-# Each failed attempt keeps its log as LOG.N. The run's end time is checked from its waveforms.
+# ngspice must exit 0, log no fault and make every measure. ngspice can stop on a failed step
+# with exit code 0, so each bench also checks that its waveforms reach the end time.
 run_spice() {
-  local deck=$1 log=$2 attempt=0 setting
-  for setting in "${solver_settings[@]}"; do
-    attempt=$((attempt + 1))
-    sed -i "s/^\.options .*/.options $setting/" "$deck"
-    if spice_timed "$deck" "$log" && ! spice_faults "$log" > /dev/null; then
-      if grep -E -q 'measurement .* failed|failed!' "$log"; then
-        echo "a measurement failed in $log" >&2
-        return 1
-      fi
-      [ "$attempt" = 1 ] || echo "$deck ran with .options $setting" >&2
-      return 0
-    fi
-    cp "$log" "$log.$attempt"
-  done
-  echo "ngspice failed on $deck under every solver setting, see $log.1 to $log.$attempt:" >&2
-  spice_faults "$log" | head -3 >&2
-  return 1
+  local deck=$1 log=$2
+  if ! spice_timed "$deck" "$log"; then
+    echo "ngspice exited with an error on $deck, see $log" >&2
+    return 1
+  fi
+  if spice_faults "$log" > /dev/null; then
+    echo "ngspice failed on $deck, see $log:" >&2
+    spice_faults "$log" | head -3 >&2
+    return 1
+  fi
+  if grep -E -q 'measurement .* failed|failed!' "$log"; then
+    echo "a measurement failed in $log" >&2
+    return 1
+  fi
 }
 
 # value of a .meas result in a log
@@ -114,17 +105,35 @@ band_controls() {
   done
 }
 
+# A kit inverter's input as the next stage of a node: the bare devices at the kit size, on the
+# bench supply, with the input pin's extracted wiring from the kit netlist beside them (part to
+# ground, part to the output). The kit cells themselves carry their whole extracted wiring, which
+# slows a transistor deck four to five times.
+bench_inverter_load() {
+  local name=$1 node=$2 size=$3 fins ground coupled
+  case $size in
+    INVx1) fins=3 ground=0.130f coupled=0.080f ;;
+    INVx2) fins=6 ground=0.230f coupled=0.146f ;;
+    INVx4) fins=12 ground=0.422f coupled=0.286f ;;
+    *) echo "bench_inverter_load: no kit size $size" >&2; return 1 ;;
+  esac
+  cat <<LINES
+Nload_${name}_n load_$name $node 0 0 nmos_rvt l=20n nfin=$fins
+Nload_${name}_p load_$name $node vbench vbench pmos_rvt l=20n nfin=$fins
+Cload_${name}_pin $node 0 $ground
+Cload_${name}_mil $node load_$name $coupled
+LINES
+}
+
 # next stages of the IP's outputs
 bench_loads() {
-  cat <<LINES
-xload_x4 0 vbench x4 load_x4y INVx4_ASAP7_75t_R
-cload_x4 x4 0 {5f*cscale}
-cload_div clk_div 0 {4f*cscale}
-xload_sign 0 vbench sign load_signy INVx1_ASAP7_75t_R
-xload_win_in 0 vbench win_in load_winy INVx1_ASAP7_75t_R
-xload_win_out 0 vbench win_out load_wouty INVx1_ASAP7_75t_R
-xload_harm 0 vbench harm load_harmy INVx1_ASAP7_75t_R
-LINES
+  bench_inverter_load x4 x4 INVx4
+  echo "cload_x4 x4 0 {5f*cscale}"
+  echo "cload_div clk_div 0 {4f*cscale}"
+  bench_inverter_load sign sign INVx1
+  bench_inverter_load win_in win_in INVx1
+  bench_inverter_load win_out win_out INVx1
+  bench_inverter_load harm harm INVx1
 }
 
 # the line at vsearch in one band, driven as in the IP and loaded by edge_comb, out_buf and
@@ -144,11 +153,11 @@ xline refp refn vsearch t1 t2 t3 run lvl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
 + phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 pb0 pb3 pb8 vdd 0 vcdl
 xcomb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 x4i vdd 0 edge_comb
 xout x4i x4 vdd 0 out_buf
-xload_x4 0 vbench x4 load_x4y INVx4_ASAP7_75t_R
+$(bench_inverter_load x4 x4 INVx4)
 cload_x4 x4 0 {5f*cscale}
-xload_pb0 0 vbench pb0 load_pb0y INVx2_ASAP7_75t_R
-xload_pb3 0 vbench pb3 load_pb3y INVx2_ASAP7_75t_R
-xload_pb8 0 vbench pb8 load_pb8y INVx2_ASAP7_75t_R
+$(bench_inverter_load pb0 pb0 INVx2)
+$(bench_inverter_load pb3 pb3 INVx2)
+$(bench_inverter_load pb8 pb8 INVx2)
 LINES
 }
 
@@ -163,7 +172,7 @@ line_delay_deck() {
 .param period=3n
 $(line_at_vsearch "$band")
 $(bench_options)
-.tran 1p 8n 0 5p
+.tran 1p 6.5n 0 1p
 .control
 run
 meas tran launch when v(ph0)=$(calc "$SIGNOFF_VDD/2") rise=2

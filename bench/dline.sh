@@ -37,11 +37,13 @@ vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch
 # one transient a band: vc held at vsearch while the line fills, then swept over the window.
 # band 0 fills at 1200 MHz so that the hold also gives the line's supply current there.
 band_deck() {
-  local band=$1 supplies controls options
+  local band=$1 supplies controls options loads
   supplies=$(bench_supplies)
+  loads=$(bench_inverter_load x4 x4 INVx4; bench_inverter_load refd refd INVx2; bench_inverter_load pb0 pb0 INVx2
+    bench_inverter_load pb3 pb3 INVx2; bench_inverter_load pb8 pb8 INVx2)
   options=$(bench_options)
   controls=$(band_controls "$band"; bench_control run 1 0; bench_control lvl 0 0)
-  awk -v band="$band" -v supplies="$supplies" -v controls="$controls" -v options="$options" -v vdd="$vdd" -v vsearch="$vsearch" \
+  awk -v band="$band" -v supplies="$supplies" -v controls="$controls" -v options="$options" -v loads="$loads" -v vdd="$vdd" -v vsearch="$vsearch" \
       -v vlow="$vlow" -v vhigh="$vhigh" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" -v root="$root" '
   BEGIN {
     period = 500e-12 * 1.3 ^ band
@@ -74,7 +76,11 @@ band_deck() {
     printf "vsrc_ref src_ref 0 pwl(%s)\n", ref
     print "rdrv_ref src_ref ref 150"
     print "croute_ref ref 0 {1f*cscale}"
-    printf "vsrc_vc vc 0 pwl(0 %g %.6e %g %.6e %g %.6e %g)\n", vsearch, hold_end, vsearch, top_time, vtop, ramp_end, vbottom
+    # vc reaches the line through a source resistance onto the loop capacitor, as in the IP: driven
+    # straight from the source, band 2 stopped with a time step too small at tt, ss and ff
+    printf "vsrc_vc src_vc 0 pwl(0 %g %.6e %g %.6e %g %.6e %g)\n", vsearch, hold_end, vsearch, top_time, vtop, ramp_end, vbottom
+    print "rdrv_vc src_vc vc 1k"
+    print "xcap vc 0 loop_cap"
     print ""
     print "xref ref refp refn refd vdd 0 ref_buf"
     print "xline refp refn vc t1 t2 t3 run lvl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8"
@@ -82,20 +88,15 @@ band_deck() {
     print "xcomb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 x4i vdd 0 edge_comb"
     print "xout x4i x4 vdd 0 out_buf"
     print ""
-    print "xload_x4 0 vbench x4 load_x4 INVx4_ASAP7_75t_R"
+    print loads
     print "cload_x4 x4 0 {5f*cscale}"
-    print "xload_refd 0 vbench refd load_refd INVx2_ASAP7_75t_R"
-    print "xload_pb0 0 vbench pb0 load_pb0 INVx2_ASAP7_75t_R"
-    print "xload_pb3 0 vbench pb3 load_pb3 INVx2_ASAP7_75t_R"
-    print "xload_pb8 0 vbench pb8 load_pb8 INVx2_ASAP7_75t_R"
     print ""
     print controls
     print ""
     printf ".param search_from=%.6e hold_end=%.6e top_time=%.6e stop=%.6e\n", search_from, hold_end, top_time, stop
-    # 2 ps maximum step: at 5 ps every band tried here aborted with a timestep too small
     print ".save v(ph0) v(ph8) v(vc) i(vdd_line)"
     print options
-    printf ".tran 1p %.6e %.6e 2p\n", stop, record_from
+    printf ".tran 1p %.6e %.6e 1p\n", stop, record_from
     print ""
     print ".control"
     print "set wr_singlescale"
@@ -146,7 +147,7 @@ for band in 0 1 2 3; do
 
   hold_count=$(( $(wc -l <<< "$late_rows") - $(wc -l <<< "$swept_rows") ))
   search_row=$(head -n "$hold_count" <<< "$late_rows" |
-    awk -v v="$vsearch" '$2 == sprintf("%.4f", v) { row = $0 } END { if (row == "") exit 1; print row }') ||
+    awk -v v="$vsearch" '$2 - v < 0.001 && v - $2 < 0.001 { row = $0 } END { if (row == "") exit 1; print row }') ||
     fail "band $band: no flight inside the vsearch hold"
   echo "$swept_rows" | sort -k2,2g >> "$table"
   [ "$band" != 0 ] || band0_search_delay=$(awk '{ print $3 }' <<< "$search_row")

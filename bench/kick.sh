@@ -36,7 +36,7 @@ cat > "$dir/kick.sp" <<DECK
 $(line_at_vsearch 1)
 $(kick_source)
 $(bench_options)
-.tran 1p $stop 0 $(calc "$period/200")
+.tran 1p $stop 0 1p
 .control
 set wr_singlescale
 set wr_vecnames

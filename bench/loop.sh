@@ -13,6 +13,7 @@ period=$(calc "1/$freq")
 release=$(calc "12*$period")
 stop=$(calc "$release + 44*$period")
 band=$(pick_band "$freq" "$dir/band")
+echo "$release" > "$dir/release_s"
 
 # whole deck
 cat > "$dir/loop.sp" <<DECK
@@ -40,7 +41,7 @@ xdut ref en rst_n start hold run lvl t1 t2 t3 freeze x4 clk_div sign win_in win_
 $(bench_loads)
 
 $(bench_options)
-.tran 1p $stop 0 5p uic
+.tran 1p $stop 0 1p uic
 .meas tran supply_a avg i(vdd_ip) from=$(calc "$stop-16*$period") to=$stop
 .control
 set wr_singlescale

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
+The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, of which those repaired so far stand here. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed against the requirements before design work started, and a
      - The jitter bench and the loop deck were far over the CI budget.
      - serious
      - Phase loads are kit inverter inputs, kicks go on a few nodes and are shifted by k·T/8, and the CPU time of each run is measured.
-     - CPU times of the loop, dline and one kick transient at tt are in the datasheet, measured. The two-run loop form is not prepared yet.
+     - CPU times of the loop, dline and one kick transient at tt are in the datasheet, measured. The loop deck took 1620 s of CPU at tt (loop bench, `make loop`), under the 30 minutes that would call for the two-run form, so that form is not prepared.
    * - S1
      - The PFD released in the same logic cycle as run pairs each ph0 edge with its own delayed copy, gives UP for about D every cycle, and runs Vc to vdd.
      - blocker
@@ -82,3 +82,23 @@ The plan was reviewed against the requirements before design work started, and a
      - serious
      - The jitter bench adds kicks and device noise for vbn, vbp and Vc (with cp_ref and the pump), summed coherently over the stages, and reports the worse of 600 and 1200 MHz as rj_ps.
      - jitter bench, not built yet.
+   * - L1
+     - The whole-loop deck stopped with a time step too small at a 5 ps maximum step under every solver setting, which hid whether the loop locks.
+     - blocker
+     - Every transient runs with a maximum step of 1 ps under one setting with default tolerances (trap), and the IP's decks hold no kit cell (L13).
+     - loop bench at tt runs to its end and locks, built and met (lock_typical). ss and ff run in CI.
+   * - L10
+     - The measurements refused a time point written twice and accepted broken edge trains (a missing reference edge, a swallowed feedback edge, a missing tap edge) with plausible figures.
+     - serious
+     - Repeated time points are accepted. A reference interval away from the period, a cycle without exactly one feedback edge within half a period, and a chain that skips a tap or lacks ph8 each fail.
+     - C++ tests with known answers for each case, built, run by `make test`.
+   * - L11
+     - A retry ladder of solver settings hid which setting made a figure and tripled the time of a failing bench.
+     - minor
+     - One setting, stated in bench/common.sh and used by every deck.
+     - every bench, built.
+   * - L13
+     - The kit cells' extracted wiring made the loop deck four to five times slower and less robust, while bare devices alone ran the line about 110 ps fast.
+     - serious
+     - The phase loads, retime's inverters, cp_steer's mode flop and the bench loads are the project's own devices at the kit sizes, with each kit input pin's extracted capacitance beside them.
+     - loop bench CPU time at tt in the datasheet; retime and pump benches rerun at tt with unchanged window edges and mode latching, built.

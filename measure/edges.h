@@ -1,5 +1,6 @@
 #pragma once
 
+#include <string>
 #include <vector>
 
 namespace measure {
@@ -10,5 +11,9 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
                               double threshold, Edge edge);
 
 std::vector<double> at_or_after(const std::vector<double>& edges, double start);
+
+double median_interval(const std::vector<double>& edges);
+
+void check_intervals(const std::vector<double>& edges, double period, const std::string& train);
 
 }

@@ -12,7 +12,10 @@ namespace {
 double value_in_segment(const std::vector<double>& time, const std::vector<double>& value,
                         size_t i, double t)
 {
-    const double fraction = (t - time[i]) / (time[i + 1] - time[i]);
+    const double length = time[i + 1] - time[i];
+    if (length == 0)
+        return value[i + 1];
+    const double fraction = (t - time[i]) / length;
     return value[i] + fraction * (value[i + 1] - value[i]);
 }
 

@@ -5,31 +5,12 @@
 
 #include <algorithm>
 #include <cmath>
-#include <iterator>
 #include <numeric>
 #include <sstream>
 
 namespace measure {
 
 namespace {
-
-double nearest_offset(const std::vector<double>& edges, double time)
-{
-    auto after = std::lower_bound(edges.begin(), edges.end(), time);
-    double best = INFINITY;
-    if (after != edges.end())
-        best = *after - time;
-    if (after != edges.begin() && std::abs(*std::prev(after) - time) < std::abs(best))
-        best = *std::prev(after) - time;
-    return best;
-}
-
-double local_period(const std::vector<double>& edges, size_t k)
-{
-    if (k + 1 < edges.size())
-        return edges[k + 1] - edges[k];
-    return edges[k] - edges[k - 1];
-}
 
 int settle_index(const std::vector<double>& errors, double final_phase, double band)
 {
@@ -49,26 +30,37 @@ std::vector<double> phase_errors(const std::vector<double>& reference,
     if (cycles.size() < 2)
         throw MeasureError("fewer than two reference edges after the release");
 
-    std::vector<double> errors;
-    paired = 0;
-    for (size_t k = 0; k < cycles.size(); ++k) {
-        const double period = local_period(cycles, k);
+    // the last edge before the release is kept, so a missing first cycle still shows as a gap
+    auto first = std::lower_bound(reference.begin(), reference.end(), settings.release);
+    if (first != reference.begin())
+        --first;
+    const std::vector<double> checked(first, reference.end());
+    const double period = median_interval(checked);
+    check_intervals(checked, period, "reference");
 
+    // every cycle owns the feedback edges in [ref - T/2, ref + T/2), so the windows tile the run
+    // and a swallowed or extra feedback edge leaves one of them without exactly one edge
+    std::vector<double> errors;
+    std::vector<double> paired_edges;
+    for (size_t k = 0; k < cycles.size(); ++k) {
         // the pairing window of the last edges can run past the data, which would pick the previous feedback edge
         if (cycles[k] + period / 2 > settings.data_end)
             break;
 
-        const double error = nearest_offset(feedback, cycles[k]);
-        if (std::abs(error) > period) {
+        const auto low = std::lower_bound(feedback.begin(), feedback.end(), cycles[k] - period / 2);
+        const auto high = std::lower_bound(low, feedback.end(), cycles[k] + period / 2);
+        if (high - low != 1) {
             std::ostringstream message;
-            message << "no feedback edge within a period of the reference edge at " << cycles[k]
-                    << " s (cycle " << k << ")";
+            message << high - low << " feedback edges within half a period of the reference edge at "
+                    << cycles[k] << " s (cycle " << k << "), need exactly one";
             throw MeasureError(message.str());
         }
-        if (std::abs(error) <= period / 2)
-            ++paired;
-        errors.push_back(error);
+        errors.push_back(*low - cycles[k]);
+        paired_edges.push_back(*low);
     }
+    check_intervals(paired_edges, period, "feedback");
+
+    paired = static_cast<int>(errors.size());
     return errors;
 }
 

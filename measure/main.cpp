@@ -161,7 +161,8 @@ void run_spacing(const Arguments& arguments)
         rising.push_back(signal_edges(wave, tap, threshold, Edge::rising));
         falling.push_back(signal_edges(wave, tap, threshold, Edge::falling));
     }
-    const auto result = measure_spacing(rising, falling, arguments.number("from"));
+    const auto result = measure_spacing(rising, falling, arguments.number("from"),
+                                        wave.time().back());
 
     print_value("spacing_ps", result.worst * 1e12);
     print_count("spacing_tap", result.tap);
@@ -228,7 +229,7 @@ const char* usage =
     "usage: cuatro_measure edges FILE --signal S --threshold V --end T [--falling]\n"
     "       cuatro_measure loop FILE --ref S --fb S --threshold V --release T0 --end T"
     " [--window 16] [--band 2e-12]\n"
-    "       cuatro_measure spacing FILE --taps S,S,... --threshold V --from T1 --end T\n"
+    "       cuatro_measure spacing FILE --taps PH0,...,PH8 --threshold V --from T1 --end T\n"
     "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2\n"
     "       cuatro_measure flights FILE --launch S --arrival S --control S --threshold V --end T"
     " [--from T1] [--band B]\n";

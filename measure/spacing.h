@@ -15,6 +15,8 @@ struct SpacingResult {
     int chains = 0;
 };
 
-SpacingResult measure_spacing(const TapEdges& rising, const TapEdges& falling, double from);
+// the last tap must be the one a period after the first (ph0 to ph8)
+SpacingResult measure_spacing(const TapEdges& rising, const TapEdges& falling, double from,
+                              double data_end);
 
 }

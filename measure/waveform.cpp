@@ -118,8 +118,9 @@ Waveform read_waveform(const std::string& path, double end_time)
         const auto place = where(path, line);
         const auto row = parse_row(split_fields(lines[line]), wave.names.size(), place);
         auto& time = wave.columns.front();
-        if (!time.empty() && row.front() <= time.back())
-            throw MeasureError(place + "time does not increase");
+        // ngspice writes a breakpoint twice, so only time that goes back is an error
+        if (!time.empty() && row.front() < time.back())
+            throw MeasureError(place + "time goes back");
         for (size_t i = 0; i < row.size(); ++i)
             wave.columns[i].push_back(row[i]);
     }

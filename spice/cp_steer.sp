@@ -1,9 +1,38 @@
 .subckt cp_steer up upb dn dnb s freeze ph0 gup gdn vdd vss
 * mode flop, clocked on the falling edge of ph0, held while freeze is high
-xclk vss vdd ph0 ph0b INVx2_ASAP7_75t_R
-xflop vss vdd ph0b freeze s mode modeb SDFHx1_ASAP7_75t_R
+Nk1 ph0b ph0 vss vss nmos_lvt l=20n nfin=2 $ six clock gates, light on ph0
+Npk1 ph0b ph0 vdd vdd pmos_lvt l=20n nfin=2 $ six clock gates, light on ph0
+Nk2 ph0d ph0b vss vss nmos_lvt l=20n nfin=1 $ four clock gates
+Npk2 ph0d ph0b vdd vdd pmos_lvt l=20n nfin=1 $ four clock gates
+Nh1 frzb freeze vss vss nmos_lvt l=20n nfin=1 $ static select
+Nph1 frzb freeze vdd vdd pmos_lvt l=20n nfin=1 $ static select
+
+* hold mux
+Nh2 dm frzb s vss nmos_lvt l=20n nfin=1 $ minimum switch: s is a slow level
+Nph2 dm freeze s vdd pmos_lvt l=20n nfin=1 $ minimum switch: s is a slow level
+Nh3 dm freeze mode vss nmos_lvt l=20n nfin=1 $ minimum switch: recirculates the held state
+Nph3 dm frzb mode vdd pmos_lvt l=20n nfin=1 $ minimum switch: recirculates the held state
+
+* master, open while ph0 is high
+Nm1 m1 ph0d dm vss nmos_lvt l=20n nfin=1 $ minimum switch
+Npm1 m1 ph0b dm vdd pmos_lvt l=20n nfin=1 $ minimum switch
+Nm2 m2 m1 vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+Npm2 m2 m1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
+Nm3 m3 m2 vss vss nmos_lvt l=20n nfin=1 $ minimum logic
+Npm3 m3 m2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
+Nm4 m1 ph0b m3 vss nmos_lvt l=20n nfin=1 $ keeper switch
+Npm4 m1 ph0d m3 vdd pmos_lvt l=20n nfin=1 $ keeper switch
+
+* slave, open while ph0 is low
+* the output inverter that makes mode closes the slave loop, so no keeper inverter is added
+Ns1 s1 ph0b m3 vss nmos_lvt l=20n nfin=1 $ minimum switch
+Nps1 s1 ph0d m3 vdd pmos_lvt l=20n nfin=1 $ minimum switch
+Ns2 modeb s1 vss vss nmos_lvt l=20n nfin=2 $ static output into twelve steering fins
+Nps2 modeb s1 vdd vdd pmos_lvt l=20n nfin=2 $ static output into twelve steering fins
 Nq1 mode modeb vss vss nmos_lvt l=20n nfin=1 $ minimum logic
 Npq1 mode modeb vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
+Ns3 s1 ph0d mode vss nmos_lvt l=20n nfin=1 $ keeper switch
+Nps3 s1 ph0b mode vdd pmos_lvt l=20n nfin=1 $ keeper switch
 
 * dn delayed by To for the low mode
 Nt1 dn1 dn vss vss nmos_rvt l=20n nfin=1 $ rvt: slow on purpose
@@ -52,6 +81,13 @@ Nd7 gdn dp vss vss nmos_lvt l=20n nfin=6 $ drives the off switch and the core in
 Npd7 gdn dp vdd vdd pmos_lvt l=20n nfin=6 $ drives the off switch and the core inverter
 
 Cw_ph0b ph0b vss {0.15f*wire*cscale}
+Cw_ph0d ph0d vss {0.15f*wire*cscale}
+Cw_frzb frzb vss {0.15f*wire*cscale}
+Cw_dm dm vss {0.15f*wire*cscale}
+Cw_m1 m1 vss {0.15f*wire*cscale}
+Cw_m2 m2 vss {0.15f*wire*cscale}
+Cw_m3 m3 vss {0.15f*wire*cscale}
+Cw_s1 s1 vss {0.15f*wire*cscale}
 Cw_mode mode vss {0.15f*wire*cscale}
 Cw_modeb modeb vss {0.15f*wire*cscale}
 Cw_dn1 dn1 vss {0.15f*wire*cscale}

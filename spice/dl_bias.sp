@@ -8,7 +8,7 @@ Npin g1 vc vdd vdd pmos_lvt l=120n nfin=1 $ 1 fin at 120n: subtracts at low vc t
 
 * mirrors
 Npd g1 g1 vdd vdd pmos_lvt l=40n nfin=24 $ 24 fins: keeps g1 high so nin stays saturated
-Npm vbn g1 vdd vdd pmos_lvt l=40n nfin=16 $ 16 fins: two thirds of the control current
+Npm vbn g1 vdd vdd pmos_lvt l=40n nfin=24 $ 24 fins: the whole control current, puts 1200 MHz well inside band 1 at tt
 Nnd vbn vbn vss vss nmos_lvt l=40n nfin=1 $ 1 fin at 2l: a third of each cell starving device
 Nrep vbp vbn vss vss nmos_lvt l=40n nfin=1 $ 1 fin at 2l: copies the nmos current to the pmos side
 Npdp vbp vbp vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins at 2l: a third of each cell starving device

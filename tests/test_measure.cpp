@@ -124,9 +124,11 @@ Trace clock_trace(const std::string& name, const std::vector<double>& rising,
     return trace;
 }
 
-void write_table(const std::string& path, const std::vector<Trace>& traces, double end)
+// rows at the repeat times are written twice, as ngspice does at breakpoints
+void write_table(const std::string& path, const std::vector<Trace>& traces, double end,
+                 const std::vector<double>& repeats = {})
 {
-    std::vector<double> grid;
+    std::vector<double> grid(repeats);
     for (double t = 0; t < end; t += 25 * ps)
         grid.push_back(t);
     grid.push_back(end);
@@ -149,13 +151,28 @@ void write_table(const std::string& path, const std::vector<Trace>& traces, doub
         last = t;
         char field[40];
         std::snprintf(field, sizeof field, " %.15e", t);
-        file << field;
+        std::string row = field;
         for (const auto& trace : traces) {
             std::snprintf(field, sizeof field, "  %.9e", trace.at(t));
-            file << field;
+            row += field;
         }
-        file << "\n";
+        row += "\n";
+
+        file << row;
+        for (double repeat : repeats)
+            if (std::abs(repeat - t) < 1e-17)
+                file << row;
     }
+}
+
+int repeated_rows(const Waveform& wave)
+{
+    const auto& time = wave.time();
+    int count = 0;
+    for (size_t i = 1; i < time.size(); ++i)
+        if (time[i] == time[i - 1])
+            ++count;
+    return count;
 }
 
 int run_tool(const std::string& arguments, std::string& output, std::string& errors)
@@ -239,6 +256,23 @@ void test_crossings_on_sample()
     check_near(falling.at(0), 3, 1e-12, "falling on the first sample at threshold");
 }
 
+void test_crossings_repeated_time()
+{
+    const std::vector<double> time = {0, 1, 1, 2, 3, 3, 4, 5, 5, 6, 7, 7, 8, 9, 9};
+    const std::vector<double> value = {0, 0.1, 0.6, 0.7, 0.7, 0.7, 0.2, 0.2,
+                                       0.2, 0, 0.35, 0.35, 0.7, 0.7, 0};
+
+    const auto rising = crossings(time, value, 0.35, Edge::rising);
+    check_equal(rising.size(), 2, "rising count");
+    check_near(rising.at(0), 1, 1e-12, "rising step on a repeated point");
+    check_near(rising.at(1), 7, 1e-12, "rising through a repeated sample at threshold");
+
+    const auto falling = crossings(time, value, 0.35, Edge::falling);
+    check_equal(falling.size(), 2, "falling count");
+    check_near(falling.at(0), 3.7, 1e-12, "falling after a repeated high sample");
+    check_near(falling.at(1), 9, 1e-12, "falling step on a repeated point");
+}
+
 void test_edges_from_file()
 {
     const std::vector<double> rising = {200 * ps, 1200 * ps, 2200 * ps};
@@ -279,7 +313,7 @@ void test_reader_rejects_cases()
         "wave_empty.txt",       "wave_header_only.txt",  "wave_no_header.txt",
         "wave_cut_mid_row.txt", "wave_garbled.txt",      "wave_nan.txt",
         "wave_extra_field.txt", "wave_missing_field.txt", "wave_time_back.txt",
-        "wave_time_repeat.txt", "wave_blank_row.txt",    "absent.txt",
+        "wave_repeat_back.txt", "wave_blank_row.txt",    "absent.txt",
     };
     for (const char* name : broken)
         check_throws([&] { read_waveform(case_file(name), 1e-9); }, name);
@@ -288,6 +322,13 @@ void test_reader_rejects_cases()
                  "wave_cut_before_end.txt");
     check(read_waveform(case_file("wave_good.txt"), 2e-9).time().size() == 81,
           "wave_good.txt reads 81 rows");
+
+    const auto repeat = read_waveform(case_file("wave_time_repeat.txt"), 2e-9);
+    check_equal(repeat.time().size(), 81, "wave_time_repeat.txt rows");
+    check_equal(repeated_rows(repeat), 1, "wave_time_repeat.txt repeated rows");
+    const auto step = read_waveform(case_file("wave_repeat_step.txt"), 2e-9);
+    check_equal(step.time().size(), 82, "wave_repeat_step.txt rows");
+    check_equal(repeated_rows(step), 1, "wave_repeat_step.txt repeated rows");
 }
 
 void test_tool_rejects_waveforms()
@@ -302,11 +343,16 @@ void test_tool_rejects_waveforms()
         "absent.txt",           "wave_empty.txt",          "wave_header_only.txt",
         "wave_no_header.txt",   "wave_cut_mid_row.txt",    "wave_cut_before_end.txt",
         "wave_garbled.txt",     "wave_nan.txt",            "wave_extra_field.txt",
-        "wave_missing_field.txt", "wave_time_back.txt",    "wave_time_repeat.txt",
+        "wave_missing_field.txt", "wave_time_back.txt",    "wave_repeat_back.txt",
         "wave_blank_row.txt",
     };
     for (const char* name : broken)
         check_tool_fails(edges(name));
+
+    check_tool_prints(edges("wave_time_repeat.txt", " --falling"),
+                      "edges = 2\nedge_0 = 7.000000000e-10\nedge_1 = 1.700000000e-09\n");
+    check_tool_prints(edges("wave_repeat_step.txt"),
+                      "edges = 2\nedge_0 = 2.000000000e-10\nedge_1 = 1.200000000e-09\n");
 
     const auto good = "'" + case_file("wave_good.txt") + "'";
     check_tool_fails("edges " + good + " --signal ph3 --threshold 0.35 --end 2e-9");
@@ -417,6 +463,25 @@ void test_loop_not_settled()
     check(!result.settled, "reported as still moving");
 }
 
+void test_loop_start_within_half_period()
+{
+    for (double sign : {1.0, -1.0}) {
+        std::vector<double> errors(20, 0.0);
+        errors[0] = sign * 0.45 * period / ps;
+        errors[1] = sign * 0.2 * period / ps;
+        auto loop = loop_case(errors);
+        loop.reference.erase(loop.reference.begin(), loop.reference.begin() + 3);
+        loop.feedback.erase(loop.feedback.begin(), loop.feedback.begin() + 3);
+        const auto result = measure_loop(loop.reference, loop.feedback, loop.settings);
+
+        const auto label = sign > 0 ? std::string("late start ") : std::string("early start ");
+        check_near(result.start_error, 0.45 * period, 0.01 * ps, label + "error");
+        check_near(result.errors.at(1), sign * 0.2 * period, 0.01 * ps, label + "second cycle");
+        check_equal(result.settle_cycles, 2, label + "settle cycles");
+        check_equal(result.paired, 20, label + "paired cycles");
+    }
+}
+
 void test_loop_unpaired_start()
 {
     std::vector<double> errors(20, 0.0);
@@ -425,12 +490,8 @@ void test_loop_unpaired_start()
     auto loop = loop_case(errors);
     loop.reference.erase(loop.reference.begin(), loop.reference.begin() + 3);
     loop.feedback.erase(loop.feedback.begin(), loop.feedback.begin() + 3);
-    const auto result = measure_loop(loop.reference, loop.feedback, loop.settings);
-
-    check_near(result.start_error, 0.7 * period, 0.01 * ps, "unpaired start error");
-    check_near(result.errors.at(1), -0.15 * period, 0.01 * ps, "second cycle");
-    check_equal(result.paired, 19, "paired cycles");
-    check_equal(result.errors.size(), 20, "cycles measured");
+    check_throws([&] { measure_loop(loop.reference, loop.feedback, loop.settings); },
+                 "first cycle without a feedback edge within half a period");
 }
 
 void test_loop_failures()
@@ -450,9 +511,62 @@ void test_loop_failures()
                  "first feedback edge two periods late");
 }
 
-void test_loop_from_file()
+// cycles count from the release, and three edges of each train come before it
+void test_loop_missing_reference_edge()
 {
-    const auto loop = loop_case(settling_errors(2.2, 1.0));
+    const auto good = loop_case(settling_errors(2.2, 1.0));
+    check_equal(measure_loop(good.reference, good.feedback, good.settings).settle_cycles, 8,
+                "settle cycles with every edge");
+
+    for (int cycle : {0, 3, 20, 28}) {
+        auto loop = good;
+        loop.reference.erase(loop.reference.begin() + 3 + cycle);
+        check_throws([&] { measure_loop(loop.reference, loop.feedback, loop.settings); },
+                     "reference edge of cycle " + std::to_string(cycle) + " missing");
+    }
+
+    auto extra = good;
+    extra.reference.insert(extra.reference.begin() + 3 + 6, extra.reference[3 + 5] + 0.3 * period);
+    check_throws([&] { measure_loop(extra.reference, extra.feedback, extra.settings); },
+                 "extra reference edge in cycle 5");
+}
+
+void test_loop_swallowed_feedback_edge()
+{
+    const auto good = loop_case(settling_errors(2.2, 1.0));
+    for (int cycle : {0, 3, 20, 28}) {
+        auto loop = good;
+        loop.feedback.erase(loop.feedback.begin() + 3 + cycle);
+        check_throws([&] { measure_loop(loop.reference, loop.feedback, loop.settings); },
+                     "feedback edge of cycle " + std::to_string(cycle) + " swallowed");
+    }
+
+    auto extra = good;
+    extra.feedback.insert(extra.feedback.begin() + 3 + 21, extra.reference[3 + 20] + 0.4 * period);
+    check_throws([&] { measure_loop(extra.reference, extra.feedback, extra.settings); },
+                 "extra feedback edge in cycle 20");
+
+    // each edge pairs, but the phase moves by 0.8 of a period in one cycle
+    for (double sign : {1.0, -1.0}) {
+        auto errors = settling_errors(2.2, 1.0);
+        errors[2] = sign * 0.4 * period / ps;
+        errors[3] = -sign * 0.4 * period / ps;
+        const auto jump = loop_case(errors);
+        check_throws([&] { measure_loop(jump.reference, jump.feedback, jump.settings); },
+                     sign > 0 ? "feedback interval of 0.2 periods" : "feedback interval of 1.8 periods");
+    }
+}
+
+struct LoopFile {
+    std::string path;
+    std::string arguments;
+    double release = 0;
+    double end = 0;
+};
+
+LoopFile write_loop(const LoopCase& loop, const std::string& name,
+                    const std::vector<double>& repeats = {})
+{
     std::vector<double> reference_fall;
     std::vector<double> feedback_fall;
     for (double t : loop.reference)
@@ -460,32 +574,78 @@ void test_loop_from_file()
     for (double t : loop.feedback)
         feedback_fall.push_back(t + 0.4 * period);
 
-    const double end = loop.settings.data_end;
-    const auto path = scratch_file("loop.txt");
-    write_table(path, {clock_trace("ph0", loop.reference, reference_fall),
-                       clock_trace("ph8", loop.feedback, feedback_fall)}, end);
-
-    const auto wave = read_waveform(path, end);
-    auto settings = loop.settings;
-    settings.data_end = wave.time().back();
-    settings.release = loop.settings.release - 1 * ps;
-    const auto reference = crossings(wave.time(), wave.signal("ph0"), vdd / 2, Edge::rising);
-    const auto feedback = crossings(wave.time(), wave.signal("ph8"), vdd / 2, Edge::rising);
-    check_settling(measure_loop(reference, feedback, settings), "from file");
+    LoopFile file;
+    file.path = scratch_file(name);
+    file.end = loop.settings.data_end;
+    file.release = loop.settings.release - 1 * ps;
+    write_table(file.path, {clock_trace("ph0", loop.reference, reference_fall),
+                            clock_trace("ph8", loop.feedback, feedback_fall)}, file.end, repeats);
 
     char arguments[300];
     std::snprintf(arguments, sizeof arguments,
                   "loop '%s' --ref ph0 --fb ph8 --threshold 0.35 --release %.9e --end %.9e",
-                  path.c_str(), settings.release, end);
-    check_tool_passes(arguments, "settle_cycles = 8");
-    check_tool_passes(arguments, "final_phase_ps = 1.5125");
-    check_tool_passes(std::string(arguments) + " --window 8 --band 0.5e-12", "ripple_pp_ps = 0.5000");
-    check_tool_fails(std::string(arguments) + " --ref ph1");
+                  file.path.c_str(), file.release, file.end);
+    file.arguments = arguments;
+    return file;
+}
 
+LoopResult measure_loop_file(const LoopFile& file)
+{
+    const auto wave = read_waveform(file.path, file.end);
+    LoopSettings settings;
+    settings.data_end = wave.time().back();
+    settings.release = file.release;
+    const auto reference = crossings(wave.time(), wave.signal("ph0"), vdd / 2, Edge::rising);
+    const auto feedback = crossings(wave.time(), wave.signal("ph8"), vdd / 2, Edge::rising);
+    return measure_loop(reference, feedback, settings);
+}
+
+void test_loop_from_file()
+{
+    const auto file = write_loop(loop_case(settling_errors(2.2, 1.0)), "loop.txt");
+    check_settling(measure_loop_file(file), "from file");
+
+    check_tool_passes(file.arguments, "settle_cycles = 8");
+    check_tool_passes(file.arguments, "final_phase_ps = 1.5125");
+    check_tool_passes(file.arguments + " --window 8 --band 0.5e-12", "ripple_pp_ps = 0.5000");
+    check_tool_fails(file.arguments + " --ref ph1");
+
+    char arguments[300];
     std::snprintf(arguments, sizeof arguments,
                   "loop '%s' --ref ph0 --fb ph8 --threshold 0.35 --release %.9e --end %.9e",
-                  path.c_str(), settings.release, end * 1.002);
+                  file.path.c_str(), file.release, file.end * 1.002);
     check_tool_fails(arguments);
+    check_tool_fails("loop '" + scratch_file("absent.txt") +
+                     "' --ref ph0 --fb ph8 --threshold 0.35 --release 2e-9 --end 3e-8");
+}
+
+void test_loop_repeated_time()
+{
+    const auto loop = loop_case(settling_errors(2.2, 1.0));
+    const std::vector<double> repeats = {loop.settings.release - 1 * ps, loop.reference[3 + 4],
+                                         loop.feedback[3 + 10] + 3 * ps};
+    const auto file = write_loop(loop, "loop_repeat.txt", repeats);
+    check_equal(repeated_rows(read_waveform(file.path, file.end)), 3, "repeated rows written");
+    check_settling(measure_loop_file(file), "repeated time");
+
+    check_tool_prints(file.arguments,
+                      "start_error_ps = 40.0000\nstatic_phase_ps = 1.5125\nripple_pp_ps = 1.2000\n"
+                      "settle_cycles = 8\nfinal_phase_ps = 1.5125\ncycles = 29\nsettled = 1\n");
+}
+
+void test_loop_tool_rejects_edge_trains()
+{
+    const auto good = loop_case(settling_errors(2.2, 1.0));
+
+    auto reference = good;
+    reference.reference.erase(reference.reference.begin() + 3 + 3);
+    check_tool_fails(write_loop(reference, "loop_no_ref.txt").arguments);
+
+    for (int cycle : {3, 20}) {
+        auto feedback = good;
+        feedback.feedback.erase(feedback.feedback.begin() + 3 + cycle);
+        check_tool_fails(write_loop(feedback, "loop_no_fb.txt").arguments);
+    }
 }
 
 // spacing
@@ -516,12 +676,15 @@ TapEdges tap_edges(double start, const std::vector<Offset>& offsets)
     return taps;
 }
 
+const double spacing_start = 1000 * ps;
+const double spacing_from = spacing_start + 0.5 * period + 1 * ps;
+const double spacing_end = spacing_start + spacing_cycles * period;
+
 SpacingResult spacing_of(const std::vector<Offset>& rising, const std::vector<Offset>& falling)
 {
-    const double start = 1000 * ps;
-    const auto all_rising = tap_edges(start, rising);
-    const auto all_falling = tap_edges(start + period / 2, falling);
-    return measure_spacing(all_rising, all_falling, start + 0.5 * period + 1 * ps);
+    const auto all_rising = tap_edges(spacing_start, rising);
+    const auto all_falling = tap_edges(spacing_start + period / 2, falling);
+    return measure_spacing(all_rising, all_falling, spacing_from, spacing_end);
 }
 
 // cycle 0 is before --from, so its large offsets must not count
@@ -568,6 +731,51 @@ void test_spacing_uses_chain_span()
     check_near(ideal.worst, 0, 0.01 * ps, "ideal line");
 }
 
+void test_spacing_end_taps()
+{
+    const auto late_seven = spacing_of({{2, 1, -3.5}}, {{3, 7, 5.0}});
+    check_spacing(late_seven, 5.0, 7, Edge::falling, "tap 7 over tap 1");
+
+    const auto early_one = spacing_of({{4, 1, -5.0}}, {{1, 7, 3.5}});
+    check_spacing(early_one, 5.0, 1, Edge::rising, "tap 1 over tap 7");
+}
+
+TapEdges without_edge(TapEdges taps, int tap, int cycle)
+{
+    taps[tap].erase(taps[tap].begin() + cycle);
+    return taps;
+}
+
+void test_spacing_missing_edges()
+{
+    const auto rising = tap_edges(spacing_start, {});
+    const auto falling = tap_edges(spacing_start + period / 2, {});
+    check_equal(measure_spacing(rising, falling, spacing_from, spacing_end).chains, 8,
+                "chains with every edge");
+
+    const int missing[][2] = {{4, 2}, {1, 1}, {7, 3}, {8, 4}, {0, 3}};
+    for (const auto& edge : missing) {
+        const auto label = "tap " + std::to_string(edge[0]) + " edge of cycle " +
+                           std::to_string(edge[1]) + " missing";
+        const auto gap = without_edge(rising, edge[0], edge[1]);
+        check_throws([&] { measure_spacing(gap, falling, spacing_from, spacing_end); },
+                     "rising " + label);
+        const auto falling_gap = without_edge(falling, edge[0], edge[1]);
+        check_throws([&] { measure_spacing(rising, falling_gap, spacing_from, spacing_end); },
+                     "falling " + label);
+    }
+
+    // before --from nothing is scored, so a gap there is not an error
+    const auto early = without_edge(rising, 3, 0);
+    check_equal(measure_spacing(early, falling, spacing_from, spacing_end).chains, 8,
+                "chains with a gap before --from");
+
+    const TapEdges rising_seven(rising.begin(), rising.end() - 1);
+    const TapEdges falling_seven(falling.begin(), falling.end() - 1);
+    check_throws([&] { measure_spacing(rising_seven, falling_seven, spacing_from, spacing_end); },
+                 "ph0 to ph7 without ph8");
+}
+
 void test_spacing_from_file()
 {
     const double start = 1000 * ps;
@@ -593,7 +801,8 @@ void test_spacing_from_file()
         file_falling.push_back(crossings(wave.time(), wave.signal(trace.name), vdd / 2, Edge::falling));
     }
     const double from = start + 0.5 * period + 1 * ps;
-    check_spacing(measure_spacing(file_rising, file_falling, from), 4.5, 6, Edge::falling, "file");
+    check_spacing(measure_spacing(file_rising, file_falling, from, wave.time().back()), 4.5, 6,
+                  Edge::falling, "file");
 
     char arguments[300];
     std::snprintf(arguments, sizeof arguments,
@@ -602,16 +811,40 @@ void test_spacing_from_file()
                   path.c_str(), from, end);
     check_tool_passes(arguments, "spacing_ps = 4.5000");
     check_tool_passes(arguments, "spacing_tap = 6");
+    check_tool_passes(arguments, "chains = 8");
+
+    std::snprintf(arguments, sizeof arguments,
+                  "spacing '%s' --taps ph0,ph1,ph2,ph3,ph4,ph5,ph6,ph7 --threshold 0.35 "
+                  "--from %.9e --end %.9e",
+                  path.c_str(), from, end);
+    check_tool_fails(arguments);
+    std::snprintf(arguments, sizeof arguments,
+                  "spacing '%s' --taps ph0,ph1,ph2,ph3,ph4,ph5,ph6,ph7,ph8 --threshold 0.35 "
+                  "--from %.9e --end %.9e",
+                  scratch_file("absent.txt").c_str(), from, end);
+    check_tool_fails(arguments);
+
+    // one pulse of ph4 swallowed in cycle 2
+    traces[4] = clock_trace("ph4", without_edge(rising, 4, 2)[4], without_edge(falling, 4, 2)[4]);
+    const auto gap_path = scratch_file("spacing_gap.txt");
+    write_table(gap_path, traces, end);
+    std::snprintf(arguments, sizeof arguments,
+                  "spacing '%s' --taps ph0,ph1,ph2,ph3,ph4,ph5,ph6,ph7,ph8 --threshold 0.35 "
+                  "--from %.9e --end %.9e",
+                  gap_path.c_str(), from, end);
+    check_tool_fails(arguments);
 }
 
 void test_spacing_failures()
 {
-    const auto taps = tap_edges(1000 * ps, {});
-    check_throws([&] { measure_spacing(taps, taps, 1000 * ps + spacing_cycles * period); },
+    const auto taps = tap_edges(spacing_start, {});
+    check_throws([&] { measure_spacing(taps, taps, spacing_end, spacing_end); },
                  "start after the last edge");
+    check_throws([&] { measure_spacing(taps, taps, spacing_from, spacing_start + 1.5 * period); },
+                 "record too short for a chain");
 
     TapEdges two_taps(taps.begin(), taps.begin() + 2);
-    check_throws([&] { measure_spacing(two_taps, two_taps, 0); }, "two taps");
+    check_throws([&] { measure_spacing(two_taps, two_taps, 0, spacing_end); }, "two taps");
 }
 
 // delay line
@@ -901,6 +1134,7 @@ struct Test {
 const Test tests[] = {
     {"crossings interpolate", test_crossings_interpolate},
     {"crossings on a sample", test_crossings_on_sample},
+    {"crossings on repeated time", test_crossings_repeated_time},
     {"edges from a file", test_edges_from_file},
     {"reader end allowance", test_reader_end_allowance},
     {"reader rejects cases", test_reader_rejects_cases},
@@ -908,11 +1142,18 @@ const Test tests[] = {
     {"loop settling", test_loop_settling},
     {"loop window and band", test_loop_window_and_band},
     {"loop not settled", test_loop_not_settled},
+    {"loop start within half a period", test_loop_start_within_half_period},
     {"loop unpaired start", test_loop_unpaired_start},
     {"loop failures", test_loop_failures},
+    {"loop missing reference edge", test_loop_missing_reference_edge},
+    {"loop swallowed feedback edge", test_loop_swallowed_feedback_edge},
     {"loop from a file", test_loop_from_file},
+    {"loop repeated time", test_loop_repeated_time},
+    {"loop tool rejects edge trains", test_loop_tool_rejects_edge_trains},
     {"spacing worst tap", test_spacing_worst_tap},
     {"spacing uses chain span", test_spacing_uses_chain_span},
+    {"spacing end taps", test_spacing_end_taps},
+    {"spacing missing edges", test_spacing_missing_edges},
     {"spacing from a file", test_spacing_from_file},
     {"spacing failures", test_spacing_failures},
     {"dline least on pair 0", test_dline_least_on_pair_zero},

@@ -60,18 +60,26 @@ def static(name, ck, ckb, d, q, qb=None):
     inv(name + 'g', q, qb)
     tg(name + 'h', qb, s1, ckb, ck)
     net(m1, m2, m3, s1, q, qb)
-def kit(name, cell, a, y):
-    lines.append(f"x{name} vss vdd {a} {y} {cell}")
+KIT = {'INVx1': (3, '0.130f', '0.080f'), 'INVx2': (6, '0.230f', '0.146f')}
+def kit(name, cell, a, y, note=None):
+    nfin, to_ground, to_output = KIT[cell]
+    note = note or f"{cell}: sampler timing was set on the kit cell"
+    dev(name + 'p', y, a, 'vdd', 'pmos_rvt', nfin, note=note)
+    dev(name + 'n', y, a, 'vss', 'nmos_rvt', nfin, note=note)
+    lines.append(f"Cpin_{name} {a} vss {to_ground}")
+    lines.append(f"Cmiller_{name} {a} {y} {to_output}")
     net(y)
 def blank(label):
     lines.append('')
     lines.append('* ' + label)
 
 out = [".subckt retime ph0 ph3 ph8 run lvl start run_r lvl_r start_r sign win_in win_out harm vdd vss"]
-blank('first inverter of each kit pair')
-kit('i0', 'INVx2_ASAP7_75t_R', 'ph0', 'c0n')
-kit('i3', 'INVx2_ASAP7_75t_R', 'ph3', 'd3n')
-kit('i8', 'INVx2_ASAP7_75t_R', 'ph8', 'd8n')
+blank('first inverter of each buffer pair')
+lines.append('* kit-size inverters carry the pin capacitance of the kit extraction, which does not scale with cscale')
+PAIR = 'INVx2: ph0, ph3 and ph8 buffered alike'
+kit('i0', 'INVx2', 'ph0', 'c0n', PAIR)
+kit('i3', 'INVx2', 'ph3', 'd3n', PAIR)
+kit('i8', 'INVx2', 'ph8', 'd8n', PAIR)
 
 blank('logic clock and its twin load on d8n')
 inv('cm', 'c0n', 'cm', 3, 4, note='4 fins: ten flops and the sync stages')
@@ -85,16 +93,16 @@ inv('we3', 'we2', 'we3')
 inv('we4', 'we3', 'we4')
 inv('we5', 'we4', 'we5')
 inv('we6', 'we5', 'we6')
-kit('de', 'INVx1_ASAP7_75t_R', 'we6', 'de')
-kit('ce', 'INVx1_ASAP7_75t_R', 'c0n', 'ce')
+kit('de', 'INVx1', 'we6', 'de')
+kit('ce', 'INVx1', 'c0n', 'ce')
 tspc('fe', 'ce', 'de', 'fe_n')
 static('se', 'cmb', 'cm', 'fe_n', 'early_n', 'early')
 
 blank('narrow window, late edge')
-kit('dl', 'INVx1_ASAP7_75t_R', 'd8n', 'dl')
+kit('dl', 'INVx1', 'd8n', 'dl')
 inv('wl1', 'c0n', 'wl1', l=24)
 inv('wl2', 'wl1', 'wl2', l=24)
-kit('cl', 'INVx1_ASAP7_75t_R', 'wl2', 'cl')
+kit('cl', 'INVx1', 'wl2', 'cl')
 tspc('fl', 'cl', 'dl', 'fl_n')
 static('sl', 'cmb', 'cm', 'fl_n', 'late_n', 'late')
 
@@ -102,17 +110,17 @@ blank('wide window, early edge')
 prev = 'd8n'
 for i in range(1, 11):
     inv(f've{i}', prev, f've{i}', l=28); prev = f've{i}'
-kit('dve', 'INVx1_ASAP7_75t_R', prev, 'dve')
-kit('cve', 'INVx1_ASAP7_75t_R', 'c0n', 'cve')
+kit('dve', 'INVx1', prev, 'dve')
+kit('cve', 'INVx1', 'c0n', 'cve')
 tspc('fve', 'cve', 'dve', 'fve_n')
 static('sve', 'cmb', 'cm', 'fve_n', 'wide_early_n', 'wide_early')
 
 blank('wide window, late edge')
-kit('dvl', 'INVx1_ASAP7_75t_R', 'd8n', 'dvl')
+kit('dvl', 'INVx1', 'd8n', 'dvl')
 prev = 'c0n'
 for i in range(1, 11):
     inv(f'vl{i}', prev, f'vl{i}', l=28); prev = f'vl{i}'
-kit('cvl', 'INVx1_ASAP7_75t_R', prev, 'cvl')
+kit('cvl', 'INVx1', prev, 'cvl')
 tspc('fvl', 'cvl', 'dvl', 'fvl_n')
 static('svl', 'cmb', 'cm', 'fvl_n', 'wide_late_n', 'wide_late')
 
@@ -129,8 +137,8 @@ dev('wo4', 'wo_s', 'wide_late', 'vss', 'nmos_lvt')
 net('wo_s', 'win_out')
 
 blank('harmonic check')
-kit('dh', 'INVx1_ASAP7_75t_R', 'd3n', 'dh')
-kit('ch', 'INVx1_ASAP7_75t_R', 'c0n', 'ch')
+kit('dh', 'INVx1', 'd3n', 'dh')
+kit('ch', 'INVx1', 'c0n', 'ch')
 tspc('fh', 'ch', 'dh', 'fh_n')
 static('sh', 'cmb', 'cm', 'fh_n', 'harm_n', 'harm')
 
@@ -147,9 +155,9 @@ lines.append('* the replica flop follows the launch flop by one period through t
 lines.append('* so the sampler is clocked once for each rise of lvl_r and the launch delay cancels')
 static('f2', 'cm', 'cmb', 'l2_q', 'f2_q')
 inv('qo', 'f2_q', 'q2', 2, 2)
-kit('q2n', 'INVx2_ASAP7_75t_R', 'q2', 'q2n')
-kit('cs', 'INVx1_ASAP7_75t_R', 'q2n', 'cs')
-kit('ds', 'INVx1_ASAP7_75t_R', 'd8n', 'ds')
+kit('q2n', 'INVx2', 'q2', 'q2n')
+kit('cs', 'INVx1', 'q2n', 'cs')
+kit('ds', 'INVx1', 'd8n', 'ds')
 inv('csb', 'cs', 'csb')
 static('ss', 'cs', 'csb', 'ds', 'ss_q')
 static('so', 'cmb', 'cm', 'ss_q', 'sign')

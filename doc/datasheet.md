@@ -28,15 +28,27 @@ The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches
 
 ## Loop at the typical corner
 
-The whole loop on transistors (bench/loop.sh) has not yet run to its end. Its deck starts with uic, ramps the supplies, holds Vc at vsearch for twelve reference cycles and then releases the loop for 44 cycles. At tt the band search picked band 1 (802.9 ps at vsearch against 833 ps), and the transient then stopped with a time step too small on the reference pin at 5.1, 14.3 and 6.0 ns under the three solver settings in turn (CI run of this revision). At ss no band is faster than the period at vsearch (band 0 is 913.1 ps), and at ff the band search's own line decks stop on the same pin. The behavioural loop (bench/loop_behavioural.cir, behavioural blocks with g = 0.39) settles within 2 ps in 8 cycles from 137 ps and holds 0.39 ps of static phase error, as plotted in doc/plots/lock_behavioural.png.
+The whole loop on transistors (bench/loop.sh, every analog block as its schematic, 0.15 fF on every local net) locks at tt. Its deck starts with uic, ramps the supplies, holds Vc at vsearch for twelve reference cycles and then releases the loop through retime for 44 cycles at 1200 MHz. The band comes from the bench, which runs the line alone at vsearch in each band and keeps the slowest band faster than the period, as the band search will. At tt that is band 1, 728.4 ps at vsearch, so the loop starts 111.2 ps from lock. ph8 then moves onto ph0 without overshoot and stays within 2 ps of its final phase from the eighth cycle on, with Vc at 0.253 V.
+
+| Figure | Value at tt | Limit |
+|---|---|---|
+| cycles from release to within 2 ps of the final phase | 8 | at most 32 |
+| delay error at release | 111.2 ps | at least 40 ps |
+| static phase error, mean of the last 16 cycles | 1.93 ps | at most 10 ps |
+| ripple of ph8 against ph0, last 16 cycles, peak to peak | 0.078 ps | at most 3 ps |
+| power of the IP at 1200 MHz | 0.49 mW | at most 12 mW |
+
+These come from the loop bench at tt (`make loop`, schematic). The error is the same in the first two cycles after the release, so the first correction reaches ph8 one cycle late, a latency that the loop model must hold. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over the run (`make plots` after `make loop`, bench/plot_lock.py). The behavioural loop (bench/loop_behavioural.cir, behavioural blocks with g = 0.39, `make behavioural`) settles in 8 cycles from 137 ps and holds 0.39 ps, as plotted in doc/plots/lock_behavioural.png.
+
+At ss no band is faster than the period at vsearch (band 0 is 839 ps, hand-run line deck), so the loop bench stops there with no figure.
 
 ## Delay line at the typical corner
 
 | Band | Delay at vsearch, tt | Run |
 |---|---|---|
-| 0 | 613.7 ps | loop bench band search, CI run, tt |
-| 1 | 802.9 ps | same |
-| 2 | 1037.3 ps | same |
+| 0 | 557.4 ps | loop bench band search, `make loop`, tt |
+| 1 | 728.4 ps | same |
+| 2 | 938.8 ps | same |
 
 Hand-run line decks of the same line with the earlier ref_buf (a pass gate in place of the resistor match) and vsearch at 0.52 V gave 594.7, 779.8, 1010.3 and 1303.7 ps for the four bands at vsearch, steps of 1.31, 1.30 and 1.29. A swept table of that earlier revision at tt (dline bench, before its flights were split from the hold) gave a highest reference of 1723 MHz, a lowest of 426 MHz and a least overlap of 61%, with fast-side margins of only 1.6% at vsearch = 0.52 V, which is why vsearch moved to 0.65 vdd. The delay falls steeply at low Vc and flattens near the top of the window, so Kdl/T is uneven over the window: dl_bias's shaping is not done. The dline bench of this revision at tt (CI run on a clean clone, schematic) gives a lowest reference of 427 MHz, a highest of 1722 MHz, a least overlap of 60.4%, a least search margin of 4.1%, band 0 at 614.9 ps at vsearch and 0.17 mW for the line at 1200 MHz, in 1090 s of CPU. At ss and ff it loses flights inside the vsearch hold and gives no figure.
 

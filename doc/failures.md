@@ -6,9 +6,11 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Band capacitors that broke the operating point.** The first band capacitors were pmos devices with source, drain and body tied to the band bit. Gmin and source stepping failed with singular-matrix warnings on their internal nodes, and with uic and a supply ramp the transients crawled or stopped. An nmos gate capacitor behind a switch converged but gave steps of only 1.09, because the switch passes no more than about 0.45 V, where that gate is barely inverted. Each band capacitor is now a switch onto the gates of a long dummy inverter (l = 200 nm), with a one-fin pmos that parks the idle gate node at vdd, so that no device has its source and drain on one net. The bands at vsearch then measured 595, 780, 1010 and 1304 ps at tt (steps of 1.31, 1.30 and 1.29; hand-run line decks, schematic).
 
-**Drivers at the IP's pins.** With the reference from a kit INVx2 and the controls from kit BUFx2 cells, ngspice crawled (over three minutes for 2 ns) or stopped within the first edges, often with exit code 0 and no error line, so a run could end short without a word. An inverter of the INVx2's own devices without the cell's extracted wiring did no better on the reference pin. The benches now feed the reference from a source with 15 ps edges through 150 ohm, with 1 fF for its route, and every control through 1 kohm with a 15 ps edge. The always-on pass gate at ref_buf's input, on which the solver failed most often, became an 8 kohm resistor that matches the delay of the true side's first inverter (refp to refn skew 0.10 ps at tt, clockout bench).
+**Drivers at the IP's pins.** With the reference from a kit INVx2 and the controls from kit BUFx2 cells, ngspice crawled (over three minutes for 2 ns) or stopped within the first edges, often with exit code 0 and no error line, so a run could end short without a word. An inverter of the INVx2's own devices without the cell's extracted wiring did no better on the reference pin. The benches now feed the reference from a source with 15 ps edges through 150 ohm, with 1 fF for its route, and every control through 1 kohm with a 15 ps edge. The always-on pass gate at ref_buf's input, on which the solver failed most often, became an 8 kohm resistor that matches the delay of the true side's first inverter (refp to refn skew 0.10 ps at tt, clockout bench). That pin was a false lead (see the solver stops below), and a resistor against an inverter does not track over corners, so the resistor match still has to give way to a complement path of devices.
 
-**Integration method and solver.** Even with the operating point solved, runs stopped with a time step too small under trap, under gear with the sparse solver at a 5 ps maximum step, and under gear with KLU, in some runs with no message but "run simulation(s) aborted" and exit code 0. The nodes named were ref, the lvl control and a driver's drain, all at the pins. Which setting failed changed from deck to deck, so every bench deck now runs under a list of solver settings in turn (trap with KLU first, then gear with KLU and looser gmin and abstol, then gear with the sparse solver, each with reltol = 1e-4 and a 1 Gohm shunt on each node) and fails only when all of them fail. Each failed attempt keeps its log, and each bench checks from its waveform file that the run reached its end time. This is not yet enough for the whole loop: at tt it stopped under all three settings. Two hand runs of the same tt loop deck to 7 ns, one with the reference fed through 1 mohm in place of 150 ohm and one with ref_buf's resistor match shorted, both ran past the 5.1 ns where trap with KLU had stopped, which points at the reference pin and its RC. That is the first lead for the next revision.
+**Solver stops in the whole loop.** At a 5 ps maximum step the whole-loop deck stopped with a time step too small at tt, at 0.25 to 6 ns depending on the cells and options, under trap and gear, KLU and the sparse solver, and every reltol from 1e-2 to 1e-4, in some runs with exit code 0. A list of solver settings tried in turn did not help and tripled the time of a failing run. The node that ngspice named (ref, and run once ref was driven from an ideal source) is only the first node of the deck's order that failed the convergence check, so the reference pin's RC was a false lead. The cause was the maximum step together with the kit cells' extracted wiring: the deck held 69 kit cells as phase loads, and more in retime and cp_steer, each with about twenty RC nodes. Every transient now runs with a maximum step of 1 ps under one setting (trap, default tolerances, 1 Gohm shunt), and the IP's decks hold no kit cell. The phase loads, retime's inverters, the bench loads and cp_steer's mode flop are the project's own devices at the kit sizes, with each kit input pin's extracted capacitance beside them (the bare devices alone ran the line about 110 ps fast at 1200 MHz).
+
+**1200 MHz at the fast edge of band 1.** With the pin capacitances in place, band 1 measured 805 ps at vsearch at tt, so the loop bench would have started only 28 ps from lock, and band 0 measured 917 ps at ss (hand-run line decks, schematic). The control current mirror in dl_bias went from two thirds to the whole control current (Npm 16 to 24 fins), which brought band 1 to 728 ps at tt, band 2 to 716 ps at ff and band 0 to 839 ps at ss (same decks). Band 0 is still slower than 833 ps at ss, so 1200 MHz is not reached there yet.
 
 **Operating point of the whole loop.** Gmin stepping, source stepping and the transient fallback all failed on the whole loop, which holds TSPC flops, latches and high-impedance bias nodes. The loop deck starts with uic and ramps both supplies from zero over 200 ps, and releases the loop only after twelve reference cycles, by which time vc_preset has pulled vc to vsearch and cp_ref has settled.
 
@@ -45,5 +47,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 ## Benches
 
 **start and hold swapped in the loop deck.** The loop deck first gave start and hold the opposite levels, so the detector ran from power-up with vc free and the preset closed at the intended release. The runs stalled at that moment. The levels were corrected (start low and hold high until the release), and the deck now checks from the waveform that the release happened.
+
+**A good run refused by its measurement.** ngspice writes the time point of a breakpoint twice (the loop deck's release time, for one), and the waveform reader rejected any time that did not increase, so a loop run that locked gave no figures. The reader now accepts a repeated time point and still rejects time that goes back. The same check showed that the loop and spacing measurements accepted broken edge trains: a missing reference edge shortened settle_cycles by one, a swallowed feedback edge inside the window gave 834 ps of ripple, and a missing tap edge gave 417 ps of spacing error, each with exit code 0. The loop measurement now fails when a reference interval is more than 50% away from the median period or when a reference cycle holds other than one feedback edge within half a period of it, and the spacing measurement fails on any chain that skips a tap or lacks ph8. Each case is a test with a known answer.
 
 **Decks ran twice.** ngspice in batch mode with run in a .control block simulated the deck twice. Every .control block now ends with quit.
