@@ -3,7 +3,7 @@
 * control current
 Nin g1 vc src vss nmos_slvt l=40n nfin=2 $ 2 fins slvt: conducts from the bottom of the window
 Ndeg src vdd vss vss nmos_lvt l=40n nfin=1 $ 1 fin at 2l: degeneration straightens the top
-Nfix g1 vdd vss vss nmos_lvt l=100n nfin=1 $ 1 fin at 100n: floor current, line never stops
+Nfix g1 vdd vss vss nmos_lvt l=130n nfin=1 $ 1 fin at 130n: floor current, line never stops, low enough for 600 MHz at ff
 Npin g1 vc vdd vdd pmos_lvt l=120n nfin=1 $ 1 fin at 120n: subtracts at low vc to keep the log-slope up
 
 * mirrors

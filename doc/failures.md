@@ -10,7 +10,11 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Solver stops in the whole loop.** At a 5 ps maximum step the whole-loop deck stopped with a time step too small at tt, at 0.25 to 6 ns depending on the cells and options, under trap and gear, KLU and the sparse solver, and every reltol from 1e-2 to 1e-4, in some runs with exit code 0. A list of solver settings tried in turn did not help and tripled the time of a failing run. The node that ngspice named (ref, and run once ref was driven from an ideal source) is only the first node of the deck's order that failed the convergence check, so the reference pin's RC was a false lead. The cause was the maximum step together with the kit cells' extracted wiring: the deck held 69 kit cells as phase loads, and more in retime and cp_steer, each with about twenty RC nodes. Every transient now runs with a maximum step of 1 ps under one setting (trap, default tolerances, 1 Gohm shunt), and the IP's decks hold no kit cell. The phase loads, retime's inverters, the bench loads and cp_steer's mode flop are the project's own devices at the kit sizes, with each kit input pin's extracted capacitance beside them (the bare devices alone ran the line about 110 ps fast at 1200 MHz).
 
-**1200 MHz at the fast edge of band 1.** With the pin capacitances in place, band 1 measured 805 ps at vsearch at tt, so the loop bench would have started only 28 ps from lock, and band 0 measured 917 ps at ss (hand-run line decks, schematic). The control current mirror in dl_bias went from two thirds to the whole control current (Npm 16 to 24 fins), which brought band 1 to 728 ps at tt, band 2 to 716 ps at ff and band 0 to 839 ps at ss (same decks). Band 0 is still slower than 833 ps at ss, so 1200 MHz is not reached there yet.
+**1200 MHz at the fast edge of band 1.** With the pin capacitances in place, band 1 measured 805 ps at vsearch at tt, so the loop bench would have started only 28 ps from lock, and band 0 measured 917 ps at ss (hand-run line decks, schematic). The control current mirror in dl_bias went from two thirds to the whole control current (Npm 16 to 24 fins), which brought band 1 to 728 ps at tt. That mirror also carries the floor current, though, and the slow end of the window moved up with it: the dline bench then gave a lowest reference of 606 MHz at tt and 648 MHz at ff (CI run of that revision). The floor device went from 100 to 130 nm, which brought the lowest reference back to 497 MHz at tt and 477 MHz at ff while band 1 stayed at 739 ps at vsearch (dline and loop benches, tt and ff). Band 0 is still 852 ps at vsearch at ss, so 1200 MHz is not reached there.
+
+**Loop gain above 1 at the slow end.** The lower floor current steepened the delay at low Vc: in band 3 at tt the delay falls by about 4.5 ns/V near 1667 ps, so with the pump's 65 µA at 600 MHz the loop gain per cycle is about 1.2 and the loop model oscillates at 600 MHz (logic bench). The earlier floor gave at most 0.73 on its tt table, at the cost of the range. The gain must be flattened in dl_bias, or the pump's reference must track the line's log-slope, before the gain rows can be met. This is open.
+
+**Timestep too small in the line sweep.** With vc driven straight from an ideal source, the dline bench's band 2 transient stopped with a time step too small at 12.1 ns at ss and ff and at 10.0 ns at tt, always at an edge of the reference, with ngspice naming the vc source's branch. vc now reaches the line through 1 kohm onto the loop capacitor, as it does in the IP, and the same decks run to their end at all three corners.
 
 **Operating point of the whole loop.** Gmin stepping, source stepping and the transient fallback all failed on the whole loop, which holds TSPC flops, latches and high-impedance bias nodes. The loop deck starts with uic and ramps both supplies from zero over 200 ps, and releases the loop only after twelve reference cycles, by which time vc_preset has pulled vc to vsearch and cp_ref has settled.
 
