@@ -10,9 +10,11 @@ MEASURE_LIBRARY = $(filter-out measure/main.cpp,$(wildcard measure/*.cpp))
 MEASURE_OBJECTS = $(MEASURE_LIBRARY:%.cpp=$(OBJ)/%.o)
 TEST_OBJECTS = $(OBJ)/tests/test_measure.o
 
-.PHONY: all measure test clean
+.PHONY: all measure model test clean
 
-all: measure
+model: $(BIN)/cuatro_model_test $(BIN)/logic_bench
+
+all: measure model
 
 measure: $(BIN)/cuatro_measure
 
@@ -28,14 +30,18 @@ $(OBJ)/%.o: %.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-test: $(BIN)/test_measure $(BIN)/cuatro_measure
+test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test
 	@mkdir -p $(SCRATCH)
 	$(BIN)/test_measure $(BIN)/cuatro_measure tests/cases $(SCRATCH)
+	$(BIN)/cuatro_model_test tests/cases
 
 clean:
 	rm -rf $(BIN) $(OBJ)
 
 -include $(wildcard $(OBJ)/measure/*.d $(OBJ)/tests/*.d)
+
+# loop model, verilated logic and the logic bench
+include model/model.mk
 
 # benches and sign-off
 CORNER ?= tt

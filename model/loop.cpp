@@ -1,0 +1,380 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+namespace cuatro {
+
+namespace {
+
+// a tail of at most this many rows may rise above the band's minimum delay
+constexpr int CLIP_LIMIT = 2;
+
+[[noreturn]] void fail(const std::string& source, const std::string& what) {
+  throw std::runtime_error(source + ": " + what);
+}
+
+std::vector<std::string> split(const std::string& line) {
+  std::istringstream stream(line);
+  std::vector<std::string> fields;
+  std::string field;
+  while (stream >> field)
+    fields.push_back(field);
+  return fields;
+}
+
+double number(const std::string& text, const std::string& source, int line) {
+  const char* begin = text.c_str();
+  char* end = nullptr;
+  errno = 0;
+  double value = std::strtod(begin, &end);
+  if (end == begin || *end != '\0' || errno != 0 || !std::isfinite(value))
+    fail(source, "line " + std::to_string(line) + ": '" + text + "' is not a number");
+  return value;
+}
+
+// data rows under a fixed header, comment lines ahead of the header allowed
+std::vector<std::vector<double>> read_rows(const std::string& path, const std::vector<std::string>& header) {
+  std::ifstream file(path, std::ios::binary);
+  if (!file)
+    fail(path, "cannot open");
+  std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
+  if (text.empty())
+    fail(path, "empty");
+  if (text.back() != '\n')
+    fail(path, "last row is cut short");
+
+  std::istringstream stream(text);
+  std::string line;
+  int number_of_line = 0;
+  bool header_seen = false;
+  std::vector<std::vector<double>> rows;
+  while (std::getline(stream, line)) {
+    ++number_of_line;
+    if (!header_seen && !line.empty() && line[0] == '#')
+      continue;
+    std::vector<std::string> fields = split(line);
+    if (!header_seen) {
+      if (fields != header)
+        fail(path, "line " + std::to_string(number_of_line) + ": header is not the expected one");
+      header_seen = true;
+      continue;
+    }
+    if (fields.size() != header.size())
+      fail(path, "line " + std::to_string(number_of_line) + ": " + std::to_string(fields.size()) + " fields");
+    std::vector<double> row;
+    for (const std::string& field : fields)
+      row.push_back(number(field, path, number_of_line));
+    rows.push_back(row);
+  }
+  if (!header_seen)
+    fail(path, "no header");
+  return rows;
+}
+
+template <typename Point>
+std::size_t segment(const std::vector<Point>& points, double vc) {
+  std::size_t upper = 1;
+  while (upper + 1 < points.size() && points[upper].vc < vc)
+    ++upper;
+  return upper - 1;
+}
+
+template <typename Point, typename Value>
+double interpolate(const std::vector<Point>& points, double vc, Value value) {
+  if (vc <= points.front().vc)
+    return value(points.front());
+  if (vc >= points.back().vc)
+    return value(points.back());
+  std::size_t low = segment(points, vc);
+  const Point& a = points[low];
+  const Point& b = points[low + 1];
+  double fraction = (vc - a.vc) / (b.vc - a.vc);
+  return value(a) + fraction * (value(b) - value(a));
+}
+
+}  // namespace
+
+// delay table
+
+DelayTable DelayTable::read(const std::string& path) {
+  std::array<std::vector<DelayPoint>, BANDS> bands;
+  int last_band = -1;
+  for (const std::vector<double>& row : read_rows(path, {"band", "vc", "delay_ps"})) {
+    double band = row[0];
+    if (band != std::floor(band) || band < 0 || band >= BANDS)
+      fail(path, "band " + std::to_string(band) + " is not 0 to 3");
+    int index = static_cast<int>(band);
+    if (index < last_band)
+      fail(path, "band " + std::to_string(index) + " rows are not together");
+    last_band = index;
+    bands[index].push_back({row[1], row[2]});
+  }
+  return from_points(bands, path);
+}
+
+DelayTable DelayTable::from_points(std::array<std::vector<DelayPoint>, BANDS> bands, const std::string& source) {
+  DelayTable table;
+  for (int band = 0; band < BANDS; ++band) {
+    std::vector<DelayPoint>& points = bands[band];
+    std::string name = "band " + std::to_string(band);
+    if (points.size() < 2)
+      fail(source, name + " has fewer than two rows");
+    for (std::size_t i = 0; i < points.size(); ++i) {
+      if (points[i].delay_ps <= 0)
+        fail(source, name + " has a delay that is not positive");
+      if (i > 0 && points[i].vc <= points[i - 1].vc)
+        fail(source, name + " vc does not rise");
+    }
+
+    // clip a rising tail at the top of the window, fail on any other rise
+    std::size_t fastest = 0;
+    for (std::size_t i = 1; i < points.size(); ++i)
+      if (points[i].delay_ps < points[fastest].delay_ps)
+        fastest = i;
+    int clipped = static_cast<int>(points.size() - 1 - fastest);
+    if (clipped > CLIP_LIMIT)
+      fail(source, name + " delay rises over more than the top two rows");
+    points.resize(fastest + 1);
+    if (points.size() < 2)
+      fail(source, name + " delay does not fall with vc");
+    for (std::size_t i = 1; i < points.size(); ++i)
+      if (points[i].delay_ps >= points[i - 1].delay_ps)
+        fail(source, name + " delay does not fall with vc");
+
+    table.bands_[band] = points;
+    table.clipped_[band] = clipped;
+  }
+  return table;
+}
+
+double DelayTable::delay(int band, double vc) const {
+  return interpolate(bands_.at(band), vc, [](const DelayPoint& p) { return p.delay_ps; });
+}
+
+double DelayTable::slope(int band, double vc) const {
+  const std::vector<DelayPoint>& points = bands_.at(band);
+  if (vc < points.front().vc || vc > points.back().vc)
+    return 0.0;
+  std::size_t low = segment(points, vc);
+  return (points[low + 1].delay_ps - points[low].delay_ps) / (points[low + 1].vc - points[low].vc);
+}
+
+double DelayTable::vc_at(int band, double delay_ps) const {
+  const std::vector<DelayPoint>& points = bands_.at(band);
+  if (delay_ps >= points.front().delay_ps)
+    return points.front().vc;
+  if (delay_ps <= points.back().delay_ps)
+    return points.back().vc;
+  std::size_t low = 0;
+  while (points[low + 1].delay_ps > delay_ps)
+    ++low;
+  const DelayPoint& a = points[low];
+  const DelayPoint& b = points[low + 1];
+  return a.vc + (delay_ps - a.delay_ps) / (b.delay_ps - a.delay_ps) * (b.vc - a.vc);
+}
+
+// pump table
+
+PumpTable PumpTable::read(const std::string& path) {
+  std::vector<PumpPoint> points;
+  for (const std::vector<double>& row : read_rows(path, {"vc", "iup_ua", "idn_ua"}))
+    points.push_back({row[0], row[1], row[2]});
+  return from_points(points, path);
+}
+
+PumpTable PumpTable::from_points(std::vector<PumpPoint> points, const std::string& source) {
+  if (points.size() < 2)
+    fail(source, "fewer than two rows");
+  for (std::size_t i = 0; i < points.size(); ++i) {
+    if (points[i].up_ua < 0 || points[i].down_ua < 0)
+      fail(source, "negative current");
+    if (i > 0 && points[i].vc <= points[i - 1].vc)
+      fail(source, "vc does not rise");
+  }
+  PumpTable table;
+  table.points_ = points;
+  return table;
+}
+
+double PumpTable::up(double vc) const {
+  return interpolate(points_, vc, [](const PumpPoint& p) { return p.up_ua; });
+}
+
+double PumpTable::down(double vc) const {
+  return interpolate(points_, vc, [](const PumpPoint& p) { return p.down_ua; });
+}
+
+// band reach and gain
+
+double pump_scale(const LoopParameters& parameters, double period_ps) {
+  return 1e6 / period_ps / parameters.pump_reference_mhz;
+}
+
+double band_reach_ps(const DelayTable& delay, const PumpTable& pump, int band, bool slow) {
+  return delay.delay(band, slow ? pump.vc_low() : pump.vc_high());
+}
+
+int search_band(const DelayTable& delay, const LoopParameters& parameters, double period_ps) {
+  int band = 0;
+  for (int b = 0; b < BANDS; ++b)
+    if (delay.delay(b, parameters.vsearch) < period_ps)
+      band = b;
+  return band;
+}
+
+std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
+                             double slowest_period_ps) {
+  constexpr int STEPS = 400;
+  std::vector<Gain> gains;
+  for (int band = 0; band < BANDS; ++band) {
+    double fast = delay.delay(band, parameters.vsearch);
+    double slow = std::min(slowest_period_ps, band_reach_ps(delay, pump, band, true));
+    if (band + 1 < BANDS)
+      slow = std::min(slow, delay.delay(band + 1, parameters.vsearch));
+    if (slow <= fast)
+      continue;
+    double vc_low = delay.vc_at(band, slow);
+    double vc_high = delay.vc_at(band, fast);
+
+    for (bool up : {true, false}) {
+      Gain gain{band, up, std::numeric_limits<double>::infinity(), 0.0};
+      for (int step = 0; step <= STEPS; ++step) {
+        double vc = vc_low + (vc_high - vc_low) * step / STEPS;
+        double current = (up ? pump.up(vc) : pump.down(vc)) * pump_scale(parameters, delay.delay(band, vc));
+        double g = current * -delay.slope(band, vc) * 1e-6 / parameters.capacitance_pf;
+        gain.minimum = std::min(gain.minimum, g);
+        gain.maximum = std::max(gain.maximum, g);
+      }
+      gains.push_back(gain);
+    }
+  }
+  return gains;
+}
+
+GainSpan gain_span(const std::vector<Gain>& gains) {
+  if (gains.empty())
+    throw std::runtime_error("no band is in use");
+  GainSpan span{gains.front().minimum, gains.front().maximum};
+  for (const Gain& gain : gains) {
+    span.minimum = std::min(span.minimum, gain.minimum);
+    span.maximum = std::max(span.maximum, gain.maximum);
+  }
+  return span;
+}
+
+// loop
+
+Loop::Loop(DelayTable delay, PumpTable pump, LoopParameters parameters, double period_ps, double vc)
+    : delay_table_(std::move(delay)),
+      pump_table_(std::move(pump)),
+      parameters_(parameters),
+      period_(period_ps),
+      vc_(vc) {
+  if (parameters_.latency < 0)
+    throw std::invalid_argument("negative latency");
+  steering_ = vc_ > parameters_.vref;
+  delay_ = delay_table_.delay(controls_.band, vc_);
+}
+
+void Loop::edge() {
+  controls_ = next_;
+  time_ += period_;
+
+  charge();
+
+  vc_history_.push_back(vc_);
+  while (vc_history_.size() > static_cast<std::size_t>(parameters_.latency) + 1)
+    vc_history_.pop_front();
+  delay_ = delay_table_.delay(controls_.band, vc_history_.front());
+
+  // sign of the race launched at the previous edge
+  if (race_pending_) {
+    samples_.sign = race_.ph8 < time_;
+    race_pending_ = false;
+  }
+  if (!controls_.lvl)
+    samples_.sign = false;
+
+  launch();
+  retime();
+}
+
+void Loop::charge() {
+  charge_error_ = 0.0;
+  if (controls_.hold) {
+    vc_ += (parameters_.vsearch - vc_) * (1.0 - std::exp(-1.0 / parameters_.preset_cycles));
+  } else if (controls_.start && launched_before_) {
+    // the ph8 edge launched from the previous ph0 edge against this ph0 edge
+    charge_error_ = launches_.back().ph8 - time_;
+    double dead_zone = steering_ ? parameters_.dead_zone_high_ps : parameters_.dead_zone_low_ps;
+    double width = std::max(std::fabs(charge_error_) - dead_zone, 0.0);
+    double scale = pump_scale(parameters_, period_);
+    double current = charge_error_ > 0 ? pump_table_.up(vc_) : pump_table_.down(vc_);
+    double step = current * scale * width * 1e-6 / parameters_.capacitance_pf;
+    vc_ += charge_error_ > 0 ? step : -step;
+  }
+  // the pump table spans the vc window of the dline bench, and vc is held inside it
+  vc_ = std::clamp(vc_, pump_table_.vc_low(), pump_table_.vc_high());
+
+  // steering comparator, latched every edge and frozen under lock
+  if (!controls_.lock) {
+    if (vc_ > parameters_.vref + parameters_.hysteresis / 2)
+      steering_ = true;
+    else if (vc_ < parameters_.vref - parameters_.hysteresis / 2)
+      steering_ = false;
+  }
+}
+
+void Loop::launch() {
+  launched_before_ = false;
+  if (controls_.run) {
+    launches_.push_back({time_, delay_, time_ + delay_});
+    while (launches_.size() > 8)
+      launches_.pop_front();
+    launched_before_ = true;
+  } else {
+    // stage 1 gated: the line empties, and only a rising lvl launches an edge
+    launches_.clear();
+    if (controls_.lvl && !lvl_before_) {
+      race_ = {time_, delay_, time_ + delay_};
+      race_pending_ = true;
+    }
+  }
+  lvl_before_ = controls_.lvl;
+}
+
+void Loop::retime() {
+  // a quiet line reads as in the window, so a detector that counts too early is caught
+  if (launches_.empty()) {
+    samples_.win_in = true;
+    samples_.win_out = false;
+    samples_.harm = false;
+    phase_error_ = 0.0;
+    return;
+  }
+
+  const Launch* nearest = &launches_.front();
+  for (const Launch& launch : launches_)
+    if (std::fabs(launch.ph8 - time_) < std::fabs(nearest->ph8 - time_))
+      nearest = &launch;
+  phase_error_ = nearest->ph8 - time_;
+  samples_.win_in = phase_error_ >= parameters_.narrow_early_ps && phase_error_ <= parameters_.narrow_late_ps;
+  samples_.win_out = phase_error_ < parameters_.wide_early_ps || phase_error_ > parameters_.wide_late_ps;
+
+  // ph3 is ph0 delayed by three eighths of the line, half a period high
+  samples_.harm = false;
+  for (const Launch& launch : launches_) {
+    double rise = launch.ph0 + 3.0 * launch.delay / 8.0;
+    if (rise <= time_)
+      samples_.harm = time_ - rise < period_ / 2.0;
+  }
+}
+
+}  // namespace cuatro

@@ -1,0 +1,160 @@
+#pragma once
+
+#include <array>
+#include <deque>
+#include <string>
+#include <vector>
+
+namespace cuatro {
+
+constexpr int BANDS = 4;
+
+struct DelayPoint {
+  double vc;
+  double delay_ps;
+};
+
+// line delay from ph0 to ph8 against vc, one curve a band
+class DelayTable {
+ public:
+  static DelayTable read(const std::string& path);
+  static DelayTable from_points(std::array<std::vector<DelayPoint>, BANDS> bands, const std::string& source);
+
+  double delay(int band, double vc) const;
+  double slope(int band, double vc) const;
+  double vc_at(int band, double delay_ps) const;
+  const std::vector<DelayPoint>& points(int band) const { return bands_.at(band); }
+  int clipped_rows(int band) const { return clipped_.at(band); }
+
+ private:
+  std::array<std::vector<DelayPoint>, BANDS> bands_;
+  std::array<int, BANDS> clipped_{};
+};
+
+struct PumpPoint {
+  double vc;
+  double up_ua;
+  double down_ua;
+};
+
+// charge pump currents against vc, at the reference of the pump bench
+class PumpTable {
+ public:
+  static PumpTable read(const std::string& path);
+  static PumpTable from_points(std::vector<PumpPoint> points, const std::string& source);
+
+  double up(double vc) const;
+  double down(double vc) const;
+  double vc_low() const { return points_.front().vc; }
+  double vc_high() const { return points_.back().vc; }
+
+ private:
+  std::vector<PumpPoint> points_;
+};
+
+struct LoopParameters {
+  double capacitance_pf = 0.25;
+  double vsearch = 0.455;
+  double preset_cycles = 6.0;
+  double vref = 0.35;
+  double hysteresis = 0.042;
+  double dead_zone_high_ps = 12.0;
+  double dead_zone_low_ps = 0.0;
+  double pump_reference_mhz = 1200.0;
+  int latency = 1;
+  double narrow_early_ps = -28.5;
+  double narrow_late_ps = 22.5;
+  double wide_early_ps = -58.5;
+  double wide_late_ps = 70.5;
+};
+
+struct Controls {
+  bool start = false;
+  bool hold = true;
+  bool run = true;
+  bool lvl = false;
+  int band = 0;
+  bool lock = false;
+};
+
+struct Samples {
+  bool sign = false;
+  bool win_in = false;
+  bool win_out = false;
+  bool harm = false;
+};
+
+struct Gain {
+  int band;
+  bool up;
+  double minimum;
+  double maximum;
+};
+
+struct GainSpan {
+  double minimum;
+  double maximum;
+};
+
+double pump_scale(const LoopParameters& parameters, double period_ps);
+double band_reach_ps(const DelayTable& delay, const PumpTable& pump, int band, bool slow);
+int search_band(const DelayTable& delay, const LoopParameters& parameters, double period_ps);
+std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
+                             double slowest_period_ps);
+GainSpan gain_span(const std::vector<Gain>& gains);
+
+class Loop {
+ public:
+  Loop(DelayTable delay, PumpTable pump, LoopParameters parameters, double period_ps, double vc);
+
+  void set_period(double period_ps) { period_ = period_ps; }
+  void apply(const Controls& controls) { next_ = controls; }
+  void edge();
+
+  const Samples& samples() const { return samples_; }
+  double period() const { return period_; }
+  double time() const { return time_; }
+  double vc() const { return vc_; }
+  double delay() const { return delay_; }
+  double charge_error() const { return charge_error_; }
+  double phase_error() const { return phase_error_; }
+  bool steering() const { return steering_; }
+  bool quiet() const { return launches_.empty(); }
+  const Controls& controls() const { return controls_; }
+  const DelayTable& delay_table() const { return delay_table_; }
+  const PumpTable& pump_table() const { return pump_table_; }
+  const LoopParameters& parameters() const { return parameters_; }
+
+ private:
+  struct Launch {
+    double ph0;
+    double delay;
+    double ph8;
+  };
+
+  void charge();
+  void launch();
+  void retime();
+
+  DelayTable delay_table_;
+  PumpTable pump_table_;
+  LoopParameters parameters_;
+  Controls controls_;
+  Controls next_;
+  Samples samples_;
+  double period_;
+  double time_ = 0.0;
+  double vc_;
+  double delay_ = 0.0;
+  double charge_error_ = 0.0;
+  double phase_error_ = 0.0;
+  bool steering_ = false;
+  bool lvl_before_ = false;
+  bool race_pending_ = false;
+  Launch race_{};
+  bool launched_before_ = false;
+  std::deque<double> vc_history_;
+  std::deque<Launch> launches_;
+};
+
+}  // namespace cuatro

@@ -1,0 +1,361 @@
+#include "loop.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace cuatro;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool condition, const std::string& what) {
+  if (condition) {
+    ++passed;
+  } else {
+    ++failed;
+    std::printf("FAIL %s\n", what.c_str());
+  }
+}
+
+void near(double value, double expected, double tolerance, const std::string& what) {
+  bool good = std::fabs(value - expected) <= tolerance;
+  if (!good)
+    std::printf("  %s: %.9g, expected %.9g\n", what.c_str(), value, expected);
+  check(good, what);
+}
+
+void throws(const std::function<void()>& body, const std::string& what) {
+  bool thrown = false;
+  try {
+    body();
+  } catch (const std::runtime_error&) {
+    thrown = true;
+  }
+  check(thrown, what);
+}
+
+// band b falls linearly from its intercept with the given slope over 0 to 0.7 V
+DelayTable linear_delay(const std::array<double, BANDS>& intercept, const std::array<double, BANDS>& slope) {
+  std::array<std::vector<DelayPoint>, BANDS> bands;
+  for (int band = 0; band < BANDS; ++band)
+    for (double vc : {0.0, 0.35, 0.7})
+      bands[band].push_back({vc, intercept[band] - slope[band] * vc});
+  return DelayTable::from_points(bands, "linear");
+}
+
+PumpTable flat_pump(double up, double down, double low = 0.0, double high = 0.7) {
+  return PumpTable::from_points({{low, up, down}, {high, up, down}}, "flat");
+}
+
+// period 700 ps, pump currents as written, no dead zone
+LoopParameters plain(int latency) {
+  LoopParameters parameters;
+  parameters.latency = latency;
+  parameters.dead_zone_high_ps = 0.0;
+  parameters.dead_zone_low_ps = 0.0;
+  parameters.pump_reference_mhz = 1e6 / 700.0;
+  return parameters;
+}
+
+Controls released(int band = 0) {
+  Controls controls;
+  controls.hold = false;
+  controls.start = true;
+  controls.run = true;
+  controls.band = band;
+  return controls;
+}
+
+std::vector<double> errors_after_release(Loop& loop, int edges) {
+  std::vector<double> errors;
+  loop.apply(released());
+  loop.edge();
+  for (int i = 0; i < edges; ++i) {
+    loop.edge();
+    errors.push_back(loop.charge_error());
+  }
+  return errors;
+}
+
+// tables
+
+void test_tables(const std::string& dir) {
+  DelayTable tt = DelayTable::read(dir + "/model_reader_tt.txt");
+  near(tt.delay(0, 0.4438), 557.257, 1e-9, "tt band 0 at a table row");
+  near(tt.delay(1, 0.43095), (725.021 + 716.389) / 2, 1e-9, "tt band 1 between rows");
+  near(tt.delay(3, 0.0), 1838.474, 1e-9, "tt band 3 below the table holds its end");
+  for (int band = 0; band < BANDS; ++band)
+    check(tt.clipped_rows(band) == 0, "tt band " + std::to_string(band) + " needs no clip");
+
+  DelayTable ss = DelayTable::read(dir + "/model_reader_ss.txt");
+  check(ss.clipped_rows(0) == 1, "ss band 0 top row clipped");
+  near(ss.delay(0, 0.58), 813.938, 1e-9, "ss band 0 held at its minimum above the clip");
+  DelayTable::read(dir + "/model_reader_ff.txt");
+
+  near(tt.vc_at(2, 1000.0), 0.2569 + (1000.0 - 1033.883) / (982.307 - 1033.883) * (0.3063 - 0.2569), 1e-9,
+       "vc at a delay inverts the table");
+
+  PumpTable pump = PumpTable::read(dir + "/model_pump_tt.txt");
+  near(pump.up(0.3), 130.0, 1e-12, "pump up current");
+  near(pump.down(0.3), 130.0, 1e-12, "pump down current");
+  near(pump.vc_low(), 0.12, 1e-12, "pump window low");
+  near(pump.vc_high(), 0.58, 1e-12, "pump window high");
+
+  throws([&] { DelayTable::read(dir + "/model_dline_absent.txt"); }, "missing delay table");
+  throws([&] { DelayTable::read(dir + "/model_dline_cut.txt"); }, "delay table cut mid row");
+  throws([&] { DelayTable::read(dir + "/model_dline_short_row.txt"); }, "delay table short row");
+  throws([&] { DelayTable::read(dir + "/model_dline_garbled.txt"); }, "delay table garbled number");
+  throws([&] { DelayTable::read(dir + "/model_dline_bad_header.txt"); }, "delay table header");
+  throws([&] { DelayTable::read(dir + "/model_dline_missing_band.txt"); }, "delay table missing band");
+  throws([&] { DelayTable::read(dir + "/model_dline_rise_inside.txt"); }, "delay table rising inside the window");
+  throws([&] { PumpTable::read(dir + "/model_pump_absent.txt"); }, "missing pump table");
+  throws([&] { PumpTable::read(dir + "/model_pump_cut.txt"); }, "pump table cut mid row");
+  throws([&] { PumpTable::read(dir + "/model_pump_short_row.txt"); }, "pump table short row");
+  throws([&] { PumpTable::read(dir + "/model_pump_garbled.txt"); }, "pump table garbled number");
+  throws([&] { PumpTable::read(dir + "/model_pump_one_row.txt"); }, "pump table with one row");
+}
+
+// error decay
+
+void test_decay() {
+  // D = 900 - 1000 vc, 100 uA on 0.25 pF: g = 0.4
+  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
+
+  Loop fast(delay, flat_pump(100, 100), plain(0), 700.0, 0.455);
+  std::vector<double> errors = errors_after_release(fast, 6);
+  near(errors[0], 900 - 455 - 700, 1e-9, "first error from the line at release");
+  for (std::size_t k = 1; k < errors.size(); ++k)
+    near(errors[k] / errors[k - 1], 0.6, 1e-9, "early line: error falls by 1 - g, cycle " + std::to_string(k));
+
+  Loop slow(delay, flat_pump(100, 100), plain(0), 700.0, 0.1);
+  errors = errors_after_release(slow, 6);
+  near(errors[0], 100.0, 1e-9, "first error with a late line");
+  for (std::size_t k = 1; k < errors.size(); ++k)
+    near(errors[k] / errors[k - 1], 0.6, 1e-9, "late line: error falls by 1 - g, cycle " + std::to_string(k));
+
+  // each direction has its own current
+  Loop up(delay, flat_pump(100, 50), plain(0), 700.0, 0.1);
+  errors = errors_after_release(up, 3);
+  near(errors[1] / errors[0], 0.6, 1e-9, "late line uses the up current");
+  Loop down(delay, flat_pump(100, 50), plain(0), 700.0, 0.455);
+  errors = errors_after_release(down, 3);
+  near(errors[1] / errors[0], 0.8, 1e-9, "early line uses the down current");
+
+  // one cycle of latency: e(k+1) = e(k) - g e(k-1)
+  Loop late(delay, flat_pump(100, 100), plain(1), 700.0, 0.455);
+  errors = errors_after_release(late, 8);
+  near(errors[1], errors[0], 1e-9, "latency 1: first two errors equal");
+  for (std::size_t k = 2; k < errors.size(); ++k)
+    near(errors[k], errors[k - 1] - 0.4 * errors[k - 2], 1e-9, "latency 1: recurrence, cycle " + std::to_string(k));
+
+  Loop later(delay, flat_pump(100, 100), plain(2), 700.0, 0.455);
+  errors = errors_after_release(later, 5);
+  near(errors[2], errors[0], 1e-9, "latency 2: first three errors equal");
+  near(errors[3], errors[2] - 0.4 * errors[0], 1e-9, "latency 2: first correction");
+
+  // current follows the reference: half the frequency, half the current
+  LoopParameters halved = plain(0);
+  halved.pump_reference_mhz = 2e6 / 700.0;
+  Loop scaled(delay, flat_pump(100, 100), halved, 700.0, 0.455);
+  errors = errors_after_release(scaled, 3);
+  near(errors[1] / errors[0], 0.8, 1e-9, "pump current scales with the reference");
+}
+
+// pump step, dead zone and steering
+
+void test_pump() {
+  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
+  LoopParameters parameters = plain(0);
+  parameters.dead_zone_high_ps = 12.0;
+  parameters.dead_zone_low_ps = 3.0;
+
+  // 20 ps early above vref: 8 ps of charge past the dead zone
+  double vc = 0.45;
+  parameters.pump_reference_mhz = 1e6 / (900 - 1000 * vc + 20);
+  Loop high(delay, flat_pump(100, 100), parameters, 900 - 1000 * vc + 20, vc);
+  check(high.steering(), "steering high above vref");
+  errors_after_release(high, 1);
+  near(high.vc() - vc, -100 * 8 * 1e-6 / 0.25, 1e-12, "dead zone of the high mode");
+
+  vc = 0.25;
+  parameters.pump_reference_mhz = 1e6 / (900 - 1000 * vc + 20);
+  Loop low(delay, flat_pump(100, 100), parameters, 900 - 1000 * vc + 20, vc);
+  check(!low.steering(), "steering low below vref");
+  errors_after_release(low, 1);
+  near(low.vc() - vc, -100 * 17 * 1e-6 / 0.25, 1e-12, "dead zone of the low mode");
+
+  // hysteresis of 42 mV about 0.35 V
+  Loop band(delay, flat_pump(100, 100), parameters, 700.0, 0.36);
+  check(band.steering(), "start above vref");
+  band.apply(Controls{});
+  band.edge();
+  check(band.steering(), "steering kept inside the hysteresis");
+
+  // frozen under lock
+  Loop frozen(delay, flat_pump(100, 100), parameters, 300.0, 0.1);
+  Controls locked = released();
+  locked.lock = true;
+  frozen.apply(locked);
+  for (int i = 0; i < 40; ++i)
+    frozen.edge();
+  check(frozen.vc() > 0.4 && !frozen.steering(), "steering frozen while lock is high");
+  frozen.apply(released());
+  frozen.edge();
+  check(frozen.steering(), "steering follows vc after lock falls");
+
+  // vc is held to the pump window
+  Loop pinned(delay, flat_pump(100, 100, 0.12, 0.58), plain(0), 100.0, 0.5);
+  errors_after_release(pinned, 20);
+  near(pinned.vc(), 0.58, 1e-12, "vc pinned at the top of the window");
+
+  // hold presets vc with a time constant of six cycles
+  Loop preset(delay, flat_pump(100, 100), plain(0), 700.0, 0.2);
+  for (int i = 0; i < 6; ++i)
+    preset.edge();
+  near(preset.vc(), 0.455 + (0.2 - 0.455) * std::exp(-1.0), 1e-12, "hold preset time constant");
+}
+
+// retime samples
+
+Loop line_at(double delay_ps, double period_ps) {
+  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
+  Loop loop(delay, flat_pump(100, 100), plain(0), period_ps, (900 - delay_ps) / 1000);
+  Controls running;
+  running.hold = false;
+  running.run = true;
+  loop.apply(running);
+  return loop;
+}
+
+Samples sampled(double delay_ps, double period_ps) {
+  Loop loop = line_at(delay_ps, period_ps);
+  for (int i = 0; i < 5; ++i)
+    loop.edge();
+  return loop.samples();
+}
+
+bool race(double delay_ps, double period_ps) {
+  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
+  Loop loop(delay, flat_pump(100, 100), plain(0), period_ps, (900 - delay_ps) / 1000);
+  Controls quiet;
+  quiet.hold = false;
+  quiet.run = false;
+  loop.apply(quiet);
+  loop.edge();
+  loop.edge();
+  Controls launch = quiet;
+  launch.lvl = true;
+  loop.apply(launch);
+  loop.edge();
+  bool before = loop.samples().sign;
+  loop.edge();
+  bool sign = loop.samples().sign;
+  loop.edge();
+  loop.edge();
+  check(loop.samples().sign == sign, "sign held while lvl is high");
+  check(!before, "sign not set at the launch edge");
+  loop.apply(quiet);
+  loop.edge();
+  check(!loop.samples().sign, "sign cleared when lvl falls");
+  return sign;
+}
+
+void test_samples() {
+  check(race(600, 700), "race: sign high with D < T");
+  check(!race(800, 700), "race: sign low with D > T");
+  check(race(300, 700), "race: sign high with D < T/2");
+  check(!race(750, 500), "race: sign low with D = 1.5 T");
+
+  Samples lock = sampled(700, 700);
+  check(lock.win_in && !lock.win_out && !lock.harm, "true lock: in the window, harm low");
+  Samples twice = sampled(700, 350);
+  check(twice.win_in && twice.harm, "D = 2T: in the window, harm high");
+
+  check(sampled(672, 700).win_in, "28 ps early is inside the narrow window");
+  check(!sampled(671, 700).win_in, "29 ps early is outside the narrow window");
+  check(sampled(722, 700).win_in, "22 ps late is inside the narrow window");
+  check(!sampled(723, 700).win_in, "23 ps late is outside the narrow window");
+  check(!sampled(642, 700).win_out, "58 ps early is inside the wide window");
+  check(sampled(641, 700).win_out, "59 ps early is outside the wide window");
+  check(!sampled(770, 700).win_out, "70 ps late is inside the wide window");
+  check(sampled(771, 700).win_out, "71 ps late is outside the wide window");
+
+  // a quiet line reads in the window
+  Loop quiet = line_at(600, 700);
+  Controls gated;
+  gated.run = false;
+  quiet.apply(gated);
+  quiet.edge();
+  check(quiet.quiet() && quiet.samples().win_in && !quiet.samples().harm, "quiet line samples");
+}
+
+// loop gain over the bands
+
+void test_gains() {
+  // g = 100 uA * K / (0.25 pF * D * 1000 MHz) = 0.4 K / D
+  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
+  LoopParameters parameters;
+  parameters.pump_reference_mhz = 1000.0;
+  std::vector<Gain> gains = loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, 2200.0);
+  check(gains.size() == 8, "a gain for every band and direction");
+  const double expected[BANDS][2] = {
+      {0.4 * 1000 / 717.5, 0.4 * 1000 / 445},
+      {0.4 * 1500 / 1250, 0.4 * 1500 / 717.5},
+      {0.4 * 1000 / 1700, 0.4 * 1000 / 1345},
+      {0.4 * 1500 / 2200, 0.4 * 1500 / 1917.5},
+  };
+  for (const Gain& gain : gains) {
+    std::string name = "band " + std::to_string(gain.band) + (gain.up ? " up" : " down");
+    double share = gain.up ? 1.0 : 0.5;
+    near(gain.minimum, share * expected[gain.band][0], 1e-9, name + " g_min");
+    near(gain.maximum, share * expected[gain.band][1], 1e-9, name + " g_max");
+  }
+  GainSpan span = gain_span(gains);
+  near(span.minimum, 0.5 * 0.4 * 1000 / 1700, 1e-9, "g_min over the bands");
+  near(span.maximum, 0.4 * 1000 / 445, 1e-9, "g_max over the bands");
+
+  std::vector<Gain> forward = {{0, true, 0.3, 0.9}, {1, true, 0.2, 0.5}};
+  std::vector<Gain> backward = {{1, true, 0.2, 0.5}, {0, true, 0.3, 0.9}};
+  near(gain_span(forward).minimum, 0.2, 0, "g_min, smaller last");
+  near(gain_span(backward).minimum, 0.2, 0, "g_min, smaller first");
+  near(gain_span(forward).maximum, 0.9, 0, "g_max, larger first");
+  near(gain_span(backward).maximum, 0.9, 0, "g_max, larger last");
+  throws([] { gain_span({}); }, "no gain to span");
+
+  check(search_band(delay, parameters, 1000.0) == 1, "search band between bands 1 and 2");
+  check(search_band(delay, parameters, 400.0) == 0, "search band below band 0");
+  check(search_band(delay, parameters, 3000.0) == 3, "search band above band 3");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 2) {
+    std::fprintf(stderr, "usage: %s CASES_DIR\n", argv[0]);
+    return 2;
+  }
+
+  const std::vector<std::pair<std::string, std::function<void()>>> groups = {
+      {"tables", [&] { test_tables(argv[1]); }},
+      {"decay", test_decay},
+      {"pump", test_pump},
+      {"samples", test_samples},
+      {"gains", test_gains},
+  };
+  for (const auto& [name, body] : groups) {
+    try {
+      body();
+    } catch (const std::exception& error) {
+      check(false, name + " stopped: " + error.what());
+    }
+  }
+
+  std::printf("%d passed, %d failed\n", passed, failed);
+  return failed == 0 ? 0 : 1;
+}

@@ -20,19 +20,22 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 ## Results
 
-The whole loop, every analog block as first-cut transistors, locks at the typical corner: released 111 ps from lock at 1200 MHz, ph8 settles onto ph0 in 8 reference cycles without overshoot (doc/plots/lock_tt.png). The slow corner is not reached yet, because no band is fast enough for 1200 MHz there. doc/datasheet.md gives each block's own figures and the runs that made them, and doc/failures.md the failures met on the way.
+The whole loop, every analog block as first-cut transistors, locks at the typical corner: released 101 ps from lock at 1200 MHz, ph8 settles onto ph0 in 7 reference cycles without overshoot (doc/plots/lock_tt.png). The slow corner is not reached yet, because no band is fast enough for 1200 MHz there. doc/datasheet.md gives each block's own figures and the runs that made them, and doc/failures.md the failures met on the way.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Transistor loop, cycles to settle within 2 ps (1200 MHz, tt) | at most 32 | 8 | loop bench, `make loop`, schematic |
-| Transistor loop, delay error at release (tt) | at least 40 ps | 111.2 ps | same run |
-| Transistor loop, static phase error (tt) | at most 10 ps | 1.93 ps | same run |
-| Transistor loop, ripple of ph8, peak to peak (tt) | at most 3 ps | 0.078 ps | same run |
-| Power at 1200 MHz (tt) | at most 12 mW | 0.49 mW | same run |
-| Line delay at vsearch, bands 0, 1, 2 (tt) | | 557.4, 728.4, 938.8 ps | same run, band search |
-| Line delay at vsearch, band 0 (ss) | under 833 ps for 1200 MHz | 839 ps | hand-run line deck, schematic |
-| Behavioural loop, cycles to settle within 2 ps (1200 MHz) | | 8 | `make behavioural`, behavioural blocks |
-The rows not met at every corner and the parts not built (loop gain, cold start and relock from the model, the model comparison, phase spacing, random jitter, the logic and its flow, and the four faults) stand in signoff/pending with their reasons, and CI prints that list.
+| Transistor loop, cycles to settle within 2 ps (1200 MHz, tt) | at most 32 | 7 | loop bench, `make loop`, schematic |
+| Transistor loop, delay error at release (tt) | at least 40 ps | 100.7 ps | same run |
+| Transistor loop, static phase error (tt) | at most 10 ps | 1.77 ps | same run |
+| Transistor loop, ripple of ph8, peak to peak (tt) | at most 3 ps | 0.10 ps | same run |
+| Power at 1200 MHz (tt) | at most 12 mW | 0.50 mW | same run |
+| Line delay at vsearch, bands 0, 1, 2 (tt) | | 565.3, 738.6, 952.2 ps | same run, band search |
+| Lowest and highest reference, least band overlap (tt) | at most 600 MHz, at least 1200 MHz, at least 10% | 497 MHz, 1815 MHz, 51.2% | dline bench, tt, schematic |
+| Lowest and highest reference, least band overlap (ff) | same | 477 MHz, 2647 MHz, 64.1% | dline bench, ff, schematic |
+| Line delay at vsearch, band 0 (ss) | under 833 ps for 1200 MHz | 851.6 ps | dline bench, ss, hold flight; the bench gives no figure at ss |
+| Logic bench, failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 13, 1, 0 | `make logic`, C++ model and Verilated logic, Icarus |
+
+Every failed check of the logic bench lies in its cases at 600 MHz, where the line's delay falls so steeply against Vc in band 3 that the loop gain per cycle passes 1 in the model and the loop oscillates. The rows not met at every corner and the parts not built (loop gain, cold start and relock from the fitted model, the model comparison, phase spacing, random jitter, the logic bench cases that fail, the flow, and the four faults) stand in signoff/pending with their reasons, and CI prints that list.
 
 ## Commands
 
@@ -44,10 +47,10 @@ The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it
 
     make check
 
-`make plots` draws the lock transient of the last `make loop` run into doc/plots (it needs matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, `make kick`), the behavioural loop (`make behavioural`), and the C++ tests alone (`make test`).
+`make plots` draws the lock transient of the last `make loop` run into doc/plots (it needs matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, `make kick`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
 
 ## Tools
 
-The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under PDK_ROOT, g++ and make, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at every corner. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this revision.
+The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under PDK_ROOT, g++ and make, Verilator 5 and Icarus Verilog for the logic, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at every corner. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this revision.
 
 The IP's decks hold none of the kit's standard cells, because signoff supplies them with their extracted wiring, which made the whole-loop deck four to five times slower. Where a kit cell stands for a next stage, its bare devices are written at the kit size with the input pin's extracted capacitance beside them. The block benches of the pfd, retime, div4, pump and clock outputs still drive their inputs through kit cells.

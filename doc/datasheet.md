@@ -28,29 +28,37 @@ The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches
 
 ## Loop at the typical corner
 
-The whole loop on transistors (bench/loop.sh, every analog block as its schematic, 0.15 fF on every local net) locks at tt. Its deck starts with uic, ramps the supplies, holds Vc at vsearch for twelve reference cycles and then releases the loop through retime for 44 cycles at 1200 MHz. The band comes from the bench, which runs the line alone at vsearch in each band and keeps the slowest band faster than the period, as the band search will. At tt that is band 1, 728.4 ps at vsearch, so the loop starts 111.2 ps from lock. ph8 then moves onto ph0 without overshoot and stays within 2 ps of its final phase from the eighth cycle on, with Vc at 0.253 V.
+The whole loop on transistors (bench/loop.sh, every analog block as its schematic, 0.15 fF on every local net) locks at tt. Its deck starts with uic, ramps the supplies, holds Vc at vsearch for twelve reference cycles and then releases the loop through retime for 44 cycles at 1200 MHz. The controls (start, hold, run, lvl, the band code) come from the bench at preset levels, each through 1 kohm with a 15 ps edge, and the reference through 150 ohm with 15 ps edges. The band comes from the bench, which runs the line alone at vsearch in each band and keeps the slowest band faster than the period, as the band search will. At tt that is band 1, 738.6 ps at vsearch, so the loop starts 100.7 ps from lock. ph8 then moves onto ph0 without overshoot and stays within 2 ps of its final phase from the seventh cycle on, with Vc at 0.299 V.
 
 | Figure | Value at tt | Limit |
 |---|---|---|
-| cycles from release to within 2 ps of the final phase | 8 | at most 32 |
-| delay error at release | 111.2 ps | at least 40 ps |
-| static phase error, mean of the last 16 cycles | 1.93 ps | at most 10 ps |
-| ripple of ph8 against ph0, last 16 cycles, peak to peak | 0.078 ps | at most 3 ps |
-| power of the IP at 1200 MHz | 0.49 mW | at most 12 mW |
+| cycles from release to within 2 ps of the final phase | 7 | at most 32 |
+| delay error at release | 100.7 ps | at least 40 ps |
+| static phase error, mean of the last 16 cycles | 1.77 ps | at most 10 ps |
+| ripple of ph8 against ph0, last 16 cycles, peak to peak | 0.10 ps | at most 3 ps |
+| power of the IP at 1200 MHz | 0.50 mW | at most 12 mW |
 
-These come from the loop bench at tt (`make loop`, schematic). The error is the same in the first two cycles after the release, so the first correction reaches ph8 one cycle late, a latency that the loop model must hold. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over the run (`make plots` after `make loop`, bench/plot_lock.py). The behavioural loop (bench/loop_behavioural.cir, behavioural blocks with g = 0.39, `make behavioural`) settles in 8 cycles from 137 ps and holds 0.39 ps, as plotted in doc/plots/lock_behavioural.png.
+These come from the loop bench at tt (`make loop`, schematic). The error is the same in the first two cycles after the release, and Vc reaches its final value two cycles before ph8 does, because a change of delay reaches ph8 only with the edges launched after it. The loop model holds one cycle of this latency. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over the run (`make plots` after `make loop`, bench/plot_lock.py). The behavioural loop (bench/loop_behavioural.cir, behavioural blocks with g = 0.39, `make behavioural`) settles in 8 cycles from 137 ps and holds 0.39 ps, as plotted in doc/plots/lock_behavioural.png.
 
-At ss no band is faster than the period at vsearch (band 0 is 839 ps, hand-run line deck), so the loop bench stops there with no figure.
+At ss no band is faster than the period at vsearch (band 0 is 851.6 ps in the dline bench's hold at ss), so the loop bench stops there with no figure. An earlier revision of dl_bias (floor device at 100 nm) locked at ff in the CI run of that revision: band 2, 128.9 ps from lock, 10 cycles, 6.08 ps of static phase error and 0.12 ps of ripple.
 
-## Delay line at the typical corner
+## Delay line
 
 | Band | Delay at vsearch, tt | Run |
 |---|---|---|
-| 0 | 557.4 ps | loop bench band search, `make loop`, tt |
-| 1 | 728.4 ps | same |
-| 2 | 938.8 ps | same |
+| 0 | 565.3 ps | loop bench band search, `make loop`, tt |
+| 1 | 738.6 ps | same |
+| 2 | 952.2 ps | same |
 
-Hand-run line decks of the same line with the earlier ref_buf (a pass gate in place of the resistor match) and vsearch at 0.52 V gave 594.7, 779.8, 1010.3 and 1303.7 ps for the four bands at vsearch, steps of 1.31, 1.30 and 1.29. A swept table of that earlier revision at tt (dline bench, before its flights were split from the hold) gave a highest reference of 1723 MHz, a lowest of 426 MHz and a least overlap of 61%, with fast-side margins of only 1.6% at vsearch = 0.52 V, which is why vsearch moved to 0.65 vdd. The delay falls steeply at low Vc and flattens near the top of the window, so Kdl/T is uneven over the window: dl_bias's shaping is not done. The dline bench of this revision at tt (CI run on a clean clone, schematic) gives a lowest reference of 427 MHz, a highest of 1722 MHz, a least overlap of 60.4%, a least search margin of 4.1%, band 0 at 614.9 ps at vsearch and 0.17 mW for the line at 1200 MHz, in 1090 s of CPU. At ss and ff it loses flights inside the vsearch hold and gives no figure.
+| Corner | Lowest reference | Highest reference | Least overlap | Least search margin | Run |
+|---|---|---|---|---|---|
+| tt | 497 MHz | 1815 MHz | 51.2% | 2.09% | dline bench, `make dline`, schematic, 1471 s of CPU |
+| ff | 477 MHz | 2647 MHz | 64.1% | 2.08% | dline bench, ff, schematic |
+| ss | no figure | no figure | no figure | | dline bench, ss: two launches in band 2's hold have no arrival |
+
+The search margin is the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. It is only about 2.1% in every band at tt and ff, because the delay flattens near the top of the window. The line draws 0.17 mW at 1200 MHz at tt. At ss band 0 is 851.6 ps at vsearch and 830.9 ps at 0.574 V, so 1200 MHz is not reached at ss, and the bench's sweep ends before the slowest flights of band 2 arrive.
+
+The delay falls steeply at low Vc and flattens near the top of the window, so Kdl/T is uneven. The loop model gives g from 0.10 to 0.93 in bands 0 and 1 and up to 1.18 in band 3 on the tt table, against 0.25 to 0.6 (logic bench log, flat 130 µA pump table scaled with the reference). dl_bias's shaping is therefore not done.
 
 ## Blocks
 
@@ -64,31 +72,55 @@ Hand-run line decks of the same line with the earlier ref_buf (a pass gate in pl
 | pfd | reset delay t_rst | 26.9 ps tt, 38.1 ps ss, 20.0 ps ff | pfd bench |
 | pfd | UP minus DN width against error, gain over ±20 ps | 1.054 tt, 1.084 ss, 1.038 ff | pfd bench |
 | pfd | input asymmetry | 0.05 ps tt | pfd bench |
-| retime | narrow window edges against ph0 | −28.5 / +22.5 ps tt, −19.5 / +16.5 ps ff | retime bench, 3 ps sweep steps |
-| retime | wide window edges against ph0 | −58.5 / +70.5 ps tt, −40.5 / +49.5 ps ff | retime bench, 3 ps sweep steps |
-| retime | start_r after the ph0 falling edge | 46.3 ps tt | retime bench |
+| retime | narrow window edges against ph0 | −28.5 / +22.5 ps tt, −19.5 / +16.5 ps ff | retime bench, 3 ps sweep steps (tt rerun on this revision) |
+| retime | wide window edges against ph0 | −58.5 / +70.5 ps tt, −40.5 / +49.5 ps ff | retime bench, 3 ps sweep steps (tt rerun on this revision) |
+| retime | start_r after the ph0 falling edge | 46.2 ps tt | retime bench, this revision |
 | retime | sign at D = 0.9T, 1.2T, 1.6T | 1, 0, 0, held | retime bench, tt and ff |
 | retime | harm at D = T and 2T | 0 and 1 | retime bench, tt and ff |
 | div4 | output at 1200 MHz in | 300 MHz, duty 50.1 to 50.3% | div4 bench, tt, ss, ff |
-| charge pump | Icp at 1200 MHz | 130 µA tt, 110 µA ss | pump bench |
+| charge pump | Icp at 1200 MHz | 130.0 µA tt, 110 µA ss | pump bench (tt rerun on this revision) |
 | charge pump | worst \|Iup − Idn\| over the window | 11.3% of Icp tt, 20.5% ss | pump bench |
 | charge pump | dead zone, s high / s low | 12 ps / 0 ps tt | pump bench |
-| charge pump | cp_ref settling from en | 8 reference cycles tt | pump bench |
+| charge pump | cp_ref settling from en | 8 reference cycles tt | pump bench, this revision |
 | cp_cmp | hysteresis | 42 mV tt | hand-run DC deck |
 
-The block figures in this table come from each block bench run once on the schematic while the block was designed. They were not rerun on the final revision of the benches, whose drivers and solver settings changed afterwards (see the failure notes); the block netlists they measured are the committed ones except where a row says otherwise. The pump figures were measured before vsearch moved from 0.743 vdd to 0.65 vdd, which changes none of them but the preset time. The pump misses three of its own targets (|Iup − Idn| at most 5%, each current within 5% over the window, dead zone at most 4 ps at ss); they bear on the static phase and gain rows, which are open.
+The block figures in this table come from each block bench run on the schematic while the block was designed. The retime and pump benches were rerun at tt on this revision, after retime's inverters and cp_steer's mode flop became the project's own devices, and gave the same window edges, sign and harm levels, pump current, mismatch and dead zones; the pump's mode flop latched s on the ph0 falling edge in both steering modes. The other rows were not rerun since the benches moved to one solver setting at a 1 ps maximum step. The pump figures were measured before vsearch moved from 0.743 vdd to 0.65 vdd, which changes none of them but the preset time. The pump misses three of its own targets (|Iup − Idn| at most 5%, each current within 5% over the window, dead zone at most 4 ps at ss); they bear on the static phase and gain rows, which are open.
+
+## Control logic
+
+cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. Out of reset it holds Vc at vsearch, keeps the detector in reset and runs a binary search from band 2. Each decision holds stage 1 low for at least one logic cycle so the line empties, raises lvl for one logic cycle to launch an edge and reads sign as lvl falls, two synchroniser flops later. sign = 0 (the line slower than T) clears the bit on trial. After bit 0 the loop is released (run high, hold low, start high). Lock is asserted after LOCK_CFG samples with win_in = 1 and harm = 0, counted from the sixth logic cycle after the release, and dropped after LOCK_CFG samples with win_out = 1 or eight with win_in = 0. cal_fail is set when lock has not been asserted 24 logic cycles after the release. With auto_relock a lock loss restarts the search. A BAND write while enabled applies the written band through the same hold and release. Every output is a flop with an asynchronous reset, and rst_n is released through two flops.
+
+| Address | Register | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | RW | 1 |
+| | | 1 | auto_relock | RW | 1 |
+| | | 2 | band_force | RW | 0 |
+| 1 | BAND | 1:0 | forced band on write, current band on read | W, R | 0 |
+| 2 | STATUS | 0 | lock | R | 0 |
+| | | 1 | cal_fail | R | 0 |
+| | | 2 | lost_lock, sticky, write 1 to clear | R, W1C | 0 |
+| | | 3 | searching | R | 0 |
+| 3 | LOCK_CFG | 3:0 | samples to assert lock (0 acts as 1) | RW | 2 |
+| | | 7:4 | samples to drop lock (0 acts as 1) | RW | 4 |
+
+Writes take effect when reg_sel and reg_wr are high at a clock edge. reg_rdata is 0 while reg_sel is low, and addresses 4 to 15 read 0.
+
+The logic bench (bench/logic.sh, `make logic`) closes the loop around the C++ loop model (model/) with the Verilated cuatro_ctrl, on delay tables written by the dline bench (tests/cases/model_dline_*.txt) and a flat 130 µA pump table that stands in until the pump bench writes one. The model steps once a reference edge: the line delay follows D(band, Vc) from the table with one cycle of latency, the pump adds I(Vc)·(|e| less the dead zone of the steering mode)/C to Vc, and sign, win_in, win_out and harm come from edge times. The Icarus reset test (tb/reset_test.sv) counts unknown output bits after reset. The logic bench of this revision gives 13 failed checks, unreachable_flagged = 1 and x_outputs = 0 (`make logic`). The cold starts at 900 and 1200 MHz on the tt table lock in the band the search should pick, the references above band 0 and below band 3 raise cal_fail without lock, the band write and the reset in the middle of a search recover, and the 2% steps at 1200 MHz relock within 2 ps in 9 reference cycles. Every failed check is in the cases at 600 MHz (cold start, both 2% steps and the end stop, which runs in band 3), where g in band 3 passes 1 and the model's loop oscillates. On the ss table of the previous dl_bias the search picks band 0 at 1200 MHz and the loop stalls 11.5 ps early, inside the 12 ps dead zone of the s-high mode, with lock asserted. The logic releases the loop 40 reference cycles after rst_n rises (two cycles of reset synchroniser, one quiet cycle, two decisions of three cycles and the release) and asserts lock no sooner than 28 reference cycles after that, so a cold start counted from reset takes at least 68 reference cycles, against the 64 of the cold start row. The schedule must shrink before the model bench can meet that row.
 
 ## CPU time
 
+Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt) with a maximum step of 1 ps, on one thread.
+
 | Run | CPU time | Note |
 |---|---|---|
-| one kick transient, 20 kicks on ph4, 40 cycles at 1200 MHz, tt | 9.6 min | bench/kick.sh, earlier bench drivers, whole signoff sim |
-| loop bench, tt | not measured | no run reached its end; CI spent 23 minutes of wall time on the loop and line benches together |
-| dline bench, tt | 1090 s | CI run on a clean clone, one retry on band 3 |
+| loop deck, 46.7 ns, tt | 1717 s | loop bench, `make loop`, with three line decks of 111 to 124 s each for the band choice before it |
+| dline bench, tt | 1471 s | `make dline`, four band transients, two at a time |
+| one kick transient, 20 kicks on ph4, 40 cycles at 1200 MHz, tt | KICK_CPU | kick bench, `make kick` |
 | behavioural loop | 6.2 to 6.8 s | `make behavioural` |
+| whole CI on 8 cores | CI_WALL | `bash .ci/run` on a clean clone |
 
-The loop deck holds 1339 transistors, 69 of the kit cells with their extracted wiring among them, and advanced at about 20 to 30 s of CPU per simulated ns at a 5 ps maximum step. The 46.7 ns run is therefore about 20 minutes a corner, under the 30 minutes that would call for the two-run form, which is not prepared yet.
+The loop deck holds 1227 transistors and no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance. The loop deck is under the 30 minutes a corner that would call for the two-run form (behavioural settling and ten cycles on transistors), so that form is not prepared.
 
 ## Not run in this revision
 
-The loop and the delay line have run at tt only; ss and ff run in CI. No mismatch run, no jitter estimate, no crossing of corners, no run with wire = 2 and no model comparison exists yet, so the datasheet gives no spacing, jitter or margin-under-doubled-wire figures.
+The loop has run to its end at tt only, and the loop and the delay line run at ss and ff in CI. No mismatch run, no jitter estimate, no crossing of corners, no run with wire = 2 and no model comparison exists yet, so the datasheet gives no spacing, jitter or margin-under-doubled-wire figures.
