@@ -26,14 +26,27 @@ $(BIN)/test_measure: $(TEST_OBJECTS) $(MEASURE_OBJECTS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
+$(BIN)/cuatro_erc: $(OBJ)/tools/erc.o
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
 $(OBJ)/%.o: %.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test
+test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test $(BIN)/cuatro_erc
 	@mkdir -p $(SCRATCH)
 	$(BIN)/test_measure $(BIN)/cuatro_measure tests/cases $(SCRATCH)
 	$(BIN)/cuatro_model_test tests/cases
+	$(BIN)/cuatro_erc tests/cases/erc_clean.sp
+	$(BIN)/cuatro_erc tests/cases/erc_floating_gate.sp > $(SCRATCH)/erc_floating_gate.txt; test $$? -eq 1
+	diff tests/cases/erc_floating_gate.expected $(SCRATCH)/erc_floating_gate.txt
+	$(BIN)/cuatro_erc tests/cases/erc_continued.sp > $(SCRATCH)/erc_continued.txt; test $$? -eq 1
+	diff tests/cases/erc_continued.expected $(SCRATCH)/erc_continued.txt
+	$(BIN)/cuatro_erc tests/cases/erc_empty.sp tests/cases/erc_garbled.sp tests/cases/erc_missing.sp \
+	  2> $(SCRATCH)/erc_unreadable.txt; test $$? -eq 2
+	diff tests/cases/erc_unreadable.expected $(SCRATCH)/erc_unreadable.txt
+	$(BIN)/cuatro_erc spice/*.sp
 
 clean:
 	rm -rf $(BIN) $(OBJ)

@@ -90,10 +90,10 @@ meas tran refd_rise when v(refd)=$half rise=1 td=\$&quiet
 meas tran refd_fall when v(refd)=$half fall=1 td=\$&quiet
 let skew_rise = abs(refp_rise - refn_fall)
 let skew_fall = abs(refp_fall - refn_rise)
-let refpn_skew_ps = 1e12 * (skew_rise > skew_fall ? skew_rise : skew_fall)
+let refpn_skew_ps = 1e12 * (skew_rise gt skew_fall ? skew_rise : skew_fall)
 let delay_rise = refd_rise - ref_rise
 let delay_fall = refd_fall - ref_fall
-let refd_delay_ps = 1e12 * (delay_rise > delay_fall ? delay_rise : delay_fall)
+let refd_delay_ps = 1e12 * (delay_rise gt delay_fall ? delay_rise : delay_fall)
 let refp_delay_ps = 1e12 * (refp_rise - ref_rise)
 
 * x4 edges against the ph0 edge that launches them
@@ -142,7 +142,7 @@ CONTROL
     done
     echo "let tap_rise_spread = vecmax(tap_rise) - vecmin(tap_rise)"
     echo "let tap_fall_spread = vecmax(tap_fall) - vecmin(tap_fall)"
-    echo "let tap_skew_ps = 1e12 * (tap_rise_spread > tap_fall_spread ? tap_rise_spread : tap_fall_spread)"
+    echo "let tap_skew_ps = 1e12 * (tap_rise_spread gt tap_fall_spread ? tap_rise_spread : tap_fall_spread)"
 
     cat <<CONTROL
 let peaks = vector(4)

@@ -87,6 +87,16 @@ The plan was reviewed against the requirements before design work started, and a
      - blocker
      - Every transient runs with a maximum step of 1 ps under one setting with default tolerances (trap), and the IP's decks hold no kit cell (L13).
      - loop bench at tt runs to its end and locks, built and met (lock_typical). ss and ff run in CI.
+   * - L2
+     - cp_bias_src's clamp gate was on a net that is not a port, held at 0 V by the shunt, so Iup fell at low Vc.
+     - blocker
+     - vref is a port of cp_bias_src and is wired in charge_pump.
+     - electrical rule check in `make test` over spice/, with a planted floating gate in tests/cases that it must reject, built. Pump bench at tt rerun (Iup 135.5 µA at Vc = 0.12 V).
+   * - L9
+     - ref_buf's complement path was a resistor against the true path's inverter, so the refp and refn skew moved over corners (1.44 ps at ss, read on both edges).
+     - serious
+     - An always-on pass gate matched to the first inverter's delay.
+     - clockout bench at tt, ss and ff, both edges (0.25, 0.17 and 0.39 ps), run outside CI since no row uses that bench.
    * - L10
      - The measurements refused a time point written twice and accepted broken edge trains (a missing reference edge, a swallowed feedback edge, a missing tap edge) with plausible figures.
      - serious

@@ -1,4 +1,4 @@
-.subckt cp_bias_src vc iref vbp_cp vdd vss
+.subckt cp_bias_src vc vref iref vbp_cp vdd vss
 * iref copies
 Nm d iref vss vss nmos_lvt l=40n nfin=8 $ iref out of the replica
 Nt tn iref vss vss nmos_lvt l=40n nfin=16 $ twice iref for the error amplifier

@@ -2,14 +2,13 @@
 
 * true side, two inversions
 Nptn1 rpb ref vss vss nmos_lvt l=20n nfin=2 $ 2 fins: light load on the kit inverter
-Nptp1 rpb ref vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches the rc delay of the complement
+Nptp1 rpb ref vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches the pass gate delay
 Nptn2 refp rpb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the dl_cell input pair
 Nptp2 refp rpb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same as the pull-down
 
-* complement side, rc delay then one inversion
-* a resistor matches the true side's first inverter: an always-on pass gate there made
-* ngspice stop with a time step too small on ref
-Rmatch ref rnb {8k*rscale} $ 8k: refp and refn cross within 0.1 ps at tt
+* complement side, pass gate then one inversion
+Npgn ref vdd rnb vss nmos_lvt l=28n nfin=2 $ 2 fins, 28 nm: falling edge as late as the first inverter
+Npgp ref vss rnb vdd pmos_lvt l=20n nfin=1 $ 1 fin: rising edge, keeps ref light
 Nntn2 refn rnb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: mirror of the true output
 Nntp2 refn rnb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: mirror of the true output
 

@@ -64,7 +64,8 @@ The delay falls steeply at low Vc and flattens near the top of the window, so Kd
 
 | Block | Figure | Value | Run |
 |---|---|---|---|
-| ref_buf | refp to refn skew, worst edge | 0.10 ps tt | clockout bench (ss and ff not rerun since the input became a resistor match) |
+| ref_buf | refp to refn skew, worse edge | 0.25 ps tt, 0.17 ps ss, 0.39 ps ff | clockout bench, both edges read from its logs |
+| ref_buf | ref to refp delay | 12.4 ps tt, 18.4 ps ss, 8.7 ps ff | clockout bench |
 | ref_buf | power at 1200 MHz | 0.005 mW tt | clockout bench |
 | edge_comb, out_buf | x4 duty | 49.98% tt, 49.87% ss, 49.89% ff | clockout bench, ideal-edged phases |
 | edge_comb, out_buf | x4 edge spacing error against T/8 | 0.04 ps tt, 0.27 ps ss, 0.23 ps ff | clockout bench, ideal-edged phases |
@@ -78,13 +79,13 @@ The delay falls steeply at low Vc and flattens near the top of the window, so Kd
 | retime | sign at D = 0.9T, 1.2T, 1.6T | 1, 0, 0, held | retime bench, tt and ff |
 | retime | harm at D = T and 2T | 0 and 1 | retime bench, tt and ff |
 | div4 | output at 1200 MHz in | 300 MHz, duty 50.1 to 50.3% | div4 bench, tt, ss, ff |
-| charge pump | Icp at 1200 MHz | 130.0 µA tt, 110 µA ss | pump bench (tt rerun on this revision) |
-| charge pump | worst \|Iup − Idn\| over the window | 11.3% of Icp tt, 20.5% ss | pump bench |
+| charge pump | Icp at 1200 MHz | 131.3 µA tt, 110 µA ss | pump bench (tt rerun on this revision) |
+| charge pump | worst \|Iup − Idn\| over the window | 11.2% of Icp tt, 20.5% ss | pump bench (tt rerun on this revision) |
 | charge pump | dead zone, s high / s low | 12 ps / 0 ps tt | pump bench |
 | charge pump | cp_ref settling from en | 8 reference cycles tt | pump bench, this revision |
 | cp_cmp | hysteresis | 42 mV tt | hand-run DC deck |
 
-The block figures in this table come from each block bench run on the schematic while the block was designed. The retime and pump benches were rerun at tt on this revision, after retime's inverters and cp_steer's mode flop became the project's own devices, and gave the same window edges, sign and harm levels, pump current, mismatch and dead zones; the pump's mode flop latched s on the ph0 falling edge in both steering modes. The other rows were not rerun since the benches moved to one solver setting at a 1 ps maximum step. The pump figures were measured before vsearch moved from 0.743 vdd to 0.65 vdd, which changes none of them but the preset time. The pump misses three of its own targets (|Iup − Idn| at most 5%, each current within 5% over the window, dead zone at most 4 ps at ss); they bear on the static phase and gain rows, which are open.
+The block figures in this table come from each block bench run on the schematic while the block was designed. The retime and pump benches were rerun at tt on this revision, after retime's inverters and cp_steer's mode flop became the project's own devices and the clamp gate of cp_bias_src was connected. They gave the same window edges, sign and harm levels and dead zones, the pump current within 1%, and the pump's mode flop latched s on the ph0 falling edge in both steering modes. The clockout bench was rerun at tt, ss and ff for ref_buf. The other rows were not rerun since the benches moved to one solver setting at a 1 ps maximum step. The pump figures were measured before vsearch moved from 0.743 vdd to 0.65 vdd, which changes none of them but the preset time. The pump misses three of its own targets (|Iup − Idn| at most 5%, each current within 5% over the window, dead zone at most 4 ps at ss); they bear on the static phase and gain rows, which are open.
 
 ## Control logic
 
@@ -115,7 +116,7 @@ Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt
 |---|---|---|
 | loop deck, 46.7 ns, tt | 1717 s | loop bench, `make loop`, with three line decks of 111 to 124 s each for the band choice before it |
 | dline bench, tt | 1471 s | `make dline`, four band transients, two at a time |
-| one kick transient, 20 kicks on ph4, 40 cycles at 1200 MHz, tt | KICK_CPU | kick bench, `make kick` |
+| one kick transient, 20 kicks on ph4, 40 cycles at 1200 MHz, tt | 910 s | kick bench, `make kick`, run beside a CI run |
 | behavioural loop | 6.2 to 6.8 s | `make behavioural` |
 | whole CI on 8 cores | CI_WALL | `bash .ci/run` on a clean clone |
 

@@ -6,7 +6,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Band capacitors that broke the operating point.** The first band capacitors were pmos devices with source, drain and body tied to the band bit. Gmin and source stepping failed with singular-matrix warnings on their internal nodes, and with uic and a supply ramp the transients crawled or stopped. An nmos gate capacitor behind a switch converged but gave steps of only 1.09, because the switch passes no more than about 0.45 V, where that gate is barely inverted. Each band capacitor is now a switch onto the gates of a long dummy inverter (l = 200 nm), with a one-fin pmos that parks the idle gate node at vdd, so that no device has its source and drain on one net. The bands at vsearch then measured 595, 780, 1010 and 1304 ps at tt (steps of 1.31, 1.30 and 1.29; hand-run line decks, schematic).
 
-**Drivers at the IP's pins.** With the reference from a kit INVx2 and the controls from kit BUFx2 cells, ngspice crawled (over three minutes for 2 ns) or stopped within the first edges, often with exit code 0 and no error line, so a run could end short without a word. An inverter of the INVx2's own devices without the cell's extracted wiring did no better on the reference pin. The benches now feed the reference from a source with 15 ps edges through 150 ohm, with 1 fF for its route, and every control through 1 kohm with a 15 ps edge. The always-on pass gate at ref_buf's input, on which the solver failed most often, became an 8 kohm resistor that matches the delay of the true side's first inverter (refp to refn skew 0.10 ps at tt, clockout bench). That pin was a false lead (see the solver stops below), and a resistor against an inverter does not track over corners, so the resistor match still has to give way to a complement path of devices.
+**Drivers at the IP's pins.** With the reference from a kit INVx2 and the controls from kit BUFx2 cells, ngspice crawled (over three minutes for 2 ns) or stopped within the first edges, often with exit code 0 and no error line, so a run could end short without a word. An inverter of the INVx2's own devices without the cell's extracted wiring did no better on the reference pin. The benches now feed the reference from a source with 15 ps edges through 150 ohm, with 1 fF for its route, and every control through 1 kohm with a 15 ps edge. The always-on pass gate at ref_buf's input, on which the solver failed most often, became an 8 kohm resistor that matches the delay of the true side's first inverter (refp to refn skew 0.10 ps at tt, clockout bench). That pin was a false lead (see the solver stops below), and a resistor against an inverter does not track over corners: read on both edges, the skew was 1.15 ps at tt, 1.44 ps at ss and 1.19 ps at ff. An always-on pass gate (a 2-fin nmos at 28 nm and a 1-fin pmos) now stands in that place, and the worse edge's skew is 0.25 ps at tt, 0.17 ps at ss and 0.39 ps at ff (clockout bench).
 
 **Solver stops in the whole loop.** At a 5 ps maximum step the whole-loop deck stopped with a time step too small at tt, at 0.25 to 6 ns depending on the cells and options, under trap and gear, KLU and the sparse solver, and every reltol from 1e-2 to 1e-4, in some runs with exit code 0. A list of solver settings tried in turn did not help and tripled the time of a failing run. The node that ngspice named (ref, and run once ref was driven from an ideal source) is only the first node of the deck's order that failed the convergence check, so the reference pin's RC was a false lead. The cause was the maximum step together with the kit cells' extracted wiring: the deck held 69 kit cells as phase loads, and more in retime and cp_steer, each with about twenty RC nodes. Every transient now runs with a maximum step of 1 ps under one setting (trap, default tolerances, 1 Gohm shunt), and the IP's decks hold no kit cell. The phase loads, retime's inverters, the bench loads and cp_steer's mode flop are the project's own devices at the kit sizes, with each kit input pin's extracted capacitance beside them (the bare devices alone ran the line about 110 ps fast at 1200 MHz).
 
@@ -24,6 +24,8 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **refp and refn skew.** With a symmetric 2/2-fin pass gate, refn ran up to 1.5 ps ahead of refp, mostly on its falling edge. A 2-fin nmos with a 1-fin pmos in the pass gate brought the skew to 0.1 ps. The pass gate later gave way to an 8 kohm resistor of the same skew (see the drivers at the pins).
 
+**Skew read from one edge.** The clockout bench took the worse of two edges with `a > b ? a : b` in a .control block, where ngspice reads `>` as a redirection: it wrote an empty file named after the second operand and always returned the first. refpn_skew_ps, refd_delay_ps and tap_skew_ps were therefore the rising edge's alone, which is how a 1.15 ps skew on the falling edge was reported as 0.10 ps. The comparisons now use `gt`.
+
 **x4 duty.** The end of each x4 pulse was faster than its start through the rotated NAND4 stacks, giving 49.4% duty and 1.3 ps of edge spacing error (2.3 ps at ss). Nine pmos fins in out_buf's last stage, against eight, gave 49.98% and 0.04 ps.
 
 ## Detector and samplers
@@ -39,6 +41,8 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 **Window centred late.** The TSPC sampler decides 3 to 6 ps after its clock edge, which moved the lock window late by that much. The early-edge data chain has four more stages than the late-edge chain to centre it again.
 
 ## Charge pump
+
+**Floating clamp gate in cp_bias_src.** The clamp device's gate was on a net named vref inside cp_bias_src that was not a port, so the 1 Gohm shunt held it at 0 V. vref is now a port, wired to vref_gen's output in charge_pump, and Iup at Vc = 0.12 V rose from 123.0 to 135.5 µA at tt (pump bench). An electrical rule check (tools/erc.cpp, run by `make test` over spice/) now fails on any net that reaches only gates and capacitors and is not a port.
 
 **Bias amplifiers starved at vdd/2.** With the clamp inputs at vref, the error pairs' tails had under 0.1 V, so Iup fell to 60 uA at vc = 0.2 V and Idn to 50 uA at 0.5 V. The pairs were widened into weak inversion, and the sink generator clamps at the iref level.
 
