@@ -61,7 +61,7 @@ The plan was reviewed against the requirements before design work started, and a
      - The jitter bench and the loop deck were far over the CI budget.
      - serious
      - Phase loads are kit inverter inputs, kicks go on a few nodes and are shifted by k·T/8, and the CPU time of each run is measured.
-     - CPU times of the loop, dline and one kick transient at tt are in the datasheet, measured. The loop deck took 1620 s of CPU at tt (loop bench, `make loop`), under the 30 minutes that would call for the two-run form, so that form is not prepared.
+     - CPU times of the loop, dline and one kick transient at tt are in the datasheet, measured. The loop deck took 1580 s of CPU at tt (loop bench, CI run on a clean clone), under the 30 minutes that would call for the two-run form, so that form is not prepared.
    * - S1
      - The PFD released in the same logic cycle as run pairs each ph0 edge with its own delayed copy, gives UP for about D every cycle, and runs Vc to vdd.
      - blocker

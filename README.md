@@ -20,20 +20,21 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 ## Results
 
-The whole loop, every analog block as first-cut transistors, locks at the typical corner: released 101 ps from lock at 1200 MHz, ph8 settles onto ph0 in 7 reference cycles without overshoot (doc/plots/lock_tt.png). The slow corner is not reached yet, because no band is fast enough for 1200 MHz there. doc/datasheet.md gives each block's own figures and the runs that made them, and doc/failures.md the failures met on the way.
+The whole loop, every analog block as first-cut transistors, locks at the typical corner: released 101 ps from lock at 1200 MHz, ph8 settles within 2 ps of its final phase in 8 reference cycles without overshoot (doc/plots/lock_tt.png), and the fast corner locks as well. The slow corner is not reached yet, because no band is fast enough for 1200 MHz there. doc/datasheet.md gives each block's own figures and the runs that made them, and doc/failures.md the failures met on the way.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Transistor loop, cycles to settle within 2 ps (1200 MHz, tt) | at most 32 | 7 | loop bench, `make loop`, schematic |
+| Transistor loop, cycles to settle within 2 ps (1200 MHz, tt) | at most 32 | 8 | loop bench, CI run of this revision on a clean clone, schematic |
 | Transistor loop, delay error at release (tt) | at least 40 ps | 100.7 ps | same run |
-| Transistor loop, static phase error (tt) | at most 10 ps | 1.77 ps | same run |
+| Transistor loop, static phase error (tt) | at most 10 ps | 3.99 ps | same run |
 | Transistor loop, ripple of ph8, peak to peak (tt) | at most 3 ps | 0.10 ps | same run |
 | Power at 1200 MHz (tt) | at most 12 mW | 0.50 mW | same run |
+| Transistor loop at ff: cycles, error at release, static phase, ripple | as above | 9, 119.1 ps, 0.63 ps, 0.15 ps | same CI run, ff |
 | Line delay at vsearch, bands 0, 1, 2 (tt) | | 565.3, 738.6, 952.2 ps | same run, band search |
-| Lowest and highest reference, least band overlap (tt) | at most 600 MHz, at least 1200 MHz, at least 10% | 497 MHz, 1815 MHz, 51.2% | dline bench, tt, schematic |
-| Lowest and highest reference, least band overlap (ff) | same | 477 MHz, 2647 MHz, 64.1% | dline bench, ff, schematic |
+| Lowest and highest reference, least band overlap (tt) | at most 600 MHz, at least 1200 MHz, at least 10% | 497 MHz, 1815 MHz, 51.2% | dline bench, same CI run, schematic |
+| Lowest and highest reference, least band overlap (ff) | same | 477 MHz, 2647 MHz, 64.1% | dline bench, same CI run, ff |
 | Line delay at vsearch, band 0 (ss) | under 833 ps for 1200 MHz | 851.6 ps | dline bench, ss, hold flight; the bench gives no figure at ss |
-| Logic bench, failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 13, 1, 0 | `make logic`, C++ model and Verilated logic, Icarus |
+| Logic bench, failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 13, 1, 0 | logic bench, same CI run (C++ model, Verilated logic, Icarus) |
 
 Every failed check of the logic bench lies in its cases at 600 MHz, where the line's delay falls so steeply against Vc in band 3 that the loop gain per cycle passes 1 in the model and the loop oscillates. The rows not met at every corner and the parts not built (loop gain, cold start and relock from the fitted model, the model comparison, phase spacing, random jitter, the logic bench cases that fail, the flow, and the four faults) stand in signoff/pending with their reasons, and CI prints that list.
 
