@@ -12,7 +12,7 @@ TEST_OBJECTS = $(OBJ)/tests/test_measure.o
 
 .PHONY: all measure model test clean
 
-model: $(BIN)/cuatro_model_test $(BIN)/logic_bench
+model: $(BIN)/cuatro_model_test $(BIN)/logic_bench $(BIN)/model_bench
 
 all: measure model
 
@@ -34,10 +34,11 @@ $(OBJ)/%.o: %.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test $(BIN)/cuatro_erc
+test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test $(BIN)/model_bench $(BIN)/cuatro_erc
 	@mkdir -p $(SCRATCH)
 	$(BIN)/test_measure $(BIN)/cuatro_measure tests/cases $(SCRATCH)
 	$(BIN)/cuatro_model_test tests/cases
+	bash tests/model/bench_test.sh $(BIN)/model_bench tests/cases $(SCRATCH)/model_bench
 	$(BIN)/cuatro_erc tests/cases/erc_clean.sp
 	$(BIN)/cuatro_erc tests/cases/erc_floating_gate.sp > $(SCRATCH)/erc_floating_gate.txt; test $$? -eq 1
 	diff tests/cases/erc_floating_gate.expected $(SCRATCH)/erc_floating_gate.txt
@@ -46,6 +47,9 @@ test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test $(BIN)/
 	$(BIN)/cuatro_erc tests/cases/erc_empty.sp tests/cases/erc_garbled.sp tests/cases/erc_missing.sp \
 	  2> $(SCRATCH)/erc_unreadable.txt; test $$? -eq 2
 	diff tests/cases/erc_unreadable.expected $(SCRATCH)/erc_unreadable.txt
+	$(BIN)/cuatro_erc tests/cases/erc_cut.sp > $(SCRATCH)/erc_cut.out 2> $(SCRATCH)/erc_cut.txt; test $$? -eq 2
+	test ! -s $(SCRATCH)/erc_cut.out
+	diff tests/cases/erc_cut.expected $(SCRATCH)/erc_cut.txt
 	$(BIN)/cuatro_erc spice/*.sp
 
 clean:
@@ -61,7 +65,7 @@ CORNER ?= tt
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL = build/behavioural
 
-.PHONY: check loop dline pump timing clockout behavioural plots
+.PHONY: check loop dline pump timing clockout behavioural plots tuning
 
 check: test
 	@status=0; \
@@ -77,6 +81,11 @@ LOOP_RUN = build/signoff/cuatro.sim.loop/spec/loop/$(CORNER)
 plots:
 	python3 bench/plot_lock.py $(LOOP_RUN)/loop.txt ph0 ph8 $$(cat $(LOOP_RUN)/release_s) \
 	  doc/plots/lock_$(CORNER).png "transistor loop, $(CORNER), 1200 MHz (loop bench, schematic)"
+
+# tuning curves from the dline bench's tables in tests/cases (needs matplotlib)
+tuning:
+	python3 bench/plot_tuning.py doc/plots/tuning.png "line delay against vc (dline bench, schematic)" \
+	  tt=tests/cases/model_dline_tt.txt ss=tests/cases/model_dline_ss.txt ff=tests/cases/model_dline_ff.txt
 
 behavioural: measure
 	@mkdir -p $(BEHAVIOURAL)

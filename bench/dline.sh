@@ -44,18 +44,26 @@ band_deck() {
   options=$(bench_options)
   controls=$(band_controls "$band"; bench_control run 1 0; bench_control lvl 0 0)
   awk -v band="$band" -v supplies="$supplies" -v controls="$controls" -v options="$options" -v loads="$loads" -v vdd="$vdd" -v vsearch="$vsearch" \
-      -v vlow="$vlow" -v vhigh="$vhigh" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" -v root="$root" '
+      -v vlow="$vlow" -v vhigh="$vhigh" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" -v root="$root" -v slowest="$2" '
   BEGIN {
+    # A reference pulse shorter than about three stage delays dies in the line at the bottom of the
+    # sweep, so the period of the sweep grows with the slowest flight.
     period = 500e-12 * 1.3 ^ band
+    if (period < 0.75 * slowest)
+      period = 0.75 * slowest
     fill_period = (band == 0) ? 833.333e-12 : period
-    longest = 2 * period
+
+    # The slowest flight, from a reference edge to ph8 at the bottom of the sweep, fills the line
+    # before the hold flights start and sets how long the run goes on after the last launch.
+    # 10% and 100 ps cover the lag of vc and of the bias nets behind the sweep.
+    longest = 1.1 * slowest + 100e-12
     start = 300e-12
     record_from = 100e-12
-    search_from = start + 2 * fill_period
-    hold_end = start + longest + 3 * fill_period
+    search_from = start + longest
+    hold_end = search_from + longest + 2 * fill_period
     top_time = hold_end + period
     ramp_end = top_time + 13 * period
-    stop = ramp_end + longest + 100e-12
+    stop = ramp_end + longest
     vtop = vhigh + 0.08
     vbottom = vlow - 0.08
 
@@ -112,6 +120,49 @@ band_deck() {
   }'
 }
 
+# One edge through the line with vc at the bottom of the sweep, from the reference pin to ph8.
+# The run stops at ph8's edge, and the limit of 12 ns only ends a line that never passes it.
+slow_deck() {
+  local band=$1 threshold
+  threshold=$(calc "$vdd / 2")
+  cat <<DECK
+* dline bench, slowest flight of band $band
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$root/spice/vcdl.sp"
+$(bench_supplies)
+vdd_line vline 0 {vdd}
+vsrc_ref src_ref 0 pwl(0 0 300p 0 315p {vdd})
+rdrv_ref src_ref ref 150
+croute_ref ref 0 {1f*cscale}
+vsrc_vc src_vc 0 $(calc "$vlow - 0.08")
+rdrv_vc src_vc vc 1k
+xcap vc 0 loop_cap
+xref ref refp refn refd vdd 0 ref_buf
+xline refp refn vc t1 t2 t3 run lvl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
++ phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 pb0 pb3 pb8 vline 0 vcdl
+xcomb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 x4i vdd 0 edge_comb
+xout x4i x4 vdd 0 out_buf
+$(bench_inverter_load x4 x4 INVx4; bench_inverter_load refd refd INVx2; bench_inverter_load pb0 pb0 INVx2)
+$(bench_inverter_load pb3 pb3 INVx2; bench_inverter_load pb8 pb8 INVx2)
+cload_x4 x4 0 {5f*cscale}
+$(band_controls "$band"; bench_control run 1 0; bench_control lvl 0 0)
+.save v(ref) v(ph8)
+$(bench_options)
+.tran 1p 12n 0 1p
+.control
+stop when v(ph8) > $threshold
+run
+meas tran launch when v(ref)=$threshold rise=1
+meas tran arrival when v(ph8)=$threshold rise=1
+let slowest = arrival - launch
+echo "slowest = \$&slowest"
+quit
+.endc
+.end
+DECK
+}
+
 deck_param() {
   local deck=$1 name=$2
   awk -v name="$name" '$1 == ".param" {
@@ -122,19 +173,30 @@ deck_param() {
 table=$dir/dline_table.txt
 echo "band vc delay_ps" > "$table"
 
-for band in 0 1 2 3; do
-  band_deck "$band" > "$dir/band$band.sp"
-done
+# two runs at a time
+run_pairs() {
+  local kind=$1 band pids=()
+  for band in 0 1 2 3; do
+    run_spice "$dir/$kind$band.sp" "$dir/$kind$band.log" &
+    pids+=($!)
+    if [ "${#pids[@]}" -eq 2 ]; then
+      for pid in "${pids[@]}"; do wait "$pid" || fail "$kind run failed"; done
+      pids=()
+    fi
+  done
+}
 
-pids=()
 for band in 0 1 2 3; do
-  run_spice "$dir/band$band.sp" "$dir/band$band.log" &
-  pids+=($!)
-  if [ "${#pids[@]}" -eq 2 ]; then
-    for pid in "${pids[@]}"; do wait "$pid" || fail "band run failed"; done
-    pids=()
-  fi
+  slow_deck "$band" > "$dir/slow$band.sp"
 done
+run_pairs slow
+
+for band in 0 1 2 3; do
+  slowest=$(spice_value "$dir/slow$band.log" slowest) || fail "band $band: no edge reached ph8 at the bottom of the sweep"
+  awk -v t="$slowest" 'BEGIN { exit !(t > 0 && t < 12e-9) }' || fail "band $band: slowest flight $slowest s"
+  band_deck "$band" "$slowest" > "$dir/band$band.sp"
+done
+run_pairs band
 
 # The table holds the swept flights only, since the hold runs at another reference period and
 # its flight does not line up with the sweep. The hold flight gives band 0's delay at vsearch.
@@ -144,6 +206,14 @@ for band in 0 1 2 3; do
     --threshold "$(calc "$vdd / 2")" --end "$(deck_param "$deck" stop)" --band "$band")
   late_rows=$("${flights[@]}" --from "$(deck_param "$deck" search_from)") || fail "band $band: no flights in the hold"
   swept_rows=$("${flights[@]}" --from "$(deck_param "$deck" top_time)") || fail "band $band: no swept flights"
+
+  # the flight reader lets the last launch go without an arrival, the sweep must not
+  launches=$(awk -v from="$(deck_param "$deck" top_time)" -v threshold="$(calc "$vdd / 2")" '
+    NR > 1 && $1 >= from && previous != "" && previous < threshold && $2 >= threshold { count++ }
+    NR > 1 { previous = $2 }
+    END { print count + 0 }' "$dir/band$band.dat")
+  [ "$launches" -eq "$(wc -l <<< "$swept_rows")" ] ||
+    fail "band $band: $launches launches in the sweep against $(wc -l <<< "$swept_rows") arrivals"
 
   hold_count=$(( $(wc -l <<< "$late_rows") - $(wc -l <<< "$swept_rows") ))
   search_row=$(head -n "$hold_count" <<< "$late_rows" |
@@ -155,6 +225,11 @@ done
 
 line_current=$(spice_value "$dir/band0.log" line_current) || fail "no line current"
 
+{
+  echo "# written by the dline bench (bench/dline.sh) on the schematic, ${SIGNOFF_CORNER:?} corner"
+  cat "$table"
+} > "$dir/model_dline.txt"
+
 "$measure_tool" dline "$table" --vsearch "$vsearch" --vlow "$vlow" --vhigh "$vhigh" > "$dir/measure.txt" ||
   fail "cuatro_measure dline failed on $table"
 cat "$dir/measure.txt"
@@ -162,4 +237,4 @@ cat "$dir/measure.txt"
 echo "vsearch_v = $vsearch"
 echo "band0_search_delay_ps = $band0_search_delay"
 echo "line_power_mw = $(calc "-($line_current) * $vdd * 1e3")"
-echo "cpu_s = $(cat "$dir"/band[0-3].log.cpu | awk '{ total += $1 } END { print total }')"
+echo "cpu_s = $(cat "$dir"/slow[0-3].log.cpu "$dir"/band[0-3].log.cpu | awk '{ total += $1 } END { print total }')"

@@ -13,16 +13,27 @@ command -v vvp > /dev/null || fail "vvp is not installed"
 for corner in tt ss; do
   [ -s "tests/cases/model_dline_$corner.txt" ] || fail "tests/cases/model_dline_$corner.txt is missing"
 done
-[ -s tests/cases/model_pump_tt.txt ] || fail "tests/cases/model_pump_tt.txt is missing"
+for table in model_pump_tt model_dline_even model_pump_low_gain; do
+  [ -s "tests/cases/$table.txt" ] || fail "tests/cases/$table.txt is missing"
+done
 
 # verilated controller around the loop model
 make -f model/model.mk build/bin/logic_bench > "$dir/build.log" 2>&1 || { tail -n 30 "$dir/build.log" >&2; fail "build failed"; }
 build/bin/logic_bench tests/cases > "$dir/logic.log" 2>&1 || { cat "$dir/logic.log" >&2; fail "harness did not run"; }
 grep -q '^failures = [0-9]*$' "$dir/logic.log" || { cat "$dir/logic.log" >&2; fail "harness gave no result"; }
-cat "$dir/logic.log"
+grep -v '^failures = ' "$dir/logic.log"
+
+# sequences and register port under Icarus, against a stand-in for the line
+rtl="rtl/cuatro_sync.sv rtl/cuatro_regs.sv rtl/cuatro_seq.sv rtl/cuatro_lock.sv rtl/cuatro_ctrl.sv"
+iverilog -g2012 -o "$dir/ctrl_test.vvp" $rtl tb/ctrl_test.sv > "$dir/ctrl_test.log" 2>&1 ||
+  { cat "$dir/ctrl_test.log" >&2; fail "control test did not compile"; }
+vvp -n "$dir/ctrl_test.vvp" >> "$dir/ctrl_test.log" 2>&1 || { cat "$dir/ctrl_test.log" >&2; fail "control test did not run"; }
+grep -q '^failures = [0-9]*$' "$dir/ctrl_test.log" || { cat "$dir/ctrl_test.log" >&2; fail "control test gave no result"; }
+grep '^FAIL' "$dir/ctrl_test.log" | sed 's/^/ctrl_test: /' || true
+awk '$1 == "failures" && $2 == "=" { sum += $3 } END { printf "failures = %d\n", sum }' "$dir/logic.log" "$dir/ctrl_test.log"
 
 # reset values under Icarus
-iverilog -g2012 -o "$dir/reset_test.vvp" rtl/cuatro_sync.sv rtl/cuatro_regs.sv rtl/cuatro_seq.sv rtl/cuatro_lock.sv \
-  rtl/cuatro_ctrl.sv tb/reset_test.sv > "$dir/reset_test.log" 2>&1 || { cat "$dir/reset_test.log" >&2; fail "reset test did not compile"; }
+iverilog -g2012 -o "$dir/reset_test.vvp" $rtl tb/reset_test.sv > "$dir/reset_test.log" 2>&1 ||
+  { cat "$dir/reset_test.log" >&2; fail "reset test did not compile"; }
 vvp -n "$dir/reset_test.vvp" >> "$dir/reset_test.log" 2>&1 || { cat "$dir/reset_test.log" >&2; fail "reset test did not run"; }
 grep -E '^x_outputs = [0-9]+$' "$dir/reset_test.log" || { cat "$dir/reset_test.log" >&2; fail "reset test gave no result"; }

@@ -8,49 +8,19 @@ vdd=${SIGNOFF_VDD:?}
 measure=$root/build/bin/cuatro_measure
 source "$root/bench/common.sh"
 
-freq=1.2e9
-period=$(calc "1/$freq")
-release=$(calc "12*$period")
-stop=$(calc "$release + 44*$period")
-band=$(pick_band "$freq" "$dir/band")
+# bench/loop.cir fixes the reference at 1200 MHz, the release at 12 periods and the end 44 after it
+period=833.333e-12
+release=10e-9
+stop=46.6667e-9
+band=$(pick_band "$(calc "1/$period")" "$dir/band")
 echo "$release" > "$dir/release_s"
 
-# whole deck
 cat > "$dir/loop.sp" <<DECK
 * cuatro-delay closed loop, $SIGNOFF_CORNER, band $band
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$root/spice/vcdl.sp"
-.include "$root/spice/charge_pump.sp"
-.include "$root/spice/cuatro_delay.sp"
-.param period=$period
-
-$(bench_supplies ramp)
-$(bench_reference ref)
-$(bench_control en 1 0)
-$(bench_control rst_n 1 2e-9)
-$(bench_control run 1 0)
-$(bench_control lvl 1 0)
-$(bench_control freeze 0 0)
-$(bench_control start 1 $release)
-$(bench_control hold 0 $release)
-$(band_controls "$band")
-
-xdut ref en rst_n start hold run lvl t1 t2 t3 freeze x4 clk_div sign win_in win_out harm
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vc vdd 0 cuatro_delay
-$(bench_loads)
-
-$(bench_options)
-.tran 1p $stop 0 1p uic
-.meas tran supply_a avg i(vdd_ip) from=$(calc "$stop-16*$period") to=$stop
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata $dir/loop.txt v(ph0) v(ph8) v(vc) v(xdut.start_r)
-quit
-.endc
-.end
+.param t1lvl=$((band >= 1)) t2lvl=$((band >= 2)) t3lvl=$((band >= 3))
+.include "$root/bench/loop.cir"
 DECK
 
 run_spice "$dir/loop.sp" "$dir/loop.log"

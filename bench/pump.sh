@@ -3,9 +3,10 @@ set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 root=$(pwd)
-dir=$SIGNOFF_DIR
+dir=$(cd "$SIGNOFF_DIR" && pwd)
 vdd=$SIGNOFF_VDD
 period=833.333e-12
+source "$root/bench/common.sh"
 
 fail() { echo "pump bench: $*" >&2; exit 1; }
 
@@ -18,7 +19,7 @@ fail() { echo "pump bench: $*" >&2; exit 1; }
 make_deck() {
     local name=$1 schedule=$2 vc_mode=$3
     awk -v T=$period -v vdd="$vdd" -v vc_mode="$vc_mode" -v header="$SIGNOFF_HEADER" \
-        -v netlist="$SIGNOFF_NETLIST" -v root="$root" -v name="$name" '
+        -v netlist="$SIGNOFF_NETLIST" -v root="$root" -v name="$name" -v options="$(bench_options)" '
     function edge(sig, t, level) { n[sig]++; et[sig, n[sig]] = t; ev[sig, n[sig]] = level }
     function pwl(sig, invert,   i, s, lv, last, t, v) {
         lv = invert ? vdd : 0
@@ -75,41 +76,83 @@ make_deck() {
             print "xcap vc 0 loop_cap"
             print ".ic v(vc)=0"
         }
-        print ".options method=trap"
+        print options
         printf ".tran 0.5p %.4e 0 1p\n", ncyc * T
         print ".control"
         print "set wr_singlescale"
         print "set wr_vecnames"
         print "run"
-        if (vc_mode == "source") print "wrdata wave.txt i(vvc) i(vddp) v(xcp.xsteer.mode)"
+        if (name == "window") print "wrdata wave.txt i(vvc) i(vddp) v(xcp.xsteer.mode) v(xcp.vbp_cp) v(xcp.vbn_cp)"
+        else if (vc_mode == "source") print "wrdata wave.txt i(vvc) i(vddp) v(xcp.xsteer.mode)"
         else print "wrdata wave.txt v(vc) v(xcp.vsearch) i(vddp)"
+        print "quit"
         print ".endc"
         print ".end"
     }' <<<"$schedule" > "$dir/$name/deck.sp"
 }
 
+# cp_ref with vref_gen, first at 1200 MHz and then at 600 MHz. An ideal copy of the iref diode,
+# its drain held at the diode's own voltage, carries exactly the current that the diode takes.
+ref_cycles_fast=36
+ref_cycles_slow=24
+ref_deck() {
+    awk -v T=$period -v vdd="$vdd" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" \
+        -v fast=$ref_cycles_fast -v slow=$ref_cycles_slow -v options="$(bench_options)" '
+    BEGIN {
+        s = sprintf("0 %g", vdd); t = 0
+        for (k = 0; k < fast + slow; k++) {
+            p = (k < fast) ? T : 2 * T
+            s = s sprintf(" %.4e %g %.4e 0 %.4e 0 %.4e %g", t + 1e-12, vdd, t + 16e-12, t + p / 2 + 1e-12, t + p / 2 + 16e-12, vdd)
+            t += p
+        }
+        print "* pump bench ref"
+        printf ".include \"%s\"\n.include \"%s\"\n", header, netlist
+        print "vddp vddp 0 {vdd}"
+        print "vddb vddb 0 {vdd}"
+        printf "vrefd s_refd 0 pwl(%s)\n", s
+        print "xirefd 0 vddb s_refd refd INVx2_ASAP7_75t_R"
+        print "ven en 0 {vdd}"
+        print "xvref en vref vsearch vddp 0 vref_gen"
+        print "xref refd vref en iref vddp 0 cp_ref"
+        print "ecopy copyd 0 iref 0 1"
+        print "vcopy copyd copys 0"
+        print "Ncopy copys iref 0 0 nmos_lvt l=40n nfin=8"
+        print options
+        printf ".tran 0.5p %.4e 0 1p\n", t
+        print ".control"
+        print "set wr_singlescale"
+        print "set wr_vecnames"
+        print "run"
+        print "let cref = @c.xref.cref[capacitance]"
+        print "echo \"cref = $&cref\""
+        print "wrdata wave.txt i(vcopy) v(vref)"
+        print "quit"
+        print ".endc"
+        print ".end"
+    }' > "$dir/ref/deck.sp"
+}
+
 run_deck() {
     local name=$1
-    (cd "$dir/$name" && ngspice -b deck.sp > ngspice.log 2>&1) || fail "$name: ngspice exited non-zero"
+    spice_timed "$dir/$name/deck.sp" "$dir/$name/ngspice.log" || fail "$name: ngspice exited non-zero"
 }
 
 check_run() {
-    local name=$1 cycles=$2
-    grep -qi "error" "$dir/$name/ngspice.log" && fail "$name: error in ngspice.log"
+    local name=$1 stop=$2
+    spice_faults "$dir/$name/ngspice.log" > /dev/null && fail "$name: error in ngspice.log"
     [ -s "$dir/$name/wave.txt" ] || fail "$name: no waveform"
-    awk -v stop="$(awk -v c="$cycles" -v T=$period 'BEGIN { print c * T }')" \
-        'NR > 1 { t = $1 } END { exit !(t >= stop - 2e-12) }' "$dir/$name/wave.txt" \
+    awk -v stop="$stop" 'NR > 1 { t = $1 } END { exit !(t >= stop - 2e-12) }' "$dir/$name/wave.txt" \
         || fail "$name: transient stopped early"
 }
 
 # stimulus
 mid=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-top=$(awk -v v="$vdd" 'BEGIN { print v - 0.12 }')
 errors="0 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 2 4 6 8 10 12 14 16 18 20"
-nerr=21
 
-# level LEVEL START: vc step, one quiet cycle, up held two cycles, dn held two cycles
-level() { printf 'vc %d %s\nhold_up %d %d\nhold_dn %d %d\n' "$2" "$1" $(($2 + 1)) $(($2 + 3)) $(($2 + 3)) $(($2 + 5)); }
+# eleven levels from 0.12 V to vdd - 0.12 V, the sixth at vdd/2
+levels=$(awk -v v="$vdd" 'BEGIN { for (j = 0; j <= 10; j++) printf "%.4f ", 0.12 + j * (v - 0.24) / 10 }')
+nlevels=11
+settle=14
 
 # sweep START: one cycle at each error, after two settling cycles at zero
 sweep() {
@@ -118,26 +161,40 @@ sweep() {
     for e in $errors; do printf 'err %d %d %s\n' "$cycle" $((cycle + 1)) "$e"; cycle=$((cycle + 1)); done
 }
 
-# run high: settling from en with up held, the middle, 0.20 with the s-high sweep, 0.12
+# window: up held over every level going up, then dn held over every level coming down, three
+# cycles a level and the last one measured. The bias loops take over a cycle to settle after a
+# step of vc near the window's edges. Each hold starts a cycle ahead of its first level, so no
+# measured cycle holds a switching edge.
+per_level=3
+window_schedule() {
+    local cycle=$settle level
+    echo "en 0 200"
+    echo "vc 0 0.12"
+    printf 'hold_up %d %d\n' $((settle - 1)) $((settle + per_level * nlevels))
+    for level in $levels; do printf 'vc %d %s\n' "$cycle" "$level"; cycle=$((cycle + per_level)); done
+    printf 'hold_dn %d %d\n' "$cycle" $((cycle + per_level * nlevels + 1))
+    cycle=$((cycle + 1))
+    for level in $(printf '%s\n' $levels | sort -rn); do printf 'vc %d %s\n' "$cycle" "$level"; cycle=$((cycle + per_level)); done
+    echo "end $cycle"
+}
+window_end=$((settle + 2 * per_level * nlevels + 1))
+
+# run high: settling from en with up held, then the s-high sweep at 0.20 V
 high="en 1 60
 vc 0 $mid
 hold_up 1 13
-hold_dn 13 15
-$(level 0.20 15)
-$(sweep 20)
-$(level 0.12 43)
-end 49"
+vc 13 0.20
+$(sweep 15)
+end 38"
 
-# run low: settling with zero-error pulses, 0.50 with the s-low sweep, vdd - 0.12
+# run low: settling with zero-error pulses, then the s-low sweep at 0.50 V
 # the operating point is solved at the middle of the window, where it converges
 low="en 0 60
 vc 0 $mid
 vc 1 0.50
 err 0 10 0
-$(level 0.50 10)
-$(sweep 15)
-$(level $top 38)
-end 44"
+$(sweep 10)
+end 33"
 
 preset="en 0 30
 hold 1 9
@@ -145,21 +202,24 @@ err 10 13 20
 err 13 16 -20
 end 17"
 
-for name in high low preset; do mkdir -p "$dir/$name"; done
+for name in window high low ref preset; do mkdir -p "$dir/$name"; done
+make_deck window "$(window_schedule)" source
 make_deck high "$high" source
 make_deck low "$low" source
 make_deck preset "$preset" cap
+ref_deck
 
-# two runs at a time
-run_deck high & first=$!
-run_deck low & second=$!
-wait $first || exit 1
-wait $second || exit 1
-run_deck preset
+# two runs at a time, longest first
+export dir
+export -f run_deck spice_timed fail
+printf '%s\n' window high low ref preset | xargs -P 2 -I{} bash -c 'run_deck {}' || fail "a run failed"
 
-check_run high 49
-check_run low 44
-check_run preset 17
+cycles_end() { awk -v c="$1" -v T=$period 'BEGIN { print c * T }'; }
+check_run window "$(cycles_end $window_end)"
+check_run high "$(cycles_end 38)"
+check_run low "$(cycles_end 33)"
+check_run preset "$(cycles_end 17)"
+check_run ref "$(cycles_end $((ref_cycles_fast + 2 * ref_cycles_slow)))"
 
 # per-cycle averages: cycle index, mean of each column
 cycle_means() {
@@ -170,31 +230,73 @@ cycle_means() {
           printf "%d", k; for (c = 2; c <= NF; c++) { printf " %.6e", acc[c] / T; acc[c] = 0 }; printf "\n"; k++ }
       started = 1; tp = t; for (c = 2; c <= NF; c++) prev[c] = $c }' "$1"
 }
-for name in high low preset; do cycle_means "$dir/$name/wave.txt" > "$dir/$name/cycles.txt"; done
+for name in window high low preset; do cycle_means "$dir/$name/wave.txt" > "$dir/$name/cycles.txt"; done
 
-# currents against vc, settling from en
-awk -v mid="$mid" -v top="$top" '
-FILENAME ~ /high/ { h[$1] = $2 * 1e6 }
-FILENAME ~ /low/ { l[$1] = $2 * 1e6 }
+# reference current against cref vref fref, over the last eight cycles at each frequency
+cref=$(spice_value "$dir/ref/ngspice.log" cref) || fail "ref: no cref in ngspice.log"
+awk -v T=$period -v fast=$ref_cycles_fast -v slow=$ref_cycles_slow -v cref="$cref" '
+NR == 1 { next }
+{ t = $1
+  if (NR > 2) {
+      for (j = 1; j <= 2; j++) {
+          lo = (j == 1) ? (fast - 8) * T : (fast + 2 * (slow - 8)) * T
+          hi = (j == 1) ? fast * T : (fast + 2 * slow) * T
+          a = (tp > lo) ? tp : lo; b = (t < hi) ? t : hi
+          if (b > a) { f = (b - a) / (t - tp)
+              qi[j] += 0.5 * (ci + $2) * (t - tp) * f; qv[j] += 0.5 * (cv + $3) * (t - tp) * f; w[j] += b - a }
+      }
+  }
+  tp = t; ci = $2; cv = $3 }
 END {
-    up[1] = h[45]; dn[1] = -h[47]; up[2] = h[17]; dn[2] = -h[19]; up[3] = h[12]; dn[3] = -h[14]
-    up[4] = l[12]; dn[4] = -l[14]; up[5] = l[40]; dn[5] = -l[42]
-    split("0p12 0p20 mid 0p50 top", tag, " ")
-    for (j = 1; j <= 5; j++) {
-        if (up[j] <= 0 || dn[j] <= 0) { print "pump bench: wrong current sign at level " tag[j] > "/dev/stderr"; exit 1 }
-        printf "iup_%s_ua = %.3f\nidn_%s_ua = %.3f\n", tag[j], up[j], tag[j], dn[j]
+    if (w[1] < 8 * T * 0.999 || w[2] < 16 * T * 0.999) { print "pump bench: ref waveform too short" > "/dev/stderr"; exit 1 }
+    for (j = 1; j <= 2; j++) {
+        f = (j == 1) ? 1 / T : 0.5 / T
+        iref = qi[j] / w[j]; vref = qv[j] / w[j]
+        if (iref <= 0) { print "pump bench: no reference current" > "/dev/stderr"; exit 1 }
+        tag = (j == 1) ? "1200" : "600"
+        printf "iref_%s_ua = %.3f\nref_ratio_%s = %.4f\n", tag, 1e6 * iref, tag, iref / (cref * vref * f)
     }
-    icp = (up[3] + dn[3]) / 2
-    for (j = 1; j <= 5; j++) {
-        m = up[j] - dn[j]; if (m < 0) m = -m; if (m > mis) mis = m
-        a = up[j] / up[3] - 1; if (a < 0) a = -a; if (a > dup) dup = a
-        b = dn[j] / dn[3] - 1; if (b < 0) b = -b; if (b > ddn) ddn = b
+}' "$dir/ref/wave.txt" > "$dir/ref/figures.txt" || fail "ref: no reference figures"
+cat "$dir/ref/figures.txt"
+
+# currents against vc, the last cycle of each level
+awk -v levels="$levels" -v settle=$settle -v n=$nlevels -v p=$per_level \
+    -v table="$dir/model_pump.txt" -v corner="$(sed -n '1s/^\* *//p' "$SIGNOFF_HEADER")" \
+    -v iref="$(awk '$1 == "iref_1200_ua" { print $3 }' "$dir/ref/figures.txt")" '
+{ c[$1] = $2 * 1e6; vbp[$1] = $5; vbn[$1] = $6 }
+END {
+    split(levels, vc, " ")
+    for (j = 1; j <= n; j++) {
+        up[j] = c[settle + p * j - 1]; dn[j] = -c[settle + p * (2 * n - j + 1)]
+        if (up[j] <= 0 || dn[j] <= 0) { printf "pump bench: wrong current sign at %s V\n", vc[j] > "/dev/stderr"; exit 1 }
     }
-    printf "icp_ua = %.3f\nmismatch_pct = %.3f\niup_dev_pct = %.3f\nidn_dev_pct = %.3f\n", icp, 100 * mis / icp, 100 * dup, 100 * ddn
+    m = (n + 1) / 2
+    icp = (up[m] + dn[m]) / 2
+    printf "# generated by the pump bench at the %s corner: up and down currents held against vc, 1200 MHz reference\n", corner > table
+    print "vc iup_ua idn_ua" > table
+    for (j = 1; j <= n; j++) {
+        printf "%.4f %.3f %.3f\n", vc[j], up[j], dn[j] > table
+        tag = sprintf("%.3f", vc[j]); sub(/\./, "p", tag)
+        printf "iup_%s_ua = %.3f\nidn_%s_ua = %.3f\n", tag, up[j], tag, dn[j]
+        x = up[j] - dn[j]; if (x < 0) x = -x; if (x > mis) mis = x
+        a = up[j] / icp - 1; if (a < 0) a = -a; if (a > dup) dup = a
+        b = dn[j] / icp - 1; if (b < 0) b = -b; if (b > ddn) ddn = b
+        if (j == 1 || up[j] < upmin) upmin = up[j]; if (up[j] > upmax) upmax = up[j]
+        if (j == 1 || dn[j] < dnmin) dnmin = dn[j]; if (dn[j] > dnmax) dnmax = dn[j]
+    }
+    printf "icp_ua = %.3f\nicp_over_iref = %.3f\n", icp, icp / iref
+    printf "iup_min_ua = %.3f\niup_max_ua = %.3f\nidn_min_ua = %.3f\nidn_max_ua = %.3f\n", upmin, upmax, dnmin, dnmax
+    printf "mismatch_pct = %.3f\niup_dev_pct = %.3f\nidn_dev_pct = %.3f\n", 100 * mis / icp, 100 * dup, 100 * ddn
+    printf "vbp_cp_top_v = %.4f\nvbn_cp_bottom_v = %.4f\n", vbp[settle + p * n - 1], vbn[settle + 2 * p * n]
+}' "$dir/window/cycles.txt" || fail "window: no currents"
+
+# reference settling, up held from cycle 1
+awk '{ h[$1] = $2 }
+END {
     settle = 1
     for (k = 1; k <= 12; k++) { d = h[k] / h[12] - 1; if (d < 0) d = -d; if (d > 0.02) settle = k + 1 }
     printf "ref_settle_cycles = %d\n", settle - 1
-}' "$dir/high/cycles.txt" "$dir/low/cycles.txt"
+}' "$dir/high/cycles.txt"
 
 # dead zone from charge per cycle against e
 deadzone() {
@@ -219,8 +321,8 @@ deadzone() {
         printf "power_%s_mw = %.4f\n", label, -pw * 1e3 * vdd
     }' "$1"
 }
-deadzone "$dir/high/cycles.txt" 22 high
-deadzone "$dir/low/cycles.txt" 17 low
+deadzone "$dir/high/cycles.txt" 17 high
+deadzone "$dir/low/cycles.txt" 12 low
 
 # preset and direction with vc free on the loop capacitor
 awk '
@@ -231,3 +333,5 @@ END {
     printf "preset_cycles = %d\n", preset
     printf "vc_up_step_mv = %.3f\nvc_dn_step_mv = %.3f\n", 1e3 * (vc[12] - vc[11]), 1e3 * (vc[15] - vc[14])
 }' "$dir/preset/cycles.txt"
+
+cat "$dir"/{window,high,low,ref,preset}/ngspice.log.cpu | awk '{ s += $1 } END { printf "cpu_s = %.1f\n", s }'

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, of which those repaired so far stand here. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
+The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, L1 to L14, each with the state of its repair. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The plan was reviewed against the requirements before design work started, and a
      - The spread of g did not close (about 3.6 against the allowed 2.4), with g at 0.24 for cscale 1.15 in band 0.
      - blocker
      - A switched-capacitor reference sets Icp = N·Cref·Vref·fref, so g follows Cref/C and the line's log-slope only. Band capacitors are kit transistors.
-     - model bench g_min and g_max for each direction, not built yet. The crossings with cscale 0.85 and 1.15 are a make target, not built yet.
+     - model bench g_min and g_max for each direction at tt, ss and ff, built (0.256 to 0.597). The crossings with cscale 0.85 and 1.15 are a make target, not built yet.
    * - R4
      - A search biased by half the window, unequal band steps and no room for the 2% relock step.
      - serious
      - Zero-offset decisions, thermometer band capacitors of 0.30, 0.39 and 0.51 times the band-0 load (equal steps of 1.30, sized at ss), and the lock timeout instead of a bracket check.
-     - dline bench prints each band's slow-side and fast-side margins at every corner, built. The model sweep over every band boundary with both 2% steps comes with the model, not built yet.
+     - dline bench prints each band's slow-side and fast-side margins at every corner, built. The model bench sweeps either side of every band boundary with both 2% steps, built.
    * - R5
      - The lock window was centred on the samplers' capture point, so a loop locked 3 ps late never asserted lock at tt, and at ss even a perfect lock fell outside.
      - serious
      - Data and clock of every sampler pass through the same kit buffer pair, and the window is placed against the PFD's lock point including setup, with edges at least 14 ps from it.
-     - timing bench prints the window edges against ph0 at tt, built. Edges at every corner, used by the model, come with the model bench, not built yet.
+     - timing bench prints the window edges against ph0 at tt, built. The model bench takes the edges at its own corner from the retime bench, built.
    * - R6
      - A narrow window alone drops lock on jitter many times a second.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed against the requirements before design work started, and a
      - The PFD released in the same logic cycle as run pairs each ph0 edge with its own delayed copy, gives UP for about D every cycle, and runs Vc to vdd.
      - blocker
      - retime releases start (start_r) on the ph0 falling edge that follows the first ph0 rising edge at which start is high. The loop bench takes the same path.
-     - timing bench prints start_r against ph0, built. The loop bench releases through start_r, built. The model's timing comes with the model, not built yet.
+     - timing bench prints start_r against ph0, built. The loop bench releases through start_r, built. The model releases at the same edge, built.
    * - S2
      - The sign sampler runs every ph0 edge, so the logic can read 1 a period later for D between T and 2T and release the loop in a band that cannot reach T.
      - blocker
@@ -76,7 +76,7 @@ The plan was reviewed against the requirements before design work started, and a
      - A band that runs out keeps lock asserted with ph8 up to 40 ps off, because lock is dropped only on the wide window.
      - serious
      - Lock is also dropped after eight consecutive logic samples with win_in low. A 2% step leaves the narrow window for three reference cycles at most, so it does not trip this.
-     - logic bench case with the line at its end stop (ph8 held 35 ps early, between the narrow and the wide window), built.
+     - logic bench case with the line at its end stop (ph8 held 35 ps early, between the narrow and the wide window), built, and the drop passes in tb/ctrl_test.sv. On this revision's tt table the case no longer pins Vc at the window's edge, so it fails and is listed (lock_drop_narrow).
    * - S4
      - The jitter estimate left out noise on vbn, vbp and Vc, which moves all stages together and adds linearly along the line, and it was taken at 1200 MHz only.
      - serious
@@ -92,6 +92,36 @@ The plan was reviewed against the requirements before design work started, and a
      - blocker
      - vref is a port of cp_bias_src and is wired in charge_pump.
      - electrical rule check in `make test` over spice/, with a planted floating gate in tests/cases that it must reject, built. Pump bench at tt rerun (Iup 135.5 µA at Vc = 0.12 V).
+   * - L3
+     - The pump's bias amplifiers took their outputs from the input pair's drain, so at ss Iup fell 27% at the top of the Vc window and Idn 15% at the bottom, and the static phase error of the delayed mode rose to 8 to 15 ps there.
+     - serious
+     - Each amplifier has a mirror output stage, the core devices and replicas are 40n, the core switch is sized for a small drop at the window's edges, and the amplifiers' compensation settles within a cycle.
+     - pump bench prints Iup and Idn at eleven Vc levels over the window, built. Within 5% of each other and of Icp at tt, ss and ff (worst 4.6%, Idn at the top at ff), pump bench runs at each corner of this revision, schematic.
+   * - L4
+     - cp_ref's servo output bottomed at ss and 1200 MHz, so Iref was 0.71 of Cref·Vref·fref and Icp grew 1.51 times from 600 to 1200 MHz.
+     - serious
+     - Wider source pair under cascodes, switches that charge and empty Cref within each phase, a less degenerated servo and larger filter capacitors.
+     - pump bench prints Iref/(Cref·Vref·fref) at 600 and 1200 MHz, built. 0.98 to 1.03 at tt, ss and ff, pump bench runs of this revision, schematic.
+   * - L5
+     - A clamp on dl_bias's control current flattened the delay near vsearch, so the delay's log-slope over the part of a band in use changed about eightfold and g ran from 0.1 to 1.2.
+     - blocker
+     - The clamp and the floor device are gone. The control current is a square-law lvt input with its source at ground, with a floor of two long rvt devices and a small vc-gated subtraction that acts only below the used part. The pump's core copies 1.1 times Iref, and Cref sets the gain.
+     - model bench g_min and g_max for each direction at tt, ss and ff from the block tables of the same corner, built. See the figures in the datasheet.
+   * - L6
+     - With s high, cp_steer hands the switch a pulse exactly as wide as the error, through three gates, so errors of up to 12 ps at tt and 20 ps at ss deliver no charge.
+     - serious
+     - Open. The fix changes the steering scheme, so it needs a review of the changed plan first.
+     - pump bench prints the dead zone in both modes at every corner, built. Unmet (12 ps tt, 20 ps ss, 12 ps ff with s high).
+   * - L7
+     - Band 0 was 852 ps at vsearch at ss, slower than the 833 ps period at 1200 MHz.
+     - blocker
+     - Faster cells (8-fin starving devices and switches, 16-fin pmos starving devices) with the control current unclamped, and vsearch at 0.60 vdd.
+     - dline bench at tt, ss and ff, built. Band 0 is 727 ps at vsearch at ss, so the loop starts 107 ps from lock there.
+   * - L8
+     - The dline bench ended each sweep two nominal periods after its last launch, so the slowest flights at ss arrived after the run had ended.
+     - serious
+     - Each band first runs one edge with vc at the bottom of the sweep, and the fill, hold, sweep reference and end of the run follow from that flight. The bench counts launches and fails when one has no arrival.
+     - dline bench at tt, ss and ff, built, every flight arriving.
    * - L9
      - ref_buf's complement path was a resistor against the true path's inverter, so the refp and refn skew moved over corners (1.44 ps at ss, read on both edges).
      - serious
@@ -107,8 +137,18 @@ The plan was reviewed against the requirements before design work started, and a
      - minor
      - One setting, stated in bench/common.sh and used by every deck.
      - every bench, built.
+   * - L12
+     - Decks were written by shell and awk, and retime by a generator, with one stock reason on most devices.
+     - minor
+     - The pfd, retime, div4, clockout and loop benches are plain decks (bench/NAME.cir) that a four-line wrapper includes after the corner's header and netlist. retime is written by hand, with its flops as subcircuits in the same file and a reason beside each size. The generator is gone.
+     - retime bench at tt, ss and ff gives the same window edges, release, sign and launch figures before and after. The dline, pump and kick benches are still written by their scripts.
    * - L13
      - The kit cells' extracted wiring made the loop deck four to five times slower and less robust, while bare devices alone ran the line about 110 ps fast.
      - serious
      - The phase loads, retime's inverters, cp_steer's mode flop and the bench loads are the project's own devices at the kit sizes, with each kit input pin's extracted capacitance beside them.
      - loop bench CPU time at tt in the datasheet; retime and pump benches rerun at tt with unchanged window edges and mode latching, built.
+   * - L14
+     - The loop overshot and changed sign three times after release, correcting a cycle late while g near the bottom of the window was high.
+     - serious
+     - The bias nets settle within a fifth of a period (vbn 112 ps, vbp 149 ps at ss), g is held between 0.25 and 0.6, and the model holds one cycle of latency.
+     - loop bench at tt, ss and ff, built: each corner approaches lock from one side without changing sign (errors in the datasheet). The comparison with the model on a phase step (model_error_pct) is not built yet.

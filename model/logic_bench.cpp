@@ -1,11 +1,8 @@
-#include "Vcuatro_ctrl.h"
-#include "loop.hpp"
-#include "verilated.h"
+#include "harness.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -15,205 +12,16 @@ using namespace cuatro;
 namespace {
 
 constexpr double LOCK_ERROR_PS = 2.0;
-constexpr double FALSE_LOCK_PS = 40.0;
 constexpr long LOCK_LIMIT = 64;
 constexpr int MISS_SAMPLES = 8;
 
 constexpr int ADDR_BAND = 1;
 
-int failures = 0;
+Checks checks;
 
 void check(bool condition, const std::string& name, const std::string& what) {
-  if (!condition) {
-    ++failures;
-    std::printf("FAIL %s: %s\n", name.c_str(), what.c_str());
-  }
+  checks.check(condition, name, what);
 }
-
-int therm_band(int therm) {
-  switch (therm) {
-    case 0: return 0;
-    case 1: return 1;
-    case 3: return 2;
-    case 7: return 3;
-    default: return -1;
-  }
-}
-
-double period_of(double mhz) { return 1e6 / mhz; }
-
-// the verilated controller around the loop model, one reference edge at a time
-class Bench {
- public:
-  Bench(const DelayTable& delay, const PumpTable& pump, double period_ps)
-      : context_(std::make_unique<VerilatedContext>()),
-        ctrl_(std::make_unique<Vcuatro_ctrl>(context_.get())),
-        loop_(delay, pump, LoopParameters{}, period_ps, 0.0) {
-    // clock the reset synchroniser high first. Verilator starts every flop at 0, so the internal
-    // reset would otherwise never fall and the first reset would not reach the other flops.
-    ctrl_->clk = 0;
-    ctrl_->rst_n = 1;
-    ctrl_->eval();
-    for (int i = 0; i < 2; ++i) {
-      ctrl_->clk = 1;
-      ctrl_->eval();
-      ctrl_->clk = 0;
-      ctrl_->eval();
-    }
-  }
-
-  ~Bench() { ctrl_->final(); }
-
-  void reset(int logic_cycles) {
-    ctrl_->rst_n = 0;
-    ctrl_->eval();
-    observe();
-    check_reset_values();
-    for (int i = 0; i < 4 * logic_cycles; ++i)
-      reference_edge();
-    check_reset_values();
-    ctrl_->rst_n = 1;
-    ctrl_->eval();
-    release_edge_ = -1;
-    lock_edge_ = -1;
-  }
-
-  void run(long edges) {
-    for (long i = 0; i < edges; ++i)
-      reference_edge();
-  }
-
-  // runs until the condition holds, false if it did not within the limit
-  template <typename Condition>
-  bool run_until(Condition condition, long limit) {
-    for (long i = 0; i < limit; ++i) {
-      if (condition())
-        return true;
-      reference_edge();
-    }
-    return condition();
-  }
-
-  void write(int address, int data) {
-    write_pending_ = true;
-    write_address_ = address;
-    write_data_ = data;
-  }
-
-  Loop& loop() { return loop_; }
-  Vcuatro_ctrl& ctrl() { return *ctrl_; }
-  long edges() const { return edges_; }
-  long release_edge() const { return release_edge_; }
-  long lock_edge() const { return lock_edge_; }
-  long false_locks() const { return false_locks_; }
-  long violations() const { return violations_; }
-  long wrong_races() const { return wrong_races_; }
-  long lock_rises() const { return lock_rises_; }
-  long hold_rises() const { return hold_rises_; }
-  long hold_falls() const { return hold_falls_; }
-  bool cal_fail_seen() const { return cal_fail_seen_; }
-  bool lock_seen() const { return lock_rises_ > 0; }
-  int band() const { return therm_band(ctrl_->therm); }
-  bool locked() const { return ctrl_->lock; }
-  bool reset_values_bad() const { return reset_values_bad_; }
-
- private:
-  void reference_edge() {
-    bool lvl_before = loop_.controls().lvl;
-    loop_.edge();
-    ++edges_;
-
-    // a race must give the answer of the line at vsearch
-    const Controls& controls = loop_.controls();
-    if (controls.lvl && !lvl_before && !controls.run) {
-      double at_vsearch = loop_.delay_table().delay(controls.band, loop_.parameters().vsearch);
-      if ((loop_.delay() < loop_.period()) != (at_vsearch < loop_.period()))
-        ++wrong_races_;
-    }
-    if (edges_ % 4 == 0)
-      logic_edge();
-  }
-
-  void logic_edge() {
-    const Samples& samples = loop_.samples();
-    ctrl_->sign = samples.sign;
-    ctrl_->win_in = samples.win_in;
-    ctrl_->win_out = samples.win_out;
-    ctrl_->harm = samples.harm;
-    ctrl_->reg_sel = write_pending_;
-    ctrl_->reg_wr = write_pending_;
-    ctrl_->reg_addr = write_address_;
-    ctrl_->reg_wdata = write_data_;
-    ctrl_->clk = 1;
-    ctrl_->eval();
-    write_pending_ = false;
-    ctrl_->reg_sel = 0;
-    ctrl_->reg_wr = 0;
-    ctrl_->clk = 0;
-    ctrl_->eval();
-    observe();
-  }
-
-  void observe() {
-    bool hold = ctrl_->hold;
-    bool lock = ctrl_->lock;
-    if (hold && !hold_before_)
-      ++hold_rises_;
-    if (!hold && hold_before_) {
-      ++hold_falls_;
-      if (release_edge_ < 0)
-        release_edge_ = edges_;
-    }
-    if (lock && !lock_before_) {
-      ++lock_rises_;
-      if (std::fabs(loop_.delay() - loop_.period()) > FALSE_LOCK_PS)
-        ++false_locks_;
-      if (lock_edge_ < 0)
-        lock_edge_ = edges_;
-    }
-    hold_before_ = hold;
-    lock_before_ = lock;
-    cal_fail_seen_ = cal_fail_seen_ || ctrl_->cal_fail;
-
-    if (ctrl_->rst_n && ((lock && hold) || (ctrl_->start != !hold) || band() < 0))
-      ++violations_;
-
-    Controls controls;
-    controls.start = ctrl_->start;
-    controls.hold = hold;
-    controls.run = ctrl_->run;
-    controls.lvl = ctrl_->lvl;
-    controls.band = std::max(band(), 0);
-    controls.lock = lock;
-    loop_.apply(controls);
-  }
-
-  void check_reset_values() {
-    const Vcuatro_ctrl& c = *ctrl_;
-    if (!(c.hold && !c.start && c.run && !c.lvl && c.therm == 0 && !c.lock && !c.cal_fail))
-      reset_values_bad_ = true;
-  }
-
-  std::unique_ptr<VerilatedContext> context_;
-  std::unique_ptr<Vcuatro_ctrl> ctrl_;
-  Loop loop_;
-  long edges_ = 0;
-  long release_edge_ = -1;
-  long lock_edge_ = -1;
-  long false_locks_ = 0;
-  long violations_ = 0;
-  long wrong_races_ = 0;
-  long lock_rises_ = 0;
-  long hold_rises_ = 0;
-  long hold_falls_ = 0;
-  bool hold_before_ = true;
-  bool lock_before_ = false;
-  bool cal_fail_seen_ = false;
-  bool reset_values_bad_ = false;
-  bool write_pending_ = false;
-  int write_address_ = 0;
-  int write_data_ = 0;
-};
 
 struct Figures {
   long lock_cycles = 0;
@@ -230,15 +38,16 @@ void common_checks(const std::string& name, const Bench& bench) {
   check(bench.violations() == 0, name, std::to_string(bench.violations()) + " logic edges break the output rules");
 }
 
-// reference edges from release to lock, checked and kept for the worst figure
+// reference edges from reset release to lock, checked and kept for the worst figure
 void lock_time(const std::string& name, const Bench& bench, Figures& figures) {
   if (bench.lock_edge() < 0 || bench.release_edge() < 0) {
     check(false, name, "no lock after release");
     figures.lock_missing = true;
     return;
   }
-  long cycles = bench.lock_edge() - bench.release_edge();
-  check(cycles <= LOCK_LIMIT, name, "lock " + std::to_string(cycles) + " reference cycles after release");
+  long cycles = bench.lock_edge() - bench.reset_release_edge();
+  std::printf("%s: lock %ld reference cycles after reset release\n", name.c_str(), cycles);
+  check(cycles <= LOCK_LIMIT, name, "lock " + std::to_string(cycles) + " reference cycles after reset release");
   figures.lock_cycles = std::max(figures.lock_cycles, cycles);
 }
 
@@ -257,8 +66,8 @@ void report(const std::string& name, Bench& bench) {
 // cases
 
 void cold_start(const std::string& name, const DelayTable& delay, const PumpTable& pump, double mhz,
-                Figures& figures) {
-  Bench bench(delay, pump, period_of(mhz));
+                Figures& figures, bool settles = true) {
+  Bench bench(delay, pump, LoopParameters{}, period_of(mhz));
   bench.reset(4);
   bench.run(800);
   report(name, bench);
@@ -266,13 +75,16 @@ void cold_start(const std::string& name, const DelayTable& delay, const PumpTabl
   int expected = search_band(delay, LoopParameters{}, period_of(mhz));
   check(bench.band() == expected, name, "band " + std::to_string(bench.band()) + ", expected " + std::to_string(expected));
   lock_time(name, bench, figures);
-  locked_end(name, bench);
+  if (settles)
+    locked_end(name, bench);
+  else
+    check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked at the end");
   common_checks(name, bench);
 }
 
 void no_false_lock(const std::string& name, const DelayTable& delay, const PumpTable& pump, double mhz,
                    Figures& figures) {
-  Bench bench(delay, pump, period_of(mhz));
+  Bench bench(delay, pump, LoopParameters{}, period_of(mhz));
   bench.reset(4);
   bench.run(800);
   report(name, bench);
@@ -282,7 +94,7 @@ void no_false_lock(const std::string& name, const DelayTable& delay, const PumpT
 
 void unreachable(const std::string& name, const DelayTable& delay, const PumpTable& pump, double period_ps,
                  Figures& figures) {
-  Bench bench(delay, pump, period_ps);
+  Bench bench(delay, pump, LoopParameters{}, period_ps);
   bench.reset(4);
   bench.run(800);
   report(name, bench);
@@ -296,7 +108,7 @@ void unreachable(const std::string& name, const DelayTable& delay, const PumpTab
 
 void band_write(const std::string& name, const DelayTable& delay, const PumpTable& pump, double period_ps,
                 Figures& figures) {
-  Bench bench(delay, pump, period_ps);
+  Bench bench(delay, pump, LoopParameters{}, period_ps);
   bench.reset(4);
   bench.run(600);
   check(bench.band() == 0 && bench.locked(), name, "not locked in band 0 before the write");
@@ -315,7 +127,7 @@ void band_write(const std::string& name, const DelayTable& delay, const PumpTabl
 
 void reset_in_search(const std::string& name, const DelayTable& delay, const PumpTable& pump, double mhz,
                      Figures& figures) {
-  Bench bench(delay, pump, period_of(mhz));
+  Bench bench(delay, pump, LoopParameters{}, period_of(mhz));
   bench.reset(4);
   bool launched = bench.run_until([&] { return static_cast<bool>(bench.ctrl().lvl); }, 400);
   check(launched, name, "no search launch before the reset");
@@ -339,7 +151,7 @@ void end_stop(const std::string& name, const DelayTable& delay, const PumpTable&
   const int band = 3;
   double start = 0.5 * (delay.delay(band, LoopParameters{}.vsearch) + band_reach_ps(delay, pump, band, true));
   double target = band_reach_ps(delay, pump, band, true) + 35.0;
-  Bench bench(delay, pump, start);
+  Bench bench(delay, pump, LoopParameters{}, start);
   bench.reset(4);
   bench.run(600);
   check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
@@ -381,7 +193,7 @@ void end_stop(const std::string& name, const DelayTable& delay, const PumpTable&
 
 void relock(const std::string& name, const DelayTable& delay, const PumpTable& pump, double mhz, double step,
             Figures& figures) {
-  Bench bench(delay, pump, period_of(mhz));
+  Bench bench(delay, pump, LoopParameters{}, period_of(mhz));
   bench.reset(4);
   bench.run(600);
   check(bench.locked(), name, "not locked before the step");
@@ -422,9 +234,11 @@ int main(int argc, char** argv) {
     DelayTable tt = DelayTable::read(dir + "/model_dline_tt.txt");
     DelayTable ss = DelayTable::read(dir + "/model_dline_ss.txt");
     PumpTable pump = PumpTable::read(dir + "/model_pump_tt.txt");
+    DelayTable even = DelayTable::read(dir + "/model_dline_even.txt");
+    PumpTable low_gain = PumpTable::read(dir + "/model_pump_low_gain.txt");
     Figures figures;
 
-    std::vector<Gain> gains = loop_gains(tt, pump, LoopParameters{}, period_of(600));
+    std::vector<Gain> gains = loop_gains(tt, pump, LoopParameters{}, 0.0, period_of(600));
     for (const Gain& gain : gains)
       std::printf("tt band %d %s: g %.3f to %.3f\n", gain.band, gain.up ? "up" : "down", gain.minimum, gain.maximum);
 
@@ -432,6 +246,12 @@ int main(int argc, char** argv) {
     cold_start("cold_tt_900", tt, pump, 900, figures);
     cold_start("cold_tt_1200", tt, pump, 1200, figures);
     no_false_lock("cold_ss_1200", ss, pump, 1200, figures);
+
+    // The schedule against a loop whose g is inside the specification's range throughout. Above vref
+    // the pump's 12 ps dead zone can leave ph8 short of 2 ps, so these cases judge lock, not settling.
+    cold_start("cold_even_600", even, low_gain, 600, figures, false);
+    cold_start("cold_even_900", even, low_gain, 900, figures, false);
+    cold_start("cold_even_1200", even, low_gain, 1200, figures, false);
 
     unreachable("fast_tt", tt, pump, band_reach_ps(tt, pump, 0, false) / 1.1, figures);
     unreachable("slow_tt", tt, pump, band_reach_ps(tt, pump, 3, true) * 1.1, figures);
@@ -449,7 +269,7 @@ int main(int argc, char** argv) {
     std::printf("lock_cycles = %ld\n", figures.lock_missing ? -1L : figures.lock_cycles);
     std::printf("relock_cycles = %ld\n", figures.relock_missing ? -1L : figures.relock_cycles);
     std::printf("unreachable_flagged = %d\n", figures.unreachable_passed == 2 ? 1 : 0);
-    std::printf("failures = %d\n", failures);
+    std::printf("failures = %d\n", checks.failures());
   } catch (const std::exception& error) {
     std::fprintf(stderr, "logic bench: %s\n", error.what());
     return 2;

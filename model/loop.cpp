@@ -230,11 +230,11 @@ int search_band(const DelayTable& delay, const LoopParameters& parameters, doubl
 }
 
 std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
-                             double slowest_period_ps) {
+                             double fastest_period_ps, double slowest_period_ps) {
   constexpr int STEPS = 400;
   std::vector<Gain> gains;
   for (int band = 0; band < BANDS; ++band) {
-    double fast = delay.delay(band, parameters.vsearch);
+    double fast = std::max(fastest_period_ps, delay.delay(band, parameters.vsearch));
     double slow = std::min(slowest_period_ps, band_reach_ps(delay, pump, band, true));
     if (band + 1 < BANDS)
       slow = std::min(slow, delay.delay(band + 1, parameters.vsearch));
@@ -343,7 +343,7 @@ void Loop::launch() {
     // stage 1 gated: the line empties, and only a rising lvl launches an edge
     launches_.clear();
     if (controls_.lvl && !lvl_before_) {
-      race_ = {time_, delay_, time_ + delay_};
+      race_ = {time_, delay_, time_ + parameters_.race_offset_ps + delay_};
       race_pending_ = true;
     }
   }

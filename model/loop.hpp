@@ -62,6 +62,7 @@ struct LoopParameters {
   double dead_zone_low_ps = 0.0;
   double pump_reference_mhz = 1200.0;
   int latency = 1;
+  double race_offset_ps = 0.0;
   double narrow_early_ps = -28.5;
   double narrow_late_ps = 22.5;
   double wide_early_ps = -58.5;
@@ -100,7 +101,7 @@ double pump_scale(const LoopParameters& parameters, double period_ps);
 double band_reach_ps(const DelayTable& delay, const PumpTable& pump, int band, bool slow);
 int search_band(const DelayTable& delay, const LoopParameters& parameters, double period_ps);
 std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
-                             double slowest_period_ps);
+                             double fastest_period_ps, double slowest_period_ps);
 GainSpan gain_span(const std::vector<Gain>& gains);
 
 class Loop {

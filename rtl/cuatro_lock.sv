@@ -13,10 +13,10 @@ module cuatro_lock (
   output logic       dropped
 );
 
-  // samples count from the sixth edge after release. The first five cover the
-  // pull-in (three cycles) and the synchroniser, which still holds samples of
-  // the quiet line.
-  localparam logic [4:0] QUALIFY_CYCLES = 5'd5;
+  // samples count from the third edge after release, the first one taken from
+  // a running line. The synchroniser still holds samples of the quiet line on
+  // the first two.
+  localparam logic [4:0] QUALIFY_CYCLES = 5'd2;
   localparam logic [4:0] FAIL_CYCLES    = 5'd24;
   localparam logic [3:0] MISS_SAMPLES   = 4'd8;
 

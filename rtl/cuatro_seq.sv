@@ -20,8 +20,9 @@ module cuatro_seq (
   localparam logic [1:0] SEARCH_FIRST = 2'd2;
 
   // vc needs three logic cycles (twelve reference cycles) of hold to reach
-  // vsearch from a released loop. The reset value counts the hold given by
-  // reset and its synchroniser, so a start out of reset waits one cycle only.
+  // vsearch from a released loop. Reset itself holds vc and keeps stage 1
+  // quiet, so the first race is launched on the first edge after the reset
+  // synchroniser. The model bench checks that vc is then within 5 mV of vsearch.
   localparam logic [1:0] PRESET_DONE = 2'd2;
 
   typedef enum logic [2:0] {
@@ -116,15 +117,15 @@ module cuatro_seq (
   // state and registered controls
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= IDLE;
-      band      <= 2'd0;
+      state     <= QUIET;
+      band      <= SEARCH_FIRST;
       trial_bit <= 1'b1;
       forced    <= 1'b0;
       hold      <= 1'b1;
       start     <= 1'b0;
-      run       <= 1'b1;
+      run       <= 1'b0;
       lvl       <= 1'b0;
-      therm     <= 3'b000;
+      therm     <= thermometer(SEARCH_FIRST);
       searching <= 1'b0;
     end else begin
       state     <= state_next;

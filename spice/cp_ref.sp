@@ -20,11 +20,11 @@ Ni4 phi1b phi1 vss vss nmos_lvt l=20n nfin=1 $ minimum logic
 Npi4 phi1b phi1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum logic
 
 * switched capacitor
-Ntop top phi1 x vss nmos_slvt l=20n nfin=4 $ 4 fins: settles cref well inside phi1
-Nptop top phi1b x vdd pmos_slvt l=20n nfin=4 $ 4 fins: settles cref well inside phi1
-Ndis top phi2 vss vss nmos_lvt l=20n nfin=2 $ full vgs, settles in phi2
-Cref top vss {43f*cscale} $ 43f: with n = 8 gives n cref near 0.34 pF
-Cx x vss {80f*cscale} $ 80f: smooths the switched charge into the servo
+Ntop top phi1 x vss nmos_slvt l=20n nfin=12 $ 12 fins: cref settles inside phi1 at ss and 1200 mhz
+Nptop top phi1b x vdd pmos_slvt l=20n nfin=12 $ 12 fins: cref settles inside phi1 at ss and 1200 mhz
+Ndis top phi2 vss vss nmos_lvt l=20n nfin=6 $ 6 fins: empties cref inside phi2 at ss and 1200 mhz
+Cref top vss {41.7f*cscale} $ 41.7f: with the core at 1.1 iref, g of 0.25 to 0.6 on the measured delay tables at every corner
+Cx x vss {200f*cscale} $ 200f: ripple on x near 0.06 v, servo still settles in 16 cycles
 
 * servo holds x at vref
 Nen foot en vss vss nmos_lvt l=20n nfin=4 $ off while disabled, carries both tails
@@ -32,9 +32,9 @@ Nta sa vref foot vss nmos_lvt l=20n nfin=2 $ split tail, about 8 ua
 Ntb sb vref foot vss nmos_lvt l=20n nfin=2 $ split tail, about 8 ua
 Na da x sa vss nmos_slvt l=20n nfin=2 $ slvt: headroom at vdd/2 common mode
 Nb vg vref sb vss nmos_slvt l=20n nfin=2 $ matches na
-Rdeg sa sb {40k*rscale} $ 40k: degenerates the servo pair
-Npla da da vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
-Nplb vg da vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
+Rdeg sa sb {10k*rscale} $ 10k: 40k left an offset of x that moved iref 2% between 600 and 1200 mhz
+Npla da da vdd vdd pmos_lvt l=40n nfin=4 $ 40n: less offset from the vds step between da and vg
+Nplb vg da vdd vdd pmos_lvt l=40n nfin=4 $ matches npla
 Npoff vg en vdd vdd pmos_lvt l=20n nfin=1 $ holds the source off while disabled
 
 * zero near the pole at x
@@ -42,10 +42,12 @@ Rz vg vgz {18k*rscale} $ 18k with cg: compensation zero of the servo
 Cg vgz vdd {120f*cscale} $ 120f: dominant pole of the servo
 
 * source into x and its copy
-Np1 x vg vdd vdd pmos_lvt l=40n nfin=2 $ strong inversion keeps the gain to x low
-Np2 iref vg vdd vdd pmos_lvt l=40n nfin=2 $ same as np1, vds within 50 mv
+Np1 p1d vg vdd vdd pmos_lvt l=40n nfin=50 $ 50 fins: vg near 0.45 v at ss and 1200 mhz, clear of the bottom
+Nc1 x vref p1d vdd pmos_slvt l=20n nfin=8 $ cascode: np1 and np2 see the same vds whatever x and iref are
+Np2 p2d vg vdd vdd pmos_lvt l=40n nfin=48 $ two fins short of np1 for the charge that the top plate's parasitic and the sampled level add
+Nc2 iref vref p2d vdd pmos_slvt l=20n nfin=8 $ matches nc1
 Nd iref iref vss vss nmos_lvt l=40n nfin=8 $ master of every bias copy
-Cir iref vss {20f*cscale} $ 20f: quiets iref for the mirrors
+Cir iref vss {100f*cscale} $ 100f: with 20f the ripple on iref put 2% on iup at the top of the window
 
 Cw_refdb refdb vss {0.15f*wire*cscale}
 Cw_refdd refdd vss {0.15f*wire*cscale}
@@ -64,4 +66,6 @@ Cw_da da vss {0.15f*wire*cscale}
 Cw_vg vg vss {0.15f*wire*cscale}
 Cw_vgz vgz vss {0.15f*wire*cscale}
 Cw_iref iref vss {0.15f*wire*cscale}
+Cw_p1d p1d vss {0.15f*wire*cscale}
+Cw_p2d p2d vss {0.15f*wire*cscale}
 .ends

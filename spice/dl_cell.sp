@@ -3,20 +3,20 @@
 * run gate
 Nrunbn runb run vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static level only
 Nrunbp runb run vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static level only
-Nhead head runb vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: drop under 10 mV at full current
-Nfoot foot run vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drop under 10 mV at full current
+Nhead head runb vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: scaled with the starving devices, small drop at full current
+Nfoot foot run vss vss nmos_lvt l=20n nfin=11 $ 11 fins: scaled with the starving devices, small drop at full current
 
 * outp half, driven by inn
-Nstpp xp vbp head vdd pmos_lvt l=40n nfin=6 $ 6 fins at 2l: mirror of dl_bias times three, low flicker
-Nswpp outp inn xp vdd pmos_lvt l=20n nfin=3 $ 3 fins: fast switch, delay set by starving
-Nswnp outp inn yp vss nmos_lvt l=20n nfin=3 $ 3 fins: fast switch, delay set by starving
-Nstnp yp vbn foot vss nmos_lvt l=40n nfin=3 $ 3 fins at 2l: mirror of dl_bias times three, low flicker
+Nstpp xp vbp head vdd pmos_lvt l=40n nfin=16 $ 16 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
+Nswpp outp inn xp vdd pmos_lvt l=20n nfin=8 $ 8 fins: matches the starving device, so the top of the band is not held by the switch
+Nswnp outp inn yp vss nmos_lvt l=20n nfin=8 $ 8 fins: matches the starving device, so the top of the band is not held by the switch
+Nstnp yp vbn foot vss nmos_lvt l=40n nfin=8 $ 8 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
 
 * outn half, driven by inp
-Nstpn xn vbp head vdd pmos_lvt l=40n nfin=6 $ 6 fins at 2l: mirror of dl_bias times three, low flicker
-Nswpn outn inp xn vdd pmos_lvt l=20n nfin=3 $ 3 fins: fast switch, delay set by starving
-Nswnn outn inp yn vss nmos_lvt l=20n nfin=3 $ 3 fins: fast switch, delay set by starving
-Nstnn yn vbn foot vss nmos_lvt l=40n nfin=3 $ 3 fins at 2l: mirror of dl_bias times three, low flicker
+Nstpn xn vbp head vdd pmos_lvt l=40n nfin=16 $ 16 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
+Nswpn outn inp xn vdd pmos_lvt l=20n nfin=8 $ 8 fins: matches the starving device, so the top of the band is not held by the switch
+Nswnn outn inp yn vss nmos_lvt l=20n nfin=8 $ 8 fins: matches the starving device, so the top of the band is not held by the switch
+Nstnn yn vbn foot vss nmos_lvt l=40n nfin=8 $ 8 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
 
 * keeper
 Nkpp outp outn vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin at 2l: holds the pair without slowing it much
@@ -28,31 +28,33 @@ Nknn outn outp vss vss nmos_lvt l=40n nfin=1 $ 1 fin at 2l: holds the pair witho
 Ntgn outp runb lvl vss nmos_lvt l=20n nfin=1 $ 1 fin: the keeper completes the swing
 Ntgp outp run lvl vdd pmos_lvt l=20n nfin=1 $ 1 fin: the keeper completes the swing
 
-* band capacitors: a switch onto the gates of a long dummy inverter, parked at vdd while the bit is low
+* band capacitors: a switch onto the gates of a long dummy inverter, parked at vdd while the bit is low.
+* The 8-fin stages load them less than the 3-fin stages did, so the steps at vsearch are now about
+* 1.23 at tt, 1.22 at ss and 1.30 at ff.
 Nsw1p outp t1 c1p vss nmos_lvt l=20n nfin=2 $ 2 fins: switch well under the stage resistance
 Npark1p c1p t1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn1p d1p c1p vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.30 of the band-0 load with its pair
-Ncp1p d1p c1p vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.30 of the band-0 load with its pair
+Ncn1p d1p c1p vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: first band step with its pair
+Ncp1p d1p c1p vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: first band step with its pair
 Nsw2p outp t2 c2p vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
 Npark2p c2p t2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn2p d2p c2p vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.39 of the band-0 load with its pair
-Ncp2p d2p c2p vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.39 of the band-0 load with its pair
+Ncn2p d2p c2p vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: second band step with its pair
+Ncp2p d2p c2p vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: second band step with its pair
 Nsw3p outp t3 c3p vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
 Npark3p c3p t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn3p d3p c3p vss vss nmos_lvt l=200n nfin=5 $ 5 fins at 200n: 0.51 of the band-0 load with its pair
-Ncp3p d3p c3p vdd vdd pmos_lvt l=200n nfin=5 $ 5 fins at 200n: 0.51 of the band-0 load with its pair
+Ncn3p d3p c3p vss vss nmos_lvt l=200n nfin=5 $ 5 fins at 200n: third band step with its pair
+Ncp3p d3p c3p vdd vdd pmos_lvt l=200n nfin=5 $ 5 fins at 200n: third band step with its pair
 Nsw1n outn t1 c1n vss nmos_lvt l=20n nfin=2 $ 2 fins: switch well under the stage resistance
 Npark1n c1n t1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn1n d1n c1n vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.30 of the band-0 load with its pair
-Ncp1n d1n c1n vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.30 of the band-0 load with its pair
+Ncn1n d1n c1n vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: first band step with its pair
+Ncp1n d1n c1n vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: first band step with its pair
 Nsw2n outn t2 c2n vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
 Npark2n c2n t2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn2n d2n c2n vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.39 of the band-0 load with its pair
-Ncp2n d2n c2n vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: 0.39 of the band-0 load with its pair
+Ncn2n d2n c2n vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: second band step with its pair
+Ncp2n d2n c2n vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: second band step with its pair
 Nsw3n outn t3 c3n vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
 Npark3n c3n t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn3n d3n c3n vss vss nmos_lvt l=200n nfin=5 $ 5 fins at 200n: 0.51 of the band-0 load with its pair
-Ncp3n d3n c3n vdd vdd pmos_lvt l=200n nfin=5 $ 5 fins at 200n: 0.51 of the band-0 load with its pair
+Ncn3n d3n c3n vss vss nmos_lvt l=200n nfin=5 $ 5 fins at 200n: third band step with its pair
+Ncp3n d3n c3n vdd vdd pmos_lvt l=200n nfin=5 $ 5 fins at 200n: third band step with its pair
 
 Cw_runb runb vss {0.15f*wire*cscale}
 Cw_head head vss {0.15f*wire*cscale}

@@ -1,7 +1,7 @@
 .subckt vref_gen en vref vsearch vdd vss
-* 17.5k string: vsearch at 0.65 vdd, 5% above the fastest delay of a band; vref at vdd/2
-Rtop vdd vsearch {6.12k*rscale} $ 0.35 of the string above vsearch
-Rmid vsearch vref {2.63k*rscale} $ 0.15 of the string between vsearch and vref
+* 17.5k string: vsearch at 0.60 vdd, vref at vdd/2
+Rtop vdd vsearch {7.00k*rscale} $ 0.40 of the string above vsearch: every band's delay there stays 40 ps clear of 833 ps
+Rmid vsearch vref {1.75k*rscale} $ 0.10 of the string between vsearch and vref
 Rbot vref foot {8.58k*rscale} $ half the string with the foot switch
 Nfoot foot en vss vss nmos_lvt l=20n nfin=32 $ 32 fins: about 170 ohm, taken off rbot
 

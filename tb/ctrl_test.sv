@@ -11,6 +11,11 @@ module ctrl_test;
   localparam real DIV4_DELAY  = 50.0;
   localparam int  EDGE_LIMIT  = 200;
 
+  // lock comes no sooner than the fourth edge after release, the second sample of a running
+  // line, and no later than the sixth at this stand-in's gain
+  localparam int  LOCK_FIRST  = 4;
+  localparam int  LOCK_LAST   = 6;
+
   localparam logic [3:0] ADDR_CTRL     = 4'd0;
   localparam logic [3:0] ADDR_BAND     = 4'd1;
   localparam logic [3:0] ADDR_STATUS   = 4'd2;
@@ -265,11 +270,11 @@ module ctrl_test;
     check(band == expected_band(period), $sformatf("T = %0.0f ps: band %0d, expected %0d", period, band, expected_band(period)));
     check(therm_band(therm) == expected_band(period), $sformatf("T = %0.0f ps: therm %b", period, therm));
     check(launches - launches_before == 2, $sformatf("T = %0.0f ps: %0d launches", period, launches - launches_before));
-    check(release_edges == 10, $sformatf("T = %0.0f ps: release %0d edges after reset", period, release_edges));
+    check(release_edges == 9, $sformatf("T = %0.0f ps: release %0d edges after reset", period, release_edges));
 
     if (reachable) begin
       edges_to_lock(lock_edges);
-      check(lock_edges == 7, $sformatf("T = %0.0f ps: lock %0d edges after release", period, lock_edges));
+      check(lock_edges >= LOCK_FIRST && lock_edges <= LOCK_LAST, $sformatf("T = %0.0f ps: lock %0d edges after release", period, lock_edges));
       $display("T = %0.0f ps: band %0d, release %0d and lock %0d edges after reset release",
                period, band, release_edges, release_edges + lock_edges);
       step(30);
@@ -315,11 +320,11 @@ module ctrl_test;
 
     // reset values
     #1;
-    check(hold && !start && run && !lvl && therm == 3'b000 && !lock && !cal_fail, "outputs in reset");
+    check(hold && !start && !run && !lvl && therm == 3'b011 && !lock && !cal_fail, "outputs in reset");
     reg_read(ADDR_CTRL, data);
     check(data == (CTRL_ENABLE | CTRL_AUTO_RELOCK), $sformatf("CTRL reset %h", data));
     reg_read(ADDR_BAND, data);
-    check(data == 8'h00, $sformatf("BAND reset %h", data));
+    check(data == 8'h02, $sformatf("BAND reset %h", data));
     reg_read(ADDR_STATUS, data);
     check(data == 8'h00, $sformatf("STATUS reset %h", data));
     reg_read(ADDR_LOCK_CFG, data);
@@ -389,7 +394,7 @@ module ctrl_test;
     check(launches - launches_before == 2, "auto_relock: search not run");
     check(therm_band(therm) == 1, "auto_relock: wrong band");
     edges_to_lock(edges);
-    check(edges == 7, $sformatf("auto_relock: lock %0d edges after release", edges));
+    check(edges >= LOCK_FIRST && edges <= LOCK_LAST, $sformatf("auto_relock: lock %0d edges after release", edges));
     reg_read(ADDR_STATUS, data);
     check(data == (STATUS_LOCK | STATUS_LOST_LOCK), $sformatf("auto_relock: STATUS %h", data));
     reg_write(ADDR_STATUS, STATUS_LOST_LOCK);
@@ -409,7 +414,7 @@ module ctrl_test;
     check(edges == 4, $sformatf("BAND write: released %0d edges after the write", edges));
     check(launches == launches_before, "BAND write: search run");
     edges_to_lock(edges);
-    check(edges == 7, $sformatf("BAND write: lock %0d edges after release", edges));
+    check(edges >= LOCK_FIRST && edges <= LOCK_LAST, $sformatf("BAND write: lock %0d edges after release", edges));
     reg_read(ADDR_BAND, data);
     check(data == 8'h00, $sformatf("BAND write: band %h", data));
     reg_read(ADDR_STATUS, data);
@@ -432,7 +437,7 @@ module ctrl_test;
     check(launches == launches_before, "band_force: search run");
     check(therm == 3'b111, $sformatf("band_force: therm %b", therm));
     edges_to_lock(edges);
-    check(edges == 7, $sformatf("band_force: lock %0d edges after release", edges));
+    check(edges >= LOCK_FIRST && edges <= LOCK_LAST, $sformatf("band_force: lock %0d edges after release", edges));
     reg_read(ADDR_STATUS, data);
     check(data == STATUS_LOCK, $sformatf("band_force: STATUS %h", data));
 
@@ -447,14 +452,14 @@ module ctrl_test;
     #(period_ps / 3.0);
     rst_n = 1'b0;
     #1;
-    check(hold && !start && run && !lvl && therm == 3'b000 && !lock && !cal_fail, "mid-search reset: outputs");
+    check(hold && !start && !run && !lvl && therm == 3'b011 && !lock && !cal_fail, "mid-search reset: outputs");
     reg_read(ADDR_STATUS, data);
     check(data == 8'h00, $sformatf("mid-search reset: STATUS %h after", data));
     step(3);
     rst_n = 1'b1;
     launches_before = launches;
     edges_to_release(edges);
-    check(edges == 10, $sformatf("mid-search reset: release %0d edges after reset", edges));
+    check(edges == 9, $sformatf("mid-search reset: release %0d edges after reset", edges));
     check(therm_band(therm) == 2, $sformatf("mid-search reset: therm %b", therm));
     check(launches - launches_before == 2, "mid-search reset: launches");
     edges_to_lock(edges);

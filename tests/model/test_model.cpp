@@ -1,7 +1,9 @@
+#include "fit.hpp"
 #include "loop.hpp"
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <stdexcept>
 #include <string>
@@ -101,7 +103,7 @@ void test_tables(const std::string& dir) {
   near(tt.vc_at(2, 1000.0), 0.2569 + (1000.0 - 1033.883) / (982.307 - 1033.883) * (0.3063 - 0.2569), 1e-9,
        "vc at a delay inverts the table");
 
-  PumpTable pump = PumpTable::read(dir + "/model_pump_tt.txt");
+  PumpTable pump = PumpTable::read(dir + "/model_pump_even.txt");
   near(pump.up(0.3), 130.0, 1e-12, "pump up current");
   near(pump.down(0.3), 130.0, 1e-12, "pump down current");
   near(pump.vc_low(), 0.12, 1e-12, "pump window low");
@@ -302,7 +304,7 @@ void test_gains() {
   DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
   LoopParameters parameters;
   parameters.pump_reference_mhz = 1000.0;
-  std::vector<Gain> gains = loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, 2200.0);
+  std::vector<Gain> gains = loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, 0.0, 2200.0);
   check(gains.size() == 8, "a gain for every band and direction");
   const double expected[BANDS][2] = {
       {0.4 * 1000 / 717.5, 0.4 * 1000 / 445},
@@ -333,6 +335,111 @@ void test_gains() {
   check(search_band(delay, parameters, 3000.0) == 3, "search band above band 3");
 }
 
+
+// gain on the even table: 130 uA at 1200 MHz on 0.25 pF, log-slope 0.9/V, rows 20 mV apart, so the chord
+// slope over the delay lies between (1 - exp(-0.018)) / 0.02 and (exp(0.018) - 1) / 0.02 per volt
+void test_even_gain(const std::string& dir) {
+  DelayTable delay = DelayTable::read(dir + "/model_dline_even.txt");
+  PumpTable pump = PumpTable::read(dir + "/model_pump_even.txt");
+  LoopParameters parameters;
+  parameters.vsearch = 0.455;
+  std::vector<Gain> gains = loop_gains(delay, pump, parameters, 1e6 / 1200, 1e6 / 600);
+  GainSpan span = gain_span(gains);
+  double scale = 130.0 / (1200 * 0.25);
+  near(span.minimum, scale * (1 - std::exp(-0.018)) / 0.02, 2e-3, "even table g_min");
+  near(span.maximum, scale * (std::exp(0.018) - 1) / 0.02, 2e-3, "even table g_max");
+  check(gains.size() == 6, "even table: bands 1 to 3 in use, band 0 faster than 1200 MHz throughout");
+
+  // band 0 runs from 445 ps at vsearch to 717.5 ps, band 1's delay at vsearch, and is cut at 600 ps
+  DelayTable linear = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
+  LoopParameters plain_parameters;
+  plain_parameters.pump_reference_mhz = 1000.0;
+  std::vector<Gain> clipped = loop_gains(linear, flat_pump(100, 100, 0.1, 0.6), plain_parameters, 600.0, 2200.0);
+  check(clipped.front().band == 0, "band 0 kept with the fast end at 600 ps");
+  near(clipped.front().maximum, 0.4 * 1000 / 600, 1e-9, "band 0 g_max with the fast end at 600 ps");
+  near(clipped.front().minimum, 0.4 * 1000 / 717.5, 1e-9, "band 0 g_min unchanged by the fast end");
+  std::vector<Gain> beyond = loop_gains(linear, flat_pump(100, 100, 0.1, 0.6), plain_parameters, 800.0, 2200.0);
+  check(beyond.front().band == 1, "band 0 dropped when it is faster than the range throughout");
+}
+
+// figures and the fitted parameters
+
+void test_figures(const std::string& dir) {
+  FigureFile figures = FigureFile::read(dir + "/model_figures_tt.txt");
+  near(figures.get("narrow_early_ps"), -28.5, 0, "figure read back");
+  check(!figures.has("not_a_figure"), "absent figure");
+
+  LoopParameters parameters = fit_parameters(figures);
+  near(parameters.vsearch, 0.455, 0, "vsearch");
+  near(parameters.dead_zone_high_ps, 12.0, 0, "dead zone, s high");
+  near(parameters.dead_zone_low_ps, 0.0, 0, "dead zone, s low");
+  near(parameters.wide_late_ps, 70.5, 0, "wide window late edge");
+  check(parameters.latency == 1, "latency");
+  near(parameters.capacitance_pf, 0.25, 0, "loop capacitance");
+  near(parameters.race_offset_ps, 1.0, 1e-12, "race offset, mean of the launch errors");
+  near(parameters.preset_cycles, 8 / std::log(0.455 / 0.005), 1e-12, "preset time constant");
+
+  // preset: e^(-k / tau) of the way left after k cycles, so 5 mV of 455 mV at the measured count
+  near(0.455 * std::exp(-8 / preset_time_constant(8, 0.455)), 0.005, 1e-12, "preset reaches 5 mV at its count");
+  near(preset_time_constant(0, 0.455), preset_time_constant(1, 0.455), 0, "preset of zero cycles counts as one");
+
+  RetimeChecks retime = retime_checks(figures);
+  check(retime.signs_right, "retime levels right");
+  near(retime.worst_launch_error_ps, 1.0, 0, "worst launch error");
+  FigureFile swapped = FigureFile::from_text("sign_d0p9t = 0\nsign_d1p2t = 1\nsign_d1p6t = 0\nharm_at_t = 0\n"
+                                             "harm_at_2t = 1\nsign_d0p9t_held = 1\nsign_d1p2t_held = 1\n"
+                                             "sign_d1p6t_held = 1\nlaunch_error_ps_d0p9t = -7\n"
+                                             "launch_error_ps_d1p2t = 2\nlaunch_error_ps_d1p6t = 3\n",
+                                             "swapped");
+  RetimeChecks wrong = retime_checks(swapped);
+  check(!wrong.signs_right, "swapped sign levels caught");
+  near(wrong.worst_launch_error_ps, 7.0, 0, "worst launch error, the negative one first");
+  FigureFile reversed = FigureFile::from_text("sign_d0p9t = 1\nsign_d1p2t = 0\nsign_d1p6t = 0\nharm_at_t = 0\n"
+                                              "harm_at_2t = 1\nsign_d0p9t_held = 1\nsign_d1p2t_held = 1\n"
+                                              "sign_d1p6t_held = 1\nlaunch_error_ps_d0p9t = 3\n"
+                                              "launch_error_ps_d1p2t = 2\nlaunch_error_ps_d1p6t = -7\n",
+                                              "reversed");
+  near(retime_checks(reversed).worst_launch_error_ps, 7.0, 0, "worst launch error, the negative one last");
+
+  // lines that are not figures are passed over
+  FigureFile log = FigureFile::from_text("band 0 up: g 0.3 to 0.4\nicp_ua = 130.5\nFAIL x: y = z w\n", "log");
+  near(log.get("icp_ua"), 130.5, 0, "figure among log lines");
+
+  throws([&] { FigureFile::read(dir + "/model_figures_absent.txt"); }, "missing figure file");
+  throws([&] { FigureFile::read(dir + "/model_figures_cut.txt"); }, "figure file cut short");
+  throws([&] { FigureFile::read(dir + "/model_figures_garbled.txt"); }, "garbled figure");
+  throws([&] { FigureFile::read(dir + "/model_figures_twice.txt"); }, "figure given twice");
+  throws([&] { fit_parameters(FigureFile::read(dir + "/model_figures_missing.txt")); }, "figure missing");
+  throws([&] { FigureFile::from_text("", "empty"); }, "empty figure file");
+  throws([&] {
+    FigureFile::read_all({dir + "/model_figures_tt.txt", dir + "/model_figures_retime_part.txt"});
+  }, "figure given in two files");
+  throws([&] {
+    FigureFile::read_all({dir + "/model_figures_tt.txt", dir + "/model_figures_cut.txt"});
+  }, "second figure file cut short");
+  throws([&] {
+    std::string text = "vsearch_v = 0.455\nvref_v = 0.35\nloop_capacitance_pf = 0.25\npump_reference_mhz = 1200\n"
+                       "latency_cycles = 1.5\n";
+    fit_parameters(FigureFile::from_text(text, "half"));
+  }, "latency that is not whole");
+  throws([&] {
+    std::string text;
+    std::ifstream file(dir + "/model_figures_tt.txt");
+    for (std::string line; std::getline(file, line);)
+      text += (line == "narrow_late_ps = 22.5" ? std::string("narrow_late_ps = 80.0") : line) + "\n";
+    fit_parameters(FigureFile::from_text(text, "order"));
+  }, "narrow window outside the wide one");
+  for (const char* value : {"0", "-0.25"}) {
+    throws([&] {
+      std::string text;
+      std::ifstream file(dir + "/model_figures_tt.txt");
+      for (std::string line; std::getline(file, line);)
+        text += (line == "loop_capacitance_pf = 0.25" ? std::string("loop_capacitance_pf = ") + value : line) + "\n";
+      fit_parameters(FigureFile::from_text(text, "capacitance"));
+    }, std::string("loop capacitance of ") + value);
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -347,6 +454,8 @@ int main(int argc, char** argv) {
       {"pump", test_pump},
       {"samples", test_samples},
       {"gains", test_gains},
+      {"even gain", [&] { test_even_gain(argv[1]); }},
+      {"figures", [&] { test_figures(argv[1]); }},
   };
   for (const auto& [name, body] : groups) {
     try {

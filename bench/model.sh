@@ -1,0 +1,72 @@
+#!/usr/bin/env bash
+# block benches at this corner, each in its own folder, then the loop model with the verilated logic
+set -euo pipefail
+
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
+root=$(pwd)
+dir=$SIGNOFF_DIR
+vdd=$SIGNOFF_VDD
+
+fail() { echo "model bench: $*" >&2; exit 1; }
+
+make build/bin/cuatro_measure build/bin/model_bench > "$dir/build.log" 2>&1 ||
+  { tail -n 30 "$dir/build.log" >&2; fail "build failed"; }
+
+# block benches side by side, the same scripts as their own benches, sharing no results with them
+block_bench() {
+  local name=$1; shift
+  mkdir -p "$dir/$name"
+  SIGNOFF_DIR=$dir/$name "$@" > "$dir/$name/run.log" 2> "$dir/$name/error.log"
+}
+block_bench dline bash bench/dline.sh & dline=$!
+block_bench pump bash bench/pump.sh & pump=$!
+block_bench retime bash bench/timing.sh retime & retime=$!
+status=0
+for name in dline pump retime; do
+  if ! wait "${!name}"; then
+    echo "model bench: the $name bench failed:" >&2
+    tail -n 5 "$dir/$name/error.log" >&2
+    status=1
+  fi
+done
+(( status == 0 )) || exit 1
+
+# what the model needs from each
+[ -s "$dir/dline/model_dline.txt" ] || fail "the dline bench wrote no delay table ($dir/dline/model_dline.txt)"
+[ -s "$dir/pump/model_pump.txt" ] || fail "the pump bench wrote no pump table ($dir/pump/model_pump.txt)"
+figures=$dir/model_figures.txt
+: > "$figures"
+need() {
+  local log=$1 name line
+  shift
+  for name in "$@"; do
+    line=$(grep -E "^$name = [-+0-9.eE]+$" "$log") || fail "no $name in $log"
+    [ "$(wc -l <<< "$line")" -eq 1 ] || fail "$name printed more than once in $log"
+    echo "$line" >> "$figures"
+  done
+}
+need "$dir/dline/run.log" vsearch_v
+need "$dir/pump/run.log" deadzone_high_ps deadzone_low_ps preset_cycles ref_settle_cycles
+need "$dir/retime/run.log" narrow_early_ps narrow_late_ps wide_early_ps wide_late_ps harm_at_t harm_at_2t \
+  sign_d0p9t sign_d1p2t sign_d1p6t sign_d0p9t_held sign_d1p2t_held sign_d1p6t_held \
+  launch_error_ps_d0p9t launch_error_ps_d1p2t launch_error_ps_d1p6t
+
+# The pump bench runs at 1200 MHz and vref_gen sets vref at vdd/2. The loop capacitor is read from
+# its netlist at this corner's cscale. In the transistor loop at tt about four fifths of a correction
+# reaches ph8 in the next cycle and the rest a cycle later, since the edge in flight has passed part
+# of the line already, so the model holds one cycle of latency.
+cscale=$(awk -F= 'tolower($1) == ".param cscale" { print $2 }' "$SIGNOFF_HEADER")
+[ -n "$cscale" ] || fail "no cscale in $SIGNOFF_HEADER"
+capacitance=$(awk '$1 == "Cloop" { sub(/^\{/, "", $4); sub(/p\*cscale\}$/, "", $4); print $4 }' spice/loop_cap.sp)
+[[ $capacitance =~ ^[0-9.]+$ ]] || fail "cannot read Cloop from spice/loop_cap.sp"
+cat >> "$figures" <<FIGURES
+pump_reference_mhz = 1200
+vref_v = $(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+loop_capacitance_pf = $(awk -v c="$capacitance" -v s="$cscale" 'BEGIN { print c * s }')
+latency_cycles = 1
+FIGURES
+
+build/bin/model_bench --delay "$dir/dline/model_dline.txt" --pump "$dir/pump/model_pump.txt" --figures "$figures" \
+  > "$dir/model.log" 2>&1 || { cat "$dir/model.log" >&2; fail "the model did not run"; }
+grep -q '^failures = [0-9]*$' "$dir/model.log" || { cat "$dir/model.log" >&2; fail "the model gave no result"; }
+cat "$dir/model.log"

@@ -1,0 +1,151 @@
+#include "fit.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace cuatro {
+
+namespace {
+
+// the pump bench counts preset cycles from an empty capacitor to within this of vsearch
+constexpr double PRESET_TOLERANCE_V = 0.005;
+
+const char* const LAUNCH_CASES[] = {"d0p9t", "d1p2t", "d1p6t"};
+
+[[noreturn]] void fail(const std::string& source, const std::string& what) {
+  throw std::runtime_error(source + ": " + what);
+}
+
+}  // namespace
+
+namespace {
+
+std::string whole_file(const std::string& path) {
+  std::ifstream file(path, std::ios::binary);
+  if (!file)
+    fail(path, "cannot open");
+  std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
+  if (text.empty())
+    fail(path, "empty");
+  if (text.back() != '\n')
+    fail(path, "last line is cut short");
+  return text;
+}
+
+}  // namespace
+
+FigureFile FigureFile::read(const std::string& path) { return from_text(whole_file(path), path); }
+
+// a name given in two files fails like one given twice in a file
+FigureFile FigureFile::read_all(const std::vector<std::string>& paths) {
+  if (paths.empty())
+    throw std::runtime_error("no figure file");
+  std::string text;
+  std::string source;
+  for (const std::string& path : paths) {
+    text += whole_file(path);
+    source += (source.empty() ? "" : " + ") + path;
+  }
+  return from_text(text, source);
+}
+
+FigureFile FigureFile::from_text(const std::string& text, const std::string& source) {
+  if (text.empty())
+    fail(source, "empty");
+  if (text.back() != '\n')
+    fail(source, "last line is cut short");
+
+  FigureFile figures;
+  figures.source_ = source;
+  std::istringstream stream(text);
+  std::string line;
+  int number_of_line = 0;
+  while (std::getline(stream, line)) {
+    ++number_of_line;
+    std::istringstream fields(line);
+    std::string name, equals, value, extra;
+    if (!(fields >> name >> equals >> value) || equals != "=")
+      continue;
+    if (fields >> extra)
+      continue;
+    const char* begin = value.c_str();
+    char* end = nullptr;
+    errno = 0;
+    double number = std::strtod(begin, &end);
+    if (end == begin || *end != '\0' || errno != 0 || !std::isfinite(number))
+      fail(source, "line " + std::to_string(number_of_line) + ": " + name + " = '" + value + "' is not a number");
+    if (figures.values_.count(name))
+      fail(source, "line " + std::to_string(number_of_line) + ": " + name + " given twice");
+    figures.values_[name] = number;
+  }
+  return figures;
+}
+
+double FigureFile::get(const std::string& name) const {
+  auto found = values_.find(name);
+  if (found == values_.end())
+    fail(source_, "no " + name);
+  return found->second;
+}
+
+double preset_time_constant(double preset_cycles, double vsearch) {
+  if (preset_cycles < 0 || vsearch <= PRESET_TOLERANCE_V)
+    throw std::runtime_error("preset cycles or vsearch out of range");
+  return std::max(preset_cycles, 1.0) / std::log(vsearch / PRESET_TOLERANCE_V);
+}
+
+LoopParameters fit_parameters(const FigureFile& figures) {
+  LoopParameters parameters;
+  parameters.vsearch = figures.get("vsearch_v");
+  parameters.vref = figures.get("vref_v");
+  parameters.capacitance_pf = figures.get("loop_capacitance_pf");
+  parameters.dead_zone_high_ps = figures.get("deadzone_high_ps");
+  parameters.dead_zone_low_ps = figures.get("deadzone_low_ps");
+  parameters.pump_reference_mhz = figures.get("pump_reference_mhz");
+  parameters.preset_cycles = preset_time_constant(figures.get("preset_cycles"), parameters.vsearch);
+  parameters.narrow_early_ps = figures.get("narrow_early_ps");
+  parameters.narrow_late_ps = figures.get("narrow_late_ps");
+  parameters.wide_early_ps = figures.get("wide_early_ps");
+  parameters.wide_late_ps = figures.get("wide_late_ps");
+
+  double latency = figures.get("latency_cycles");
+  if (latency < 0 || latency != std::floor(latency))
+    fail(figures.source(), "latency_cycles is not a whole number of cycles");
+  parameters.latency = static_cast<int>(latency);
+
+  double launch = 0.0;
+  for (const char* tag : LAUNCH_CASES)
+    launch += figures.get(std::string("launch_error_ps_") + tag);
+  parameters.race_offset_ps = launch / 3.0;
+
+  if (parameters.capacitance_pf <= 0)
+    fail(figures.source(), "loop_capacitance_pf is not positive");
+  if (parameters.pump_reference_mhz <= 0)
+    fail(figures.source(), "pump_reference_mhz is not positive");
+  if (parameters.dead_zone_high_ps < 0 || parameters.dead_zone_low_ps < 0)
+    fail(figures.source(), "negative dead zone");
+  if (!(parameters.wide_early_ps < parameters.narrow_early_ps && parameters.narrow_early_ps < 0 &&
+        0 < parameters.narrow_late_ps && parameters.narrow_late_ps < parameters.wide_late_ps))
+    fail(figures.source(), "window edges are not in the order wide early, narrow early, 0, narrow late, wide late");
+  return parameters;
+}
+
+RetimeChecks retime_checks(const FigureFile& figures) {
+  RetimeChecks checks{0.0, true};
+  for (const char* tag : LAUNCH_CASES)
+    checks.worst_launch_error_ps =
+        std::max(checks.worst_launch_error_ps, std::fabs(figures.get(std::string("launch_error_ps_") + tag)));
+  checks.signs_right = figures.get("sign_d0p9t") == 1 && figures.get("sign_d1p2t") == 0 &&
+                       figures.get("sign_d1p6t") == 0 && figures.get("harm_at_t") == 0 &&
+                       figures.get("harm_at_2t") == 1;
+  for (const char* tag : LAUNCH_CASES)
+    checks.signs_right = checks.signs_right && figures.get(std::string("sign_") + tag + "_held") == 1;
+  return checks;
+}
+
+}  // namespace cuatro

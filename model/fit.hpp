@@ -1,0 +1,37 @@
+#pragma once
+
+#include "loop.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace cuatro {
+
+// "name = value" lines of a bench log; other lines are passed over
+class FigureFile {
+ public:
+  static FigureFile read(const std::string& path);
+  static FigureFile from_text(const std::string& text, const std::string& source);
+  static FigureFile read_all(const std::vector<std::string>& paths);
+
+  double get(const std::string& name) const;
+  bool has(const std::string& name) const { return values_.count(name) > 0; }
+  const std::string& source() const { return source_; }
+
+ private:
+  std::map<std::string, double> values_;
+  std::string source_;
+};
+
+struct RetimeChecks {
+  double worst_launch_error_ps;
+  bool signs_right;
+};
+
+// a corner's loop parameters from the figures of the dline, pump and retime benches
+LoopParameters fit_parameters(const FigureFile& figures);
+RetimeChecks retime_checks(const FigureFile& figures);
+double preset_time_constant(double preset_cycles, double vsearch);
+
+}  // namespace cuatro

@@ -1,0 +1,219 @@
+#include "fit.hpp"
+#include "harness.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace cuatro;
+
+namespace {
+
+constexpr double FASTEST_MHZ = 1200.0;
+constexpr double SLOWEST_MHZ = 600.0;
+constexpr double BOUNDARY_STEP = 0.0025;
+constexpr double FREQUENCY_STEP = 0.02;
+constexpr double SETTLED_PS = 2.0;
+constexpr double RACE_VC_LIMIT = 0.005;
+constexpr double LAUNCH_LIMIT_PS = 5.0;
+constexpr int RESET_CYCLES = 1;
+constexpr long LOCK_EDGES = 800;
+constexpr long SETTLE_EDGES = 600;
+constexpr long STEP_EDGES = 1200;
+
+Checks checks;
+
+void check(bool condition, const std::string& name, const std::string& what) {
+  checks.check(condition, name, what);
+}
+
+struct Case {
+  std::string name;
+  double period_ps;
+};
+
+// 600, 900 and 1200 MHz, and 0.25% steps either side of every band boundary inside the range
+std::vector<Case> cases(const DelayTable& delay, const LoopParameters& parameters) {
+  std::vector<Case> list;
+  for (double mhz : {600.0, 900.0, 1200.0})
+    list.push_back({"f" + std::to_string(static_cast<int>(mhz)), period_of(mhz)});
+  for (int band = 1; band < BANDS; ++band) {
+    double boundary = delay.delay(band, parameters.vsearch);
+    for (int step : {-2, -1, 1, 2}) {
+      double period = boundary * (1.0 + BOUNDARY_STEP * step);
+      if (period < period_of(FASTEST_MHZ) || period > period_of(SLOWEST_MHZ))
+        continue;
+      list.push_back({"b" + std::to_string(band) + (step < 0 ? "m" : "p") + std::to_string(std::abs(step)), period});
+    }
+  }
+  return list;
+}
+
+struct Acquisition {
+  long lock_cycles = 0;
+  long relock_cycles = 0;
+  bool complete = true;
+};
+
+void report(const std::string& name, const Bench& bench) {
+  std::printf("%s: T %.1f ps, band %d, vc %.3f V, D %.1f ps, ph8 %+.2f ps, lock %d, cal_fail %d\n", name.c_str(),
+              bench.loop().period(), bench.band(), bench.loop().vc(), bench.loop().delay(),
+              bench.loop().phase_error(), static_cast<int>(bench.ctrl().lock),
+              static_cast<int>(bench.ctrl().cal_fail));
+}
+
+// power-up with an empty loop capacitor, one logic cycle of reset, then the search and the lock
+bool cold_start(const std::string& name, Bench& bench, double ref_settle_cycles, Acquisition& figures) {
+  bench.reset(RESET_CYCLES);
+  bench.run(LOCK_EDGES);
+  report(name, bench);
+
+  const Loop& loop = bench.loop();
+  int expected = search_band(loop.delay_table(), loop.parameters(), loop.period());
+  int failures = checks.failures();
+  check(bench.band() == expected, name, "band " + std::to_string(bench.band()) + ", expected " + std::to_string(expected));
+  check(bench.races() == 2, name, std::to_string(bench.races()) + " search races");
+  check(bench.worst_race_vc_error() <= RACE_VC_LIMIT, name,
+        "vc " + std::to_string(1e3 * bench.worst_race_vc_error()) + " mV off vsearch at a race");
+  check(bench.wrong_races() == 0, name, std::to_string(bench.wrong_races()) + " races answer unlike the line at vsearch");
+  check(bench.false_locks() == 0, name, "lock asserted with |D - T| over 40 ps");
+  check(bench.violations() == 0, name, std::to_string(bench.violations()) + " logic edges break the output rules");
+  check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked at the end");
+  check(bench.release_edge() >= 0 && bench.lock_edge() >= 0, name, "no lock after release");
+  if (bench.release_edge() >= 0)
+    check(bench.release_edge() - bench.reset_release_edge() >= ref_settle_cycles, name,
+          "loop released before cp_ref settles");
+  if (checks.failures() != failures)
+    return false;
+
+  long cycles = bench.lock_edge() - bench.reset_release_edge();
+  std::printf("%s: released %ld and locked %ld reference cycles after reset release\n", name.c_str(),
+              bench.release_edge() - bench.reset_release_edge(), cycles);
+  figures.lock_cycles = std::max(figures.lock_cycles, cycles);
+  return true;
+}
+
+// a 2% step of the reference, counted until ph8 stays within 2 ps of its final phase
+void relock(const std::string& name, Bench& bench, double step, Acquisition& figures) {
+  bench.run(SETTLE_EDGES);
+  double period = bench.loop().period();
+  bench.loop().set_period(period / (1.0 + step));
+
+  std::vector<double> errors;
+  for (long edge = 0; edge < STEP_EDGES; ++edge) {
+    bench.run(1);
+    errors.push_back(bench.loop().phase_error());
+  }
+  report(name, bench);
+
+  double final_error = errors.back();
+  long last_out = 0;
+  for (std::size_t k = 0; k < errors.size(); ++k)
+    if (std::fabs(errors[k] - final_error) > SETTLED_PS)
+      last_out = static_cast<long>(k) + 1;
+  int failures = checks.failures();
+  check(last_out + 64 < static_cast<long>(errors.size()), name, "ph8 not settled by the end of the run");
+  check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked at the end");
+  check(bench.false_locks() == 0 && bench.violations() == 0, name, "false lock or broken output rule");
+  if (checks.failures() != failures) {
+    figures.complete = false;
+    return;
+  }
+  std::printf("%s: within %.0f ps of its final phase (%+.2f ps) %ld reference cycles after the step\n", name.c_str(),
+              SETTLED_PS, final_error, last_out);
+  figures.relock_cycles = std::max(figures.relock_cycles, last_out);
+}
+
+void usage(const char* program) {
+  std::fprintf(stderr, "usage: %s --delay TABLE --pump TABLE --figures FILE...\n", program);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  std::string delay_path;
+  std::string pump_path;
+  std::vector<std::string> figure_paths;
+  for (int i = 1; i < argc; ++i) {
+    std::string option = argv[i];
+    if (i + 1 >= argc) {
+      usage(argv[0]);
+      return 2;
+    }
+    if (option == "--delay")
+      delay_path = argv[++i];
+    else if (option == "--pump")
+      pump_path = argv[++i];
+    else if (option == "--figures")
+      figure_paths.push_back(argv[++i]);
+    else {
+      usage(argv[0]);
+      return 2;
+    }
+  }
+  if (delay_path.empty() || pump_path.empty() || figure_paths.empty()) {
+    usage(argv[0]);
+    return 2;
+  }
+
+  try {
+    DelayTable delay = DelayTable::read(delay_path);
+    PumpTable pump = PumpTable::read(pump_path);
+
+    FigureFile figures = FigureFile::read_all(figure_paths);
+    LoopParameters parameters = fit_parameters(figures);
+    RetimeChecks retime = retime_checks(figures);
+    double ref_settle = figures.get("ref_settle_cycles");
+
+    std::printf("model: vsearch %.3f V, vref %.3f V, dead zone %.1f / %.1f ps, preset time constant %.2f cycles, "
+                "latency %d, race offset %.2f ps\n",
+                parameters.vsearch, parameters.vref, parameters.dead_zone_high_ps, parameters.dead_zone_low_ps,
+                parameters.preset_cycles, parameters.latency, parameters.race_offset_ps);
+    check(retime.signs_right, "retime", "sign or harm levels of the retime bench are wrong");
+    check(retime.worst_launch_error_ps <= LAUNCH_LIMIT_PS, "retime",
+          "launch error " + std::to_string(retime.worst_launch_error_ps) + " ps");
+
+    // gain over the bands and the range, each direction
+    std::vector<Gain> gains = loop_gains(delay, pump, parameters, period_of(FASTEST_MHZ), period_of(SLOWEST_MHZ));
+    std::vector<Gain> up, down;
+    for (const Gain& gain : gains) {
+      std::printf("band %d %s: g %.3f to %.3f\n", gain.band, gain.up ? "up" : "down", gain.minimum, gain.maximum);
+      (gain.up ? up : down).push_back(gain);
+    }
+    GainSpan all = gain_span(gains);
+    GainSpan span_up = gain_span(up);
+    GainSpan span_down = gain_span(down);
+
+    // acquisition
+    Acquisition figures_out;
+    for (const Case& item : cases(delay, parameters)) {
+      for (double step : {FREQUENCY_STEP, -FREQUENCY_STEP}) {
+        std::string name = item.name + (step > 0 ? "_up" : "_down");
+        Bench bench(delay, pump, parameters, item.period_ps, 0.0);
+        if (!cold_start(name, bench, ref_settle, figures_out)) {
+          figures_out.complete = false;
+          continue;
+        }
+        relock(name, bench, step, figures_out);
+      }
+    }
+
+    std::printf("g_min = %.4f\n", all.minimum);
+    std::printf("g_max = %.4f\n", all.maximum);
+    std::printf("g_min_up = %.4f\ng_max_up = %.4f\n", span_up.minimum, span_up.maximum);
+    std::printf("g_min_down = %.4f\ng_max_down = %.4f\n", span_down.minimum, span_down.maximum);
+
+    // a failed check withholds both acquisition figures, printed as -1
+    bool valid = figures_out.complete && checks.failures() == 0;
+    std::printf("lock_cycles = %ld\n", valid ? figures_out.lock_cycles : -1L);
+    std::printf("relock_cycles = %ld\n", valid ? figures_out.relock_cycles : -1L);
+    std::printf("failures = %d\n", checks.failures());
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "model bench: %s\n", error.what());
+    return 2;
+  }
+  return 0;
+}

@@ -1,0 +1,79 @@
+#!/usr/bin/env bash
+# usage: bash tests/model/bench_test.sh MODEL_BENCH CASES_DIR SCRATCH_DIR
+set -uo pipefail
+
+bench=${1:?model bench}
+cases=${2:?cases folder}
+scratch=${3:?scratch folder}
+mkdir -p "$scratch"
+failed=0
+
+fail() { echo "FAIL $*"; failed=$((failed + 1)); }
+
+run() {
+    local name=$1; shift
+    "$bench" "$@" > "$scratch/$name.log" 2> "$scratch/$name.err"
+}
+
+# figure NAME LOG: the value printed, empty if absent
+figure() { awk -v n="$1" '$1 == n && $2 == "=" { print $3 }' "$2"; }
+
+# within NAME LOG EXPECTED TOLERANCE
+within() {
+    local value
+    value=$(figure "$1" "$2")
+    awk -v v="$value" -v e="$3" -v t="$4" 'BEGIN { exit !(v != "" && v - e <= t && e - v <= t) }' ||
+        fail "$2: $1 = '$value', expected $3 within $4"
+}
+
+# known gains: 130, 87 and 190 uA at 1200 MHz on 0.25 pF with a log-slope of 0.9/V in 20 mV rows
+for pump in even:130 low_gain:87 high_gain:190; do
+    name=${pump%%:*} current=${pump##*:}
+    run "$name" --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_$name.txt" \
+        --figures "$cases/model_figures_tt.txt" || fail "$name: exit $?"
+    log=$scratch/$name.log
+    low=$(awk -v i="$current" 'BEGIN { print i / 300 * (1 - exp(-0.018)) / 0.02 }')
+    high=$(awk -v i="$current" 'BEGIN { print i / 300 * (exp(0.018) - 1) / 0.02 }')
+    for direction in "" _up _down; do
+        within "g_min$direction" "$log" "$low" 0.002
+        within "g_max$direction" "$log" "$high" 0.002
+    done
+    within failures "$log" 0 0
+
+    # release 9 logic cycles after reset release, lock from the 4th to the 6th cycle after that
+    within lock_cycles "$log" 56 4
+    cycles=$(figure relock_cycles "$log")
+    [[ $cycles =~ ^[0-9]+$ ]] && (( cycles <= 12 )) || fail "$name: relock_cycles = '$cycles'"
+done
+
+# a failed check withholds the acquisition figures: windows that never see a lock
+awk '$1 == "narrow_early_ps" { $3 = "-0.5" } $1 == "narrow_late_ps" { $3 = "0.5" } { print }' \
+    "$cases/model_figures_tt.txt" > "$scratch/narrow.txt"
+run narrow --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" --figures "$scratch/narrow.txt" ||
+    fail "narrow: exit $?"
+within lock_cycles "$scratch/narrow.log" -1 0
+within relock_cycles "$scratch/narrow.log" -1 0
+awk '$1 == "failures" && $3 > 0 { found = 1 } END { exit !found }' "$scratch/narrow.log" || fail "narrow: no failed check"
+
+# missing or broken inputs end the run with exit 2 and a message
+expect_refusal() {
+    local name=$1; shift
+    run "$name" "$@"
+    local status=$?
+    (( status == 2 )) || fail "$name: exit $status, expected 2"
+    [[ -s $scratch/$name.err ]] || fail "$name: no message"
+    grep -q '^lock_cycles' "$scratch/$name.log" && fail "$name: figures printed"
+}
+good=(--pump "$cases/model_pump_even.txt" --figures "$cases/model_figures_tt.txt")
+expect_refusal no_delay --delay "$cases/model_dline_absent.txt" "${good[@]}"
+expect_refusal cut_delay --delay "$cases/model_dline_cut.txt" "${good[@]}"
+expect_refusal cut_pump --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_cut.txt" \
+    --figures "$cases/model_figures_tt.txt"
+for broken in absent cut garbled missing twice; do
+    expect_refusal "figures_$broken" --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
+        --figures "$cases/model_figures_$broken.txt"
+done
+expect_refusal no_figures --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt"
+
+echo "model bench tests: $failed failed"
+(( failed == 0 ))

@@ -20,23 +20,23 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 ## Results
 
-The whole loop, every analog block as first-cut transistors, locks at the typical corner: released 101 ps from lock at 1200 MHz, ph8 settles within 2 ps of its final phase in 8 reference cycles without overshoot (doc/plots/lock_tt.png), and the fast corner locks as well. The slow corner is not reached yet, because no band is fast enough for 1200 MHz there. doc/datasheet.md gives each block's own figures and the runs that made them, and doc/failures.md the failures met on the way.
+The whole loop, every analog block as transistors, locks at tt, ss and ff at 1200 MHz: released 55 to 126 ps from lock, ph8 approaches its final phase from one side and settles within 2 ps in 7 to 20 reference cycles (doc/plots/lock_tt.png). The line covers 600 to 1200 MHz at every corner with wide overlap, and the C++ loop model, fitted at each corner from the block benches, holds the loop gain between 0.256 and 0.597 and locks from cold within 60 reference cycles. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
 
-| Figure | Limit | Value | Run |
-|---|---|---|---|
-| Transistor loop, cycles to settle within 2 ps (1200 MHz, tt) | at most 32 | 8 | loop bench, CI run of this revision on a clean clone, schematic |
-| Transistor loop, delay error at release (tt) | at least 40 ps | 100.7 ps | same run |
-| Transistor loop, static phase error (tt) | at most 10 ps | 3.99 ps | same run |
-| Transistor loop, ripple of ph8, peak to peak (tt) | at most 3 ps | 0.10 ps | same run |
-| Power at 1200 MHz (tt) | at most 12 mW | 0.50 mW | same run |
-| Transistor loop at ff: cycles, error at release, static phase, ripple | as above | 9, 119.1 ps, 0.63 ps, 0.15 ps | same CI run, ff |
-| Line delay at vsearch, bands 0, 1, 2 (tt) | | 565.3, 738.6, 952.2 ps | same run, band search |
-| Lowest and highest reference, least band overlap (tt) | at most 600 MHz, at least 1200 MHz, at least 10% | 497 MHz, 1815 MHz, 51.2% | dline bench, same CI run, schematic |
-| Lowest and highest reference, least band overlap (ff) | same | 477 MHz, 2647 MHz, 64.1% | dline bench, same CI run, ff |
-| Line delay at vsearch, band 0 (ss) | under 833 ps for 1200 MHz | 851.6 ps | dline bench, ss, hold flight; the bench gives no figure at ss |
-| Logic bench, failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 13, 1, 0 | logic bench, same CI run (C++ model, Verilated logic, Icarus) |
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lowest reference | at most 600 MHz | 286.8 MHz | 199.1 MHz | 396.7 MHz | dline bench, schematic |
+| Highest reference | at least 1200 MHz | 3294 MHz | 2184 MHz | 4914 MHz | dline bench, schematic |
+| Least band overlap | at least 10% | 94.4% | 94.6% | 93.1% | dline bench, schematic |
+| Loop gain per cycle, least and greatest | 0.25 to 0.6 | 0.284, 0.548 | 0.256, 0.438 | 0.362, 0.597 | model bench |
+| Cold start to lock, relock after a 2% step | at most 64, 12 cycles | 60, 5 | 56, 6 | 60, 7 | model bench |
+| Loop settles within 2 ps (1200 MHz) | at most 32 cycles | 9 | 7 | 20 | loop bench, schematic |
+| Delay error at release | at least 40 ps | 55.2 ps | 58.2 ps | 125.7 ps | loop bench, schematic |
+| Static phase error | at most 10 ps | 2.51 ps | 4.21 ps | 3.10 ps | loop bench, schematic |
+| Ripple of ph8, peak to peak | at most 3 ps | 0.001 ps | 0.0004 ps | 0.245 ps | loop bench, schematic |
+| Power at 1200 MHz | at most 12 mW | 0.66 mW | 0.50 mW | 0.89 mW | loop bench, schematic |
+| Logic bench failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 10, 1, 0 | | | logic bench (model with Verilated logic), Icarus |
 
-Every failed check of the logic bench lies in its cases at 600 MHz, where the line's delay falls so steeply against Vc in band 3 that the loop gain per cycle passes 1 in the model and the loop oscillates. The rows not met at every corner and the parts not built (loop gain, cold start and relock from the fitted model, the model comparison, phase spacing, random jitter, the logic bench cases that fail, the flow, and the four faults) stand in signoff/pending with their reasons, and CI prints that list.
+The logic bench's failed checks are end points that rest inside the 12 ps dead zone of the pump's s-high steering mode, which is still to be removed, and two cases whose settings the new line no longer meets. The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow, the logic bench and the faults) stand in signoff/pending with their reasons, and CI prints that list.
 
 ## Commands
 
@@ -48,7 +48,7 @@ The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it
 
     make check
 
-`make plots` draws the lock transient of the last `make loop` run into doc/plots (it needs matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, `make kick`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
+`make plots` draws the lock transient of the last `make loop` run into doc/plots, and `make tuning` the line's tuning curves from the dline bench's tables (both need matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, `make kick`), the d_cosim deck of the logic (`make cosim`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
 
 ## Tools
 

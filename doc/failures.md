@@ -59,3 +59,45 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 **A good run refused by its measurement.** ngspice writes the time point of a breakpoint twice (the loop deck's release time, for one), and the waveform reader rejected any time that did not increase, so a loop run that locked gave no figures. The reader now accepts a repeated time point and still rejects time that goes back. The same check showed that the loop and spacing measurements accepted broken edge trains: a missing reference edge shortened settle_cycles by one, a swallowed feedback edge inside the window gave 834 ps of ripple, and a missing tap edge gave 417 ps of spacing error, each with exit code 0. The loop measurement now fails when a reference interval is more than 50% away from the median period or when a reference cycle holds other than one feedback edge within half a period of it, and the spacing measurement fails on any chain that skips a tap or lacks ph8. Each case is a test with a known answer.
 
 **Decks ran twice.** ngspice in batch mode with run in a .control block simulated the deck twice. Every .control block now ends with quit.
+
+## Logic
+
+**Cold start over 64 cycles.** The sequencer left reset with stage 1 running and band 0, spent one logic cycle making the line quiet and another waiting for a preset that reset had already given, and the lock detector ignored the first five samples after release. The loop was released 40 reference cycles after rst_n rose and locked no sooner than 28 cycles later. Reset now holds vc at vsearch, keeps stage 1 quiet and sets the first trial band, so the first race is launched on the first edge out of the synchroniser and the loop is released 36 reference cycles after rst_n rises. The detector counts samples from the third edge after release, the first taken from a running line, so lock comes 16 to 24 reference cycles after release. The model bench gives a worst cold start of 60 reference cycles on delay tables whose g lies between 0.26 and 0.58.
+
+## Timing benches
+
+**A measure that hid its node.** In the retime window deck, a `meas` inside a .control loop that was named win_in replaced the node vector win_in. From the second sample on, the measure read the stored number instead of the waveform and failed as out of interval. The loop's results are now named in_flag and out_flag, never after a node.
+
+**Wide window outside the sweep at ss.** The retime bench swept ph8 from −84 to +84 ps against ph0, and at ss the wide window is wider than that, so win_out never changed and the bench stopped after the narrow edges. The sweep now runs from −120 to +120 ps in the same 3 ps steps, and the ss run gives the wide edges at −85.5 and +103.5 ps.
+
+**The shunt in the supply and leakage figures.** The timing and clockout decks ran with `.options method=trap` alone. With the project's 1 Gohm shunt from every node, each node held high draws about 0.7 nA, so div4's supply at tt rose from 1.560 to 1.579 µW at 1200 MHz and from 0.856 to 0.884 µW at 600 MHz, and the retime bench's start_r glitch before release fell from 31.9 to 30.9 mV. The same decks without the shunt gave the old figures exactly. The shunt stays, as in every other transient of the project, and these figures are quoted with it.
+
+## Charge pump over corners
+
+**cp_ref short of current at ss and 1200 MHz.** Np1 and Np2 had two fins, so the servo output bottomed near 0.18 V and Iref was 0.70 of Cref·Vref·fref. Widening them alone gave only 0.77, because the 4-fin transmission gate at mid-rail did not charge Cref within phi1 and the 2-fin discharge device did not empty it within phi2. The switches now have 12 and 6 fins. With the servo back in range, three smaller errors remained, each 1 to 2%: the offset of the degenerated servo pair moved with vg, Np2 copied Np1 at a different drain voltage, and the top plate's parasitic with the sampled level added charge. Rdeg is now 10k with 40n mirror loads, Np1 and Np2 each sit under a cascode biased from vref, and Np2 has two fins fewer than Np1 (50 and 48) to centre the ratio. The pump bench now gives 0.981 to 1.025 at 600 and 1200 MHz over the three corners.
+
+**Bias amplifiers ran out of output range.** The output of each bias amplifier was the drain of its input pair, so vbp_cp stayed above vc − VGS and Iup fell by about a quarter at the top of the window at ss. Each amplifier now has a mirror output stage, so the output is no longer held above the pair's drain. Iup then still fell 23% at ss, with vbp_cp near 0.25 V and far from its limit, because the core switch dropped about 0.09 V of the 0.12 V left above Vc. The switches now have twice the fins.
+
+**Drain-voltage errors in the copies.** With the output stages, a DC sweep of the bias blocks and cp_core still showed the currents curving by up to 8% over the window at ff. Where the replica is clamped (at vref for the source, at the iref level for the sink), the 20n core devices ran at another drain voltage than their replica. The core devices and replicas are now 40n with twice the fins. The output stage's second copy also ran at another drain voltage than the first, which put a few mV between the replica drain and vc. At the edge where the devices are in triode each mV is about 0.8% of the current, so the second mirror was sized to bring its node near the output (4 fins).
+
+**Slow bias settling at the top of the window.** Rz = 10k with Cb = 200f left a 2 ns tail after a step of vc at ss, and Iup was read 5% low in the pump bench. Rz = 3k with Cb = 40f settles within about 1 ns at every corner, and removed a ringing at ff that 10k had with either 200f or 50f.
+
+**Ripple on iref.** With Np2 at 48 fins, the servo's ripple on vg reached iref through the 20f filter and shifted the average current of the bias copies. Iup at the top of the window at tt read 155.5 µA in the pump bench against 152.6 µA in a DC sweep with an ideal Iref, 5.7% over Icp. Cir is now 100f, and the pump bench gives 153.3 µA there (3.8%).
+
+## Delay line over corners
+
+**Loop gain set by a clamped control current.** Ndeg, a one-fin device under dl_bias's input with its gate at vdd, clamped the control current above about 0.35 V. The delay's log-slope S = −d ln D/dVc then fell from about 2 /V at the slow end of a band to 0.25 /V at vsearch at tt, and the loop gain, which follows S at lock, could not be held within 0.25 to 0.6 by the pump alone. The same clamp, with 3-fin cells that were already close to their fastest, left band 0 at 852 ps at vsearch at ss, slower than the 833 ps period at 1200 MHz. The clamp and the 130 nm floor device were removed. The control current now comes from a 4-fin lvt input at 80 nm with its source at vss, and the floor from two 3-fin rvt devices at 200 nm in series. The cells' starving devices and switches went to 8 fins (16 for the pmos starving devices, with the head and foot switches scaled alike), and the bias mirrors were scaled with them. Over the part of each band that the loop uses between 600 and 1200 MHz, S now lies between 4.5 and 6.9 /V at tt, ss and ff, a ratio of 1.52 (dline bench, runs h1_dline_final2_tt, _ss and _ff). Band 0 is 727 ps at vsearch at ss.
+
+**Flat delay at the bottom of the window at ff.** With only the floor devices conducting below about 0.2 V at ff (−40 °C), the delay of band 0 stayed within 0.1 ps from 0.11 to 0.16 V, the table rose by 0.08 ps between two rows, and the dline measurement refused it (run h1_dline_final_ff). Two 1-fin rvt pmos devices at 200 nm in series, gated by vc, now take a little off the floor at low vc, so the delay falls by about 8% a 0.05 V step there at ff and the devices have no effect above about 0.3 V.
+
+**Bias nets a cycle late.** The bias nets settled slowly behind 20 fF each and a one-fin diode: after a 10 mV step of vc at vsearch at ss, vbn took 476 ps and vbp 988 ps to reach 90% of their step (hand-run deck, schematic), so a correction reached ph8 a cycle later. The diodes now carry eight times the current of the old nmos diode (Nnd 8 fins, Nrep 24, Npdp 48) and the filter capacitors are 2 fF. The same step now takes 112 ps on vbn and 149 ps on vbp (run h1_settle_ss, hand-run deck, schematic).
+
+**Edges lost at the bottom of the sweep.** With the wider control range the line at tt took 1.9 ns in band 0 at the bottom of the sweep, and the 250 ps pulses of the 500 ps sweep reference died in the line, so the last flights of every band had no arrival at tt and ss (runs h1_dline_a_tt and h1_dline_a_ss). The sweep's reference period is now at least 0.75 of the slowest flight, which leaves each pulse about three stage delays.
+
+**Sweep ended before the last flights arrived.** The dline bench ended each band's sweep two nominal periods after its last launch, and at ss band 0 near the bottom of the window passed 1.2 ns, so the last launches arrived after the end and the hold lost its flights in band 2. The bench now first runs one edge through each band with vc at the bottom of the sweep, and the line fills, the hold and the end of the run follow from that slowest flight. The flight reader still lets one launch go without an arrival, so the bench counts the launches of each sweep and fails when any of them has none.
+
+**vsearch on a band edge at 1200 MHz.** With vsearch at 0.65 vdd and the new line, band 3 measured 828 ps at vsearch at tt, 5 ps under the 833 ps period, so at 1200 MHz the loop would have started 5 ps from lock (dline bench, run h1_dline_b_tt). vsearch is now 0.60 vdd, and at 1200 MHz the selected band starts 55 ps from lock at tt (band 2), 107 ps at ss (band 0) and 111 ps at ff (band 3).
+
+## Whole loop
+
+**Loop gain near two after the line was reshaped.** The pump still copied eight times Iref (148 µA at tt and 1200 MHz) when the line's log-slope rose to about 5 /V at vsearch, so each cycle corrected about twice the error. The transistor loop at ss then oscillated with a period of three cycles and 140 ps peak to peak, and at tt it rang for 28 cycles and kept 3.5 ps of ripple (loop bench at ss and tt, schematic, before the change). A fit of the tt error sequence gave about four fifths of each correction at ph8 in the next cycle and the rest a cycle later. The pump's core now copies 1.1 times Iref, with 4-fin switches, and Cref is 41.7 fF, so the model's g lies between 0.256 and 0.597 at tt, ss and ff.
