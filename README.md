@@ -44,7 +44,7 @@ The typical-corner transistor loop, which prints its figures:
 
     make loop
 
-The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this):
+The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 57 minutes on 8 cores for this revision):
 
     make check
 

@@ -49,7 +49,7 @@ The line's control current comes from a square-law input device in dl_bias with 
 | unreachable reference flagged | 1 | 1 | none | logic bench |
 | unknown outputs after reset | 0 | 0 | none | Icarus reset test |
 
-The dline and model figures come from block benches run at each corner on this revision (the dline bench, the pump bench and the retime bench, and build/bin/model_bench on their outputs, as the model bench does in CI). The loop figures come from the loop bench at each corner on this revision, run before the CI run. The rows not yet met, and the parts not built, stand in signoff/pending with their reasons. Phase spacing, random jitter, the model's agreement with the transistor loop and the logic's flow are not built yet, so this datasheet gives no figure for them.
+The dline and model figures come from block benches run at each corner on this revision (the dline bench, the pump bench and the retime bench, and build/bin/model_bench on their outputs, as the model bench does in CI). The loop figures come from the loop bench at each corner on this revision, and the CI run of this revision on a clean clone gave every dline, model and loop figure of this table again exactly. The rows not yet met, and the parts not built, stand in signoff/pending with their reasons. Phase spacing, random jitter, the model's agreement with the transistor loop and the logic's flow are not built yet, so this datasheet gives no figure for them.
 
 ## Loop on transistors
 
@@ -69,11 +69,11 @@ The error at release is the first comparison after the release, with Vc still a 
 
 ## Delay line
 
-| Corner | Bands 0 to 3 at vsearch | Lowest reference | Highest reference | Least overlap | Least search margin | Line power at 1200 MHz | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 499, 621, 781, 985 ps | 286.8 MHz | 3294 MHz | 94.4% | 39.0% | 0.29 mW | 1669 s |
-| ss | 727, 888, 1097, 1370 ps | 199.1 MHz | 2184 MHz | 94.6% | 37.3% | 0.23 mW | 2253 s |
-| ff | 328, 424, 555, 726 ps | 396.7 MHz | 4914 MHz | 93.1% | 37.5% | 0.44 mW | 1222 s |
+| Corner | Bands 0 to 3 at vsearch | Lowest reference | Highest reference | Least overlap | Least search margin | Line power at 1200 MHz |
+|---|---|---|---|---|---|---|
+| tt | 499, 621, 781, 985 ps | 286.8 MHz | 3294 MHz | 94.4% | 39.0% | 0.29 mW |
+| ss | 727, 888, 1097, 1370 ps | 199.1 MHz | 2184 MHz | 94.6% | 37.3% | 0.23 mW |
+| ff | 328, 424, 555, 726 ps | 396.7 MHz | 4914 MHz | 93.1% | 37.5% | 0.44 mW |
 
 These come from the dline bench at each corner (schematic). The band delays at vsearch are the line decks of the loop bench's band choice where it ran them (every band at tt and ff, bands 0 and 1 at ss) and the dline bench's hold for bands 2 and 3 at ss. The two agree within 1 ps where both exist. The search margin is the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. doc/plots/tuning.png shows the delay against Vc for every band at the three corners on a log scale, where a flat S is a straight line (bench/plot_tuning.py from the dline bench's tables in tests/cases, `make tuning`). After a 10 mV step of Vc at ss, vbn settles to 90% in 112 ps and vbp in 149 ps (hand-run deck, schematic), well within the 833 ps period.
 
@@ -131,11 +131,11 @@ Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt
 
 | Run | CPU time | Note |
 |---|---|---|
-| loop deck, 46.7 ns | 987 s tt, 968 s ss, 1018 s ff | loop bench, this revision, with four line decks of about 100 s each for the band choice before it |
-| dline bench | 1669 s tt, 2253 s ss, 1222 s ff | four band transients and the slowest-flight runs, on this revision |
+| loop bench (band choice and the 46.7 ns loop deck) | 987 s tt, 968 s ss, 1018 s ff alone, 1089 s tt, 1077 s ss, 1137 s ff in the CI run | loop bench, this revision |
+| dline bench | 2211 s tt, 2880 s ss, 1684 s ff | CI run of this revision, four slowest-flight runs and four band transients, two at a time |
 | pump bench | 424 s tt, 443 s ss, 449 s ff | this revision |
 | retime bench | 435 s tt, 442 s ss, 443 s ff | this revision |
-| whole CI on 8 cores | CI_TIME | `bash .ci/run` on a clean clone |
+| whole CI on 8 cores | 3412 s wall (56.9 min) | `bash .ci/run` on a clean clone of this revision; the sign-off part took 3362 s, over the 30 minutes that CI aims at and within its 120 |
 
 The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance. The loop deck is under the 30 minutes a corner that would call for the two-run form (behavioural settling and ten cycles on transistors), so that form is not prepared.
 
