@@ -110,7 +110,7 @@ The plan was reviewed against the requirements before design work started, and a
    * - L6
      - With s high, cp_steer hands the switch a pulse exactly as wide as the error, through three gates, so errors of up to 12 ps at tt and 20 ps at ss deliver no charge.
      - serious
-     - Open. The fix changes the steering scheme, so it needs a review of the changed plan first.
+     - Open. A changed plan that always delayed DN and removed the direct mode was reviewed and found unfit (P1 to P5 below), so the fix must keep both modes and remove the dead zone inside the direct one.
      - pump bench prints the dead zone in both modes at every corner, built. Unmet (12 ps tt, 20 ps ss, 12 ps ff with s high).
    * - L7
      - Band 0 was 852 ps at vsearch at ss, slower than the 833 ps period at 1200 MHz.
@@ -152,3 +152,45 @@ The plan was reviewed against the requirements before design work started, and a
      - serious
      - The bias nets settle within a fifth of a period (vbn 112 ps, vbp 149 ps at ss), g is held between 0.25 and 0.6, and the model holds one cycle of latency.
      - loop bench at tt, ss and ff, built: each corner approaches lock from one side without changing sign (errors in the datasheet). The comparison with the model on a phase step (model_error_pct) is not built yet.
+
+Steering change for L6
+----------------------
+
+A change of the pump's steering was put to review before any design work: cp_steer would always delay DN by To of at least t_rst + 10 ps, with the direct mode, cp_cmp and the latch of s removed. The review worked cases through the specification and the changed plan, and found the change unfit as it stood. No part of it has been designed, so no row below is covered by a run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - P1
+     - The specification's technique selects, by a comparator on Vc, between the switches taking UP and DN directly and DN delayed by To. Removing cp_cmp and the direct mode drops a stated part of the technique.
+     - blocker
+     - Keep cp_cmp and both modes, and remove the dead zone inside the direct mode, where every pulse the PFD gives is at least t_rst wide.
+     - pump bench with Vc swept across the threshold, printing the mode and the net charge against the error at ±2, ±20 and ±42 ps; not built yet.
+   * - P2
+     - The switches conduct together in the delayed mode whenever DN leads by more than To − t_rst (10 ps at the least To): in every pull-in cycle from vsearch (errors up to 192 ps at 1200 MHz), on the 5% phase step (41.7 ps) and on one sign of the 2% step (16.7 ps). When UP leads by more than T − To − t_rst, the delayed DN runs into the next cycle's UP.
+     - serious
+     - Start gdn at the later of DN delayed by To and 10 ps after gup falls, keeping its width, or state the rule only where it holds.
+     - cp_steer and cp_core bench driven by PFD pulses at ±5, ±20, ±42, ±192 and +760 ps, printing the overlap of gup and gdn and the net charge; not built yet.
+   * - P3
+     - The plan's loop section still gives N·Cref of 0.31 pF and a line gain of 0.9 /V, which with the present 1.1·Cref pump would give g of 0.06, while the measured line gives 0.26 to 0.60; the plan's g-spread table assumed 1.42 where the line's log-slope spreads 1.53.
+     - serious
+     - State one Icp, one Cref and the measured log-slope, and redo the g-spread budget from the model bench's tables.
+     - model bench g_min and g_max at each corner, built (0.256 to 0.597); the plan text is not updated yet.
+   * - P4
+     - Leftovers of s: the comparator threshold from vref_gen, the make target with the lock point within Vref's hysteresis, and freeze, whose meaning is undefined with no state in the pump.
+     - minor
+     - Resolved by P1's fix, which keeps s. Otherwise define freeze as having no effect on the switches.
+     - loop run of 200 locked cycles with lock and freeze asserted, static error within 0.5 ps of its value before; not built yet.
+   * - P5
+     - The static-error budget still gives 4 ps to the dead zone, the width that the DN delay chain loses enters the static error one to one, and the model subtracts a dead zone instead of adding t_rst·(Iup − Idn).
+     - minor
+     - Budget the pulse mismatch (1.4 ps at ss), the DN delay's width loss and the charge injection of switches that no longer fire together, and model the mismatch term.
+     - pump bench printing the width of gdn against dn and a switch-only charge bench at each corner; model bench static phase beside the loop bench's; not built yet.
+
+The review found sound: the static error from current mismatch alone (0.67 ps tt, 1.41 ps ss, 0.78 ps ff), To + t_rst within the period at every corner, the charge a switch delivers in lock (2.1 mV at tt), the ripple from the step between UP and DN (about 1.3 ps of edge shift that repeats every cycle, so near zero peak to peak), start-up with the detector held, and pull-in and relock within the rows' cycle counts at g of at least 0.25.
