@@ -1,10 +1,10 @@
 .subckt cp_core gup gdn vbp_cp vbn_cp vc vdd vss
 * switch drivers
 * the off switches take gup and gdn directly, so a short pulse still crosses the pair
-Nu1 gupb gup vss vss nmos_lvt l=20n nfin=3 $ 3 fins: fanout near 3 into the switch
-Npu1 gupb gup vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: fanout near 3 into the switch
-Nd1 gdnb gdn vss vss nmos_lvt l=20n nfin=3 $ 3 fins: fanout near 3 into the switch
-Npd1 gdnb gdn vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: fanout near 3 into the switch
+Nu1 gupb gup vss vss nmos_lvt l=20n nfin=3 $ 3 fins: drives one 4-fin switch gate
+Npu1 gupb gup vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: drives one 4-fin switch gate
+Nd1 gdnb gdn vss vss nmos_lvt l=20n nfin=3 $ 3 fins: drives one 4-fin switch gate
+Npd1 gdnb gdn vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: drives one 4-fin switch gate
 
 * source steered between vc and the buffer
 Npsrc sp vbp_cp vdd vdd pmos_lvt l=40n nfin=22 $ 1.1 times the replica, with cref setting the loop gain. 40n: half the drain pull of 20n

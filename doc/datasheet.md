@@ -8,7 +8,7 @@ At power-up the reference runs through the line with Vc held at vsearch (0.60 vd
 
 The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches a capacitor onto both outputs of every stage, and each band is 1.22 to 1.30 times slower than the one before at vsearch. The control logic picks the band by a binary search. The transistor loop deck does not hold the logic yet, so the loop bench picks the slowest band whose delay at vsearch is shorter than the period, as the band search does.
 
-The line's control current comes from a square-law input device in dl_bias with no clamp above it, so the delay's log-slope S = −d ln D/dVc stays between 4.5 and 6.9 /V over the part of every band that the loop uses, at tt, ss and ff. The pump's current is Icp = 1.1·Cref·Vref·fref, so the loop gain per cycle, g = Icp·|dD/dVc|/C at lock, follows S alone and does not change with the reference frequency.
+The line's control current comes from a square-law input device in dl_bias with no clamp above it, so the delay's log-slope S = −d ln D/dVc stays between 4.5 and 6.9 /V over the part of every band that the loop uses, at tt, ss and ff. The pump's current is Icp = N·Cref·Vref·fref with N the core's 22 fins against the replica's 20 (1.13 to 1.15 measured, pump bench at tt, ss and ff), so the loop gain per cycle, g = Icp·|dD/dVc|/C at lock, follows S alone and does not change with the reference frequency.
 
 ## Ports
 
