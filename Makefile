@@ -34,7 +34,8 @@ $(OBJ)/%.o: %.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
-test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test $(BIN)/model_bench $(BIN)/cuatro_erc
+test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test $(BIN)/model_bench $(BIN)/cuatro_erc \
+  $(BIN)/step_bench
 	@mkdir -p $(SCRATCH)
 	$(BIN)/test_measure $(BIN)/cuatro_measure tests/cases $(SCRATCH)
 	$(BIN)/cuatro_model_test tests/cases
@@ -51,6 +52,10 @@ test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test $(BIN)/
 	test ! -s $(SCRATCH)/erc_cut.out
 	diff tests/cases/erc_cut.expected $(SCRATCH)/erc_cut.txt
 	$(BIN)/cuatro_erc spice/*.sp
+	bash tests/dline_launch_test.sh $(BIN)/cuatro_measure tests/cases $(SCRATCH)/dline_launch
+	bash tests/dline_sweep_test.sh $(SCRATCH)/dline_sweep
+	bash tests/pump_measure_test.sh $(SCRATCH)/pump
+	bash tests/loop_step_test.sh $(BIN)/step_bench tests/cases $(SCRATCH)/loop_step
 
 clean:
 	rm -rf $(BIN) $(OBJ)
@@ -59,13 +64,14 @@ clean:
 
 # loop model, verilated logic and the logic bench
 include model/model.mk
+include model/step.mk
 
 # benches and sign-off
 CORNER ?= tt
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL = build/behavioural
 
-.PHONY: check loop dline pump timing clockout behavioural plots tuning
+.PHONY: check loop steps dline pump timing clockout behavioural plots tuning
 
 check: test
 	@status=0; \
@@ -73,7 +79,7 @@ check: test
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-loop dline pump pfd retime div4 clockout kick: measure
+loop steps dline pump pfd retime div4 clockout kick: measure
 	signoff sim signoff/cuatro.toml $@ --corner $(CORNER)
 
 # lock transient of the last `make loop` run (needs matplotlib)

@@ -10,10 +10,8 @@ fail() { echo "logic bench: $*" >&2; exit 1; }
 command -v verilator > /dev/null || fail "verilator is not installed"
 command -v iverilog > /dev/null || fail "iverilog is not installed"
 command -v vvp > /dev/null || fail "vvp is not installed"
-for corner in tt ss; do
-  [ -s "tests/cases/model_dline_$corner.txt" ] || fail "tests/cases/model_dline_$corner.txt is missing"
-done
-for table in model_pump_tt model_dline_even model_pump_low_gain; do
+for table in model_dline_tt model_pump_tt model_figures_tt model_dline_ss model_pump_ss model_figures_ss \
+  model_dline_even model_pump_low_gain; do
   [ -s "tests/cases/$table.txt" ] || fail "tests/cases/$table.txt is missing"
 done
 

@@ -71,7 +71,7 @@ xr6 rph5 rph6 probe stage
 xr7 rph6 rph7 probe stage
 xr8 rph7 rph8 probe stage
 
-.options method=trap
+.options method=trap rshunt=1e9
 
 .control
 set wr_singlescale

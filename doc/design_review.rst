@@ -76,7 +76,7 @@ The plan was reviewed against the requirements before design work started, and a
      - A band that runs out keeps lock asserted with ph8 up to 40 ps off, because lock is dropped only on the wide window.
      - serious
      - Lock is also dropped after eight consecutive logic samples with win_in low. A 2% step leaves the narrow window for three reference cycles at most, so it does not trip this.
-     - logic bench case with the line at its end stop (ph8 held 35 ps early, between the narrow and the wide window), built, and the drop passes in tb/ctrl_test.sv. On this revision's tt table the case no longer pins Vc at the window's edge, so it fails and is listed (lock_drop_narrow).
+     - logic bench end-stop cases, periods taken from the tt tables: with ph8 resting early between the narrow and the wide window, lock drops 36 cycles after ph8 leaves the narrow window (between 28 and 48 required); beyond the wide window it drops after 23 (32 allowed). The drop also passes in tb/ctrl_test.sv.
    * - S4
      - The jitter estimate left out noise on vbn, vbp and Vc, which moves all stages together and adds linearly along the line, and it was taken at 1200 MHz only.
      - serious
@@ -110,7 +110,7 @@ The plan was reviewed against the requirements before design work started, and a
    * - L6
      - With s high, cp_steer hands the switch a pulse exactly as wide as the error, through three gates, so errors of up to 12 ps at tt and 20 ps at ss deliver no charge.
      - serious
-     - Open. A changed plan that always delayed DN and removed the direct mode was reviewed and found unfit (P1 to P5 below), so the fix must keep both modes and remove the dead zone inside the direct one.
+     - Open. A changed plan that always delayed DN and removed the direct mode was found unfit (P1 to P5 below). The order steering that followed (Q1 to Q8 below) was built and withdrawn, because the pump's charge depends on the pulse order. The model now applies the s-high dead zone where cp_cmp selects it, below vref, which the loop at 900 and 1200 MHz never reaches.
      - pump bench prints the dead zone in both modes at every corner, built. Unmet (12 ps tt, 20 ps ss, 12 ps ff with s high).
    * - L7
      - Band 0 was 852 ps at vsearch at ss, slower than the 833 ps period at 1200 MHz.
@@ -140,8 +140,8 @@ The plan was reviewed against the requirements before design work started, and a
    * - L12
      - Decks were written by shell and awk, and retime by a generator, with one stock reason on most devices.
      - minor
-     - The pfd, retime, div4, clockout and loop benches are plain decks (bench/NAME.cir) that a four-line wrapper includes after the corner's header and netlist. retime is written by hand, with its flops as subcircuits in the same file and a reason beside each size. The generator is gone.
-     - retime bench at tt, ss and ff gives the same window edges, release, sign and launch figures before and after. The dline, pump and kick benches are still written by their scripts.
+     - Every bench is a plain deck (bench/NAME.cir, and for dline, pump and kick a few decks each) that a short wrapper includes after the corner's header and netlist, writing only .param lines. retime is written by hand, with its flops as subcircuits in the same file and a reason beside each size. The generator is gone. The measurements split out of the dline and pump wrappers (launch count, sweep sizing, cycle means, reference ratio, per-level currents, dead zone, switch pulses) have known-answer tests in `make check`.
+     - retime bench at tt, ss and ff gives the same window edges, release, sign and launch figures before and after. dline and kick at tt before and after agree to the printed digits except line_power_mw (0.007%) and the last digit of 11 of the 53 rows of the model table (build/sim/h5_dline_before_tt and h5_dline_after_tt). The plain pump decks run in the model benches at tt and ss of this revision.
    * - L13
      - The kit cells' extracted wiring made the loop deck four to five times slower and less robust, while bare devices alone ran the line about 110 ps fast.
      - serious
@@ -194,3 +194,60 @@ A change of the pump's steering was put to review before any design work: cp_ste
      - pump bench printing the width of gdn against dn and a switch-only charge bench at each corner; model bench static phase beside the loop bench's; not built yet.
 
 The review found sound: the static error from current mismatch alone (0.67 ps tt, 1.41 ps ss, 0.78 ps ff), To + t_rst within the period at every corner, the charge a switch delivers in lock (2.1 mV at tt), the ripple from the step between UP and DN (about 1.3 ps of edge shift that repeats every cycle, so near zero peak to peak), start-up with the detector held, and pull-in and relock within the rows' cycle counts at g of at least 0.25.
+
+Order steering for L6
+---------------------
+
+The second steering change keeps cp_cmp, the latched and frozen s and both modes, and removes the masking. Each switch takes its PFD pulse whole through a short path Tx or a long path Tx + To built from the same inverter, and in every cycle exactly one pulse takes the long path. A mutual-exclusion element decides which, from UP and DN with one of them delayed by δ as s selects, so s picks the delayed pulse in lock and the order of the edges picks it beyond δ. The plan was reviewed before design work, then built and withdrawn (Q8), so cp_steer keeps the masking mode. The review worked errors of 0 to ±192 ps in both modes, UP leads of 700 and 760 ps at 600 and 1200 MHz, the metastable case, a change of s between cycles, start-up and lock with freeze, and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - Q1
+     - With a plain element on UP and DN, s low and UP leading by 20 ps at tt, UP falls at 47 ps while delayed DN is still high, so the element grants DN, the selection flips inside UP's short pulse and DN gets a runt narrower than t_rst. It happens in lock too.
+     - blocker
+     - The element's inputs are held signals, set by UP and DN (one delayed by δ) and cleared only when UP, DN and both long-path copies are low, so there is one decision a cycle, held until every pulse of the cycle has ended.
+     - pump bench at tt on the order steering as built (build/sim/h4_pump_lvt_tt, schematic): one pulse a switch a cycle and no overlap at any error from −192 to +192 ps in either mode. Withdrawn with the steering (Q8).
+   * - Q2
+     - The element is metastable where the two edges are δ apart, a few ps from the lock point at ss, and a decision later than Tx − δ would change the selection inside a pulse.
+     - serious
+     - Neither grant is asserted while the element is undecided, and the selection then falls back to the s default, which is safe for errors up to To − t_rst − 10 ps. A decision that resolves after Tx − δ can still move an edge of that cycle's pulse. Its rate was not measured.
+     - not measured: no sweep within a fraction of a ps of δ was run. Withdrawn with the steering (Q8).
+   * - Q3
+     - start reaches the PFD directly, so a start edge before the first launched ph0 edge would pair that edge with the ph8 edge a line delay later, an UP lead of 641 to 833 ps at 1200 MHz.
+     - serious
+     - A part of the plan that did not change. The loop bench releases start between a launched ph0 edge and its ph8 edge, and its start error is printed at each corner.
+     - loop bench start_error_ps, 55.2, 58.2 and 125.7 ps at tt, ss and ff with the bench's own start (CI run of the previous revision). Under cuatro_ctrl in the steps bench, run and start rise together, so the loop was released into an empty line and the first comparison was 25 ps from lock at tt (listed as loop_logic_in_deck in signoff/pending).
+   * - Q4
+     - The plan's loop section still gives an Icp of 130 µA, which with the measured 20 µA gives g of 0.06.
+     - serious
+     - The same stale text as P3. The model bench's g from the measured tables stands (0.256 to 0.597 over corners).
+     - model bench g_min and g_max at each corner, built.
+   * - Q5
+     - The overlap-free range was stated for UP lead only; a long UP meets the next cycle's DN in the same way, and 760 ps fails at ss.
+     - minor
+     - The range is |e| ≤ T − To − t_rst − 10 ps for both signs, about 700 ps at 1200 MHz at ss. Larger errors do not occur after release, where the start error is at most 192 ps.
+     - pump bench sweep to ±192 ps at tt with no overlap; ±700 and ±760 ps were not run. Withdrawn with the steering (Q8).
+   * - Q6
+     - s is latched on ph0's falling edge, and for large errors a switch is still on at that time, so a change of s could cause a second grant.
+     - minor
+     - Resolved by Q1's fix: the element's inputs are held until quiet, so a change of s in the middle of a cycle changes neither that cycle's decision nor its selection.
+     - by construction of the held requests; no run with s changed inside a cycle. Withdrawn with the steering (Q8).
+   * - Q7
+     - The switch term t_rst·(Iup − Idn)/Icp is 2.0 ps at ss, the long path's width error becomes static error, and cp_steer is in no mismatch run.
+     - minor
+     - Budget at ss, and put cp_steer in the spacing bench's mismatch run when that bench is built.
+     - loop bench static_phase_ps at each corner. The spacing bench is not built (on the pending list).
+   * - Q8
+     - Found when built, not by the review: the pump delivers about 15% more charge with the second pulse of a cycle than with the first (0.55 against 0.65 fC for a 28 ps DN pulse at 0.2 V, tt), because the first pulse's kick on the bias lines has not settled. The charge curve therefore steps where the order flips, at e = ±δ, which read as a dead zone of 18 ps in both modes with δ near 10 ps, and of 42 ps in the low mode with δ raised to 38 ps.
+     - blocker
+     - Bias nets of cp_core and its bias blocks that settle within about 40 ps, or the same pulse order at every error. Not done, so the order steering was withdrawn and the masking steering stays, with L6 open.
+     - pump bench at tt (build/sim/h4_pump_lvt_tt, schematic): deadzone_low_ps 42.0, deadzone_high_ps 0.0.
+
+The review found sound: no dead zone in either mode, since w_up − w_dn equals the error; a clean change of s between cycles; a start state of the element that does not matter while the detector is held; and s selecting the delayed pulse in lock, as the specification's technique has it.

@@ -4,7 +4,6 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -23,23 +22,7 @@ const char* const LAUNCH_CASES[] = {"d0p9t", "d1p2t", "d1p6t"};
 
 }  // namespace
 
-namespace {
-
-std::string whole_file(const std::string& path) {
-  std::ifstream file(path, std::ios::binary);
-  if (!file)
-    fail(path, "cannot open");
-  std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
-  if (text.empty())
-    fail(path, "empty");
-  if (text.back() != '\n')
-    fail(path, "last line is cut short");
-  return text;
-}
-
-}  // namespace
-
-FigureFile FigureFile::read(const std::string& path) { return from_text(whole_file(path), path); }
+FigureFile FigureFile::read(const std::string& path) { return from_text(read_whole_file(path), path); }
 
 // a name given in two files fails like one given twice in a file
 FigureFile FigureFile::read_all(const std::vector<std::string>& paths) {
@@ -48,7 +31,7 @@ FigureFile FigureFile::read_all(const std::vector<std::string>& paths) {
   std::string text;
   std::string source;
   for (const std::string& path : paths) {
-    text += whole_file(path);
+    text += read_whole_file(path);
     source += (source.empty() ? "" : " + ") + path;
   }
   return from_text(text, source);
@@ -106,6 +89,8 @@ LoopParameters fit_parameters(const FigureFile& figures) {
   parameters.capacitance_pf = figures.get("loop_capacitance_pf");
   parameters.dead_zone_high_ps = figures.get("deadzone_high_ps");
   parameters.dead_zone_low_ps = figures.get("deadzone_low_ps");
+  parameters.switch_width_high_ps = figures.get("switch_width_high_ps");
+  parameters.switch_width_low_ps = figures.get("switch_width_low_ps");
   parameters.pump_reference_mhz = figures.get("pump_reference_mhz");
   parameters.preset_cycles = preset_time_constant(figures.get("preset_cycles"), parameters.vsearch);
   parameters.narrow_early_ps = figures.get("narrow_early_ps");
@@ -129,6 +114,8 @@ LoopParameters fit_parameters(const FigureFile& figures) {
     fail(figures.source(), "pump_reference_mhz is not positive");
   if (parameters.dead_zone_high_ps < 0 || parameters.dead_zone_low_ps < 0)
     fail(figures.source(), "negative dead zone");
+  if (parameters.switch_width_high_ps < 0 || parameters.switch_width_low_ps < 0)
+    fail(figures.source(), "negative switch width");
   if (!(parameters.wide_early_ps < parameters.narrow_early_ps && parameters.narrow_early_ps < 0 &&
         0 < parameters.narrow_late_ps && parameters.narrow_late_ps < parameters.wide_late_ps))
     fail(figures.source(), "window edges are not in the order wide early, narrow early, 0, narrow late, wide late");

@@ -31,6 +31,15 @@ void Checks::check(bool condition, const std::string& name, const std::string& w
   }
 }
 
+Checks& checks() {
+  static Checks tally;
+  return tally;
+}
+
+void check(bool condition, const std::string& name, const std::string& what) {
+  checks().check(condition, name, what);
+}
+
 Bench::Bench(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, double period_ps,
              double vc)
     : context_(std::make_unique<VerilatedContext>()),

@@ -22,6 +22,10 @@ class Checks {
   int failures_ = 0;
 };
 
+// one tally for the whole bench program
+Checks& checks();
+void check(bool condition, const std::string& name, const std::string& what);
+
 // the verilated controller around the loop model, one reference edge at a time
 class Bench {
  public:

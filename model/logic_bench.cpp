@@ -1,3 +1,4 @@
+#include "fit.hpp"
 #include "harness.hpp"
 
 #include <algorithm>
@@ -14,13 +15,25 @@ namespace {
 constexpr double LOCK_ERROR_PS = 2.0;
 constexpr long LOCK_LIMIT = 64;
 constexpr int MISS_SAMPLES = 8;
+constexpr int DROP_SAMPLES = 4;
+constexpr double RELOCK_STEP = 0.02;
+constexpr double RAMP_PS = 0.25;
+constexpr long RAMP_LIMIT = 16000;
+constexpr double SLOWEST_MHZ = 600.0;
 
 constexpr int ADDR_BAND = 1;
 
-Checks checks;
+// delay and pump tables of one corner with the loop parameters fitted at that corner
+struct Corner {
+  DelayTable delay;
+  PumpTable pump;
+  LoopParameters parameters;
+};
 
-void check(bool condition, const std::string& name, const std::string& what) {
-  checks.check(condition, name, what);
+Corner read_corner(const std::string& dir, const std::string& name) {
+  return {DelayTable::read(dir + "/model_dline_" + name + ".txt"),
+          PumpTable::read(dir + "/model_pump_" + name + ".txt"),
+          fit_parameters(FigureFile::read(dir + "/model_figures_" + name + ".txt"))};
 }
 
 struct Figures {
@@ -63,16 +76,28 @@ void report(const std::string& name, Bench& bench) {
               bench.loop().phase_error(), static_cast<int>(bench.ctrl().lock), static_cast<int>(bench.ctrl().cal_fail));
 }
 
+// settings from the tables
+
+// The search keeps band 0 below band 1's delay at vsearch, and band 3 holds down to its delay at the top
+// of the window. The period is taken midway in that span, each end pulled in by the relock step.
+double band_write_period(const Corner& corner) {
+  const DelayTable& delay = corner.delay;
+  double vsearch = corner.parameters.vsearch;
+  double fast = std::max(delay.delay(0, vsearch), band_reach_ps(delay, corner.pump, 3, false)) * (1.0 + RELOCK_STEP);
+  double slow = std::min(delay.delay(1, vsearch), band_reach_ps(delay, corner.pump, 0, true)) / (1.0 + RELOCK_STEP);
+  std::printf("band write: band 0 picked and band 3 held from %.1f to %.1f ps\n", fast, slow);
+  return fast < slow ? 0.5 * (fast + slow) : -1.0;
+}
+
 // cases
 
-void cold_start(const std::string& name, const DelayTable& delay, const PumpTable& pump, double mhz,
-                Figures& figures, bool settles = true) {
-  Bench bench(delay, pump, LoopParameters{}, period_of(mhz));
+void cold_start(const std::string& name, const Corner& corner, double mhz, Figures& figures, bool settles = true) {
+  Bench bench(corner.delay, corner.pump, corner.parameters, period_of(mhz));
   bench.reset(4);
   bench.run(800);
   report(name, bench);
 
-  int expected = search_band(delay, LoopParameters{}, period_of(mhz));
+  int expected = search_band(corner.delay, corner.parameters, period_of(mhz));
   check(bench.band() == expected, name, "band " + std::to_string(bench.band()) + ", expected " + std::to_string(expected));
   lock_time(name, bench, figures);
   if (settles)
@@ -82,9 +107,8 @@ void cold_start(const std::string& name, const DelayTable& delay, const PumpTabl
   common_checks(name, bench);
 }
 
-void no_false_lock(const std::string& name, const DelayTable& delay, const PumpTable& pump, double mhz,
-                   Figures& figures) {
-  Bench bench(delay, pump, LoopParameters{}, period_of(mhz));
+void no_false_lock(const std::string& name, const Corner& corner, double mhz, Figures& figures) {
+  Bench bench(corner.delay, corner.pump, corner.parameters, period_of(mhz));
   bench.reset(4);
   bench.run(800);
   report(name, bench);
@@ -92,9 +116,8 @@ void no_false_lock(const std::string& name, const DelayTable& delay, const PumpT
   common_checks(name, bench);
 }
 
-void unreachable(const std::string& name, const DelayTable& delay, const PumpTable& pump, double period_ps,
-                 Figures& figures) {
-  Bench bench(delay, pump, LoopParameters{}, period_ps);
+void unreachable(const std::string& name, const Corner& corner, double period_ps, Figures& figures) {
+  Bench bench(corner.delay, corner.pump, corner.parameters, period_ps);
   bench.reset(4);
   bench.run(800);
   report(name, bench);
@@ -106,9 +129,13 @@ void unreachable(const std::string& name, const DelayTable& delay, const PumpTab
     ++figures.unreachable_passed;
 }
 
-void band_write(const std::string& name, const DelayTable& delay, const PumpTable& pump, double period_ps,
-                Figures& figures) {
-  Bench bench(delay, pump, LoopParameters{}, period_ps);
+void band_write(const std::string& name, const Corner& corner, Figures& figures) {
+  double period = band_write_period(corner);
+  if (period < 0) {
+    check(false, name, "no period that band 0 is picked at and band 3 can hold");
+    return;
+  }
+  Bench bench(corner.delay, corner.pump, corner.parameters, period);
   bench.reset(4);
   bench.run(600);
   check(bench.band() == 0 && bench.locked(), name, "not locked in band 0 before the write");
@@ -122,12 +149,12 @@ void band_write(const std::string& name, const DelayTable& delay, const PumpTabl
   check(bench.hold_rises() == hold_rises + 1, name, "vc not held after the write");
   check(bench.hold_falls() == hold_falls + 1, name, "loop not released after the write");
   check(bench.band() == 3, name, "band " + std::to_string(bench.band()) + " after the write");
+  check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked in band 3 after the write");
   common_checks(name, bench);
 }
 
-void reset_in_search(const std::string& name, const DelayTable& delay, const PumpTable& pump, double mhz,
-                     Figures& figures) {
-  Bench bench(delay, pump, LoopParameters{}, period_of(mhz));
+void reset_in_search(const std::string& name, const Corner& corner, double mhz, Figures& figures) {
+  Bench bench(corner.delay, corner.pump, corner.parameters, period_of(mhz));
   bench.reset(4);
   bool launched = bench.run_until([&] { return static_cast<bool>(bench.ctrl().lvl); }, 400);
   check(launched, name, "no search launch before the reset");
@@ -138,62 +165,109 @@ void reset_in_search(const std::string& name, const DelayTable& delay, const Pum
   bench.run(800);
   report(name, bench);
 
-  int expected = search_band(delay, LoopParameters{}, period_of(mhz));
+  int expected = search_band(corner.delay, corner.parameters, period_of(mhz));
   check(bench.band() == expected, name, "band " + std::to_string(bench.band()) + ", expected " + std::to_string(expected));
   lock_time(name, bench, figures);
   locked_end(name, bench);
   common_checks(name, bench);
 }
 
-// vc driven onto the bottom of the window by a slow ramp of the period, so ph8 ends 35 ps early,
-// between the narrow and the wide window, where only the win_in count can drop lock
-void end_stop(const std::string& name, const DelayTable& delay, const PumpTable& pump, Figures& figures) {
+// edges at which vc reached the end stop, ph8 passed the watched edge and lock fell, -1 for never
+struct Ramp {
+  long pinned = -1;
+  long passed = -1;
+  long lock_fell = -1;
+};
+
+// The period is ramped slowly from the slowest reference of the range, so the loop tracks it until vc
+// sits on the bottom of the window, and then on to band 3's slow reach with ph8 early by the offset.
+Ramp ramp_to_stop(Bench& bench, double reach, double offset_ps, double watched_edge_ps, long limit) {
+  Ramp ramp;
+  double period = bench.loop().period();
+  double target = reach - offset_ps;
+  for (long edge = 0; edge < limit; ++edge) {
+    period = std::min(target, period + RAMP_PS);
+    bench.loop().set_period(period);
+    bench.run(1);
+    bool at_stop = bench.loop().vc() <= bench.loop().pump_table().vc_low();
+    if (at_stop && ramp.pinned < 0)
+      ramp.pinned = bench.edges();
+    if (!at_stop)
+      ramp.pinned = -1;
+    if (ramp.passed < 0 && bench.loop().phase_error() < watched_edge_ps)
+      ramp.passed = bench.edges();
+    if (ramp.passed >= 0 && ramp.lock_fell < 0 && !bench.locked())
+      ramp.lock_fell = bench.edges();
+    if (period >= target && ramp.pinned >= 0 && bench.edges() - ramp.pinned > 400)
+      break;
+  }
+  return ramp;
+}
+
+// S3 with win_in: ph8 settles between the narrow and the wide window, where only the count of
+// samples with win_in low can drop lock, and it must not drop before that count
+void end_stop(const std::string& name, const Corner& corner, Figures& figures) {
   const int band = 3;
-  double start = 0.5 * (delay.delay(band, LoopParameters{}.vsearch) + band_reach_ps(delay, pump, band, true));
-  double target = band_reach_ps(delay, pump, band, true) + 35.0;
-  Bench bench(delay, pump, LoopParameters{}, start);
+  const LoopParameters& parameters = corner.parameters;
+  double reach = band_reach_ps(corner.delay, corner.pump, band, true);
+  double offset = 0.5 * (parameters.narrow_early_ps + parameters.wide_early_ps);
+  Bench bench(corner.delay, corner.pump, parameters, period_of(SLOWEST_MHZ));
   bench.reset(4);
   bench.run(600);
   check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
   lock_time(name, bench, figures);
 
-  double period = start;
-  long pinned = -1;
-  long outside = -1;
-  long lock_fell = -1;
-  const double narrow_early = LoopParameters{}.narrow_early_ps;
-  for (long edge = 0; edge < 4000; ++edge) {
-    period = std::min(target, period + 0.25);
-    bench.loop().set_period(period);
-    bench.run(1);
-    bool at_stop = bench.loop().vc() <= bench.loop().pump_table().vc_low();
-    if (at_stop && pinned < 0)
-      pinned = bench.edges();
-    if (!at_stop)
-      pinned = -1;
-    if (outside < 0 && bench.loop().phase_error() < narrow_early)
-      outside = bench.edges();
-    if (outside >= 0 && lock_fell < 0 && !bench.locked())
-      lock_fell = bench.edges();
-    if (period >= target && pinned >= 0 && bench.edges() - pinned > 400)
-      break;
-  }
+  Ramp ramp = ramp_to_stop(bench, reach, offset, parameters.narrow_early_ps, RAMP_LIMIT);
   report(name, bench);
 
-  check(pinned >= 0, name, "vc never pinned at the window edge");
-  check(std::fabs(bench.loop().phase_error() + 35.0) < 1.0, name,
-        "ph8 " + std::to_string(bench.loop().phase_error()) + " ps from ph0 at the end stop, expected -35 ps");
-  long allowed = 4 * (MISS_SAMPLES + 4);
-  check(lock_fell >= 0 && outside >= 0 && lock_fell - outside <= allowed, name,
-        lock_fell < 0 ? "lock never dropped at the end stop"
-                      : "lock dropped " + std::to_string(lock_fell - outside) +
-                            " reference cycles after ph8 left the narrow window");
+  check(ramp.pinned >= 0, name, "vc never pinned at the window edge");
+  check(std::fabs(bench.loop().phase_error() - offset) < 1.0, name,
+        "ph8 " + std::to_string(bench.loop().phase_error()) + " ps from ph0 at the end stop, expected " +
+            std::to_string(offset) + " ps");
+  long after = ramp.lock_fell - ramp.passed;
+  if (ramp.lock_fell >= 0)
+    std::printf("%s: lock dropped %ld reference cycles after ph8 left the narrow window\n", name.c_str(), after);
+  check(ramp.lock_fell >= 0 && ramp.passed >= 0 && after <= 4 * (MISS_SAMPLES + 4) &&
+            after >= 4 * (MISS_SAMPLES - 1),
+        name,
+        ramp.lock_fell < 0 ? "lock never dropped at the end stop"
+                           : "lock dropped " + std::to_string(after) +
+                                 " reference cycles after ph8 left the narrow window");
   common_checks(name, bench);
 }
 
-void relock(const std::string& name, const DelayTable& delay, const PumpTable& pump, double mhz, double step,
-            Figures& figures) {
-  Bench bench(delay, pump, LoopParameters{}, period_of(mhz));
+// S3 with win_out: vc on its end stop with ph8 still inside the narrow window, then a step of the
+// period puts ph8 beyond the wide window, and lock must drop on the win_out count
+void end_stop_out(const std::string& name, const Corner& corner, Figures& figures) {
+  const int band = 3;
+  const LoopParameters& parameters = corner.parameters;
+  double reach = band_reach_ps(corner.delay, corner.pump, band, true);
+  Bench bench(corner.delay, corner.pump, parameters, period_of(SLOWEST_MHZ));
+  bench.reset(4);
+  bench.run(600);
+  check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
+  lock_time(name, bench, figures);
+
+  Ramp ramp = ramp_to_stop(bench, reach, 0.5 * parameters.narrow_early_ps, parameters.narrow_early_ps, RAMP_LIMIT);
+  check(ramp.pinned >= 0, name, "vc never pinned at the window edge");
+  check(ramp.passed < 0 && bench.locked(), name, "lock lost at the end stop with ph8 inside the narrow window");
+
+  double offset = parameters.wide_early_ps - 0.5 * (parameters.narrow_early_ps - parameters.wide_early_ps);
+  bench.loop().set_period(reach - offset);
+  long stepped = bench.edges();
+  bool dropped = bench.run_until([&] { return !bench.locked(); }, 400);
+  report(name, bench);
+  long after = bench.edges() - stepped;
+  if (dropped)
+    std::printf("%s: lock dropped %ld reference cycles after ph8 left the wide window\n", name.c_str(), after);
+  check(dropped && after <= 4 * (DROP_SAMPLES + 4), name,
+        dropped ? "lock dropped " + std::to_string(after) + " reference cycles after ph8 left the wide window"
+                : "lock never dropped beyond the wide window");
+  common_checks(name, bench);
+}
+
+void relock(const std::string& name, const Corner& corner, double mhz, double step, Figures& figures) {
+  Bench bench(corner.delay, corner.pump, corner.parameters, period_of(mhz));
   bench.reset(4);
   bench.run(600);
   check(bench.locked(), name, "not locked before the step");
@@ -231,45 +305,51 @@ int main(int argc, char** argv) {
   std::string dir = argv[1];
 
   try {
-    DelayTable tt = DelayTable::read(dir + "/model_dline_tt.txt");
-    DelayTable ss = DelayTable::read(dir + "/model_dline_ss.txt");
-    PumpTable pump = PumpTable::read(dir + "/model_pump_tt.txt");
-    DelayTable even = DelayTable::read(dir + "/model_dline_even.txt");
-    PumpTable low_gain = PumpTable::read(dir + "/model_pump_low_gain.txt");
+    Corner tt = read_corner(dir, "tt");
+    Corner ss = read_corner(dir, "ss");
+
+    // The schedule against a loop whose g is inside the specification's range throughout, on the tt
+    // parameters. A dead zone measured at tt can leave ph8 short of 2 ps, so these cases judge lock only.
+    Corner even{DelayTable::read(dir + "/model_dline_even.txt"),
+                PumpTable::read(dir + "/model_pump_low_gain.txt"), tt.parameters};
     Figures figures;
 
-    std::vector<Gain> gains = loop_gains(tt, pump, LoopParameters{}, 0.0, period_of(600));
+    const LoopParameters& p = tt.parameters;
+    std::printf("tt parameters: vsearch %.3f V, vref %.3f V, C %.4f pF, dead zone %.1f / %.1f ps, switch width %.1f / %.1f ps, "
+                "windows %.1f / %.1f / %.1f / %.1f ps, latency %d\n",
+                p.vsearch, p.vref, p.capacitance_pf, p.dead_zone_high_ps, p.dead_zone_low_ps, p.switch_width_high_ps, p.switch_width_low_ps,
+                p.wide_early_ps, p.narrow_early_ps, p.narrow_late_ps, p.wide_late_ps, p.latency);
+    std::vector<Gain> gains = loop_gains(tt.delay, tt.pump, tt.parameters, 0.0, period_of(SLOWEST_MHZ));
     for (const Gain& gain : gains)
       std::printf("tt band %d %s: g %.3f to %.3f\n", gain.band, gain.up ? "up" : "down", gain.minimum, gain.maximum);
 
-    cold_start("cold_tt_600", tt, pump, 600, figures);
-    cold_start("cold_tt_900", tt, pump, 900, figures);
-    cold_start("cold_tt_1200", tt, pump, 1200, figures);
-    no_false_lock("cold_ss_1200", ss, pump, 1200, figures);
+    cold_start("cold_tt_600", tt, 600, figures);
+    cold_start("cold_tt_900", tt, 900, figures);
+    cold_start("cold_tt_1200", tt, 1200, figures);
+    no_false_lock("cold_ss_1200", ss, 1200, figures);
 
-    // The schedule against a loop whose g is inside the specification's range throughout. Above vref
-    // the pump's 12 ps dead zone can leave ph8 short of 2 ps, so these cases judge lock, not settling.
-    cold_start("cold_even_600", even, low_gain, 600, figures, false);
-    cold_start("cold_even_900", even, low_gain, 900, figures, false);
-    cold_start("cold_even_1200", even, low_gain, 1200, figures, false);
+    cold_start("cold_even_600", even, 600, figures, false);
+    cold_start("cold_even_900", even, 900, figures, false);
+    cold_start("cold_even_1200", even, 1200, figures, false);
 
-    unreachable("fast_tt", tt, pump, band_reach_ps(tt, pump, 0, false) / 1.1, figures);
-    unreachable("slow_tt", tt, pump, band_reach_ps(tt, pump, 3, true) * 1.1, figures);
+    unreachable("fast_tt", tt, band_reach_ps(tt.delay, tt.pump, 0, false) / 1.1, figures);
+    unreachable("slow_tt", tt, band_reach_ps(tt.delay, tt.pump, 3, true) * 1.1, figures);
 
-    band_write("band_write_tt", tt, pump, 600.0, figures);
-    reset_in_search("reset_search_tt_900", tt, pump, 900, figures);
-    end_stop("end_stop_tt", tt, pump, figures);
+    band_write("band_write_tt", tt, figures);
+    reset_in_search("reset_search_tt_900", tt, 900, figures);
+    end_stop("end_stop_tt", tt, figures);
+    end_stop_out("end_stop_out_tt", tt, figures);
 
-    relock("relock_tt_600_up", tt, pump, 600, 0.02, figures);
-    relock("relock_tt_600_down", tt, pump, 600, -0.02, figures);
-    relock("relock_tt_1200_up", tt, pump, 1200, 0.02, figures);
-    relock("relock_tt_1200_down", tt, pump, 1200, -0.02, figures);
+    relock("relock_tt_600_up", tt, 600, RELOCK_STEP, figures);
+    relock("relock_tt_600_down", tt, 600, -RELOCK_STEP, figures);
+    relock("relock_tt_1200_up", tt, 1200, RELOCK_STEP, figures);
+    relock("relock_tt_1200_down", tt, 1200, -RELOCK_STEP, figures);
 
     // -1 marks a figure that a case never reached
     std::printf("lock_cycles = %ld\n", figures.lock_missing ? -1L : figures.lock_cycles);
     std::printf("relock_cycles = %ld\n", figures.relock_missing ? -1L : figures.relock_cycles);
     std::printf("unreachable_flagged = %d\n", figures.unreachable_passed == 2 ? 1 : 0);
-    std::printf("failures = %d\n", checks.failures());
+    std::printf("failures = %d\n", checks().failures());
   } catch (const std::exception& error) {
     std::fprintf(stderr, "logic bench: %s\n", error.what());
     return 2;

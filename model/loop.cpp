@@ -41,14 +41,7 @@ double number(const std::string& text, const std::string& source, int line) {
 
 // data rows under a fixed header, comment lines ahead of the header allowed
 std::vector<std::vector<double>> read_rows(const std::string& path, const std::vector<std::string>& header) {
-  std::ifstream file(path, std::ios::binary);
-  if (!file)
-    fail(path, "cannot open");
-  std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
-  if (text.empty())
-    fail(path, "empty");
-  if (text.back() != '\n')
-    fail(path, "last row is cut short");
+  std::string text = read_whole_file(path);
 
   std::istringstream stream(text);
   std::string line;
@@ -100,6 +93,18 @@ double interpolate(const std::vector<Point>& points, double vc, Value value) {
 }
 
 }  // namespace
+
+std::string read_whole_file(const std::string& path) {
+  std::ifstream file(path, std::ios::binary);
+  if (!file)
+    fail(path, "cannot open");
+  std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
+  if (text.empty())
+    fail(path, "empty");
+  if (text.back() != '\n')
+    fail(path, "last line is cut short");
+  return text;
+}
 
 // delay table
 
@@ -279,13 +284,14 @@ Loop::Loop(DelayTable delay, PumpTable pump, LoopParameters parameters, double p
       vc_(vc) {
   if (parameters_.latency < 0)
     throw std::invalid_argument("negative latency");
-  steering_ = vc_ > parameters_.vref;
+  steering_ = vc_ < parameters_.vref;
   delay_ = delay_table_.delay(controls_.band, vc_);
 }
 
 void Loop::edge() {
   controls_ = next_;
-  time_ += period_;
+  time_ += period_ + shift_;
+  shift_ = 0.0;
 
   charge();
 
@@ -313,21 +319,26 @@ void Loop::charge() {
   } else if (controls_.start && launched_before_) {
     // the ph8 edge launched from the previous ph0 edge against this ph0 edge
     charge_error_ = launches_.back().ph8 - time_;
+
+    // Both switches conduct for the mode's switch width at zero error (none with s high, where the overlap
+    // is masked, the reset time with s low, where DN is delayed) and the leading one for the error as
+    // well, less the dead zone that the pump bench measures in the mode.
     double dead_zone = steering_ ? parameters_.dead_zone_high_ps : parameters_.dead_zone_low_ps;
-    double width = std::max(std::fabs(charge_error_) - dead_zone, 0.0);
-    double scale = pump_scale(parameters_, period_);
-    double current = charge_error_ > 0 ? pump_table_.up(vc_) : pump_table_.down(vc_);
-    double step = current * scale * width * 1e-6 / parameters_.capacitance_pf;
-    vc_ += charge_error_ > 0 ? step : -step;
+    double switch_width = steering_ ? parameters_.switch_width_high_ps : parameters_.switch_width_low_ps;
+    double excess = std::max(std::fabs(charge_error_) - dead_zone, 0.0);
+    double up_width = switch_width + (charge_error_ > 0 ? excess : 0.0);
+    double down_width = switch_width + (charge_error_ < 0 ? excess : 0.0);
+    double charge = pump_table_.up(vc_) * up_width - pump_table_.down(vc_) * down_width;
+    vc_ += charge * pump_scale(parameters_, period_) * 1e-6 / parameters_.capacitance_pf;
   }
   // the pump table spans the vc window of the dline bench, and vc is held inside it
   vc_ = std::clamp(vc_, pump_table_.vc_low(), pump_table_.vc_high());
 
   // steering comparator, latched every edge and frozen under lock
   if (!controls_.lock) {
-    if (vc_ > parameters_.vref + parameters_.hysteresis / 2)
+    if (vc_ < parameters_.vref - parameters_.hysteresis / 2)
       steering_ = true;
-    else if (vc_ < parameters_.vref - parameters_.hysteresis / 2)
+    else if (vc_ > parameters_.vref + parameters_.hysteresis / 2)
       steering_ = false;
   }
 }

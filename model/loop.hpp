@@ -9,6 +9,9 @@ namespace cuatro {
 
 constexpr int BANDS = 4;
 
+// a whole text file, refused when it is missing, empty or cut short in its last line
+std::string read_whole_file(const std::string& path);
+
 struct DelayPoint {
   double vc;
   double delay_ps;
@@ -60,6 +63,8 @@ struct LoopParameters {
   double hysteresis = 0.042;
   double dead_zone_high_ps = 12.0;
   double dead_zone_low_ps = 0.0;
+  double switch_width_high_ps = 0.0;
+  double switch_width_low_ps = 0.0;
   double pump_reference_mhz = 1200.0;
   int latency = 1;
   double race_offset_ps = 0.0;
@@ -109,6 +114,7 @@ class Loop {
   Loop(DelayTable delay, PumpTable pump, LoopParameters parameters, double period_ps, double vc);
 
   void set_period(double period_ps) { period_ = period_ps; }
+  void shift_reference(double ps) { shift_ += ps; }
   void apply(const Controls& controls) { next_ = controls; }
   void edge();
 
@@ -145,6 +151,7 @@ class Loop {
   Samples samples_;
   double period_;
   double time_ = 0.0;
+  double shift_ = 0.0;
   double vc_;
   double delay_ = 0.0;
   double charge_error_ = 0.0;

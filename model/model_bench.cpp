@@ -24,12 +24,6 @@ constexpr long LOCK_EDGES = 800;
 constexpr long SETTLE_EDGES = 600;
 constexpr long STEP_EDGES = 1200;
 
-Checks checks;
-
-void check(bool condition, const std::string& name, const std::string& what) {
-  checks.check(condition, name, what);
-}
-
 struct Case {
   std::string name;
   double period_ps;
@@ -73,7 +67,7 @@ bool cold_start(const std::string& name, Bench& bench, double ref_settle_cycles,
 
   const Loop& loop = bench.loop();
   int expected = search_band(loop.delay_table(), loop.parameters(), loop.period());
-  int failures = checks.failures();
+  int failures = checks().failures();
   check(bench.band() == expected, name, "band " + std::to_string(bench.band()) + ", expected " + std::to_string(expected));
   check(bench.races() == 2, name, std::to_string(bench.races()) + " search races");
   check(bench.worst_race_vc_error() <= RACE_VC_LIMIT, name,
@@ -86,7 +80,7 @@ bool cold_start(const std::string& name, Bench& bench, double ref_settle_cycles,
   if (bench.release_edge() >= 0)
     check(bench.release_edge() - bench.reset_release_edge() >= ref_settle_cycles, name,
           "loop released before cp_ref settles");
-  if (checks.failures() != failures)
+  if (checks().failures() != failures)
     return false;
 
   long cycles = bench.lock_edge() - bench.reset_release_edge();
@@ -114,11 +108,11 @@ void relock(const std::string& name, Bench& bench, double step, Acquisition& fig
   for (std::size_t k = 0; k < errors.size(); ++k)
     if (std::fabs(errors[k] - final_error) > SETTLED_PS)
       last_out = static_cast<long>(k) + 1;
-  int failures = checks.failures();
+  int failures = checks().failures();
   check(last_out + 64 < static_cast<long>(errors.size()), name, "ph8 not settled by the end of the run");
   check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked at the end");
   check(bench.false_locks() == 0 && bench.violations() == 0, name, "false lock or broken output rule");
-  if (checks.failures() != failures) {
+  if (checks().failures() != failures) {
     figures.complete = false;
     return;
   }
@@ -168,10 +162,10 @@ int main(int argc, char** argv) {
     RetimeChecks retime = retime_checks(figures);
     double ref_settle = figures.get("ref_settle_cycles");
 
-    std::printf("model: vsearch %.3f V, vref %.3f V, dead zone %.1f / %.1f ps, preset time constant %.2f cycles, "
-                "latency %d, race offset %.2f ps\n",
+    std::printf("model: vsearch %.3f V, vref %.3f V, dead zone %.1f / %.1f ps, switch width %.1f / %.1f ps, "
+                "preset time constant %.2f cycles, latency %d, race offset %.2f ps\n",
                 parameters.vsearch, parameters.vref, parameters.dead_zone_high_ps, parameters.dead_zone_low_ps,
-                parameters.preset_cycles, parameters.latency, parameters.race_offset_ps);
+                parameters.switch_width_high_ps, parameters.switch_width_low_ps, parameters.preset_cycles, parameters.latency, parameters.race_offset_ps);
     check(retime.signs_right, "retime", "sign or harm levels of the retime bench are wrong");
     check(retime.worst_launch_error_ps <= LAUNCH_LIMIT_PS, "retime",
           "launch error " + std::to_string(retime.worst_launch_error_ps) + " ps");
@@ -207,10 +201,10 @@ int main(int argc, char** argv) {
     std::printf("g_min_down = %.4f\ng_max_down = %.4f\n", span_down.minimum, span_down.maximum);
 
     // a failed check withholds both acquisition figures, printed as -1
-    bool valid = figures_out.complete && checks.failures() == 0;
+    bool valid = figures_out.complete && checks().failures() == 0;
     std::printf("lock_cycles = %ld\n", valid ? figures_out.lock_cycles : -1L);
     std::printf("relock_cycles = %ld\n", valid ? figures_out.relock_cycles : -1L);
-    std::printf("failures = %d\n", checks.failures());
+    std::printf("failures = %d\n", checks().failures());
   } catch (const std::exception& error) {
     std::fprintf(stderr, "model bench: %s\n", error.what());
     return 2;

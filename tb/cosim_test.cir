@@ -13,10 +13,12 @@ Vsign sign 0 0.7
 Vwin_in win_in 0 0.7
 Vwin_out win_out 0 0
 Vharm harm 0 0
+Vforce_off force_off 0 0
 
-* the shim takes each vector's most significant bit first
-ain [harm win_out win_in sign rst_n clk] [dharm dwin_out dwin_in dsign drst_n dclk] to_digital
-actrl [dharm dwin_out dwin_in dsign drst_n dclk] [dcal_fail dlock dt3 dt2 dt1 dlvl drun dhold dstart] ctrl
+* the shim takes each vector's most significant bit first, and with force low it writes no register
+ain [force_off harm win_out win_in sign rst_n clk] [dforce_off dharm dwin_out dwin_in dsign drst_n dclk] to_digital
+actrl [dforce_off dforce_off dforce_off dharm dwin_out dwin_in dsign drst_n dclk]
++ [dcal_fail dlock dt3 dt2 dt1 dlvl drun dhold dstart] ctrl
 aout [dcal_fail dlock dt3 dt2 dt1 dlvl drun dhold dstart] [cal_fail lock t3 t2 t1 lvl run hold start] to_analog
 
 .tran 10p 80n
@@ -36,7 +38,6 @@ meas tran end_run find v(run) at=79n
 meas tran end_start find v(start) at=79n
 meas tran end_lock find v(lock) at=79n
 meas tran end_cal_fail find v(cal_fail) at=79n
-
 * logic edge k after the rst_n rise is at 11 ns + (k - 1) * 3.333 ns
 let fails = 0
 if reset_hold < 0.6 | reset_run > 0.1 | reset_band < 0.6
@@ -54,6 +55,7 @@ end
 if end_t1 < 0.6 | end_t3 < 0.6 | end_run < 0.6 | end_start < 0.6 | end_lock < 0.6 | end_cal_fail > 0.1
   let fails = fails + 1
 end
+
 echo "cosim_failures = $&fails"
 quit
 .endc

@@ -30,7 +30,7 @@ within() {
 for pump in even:130 low_gain:87 high_gain:190; do
     name=${pump%%:*} current=${pump##*:}
     run "$name" --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_$name.txt" \
-        --figures "$cases/model_figures_tt.txt" || fail "$name: exit $?"
+        --figures "$cases/model_figures_known.txt" || fail "$name: exit $?"
     log=$scratch/$name.log
     low=$(awk -v i="$current" 'BEGIN { print i / 300 * (1 - exp(-0.018)) / 0.02 }')
     high=$(awk -v i="$current" 'BEGIN { print i / 300 * (exp(0.018) - 1) / 0.02 }')
@@ -48,7 +48,7 @@ done
 
 # a failed check withholds the acquisition figures: windows that never see a lock
 awk '$1 == "narrow_early_ps" { $3 = "-0.5" } $1 == "narrow_late_ps" { $3 = "0.5" } { print }' \
-    "$cases/model_figures_tt.txt" > "$scratch/narrow.txt"
+    "$cases/model_figures_known.txt" > "$scratch/narrow.txt"
 run narrow --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" --figures "$scratch/narrow.txt" ||
     fail "narrow: exit $?"
 within lock_cycles "$scratch/narrow.log" -1 0
@@ -64,11 +64,11 @@ expect_refusal() {
     [[ -s $scratch/$name.err ]] || fail "$name: no message"
     grep -q '^lock_cycles' "$scratch/$name.log" && fail "$name: figures printed"
 }
-good=(--pump "$cases/model_pump_even.txt" --figures "$cases/model_figures_tt.txt")
+good=(--pump "$cases/model_pump_even.txt" --figures "$cases/model_figures_known.txt")
 expect_refusal no_delay --delay "$cases/model_dline_absent.txt" "${good[@]}"
 expect_refusal cut_delay --delay "$cases/model_dline_cut.txt" "${good[@]}"
 expect_refusal cut_pump --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_cut.txt" \
-    --figures "$cases/model_figures_tt.txt"
+    --figures "$cases/model_figures_known.txt"
 for broken in absent cut garbled missing twice; do
     expect_refusal "figures_$broken" --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
         --figures "$cases/model_figures_$broken.txt"

@@ -177,27 +177,77 @@ void test_pump() {
   parameters.dead_zone_high_ps = 12.0;
   parameters.dead_zone_low_ps = 3.0;
 
-  // 20 ps early above vref: 8 ps of charge past the dead zone
-  double vc = 0.45;
+  // 20 ps early below vref: s high, 8 ps of charge past the dead zone
+  double vc = 0.25;
   parameters.pump_reference_mhz = 1e6 / (900 - 1000 * vc + 20);
   Loop high(delay, flat_pump(100, 100), parameters, 900 - 1000 * vc + 20, vc);
-  check(high.steering(), "steering high above vref");
+  check(high.steering(), "s high below vref");
   errors_after_release(high, 1);
   near(high.vc() - vc, -100 * 8 * 1e-6 / 0.25, 1e-12, "dead zone of the high mode");
 
-  vc = 0.25;
+  vc = 0.45;
   parameters.pump_reference_mhz = 1e6 / (900 - 1000 * vc + 20);
   Loop low(delay, flat_pump(100, 100), parameters, 900 - 1000 * vc + 20, vc);
-  check(!low.steering(), "steering low below vref");
+  check(!low.steering(), "s low above vref");
   errors_after_release(low, 1);
   near(low.vc() - vc, -100 * 17 * 1e-6 / 0.25, 1e-12, "dead zone of the low mode");
 
+  // the switch width of the mode that vc selects
+  LoopParameters widths = plain(0);
+  widths.switch_width_high_ps = 5.0;
+  widths.switch_width_low_ps = 27.0;
+  for (double at : {0.25, 0.45}) {
+    widths.pump_reference_mhz = 1e6 / (900 - 1000 * at + 20);
+    Loop moded(delay, flat_pump(110, 100), widths, 900 - 1000 * at + 20, at);
+    errors_after_release(moded, 1);
+    double width = at < 0.35 ? 5.0 : 27.0;
+    near(moded.vc() - at, (110 * width - 100 * (width + 20)) * 1e-6 / 0.25, 1e-12,
+         at < 0.35 ? "switch width of the high mode" : "switch width of the low mode");
+  }
+
+  // whole pulses: both switches conduct for the switch width, the leading one for the error as well
+  LoopParameters whole = plain(0);
+  whole.switch_width_high_ps = 27.0;
+  whole.switch_width_low_ps = 27.0;
+  vc = 0.25;
+  whole.pump_reference_mhz = 1e6 / (900 - 1000 * vc + 20);
+  Loop wide(delay, flat_pump(110, 100), whole, 900 - 1000 * vc + 20, vc);
+  errors_after_release(wide, 1);
+  near(wide.vc() - vc, (110 * 27 - 100 * 47) * 1e-6 / 0.25, 1e-12, "switch width with unequal currents");
+  Loop even(delay, flat_pump(100, 100), whole, 900 - 1000 * vc + 20, vc);
+  errors_after_release(even, 1);
+  near(even.vc() - vc, -100 * 20 * 1e-6 / 0.25, 1e-12, "switch width cancels with equal currents");
+
+  whole.dead_zone_high_ps = 3.0;
+  Loop blind(delay, flat_pump(110, 100), whole, 900 - 1000 * vc + 20, vc);
+  errors_after_release(blind, 1);
+  near(blind.vc() - vc, (110 * 27 - 100 * 44) * 1e-6 / 0.25, 1e-12, "dead zone taken from the error part only");
+
+  // Static error in lock from the mismatch: the lagging switch is widened until the charges match,
+  // so e = -w0 (Iup - Idn) / I, with I the current of the switch that conducts for w0 only.
+  for (double up : {105.0, 100.0}) {
+    double down = 205.0 - up;
+    LoopParameters matched = plain(0);
+    matched.switch_width_high_ps = 27.0;
+    matched.switch_width_low_ps = 27.0;
+    Loop locked_loop(delay, flat_pump(up, down), matched, 700.0, 0.2);
+    std::vector<double> errors = errors_after_release(locked_loop, 300);
+    std::string name = up > down ? "up stronger" : "down stronger";
+    near(errors.back(), -27.0 * (up - down) / 100.0, 1e-9, "static error in lock, " + name);
+    near(locked_loop.phase_error(), errors.back(), 1e-9, "phase error equals the pump error in lock, " + name);
+  }
+
   // hysteresis of 42 mV about 0.35 V
-  Loop band(delay, flat_pump(100, 100), parameters, 700.0, 0.36);
-  check(band.steering(), "start above vref");
+  Loop band(delay, flat_pump(100, 100), parameters, 700.0, 0.34);
+  check(band.steering(), "s high at a start below vref");
   band.apply(Controls{});
   band.edge();
-  check(band.steering(), "steering kept inside the hysteresis");
+  check(band.steering(), "s kept inside the hysteresis");
+  Loop above(delay, flat_pump(100, 100), parameters, 700.0, 0.36);
+  check(!above.steering(), "s low at a start above vref");
+  above.apply(Controls{});
+  above.edge();
+  check(!above.steering(), "s low kept inside the hysteresis");
 
   // frozen under lock
   Loop frozen(delay, flat_pump(100, 100), parameters, 300.0, 0.1);
@@ -206,10 +256,10 @@ void test_pump() {
   frozen.apply(locked);
   for (int i = 0; i < 40; ++i)
     frozen.edge();
-  check(frozen.vc() > 0.4 && !frozen.steering(), "steering frozen while lock is high");
+  check(frozen.vc() > 0.4 && frozen.steering(), "s frozen while lock is high");
   frozen.apply(released());
   frozen.edge();
-  check(frozen.steering(), "steering follows vc after lock falls");
+  check(!frozen.steering(), "s follows vc after lock falls");
 
   // vc is held to the pump window
   Loop pinned(delay, flat_pump(100, 100, 0.12, 0.58), plain(0), 100.0, 0.5);
@@ -221,6 +271,30 @@ void test_pump() {
   for (int i = 0; i < 6; ++i)
     preset.edge();
   near(preset.vc(), 0.455 + (0.2 - 0.455) * std::exp(-1.0), 1e-12, "hold preset time constant");
+}
+
+// reference phase step
+
+void test_shift() {
+  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
+  for (double step : {10.0, -10.0}) {
+    std::string name = step > 0 ? "later" : "earlier";
+    Loop loop(delay, flat_pump(100, 100), plain(0), 700.0, 0.2);
+    std::vector<double> errors = errors_after_release(loop, 3);
+    near(errors.back(), 0.0, 1e-9, "locked before the step, " + name);
+
+    // one cycle of -step, then the loop's correction of g times the step, decaying by 1 - g
+    double before = loop.time();
+    loop.shift_reference(step);
+    loop.edge();
+    near(loop.time() - before, 700.0 + step, 1e-9, "next edge moved by the step, " + name);
+    near(loop.charge_error(), -step, 1e-9, "error of the step, " + name);
+    loop.edge();
+    near(loop.time() - before, 1400.0 + step, 1e-9, "period kept after the step, " + name);
+    near(loop.charge_error(), 0.4 * step, 1e-9, "first correction, " + name);
+    loop.edge();
+    near(loop.charge_error(), 0.6 * 0.4 * step, 1e-9, "correction decays, " + name);
+  }
 }
 
 // retime samples
@@ -365,7 +439,7 @@ void test_even_gain(const std::string& dir) {
 // figures and the fitted parameters
 
 void test_figures(const std::string& dir) {
-  FigureFile figures = FigureFile::read(dir + "/model_figures_tt.txt");
+  FigureFile figures = FigureFile::read(dir + "/model_figures_known.txt");
   near(figures.get("narrow_early_ps"), -28.5, 0, "figure read back");
   check(!figures.has("not_a_figure"), "absent figure");
 
@@ -373,6 +447,8 @@ void test_figures(const std::string& dir) {
   near(parameters.vsearch, 0.455, 0, "vsearch");
   near(parameters.dead_zone_high_ps, 12.0, 0, "dead zone, s high");
   near(parameters.dead_zone_low_ps, 0.0, 0, "dead zone, s low");
+  near(parameters.switch_width_high_ps, 0.0, 0, "switch width, s high");
+  near(parameters.switch_width_low_ps, 27.0, 0, "switch width, s low");
   near(parameters.wide_late_ps, 70.5, 0, "wide window late edge");
   check(parameters.latency == 1, "latency");
   near(parameters.capacitance_pf, 0.25, 0, "loop capacitance");
@@ -412,10 +488,10 @@ void test_figures(const std::string& dir) {
   throws([&] { fit_parameters(FigureFile::read(dir + "/model_figures_missing.txt")); }, "figure missing");
   throws([&] { FigureFile::from_text("", "empty"); }, "empty figure file");
   throws([&] {
-    FigureFile::read_all({dir + "/model_figures_tt.txt", dir + "/model_figures_retime_part.txt"});
+    FigureFile::read_all({dir + "/model_figures_known.txt", dir + "/model_figures_retime_part.txt"});
   }, "figure given in two files");
   throws([&] {
-    FigureFile::read_all({dir + "/model_figures_tt.txt", dir + "/model_figures_cut.txt"});
+    FigureFile::read_all({dir + "/model_figures_known.txt", dir + "/model_figures_cut.txt"});
   }, "second figure file cut short");
   throws([&] {
     std::string text = "vsearch_v = 0.455\nvref_v = 0.35\nloop_capacitance_pf = 0.25\npump_reference_mhz = 1200\n"
@@ -424,15 +500,30 @@ void test_figures(const std::string& dir) {
   }, "latency that is not whole");
   throws([&] {
     std::string text;
-    std::ifstream file(dir + "/model_figures_tt.txt");
+    std::ifstream file(dir + "/model_figures_known.txt");
     for (std::string line; std::getline(file, line);)
       text += (line == "narrow_late_ps = 22.5" ? std::string("narrow_late_ps = 80.0") : line) + "\n";
     fit_parameters(FigureFile::from_text(text, "order"));
   }, "narrow window outside the wide one");
+  throws([&] {
+    std::string text;
+    std::ifstream file(dir + "/model_figures_known.txt");
+    for (std::string line; std::getline(file, line);)
+      text += (line == "switch_width_low_ps = 27.0" ? std::string("switch_width_low_ps = -1.0") : line) + "\n";
+    fit_parameters(FigureFile::from_text(text, "switch width"));
+  }, "negative switch width");
+  throws([&] {
+    std::string text;
+    std::ifstream file(dir + "/model_figures_known.txt");
+    for (std::string line; std::getline(file, line);)
+      if (line.rfind("switch_width_high_ps", 0) != 0)
+        text += line + "\n";
+    fit_parameters(FigureFile::from_text(text, "no switch width"));
+  }, "switch width missing");
   for (const char* value : {"0", "-0.25"}) {
     throws([&] {
       std::string text;
-      std::ifstream file(dir + "/model_figures_tt.txt");
+      std::ifstream file(dir + "/model_figures_known.txt");
       for (std::string line; std::getline(file, line);)
         text += (line == "loop_capacitance_pf = 0.25" ? std::string("loop_capacitance_pf = ") + value : line) + "\n";
       fit_parameters(FigureFile::from_text(text, "capacitance"));
@@ -452,6 +543,7 @@ int main(int argc, char** argv) {
       {"tables", [&] { test_tables(argv[1]); }},
       {"decay", test_decay},
       {"pump", test_pump},
+      {"shift", test_shift},
       {"samples", test_samples},
       {"gains", test_gains},
       {"even gain", [&] { test_even_gain(argv[1]); }},

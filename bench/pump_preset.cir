@@ -1,0 +1,53 @@
+* vc_preset from zero, then three cycles of each sign of a 20 ps error, vc free on the loop capacitor
+.include ../spice/charge_pump.sp
+
+.param period=833.333p
+.param t0=180p
+.param trst=30p
+.param ramp=15p
+.param err=20p
+.param tstop={17*period}
+.func at(k) {k*period+t0}
+
+vddp vddp 0 {vdd}
+vddb vddb 0 {vdd}
+
+vrefd s_refd 0 pulse({vdd} 0 0 {ramp} {ramp} {period/2-ramp} {period})
+xirefd 0 vddb s_refd refd INVx2_ASAP7_75t_R
+vph0 s_ph0 0 pulse({vdd} 0 150p {ramp} {ramp} {period/2-ramp} {period})
+xiph0 0 vddb s_ph0 ph0 INVx2_ASAP7_75t_R
+
+ven s_en 0 pwl(0 {vdd} 50p {vdd} {50p+ramp} 0)
+xien 0 vddb s_en en INVx2_ASAP7_75t_R
+vhold s_hold 0 pwl(0 {vdd} {period+50p} {vdd} {period+50p+ramp} 0 {9*period+50p} 0 {9*period+50p+ramp} {vdd})
+xihold 0 vddb s_hold hold INVx2_ASAP7_75t_R
+vfrz s_frz 0 {vdd}
+xifrz 0 vddb s_frz freeze INVx2_ASAP7_75t_R
+
+* up leads by err in cycles 10 to 12, dn leads by err in cycles 13 to 15
+vup_lead s_up u1 pulse({vdd} 0 {at(10)} {ramp} {ramp} {err+trst-ramp} {period} 3)
+vup_lag u1 0 pulse(0 {-vdd} {at(13)+err} {ramp} {ramp} {trst-ramp} {period} 3)
+vdn_lag s_dn d1 pulse({vdd} 0 {at(10)+err} {ramp} {ramp} {trst-ramp} {period} 3)
+vdn_lead d1 0 pulse(0 {-vdd} {at(13)} {ramp} {ramp} {err+trst-ramp} {period} 3)
+bupb s_upb 0 v={vdd}-v(s_up)
+bdnb s_dnb 0 v={vdd}-v(s_dn)
+xiup 0 vddb s_up up INVx2_ASAP7_75t_R
+xiupb 0 vddb s_upb upb INVx2_ASAP7_75t_R
+xidn 0 vddb s_dn dn INVx2_ASAP7_75t_R
+xidnb 0 vddb s_dnb dnb INVx2_ASAP7_75t_R
+
+xcp up upb dn dnb ph0 refd en freeze hold vc vddp 0 charge_pump
+xcap vc 0 loop_cap
+.ic v(vc)=0
+
+.options method=trap rshunt=1e9
+.tran 0.5p {tstop} 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt v(vc) v(xcp.vsearch) i(vddp)
+quit
+.endc
+.end

@@ -1,0 +1,73 @@
+* pump currents against vc over the window, vc held by a source
+* up is held over every level going up, then dn over every level coming down, three cycles a level
+* with the last one measured. The bias loops take over a cycle to settle after a step of vc near
+* the window's edges, and each hold starts a cycle ahead of its first level, so no measured cycle
+* holds a switching edge.
+.include ../spice/charge_pump.sp
+
+.param period=833.333p
+.param t0=180p
+.param ramp=15p
+.param settle=14
+.param per_level=3
+.param levels=11
+.func at(k) {k*period+t0}
+.func level(j) {0.12+j*(vdd-0.24)/10}
+.func rise_at(j) {(settle+per_level*j)*period}
+.func fall_at(j) {(settle+per_level*levels+1+per_level*j)*period}
+.param up_from={settle-1}
+.param dn_from={settle+per_level*levels}
+.param dn_to={dn_from+per_level*levels+1}
+.param tstop={dn_to*period}
+
+vddp vddp 0 {vdd}
+vddb vddb 0 {vdd}
+
+vrefd s_refd 0 pulse({vdd} 0 0 {ramp} {ramp} {period/2-ramp} {period})
+xirefd 0 vddb s_refd refd INVx2_ASAP7_75t_R
+vph0 s_ph0 0 pulse({vdd} 0 150p {ramp} {ramp} {period/2-ramp} {period})
+xiph0 0 vddb s_ph0 ph0 INVx2_ASAP7_75t_R
+
+ven s_en 0 pwl(0 {vdd} 50p {vdd} {50p+ramp} 0)
+xien 0 vddb s_en en INVx2_ASAP7_75t_R
+vhold s_hold 0 {vdd}
+xihold 0 vddb s_hold hold INVx2_ASAP7_75t_R
+vfrz s_frz 0 {vdd}
+xifrz 0 vddb s_frz freeze INVx2_ASAP7_75t_R
+
+* held detector outputs through kit inverters
+vup s_up 0 pwl(0 {vdd} {at(up_from)} {vdd} {at(up_from)+ramp} 0 {at(dn_from)} 0 {at(dn_from)+ramp} {vdd})
+vupb s_upb 0 pwl(0 0 {at(up_from)} 0 {at(up_from)+ramp} {vdd} {at(dn_from)} {vdd} {at(dn_from)+ramp} 0)
+vdn s_dn 0 pwl(0 {vdd} {at(dn_from)} {vdd} {at(dn_from)+ramp} 0 {at(dn_to)} 0 {at(dn_to)+ramp} {vdd})
+vdnb s_dnb 0 pwl(0 0 {at(dn_from)} 0 {at(dn_from)+ramp} {vdd} {at(dn_to)} {vdd} {at(dn_to)+ramp} 0)
+xiup 0 vddb s_up up INVx2_ASAP7_75t_R
+xiupb 0 vddb s_upb upb INVx2_ASAP7_75t_R
+xidn 0 vddb s_dn dn INVx2_ASAP7_75t_R
+xidnb 0 vddb s_dnb dnb INVx2_ASAP7_75t_R
+
+xcp up upb dn dnb ph0 refd en freeze hold vc vddp 0 charge_pump
+
+* vc: the eleven levels up, then down, each step over 100 ps
+vvc vc 0 pwl(0 {level(0)}
++ {rise_at(1)} {level(0)} {rise_at(1)+100p} {level(1)} {rise_at(2)} {level(1)} {rise_at(2)+100p} {level(2)}
++ {rise_at(3)} {level(2)} {rise_at(3)+100p} {level(3)} {rise_at(4)} {level(3)} {rise_at(4)+100p} {level(4)}
++ {rise_at(5)} {level(4)} {rise_at(5)+100p} {level(5)} {rise_at(6)} {level(5)} {rise_at(6)+100p} {level(6)}
++ {rise_at(7)} {level(6)} {rise_at(7)+100p} {level(7)} {rise_at(8)} {level(7)} {rise_at(8)+100p} {level(8)}
++ {rise_at(9)} {level(8)} {rise_at(9)+100p} {level(9)} {rise_at(10)} {level(9)} {rise_at(10)+100p} {level(10)}
++ {fall_at(1)} {level(10)} {fall_at(1)+100p} {level(9)} {fall_at(2)} {level(9)} {fall_at(2)+100p} {level(8)}
++ {fall_at(3)} {level(8)} {fall_at(3)+100p} {level(7)} {fall_at(4)} {level(7)} {fall_at(4)+100p} {level(6)}
++ {fall_at(5)} {level(6)} {fall_at(5)+100p} {level(5)} {fall_at(6)} {level(5)} {fall_at(6)+100p} {level(4)}
++ {fall_at(7)} {level(4)} {fall_at(7)+100p} {level(3)} {fall_at(8)} {level(3)} {fall_at(8)+100p} {level(2)}
++ {fall_at(9)} {level(2)} {fall_at(9)+100p} {level(1)} {fall_at(10)} {level(1)} {fall_at(10)+100p} {level(0)})
+
+.options method=trap rshunt=1e9
+.tran 0.5p {tstop} 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt i(vvc) i(vddp) v(xcp.xsteer.mode) v(xcp.vbp_cp) v(xcp.vbn_cp)
+quit
+.endc
+.end

@@ -34,9 +34,9 @@ The whole loop, every analog block as transistors, locks at tt, ss and ff at 120
 | Static phase error | at most 10 ps | 2.51 ps | 4.21 ps | 3.10 ps | loop bench, schematic |
 | Ripple of ph8, peak to peak | at most 3 ps | 0.001 ps | 0.0004 ps | 0.245 ps | loop bench, schematic |
 | Power at 1200 MHz | at most 12 mW | 0.66 mW | 0.50 mW | 0.89 mW | loop bench, schematic |
-| Logic bench failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 10, 1, 0 | | | logic bench (model with Verilated logic), Icarus |
+| Logic bench failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench (model with Verilated logic), Icarus |
 
-The logic bench's failed checks are end points that rest inside the 12 ps dead zone of the pump's s-high steering mode, which is still to be removed, and two cases whose settings the new line no longer meets. The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow, the logic bench and the faults) stand in signoff/pending with their reasons, and CI prints that list.
+The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and three of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the dead zone of the pump's masking mode, and the control logic inside the loop bench's deck), and CI prints that list.
 
 ## Commands
 
@@ -48,7 +48,7 @@ The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it
 
     make check
 
-`make plots` draws the lock transient of the last `make loop` run into doc/plots, and `make tuning` the line's tuning curves from the dline bench's tables (both need matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, `make kick`), the d_cosim deck of the logic (`make cosim`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
+`make plots` draws the lock transient of the last `make loop` run into doc/plots, and `make tuning` the line's tuning curves from the dline bench's tables (both need matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, `make kick`, and `make steps`, the loop under cuatro_ctrl with a phase and a frequency step against the model, which has not run end to end yet), the d_cosim deck of the logic (`make cosim`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
 
 ## Tools
 

@@ -45,7 +45,7 @@ The line's control current comes from a square-law input device in dl_bias with 
 | static phase error | at most 10 ps | 2.51, 4.21, 3.10 ps | tt, ss, ff | loop bench, schematic |
 | ripple of ph8, peak to peak | at most 3 ps | 0.001, 0.0004, 0.245 ps | tt, ss, ff | loop bench, schematic |
 | power at 1200 MHz | at most 12 mW | 0.66, 0.50, 0.89 mW | tt, ss, ff | loop bench, schematic |
-| logic bench failed checks | 0 | 10 | none | logic bench (model with Verilated logic) |
+| logic bench failed checks | 0 | 0 | none | logic bench (model with Verilated logic) |
 | unreachable reference flagged | 1 | 1 | none | logic bench |
 | unknown outputs after reset | 0 | 0 | none | Icarus reset test |
 
@@ -65,7 +65,7 @@ The whole loop on transistors (bench/loop.cir through bench/loop.sh, every analo
 | Vc at the end | 0.405 V | 0.375 V | 0.411 V | |
 | power of the IP at 1200 MHz | 0.66 mW | 0.50 mW | 0.89 mW | at most 12 mW |
 
-The error at release is the first comparison after the release, with Vc still a few millivolts short of vsearch, so it is smaller than the period less the band's delay at vsearch. After release the error ran −55.2, −58.8, −48.0, −34.7, −24.3, −16.7, −11.3, −7.5, −5.1, −3.7 ps at tt and then held at −2.5 ps, −58.2, −67.6, −55.3, −35.9, −21.6, −12.4, −7.2, −4.7 ps at ss before holding at −4.2 ps, and fell from −125.7 ps to −3.8 ps over 24 cycles at ff. The loop approaches lock from one side without ringing at every corner. The first correction shows at ph8 only in the second cycle after the release, because the edge in flight has already passed part of the line. The static error is the part of the approach that the 12 ps (tt, ff) and 20 ps (ss) dead zone of the s-high steering mode leaves. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over the tt run (bench/plot_lock.py, which `make plots` runs on the last `make loop`).
+The error at release is the first comparison after the release, with Vc still a few millivolts short of vsearch, so it is smaller than the period less the band's delay at vsearch. After release the error ran −55.2, −58.8, −48.0, −34.7, −24.3, −16.7, −11.3, −7.5, −5.1, −3.7 ps at tt and then held at −2.5 ps, −58.2, −67.6, −55.3, −35.9, −21.6, −12.4, −7.2, −4.7 ps at ss before holding at −4.2 ps, and fell from −125.7 ps to −3.8 ps over 24 cycles at ff. The loop approaches lock from one side without ringing at every corner. The first correction shows at ph8 only in the second cycle after the release, because the edge in flight has already passed part of the line. At 1200 MHz Vc locks above Vref at every corner, so the pump runs in the delayed mode, where both switches conduct for the reset pulse in every cycle and there is no dead zone. The static error there is the sum of the pump's mismatch over the reset pulse, the detector's input asymmetry and the load difference of ph0 and ph8, not a dead zone. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over the tt run (bench/plot_lock.py, which `make plots` runs on the last `make loop`).
 
 ## Delay line
 
@@ -97,12 +97,16 @@ These come from the dline bench at each corner (schematic). The band delays at v
 | charge pump | worst \|Iup − Idn\| over the window | 2.5% tt, 3.7% ss, 3.9% ff of Icp | pump bench |
 | charge pump | worst deviation of Iup, Idn from Icp over the window | 2.0, 2.9% tt, 3.0, 1.7% ss, 2.5, 4.8% ff | pump bench |
 | charge pump | Iref/(Cref·Vref·fref) at 600 and 1200 MHz | 1.011, 0.992 tt, 1.017, 0.984 ss, 1.025, 1.017 ff | pump bench |
-| charge pump | dead zone, s high / s low | 12 / 0 ps tt, 20 / 0 ps ss, 12 / 0 ps ff | pump bench |
+| charge pump | dead zone, s high / s low | 12 / 0 ps tt, 14 / 0 ps ss | pump bench, slope from the ±42 and ±192 ps cycles |
+| charge pump | switch pulse at zero error, s high / s low | none / 28.9 ps tt, none / 26.0 ps ss | pump bench, 30 ps detector pulses |
+| charge pump | narrowest switch pulse, longest overlap of the two switches | 9.2 ps, 26.4 ps tt, 12.6 ps, 25.3 ps ss | pump bench, errors up to ±192 ps |
 | charge pump | cycles to preset Vc, to settle cp_ref | 7, 5 tt, 8, 9 ss, 5, 5 ff | pump bench |
 | charge pump | power at 1200 MHz, s low | 0.23 mW tt, 0.22 mW ss, 0.25 mW ff | pump bench |
 | cp_cmp | hysteresis | 42 mV tt | hand-run DC deck |
 
-The pump, retime and dline figures come from runs of this revision at every corner. The clockout, pfd and div4 benches were rerun at tt after they became plain decks and gave the same figures within 0.1 ps, and their ss and ff figures are from the earlier runs of the same circuits. The dead zone with s high (L6 of the landing review) is still to be removed; it lets the loop rest up to 12 ps from lock at tt and 20 ps at ss.
+The dead zone, switch pulse and overlap rows come from the pump bench inside the model bench at tt and ss of this revision, the other pump rows and the retime and dline rows from runs of the previous revision's circuits at every corner, which this revision does not change. The clockout, pfd and div4 benches were rerun at tt after they became plain decks and gave the same figures within 0.1 ps, and their ss and ff figures are from the earlier runs of the same circuits.
+
+The masking mode (s high, Vc below Vref) still has its dead zone, and hands a switch a pulse as narrow as the error (L6 of the landing review, open). The delayed mode (s low) has none, but its switches overlap when DN leads by more than To less the reset pulse, up to 26 ps at the −42 and −192 ps points. The loop releases from a line faster than T, where DN leads by 55 to 126 ps, so the two switches conduct together in the first cycles of every pull-in (review finding P2). A steering that passes both pulses whole in either order was reviewed, built and withdrawn, because the pump delivers more charge with the second pulse of a cycle than with the first (design review, order steering for L6).
 
 ## Control logic
 
@@ -123,7 +127,7 @@ cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it h
 
 Writes take effect when reg_sel and reg_wr are high at a clock edge. reg_rdata is 0 while reg_sel is low, and addresses 4 to 15 read 0.
 
-The model (model/) steps once a reference edge: the line delay follows D(band, Vc) from the dline bench's table with one cycle of latency, the pump adds I(Vc)·(|e| less the dead zone of the steering mode)/C to Vc from the pump bench's table, and sign, win_in, win_out and harm come from edge times against the retime bench's window edges. The model bench (bench/model.sh) runs the dline, pump and retime benches at its corner and then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary. The logic bench (bench/logic.sh) closes the loop around the model on the tt and ss tables in tests/cases, which the dline and pump benches generated. It gives 10 failed checks, unreachable_flagged = 1 and x_outputs = 0. Seven of the failed checks are end points 7.8 to 11.6 ps from lock inside the 12 ps dead zone of the s-high mode, one is a band write whose period the new line reaches in band 3 rather than band 0, and two are the end-stop case, which no longer pins Vc at the window's edge because band 3 reaches 3.2 ns at tt. The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) raises the logic bench's failures from 10 to 96, but signoff's fault check needs a row that passes without it, so that fault stays open with the logic bench.
+The model (model/) steps once a reference edge: the line delay follows D(band, Vc) from the dline bench's table with one cycle of latency, the pump adds Iup(Vc)·w_up − Idn(Vc)·w_dn to the charge on C from the pump bench's table, where each switch conducts for the mode's switch pulse at zero error and the leading one also for |e| less the mode's dead zone, with s high below Vref as in cp_cmp, and sign, win_in, win_out and harm come from edge times against the retime bench's window edges. The model bench (bench/model.sh) runs the dline, pump and retime benches at its corner and then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary. The logic bench (bench/logic.sh) closes the loop around the model on the tt and ss tables in tests/cases, which the dline and pump benches generated. The band write and end-stop cases take their periods from the tt tables. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 60 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh on the tt tables of the model bench of this revision). Until this revision the model took s high for Vc above Vref, the reverse of cp_cmp, and so applied the masking mode's dead zone at 900 and 1200 MHz, which left seven end points 8 to 12 ps from lock. The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) raises the logic bench's failures from 0 to 77 (run on a patched copy).
 
 ## CPU time
 
@@ -141,4 +145,4 @@ The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the
 
 ## Not run in this revision
 
-No mismatch run, no jitter estimate, no crossing of corners, no run with wire = 2 and no comparison of the model with the transistor loop exists yet, so the datasheet gives no spacing, jitter or margin-under-doubled-wire figures, and no model_error_pct. The transistor loop deck runs without the control logic. cuatro_ctrl builds as an ngspice d_cosim model and passes a deck that clocks it through reset, two races and lock (`make cosim`), but the loop deck does not include it yet. The logic has not been through the OpenROAD flow.
+No mismatch run, no jitter estimate, no crossing of corners and no run with wire = 2 exists yet, so the datasheet gives no spacing, jitter or margin-under-doubled-wire figures. The loop bench runs without the control logic and prints no model_error_pct. The steps bench (`make steps`, bench/loop_steps.sh) holds cuatro_ctrl through d_cosim with the band forced through its register port, fits the model from the pump bench and a tuning run of the loop's band in the same run, and applies a 5% phase step and a 2% frequency step on transistors. Its parts ran by hand at tt on an intermediate build of the withdrawn order steering and gave model_error_pct of 203% (93% on the phase step), with the model unfitted for the switch pulse (doc/attempts/model_agreement-1.md and -2.md). In that deck the logic raises run together with start, so the loop is released into an empty line, 25 ps from lock at tt. The whole steps bench has not run end to end on this revision's pump. The logic has not been through the OpenROAD flow.

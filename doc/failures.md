@@ -101,3 +101,29 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 ## Whole loop
 
 **Loop gain near two after the line was reshaped.** The pump still copied eight times Iref (148 µA at tt and 1200 MHz) when the line's log-slope rose to about 5 /V at vsearch, so each cycle corrected about twice the error. The transistor loop at ss then oscillated with a period of three cycles and 140 ps peak to peak, and at tt it rang for 28 cycles and kept 3.5 ps of ripple (loop bench at ss and tt, schematic, before the change). A fit of the tt error sequence gave about four fifths of each correction at ph8 in the next cycle and the rest a cycle later. The pump's core now copies 1.1 times Iref, with 4-fin switches, and Cref is 41.7 fF, so the model's g lies between 0.256 and 0.597 at tt, ss and ff.
+
+## Model steering mode inverted
+
+Seven to eight logic bench cases (cold start and relock at 900 and 1200 MHz) ended 8 to 12 ps from lock, at the edge of the 12 ps s-high dead zone. The model's comparator was inverted: it took s high for vc above vref and applied the masking mode's dead zone there, while cp_cmp sets s high for vc below vref (the pump bench measures the s-high dead zone at 0.20 V). At 1200 and 900 MHz the loop locks near 0.41 V, where the pump runs in the delayed mode with no dead zone. The model now sets s high below vref, and takes the switch width at zero error of each mode from the pump bench (none with s high, the reset pulse with s low). The logic bench then gave no failed check (bench/logic.sh, model on the tables in tests/cases).
+
+## Pump steering without a dead zone
+
+**Dead zone of the masking mode.** With s high, cp_steer passed only the part of UP or DN that did not overlap the other, a pulse exactly |e| wide through three gates, so errors up to 12 ps at tt and 20 ps at ss delivered less than half their charge (pump bench). The order steering handed each switch its whole detector pulse, through a short or a long path of the same inverter, and ordered the two by a mutual-exclusion element (design review, order steering for L6). It was built, but withdrawn for the charge step below, so the masking steering and its dead zone stay (L6 open).
+
+**Held requests released inside a cycle.** The first build reset the held requests of the mutual-exclusion element when UP, DN and both long copies were low. A pulse shorter than the line is on neither end while it runs through the middle, so the requests were released there and a leader that had won against the mode's default lost its grant. The selection flipped back, one switch got two pulses and the other none, or both switches conducted together for 9 ps, at errors from 14 to 42 ps against the default in either mode (hand-run sweep decks at tt, schematic). A latch on each line, set by its input and cleared by its long copy, now keeps the cycle busy until the long copy has ended.
+
+**Switch pulses narrowed at the line taps.** With logic gates of up to six fins hung on line stages as taps, a 29.2 ps detector pulse reached the switches 24 to 26 ps wide, and the long path was 2.9 ps narrower than the short one, because the loaded stages rose and fell at different rates. Each tap now leaves its line through an inverter of the line's own size, so every stage drives the same load, and the widths at zero error were 27.6 to 28.3 ps with at most 0.7 ps between the paths of one switch (hand-run sweep decks at tt, schematic). The mux pull-ups went from three to two fins so that the slower end of each pulse restores its width at the input.
+
+**Charge step where the pulse order flips.** The pump delivers more charge with the second pulse of a cycle than with the first: a 28 ps DN pulse gave 0.55 fC ahead of the UP pulse and 0.65 fC after it at vc = 0.2 V (hand-run sweep deck at tt, schematic). The charge against error therefore steps down by about 0.25 fC, worth about 11 ps of error, at e = delta, where the leader starts to win against the mode's default. With delta at two stages (13 ps at tt) the step lay inside the ±20 ps sweep and the dead zone read 18 ps in both modes. delta is now six stages (about 36 ps at tt and 24 ps at ff), which puts the step outside ±20 ps at every corner, and the long path grew to 18 stages to keep To at least delta + t_rst + 10 ps at ff. The step itself comes from cp_core and its bias, which a kick from the first pulse leaves unsettled when the second one starts, and it stays between 20 and 42 ps of error.
+
+**Dead zone read before the pump had settled.** The s-high sweep began two cycles after vc stepped to 0.20 V and up was released, and the zero-error charge was still rising by 0.016 to 0.022 fC a cycle (0.067, 0.089 and 0.105 fC in the three zero-error cycles, pump bench at tt). Measured against that first cycle, the −2 ps cycle twelve cycles later delivered a quarter of its charge and the s-high dead zone read 2.0 ps. Eight zero-error cycles now lead the sweep.
+
+## Loop under cuatro_ctrl
+
+**Release into an empty line.** With cuatro_ctrl driving the loop deck, the sequencer raises run in the same logic cycle as start and drops hold. Stage 1 has been gated through the quiet state, so the line is empty when the detector is released, and two ph0 edges reach the PFD before the first ph8 edge. The pump charges for most of those cycles, vc rose from 0.420 V to 0.443 V, and the error went from −25 ps at the first comparison to −190 ps in the next cycle before the loop pulled in over eight cycles (loop bench lock run at tt, schematic, run build/sim/h2_loop_a_tt). The release must let the line fill first: run has to rise at least one logic cycle ahead of start, or retime must hold start_r until the first ph8 edge.
+
+**Steps before lock.** The first step deck put the phase step at 33.3 ns, 18 cycles after the logic's release at 15.1 ns, and cuatro_ctrl asserted lock (and froze the steering mode) at 35.1 ns, two cycles into the step's response. The phase step now comes at 40 ns and the frequency step at 53.4 ns.
+
+**Pulses lost in an rvt line at ss.** The first lines were 34 stages of a one-fin rvt inverter. At ss (0.665 V, 125 C) such a stage falls faster than it rises, and a 30 ps pulse shrank by about 0.2 ps a stage, to 23 ps after 36 stages, while tt and ff kept it within 0.1 ps (hand-run inverter chain). In the pump bench at ss the short copies reached the switches 21 to 22 ps wide and the long copies did not arrive at all, so the flight latch was never cleared, one decision was held for the whole run, and the two switches conducted together for 21 to 22 ps at ±192 ps. The same chain of one-fin lvt inverters lost 0.9 ps over 36 stages at ss. The lines are now 40 lvt stages, with delta at eight stages and To at 22 stages. From the chain's 3.3 ps a stage at ff that puts delta near 26 ps and To near 73 ps there, estimates that the pump bench at ff has still to confirm. A hand-run s-high sweep at ss then gave switch pulses of 30.0 to 31.2 ps at zero error, one pulse a switch a cycle and no overlap.
+
+**Ripple every four cycles.** In lock at tt the error repeats −3.45, −2.40, +1.26, +0.14 ps with the period of clk_div, 4.7 ps peak to peak, and never stays within 2 ps of its mean, so settle_cycles reaches the end of the record. The same cells under the bench's own controls, without cuatro_ctrl, gave the same pattern within 0.01 ps (build/sim/h2_base_tt against build/sim/h2_loop_a_tt, schematic), so it does not come from the logic. Both runs used an intermediate build of the order steering (cp_steer md5 75a4c0a0), with both switches conducting every cycle, while the masking steering on the same blocks gave 0.001 ps (loop bench at tt in the CI run of the previous revision). The four-cycle period points at clk_div's switching reaching vc or the line, whose delay moves about 4.8 ps per mV of vc near the lock point, and the pump's order-dependent charge makes the loop respond to it. Not fixed; the order steering was withdrawn.

@@ -6,7 +6,7 @@ The sequencer's schedule was shortened as described in cold_start_stretch-1.md: 
 
 ## Run
 
-`build/bin/model_bench` (model with the Verilated logic) at 600, 900 and 1200 MHz and at 0.25% and 0.5% either side of every band boundary in the range, from an empty loop capacitor and one logic cycle of reset, with the figures file tests/cases/model_figures_tt.txt (tt block bench values: dead zone 12 ps with s high, narrow window −28.5 to +22.5 ps, wide window −58.5 to +70.5 ps, one cycle of latency).
+`build/bin/model_bench` (model with the Verilated logic) at 600, 900 and 1200 MHz and at 0.25% and 0.5% either side of every band boundary in the range, from an empty loop capacitor and one logic cycle of reset, with the figures file tests/cases/model_figures_known.txt (then named model_figures_tt.txt; tt block bench values: dead zone 12 ps with s high, narrow window −28.5 to +22.5 ps, wide window −58.5 to +70.5 ps, one cycle of latency).
 
 ## Figures
 

@@ -6,7 +6,7 @@ The sequencer's reset values hold vc at vsearch, keep stage 1 quiet and set band
 
 ## Run
 
-`build/bin/model_bench --delay tests/cases/model_dline_even.txt --pump tests/cases/model_pump_PUMP.txt --figures tests/cases/model_figures_tt.txt` for PUMP in low_gain, even and high_gain (g 0.26, 0.39 and 0.57), on the model with the Verilated logic. The tables are synthetic and written for the model's own tests, not bench output.
+`build/bin/model_bench --delay tests/cases/model_dline_even.txt --pump tests/cases/model_pump_PUMP.txt --figures tests/cases/model_figures_tt.txt` (that file is now model_figures_known.txt) for PUMP in low_gain, even and high_gain (g 0.26, 0.39 and 0.57), on the model with the Verilated logic. The tables are synthetic and written for the model's own tests, not bench output.
 
 ## Figure
 
