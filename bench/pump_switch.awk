@@ -32,4 +32,21 @@ END {
     printf "overlap_ps = %.2f\n", 1e12 * worst
     printf "switch_width_high_ps = %.2f\nswitch_width_low_ps = %.2f\n", 1e12 * width[1], 1e12 * width[2]
     printf "switch_min_width_ps = %.2f\n", 1e12 * narrow
+
+    # dead zone: walking out from zero on each side, the largest error whose leading switch gets no pulse
+    for (f = 1; f <= 2; f++) {
+        zone = 0
+        for (side = -1; side <= 1; side += 2) {
+            count = 0
+            for (j = 1; j <= ne; j++) if (ev[j] * side > 0) list[++count] = j
+            for (a = 1; a <= count; a++) for (b = a + 1; b <= count; b++)
+                if (ev[list[b]] * side < ev[list[a]] * side) { t = list[a]; list[a] = list[b]; list[b] = t }
+            for (a = 1; a <= count; a++) {
+                j = list[a]; c = ((f == 1) ? first_high : first_low) + j - 1
+                if (((side > 0) ? un[f, c] : dn[f, c]) > 0) break
+                if (ev[j] * side > zone) zone = ev[j] * side
+            }
+        }
+        printf "deadzone_%s_ps = %.1f\n", (f == 1) ? "high" : "low", zone
+    }
 }

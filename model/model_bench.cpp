@@ -200,10 +200,11 @@ int main(int argc, char** argv) {
     std::printf("g_min_up = %.4f\ng_max_up = %.4f\n", span_up.minimum, span_up.maximum);
     std::printf("g_min_down = %.4f\ng_max_down = %.4f\n", span_down.minimum, span_down.maximum);
 
-    // a failed check withholds both acquisition figures, printed as -1
-    bool valid = figures_out.complete && checks().failures() == 0;
-    std::printf("lock_cycles = %ld\n", valid ? figures_out.lock_cycles : -1L);
-    std::printf("relock_cycles = %ld\n", valid ? figures_out.relock_cycles : -1L);
+    // A failed check withholds both acquisition figures, so that their rows have no value and fail.
+    if (figures_out.complete && checks().failures() == 0) {
+      std::printf("lock_cycles = %ld\n", figures_out.lock_cycles);
+      std::printf("relock_cycles = %ld\n", figures_out.relock_cycles);
+    }
     std::printf("failures = %d\n", checks().failures());
   } catch (const std::exception& error) {
     std::fprintf(stderr, "model bench: %s\n", error.what());

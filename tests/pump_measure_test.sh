@@ -46,13 +46,17 @@ awk -v errors="0 10" -v first_high=1 -v first_low=0 -f bench/pump_switch.awk "$s
 same switch_good "overlap_ps = 2.00
 switch_width_high_ps = 30.00
 switch_width_low_ps = 30.00
-switch_min_width_ps = 28.00"
+switch_min_width_ps = 28.00
+deadzone_high_ps = 0.0
+deadzone_low_ps = 0.0"
 awk -v errors="0 10" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_low.txt" \
     "$scratch/switch_high.txt" > "$scratch/switch_swapped" || fail "switch_swapped: exit $?"
 same switch_swapped "overlap_ps = 2.00
 switch_width_high_ps = 30.00
 switch_width_low_ps = 10.00
-switch_min_width_ps = 10.00"
+switch_min_width_ps = 10.00
+deadzone_high_ps = 0.0
+deadzone_low_ps = 0.0"
 
 # masking: no pulse at zero error, one switch at 10 ps
 printf '0 0 0 0 0 0\n1 1e-11 0 0 1 0\n2 0 1.2e-11 0 0 1\n' > "$scratch/switch_mask.txt"
@@ -61,7 +65,20 @@ awk -v errors="0 10 -10" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk
 same switch_mask "overlap_ps = 0.00
 switch_width_high_ps = 0.00
 switch_width_low_ps = 10.00
-switch_min_width_ps = 10.00"
+switch_min_width_ps = 10.00
+deadzone_high_ps = 0.0
+deadzone_low_ps = 0.0"
+
+# swallowed pulses: none at 4 ps either way, then the leading switch at 10 ps; 20 ps swallowed again past it
+printf '0 0 0 0 0 0\n1 0 0 0 0 0\n2 1e-11 0 0 1 0\n3 0 0 0 0 0\n4 0 1e-11 0 0 1\n5 0 0 0 0 0\n' > "$scratch/switch_zone.txt"
+awk -v errors="0 4 10 -4 -10 20" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_zone.txt" \
+    "$scratch/switch_zone.txt" > "$scratch/switch_zone" || fail "switch_zone: exit $?"
+same switch_zone "overlap_ps = 0.00
+switch_width_high_ps = 0.00
+switch_width_low_ps = 0.00
+switch_min_width_ps = 10.00
+deadzone_high_ps = 4.0
+deadzone_low_ps = 4.0"
 printf '0 0 0 0 0 0\n1 1e-11 0 0 1 0\n2 1e-11 0 0 1 0\n' > "$scratch/switch_no_dn.txt"
 awk -v errors="0 10 -10" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_no_dn.txt" \
     "$scratch/switch_high.txt" > "$scratch/switch_no_dn" 2> "$scratch/switch_no_dn.err"
@@ -88,15 +105,15 @@ same cycles_twice "0 1.500000e+00 2.000000e+00"
 awk -v T=1e-9 -v stop=3e-9 -f bench/pump_cycles.awk $cases/pump_cycles_cut.txt > "$scratch/cycles_cut" 2> "$scratch/cycles_cut.err"
 rejects cycles_cut $?
 
-# dead zone: a pump with 6 ps of dead zone falls under half its gain up to 10 ps
+# half-charge error: a pump with 6 ps of dead zone falls under half its gain up to 10 ps
 zone_errors="0 -20 -12 -10 -8 -6 -4 -2 2 4 6 8 10 12 20"
 zone() { awk -v errors="$zone_errors" -v first=5 -v T=1e-9 -v vdd=0.7 -v label=high -f bench/pump_deadzone.awk "$1"; }
 zone $cases/pump_deadzone_six.txt > "$scratch/zone_six" || fail "zone_six: exit $?"
-same zone_six "deadzone_high_ps = 10.0
+same zone_six "halfcharge_high_ps = 10.0
 power_high_mw = 0.0700"
 awk '{ $2 = 2 * $2; $3 = 2 * $3; print }' $cases/pump_deadzone_six.txt > "$scratch/zone_twice.txt"
 zone "$scratch/zone_twice.txt" > "$scratch/zone_twice" || fail "zone_twice: exit $?"
-same zone_twice "deadzone_high_ps = 10.0
+same zone_twice "halfcharge_high_ps = 10.0
 power_high_mw = 0.1400"
 awk '{ $2 = -$2; print }' $cases/pump_deadzone_six.txt > "$scratch/zone_sign.txt"
 zone "$scratch/zone_sign.txt" > "$scratch/zone_sign" 2> "$scratch/zone_sign.err"
@@ -109,7 +126,12 @@ rejects zone_cut $?
 step_errors="0 -192 -42 -20 -12 -10 -2 2 10 12 20 42 192"
 awk -v errors="$step_errors" -v first=5 -v T=1e-9 -v vdd=0.7 -v label=high -f bench/pump_deadzone.awk \
     $cases/pump_deadzone_step.txt > "$scratch/zone_step" || fail "zone_step: exit $?"
-same zone_step "deadzone_high_ps = 12.0
+same zone_step "halfcharge_high_ps = 12.0
+power_high_mw = 0.0700"
+# a shortfall past the first error that delivers (switch overlap at a large DN lead) is not a dead zone
+awk -v errors="0 -192 -100 -42 -20 -10 10 20 42 100 192" -v first=5 -v T=1e-9 -v vdd=0.7 -v label=high \
+    -f bench/pump_deadzone.awk $cases/pump_deadzone_overlap.txt > "$scratch/zone_overlap" || fail "zone_overlap: exit $?"
+same zone_overlap "halfcharge_high_ps = 10.0
 power_high_mw = 0.0700"
 awk -v errors="0 20" -v first=5 -v T=1e-9 -v vdd=0.7 -v label=high -f bench/pump_deadzone.awk \
     $cases/pump_deadzone_step.txt > "$scratch/zone_single" 2> "$scratch/zone_single.err"

@@ -51,8 +51,7 @@ awk '$1 == "narrow_early_ps" { $3 = "-0.5" } $1 == "narrow_late_ps" { $3 = "0.5"
     "$cases/model_figures_known.txt" > "$scratch/narrow.txt"
 run narrow --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" --figures "$scratch/narrow.txt" ||
     fail "narrow: exit $?"
-within lock_cycles "$scratch/narrow.log" -1 0
-within relock_cycles "$scratch/narrow.log" -1 0
+grep -q -E '^(lock_cycles|relock_cycles) ' "$scratch/narrow.log" && fail "narrow: acquisition figures printed"
 awk '$1 == "failures" && $3 > 0 { found = 1 } END { exit !found }' "$scratch/narrow.log" || fail "narrow: no failed check"
 
 # missing or broken inputs end the run with exit 2 and a message

@@ -127,3 +127,11 @@ Seven to eight logic bench cases (cold start and relock at 900 and 1200 MHz) end
 **Pulses lost in an rvt line at ss.** The first lines were 34 stages of a one-fin rvt inverter. At ss (0.665 V, 125 C) such a stage falls faster than it rises, and a 30 ps pulse shrank by about 0.2 ps a stage, to 23 ps after 36 stages, while tt and ff kept it within 0.1 ps (hand-run inverter chain). In the pump bench at ss the short copies reached the switches 21 to 22 ps wide and the long copies did not arrive at all, so the flight latch was never cleared, one decision was held for the whole run, and the two switches conducted together for 21 to 22 ps at ±192 ps. The same chain of one-fin lvt inverters lost 0.9 ps over 36 stages at ss. The lines are now 40 lvt stages, with delta at eight stages and To at 22 stages. From the chain's 3.3 ps a stage at ff that puts delta near 26 ps and To near 73 ps there, estimates that the pump bench at ff has still to confirm. A hand-run s-high sweep at ss then gave switch pulses of 30.0 to 31.2 ps at zero error, one pulse a switch a cycle and no overlap.
 
 **Ripple every four cycles.** In lock at tt the error repeats −3.45, −2.40, +1.26, +0.14 ps with the period of clk_div, 4.7 ps peak to peak, and never stays within 2 ps of its mean, so settle_cycles reaches the end of the record. The same cells under the bench's own controls, without cuatro_ctrl, gave the same pattern within 0.01 ps (build/sim/h2_base_tt against build/sim/h2_loop_a_tt, schematic), so it does not come from the logic. Both runs used an intermediate build of the order steering (cp_steer md5 75a4c0a0), with both switches conducting every cycle, while the masking steering on the same blocks gave 0.001 ps (loop bench at tt in the CI run of the previous revision). The four-cycle period points at clk_div's switching reaching vc or the line, whose delay moves about 4.8 ps per mV of vc near the lock point, and the pump's order-dependent charge makes the loop respond to it. Not fixed; the order steering was withdrawn.
+
+## Acquisition figures printed for a model that never locked
+
+The model bench printed lock_cycles = -1 and relock_cycles = -1 when a case failed, and signoff took -1 as a value under the 64 and 12 cycle limits, so the CI run of the previous commit passed cold_start and relock at ff while the model at ff had 12 failed checks and no lock at 600 and 900 MHz. The model bench now prints neither figure when any check fails, so the rows have no value and fail.
+
+## Dead zone read from charge far from zero
+
+With the error sweep extended to ±42 and ±192 ps, the pump bench's dead zone (the largest error whose charge is under half the current times the error) counted the delayed mode's switch overlap at −42 and −192 ps as a 42 ps dead zone at ff, and at ff the s-high mode's short pulses, which deliver about half their share of charge up to 20 ps, as a 20 ps dead zone. The model then found no lock at ff. The dead zone is now the largest error, walking out from zero, whose leading switch gets no pulse at all (10, 14 and 8 ps with s high at tt, ss and ff, none with s low, from the CI run's pulse tables), and the half-charge error is printed beside it as halfcharge_high_ps and halfcharge_low_ps.
