@@ -111,7 +111,7 @@ The plan was reviewed against the requirements before design work started, and a
      - With s high, cp_steer hands the switch a pulse exactly as wide as the error, through three gates, so errors of up to 12 ps at tt and 20 ps at ss deliver no charge.
      - serious
      - Open. A changed plan that always delayed DN and removed the direct mode was found unfit (P1 to P5 below). The order steering that followed (Q1 to Q8 below) was built and withdrawn, because the pump's charge depends on the pulse order. The model now applies the s-high dead zone where cp_cmp selects it, below vref, which the loop at 900 and 1200 MHz never reaches.
-     - pump bench prints the dead zone in both modes at every corner, built. Unmet (12 ps tt, 20 ps ss, 12 ps ff with s high).
+     - pump bench prints the dead zone in both modes at every corner, built. Unmet with s high: no pulse up to 10 ps at tt, 14 ps at ss and 8 ps at ff, and pulses as narrow as the error beyond (model benches of this revision). None with s low.
    * - L7
      - Band 0 was 852 ps at vsearch at ss, slower than the 833 ps period at 1200 MHz.
      - blocker

@@ -36,9 +36,9 @@ The line's control current comes from a square-law input device in dl_bias with 
 | highest reference | at least 1200 MHz | 3294, 2184, 4914 MHz | tt, ss, ff | dline bench, schematic |
 | least band overlap | at least 10% | 94.4, 94.6, 93.1% | tt, ss, ff | dline bench, schematic |
 | g_min | at least 0.25 | 0.284, 0.256, 0.362 | tt, ss, ff | model bench (model on the corner's block tables) |
-| g_max | at most 0.6 | 0.548, 0.438, 0.597 | tt, ss, ff | model bench |
+| g_max | at most 0.6 | 0.549, 0.437, 0.598 | tt, ss, ff | model bench |
 | cold start to lock | at most 64 cycles | 60, 56, 60 | tt, ss, ff | model bench |
-| relock after a 2% step | at most 12 cycles | 5, 6, 7 | tt, ss, ff | model bench |
+| relock after a 2% step | at most 12 cycles | 8, 8, 9 | tt, ss, ff | model bench |
 | loop settles within 2 ps, tt | at most 32 cycles | 9 | tt | loop bench, schematic |
 | loop settles within 2 ps, every corner | at most 32 cycles | 9, 7, 20 | tt, ss, ff | loop bench, schematic |
 | delay error removed from release | at least 40 ps | 55.2, 58.2, 125.7 ps | tt, ss, ff | loop bench, schematic |
@@ -49,7 +49,7 @@ The line's control current comes from a square-law input device in dl_bias with 
 | unreachable reference flagged | 1 | 1 | none | logic bench |
 | unknown outputs after reset | 0 | 0 | none | Icarus reset test |
 
-The dline and model figures come from block benches run at each corner on this revision (the dline bench, the pump bench and the retime bench, and build/bin/model_bench on their outputs, as the model bench does in CI). The loop figures come from the loop bench at each corner on this revision, and the CI run of this revision on a clean clone gave every dline, model and loop figure of this table again exactly. The rows not yet met, and the parts not built, stand in signoff/pending with their reasons. Phase spacing, random jitter, the model's agreement with the transistor loop and the logic's flow are not built yet, so this datasheet gives no figure for them.
+The dline and loop figures, and the model figures at ss, come from the CI run of commit 088a63c on a clean clone. In that run the model at ff found no lock at 600 and 900 MHz, because the pump bench then read the delayed mode's switch overlap at −42 ps as a 42 ps dead zone, and the model bench printed −1 for both acquisition figures, which signoff took as met. The next commit measures the dead zone as the range of swallowed switch pulses and withholds the acquisition figures when a check fails, and the model bench at tt and ff on a clean clone of it gave the tt and ff model figures of this table (gain, 60 cycles to lock at both, relock in 8 and 9). At ss the dead zone reads 14 ps under both measurements on the CI run's own pulse and charge tables, so the ss figures stand. The whole CI was not rerun after that commit. g_max at ff is 0.002 under its limit. The rows not yet met, and the parts not built, stand in signoff/pending with their reasons. Phase spacing, random jitter, the model's agreement with the transistor loop and the logic's flow are not built yet, so this datasheet gives no figure for them.
 
 ## Loop on transistors
 
@@ -97,14 +97,15 @@ These come from the dline bench at each corner (schematic). The band delays at v
 | charge pump | worst \|Iup − Idn\| over the window | 2.5% tt, 3.7% ss, 3.9% ff of Icp | pump bench |
 | charge pump | worst deviation of Iup, Idn from Icp over the window | 2.0, 2.9% tt, 3.0, 1.7% ss, 2.5, 4.8% ff | pump bench |
 | charge pump | Iref/(Cref·Vref·fref) at 600 and 1200 MHz | 1.011, 0.992 tt, 1.017, 0.984 ss, 1.025, 1.017 ff | pump bench |
-| charge pump | dead zone, s high / s low | 12 / 0 ps tt, 14 / 0 ps ss | pump bench, slope from the ±42 and ±192 ps cycles |
-| charge pump | switch pulse at zero error, s high / s low | none / 28.9 ps tt, none / 26.0 ps ss | pump bench, 30 ps detector pulses |
+| charge pump | dead zone (largest error whose leading switch gets no pulse), s high / s low | 10 / 0 ps tt, 14 / 0 ps ss, 8 / 0 ps ff | pump bench in the model bench of the CI run, 2 ps steps |
+| charge pump | error under which the charge stays below half of the current times the error, s high | 12 ps tt, 14 ps ss, 20 ps ff | the same runs |
+| charge pump | switch pulse at zero error, s high / s low | none / 28.9 ps tt, none / 26.0 ps ss, none / 29.2 ps ff | pump bench, 30 ps detector pulses |
 | charge pump | narrowest switch pulse, longest overlap of the two switches | 9.2 ps, 26.4 ps tt, 12.6 ps, 25.3 ps ss | pump bench, errors up to ±192 ps |
 | charge pump | cycles to preset Vc, to settle cp_ref | 7, 5 tt, 8, 9 ss, 5, 5 ff | pump bench |
 | charge pump | power at 1200 MHz, s low | 0.23 mW tt, 0.22 mW ss, 0.25 mW ff | pump bench |
 | cp_cmp | hysteresis | 42 mV tt | hand-run DC deck |
 
-The dead zone, switch pulse and overlap rows come from the pump bench inside the model bench at tt and ss of this revision, the other pump rows and the retime and dline rows from runs of the previous revision's circuits at every corner, which this revision does not change. The clockout, pfd and div4 benches were rerun at tt after they became plain decks and gave the same figures within 0.1 ps, and their ss and ff figures are from the earlier runs of the same circuits.
+The dead zone, switch pulse and overlap rows come from the pump bench inside the model bench at tt and ss of this revision and at ff in its CI run, the other pump rows and the retime and dline rows from runs of the previous revision's circuits at every corner, which this revision does not change. The clockout, pfd and div4 benches were rerun at tt after they became plain decks and gave the same figures within 0.1 ps, and their ss and ff figures are from the earlier runs of the same circuits.
 
 The masking mode (s high, Vc below Vref) still has its dead zone, and hands a switch a pulse as narrow as the error (L6 of the landing review, open). The delayed mode (s low) has none, but its switches overlap when DN leads by more than To less the reset pulse, up to 26 ps at the −42 and −192 ps points. The loop releases from a line faster than T, where DN leads by 55 to 126 ps, so the two switches conduct together in the first cycles of every pull-in (review finding P2). A steering that passes both pulses whole in either order was reviewed, built and withdrawn, because the pump delivers more charge with the second pulse of a cycle than with the first (design review, order steering for L6).
 
@@ -135,11 +136,12 @@ Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt
 
 | Run | CPU time | Note |
 |---|---|---|
-| loop bench (band choice and the 46.7 ns loop deck) | 987 s tt, 968 s ss, 1018 s ff alone, 1089 s tt, 1077 s ss, 1137 s ff in the CI run | loop bench, this revision |
-| dline bench | 2211 s tt, 2880 s ss, 1684 s ff | CI run of this revision, four slowest-flight runs and four band transients, two at a time |
-| pump bench | 424 s tt, 443 s ss, 449 s ff | this revision |
+| loop bench (band choice and the 46.7 ns loop deck) | 1001 s tt, 996 s ss, 941 s ff | CI run of commit 088a63c |
+| steps bench (pump bench, tuning run, lock and steps runs under cuatro_ctrl) | 337 s tuning, 1080 s lock, 1394 s steps at tt, with the pump bench | `make steps` at tt, run once, not in CI |
+| dline bench | 2018 s tt, 2625 s ss, 1597 s ff | CI run of commit 088a63c, four slowest-flight runs and four band transients, two at a time |
+| pump bench | 487 s tt, 478 s ss, 486 s ff | inside the model bench of the CI run of commit 088a63c, with the ±42 and ±192 ps sweep points |
 | retime bench | 435 s tt, 442 s ss, 443 s ff | this revision |
-| whole CI on 8 cores | 3412 s wall (56.9 min) | `bash .ci/run` on a clean clone of this revision; the sign-off part took 3362 s, over the 30 minutes that CI aims at and within its 120 |
+| whole CI on 8 cores | 3413 s wall (56.9 min) | `bash .ci/run` on a clean clone of commit 088a63c, SIGNOFF OPEN with 16 of 22 rows met and the logic fault caught; the sign-off part took 3362 s, over the 30 minutes that CI aims at and within its 120. The steps bench at tt ran beside it for its last 50 minutes |
 
 The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance. The loop deck is under the 30 minutes a corner that would call for the two-run form (behavioural settling and ten cycles on transistors), so that form is not prepared.
 
