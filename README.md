@@ -20,15 +20,15 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 ## Results
 
-The whole loop, every analog block as transistors, locks at tt, ss and ff at 1200 MHz: released 55 to 126 ps from lock, ph8 approaches its final phase from one side and settles within 2 ps in 7 to 20 reference cycles (doc/plots/lock_tt.png). The line covers 600 to 1200 MHz at every corner with wide overlap, and the C++ loop model, fitted at each corner from the block benches, holds the loop gain between 0.256 and 0.597 and locks from cold within 60 reference cycles. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
+The whole loop, every analog block as transistors, locks at tt, ss and ff at 1200 MHz: released 55 to 126 ps from lock, ph8 approaches its final phase from one side and settles within 2 ps in 7 to 20 reference cycles (doc/plots/lock_tt.png). The line covers 600 to 1200 MHz at every corner with wide overlap, and the C++ loop model, fitted at each corner from the block benches, holds the loop gain between 0.256 and 0.598 and locks from cold within 60 reference cycles. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Lowest reference | at most 600 MHz | 286.8 MHz | 199.1 MHz | 396.7 MHz | dline bench, schematic |
 | Highest reference | at least 1200 MHz | 3294 MHz | 2184 MHz | 4914 MHz | dline bench, schematic |
 | Least band overlap | at least 10% | 94.4% | 94.6% | 93.1% | dline bench, schematic |
-| Loop gain per cycle, least and greatest | 0.25 to 0.6 | 0.284, 0.548 | 0.256, 0.438 | 0.362, 0.597 | model bench |
-| Cold start to lock, relock after a 2% step | at most 64, 12 cycles | 60, 5 | 56, 6 | 60, 7 | model bench |
+| Loop gain per cycle, least and greatest | 0.25 to 0.6 | 0.284, 0.549 | 0.256, 0.437 | 0.361, 0.598 | model bench |
+| Cold start to lock, relock after a 2% step | at most 64, 12 cycles | 60, 8 | 56, 8 | 60, 9 | model bench |
 | Loop settles within 2 ps (1200 MHz) | at most 32 cycles | 9 | 7 | 20 | loop bench, schematic |
 | Delay error at release | at least 40 ps | 55.2 ps | 58.2 ps | 125.7 ps | loop bench, schematic |
 | Static phase error | at most 10 ps | 2.51 ps | 4.21 ps | 3.10 ps | loop bench, schematic |
@@ -44,7 +44,7 @@ The typical-corner transistor loop, which prints its figures:
 
     make loop
 
-The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 57 minutes on 8 cores for this revision):
+The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 57 minutes on 8 cores for commit 088a63c):
 
     make check
 

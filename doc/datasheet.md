@@ -35,7 +35,7 @@ The line's control current comes from a square-law input device in dl_bias with 
 | lowest reference | at most 600 MHz | 286.8, 199.1, 396.7 MHz | tt, ss, ff | dline bench, schematic |
 | highest reference | at least 1200 MHz | 3294, 2184, 4914 MHz | tt, ss, ff | dline bench, schematic |
 | least band overlap | at least 10% | 94.4, 94.6, 93.1% | tt, ss, ff | dline bench, schematic |
-| g_min | at least 0.25 | 0.284, 0.256, 0.362 | tt, ss, ff | model bench (model on the corner's block tables) |
+| g_min | at least 0.25 | 0.284, 0.256, 0.361 | tt, ss, ff | model bench (model on the corner's block tables) |
 | g_max | at most 0.6 | 0.549, 0.437, 0.598 | tt, ss, ff | model bench |
 | cold start to lock | at most 64 cycles | 60, 56, 60 | tt, ss, ff | model bench |
 | relock after a 2% step | at most 12 cycles | 8, 8, 9 | tt, ss, ff | model bench |
