@@ -79,6 +79,24 @@ switch_width_low_ps = 0.00
 switch_min_width_ps = 10.00
 deadzone_high_ps = 4.0
 deadzone_low_ps = 4.0"
+
+# unequal sides: dn swallowed to 10 ps and up to 4 ps (a), up to 10 ps and dn to none (c), up to 4 ps and dn to none (b)
+printf '0 0 0 0 0 0\n1 0 0 0 0 0\n2 1.2e-11 0 0 1 0\n3 0 0 0 0 0\n4 0 0 0 0 0\n5 0 2e-11 0 0 1\n' > "$scratch/switch_a.txt"
+printf '0 0 0 0 0 0\n1 0 0 0 0 0\n2 1.2e-11 0 0 1 0\n3 0 8e-12 0 0 1\n4 0 1e-11 0 0 1\n5 0 2e-11 0 0 1\n' > "$scratch/switch_b.txt"
+printf '0 0 0 0 0 0\n1 0 0 0 0 0\n2 0 0 0 0 0\n3 2e-11 0 0 1 0\n4 0 8e-12 0 0 1\n5 0 1e-11 0 0 1\n' > "$scratch/switch_c.txt"
+zone_of() {
+    awk -v errors="$1" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/$2.txt" "$scratch/$3.txt" \
+        2> "$scratch/$4.err" | grep -E '^deadzone' > "$scratch/$4" || fail "$4: no dead zone"
+}
+zone_of "0 4 6 -4 -10 -20" switch_a switch_b zone_ab
+same zone_ab "deadzone_high_ps = 10.0
+deadzone_low_ps = 4.0"
+zone_of "0 4 6 -4 -10 -20" switch_b switch_a zone_ba
+same zone_ba "deadzone_high_ps = 4.0
+deadzone_low_ps = 10.0"
+zone_of "0 4 10 20 -4 -6" switch_c switch_c zone_c
+same zone_c "deadzone_high_ps = 10.0
+deadzone_low_ps = 10.0"
 printf '0 0 0 0 0 0\n1 1e-11 0 0 1 0\n2 1e-11 0 0 1 0\n' > "$scratch/switch_no_dn.txt"
 awk -v errors="0 10 -10" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_no_dn.txt" \
     "$scratch/switch_high.txt" > "$scratch/switch_no_dn" 2> "$scratch/switch_no_dn.err"

@@ -134,4 +134,4 @@ The model bench printed lock_cycles = -1 and relock_cycles = -1 when a case fail
 
 ## Dead zone read from charge far from zero
 
-With the error sweep extended to ±42 and ±192 ps, the pump bench's dead zone (the largest error whose charge is under half the current times the error) counted the delayed mode's switch overlap at −42 and −192 ps as a 42 ps dead zone at ff, and at ff the s-high mode's short pulses, which deliver about half their share of charge up to 20 ps, as a 20 ps dead zone. The model then found no lock at ff. The dead zone is now the largest error, walking out from zero, whose leading switch gets no pulse at all (10, 14 and 8 ps with s high at tt, ss and ff, none with s low, from the CI run's pulse tables), and the half-charge error is printed beside it as halfcharge_high_ps and halfcharge_low_ps.
+With the error sweep extended to ±42 and ±192 ps, the pump bench's dead zone (the largest error whose charge is under half the current times the error) counted the delayed mode's switch overlap at −42 and −192 ps as a 42 ps dead zone at ff, and at ff the s-high mode's short pulses, which deliver about half their share of charge up to 20 ps, as a 20 ps dead zone. The model then found no lock at ff. At ss the first reading of the extended sweep was 192 ps, because the charge slope came from the 12 and 20 ps cycles and the 12 ps cycle lay inside the dead zone; the slope now comes from the ±42 and ±192 ps cycles. The dead zone is now the largest error, walking out from zero, whose leading switch gets no pulse at all (10, 14 and 8 ps with s high at tt, ss and ff, none with s low, from the CI run's pulse tables), and the half-charge error is printed beside it as halfcharge_high_ps and halfcharge_low_ps.
