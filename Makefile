@@ -54,7 +54,7 @@ test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test $(BIN)/
 	$(BIN)/cuatro_erc spice/*.sp
 	bash tests/dline_launch_test.sh $(BIN)/cuatro_measure tests/cases $(SCRATCH)/dline_launch
 	bash tests/dline_sweep_test.sh $(SCRATCH)/dline_sweep
-	bash tests/pump_measure_test.sh $(SCRATCH)/pump
+	bash tests/pump_measure_test.sh $(BIN)/cuatro_measure tests/cases $(SCRATCH)/pump
 	bash tests/loop_step_test.sh $(BIN)/step_bench tests/cases $(SCRATCH)/loop_step
 
 clean:
@@ -71,7 +71,7 @@ CORNER ?= tt
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL = build/behavioural
 
-.PHONY: check loop steps dline pump timing clockout behavioural plots tuning
+.PHONY: check loop loop-range steps dline pump timing clockout behavioural plots tuning
 
 check: test
 	@status=0; \
@@ -81,6 +81,10 @@ check: test
 
 loop steps dline pump pfd retime div4 clockout kick: measure
 	signoff sim signoff/cuatro.toml $@ --corner $(CORNER)
+
+# the loop bench at 600 and 1200 MHz side by side, figures the worse of the two
+loop-range: measure
+	LOOP_FREQUENCIES="600 1200" signoff sim signoff/cuatro.toml loop --corner $(CORNER)
 
 # lock transient of the last `make loop` run (needs matplotlib)
 LOOP_RUN = build/signoff/cuatro.sim.loop/spec/loop/$(CORNER)

@@ -185,16 +185,25 @@ quit
 DECK
 }
 
+# line delay at vsearch of one band, simulated once a work folder so that two frequencies share it
+band_delay() {
+  local band=$1 work=$2
+  mkdir -p "$work"
+  if [ ! -s "$work/band$band.delay" ]; then
+    line_delay_deck "$band" > "$work/band$band.sp"
+    run_spice "$work/band$band.sp" "$work/band$band.log" || return 1
+    spice_value "$work/band$band.log" line_delay > "$work/band$band.delay" || return 1
+  fi
+  cat "$work/band$band.delay"
+}
+
 # the slowest band whose delay at vsearch is shorter than the period, as the search would pick it
 pick_band() {
   local freq=$1 work=$2 band delay chosen=none period
   period=$(calc "1/$freq")
-  mkdir -p "$work"
   for band in 0 1 2 3; do
-    line_delay_deck "$band" > "$work/band$band.sp"
-    run_spice "$work/band$band.sp" "$work/band$band.log" || return 1
-    delay=$(spice_value "$work/band$band.log" line_delay) || return 1
-    echo "band $band delay $delay" >> "$work/bands.txt"
+    delay=$(band_delay "$band" "$work") || return 1
+    echo "$freq Hz: band $band delay $delay" >> "$work/bands.txt"
     if awk "BEGIN { exit !($delay < $period) }"; then
       chosen=$band
     else

@@ -93,7 +93,6 @@ for band in 0 1 2 3; do
     awk -v v="$vsearch" '$2 - v < 0.001 && v - $2 < 0.001 { row = $0 } END { if (row == "") exit 1; print row }') ||
     fail "band $band: no flight inside the vsearch hold"
   echo "$swept_rows" | sort -k2,2g >> "$table"
-  [ "$band" != 0 ] || band0_search_delay=$(awk '{ print $3 }' <<< "$search_row")
 done
 
 line_current=$(spice_value "$dir/band0.log" line_current) || fail "no line current"
@@ -108,6 +107,5 @@ line_current=$(spice_value "$dir/band0.log" line_current) || fail "no line curre
 cat "$dir/measure.txt"
 
 echo "vsearch_v = $vsearch"
-echo "band0_search_delay_ps = $band0_search_delay"
 echo "line_power_mw = $(calc "-($line_current) * $vdd * 1e3")"
 echo "cpu_s = $(cat "$dir"/slow[0-3].log.cpu "$dir"/band[0-3].log.cpu | awk '{ total += $1 } END { print total }')"

@@ -1,11 +1,8 @@
-* cuatro-delay closed loop at 1200 MHz, released from vsearch
-* the wrapper gives the band bits as .param t1lvl, t2lvl and t3lvl (thermometer code, 0 or 1)
+* cuatro-delay closed loop, released from vsearch
+* the wrapper sets period, release, stop, tmax and the band bits t1lvl, t2lvl and t3lvl (0 or 1)
 .include ../spice/vcdl.sp
 .include ../spice/charge_pump.sp
 .include ../spice/cuatro_delay.sp
-
-.param period=833.333p
-.param release=10n
 
 * supplies: the IP on vdd_ip, bench drivers on vbench, both rising over 200 ps since the deck starts with uic
 vdd_ip vdd 0 pwl(0 0 200p {vdd})
@@ -16,7 +13,7 @@ vsrc_ref src_ref 0 pulse(0 {vdd} 0 15p 15p {period/2-15p} {period})
 rdrv_ref src_ref ref 150
 croute_ref ref 0 {1f*cscale}
 
-* controls through 1k, the detector released at 12 periods
+* controls through 1k, the detector released at the end of the hold
 vsrc_en src_en 0 {vdd}
 rdrv_en src_en en 1k
 cw_en en 0 {0.15f*wire*cscale}
@@ -77,10 +74,10 @@ Nload_harm_p load_harm harm vbench vbench pmos_rvt l=20n nfin=3 $ INVx1
 Cload_harm_pin harm 0 0.130f
 Cload_harm_mil harm load_harm 0.080f
 
-* 44 periods after the release, power over the last 16
+* power over the last 16 periods
 .options method=trap rshunt=1e9
-.tran 1p 46.6667n 0 1p uic
-.meas tran supply_a avg i(vdd_ip) from=33.3333n to=46.6667n
+.tran 1p {stop} 0 {tmax} uic
+.meas tran supply_a avg i(vdd_ip) from={stop-16*period} to={stop}
 
 .control
 set wr_singlescale

@@ -1,43 +1,126 @@
 #!/usr/bin/env bash
-# closed loop on transistors at 1200 MHz, released from vsearch
+# closed loop on transistors at 600 and 1200 MHz, each released from vsearch in the band the search picks
 set -euo pipefail
 
 root=$PWD
-dir=${SIGNOFF_DIR:?}
+dir=$(cd "${SIGNOFF_DIR:?}" && pwd)
 vdd=${SIGNOFF_VDD:?}
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 measure=$root/build/bin/cuatro_measure
 source "$root/bench/common.sh"
 
-# bench/loop.cir fixes the reference at 1200 MHz, the release at 12 periods and the end 44 after it
-period=833.333e-12
-release=10e-9
-stop=46.6667e-9
-band=$(pick_band "$(calc "1/$period")" "$dir/band")
-echo "$release" > "$dir/release_s"
+fail() { echo "loop bench: $*" >&2; exit 1; }
 
-cat > "$dir/loop.sp" <<DECK
-* cuatro-delay closed loop, $SIGNOFF_CORNER, band $band
+threshold=$(calc "$vdd/2")
+figures=(settle_cycles start_error_ps static_phase_ps ripple_pp_ps power_mw)
+rules=settle_cycles:larger,start_error_ps:smaller,static_phase_ps:magnitude,ripple_pp_ps:larger,power_mw:larger
+
+# hold and run after the release in reference periods, and the maximum step
+# The hold covers the preset of vc, about 10 ns at tt, and the run covers settling, the 16-cycle
+# window of static phase and ripple, and a margin (tt settled in 10 cycles at 1200 MHz and 19 at
+# 600 MHz). At 600 MHz a 2 ps step moved static phase and ripple by up to 0.4 ps at tt, so both
+# runs take 1 ps.
+# LOOP_FREQUENCIES="600 1200" adds the low end of the range (make loop-range). At ff the present
+# ladder leaves band 3 under half the period at 600 MHz, so the sign-off runs 1200 MHz alone.
+read -r -a frequencies <<< "${LOOP_FREQUENCIES:-1200}"
+declare -A hold=([600]=8 [1200]=12)
+declare -A after=([600]=40 [1200]=44)
+declare -A tmax=([600]=1p [1200]=1p)
+
+# The loop measurement pairs each ph0 edge with the ph8 edge within half a period, so the line
+# must start between T/2 and T. Shorter, ph8 would be paired with its own launch edge.
+declare -A band
+for mhz in "${frequencies[@]}"; do
+  band[$mhz]=$(pick_band "${mhz}e6" "$dir/band") || fail "no band picked at $mhz MHz"
+  delay=$(band_delay "${band[$mhz]}" "$dir/band")
+  if ! awk "BEGIN { exit !($delay > 0.5e-6/$mhz) }"; then
+    fail "at $mhz MHz band ${band[$mhz]} delays $delay s at vsearch, under half the period," \
+      "so the first comparison would take ph8's own launch edge"
+  fi
+done
+
+# one run, its figures in RUN/figures.txt
+loop_run() {
+  local mhz=$1 run=$dir/$1 period release stop edges first supply
+  period=$(calc "1e-6/$mhz")
+  release=$(calc "${hold[$mhz]}*$period")
+  stop=$(calc "(${hold[$mhz]}+${after[$mhz]})*$period")
+  mkdir -p "$run"
+  echo "$release" > "$run/release_s"
+
+  cat > "$run/loop.sp" <<DECK
+* cuatro-delay closed loop, $SIGNOFF_CORNER, $mhz MHz, band ${band[$mhz]}
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.param t1lvl=$((band >= 1)) t2lvl=$((band >= 2)) t3lvl=$((band >= 3))
+.param period=$period release=$release stop=$stop tmax=${tmax[$mhz]}
+.param t1lvl=$((band[$mhz] >= 1)) t2lvl=$((band[$mhz] >= 2)) t3lvl=$((band[$mhz] >= 3))
 .include "$root/bench/loop.cir"
 DECK
+  run_spice "$run/loop.sp" "$run/loop.log" || return 1
 
-run_spice "$dir/loop.sp" "$dir/loop.log"
+  # the detector must have been released once, after the hold, or the figures mean nothing
+  "$measure" edges "$run/loop.txt" --signal xdut.start_r --threshold "$threshold" --end "$stop" \
+    > "$run/start_r.edges" || return 1
+  if ! awk -v release="$release" '$1 == "edges" { count = $3 } $1 == "edge_0" { first = $3 }
+      END { exit !(count == 1 && first > release) }' "$run/start_r.edges"; then
+    echo "loop bench: at $mhz MHz the detector was not released once after $release s, see $run/start_r.edges" >&2
+    return 1
+  fi
 
-# the detector must have been released once, after the hold, or the figures mean nothing
-"$measure" edges "$dir/loop.txt" --signal xdut.start_r --threshold "$(calc "$vdd/2")" --end "$stop" > "$dir/start_r.edges"
-if ! awk -v release="$release" '$1 == "edges" { count = $3 } $1 == "edge_0" { first = $3 }
-    END { exit !(count == 1 && first > release) }' "$dir/start_r.edges"; then
-  echo "the detector was not released once after $release s, see $dir/start_r.edges" >&2
-  exit 1
+  "$measure" loop "$run/loop.txt" --ref ph0 --fb ph8 --threshold "$threshold" \
+    --release "$release" --end "$stop" --window 16 --band 2e-12 > "$run/loop.figures" || return 1
+  if ! grep -q '^settled = 1$' "$run/loop.figures"; then
+    echo "loop bench: at $mhz MHz the phase has not settled before the last 16 cycles, see $run/loop.figures" >&2
+    return 1
+  fi
+
+  # released from vsearch with the line faster than T, ph8 must come early at the first comparison
+  first=$(awk '$1 == "first_error_ps" { print $3 }' "$run/loop.figures")
+  if [ -z "$first" ] || ! awk "BEGIN { exit !($first < 0) }"; then
+    echo "loop bench: at $mhz MHz ph8 came $first ps after ph0 at the first comparison, so the line" \
+      "did not start faster than the period, see $run/loop.figures" >&2
+    return 1
+  fi
+
+  supply=$(spice_value "$run/loop.log" supply_a) || return 1
+  {
+    grep -E '^(settle_cycles|start_error_ps|static_phase_ps|ripple_pp_ps) = ' "$run/loop.figures"
+    echo "power_mw = $(calc "-1000*$supply*$vdd")"
+  } > "$run/figures.txt"
+}
+
+# both runs side by side
+declare -A job
+for mhz in "${frequencies[@]}"; do
+  loop_run "$mhz" & job[$mhz]=$!
+done
+status=0
+for mhz in "${frequencies[@]}"; do
+  wait "${job[$mhz]}" || { echo "loop bench: the $mhz MHz run failed" >&2; status=1; }
+done
+(( status == 0 )) || exit 1
+
+# the plot takes the 1200 MHz run
+if [ -d "$dir/1200" ]; then
+  ln -sf 1200/loop.txt "$dir/loop.txt"
+  cp "$dir/1200/release_s" "$dir/release_s"
 fi
 
-# figures
-"$measure" loop "$dir/loop.txt" --ref ph0 --fb ph8 --threshold "$(calc "$vdd/2")" \
-  --release "$release" --end "$stop" --window 16 --band 2e-12 > "$dir/loop.figures"
-grep -E '^(settle_cycles|start_error_ps|static_phase_ps|ripple_pp_ps|settled|cycles) = ' "$dir/loop.figures"
-supply=$(spice_value "$dir/loop.log" supply_a)
-echo "power_mw = $(calc "-1000*$supply*$vdd")"
-echo "band = $band"
-echo "cpu_s = $(cat "$dir/loop.log.cpu")"
+# worse of the two, then each run's own
+if (( ${#frequencies[@]} == 2 )); then
+  "$measure" worse "$dir/${frequencies[0]}/figures.txt" --and "$dir/${frequencies[1]}/figures.txt" --rules "$rules" \
+    > "$dir/worse.txt" || fail "no worse figures from the two runs"
+  cat "$dir/worse.txt"
+elif (( ${#frequencies[@]} == 1 )); then
+  cat "$dir/${frequencies[0]}/figures.txt"
+else
+  fail "LOOP_FREQUENCIES takes one or two of 600 and 1200"
+fi
+for mhz in "${frequencies[@]}"; do
+  for name in "${figures[@]}"; do
+    awk -v name="$name" -v mhz="$mhz" '$1 == name { print name "_" mhz " = " $3 }' "$dir/$mhz/figures.txt"
+  done
+  echo "band_$mhz = ${band[$mhz]}"
+  echo "cpu_s_$mhz = $(cat "$dir/$mhz/loop.log.cpu")"
+done
+echo "cpu_s = $(cat "$dir"/band/*.log.cpu "$dir"/*/loop.log.cpu | awk '{ total += $1 } END { printf "%.1f", total }')"

@@ -6,7 +6,8 @@
 .param trst=30p
 .param ramp=15p
 .param err=20p
-.param tstop={17*period}
+.param cycles=16
+.param tstop={cycles*period}
 .func at(k) {k*period+t0}
 
 vddp vddp 0 {vdd}
@@ -46,8 +47,9 @@ xcap vc 0 loop_cap
 .control
 set wr_singlescale
 set wr_vecnames
+save v(vc) v(xcp.vsearch)
 run
-wrdata wave.txt v(vc) v(xcp.vsearch) i(vddp)
+wrdata wave.txt v(vc) v(xcp.vsearch)
 quit
 .endc
 .end

@@ -11,10 +11,11 @@
 .func upw(e) {max(0,e)+trst-ramp}
 .func dnw(e) {max(0,-e)+trst-ramp}
 
-* errors in ps, one cycle each from sweep_at on
-.param e1=0 e2=-192p e3=-42p e4=-20p e5=-18p e6=-16p e7=-14p e8=-12p e9=-10p e10=-8p e11=-6p
-+ e12=-4p e13=-2p e14=2p e15=4p e16=6p e17=8p e18=10p e19=12p e20=14p e21=16p e22=18p
-+ e23=20p e24=42p e25=192p
+* errors in ps, one cycle each from sweep_at on, growing away from zero on each side and the two
+* largest last, so that the after-effects of a wide pulse reach no fitted cycle
+.param e1=0 e2=2p e3=4p e4=6p e5=8p e6=10p e7=12p e8=14p e9=16p e10=18p e11=20p e12=24p e13=28p
++ e14=32p e15=36p e16=40p e17=-40p e18=-36p e19=-32p e20=-28p e21=-24p e22=-20p e23=-18p e24=-16p
++ e25=-14p e26=-12p e27=-10p e28=-8p e29=-6p e30=-4p e31=-2p e32=-192p e33=192p
 
 vddp vddp 0 {vdd}
 vddb vddb 0 {vdd}
@@ -61,7 +62,15 @@ vu21 u21 u22 pulse(0 {-vdd} {at(sweep_at+20)+max(0,-e21)} {ramp} {ramp} {upw(e21
 vu22 u22 u23 pulse(0 {-vdd} {at(sweep_at+21)+max(0,-e22)} {ramp} {ramp} {upw(e22)} {period} 1)
 vu23 u23 u24 pulse(0 {-vdd} {at(sweep_at+22)+max(0,-e23)} {ramp} {ramp} {upw(e23)} {period} 1)
 vu24 u24 u25 pulse(0 {-vdd} {at(sweep_at+23)+max(0,-e24)} {ramp} {ramp} {upw(e24)} {period} 1)
-vu25 u25 0 pulse(0 {-vdd} {at(sweep_at+24)+max(0,-e25)} {ramp} {ramp} {upw(e25)} {period} 1)
+vu25 u25 u26 pulse(0 {-vdd} {at(sweep_at+24)+max(0,-e25)} {ramp} {ramp} {upw(e25)} {period} 1)
+vu26 u26 u27 pulse(0 {-vdd} {at(sweep_at+25)+max(0,-e26)} {ramp} {ramp} {upw(e26)} {period} 1)
+vu27 u27 u28 pulse(0 {-vdd} {at(sweep_at+26)+max(0,-e27)} {ramp} {ramp} {upw(e27)} {period} 1)
+vu28 u28 u29 pulse(0 {-vdd} {at(sweep_at+27)+max(0,-e28)} {ramp} {ramp} {upw(e28)} {period} 1)
+vu29 u29 u30 pulse(0 {-vdd} {at(sweep_at+28)+max(0,-e29)} {ramp} {ramp} {upw(e29)} {period} 1)
+vu30 u30 u31 pulse(0 {-vdd} {at(sweep_at+29)+max(0,-e30)} {ramp} {ramp} {upw(e30)} {period} 1)
+vu31 u31 u32 pulse(0 {-vdd} {at(sweep_at+30)+max(0,-e31)} {ramp} {ramp} {upw(e31)} {period} 1)
+vu32 u32 u33 pulse(0 {-vdd} {at(sweep_at+31)+max(0,-e32)} {ramp} {ramp} {upw(e32)} {period} 1)
+vu33 u33 0 pulse(0 {-vdd} {at(sweep_at+32)+max(0,-e33)} {ramp} {ramp} {upw(e33)} {period} 1)
 
 vdz s_dn d1 pulse({vdd} 0 {at(zero_from)} {ramp} {ramp} {dnw(0)} {period} {sweep_at-zero_from})
 vd1 d1 d2 pulse(0 {-vdd} {at(sweep_at+0)+max(0,e1)} {ramp} {ramp} {dnw(e1)} {period} 1)
@@ -88,7 +97,15 @@ vd21 d21 d22 pulse(0 {-vdd} {at(sweep_at+20)+max(0,e21)} {ramp} {ramp} {dnw(e21)
 vd22 d22 d23 pulse(0 {-vdd} {at(sweep_at+21)+max(0,e22)} {ramp} {ramp} {dnw(e22)} {period} 1)
 vd23 d23 d24 pulse(0 {-vdd} {at(sweep_at+22)+max(0,e23)} {ramp} {ramp} {dnw(e23)} {period} 1)
 vd24 d24 d25 pulse(0 {-vdd} {at(sweep_at+23)+max(0,e24)} {ramp} {ramp} {dnw(e24)} {period} 1)
-vd25 d25 0 pulse(0 {-vdd} {at(sweep_at+24)+max(0,e25)} {ramp} {ramp} {dnw(e25)} {period} 1)
+vd25 d25 d26 pulse(0 {-vdd} {at(sweep_at+24)+max(0,e25)} {ramp} {ramp} {dnw(e25)} {period} 1)
+vd26 d26 d27 pulse(0 {-vdd} {at(sweep_at+25)+max(0,e26)} {ramp} {ramp} {dnw(e26)} {period} 1)
+vd27 d27 d28 pulse(0 {-vdd} {at(sweep_at+26)+max(0,e27)} {ramp} {ramp} {dnw(e27)} {period} 1)
+vd28 d28 d29 pulse(0 {-vdd} {at(sweep_at+27)+max(0,e28)} {ramp} {ramp} {dnw(e28)} {period} 1)
+vd29 d29 d30 pulse(0 {-vdd} {at(sweep_at+28)+max(0,e29)} {ramp} {ramp} {dnw(e29)} {period} 1)
+vd30 d30 d31 pulse(0 {-vdd} {at(sweep_at+29)+max(0,e30)} {ramp} {ramp} {dnw(e30)} {period} 1)
+vd31 d31 d32 pulse(0 {-vdd} {at(sweep_at+30)+max(0,e31)} {ramp} {ramp} {dnw(e31)} {period} 1)
+vd32 d32 d33 pulse(0 {-vdd} {at(sweep_at+31)+max(0,e32)} {ramp} {ramp} {dnw(e32)} {period} 1)
+vd33 d33 0 pulse(0 {-vdd} {at(sweep_at+32)+max(0,e33)} {ramp} {ramp} {dnw(e33)} {period} 1)
 
 * complements from the same sums, so up and upb switch together
 bupb s_upb 0 v={vdd}-v(s_up)
@@ -107,6 +124,7 @@ vvc vc 0 pwl(0 {mid} {vc_at*period} {mid} {vc_at*period+100p} {vc_level})
 .control
 set wr_singlescale
 set wr_vecnames
+save i(vvc) i(vddp) v(xcp.xsteer.mode) v(xcp.xcore.gupb) v(xcp.xcore.gdnb)
 run
 wrdata wave.txt i(vvc) i(vddp) v(xcp.xsteer.mode) v(xcp.xcore.gupb) v(xcp.xcore.gdnb)
 quit

@@ -102,49 +102,123 @@ pfd_bench() {
     figure pfd_power_uw "$(awk -v a="$(value ilock "$log")" -v v="$vdd" 'BEGIN { print -a * v * 1e6 }')"
 }
 
-# first offset at which a sampled flag changes, interpolated between offsets
-flag_edge() {
-    awk -v want="$1" '{ if (NR > 1 && prev != $2 && $2 == want) { print (pe + $1) / 2; found = 1; exit } prev = $2; pe = $1 }
+# the two offsets around the first change of a sampled flag to the level given; the window edge
+# is taken halfway between them
+flag_bracket() {
+    awk -v want="$1" '{ if (NR > 1 && prev != $2 && $2 == want) { print pe, $1; found = 1; exit } prev = $2; pe = $1 }
         END { if (!found) exit 1 }'
 }
 
-retime_bench() {
-    local log table=$dir/window_flags.txt point
-    bench_cells INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R
-    simulate window retime.cir
-    log=$dir/window.log
-
-    # window edges from the flags, as offsets of ph8 against ph0 in ps
-    local points offset step
-    points=$(value points "$log"); offset=$(value offset "$log"); step=$(value step "$log")
-    : > "$table"
-    for point in $(seq 1 "$(printf '%.0f' "$points")"); do
-        awk -v o="$offset" -v s="$step" -v k="$point" -v a="$(value "win_in_$point" "$log")" -v b="$(value "win_out_$point" "$log")" -v v="$vdd" \
-            'BEGIN { printf "%.6g %d %d\n", (o + (k - 1) * s) * 1e12, (a > v / 2 ? 1 : 0), (b > v / 2 ? 1 : 0) }' >> "$table"
+# ph8's source for the retime decks: for each ph0 edge from EDGE on, a rising edge at the offset
+# listed (an expression in seconds), high for half a period. The kit inverter that drives ph8
+# inverts it, so the source sits at LOW while ph8 is low.
+ph8_source() {
+    local name=$1 plus=$2 minus=$3 edge=$4 low=$5 high=$6 offset t
+    shift 6
+    echo "$name $plus $minus pwl(0 $low"
+    for offset in "$@"; do
+        t="at($edge)+($offset)"
+        echo "+ {$t-ramp/2} $low {$t+ramp/2} $high {$t+period/2-ramp/2} $high {$t+period/2+ramp/2} $low"
+        edge=$((edge + 1))
     done
-    local edge
-    edge=$(awk '{ print $1, $2 }' "$table" | flag_edge 1) || fail "win_in never asserted"
-    figure narrow_early_ps "$edge"
-    edge=$(awk '$1 > 0 { print $1, $2 }' "$table" | flag_edge 0) || fail "win_in never dropped"
-    figure narrow_late_ps "$edge"
-    edge=$(awk '{ print $1, $3 }' "$table" | flag_edge 0) || fail "win_out never dropped"
-    figure wide_early_ps "$edge"
-    edge=$(awk '$1 > 0 { print $1, $3 }' "$table" | flag_edge 1) || fail "win_out never asserted"
-    figure wide_late_ps "$edge"
+    echo "+ )"
+}
 
-    # release and alignment
+# largest setup and hold of the kit's DFFHQNx1_ASAP7_75t_R, D against the rising edge of CLK, in ps,
+# over every data and clock slew of its tables in the slow and the fast Liberty of the asap7 platform
+dff_constraints() {
+    local lib libs=() corner
+    for corner in SS FF; do
+        lib=${FLOW_HOME:-}/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_${corner}_nldm_220123.lib
+        [ -r "$lib" ] || fail "the kit's flop Liberty $lib is not there (FLOW_HOME)"
+        libs+=("$lib")
+    done
+    awk '
+        /^[ \t]*cell \(/ { cell = ($0 ~ /cell \(DFFHQNx1_ASAP7_75t_R\)/); pin = ""; type = "" }
+        cell && /^[ \t]*pin \(/ { pin = $0; sub(/.*pin \(/, "", pin); sub(/\).*/, "", pin); type = "" }
+        cell && /internal_power|timing \(\)/ { type = "" }
+        cell && pin == "D" && /timing_type/ { type = $3; sub(/;.*/, "", type) }
+        cell && pin == "D" && /values \(/ { table = 1 }
+        table {
+            line = $0
+            while (match(line, /-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?/)) {
+                x = substr(line, RSTART, RLENGTH) + 0
+                if (type == "setup_rising") { setup = (n_s++ == 0 || x > setup) ? x : setup }
+                if (type == "hold_rising") { hold = (n_h++ == 0 || x > hold) ? x : hold }
+                line = substr(line, RSTART + RLENGTH)
+            }
+            if ($0 ~ /\);/) table = 0
+        }
+        END { if (n_s < 2 || n_h < 2) exit 1; print setup, hold }' "${libs[@]}" || fail "no DFFHQNx1 setup and hold tables in ${libs[*]}"
+}
+
+# one run of retime.cir: the pattern, then the sweep offsets given in ps
+retime_deck() {
+    local name=$1 period=$2 offsets=() offset
+    shift 2
+    for offset in "$@"; do offsets+=("${offset}e-12"); done
+    simulate "$name" retime.cir ".param period=$period" ".param points=$#" "${clock_cells[@]}" \
+        "$(ph8_source Vph8 ph8s 0 0 '{vdd}' 0 0 0 0 -0.25*period 0 0.25*period 0 -0.25*period "${offsets[@]}")"
+}
+
+# the changes of one run as "sample edge first last" in ps, from the ph0 edge that sampled them
+retime_changes() {
+    awk '$1 ~ /^change_/ && $2 == "=" { name = $1; sub(/^change_/, "", name); k = name; sub(/.*_/, "", k); sub(/_[0-9]+$/, "", name)
+        printf "%s %s %.6g %.6g\n", name, k, $3 * 1e12, $4 * 1e12 }' "$1"
+}
+
+retime_bench() {
+    local log table=$dir/window_flags.txt point edge
+    bench_cells INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R
+
+    # The timing deck drives div4 through ref_buf. Until the bench lists them among its cells, they
+    # come from their schematics.
+    local cell clock_cells=()
+    for cell in ref_buf div4; do
+        if ! grep -qi "^.subckt $cell " "$SIGNOFF_NETLIST"; then
+            clock_cells+=(".include \"$root/spice/$cell.sp\"")
+            echo "retime bench: $cell from spice/$cell.sp, as it is not in the bench's netlist" >&2
+        fi
+    done
+
+    # coarse window sweep at 1200 MHz after the pattern: ph8 from -120 to +120 ps in 12 ps steps
+    local coarse=() period=833.333e-12
+    for point in $(seq 0 20); do coarse+=("$((point * 12 - 120))"); done
+    retime_deck window "$period" "${coarse[@]}"
+    log=$dir/window.log
+    : > "$table"
+    for point in $(seq 1 "${#coarse[@]}"); do
+        awk -v o="${coarse[$((point - 1))]}" -v a="$(value "win_in_$point" "$log")" -v b="$(value "win_out_$point" "$log")" -v v="$vdd" \
+            'BEGIN { printf "%.6g %d %d\n", o, (a > v / 2 ? 1 : 0), (b > v / 2 ? 1 : 0) }' >> "$table"
+    done
+
+    # three points inside the 12 ps around each edge, swept at the end of the sign deck
+    local fine=() bracket a b
+    for bracket in "2 1 all" "2 0 late" "3 0 all" "3 1 late"; do
+        set -- $bracket
+        edge=$(sort -g "$table" | awk -v c="$1" -v late="$3" 'late != "late" || $1 > 0 { print $1, $c }' | flag_bracket "$2") ||
+            fail "a window flag never changed in the coarse sweep, see $table"
+        read -r a b <<< "$edge"
+        fine+=($(awk -v a="$a" -v b="$b" 'BEGIN { for (x = a + 3; x < b - 0.001; x += 3) print x }'))
+    done
+    fine=($(printf '%s\n' "${fine[@]}" | sort -g -u))
+
+    # release and alignment, from the pattern at 1200 MHz
     local launch
-    figure start_r_after_ph0_fall_ps "$(awk -v a="$(value ph0_fall4 "$log")" -v b="$(value start_r_rise "$log")" 'BEGIN { print (b - a) * 1e12 }')"
+    figure start_r_after_ph0_rise_ps "$(awk -v a="$(value start_r_after_ph0_rise "$log")" 'BEGIN { print a * 1e12 }')"
     figure start_r_early_mv "$(awk -v a="$(value start_r_early "$log")" 'BEGIN { print a * 1e3 }')"
-    launch=$(awk -v a="$(value ph0_rise5 "$log")" -v b="$(value lvl_r_rise "$log")" 'BEGIN { print b - a }')
+    figure start_r_fall_after_start_ps "$(awk -v a="$(value start_r_fall_after_start "$log")" 'BEGIN { print a * 1e12 }')"
+    launch=$(value lvl_r_after_ph0 "$log")
     figure lvl_r_after_ph0_ps "$(awk -v a="$launch" 'BEGIN { print a * 1e12 }')"
-    figure run_r_after_ph0_ps "$(awk -v a="$(value ph0_rise6 "$log")" -v b="$(value run_r_rise "$log")" 'BEGIN { print (b - a) * 1e12 }')"
+    figure run_r_after_ph0_ps "$(awk -v a="$(value run_r_after_ph0 "$log")" 'BEGIN { print a * 1e12 }')"
     figure harm_at_t "$(awk -v a="$(value harm_t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
     figure harm_at_2t "$(awk -v a="$(value harm_2t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
 
-    # search races, ph8 a delay after each lvl_r edge
-    local delays=(0.9 1.2 1.6) r
-    simulate sign retime_sign.cir ".param launch=$launch"
+    # search races, ph8 a delay after each lvl_r edge, then the fine window points
+    local delays=(0.9 1.2 1.6) r fine_offsets=()
+    for point in "${fine[@]}"; do fine_offsets+=("${point}e-12"); done
+    simulate sign retime_sign.cir ".param launch=$launch" ".param fine=${#fine[@]}" \
+        "$(if (( ${#fine[@]} > 0 )); then ph8_source Vph8f ph8f 0 15 0 '{-vdd}' "${fine_offsets[@]}"; else echo "Vph8f ph8f 0 0"; fi)"
     log=$dir/sign.log
     for r in 0 1 2; do
         local tag a b
@@ -156,6 +230,72 @@ retime_bench() {
         figure "launch_error_ps_d${tag}t" "$(awk -v e="$(value "edge$r" "$log")" -v l="$launch" -v t="$(value "launch$r" "$log")" \
             'BEGIN { print (t - e - l) * 1e12 }')"
     done
+    for point in $(seq 1 "${#fine[@]}"); do
+        awk -v o="${fine[$((point - 1))]}" -v a="$(value "win_in_$point" "$log")" -v b="$(value "win_out_$point" "$log")" -v v="$vdd" \
+            'BEGIN { printf "%.6g %d %d\n", o, (a > v / 2 ? 1 : 0), (b > v / 2 ? 1 : 0) }' >> "$table"
+    done
+
+    # window edges, as offsets of ph8 against ph0 in ps, from both sweeps; the points around each
+    # must be no more than 3 ps apart
+    sort -g -o "$table" "$table"
+    for bracket in "narrow_early_ps 2 1 all" "narrow_late_ps 2 0 late" "wide_early_ps 3 0 all" "wide_late_ps 3 1 late"; do
+        set -- $bracket
+        edge=$(awk -v c="$2" -v late="$4" 'late != "late" || $1 > 0 { print $1, $c }' "$table" | flag_bracket "$3") ||
+            fail "$1: the flag never changed, see $table"
+        read -r a b <<< "$edge"
+        awk -v a="$a" -v b="$b" 'BEGIN { exit !(b - a <= 3.001) }' || fail "$1 is bracketed by $a and $b ps only, see $table"
+        figure "$1" "$(awk -v a="$a" -v b="$b" 'BEGIN { print (a + b) / 2 }')"
+    done
+
+    # the same pattern at 600 MHz, without a sweep
+    retime_deck timing_600 1.666667e-9
+    figure start_r_after_ph0_rise_ps_at_600 "$(awk -v a="$(value start_r_after_ph0_rise "$dir/timing_600.log")" 'BEGIN { print a * 1e12 }')"
+
+    # Each sample changes at a fixed phase of the reference, a flop delay after ph0 falls, and clk_div
+    # rises at a fixed phase too. pb0 lags refp by the line's front stage, T/8 at lock like every
+    # stage, and the tap buffer. Setup is the time from a sample's last crossing to clk_div's rise,
+    # hold the time from that rise to the next first crossing, each less the kit flop's figure.
+    local su ho freq changes
+    read -r su ho <<< "$(dff_constraints)"
+    figure dff_setup_ps "$su"
+    figure dff_hold_ps "$ho"
+    for freq in 1200 600; do
+        if [ "$freq" = 1200 ]; then log=$dir/window.log; period=833.333e-12; else log=$dir/timing_600.log; period=1.666667e-9; fi
+        changes=$(retime_changes "$log")
+        local sample
+        for sample in sign win_in win_out harm; do
+            awk -v s="$sample" '$1 == s { n++ } END { exit !(n >= 2) }' <<< "$changes" ||
+                fail "fewer than two changes of $sample in $(basename "$log")"
+        done
+        local clk tap
+        clk=$(value clk_div_after_refp "$log"); tap=$(value tap_buffer "$log")
+        figure "clk_div_after_refp_ps_at_$freq" "$(awk -v a="$clk" 'BEGIN { print a * 1e12 }')"
+        figure "tap_buffer_ps_at_$freq" "$(awk -v a="$tap" 'BEGIN { print a * 1e12 }')"
+        awk -v f="$freq" -v T="$(awk -v p="$period" 'BEGIN { print p * 1e12 }')" -v clk="$(awk -v a="$clk" 'BEGIN { print a * 1e12 }')" \
+            -v tap="$(awk -v a="$tap" 'BEGIN { print a * 1e12 }')" -v su="$su" -v ho="$ho" '
+            function wrap(x) { x = x % T; return x < 0 ? x + T : x }
+            {
+                s = $1; early = $3; late = $4
+                if (!(s in lo) || early < lo[s]) lo[s] = early
+                if (!(s in hi) || late > hi[s]) hi[s] = late
+                setup = wrap(clk - (T / 8 + tap + late)) - su
+                hold = wrap(T / 8 + tap + early - clk) - ho
+                if (!(s in ms) || setup < ms[s]) ms[s] = setup
+                if (!(s in mh) || hold < mh[s]) mh[s] = hold
+            }
+            END {
+                n = split("sign win_in win_out harm", names, " ")
+                for (i = 1; i <= n; i++) {
+                    s = names[i]
+                    printf "%s_change_early_ps_at_%s = %.4g\n", s, f, lo[s]
+                    printf "%s_change_late_ps_at_%s = %.4g\n", s, f, hi[s]
+                    printf "%s_setup_ps_at_%s = %.4g\n", s, f, ms[s]
+                    printf "%s_hold_ps_at_%s = %.4g\n", s, f, mh[s]
+                }
+            }' <<< "$changes"
+    done
+
+    figure retime_cpu_s "$(cat "$dir"/window.log.cpu "$dir"/sign.log.cpu "$dir"/timing_600.log.cpu | awk '{ total += $1 } END { print total }')"
 }
 
 div4_bench() {

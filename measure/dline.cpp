@@ -82,6 +82,28 @@ double delay_at(const Curve& curve, double vc, int band)
     return lower->delay_ps + fraction * (upper->delay_ps - lower->delay_ps);
 }
 
+// vc where the band's delay equals the period, interpolated in ln D between the rows around it
+double crossing_vc(const Curve& curve, double period_ps)
+{
+    for (size_t i = 0; i + 1 < curve.size(); ++i) {
+        const auto& slow = curve[i];
+        const auto& fast = curve[i + 1];
+        if (slow.delay_ps >= period_ps && period_ps >= fast.delay_ps) {
+            const double fraction = std::log(slow.delay_ps / period_ps) /
+                                    std::log(slow.delay_ps / fast.delay_ps);
+            return slow.vc + fraction * (fast.vc - slow.vc);
+        }
+    }
+    return NAN;
+}
+
+std::string mhz_text(double mhz)
+{
+    std::ostringstream text;
+    text << mhz << " MHz";
+    return text.str();
+}
+
 double overlap_pct(const BandDelays& fast, const BandDelays& slow)
 {
     const double shared = std::min(fast.high_mhz(), slow.high_mhz()) -
@@ -140,6 +162,7 @@ DlineResult measure_dline(const std::vector<DelayPoint>& points, const DlineSett
     result.margin_least_pct = INFINITY;
     for (int b = 0; b < band_count; ++b) {
         const auto& band = bands[b];
+        result.search_delay_ps[b] = band.search;
         result.margin_fast_pct[b] = 100 * (band.search - band.fastest) / band.search;
         result.margin_least_pct = std::min(result.margin_least_pct, result.margin_fast_pct[b]);
         if (b + 1 == band_count)
@@ -149,6 +172,110 @@ DlineResult measure_dline(const std::vector<DelayPoint>& points, const DlineSett
         result.margin_least_pct = std::min(result.margin_least_pct, result.margin_slow_pct[b]);
     }
     return result;
+}
+
+std::vector<LockPoint> lock_points(const std::vector<DelayPoint>& points,
+                                   const DlineSettings& settings,
+                                   const std::vector<double>& frequencies_mhz)
+{
+    std::array<Curve, band_count> curves;
+    std::array<double, band_count> search{};
+    for (int b = 0; b < band_count; ++b) {
+        curves[b] = band_curve(points, b);
+        search[b] = delay_at(curves[b], settings.vsearch, b);
+    }
+
+    std::vector<LockPoint> locks;
+    for (double mhz : frequencies_mhz) {
+        if (!(mhz > 0))
+            throw MeasureError("frequency " + mhz_text(mhz) + " is not positive");
+        const double period_ps = 1e6 / mhz;
+
+        // the search takes the slowest band that is still faster than the period at vsearch
+        int band = -1;
+        for (int b = 0; b < band_count; ++b)
+            if (search[b] < period_ps && (band < 0 || search[b] > search[band]))
+                band = b;
+        if (band < 0) {
+            std::ostringstream message;
+            message << "at " << mhz_text(mhz) << " the period of " << period_ps
+                    << " ps is shorter than every band's delay at vsearch";
+            throw MeasureError(message.str());
+        }
+
+        const double vc = crossing_vc(curves[band], period_ps);
+        if (!(vc >= settings.vlow)) {
+            std::ostringstream message;
+            message << "at " << mhz_text(mhz) << " band " << band << " does not reach the period of "
+                    << period_ps << " ps above vlow = " << settings.vlow << " V";
+            throw MeasureError(message.str());
+        }
+
+        LockPoint lock;
+        lock.mhz = mhz;
+        lock.band = band;
+        lock.vc = vc;
+        lock.start_error_ps = period_ps - search[band];
+        locks.push_back(lock);
+    }
+    return locks;
+}
+
+void check_search_rows(const std::vector<DelayPoint>& points, double vsearch, double within)
+{
+    for (int b = 0; b < band_count; ++b) {
+        const bool found = std::any_of(points.begin(), points.end(), [&](const DelayPoint& point) {
+            return point.band == b && std::abs(point.vc - vsearch) <= within;
+        });
+        if (!found) {
+            std::ostringstream message;
+            message << "band " << b << " has no row within " << within << " V of vsearch = "
+                    << vsearch << " V";
+            throw MeasureError(message.str());
+        }
+    }
+}
+
+Staircase make_staircase(const DlineSettings& settings, double step)
+{
+    if (!(step > 0))
+        throw MeasureError("the vc step must be positive");
+    if (!(settings.vlow < settings.vsearch && settings.vsearch < settings.vhigh))
+        throw MeasureError("vsearch must lie between vlow and vhigh");
+
+    // The end levels lie 1 mV outside the window, so that the window's edges fall between
+    // measured rows, and at least half a step beyond the last level of the grid.
+    const double margin = 1e-3;
+    const double slack = 1e-9;
+    const double above = std::floor((settings.vhigh + margin - settings.vsearch) / step + slack);
+    const double below = std::floor((settings.vsearch - settings.vlow + margin) / step + slack);
+    if (above + below > 10000)
+        throw MeasureError("more than 10000 levels in the sweep");
+
+    Staircase staircase;
+    auto& levels = staircase.levels;
+    levels.push_back(std::max(settings.vhigh + margin, settings.vsearch + (above + 0.5) * step));
+    for (int k = static_cast<int>(above); k >= 1; --k)
+        levels.push_back(settings.vsearch + k * step);
+    staircase.search = levels.size();
+    levels.push_back(settings.vsearch);
+    for (int k = 1; k <= static_cast<int>(below); ++k)
+        levels.push_back(settings.vsearch - k * step);
+    levels.push_back(std::min(settings.vlow - margin, settings.vsearch - (below + 0.5) * step));
+    return staircase;
+}
+
+// The first flight after the operating point fills the line and is not counted, and vsearch
+// is held for a second flight to show that the first had settled.
+std::vector<double> flight_levels(const Staircase& staircase)
+{
+    std::vector<double> flights = {staircase.levels.front()};
+    for (size_t i = 0; i < staircase.levels.size(); ++i) {
+        flights.push_back(staircase.levels[i]);
+        if (i == staircase.search)
+            flights.push_back(staircase.levels[i]);
+    }
+    return flights;
 }
 
 }

@@ -3,8 +3,10 @@
 #include "error.h"
 #include "flights.h"
 #include "loop.h"
+#include "pump.h"
 #include "spacing.h"
 #include "waveform.h"
+#include "worse.h"
 
 #include <cmath>
 #include <cstdio>
@@ -35,6 +37,7 @@ struct Command {
     std::set<std::string> options;
     std::set<std::string> flags;
     std::function<void(const Arguments&)> run;
+    bool file = true;
 };
 
 std::string Arguments::text(const std::string& name) const
@@ -68,12 +71,14 @@ int Arguments::count_or(const std::string& name, int fallback) const
 
 Arguments parse_arguments(int argc, char** argv, const Command& command)
 {
-    if (argc < 3)
-        throw MeasureError("missing input file");
-
     Arguments arguments;
-    arguments.file = argv[2];
-    for (int i = 3; i < argc; ++i) {
+    int first = 2;
+    if (command.file) {
+        if (argc < 3)
+            throw MeasureError("missing input file");
+        arguments.file = argv[first++];
+    }
+    for (int i = first; i < argc; ++i) {
         const std::string word = argv[i];
         const std::string name = word.rfind("--", 0) == 0 ? word.substr(2) : "";
         if (command.flags.count(name)) {
@@ -148,6 +153,7 @@ void run_loop(const Arguments& arguments)
     print_value("final_phase_ps", result.final_phase * 1e12);
     print_count("cycles", result.paired);
     print_count("settled", result.settled ? 1 : 0);
+    print_value("first_error_ps", result.errors.front() * 1e12);
 }
 
 void run_spacing(const Arguments& arguments)
@@ -169,13 +175,50 @@ void run_spacing(const Arguments& arguments)
     print_count("chains", result.chains);
 }
 
-void run_dline(const Arguments& arguments)
+DlineSettings dline_settings(const Arguments& arguments)
 {
     DlineSettings settings;
     settings.vsearch = arguments.number("vsearch");
     settings.vlow = arguments.number("vlow");
     settings.vhigh = arguments.number("vhigh");
-    const auto result = measure_dline(read_delay_table(arguments.file), settings);
+    return settings;
+}
+
+std::vector<double> number_list(const Arguments& arguments, const std::string& name,
+                                const std::string& fallback)
+{
+    std::vector<double> numbers;
+    for (const auto& item : split_list(arguments.has(name) ? arguments.text(name) : fallback)) {
+        double value = 0;
+        if (!parse_number(item, value))
+            throw MeasureError("--" + name + " needs numbers, not '" + item + "'");
+        numbers.push_back(value);
+    }
+    if (numbers.empty())
+        throw MeasureError("--" + name + " is empty");
+    return numbers;
+}
+
+std::string frequency_label(double mhz)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", mhz);
+    std::string label = text;
+    for (auto& c : label)
+        if (c == '.')
+            c = 'p';
+    return label;
+}
+
+void run_dline(const Arguments& arguments)
+{
+    const auto settings = dline_settings(arguments);
+    const auto points = read_delay_table(arguments.file);
+    if (arguments.has("search-within"))
+        check_search_rows(points, settings.vsearch, arguments.number("search-within"));
+    const auto result = measure_dline(points, settings);
+    const auto locks =
+        lock_points(points, settings, number_list(arguments, "frequencies", "600,750,900,1200"));
 
     print_value("fmax_mhz", result.fmax_mhz, "%.3f");
     print_value("fmin_mhz", result.fmin_mhz, "%.3f");
@@ -186,6 +229,34 @@ void run_dline(const Arguments& arguments)
     for (int b = 0; b + 1 < band_count; ++b)
         print_value("margin_slow_b" + std::to_string(b) + "_pct", result.margin_slow_pct[b], "%.3f");
     print_value("margin_least_pct", result.margin_least_pct, "%.3f");
+    for (int b = 0; b < band_count; ++b)
+        print_value("band" + std::to_string(b) + "_search_delay_ps", result.search_delay_ps[b], "%.3f");
+
+    double least_start_error = INFINITY;
+    for (const auto& lock : locks) {
+        const auto label = frequency_label(lock.mhz);
+        print_count("band_at_" + label, lock.band);
+        print_value("lock_vc_at_" + label, lock.vc, "%.4f");
+        least_start_error = std::min(least_start_error, lock.start_error_ps);
+    }
+    print_value("least_start_error_ps", least_start_error, "%.3f");
+}
+
+double step_of(const Arguments& arguments)
+{
+    return arguments.number_or("step", 0.01);
+}
+
+// the sweep deck's flight count and its vc level against the count of arrivals
+void run_staircase(const Arguments& arguments)
+{
+    const auto levels = flight_levels(make_staircase(dline_settings(arguments), step_of(arguments)));
+
+    std::printf(".param flights=%zu\n", levels.size());
+    std::printf(".func level(n) {pwl(n");
+    for (size_t k = 0; k < levels.size(); ++k)
+        std::printf("%s, %zu,%.6f", k % 8 == 0 ? "\n+" : "", k, levels[k]);
+    std::printf(")}\n");
 }
 
 int band_of(const Arguments& arguments)
@@ -212,16 +283,57 @@ void run_flights(const Arguments& arguments)
         std::printf("%d %.4f %.3f\n", band, flight.control, flight.delay() * 1e12);
 }
 
+void run_worse(const Arguments& arguments)
+{
+    const auto rules = parse_rules(arguments.text("rules"));
+    const auto worse = worse_figures(read_figures(arguments.file),
+                                     read_figures(arguments.text("and")), rules);
+    for (const auto& figure : worse)
+        std::printf("%s = %s\n", figure.name.c_str(), figure.text.c_str());
+}
+
+std::map<std::string, Command> with_pump_commands(std::map<std::string, Command> table)
+{
+    for (const auto& [name, pump] : pump_commands())
+        table[name] = {pump.options, {}, [run = pump.run](const Arguments& arguments) {
+                           run(arguments.file, PumpOptions{arguments.values});
+                       }};
+    return table;
+}
+
+void run_sweep(const Arguments& arguments)
+{
+    const int band = band_of(arguments);
+    const auto levels = flight_levels(make_staircase(dline_settings(arguments), step_of(arguments)));
+    const auto wave = read_waveform(arguments.file, 0);
+    const double threshold = arguments.number("threshold");
+    const auto launch = signal_edges(wave, arguments.text("launch"), threshold, Edge::rising);
+    const auto arrival = signal_edges(wave, arguments.text("arrival"), threshold, Edge::rising);
+
+    SweepLimits limits;
+    limits.settle = arguments.number("settle");
+    limits.flat = arguments.number("flat");
+    limits.spread = arguments.number("spread");
+    const auto rows = sweep_rows(wave.time(), wave.signal(arguments.text("control")), launch,
+                                 arrival, levels, band, limits);
+    for (const auto& row : rows)
+        std::printf("%d %.5f %.3f\n", row.band, row.vc, row.delay_ps);
+}
+
 const std::map<std::string, Command>& commands()
 {
-    static const std::map<std::string, Command> table = {
+    static const std::map<std::string, Command> table = with_pump_commands({
         {"edges", {{"signal", "threshold", "end"}, {"falling"}, run_edges}},
         {"loop", {{"ref", "fb", "threshold", "release", "end", "window", "band"}, {}, run_loop}},
         {"spacing", {{"taps", "threshold", "from", "end"}, {}, run_spacing}},
-        {"dline", {{"vsearch", "vlow", "vhigh"}, {}, run_dline}},
+        {"dline", {{"vsearch", "vlow", "vhigh", "frequencies", "search-within"}, {}, run_dline}},
+        {"staircase", {{"vsearch", "vlow", "vhigh", "step"}, {}, run_staircase, false}},
+        {"sweep", {{"launch", "arrival", "control", "threshold", "band", "vsearch", "vlow", "vhigh",
+                    "step", "settle", "flat", "spread"}, {}, run_sweep}},
         {"flights", {{"launch", "arrival", "control", "threshold", "end", "from", "band"}, {},
                      run_flights}},
-    };
+        {"worse", {{"and", "rules"}, {}, run_worse}},
+    });
     return table;
 }
 
@@ -230,9 +342,14 @@ const char* usage =
     "       cuatro_measure loop FILE --ref S --fb S --threshold V --release T0 --end T"
     " [--window 16] [--band 2e-12]\n"
     "       cuatro_measure spacing FILE --taps PH0,...,PH8 --threshold V --from T1 --end T\n"
-    "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2\n"
+    "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2"
+    " [--frequencies 600,750,900,1200] [--search-within DV]\n"
+    "       cuatro_measure staircase --vsearch V --vlow V1 --vhigh V2 [--step 0.01]\n"
+    "       cuatro_measure sweep FILE --launch S --arrival S --control S --threshold V --band B"
+    " --vsearch V --vlow V1 --vhigh V2 [--step 0.01] --settle T --flat DV --spread FRACTION\n"
     "       cuatro_measure flights FILE --launch S --arrival S --control S --threshold V --end T"
-    " [--from T1] [--band B]\n";
+    " [--from T1] [--band B]\n"
+    "       cuatro_measure worse FIGURES --and FIGURES --rules NAME:larger|smaller|magnitude,...\n";
 
 }
 
@@ -240,6 +357,8 @@ int main(int argc, char** argv)
 {
     if (argc < 2 || !commands().count(argv[1])) {
         std::fputs(usage, stderr);
+        for (const auto& command : pump_commands())
+            std::fprintf(stderr, "       cuatro_measure %s\n", command.second.usage.c_str());
         return 2;
     }
 

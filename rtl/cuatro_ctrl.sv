@@ -20,10 +20,10 @@ module cuatro_ctrl (
 );
 
   logic       reset_n;
-  logic       sign_sync;
-  logic       win_in_sync;
-  logic       win_out_sync;
-  logic       harm_sync;
+  logic       sign_q;
+  logic       win_in_q;
+  logic       win_out_q;
+  logic       harm_q;
   logic       enable;
   logic       auto_relock;
   logic       band_force;
@@ -44,13 +44,19 @@ module cuatro_ctrl (
     .q     (reset_n)
   );
 
-  // retime samples
-  cuatro_sync #(.WIDTH(4)) sample_sync (
-    .clk   (clk),
-    .rst_n (reset_n),
-    .d     ({sign, win_in, win_out, harm}),
-    .q     ({sign_sync, win_in_sync, win_out_sync, harm_sync})
-  );
+  // retime samples, one flop each
+  // They come from the reference: each changes at most once a reference cycle, a flop delay after
+  // the falling edge of ph0, and holds for a period. The retime bench times that change against
+  // clk_div's rising edge at every corner at 600 and 1200 MHz: less the kit flop's setup and hold,
+  // at least 216 ps are left before the edge and 456 ps after it, so a second flop would only add
+  // a logic cycle of latency. Within retime each sample already had half a period to settle
+  // between its sampler and the static flop that drives it out.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      {sign_q, win_in_q, win_out_q, harm_q} <= '0;
+    else
+      {sign_q, win_in_q, win_out_q, harm_q} <= {sign, win_in, win_out, harm};
+  end
 
   cuatro_regs regs (
     .clk            (clk),
@@ -82,7 +88,7 @@ module cuatro_ctrl (
     .forced_band  (forced_band),
     .band_request (band_request),
     .relock       (dropped && auto_relock),
-    .sign         (sign_sync),
+    .sign         (sign_q),
     .hold         (hold),
     .start        (start),
     .run          (run),
@@ -98,9 +104,9 @@ module cuatro_ctrl (
     .rst_n          (reset_n),
     .active         (track_next),
     .searching      (searching),
-    .win_in         (win_in_sync),
-    .win_out        (win_out_sync),
-    .harm           (harm_sync),
+    .win_in         (win_in_q),
+    .win_out        (win_out_q),
+    .harm           (harm_q),
     .assert_samples (assert_samples),
     .drop_samples   (drop_samples),
     .lock           (lock),

@@ -29,7 +29,6 @@ module cuatro_seq (
     IDLE,
     QUIET,
     LAUNCH,
-    CAPTURE,
     DECIDE,
     TRACK
   } state_t;
@@ -81,9 +80,10 @@ module cuatro_seq (
             else
               state_next = LAUNCH;
           end
+        // The race is decided on the next edge: sign settles within three reference cycles
+        // of the edge that raised lvl, inside the logic cycle, and its one flop hands it to
+        // DECIDE.
         LAUNCH:
-          state_next = CAPTURE;
-        CAPTURE:
           state_next = DECIDE;
         DECIDE: begin
           // sign low: the line is slower than T at this trial band

@@ -6,9 +6,9 @@ xin3 ph3 d3n vdd vss retime_inv_x2
 xin8 ph8 d8n vdd vss retime_inv_x2
 
 * flop clock, and its twin on the data side
-Ncmp cm c0n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: ten static flops, the start tspc and cmb, about 50 gate fins
+Ncmp cm c0n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: ten static flops and cmb, about 47 gate fins
 Ncmn cm c0n vss vss nmos_lvt l=20n nfin=3 $ 3 fins against the 4-fin pmos: equal rise and fall on cm
-Ncmbp cmb cm vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: complement clock, the same fan-out as cm
+Ncmbp cmb cm vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: ten flops and the run, lvl and start tspc stages, about 52 gate fins
 Ncmbn cmb cm vss vss nmos_lvt l=20n nfin=3 $ 3 fins: cmb crosses cm near mid-swing
 Ndmp dm d8n vdd vdd pmos_lvt l=20n nfin=4 $ copy of ncmp on d8n, so c0n and d8n carry the same load
 Ndmn dm d8n vss vss nmos_lvt l=20n nfin=3 $ copy of ncmn on d8n
@@ -118,9 +118,14 @@ xcsb cs csb vdd vss retime_inv
 xss ds cs csb ss_q ss_qb vdd vss retime_flop
 xso ss_q cmb cm sign so_qb vdd vss retime_flop
 
-* release on the falling edge of ph0
-xt1 start cm t1_n vdd vss retime_tspc
-xt2 t1_n cmb cm t2_q t2_qb vdd vss retime_flop
+* release on the rising edge of ph0
+* start is sampled on the ph0 falling edge and passed on the rising edge, as run and lvl are, so
+* start_r rises a flop and a gate after a ph0 rising edge (about 50 ps at tt). The pfd's first
+* comparison then takes the ph8 edge launched with that ph0 edge against the next ph0 edge, for
+* any D between the release delay and T. The pfd's ref input is already high at the release, and
+* its ref flop only arms when ref falls, so it fires first on the next ph0 rising edge.
+xt1 start cmb t1_n vdd vss retime_tspc
+xt2 t1_n cm cmb t2_q t2_qb vdd vss retime_flop
 xstn start start_n vdd vss retime_inv
 Nsr1 sr_s t2_q vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: the series pull-up of start_r matches one nmos
 Nsr2 start_r start_n sr_s vdd pmos_lvt l=20n nfin=2 $ 2 fins: series partner of nsr1

@@ -43,13 +43,13 @@ let fails = 0
 if reset_hold < 0.6 | reset_run > 0.1 | reset_band < 0.6
   let fails = fails + 1
 end
-if abs(lvl_first - 17.67e-9) > 0.2e-9 | abs(lvl_second - 27.67e-9) > 0.2e-9
+if abs(lvl_first - 17.67e-9) > 0.2e-9 | abs(lvl_second - 24.33e-9) > 0.2e-9
   let fails = fails + 1
 end
-if abs(release - 37.67e-9) > 0.2e-9
+if abs(release - 31.0e-9) > 0.2e-9
   let fails = fails + 1
 end
-if abs(lock_rise - 51e-9) > 0.2e-9
+if abs(lock_rise - 41e-9) > 0.2e-9
   let fails = fails + 1
 end
 if end_t1 < 0.6 | end_t3 < 0.6 | end_run < 0.6 | end_start < 0.6 | end_lock < 0.6 | end_cal_fail > 0.1

@@ -11,10 +11,10 @@ module ctrl_test;
   localparam real DIV4_DELAY  = 50.0;
   localparam int  EDGE_LIMIT  = 200;
 
-  // lock comes no sooner than the fourth edge after release, the second sample of a running
-  // line, and no later than the sixth at this stand-in's gain
-  localparam int  LOCK_FIRST  = 4;
-  localparam int  LOCK_LAST   = 6;
+  // lock comes no sooner than the third edge after release, the second sample of a running
+  // line out of the one sample flop, and no later than the fifth at this stand-in's gain
+  localparam int  LOCK_FIRST  = 3;
+  localparam int  LOCK_LAST   = 5;
 
   localparam logic [3:0] ADDR_CTRL     = 4'd0;
   localparam logic [3:0] ADDR_BAND     = 4'd1;
@@ -270,7 +270,7 @@ module ctrl_test;
     check(band == expected_band(period), $sformatf("T = %0.0f ps: band %0d, expected %0d", period, band, expected_band(period)));
     check(therm_band(therm) == expected_band(period), $sformatf("T = %0.0f ps: therm %b", period, therm));
     check(launches - launches_before == 2, $sformatf("T = %0.0f ps: %0d launches", period, launches - launches_before));
-    check(release_edges == 9, $sformatf("T = %0.0f ps: release %0d edges after reset", period, release_edges));
+    check(release_edges == 7, $sformatf("T = %0.0f ps: release %0d edges after reset", period, release_edges));
 
     if (reachable) begin
       edges_to_lock(lock_edges);
@@ -350,32 +350,32 @@ module ctrl_test;
     // lock rules, auto_relock off
     search_case(834.0, 1'b1);
     reg_write(ADDR_CTRL, CTRL_ENABLE);
-    lock_change(100.0, 6, "drop on win_out");
+    lock_change(100.0, 5, "drop on win_out");
     reg_read(ADDR_STATUS, data);
     check(data == STATUS_LOST_LOCK, $sformatf("STATUS after drop %h", data));
     check(!hold, "search restarted without auto_relock");
-    lock_change(0.0, 4, "assert");
-    lock_change(15.0, 10, "drop on win_in low");
+    lock_change(0.0, 3, "assert");
+    lock_change(15.0, 9, "drop on win_in low");
     step(1);
-    lock_change(0.0, 4, "assert again");
+    lock_change(0.0, 3, "assert again");
     reg_write(ADDR_STATUS, STATUS_LOST_LOCK);
     reg_read(ADDR_STATUS, data);
     check(data == STATUS_LOCK, $sformatf("STATUS after clear %h", data));
 
     // programmed counts: assert after 3, drop after 2
     reg_write(ADDR_LOCK_CFG, 8'h23);
-    lock_change(100.0, 4, "drop on win_out, LOCK_CFG 0x23");
-    lock_change(0.0, 5, "assert, LOCK_CFG 0x23");
+    lock_change(100.0, 3, "drop on win_out, LOCK_CFG 0x23");
+    lock_change(0.0, 4, "assert, LOCK_CFG 0x23");
     reg_write(ADDR_LOCK_CFG, 8'h42);
 
     // harm high at the lock point, as at D = 2T
     override_harm = 1'b1;
-    lock_change(100.0, 6, "drop before the harmonic case");
+    lock_change(100.0, 5, "drop before the harmonic case");
     override_ps = 0.0;
     step(20);
     check(!lock, "lock asserted with harm high");
     override_harm = 1'b0;
-    lock_change(0.0, 4, "assert after harm falls");
+    lock_change(0.0, 3, "assert after harm falls");
 
     // auto_relock: a loss restarts the search
     reset_at(834.0);
@@ -386,11 +386,11 @@ module ctrl_test;
     override    = 1'b1;
     override_ps = 100.0;
     edges_to_unlock(edges);
-    check(edges == 6, $sformatf("auto_relock: drop after %0d edges", edges));
+    check(edges == 5, $sformatf("auto_relock: drop after %0d edges", edges));
     check(hold && !start && !run, "auto_relock: vc not held at the drop");
     override = 1'b0;
     edges_to_release(edges);
-    check(edges == 9, $sformatf("auto_relock: release %0d edges after the drop", edges));
+    check(edges == 7, $sformatf("auto_relock: release %0d edges after the drop", edges));
     check(launches - launches_before == 2, "auto_relock: search not run");
     check(therm_band(therm) == 1, "auto_relock: wrong band");
     edges_to_lock(edges);
@@ -459,7 +459,7 @@ module ctrl_test;
     rst_n = 1'b1;
     launches_before = launches;
     edges_to_release(edges);
-    check(edges == 9, $sformatf("mid-search reset: release %0d edges after reset", edges));
+    check(edges == 7, $sformatf("mid-search reset: release %0d edges after reset", edges));
     check(therm_band(therm) == 2, $sformatf("mid-search reset: therm %b", therm));
     check(launches - launches_before == 2, "mid-search reset: launches");
     edges_to_lock(edges);

@@ -1,198 +1,405 @@
 #!/usr/bin/env bash
-# usage: bash tests/pump_measure_test.sh SCRATCH_DIR
+# usage: bash tests/pump_measure_test.sh CUATRO_MEASURE CASES SCRATCH_DIR
 set -uo pipefail
 
-scratch=${1:?scratch folder}
-cases=tests/cases
+tool=${1:?cuatro_measure}
+cases=${2:?cases folder}
+scratch=${3:?scratch folder}
 mkdir -p "$scratch"
 failed=0
 
 fail() { echo "FAIL $*"; failed=$((failed + 1)); }
 
-# same OUTPUT EXPECTED: the output file equals the expected text
+# run NAME ARGS...: the tool's output in NAME, its messages in NAME.err
+run() {
+    local name=$1
+    shift
+    "$tool" "$@" > "$scratch/$name" 2> "$scratch/$name.err"
+}
+
+# passes NAME ARGS...: the run exits 0
+passes() {
+    run "$@" || fail "$1: exit $? ($(cat "$scratch/$1.err"))"
+}
+
+# same NAME EXPECTED: the output equals the expected text
 same() {
     diff <(printf '%s\n' "$2") "$scratch/$1" > /dev/null || fail "$1: got '$(cat "$scratch/$1")', expected '$2'"
 }
 
-# rejects NAME: the last command failed with a message and wrote nothing to stdout
-rejects() {
-    local name=$1 status=$2
-    [ "$status" -ne 0 ] || fail "$name: accepted"
-    [ -s "$scratch/$name.err" ] || fail "$name: no message"
+# has NAME LINE...: the output holds each line
+has() {
+    local name=$1 line
+    shift
+    for line in "$@"; do
+        grep -qxF "$line" "$scratch/$name" || fail "$name: no line '$line' in '$(cat "$scratch/$name")'"
+    done
 }
 
-# switch gate pulses: widths, overlap and counts per cycle
-pulses() { awk -v T="$1" -v th=0.35 -v up="$2" -v dn="$3" -v stop="$4" -f bench/pump_pulses.awk "$5"; }
-pulses 1e-9 3 4 2e-9 $cases/pump_pulses_good.txt > "$scratch/pulses_good" || fail "pulses_good: exit $?"
-same pulses_good "0 3.000000e-11 6.000000e-11 0.000000e+00 1 1
+# rejects NAME COMMAND ARGS...: the run fails with a message and prints no figure. COMMAND is a
+# subcommand of the tool or one of the wrappers below, which take NAME first.
+rejects() {
+    local name=$1 command=$2
+    shift 2
+    if declare -F "$command" > /dev/null; then
+        "$command" "$name" "$@"
+    else
+        run "$name" "$command" "$@"
+    fi && fail "$name: accepted"
+    [ -s "$scratch/$name.err" ] || fail "$name: no message"
+    [ ! -s "$scratch/$name" ] || fail "$name: printed '$(head -n 1 "$scratch/$name")'"
+}
+
+# broken copies of a case: cut mid-row, garbled number, the last rows dropped
+broken() {
+    local file=$1 stem=$2 rows
+    rows=$(wc -l < "$file")
+    head -c -3 "$file" > "$scratch/${stem}_cut_row.txt"
+    awk -v at=$((rows / 2)) 'NR == at { $2 = "1.2.3e-6" } { print }' "$file" > "$scratch/${stem}_garbled.txt"
+    head -n $((rows - 4)) "$file" > "$scratch/${stem}_short.txt"
+}
+
+# every broken copy of a case fails, as does a missing file
+rejects_broken() {
+    local file=$1 stem=$2 kind
+    shift 2
+    broken "$file" "$stem"
+    for kind in cut_row garbled short; do
+        rejects "${stem}_$kind" "$1" "$scratch/${stem}_$kind.txt" "${@:2}"
+    done
+    rejects "${stem}_missing" "$1" "$scratch/${stem}_absent.txt" "${@:2}"
+}
+
+# cycle means: a ramp then steps, one cycle's mean 2.5 from a step inside it
+passes cycles_good pump-cycles $cases/pump_cycles_good.txt --period 1e-9 --end 3e-9
+same cycles_good "cycle a b
+0 1.000000e+00 1.000000e+00
+1 2.000000e+00 3.000000e+00
+2 2.500000e+00 3.000000e+00"
+passes cycles_twice pump-cycles $cases/pump_cycles_good.txt --period 2e-9 --end 3e-9
+same cycles_twice "cycle a b
+0 1.500000e+00 2.000000e+00"
+rejects cycles_cut pump-cycles $cases/pump_cycles_cut.txt --period 1e-9 --end 3e-9
+rejects cycles_long pump-cycles $cases/pump_cycles_good.txt --period 1e-9 --end 4e-9
+rejects_broken $cases/pump_cycles_good.txt cycles pump-cycles --period 1e-9 --end 3e-9
+
+# switch gate pulses per cycle: up 30 and dn 60 ps apart, then up 50 and dn 40 ps overlapping by 10 ps
+pulse_gates=(--threshold 0.35 --up-gate gupb --dn-gate gdnb)
+passes pulses_good pump-pulses $cases/pump_pulses_good.txt --period 1e-9 --end 2e-9 "${pulse_gates[@]}"
+same pulses_good "cycle up_width_s dn_width_s overlap_s up_pulses dn_pulses
+0 3.000000e-11 6.000000e-11 0.000000e+00 1 1
 1 5.000000e-11 4.000000e-11 1.000000e-11 1 1"
 awk 'NR == 1 { print; next } { $1 = 2 * $1; print }' $cases/pump_pulses_good.txt > "$scratch/pulses_twice.txt"
-pulses 2e-9 3 4 4e-9 "$scratch/pulses_twice.txt" > "$scratch/pulses_twice" || fail "pulses_twice: exit $?"
-same pulses_twice "0 6.000000e-11 1.200000e-10 0.000000e+00 1 1
+passes pulses_twice pump-pulses "$scratch/pulses_twice.txt" --period 2e-9 --end 4e-9 "${pulse_gates[@]}"
+same pulses_twice "cycle up_width_s dn_width_s overlap_s up_pulses dn_pulses
+0 6.000000e-11 1.200000e-10 0.000000e+00 1 1
 1 1.000000e-10 8.000000e-11 2.000000e-11 1 1"
-pulses 1e-9 4 3 2e-9 $cases/pump_pulses_good.txt > "$scratch/pulses_swapped" || fail "pulses_swapped: exit $?"
-same pulses_swapped "0 9.400000e-10 9.700000e-10 9.100000e-10 1 1
+passes pulses_swapped pump-pulses $cases/pump_pulses_good.txt --period 1e-9 --end 2e-9 --threshold 0.35 \
+    --up-gate gdnb --dn-gate gupb
+same pulses_swapped "cycle up_width_s dn_width_s overlap_s up_pulses dn_pulses
+0 9.400000e-10 9.700000e-10 9.100000e-10 1 1
 1 9.600000e-10 9.500000e-10 9.200000e-10 1 1"
-pulses 1e-9 3 4 2e-9 $cases/pump_pulses_cut.txt > "$scratch/pulses_cut" 2> "$scratch/pulses_cut.err"
-rejects pulses_cut $?
-pulses 1e-9 3 4 2e-9 $cases/pump_pulses_cut_row.txt > "$scratch/pulses_cut_row" 2> "$scratch/pulses_cut_row.err"
-rejects pulses_cut_row $?
+rejects pulses_cut pump-pulses $cases/pump_pulses_cut.txt --period 1e-9 --end 2e-9 "${pulse_gates[@]}"
+rejects pulses_cut_row pump-pulses $cases/pump_pulses_cut_row.txt --period 1e-9 --end 2e-9 "${pulse_gates[@]}"
+rejects_broken $cases/pump_pulses_good.txt pulses pump-pulses --period 1e-9 --end 2e-9 "${pulse_gates[@]}"
+rejects pulses_no_gate pump-pulses $cases/pump_pulses_good.txt --period 1e-9 --end 2e-9 --threshold 0.35 \
+    --up-gate gup --dn-gate gdnb
 
-# switch figures from a high and a low table, errors 0 and 10 ps from cycles 1 and 0
-printf '0 1e-11 1e-11 0 1 1\n1 2.9e-11 3.1e-11 0 1 1\n2 4e-11 3e-11 0 1 1\n' > "$scratch/switch_high.txt"
-printf '0 3.2e-11 2.8e-11 0 1 1\n1 4.1e-11 3e-11 2e-12 1 1\n' > "$scratch/switch_low.txt"
-awk -v errors="0 10" -v first_high=1 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_high.txt" \
-    "$scratch/switch_low.txt" > "$scratch/switch_good" || fail "switch_good: exit $?"
-same switch_good "overlap_ps = 2.00
+# switch figures of both modes. Widths: the low file's cycle 1 overlaps by 2 ps and its dn of 28 ps
+# is the narrowest pulse of the sweep; the high file's cycle 0 lies before its sweep.
+gates=(--period 1e-9 --threshold 0.35 --up-gate gupb --dn-gate gdnb)
+switch() {
+    local name=$1 high=$2 low=$3 errors=$4 first_high=$5 first_low=$6
+    shift 6
+    run "$name" pump-switch "$cases/pump_switch_$high.txt" --low "$cases/pump_switch_$low.txt" "${gates[@]}" \
+        --errors "$errors" --first-high "$first_high" --first-low "$first_low" "$@"
+}
+switch switch_widths widths_high widths_low 0,10 1 0 || fail "switch_widths: exit $?"
+same switch_widths "overlap_ps = 2.00
 switch_width_high_ps = 30.00
 switch_width_low_ps = 30.00
 switch_min_width_ps = 28.00
 deadzone_high_ps = 0.0
 deadzone_low_ps = 0.0"
-awk -v errors="0 10" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_low.txt" \
-    "$scratch/switch_high.txt" > "$scratch/switch_swapped" || fail "switch_swapped: exit $?"
-same switch_swapped "overlap_ps = 2.00
+switch switch_widths_swapped widths_low widths_high 0,10 0 0 || fail "switch_widths_swapped: exit $?"
+same switch_widths_swapped "overlap_ps = 2.00
 switch_width_high_ps = 30.00
 switch_width_low_ps = 10.00
 switch_min_width_ps = 10.00
 deadzone_high_ps = 0.0
 deadzone_low_ps = 0.0"
 
-# masking: no pulse at zero error, one switch at 10 ps
-printf '0 0 0 0 0 0\n1 1e-11 0 0 1 0\n2 0 1.2e-11 0 0 1\n' > "$scratch/switch_mask.txt"
-awk -v errors="0 10 -10" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_mask.txt" \
-    "$scratch/switch_high.txt" > "$scratch/switch_mask" || fail "switch_mask: exit $?"
-same switch_mask "overlap_ps = 0.00
-switch_width_high_ps = 0.00
-switch_width_low_ps = 10.00
-switch_min_width_ps = 10.00
-deadzone_high_ps = 0.0
-deadzone_low_ps = 0.0"
-
-# swallowed pulses: none at 4 ps either way, then the leading switch at 10 ps; 20 ps swallowed again past it
-printf '0 0 0 0 0 0\n1 0 0 0 0 0\n2 1e-11 0 0 1 0\n3 0 0 0 0 0\n4 0 1e-11 0 0 1\n5 0 0 0 0 0\n' > "$scratch/switch_zone.txt"
-awk -v errors="0 4 10 -4 -10 20" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_zone.txt" \
-    "$scratch/switch_zone.txt" > "$scratch/switch_zone" || fail "switch_zone: exit $?"
-same switch_zone "overlap_ps = 0.00
+# Dead zones, walking out from zero while the leading switch gets no pulse: file a swallows up to
+# 4 ps and dn to 10 ps, b up to 4 ps and no dn, c up to 10 ps and no dn, and zone swallows 4 ps
+# either way and 20 ps again past a pulse at 10 ps.
+switch zone_ab a b 0,4,6,-4,-10,-20 0 0 || fail "zone_ab: exit $?"
+same zone_ab "overlap_ps = 0.00
 switch_width_high_ps = 0.00
 switch_width_low_ps = 0.00
-switch_min_width_ps = 10.00
-deadzone_high_ps = 4.0
+switch_min_width_ps = 8.00
+deadzone_high_ps = 10.0
 deadzone_low_ps = 4.0"
+switch zone_ba b a 0,4,6,-4,-10,-20 0 0 || fail "zone_ba: exit $?"
+has zone_ba "deadzone_high_ps = 4.0" "deadzone_low_ps = 10.0"
+switch zone_c c c 0,4,10,20,-4,-6 0 0 || fail "zone_c: exit $?"
+has zone_c "deadzone_high_ps = 10.0" "deadzone_low_ps = 10.0"
+switch zone_zone zone zone 0,4,10,-4,-10,20 0 0 || fail "zone_zone: exit $?"
+has zone_zone "deadzone_high_ps = 4.0" "deadzone_low_ps = 4.0" "switch_min_width_ps = 10.00"
 
-# unequal sides: dn swallowed to 10 ps and up to 4 ps (a), up to 10 ps and dn to none (c), up to 4 ps and dn to none (b)
-printf '0 0 0 0 0 0\n1 0 0 0 0 0\n2 1.2e-11 0 0 1 0\n3 0 0 0 0 0\n4 0 0 0 0 0\n5 0 2e-11 0 0 1\n' > "$scratch/switch_a.txt"
-printf '0 0 0 0 0 0\n1 0 0 0 0 0\n2 1.2e-11 0 0 1 0\n3 0 8e-12 0 0 1\n4 0 1e-11 0 0 1\n5 0 2e-11 0 0 1\n' > "$scratch/switch_b.txt"
-printf '0 0 0 0 0 0\n1 0 0 0 0 0\n2 0 0 0 0 0\n3 2e-11 0 0 1 0\n4 0 8e-12 0 0 1\n5 0 1e-11 0 0 1\n' > "$scratch/switch_c.txt"
-zone_of() {
-    awk -v errors="$1" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/$2.txt" "$scratch/$3.txt" \
-        2> "$scratch/$4.err" | grep -E '^deadzone' > "$scratch/$4" || fail "$4: no dead zone"
+rejects switch_no_dn pump-switch $cases/pump_switch_no_dn.txt --low $cases/pump_switch_widths_high.txt "${gates[@]}" \
+    --errors 0,10,-10 --first-high 0 --first-low 0
+rejects switch_two pump-switch $cases/pump_switch_widths_high.txt --low $cases/pump_switch_two.txt "${gates[@]}" \
+    --errors 0,10 --first-high 1 --first-low 0
+rejects switch_short pump-switch $cases/pump_switch_widths_high.txt --low $cases/pump_switch_widths_low.txt \
+    "${gates[@]}" --errors 0,10 --first-high 1 --first-low 1
+rejects switch_no_zero pump-switch $cases/pump_switch_widths_high.txt --low $cases/pump_switch_widths_low.txt \
+    "${gates[@]}" --errors 10,-10 --first-high 0 --first-low 0
+rejects switch_twice pump-switch $cases/pump_switch_widths_high.txt --low $cases/pump_switch_widths_low.txt \
+    "${gates[@]}" --errors 0,0 --first-high 0 --first-low 0
+rejects switch_no_low pump-switch $cases/pump_switch_widths_high.txt "${gates[@]}" --errors 0,10 \
+    --first-high 1 --first-low 0
+rejects_broken $cases/pump_switch_widths_low.txt switch_low pump-switch --low "$cases/pump_switch_widths_high.txt" \
+    "${gates[@]}" --errors 0,10 --first-high 0 --first-low 0
+
+# Charge against error, one triangle of current a cycle after one lead cycle, Icp 20 uA at 0.20 V and
+# 21 uA at 0.50 V from the table. The high (masking) file passes nothing up to 6 ps either way and
+# then 0.90, 0.97, 0.99 of Icp times the error at 10, 20, 40 ps and 1.06, 1.02, 1.01 at -10, -20,
+# -40 ps. The low (delayed) file has -0.01 fC at zero error and ratios 0.80, 0.95, 0.97, 0.98, 0.99,
+# 1.00 at 2 to 40 ps and 1.00, 1.01, 1.07, 1.02, 1.01, 0.99 at -2 to -40 ps, 0.90 at -192 ps, so the
+# 20% at 2 ps lies below the judged errors. The slopes are the least-squares fits of these points,
+# worked by hand. The supply current rises by 0.01 mA over each 1.5 cycles from -0.30 mA (high) and
+# -0.32 mA (low), so that only the zero-error cycle gives 0.203 and 0.217 mW.
+charge_errors=0,2,4,6,10,20,40,-2,-4,-6,-10,-20,-40,-192,192
+charge() {
+    local name=$1 high=$2 low=$3 errors=$4 deadzone=$5
+    shift 5
+    run "$name" pump-charge "$high" --low "$low" --period 833.333e-12 --errors "$errors" --first-high 1 \
+        --first-low 1 --vdd 0.7 --current 'i(vvc)' --supply 'i(vddp)' --mode xcp.xsteer.mode \
+        --pump-table $cases/pump_charge_table.txt --vc-high 0.20 --vc-low 0.50 --deadzone-high "$deadzone" \
+        --table "$scratch/$name.table" --corner test "$@"
 }
-zone_of "0 4 6 -4 -10 -20" switch_a switch_b zone_ab
-same zone_ab "deadzone_high_ps = 10.0
-deadzone_low_ps = 4.0"
-zone_of "0 4 6 -4 -10 -20" switch_b switch_a zone_ba
-same zone_ba "deadzone_high_ps = 4.0
-deadzone_low_ps = 10.0"
-zone_of "0 4 10 20 -4 -6" switch_c switch_c zone_c
-same zone_c "deadzone_high_ps = 10.0
-deadzone_low_ps = 10.0"
-printf '0 0 0 0 0 0\n1 1e-11 0 0 1 0\n2 1e-11 0 0 1 0\n' > "$scratch/switch_no_dn.txt"
-awk -v errors="0 10 -10" -v first_high=0 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_no_dn.txt" \
-    "$scratch/switch_high.txt" > "$scratch/switch_no_dn" 2> "$scratch/switch_no_dn.err"
-rejects switch_no_dn $?
-printf '0 3.2e-11 2.8e-11 0 1 1\n1 4.1e-11 3e-11 0 2 1\n' > "$scratch/switch_two.txt"
-awk -v errors="0 10" -v first_high=1 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_high.txt" \
-    "$scratch/switch_two.txt" > "$scratch/switch_two" 2> "$scratch/switch_two.err"
-rejects switch_two $?
-awk -v errors="0 10" -v first_high=1 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_high.txt" \
-    > "$scratch/switch_one" 2> "$scratch/switch_one.err"
-rejects switch_one $?
-printf '0 3.2e-11 2.8e-11 0 1 1\n' > "$scratch/switch_short.txt"
-awk -v errors="0 10" -v first_high=1 -v first_low=0 -f bench/pump_switch.awk "$scratch/switch_high.txt" \
-    "$scratch/switch_short.txt" > "$scratch/switch_short" 2> "$scratch/switch_short.err"
-rejects switch_short $?
+charge charge_good $cases/pump_charge_high.txt $cases/pump_charge_low.txt $charge_errors 6 ||
+    fail "charge_good: exit $? ($(cat "$scratch/charge_good.err"))"
+same charge_good "halfcharge_high_ps = 6.0
+power_high_mw = 0.2030
+halfcharge_low_ps = 0.0
+power_low_mw = 0.2170
+icp_high_ua = 20.000
+charge_ratio_high_up = 1.0186
+charge_ratio_high_dn = 0.9943
+charge_ratio_worst_high_pct = 10.00
+charge_ratio_worst_high_error_ps = 10
+icp_low_ua = 21.000
+charge_ratio_low_up = 1.0043
+charge_ratio_low_dn = 0.9894
+charge_ratio_worst_low_pct = 7.00
+charge_ratio_worst_low_error_ps = -6
+charge_ratio_worst_pct = 10.00
+overlap_cost_pct = 10.00
+overlap_cost_40_pct = 1.00"
+diff - "$scratch/charge_good.table" > /dev/null <<'TABLE' || fail "charge_good: table '$(cat "$scratch/charge_good.table")'"
+# generated by the pump bench at the test corner: net charge into vc over each error's reference cycle, error > 0 with up leading, vc held at 0.20 V (high) and 0.50 V (low), 1200 MHz reference
+mode error_ps charge_fc
+high -192 -3.76320
+high -40 -0.80800
+high -20 -0.40800
+high -10 -0.21200
+high -6 0.00000
+high -4 0.00000
+high -2 0.00000
+high 0 0.00000
+high 2 0.00000
+high 4 0.00000
+high 6 0.00000
+high 10 0.18000
+high 20 0.38800
+high 40 0.79200
+high 192 3.80160
+low -192 -3.63880
+low -40 -0.84160
+low -20 -0.43420
+low -10 -0.22420
+low -6 -0.14482
+low -4 -0.09484
+low -2 -0.05200
+low 0 -0.01000
+low 2 0.02360
+low 4 0.06980
+low 6 0.11222
+low 10 0.19580
+low 20 0.40580
+low 40 0.83000
+low 192 3.90104
+TABLE
 
-# cycle means, the last cycle ending on the waveform's end
-awk -v T=1e-9 -v stop=3e-9 -f bench/pump_cycles.awk $cases/pump_cycles_good.txt > "$scratch/cycles_good" || fail "cycles_good: exit $?"
-same cycles_good "0 1.000000e+00 1.000000e+00
-1 2.000000e+00 3.000000e+00
-2 2.500000e+00 3.000000e+00"
-awk -v T=2e-9 -v stop=3e-9 -f bench/pump_cycles.awk $cases/pump_cycles_good.txt > "$scratch/cycles_twice" || fail "cycles_twice: exit $?"
-same cycles_twice "0 1.500000e+00 2.000000e+00"
-awk -v T=1e-9 -v stop=3e-9 -f bench/pump_cycles.awk $cases/pump_cycles_cut.txt > "$scratch/cycles_cut" 2> "$scratch/cycles_cut.err"
-rejects cycles_cut $?
+# a 10 ps dead zone leaves 3% at 20 ps as the worst of the high mode, so the low mode's 7% is the worst
+charge charge_zone10 $cases/pump_charge_high.txt $cases/pump_charge_low.txt $charge_errors 10 ||
+    fail "charge_zone10: exit $?"
+has charge_zone10 "charge_ratio_high_up = 1.0100" "charge_ratio_high_dn = 1.0000" \
+    "charge_ratio_worst_high_pct = 3.00" "charge_ratio_worst_high_error_ps = 20" "charge_ratio_worst_pct = 7.00"
 
-# half-charge error: a pump with 6 ps of dead zone falls under half its gain up to 10 ps
-zone_errors="0 -20 -12 -10 -8 -6 -4 -2 2 4 6 8 10 12 20"
-zone() { awk -v errors="$zone_errors" -v first=5 -v T=1e-9 -v vdd=0.7 -v label=high -f bench/pump_deadzone.awk "$1"; }
-zone $cases/pump_deadzone_six.txt > "$scratch/zone_six" || fail "zone_six: exit $?"
-same zone_six "halfcharge_high_ps = 10.0
-power_high_mw = 0.0700"
-awk '{ $2 = 2 * $2; $3 = 2 * $3; print }' $cases/pump_deadzone_six.txt > "$scratch/zone_twice.txt"
-zone "$scratch/zone_twice.txt" > "$scratch/zone_twice" || fail "zone_twice: exit $?"
-same zone_twice "halfcharge_high_ps = 10.0
-power_high_mw = 0.1400"
-awk '{ $2 = -$2; print }' $cases/pump_deadzone_six.txt > "$scratch/zone_sign.txt"
-zone "$scratch/zone_sign.txt" > "$scratch/zone_sign" 2> "$scratch/zone_sign.err"
-rejects zone_sign $?
-head -n 15 $cases/pump_deadzone_six.txt > "$scratch/zone_cut.txt"
-zone "$scratch/zone_cut.txt" > "$scratch/zone_cut" 2> "$scratch/zone_cut.err"
-rejects zone_cut $?
+# mirrored: every current negated and every error's sign turned, so up and dn trade places
+for mode in high low; do
+    awk 'NR == 1 { print; next } { $2 = -$2; print }' $cases/pump_charge_$mode.txt > "$scratch/charge_mirror_$mode.txt"
+done
+charge charge_mirror "$scratch/charge_mirror_high.txt" "$scratch/charge_mirror_low.txt" \
+    0,-2,-4,-6,-10,-20,-40,2,4,6,10,20,40,192,-192 6 || fail "charge_mirror: exit $?"
+has charge_mirror "halfcharge_high_ps = 6.0" "charge_ratio_high_up = 0.9943" "charge_ratio_high_dn = 1.0186" \
+    "charge_ratio_worst_high_pct = 10.00" "charge_ratio_worst_high_error_ps = -10" "charge_ratio_low_up = 0.9894" \
+    "charge_ratio_low_dn = 1.0043" "charge_ratio_worst_low_error_ps = 6" "overlap_cost_pct = 3.00" \
+    "overlap_cost_40_pct = 0.00"
 
-# a masking pump: no pulse below 15 ps, the whole charge above, so the slope must come from the outer errors
-step_errors="0 -192 -42 -20 -12 -10 -2 2 10 12 20 42 192"
-awk -v errors="$step_errors" -v first=5 -v T=1e-9 -v vdd=0.7 -v label=high -f bench/pump_deadzone.awk \
-    $cases/pump_deadzone_step.txt > "$scratch/zone_step" || fail "zone_step: exit $?"
-same zone_step "halfcharge_high_ps = 12.0
-power_high_mw = 0.0700"
-# a shortfall past the first error that delivers (switch overlap at a large DN lead) is not a dead zone
-awk -v errors="0 -192 -100 -42 -20 -10 10 20 42 100 192" -v first=5 -v T=1e-9 -v vdd=0.7 -v label=high \
-    -f bench/pump_deadzone.awk $cases/pump_deadzone_overlap.txt > "$scratch/zone_overlap" || fail "zone_overlap: exit $?"
-same zone_overlap "halfcharge_high_ps = 10.0
-power_high_mw = 0.0700"
-awk -v errors="0 20" -v first=5 -v T=1e-9 -v vdd=0.7 -v label=high -f bench/pump_deadzone.awk \
-    $cases/pump_deadzone_step.txt > "$scratch/zone_single" 2> "$scratch/zone_single.err"
-rejects zone_single $?
+# a shortfall to 0.40 at -20 ps, past the first error that delivers, is no dead zone but is the worst
+charge charge_shortfall $cases/pump_charge_high_shortfall.txt $cases/pump_charge_low.txt $charge_errors 6 ||
+    fail "charge_shortfall: exit $?"
+has charge_shortfall "halfcharge_high_ps = 6.0" "charge_ratio_high_dn = 1.0829" \
+    "charge_ratio_worst_high_pct = 60.00" "charge_ratio_worst_high_error_ps = -20" "charge_ratio_worst_pct = 60.00"
 
-# reference current against cref vref fref, 10 uA at 0.35 V with cref set for a ratio of 1 at 1 GHz
-ref() { awk -v T=1e-9 -v fast=8 -v slow=8 -v cref=2.857142857e-14 -v stop=24e-9 -f bench/pump_ref.awk "$1"; }
-ref $cases/pump_ref_good.txt > "$scratch/ref_good" || fail "ref_good: exit $?"
-same ref_good "iref_1200_ua = 10.000
+charge_pair=($cases/pump_charge_high.txt $cases/pump_charge_low.txt)
+rejects charge_swapped charge $cases/pump_charge_low.txt $cases/pump_charge_high.txt $charge_errors 6
+rejects charge_deadzone_20 charge "${charge_pair[@]}" $charge_errors 20
+rejects charge_deadzone_40 charge "${charge_pair[@]}" $charge_errors 40
+rejects charge_deadzone_negative charge "${charge_pair[@]}" $charge_errors -4
+rejects charge_no_zero charge "${charge_pair[@]}" 1,2,4,6,10,20,40,-2,-4,-6,-10,-20,-40,-192,192 6
+rejects charge_no_40 charge "${charge_pair[@]}" 0,2,4,6,10,20,41,-2,-4,-6,-10,-20,-41,-192,192 6
+rejects charge_twice charge "${charge_pair[@]}" 0,2,4,6,10,20,40,-2,-4,-6,-10,-20,-40,-192,-192 6
+rejects charge_long charge "${charge_pair[@]}" $charge_errors,300 6
+rejects charge_sign charge "$scratch/charge_mirror_high.txt" "$scratch/charge_mirror_low.txt" $charge_errors 6
+rejects charge_outside charge "${charge_pair[@]}" $charge_errors 6 --vc-high 0.05
+head -c -2 $cases/pump_charge_table.txt > "$scratch/charge_table_cut.txt"
+rejects charge_table_cut charge "${charge_pair[@]}" $charge_errors 6 --pump-table "$scratch/charge_table_cut.txt"
+sed 's/22.000/22.0x0/' $cases/pump_charge_table.txt > "$scratch/charge_table_garbled.txt"
+rejects charge_table_garbled charge "${charge_pair[@]}" $charge_errors 6 --pump-table "$scratch/charge_table_garbled.txt"
+head -n 3 $cases/pump_charge_table.txt > "$scratch/charge_table_one_row.txt"
+rejects charge_table_one_row charge "${charge_pair[@]}" $charge_errors 6 --pump-table "$scratch/charge_table_one_row.txt"
+rejects charge_table_missing charge "${charge_pair[@]}" $charge_errors 6 --pump-table "$scratch/absent.txt"
+broken $cases/pump_charge_low.txt charge_low
+for kind in cut_row garbled short absent; do
+    rejects charge_low_$kind charge $cases/pump_charge_high.txt "$scratch/charge_low_$kind.txt" $charge_errors 6
+done
+
+# Currents against vc over five levels, settle 2, two cycles a level, each level's first cycle 1 uA
+# off: up 21, 23.5, 22, 22.3, 22.9 uA and dn 22.6, 22.4, 23, 21.8, 24.3 uA, so Icp is 22.5 uA, the
+# largest up deviation lies below it at the first level and the largest dn deviation above it at the
+# last. vbp_cp rises and vbn_cp falls by 1 mV a cycle from 0.30 and 0.25 V.
+levels() {
+    local name=$1 file=$2
+    shift 2
+    run "$name" pump-levels "$file" --period 1e-9 --levels 0.1,0.2,0.3,0.4,0.5 --settle 2 --per-level 2 --iref 10 \
+        --current 'i(vvc)' --source-bias xcp.vbp_cp --sink-bias xcp.vbn_cp --table "$scratch/$name.table" \
+        --corner test "$@"
+}
+levels levels_good $cases/pump_levels_good.txt || fail "levels_good: exit $?"
+same levels_good "iup_0p100_ua = 21.000
+idn_0p100_ua = 22.600
+iup_0p200_ua = 23.500
+idn_0p200_ua = 22.400
+iup_0p300_ua = 22.000
+idn_0p300_ua = 23.000
+iup_0p400_ua = 22.300
+idn_0p400_ua = 21.800
+iup_0p500_ua = 22.900
+idn_0p500_ua = 24.300
+icp_ua = 22.500
+icp_over_iref = 2.250
+iup_min_ua = 21.000
+iup_max_ua = 23.500
+idn_min_ua = 21.800
+idn_max_ua = 24.300
+mismatch_pct = 7.111
+iup_dev_pct = 6.667
+idn_dev_pct = 8.000
+vbp_cp_top_v = 0.3110
+vbn_cp_bottom_v = 0.2280"
+same levels_good.table "# generated by the pump bench at the test corner: up and down currents held against vc, 1000 MHz reference
+vc iup_ua idn_ua
+0.1000 21.000 22.600
+0.2000 23.500 22.400
+0.3000 22.000 23.000
+0.4000 22.300 21.800
+0.5000 22.900 24.300"
+awk 'NR == 1 { print; next } { $2 = 2 * $2; print }' $cases/pump_levels_good.txt > "$scratch/levels_twice.txt"
+levels levels_twice "$scratch/levels_twice.txt" || fail "levels_twice: exit $?"
+has levels_twice "icp_ua = 45.000" "mismatch_pct = 7.111" "iup_0p100_ua = 42.000"
+awk 'NR == 1 { print; next } { $2 = -$2; print }' $cases/pump_levels_good.txt > "$scratch/levels_sign.txt"
+rejects levels_sign levels "$scratch/levels_sign.txt"
+rejects levels_even levels $cases/pump_levels_good.txt --levels 0.1,0.2,0.3,0.4
+rejects levels_no_table levels $cases/pump_levels_good.txt --table "$scratch/absent/levels.table"
+rejects_broken $cases/pump_levels_good.txt levels levels
+
+# Reference current over the last eight cycles at 1200 MHz (cycles 2 to 10, 12 uA at 0.35 V) and
+# at 600 MHz (cycles 14 to 30, 6 uA at 0.35 V); other currents and voltages lie outside the windows,
+# and cref gives a ratio of 1 to both.
+reference() {
+    local name=$1 file=$2
+    shift 2
+    run "$name" pump-reference "$file" --period 833.333e-12 --fast 10 --slow 10 --cref 2.857142857e-14 \
+        --current 'i(vcopy)' --voltage vref "$@"
+}
+reference ref_good $cases/pump_ref_good.txt || fail "ref_good: exit $?"
+same ref_good "iref_1200_ua = 12.000
 ref_ratio_1200 = 1.0000
-iref_600_ua = 10.000
-ref_ratio_600 = 2.0000"
+iref_600_ua = 6.000
+ref_ratio_600 = 1.0000"
 awk 'NR == 1 { print; next } { $2 = 2 * $2; print }' $cases/pump_ref_good.txt > "$scratch/ref_twice.txt"
-ref "$scratch/ref_twice.txt" > "$scratch/ref_twice" || fail "ref_twice: exit $?"
-same ref_twice "iref_1200_ua = 20.000
+reference ref_twice "$scratch/ref_twice.txt" || fail "ref_twice: exit $?"
+same ref_twice "iref_1200_ua = 24.000
 ref_ratio_1200 = 2.0000
-iref_600_ua = 20.000
-ref_ratio_600 = 4.0000"
+iref_600_ua = 12.000
+ref_ratio_600 = 2.0000"
 awk 'NR == 1 { print; next } { $2 = -$2; print }' $cases/pump_ref_good.txt > "$scratch/ref_sign.txt"
-ref "$scratch/ref_sign.txt" > "$scratch/ref_sign" 2> "$scratch/ref_sign.err"
-rejects ref_sign $?
-ref $cases/pump_ref_cut.txt > "$scratch/ref_cut" 2> "$scratch/ref_cut.err"
-rejects ref_cut $?
+rejects ref_sign reference "$scratch/ref_sign.txt"
+rejects ref_long reference $cases/pump_ref_good.txt --slow 11
+rejects ref_few reference $cases/pump_ref_good.txt --fast 7
+rejects_broken $cases/pump_ref_good.txt ref reference
 
-# currents against vc: up 21 to 25 uA and dn 20 to 24 uA over five levels
-levels() { awk -v levels="0.1 0.2 0.3 0.4 0.5" -v settle=2 -v p=2 -v iref=10 -v table="$scratch/$2.table" -v corner=test \
-    -f bench/pump_levels.awk "$1"; }
-levels $cases/pump_levels_good.txt levels_good > "$scratch/levels_good" || fail "levels_good: exit $?"
-grep -q '^icp_ua = 22.500$' "$scratch/levels_good" || fail "levels_good: icp_ua"
-grep -q '^mismatch_pct = 4.444$' "$scratch/levels_good" || fail "levels_good: mismatch_pct"
-grep -q '^iup_0p100_ua = 21.000$' "$scratch/levels_good" || fail "levels_good: iup at 0.1 V"
-grep -q '^idn_0p500_ua = 24.000$' "$scratch/levels_good" || fail "levels_good: idn at 0.5 V"
-[ "$(sed -n 3p "$scratch/levels_good.table")" = "0.1000 21.000 20.000" ] || fail "levels_good: table row"
-awk '{ $2 = 2 * $2; print }' $cases/pump_levels_good.txt > "$scratch/levels_twice.txt"
-levels "$scratch/levels_twice.txt" levels_twice > "$scratch/levels_twice" || fail "levels_twice: exit $?"
-grep -q '^icp_ua = 45.000$' "$scratch/levels_twice" || fail "levels_twice: icp_ua"
-grep -q '^mismatch_pct = 4.444$' "$scratch/levels_twice" || fail "levels_twice: mismatch_pct"
-awk '{ $2 = -$2; print }' $cases/pump_levels_good.txt > "$scratch/levels_swapped.txt"
-levels "$scratch/levels_swapped.txt" levels_swapped > "$scratch/levels_swapped" 2> "$scratch/levels_swapped.err"
-rejects levels_swapped $?
-head -n 20 $cases/pump_levels_good.txt > "$scratch/levels_cut.txt"
-levels "$scratch/levels_cut.txt" levels_cut > "$scratch/levels_cut" 2> "$scratch/levels_cut.err"
-rejects levels_cut $?
+# Reference settling: held current 10, 18, 20.5, 19.5, 20.3, 20.1 uA in cycles 1 to 6 and 20 uA from
+# then on, so the last excursion past 2% is 19.5 uA in cycle 4, below the final current. The mirror
+# image about 20 uA puts it above.
+settle() {
+    local name=$1 file=$2
+    shift 2
+    run "$name" pump-settle "$file" --period 833.333e-12 --current 'i(vvc)' "$@"
+}
+settle settle_good $cases/pump_settle_good.txt --from 1 --to 12 || fail "settle_good: exit $?"
+same settle_good "ref_settle_cycles = 4"
+settle settle_late $cases/pump_settle_good.txt --from 2 --to 12 || fail "settle_late: exit $?"
+same settle_late "ref_settle_cycles = 3"
+awk 'NR == 1 { print; next } { $2 = 40e-6 - $2; print }' $cases/pump_settle_good.txt > "$scratch/settle_mirror.txt"
+settle settle_mirror "$scratch/settle_mirror.txt" --from 1 --to 12 || fail "settle_mirror: exit $?"
+same settle_mirror "ref_settle_cycles = 4"
+awk 'NR == 1 { print; next } { $2 = -$2; print }' $cases/pump_settle_good.txt > "$scratch/settle_sign.txt"
+rejects settle_sign settle "$scratch/settle_sign.txt" --from 1 --to 12
+rejects settle_long settle $cases/pump_settle_good.txt --from 1 --to 13
+rejects_broken $cases/pump_settle_good.txt settle settle --from 1 --to 12
+
+# Preset: vc against vsearch at 0.42 V, 30 mV over in cycle 2, 8 mV under in cycle 3 and 4 mV over
+# in cycle 4, then steps of 1.3 mV up in cycles 12 to 14 and 1.4 mV down in cycle 15.
+preset() {
+    local name=$1 file=$2
+    shift 2
+    run "$name" pump-preset "$file" --period 833.333e-12 --vc vc --target xcp.vsearch --up-cycle 12 \
+        --dn-cycle 15 "$@"
+}
+preset preset_good $cases/pump_preset_good.txt --hold-to 8 || fail "preset_good: exit $?"
+same preset_good "preset_cycles = 3
+vc_up_step_mv = 1.300
+vc_dn_step_mv = -1.400"
+preset preset_early $cases/pump_preset_good.txt --hold-to 2 || fail "preset_early: exit $?"
+same preset_early "preset_cycles = 2
+vc_up_step_mv = 1.300
+vc_dn_step_mv = -1.400"
+awk 'NR == 1 { print; next } { $2 = 2 * $3 - $2; print }' $cases/pump_preset_good.txt > "$scratch/preset_mirror.txt"
+preset preset_mirror "$scratch/preset_mirror.txt" --hold-to 8 || fail "preset_mirror: exit $?"
+same preset_mirror "preset_cycles = 3
+vc_up_step_mv = -1.300
+vc_dn_step_mv = 1.400"
+awk 'NR == 1 || $1 < 0.5e-9 || $1 > 3.5e-9 { print; next } { $2 = $3; print }' $cases/pump_preset_good.txt \
+    > "$scratch/preset_at_once.txt"
+preset preset_at_once "$scratch/preset_at_once.txt" --hold-to 8 || fail "preset_at_once: exit $?"
+has preset_at_once "preset_cycles = 0"
+rejects preset_long preset $cases/pump_preset_good.txt --hold-to 16
+rejects_broken $cases/pump_preset_good.txt preset preset --hold-to 8
 
 if [ "$failed" -ne 0 ]; then
     echo "pump measurement tests: $failed failed"

@@ -5,6 +5,7 @@
 #include "loop.h"
 #include "spacing.h"
 #include "waveform.h"
+#include "worse.h"
 
 #include <sys/wait.h>
 
@@ -607,8 +608,15 @@ void test_loop_from_file()
 
     check_tool_passes(file.arguments, "settle_cycles = 8");
     check_tool_passes(file.arguments, "final_phase_ps = 1.5125");
+    check_tool_passes(file.arguments, "first_error_ps = -40.0000");
     check_tool_passes(file.arguments + " --window 8 --band 0.5e-12", "ripple_pp_ps = 0.5000");
     check_tool_fails(file.arguments + " --ref ph1");
+
+    // ph8 after ph0 at the first comparison, as when ph8 pairs with its own launch edge
+    auto late = settling_errors(2.2, 1.0);
+    late.front() = 0.45 * period / ps;
+    const auto late_file = write_loop(loop_case(late), "loop_late.txt");
+    check_tool_passes(late_file.arguments, "first_error_ps = 375.0000");
 
     char arguments[300];
     std::snprintf(arguments, sizeof arguments,
@@ -630,7 +638,8 @@ void test_loop_repeated_time()
 
     check_tool_prints(file.arguments,
                       "start_error_ps = 40.0000\nstatic_phase_ps = 1.5125\nripple_pp_ps = 1.2000\n"
-                      "settle_cycles = 8\nfinal_phase_ps = 1.5125\ncycles = 29\nsettled = 1\n");
+                      "settle_cycles = 8\nfinal_phase_ps = 1.5125\ncycles = 29\nsettled = 1\n"
+                      "first_error_ps = -40.0000\n");
 }
 
 void test_loop_tool_rejects_edge_trains()
@@ -1126,6 +1135,496 @@ void test_tool_rejects_flights()
     check_tool_fails(flights("flights_one_short.txt", " --falling"));
 }
 
+// dline sweep: staircase, rows and lock points
+
+void test_staircase_levels()
+{
+    const auto tt = make_staircase({0.42, 0.12, 0.58}, 0.01);
+    check_equal(tt.levels.size(), 49, "levels from 0.585 to 0.115 V");
+    check_equal(tt.search, 17, "index of vsearch");
+    check_near(tt.levels.at(0), 0.585, 1e-12, "top half a step over the grid");
+    check_near(tt.levels.at(1), 0.58, 1e-12, "grid at vhigh");
+    check_near(tt.levels.at(17), 0.42, 1e-15, "vsearch itself");
+    check_near(tt.levels.at(47), 0.12, 1e-12, "grid at vlow");
+    check_near(tt.levels.at(48), 0.115, 1e-12, "bottom half a step under the grid");
+
+    // window edges off the grid: the end levels sit 1 mV outside the window
+    const auto ss = make_staircase({0.3995, 0.12, 0.545}, 0.01);
+    check_equal(ss.levels.size(), 45, "levels from 0.546 to 0.114 V");
+    check_equal(ss.search, 15, "index of vsearch off the window's grid");
+    check_near(ss.levels.at(0), 0.546, 1e-12, "top 1 mV over vhigh");
+    check_near(ss.levels.at(1), 0.5395, 1e-12, "last grid level under vhigh");
+    check_near(ss.levels.at(43), 0.1195, 1e-12, "last grid level over vlow");
+    check_near(ss.levels.at(44), 0.1145, 1e-12, "bottom half a step under the grid");
+
+    for (const auto* staircase : {&tt, &ss})
+        for (size_t i = 1; i < staircase->levels.size(); ++i) {
+            const double gap = staircase->levels[i - 1] - staircase->levels[i];
+            check(gap >= 0.005 - 1e-12 && gap <= 0.01 + 1e-12,
+                  "step " + std::to_string(i) + " of " + std::to_string(gap) + " V");
+        }
+
+    const auto flights = flight_levels(tt);
+    check_equal(flights.size(), 51, "flights: a filling flight and vsearch twice");
+    check_near(flights.at(0), 0.585, 1e-12, "filling flight at the top");
+    check_near(flights.at(1), 0.585, 1e-12, "first counted flight at the top");
+    check_near(flights.at(18), 0.42, 1e-15, "first flight at vsearch");
+    check_near(flights.at(19), 0.42, 1e-15, "second flight at vsearch");
+    check_near(flights.at(20), 0.41, 1e-12, "next level");
+    check_near(flights.back(), 0.115, 1e-12, "last flight");
+
+    check_throws([] { make_staircase({0.42, 0.12, 0.58}, 0); }, "zero step");
+    check_throws([] { make_staircase({0.42, 0.12, 0.58}, -0.01); }, "negative step");
+    check_throws([] { make_staircase({0.60, 0.12, 0.58}, 0.01); }, "vsearch over the window");
+    check_throws([] { make_staircase({0.10, 0.12, 0.58}, 0.01); }, "vsearch under the window");
+    check_throws([] { make_staircase({0.42, 0.58, 0.12}, 0.01); }, "window upside down");
+    check_throws([] { make_staircase({0.42, 0.12, 0.58}, 1e-6); }, "too many levels");
+}
+
+void test_tool_staircase()
+{
+    const std::string window = "staircase --vsearch 0.42 --vlow 0.12 --vhigh 0.58";
+    check_tool_passes(window, ".param flights=51");
+    std::string output;
+    std::string errors;
+    run_tool(window + " --step 0.02", output, errors);
+    check(output.find(".param flights=28\n") == 0, "26 levels at 0.02 V: " + output);
+    check(output.find(", 10,0.420000, 11,0.420000") != std::string::npos,
+          "vsearch twice at 0.02 V: " + output);
+
+    check_tool_fails("staircase --vsearch 0.7 --vlow 0.12 --vhigh 0.58");
+    check_tool_fails("staircase --vsearch 0.42 --vlow 0.12");
+    check_tool_fails("staircase --vsearch 0.42 --vlow 0.12 --vhigh 0.58 --step x");
+    check_tool_fails("staircase table.txt --vsearch 0.42 --vlow 0.12 --vhigh 0.58");
+}
+
+// A sweep from 0.35 V down to 0.249 V with vsearch at 0.30 V. Flights follow 500 ps at 0.30 V
+// with a log-slope of 5 /V, the filling flight is 20 ps short and the second flight at vsearch
+// 0.2 ps long, within the 0.1% allowed between flights at one level. Each launch comes 300 ps after the last arrival, and vc steps 10 ps after it.
+const DlineSettings sweep_window = {0.30, 0.25, 0.34};
+const double sweep_step = 0.02;
+const SweepLimits sweep_limits = {250e-12, 1e-4, 1e-3};
+
+double sweep_law_ps(double vc)
+{
+    return 500 * std::exp(-5 * (vc - 0.30));
+}
+
+struct SweepCase {
+    std::vector<double> levels;
+    std::vector<double> launch;
+    std::vector<double> arrival;
+    Trace control;
+    double end = 0;
+};
+
+SweepCase sweep_case(double gap = 300 * ps, double repeat_ps = 0.2, double control_offset = 0)
+{
+    SweepCase sweep;
+    sweep.levels = flight_levels(make_staircase(sweep_window, sweep_step));
+    sweep.control.name = "vc";
+    sweep.control.time = {0};
+    sweep.control.value = {sweep.levels.front()};
+
+    double t = 200 * ps;
+    for (size_t k = 0; k < sweep.levels.size(); ++k) {
+        double delay_ps = sweep_law_ps(sweep.levels[k]);
+        if (k == 0)
+            delay_ps -= 20;
+        if (k > 0 && sweep.levels[k] == sweep.levels[k - 1] && k > 1)
+            delay_ps += repeat_ps;
+        sweep.launch.push_back(t);
+        sweep.arrival.push_back(t + delay_ps * ps);
+        t = sweep.arrival.back() + gap;
+        if (k + 1 < sweep.levels.size()) {
+            const double step_at = sweep.arrival.back() + 10 * ps;
+            sweep.control.time.insert(sweep.control.time.end(), {step_at, step_at + 20 * ps});
+            sweep.control.value.insert(sweep.control.value.end(),
+                                       {sweep.levels[k], sweep.levels[k + 1] + control_offset});
+        }
+    }
+    sweep.end = sweep.arrival.back() + 100 * ps;
+    sweep.control.time.push_back(sweep.end);
+    sweep.control.value.push_back(sweep.control.value.back());
+    return sweep;
+}
+
+std::vector<DelayPoint> sweep_case_rows(const SweepCase& sweep, int band = 1,
+                                        const SweepLimits& limits = sweep_limits)
+{
+    return sweep_rows(sweep.control.time, sweep.control.value, sweep.launch, sweep.arrival,
+                      sweep.levels, band, limits);
+}
+
+std::string write_sweep_case(const SweepCase& sweep, const std::string& name)
+{
+    std::vector<double> launch_fall;
+    std::vector<double> arrival_fall;
+    for (double t : sweep.launch)
+        launch_fall.push_back(t + 150 * ps);
+    for (double t : sweep.arrival)
+        arrival_fall.push_back(t + 150 * ps);
+    const auto path = scratch_file(name);
+    write_table(path, {clock_trace("ph0", sweep.launch, launch_fall),
+                       clock_trace("ph8", sweep.arrival, arrival_fall), sweep.control},
+                sweep.end);
+    return path;
+}
+
+void test_sweep_rows()
+{
+    const auto sweep = sweep_case();
+    check_equal(sweep.levels.size(), 9, "flights in the sweep case");
+    const auto rows = sweep_case_rows(sweep);
+
+    const double levels[] = {0.249, 0.26, 0.28, 0.30, 0.32, 0.34, 0.35};
+    check_equal(rows.size(), 7, "one row a level");
+    for (size_t i = 0; i < rows.size() && i < 7; ++i) {
+        const auto label = "row at " + std::to_string(levels[i]) + " V";
+        check_equal(rows[i].band, 1, label + " band");
+        check_near(rows[i].vc, levels[i], 1e-9, label + " vc");
+        const double expected = sweep_law_ps(levels[i]) + (levels[i] == 0.30 ? 0.1 : 0);
+        check_near(rows[i].delay_ps, expected, 1e-3, label + " delay");
+    }
+
+    // the filling flight is dropped, not averaged into the top row
+    check_near(rows.back().delay_ps, sweep_law_ps(0.35), 1e-3, "top row without the filling flight");
+}
+
+void test_sweep_refusals()
+{
+    const auto good = sweep_case();
+
+    auto lost = good;
+    lost.arrival.pop_back();
+    check_throws([&] { sweep_case_rows(lost); }, "last flight without its arrival");
+
+    auto extra = good;
+    extra.launch.push_back(extra.end + 300 * ps);
+    extra.arrival.push_back(extra.end + 800 * ps);
+    check_throws([&] { sweep_case_rows(extra); }, "a flight more than the levels");
+
+    auto short_sweep = good;
+    short_sweep.levels.pop_back();
+    check_throws([&] { sweep_case_rows(short_sweep); }, "a level fewer than the flights");
+
+    auto early = good;
+    early.launch[4] = early.arrival[3] - 10 * ps;
+    check_throws([&] { sweep_case_rows(early); }, "two flights in the line");
+
+    auto swapped = good;
+    std::swap(swapped.launch, swapped.arrival);
+    check_throws([&] { sweep_case_rows(swapped); }, "launch and arrival swapped");
+
+    check_throws([&] { sweep_case_rows(sweep_case(200 * ps)); }, "200 ps from arrival to launch");
+    check_throws([&] { sweep_case_rows(sweep_case(300 * ps, 0.7)); }, "flights at vsearch 0.7 ps apart");
+    check_throws([&] { sweep_case_rows(sweep_case(300 * ps, -0.7)); }, "second flight 0.7 ps short");
+    check_throws([&] { sweep_case_rows(sweep_case(300 * ps, 0.2, 2e-4)); }, "vc 0.2 mV off its level");
+
+    auto drifting = good;
+    drifting.control.value[5] += 3e-4;
+    check_throws([&] { sweep_case_rows(drifting); }, "vc moving inside a flight");
+
+    SweepLimits loose = sweep_limits;
+    loose.settle = 150e-12;
+    loose.spread = 2e-3;
+    loose.flat = 3e-4;
+    check_equal(sweep_case_rows(sweep_case(200 * ps, 0.7, 2e-4), 1, loose).size(), 7,
+                "the same sweeps within looser limits");
+}
+
+void test_tool_sweep()
+{
+    const auto path = write_sweep_case(sweep_case(), "sweep.txt");
+    const std::string window = " --vsearch 0.30 --vlow 0.25 --vhigh 0.34 --step 0.02"
+                               " --settle 250e-12 --flat 1e-4 --spread 1e-3";
+    const auto sweep = [&](const std::string& file, const std::string& more) {
+        return "sweep '" + file + "' --launch ph0 --arrival ph8 --control vc --threshold 0.35" +
+               window + more;
+    };
+
+    char expected[512] = "";
+    size_t used = 0;
+    for (double vc : {0.249, 0.26, 0.28, 0.30, 0.32, 0.34, 0.35})
+        used += std::snprintf(expected + used, sizeof expected - used, "2 %.5f %.3f\n", vc,
+                              sweep_law_ps(vc) + (vc == 0.30 ? 0.1 : 0));
+    check_tool_prints(sweep(path, " --band 2"), expected);
+
+    check_tool_fails(sweep(path, " --band 4"));
+    check_tool_fails(sweep(path, " --band 1 --control vd"));
+    check_tool_fails(sweep(path, " --band 1 --step 0.01"));
+    check_tool_fails(sweep(path, " --band 1 --settle 350e-12"));
+    check_tool_fails(sweep(write_sweep_case(sweep_case(300 * ps, 0.7), "sweep_spread.txt"), ""));
+    check_tool_fails(sweep(case_file("absent.txt"), ""));
+    check_tool_fails(sweep(case_file("wave_garbled.txt"), ""));
+
+    auto lost = sweep_case();
+    lost.end = lost.arrival.back() - 50 * ps;
+    check_tool_fails(sweep(write_sweep_case(lost, "sweep_lost.txt"), ""));
+
+    // the record cut in the middle of a row
+    std::ifstream whole(path);
+    std::ostringstream text;
+    text << whole.rdbuf();
+    std::ofstream cut(scratch_file("sweep_cut.txt"));
+    cut << text.str().substr(0, text.str().size() - 20);
+    cut.close();
+    check_tool_fails(sweep(scratch_file("sweep_cut.txt"), ""));
+}
+
+// Band delays of base*exp(-6 (vc - 0.42)) every 10 mV from 0.10 to 0.60 V, 500 to 985 ps at
+// vsearch. Linear interpolation in D would move each lock vc by about 10 uV.
+const DlineSettings lock_window = {0.42, 0.12, 0.58};
+const std::vector<double> lock_bases = {500, 620, 780, 985};
+
+std::vector<DelayPoint> lock_table(const std::vector<double>& bases)
+{
+    std::vector<DelayPoint> points;
+    for (int b = 0; b < band_count; ++b)
+        for (int i = 0; i <= 50; ++i) {
+            const double vc = 0.10 + 0.01 * i;
+            points.push_back({b, vc, bases[b] * std::exp(-6 * (vc - 0.42))});
+        }
+    return points;
+}
+
+double lock_vc(double base, double mhz)
+{
+    return 0.42 - std::log(1e6 / mhz / base) / 6;
+}
+
+void test_dline_lock_points()
+{
+    const auto locks = lock_points(lock_table(lock_bases), lock_window, {600, 750, 900, 1200});
+    check_equal(locks.size(), 4, "four frequencies");
+    const int bands[] = {3, 3, 3, 2};
+    const double mhz[] = {600, 750, 900, 1200};
+    for (size_t i = 0; i < locks.size() && i < 4; ++i) {
+        const auto label = std::to_string(static_cast<int>(mhz[i])) + " MHz";
+        check_equal(locks[i].band, bands[i], label + " band");
+        check_near(locks[i].vc, lock_vc(lock_bases[bands[i]], mhz[i]), 1e-9, label + " lock vc");
+        check_near(locks[i].start_error_ps, 1e6 / mhz[i] - lock_bases[bands[i]], 1e-9,
+                   label + " start error");
+    }
+    check_near(locks.at(3).vc, 0.408977, 1e-6, "1200 MHz lock vc by hand");
+
+    // either side of band 3's 985 ps at vsearch
+    const auto edge = lock_points(lock_table(lock_bases), lock_window, {1000, 1020});
+    check_equal(edge.at(0).band, 3, "1000 ps period in band 3");
+    check_equal(edge.at(1).band, 2, "980 ps period in band 2");
+    check_near(edge.at(1).vc, lock_vc(780, 1020), 1e-9, "980 ps lock vc in band 2");
+
+    // bands numbered the other way: the pick goes by delay, not by number
+    std::vector<double> reversed(lock_bases.rbegin(), lock_bases.rend());
+    const auto flipped = lock_points(lock_table(reversed), lock_window, {600, 1200});
+    check_equal(flipped.at(0).band, 0, "600 MHz in the slowest band, numbered 0");
+    check_equal(flipped.at(1).band, 1, "1200 MHz in the 780 ps band, numbered 1");
+    check_near(flipped.at(1).vc, lock_vc(780, 1200), 1e-9, "1200 MHz lock vc, bands reversed");
+
+    check_throws([] { lock_points(lock_table(lock_bases), lock_window, {2500}); },
+                 "400 ps period, faster than every band");
+    check_throws([] { lock_points(lock_table(lock_bases), lock_window, {150}); },
+                 "6667 ps period, past band 3 at vlow");
+    check_throws([] { lock_points(lock_table(lock_bases), lock_window, {0}); }, "zero frequency");
+    check_throws([] { lock_points(lock_table(lock_bases), lock_window, {-600}); },
+                 "negative frequency");
+
+    auto missing = lock_table(lock_bases);
+    missing.erase(std::remove_if(missing.begin(), missing.end(),
+                                 [](const DelayPoint& point) { return point.band == 2; }),
+                  missing.end());
+    check_throws([&] { lock_points(missing, lock_window, {600}); }, "band 2 missing");
+
+    const auto table = lock_table(lock_bases);
+    check_search_rows(table, 0.42, 1e-6);
+    check_throws([&] { check_search_rows(table, 0.425, 1e-3); }, "no row within 1 mV of vsearch");
+}
+
+void test_tool_lock_points()
+{
+    const auto path = scratch_file("lock_table.txt");
+    {
+        std::ofstream file(path);
+        file << "band vc delay_ps\n";
+        for (const auto& point : lock_table(lock_bases)) {
+            char row[64];
+            std::snprintf(row, sizeof row, "%d %.2f %.6f\n", point.band, point.vc, point.delay_ps);
+            file << row;
+        }
+    }
+    const std::string window = " --vsearch 0.42 --vlow 0.12 --vhigh 0.58";
+    const auto dline = "dline '" + path + "'" + window;
+    for (const char* line :
+         {"band_at_600 = 3", "lock_vc_at_600 = 0.3323", "band_at_750 = 3", "lock_vc_at_750 = 0.3695",
+          "band_at_900 = 3", "lock_vc_at_900 = 0.3999", "band_at_1200 = 2", "lock_vc_at_1200 = 0.4090",
+          "least_start_error_ps = 53.333", "band0_search_delay_ps = 500.000",
+          "band3_search_delay_ps = 985.000"})
+        check_tool_passes(dline, line);
+    check_tool_passes(dline + " --search-within 1e-4", "band_at_1200 = 2");
+    check_tool_passes(dline + " --frequencies 1020,1000", "band_at_1020 = 2");
+    check_tool_passes(dline + " --frequencies 1020,1000", "least_start_error_ps = 15.000");
+    check_tool_passes(dline + " --frequencies 1212.5", "band_at_1212p5 = 2");
+
+    check_tool_fails(dline + " --frequencies 600,2500");
+    check_tool_fails(dline + " --frequencies 150");
+    check_tool_fails(dline + " --frequencies 600,x");
+    check_tool_fails("dline '" + path + "' --vsearch 0.425 --vlow 0.12 --vhigh 0.58 --search-within 1e-3");
+    for (const char* name : {"dline_missing_band.txt", "dline_garbled.txt", "dline_cut_mid_row.txt",
+                             "absent.txt"})
+        check_tool_fails("dline '" + case_file(name) + "'" + window);
+}
+
+// worse of two figure sets
+
+FigureSet figure_set(const std::string& source, const std::vector<std::string>& lines)
+{
+    FigureSet set;
+    set.source = source;
+    for (const auto& line : lines) {
+        const auto fields = split_fields(line);
+        Figure figure{fields.at(0), fields.at(2), 0};
+        if (!parse_number(figure.text, figure.value))
+            throw std::logic_error("bad figure in a test: " + line);
+        set.figures.push_back(figure);
+    }
+    return set;
+}
+
+std::string worse_text(const FigureSet& first, const FigureSet& second, const std::string& rules)
+{
+    const auto worse = worse_figures(first, second, parse_rules(rules));
+    return worse.size() == 1 ? worse.front().text : "(" + std::to_string(worse.size()) + " figures)";
+}
+
+// each pair is picked in both orders, so every rule sees the worse value first and second
+void check_worse(const std::string& rule, const std::string& a, const std::string& b,
+                 const std::string& expected)
+{
+    const auto first = figure_set("a", {"x = " + a});
+    const auto second = figure_set("b", {"x = " + b});
+    const auto label = rule + " of " + a + " and " + b;
+    check(worse_text(first, second, "x:" + rule) == expected, label + " gives " + expected);
+    check(worse_text(second, first, "x:" + rule) == expected, label + " in the other order");
+}
+
+void test_worse_rules()
+{
+    check_worse("larger", "21", "9", "21");
+    check_worse("larger", "-3.25", "2.515", "2.515");
+    check_worse("smaller", "612.3412", "55.18", "55.18");
+    check_worse("smaller", "-3.25", "2.515", "-3.25");
+    check_worse("magnitude", "-3.25", "2.515", "-3.25");
+    check_worse("magnitude", "-1.5", "2.515", "2.515");
+    check_worse("magnitude", "0.4", "-0.0001", "0.4");
+
+    // ties keep the first set's text
+    const auto whole = figure_set("a", {"x = 9"});
+    const auto written = figure_set("b", {"x = 9.0"});
+    check(worse_text(whole, written, "x:larger") == "9", "tie keeps the first");
+    check(worse_text(written, whole, "x:smaller") == "9.0", "tie keeps the first, other order");
+    check(worse_text(figure_set("a", {"x = -2"}), figure_set("b", {"x = 2"}), "x:magnitude") == "-2",
+          "equal magnitudes keep the first");
+}
+
+void test_worse_order_and_names()
+{
+    const auto first = figure_set("a", {"power_mw = 0.4", "settle_cycles = 21"});
+    const auto second = figure_set("b", {"settle_cycles = 9", "power_mw = 0.66"});
+    const auto worse = worse_figures(first, second,
+                                     parse_rules("settle_cycles:larger,power_mw:larger"));
+    check_equal(worse.size(), 2, "one figure a rule");
+    if (worse.size() == 2) {
+        check(worse[0].name == "settle_cycles" && worse[0].text == "21", "rules' order, first");
+        check(worse[1].name == "power_mw" && worse[1].text == "0.66", "rules' order, second");
+    }
+
+    const auto rules = parse_rules("x:larger,y:smaller,z:magnitude");
+    check_equal(rules.size(), 3, "three rules");
+    if (rules.size() == 3)
+        check(rules[0].worse == Worse::larger && rules[1].worse == Worse::smaller &&
+                  rules[2].worse == Worse::magnitude && rules[2].name == "z",
+              "rule kinds and names");
+
+    const char* bad_rules[] = {
+        "",          "x",           "x:",          "x:bigger",          ":larger",
+        "1x:larger", "x:larger,",   ",x:larger",   "x:larger,,y:larger", "x:larger,x:smaller",
+        "x y:larger", "x:larger:smaller",
+    };
+    for (const char* list : bad_rules)
+        check_throws([&] { parse_rules(list); }, std::string("rules '") + list + "'");
+
+    const auto both = figure_set("a", {"x = 1", "y = 2"});
+    const auto only_x = figure_set("b", {"x = 3"});
+    check_throws([&] { worse_figures(both, only_x, parse_rules("x:larger,y:larger")); },
+                 "figure missing from the second set");
+    check_throws([&] { worse_figures(only_x, both, parse_rules("x:larger,y:larger")); },
+                 "figure missing from the first set");
+    check_throws([&] { worse_figures(both, only_x, parse_rules("x:larger")); },
+                 "figure of the first set without a rule");
+    check_throws([&] { worse_figures(only_x, both, parse_rules("x:larger")); },
+                 "figure of the second set without a rule");
+    check_throws([&] { worse_figures(only_x, only_x, parse_rules("x:larger,w:larger")); },
+                 "rule for a figure in neither set");
+}
+
+const std::string loop_rules =
+    "settle_cycles:larger,start_error_ps:smaller,static_phase_ps:magnitude,ripple_pp_ps:larger,"
+    "power_mw:larger";
+
+const char* broken_figures[] = {
+    "worse_missing.txt",    "worse_duplicate.txt",   "worse_garbled.txt",
+    "worse_no_equals.txt",  "worse_nan.txt",         "worse_blank_line.txt",
+    "worse_extra.txt",      "worse_cut_mid_row.txt", "worse_cut_value.txt",
+    "worse_empty.txt",      "absent.txt",            "wave_good.txt",
+};
+
+void test_worse_from_files()
+{
+    const auto low = read_figures(case_file("worse_600.txt"));
+    check_equal(low.figures.size(), 5, "worse_600.txt figures");
+    for (const char* name : broken_figures) {
+        if (std::string(name) == "worse_missing.txt" || std::string(name) == "worse_extra.txt")
+            continue;
+        check_throws([&] { read_figures(case_file(name)); }, name);
+    }
+    const auto missing = read_figures(case_file("worse_missing.txt"));
+    check_throws([&] { worse_figures(low, missing, parse_rules(loop_rules)); }, "worse_missing.txt");
+    const auto extra = read_figures(case_file("worse_extra.txt"));
+    check_throws([&] { worse_figures(extra, low, parse_rules(loop_rules)); }, "worse_extra.txt");
+}
+
+void test_tool_worse()
+{
+    const auto worse = [](const std::string& first, const std::string& second,
+                          const std::string& rules = loop_rules) {
+        return "worse '" + case_file(first) + "' --and '" + case_file(second) + "' --rules " + rules;
+    };
+    const std::string expected = "settle_cycles = 21\nstart_error_ps = 55.1800\n"
+                                 "static_phase_ps = -3.2500\nripple_pp_ps = 0.2450\n"
+                                 "power_mw = 0.6600\n";
+    check_tool_prints(worse("worse_600.txt", "worse_1200.txt"), expected);
+    check_tool_prints(worse("worse_1200.txt", "worse_600.txt"), expected);
+    check_tool_prints(worse("worse_600.txt", "worse_1200.txt", "power_mw:smaller,settle_cycles:smaller,"
+                            "start_error_ps:larger,static_phase_ps:larger,ripple_pp_ps:smaller"),
+                      "power_mw = 0.4021\nsettle_cycles = 9\nstart_error_ps = 612.3412\n"
+                      "static_phase_ps = 2.5150\nripple_pp_ps = 0.0010\n");
+
+    for (const char* name : broken_figures) {
+        check_tool_fails(worse("worse_600.txt", name));
+        check_tool_fails(worse(name, "worse_1200.txt"));
+    }
+    const auto good = "worse '" + case_file("worse_600.txt") + "'";
+    check_tool_fails(good + " --rules " + loop_rules);
+    check_tool_fails(good + " --and '" + case_file("worse_1200.txt") + "'");
+    check_tool_fails(worse("worse_600.txt", "worse_1200.txt", "settle_cycles:larger"));
+    check_tool_fails(worse("worse_600.txt", "worse_1200.txt", loop_rules + ",band:larger"));
+    check_tool_fails(worse("worse_600.txt", "worse_1200.txt", loop_rules + ",power_mw:larger"));
+    check_tool_fails(worse("worse_600.txt", "worse_1200.txt",
+                           "settle_cycles:most,start_error_ps:smaller,static_phase_ps:magnitude,"
+                           "ripple_pp_ps:larger,power_mw:larger"));
+    check_tool_fails(worse("worse_600.txt", "worse_1200.txt") + " --window 16");
+}
+
 struct Test {
     const char* name;
     void (*body)();
@@ -1167,6 +1666,17 @@ const Test tests[] = {
     {"flights pairing", test_flights_pairing},
     {"flights from a file", test_flights_from_file},
     {"tool rejects flights", test_tool_rejects_flights},
+    {"staircase levels", test_staircase_levels},
+    {"tool staircase", test_tool_staircase},
+    {"sweep rows", test_sweep_rows},
+    {"sweep refusals", test_sweep_refusals},
+    {"tool sweep", test_tool_sweep},
+    {"dline lock points", test_dline_lock_points},
+    {"tool lock points", test_tool_lock_points},
+    {"worse rules in both orders", test_worse_rules},
+    {"worse order and names", test_worse_order_and_names},
+    {"worse from files", test_worse_from_files},
+    {"tool worse", test_tool_worse},
 };
 
 }

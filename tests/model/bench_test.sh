@@ -40,8 +40,8 @@ for pump in even:130 low_gain:87 high_gain:190; do
     done
     within failures "$log" 0 0
 
-    # release 9 logic cycles after reset release, lock from the 4th to the 6th cycle after that
-    within lock_cycles "$log" 56 4
+    # release 7 logic cycles after reset release, lock from the 3rd to the 5th cycle after that
+    within lock_cycles "$log" 46 4
     cycles=$(figure relock_cycles "$log")
     [[ $cycles =~ ^[0-9]+$ ]] && (( cycles <= 12 )) || fail "$name: relock_cycles = '$cycles'"
 done

@@ -1,0 +1,1021 @@
+#include "pump.h"
+
+#include "error.h"
+#include "flights.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+
+namespace measure {
+
+namespace {
+
+// ngspice ends a run within rounding of its stop time, and a cycle that ends this close to the
+// last row still counts as whole
+const double end_allowance = 2e-12;
+const double ps = 1e-12;
+const double settle_tolerance = 0.02;
+const double preset_tolerance = 0.005;
+
+// a value that rounds to zero prints without a sign
+std::string format(const char* pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    const std::string printed = text;
+    if (printed.front() == '-' && printed.find_first_of("123456789") == std::string::npos)
+        return printed.substr(1);
+    return printed;
+}
+
+std::string cycle_message(int cycle, double end)
+{
+    std::ostringstream message;
+    message << "no whole cycle " << cycle << ", the waveform ends at " << end << " s";
+    return message.str();
+}
+
+Waveform read_wave(const std::string& path, double end)
+{
+    auto wave = read_waveform(path, end);
+    if (wave.time().back() < end - end_allowance) {
+        std::ostringstream message;
+        message << path << ": data ends at " << wave.time().back() << " s, before " << end
+                << " s (truncated run)";
+        throw MeasureError(message.str());
+    }
+    return wave;
+}
+
+std::vector<double> column_of(const CycleMeans& means, const std::string& name)
+{
+    const size_t column = means.column(name);
+    std::vector<double> values;
+    for (const auto& row : means.rows)
+        values.push_back(row[column]);
+    return values;
+}
+
+double cycle_value(const std::vector<double>& values, int cycle, double end)
+{
+    if (cycle < 0 || static_cast<size_t>(cycle) >= values.size())
+        throw MeasureError(cycle_message(cycle, end));
+    return values[cycle];
+}
+
+// fraction of a linear segment on which a gate is on, as lo..hi (empty when hi <= lo)
+struct Span {
+    double lo = 0;
+    double hi = 0;
+};
+
+Span on_span(double start, double stop, double threshold, bool on_low)
+{
+    if (on_low) {
+        start = -start;
+        stop = -stop;
+        threshold = -threshold;
+    }
+    if (start > threshold && stop > threshold)
+        return {0, 1};
+    if (start <= threshold && stop <= threshold)
+        return {1, 0};
+    const double fraction = (threshold - start) / (stop - start);
+    return start > threshold ? Span{0, fraction} : Span{fraction, 1};
+}
+
+std::vector<size_t> side_by_magnitude(const std::vector<double>& errors, int side)
+{
+    std::vector<size_t> order;
+    for (size_t j = 0; j < errors.size(); ++j)
+        if (errors[j] * side > 0)
+            order.push_back(j);
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) {
+        return errors[a] * side < errors[b] * side;
+    });
+    return order;
+}
+
+void check_errors(const std::vector<double>& errors)
+{
+    if (errors.empty())
+        throw MeasureError("no errors in the sweep");
+    for (size_t a = 0; a < errors.size(); ++a)
+        for (size_t b = a + 1; b < errors.size(); ++b)
+            if (errors[a] == errors[b])
+                throw MeasureError("error " + format("%g", errors[a]) + " ps is listed twice");
+}
+
+size_t zero_of(const std::vector<double>& errors)
+{
+    check_errors(errors);
+    for (size_t j = 0; j < errors.size(); ++j)
+        if (errors[j] == 0)
+            return j;
+    throw MeasureError("the errors must hold 0");
+}
+
+size_t index_of(const std::vector<double>& errors, double error, const std::string& purpose)
+{
+    for (size_t j = 0; j < errors.size(); ++j)
+        if (errors[j] == error)
+            return j;
+    throw MeasureError("no " + format("%g", error) + " ps error for " + purpose);
+}
+
+bool in_fit(const ModeCharge& mode, double error, int side)
+{
+    const double lead = error * side;
+    if (lead > charge_fit_ps)
+        return false;
+    return mode.masking ? lead > mode.deadzone_ps : lead >= 0;
+}
+
+bool in_worst(const ModeCharge& mode, double error)
+{
+    const double lead = std::abs(error);
+    return lead >= charge_worst_from_ps && lead <= charge_fit_ps &&
+           !(mode.masking && lead <= mode.deadzone_ps);
+}
+
+void check_mode(const ModeCharge& mode)
+{
+    zero_of(mode.errors_ps);
+    if (mode.charge.size() != mode.errors_ps.size())
+        throw MeasureError("mode " + mode.label + ": one charge per error is needed");
+    if (!(mode.icp > 0))
+        throw MeasureError("mode " + mode.label + ": the pump current must be positive");
+}
+
+double reference_mhz(double period)
+{
+    return std::round(1e-6 / period);
+}
+
+}
+
+// cycle means
+
+size_t CycleMeans::column(const std::string& name) const
+{
+    for (size_t i = 0; i < names.size(); ++i)
+        if (names[i] == name || names[i] == "v(" + name + ")")
+            return i;
+    throw MeasureError("no column " + name);
+}
+
+double CycleMeans::at(int cycle, size_t column) const
+{
+    if (cycle < 0 || static_cast<size_t>(cycle) >= rows.size())
+        throw MeasureError(cycle_message(cycle, end));
+    return rows[cycle].at(column);
+}
+
+CycleMeans cycle_means(const Waveform& wave, double period)
+{
+    if (!(period > 0))
+        throw MeasureError("the period must be positive");
+    const auto& time = wave.time();
+    if (time.size() < 2)
+        throw MeasureError("the waveform has fewer than two rows");
+    if (std::abs(time.front()) > end_allowance)
+        throw MeasureError("the waveform starts at " + format("%g", time.front()) + " s, not at 0");
+
+    const size_t width = wave.columns.size() - 1;
+    CycleMeans means;
+    means.names.assign(wave.names.begin() + 1, wave.names.end());
+    means.end = time.back();
+
+    std::vector<double> area(width, 0);
+    std::vector<double> previous(width);
+    for (size_t c = 0; c < width; ++c)
+        previous[c] = wave.columns[c + 1].front();
+
+    auto close_cycle = [&] {
+        std::vector<double> row(width);
+        for (size_t c = 0; c < width; ++c) {
+            row[c] = area[c] / period;
+            area[c] = 0;
+        }
+        means.rows.push_back(row);
+    };
+
+    double last = time.front();
+    for (size_t i = 1; i < time.size(); ++i) {
+        const double t = time[i];
+        while (t >= (means.rows.size() + 1) * period) {
+            const double boundary = (means.rows.size() + 1) * period;
+            const double fraction = (boundary - last) / (t - last);
+            for (size_t c = 0; c < width; ++c) {
+                const double value = previous[c] + fraction * (wave.columns[c + 1][i] - previous[c]);
+                area[c] += 0.5 * (previous[c] + value) * (boundary - last);
+                previous[c] = value;
+            }
+            close_cycle();
+            last = boundary;
+        }
+        for (size_t c = 0; c < width; ++c) {
+            area[c] += 0.5 * (previous[c] + wave.columns[c + 1][i]) * (t - last);
+            previous[c] = wave.columns[c + 1][i];
+        }
+        last = t;
+    }
+    if (last >= (means.rows.size() + 1) * period - end_allowance)
+        close_cycle();
+    return means;
+}
+
+// switch pulses
+
+std::vector<CyclePulses> switch_pulses(const std::vector<double>& time,
+                                       const std::vector<double>& up_gate,
+                                       const std::vector<double>& dn_gate, double period,
+                                       double threshold)
+{
+    if (!(period > 0))
+        throw MeasureError("the period must be positive");
+    if (time.size() < 2 || up_gate.size() != time.size() || dn_gate.size() != time.size())
+        throw MeasureError("the waveform has fewer than two rows");
+
+    std::vector<CyclePulses> pulses(1);
+    auto segment = [&](double t1, double u1, double d1, double t2, double u2, double d2) {
+        auto& cycle = pulses.back();
+        if (u1 >= threshold && u2 < threshold)
+            ++cycle.up_count;
+        if (d1 <= threshold && d2 > threshold)
+            ++cycle.dn_count;
+        const double span = t2 - t1;
+        if (span <= 0)
+            return;
+        const Span up = on_span(u1, u2, threshold, true);
+        const Span dn = on_span(d1, d2, threshold, false);
+        if (up.hi > up.lo)
+            cycle.up_width += (up.hi - up.lo) * span;
+        if (dn.hi > dn.lo)
+            cycle.dn_width += (dn.hi - dn.lo) * span;
+        const double lo = std::max(up.lo, dn.lo);
+        const double hi = std::min(up.hi, dn.hi);
+        if (hi > lo)
+            cycle.overlap += (hi - lo) * span;
+    };
+
+    double last = time.front();
+    double up = up_gate.front();
+    double dn = dn_gate.front();
+    for (size_t i = 1; i < time.size(); ++i) {
+        const double t = time[i];
+        while (t >= pulses.size() * period) {
+            const double boundary = pulses.size() * period;
+            const double fraction = (boundary - last) / (t - last);
+            const double up_boundary = up + fraction * (up_gate[i] - up);
+            const double dn_boundary = dn + fraction * (dn_gate[i] - dn);
+            segment(last, up, dn, boundary, up_boundary, dn_boundary);
+            pulses.emplace_back();
+            last = boundary;
+            up = up_boundary;
+            dn = dn_boundary;
+        }
+        segment(last, up, dn, t, up_gate[i], dn_gate[i]);
+        last = t;
+        up = up_gate[i];
+        dn = dn_gate[i];
+    }
+
+    const size_t whole = static_cast<size_t>(std::floor((time.back() + end_allowance) / period));
+    pulses.resize(std::min(whole, pulses.size()));
+    return pulses;
+}
+
+size_t Sweep::zero() const
+{
+    return zero_of(errors_ps);
+}
+
+SwitchFigures measure_switches(const std::vector<CyclePulses>& high, const Sweep& high_sweep,
+                               const std::vector<CyclePulses>& low, const Sweep& low_sweep)
+{
+    if (high_sweep.errors_ps != low_sweep.errors_ps)
+        throw MeasureError("the two modes must sweep the same errors");
+    const auto& errors = high_sweep.errors_ps;
+    zero_of(errors);
+
+    SwitchFigures figures;
+    figures.narrowest = INFINITY;
+    const std::vector<const std::vector<CyclePulses>*> tables = {&high, &low};
+    const std::vector<const Sweep*> sweeps = {&high_sweep, &low_sweep};
+    const char* labels[] = {"high", "low"};
+    for (size_t mode = 0; mode < 2; ++mode) {
+        const auto& table = *tables[mode];
+        const auto& sweep = *sweeps[mode];
+        int ups = 0;
+        int dns = 0;
+        std::vector<const CyclePulses*> cycles;
+        for (size_t j = 0; j < errors.size(); ++j) {
+            const int cycle = sweep.cycle(j);
+            if (cycle < 0 || static_cast<size_t>(cycle) >= table.size())
+                throw MeasureError(std::string("mode ") + labels[mode] + ": no whole cycle " +
+                                   std::to_string(cycle) + " for error " + format("%g", errors[j]) +
+                                   " ps");
+            const auto& pulses = table[cycle];
+            if (pulses.up_count > 1 || pulses.dn_count > 1)
+                throw MeasureError(std::string("mode ") + labels[mode] + ": cycle " +
+                                   std::to_string(cycle) + " holds " +
+                                   std::to_string(pulses.up_count) + " up and " +
+                                   std::to_string(pulses.dn_count) + " dn pulses");
+            ups += pulses.up_count;
+            dns += pulses.dn_count;
+            figures.overlap = std::max(figures.overlap, pulses.overlap);
+            if (pulses.up_count)
+                figures.narrowest = std::min(figures.narrowest, pulses.up_width);
+            if (pulses.dn_count)
+                figures.narrowest = std::min(figures.narrowest, pulses.dn_width);
+            cycles.push_back(&pulses);
+        }
+        if (!ups || !dns)
+            throw MeasureError(std::string("mode ") + labels[mode] +
+                               " holds no up or no dn pulse over the sweep");
+
+        const auto& zero = *cycles[sweep.zero()];
+        const double width = (zero.up_width + zero.dn_width) / 2;
+
+        // walking out from zero, the largest error whose leading switch gets no pulse
+        double zone = 0;
+        for (int side = -1; side <= 1; side += 2)
+            for (size_t j : side_by_magnitude(errors, side)) {
+                const auto& pulses = *cycles[j];
+                if ((side > 0 ? pulses.up_count : pulses.dn_count) > 0)
+                    break;
+                zone = std::max(zone, errors[j] * side);
+            }
+
+        if (mode == 0) {
+            figures.width_high = width;
+            figures.deadzone_high_ps = zone;
+        } else {
+            figures.width_low = width;
+            figures.deadzone_low_ps = zone;
+        }
+    }
+    return figures;
+}
+
+// charge against error
+
+double half_charge_error(const ModeCharge& mode)
+{
+    check_mode(mode);
+    const auto& errors = mode.errors_ps;
+    const double q0 = mode.charge[zero_of(errors)];
+
+    // slope of each side from its two largest errors, clear of any dead zone
+    double slope[2] = {0, 0};
+    for (int side = -1; side <= 1; side += 2) {
+        const auto order = side_by_magnitude(errors, side);
+        if (order.size() < 2)
+            throw MeasureError("mode " + mode.label + ": the errors need two of each sign");
+        const size_t outer = order[order.size() - 1];
+        const size_t inner = order[order.size() - 2];
+        slope[side > 0] = (mode.charge[outer] - mode.charge[inner]) /
+                          ((errors[outer] - errors[inner]) * ps);
+        if (slope[side > 0] <= 0)
+            throw MeasureError("mode " + mode.label + ": no charge slope " +
+                               (side > 0 ? "with up leading" : "with dn leading"));
+    }
+
+    // a shortfall past the first error that delivers is the switches' overlap, not a dead zone
+    double worst = 0;
+    for (int side = -1; side <= 1; side += 2)
+        for (size_t j : side_by_magnitude(errors, side)) {
+            if ((mode.charge[j] - q0) / (slope[side > 0] * errors[j] * ps) >= 0.5)
+                break;
+            worst = std::max(worst, errors[j] * side);
+        }
+    return worst;
+}
+
+double charge_ratio(const ModeCharge& mode, int side)
+{
+    check_mode(mode);
+    const double q0 = mode.charge[zero_of(mode.errors_ps)];
+
+    std::vector<double> x;
+    std::vector<double> y;
+    for (size_t j = 0; j < mode.errors_ps.size(); ++j)
+        if (in_fit(mode, mode.errors_ps[j], side)) {
+            x.push_back(mode.errors_ps[j] * ps);
+            y.push_back(mode.charge[j] - q0);
+        }
+    if (x.size() < 2)
+        throw MeasureError("mode " + mode.label + ": fewer than two errors to fit " +
+                           (side > 0 ? "with up leading" : "with dn leading"));
+
+    double x_mean = 0;
+    double y_mean = 0;
+    for (size_t i = 0; i < x.size(); ++i) {
+        x_mean += x[i] / x.size();
+        y_mean += y[i] / x.size();
+    }
+    double sxy = 0;
+    double sxx = 0;
+    for (size_t i = 0; i < x.size(); ++i) {
+        sxy += (x[i] - x_mean) * (y[i] - y_mean);
+        sxx += (x[i] - x_mean) * (x[i] - x_mean);
+    }
+    return sxy / sxx / mode.icp;
+}
+
+ModeChargeFigures measure_mode_charge(const ModeCharge& mode)
+{
+    check_mode(mode);
+    ModeChargeFigures figures;
+    figures.halfcharge_ps = half_charge_error(mode);
+    figures.ratio_up = charge_ratio(mode, 1);
+    figures.ratio_dn = charge_ratio(mode, -1);
+
+    const double q0 = mode.charge[zero_of(mode.errors_ps)];
+    bool found = false;
+    for (size_t j = 0; j < mode.errors_ps.size(); ++j) {
+        const double error = mode.errors_ps[j];
+        if (!in_worst(mode, error))
+            continue;
+        const double deviation = 100 * std::abs((mode.charge[j] - q0) / (error * ps * mode.icp) - 1);
+        if (!found || deviation > figures.worst_pct) {
+            figures.worst_pct = deviation;
+            figures.worst_error_ps = error;
+            found = true;
+        }
+    }
+    if (!found)
+        throw MeasureError("mode " + mode.label + ": no error from " +
+                           format("%g", charge_worst_from_ps) + " to " +
+                           format("%g", charge_fit_ps) + " ps to judge");
+    return figures;
+}
+
+ChargeFigures measure_charge(const ModeCharge& high, const ModeCharge& low)
+{
+    ChargeFigures figures;
+    figures.high = measure_mode_charge(high);
+    figures.low = measure_mode_charge(low);
+    figures.worst_pct = std::max(figures.high.worst_pct, figures.low.worst_pct);
+
+    // share of the ideal charge lost in the delayed mode at large dn leads
+    const auto& errors = low.errors_ps;
+    const double q0 = low.charge[zero_of(errors)];
+    auto cost = [&](size_t j) {
+        return 100 * (1 - (low.charge[j] - q0) / (errors[j] * ps * low.icp));
+    };
+    const size_t widest = std::min_element(errors.begin(), errors.end()) - errors.begin();
+    if (errors[widest] >= 0)
+        throw MeasureError("mode " + low.label + ": no dn lead for the overlap cost");
+    figures.overlap_cost_pct = cost(widest);
+    figures.overlap_cost_40_pct = cost(index_of(errors, -charge_fit_ps, "the overlap cost"));
+    return figures;
+}
+
+// pump table
+
+std::vector<PumpPoint> read_pump_table(const std::string& path)
+{
+    const auto lines = read_lines(path);
+    std::vector<PumpPoint> table;
+    bool header = false;
+    for (size_t line = 0; line < lines.size(); ++line) {
+        const auto place = path + ":" + std::to_string(line + 1) + ": ";
+        const auto fields = split_fields(lines[line]);
+        if (!fields.empty() && fields.front().front() == '#')
+            continue;
+        if (!header) {
+            if (fields != std::vector<std::string>{"vc", "iup_ua", "idn_ua"})
+                throw MeasureError(place + "header must be 'vc iup_ua idn_ua'");
+            header = true;
+            continue;
+        }
+        if (fields.size() != 3)
+            throw MeasureError(place + "row needs vc, iup_ua and idn_ua");
+        double values[3];
+        for (size_t i = 0; i < 3; ++i)
+            if (!parse_number(fields[i], values[i]))
+                throw MeasureError(place + "field '" + fields[i] + "' is not a number");
+        if (values[1] <= 0 || values[2] <= 0)
+            throw MeasureError(place + "currents must be positive");
+        if (!table.empty() && values[0] <= table.back().vc)
+            throw MeasureError(place + "vc does not rise");
+        table.push_back({values[0], values[1], values[2]});
+    }
+    if (table.size() < 2)
+        throw MeasureError(path + ": fewer than two rows");
+    return table;
+}
+
+PumpPoint pump_current_at(const std::vector<PumpPoint>& table, double vc)
+{
+    if (table.size() < 2 || vc < table.front().vc || vc > table.back().vc)
+        throw MeasureError("vc = " + format("%g", vc) + " V lies outside the pump table");
+    size_t upper = 1;
+    while (upper + 1 < table.size() && table[upper].vc < vc)
+        ++upper;
+    const auto& a = table[upper - 1];
+    const auto& b = table[upper];
+    const double fraction = (vc - a.vc) / (b.vc - a.vc);
+    return {vc, a.up_ua + fraction * (b.up_ua - a.up_ua), a.dn_ua + fraction * (b.dn_ua - a.dn_ua)};
+}
+
+// currents against vc: up held going up the levels, dn coming down, the last cycle of each level
+
+int level_cycles(const LevelSettings& settings)
+{
+    return settings.settle + 2 * settings.per_level * static_cast<int>(settings.levels.size()) + 1;
+}
+
+LevelFigures measure_levels(const std::vector<double>& current, const std::vector<double>& source_bias,
+                            const std::vector<double>& sink_bias, const LevelSettings& settings)
+{
+    const int n = static_cast<int>(settings.levels.size());
+    if (n < 3 || n % 2 == 0)
+        throw MeasureError("the levels must be an odd count of at least three");
+    if (settings.per_level < 1 || settings.settle < 1)
+        throw MeasureError("settle and per-level must be at least 1");
+    for (int j = 1; j < n; ++j)
+        if (settings.levels[j] <= settings.levels[j - 1])
+            throw MeasureError("the levels must rise");
+
+    auto at = [](const std::vector<double>& values, int cycle) {
+        if (cycle < 0 || static_cast<size_t>(cycle) >= values.size())
+            throw MeasureError("no whole cycle " + std::to_string(cycle) + ", the waveform holds " +
+                               std::to_string(values.size()));
+        return values[cycle];
+    };
+
+    LevelFigures figures;
+    for (int j = 1; j <= n; ++j) {
+        PumpPoint point;
+        point.vc = settings.levels[j - 1];
+        point.up_ua = at(current, settings.settle + settings.per_level * j - 1) * 1e6;
+        point.dn_ua = -at(current, settings.settle + settings.per_level * (2 * n - j + 1)) * 1e6;
+        if (point.up_ua <= 0 || point.dn_ua <= 0)
+            throw MeasureError("wrong current sign at " + format("%g", point.vc) + " V");
+        figures.points.push_back(point);
+    }
+
+    const auto& middle = figures.points[(n - 1) / 2];
+    figures.icp_ua = (middle.up_ua + middle.dn_ua) / 2;
+    figures.up_min_ua = figures.up_max_ua = figures.points.front().up_ua;
+    figures.dn_min_ua = figures.dn_max_ua = figures.points.front().dn_ua;
+    double mismatch = 0;
+    for (const auto& point : figures.points) {
+        mismatch = std::max(mismatch, std::abs(point.up_ua - point.dn_ua));
+        figures.up_deviation_pct = std::max(figures.up_deviation_pct,
+                                            100 * std::abs(point.up_ua / figures.icp_ua - 1));
+        figures.dn_deviation_pct = std::max(figures.dn_deviation_pct,
+                                            100 * std::abs(point.dn_ua / figures.icp_ua - 1));
+        figures.up_min_ua = std::min(figures.up_min_ua, point.up_ua);
+        figures.up_max_ua = std::max(figures.up_max_ua, point.up_ua);
+        figures.dn_min_ua = std::min(figures.dn_min_ua, point.dn_ua);
+        figures.dn_max_ua = std::max(figures.dn_max_ua, point.dn_ua);
+    }
+    figures.mismatch_pct = 100 * mismatch / figures.icp_ua;
+    figures.source_bias_top = at(source_bias, settings.settle + settings.per_level * n - 1);
+    figures.sink_bias_bottom = at(sink_bias, settings.settle + 2 * settings.per_level * n);
+    return figures;
+}
+
+// reference current over the last eight cycles at the fast reference and at half of it
+
+std::vector<ReferenceWindow> measure_reference(const Waveform& wave, const std::string& current,
+                                               const std::string& voltage, double period,
+                                               int fast, int slow)
+{
+    if (!(period > 0) || fast < 8 || slow < 8)
+        throw MeasureError("the reference needs a period and at least 8 fast and 8 slow cycles");
+    const auto& time = wave.time();
+    const double end = (fast + 2 * slow) * period;
+    if (time.back() < end - end_allowance)
+        throw MeasureError("the waveform ends at " + format("%g", time.back()) + " s, before " +
+                           format("%g", end) + " s");
+
+    const double windows[2][3] = {{(fast - 8.0) * period, fast * period, 1 / period},
+                                  {(fast + 2.0 * (slow - 8)) * period, end, 0.5 / period}};
+    std::vector<ReferenceWindow> result;
+    for (const auto& window : windows) {
+        const double stop = std::min(window[1], time.back());
+        ReferenceWindow reference;
+        reference.frequency = window[2];
+        reference.current = time_average(time, wave.signal(current), window[0], stop);
+        reference.voltage = time_average(time, wave.signal(voltage), window[0], stop);
+        if (reference.current <= 0 || reference.voltage <= 0)
+            throw MeasureError("no reference current or voltage");
+        result.push_back(reference);
+    }
+    return result;
+}
+
+// cycles from first until the held current stays within 2% of its value in the last one
+
+int settle_cycles(const std::vector<double>& held, int from, int to)
+{
+    if (from < 0 || to <= from)
+        throw MeasureError("the hold must span at least two cycles");
+    if (static_cast<size_t>(to) >= held.size())
+        throw MeasureError("no whole cycle " + std::to_string(to) + ", the waveform holds " +
+                           std::to_string(held.size()));
+    const double final_current = held[to];
+    if (final_current <= 0)
+        throw MeasureError("no held current in cycle " + std::to_string(to));
+    int settled = 0;
+    for (int k = from; k <= to; ++k)
+        if (std::abs(held[k] / final_current - 1) > settle_tolerance)
+            settled = k - from + 1;
+    return settled;
+}
+
+// last cycle from 1 to hold_to in which vc sits more than 5 mV from its target
+
+int preset_cycles(const std::vector<double>& vc, const std::vector<double>& target, int hold_to)
+{
+    if (hold_to < 1)
+        throw MeasureError("the preset must hold for at least one cycle");
+    if (vc.size() != target.size() || static_cast<size_t>(hold_to) >= vc.size())
+        throw MeasureError("no whole cycle " + std::to_string(hold_to));
+    int preset = 0;
+    for (int k = 1; k <= hold_to; ++k)
+        if (std::abs(vc[k] - target[k]) > preset_tolerance)
+            preset = k;
+    return preset;
+}
+
+// options
+
+std::string PumpOptions::text(const std::string& name) const
+{
+    auto found = values.find(name);
+    if (found == values.end())
+        throw MeasureError("missing --" + name);
+    return found->second;
+}
+
+double PumpOptions::number(const std::string& name) const
+{
+    double value = 0;
+    if (!parse_number(text(name), value))
+        throw MeasureError("--" + name + " needs a number, not '" + text(name) + "'");
+    return value;
+}
+
+int PumpOptions::whole(const std::string& name) const
+{
+    const double value = number(name);
+    if (value < 0 || value > 1e6 || std::floor(value) != value)
+        throw MeasureError("--" + name + " needs a whole number");
+    return static_cast<int>(value);
+}
+
+std::vector<double> PumpOptions::list(const std::string& name) const
+{
+    std::vector<double> items;
+    std::istringstream stream(text(name));
+    std::string item;
+    while (std::getline(stream, item, ',')) {
+        double value = 0;
+        if (!parse_number(item, value))
+            throw MeasureError("--" + name + " needs numbers separated by commas, not '" +
+                               text(name) + "'");
+        items.push_back(value);
+    }
+    if (items.empty())
+        throw MeasureError("--" + name + " is empty");
+    return items;
+}
+
+namespace {
+
+void print(const std::string& name, double value, const char* pattern)
+{
+    std::printf("%s = %s\n", name.c_str(), format(pattern, value).c_str());
+}
+
+void print_count(const std::string& name, int value)
+{
+    std::printf("%s = %d\n", name.c_str(), value);
+}
+
+double positive(const PumpOptions& options, const std::string& name)
+{
+    const double value = options.number(name);
+    if (!(value > 0))
+        throw MeasureError("--" + name + " must be positive");
+    return value;
+}
+
+std::ofstream open_table(const std::string& path)
+{
+    std::ofstream table(path);
+    if (!table)
+        throw MeasureError(path + ": cannot write");
+    return table;
+}
+
+void close_table(std::ofstream& table, const std::string& path)
+{
+    table.close();
+    if (!table)
+        throw MeasureError(path + ": write failed");
+}
+
+void run_cycles(const std::string& file, const PumpOptions& options)
+{
+    const double period = positive(options, "period");
+    const auto means = cycle_means(read_wave(file, positive(options, "end")), period);
+
+    std::string header = "cycle";
+    for (const auto& name : means.names)
+        header += " " + name;
+    std::printf("%s\n", header.c_str());
+    for (size_t k = 0; k < means.rows.size(); ++k) {
+        std::printf("%zu", k);
+        for (double value : means.rows[k])
+            std::printf(" %.6e", value);
+        std::printf("\n");
+    }
+}
+
+std::vector<CyclePulses> pulses_of(const Waveform& wave, const PumpOptions& options)
+{
+    return switch_pulses(wave.time(), wave.signal(options.text("up-gate")),
+                         wave.signal(options.text("dn-gate")), positive(options, "period"),
+                         options.number("threshold"));
+}
+
+void run_pulses(const std::string& file, const PumpOptions& options)
+{
+    const auto pulses = pulses_of(read_wave(file, positive(options, "end")), options);
+    std::printf("cycle up_width_s dn_width_s overlap_s up_pulses dn_pulses\n");
+    for (size_t k = 0; k < pulses.size(); ++k)
+        std::printf("%zu %.6e %.6e %.6e %d %d\n", k, pulses[k].up_width, pulses[k].dn_width,
+                    pulses[k].overlap, pulses[k].up_count, pulses[k].dn_count);
+}
+
+Sweep sweep_of(const PumpOptions& options, const std::string& first)
+{
+    Sweep sweep;
+    sweep.errors_ps = options.list("errors");
+    sweep.first = options.whole(first);
+    zero_of(sweep.errors_ps);
+    return sweep;
+}
+
+double sweep_end(const Sweep& sweep, double period)
+{
+    return (sweep.first + sweep.errors_ps.size()) * period;
+}
+
+void run_switch(const std::string& file, const PumpOptions& options)
+{
+    const double period = positive(options, "period");
+    const auto high_sweep = sweep_of(options, "first-high");
+    const auto low_sweep = sweep_of(options, "first-low");
+    const auto high = pulses_of(read_wave(file, sweep_end(high_sweep, period)), options);
+    const auto low = pulses_of(read_wave(options.text("low"), sweep_end(low_sweep, period)), options);
+    const auto figures = measure_switches(high, high_sweep, low, low_sweep);
+
+    print("overlap_ps", figures.overlap / ps, "%.2f");
+    print("switch_width_high_ps", figures.width_high / ps, "%.2f");
+    print("switch_width_low_ps", figures.width_low / ps, "%.2f");
+    print("switch_min_width_ps", figures.narrowest / ps, "%.2f");
+    print("deadzone_high_ps", figures.deadzone_high_ps, "%.1f");
+    print("deadzone_low_ps", figures.deadzone_low_ps, "%.1f");
+}
+
+struct ModeRun {
+    ModeCharge charge;
+    double power_w = 0;
+    double vc = 0;
+};
+
+// one mode's sweep: charge per error, with the steering mode checked in every cycle
+ModeRun mode_run(const std::string& file, const std::string& label, const std::string& first,
+                 const std::string& vc, const std::vector<PumpPoint>& table,
+                 const PumpOptions& options)
+{
+    const double period = positive(options, "period");
+    const double vdd = positive(options, "vdd");
+    const auto sweep = sweep_of(options, first);
+    const auto means = cycle_means(read_wave(file, sweep_end(sweep, period)), period);
+    const size_t current = means.column(options.text("current"));
+    const size_t supply = means.column(options.text("supply"));
+    const size_t mode = means.column(options.text("mode"));
+
+    ModeRun run;
+    run.vc = options.number(vc);
+    run.charge.label = label;
+    run.charge.errors_ps = sweep.errors_ps;
+    run.charge.masking = label == "high";
+    run.charge.deadzone_ps = run.charge.masking ? options.number("deadzone-high") : 0;
+    if (run.charge.deadzone_ps < 0)
+        throw MeasureError("--deadzone-high must not be negative");
+    const auto pump = pump_current_at(table, run.vc);
+    run.charge.icp = (pump.up_ua + pump.dn_ua) / 2 * 1e-6;
+    for (size_t j = 0; j < sweep.errors_ps.size(); ++j) {
+        const int cycle = sweep.cycle(j);
+        const double level = means.at(cycle, mode);
+        if (run.charge.masking ? level < 0.8 * vdd : level > 0.2 * vdd)
+            throw MeasureError("steering mode is not " + label + " in cycle " +
+                               std::to_string(cycle) + " (" + format("%g", sweep.errors_ps[j]) +
+                               " ps)");
+        run.charge.charge.push_back(means.at(cycle, current) * period);
+    }
+    run.power_w = -means.at(sweep.cycle(sweep.zero()), supply) * vdd;
+    return run;
+}
+
+void write_charge_table(const std::string& path, const std::string& corner, double period,
+                        const std::vector<ModeRun>& runs)
+{
+    auto table = open_table(path);
+    table << "# generated by the pump bench at the " << corner
+          << " corner: net charge into vc over each error's reference cycle, error > 0 with up "
+             "leading, vc held at "
+          << format("%.2f", runs[0].vc) << " V (" << runs[0].charge.label << ") and "
+          << format("%.2f", runs[1].vc) << " V (" << runs[1].charge.label << "), "
+          << format("%.0f", reference_mhz(period)) << " MHz reference\n";
+    table << "mode error_ps charge_fc\n";
+    for (const auto& run : runs) {
+        std::vector<size_t> order(run.charge.errors_ps.size());
+        for (size_t j = 0; j < order.size(); ++j)
+            order[j] = j;
+        std::sort(order.begin(), order.end(), [&](size_t a, size_t b) {
+            return run.charge.errors_ps[a] < run.charge.errors_ps[b];
+        });
+        for (size_t j : order)
+            table << run.charge.label << " " << format("%g", run.charge.errors_ps[j]) << " "
+                  << format("%.5f", run.charge.charge[j] * 1e15) << "\n";
+    }
+    close_table(table, path);
+}
+
+void run_charge(const std::string& file, const PumpOptions& options)
+{
+    const auto table = read_pump_table(options.text("pump-table"));
+    const auto high = mode_run(file, "high", "first-high", "vc-high", table, options);
+    const auto low = mode_run(options.text("low"), "low", "first-low", "vc-low", table, options);
+    const auto figures = measure_charge(high.charge, low.charge);
+    write_charge_table(options.text("table"), options.text("corner"), positive(options, "period"),
+                       {high, low});
+
+    const std::vector<std::pair<const ModeRun*, const ModeChargeFigures*>> modes = {
+        {&high, &figures.high}, {&low, &figures.low}};
+    for (const auto& [run, mode] : modes) {
+        const auto& label = run->charge.label;
+        print("halfcharge_" + label + "_ps", mode->halfcharge_ps, "%.1f");
+        print("power_" + label + "_mw", run->power_w * 1e3, "%.4f");
+    }
+    for (const auto& [run, mode] : modes) {
+        const auto& label = run->charge.label;
+        print("icp_" + label + "_ua", run->charge.icp * 1e6, "%.3f");
+        print("charge_ratio_" + label + "_up", mode->ratio_up, "%.4f");
+        print("charge_ratio_" + label + "_dn", mode->ratio_dn, "%.4f");
+        print("charge_ratio_worst_" + label + "_pct", mode->worst_pct, "%.2f");
+        print("charge_ratio_worst_" + label + "_error_ps", mode->worst_error_ps, "%g");
+    }
+    print("charge_ratio_worst_pct", figures.worst_pct, "%.2f");
+    print("overlap_cost_pct", figures.overlap_cost_pct, "%.2f");
+    print("overlap_cost_40_pct", figures.overlap_cost_40_pct, "%.2f");
+}
+
+void run_levels(const std::string& file, const PumpOptions& options)
+{
+    const double period = positive(options, "period");
+    LevelSettings settings;
+    settings.levels = options.list("levels");
+    settings.settle = options.whole("settle");
+    settings.per_level = options.whole("per-level");
+    const double iref = positive(options, "iref");
+
+    const auto means = cycle_means(read_wave(file, level_cycles(settings) * period), period);
+    const auto figures = measure_levels(column_of(means, options.text("current")),
+                                        column_of(means, options.text("source-bias")),
+                                        column_of(means, options.text("sink-bias")), settings);
+
+    const auto path = options.text("table");
+    auto table = open_table(path);
+    table << "# generated by the pump bench at the " << options.text("corner")
+          << " corner: up and down currents held against vc, "
+          << format("%.0f", reference_mhz(period)) << " MHz reference\n";
+    table << "vc iup_ua idn_ua\n";
+    for (const auto& point : figures.points)
+        table << format("%.4f", point.vc) << " " << format("%.3f", point.up_ua) << " "
+              << format("%.3f", point.dn_ua) << "\n";
+    close_table(table, path);
+
+    for (const auto& point : figures.points) {
+        auto tag = format("%.3f", point.vc);
+        std::replace(tag.begin(), tag.end(), '.', 'p');
+        print("iup_" + tag + "_ua", point.up_ua, "%.3f");
+        print("idn_" + tag + "_ua", point.dn_ua, "%.3f");
+    }
+
+    print("icp_ua", figures.icp_ua, "%.3f");
+    print("icp_over_iref", figures.icp_ua / iref, "%.3f");
+    print("iup_min_ua", figures.up_min_ua, "%.3f");
+    print("iup_max_ua", figures.up_max_ua, "%.3f");
+    print("idn_min_ua", figures.dn_min_ua, "%.3f");
+    print("idn_max_ua", figures.dn_max_ua, "%.3f");
+    print("mismatch_pct", figures.mismatch_pct, "%.3f");
+    print("iup_dev_pct", figures.up_deviation_pct, "%.3f");
+    print("idn_dev_pct", figures.dn_deviation_pct, "%.3f");
+    print("vbp_cp_top_v", figures.source_bias_top, "%.4f");
+    print("vbn_cp_bottom_v", figures.sink_bias_bottom, "%.4f");
+}
+
+void run_reference(const std::string& file, const PumpOptions& options)
+{
+    const double period = positive(options, "period");
+    const int fast = options.whole("fast");
+    const int slow = options.whole("slow");
+    const double cref = positive(options, "cref");
+    const auto wave = read_wave(file, (fast + 2 * slow) * period);
+
+    for (const auto& window : measure_reference(wave, options.text("current"),
+                                                options.text("voltage"), period, fast, slow)) {
+        const auto tag = format("%.0f", std::round(window.frequency * 1e-6));
+        print("iref_" + tag + "_ua", window.current * 1e6, "%.3f");
+        print("ref_ratio_" + tag, window.current / (cref * window.voltage * window.frequency), "%.4f");
+    }
+}
+
+void run_settle(const std::string& file, const PumpOptions& options)
+{
+    const double period = positive(options, "period");
+    const int from = options.whole("from");
+    const int to = options.whole("to");
+    const auto means = cycle_means(read_wave(file, (to + 1) * period), period);
+    print_count("ref_settle_cycles", settle_cycles(column_of(means, options.text("current")), from, to));
+}
+
+void run_preset(const std::string& file, const PumpOptions& options)
+{
+    const double period = positive(options, "period");
+    const int hold_to = options.whole("hold-to");
+    const int up = options.whole("up-cycle");
+    const int dn = options.whole("dn-cycle");
+    if (up < 1 || dn < 1)
+        throw MeasureError("the step cycles must follow cycle 0");
+    const int last = std::max({hold_to, up, dn});
+    const auto means = cycle_means(read_wave(file, (last + 1) * period), period);
+    const auto vc = column_of(means, options.text("vc"));
+    const auto target = column_of(means, options.text("target"));
+
+    const int preset = preset_cycles(vc, target, hold_to);
+    const double up_step = cycle_value(vc, up, means.end) - cycle_value(vc, up - 1, means.end);
+    const double dn_step = cycle_value(vc, dn, means.end) - cycle_value(vc, dn - 1, means.end);
+
+    print_count("preset_cycles", preset);
+    print("vc_up_step_mv", 1e3 * up_step, "%.3f");
+    print("vc_dn_step_mv", 1e3 * dn_step, "%.3f");
+}
+
+}
+
+const std::map<std::string, PumpCommand>& pump_commands()
+{
+    static const std::map<std::string, PumpCommand> table = {
+        {"pump-cycles",
+         {{"period", "end"}, run_cycles, "pump-cycles FILE --period T --end T"}},
+        {"pump-pulses",
+         {{"period", "end", "threshold", "up-gate", "dn-gate"}, run_pulses,
+          "pump-pulses FILE --period T --end T --threshold V --up-gate S --dn-gate S"}},
+        {"pump-switch",
+         {{"low", "period", "errors", "first-high", "first-low", "threshold", "up-gate", "dn-gate"},
+          run_switch,
+          "pump-switch HIGH --low LOW --period T --errors E1,E2,... --first-high N --first-low N"
+          " --threshold V --up-gate S --dn-gate S"}},
+        {"pump-charge",
+         {{"low", "period", "errors", "first-high", "first-low", "vdd", "current", "supply", "mode",
+           "pump-table", "vc-high", "vc-low", "deadzone-high", "table", "corner"},
+          run_charge,
+          "pump-charge HIGH --low LOW --period T --errors E1,E2,... --first-high N --first-low N"
+          " --vdd V --current S --supply S --mode S --pump-table FILE --vc-high V --vc-low V"
+          " --deadzone-high PS --table FILE --corner NAME"}},
+        {"pump-levels",
+         {{"period", "levels", "settle", "per-level", "iref", "current", "source-bias", "sink-bias",
+           "table", "corner"},
+          run_levels,
+          "pump-levels FILE --period T --levels V1,V2,... --settle N --per-level N --iref UA"
+          " --current S --source-bias S --sink-bias S --table FILE --corner NAME"}},
+        {"pump-reference",
+         {{"period", "fast", "slow", "cref", "current", "voltage"}, run_reference,
+          "pump-reference FILE --period T --fast N --slow N --cref F --current S --voltage S"}},
+        {"pump-settle",
+         {{"period", "current", "from", "to"}, run_settle,
+          "pump-settle FILE --period T --current S --from N --to N"}},
+        {"pump-preset",
+         {{"period", "vc", "target", "hold-to", "up-cycle", "dn-cycle"}, run_preset,
+          "pump-preset FILE --period T --vc S --target S --hold-to N --up-cycle N --dn-cycle N"}},
+    };
+    return table;
+}
+
+}
