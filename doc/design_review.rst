@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, L1 to L14, each with the state of its repair. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
+The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, L1 to L14, and a review of the third landing L15 to L20, each with the state of its repair. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,36 @@ The plan was reviewed against the requirements before design work started, and a
      - serious
      - The bias nets settle within a fifth of a period (vbn 112 ps, vbp 149 ps at ss), g is held between 0.25 and 0.6, and the model holds one cycle of latency.
      - loop bench at tt, ss and ff, built: each corner approaches lock from one side without changing sign (errors in the datasheet). The comparison with the model on a phase step (model_error_pct) is not built yet.
+   * - L15
+     - At ff below about 775 MHz the detector was released on the ph0 falling edge after the ph8 edge it should take, so it paired each ph0 edge with its own delayed copy and the loop ran to minimum delay (loop deck at ff, 600 MHz, band 3, D = 729 ps).
+     - blocker
+     - retime samples start on the ph0 falling edge and passes it on the rising edge, so start_r reaches the PFD a few gates after a ph0 rising edge, and the first comparison takes the ph8 edge launched with that edge for any D between the release delay and T. Releasing the PFD's reset while pb0 is high does not fire its ref flop, because that flop's first node charges only while ref is low.
+     - retime bench start_r_after_ph0_rise_ps, 49.3, 69.0 and 36.8 ps at tt, ss and ff (schematic, 600 MHz within 0.07 ps), built. A short PFD deck released 5 to 80 ps after the ref edge at every corner at 600 and 1200 MHz paired every edge correctly (a hand-run deck, not a bench). The model's release is not built (the model still pairs the last launch with the current edge).
+   * - L16
+     - At the low end of the range the lock point lies under the comparator's lower trip (Vc 0.307 to 0.345 V at ff from 600 to 750 MHz), so the loop locks in the masking mode and its static phase error is the dead zone, 8 to 12 ps.
+     - serious
+     - The ladder and vsearch are to be placed so that every lock point from 600 to 1200 MHz at every corner lies in the delayed mode, clear of the upper trip, three sigma of cp_cmp's offset and a 2% step, with vref kept at vdd/2 since it also sets cp_ref's current. This keeps the technique (the comparator still selects the mode from Vc) and avoids a second rebuild of the masking mode after the order steering failed (Q8).
+     - open (lock_point_mode in signoff/pending). The loop bench at 600 and 1200 MHz exists (make loop-range): at tt both runs met every loop row. The dline measurement prints each corner's band and lock Vc at 600, 750, 900 and 1200 MHz.
+   * - L17
+     - The pump's charge per ps of error is 0.59 to 1.39 of its held current, so the g rows do not describe the circuit.
+     - serious
+     - The pump bench measures the charge against error in both modes from 0 to ±40 ps (and ±192 ps) and prints the slope per mode and direction against Icp, the worst single point and the overlap cost. The circuit repair (To chain, bias settling, overlap) and the model's g from these slopes are not done.
+     - pump bench at tt (schematic): charge_ratio_low_up 0.733, low_dn 0.807, high_up 0.804, high_dn 0.893, worst point 48.6% at −12 ps in the masking mode, overlap cost 4.3% at −192 ps and 17.4% at −40 ps. Open (pump_charge_slope in signoff/pending).
+   * - L18
+     - The model's latency and pump are fitted, not derived, so it cannot match the transistor loop within 20%.
+     - blocker
+     - Each launch's delay is the sum of the stage delays at the bias each stage sees, the bias follows Vc with dl_bias's time constant, Vc steps at the pump pulse's centroid by the measured charge, and nothing is fitted to the loop's response.
+     - open (cuatro:spec:model_agreement in signoff/pending).
+   * - L19
+     - The ladder was sized at ss alone: at ff band 3 serves 600 to 1200 MHz, cold start at 600 MHz starts 677 to 943 ps from lock, and two-flop synchronisers on retime's samples cost 12 reference cycles.
+     - serious
+     - Bands placed for the spread of all three corners (open, with L16). retime's samples go into the logic through one flop on clk_div, since the retime bench shows each sample stable across the logic's setup and hold (DFFHQNx1 at its slow corner, 55.7 ps setup and 69.3 ps hold) with at least 216 ps of setup and 456 ps of hold margin at every corner at 600 and 1200 MHz.
+     - retime bench sample timing against clk_div at tt, ss and ff, built. Logic bench cold start 48 reference cycles (was 60), relock 7, no failed check (bench/logic.sh).
+   * - L20
+     - CI took 320 minutes of CPU on 8 cores, so it cannot land on a machine of 2 cores within 120 minutes.
+     - blocker
+     - A CPU budget of 200 minutes for the whole CI. The pump bench asks ngspice only for the vectors it writes and two cycles a level, and the retime bench sweeps its window coarsely and then only inside each bracket. The dline bench and the model bench's copies of the block benches are not yet cut.
+     - open (ci_cpu_budget in signoff/pending). CPU of each bench a corner in the datasheet.
 
 Steering change for L6
 ----------------------

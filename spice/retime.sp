@@ -119,11 +119,9 @@ xss ds cs csb ss_q ss_qb vdd vss retime_flop
 xso ss_q cmb cm sign so_qb vdd vss retime_flop
 
 * release on the rising edge of ph0
-* start is sampled on the ph0 falling edge and passed on the rising edge, as run and lvl are, so
-* start_r rises a flop and a gate after a ph0 rising edge (about 50 ps at tt). The pfd's first
-* comparison then takes the ph8 edge launched with that ph0 edge against the next ph0 edge, for
-* any D between the release delay and T. The pfd's ref input is already high at the release, and
-* its ref flop only arms when ref falls, so it fires first on the next ph0 rising edge.
+* start_r rises about 50 ps after a ph0 rising edge, so the first comparison takes the ph8 edge
+* launched with that edge for any line delay longer than the release. The pfd's ref flop arms only
+* when ref falls, so the edge already high at the release does not fire it.
 xt1 start cmb t1_n vdd vss retime_tspc
 xt2 t1_n cm cmb t2_q t2_qb vdd vss retime_flop
 xstn start start_n vdd vss retime_inv

@@ -4,7 +4,7 @@ cuatro-delay locks an eight-stage delay line to one period of the reference and 
 
 ## Operation
 
-At power-up the reference runs through the line with Vc held at vsearch (0.60 vdd) by vc_preset and the detector held in reset. After release, retime lets start through to the PFD on the ph0 falling edge that follows the first ph0 rising edge, so that each ph0 edge is compared with the ph8 edge launched one period earlier. The pump then moves Vc until ph8 lands on the next ph0 edge. vsearch sits on the fast side of each band, so the loop always approaches lock from a line that is too fast and pulls Vc down.
+At power-up the reference runs through the line with Vc held at vsearch (0.60 vdd) by vc_preset and the detector held in reset. After release, retime samples start on a ph0 falling edge and passes it to the PFD on the next ph0 rising edge, a few gates after that edge, so that the first comparison takes the ph8 edge launched with it and each ph0 edge is compared with the ph8 edge launched one period earlier, for any line delay between the release delay and T. The pump then moves Vc until ph8 lands on the next ph0 edge. vsearch sits on the fast side of each band, so the loop always approaches lock from a line that is too fast and pulls Vc down.
 
 The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches a capacitor onto both outputs of every stage, and each band is 1.22 to 1.30 times slower than the one before at vsearch. The control logic picks the band by a binary search. The transistor loop deck does not hold the logic yet, so the loop bench picks the slowest band whose delay at vsearch is shorter than the period, as the band search does.
 
@@ -67,6 +67,10 @@ The whole loop on transistors (bench/loop.cir through bench/loop.sh, every analo
 
 The error at release is the first comparison after the release, with Vc still a few millivolts short of vsearch, so it is smaller than the period less the band's delay at vsearch. After release the error ran −55.2, −58.8, −48.0, −34.7, −24.3, −16.7, −11.3, −7.5, −5.1, −3.7 ps at tt and then held at −2.5 ps, −58.2, −67.6, −55.3, −35.9, −21.6, −12.4, −7.2, −4.7 ps at ss before holding at −4.2 ps, and fell from −125.7 ps to −3.8 ps over 24 cycles at ff. The loop approaches lock from one side without ringing at every corner. The first correction shows at ph8 only in the second cycle after the release, because the edge in flight has already passed part of the line. At 1200 MHz Vc locks above Vref at every corner, so the pump runs in the delayed mode, where both switches conduct for the reset pulse in every cycle and there is no dead zone. The static error there is the sum of the pump's mismatch over the reset pulse, the detector's input asymmetry and the load difference of ph0 and ph8, not a dead zone. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over the tt run (bench/plot_lock.py, which `make plots` runs on the last `make loop`).
 
+### Low end of the range
+
+`make loop-range` runs the same deck at 600 and 1200 MHz side by side, each released from vsearch in the band the search picks, and prints each figure as the worse of the two (cuatro_measure worse) with each frequency's own figures beside it. At tt (this revision's circuits, 1 ps step) the 600 MHz run took band 3, started 690 ps from lock, settled within 2 ps in 19 cycles and held 3.98 ps of static phase error and 0.058 ps of ripple, at 0.44 mW and 2876 s of CPU. The sign-off runs 1200 MHz alone, because at ff band 3 is 729 ps at vsearch, under half the 1667 ps period, so the loop at 600 MHz there would start from a line that the loop measurement cannot pair, and the ss run has not been made. The band ladder is being re-placed for the spread of the three corners (design review, L16 and L19).
+
 ## Delay line
 
 | Corner | Bands 0 to 3 at vsearch | Lowest reference | Highest reference | Least overlap | Least search margin | Line power at 1200 MHz |
@@ -89,7 +93,8 @@ These come from the dline bench at each corner (schematic). The band delays at v
 | pfd | UP minus DN width against error, gain over ±20 ps | 1.051 tt, 1.084 ss, 1.038 ff | pfd bench |
 | retime | narrow window edges against ph0 | −28.5 / +22.5 ps tt, −40.5 / +31.5 ps ss, −19.5 / +16.5 ps ff | retime bench, 3 ps sweep steps |
 | retime | wide window edges against ph0 | −58.5 / +70.5 ps tt, −85.5 / +103.5 ps ss, −40.5 / +49.5 ps ff | retime bench, 3 ps sweep steps |
-| retime | start_r after the ph0 falling edge | 46.2 ps tt, 65.4 ps ss, 34.1 ps ff | retime bench |
+| retime | start_r after the ph0 rising edge | 49.3 ps tt, 69.0 ps ss, 36.8 ps ff (600 MHz within 0.07 ps) | retime bench |
+| retime | least setup and hold margin of sign, win_in, win_out and harm at clk_div's rising edge, against DFFHQNx1 at its slow corner (55.7 ps setup, 69.3 ps hold) | 216 / 456 ps, worst over tt, ss, ff at 600 and 1200 MHz | retime bench |
 | retime | sign at D = 0.9T, 1.2T, 1.6T | 1, 0, 0, held, at every corner | retime bench |
 | retime | harm at D = T and 2T | 0 and 1 at every corner | retime bench |
 | div4 | output at 1200 MHz in | 300 MHz, duty 50.1 to 50.3% | div4 bench, tt, ss, ff |
@@ -101,6 +106,10 @@ These come from the dline bench at each corner (schematic). The band delays at v
 | charge pump | error under which the charge stays below half of the current times the error, s high | 12 ps tt, 14 ps ss, 20 ps ff | the same runs |
 | charge pump | switch pulse at zero error, s high / s low | none / 28.9 ps tt, none / 26.0 ps ss, none / 29.2 ps ff | pump bench, 30 ps detector pulses |
 | charge pump | narrowest switch pulse, longest overlap of the two switches | 9.2 ps, 26.4 ps tt, 12.6 ps, 25.3 ps ss | pump bench, errors up to ±192 ps |
+| charge pump | charge per ps of error against Icp, 0 to ±40 ps, delayed mode up / dn | 0.733 / 0.807 tt | pump bench at tt, this revision |
+| charge pump | charge per ps of error against Icp, masking mode beyond its dead zone, up / dn | 0.804 / 0.893 tt | pump bench at tt, this revision |
+| charge pump | worst single error's charge per ps against Icp, 4 to 40 ps, both modes | 48.6% off at −12 ps, masking mode, tt | pump bench at tt, this revision |
+| charge pump | charge lost to the delayed mode's switch overlap at −40 and −192 ps | 17.4%, 4.3% tt | pump bench at tt, this revision |
 | charge pump | cycles to preset Vc, to settle cp_ref | 7, 5 tt, 8, 9 ss, 5, 5 ff | pump bench |
 | charge pump | power at 1200 MHz, s low | 0.23 mW tt, 0.22 mW ss, 0.25 mW ff | pump bench |
 | cp_cmp | hysteresis | 42 mV tt | hand-run DC deck |
@@ -111,7 +120,7 @@ The masking mode (s high, Vc below Vref) still has its dead zone, and hands a sw
 
 ## Control logic
 
-cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it holds Vc at vsearch, keeps stage 1 quiet (run low) and sets the first trial band (band 2, thermometer 011), so the first race is launched on the first logic edge after the reset synchroniser. Each decision holds stage 1 low for at least one logic cycle so the line empties, raises lvl for one logic cycle to launch an edge and reads sign as lvl falls, two synchroniser flops later. sign = 0 (the line slower than T) clears the bit on trial. After bit 0 the loop is released (run high, hold low, start high), 36 reference cycles after rst_n rises. Lock is asserted after LOCK_CFG samples with win_in = 1 and harm = 0, counted from the third logic cycle after the release, and dropped after LOCK_CFG samples with win_out = 1 or eight with win_in = 0. cal_fail is set when lock has not been asserted 24 logic cycles after the release. With auto_relock a lock loss restarts the search. A BAND write while enabled applies the written band through the same hold and release. Every output is a flop with an asynchronous reset, and rst_n is released through two flops.
+cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it holds Vc at vsearch, keeps stage 1 quiet (run low) and sets the first trial band (band 2, thermometer 011), so the first race is launched on the first logic edge after the reset synchroniser. Each decision holds stage 1 low for at least one logic cycle so the line empties, raises lvl for one logic cycle to launch an edge and reads sign at the logic edge after the launch, through one flop. sign = 0 (the line slower than T) clears the bit on trial. After bit 0 the loop is released (run high, hold low, start high), 28 reference cycles after rst_n rises. Lock is asserted after LOCK_CFG samples with win_in = 1 and harm = 0, counted from the second logic cycle after the release, and dropped after LOCK_CFG samples with win_out = 1 or eight with win_in = 0. cal_fail is set when lock has not been asserted 24 logic cycles after the release. With auto_relock a lock loss restarts the search. A BAND write while enabled applies the written band through the same hold and release. Every output is a flop with an asynchronous reset, and rst_n is released through two flops. retime's samples are synchronous to the reference and change 444 to 503 ps after ph0 at 1200 MHz, far from clk_div's rising edge, so each enters the logic through one flop (retime bench, which drives ref_buf and div4 from the same reference).
 
 | Address | Register | Bits | Field | Access | Reset |
 |---|---|---|---|---|---|
@@ -128,7 +137,7 @@ cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it h
 
 Writes take effect when reg_sel and reg_wr are high at a clock edge. reg_rdata is 0 while reg_sel is low, and addresses 4 to 15 read 0.
 
-The model (model/) steps once a reference edge: the line delay follows D(band, Vc) from the dline bench's table with one cycle of latency, the pump adds Iup(Vc)·w_up − Idn(Vc)·w_dn to the charge on C from the pump bench's table, where each switch conducts for the mode's switch pulse at zero error and the leading one also for |e| less the mode's dead zone, with s high below Vref as in cp_cmp, and sign, win_in, win_out and harm come from edge times against the retime bench's window edges. The model bench (bench/model.sh) runs the dline, pump and retime benches at its corner and then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary. The logic bench (bench/logic.sh) closes the loop around the model on the tt and ss tables in tests/cases, which the dline and pump benches generated. The band write and end-stop cases take their periods from the tt tables. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 60 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh on the tt tables of the model bench of this revision). Until this revision the model took s high for Vc above Vref, the reverse of cp_cmp, and so applied the masking mode's dead zone at 900 and 1200 MHz, which left seven end points 8 to 12 ps from lock. The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) raises the logic bench's failures from 0 to 77 (run on a patched copy).
+The model (model/) steps once a reference edge: the line delay follows D(band, Vc) from the dline bench's table with one cycle of latency, the pump adds Iup(Vc)·w_up − Idn(Vc)·w_dn to the charge on C from the pump bench's table, where each switch conducts for the mode's switch pulse at zero error and the leading one also for |e| less the mode's dead zone, with s high below Vref as in cp_cmp, and sign, win_in, win_out and harm come from edge times against the retime bench's window edges. The model bench (bench/model.sh) runs the dline, pump and retime benches at its corner and then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary. The logic bench (bench/logic.sh) closes the loop around the model on the tt and ss tables in tests/cases, which the dline and pump benches generated. The band write and end-stop cases take their periods from the tt tables. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 48 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh, this revision; 60 cycles with the two-flop synchronisers of the previous revision). Until this revision the model took s high for Vc above Vref, the reverse of cp_cmp, and so applied the masking mode's dead zone at 900 and 1200 MHz, which left seven end points 8 to 12 ps from lock. The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) raises the logic bench's failures from 0 to 77 (run on a patched copy).
 
 ## CPU time
 

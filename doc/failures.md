@@ -135,3 +135,15 @@ The model bench printed lock_cycles = -1 and relock_cycles = -1 when a case fail
 ## Dead zone read from charge far from zero
 
 With the error sweep extended to ±42 and ±192 ps, the pump bench's dead zone (the largest error whose charge is under half the current times the error) counted the delayed mode's switch overlap at −42 and −192 ps as a 42 ps dead zone at ff, and at ff the s-high mode's short pulses, which deliver about half their share of charge up to 20 ps, as a 20 ps dead zone. The model then found no lock at ff. At ss the first reading of the extended sweep was 192 ps, because the charge slope came from the 12 and 20 ps cycles and the 12 ps cycle lay inside the dead zone; the slope now comes from the ±42 and ±192 ps cycles. The dead zone is now the largest error, walking out from zero, whose leading switch gets no pulse at all (10, 14 and 8 ps with s high at tt, ss and ff, none with s low, from the CI run's pulse tables), and the half-charge error is printed beside it as halfcharge_high_ps and halfcharge_low_ps.
+
+## Detector released after the edge it should take
+
+retime let start through to the PFD on the ph0 falling edge after the first ph0 rising edge at which start was high. That pairs each ph0 edge with the ph8 edge launched a period earlier only while the line delay exceeds T/2 plus the release delay. On the loop deck at ff and 600 MHz (band 3, D = 729 ps at vsearch) start_r rose 867 ps after the ph0 edge, after that edge's ph8 had arrived, so UP ran from each ph0 edge to its own ph8 edge, Vc climbed and the line ran to minimum delay. start is now sampled on the ph0 falling edge and passed on the rising edge, so start_r rises 49, 69 and 37 ps after ph0 at tt, ss and ff (retime bench), and the first comparison takes the right ph8 edge for any D between that delay and T.
+
+## A 2 ps step at 600 MHz
+
+The 1200 MHz loop deck gave every figure within 0.06 ps at a 2 ps maximum step. At 600 MHz (tt, band 3, the same deck with the period, hold and stop as parameters) a 2 ps step moved the static phase from 3.98 to 4.37 ps and the ripple from 0.058 to 0.316 ps, against 0.1 ps allowed, in 1442 against 2876 s of CPU. The 600 MHz run stays at 1 ps.
+
+## Benches stopped by their time-outs under load
+
+A clean-clone run of .ci/run started while seven design runs of other blocks shared the machine's eight cores. signoff starts every bench of every corner at once, about 25 ngspice runs, so each run had a third of a core, and the dline bench at tt and the loop bench at tt passed their 60-minute time-outs and were stopped (band 2 of the dline bench and the 1200 MHz loop deck, both cut off mid-run). The time-outs of the long benches are now 110 minutes, within CI's 120, and CI runs on an otherwise idle machine.
