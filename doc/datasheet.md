@@ -106,9 +106,9 @@ These come from the dline bench at each corner (schematic). The band delays at v
 | charge pump | error under which the charge stays below half of the current times the error, s high | 12 ps tt, 14 ps ss, 20 ps ff | the same runs |
 | charge pump | switch pulse at zero error, s high / s low | none / 28.9 ps tt, none / 26.0 ps ss, none / 29.2 ps ff | pump bench, 30 ps detector pulses |
 | charge pump | narrowest switch pulse, longest overlap of the two switches | 9.2 ps, 26.4 ps tt, 12.6 ps, 25.3 ps ss | pump bench, errors up to ±192 ps |
-| charge pump | charge per ps of error against Icp, 0 to ±40 ps, delayed mode up / dn | 0.733 / 0.807 tt | pump bench at tt, this revision |
+| charge pump | charge per ps of error against Icp, 0 to ±40 ps, delayed mode up / dn | 0.733 / 0.807 tt, 0.994 / 1.138 ss, 0.596 / 0.820 ff | pump bench in the model benches of the clean-clone CI run of commit fba6b58 |
 | charge pump | charge per ps of error against Icp, masking mode beyond its dead zone, up / dn | 0.804 / 0.893 tt | pump bench at tt, this revision |
-| charge pump | worst single error's charge per ps against Icp, 4 to 40 ps, both modes | 48.6% off at −12 ps, masking mode, tt | pump bench at tt, this revision |
+| charge pump | worst single error's charge per ps against Icp, 4 to 40 ps, both modes | 48.6% tt, 91.8% ss, 64.7% ff | the same runs |
 | charge pump | charge lost to the delayed mode's switch overlap at −40 and −192 ps | 17.4%, 4.3% tt | pump bench at tt, this revision |
 | charge pump | cycles to preset Vc, to settle cp_ref | 7, 5 tt, 8, 9 ss, 5, 5 ff | pump bench |
 | charge pump | power at 1200 MHz, s low | 0.23 mW tt, 0.22 mW ss, 0.25 mW ff | pump bench |
