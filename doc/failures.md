@@ -147,3 +147,7 @@ The 1200 MHz loop deck gave every figure within 0.06 ps at a 2 ps maximum step. 
 ## Benches stopped by their time-outs under load
 
 A clean-clone run of .ci/run started while seven design runs of other blocks shared the machine's eight cores. signoff starts every bench of every corner at once, about 25 ngspice runs, so each run had a third of a core, and the dline bench at tt and the loop bench at tt passed their 60-minute time-outs and were stopped (band 2 of the dline bench and the 1200 MHz loop deck, both cut off mid-run). The time-outs of the long benches are now 110 minutes, within CI's 120, and CI runs on an otherwise idle machine.
+
+## dline bands aborted at a 2 ps step
+
+The dline bench's band decks, run at a 2 ps maximum step on the re-placed line (band capacitors about 2.3 times larger, vsearch near 0.76 vdd), stopped with a time step too small at tt, ss and ff partway down the Vc staircase (tt band 3 after 13 ns and 3468 s of CPU). At ff a band cost about 42 s of CPU a simulated ns, with an average step of 0.42 ps. The deck's maximum step is back at 1 ps, which has not yet completed a run on those cells, and a 2 ps step is not used until a 1 ps run of the same deck agrees within 0.1 ps at each corner.
