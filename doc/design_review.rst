@@ -161,7 +161,7 @@ The plan was reviewed against the requirements before design work started, and a
      - At the low end of the range the lock point lies under the comparator's lower trip (Vc 0.307 to 0.345 V at ff from 600 to 750 MHz), so the loop locks in the masking mode and its static phase error is the dead zone, 8 to 12 ps.
      - serious
      - The ladder and vsearch are to be placed so that every lock point from 600 to 1200 MHz at every corner lies in the delayed mode, clear of the upper trip, three sigma of cp_cmp's offset and a 2% step, with vref kept at vdd/2 since it also sets cp_ref's current. This keeps the technique (the comparator still selects the mode from Vc) and avoids a second rebuild of the masking mode after the order steering failed (Q8).
-     - open (lock_point_mode in signoff/pending). The loop bench at 600 and 1200 MHz exists (make loop-range): at tt both runs met every loop row. The dline measurement prints each corner's band and lock Vc at 600, 750, 900 and 1200 MHz. Cells re-placed for this and not yet in the release (vsearch near 0.76 vdd, band steps near 1.5 at vsearch, cp_cmp's pair and loads as repeated small instances): 20 fixed-seed delvtrand runs of cp_cmp put its upper trip plus three sigma at Vref + 36.1, 36.7 and 33.0 mV at tt, ss and ff (scratch decks); partial dline sweeps put the lowest tt lock points near 0.45 V, about 100 mV above Vref; the loop deck at ff and 600 MHz on them took band 3 and locked in 15 cycles with 3.93 ps of static phase (loop bench, schematic). The dline bench has not completed a run on them.
+     - open (lock_point_mode in signoff/pending). The loop bench at 600 and 1200 MHz exists (make loop-range): at tt both runs met every loop row. The dline measurement prints each corner's band and lock Vc at 600, 750, 900 and 1200 MHz. Cells re-placed for this and not yet in the release (vsearch near 0.76 vdd, band steps near 1.5 at vsearch, cp_cmp's pair and loads as repeated small instances): 20 fixed-seed delvtrand runs of cp_cmp put its upper trip plus three sigma at Vref + 36.1, 36.7 and 33.0 mV at tt, ss and ff (scratch decks); partial 2 ps dline sweeps, which aborted before their ends, put the lowest tt lock points near 0.45 V, about 100 mV above Vref; the loop deck at ff and 600 MHz on them with the pump of attempt 1 (1 ps step) took band 3 and locked in 15 cycles with 3.93 ps of static phase (loop bench, schematic). The dline bench has not completed a run on them.
    * - L17
      - The pump's charge per ps of error is 0.59 to 1.39 of its held current, so the g rows do not describe the circuit.
      - serious

@@ -150,4 +150,4 @@ A clean-clone run of .ci/run started while seven design runs of other blocks sha
 
 ## dline bands aborted at a 2 ps step
 
-The dline bench's band decks, run at a 2 ps maximum step on the re-placed line (band capacitors about 2.3 times larger, vsearch near 0.76 vdd), stopped with a time step too small at tt, ss and ff partway down the Vc staircase (tt band 3 after 13 ns and 3468 s of CPU). At ff a band cost about 42 s of CPU a simulated ns, with an average step of 0.42 ps. The deck's maximum step is back at 1 ps, which has not yet completed a run on those cells, and a 2 ps step is not used until a 1 ps run of the same deck agrees within 0.1 ps at each corner.
+The dline bench's band decks, run at a 2 ps maximum step on the re-placed line (band capacitors about 2.3 times larger, vsearch near 0.76 vdd), stopped with a time step too small partway down the Vc staircase, every band at tt and band 2 at ff (tt band 3 after 13 ns and 3468 s of CPU); the ss runs were stopped by hand before they finished, so ss is not known. At ff a band cost about 42 s of CPU a simulated ns, with an average step of 0.42 ps. In the bench being reworked (not in this revision, whose dline bench is unchanged) the maximum step is back at 1 ps, which has not yet completed a run on those cells, and a 2 ps step is not used until a 1 ps run of the same deck agrees within 0.1 ps at each corner.
