@@ -71,7 +71,7 @@ CORNER ?= tt
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL = build/behavioural
 
-.PHONY: check loop loop-range steps dline pump timing clockout behavioural plots tuning
+.PHONY: check loop steps dline pump timing clockout behavioural plots tuning
 
 check: test
 	@status=0; \
@@ -81,10 +81,6 @@ check: test
 
 loop steps dline pump pfd retime div4 clockout kick: measure
 	signoff sim signoff/cuatro.toml $@ --corner $(CORNER)
-
-# the loop bench at 600 and 1200 MHz side by side, figures the worse of the two
-loop-range: measure
-	LOOP_FREQUENCIES="600 1200" signoff sim signoff/cuatro.toml loop --corner $(CORNER)
 
 # lock transient of the last `make loop` run (needs matplotlib)
 LOOP_RUN = build/signoff/cuatro.sim.loop/spec/loop/$(CORNER)

@@ -20,9 +20,8 @@ rules=settle_cycles:larger,start_error_ps:smaller,static_phase_ps:magnitude,ripp
 # window of static phase and ripple, and a margin (tt settled in 10 cycles at 1200 MHz and 19 at
 # 600 MHz). At 600 MHz a 2 ps step moved static phase and ripple by up to 0.4 ps at tt, so both
 # runs take 1 ps.
-# LOOP_FREQUENCIES="600 1200" adds the low end of the range (make loop-range). At ff the present
-# ladder leaves band 3 under half the period at 600 MHz, so the sign-off runs 1200 MHz alone.
-read -r -a frequencies <<< "${LOOP_FREQUENCIES:-1200}"
+# LOOP_FREQUENCIES="1200" (or "600") runs one end alone while working; the sign-off runs both.
+read -r -a frequencies <<< "${LOOP_FREQUENCIES:-600 1200}"
 declare -A hold=([600]=8 [1200]=12)
 declare -A after=([600]=40 [1200]=44)
 declare -A tmax=([600]=1p [1200]=1p)

@@ -1,7 +1,7 @@
 .subckt dl_bias vc vbn vbp vdd vss
 
 * control current
-Nin g1 vc vss vss nmos_lvt l=80n nfin=4 $ 4 fins at 80n: no clamp above it, so the delay's log-slope holds up at vsearch
+Nin g1 vc vss vss nmos_rvt l=200n nfin=8 $ 8 fins at 200n rvt: a weaker input, so the lock points sit high in Vc, well above Vref, with the log-slope held
 Nfix1 g1 vdd fl vss nmos_rvt l=200n nfin=3 $ 3 fins at 200n, two in series: floor that bounds the delay below the window
 Nfix2 fl vdd vss vss nmos_rvt l=200n nfin=3 $ 3 fins at 200n, two in series: floor that bounds the delay below the window
 Npin1 g1 vc pin vdd pmos_rvt l=200n nfin=1 $ 1 fin at 200n, two in series: takes a little off the floor at low vc

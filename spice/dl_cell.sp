@@ -29,32 +29,32 @@ Ntgn outp runb lvl vss nmos_lvt l=20n nfin=1 $ 1 fin: the keeper completes the s
 Ntgp outp run lvl vdd pmos_lvt l=20n nfin=1 $ 1 fin: the keeper completes the swing
 
 * band capacitors: a switch onto the gates of a long dummy inverter, parked at vdd while the bit is low.
-* The 8-fin stages load them less than the 3-fin stages did, so the steps at vsearch are now about
-* 1.23 at tt, 1.22 at ss and 1.30 at ff.
-Nsw1p outp t1 c1p vss nmos_lvt l=20n nfin=2 $ 2 fins: switch well under the stage resistance
+* Placed for the spread of tt, ss and ff together: steps near 1.5 at vsearch, so that every
+* frequency from 600 to 1200 MHz finds a band whose lock point lies above vsearch's cover of Vref.
+Nsw1p outp t1 c1p vss nmos_lvt l=20n nfin=4 $ 4 fins: switch well under the stage resistance, scaled with its capacitor
 Npark1p c1p t1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn1p d1p c1p vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: first band step with its pair
-Ncp1p d1p c1p vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: first band step with its pair
-Nsw2p outp t2 c2p vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
+Ncn1p d1p c1p vss vss nmos_lvt l=200n nfin=9 $ 9 fins at 200n: first band step near 1.5 with its pair
+Ncp1p d1p c1p vdd vdd pmos_lvt l=200n nfin=9 $ 9 fins at 200n: first band step near 1.5 with its pair
+Nsw2p outp t2 c2p vss nmos_lvt l=20n nfin=6 $ 6 fins: switch well under the stage resistance, scaled with its capacitor
 Npark2p c2p t2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn2p d2p c2p vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: second band step with its pair
-Ncp2p d2p c2p vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: second band step with its pair
-Nsw3p outp t3 c3p vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
+Ncn2p d2p c2p vss vss nmos_lvt l=200n nfin=10 $ 10 fins at 200n: second band step near 1.5 with its pair
+Ncp2p d2p c2p vdd vdd pmos_lvt l=200n nfin=10 $ 10 fins at 200n: second band step near 1.5 with its pair
+Nsw3p outp t3 c3p vss nmos_lvt l=20n nfin=8 $ 8 fins: switch well under the stage resistance, scaled with its capacitor
 Npark3p c3p t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn3p d3p c3p vss vss nmos_lvt l=200n nfin=5 $ 5 fins at 200n: third band step with its pair
-Ncp3p d3p c3p vdd vdd pmos_lvt l=200n nfin=5 $ 5 fins at 200n: third band step with its pair
-Nsw1n outn t1 c1n vss nmos_lvt l=20n nfin=2 $ 2 fins: switch well under the stage resistance
+Ncn3p d3p c3p vss vss nmos_lvt l=200n nfin=13 $ 13 fins at 200n: third band step near 1.5 with its pair
+Ncp3p d3p c3p vdd vdd pmos_lvt l=200n nfin=13 $ 13 fins at 200n: third band step near 1.5 with its pair
+Nsw1n outn t1 c1n vss nmos_lvt l=20n nfin=4 $ 4 fins: switch well under the stage resistance, scaled with its capacitor
 Npark1n c1n t1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn1n d1n c1n vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: first band step with its pair
-Ncp1n d1n c1n vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: first band step with its pair
-Nsw2n outn t2 c2n vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
+Ncn1n d1n c1n vss vss nmos_lvt l=200n nfin=9 $ 9 fins at 200n: first band step near 1.5 with its pair
+Ncp1n d1n c1n vdd vdd pmos_lvt l=200n nfin=9 $ 9 fins at 200n: first band step near 1.5 with its pair
+Nsw2n outn t2 c2n vss nmos_lvt l=20n nfin=6 $ 6 fins: switch well under the stage resistance, scaled with its capacitor
 Npark2n c2n t2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn2n d2n c2n vss vss nmos_lvt l=200n nfin=4 $ 4 fins at 200n: second band step with its pair
-Ncp2n d2n c2n vdd vdd pmos_lvt l=200n nfin=4 $ 4 fins at 200n: second band step with its pair
-Nsw3n outn t3 c3n vss nmos_lvt l=20n nfin=3 $ 3 fins: switch well under the stage resistance
+Ncn2n d2n c2n vss vss nmos_lvt l=200n nfin=10 $ 10 fins at 200n: second band step near 1.5 with its pair
+Ncp2n d2n c2n vdd vdd pmos_lvt l=200n nfin=10 $ 10 fins at 200n: second band step near 1.5 with its pair
+Nsw3n outn t3 c3n vss nmos_lvt l=20n nfin=8 $ 8 fins: switch well under the stage resistance, scaled with its capacitor
 Npark3n c3n t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate node
-Ncn3n d3n c3n vss vss nmos_lvt l=200n nfin=5 $ 5 fins at 200n: third band step with its pair
-Ncp3n d3n c3n vdd vdd pmos_lvt l=200n nfin=5 $ 5 fins at 200n: third band step with its pair
+Ncn3n d3n c3n vss vss nmos_lvt l=200n nfin=13 $ 13 fins at 200n: third band step near 1.5 with its pair
+Ncp3n d3n c3n vdd vdd pmos_lvt l=200n nfin=13 $ 13 fins at 200n: third band step near 1.5 with its pair
 
 Cw_runb runb vss {0.15f*wire*cscale}
 Cw_head head vss {0.15f*wire*cscale}

@@ -1,7 +1,7 @@
 .subckt vref_gen en vref vsearch vdd vss
-* 17.5k string: vsearch at 0.60 vdd, vref at vdd/2
-Rtop vdd vsearch {7.00k*rscale} $ 0.40 of the string above vsearch: every band's delay there stays 40 ps clear of 833 ps
-Rmid vsearch vref {1.75k*rscale} $ 0.10 of the string between vsearch and vref
+* 17.5k string: vsearch at 0.76 vdd, vref at vdd/2
+Rtop vdd vsearch {4.20k*rscale} $ 0.24 of the string above vsearch: the search starts high in the band, and the loop slows the line from there
+Rmid vsearch vref {4.55k*rscale} $ 0.26 of the string between vsearch and vref
 Rbot vref foot {8.58k*rscale} $ half the string with the foot switch
 Nfoot foot en vss vss nmos_lvt l=20n nfin=32 $ 32 fins: about 170 ohm, taken off rbot
 
