@@ -12,6 +12,11 @@ fail() { echo "dline bench: $*" >&2; exit 1; }
 measure_tool=$root/build/bin/cuatro_measure
 [ -x "$measure_tool" ] || fail "$measure_tool is missing, run make measure"
 
+# The window of vc is the plan's, where the pump holds its current. Its ends come from one edge
+# through the line with vc held there. The swept table runs from above the window down to
+# vsearch - 0.14 V. A band step near 1.5 and a log-slope near 6 /V put the lowest lock point
+# that a search can give about 0.07 V under vsearch, and band 3's flights at vlow take up to
+# 12 ns, so a sweep down to vlow would cost several times as much.
 vlow=0.12
 vhigh=$(calc "$vdd - 0.12")
 threshold=$(calc "$vdd / 2")
@@ -58,16 +63,21 @@ run_spice "$dir/vsearch.sp" "$dir/vsearch.log" || fail "vsearch run failed"
 vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch.log")
 [ -n "$vsearch" ] || fail "no vsearch in $dir/vsearch.log"
 
-# the slowest flight of each band sizes its sweep
+vbottom=$(calc "$vsearch - 0.14")
+
+# the slowest flight of each band at the bottom of its ramp sizes its sweep, and one flight
+# with vc at vlow gives the slow end of the window
 for band in 0 1 2 3; do
-  write_deck "slow$band" dline_slowest.cir "$(band_code "$band")" ".param vbottom=$(calc "$vlow - 0.08")"
+  write_deck "slow$band" dline_slowest.cir "$(band_code "$band")" ".param vbottom=$vbottom"
+  write_deck "end$band" dline_slowest.cir "$(band_code "$band")" ".param vbottom=$vlow"
 done
 run_pairs slow
+run_pairs end
 
 for band in 0 1 2 3; do
   slowest=$(spice_value "$dir/slow$band.log" slowest) || fail "band $band: no edge reached ph8 at the bottom of the sweep"
   sweep=$(awk -v band="$band" -v slowest="$slowest" -v vdd="$vdd" -v vsearch="$vsearch" -v vlow="$vlow" -v vhigh="$vhigh" \
-    -f "$root/bench/dline_sweep.awk") || fail "band $band: no sweep for a slowest flight of $slowest s"
+    -v vbottom="$vbottom" -f "$root/bench/dline_sweep.awk") || fail "band $band: no sweep for a slowest flight of $slowest s"
   write_deck "band$band" dline.cir "$(band_code "$band")" "$sweep"
 done
 run_pairs band
@@ -92,6 +102,8 @@ for band in 0 1 2 3; do
   search_row=$(head -n "$hold_count" <<< "$late_rows" |
     awk -v v="$vsearch" '$2 - v < 0.001 && v - $2 < 0.001 { row = $0 } END { if (row == "") exit 1; print row }') ||
     fail "band $band: no flight inside the vsearch hold"
+  end_flight=$(spice_value "$dir/end$band.log" flight) || fail "band $band: no edge reached ph8 with vc at vlow"
+  echo "$band $vlow $(calc "$end_flight * 1e12")" >> "$table"
   echo "$swept_rows" | sort -k2,2g >> "$table"
 done
 
@@ -106,6 +118,12 @@ line_current=$(spice_value "$dir/band0.log" line_current) || fail "no line curre
   fail "cuatro_measure dline failed on $table"
 cat "$dir/measure.txt"
 
+# Between vlow and the ramp's bottom the table holds no row, so every lock point must lie in
+# the swept part, with a 30 mV margin for the lag of the ramp's flights.
+awk -v floor="$(calc "$vbottom + 0.03")" '$1 ~ /^lock_vc_at_/ && $3 + 0 < floor + 0 { print; bad = 1 }
+  END { exit bad }' "$dir/measure.txt" || fail "a lock point lies under the swept part of the table (below $(calc "$vbottom + 0.03") V)"
+
 echo "vsearch_v = $vsearch"
 echo "line_power_mw = $(calc "-($line_current) * $vdd * 1e3")"
-echo "cpu_s = $(cat "$dir"/slow[0-3].log.cpu "$dir"/band[0-3].log.cpu | awk '{ total += $1 } END { print total }')"
+echo "sweep_bottom_v = $vbottom"
+echo "cpu_s = $(cat "$dir"/slow[0-3].log.cpu "$dir"/end[0-3].log.cpu "$dir"/band[0-3].log.cpu | awk '{ total += $1 } END { print total }')"

@@ -1,6 +1,6 @@
-* one edge through the line with vc at the bottom of the sweep, from the reference pin to ph8
-* The wrapper gives the band code and vbottom. The run stops at ph8's edge, and the limit of
-* 12 ns only ends a line that never passes it.
+* one edge through the line with vc held at vbottom, from the reference pin to ph8 (slowest) and
+* from ph0 to ph8 (flight). The wrapper gives the band code and vbottom. The run stops at ph8's
+* edge, and the limit of 30 ns only ends a line that never passes it.
 .include ../spice/vcdl.sp
 .csparam threshold={vdd/2}
 
@@ -16,17 +16,20 @@ xcap vc 0 loop_cap
 
 .include dline_line.cir
 
-.save v(ref) v(ph8)
+.save v(ref) v(ph0) v(ph8)
 .options method=trap rshunt=1e9
-.tran 1p 12n 0 1p
+.tran 1p 30n 0 1p
 
 .control
 stop when v(ph8) > $&threshold
 run
 meas tran launch when v(ref)=$&threshold rise=1
+meas tran start when v(ph0)=$&threshold rise=1
 meas tran arrival when v(ph8)=$&threshold rise=1
 let slowest = arrival - launch
+let flight = arrival - start
 echo "slowest = $&slowest"
+echo "flight = $&flight"
 quit
 .endc
 .end

@@ -1,4 +1,4 @@
-# usage: awk -v band=B -v slowest=T -v vdd=V -v vsearch=V -v vlow=V -v vhigh=V -f bench/dline_sweep.awk
+# usage: awk -v band=B -v slowest=T -v vdd=V -v vsearch=V -v vlow=V -v vhigh=V -v vbottom=V -f bench/dline_sweep.awk
 # prints the .param lines of one band's sweep for bench/dline.cir
 
 function number(name, text) {
@@ -11,14 +11,19 @@ function number(name, text) {
 
 BEGIN {
   number("band", band); number("vdd", vdd); number("vsearch", vsearch); number("vlow", vlow); number("vhigh", vhigh)
+  number("vbottom", vbottom)
+  if (vbottom + 0 >= vsearch + 0) {
+    printf "dline_sweep: vbottom %s V is not below vsearch %s V\n", vbottom, vsearch > "/dev/stderr"
+    exit 1
+  }
   if (band !~ /^[0-3]$/) {
     printf "dline_sweep: band '%s' is not 0 to 3\n", band > "/dev/stderr"
     exit 1
   }
 
-  # the slowest-flight deck ends at 12 ns
-  if (number("slowest flight", slowest) <= 0 || slowest + 0 >= 12e-9) {
-    printf "dline_sweep: slowest flight %s s is not between 0 and 12 ns\n", slowest > "/dev/stderr"
+  # the slowest-flight deck ends at 30 ns
+  if (number("slowest flight", slowest) <= 0 || slowest + 0 >= 30e-9) {
+    printf "dline_sweep: slowest flight %s s is not between 0 and 30 ns\n", slowest > "/dev/stderr"
     exit 1
   }
 
@@ -52,7 +57,7 @@ BEGIN {
     t += period
   }
 
-  printf ".param vsearch=%g vtop=%g vbottom=%g\n", vsearch, vhigh + 0.08, vlow - 0.08
+  printf ".param vsearch=%g vtop=%g vbottom=%g\n", vsearch, vhigh + 0.08, vbottom
   printf ".param start=%.9e fill_period=%.9e fill_pulses=%d\n", start, fill_period, fill_pulses
   printf ".param sweep_start=%.9e period=%.9e sweep_pulses=%d\n", sweep_start, period, sweep_pulses
   printf ".param search_from=%.6e hold_end=%.6e top_time=%.6e ramp_end=%.6e stop=%.6e\n",

@@ -49,14 +49,19 @@ std::vector<Case> cases(const DelayTable& delay, const LoopParameters& parameter
 struct Acquisition {
   long lock_cycles = 0;
   long relock_cycles = 0;
+  long masking_locks = 0;
+  long relock_masking = 0;
   bool complete = true;
 };
 
+// cp_cmp sets s high, the masking mode, for vc below vref
+bool masking(const Bench& bench) { return bench.loop().vc() < bench.loop().parameters().vref; }
+
 void report(const std::string& name, const Bench& bench) {
-  std::printf("%s: T %.1f ps, band %d, vc %.3f V, D %.1f ps, ph8 %+.2f ps, lock %d, cal_fail %d\n", name.c_str(),
-              bench.loop().period(), bench.band(), bench.loop().vc(), bench.loop().delay(),
+  std::printf("%s: T %.1f ps, band %d, vc %.3f V, D %.1f ps, ph8 %+.2f ps, lock %d, cal_fail %d, mode %s\n",
+              name.c_str(), bench.loop().period(), bench.band(), bench.loop().vc(), bench.loop().delay(),
               bench.loop().phase_error(), static_cast<int>(bench.ctrl().lock),
-              static_cast<int>(bench.ctrl().cal_fail));
+              static_cast<int>(bench.ctrl().cal_fail), masking(bench) ? "masking" : "delayed");
 }
 
 // power-up with an empty loop capacitor, one logic cycle of reset, then the search and the lock
@@ -83,6 +88,8 @@ bool cold_start(const std::string& name, Bench& bench, double ref_settle_cycles,
   if (checks().failures() != failures)
     return false;
 
+  if (masking(bench))
+    ++figures.masking_locks;
   long cycles = bench.lock_edge() - bench.reset_release_edge();
   std::printf("%s: released %ld and locked %ld reference cycles after reset release\n", name.c_str(),
               bench.release_edge() - bench.reset_release_edge(), cycles);
@@ -102,6 +109,8 @@ void relock(const std::string& name, Bench& bench, double step, Acquisition& fig
     errors.push_back(bench.loop().phase_error());
   }
   report(name, bench);
+  if (masking(bench))
+    ++figures.relock_masking;
 
   double final_error = errors.back();
   long last_out = 0;
@@ -199,6 +208,8 @@ int main(int argc, char** argv) {
     std::printf("g_max = %.4f\n", all.maximum);
     std::printf("g_min_up = %.4f\ng_max_up = %.4f\n", span_up.minimum, span_up.maximum);
     std::printf("g_min_down = %.4f\ng_max_down = %.4f\n", span_down.minimum, span_down.maximum);
+    std::printf("masking_locks = %ld\n", figures_out.masking_locks);
+    std::printf("masking_relocks = %ld\n", figures_out.relock_masking);
 
     // A failed check withholds both acquisition figures, so that their rows have no value and fail.
     if (figures_out.complete && checks().failures() == 0) {

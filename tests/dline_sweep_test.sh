@@ -8,10 +8,10 @@ failed=0
 
 fail() { echo "FAIL $*"; failed=$((failed + 1)); }
 
-# sweep NAME BAND SLOWEST: the .param lines at 0.7 V with vsearch at 0.42 V
+# sweep NAME BAND SLOWEST [VBOTTOM]: the .param lines at 0.7 V with vsearch at 0.42 V, ramp to 0.04 V unless given
 sweep() {
     local name=$1 band=$2 slowest=$3
-    awk -v band="$band" -v slowest="$slowest" -v vdd=0.7 -v vsearch=0.42 -v vlow=0.12 -v vhigh=0.58 \
+    awk -v band="$band" -v slowest="$slowest" -v vdd=0.7 -v vsearch=0.42 -v vlow=0.12 -v vhigh=0.58 -v vbottom="${4-0.04}" \
         -f bench/dline_sweep.awk > "$scratch/$name.txt" 2> "$scratch/$name.err"
 }
 
@@ -75,7 +75,12 @@ sweep ngspice 1 2.74697E-09 || fail "ngspice: exit $?, $(cat "$scratch/ngspice.e
 expect ngspice period 2.0602275e-9
 expect_room ngspice 2.74697e-9
 
-# no flight, a flight past the 12 ns of the slowest-flight deck, or no band
+# a ramp that ends at 0.28 V, as the bench sets it 0.14 V under vsearch
+sweep raised 2 1.5e-9 0.28 || fail "raised: exit $?, $(cat "$scratch/raised.err")"
+expect raised vbottom 0.28
+expect raised vtop 0.66
+
+# no flight, a flight past the 30 ns of the slowest-flight deck, no band, or a ramp that ends above vsearch
 refuse() {
     local name=$1
     shift
@@ -85,11 +90,13 @@ refuse() {
 }
 refuse zero 0 0
 refuse negative 0 -1e-9
-refuse past_end 0 12e-9
+refuse past_end 0 30e-9
 refuse empty 0 ""
 refuse garbled 0 2.1e-9x
 refuse band_four 4 2e-9
 refuse band_blank "" 2e-9
+refuse bottom_above 0 2e-9 0.43
+refuse bottom_blank 0 2e-9 ""
 
 echo "dline sweep tests: $failed failed"
 (( failed == 0 ))

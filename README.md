@@ -36,7 +36,7 @@ The whole loop, every analog block as transistors, locks at tt, ss and ff at 120
 | Power at 1200 MHz | at most 12 mW | 0.66 mW | 0.50 mW | 0.89 mW | loop bench, schematic |
 | Logic bench failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench (model with Verilated logic), Icarus |
 
-The table's figures come from the CI run of commit 088a63c and the model bench's reruns after it. This revision releases the detector a few gates after a ph0 rising edge, takes retime's samples into the logic through one flop (the logic bench now locks from cold in 48 reference cycles, against 60) and moves the pump bench's measurements into cuatro_measure; its whole CI run was not completed before it was committed, so no figure of this table comes from it. `make loop-range` runs the transistor loop at 600 and 1200 MHz side by side: at tt it met every loop row at both (600 MHz: 19 cycles to settle, 3.98 ps static phase, 0.058 ps ripple).
+The table's figures come from the CI run of commit 088a63c and the model bench's reruns after it. This revision releases the detector a few gates after a ph0 rising edge, takes retime's samples into the logic through one flop (the logic bench now locks from cold in 48 reference cycles, against 60) and moves the pump bench's measurements into cuatro_measure; its whole CI run was not completed before it was committed, so no figure of this table comes from it. The loop bench runs the transistor loop at 600 and 1200 MHz side by side at every corner and prints each figure as the worse of the two.
 
 The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and three of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the dead zone of the pump's masking mode, and the control logic inside the loop bench's deck), and CI prints that list.
 
@@ -50,7 +50,7 @@ The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it
 
     make check
 
-`make plots` draws the lock transient of the last `make loop` run into doc/plots, and `make tuning` the line's tuning curves from the dline bench's tables (both need matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make loop-range`, `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, `make kick`, and `make steps`, the loop under cuatro_ctrl with a phase and a frequency step against the model, which has not run end to end yet), the d_cosim deck of the logic (`make cosim`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
+`make plots` draws the lock transient of the last `make loop` run into doc/plots, and `make tuning` the line's tuning curves from the dline bench's tables (both need matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, `make kick`, and `make steps`, the loop under cuatro_ctrl with a phase and a frequency step against the model, which has not run end to end yet), the d_cosim deck of the logic (`make cosim`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
 
 ## Tools
 
