@@ -76,8 +76,8 @@ run_pairs end
 
 for band in 0 1 2 3; do
   slowest=$(spice_value "$dir/slow$band.log" slowest) || fail "band $band: no edge reached ph8 at the bottom of the sweep"
-  sweep=$(awk -v band="$band" -v slowest="$slowest" -v vdd="$vdd" -v vsearch="$vsearch" -v vlow="$vlow" -v vhigh="$vhigh" \
-    -v vbottom="$vbottom" -f "$root/bench/dline_sweep.awk") || fail "band $band: no sweep for a slowest flight of $slowest s"
+  sweep=$("$measure_tool" sweep-plan --band "$band" --slowest "$slowest" --vsearch "$vsearch" --vhigh "$vhigh" \
+    --vbottom "$vbottom") || fail "band $band: no sweep for a slowest flight of $slowest s"
   write_deck "band$band" dline.cir "$(band_code "$band")" "$sweep"
 done
 run_pairs band

@@ -46,8 +46,9 @@ need() {
   done
 }
 need "$dir/dline/run.log" vsearch_v
-need "$dir/pump/run.log" deadzone_high_ps deadzone_low_ps switch_width_high_ps switch_width_low_ps preset_cycles ref_settle_cycles
-need "$dir/retime/run.log" narrow_early_ps narrow_late_ps wide_early_ps wide_late_ps harm_at_t harm_at_2t \
+need "$dir/pump/run.log" deadzone_high_ps deadzone_low_ps switch_width_high_ps switch_width_low_ps preset_cycles ref_settle_cycles \
+  charge_ratio_low_up charge_ratio_low_dn charge_ratio_high_up charge_ratio_high_dn
+need "$dir/retime/run.log" start_r_after_ph0_rise_ps narrow_early_ps narrow_late_ps wide_early_ps wide_late_ps harm_at_t harm_at_2t \
   sign_d0p9t sign_d1p2t sign_d1p6t sign_d0p9t_held sign_d1p2t_held sign_d1p6t_held \
   launch_error_ps_d0p9t launch_error_ps_d1p2t launch_error_ps_d1p6t
 

@@ -278,4 +278,50 @@ std::vector<double> flight_levels(const Staircase& staircase)
     return flights;
 }
 
+SweepPlan plan_sweep(int band, double slowest, double vsearch, double vhigh, double vbottom)
+{
+    if (band < 0 || band >= band_count)
+        throw MeasureError("sweep plan: band " + std::to_string(band) + " is not 0 to 3");
+    if (!(vbottom < vsearch))
+        throw MeasureError("sweep plan: the ramp's bottom is not below vsearch");
+    if (!(slowest > 0 && slowest < slowest_flight_limit))
+        throw MeasureError("sweep plan: the slowest flight is not between 0 and 30 ns");
+
+    SweepPlan plan;
+    plan.vsearch = vsearch;
+    plan.vtop = vhigh + 0.08;
+    plan.vbottom = vbottom;
+
+    // A reference pulse shorter than about three stage delays dies in the line at the bottom of the
+    // sweep, so the period of the sweep grows with the slowest flight.
+    plan.period = std::max(500e-12 * std::pow(1.3, band), 0.75 * slowest);
+    plan.fill_period = band == 0 ? 833.333e-12 : plan.period;
+
+    // The slowest flight, from a reference edge to ph8 at the bottom of the sweep, fills the line
+    // before the hold flights start and sets how long the run goes on after the last launch.
+    // 10% and 100 ps cover the lag of vc and of the bias nets behind the sweep.
+    const double longest = 1.1 * slowest + 100e-12;
+    plan.start = 300e-12;
+    plan.search_from = plan.start + longest;
+    plan.hold_end = plan.search_from + longest + 2 * plan.fill_period;
+    plan.top_time = plan.hold_end + plan.period;
+    plan.ramp_end = plan.top_time + 13 * plan.period;
+    plan.stop = plan.ramp_end + longest;
+
+    // reference pulses at the fill period up to the end of the hold, then at the sweep period
+    double t = plan.start;
+    while (t < plan.hold_end) {
+        ++plan.fill_pulses;
+        t += plan.fill_period;
+    }
+    plan.sweep_start = t;
+    while (t < plan.ramp_end) {
+        ++plan.sweep_pulses;
+        t += plan.period;
+    }
+    plan.current_from = plan.hold_end - 2 * plan.fill_period;
+    plan.current_to = plan.hold_end;
+    return plan;
+}
+
 }

@@ -44,6 +44,31 @@ struct Staircase {
     size_t search = 0;
 };
 
+// times of one band's sweep deck (bench/dline.cir), in seconds
+struct SweepPlan {
+    double vsearch = 0;
+    double vtop = 0;
+    double vbottom = 0;
+    double start = 0;
+    double fill_period = 0;
+    int fill_pulses = 0;
+    double sweep_start = 0;
+    double period = 0;
+    int sweep_pulses = 0;
+    double search_from = 0;
+    double hold_end = 0;
+    double top_time = 0;
+    double ramp_end = 0;
+    double stop = 0;
+    double current_from = 0;
+    double current_to = 0;
+};
+
+// the slowest-flight deck ends at this time, so a slowest flight must be shorter
+const double slowest_flight_limit = 30e-9;
+
+SweepPlan plan_sweep(int band, double slowest, double vsearch, double vhigh, double vbottom);
+
 std::vector<DelayPoint> read_delay_table(const std::string& path);
 
 DlineResult measure_dline(const std::vector<DelayPoint>& points, const DlineSettings& settings);

@@ -268,6 +268,24 @@ int band_of(const Arguments& arguments)
     return static_cast<int>(band);
 }
 
+void run_sweep_plan(const Arguments& arguments)
+{
+    const double band = arguments.number("band");
+    if (band < 0 || band >= band_count || std::floor(band) != band)
+        throw MeasureError("--band must be a whole number from 0 to " + std::to_string(band_count - 1));
+    const SweepPlan plan = plan_sweep(static_cast<int>(band), arguments.number("slowest"),
+                                      arguments.number("vsearch"), arguments.number("vhigh"),
+                                      arguments.number("vbottom"));
+    std::printf(".param vsearch=%g vtop=%g vbottom=%g\n", plan.vsearch, plan.vtop, plan.vbottom);
+    std::printf(".param start=%.9e fill_period=%.9e fill_pulses=%d\n", plan.start, plan.fill_period,
+                plan.fill_pulses);
+    std::printf(".param sweep_start=%.9e period=%.9e sweep_pulses=%d\n", plan.sweep_start, plan.period,
+                plan.sweep_pulses);
+    std::printf(".param search_from=%.6e hold_end=%.6e top_time=%.6e ramp_end=%.6e stop=%.6e\n",
+                plan.search_from, plan.hold_end, plan.top_time, plan.ramp_end, plan.stop);
+    std::printf(".param current_from=%.6e current_to=%.6e\n", plan.current_from, plan.current_to);
+}
+
 void run_flights(const Arguments& arguments)
 {
     const int band = band_of(arguments);
@@ -328,6 +346,7 @@ const std::map<std::string, Command>& commands()
         {"spacing", {{"taps", "threshold", "from", "end"}, {}, run_spacing}},
         {"dline", {{"vsearch", "vlow", "vhigh", "frequencies", "search-within"}, {}, run_dline}},
         {"staircase", {{"vsearch", "vlow", "vhigh", "step"}, {}, run_staircase, false}},
+        {"sweep-plan", {{"band", "slowest", "vsearch", "vhigh", "vbottom"}, {}, run_sweep_plan, false}},
         {"sweep", {{"launch", "arrival", "control", "threshold", "band", "vsearch", "vlow", "vhigh",
                     "step", "settle", "flat", "spread"}, {}, run_sweep}},
         {"flights", {{"launch", "arrival", "control", "threshold", "end", "from", "band"}, {},
@@ -345,6 +364,7 @@ const char* usage =
     "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2"
     " [--frequencies 600,750,900,1200] [--search-within DV]\n"
     "       cuatro_measure staircase --vsearch V --vlow V1 --vhigh V2 [--step 0.01]\n"
+    "       cuatro_measure sweep-plan --band B --slowest T --vsearch V --vhigh V2 --vbottom V0\n"
     "       cuatro_measure sweep FILE --launch S --arrival S --control S --threshold V --band B"
     " --vsearch V --vlow V1 --vhigh V2 [--step 0.01] --settle T --flat DV --spread FRACTION\n"
     "       cuatro_measure flights FILE --launch S --arrival S --control S --threshold V --end T"

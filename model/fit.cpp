@@ -98,6 +98,12 @@ LoopParameters fit_parameters(const FigureFile& figures) {
   parameters.wide_early_ps = figures.get("wide_early_ps");
   parameters.wide_late_ps = figures.get("wide_late_ps");
 
+  parameters.release_ps = figures.get("start_r_after_ph0_rise_ps");
+  parameters.charge_ratios.delayed_up = figures.get("charge_ratio_low_up");
+  parameters.charge_ratios.delayed_down = figures.get("charge_ratio_low_dn");
+  parameters.charge_ratios.masking_up = figures.get("charge_ratio_high_up");
+  parameters.charge_ratios.masking_down = figures.get("charge_ratio_high_dn");
+
   double latency = figures.get("latency_cycles");
   if (latency < 0 || latency != std::floor(latency))
     fail(figures.source(), "latency_cycles is not a whole number of cycles");
@@ -112,6 +118,11 @@ LoopParameters fit_parameters(const FigureFile& figures) {
     fail(figures.source(), "loop_capacitance_pf is not positive");
   if (parameters.pump_reference_mhz <= 0)
     fail(figures.source(), "pump_reference_mhz is not positive");
+  if (parameters.release_ps < 0)
+    fail(figures.source(), "start_r_after_ph0_rise_ps is negative");
+  const ChargeRatios& r = parameters.charge_ratios;
+  if (r.delayed_up <= 0 || r.delayed_down <= 0 || r.masking_up <= 0 || r.masking_down <= 0)
+    fail(figures.source(), "a charge ratio is not positive");
   if (parameters.dead_zone_high_ps < 0 || parameters.dead_zone_low_ps < 0)
     fail(figures.source(), "negative dead zone");
   if (parameters.switch_width_high_ps < 0 || parameters.switch_width_low_ps < 0)

@@ -92,6 +92,47 @@ double interpolate(const std::vector<Point>& points, double vc, Value value) {
   return value(a) + fraction * (value(b) - value(a));
 }
 
+// Fritsch and Carlson's monotone cubic: the tangent at each row of y against x
+std::vector<double> pchip_tangents(const std::vector<double>& x, const std::vector<double>& y) {
+  std::size_t n = x.size();
+  std::vector<double> h(n - 1), secant(n - 1), tangent(n, 0.0);
+  for (std::size_t i = 0; i + 1 < n; ++i) {
+    h[i] = x[i + 1] - x[i];
+    secant[i] = (y[i + 1] - y[i]) / h[i];
+  }
+  if (n == 2) {
+    tangent[0] = tangent[1] = secant[0];
+    return tangent;
+  }
+  for (std::size_t i = 1; i + 1 < n; ++i) {
+    if (secant[i - 1] * secant[i] <= 0)
+      continue;
+    double w1 = 2 * h[i] + h[i - 1];
+    double w2 = h[i] + 2 * h[i - 1];
+    tangent[i] = (w1 + w2) / (w1 / secant[i - 1] + w2 / secant[i]);
+  }
+  // ends: the three-point estimate, kept to the sign of the end secant and to three times it
+  auto end = [](double h0, double h1, double s0, double s1) {
+    double d = ((2 * h0 + h1) * s0 - h0 * s1) / (h0 + h1);
+    if (d * s0 <= 0)
+      return 0.0;
+    if (s0 * s1 <= 0 && std::fabs(d) > 3 * std::fabs(s0))
+      return 3 * s0;
+    return d;
+  };
+  tangent[0] = end(h[0], h[1], secant[0], secant[1]);
+  tangent[n - 1] = end(h[n - 2], h[n - 3], secant[n - 2], secant[n - 3]);
+  return tangent;
+}
+
+double hermite(double x0, double x1, double y0, double y1, double d0, double d1, double x) {
+  double h = x1 - x0;
+  double t = (x - x0) / h;
+  double t2 = t * t;
+  double t3 = t2 * t;
+  return (2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * h * d0 + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * h * d1;
+}
+
 }  // namespace
 
 std::string read_whole_file(const std::string& path) {
@@ -155,6 +196,12 @@ DelayTable DelayTable::from_points(std::array<std::vector<DelayPoint>, BANDS> ba
 
     table.bands_[band] = points;
     table.clipped_[band] = clipped;
+    std::vector<double> x, y;
+    for (const DelayPoint& point : points) {
+      x.push_back(point.vc);
+      y.push_back(std::log(point.delay_ps));
+    }
+    table.log_tangent_[band] = pchip_tangents(x, y);
   }
   return table;
 }
@@ -169,6 +216,36 @@ double DelayTable::slope(int band, double vc) const {
     return 0.0;
   std::size_t low = segment(points, vc);
   return (points[low + 1].delay_ps - points[low].delay_ps) / (points[low + 1].vc - points[low].vc);
+}
+
+double DelayTable::log_delay(int band, double vc) const {
+  const std::vector<DelayPoint>& points = bands_.at(band);
+  if (vc <= points.front().vc)
+    return std::log(points.front().delay_ps);
+  if (vc >= points.back().vc)
+    return std::log(points.back().delay_ps);
+  std::size_t low = segment(points, vc);
+  const std::vector<double>& tangent = log_tangent_.at(band);
+  return hermite(points[low].vc, points[low + 1].vc, std::log(points[low].delay_ps), std::log(points[low + 1].delay_ps),
+                 tangent[low], tangent[low + 1], vc);
+}
+
+double DelayTable::smooth_delay(int band, double vc) const { return std::exp(log_delay(band, vc)); }
+
+double DelayTable::log_slope(int band, double vc) const {
+  const std::vector<DelayPoint>& points = bands_.at(band);
+  double low = vc - LOG_STEP_V / 2;
+  double high = vc + LOG_STEP_V / 2;
+  if (points.back().vc - points.front().vc < LOG_STEP_V)
+    fail("delay table", "band " + std::to_string(band) + " spans less than the log-slope step");
+  if (low < points.front().vc) {
+    low = points.front().vc;
+    high = low + LOG_STEP_V;
+  } else if (high > points.back().vc) {
+    high = points.back().vc;
+    low = high - LOG_STEP_V;
+  }
+  return (log_delay(band, high) - log_delay(band, low)) / (high - low);
 }
 
 double DelayTable::vc_at(int band, double delay_ps) const {
@@ -234,6 +311,13 @@ int search_band(const DelayTable& delay, const LoopParameters& parameters, doubl
   return band;
 }
 
+double charge_ratio(const LoopParameters& parameters, double vc, bool up) {
+  const ChargeRatios& r = parameters.charge_ratios;
+  if (vc < parameters.vref)
+    return up ? r.masking_up : r.masking_down;
+  return up ? r.delayed_up : r.delayed_down;
+}
+
 std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
                              double fastest_period_ps, double slowest_period_ps) {
   constexpr int STEPS = 400;
@@ -252,8 +336,12 @@ std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, con
       Gain gain{band, up, std::numeric_limits<double>::infinity(), 0.0};
       for (int step = 0; step <= STEPS; ++step) {
         double vc = vc_low + (vc_high - vc_low) * step / STEPS;
-        double current = (up ? pump.up(vc) : pump.down(vc)) * pump_scale(parameters, delay.delay(band, vc));
-        double g = current * -delay.slope(band, vc) * 1e-6 / parameters.capacitance_pf;
+        // g = r Icp (dD/dvc) / C: the charge per ps of error that the pump bench measures in the mode and
+        // direction, r times the DC current, on the loop capacitor, times the local slope D d(ln D)/dvc
+        double period = delay.smooth_delay(band, vc);
+        double current = (up ? pump.up(vc) : pump.down(vc)) * pump_scale(parameters, period);
+        double g = charge_ratio(parameters, vc, up) * current * period * -delay.log_slope(band, vc) * 1e-6 /
+                   parameters.capacitance_pf;
         gain.minimum = std::min(gain.minimum, g);
         gain.maximum = std::max(gain.maximum, g);
       }
@@ -312,24 +400,56 @@ void Loop::edge() {
   retime();
 }
 
+void Loop::detector_reset() {
+  released_ = false;
+  ph8_after_release_.clear();
+  ph0_waiting_ = false;
+}
+
+// vc step of one detector pulse of the given error, ph8 less ph0
+double Loop::pulse(double error) {
+  // Both switches conduct for the mode's switch width at zero error (none with s high, where the overlap
+  // is masked, the reset time with s low, where DN is delayed) and the leading one for the error as
+  // well, less the dead zone that the pump bench measures in the mode.
+  double dead_zone = steering_ ? parameters_.dead_zone_high_ps : parameters_.dead_zone_low_ps;
+  double switch_width = steering_ ? parameters_.switch_width_high_ps : parameters_.switch_width_low_ps;
+  double excess = std::max(std::fabs(error) - dead_zone, 0.0);
+  double up_width = switch_width + (error > 0 ? excess : 0.0);
+  double down_width = switch_width + (error < 0 ? excess : 0.0);
+  double charge = pump_table_.up(vc_) * up_width - pump_table_.down(vc_) * down_width;
+  return charge * pump_scale(parameters_, period_) * 1e-6 / parameters_.capacitance_pf;
+}
+
 void Loop::charge() {
   charge_error_ = 0.0;
-  if (controls_.hold) {
-    vc_ += (parameters_.vsearch - vc_) * (1.0 - std::exp(-1.0 / parameters_.preset_cycles));
-  } else if (controls_.start && launched_before_) {
-    // the ph8 edge launched from the previous ph0 edge against this ph0 edge
-    charge_error_ = launches_.back().ph8 - time_;
-
-    // Both switches conduct for the mode's switch width at zero error (none with s high, where the overlap
-    // is masked, the reset time with s low, where DN is delayed) and the leading one for the error as
-    // well, less the dead zone that the pump bench measures in the mode.
-    double dead_zone = steering_ ? parameters_.dead_zone_high_ps : parameters_.dead_zone_low_ps;
-    double switch_width = steering_ ? parameters_.switch_width_high_ps : parameters_.switch_width_low_ps;
-    double excess = std::max(std::fabs(charge_error_) - dead_zone, 0.0);
-    double up_width = switch_width + (charge_error_ > 0 ? excess : 0.0);
-    double down_width = switch_width + (charge_error_ < 0 ? excess : 0.0);
-    double charge = pump_table_.up(vc_) * up_width - pump_table_.down(vc_) * down_width;
-    vc_ += charge * pump_scale(parameters_, period_) * 1e-6 / parameters_.capacitance_pf;
+  if (controls_.hold || !controls_.start) {
+    detector_reset();
+    if (controls_.hold)
+      vc_ += (parameters_.vsearch - vc_) * (1.0 - std::exp(-1.0 / parameters_.preset_cycles));
+  } else if (!released_) {
+    // start reaches the detector release_ps after this ph0 edge; ph8 edges still to come after that
+    // count from the first
+    released_ = true;
+    release_time_ = time_ + parameters_.release_ps;
+    for (const Launch& launch : launches_)
+      if (launch.ph8 > release_time_)
+        ph8_after_release_.push_back(launch.ph8);
+  } else {
+    // a ph0 edge that found no ph8 edge at its own edge takes the first that came since
+    if (ph0_waiting_ && !ph8_after_release_.empty()) {
+      charge_error_ = ph8_after_release_.front() - ph0_waiting_time_;
+      ph8_after_release_.pop_front();
+      ph0_waiting_ = false;
+      vc_ += pulse(charge_error_);
+    }
+    if (!ph8_after_release_.empty()) {
+      charge_error_ = ph8_after_release_.front() - time_;
+      ph8_after_release_.pop_front();
+      vc_ += pulse(charge_error_);
+    } else if (!ph0_waiting_) {
+      ph0_waiting_ = true;
+      ph0_waiting_time_ = time_;
+    }
   }
   // the pump table spans the vc window of the dline bench, and vc is held inside it
   vc_ = std::clamp(vc_, pump_table_.vc_low(), pump_table_.vc_high());
@@ -344,15 +464,16 @@ void Loop::charge() {
 }
 
 void Loop::launch() {
-  launched_before_ = false;
   if (controls_.run) {
     launches_.push_back({time_, delay_, time_ + delay_});
     while (launches_.size() > 8)
       launches_.pop_front();
-    launched_before_ = true;
+    if (released_ && launches_.back().ph8 > release_time_)
+      ph8_after_release_.push_back(launches_.back().ph8);
   } else {
     // stage 1 gated: the line empties, and only a rising lvl launches an edge
     launches_.clear();
+    ph8_after_release_.clear();
     if (controls_.lvl && !lvl_before_) {
       race_ = {time_, delay_, time_ + parameters_.race_offset_ps + delay_};
       race_pending_ = true;

@@ -25,14 +25,25 @@ class DelayTable {
 
   double delay(int band, double vc) const;
   double slope(int band, double vc) const;
+  // d ln D / d vc as a centred difference over LOG_STEP_V on a monotone cubic (PCHIP) through ln D,
+  // the window moved inside the table at its ends
+  double log_slope(int band, double vc) const;
+  // D from the same cubic, for the gain
+  double smooth_delay(int band, double vc) const;
   double vc_at(int band, double delay_ps) const;
   const std::vector<DelayPoint>& points(int band) const { return bands_.at(band); }
   int clipped_rows(int band) const { return clipped_.at(band); }
 
  private:
+  double log_delay(int band, double vc) const;
+
   std::array<std::vector<DelayPoint>, BANDS> bands_;
+  std::array<std::vector<double>, BANDS> log_tangent_;
   std::array<int, BANDS> clipped_{};
 };
+
+// the step of the local log-slope of the delay, 10 mV
+constexpr double LOG_STEP_V = 0.010;
 
 struct PumpPoint {
   double vc;
@@ -55,6 +66,15 @@ class PumpTable {
   std::vector<PumpPoint> points_;
 };
 
+// The pump bench's charge per ps of error over the DC current of the switch, per mode and direction:
+// the delayed mode (s low, vc at or above vref) and the masking mode (s high, vc below vref).
+struct ChargeRatios {
+  double delayed_up = 1.0;
+  double delayed_down = 1.0;
+  double masking_up = 1.0;
+  double masking_down = 1.0;
+};
+
 struct LoopParameters {
   double capacitance_pf = 0.25;
   double vsearch = 0.455;
@@ -72,6 +92,9 @@ struct LoopParameters {
   double narrow_late_ps = 22.5;
   double wide_early_ps = -58.5;
   double wide_late_ps = 70.5;
+  // start reaches the detector this long after a ph0 rising edge (retime bench)
+  double release_ps = 0.0;
+  ChargeRatios charge_ratios;
 };
 
 struct Controls {
@@ -89,6 +112,8 @@ struct Samples {
   bool win_out = false;
   bool harm = false;
 };
+
+double charge_ratio(const LoopParameters& parameters, double vc, bool up);
 
 struct Gain {
   int band;
@@ -140,6 +165,8 @@ class Loop {
   };
 
   void charge();
+  double pulse(double error);
+  void detector_reset();
   void launch();
   void retime();
 
@@ -160,7 +187,14 @@ class Loop {
   bool lvl_before_ = false;
   bool race_pending_ = false;
   Launch race_{};
-  bool launched_before_ = false;
+  // the detector: released at release_time_, it pairs the n-th ph0 edge after release with the n-th
+  // ph8 edge after release; a ph0 edge with no ph8 edge yet waits, one at a time as in the
+  // three-state detector
+  bool released_ = false;
+  double release_time_ = 0.0;
+  std::deque<double> ph8_after_release_;
+  bool ph0_waiting_ = false;
+  double ph0_waiting_time_ = 0.0;
   std::deque<double> vc_history_;
   std::deque<Launch> launches_;
 };

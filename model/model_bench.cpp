@@ -172,9 +172,14 @@ int main(int argc, char** argv) {
     double ref_settle = figures.get("ref_settle_cycles");
 
     std::printf("model: vsearch %.3f V, vref %.3f V, dead zone %.1f / %.1f ps, switch width %.1f / %.1f ps, "
-                "preset time constant %.2f cycles, latency %d, race offset %.2f ps\n",
+                "preset time constant %.2f cycles, latency %d, race offset %.2f ps, release %.1f ps after ph0\n",
                 parameters.vsearch, parameters.vref, parameters.dead_zone_high_ps, parameters.dead_zone_low_ps,
-                parameters.switch_width_high_ps, parameters.switch_width_low_ps, parameters.preset_cycles, parameters.latency, parameters.race_offset_ps);
+                parameters.switch_width_high_ps, parameters.switch_width_low_ps, parameters.preset_cycles, parameters.latency, parameters.race_offset_ps, parameters.release_ps);
+    const ChargeRatios& ratios = parameters.charge_ratios;
+    std::printf("model: charge per ps of error over Icp, delayed mode %.3f up and %.3f down, masking mode %.3f up "
+                "and %.3f down; g = r Icp D |d ln D / dvc| / C, the log-slope over %.0f mV on a monotone cubic "
+                "through ln D\n",
+                ratios.delayed_up, ratios.delayed_down, ratios.masking_up, ratios.masking_down, LOG_STEP_V * 1e3);
     check(retime.signs_right, "retime", "sign or harm levels of the retime bench are wrong");
     check(retime.worst_launch_error_ps <= LAUNCH_LIMIT_PS, "retime",
           "launch error " + std::to_string(retime.worst_launch_error_ps) + " ps");

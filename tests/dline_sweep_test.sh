@@ -1,18 +1,19 @@
 #!/usr/bin/env bash
-# usage: bash tests/dline_sweep_test.sh SCRATCH_DIR
+# usage: bash tests/dline_sweep_test.sh MEASURE_TOOL SCRATCH_DIR
 set -uo pipefail
 
-scratch=${1:?scratch folder}
+tool=${1:?cuatro_measure}
+scratch=${2:?scratch folder}
 mkdir -p "$scratch"
 failed=0
 
 fail() { echo "FAIL $*"; failed=$((failed + 1)); }
 
-# sweep NAME BAND SLOWEST [VBOTTOM]: the .param lines at 0.7 V with vsearch at 0.42 V, ramp to 0.04 V unless given
+# sweep NAME BAND SLOWEST [VBOTTOM]: the .param lines with vsearch at 0.42 V and vhigh at 0.58 V, ramp to 0.04 V unless given
 sweep() {
     local name=$1 band=$2 slowest=$3
-    awk -v band="$band" -v slowest="$slowest" -v vdd=0.7 -v vsearch=0.42 -v vlow=0.12 -v vhigh=0.58 -v vbottom="${4-0.04}" \
-        -f bench/dline_sweep.awk > "$scratch/$name.txt" 2> "$scratch/$name.err"
+    "$tool" sweep-plan --band "$band" --slowest "$slowest" --vsearch 0.42 --vhigh 0.58 --vbottom "${4-0.04}" \
+        > "$scratch/$name.txt" 2> "$scratch/$name.err"
 }
 
 # expect NAME PARAM VALUE: within a part in a million, as the times are printed to seven digits

@@ -26,18 +26,21 @@ within() {
         fail "$2: $1 = '$value', expected $3 within $4"
 }
 
-# known gains: 130, 87 and 190 uA at 1200 MHz on 0.25 pF with a log-slope of 0.9/V in 20 mV rows
+# known gains: 130, 87 and 190 uA at 1200 MHz on 0.25 pF with ln D falling 0.9/V, so g = r I 0.9 / 300, r the
+# charge ratio of model_figures_known.txt for the mode and direction: every band spans vc both sides of vref,
+# so up runs from 0.91 (masking) to 0.97 (delayed) and down from 0.89 (masking) to 0.93 (delayed)
 for pump in even:130 low_gain:87 high_gain:190; do
     name=${pump%%:*} current=${pump##*:}
     run "$name" --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_$name.txt" \
         --figures "$cases/model_figures_known.txt" || fail "$name: exit $?"
     log=$scratch/$name.log
-    low=$(awk -v i="$current" 'BEGIN { print i / 300 * (1 - exp(-0.018)) / 0.02 }')
-    high=$(awk -v i="$current" 'BEGIN { print i / 300 * (exp(0.018) - 1) / 0.02 }')
-    for direction in "" _up _down; do
-        within "g_min$direction" "$log" "$low" 0.002
-        within "g_max$direction" "$log" "$high" 0.002
-    done
+    g() { awk -v i="$current" -v r="$1" 'BEGIN { print r * i * 0.9 / 300 }'; }
+    within g_min_up "$log" "$(g 0.91)" 0.002
+    within g_max_up "$log" "$(g 0.97)" 0.002
+    within g_min_down "$log" "$(g 0.89)" 0.002
+    within g_max_down "$log" "$(g 0.93)" 0.002
+    within g_min "$log" "$(g 0.89)" 0.002
+    within g_max "$log" "$(g 0.97)" 0.002
     within failures "$log" 0 0
 
     # release 7 logic cycles after reset release, lock from the 3rd to the 5th cycle after that

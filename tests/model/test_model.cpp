@@ -373,28 +373,72 @@ void test_samples() {
 
 // loop gain over the bands
 
+// band b: D = A_b exp(-k_b vc) over 0 to 0.7 V in 10 mV rows, so ln D is a straight line and its
+// local log-slope is -k_b exactly
+DelayTable exponential_delay(const std::array<double, BANDS>& a, const std::array<double, BANDS>& k) {
+  std::array<std::vector<DelayPoint>, BANDS> bands;
+  for (int band = 0; band < BANDS; ++band)
+    for (int row = 0; row <= 70; ++row)
+      bands[band].push_back({row * 0.01, a[band] * std::exp(-k[band] * row * 0.01)});
+  return DelayTable::from_points(bands, "exponential");
+}
+
+void test_log_slope() {
+  // D = 1000 (1 - vc): d ln D / dvc = -1 / (1 - vc)
+  std::array<std::vector<DelayPoint>, BANDS> bands;
+  for (int band = 0; band < BANDS; ++band)
+    for (int row = 0; row <= 70; ++row)
+      bands[band].push_back({row * 0.01, 1000.0 * (1.0 - row * 0.01) * (1 + band)});
+  DelayTable line = DelayTable::from_points(bands, "falling line");
+  near(line.log_slope(0, 0.3), -1.0 / 0.7, 1e-3, "log-slope of a straight line at 0.3 V");
+  near(line.log_slope(2, 0.3), -1.0 / 0.7, 1e-3, "log-slope does not depend on the band's scale");
+  near(line.log_slope(0, 0.6), -1.0 / 0.4, 2e-3, "log-slope of a straight line at 0.6 V");
+  // at the top the 10 mV window is moved inside the table: 0.69 to 0.70 V
+  near(line.log_slope(0, 0.698), std::log(0.30 / 0.31) / 0.01, 1e-3, "log-slope with the window at the top end");
+  near(line.log_slope(0, 0.001), std::log(0.99) / 0.01, 1e-3, "log-slope with the window at the bottom end");
+  near(line.smooth_delay(1, 0.305), 2000.0 * 0.695, 0.05, "smooth delay between rows");
+
+  // a rise of the slope by two: catches a step of 5 mV taken for 10 mV
+  DelayTable steep = exponential_delay({900, 1400, 1800, 2600}, {2.0, 1.0, 1.0, 1.0});
+  near(steep.log_slope(0, 0.4), -2.0, 1e-9, "log-slope of an exponential band");
+  near(steep.log_slope(1, 0.4), -1.0, 1e-9, "log-slope of the next band");
+
+  std::array<std::vector<DelayPoint>, BANDS> narrow;
+  for (int band = 0; band < BANDS; ++band)
+    narrow[band] = {{0.30, 600.0}, {0.305, 590.0}};
+  DelayTable short_band = DelayTable::from_points(narrow, "narrow");
+  throws([&] { short_band.log_slope(0, 0.3); }, "band narrower than the log-slope step");
+}
+
 void test_gains() {
-  // g = 100 uA * K / (0.25 pF * D * 1000 MHz) = 0.4 K / D
-  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
+  // g = r I k / (f C), f = 1000 MHz and C = 0.25 pF: up 100 uA gives 0.4 r k, down 50 uA 0.2 r k
+  DelayTable delay = exponential_delay({900, 1400, 1700, 2300}, {1.0, 1.5, 1.2, 0.8});
   LoopParameters parameters;
   parameters.pump_reference_mhz = 1000.0;
+  parameters.vref = 0.2;
+  parameters.charge_ratios = {0.9, 0.8, 0.7, 0.6};
+  near(charge_ratio(parameters, 0.2, true), 0.9, 0, "vc at vref is the delayed mode, up");
+  near(charge_ratio(parameters, 0.2, false), 0.8, 0, "vc at vref is the delayed mode, down");
+  near(charge_ratio(parameters, 0.199, true), 0.7, 0, "vc under vref is the masking mode, up");
+  near(charge_ratio(parameters, 0.199, false), 0.6, 0, "vc under vref is the masking mode, down");
+
+  // bands 0 and 1 span vc 0.239 to 0.455 and 0.234 to 0.455, delayed only; bands 2 and 3 reach 0.1 V,
+  // both modes
   std::vector<Gain> gains = loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, 0.0, 2200.0);
   check(gains.size() == 8, "a gain for every band and direction");
-  const double expected[BANDS][2] = {
-      {0.4 * 1000 / 717.5, 0.4 * 1000 / 445},
-      {0.4 * 1500 / 1250, 0.4 * 1500 / 717.5},
-      {0.4 * 1000 / 1700, 0.4 * 1000 / 1345},
-      {0.4 * 1500 / 2200, 0.4 * 1500 / 1917.5},
-  };
+  const double k[BANDS] = {1.0, 1.5, 1.2, 0.8};
   for (const Gain& gain : gains) {
     std::string name = "band " + std::to_string(gain.band) + (gain.up ? " up" : " down");
-    double share = gain.up ? 1.0 : 0.5;
-    near(gain.minimum, share * expected[gain.band][0], 1e-9, name + " g_min");
-    near(gain.maximum, share * expected[gain.band][1], 1e-9, name + " g_max");
+    double base = (gain.up ? 0.4 : 0.2) * k[gain.band];
+    double delayed = gain.up ? 0.9 : 0.8;
+    double masking = gain.up ? 0.7 : 0.6;
+    bool both = gain.band >= 2;
+    near(gain.minimum, base * (both ? masking : delayed), 1e-9, name + " g_min");
+    near(gain.maximum, base * delayed, 1e-9, name + " g_max");
   }
   GainSpan span = gain_span(gains);
-  near(span.minimum, 0.5 * 0.4 * 1000 / 1700, 1e-9, "g_min over the bands");
-  near(span.maximum, 0.4 * 1000 / 445, 1e-9, "g_max over the bands");
+  near(span.minimum, 0.2 * 0.8 * 0.6, 1e-9, "g_min over the bands");
+  near(span.maximum, 0.4 * 1.5 * 0.9, 1e-9, "g_max over the bands");
 
   std::vector<Gain> forward = {{0, true, 0.3, 0.9}, {1, true, 0.2, 0.5}};
   std::vector<Gain> backward = {{1, true, 0.2, 0.5}, {0, true, 0.3, 0.9}};
@@ -404,14 +448,20 @@ void test_gains() {
   near(gain_span(backward).maximum, 0.9, 0, "g_max, larger last");
   throws([] { gain_span({}); }, "no gain to span");
 
-  check(search_band(delay, parameters, 1000.0) == 1, "search band between bands 1 and 2");
-  check(search_band(delay, parameters, 400.0) == 0, "search band below band 0");
-  check(search_band(delay, parameters, 3000.0) == 3, "search band above band 3");
+  // band 0 runs from 571 ps at vsearch to 708.9 ps, band 1's delay at vsearch
+  std::vector<Gain> kept = loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, 600.0, 2200.0);
+  check(kept.front().band == 0, "band 0 kept with the fast end at 600 ps");
+  std::vector<Gain> beyond = loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, 720.0, 2200.0);
+  check(beyond.front().band == 1, "band 0 dropped when it is faster than the range throughout");
+
+  DelayTable linear = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
+  check(search_band(linear, parameters, 1000.0) == 1, "search band between bands 1 and 2");
+  check(search_band(linear, parameters, 400.0) == 0, "search band below band 0");
+  check(search_band(linear, parameters, 3000.0) == 3, "search band above band 3");
 }
 
-
-// gain on the even table: 130 uA at 1200 MHz on 0.25 pF, log-slope 0.9/V, rows 20 mV apart, so the chord
-// slope over the delay lies between (1 - exp(-0.018)) / 0.02 and (exp(0.018) - 1) / 0.02 per volt
+// gain on the even table: 130 uA at 1200 MHz on 0.25 pF with ln D falling 0.9/V, so g = 130 * 0.9 / 300 = 0.39
+// throughout, to the table's rounding of 1 fs
 void test_even_gain(const std::string& dir) {
   DelayTable delay = DelayTable::read(dir + "/model_dline_even.txt");
   PumpTable pump = PumpTable::read(dir + "/model_pump_even.txt");
@@ -419,21 +469,86 @@ void test_even_gain(const std::string& dir) {
   parameters.vsearch = 0.455;
   std::vector<Gain> gains = loop_gains(delay, pump, parameters, 1e6 / 1200, 1e6 / 600);
   GainSpan span = gain_span(gains);
-  double scale = 130.0 / (1200 * 0.25);
-  near(span.minimum, scale * (1 - std::exp(-0.018)) / 0.02, 2e-3, "even table g_min");
-  near(span.maximum, scale * (std::exp(0.018) - 1) / 0.02, 2e-3, "even table g_max");
+  near(span.minimum, 0.39, 2e-4, "even table g_min");
+  near(span.maximum, 0.39, 2e-4, "even table g_max");
   check(gains.size() == 6, "even table: bands 1 to 3 in use, band 0 faster than 1200 MHz throughout");
+}
 
-  // band 0 runs from 445 ps at vsearch to 717.5 ps, band 1's delay at vsearch, and is cut at 600 ps
+// release of the detector
+
+Controls running_line() {
+  Controls controls;
+  controls.hold = false;
+  controls.start = false;
+  controls.run = true;
+  return controls;
+}
+
+void test_release() {
+  // band 0 of 100 - 100 vc ps, a line faster than the release
+  std::array<std::vector<DelayPoint>, BANDS> bands;
+  for (int band = 0; band < BANDS; ++band)
+    bands[band] = {{0.0, 100.0 * (band + 1)}, {0.7, 30.0 * (band + 1)}};
+  DelayTable short_line = DelayTable::from_points(bands, "short line");
+  LoopParameters parameters = plain(0);
+  parameters.release_ps = 50.0;
+
+  // D = 60 ps, over the release: the first ph0 edge after release meets the ph8 edge of the one before
+  Loop over(short_line, flat_pump(100, 100), parameters, 700.0, 0.4);
+  near(over.delay(), 60.0, 1e-9, "line at 60 ps");
+  std::vector<double> errors = errors_after_release(over, 2);
+  near(errors[0], 60.0 - 700.0, 1e-9, "delay over the release: first error D - T");
+
+  // D = 40 ps, under the release: the ph8 edge of the release edge comes before start and is not seen,
+  // so the next ph0 edge leads the next ph8 edge by D, and the loop is pushed to a shorter delay
+  Loop under(short_line, flat_pump(100, 100), parameters, 700.0, 0.6);
+  near(under.delay(), 40.0, 1e-9, "line at 40 ps");
+  double vc_before = under.vc();
+  errors = errors_after_release(under, 3);
+  near(errors[0], 0.0, 0, "delay under the release: no pair at the first edge");
+  near(errors[1], 40.0, 1e-9, "delay under the release: the error is +D");
+  check(under.vc() > vc_before, "delay under the release: vc driven up, to a shorter delay");
+
+  // D = 445 ps against T = 300 ps, with the line running before release: the ph8 edge launched two edges
+  // before the first ph0 edge after release comes after the release, and is the one that it meets
   DelayTable linear = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
-  LoopParameters plain_parameters;
-  plain_parameters.pump_reference_mhz = 1000.0;
-  std::vector<Gain> clipped = loop_gains(linear, flat_pump(100, 100, 0.1, 0.6), plain_parameters, 600.0, 2200.0);
-  check(clipped.front().band == 0, "band 0 kept with the fast end at 600 ps");
-  near(clipped.front().maximum, 0.4 * 1000 / 600, 1e-9, "band 0 g_max with the fast end at 600 ps");
-  near(clipped.front().minimum, 0.4 * 1000 / 717.5, 1e-9, "band 0 g_min unchanged by the fast end");
-  std::vector<Gain> beyond = loop_gains(linear, flat_pump(100, 100, 0.1, 0.6), plain_parameters, 800.0, 2200.0);
-  check(beyond.front().band == 1, "band 0 dropped when it is faster than the range throughout");
+  LoopParameters harmonic = plain(0);
+  harmonic.release_ps = 50.0;
+  harmonic.pump_reference_mhz = 1e6 / 300.0;
+  Loop twice(linear, flat_pump(100, 100), harmonic, 300.0, 0.455);
+  twice.apply(running_line());
+  twice.edge();
+  twice.edge();
+  twice.apply(released());
+  twice.edge();
+  twice.edge();
+  near(twice.charge_error(), 445.0 - 600.0, 1e-9, "ph8 of two edges before: error D - 2T");
+  twice.edge();
+  check(twice.charge_error() < 445.0 - 600.0 + 1e-9 && twice.charge_error() > -300.0,
+        "the next pair is the next ph8 edge, not one skipped");
+
+  // with D = 320 ps the earlier edge's ph8 comes 20 ps after the release edge, before start arrives
+  Loop near_t(linear, flat_pump(100, 100), harmonic, 300.0, (900.0 - 320.0) / 1000.0);
+  near_t.apply(running_line());
+  near_t.edge();
+  near_t.edge();
+  near_t.apply(released());
+  near_t.edge();
+  near_t.edge();
+  near(near_t.charge_error(), 20.0, 1e-9, "D - T for a delay between the release and T + release");
+
+  // start falling resets the detector, and the first pair after it is again D - T
+  Loop again(linear, flat_pump(100, 100), plain(0), 700.0, 0.455);
+  errors_after_release(again, 3);
+  again.apply(running_line());
+  again.edge();
+  double delay_then = again.delay();
+  near(again.charge_error(), 0.0, 0, "no charge with start low");
+  again.apply(released());
+  again.edge();
+  near(again.charge_error(), 0.0, 0, "no pair at the release edge");
+  again.edge();
+  near(again.charge_error(), delay_then - 700.0, 1e-9, "after a new release, D - T again");
 }
 
 // figures and the fitted parameters
@@ -454,6 +569,11 @@ void test_figures(const std::string& dir) {
   near(parameters.capacitance_pf, 0.25, 0, "loop capacitance");
   near(parameters.race_offset_ps, 1.0, 1e-12, "race offset, mean of the launch errors");
   near(parameters.preset_cycles, 8 / std::log(0.455 / 0.005), 1e-12, "preset time constant");
+  near(parameters.release_ps, 49.3, 0, "release after ph0");
+  near(parameters.charge_ratios.delayed_up, 0.97, 0, "charge ratio, delayed mode, up");
+  near(parameters.charge_ratios.delayed_down, 0.93, 0, "charge ratio, delayed mode, down");
+  near(parameters.charge_ratios.masking_up, 0.91, 0, "charge ratio, masking mode, up");
+  near(parameters.charge_ratios.masking_down, 0.89, 0, "charge ratio, masking mode, down");
 
   // preset: e^(-k / tau) of the way left after k cycles, so 5 mV of 455 mV at the measured count
   near(0.455 * std::exp(-8 / preset_time_constant(8, 0.455)), 0.005, 1e-12, "preset reaches 5 mV at its count");
@@ -545,7 +665,9 @@ int main(int argc, char** argv) {
       {"pump", test_pump},
       {"shift", test_shift},
       {"samples", test_samples},
+      {"log slope", test_log_slope},
       {"gains", test_gains},
+      {"release", test_release},
       {"even gain", [&] { test_even_gain(argv[1]); }},
       {"figures", [&] { test_figures(argv[1]); }},
   };
