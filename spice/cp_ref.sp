@@ -45,9 +45,15 @@ Cg vgz vdd {120f*cscale} $ 120f: dominant pole of the servo
 Np1 p1d vg vdd vdd pmos_lvt l=40n nfin=50 $ 50 fins: vg near 0.45 v at ss and 1200 mhz, clear of the bottom
 Nc1 x vref p1d vdd pmos_slvt l=20n nfin=8 $ cascode: np1 and np2 see the same vds whatever x and iref are
 Np2 p2d vg vdd vdd pmos_lvt l=40n nfin=48 $ two fins short of np1 for the charge that the top plate's parasitic and the sampled level add
-Nc2 iref vref p2d vdd pmos_slvt l=20n nfin=8 $ matches nc1
-Nd iref iref vss vss nmos_lvt l=40n nfin=8 $ master of every bias copy
-Cir iref vss {100f*cscale} $ 100f: with 20f the ripple on iref put 2% on iup at the top of the window
+Nc2 diode vref p2d vdd pmos_slvt l=20n nfin=8 $ matches nc1
+Nd diode diode vss vss nmos_lvt l=40n nfin=8 $ master of every bias copy
+Cir diode vss {100f*cscale} $ 100f: with 20f the ripple on the diode put 2% on iup at the top of the window
+
+* ripple filter between the diode and the bias copies
+Rf1 diode filter {10k*rscale} $ 10k with cf1: the servo's ripple at fref put the pulse current near 20% under icp
+Cf1 filter vss {50f*cscale} $ first section
+Rf2 filter iref {10k*rscale} $ second section, no dc current through either resistor
+Cf2 iref vss {50f*cscale} $ second section
 
 Cw_refdb refdb vss {0.15f*wire*cscale}
 Cw_refdd refdd vss {0.15f*wire*cscale}
@@ -65,6 +71,8 @@ Cw_sb sb vss {0.15f*wire*cscale}
 Cw_da da vss {0.15f*wire*cscale}
 Cw_vg vg vss {0.15f*wire*cscale}
 Cw_vgz vgz vss {0.15f*wire*cscale}
+Cw_diode diode vss {0.15f*wire*cscale}
+Cw_filter filter vss {0.15f*wire*cscale}
 Cw_iref iref vss {0.15f*wire*cscale}
 Cw_p1d p1d vss {0.15f*wire*cscale}
 Cw_p2d p2d vss {0.15f*wire*cscale}
