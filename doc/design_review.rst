@@ -26,7 +26,7 @@ The plan was reviewed against the requirements before design work started, and a
      - The spread of g did not close (about 3.6 against the allowed 2.4), with g at 0.24 for cscale 1.15 in band 0.
      - blocker
      - A switched-capacitor reference sets Icp = N·Cref·Vref·fref, so g follows Cref/C and the line's log-slope only. Band capacitors are kit transistors.
-     - model bench g_min and g_max for each direction at tt, ss and ff, built (0.256 to 0.597). The crossings with cscale 0.85 and 1.15 are a make target, not built yet.
+     - model bench g_min and g_max for each direction at tt, ss and ff, built (0.286 to 0.466 on the g from the pump's charge slopes). The crossings with cscale 0.85 and 1.15 are a make target, not built yet.
    * - R4
      - A search biased by half the window, unequal band steps and no room for the 2% relock step.
      - serious
@@ -155,33 +155,33 @@ The plan was reviewed against the requirements before design work started, and a
    * - L15
      - At ff below about 775 MHz the detector was released on the ph0 falling edge after the ph8 edge it should take, so it paired each ph0 edge with its own delayed copy and the loop ran to minimum delay (loop deck at ff, 600 MHz, band 3, D = 729 ps).
      - blocker
-     - retime samples start on the ph0 falling edge and passes it on the rising edge, so start_r reaches the PFD a few gates after a ph0 rising edge, and the first comparison takes the ph8 edge launched with that edge for any D between the release delay and T. Releasing the PFD's reset while pb0 is high does not fire its ref flop, because that flop's first node charges only while ref is low.
-     - retime bench start_r_after_ph0_rise_ps, 49.3, 69.0 and 36.8 ps at tt, ss and ff (schematic, 600 MHz within 0.07 ps), built. A short PFD deck released 5 to 80 ps after the ref edge at every corner at 600 and 1200 MHz paired every edge correctly (a hand-run deck, not a bench). The model's release is not built (the model still pairs the last launch with the current edge).
+     - retime samples start on the ph0 falling edge and passes it on the rising edge, so start_r reaches the PFD a few gates after a ph0 rising edge, and the first comparison takes the ph8 edge launched with that edge for any D between the release delay and T. Releasing the PFD's reset while pb0 is high does not fire its ref flop, because that flop's first node charges only while ref is low. The model's detector is released the same way, at the first ph0 edge with start high plus the retime bench's release delay, and then pairs each ph0 edge with the oldest ph8 edge that arrived after the release.
+     - retime bench start_r_after_ph0_rise_ps, 49.3, 69.0 and 36.8 ps at tt, ss and ff (schematic, 600 MHz within 0.07 ps), built. The loop bench at 600 and 1200 MHz at every corner releases through retime (figures in the datasheet). The model's release is built, with unit tests of D over and under the release, D between the release and T plus the release, the harmonic D − 2T and a reset on start falling (tests/model/test_model.cpp).
    * - L16
-     - At the low end of the range the lock point lies under the comparator's lower trip (Vc 0.307 to 0.345 V at ff from 600 to 750 MHz), so the loop locks in the masking mode and its static phase error is the dead zone, 8 to 12 ps.
+     - At the low end of the range the lock point lay under the comparator's lower trip (Vc 0.307 to 0.345 V at ff from 600 to 750 MHz), so the loop locked in the masking mode and its static phase error was the dead zone, 8 to 12 ps.
      - serious
-     - The ladder and vsearch are to be placed so that every lock point from 600 to 1200 MHz at every corner lies in the delayed mode, clear of the upper trip, three sigma of cp_cmp's offset and a 2% step, with vref kept at vdd/2 since it also sets cp_ref's current. This keeps the technique (the comparator still selects the mode from Vc) and avoids a second rebuild of the masking mode after the order steering failed (Q8).
-     - open (lock_point_mode in signoff/pending). The loop bench at 600 and 1200 MHz exists (make loop-range): at tt both runs met every loop row. The dline measurement prints each corner's band and lock Vc at 600, 750, 900 and 1200 MHz. Cells re-placed for this and not yet in the release (vsearch near 0.76 vdd, band steps near 1.5 at vsearch, cp_cmp's pair and loads as repeated small instances): 20 fixed-seed delvtrand runs of cp_cmp put its upper trip plus three sigma at Vref + 36.1, 36.7 and 33.0 mV at tt, ss and ff (scratch decks); partial 2 ps dline sweeps, which aborted before their ends, put the lowest tt lock points near 0.45 V, about 100 mV above Vref; the loop deck at ff and 600 MHz on them with the pump of attempt 1 (1 ps step) took band 3 and locked in 15 cycles with 3.93 ps of static phase (loop bench, schematic). The dline bench has not completed a run on them.
+     - Of the two courses, the ladder and vsearch were placed so that every lock point from 600 to 1200 MHz at every corner lies in the delayed mode, rather than a rebuilt masking mode, because the order steering that would have removed the dead zone failed on the pump bench (Q8) and sizing the masking path alone traded its first points against its far points (pump charge slope attempt 3). vsearch moved to 0.76 vdd and the band steps to about 1.5 at vsearch, with Vref kept at vdd/2 since it also sets cp_ref's current. The comparator still selects the mode from Vc.
+     - dline bench lock_vc_at_600, _750, _900 and _1200 at tt, ss and ff, built: every lock point lies 118 to 173 mV above Vref (0.452 V at ss and 750 MHz is the lowest). That holds the comparator's upper trip with its hysteresis (42 mV at tt, hand-run DC deck) and three sigma of its offset in hand: a hand-run offset deck of cp_cmp (20 fixed seeds, delvtrand with 10 mV sigma on every device, not a bench of this revision) put the upper trip plus three sigma at Vref + 68.6 mV at ss. The model bench prints each case's mode, and no case locks or relocks in the masking mode (masking_locks = 0 at every corner). The loop bench's static phase at 600 and 1200 MHz at every corner is in the datasheet. The masking mode's dead zone itself stays (steering_dead_zone in signoff/pending).
    * - L17
-     - The pump's charge per ps of error is 0.59 to 1.39 of its held current, so the g rows do not describe the circuit.
+     - The pump's charge per ps of error was 0.59 to 1.39 of its held current, so the g rows did not describe the circuit.
      - serious
-     - The pump bench measures the charge against error in both modes from 0 to ±40 ps (and ±192 ps) and prints the slope per mode and direction against Icp, the worst single point and the overlap cost. The circuit repair (To chain, bias settling, overlap) and the model's g from these slopes are not done.
-     - pump bench at tt (schematic): charge_ratio_low_up 0.733, low_dn 0.807, high_up 0.804, high_dn 0.893, worst point 48.6% at −12 ps in the masking mode, overlap cost 4.3% at −192 ps and 17.4% at −40 ps. A repaired pump not yet in the release holds the delayed mode within 10% at tt, ss and ff on the pump bench (worst 1.03, 7.89 and 6.13%) and misses in the masking mode (14.99, 23.37 and 16.32%), attempts 1 to 3. Open (pump_charge_slope in signoff/pending).
+     - The pump bench measures the charge against error in both modes from 0 to ±40 ps (and ±192 ps) and prints the slope per mode and direction against Icp, the worst single point and the overlap cost, in cuatro_measure. The model bench takes g per direction from those slopes and the delay table's local log-slope (a 10 mV centred difference on a monotone cubic through ln D). cp_ref's servo ripple, which put the pulse current 20 to 40% under the held current, is filtered by two RC sections before the bias copies. N·Cref was not re-centred, since g's span with the filter (0.286 to 0.466) already sits inside 0.25 to 0.6 with its middle at 0.376, and a re-centred Cref of 58 fF before the filter made the model's relock at ff 13 cycles (gain attempt 3).
+     - pump bench at tt, ss and ff (schematic): delayed-mode slopes 1.014 / 1.066, 1.031 / 1.255 and 0.955 / 1.011 (up / down), built. The model bench's g, built, meets gain_low and gain_high at every corner (datasheet). Open: the ss DN slope and the single errors near −4 ps, where about 2.5 ps of UP is lost whenever DN leads (pump_charge_slope in signoff/pending, attempts 1 to 4).
    * - L18
      - The model's latency and pump are fitted, not derived, so it cannot match the transistor loop within 20%.
      - blocker
      - Each launch's delay is the sum of the stage delays at the bias each stage sees, the bias follows Vc with dl_bias's time constant, Vc steps at the pump pulse's centroid by the measured charge, and nothing is fitted to the loop's response.
-     - open (cuatro:spec:model_agreement in signoff/pending).
+     - open (cuatro:spec:model_agreement in signoff/pending). The model's release (L15) and its g from the charge slopes (L17) are built.
    * - L19
-     - The ladder was sized at ss alone: at ff band 3 serves 600 to 1200 MHz, cold start at 600 MHz starts 677 to 943 ps from lock, and two-flop synchronisers on retime's samples cost 12 reference cycles.
+     - The ladder was sized at ss alone: at ff band 3 served 600 to 1200 MHz, cold start at 600 MHz started 677 to 943 ps from lock, and two-flop synchronisers on retime's samples cost 12 reference cycles.
      - serious
-     - Bands placed for the spread of all three corners (open, with L16). retime's samples go into the logic through one flop on clk_div, since the retime bench shows each sample stable across the logic's setup and hold (DFFHQNx1 at its slow corner, 55.7 ps setup and 69.3 ps hold) with at least 216 ps of setup and 456 ps of hold margin at every corner at 600 and 1200 MHz.
-     - retime bench sample timing against clk_div at tt, ss and ff, built. Logic bench cold start 48 reference cycles (was 60), relock 7, no failed check (bench/logic.sh).
+     - The bands are placed for the spread of tt, ss and ff together (band capacitors of 9, 10 and 13 fins at 200 nm behind their switches), so that the search picks bands 1 to 3 at tt, 0 to 2 at ss and 2 to 3 at ff over 600 to 1200 MHz, each locking near vsearch. retime's samples go into the logic through one flop on clk_div, since the retime bench shows each sample stable across the logic's setup and hold (DFFHQNx1 at its slow corner, 55.7 ps setup and 69.3 ps hold) with at least 216 ps of setup and 456 ps of hold margin at every corner at 600 and 1200 MHz.
+     - dline bench band_at_600 to band_at_1200 and lock Vc at every corner, with at least 13.9% of fast-side margin for the 2% step, built. The model bench locks from cold within 48 reference cycles and relocks within 7 at every corner. retime bench sample timing against clk_div at tt, ss and ff, built.
    * - L20
      - CI took 320 minutes of CPU on 8 cores, so it cannot land on a machine of 2 cores within 120 minutes.
      - blocker
-     - A CPU budget of 200 minutes for the whole CI. The pump bench asks ngspice only for the vectors it writes and two cycles a level, and the retime bench sweeps its window coarsely and then only inside each bracket. The dline bench and the model bench's copies of the block benches are not yet cut.
-     - open (ci_cpu_budget in signoff/pending). CPU of each bench a corner in the datasheet.
+     - A CPU budget of 200 minutes for the whole CI. The pump bench asks ngspice only for the vectors it writes and two cycles a level, the retime bench sweeps its window coarsely and then only inside each bracket, and the dline bench sweeps each band only down to vsearch − 0.14 V with the window's slow end from one flight at vlow (1680 to 2750 s a corner, against 2894 to 4679 s). The loop bench at 600 MHz, which the range needs, adds about 2100 s a corner.
+     - open (ci_cpu_budget in signoff/pending). CPU of each bench a corner and of the whole CI in the datasheet.
 
 Steering change for L6
 ----------------------
@@ -211,7 +211,7 @@ A change of the pump's steering was put to review before any design work: cp_ste
      - The plan's loop section still gives N·Cref of 0.31 pF and a line gain of 0.9 /V, which with the present 1.1·Cref pump would give g of 0.06, while the measured line gives 0.26 to 0.60; the plan's g-spread table assumed 1.42 where the line's log-slope spreads 1.53.
      - serious
      - State one Icp, one Cref and the measured log-slope, and redo the g-spread budget from the model bench's tables.
-     - model bench g_min and g_max at each corner, built (0.256 to 0.597); the plan text is not updated yet.
+     - model bench g_min and g_max at each corner, built (0.286 to 0.466 on the g from the pump's charge slopes); the plan text is not updated yet.
    * - P4
      - Leftovers of s: the comparator threshold from vref_gen, the make target with the lock point within Vref's hysteresis, and freeze, whose meaning is undefined with no state in the pump.
      - minor
@@ -257,7 +257,7 @@ The second steering change keeps cp_cmp, the latched and frozen s and both modes
    * - Q4
      - The plan's loop section still gives an Icp of 130 µA, which with the measured 20 µA gives g of 0.06.
      - serious
-     - The same stale text as P3. The model bench's g from the measured tables stands (0.256 to 0.597 over corners).
+     - The same stale text as P3. The model bench's g from the measured tables stands (0.286 to 0.466 over corners, from the pump's charge slopes).
      - model bench g_min and g_max at each corner, built.
    * - Q5
      - The overlap-free range was stated for UP lead only; a long UP meets the next cycle's DN in the same way, and 760 ps fails at ss.

@@ -20,33 +20,19 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 ## Results
 
-The whole loop, every analog block as transistors, locks at tt, ss and ff at 1200 MHz: released 55 to 126 ps from lock, ph8 approaches its final phase from one side and settles within 2 ps in 7 to 20 reference cycles (doc/plots/lock_tt.png). The line covers 600 to 1200 MHz at every corner with wide overlap, and the C++ loop model, fitted at each corner from the block benches, holds the loop gain between 0.256 and 0.598 and locks from cold within 60 reference cycles. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
+The whole loop, every analog block as transistors, locks at tt, ss and ff at both ends of the range, 600 and 1200 MHz, each run released from vsearch in the band that the search picks at its frequency. The band ladder puts every lock point from 600 to 1200 MHz at every corner 118 to 173 mV above Vref, in the pump's delayed mode, which has no dead zone. The C++ loop model, fitted at each corner from the block benches, takes its gain from the pump's measured charge per ps of error and the line's local log-slope, holds it between 0.286 and 0.466 and locks from cold within 48 reference cycles. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
 
-| Figure | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| Lowest reference | at most 600 MHz | 286.8 MHz | 199.1 MHz | 396.7 MHz | dline bench, schematic |
-| Highest reference | at least 1200 MHz | 3294 MHz | 2184 MHz | 4914 MHz | dline bench, schematic |
-| Least band overlap | at least 10% | 94.4% | 94.6% | 93.1% | dline bench, schematic |
-| Loop gain per cycle, least and greatest | 0.25 to 0.6 | 0.284, 0.549 | 0.256, 0.437 | 0.361, 0.598 | model bench |
-| Cold start to lock, relock after a 2% step | at most 64, 12 cycles | 60, 8 | 56, 8 | 60, 9 | model bench |
-| Loop settles within 2 ps (1200 MHz) | at most 32 cycles | 9 | 7 | 20 | loop bench, schematic |
-| Delay error at release | at least 40 ps | 55.2 ps | 58.2 ps | 125.7 ps | loop bench, schematic |
-| Static phase error | at most 10 ps | 2.51 ps | 4.21 ps | 3.10 ps | loop bench, schematic |
-| Ripple of ph8, peak to peak | at most 3 ps | 0.001 ps | 0.0004 ps | 0.245 ps | loop bench, schematic |
-| Power at 1200 MHz | at most 12 mW | 0.66 mW | 0.50 mW | 0.89 mW | loop bench, schematic |
-| Logic bench failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench (model with Verilated logic), Icarus |
+@RT@
 
-The table's figures come from the CI run of commit 088a63c and the model bench's reruns after it. This revision releases the detector a few gates after a ph0 rising edge, takes retime's samples into the logic through one flop (the logic bench now locks from cold in 48 reference cycles, against 60) and moves the pump bench's measurements into cuatro_measure; its whole CI run was not completed before it was committed, so no figure of this table comes from it. The loop bench runs the transistor loop at 600 and 1200 MHz side by side at every corner and prints each figure as the worse of the two.
-
-The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and three of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the dead zone of the pump's masking mode, and the control logic inside the loop bench's deck), and CI prints that list.
+The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and three of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the dead zone of the pump's masking mode, the pump's charge slope at ss, the logic inside the loop bench's deck, the logic bench's tables and CI's CPU budget), and CI prints that list.
 
 ## Commands
 
-The typical-corner transistor loop, which prints its figures:
+The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures (about 35 minutes on two cores). The loop bench prints no model_error_pct yet, so signoff reports that row as missing and make ends with an error after the figures:
 
     make loop
 
-The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 57 minutes on 8 cores for commit 088a63c):
+The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; @CITIME@):
 
     make check
 

@@ -151,3 +151,15 @@ A clean-clone run of .ci/run started while seven design runs of other blocks sha
 ## dline bands aborted at a 2 ps step
 
 The dline bench's band decks, run at a 2 ps maximum step on the re-placed line (band capacitors about 2.3 times larger, vsearch near 0.76 vdd), stopped with a time step too small partway down the Vc staircase, every band at tt and band 2 at ff (tt band 3 after 13 ns and 3468 s of CPU); the ss runs were stopped by hand before they finished, so ss is not known. At ff a band cost about 42 s of CPU a simulated ns, with an average step of 0.42 ps. In the bench being reworked (not in this revision, whose dline bench is unchanged) the maximum step is back at 1 ps, which has not yet completed a run on those cells, and a 2 ps step is not used until a 1 ps run of the same deck agrees within 0.1 ps at each corner.
+
+## Pulse current under the held current
+
+On the re-placed ladder the model bench's g, taken from the pump's charge per ps of error, came out at 0.183 at ff and 0.225 at tt, under 0.25, while the held-current g had met the row. The pump bench's delayed-mode charge per ps against Icp was 0.596 (up) at ff and 0.733 at tt. cp_ref's servo leaves a ripple at fref on the diode that masters every bias copy, and the copies read that node directly, so the current during a switch pulse sat well under the current held between pulses. Two RC sections (10 kohm and 50 fF each) now lead from the diode to iref, which brought the delayed mode within 5% of Icp at tt and ff and g to 0.286 to 0.466 (doc/attempts/pump_charge_slope-4.md and gain-4.md). A larger Cref tried first raised g past what the one-cycle latency tolerates at ff (doc/attempts/gain-3.md).
+
+## dline sweep down to the window's floor
+
+The dline bench swept every band's Vc down to vlow − 0.08 V, sized by the slowest flight there, and band 3's flights near vlow take up to 12 ns, the stop time of the slowest-flight deck. The sweeps cost 2894 to 4679 s of CPU a corner on the re-placed ladder (CI run of the ladder's first commit). A band step near 1.5 and a log-slope near 6 /V put the lowest lock point that a search can give about 70 mV under vsearch, so the sweep now ends at vsearch − 0.14 V, the window's slow end comes from one flight with Vc held at vlow (30 ns stop), and the bench fails if a lock point lies within 30 mV of the sweep's bottom. The bench took 1680 to 2750 s a corner after the change (model bench runs at tt, ss and ff).
+
+## Logic bench cases tied to the old ladder
+
+Run on the re-placed line's tables from the dline bench, the logic bench failed 5 checks. Among them, band_write_tt found no period at which band 0 is picked and band 3 can hold, and end_stop_tt never pinned Vc at the window's edge, because those cases take their periods from the tables of the ladder before. The logic bench keeps the old tables in tests/cases until the cases are rebuilt (logic_bench_tables in signoff/pending).
