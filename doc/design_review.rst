@@ -161,7 +161,7 @@ The plan was reviewed against the requirements before design work started, and a
      - At the low end of the range the lock point lay under the comparator's lower trip (Vc 0.307 to 0.345 V at ff from 600 to 750 MHz), so the loop locked in the masking mode and its static phase error was the dead zone, 8 to 12 ps.
      - serious
      - Of the two courses, the ladder and vsearch were placed so that every lock point from 600 to 1200 MHz at every corner lies in the delayed mode, rather than a rebuilt masking mode, because the order steering that would have removed the dead zone failed on the pump bench (Q8) and sizing the masking path alone traded its first points against its far points (pump charge slope attempt 3). vsearch moved to 0.76 vdd and the band steps to about 1.5 at vsearch, with Vref kept at vdd/2 since it also sets cp_ref's current. The comparator still selects the mode from Vc.
-     - dline bench lock_vc_at_600, _750, _900 and _1200 at tt, ss and ff, built: every lock point lies 118 to 173 mV above Vref (0.452 V at ss and 750 MHz is the lowest). That holds the comparator's upper trip with its hysteresis (42 mV at tt, hand-run DC deck) and three sigma of its offset in hand: a hand-run offset deck of cp_cmp (20 fixed seeds, delvtrand with 10 mV sigma on every device, not a bench of this revision) put the upper trip plus three sigma at Vref + 68.6 mV at ss. The model bench prints each case's mode, and no case locks or relocks in the masking mode (masking_locks = 0 at every corner). The loop bench's static phase at 600 and 1200 MHz at every corner is in the datasheet. The masking mode's dead zone itself stays (steering_dead_zone in signoff/pending).
+     - dline bench lock_vc_at_600, _750, _900 and _1200 at tt, ss and ff, built: every lock point lies 118 to 173 mV above Vref (the closest, 118 mV, at ff and 900 MHz; dline bench in the CI run of commit 96e42a3). That holds the comparator's upper trip with its hysteresis (42 mV at tt, hand-run DC deck) and three sigma of its offset in hand: a hand-run offset deck of cp_cmp (20 fixed seeds, delvtrand with 10 mV sigma on every device, not a bench of this revision) put the upper trip plus three sigma at Vref + 68.6 mV at ss. The model bench prints each case's mode, and no case locks or relocks in the masking mode (masking_locks = 0 at every corner). The loop bench's static phase at 600 and 1200 MHz at every corner is in the datasheet. The masking mode's dead zone itself stays (steering_dead_zone in signoff/pending).
    * - L17
      - The pump's charge per ps of error was 0.59 to 1.39 of its held current, so the g rows did not describe the circuit.
      - serious
@@ -180,8 +180,8 @@ The plan was reviewed against the requirements before design work started, and a
    * - L20
      - CI took 320 minutes of CPU on 8 cores, so it cannot land on a machine of 2 cores within 120 minutes.
      - blocker
-     - A CPU budget of 200 minutes for the whole CI. The pump bench asks ngspice only for the vectors it writes and two cycles a level, the retime bench sweeps its window coarsely and then only inside each bracket, and the dline bench sweeps each band only down to vsearch − 0.14 V with the window's slow end from one flight at vlow (1680 to 2750 s a corner, against 2894 to 4679 s). The loop bench at 600 MHz, which the range needs, adds about 2100 s a corner.
-     - open (ci_cpu_budget in signoff/pending). CPU of each bench a corner and of the whole CI in the datasheet.
+     - A CPU budget of 200 minutes for the whole CI. The pump bench asks ngspice only for the vectors it writes and two cycles a level, the retime bench sweeps its window coarsely and then only inside each bracket, and the dline bench sweeps each band only down to vsearch − 0.14 V with the window's slow end from one flight at vlow (1846 to 3057 s a corner in the CI run of commit 96e42a3, against 2894 to 4679 s before). The loop bench at 600 MHz, which the range needs, adds about 2100 s a corner.
+     - open (ci_cpu_budget in signoff/pending): the whole CI took 474 minutes of CPU and 78.7 minutes on 8 cores. CPU of each bench a corner in the datasheet.
 
 Steering change for L6
 ----------------------

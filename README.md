@@ -22,7 +22,21 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 The whole loop, every analog block as transistors, locks at tt, ss and ff at both ends of the range, 600 and 1200 MHz, each run released from vsearch in the band that the search picks at its frequency. The band ladder puts every lock point from 600 to 1200 MHz at every corner 118 to 173 mV above Vref, in the pump's delayed mode, which has no dead zone. The C++ loop model, fitted at each corner from the block benches, takes its gain from the pump's measured charge per ps of error and the line's local log-slope, holds it between 0.286 and 0.466 and locks from cold within 48 reference cycles. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
 
-@RT@
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lowest reference | at most 600 MHz | 139.4 MHz | 102.6 MHz | 182.8 MHz | dline bench, schematic |
+| Highest reference | at least 1200 MHz | 2654 MHz | 1695 MHz | 4195 MHz | dline bench, schematic |
+| Least band overlap | at least 10% | 83.2% | 83.7% | 80.6% | dline bench, schematic |
+| Loop gain per cycle, least and greatest | 0.25 to 0.6 | 0.311, 0.438 | 0.286, 0.466 | 0.287, 0.455 | model bench |
+| Cold start to lock, relock after a 2% step | at most 64, 12 cycles | 48, 7 | 44, 7 | 48, 7 | model bench |
+| Loop settles within 2 ps (600 and 1200 MHz) | at most 32 cycles | 9 | 10 | 13 | loop bench, schematic |
+| Delay error at release | at least 40 ps | 108.4 ps | 130.4 ps | 83.2 ps | loop bench, schematic |
+| Static phase error | at most 10 ps | 2.20 ps | 2.34 ps | 4.74 ps | loop bench, schematic |
+| Ripple of ph8, peak to peak | at most 3 ps | 0.027 ps | 0.0005 ps | 0.012 ps | loop bench, schematic |
+| Power at 1200 MHz | at most 12 mW | 0.66 mW | 0.50 mW | 1.02 mW | loop bench, schematic |
+| Logic bench failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench (model with Verilated logic), Icarus |
+
+The figures come from the CI run of commit 96e42a3 on a clean clone, which ended SIGNOFF OPEN with 16 of 22 rows met. The loop figures are the worse of the 600 and 1200 MHz runs at each corner.
 
 The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and three of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the dead zone of the pump's masking mode, the pump's charge slope at ss, the logic inside the loop bench's deck, the logic bench's tables and CI's CPU budget), and CI prints that list.
 
@@ -32,7 +46,7 @@ The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures
 
     make loop
 
-The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; @CITIME@):
+The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 78.7 minutes on 8 cores and 474 minutes of CPU for commit 96e42a3, so not yet within 120 minutes on 2 cores):
 
     make check
 

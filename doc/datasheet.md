@@ -30,13 +30,47 @@ The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fin
 
 ## Results
 
-@RESULTS@
+| Row | Limit | tt | ss | ff | Worst margin | Source |
+|---|---|---|---|---|---|---|
+| lowest reference | at most 600 MHz | 139.4 MHz | 102.6 MHz | 182.8 MHz | 417 MHz | dline bench, schematic |
+| highest reference | at least 1200 MHz | 2654 MHz | 1695 MHz | 4195 MHz | 495 MHz | dline bench, schematic |
+| least band overlap | at least 10% | 83.2% | 83.7% | 80.6% | 70.6 points | dline bench, schematic |
+| g_min | at least 0.25 | 0.3112 | 0.2855 | 0.2866 | 0.0355 | model bench (model on the corner's block tables) |
+| g_max | at most 0.6 | 0.4384 | 0.4655 | 0.4554 | 0.1345 | model bench |
+| cold start to the lock flag | at most 64 cycles | 48 | 44 | 48 | 16 cycles | model bench |
+| cold start, stretch | at most 40 cycles | 48 | 44 | 48 | missed by 8 | model bench |
+| relock after a 2% step | at most 12 cycles | 7 | 7 | 7 | 5 cycles | model bench |
+| loop settles within 2 ps, tt | at most 32 cycles | 9 | | | 23 cycles | loop bench, schematic |
+| loop settles within 2 ps, every corner | at most 32 cycles | 9 | 10 | 13 | 19 cycles | loop bench, schematic |
+| delay error removed from release | at least 40 ps | 108.4 ps | 130.4 ps | 83.2 ps | 43.2 ps | loop bench, schematic |
+| static phase error | at most 10 ps | 2.20 ps | 2.34 ps | 4.74 ps | 5.26 ps | loop bench, schematic |
+| ripple of ph8, peak to peak | at most 3 ps | 0.027 ps | 0.0005 ps | 0.012 ps | 2.97 ps | loop bench, schematic |
+| power at 1200 MHz, tt | at most 12 mW | 0.665 mW | | | 11.3 mW | loop bench, schematic |
+| model against transistor loop | at most 20% | not built | | | | loop bench prints no model_error_pct yet |
+| phase spacing under mismatch, ss | at most 15 ps (8 ps stretch) | | not built | | | spacing bench not built |
+| random jitter at x4 | at most 5 ps | not built | | | | jitter bench not built |
+| logic bench failed checks | 0 | 0 | | | | logic bench (model with Verilated logic) |
+| unreachable reference flagged | 1 | 1 | | | | logic bench |
+| unknown outputs after reset | 0 | 0 | | | | Icarus reset test |
+| flow violations, setup and hold slack | 0, at least 0 ps, at least 0 ps | not built | | | | flow script not built |
+
+Every figure of this table comes from the CI run of commit 96e42a3 on a clean clone (`bash .ci/run`, SIGNOFF OPEN with 16 of 22 rows met and the band-search fault caught). Each loop figure is the worse of the 600 and 1200 MHz runs at its corner. The rows not met and the parts not built stand in signoff/pending with their reasons.
 
 ## Loop on transistors
 
 The loop bench (bench/loop.cir through bench/loop.sh, every analog block as its schematic, 0.15 fF on every local net) runs the corner's whole loop at 1200 and at 600 MHz, two ngspice runs side by side. Each run starts with uic, ramps the supplies, holds Vc at vsearch for twelve reference cycles in the band that the search picks at its frequency, and then releases the loop through retime. The controls (start, hold, run, lvl, the band code) come from the bench at preset levels, each through 1 kohm with a 15 ps edge, and the reference through 150 ohm with 15 ps edges. Each figure is printed as the worse of the two runs, with each frequency's own figure beside it.
 
-@LOOP@
+| Figure | tt 600 | tt 1200 | ss 600 | ss 1200 | ff 600 | ff 1200 | Limit |
+|---|---|---|---|---|---|---|---|
+| band | 3 | 1 | 2 | 0 | 3 | 2 | |
+| delay error at release | 108.4 ps | 149.1 ps | 179.4 ps | 130.4 ps | 483.8 ps | 83.2 ps | at least 40 ps |
+| cycles from release to within 2 ps of the final phase | 8 | 9 | 9 | 10 | 13 | 8 | at most 32 |
+| static phase error, mean of the last 16 cycles | 2.20 ps | 0.91 ps | 0.03 ps | 2.34 ps | 4.74 ps | 1.31 ps | at most 10 ps |
+| ripple of ph8 against ph0, last 16 cycles, peak to peak | 0.027 ps | 0.0001 ps | 0.0005 ps | 0.0004 ps | 0.012 ps | 0.0013 ps | at most 3 ps |
+| power of the IP | 0.596 mW | 0.665 mW | 0.432 mW | 0.504 mW | 0.770 mW | 1.016 mW | at most 12 mW at tt and 1200 MHz |
+| CPU of the run | 2054 s | 1265 s | 2033 s | 1179 s | 1873 s | 1234 s | |
+
+These come from the loop bench in the CI run of commit 96e42a3.
 
 The error at release is the first comparison after the release, with Vc a few millivolts short of vsearch. The loop approaches lock from one side. Every lock point lies above Vref, so the pump runs in the delayed mode, where both switches conduct for the reset pulse in every cycle and there is no dead zone. The static error there is the sum of the pump's mismatch over the reset pulse, the detector's input asymmetry and the load difference of ph0 and ph8. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over a tt run at 1200 MHz (bench/plot_lock.py, which `make plots` runs on the last `make loop`); it was drawn on the circuits before the re-placed ladder and has not been redrawn.
 
@@ -54,7 +88,7 @@ The error at release is the first comparison after the release, with Vc a few mi
 | ss | band 2, 0.485 V | band 1, 0.452 V | band 1, 0.486 V | band 0, 0.464 V |
 | ff | band 3, 0.493 V | band 3, 0.535 V | band 2, 0.485 V | band 2, 0.539 V |
 
-The second table gives the band that the search picks and its lock Vc at each frequency. Both come from the dline bench at each corner (schematic). The bench holds one edge in flight with Vc at each end of the pump's window for the band's reach, and sweeps Vc on a staircase from above the window down to vsearch − 0.14 V for the delay table; it fails if a lock point lies within 30 mV of the sweep's bottom. The fast-side margin is the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. doc/plots/tuning.png shows the delay against Vc of every band at the three corners on a log scale, from the tables in tests/cases (bench/plot_tuning.py, `make tuning`). Those tables and the plot predate the re-placed ladder and have not been redrawn.
+The second table gives the band that the search picks and its lock Vc at each frequency. Both come from the dline bench at each corner (schematic, CI run of commit 96e42a3). The bench holds one edge in flight with Vc at each end of the pump's window for the band's reach, and sweeps Vc on a staircase from above the window down to vsearch − 0.14 V for the delay table; it fails if a lock point lies within 30 mV of the sweep's bottom. The fast-side margin is the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. doc/plots/tuning.png shows the delay against Vc of every band at the three corners on a log scale, from the tables in tests/cases (bench/plot_tuning.py, `make tuning`). Those tables and the plot predate the re-placed ladder and have not been redrawn.
 
 ## Charge pump and release
 
@@ -75,7 +109,7 @@ The second table gives the band that the search picks and its lock Vc at each fr
 | cycles to preset Vc, to settle cp_ref | 6, 10 | 8, 9 | 4, 9 |
 | pump power at 1200 MHz, delayed mode | 0.230 mW | 0.220 mW | 0.246 mW |
 
-The charge ratio is the charge per ps of error against Icp, fitted over errors of 0 to 40 ps of either sign, in the delayed mode (Vc 0.50 V) and in the masking mode beyond its dead zone. The worst single error is the largest deviation of one error's charge per ps from Icp. Both come from the pump bench inside the model bench at each corner of the CI run below. The delayed mode's slopes are within 10% of Icp at tt and ff, and at ss DN's slope is 1.25. The single errors of −4 ps lose about 2.5 ps of UP whenever DN leads, from a node of dnb loading gupb in cp_steer, which is not repaired. The masking mode keeps its dead zone and passes pulses as narrow as the error (landing review L6, open).
+The charge ratio is the charge per ps of error against Icp, fitted over errors of 0 to 40 ps of either sign, in the delayed mode (Vc 0.50 V) and in the masking mode beyond its dead zone. The worst single error is the largest deviation of one error's charge per ps from Icp. Both come from the pump bench inside the model bench at each corner of the CI run of commit 96e42a3. The delayed mode's slopes are within 10% of Icp at tt and ff, and at ss DN's slope is 1.25. The single errors of −4 ps lose about 2.5 ps of UP whenever DN leads, from a node of dnb loading gupb in cp_steer, which is not repaired. The masking mode keeps its dead zone and passes pulses as narrow as the error (landing review L6, open).
 
 ## Other blocks
 
@@ -95,7 +129,7 @@ The charge ratio is the charge per ps of error against Icp, fitted over errors o
 | div4 | output at 1200 MHz in | 300 MHz, duty 50.1 to 50.3% | div4 bench, tt, ss, ff |
 | cp_cmp | hysteresis | 42 mV tt | hand-run DC deck |
 
-The retime figures come from the retime bench inside the model bench at each corner of the CI run below. The clockout, pfd and div4 figures come from earlier runs of the same circuits, which this revision does not change.
+The retime figures come from the retime bench inside the model bench at each corner of the CI run of commit 96e42a3. The clockout, pfd and div4 figures come from earlier runs of the same circuits, which this revision does not change.
 
 ## Loop model
 
@@ -128,7 +162,16 @@ The logic bench (bench/logic.sh) closes the loop around the model on tables kept
 
 Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt) with a maximum step of 1 ps, on one thread.
 
-@CPU@
+| Run | tt | ss | ff | Note |
+|---|---|---|---|---|
+| loop bench (band choice, 600 and 1200 MHz decks side by side) | 3686 s | 3589 s | 3397 s | |
+| dline bench | 2380 s | 3057 s | 1846 s | four slowest flights, four flights at vlow and four band staircases, two at a time |
+| model bench: dline bench again | 2362 s | 3024 s | 1859 s | in the model bench's own folder |
+| model bench: pump bench | 558 s | 553 s | 558 s | |
+| model bench: retime bench | 484 s | 510 s | 487 s | |
+| whole CI | 78.7 min wall, 474 min CPU (473.4 user, 1.0 system) | | | `bash .ci/run` on a clean clone of commit 96e42a3 on 8 cores, SIGNOFF OPEN |
+
+The bench figures come from the same CI run, with every bench of every corner sharing the eight cores, which inflates each run's CPU by about 10 to 30% against the same bench run alone (the pump bench took 406 to 416 s alone). The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The whole CI's 474 minutes of CPU is well over the 200 minutes within which a machine of 2 cores would finish in 120 minutes (ci_cpu_budget in signoff/pending).
 
 The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
 
