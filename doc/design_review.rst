@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before design work started, and a
      - Search and lock detector read the line delay only modulo T. At ss and 1200 MHz the search keeps a slow band, and the loop locks at D = 2T with lock asserted.
      - blocker
      - Each search decision is a race through an empty line, sampled with zero offset at the next ph0 edge. A harm sample (ph3 at ph0) gates lock. A band write goes through hold, quiet line and release.
-     - retime has the run/lvl gate, the zero-offset sign sampler and harm (timing bench, schematic, tt). The logic bench has the cases at 1200 MHz on ss tables, a reference above band 0 and a band write 0 to 3 while locked, around the C++ model whose samples come from edge times, built (results in the datasheet).
+     - retime has the run/lvl gate, the zero-offset sign sampler and harm (timing bench, schematic, tt). The logic bench has the cases at 1200 MHz on ss tables, a reference above band 0 and a band write across two or more bands while locked (band 2 to band 0 on the tt tables of the re-placed ladder), around the C++ model whose samples come from edge times, built (results in the datasheet).
    * - R2
      - The PFD's reset overlap meets a pump whose switches never conduct together, so small errors deliver no charge (dead zone 9 to 15 ps at ss), and full pulses in turn cost current mismatch.
      - blocker

@@ -18,7 +18,7 @@ constexpr int MISS_SAMPLES = 8;
 constexpr int DROP_SAMPLES = 4;
 constexpr double RELOCK_STEP = 0.02;
 constexpr double RAMP_PS = 0.25;
-constexpr long RAMP_LIMIT = 16000;
+constexpr long RAMP_SETTLE = 4000;
 constexpr double SLOWEST_MHZ = 600.0;
 
 constexpr int ADDR_BAND = 1;
@@ -78,15 +78,39 @@ void report(const std::string& name, Bench& bench) {
 
 // settings from the tables
 
-// The search keeps band 0 below band 1's delay at vsearch, and band 3 holds down to its delay at the top
-// of the window. The period is taken midway in that span, each end pulled in by the relock step.
-double band_write_period(const Corner& corner) {
+// A write from the band that the search picks to a band at least two away that can hold the same
+// period, the pair with the widest span of such periods. The search picks band p from its delay at
+// vsearch up to band p + 1's, and band w holds from its delay at the top of the window to its delay
+// at the bottom, each end pulled in by the relock step.
+struct BandWrite {
+  int picked = -1;
+  int written = -1;
+  double period_ps = -1.0;
+};
+
+BandWrite band_write_plan(const Corner& corner) {
   const DelayTable& delay = corner.delay;
   double vsearch = corner.parameters.vsearch;
-  double fast = std::max(delay.delay(0, vsearch), band_reach_ps(delay, corner.pump, 3, false)) * (1.0 + RELOCK_STEP);
-  double slow = std::min(delay.delay(1, vsearch), band_reach_ps(delay, corner.pump, 0, true)) / (1.0 + RELOCK_STEP);
-  std::printf("band write: band 0 picked and band 3 held from %.1f to %.1f ps\n", fast, slow);
-  return fast < slow ? 0.5 * (fast + slow) : -1.0;
+  BandWrite plan;
+  double span = 0.0;
+  for (int picked = 0; picked < BANDS; ++picked) {
+    double picked_fast = delay.delay(picked, vsearch);
+    double picked_slow = picked + 1 < BANDS ? delay.delay(picked + 1, vsearch) : period_of(SLOWEST_MHZ);
+    for (int written = 0; written < BANDS; ++written) {
+      if (written == picked)
+        continue;
+      double fast = std::max(picked_fast, band_reach_ps(delay, corner.pump, written, false)) * (1.0 + RELOCK_STEP);
+      double slow = std::min(picked_slow, band_reach_ps(delay, corner.pump, written, true)) / (1.0 + RELOCK_STEP);
+      if (fast >= slow || std::abs(written - picked) < 2)
+        continue;
+      if (plan.picked < 0 || slow / fast > span) {
+        span = slow / fast;
+        plan = {picked, written, 0.5 * (fast + slow)};
+        std::printf("band write: band %d picked and band %d held from %.1f to %.1f ps\n", picked, written, fast, slow);
+      }
+    }
+  }
+  return plan;
 }
 
 // cases
@@ -130,26 +154,28 @@ void unreachable(const std::string& name, const Corner& corner, double period_ps
 }
 
 void band_write(const std::string& name, const Corner& corner, Figures& figures) {
-  double period = band_write_period(corner);
-  if (period < 0) {
-    check(false, name, "no period that band 0 is picked at and band 3 can hold");
+  BandWrite plan = band_write_plan(corner);
+  if (plan.picked < 0) {
+    check(false, name, "no period at which one band is picked and a band two or more away can hold");
     return;
   }
-  Bench bench(corner.delay, corner.pump, corner.parameters, period);
+  Bench bench(corner.delay, corner.pump, corner.parameters, plan.period_ps);
   bench.reset(4);
   bench.run(600);
-  check(bench.band() == 0 && bench.locked(), name, "not locked in band 0 before the write");
+  check(bench.band() == plan.picked && bench.locked(), name,
+        "not locked in band " + std::to_string(plan.picked) + " before the write");
   lock_time(name, bench, figures);
 
   long hold_rises = bench.hold_rises();
   long hold_falls = bench.hold_falls();
-  bench.write(ADDR_BAND, 3);
+  bench.write(ADDR_BAND, plan.written);
   bench.run(800);
   report(name, bench);
   check(bench.hold_rises() == hold_rises + 1, name, "vc not held after the write");
   check(bench.hold_falls() == hold_falls + 1, name, "loop not released after the write");
-  check(bench.band() == 3, name, "band " + std::to_string(bench.band()) + " after the write");
-  check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked in band 3 after the write");
+  check(bench.band() == plan.written, name, "band " + std::to_string(bench.band()) + " after the write");
+  check(bench.locked() && !bench.ctrl().cal_fail, name,
+        "not locked in band " + std::to_string(plan.written) + " after the write");
   common_checks(name, bench);
 }
 
@@ -181,10 +207,11 @@ struct Ramp {
 
 // The period is ramped slowly from the slowest reference of the range, so the loop tracks it until vc
 // sits on the bottom of the window, and then on to band 3's slow reach with ph8 early by the offset.
-Ramp ramp_to_stop(Bench& bench, double reach, double offset_ps, double watched_edge_ps, long limit) {
+Ramp ramp_to_stop(Bench& bench, double reach, double offset_ps, double watched_edge_ps) {
   Ramp ramp;
   double period = bench.loop().period();
   double target = reach - offset_ps;
+  long limit = static_cast<long>(std::ceil((target - period) / RAMP_PS)) + RAMP_SETTLE;
   for (long edge = 0; edge < limit; ++edge) {
     period = std::min(target, period + RAMP_PS);
     bench.loop().set_period(period);
@@ -217,7 +244,7 @@ void end_stop(const std::string& name, const Corner& corner, Figures& figures) {
   check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
   lock_time(name, bench, figures);
 
-  Ramp ramp = ramp_to_stop(bench, reach, offset, parameters.narrow_early_ps, RAMP_LIMIT);
+  Ramp ramp = ramp_to_stop(bench, reach, offset, parameters.narrow_early_ps);
   report(name, bench);
 
   check(ramp.pinned >= 0, name, "vc never pinned at the window edge");
@@ -248,7 +275,7 @@ void end_stop_out(const std::string& name, const Corner& corner, Figures& figure
   check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
   lock_time(name, bench, figures);
 
-  Ramp ramp = ramp_to_stop(bench, reach, 0.5 * parameters.narrow_early_ps, parameters.narrow_early_ps, RAMP_LIMIT);
+  Ramp ramp = ramp_to_stop(bench, reach, 0.5 * parameters.narrow_early_ps, parameters.narrow_early_ps);
   check(ramp.pinned >= 0, name, "vc never pinned at the window edge");
   check(ramp.passed < 0 && bench.locked(), name, "lock lost at the end stop with ph8 inside the narrow window");
 

@@ -88,7 +88,7 @@ The error at release is the first comparison after the release, with Vc a few mi
 | ss | band 2, 0.485 V | band 1, 0.452 V | band 1, 0.486 V | band 0, 0.464 V |
 | ff | band 3, 0.493 V | band 3, 0.535 V | band 2, 0.485 V | band 2, 0.539 V |
 
-The second table gives the band that the search picks and its lock Vc at each frequency. Both come from the dline bench at each corner (schematic, CI run of commit 96e42a3). The bench holds one edge in flight with Vc at each end of the pump's window for the band's reach, and sweeps Vc on a staircase from above the window down to vsearch − 0.14 V for the delay table; it fails if a lock point lies within 30 mV of the sweep's bottom. The fast-side margin is the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. doc/plots/tuning.png shows the delay against Vc of every band at the three corners on a log scale, from the tables in tests/cases (bench/plot_tuning.py, `make tuning`). Those tables and the plot predate the re-placed ladder and have not been redrawn.
+The second table gives the band that the search picks and its lock Vc at each frequency. Both come from the dline bench at each corner (schematic, CI run of commit 96e42a3). The bench holds one edge in flight with Vc at each end of the pump's window for the band's reach, and sweeps Vc on a staircase from above the window down to vsearch − 0.14 V for the delay table; it fails if a lock point lies within 30 mV of the sweep's bottom. The fast-side margin is the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. doc/plots/tuning.png shows the delay against Vc of every band at the three corners on a log scale, drawn by bench/plot_tuning.py (`make tuning`) from the tables in tests/cases of the revision before the re-placed ladder. It has not been redrawn from the present tables, because matplotlib is not installed on the machine that made this revision.
 
 ## Charge pump and release
 
@@ -156,7 +156,7 @@ cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it h
 
 Writes take effect when reg_sel and reg_wr are high at a clock edge. reg_rdata is 0 while reg_sel is low, and addresses 4 to 15 read 0.
 
-The logic bench (bench/logic.sh) closes the loop around the model on tables kept in tests/cases. Those tables predate the re-placed ladder, with the release and charge ratios of this revision's retime and pump benches appended (before the ripple filter), so the logic bench tests the logic and not this revision's line. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 48 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh, this revision). On the re-placed line's tables its band write and end-stop cases fail, because their periods were chosen on the old ladder (logic_bench_tables in signoff/pending). The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) is caught by the logic bench in the sign-off.
+The logic bench (bench/logic.sh) closes the loop around the model on the tt and ss tables in tests/cases, copied from the model bench of the CI run of commit 96e42a3. The band write takes, from the tables, the pair of a band that the search picks and a band two or more away that can hold the same period with the widest span of such periods (band 2 picked and band 0 written at tt), and the end-stop cases ramp the period until Vc sits on the bottom of band 3's window. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 48 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh, this revision). The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) is caught by the logic bench in the sign-off.
 
 ## CPU time
 

@@ -162,4 +162,4 @@ The dline bench swept every band's Vc down to vlow − 0.08 V, sized by the slow
 
 ## Logic bench cases tied to the old ladder
 
-Run on the re-placed line's tables from the dline bench, the logic bench failed 5 checks. Among them, band_write_tt found no period at which band 0 is picked and band 3 can hold, and end_stop_tt never pinned Vc at the window's edge, because those cases take their periods from the tables of the ladder before. The logic bench keeps the old tables in tests/cases until the cases are rebuilt (logic_bench_tables in signoff/pending).
+Run on the re-placed line's tables from the dline bench, the logic bench failed 5 checks. Among them, band_write_tt found no period at which band 0 is picked and band 3 can hold, and end_stop_tt never pinned Vc at the window's edge, because those cases take their periods from the tables of the ladder before. The band write now takes its pair of bands and its period from the tables (a band the search picks and a band two or more away that holds the same period, band 2 to band 0 at tt), and the end-stop ramp runs for as many edges as the distance to band 3's slow reach needs, plus 4000, instead of a fixed 16000. The logic bench now runs on the re-placed ladder's tables with no failed check.
