@@ -109,7 +109,7 @@ The second table gives the band that the search picks and its lock Vc at each fr
 | cycles to preset Vc, to settle cp_ref | 6, 10 | 8, 9 | 4, 9 |
 | pump power at 1200 MHz, delayed mode | 0.230 mW | 0.220 mW | 0.246 mW |
 
-The charge ratio is the charge per ps of error against Icp, fitted over errors of 0 to 40 ps of either sign, in the delayed mode (Vc 0.50 V) and in the masking mode beyond its dead zone. The worst single error is the largest deviation of one error's charge per ps from Icp. Both come from the pump bench inside the model bench at each corner of the CI run of commit 96e42a3. The delayed mode's slopes are within 10% of Icp at tt and ff, and at ss DN's slope is 1.25. The single errors of −4 ps lose about 2.5 ps of UP whenever DN leads, from a node of dnb loading gupb in cp_steer, which is not repaired. The masking mode keeps its dead zone and passes pulses as narrow as the error (landing review L6, open).
+The charge ratio is the charge per ps of error against Icp, fitted over errors of 0 to 40 ps of either sign, in the delayed mode (Vc 0.50 V) and in the masking mode beyond its dead zone. The worst single error is the largest deviation of one error's charge per ps from Icp. Both come from the pump bench inside the model bench at each corner of the CI run of commit 96e42a3. The delayed mode's slopes are within 10% of Icp at tt and ff, and at ss DN's slope is 1.25. The single errors of −4 ps lose about 2.5 ps of UP whenever DN leads, from a node of dnb loading gupb in cp_steer, which is not repaired in this revision (a repair that holds every delayed-mode slope within 10% on the pump bench is recorded in doc/attempts/pump_charge_slope-5.md). The masking mode keeps its dead zone and passes pulses as narrow as the error (landing review L6, open).
 
 ## Other blocks
 
