@@ -46,7 +46,7 @@ The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures
 
     make loop
 
-The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 78.7 minutes on 8 cores and 474 minutes of CPU for commit 96e42a3, so not yet within 120 minutes on 2 cores):
+The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 77.1 minutes on 8 cores and 423 minutes of CPU for commit 4b1a614, so not yet within 120 minutes on 2 cores):
 
     make check
 

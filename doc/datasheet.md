@@ -170,8 +170,9 @@ Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt
 | model bench: pump bench | 558 s | 553 s | 558 s | |
 | model bench: retime bench | 484 s | 510 s | 487 s | |
 | whole CI | 78.7 min wall, 474 min CPU (473.4 user, 1.0 system) | | | `bash .ci/run` on a clean clone of commit 96e42a3 on 8 cores, SIGNOFF OPEN |
+| whole CI | 77.1 min wall, 423 min CPU (421.9 user, 0.9 system) | | | `bash .ci/run` on a clean clone of commit 4b1a614 (the logic bench on the re-placed ladder's tables) on 8 cores, SIGNOFF OPEN with every row figure equal to the run of commit 96e42a3 |
 
-The bench figures come from the same CI run, with every bench of every corner sharing the eight cores, which inflates each run's CPU by about 10 to 30% against the same bench run alone (the pump bench took 406 to 416 s alone). The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The whole CI's 474 minutes of CPU is well over the 200 minutes within which a machine of 2 cores would finish in 120 minutes (ci_cpu_budget in signoff/pending).
+The bench figures come from the same CI run, with every bench of every corner sharing the eight cores, which inflates each run's CPU by about 10 to 30% against the same bench run alone (the pump bench took 406 to 416 s alone). The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The whole CI's 423 to 474 minutes of CPU is well over the 200 minutes within which a machine of 2 cores would finish in 120 minutes (ci_cpu_budget in signoff/pending).
 
 The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
 
