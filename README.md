@@ -42,7 +42,7 @@ The rows not met and the parts not built (the model's agreement with the transis
 
 ## Commands
 
-The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures (about 35 minutes on two cores). The loop bench prints no model_error_pct yet, so signoff reports that row as missing and make ends with an error after the figures:
+The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures. `make loop` itself was not run on this revision. Its 600 MHz deck took 2054 s of CPU in the CI run of commit 96e42a3, so the two decks side by side should take about 35 minutes on two cores. On an earlier revision the command ended with make's Error 1 after the figures, because the loop bench prints no model_error_pct yet:
 
     make loop
 

@@ -109,7 +109,7 @@ The second table gives the band that the search picks and its lock Vc at each fr
 | cycles to preset Vc, to settle cp_ref | 6, 10 | 8, 9 | 4, 9 |
 | pump power at 1200 MHz, delayed mode | 0.230 mW | 0.220 mW | 0.246 mW |
 
-The charge ratio is the charge per ps of error against Icp, fitted over errors of 0 to 40 ps of either sign, in the delayed mode (Vc 0.50 V) and in the masking mode beyond its dead zone. The worst single error is the largest deviation of one error's charge per ps from Icp. Both come from the pump bench inside the model bench at each corner of the CI run of commit 96e42a3. The delayed mode's slopes are within 10% of Icp at tt and ff, and at ss DN's slope is 1.25. The single errors of −4 ps lose about 2.5 ps of UP whenever DN leads, from a node of dnb loading gupb in cp_steer, which is not repaired in this revision (a repair that holds every delayed-mode slope within 10% on the pump bench is recorded in doc/attempts/pump_charge_slope-5.md). The masking mode keeps its dead zone and passes pulses as narrow as the error (landing review L6, open).
+The charge ratio is the charge per ps of error against Icp, measured at 1200 MHz only and fitted over errors of 0 to 40 ps of either sign, in the delayed mode (Vc 0.50 V) and in the masking mode beyond its dead zone. The worst single error is the largest deviation of one error's charge per ps from Icp. Both come from the pump bench inside the model bench at each corner of the CI run of commit 96e42a3. The delayed mode's slopes are within 10% of Icp at tt and ff, and at ss DN's slope is 1.25. The single errors of −4 ps lose about 2.5 ps of UP whenever DN leads, from a node of dnb loading gupb in cp_steer, which is not repaired in this revision (a repair that holds every delayed-mode slope within 10% on the pump bench is recorded in doc/attempts/pump_charge_slope-5.md). The masking mode keeps its dead zone and passes pulses as narrow as the error (landing review L6, open).
 
 ## Other blocks
 
@@ -135,7 +135,7 @@ The retime figures come from the retime bench inside the model bench at each cor
 
 The model (model/) steps once a reference edge. The line delay follows D(band, Vc) from the dline bench's table with one cycle of latency. The pump adds Iup(Vc)·w_up − Idn(Vc)·w_dn to the charge on C from the pump bench's table, where each switch conducts for the mode's switch pulse at zero error and the leading one also for |e| less the mode's dead zone, with s high below Vref as in cp_cmp. The detector is released as the circuit's is: at the first ph0 edge with start high, plus the retime bench's release delay, after which each ph0 edge is paired with the oldest ph8 edge that arrived after the release. sign, win_in, win_out and harm come from edge times against the retime bench's window edges.
 
-The model bench (bench/model.sh) runs the dline, pump and retime benches at its corner and then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary, each with both 2% steps, and prints each case's mode. It gives g per direction as r·I(Vc)·|d ln D/dVc|/(fpump·C), where r is the pump bench's charge ratio for the mode and direction and I(Vc) the pump table's current scaled to the frequency. The log-slope comes from the delay table as a centred difference over 10 mV on a monotone cubic (Fritsch and Carlson) through ln D of each band, not from a measured 10 mV step. It is taken over the part of each band between its delay at vsearch and the slower of the next band's delay at vsearch and 600 MHz.
+The model bench (bench/model.sh) runs the dline, pump and retime benches at its corner and then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary, each with both 2% steps, and prints each case's mode. It gives g per direction as r·I(Vc)·|d ln D/dVc|/(fpump·C), where r is the pump bench's charge ratio for the mode and direction and I(Vc) the pump table's current scaled to the frequency. The log-slope comes from the delay table as a centred difference over 10 mV on a monotone cubic (Fritsch and Carlson) through ln D of each band, not from a measured 10 mV step. It is taken over the part of each band between its delay at vsearch and the slower of the next band's delay at vsearch and 600 MHz. The ratios r come from the pump bench at 1200 MHz and are applied over the whole range, although cp_ref's ripple filter attenuates less at 600 MHz. The charge ratios enter g alone. The loop that the model steps for cold start and relock still moves Vc by the held current times the pulse widths, so its acquisition figures do not yet see the measured charge per ps of error.
 
 ## Control logic
 
@@ -156,7 +156,7 @@ cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it h
 
 Writes take effect when reg_sel and reg_wr are high at a clock edge. reg_rdata is 0 while reg_sel is low, and addresses 4 to 15 read 0.
 
-The logic bench (bench/logic.sh) closes the loop around the model on the tt and ss tables in tests/cases, copied from the model bench of the CI run of commit 96e42a3. The band write takes, from the tables, the pair of a band that the search picks and a band two or more away that can hold the same period with the widest span of such periods (band 2 picked and band 0 written at tt), and the end-stop cases ramp the period until Vc sits on the bottom of band 3's window. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 48 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh, this revision). The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) is caught by the logic bench in the sign-off.
+The logic bench (bench/logic.sh) closes the loop around the model on the tt and ss tables in tests/cases, copied from the model bench of the CI run of commit 96e42a3. The band write takes, from the tables, the pair of a band that the search picks and a band two or more away that can hold the same period with the widest span of such periods (band 2 picked and band 0 written at tt, where band 0 then holds the period at Vc 0.272 V, under Vref, so it locks in the masking mode 10 ps from ph0, the mode's dead zone), and the end-stop cases ramp the period until Vc sits on the bottom of band 3's window. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 48 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh, this revision). The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) is caught by the logic bench in the sign-off.
 
 ## CPU time
 
@@ -172,7 +172,7 @@ Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt
 | whole CI | 78.7 min wall, 474 min CPU (473.4 user, 1.0 system) | | | `bash .ci/run` on a clean clone of commit 96e42a3 on 8 cores, SIGNOFF OPEN |
 | whole CI | 77.1 min wall, 423 min CPU (421.9 user, 0.9 system) | | | `bash .ci/run` on a clean clone of commit 4b1a614 (the logic bench on the re-placed ladder's tables) on 8 cores, SIGNOFF OPEN with every row figure equal to the run of commit 96e42a3 |
 
-The bench figures come from the same CI run, with every bench of every corner sharing the eight cores, which inflates each run's CPU by about 10 to 30% against the same bench run alone (the pump bench took 406 to 416 s alone). The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The whole CI's 423 to 474 minutes of CPU is well over the 200 minutes within which a machine of 2 cores would finish in 120 minutes (ci_cpu_budget in signoff/pending).
+The bench figures come from the same CI run, with every bench of every corner sharing the eight cores, which inflates each run's CPU by about 7 to 36% against the same bench run alone (the dline bench took 1680 to 2750 s and the pump bench 406 to 416 s alone). The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The whole CI's 423 to 474 minutes of CPU is well over the 200 minutes within which a machine of 2 cores would finish in 120 minutes (ci_cpu_budget in signoff/pending).
 
 The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
 
