@@ -35,3 +35,10 @@ iverilog -g2012 -o "$dir/reset_test.vvp" $rtl tb/reset_test.sv > "$dir/reset_tes
   { cat "$dir/reset_test.log" >&2; fail "reset test did not compile"; }
 vvp -n "$dir/reset_test.vvp" >> "$dir/reset_test.log" 2>&1 || { cat "$dir/reset_test.log" >&2; fail "reset test did not run"; }
 grep -E '^x_outputs = [0-9]+$' "$dir/reset_test.log" || { cat "$dir/reset_test.log" >&2; fail "reset test gave no result"; }
+
+# CPU of the builds and runs above, from the shell's child times (a builtin with a redirection runs
+# in this shell, where a pipe would start a subshell with no children)
+times > "$dir/times.txt"
+awk 'NR == 2 { total = 0
+  for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] }
+  printf "cpu_s = %.1f\n", total } END { if (NR != 2) exit 1 }' "$dir/times.txt" || fail "no CPU times"
