@@ -52,8 +52,6 @@ test: $(BIN)/test_measure $(BIN)/cuatro_measure $(BIN)/cuatro_model_test $(BIN)/
 	test ! -s $(SCRATCH)/erc_cut.out
 	diff tests/cases/erc_cut.expected $(SCRATCH)/erc_cut.txt
 	$(BIN)/cuatro_erc spice/*.sp
-	bash tests/dline_launch_test.sh $(BIN)/cuatro_measure tests/cases $(SCRATCH)/dline_launch
-	bash tests/dline_sweep_test.sh $(BIN)/cuatro_measure $(SCRATCH)/dline_sweep
 	bash tests/pump_measure_test.sh $(BIN)/cuatro_measure tests/cases $(SCRATCH)/pump
 	bash tests/loop_step_test.sh $(BIN)/step_bench tests/cases $(SCRATCH)/loop_step
 

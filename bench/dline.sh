@@ -2,128 +2,110 @@
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
-root=$(pwd)
 dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 source bench/common.sh
+source bench/line_common.sh
 
 fail() { echo "dline bench: $*" >&2; exit 1; }
 
-measure_tool=$root/build/bin/cuatro_measure
+measure_tool=$PWD/build/bin/cuatro_measure
 [ -x "$measure_tool" ] || fail "$measure_tool is missing, run make measure"
 
-# The window of vc is the plan's, where the pump holds its current. Its ends come from one edge
-# through the line with vc held there. The swept table runs from above the window down to
-# vsearch - 0.14 V. A band step near 1.5 and a log-slope near 6 /V put the lowest lock point
-# that a search can give about 0.07 V under vsearch, and band 3's flights at vlow take up to
-# 12 ns, so a sweep down to vlow would cost several times as much.
+# The window of vc is where the pump holds its current.
 vlow=0.12
 vhigh=$(calc "$vdd - 0.12")
-threshold=$(calc "$vdd / 2")
 
-# wrapper deck NAME.sp around bench/DECK, with .param lines
-write_deck() {
-  local name=$1 deck=$2 line
-  shift 2
-  {
-    echo "* dline bench, $name, $SIGNOFF_CORNER"
-    echo ".include \"$SIGNOFF_HEADER\""
-    echo ".include \"$SIGNOFF_NETLIST\""
-    for line in "$@"; do echo "$line"; done
-    echo ".include \"$root/bench/$deck\""
-  } > "$dir/$name.sp"
+# Which deck gives what. Every row of the table comes from the short deck (bench/line_chain.cir,
+# four times the flight from ph0 to ph2) with the chain at rest before the edge: the rows at vhigh
+# and from vsearch down past each band's slowest lock point (bench/line_table.sh), and the flights
+# at vlow. The whole line (bench/dline_line.cir) gives band 0 at vlow, vsearch and vhigh, and the
+# short deck must agree with it within 1% there.
+bash bench/line_table.sh "$dir/table" > "$dir/table.log" || fail "the line table failed, see $dir/table.log"
+vsearch=$(spice_value "$dir/table.log" vsearch_v) || fail "no vsearch from the line table"
+level=$(printf '%.4f' "$vsearch")
+
+# comparator trips, nominal and with each device's threshold moved
+mkdir -p "$dir/cmp"
+devices=$(awk '$1 == ".subckt" && $2 == "cp_cmp" { inside = 1; next } $1 == ".ends" { inside = 0 }
+  inside && /^[Nn]/ { print tolower($1) }' "$SIGNOFF_NETLIST")
+[ -n "$devices" ] || fail "no devices of cp_cmp in $SIGNOFF_NETLIST"
+cmp_deck() {
+  local name=$1 device=$2 shift=$3
+  line_deck "$dir/cmp" "$name" cmp_trip.cir ".control" "set device = $device" "set shift = $shift" ".endc"
 }
+line_deck "$dir/cmp" nominal cmp_trip.cir
+names=(nominal)
+for device in $devices; do
+  cmp_deck "$device" "$device" -0.01
+  names+=("$device")
+done
+run_decks "$dir/cmp" "${names[@]}" || true
 
-band_code() {
-  echo ".param band=$1 t1lvl=$(($1 >= 1)) t2lvl=$(($1 >= 2)) t3lvl=$(($1 >= 3))"
+# The dc sweep's first point does not always converge on cp_cmp's latch with a device moved, so
+# such a device is run again with the opposite shift and then with half of it.
+trips=$dir/cmp/trips.txt
+echo "device shift_v low_v high_v" > "$trips"
+trip_row() {
+  local name=$1 device=$2 shift=$3 low high
+  low=$(spice_value "$dir/cmp/$name.log" low 2> /dev/null) || return 1
+  high=$(spice_value "$dir/cmp/$name.log" high 2> /dev/null) || return 1
+  echo "$device $shift $low $high" >> "$trips"
 }
-
-deck_param() {
-  local deck=$1 name=$2
-  awk -v name="$name" '$1 == ".param" {
-    for (i = 2; i <= NF; i++) { split($i, pair, "="); if (pair[1] == name) { print pair[2]; found = 1; exit } }
-  } END { exit !found }' "$deck" || fail "no .param $name in $deck"
-}
-
-# two runs at a time
-run_pairs() {
-  local kind=$1 band pids=()
-  for band in 0 1 2 3; do
-    run_spice "$dir/$kind$band.sp" "$dir/$kind$band.log" &
-    pids+=($!)
-    if [ "${#pids[@]}" -eq 2 ]; then
-      for pid in "${pids[@]}"; do wait "$pid" || fail "$kind run failed"; done
-      pids=()
-    fi
+trip_row nominal nominal 0 || fail "no trips of the nominal comparator, see $dir/cmp/nominal.log"
+for device in $devices; do
+  trip_row "$device" "$device" -0.01 && continue
+  for shift in 0.01 -0.005; do
+    cmp_deck "${device}_$shift" "$device" "$shift"
+    run_decks "$dir/cmp" "${device}_$shift" || true
+    trip_row "${device}_$shift" "$device" "$shift" && continue 2
   done
-}
-
-write_deck vsearch dline_vsearch.cir
-run_spice "$dir/vsearch.sp" "$dir/vsearch.log" || fail "vsearch run failed"
-vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch.log")
-[ -n "$vsearch" ] || fail "no vsearch in $dir/vsearch.log"
-
-vbottom=$(calc "$vsearch - 0.14")
-
-# the slowest flight of each band at the bottom of its ramp sizes its sweep, and one flight
-# with vc at vlow gives the slow end of the window
-for band in 0 1 2 3; do
-  write_deck "slow$band" dline_slowest.cir "$(band_code "$band")" ".param vbottom=$vbottom"
-  write_deck "end$band" dline_slowest.cir "$(band_code "$band")" ".param vbottom=$vlow"
+  fail "no trips with $device moved, see $dir/cmp/$device*.log"
 done
-run_pairs slow
-run_pairs end
+vref=$(spice_value "$dir/cmp/nominal.log" vref) || fail "no vref in $dir/cmp/nominal.log"
+"$measure_tool" comparator "$trips" --vref "$vref" --sigma 0.01 > "$dir/cmp/figures.txt" ||
+  fail "cuatro_measure comparator failed on $trips"
+floor=$(spice_value "$dir/cmp/figures.txt" lock_floor_v) || fail "no lock floor"
 
-for band in 0 1 2 3; do
-  slowest=$(spice_value "$dir/slow$band.log" slowest) || fail "band $band: no edge reached ph8 at the bottom of the sweep"
-  sweep=$("$measure_tool" sweep-plan --band "$band" --slowest "$slowest" --vsearch "$vsearch" --vhigh "$vhigh" \
-    --vbottom "$vbottom") || fail "band $band: no sweep for a slowest flight of $slowest s"
-  write_deck "band$band" dline.cir "$(band_code "$band")" "$sweep"
+# slow ends of the window, and the whole line where the short deck is checked
+high=$(printf '%.4f' "$vhigh")
+names=(whole_low)
+line_deck "$dir" whole_low dline_flight.cir "$(band_code 0)" ".param vc=$vlow"
+for band in 3 2 1 0; do
+  line_deck "$dir" "low$band" line_flight.cir "$(band_code "$band")" ".param vc=$vlow"
+  names+=("low$band")
 done
-run_pairs band
+line_deck "$dir" whole_search dline_flight.cir "$(band_code 0)" ".param vc=$level"
+line_deck "$dir" whole_high dline_flight.cir "$(band_code 0)" ".param vc=$high"
+names+=(whole_search whole_high)
+run_decks "$dir" "${names[@]}" || fail "a flight at the window's ends failed"
 
 table=$dir/dline_table.txt
-echo "band vc delay_ps" > "$table"
-
-# The table holds the swept flights only, since the hold runs at another reference period and
-# its flight does not line up with the sweep. The hold flight gives band 0's delay at vsearch.
+cp "$dir/table/line_table.txt" "$table"
 for band in 0 1 2 3; do
-  deck=$dir/band$band.sp
-  stop=$(deck_param "$deck" stop)
-  top_time=$(deck_param "$deck" top_time)
-  flights=("$measure_tool" flights "$dir/band$band.dat" --launch ph0 --arrival ph8 --control vc
-    --threshold "$threshold" --end "$stop" --band "$band")
-  late_rows=$("${flights[@]}" --from "$(deck_param "$deck" search_from)") || fail "band $band: no flights in the hold"
-  swept_rows=$("${flights[@]}" --from "$top_time") || fail "band $band: no swept flights"
-  bash "$root/bench/dline_launches.sh" "$measure_tool" "$dir/band$band.dat" "$threshold" "$top_time" "$stop" \
-    "$(wc -l <<< "$swept_rows")" > /dev/null || fail "band $band: a flight of the sweep did not arrive"
-
-  hold_count=$(( $(wc -l <<< "$late_rows") - $(wc -l <<< "$swept_rows") ))
-  search_row=$(head -n "$hold_count" <<< "$late_rows" |
-    awk -v v="$vsearch" '$2 - v < 0.001 && v - $2 < 0.001 { row = $0 } END { if (row == "") exit 1; print row }') ||
-    fail "band $band: no flight inside the vsearch hold"
-  end_flight=$(spice_value "$dir/end$band.log" flight) || fail "band $band: no edge reached ph8 with vc at vlow"
-  echo "$band $vlow $(calc "$end_flight * 1e12")" >> "$table"
-  echo "$swept_rows" | sort -k2,2g >> "$table"
+  echo "$band $vlow $(flight_ps "$dir/low$band.log")" >> "$table"
 done
 
-line_current=$(spice_value "$dir/band0.log" line_current) || fail "no line current"
-
+table_row() {
+  awk -v v="$1" '$1 == "0" && $2 == v { print $3 }' "$dir/table/line_table.txt"
+}
+agreement=$dir/agreement.txt
+[ -n "$(table_row "$level")" ] && [ -n "$(table_row "$high")" ] || fail "no band 0 row at vsearch or vhigh in the line table"
 {
-  echo "# written by the dline bench (bench/dline.sh) on the schematic, $SIGNOFF_CORNER corner"
-  cat "$table"
-} > "$dir/model_dline.txt"
+  echo "band vc short_ps whole_ps"
+  echo "0 $vlow $(flight_ps "$dir/low0.log") $(flight_ps "$dir/whole_low.log")"
+  echo "0 $level $(table_row "$level") $(flight_ps "$dir/whole_search.log")"
+  echo "0 $high $(table_row "$high") $(flight_ps "$dir/whole_high.log")"
+} > "$agreement"
 
-"$measure_tool" dline "$table" --vsearch "$vsearch" --vlow "$vlow" --vhigh "$vhigh" > "$dir/measure.txt" ||
-  fail "cuatro_measure dline failed on $table"
+"$measure_tool" dline "$table" --vsearch "$vsearch" --vlow "$vlow" --vhigh "$high" --search-within 0.0005 \
+  --row-gap 0.0205 --floor "$floor" > "$dir/measure.txt" 2> "$dir/measure.err" ||
+  { cat "$dir/measure.txt"; cat "$dir/measure.err" >&2; fail "cuatro_measure dline failed on $table"; }
 cat "$dir/measure.txt"
-
-# Between vlow and the ramp's bottom the table holds no row, so every lock point must lie in
-# the swept part, with a 30 mV margin for the lag of the ramp's flights.
-awk -v floor="$(calc "$vbottom + 0.03")" '$1 ~ /^lock_vc_at_/ && $3 + 0 < floor + 0 { print; bad = 1 }
-  END { exit bad }' "$dir/measure.txt" || fail "a lock point lies under the swept part of the table (below $(calc "$vbottom + 0.03") V)"
-
+cat "$dir/cmp/figures.txt"
+awk 'NR > 1 { printf "short_b%d_%s_ps = %s\nwhole_b%d_%s_ps = %s\n", $1, $2, $3, $1, $2, $4 }' "$agreement"
+"$measure_tool" agree "$agreement" --within 1 ||
+  { echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu)"; fail "the short deck is more than 1% off the whole line"; }
 echo "vsearch_v = $vsearch"
-echo "line_power_mw = $(calc "-($line_current) * $vdd * 1e3")"
-echo "sweep_bottom_v = $vbottom"
-echo "cpu_s = $(cat "$dir"/slow[0-3].log.cpu "$dir"/end[0-3].log.cpu "$dir"/band[0-3].log.cpu | awk '{ total += $1 } END { print total }')"
+echo "line_table_cpu_s = $(cpu_total "$dir"/table/*.log.cpu)"
+echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu)"

@@ -69,7 +69,7 @@ double delay_at(const Curve& curve, double vc, int band)
 {
     if (vc < curve.front().vc || vc > curve.back().vc) {
         std::ostringstream message;
-        message << "vc = " << vc << " V lies outside the sweep of band " << band << " ("
+        message << "vc = " << vc << " V lies outside the table of band " << band << " ("
                 << curve.front().vc << " to " << curve.back().vc << " V)";
         throw MeasureError(message.str());
     }
@@ -83,18 +83,52 @@ double delay_at(const Curve& curve, double vc, int band)
 }
 
 // vc where the band's delay equals the period, interpolated in ln D between the rows around it
-double crossing_vc(const Curve& curve, double period_ps)
+double crossing_vc(const Curve& curve, double period_ps, double row_gap)
 {
     for (size_t i = 0; i + 1 < curve.size(); ++i) {
         const auto& slow = curve[i];
         const auto& fast = curve[i + 1];
         if (slow.delay_ps >= period_ps && period_ps >= fast.delay_ps) {
+            if (fast.vc - slow.vc > row_gap * (1 + 1e-6)) {
+                std::ostringstream message;
+                message << "band " << slow.band << " reaches " << period_ps << " ps between rows at "
+                        << slow.vc << " and " << fast.vc << " V, more than " << row_gap
+                        << " V apart";
+                throw MeasureError(message.str());
+            }
             const double fraction = std::log(slow.delay_ps / period_ps) /
                                     std::log(slow.delay_ps / fast.delay_ps);
             return slow.vc + fraction * (fast.vc - slow.vc);
         }
     }
     return NAN;
+}
+
+// The search keeps a band for periods from its delay at vsearch up to that of the next slower
+// band, so its slowest lock point is at the shorter of that and the slowest period. NAN for a
+// band that no period of the range selects.
+double slowest_lock_period(const std::array<double, band_count>& search, int band, const Range& range)
+{
+    const double slowest_ps = 1e6 / range.slowest_mhz;
+    const double fastest_ps = 1e6 / range.fastest_mhz;
+    double handover_ps = INFINITY;
+    for (double delay : search)
+        if (delay > search[band])
+            handover_ps = std::min(handover_ps, delay);
+    if (search[band] >= slowest_ps || handover_ps < fastest_ps)
+        return NAN;
+    return std::min(handover_ps, slowest_ps);
+}
+
+void check_range(const Range& range)
+{
+    if (!(range.fastest_mhz > range.slowest_mhz && range.slowest_mhz > 0))
+        throw MeasureError("the range needs 0 < slowest < fastest");
+}
+
+bool same_level(double a, double b)
+{
+    return std::abs(a - b) < 0.5e-3;
 }
 
 std::string mhz_text(double mhz)
@@ -203,7 +237,7 @@ std::vector<LockPoint> lock_points(const std::vector<DelayPoint>& points,
             throw MeasureError(message.str());
         }
 
-        const double vc = crossing_vc(curves[band], period_ps);
+        const double vc = crossing_vc(curves[band], period_ps, settings.row_gap);
         if (!(vc >= settings.vlow)) {
             std::ostringstream message;
             message << "at " << mhz_text(mhz) << " band " << band << " does not reach the period of "
@@ -221,6 +255,183 @@ std::vector<LockPoint> lock_points(const std::vector<DelayPoint>& points,
     return locks;
 }
 
+std::vector<BandEdge> band_edges(const std::vector<DelayPoint>& points, const DlineSettings& settings,
+                                 const Range& range)
+{
+    check_range(range);
+    std::array<Curve, band_count> curves;
+    std::array<double, band_count> search{};
+    for (int b = 0; b < band_count; ++b) {
+        curves[b] = band_curve(points, b);
+        search[b] = delay_at(curves[b], settings.vsearch, b);
+    }
+
+    std::vector<BandEdge> edges;
+    for (int b = 0; b < band_count; ++b) {
+        const double period_ps = slowest_lock_period(search, b, range);
+        if (std::isnan(period_ps))
+            continue;
+        const double vc = crossing_vc(curves[b], period_ps, settings.row_gap);
+        if (!(vc >= settings.vlow)) {
+            std::ostringstream message;
+            message << "band " << b << " does not reach its slowest lock point of " << period_ps
+                    << " ps within the table";
+            throw MeasureError(message.str());
+        }
+        edges.push_back({b, 1e6 / period_ps, vc});
+    }
+    if (edges.empty())
+        throw MeasureError("no band serves the range");
+    return edges;
+}
+
+std::vector<RowRequest> plan_rows(const std::vector<DelayPoint>& points, const TablePlan& plan)
+{
+    check_range(plan.range);
+    if (!(plan.step > 0) || !(plan.margin >= 0) || !(plan.vfloor < plan.vsearch) ||
+        !(plan.vhigh > plan.vsearch + plan.step / 2))
+        throw MeasureError("table plan needs a positive step and margin, vfloor under vsearch and vhigh "
+                           "over it");
+
+    // vsearch and vhigh first, in every band
+    std::vector<RowRequest> requests;
+    std::array<double, band_count> search{};
+    for (int b = 0; b < band_count; ++b) {
+        bool at_search = false;
+        bool above = false;
+        for (const auto& point : points) {
+            if (point.band != b)
+                continue;
+            if (same_level(point.vc, plan.vsearch)) {
+                at_search = true;
+                search[b] = point.delay_ps;
+            }
+            above = above || same_level(point.vc, plan.vhigh);
+        }
+        if (!at_search)
+            requests.push_back({b, plan.vsearch});
+        if (!above)
+            requests.push_back({b, plan.vhigh});
+    }
+    if (!requests.empty())
+        return requests;
+
+    for (int b = 0; b < band_count; ++b) {
+        const double period_ps = slowest_lock_period(search, b, plan.range);
+        if (std::isnan(period_ps))
+            continue;
+        const auto curve = band_curve(points, b);
+        const auto& lowest = curve.front();
+        if (lowest.delay_ps >= (1 + plan.margin) * period_ps)
+            continue;
+        const double vc = lowest.vc - plan.step;
+        if (vc < plan.vfloor) {
+            std::ostringstream message;
+            message << "band " << b << " is " << lowest.delay_ps << " ps at " << lowest.vc
+                    << " V, short of " << (1 + plan.margin) * period_ps << " ps above vfloor = "
+                    << plan.vfloor << " V";
+            throw MeasureError(message.str());
+        }
+        requests.push_back({b, vc});
+    }
+    return requests;
+}
+
+std::vector<Agreement> read_agreement(const std::string& path)
+{
+    const auto lines = read_lines(path);
+    if (split_fields(lines.front()) != std::vector<std::string>{"band", "vc", "short_ps", "whole_ps"})
+        throw MeasureError(path + ": header must be 'band vc short_ps whole_ps'");
+
+    std::vector<Agreement> rows;
+    for (size_t line = 1; line < lines.size(); ++line) {
+        const auto place = path + ":" + std::to_string(line + 1) + ": ";
+        const auto fields = split_fields(lines[line]);
+        if (fields.size() != 4)
+            throw MeasureError(place + "row needs band, vc, short_ps and whole_ps");
+        std::array<double, 4> values{};
+        for (size_t i = 0; i < fields.size(); ++i)
+            if (!parse_number(fields[i], values[i]))
+                throw MeasureError(place + "field '" + fields[i] + "' is not a number");
+        if (values[0] < 0 || values[0] >= band_count || std::floor(values[0]) != values[0])
+            throw MeasureError(place + "band must be 0 to " + std::to_string(band_count - 1));
+        if (!(values[2] > 0 && values[3] > 0))
+            throw MeasureError(place + "delays must be positive");
+        rows.push_back({static_cast<int>(values[0]), values[1], values[2], values[3]});
+    }
+    if (rows.empty())
+        throw MeasureError(path + ": no rows");
+    return rows;
+}
+
+const Agreement& worst_agreement(const std::vector<Agreement>& rows)
+{
+    if (rows.empty())
+        throw MeasureError("no rows to compare");
+    const Agreement* worst = &rows.front();
+    for (const auto& row : rows)
+        if (std::abs(row.error_pct()) > std::abs(worst->error_pct()))
+            worst = &row;
+    return *worst;
+}
+
+std::vector<TripRow> read_trips(const std::string& path)
+{
+    const auto lines = read_lines(path);
+    if (split_fields(lines.front()) != std::vector<std::string>{"device", "shift_v", "low_v", "high_v"})
+        throw MeasureError(path + ": header must be 'device shift_v low_v high_v'");
+
+    std::vector<TripRow> rows;
+    for (size_t line = 1; line < lines.size(); ++line) {
+        const auto place = path + ":" + std::to_string(line + 1) + ": ";
+        const auto fields = split_fields(lines[line]);
+        if (fields.size() != 4)
+            throw MeasureError(place + "row needs device, shift_v, low_v and high_v");
+        TripRow row;
+        row.device = fields[0];
+        if (!parse_number(fields[1], row.shift) || !parse_number(fields[2], row.low) ||
+            !parse_number(fields[3], row.high))
+            throw MeasureError(place + "shift or trip is not a number");
+        if (!(row.high > row.low))
+            throw MeasureError(place + "the upper trip must lie above the lower");
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+// The first row is the nominal comparator. Each further row moves one device's threshold, and
+// the shift of the trips' centre, scaled to one sigma of that device, is its part of the offset.
+// The parts add as a root sum of squares.
+Comparator comparator_floor(const std::vector<TripRow>& rows, double vref, double sigma)
+{
+    if (!(sigma > 0))
+        throw MeasureError("sigma must be positive");
+    if (rows.size() < 2 || rows.front().device != "nominal" || rows.front().shift != 0)
+        throw MeasureError("trips need the nominal row first, with no shift, and at least one device");
+
+    const auto& nominal = rows.front();
+    const double centre = (nominal.low + nominal.high) / 2;
+    double sum = 0;
+    for (size_t i = 1; i < rows.size(); ++i) {
+        const auto& row = rows[i];
+        if (row.device == "nominal" || row.shift == 0)
+            throw MeasureError("row " + std::to_string(i + 1) + " moves no device");
+        for (size_t j = 1; j < i; ++j)
+            if (rows[j].device == row.device)
+                throw MeasureError("device " + row.device + " is listed twice");
+        const double part = ((row.low + row.high) / 2 - centre) * sigma / std::abs(row.shift);
+        sum += part * part;
+    }
+
+    Comparator result;
+    result.low = nominal.low;
+    result.high = nominal.high;
+    result.hysteresis = nominal.high - nominal.low;
+    result.sigma = std::sqrt(sum);
+    result.floor = vref + result.hysteresis / 2 + 3 * result.sigma;
+    return result;
+}
+
 void check_search_rows(const std::vector<DelayPoint>& points, double vsearch, double within)
 {
     for (int b = 0; b < band_count; ++b) {
@@ -234,94 +445,6 @@ void check_search_rows(const std::vector<DelayPoint>& points, double vsearch, do
             throw MeasureError(message.str());
         }
     }
-}
-
-Staircase make_staircase(const DlineSettings& settings, double step)
-{
-    if (!(step > 0))
-        throw MeasureError("the vc step must be positive");
-    if (!(settings.vlow < settings.vsearch && settings.vsearch < settings.vhigh))
-        throw MeasureError("vsearch must lie between vlow and vhigh");
-
-    // The end levels lie 1 mV outside the window, so that the window's edges fall between
-    // measured rows, and at least half a step beyond the last level of the grid.
-    const double margin = 1e-3;
-    const double slack = 1e-9;
-    const double above = std::floor((settings.vhigh + margin - settings.vsearch) / step + slack);
-    const double below = std::floor((settings.vsearch - settings.vlow + margin) / step + slack);
-    if (above + below > 10000)
-        throw MeasureError("more than 10000 levels in the sweep");
-
-    Staircase staircase;
-    auto& levels = staircase.levels;
-    levels.push_back(std::max(settings.vhigh + margin, settings.vsearch + (above + 0.5) * step));
-    for (int k = static_cast<int>(above); k >= 1; --k)
-        levels.push_back(settings.vsearch + k * step);
-    staircase.search = levels.size();
-    levels.push_back(settings.vsearch);
-    for (int k = 1; k <= static_cast<int>(below); ++k)
-        levels.push_back(settings.vsearch - k * step);
-    levels.push_back(std::min(settings.vlow - margin, settings.vsearch - (below + 0.5) * step));
-    return staircase;
-}
-
-// The first flight after the operating point fills the line and is not counted, and vsearch
-// is held for a second flight to show that the first had settled.
-std::vector<double> flight_levels(const Staircase& staircase)
-{
-    std::vector<double> flights = {staircase.levels.front()};
-    for (size_t i = 0; i < staircase.levels.size(); ++i) {
-        flights.push_back(staircase.levels[i]);
-        if (i == staircase.search)
-            flights.push_back(staircase.levels[i]);
-    }
-    return flights;
-}
-
-SweepPlan plan_sweep(int band, double slowest, double vsearch, double vhigh, double vbottom)
-{
-    if (band < 0 || band >= band_count)
-        throw MeasureError("sweep plan: band " + std::to_string(band) + " is not 0 to 3");
-    if (!(vbottom < vsearch))
-        throw MeasureError("sweep plan: the ramp's bottom is not below vsearch");
-    if (!(slowest > 0 && slowest < slowest_flight_limit))
-        throw MeasureError("sweep plan: the slowest flight is not between 0 and 30 ns");
-
-    SweepPlan plan;
-    plan.vsearch = vsearch;
-    plan.vtop = vhigh + 0.08;
-    plan.vbottom = vbottom;
-
-    // A reference pulse shorter than about three stage delays dies in the line at the bottom of the
-    // sweep, so the period of the sweep grows with the slowest flight.
-    plan.period = std::max(500e-12 * std::pow(1.3, band), 0.75 * slowest);
-    plan.fill_period = band == 0 ? 833.333e-12 : plan.period;
-
-    // The slowest flight, from a reference edge to ph8 at the bottom of the sweep, fills the line
-    // before the hold flights start and sets how long the run goes on after the last launch.
-    // 10% and 100 ps cover the lag of vc and of the bias nets behind the sweep.
-    const double longest = 1.1 * slowest + 100e-12;
-    plan.start = 300e-12;
-    plan.search_from = plan.start + longest;
-    plan.hold_end = plan.search_from + longest + 2 * plan.fill_period;
-    plan.top_time = plan.hold_end + plan.period;
-    plan.ramp_end = plan.top_time + 13 * plan.period;
-    plan.stop = plan.ramp_end + longest;
-
-    // reference pulses at the fill period up to the end of the hold, then at the sweep period
-    double t = plan.start;
-    while (t < plan.hold_end) {
-        ++plan.fill_pulses;
-        t += plan.fill_period;
-    }
-    plan.sweep_start = t;
-    while (t < plan.ramp_end) {
-        ++plan.sweep_pulses;
-        t += plan.period;
-    }
-    plan.current_from = plan.hold_end - 2 * plan.fill_period;
-    plan.current_to = plan.hold_end;
-    return plan;
 }
 
 }

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <cmath>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,8 @@ struct DlineSettings {
     double vsearch = 0;
     double vlow = 0;
     double vhigh = 0;
+    // a lock point must fall between rows at most this far apart
+    double row_gap = INFINITY;
 };
 
 struct DlineResult {
@@ -38,37 +41,6 @@ struct LockPoint {
     double start_error_ps = 0;
 };
 
-// vc levels of a sweep from the top of the window down, on a grid through vsearch
-struct Staircase {
-    std::vector<double> levels;
-    size_t search = 0;
-};
-
-// times of one band's sweep deck (bench/dline.cir), in seconds
-struct SweepPlan {
-    double vsearch = 0;
-    double vtop = 0;
-    double vbottom = 0;
-    double start = 0;
-    double fill_period = 0;
-    int fill_pulses = 0;
-    double sweep_start = 0;
-    double period = 0;
-    int sweep_pulses = 0;
-    double search_from = 0;
-    double hold_end = 0;
-    double top_time = 0;
-    double ramp_end = 0;
-    double stop = 0;
-    double current_from = 0;
-    double current_to = 0;
-};
-
-// the slowest-flight deck ends at this time, so a slowest flight must be shorter
-const double slowest_flight_limit = 30e-9;
-
-SweepPlan plan_sweep(int band, double slowest, double vsearch, double vhigh, double vbottom);
-
 std::vector<DelayPoint> read_delay_table(const std::string& path);
 
 DlineResult measure_dline(const std::vector<DelayPoint>& points, const DlineSettings& settings);
@@ -77,10 +49,73 @@ std::vector<LockPoint> lock_points(const std::vector<DelayPoint>& points,
                                    const DlineSettings& settings,
                                    const std::vector<double>& frequencies_mhz);
 
+// the slowest lock point that the search leaves in a band, where it hands over to the next
+struct BandEdge {
+    int band = 0;
+    double mhz = 0;
+    double vc = 0;
+};
+
+struct Range {
+    double slowest_mhz = 600;
+    double fastest_mhz = 1200;
+};
+
+std::vector<BandEdge> band_edges(const std::vector<DelayPoint>& points, const DlineSettings& settings,
+                                 const Range& range);
+
+// rows of the line table still to simulate: vsearch and vhigh in every band, then a step at a
+// time down each band in use until its delay passes its slowest lock point by margin
+struct TablePlan {
+    double vsearch = 0;
+    double vhigh = 0;
+    double step = 0.02;
+    double vfloor = 0;
+    double margin = 0.05;
+    Range range;
+};
+
+struct RowRequest {
+    int band = 0;
+    double vc = 0;
+};
+
+std::vector<RowRequest> plan_rows(const std::vector<DelayPoint>& points, const TablePlan& plan);
+
+// the short deck against the whole line: rows of band, vc and the two delays
+struct Agreement {
+    int band = 0;
+    double vc = 0;
+    double short_ps = 0;
+    double whole_ps = 0;
+
+    double error_pct() const { return 100 * (short_ps / whole_ps - 1); }
+};
+
+std::vector<Agreement> read_agreement(const std::string& path);
+
+const Agreement& worst_agreement(const std::vector<Agreement>& rows);
+
+// cp_cmp's trips, nominal and with one device's threshold moved at a time
+struct TripRow {
+    std::string device;
+    double shift = 0;
+    double low = 0;
+    double high = 0;
+};
+
+struct Comparator {
+    double low = 0;
+    double high = 0;
+    double hysteresis = 0;
+    double sigma = 0;
+    double floor = 0;
+};
+
+std::vector<TripRow> read_trips(const std::string& path);
+
+Comparator comparator_floor(const std::vector<TripRow>& rows, double vref, double sigma);
+
 void check_search_rows(const std::vector<DelayPoint>& points, double vsearch, double within);
-
-Staircase make_staircase(const DlineSettings& settings, double step);
-
-std::vector<double> flight_levels(const Staircase& staircase);
 
 }

@@ -21,11 +21,6 @@ double value_in_segment(const std::vector<double>& time, const std::vector<doubl
     return value[i] + fraction * (value[i + 1] - value[i]);
 }
 
-std::string flight_name(size_t k)
-{
-    return "flight " + std::to_string(k + 1);
-}
-
 }
 
 std::vector<Flight> pair_flights(const std::vector<double>& launch,
@@ -98,98 +93,6 @@ std::vector<Flight> measure_flights(const std::vector<double>& time,
         throw MeasureError(message.str());
     }
     return kept;
-}
-
-double largest_excursion(const std::vector<double>& time, const std::vector<double>& value,
-                         double start, double stop, double level)
-{
-    if (time.size() < 2 || !(stop > start) || start < time.front() || stop > time.back())
-        throw MeasureError("excursion window lies outside the record");
-
-    size_t i = std::upper_bound(time.begin(), time.end(), start) - time.begin() - 1;
-    double largest = std::abs(value_in_segment(time, value, i, start) - level);
-    for (++i; i < time.size() && time[i] < stop; ++i)
-        largest = std::max(largest, std::abs(value[i] - level));
-    i = std::min<size_t>(i, time.size() - 1) - 1;
-    return std::max(largest, std::abs(value_in_segment(time, value, i, stop) - level));
-}
-
-// Every flight of the sweep must arrive before the next is launched, and the first, which
-// follows the operating point, is not counted. Flights at one level make one row.
-std::vector<DelayPoint> sweep_rows(const std::vector<double>& time,
-                                   const std::vector<double>& control,
-                                   const std::vector<double>& launch,
-                                   const std::vector<double>& arrival,
-                                   const std::vector<double>& levels, int band,
-                                   const SweepLimits& limits)
-{
-    const size_t count = levels.size();
-    if (count < 2)
-        throw MeasureError("a sweep needs at least two flights");
-    if (launch.size() != count || arrival.size() != count) {
-        std::ostringstream message;
-        message << launch.size() << " launch and " << arrival.size() << " arrival edges against "
-                << count << " flights in the sweep";
-        throw MeasureError(message.str());
-    }
-    for (size_t k = 0; k < count; ++k) {
-        if (arrival[k] <= launch[k])
-            throw MeasureError(flight_name(k) + " arrives before its launch");
-        if (k + 1 < count && launch[k + 1] <= arrival[k])
-            throw MeasureError(flight_name(k + 1) + " is launched before " + flight_name(k) +
-                               " arrives");
-    }
-
-    std::vector<DelayPoint> rows;
-    for (size_t first = 1; first < count;) {
-        size_t end = first;
-        while (end < count && levels[end] == levels[first])
-            ++end;
-
-        double vc_sum = 0;
-        double delay_sum = 0;
-        double shortest = INFINITY;
-        double longest = 0;
-        for (size_t k = first; k < end; ++k) {
-            std::ostringstream where;
-            where << flight_name(k) << " at vc = " << levels[k] << " V";
-            const double gap = launch[k] - arrival[k - 1];
-            if (gap < limits.settle) {
-                std::ostringstream message;
-                message << where.str() << " is launched " << gap * 1e12
-                        << " ps after the last arrival, short of " << limits.settle * 1e12 << " ps";
-                throw MeasureError(message.str());
-            }
-            const double excursion =
-                largest_excursion(time, control, launch[k], arrival[k], levels[k]);
-            if (excursion > limits.flat) {
-                std::ostringstream message;
-                message << where.str() << ": the control is " << excursion * 1e3
-                        << " mV off its level, more than " << limits.flat * 1e3 << " mV";
-                throw MeasureError(message.str());
-            }
-            const double delay_ps = (arrival[k] - launch[k]) * 1e12;
-            vc_sum += time_average(time, control, launch[k], arrival[k]);
-            delay_sum += delay_ps;
-            shortest = std::min(shortest, delay_ps);
-            longest = std::max(longest, delay_ps);
-        }
-        const double flights = static_cast<double>(end - first);
-        const double delay_ps = delay_sum / flights;
-        if (longest - shortest > limits.spread * delay_ps) {
-            std::ostringstream message;
-            message << "the flights at vc = " << levels[first] << " V differ by "
-                    << longest - shortest << " ps, more than " << limits.spread * 100
-                    << "% of " << delay_ps << " ps";
-            throw MeasureError(message.str());
-        }
-        rows.push_back({band, vc_sum / flights, delay_ps});
-        first = end;
-    }
-
-    std::sort(rows.begin(), rows.end(),
-              [](const DelayPoint& a, const DelayPoint& b) { return a.vc < b.vc; });
-    return rows;
 }
 
 }

@@ -20,25 +20,9 @@ std::vector<Flight> pair_flights(const std::vector<double>& launch,
 double time_average(const std::vector<double>& time, const std::vector<double>& value,
                     double start, double stop);
 
-struct SweepLimits {
-    double settle = 0;
-    double flat = 0;
-    double spread = 0;
-};
-
-double largest_excursion(const std::vector<double>& time, const std::vector<double>& value,
-                         double start, double stop, double level);
-
 std::vector<Flight> measure_flights(const std::vector<double>& time,
                                     const std::vector<double>& control,
                                     const std::vector<double>& launch,
                                     const std::vector<double>& arrival, double from);
-
-std::vector<DelayPoint> sweep_rows(const std::vector<double>& time,
-                                   const std::vector<double>& control,
-                                   const std::vector<double>& launch,
-                                   const std::vector<double>& arrival,
-                                   const std::vector<double>& levels, int band,
-                                   const SweepLimits& limits);
 
 }

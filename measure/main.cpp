@@ -181,6 +181,7 @@ DlineSettings dline_settings(const Arguments& arguments)
     settings.vsearch = arguments.number("vsearch");
     settings.vlow = arguments.number("vlow");
     settings.vhigh = arguments.number("vhigh");
+    settings.row_gap = arguments.number_or("row-gap", INFINITY);
     return settings;
 }
 
@@ -213,6 +214,7 @@ std::string frequency_label(double mhz)
 void run_dline(const Arguments& arguments)
 {
     const auto settings = dline_settings(arguments);
+    const double floor = arguments.number_or("floor", NAN);
     const auto points = read_delay_table(arguments.file);
     if (arguments.has("search-within"))
         check_search_rows(points, settings.vsearch, arguments.number("search-within"));
@@ -233,30 +235,70 @@ void run_dline(const Arguments& arguments)
         print_value("band" + std::to_string(b) + "_search_delay_ps", result.search_delay_ps[b], "%.3f");
 
     double least_start_error = INFINITY;
+    double lowest_lock = INFINITY;
     for (const auto& lock : locks) {
         const auto label = frequency_label(lock.mhz);
         print_count("band_at_" + label, lock.band);
         print_value("lock_vc_at_" + label, lock.vc, "%.4f");
         least_start_error = std::min(least_start_error, lock.start_error_ps);
+        lowest_lock = std::min(lowest_lock, lock.vc);
     }
     print_value("least_start_error_ps", least_start_error, "%.3f");
+
+    for (const auto& edge : band_edges(points, settings, Range{})) {
+        const auto band = std::to_string(edge.band);
+        print_value("edge_mhz_b" + band, edge.mhz, "%.2f");
+        print_value("lock_vc_edge_b" + band, edge.vc, "%.4f");
+        lowest_lock = std::min(lowest_lock, edge.vc);
+    }
+
+    if (std::isnan(floor))
+        return;
+    const double margin_mv = 1e3 * (lowest_lock - floor);
+    print_value("lock_floor_v", floor, "%.4f");
+    print_value("lock_margin_mv", margin_mv, "%.1f");
+    std::fflush(stdout);
+    if (margin_mv < 0)
+        throw MeasureError("a lock point lies " + std::to_string(-margin_mv) +
+                           " mV under the comparator's floor");
 }
 
-double step_of(const Arguments& arguments)
+void run_table_plan(const Arguments& arguments)
 {
-    return arguments.number_or("step", 0.01);
+    TablePlan plan;
+    plan.vsearch = arguments.number("vsearch");
+    plan.vhigh = arguments.number("vhigh");
+    plan.step = arguments.number("step");
+    plan.vfloor = arguments.number("vfloor");
+    plan.margin = arguments.number_or("margin", plan.margin);
+    for (const auto& request : plan_rows(read_delay_table(arguments.file), plan))
+        std::printf("%d %.4f\n", request.band, request.vc);
 }
 
-// the sweep deck's flight count and its vc level against the count of arrivals
-void run_staircase(const Arguments& arguments)
+void run_agree(const Arguments& arguments)
 {
-    const auto levels = flight_levels(make_staircase(dline_settings(arguments), step_of(arguments)));
+    const double within = arguments.number("within");
+    const auto rows = read_agreement(arguments.file);
+    const auto& worst = worst_agreement(rows);
+    print_count("agree_rows", static_cast<long>(rows.size()));
+    print_value("agree_worst_pct", worst.error_pct(), "%.3f");
+    print_count("agree_worst_band", worst.band);
+    print_value("agree_worst_vc", worst.vc, "%.4f");
+    std::fflush(stdout);
+    if (!(std::abs(worst.error_pct()) <= within))
+        throw MeasureError("the short deck is off the whole line by more than " +
+                           std::to_string(within) + "%");
+}
 
-    std::printf(".param flights=%zu\n", levels.size());
-    std::printf(".func level(n) {pwl(n");
-    for (size_t k = 0; k < levels.size(); ++k)
-        std::printf("%s, %zu,%.6f", k % 8 == 0 ? "\n+" : "", k, levels[k]);
-    std::printf(")}\n");
+void run_comparator(const Arguments& arguments)
+{
+    const auto result = comparator_floor(read_trips(arguments.file), arguments.number("vref"),
+                                         arguments.number("sigma"));
+    print_value("cmp_trip_low_v", result.low, "%.4f");
+    print_value("cmp_trip_high_v", result.high, "%.4f");
+    print_value("cmp_hysteresis_mv", 1e3 * result.hysteresis, "%.2f");
+    print_value("cmp_offset_sigma_mv", 1e3 * result.sigma, "%.2f");
+    print_value("lock_floor_v", result.floor, "%.4f");
 }
 
 int band_of(const Arguments& arguments)
@@ -266,24 +308,6 @@ int band_of(const Arguments& arguments)
         throw MeasureError("--band must be a whole number from 0 to " +
                            std::to_string(band_count - 1));
     return static_cast<int>(band);
-}
-
-void run_sweep_plan(const Arguments& arguments)
-{
-    const double band = arguments.number("band");
-    if (band < 0 || band >= band_count || std::floor(band) != band)
-        throw MeasureError("--band must be a whole number from 0 to " + std::to_string(band_count - 1));
-    const SweepPlan plan = plan_sweep(static_cast<int>(band), arguments.number("slowest"),
-                                      arguments.number("vsearch"), arguments.number("vhigh"),
-                                      arguments.number("vbottom"));
-    std::printf(".param vsearch=%g vtop=%g vbottom=%g\n", plan.vsearch, plan.vtop, plan.vbottom);
-    std::printf(".param start=%.9e fill_period=%.9e fill_pulses=%d\n", plan.start, plan.fill_period,
-                plan.fill_pulses);
-    std::printf(".param sweep_start=%.9e period=%.9e sweep_pulses=%d\n", plan.sweep_start, plan.period,
-                plan.sweep_pulses);
-    std::printf(".param search_from=%.6e hold_end=%.6e top_time=%.6e ramp_end=%.6e stop=%.6e\n",
-                plan.search_from, plan.hold_end, plan.top_time, plan.ramp_end, plan.stop);
-    std::printf(".param current_from=%.6e current_to=%.6e\n", plan.current_from, plan.current_to);
 }
 
 void run_flights(const Arguments& arguments)
@@ -319,36 +343,17 @@ std::map<std::string, Command> with_pump_commands(std::map<std::string, Command>
     return table;
 }
 
-void run_sweep(const Arguments& arguments)
-{
-    const int band = band_of(arguments);
-    const auto levels = flight_levels(make_staircase(dline_settings(arguments), step_of(arguments)));
-    const auto wave = read_waveform(arguments.file, 0);
-    const double threshold = arguments.number("threshold");
-    const auto launch = signal_edges(wave, arguments.text("launch"), threshold, Edge::rising);
-    const auto arrival = signal_edges(wave, arguments.text("arrival"), threshold, Edge::rising);
-
-    SweepLimits limits;
-    limits.settle = arguments.number("settle");
-    limits.flat = arguments.number("flat");
-    limits.spread = arguments.number("spread");
-    const auto rows = sweep_rows(wave.time(), wave.signal(arguments.text("control")), launch,
-                                 arrival, levels, band, limits);
-    for (const auto& row : rows)
-        std::printf("%d %.5f %.3f\n", row.band, row.vc, row.delay_ps);
-}
-
 const std::map<std::string, Command>& commands()
 {
     static const std::map<std::string, Command> table = with_pump_commands({
         {"edges", {{"signal", "threshold", "end"}, {"falling"}, run_edges}},
         {"loop", {{"ref", "fb", "threshold", "release", "end", "window", "band"}, {}, run_loop}},
         {"spacing", {{"taps", "threshold", "from", "end"}, {}, run_spacing}},
-        {"dline", {{"vsearch", "vlow", "vhigh", "frequencies", "search-within"}, {}, run_dline}},
-        {"staircase", {{"vsearch", "vlow", "vhigh", "step"}, {}, run_staircase, false}},
-        {"sweep-plan", {{"band", "slowest", "vsearch", "vhigh", "vbottom"}, {}, run_sweep_plan, false}},
-        {"sweep", {{"launch", "arrival", "control", "threshold", "band", "vsearch", "vlow", "vhigh",
-                    "step", "settle", "flat", "spread"}, {}, run_sweep}},
+        {"dline", {{"vsearch", "vlow", "vhigh", "frequencies", "search-within", "row-gap", "floor"}, {},
+                   run_dline}},
+        {"table-plan", {{"vsearch", "vhigh", "step", "vfloor", "margin"}, {}, run_table_plan}},
+        {"agree", {{"within"}, {}, run_agree}},
+        {"comparator", {{"vref", "sigma"}, {}, run_comparator}},
         {"flights", {{"launch", "arrival", "control", "threshold", "end", "from", "band"}, {},
                      run_flights}},
         {"worse", {{"and", "rules"}, {}, run_worse}},
@@ -362,11 +367,10 @@ const char* usage =
     " [--window 16] [--band 2e-12]\n"
     "       cuatro_measure spacing FILE --taps PH0,...,PH8 --threshold V --from T1 --end T\n"
     "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2"
-    " [--frequencies 600,750,900,1200] [--search-within DV]\n"
-    "       cuatro_measure staircase --vsearch V --vlow V1 --vhigh V2 [--step 0.01]\n"
-    "       cuatro_measure sweep-plan --band B --slowest T --vsearch V --vhigh V2 --vbottom V0\n"
-    "       cuatro_measure sweep FILE --launch S --arrival S --control S --threshold V --band B"
-    " --vsearch V --vlow V1 --vhigh V2 [--step 0.01] --settle T --flat DV --spread FRACTION\n"
+    " [--frequencies 600,750,900,1200] [--search-within DV] [--row-gap DV] [--floor V]\n"
+    "       cuatro_measure table-plan TABLE --vsearch V --vhigh V2 --step DV --vfloor V0 [--margin 0.05]\n"
+    "       cuatro_measure agree ROWS --within PERCENT\n"
+    "       cuatro_measure comparator TRIPS --vref V --sigma V\n"
     "       cuatro_measure flights FILE --launch S --arrival S --control S --threshold V --end T"
     " [--from T1] [--band B]\n"
     "       cuatro_measure worse FIGURES --and FIGURES --rules NAME:larger|smaller|magnitude,...\n";

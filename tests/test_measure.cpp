@@ -1135,242 +1135,7 @@ void test_tool_rejects_flights()
     check_tool_fails(flights("flights_one_short.txt", " --falling"));
 }
 
-// dline sweep: staircase, rows and lock points
-
-void test_staircase_levels()
-{
-    const auto tt = make_staircase({0.42, 0.12, 0.58}, 0.01);
-    check_equal(tt.levels.size(), 49, "levels from 0.585 to 0.115 V");
-    check_equal(tt.search, 17, "index of vsearch");
-    check_near(tt.levels.at(0), 0.585, 1e-12, "top half a step over the grid");
-    check_near(tt.levels.at(1), 0.58, 1e-12, "grid at vhigh");
-    check_near(tt.levels.at(17), 0.42, 1e-15, "vsearch itself");
-    check_near(tt.levels.at(47), 0.12, 1e-12, "grid at vlow");
-    check_near(tt.levels.at(48), 0.115, 1e-12, "bottom half a step under the grid");
-
-    // window edges off the grid: the end levels sit 1 mV outside the window
-    const auto ss = make_staircase({0.3995, 0.12, 0.545}, 0.01);
-    check_equal(ss.levels.size(), 45, "levels from 0.546 to 0.114 V");
-    check_equal(ss.search, 15, "index of vsearch off the window's grid");
-    check_near(ss.levels.at(0), 0.546, 1e-12, "top 1 mV over vhigh");
-    check_near(ss.levels.at(1), 0.5395, 1e-12, "last grid level under vhigh");
-    check_near(ss.levels.at(43), 0.1195, 1e-12, "last grid level over vlow");
-    check_near(ss.levels.at(44), 0.1145, 1e-12, "bottom half a step under the grid");
-
-    for (const auto* staircase : {&tt, &ss})
-        for (size_t i = 1; i < staircase->levels.size(); ++i) {
-            const double gap = staircase->levels[i - 1] - staircase->levels[i];
-            check(gap >= 0.005 - 1e-12 && gap <= 0.01 + 1e-12,
-                  "step " + std::to_string(i) + " of " + std::to_string(gap) + " V");
-        }
-
-    const auto flights = flight_levels(tt);
-    check_equal(flights.size(), 51, "flights: a filling flight and vsearch twice");
-    check_near(flights.at(0), 0.585, 1e-12, "filling flight at the top");
-    check_near(flights.at(1), 0.585, 1e-12, "first counted flight at the top");
-    check_near(flights.at(18), 0.42, 1e-15, "first flight at vsearch");
-    check_near(flights.at(19), 0.42, 1e-15, "second flight at vsearch");
-    check_near(flights.at(20), 0.41, 1e-12, "next level");
-    check_near(flights.back(), 0.115, 1e-12, "last flight");
-
-    check_throws([] { make_staircase({0.42, 0.12, 0.58}, 0); }, "zero step");
-    check_throws([] { make_staircase({0.42, 0.12, 0.58}, -0.01); }, "negative step");
-    check_throws([] { make_staircase({0.60, 0.12, 0.58}, 0.01); }, "vsearch over the window");
-    check_throws([] { make_staircase({0.10, 0.12, 0.58}, 0.01); }, "vsearch under the window");
-    check_throws([] { make_staircase({0.42, 0.58, 0.12}, 0.01); }, "window upside down");
-    check_throws([] { make_staircase({0.42, 0.12, 0.58}, 1e-6); }, "too many levels");
-}
-
-void test_tool_staircase()
-{
-    const std::string window = "staircase --vsearch 0.42 --vlow 0.12 --vhigh 0.58";
-    check_tool_passes(window, ".param flights=51");
-    std::string output;
-    std::string errors;
-    run_tool(window + " --step 0.02", output, errors);
-    check(output.find(".param flights=28\n") == 0, "26 levels at 0.02 V: " + output);
-    check(output.find(", 10,0.420000, 11,0.420000") != std::string::npos,
-          "vsearch twice at 0.02 V: " + output);
-
-    check_tool_fails("staircase --vsearch 0.7 --vlow 0.12 --vhigh 0.58");
-    check_tool_fails("staircase --vsearch 0.42 --vlow 0.12");
-    check_tool_fails("staircase --vsearch 0.42 --vlow 0.12 --vhigh 0.58 --step x");
-    check_tool_fails("staircase table.txt --vsearch 0.42 --vlow 0.12 --vhigh 0.58");
-}
-
-// A sweep from 0.35 V down to 0.249 V with vsearch at 0.30 V. Flights follow 500 ps at 0.30 V
-// with a log-slope of 5 /V, the filling flight is 20 ps short and the second flight at vsearch
-// 0.2 ps long, within the 0.1% allowed between flights at one level. Each launch comes 300 ps after the last arrival, and vc steps 10 ps after it.
-const DlineSettings sweep_window = {0.30, 0.25, 0.34};
-const double sweep_step = 0.02;
-const SweepLimits sweep_limits = {250e-12, 1e-4, 1e-3};
-
-double sweep_law_ps(double vc)
-{
-    return 500 * std::exp(-5 * (vc - 0.30));
-}
-
-struct SweepCase {
-    std::vector<double> levels;
-    std::vector<double> launch;
-    std::vector<double> arrival;
-    Trace control;
-    double end = 0;
-};
-
-SweepCase sweep_case(double gap = 300 * ps, double repeat_ps = 0.2, double control_offset = 0)
-{
-    SweepCase sweep;
-    sweep.levels = flight_levels(make_staircase(sweep_window, sweep_step));
-    sweep.control.name = "vc";
-    sweep.control.time = {0};
-    sweep.control.value = {sweep.levels.front()};
-
-    double t = 200 * ps;
-    for (size_t k = 0; k < sweep.levels.size(); ++k) {
-        double delay_ps = sweep_law_ps(sweep.levels[k]);
-        if (k == 0)
-            delay_ps -= 20;
-        if (k > 0 && sweep.levels[k] == sweep.levels[k - 1] && k > 1)
-            delay_ps += repeat_ps;
-        sweep.launch.push_back(t);
-        sweep.arrival.push_back(t + delay_ps * ps);
-        t = sweep.arrival.back() + gap;
-        if (k + 1 < sweep.levels.size()) {
-            const double step_at = sweep.arrival.back() + 10 * ps;
-            sweep.control.time.insert(sweep.control.time.end(), {step_at, step_at + 20 * ps});
-            sweep.control.value.insert(sweep.control.value.end(),
-                                       {sweep.levels[k], sweep.levels[k + 1] + control_offset});
-        }
-    }
-    sweep.end = sweep.arrival.back() + 100 * ps;
-    sweep.control.time.push_back(sweep.end);
-    sweep.control.value.push_back(sweep.control.value.back());
-    return sweep;
-}
-
-std::vector<DelayPoint> sweep_case_rows(const SweepCase& sweep, int band = 1,
-                                        const SweepLimits& limits = sweep_limits)
-{
-    return sweep_rows(sweep.control.time, sweep.control.value, sweep.launch, sweep.arrival,
-                      sweep.levels, band, limits);
-}
-
-std::string write_sweep_case(const SweepCase& sweep, const std::string& name)
-{
-    std::vector<double> launch_fall;
-    std::vector<double> arrival_fall;
-    for (double t : sweep.launch)
-        launch_fall.push_back(t + 150 * ps);
-    for (double t : sweep.arrival)
-        arrival_fall.push_back(t + 150 * ps);
-    const auto path = scratch_file(name);
-    write_table(path, {clock_trace("ph0", sweep.launch, launch_fall),
-                       clock_trace("ph8", sweep.arrival, arrival_fall), sweep.control},
-                sweep.end);
-    return path;
-}
-
-void test_sweep_rows()
-{
-    const auto sweep = sweep_case();
-    check_equal(sweep.levels.size(), 9, "flights in the sweep case");
-    const auto rows = sweep_case_rows(sweep);
-
-    const double levels[] = {0.249, 0.26, 0.28, 0.30, 0.32, 0.34, 0.35};
-    check_equal(rows.size(), 7, "one row a level");
-    for (size_t i = 0; i < rows.size() && i < 7; ++i) {
-        const auto label = "row at " + std::to_string(levels[i]) + " V";
-        check_equal(rows[i].band, 1, label + " band");
-        check_near(rows[i].vc, levels[i], 1e-9, label + " vc");
-        const double expected = sweep_law_ps(levels[i]) + (levels[i] == 0.30 ? 0.1 : 0);
-        check_near(rows[i].delay_ps, expected, 1e-3, label + " delay");
-    }
-
-    // the filling flight is dropped, not averaged into the top row
-    check_near(rows.back().delay_ps, sweep_law_ps(0.35), 1e-3, "top row without the filling flight");
-}
-
-void test_sweep_refusals()
-{
-    const auto good = sweep_case();
-
-    auto lost = good;
-    lost.arrival.pop_back();
-    check_throws([&] { sweep_case_rows(lost); }, "last flight without its arrival");
-
-    auto extra = good;
-    extra.launch.push_back(extra.end + 300 * ps);
-    extra.arrival.push_back(extra.end + 800 * ps);
-    check_throws([&] { sweep_case_rows(extra); }, "a flight more than the levels");
-
-    auto short_sweep = good;
-    short_sweep.levels.pop_back();
-    check_throws([&] { sweep_case_rows(short_sweep); }, "a level fewer than the flights");
-
-    auto early = good;
-    early.launch[4] = early.arrival[3] - 10 * ps;
-    check_throws([&] { sweep_case_rows(early); }, "two flights in the line");
-
-    auto swapped = good;
-    std::swap(swapped.launch, swapped.arrival);
-    check_throws([&] { sweep_case_rows(swapped); }, "launch and arrival swapped");
-
-    check_throws([&] { sweep_case_rows(sweep_case(200 * ps)); }, "200 ps from arrival to launch");
-    check_throws([&] { sweep_case_rows(sweep_case(300 * ps, 0.7)); }, "flights at vsearch 0.7 ps apart");
-    check_throws([&] { sweep_case_rows(sweep_case(300 * ps, -0.7)); }, "second flight 0.7 ps short");
-    check_throws([&] { sweep_case_rows(sweep_case(300 * ps, 0.2, 2e-4)); }, "vc 0.2 mV off its level");
-
-    auto drifting = good;
-    drifting.control.value[5] += 3e-4;
-    check_throws([&] { sweep_case_rows(drifting); }, "vc moving inside a flight");
-
-    SweepLimits loose = sweep_limits;
-    loose.settle = 150e-12;
-    loose.spread = 2e-3;
-    loose.flat = 3e-4;
-    check_equal(sweep_case_rows(sweep_case(200 * ps, 0.7, 2e-4), 1, loose).size(), 7,
-                "the same sweeps within looser limits");
-}
-
-void test_tool_sweep()
-{
-    const auto path = write_sweep_case(sweep_case(), "sweep.txt");
-    const std::string window = " --vsearch 0.30 --vlow 0.25 --vhigh 0.34 --step 0.02"
-                               " --settle 250e-12 --flat 1e-4 --spread 1e-3";
-    const auto sweep = [&](const std::string& file, const std::string& more) {
-        return "sweep '" + file + "' --launch ph0 --arrival ph8 --control vc --threshold 0.35" +
-               window + more;
-    };
-
-    char expected[512] = "";
-    size_t used = 0;
-    for (double vc : {0.249, 0.26, 0.28, 0.30, 0.32, 0.34, 0.35})
-        used += std::snprintf(expected + used, sizeof expected - used, "2 %.5f %.3f\n", vc,
-                              sweep_law_ps(vc) + (vc == 0.30 ? 0.1 : 0));
-    check_tool_prints(sweep(path, " --band 2"), expected);
-
-    check_tool_fails(sweep(path, " --band 4"));
-    check_tool_fails(sweep(path, " --band 1 --control vd"));
-    check_tool_fails(sweep(path, " --band 1 --step 0.01"));
-    check_tool_fails(sweep(path, " --band 1 --settle 350e-12"));
-    check_tool_fails(sweep(write_sweep_case(sweep_case(300 * ps, 0.7), "sweep_spread.txt"), ""));
-    check_tool_fails(sweep(case_file("absent.txt"), ""));
-    check_tool_fails(sweep(case_file("wave_garbled.txt"), ""));
-
-    auto lost = sweep_case();
-    lost.end = lost.arrival.back() - 50 * ps;
-    check_tool_fails(sweep(write_sweep_case(lost, "sweep_lost.txt"), ""));
-
-    // the record cut in the middle of a row
-    std::ifstream whole(path);
-    std::ostringstream text;
-    text << whole.rdbuf();
-    std::ofstream cut(scratch_file("sweep_cut.txt"));
-    cut << text.str().substr(0, text.str().size() - 20);
-    cut.close();
-    check_tool_fails(sweep(scratch_file("sweep_cut.txt"), ""));
-}
+// dline lock points
 
 // Band delays of base*exp(-6 (vc - 0.42)) every 10 mV from 0.10 to 0.60 V, 500 to 985 ps at
 // vsearch. Linear interpolation in D would move each lock vc by about 10 uV.
@@ -1472,6 +1237,268 @@ void test_tool_lock_points()
     for (const char* name : {"dline_missing_band.txt", "dline_garbled.txt", "dline_cut_mid_row.txt",
                              "absent.txt"})
         check_tool_fails("dline '" + case_file(name) + "'" + window);
+}
+
+void check_tool_refuses(const std::string& arguments, const std::string& expected_line)
+{
+    std::string output;
+    std::string errors;
+    const int code = run_tool(arguments, output, errors);
+    check_equal(code, 2, "exit code of: " + arguments);
+    check(output.find(expected_line + "\n") != std::string::npos,
+          "line '" + expected_line + "' before the refusal of: " + arguments);
+    check(!errors.empty(), "message on stderr for: " + arguments);
+}
+
+std::string write_delay_table(const std::string& name, const std::vector<DelayPoint>& points)
+{
+    const auto path = scratch_file(name);
+    std::ofstream file(path);
+    file << "band vc delay_ps\n";
+    for (const auto& point : points) {
+        char row[64];
+        std::snprintf(row, sizeof row, "%d %.4f %.6f\n", point.band, point.vc, point.delay_ps);
+        file << row;
+    }
+    return path;
+}
+
+// With bands of 500, 620, 780 and 985 ps at vsearch, the search leaves bands 2 and 3 in use from
+// 600 to 1200 MHz. Band 2 hands over at 985 ps and band 3 runs to 600 MHz.
+void test_dline_band_edges()
+{
+    const auto edges = band_edges(lock_table(lock_bases), lock_window, Range{});
+    check_equal(edges.size(), 2, "two bands in use");
+    if (edges.size() == 2) {
+        check_equal(edges[0].band, 2, "first edge band");
+        check_near(edges[0].mhz, 1e6 / 985, 1e-9, "band 2 hands over at 985 ps");
+        check_near(edges[0].vc, lock_vc(780, 1e6 / 985), 1e-9, "band 2 slow edge vc");
+        check_near(edges[0].vc, 0.381109, 1e-6, "band 2 slow edge vc by hand");
+        check_equal(edges[1].band, 3, "second edge band");
+        check_near(edges[1].mhz, 600, 1e-9, "band 3 runs to 600 MHz");
+        check_near(edges[1].vc, 0.332343, 1e-6, "band 3 slow edge vc by hand");
+    }
+
+    // twice the delays: bands 0 to 2 in use, band 3 too slow for 600 MHz at vsearch
+    std::vector<double> doubled;
+    for (double base : lock_bases)
+        doubled.push_back(2 * base);
+    const auto slow = band_edges(lock_table(doubled), lock_window, Range{});
+    check_equal(slow.size(), 3, "three bands in use at twice the delay");
+    if (slow.size() == 3) {
+        check_equal(slow[0].band, 0, "band 0 in use");
+        check_near(slow[0].vc, lock_vc(1000, 1e6 / 1240), 1e-9, "band 0 hands over at 1240 ps");
+        check_near(slow[2].mhz, 600, 1e-9, "band 2 runs to 600 MHz");
+    }
+
+    // bands numbered the other way: the handover goes by delay, not by number
+    std::vector<double> reversed(lock_bases.rbegin(), lock_bases.rend());
+    const auto flipped = band_edges(lock_table(reversed), lock_window, Range{});
+    check_equal(flipped.size(), 2, "two bands in use, numbered the other way");
+    if (flipped.size() == 2) {
+        check_equal(flipped[0].band, 0, "slowest band numbered 0");
+        check_near(flipped[0].mhz, 600, 1e-9, "band 0 runs to 600 MHz");
+        check_equal(flipped[1].band, 1, "780 ps band numbered 1");
+        check_near(flipped[1].vc, 0.381109, 1e-6, "780 ps band hands over at 985 ps");
+    }
+
+    // a lock point between rows further apart than the table's step
+    auto sparse = lock_table(lock_bases);
+    sparse.erase(std::remove_if(sparse.begin(), sparse.end(),
+                                [](const DelayPoint& point) {
+                                    return point.band == 2 && point.vc > 0.355 && point.vc < 0.395;
+                                }),
+                 sparse.end());
+    auto gapped = lock_window;
+    gapped.row_gap = 0.0105;
+    check_throws([&] { band_edges(sparse, gapped, Range{}); }, "band 2 edge across a 50 mV gap");
+    check(band_edges(lock_table(lock_bases), gapped, Range{}).size() == 2, "10 mV rows pass the gap");
+    check_throws([&] { band_edges(lock_table(lock_bases), lock_window, Range{1200, 600}); },
+                 "range upside down");
+}
+
+void test_tool_band_edges()
+{
+    const auto path = write_delay_table("edge_table.txt", lock_table(lock_bases));
+    const auto dline = "dline '" + path + "' --vsearch 0.42 --vlow 0.12 --vhigh 0.58";
+    check_tool_passes(dline, "edge_mhz_b2 = 1015.23");
+    check_tool_passes(dline, "lock_vc_edge_b2 = 0.3811");
+    check_tool_passes(dline, "lock_vc_edge_b3 = 0.3323");
+    check_tool_passes(dline + " --floor 0.30", "lock_margin_mv = 32.3");
+    check_tool_passes(dline + " --floor 0.30 --row-gap 0.0105", "lock_margin_mv = 32.3");
+    check_tool_refuses(dline + " --floor 0.34", "lock_margin_mv = -7.7");
+    check_tool_fails(dline + " --floor x");
+
+    auto sparse = lock_table(lock_bases);
+    sparse.erase(std::remove_if(sparse.begin(), sparse.end(),
+                                [](const DelayPoint& point) { return point.vc > 0.305 && point.vc < 0.345; }),
+                 sparse.end());
+    const auto gapped = write_delay_table("edge_gap.txt", sparse);
+    check_tool_passes("dline '" + gapped + "' --vsearch 0.42 --vlow 0.12 --vhigh 0.58", "band_at_600 = 3");
+    check_tool_fails("dline '" + gapped + "' --vsearch 0.42 --vlow 0.12 --vhigh 0.58 --row-gap 0.0105");
+}
+
+// rows at 0.58 V and every 20 mV from 0.42 V down to the bottom
+std::vector<DelayPoint> rows_of(const std::vector<double>& bases, double bottom)
+{
+    std::vector<DelayPoint> points;
+    for (const auto& point : lock_table(bases))
+        if ((point.vc <= 0.42 + 1e-9 && point.vc >= bottom - 1e-9 &&
+             std::abs(std::remainder(point.vc - 0.42, 0.02)) < 1e-9) ||
+            std::abs(point.vc - 0.58) < 1e-9)
+            points.push_back(point);
+    return points;
+}
+
+void test_table_plan()
+{
+    TablePlan plan;
+    plan.vsearch = 0.42;
+    plan.vhigh = 0.58;
+    plan.step = 0.02;
+    plan.vfloor = 0.12;
+    plan.margin = 0.05;
+
+    const auto first = plan_rows({}, plan);
+    check_equal(first.size(), 8, "vsearch and vhigh in four bands");
+    for (const auto& request : first)
+        check(std::abs(request.vc - 0.42) < 1e-9 || std::abs(request.vc - 0.58) < 1e-9,
+              "first rows at 0.42 or 0.58 V");
+
+    auto points = rows_of(lock_bases, 0.42);
+    auto next = plan_rows(points, plan);
+    check_equal(next.size(), 2, "bands 2 and 3 go on down");
+    for (const auto& request : next) {
+        check(request.band == 2 || request.band == 3, "a band in use");
+        check_near(request.vc, 0.40, 1e-9, "a step under vsearch");
+    }
+
+    // band 2 needs 1.05 * 985 ps, passed at 0.36 V, and band 3 1750 ps, passed at 0.32 V
+    points = rows_of(lock_bases, 0.38);
+    check_equal(plan_rows(points, plan).size(), 2, "band 2 short of 1034 ps at 0.38 V");
+    points = rows_of(lock_bases, 0.36);
+    next = plan_rows(points, plan);
+    check_equal(next.size(), 1, "band 2 done at 0.36 V");
+    if (next.size() == 1) {
+        check_equal(next[0].band, 3, "band 3 goes on");
+        check_near(next[0].vc, 0.34, 1e-9, "band 3 at 0.34 V next");
+    }
+    std::reverse(points.begin(), points.end());
+    check_equal(plan_rows(points, plan).size(), 1, "rows in the other order");
+    check(plan_rows(rows_of(lock_bases, 0.32), plan).empty(), "done at 0.32 V");
+
+    // twice the delays: bands 0, 1 and 2 in use
+    std::vector<double> doubled;
+    for (double base : lock_bases)
+        doubled.push_back(2 * base);
+    next = plan_rows(rows_of(doubled, 0.42), plan);
+    check_equal(next.size(), 3, "three bands in use at twice the delay");
+    if (!next.empty())
+        check_equal(next[0].band, 0, "band 0 in use at twice the delay");
+
+    auto high_floor = plan;
+    high_floor.vfloor = 0.35;
+    check_throws([&] { plan_rows(rows_of(lock_bases, 0.36), high_floor); },
+                 "band 3 short of its target above vfloor");
+    auto missing = rows_of(lock_bases, 0.42);
+    missing.erase(missing.begin());
+    check_equal(plan_rows(missing, plan).size(), 1, "a missing row at vsearch asked for again");
+    auto flat = rows_of(lock_bases, 0.42);
+    flat.push_back({3, 0.40, 970});
+    check_throws([&] { plan_rows(flat, plan); }, "delay that rises as vc falls");
+}
+
+void test_tool_table_plan()
+{
+    const std::string plan = " --vsearch 0.42 --vhigh 0.58 --step 0.02 --vfloor 0.12";
+    check_tool_passes("table-plan '" + write_delay_table("plan_top.txt", rows_of(lock_bases, 0.42)) +
+                          "'" + plan,
+                      "3 0.4000");
+    check_tool_passes("table-plan '" + write_delay_table("plan_empty.txt", {}) + "'" + plan, "0 0.5800");
+    check_tool_fails("table-plan '" + write_delay_table("plan_short.txt", rows_of(lock_bases, 0.36)) +
+                     "' --vsearch 0.42 --vhigh 0.58 --step 0.02 --vfloor 0.35");
+    check_tool_fails("table-plan '" + case_file("dline_cut_mid_row.txt") + "'" + plan);
+    check_tool_fails("table-plan '" + case_file("absent.txt") + "'" + plan);
+    check_tool_fails("table-plan '" + case_file("dline_good.txt") + "' --vsearch 0.42 --vhigh 0.58 --step 0 --vfloor 0.12");
+    check_tool_fails("table-plan '" + case_file("dline_good.txt") + "' --vsearch 0.42 --vhigh 0.42 --step 0.02 --vfloor 0.12");
+}
+
+void test_agreement()
+{
+    std::vector<Agreement> rows = {{0, 0.12, 1717, 1700}, {0, 0.53, 446.4, 450}, {0, 0.58, 401, 400}};
+    check_near(rows[0].error_pct(), 1.0, 1e-9, "1717 against 1700 ps");
+    check_near(rows[1].error_pct(), -0.8, 1e-9, "446.4 against 450 ps");
+    check_near(worst_agreement(rows).error_pct(), 1.0, 1e-9, "worst of three");
+    std::reverse(rows.begin(), rows.end());
+    check_near(worst_agreement(rows).error_pct(), 1.0, 1e-9, "worst of three, other order");
+    rows[2].short_ps = 1683;
+    check_near(worst_agreement(rows).error_pct(), -1.0, 1e-9, "worst below the whole line");
+    check_near(Agreement{0, 0.3, 800, 400}.error_pct(), 100, 1e-9, "twice the whole line");
+    check_throws([] { worst_agreement({}); }, "no rows");
+
+    const auto good = read_agreement(case_file("dline_agree_good.txt"));
+    check_equal(good.size(), 3, "three rows read");
+    check_near(worst_agreement(good).error_pct(), -0.5, 1e-9, "worst row of the case");
+    for (const char* name : {"dline_agree_cut.txt", "dline_agree_garbled.txt", "dline_agree_header.txt",
+                             "dline_agree_zero.txt", "absent.txt"})
+        check_throws([&] { read_agreement(case_file(name)); }, name);
+}
+
+void test_tool_agreement()
+{
+    const auto agree = [](const std::string& name, const std::string& within) {
+        return "agree '" + case_file(name) + "' --within " + within;
+    };
+    check_tool_passes(agree("dline_agree_good.txt", "1"), "agree_worst_pct = -0.500");
+    check_tool_passes(agree("dline_agree_good.txt", "1"), "agree_worst_vc = 0.5319");
+    check_tool_refuses(agree("dline_agree_good.txt", "0.4"), "agree_worst_pct = -0.500");
+    check_tool_refuses(agree("dline_agree_double.txt", "1"), "agree_worst_pct = 100.000");
+    for (const char* name : {"dline_agree_cut.txt", "dline_agree_garbled.txt", "dline_agree_header.txt",
+                             "dline_agree_zero.txt", "absent.txt"})
+        check_tool_fails(agree(name, "1"));
+    check_tool_fails("agree '" + case_file("dline_agree_good.txt") + "'");
+}
+
+// hysteresis 40 mV about 0.35 V. Device a moves the centre by 10 mV for -10 mV, device b by
+// -2.5 mV for 5 mV, which is -5 mV for one sigma, so sigma is the root of 125 mV^2.
+void test_comparator_floor()
+{
+    std::vector<TripRow> rows = {{"nominal", 0, 0.33, 0.37}, {"a", -0.01, 0.34, 0.38}, {"b", 0.005, 0.3275, 0.3675}};
+    const auto result = comparator_floor(rows, 0.35, 0.01);
+    check_near(result.hysteresis, 0.04, 1e-12, "hysteresis");
+    check_near(result.low, 0.33, 1e-12, "lower trip");
+    check_near(result.high, 0.37, 1e-12, "upper trip");
+    check_near(result.sigma, std::sqrt(125e-6), 1e-12, "offset sigma");
+    check_near(result.floor, 0.35 + 0.02 + 3 * std::sqrt(125e-6), 1e-12, "floor");
+
+    std::swap(rows[1], rows[2]);
+    check_near(comparator_floor(rows, 0.35, 0.01).sigma, std::sqrt(125e-6), 1e-12, "devices in the other order");
+    check_near(comparator_floor(rows, 0.35, 0.02).sigma, 2 * std::sqrt(125e-6), 1e-12, "twice the sigma");
+
+    check_throws([&] { comparator_floor({rows[1], rows[0], rows[2]}, 0.35, 0.01); }, "nominal not first");
+    check_throws([&] { comparator_floor({rows[0]}, 0.35, 0.01); }, "no device");
+    check_throws([&] { comparator_floor({rows[0], rows[1], rows[1]}, 0.35, 0.01); }, "device twice");
+    check_throws([&] { comparator_floor({rows[0], {"c", 0, 0.33, 0.37}}, 0.35, 0.01); }, "no shift");
+    check_throws([&] { comparator_floor(rows, 0.35, 0); }, "zero sigma");
+
+    check_equal(read_trips(case_file("dline_trips_good.txt")).size(), 3, "three rows read");
+    for (const char* name : {"dline_trips_cut.txt", "dline_trips_garbled.txt", "dline_trips_crossed.txt",
+                             "absent.txt"})
+        check_throws([&] { read_trips(case_file(name)); }, name);
+}
+
+void test_tool_comparator()
+{
+    const auto comparator = [](const std::string& name) {
+        return "comparator '" + case_file(name) + "' --vref 0.35 --sigma 0.01";
+    };
+    check_tool_passes(comparator("dline_trips_good.txt"), "cmp_hysteresis_mv = 40.00");
+    check_tool_passes(comparator("dline_trips_good.txt"), "cmp_offset_sigma_mv = 11.18");
+    check_tool_passes(comparator("dline_trips_good.txt"), "lock_floor_v = 0.4035");
+    for (const char* name : {"dline_trips_cut.txt", "dline_trips_garbled.txt", "dline_trips_crossed.txt",
+                             "dline_trips_no_nominal.txt", "absent.txt"})
+        check_tool_fails(comparator(name));
+    check_tool_fails("comparator '" + case_file("dline_trips_good.txt") + "' --vref 0.35");
 }
 
 // worse of two figure sets
@@ -1666,13 +1693,16 @@ const Test tests[] = {
     {"flights pairing", test_flights_pairing},
     {"flights from a file", test_flights_from_file},
     {"tool rejects flights", test_tool_rejects_flights},
-    {"staircase levels", test_staircase_levels},
-    {"tool staircase", test_tool_staircase},
-    {"sweep rows", test_sweep_rows},
-    {"sweep refusals", test_sweep_refusals},
-    {"tool sweep", test_tool_sweep},
     {"dline lock points", test_dline_lock_points},
     {"tool lock points", test_tool_lock_points},
+    {"dline band edges", test_dline_band_edges},
+    {"tool band edges and floor", test_tool_band_edges},
+    {"line table plan", test_table_plan},
+    {"tool line table plan", test_tool_table_plan},
+    {"short deck agreement", test_agreement},
+    {"tool short deck agreement", test_tool_agreement},
+    {"comparator floor", test_comparator_floor},
+    {"tool comparator floor", test_tool_comparator},
     {"worse rules in both orders", test_worse_rules},
     {"worse order and names", test_worse_order_and_names},
     {"worse from files", test_worse_from_files},

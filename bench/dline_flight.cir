@@ -1,34 +1,31 @@
-* one edge through the line with vc held at vbottom, from the reference pin to ph8 (slowest) and
-* from ph0 to ph8 (flight). The wrapper gives the band code and vbottom. The run stops at ph8's
-* edge, and the limit of 30 ns only ends a line that never passes it.
+* one rising edge through the whole line with vc held, the line at rest before it. The wrapper
+* gives the band code and vc. The run stops at ph8's edge, and the limit of 30 ns only ends a
+* line that never passes it.
 .include ../spice/vcdl.sp
 .csparam threshold={vdd/2}
 
 vdd_ip vdd 0 {vdd}
 vdd_bench vbench 0 {vdd}
 vdd_line vline 0 {vdd}
-vsrc_ref src_ref 0 pwl(0 0 300p 0 315p {vdd})
+vsrc_ref src_ref 0 pwl(0 0 20p 0 35p {vdd})
 rdrv_ref src_ref ref 150
 croute_ref ref 0 {1f*cscale}
-vsrc_vc src_vc 0 {vbottom}
+vsrc_vc src_vc 0 {vc}
 rdrv_vc src_vc vc 1k
 xcap vc 0 loop_cap
 
 .include dline_line.cir
 
-.save v(ref) v(ph0) v(ph8)
+.save v(ph0) v(ph8)
 .options method=trap rshunt=1e9
 .tran 1p 30n 0 1p
 
 .control
 stop when v(ph8) > $&threshold
 run
-meas tran launch when v(ref)=$&threshold rise=1
 meas tran start when v(ph0)=$&threshold rise=1
 meas tran arrival when v(ph8)=$&threshold rise=1
-let slowest = arrival - launch
 let flight = arrival - start
-echo "slowest = $&slowest"
 echo "flight = $&flight"
 quit
 .endc

@@ -1,0 +1,57 @@
+#!/usr/bin/env bash
+# usage: bash bench/line_table.sh DIR
+# Writes DIR/line_table.txt (band vc delay_ps) of this corner from the short deck, one flight a
+# row, the same table with a title line as DIR/model_dline.txt for the model, and prints
+# vsearch_v and the CPU of its runs.
+set -euo pipefail
+
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
+dir=${1:?work folder}
+source bench/common.sh
+source bench/line_common.sh
+
+fail() { echo "line table: $*" >&2; exit 1; }
+
+measure_tool=$PWD/build/bin/cuatro_measure
+[ -x "$measure_tool" ] || fail "$measure_tool is missing, run make measure"
+mkdir -p "$dir"
+
+line_deck "$dir" vsearch dline_vsearch.cir
+run_spice "$dir/vsearch.sp" "$dir/vsearch.log" || fail "vsearch run failed"
+vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch.log")
+[ -n "$vsearch" ] || fail "no vsearch in $dir/vsearch.log"
+
+# Rows at vhigh, the top of the pump's window, and 20 mV apart from vsearch down each band that
+# the search can leave in use, until the delay passes the band's slowest lock point by 5%. That
+# covers the 2% relock step and the model's cubic past the last lock point.
+vhigh=$(calc "$SIGNOFF_VDD - 0.12")
+step=0.02
+table=$dir/line_table.txt
+echo "band vc delay_ps" > "$table"
+for round in $(seq 1 20); do
+  plan=$("$measure_tool" table-plan "$table" --vsearch "$vsearch" --vhigh "$vhigh" --step "$step" --vfloor 0.12 --margin 0.05) ||
+    fail "no plan for the next rows"
+  [ -n "$plan" ] || break
+  names=()
+  while read -r band vc; do
+    name=b${band}_v$vc
+    line_deck "$dir" "$name" line_flight.cir "$(band_code "$band")" ".param vc=$vc"
+    names+=("$name")
+  done <<< "$plan"
+  run_decks "$dir" "${names[@]}" || fail "a flight of round $round failed"
+  while read -r band vc; do
+    delay=$(flight_ps "$dir/b${band}_v$vc.log") || fail "band $band: no edge reached ph2 at $vc V"
+    echo "$band $vc $delay" >> "$table"
+  done <<< "$plan"
+done
+[ -z "$plan" ] || fail "the plan did not end in 20 rounds"
+
+{ head -n 1 "$table"; tail -n +2 "$table" | sort -k1,1n -k2,2g; } > "$table.sorted"
+mv "$table.sorted" "$table"
+{
+  echo "# written by bench/line_table.sh from the short deck on the schematic, $SIGNOFF_CORNER corner, line at rest before each flight"
+  cat "$table"
+} > "$dir/model_dline.txt"
+echo "vsearch_v = $vsearch"
+echo "line_table_rows = $(( $(wc -l < "$table") - 1 ))"
+echo "line_table_cpu_s = $(cpu_total "$dir"/*.log.cpu)"
