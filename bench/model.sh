@@ -18,11 +18,11 @@ block_bench() {
   mkdir -p "$dir/$name"
   SIGNOFF_DIR=$dir/$name "$@" > "$dir/$name/run.log" 2> "$dir/$name/error.log"
 }
-block_bench dline bash bench/dline.sh & dline=$!
+block_bench line bash bench/line_table.sh "$dir/line" & line=$!
 block_bench pump bash bench/pump.sh & pump=$!
 block_bench retime bash bench/timing.sh retime & retime=$!
 status=0
-for name in dline pump retime; do
+for name in line pump retime; do
   if ! wait "${!name}"; then
     echo "model bench: the $name bench failed:" >&2
     tail -n 5 "$dir/$name/error.log" >&2
@@ -32,7 +32,7 @@ done
 (( status == 0 )) || exit 1
 
 # what the model needs from each
-[ -s "$dir/dline/model_dline.txt" ] || fail "the dline bench wrote no delay table ($dir/dline/model_dline.txt)"
+[ -s "$dir/line/model_dline.txt" ] || fail "the line table wrote no delay table ($dir/line/model_dline.txt)"
 [ -s "$dir/pump/model_pump.txt" ] || fail "the pump bench wrote no pump table ($dir/pump/model_pump.txt)"
 figures=$dir/model_figures.txt
 : > "$figures"
@@ -45,7 +45,7 @@ need() {
     echo "$line" >> "$figures"
   done
 }
-need "$dir/dline/run.log" vsearch_v
+need "$dir/line/run.log" vsearch_v
 need "$dir/pump/run.log" deadzone_high_ps deadzone_low_ps switch_width_high_ps switch_width_low_ps preset_cycles ref_settle_cycles \
   charge_ratio_low_up charge_ratio_low_dn charge_ratio_high_up charge_ratio_high_dn
 need "$dir/retime/run.log" start_r_after_ph0_rise_ps narrow_early_ps narrow_late_ps wide_early_ps wide_late_ps harm_at_t harm_at_2t \
@@ -67,7 +67,7 @@ loop_capacitance_pf = $(awk -v c="$capacitance" -v s="$cscale" 'BEGIN { print c 
 latency_cycles = 1
 FIGURES
 
-build/bin/model_bench --delay "$dir/dline/model_dline.txt" --pump "$dir/pump/model_pump.txt" --figures "$figures" \
+build/bin/model_bench --delay "$dir/line/model_dline.txt" --pump "$dir/pump/model_pump.txt" --figures "$figures" \
   > "$dir/model.log" 2>&1 || { cat "$dir/model.log" >&2; fail "the model did not run"; }
 grep -q '^failures = [0-9]*$' "$dir/model.log" || { cat "$dir/model.log" >&2; fail "the model gave no result"; }
 cat "$dir/model.log"
