@@ -48,6 +48,7 @@ trips=$dir/cmp/trips.txt
 echo "device shift_v low_v high_v" > "$trips"
 trip_row() {
   local name=$1 device=$2 shift=$3 low high
+  ! spice_faults "$dir/cmp/$name.log" > /dev/null || return 1
   low=$(spice_value "$dir/cmp/$name.log" low 2> /dev/null) || return 1
   high=$(spice_value "$dir/cmp/$name.log" high 2> /dev/null) || return 1
   echo "$device $shift $low $high" >> "$trips"

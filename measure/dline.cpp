@@ -409,6 +409,7 @@ Comparator comparator_floor(const std::vector<TripRow>& rows, double vref, doubl
     if (rows.size() < 2 || rows.front().device != "nominal" || rows.front().shift != 0)
         throw MeasureError("trips need the nominal row first, with no shift, and at least one device");
 
+    // One device's sigma cannot move the trips by ten sigma, so such a row is a broken run.
     const auto& nominal = rows.front();
     const double centre = (nominal.low + nominal.high) / 2;
     double sum = 0;
@@ -420,6 +421,8 @@ Comparator comparator_floor(const std::vector<TripRow>& rows, double vref, doubl
             if (rows[j].device == row.device)
                 throw MeasureError("device " + row.device + " is listed twice");
         const double part = ((row.low + row.high) / 2 - centre) * sigma / std::abs(row.shift);
+        if (std::abs(part) > 10 * sigma)
+            throw MeasureError("device " + row.device + " moves the trips by more than ten sigma");
         sum += part * part;
     }
 

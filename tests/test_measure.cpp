@@ -1480,6 +1480,8 @@ void test_comparator_floor()
     check_throws([&] { comparator_floor({rows[0], rows[1], rows[1]}, 0.35, 0.01); }, "device twice");
     check_throws([&] { comparator_floor({rows[0], {"c", 0, 0.33, 0.37}}, 0.35, 0.01); }, "no shift");
     check_throws([&] { comparator_floor(rows, 0.35, 0); }, "zero sigma");
+    check_throws([&] { comparator_floor({rows[0], {"c", -0.01, 0, 0.37}}, 0.35, 0.01); },
+                 "a lower trip at 0 V from a broken run");
 
     check_equal(read_trips(case_file("dline_trips_good.txt")).size(), 3, "three rows read");
     for (const char* name : {"dline_trips_cut.txt", "dline_trips_garbled.txt", "dline_trips_crossed.txt",
@@ -1496,7 +1498,7 @@ void test_tool_comparator()
     check_tool_passes(comparator("dline_trips_good.txt"), "cmp_offset_sigma_mv = 11.18");
     check_tool_passes(comparator("dline_trips_good.txt"), "lock_floor_v = 0.4035");
     for (const char* name : {"dline_trips_cut.txt", "dline_trips_garbled.txt", "dline_trips_crossed.txt",
-                             "dline_trips_no_nominal.txt", "absent.txt"})
+                             "dline_trips_no_nominal.txt", "dline_trips_broken_run.txt", "absent.txt"})
         check_tool_fails(comparator(name));
     check_tool_fails("comparator '" + case_file("dline_trips_good.txt") + "' --vref 0.35");
 }
