@@ -21,7 +21,10 @@ vhigh=$(calc "$vdd - 0.12")
 # and from vsearch down past each band's slowest lock point (bench/line_table.sh), and the flights
 # at vlow. The whole line (bench/dline_line.cir) gives band 0 at vlow, vsearch and vhigh, and the
 # short deck must agree with it within 1% there.
-bash bench/line_table.sh "$dir/table" > "$dir/table.log" || fail "the line table failed, see $dir/table.log"
+# The table's rows under vsearch lie 40 mV apart, twice the model's spacing, to hold the bench's
+# CPU. Every other row of a 20 mV table at ss moved the lock points at 750, 900 and 1200 MHz by
+# 0.5 mV at most, interpolated in ln D.
+bash bench/line_table.sh "$dir/table" 0.04 > "$dir/table.log" || fail "the line table failed, see $dir/table.log"
 vsearch=$(spice_value "$dir/table.log" vsearch_v) || fail "no vsearch from the line table"
 level=$(printf '%.4f' "$vsearch")
 
@@ -40,7 +43,7 @@ for device in $devices; do
   cmp_deck "$device" "$device" -0.01
   names+=("$device")
 done
-run_decks "$dir/cmp" "${names[@]}" || true
+run_decks "$dir/cmp" "${names[@]}" 2> "$dir/cmp/first.err" || true
 
 # The dc sweep's first point does not always converge on cp_cmp's latch with a device moved, so
 # such a device is run again with the opposite shift and then with half of it.
@@ -58,7 +61,7 @@ for device in $devices; do
   trip_row "$device" "$device" -0.01 && continue
   for shift in 0.01 -0.005; do
     cmp_deck "${device}_$shift" "$device" "$shift"
-    run_decks "$dir/cmp" "${device}_$shift" || true
+    run_decks "$dir/cmp" "${device}_$shift" 2> "$dir/cmp/${device}_$shift.err" || true
     trip_row "${device}_$shift" "$device" "$shift" && continue 2
   done
   fail "no trips with $device moved, see $dir/cmp/$device*.log"
@@ -100,7 +103,7 @@ agreement=$dir/agreement.txt
 } > "$agreement"
 
 "$measure_tool" dline "$table" --vsearch "$vsearch" --vlow "$vlow" --vhigh "$high" --search-within 0.0005 \
-  --row-gap 0.0205 --floor "$floor" > "$dir/measure.txt" 2> "$dir/measure.err" ||
+  --row-gap 0.0405 --floor "$floor" > "$dir/measure.txt" 2> "$dir/measure.err" ||
   { cat "$dir/measure.txt"; cat "$dir/measure.err" >&2; fail "cuatro_measure dline failed on $table"; }
 cat "$dir/measure.txt"
 cat "$dir/cmp/figures.txt"

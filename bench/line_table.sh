@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# usage: bash bench/line_table.sh DIR
+# usage: bash bench/line_table.sh DIR [STEP]
 # Writes DIR/line_table.txt (band vc delay_ps) of this corner from the short deck, one flight a
 # row, the same table with a title line as DIR/model_dline.txt for the model, and prints
-# vsearch_v and the CPU of its runs.
+# vsearch_v and the CPU of its runs. Rows under vsearch lie STEP apart (default 0.02 V).
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
 dir=${1:?work folder}
+step=${2:-0.02}
 source bench/common.sh
 source bench/line_common.sh
 
@@ -21,11 +22,10 @@ run_spice "$dir/vsearch.sp" "$dir/vsearch.log" || fail "vsearch run failed"
 vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch.log")
 [ -n "$vsearch" ] || fail "no vsearch in $dir/vsearch.log"
 
-# Rows at vhigh, the top of the pump's window, and 20 mV apart from vsearch down each band that
-# the search can leave in use, until the delay passes the band's slowest lock point by 5%. That
-# covers the 2% relock step and the model's cubic past the last lock point.
+# Rows at vhigh, the top of the pump's window, and from vsearch down each band that the search
+# can leave in use, until the delay passes the band's slowest lock point by 5%. That covers the
+# 2% relock step and the model's cubic past the last lock point.
 vhigh=$(calc "$SIGNOFF_VDD - 0.12")
-step=0.02
 table=$dir/line_table.txt
 echo "band vc delay_ps" > "$table"
 for round in $(seq 1 20); do
