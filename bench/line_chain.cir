@@ -1,7 +1,8 @@
 * the front of the line, for the short decks: ref_buf, the front cell and stages 1 to 3 on the
-* line's own bias, each phase loaded exactly as in vcdl. Stage 3 is there to load ph2, so the
-* flight from ph0 to ph2 (stages 1 and 2, one rising and one falling output each) stands for a
-* quarter of the line. The including deck gives the band code and drives ref and vc.
+* line's own bias, each phase loaded exactly as in vcdl. Stage 3 is there to load ph2. The path
+* from ph0 rising to ph2 rising falls once (phn1) and rises once, as every pair of stages of the
+* line does, so that flight is a quarter of the line's. The including deck gives the band code
+* and drives ref and vc.
 
 xref ref refp refn refd vdd 0 ref_buf
 xbias vc vbn vbp vline 0 dl_bias
