@@ -107,7 +107,8 @@ agreement=$dir/agreement.txt
   { cat "$dir/measure.txt"; cat "$dir/measure.err" >&2; fail "cuatro_measure dline failed on $table"; }
 cat "$dir/measure.txt"
 cat "$dir/cmp/figures.txt"
-awk 'NR > 1 { printf "short_b%d_%s_ps = %s\nwhole_b%d_%s_ps = %s\n", $1, $2, $3, $1, $2, $4 }' "$agreement"
+awk 'NR > 1 { split("vlow vsearch vhigh", label)
+  printf "short_b%d_%s_ps = %s\nwhole_b%d_%s_ps = %s\n", $1, label[NR - 1], $3, $1, label[NR - 1], $4 }' "$agreement"
 "$measure_tool" agree "$agreement" --within 1 ||
   { echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu)"; fail "the short deck is more than 1% off the whole line"; }
 echo "vsearch_v = $vsearch"

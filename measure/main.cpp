@@ -255,7 +255,6 @@ void run_dline(const Arguments& arguments)
     if (std::isnan(floor))
         return;
     const double margin_mv = 1e3 * (lowest_lock - floor);
-    print_value("lock_floor_v", floor, "%.4f");
     print_value("lock_margin_mv", margin_mv, "%.1f");
     std::fflush(stdout);
     if (margin_mv < 0)
