@@ -17,10 +17,12 @@ vlow=0.12
 vhigh=$(calc "$vdd - 0.12")
 
 # Which deck gives what. Every row of the table comes from the short deck (bench/line_chain.cir,
-# four times the flight from ph0 to ph2) with the chain at rest before the edge: the rows at vhigh
-# and from vsearch down past each band's slowest lock point (bench/line_table.sh), and the flights
-# at vlow. The whole line (bench/dline_line.cir) gives band 0 at vlow, vsearch and vhigh, and the
-# short deck must agree with it within 1% there.
+# four times the flight from ph0 to ph2), each flight after a falling edge at half its expected
+# flight, as in a line locked at that period: the rows at vhigh and from vsearch down past each
+# band's slowest lock point (bench/line_table.sh), and the flights at vlow. The whole line
+# (bench/dline_flight.cir) gives band 0 at vlow, vsearch and vhigh from rest, and the short deck
+# must agree with it within 1% there. Band 0 switches no band capacitor in, so its flight does not
+# depend on the edge before.
 # The table's rows under vsearch lie 40 mV apart, twice the model's spacing, to hold the bench's
 # CPU. Every other row of a 20 mV table at ss moved the lock points at 750, 900 and 1200 MHz by
 # 0.5 mV at most, interpolated in ln D.
@@ -71,18 +73,26 @@ vref=$(spice_value "$dir/cmp/nominal.log" vref) || fail "no vref in $dir/cmp/nom
   fail "cuatro_measure comparator failed on $trips"
 floor=$(spice_value "$dir/cmp/figures.txt" lock_floor_v) || fail "no lock floor"
 
-# slow ends of the window, and the whole line where the short deck is checked
+# slow ends of the window a band at a time, each lead from the band below at vlow and the ratio of
+# the two bands at vsearch, and the whole line where the short deck is checked
 high=$(printf '%.4f' "$vhigh")
-names=(whole_low)
 line_deck "$dir" whole_low dline_flight.cir "$(band_code 0)" ".param vc=$vlow"
-for band in 3 2 1 0; do
-  line_deck "$dir" "low$band" line_flight.cir "$(band_code "$band")" ".param vc=$vlow"
-  names+=("low$band")
-done
 line_deck "$dir" whole_search dline_flight.cir "$(band_code 0)" ".param vc=$level"
 line_deck "$dir" whole_high dline_flight.cir "$(band_code 0)" ".param vc=$high"
-names+=(whole_search whole_high)
-run_decks "$dir" "${names[@]}" || fail "a flight at the window's ends failed"
+run_decks "$dir" whole_low whole_search whole_high 2> "$dir/whole.err" &
+whole=$!
+search_row() {
+  awk -v b="$1" -v v="$level" '$1 == b && $2 == v { print $3 }' "$dir/table/line_table.txt"
+}
+lead=0
+for band in 0 1 2 3; do
+  if (( band > 0 )); then
+    lead=$(calc "0.5e-12 * $(flight_ps "$dir/low$((band - 1)).log") * $(search_row "$band") / $(search_row $((band - 1)))")
+  fi
+  line_deck "$dir" "low$band" line_flight.cir "$(band_code "$band")" ".param vc=$vlow lead=$lead"
+  run_decks "$dir" "low$band" || fail "band $band: the flight at vlow failed"
+done
+wait "$whole" || { cat "$dir/whole.err" >&2; fail "a flight of the whole line failed"; }
 
 table=$dir/dline_table.txt
 cp "$dir/table/line_table.txt" "$table"

@@ -48,3 +48,24 @@ flight_ps() {
 cpu_total() {
   cat "$@" /dev/null | awk '{ total += $1 } END { printf "%.1f\n", total }'
 }
+
+# Half the flight that a row of TABLE at BAND and VC is expected to take, in seconds, from the
+# nearest rows of the same band and their log-slope (6 /V with one row), or from the band below at
+# the same vc and a band step of 1.55. The lead sets the running line's state before the edge, and
+# 10% off in it moves the flight by 0.4% (band 3 at vsearch, tt).
+flight_lead() {
+  awk -v band="$2" -v vc="$3" '
+    function abs(x) { return x < 0 ? -x : x }
+    NR > 1 && $1 == band { n++; v[n] = $2; d[n] = $3 }
+    NR > 1 && $1 == band - 1 && abs($2 - vc) < 0.0005 { below = $3 }
+    END {
+      if (n == 0) { if (below == "") exit 1; printf "%.4g\n", 0.5e-12 * 1.55 * below; exit }
+      best = 1
+      for (i = 2; i <= n; i++) if (abs(v[i] - vc) < abs(v[best] - vc)) best = i
+      slope = 6; other = 0
+      for (i = 1; i <= n; i++) if (i != best && (other == 0 || abs(v[i] - vc) < abs(v[other] - vc))) other = i
+      if (other && abs(v[other] - v[best]) > 0.001) slope = -log(d[other] / d[best]) / (v[other] - v[best])
+      if (slope < 2 || slope > 20) slope = 6
+      printf "%.4g\n", 0.5e-12 * d[best] * exp(-slope * (vc - v[best]))
+    }' "$1"
+}

@@ -25,9 +25,21 @@ vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch
 # Rows at vhigh, the top of the pump's window, and from vsearch down each band that the search
 # can leave in use, until the delay passes the band's slowest lock point by 5%. That covers the
 # 2% relock step and the model's cubic past the last lock point.
+# Every flight but band 0's first starts after a falling edge at half its expected flight, as in a
+# running line locked at that period. Band 0 switches no capacitor in, so its first flight runs from
+# rest. The rows at vsearch go first, a band at a time, to give each the band below's flight.
 vhigh=$(calc "$SIGNOFF_VDD - 0.12")
 table=$dir/line_table.txt
 echo "band vc delay_ps" > "$table"
+level=$(printf '%.4f' "$vsearch")
+for band in 0 1 2 3; do
+  lead=0
+  (( band == 0 )) || lead=$(flight_lead "$table" "$band" "$level") || fail "band $band: no lead at $level V"
+  line_deck "$dir" "b${band}_v$level" line_flight.cir "$(band_code "$band")" ".param vc=$level lead=$lead"
+  run_decks "$dir" "b${band}_v$level" || fail "band $band: the flight at vsearch failed"
+  delay=$(flight_ps "$dir/b${band}_v$level.log") || fail "band $band: no edge reached ph2 at $level V"
+  echo "$band $level $delay" >> "$table"
+done
 for round in $(seq 1 20); do
   plan=$("$measure_tool" table-plan "$table" --vsearch "$vsearch" --vhigh "$vhigh" --step "$step" --vfloor 0.12 --margin 0.05) ||
     fail "no plan for the next rows"
@@ -35,7 +47,8 @@ for round in $(seq 1 20); do
   names=()
   while read -r band vc; do
     name=b${band}_v$vc
-    line_deck "$dir" "$name" line_flight.cir "$(band_code "$band")" ".param vc=$vc"
+    lead=$(flight_lead "$table" "$band" "$vc") || fail "band $band: no lead at $vc V"
+    line_deck "$dir" "$name" line_flight.cir "$(band_code "$band")" ".param vc=$vc lead=$lead"
     names+=("$name")
   done <<< "$plan"
   run_decks "$dir" "${names[@]}" || fail "a flight of round $round failed"
@@ -49,7 +62,7 @@ done
 { head -n 1 "$table"; tail -n +2 "$table" | sort -k1,1n -k2,2g; } > "$table.sorted"
 mv "$table.sorted" "$table"
 {
-  echo "# written by bench/line_table.sh from the short deck on the schematic, $SIGNOFF_CORNER corner, line at rest before each flight"
+  echo "# written by bench/line_table.sh from the short deck on the schematic, $SIGNOFF_CORNER corner, each flight after a falling edge at half its period"
   cat "$table"
 } > "$dir/model_dline.txt"
 echo "vsearch_v = $vsearch"
