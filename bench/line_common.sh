@@ -1,0 +1,71 @@
+# steps shared by the dline bench and the line table, after bench/common.sh
+
+# wrapper deck DIR/NAME.sp around bench/DECK, with .param lines
+line_deck() {
+  local dir=$1 name=$2 deck=$3 line
+  shift 3
+  {
+    echo "* $name, $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    for line in "$@"; do echo "$line"; done
+    echo ".include \"$PWD/bench/$deck\""
+  } > "$dir/$name.sp"
+}
+
+band_code() {
+  echo ".param band=$1 t1lvl=$(($1 >= 1)) t2lvl=$(($1 >= 2)) t3lvl=$(($1 >= 3))"
+}
+
+# the decks DIR/NAME.sp for each NAME, two at a time
+run_decks() {
+  local dir=$1 name pid status=0 pids=()
+  shift
+  for name in "$@"; do
+    if [ "${#pids[@]}" -eq 2 ]; then
+      wait "${pids[0]}" || status=1
+      pids=("${pids[1]}")
+    fi
+    run_spice "$dir/$name.sp" "$dir/$name.log" &
+    pids+=($!)
+  done
+  for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+  return $status
+}
+
+# a line flight in ps: four times the short deck's two stages, or the whole line's eight
+flight_ps() {
+  local log=$1 value
+  if value=$(spice_value "$log" quarter 2> /dev/null); then
+    calc "4 * $value * 1e12"
+  else
+    value=$(spice_value "$log" flight) || return 1
+    calc "$value * 1e12"
+  fi
+}
+
+# CPU seconds of every run in the folders given
+cpu_total() {
+  cat "$@" /dev/null | awk '{ total += $1 } END { printf "%.1f\n", total }'
+}
+
+# Half the flight that a row of TABLE at BAND and VC is expected to take, in seconds, from the
+# nearest rows of the same band and their log-slope (6 /V with one row), or from the band below at
+# the same vc and a band step of 1.55. The lead sets the running line's state before the edge, and
+# 10% off in it moves the flight by 0.4% (band 3 at vsearch, tt).
+flight_lead() {
+  awk -v band="$2" -v vc="$3" '
+    function abs(x) { return x < 0 ? -x : x }
+    NR > 1 && $1 == band { n++; v[n] = $2; d[n] = $3 }
+    NR > 1 && $1 == band - 1 && abs($2 - vc) < 0.0005 { below = $3 }
+    END {
+      if (n == 0) { if (below == "") exit 1; printf "%.4g\n", 0.5e-12 * 1.55 * below; exit }
+      best = 1
+      for (i = 2; i <= n; i++) if (abs(v[i] - vc) < abs(v[best] - vc)) best = i
+      slope = 6; other = 0
+      for (i = 1; i <= n; i++) if (i != best && (other == 0 || abs(v[i] - vc) < abs(v[other] - vc))) other = i
+      if (other && abs(v[other] - v[best]) > 0.001) slope = -log(d[other] / d[best]) / (v[other] - v[best])
+      if (slope < 2 || slope > 20) slope = 6
+      printf "%.4g\n", 0.5e-12 * d[best] * exp(-slope * (vc - v[best]))
+    }' "$1"
+}
