@@ -4,6 +4,7 @@
 #include "flights.h"
 #include "loop.h"
 #include "pump.h"
+#include "retime.h"
 #include "spacing.h"
 #include "waveform.h"
 #include "worse.h"
@@ -310,6 +311,16 @@ void run_worse(const Arguments& arguments)
         std::printf("%s = %s\n", figure.name.c_str(), figure.text.c_str());
 }
 
+void run_retime_window(const Arguments& arguments)
+{
+    const auto edges = window_edges(read_window_tests(arguments.file), arguments.number("vdd"));
+    print_value("narrow_early_ps", edges.narrow_early * 1e12, "%.2f");
+    print_value("narrow_late_ps", edges.narrow_late * 1e12, "%.2f");
+    print_value("wide_early_ps", edges.wide_early * 1e12, "%.2f");
+    print_value("wide_late_ps", edges.wide_late * 1e12, "%.2f");
+    print_value("window_bracket_ps", edges.widest_bracket * 1e12, "%.2f");
+}
+
 std::map<std::string, Command> with_pump_commands(std::map<std::string, Command> table)
 {
     for (const auto& [name, pump] : pump_commands())
@@ -352,6 +363,7 @@ const std::map<std::string, Command>& commands()
         {"flights", {{"launch", "arrival", "control", "threshold", "end", "from", "band"}, {},
                      run_flights}},
         {"worse", {{"and", "rules"}, {}, run_worse}},
+        {"retime-window", {{"vdd"}, {}, run_retime_window}},
     });
     return table;
 }
@@ -369,7 +381,8 @@ const char* usage =
     " --vsearch V --vlow V1 --vhigh V2 [--step 0.01] --settle T --flat DV --spread FRACTION\n"
     "       cuatro_measure flights FILE --launch S --arrival S --control S --threshold V --end T"
     " [--from T1] [--band B]\n"
-    "       cuatro_measure worse FIGURES --and FIGURES --rules NAME:larger|smaller|magnitude,...\n";
+    "       cuatro_measure worse FIGURES --and FIGURES --rules NAME:larger|smaller|magnitude,...\n"
+    "       cuatro_measure retime-window TESTS --vdd V\n";
 
 }
 

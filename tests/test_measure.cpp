@@ -3,6 +3,7 @@
 #include "error.h"
 #include "flights.h"
 #include "loop.h"
+#include "retime.h"
 #include "spacing.h"
 #include "waveform.h"
 #include "worse.h"
@@ -1625,6 +1626,146 @@ void test_tool_worse()
     check_tool_fails(worse("worse_600.txt", "worse_1200.txt") + " --window 16");
 }
 
+
+// retime window edges
+
+const double narrow_early = -30.2 * ps;
+const double narrow_late = 20.9 * ps;
+const double wide_early = -61.1 * ps;
+const double wide_late = 72.4 * ps;
+
+// a test at the offset given against the windows above, flags a few mV off the rails
+WindowTest window_test(double offset)
+{
+    const bool in = offset >= narrow_early && offset <= narrow_late;
+    const bool out = offset < wide_early || offset > wide_late;
+    return {offset, in ? vdd - 0.004 : 0.003, out ? vdd - 0.002 : 0.005};
+}
+
+// the tests a search would make: on ph0, far out, a race, then 2.8 ps brackets around every edge
+std::vector<WindowTest> window_search()
+{
+    std::vector<WindowTest> tests;
+    for (double offset_ps : {0.0, 217.0, -33.1, -31.0, 18.6, -62.5, 74.0, -28.2, 21.4, -59.7, 71.2})
+        tests.push_back(window_test(offset_ps * ps));
+    return tests;
+}
+
+void check_window(const WindowEdges& edges, const std::string& label)
+{
+    check_near(edges.narrow_early, -29.6 * ps, 0.001 * ps, label + ": narrow early");
+    check_near(edges.narrow_late, 20.0 * ps, 0.001 * ps, label + ": narrow late");
+    check_near(edges.wide_early, -61.1 * ps, 0.001 * ps, label + ": wide early");
+    check_near(edges.wide_late, 72.6 * ps, 0.001 * ps, label + ": wide late");
+    check_near(edges.widest_bracket, 2.8 * ps, 0.001 * ps, label + ": widest bracket");
+}
+
+void test_window_known_answer()
+{
+    const auto tests = window_search();
+    const auto edges = window_edges(tests, vdd);
+    check_window(edges, "search order");
+    check(std::fabs(edges.narrow_early - narrow_early) <= 1.5 * ps, "narrow early within half a bracket");
+    check(std::fabs(edges.wide_late - wide_late) <= 1.5 * ps, "wide late within half a bracket");
+
+    auto reversed = tests;
+    std::reverse(reversed.begin(), reversed.end());
+    check_window(window_edges(reversed, vdd), "reversed order");
+    auto sorted = tests;
+    std::sort(sorted.begin(), sorted.end(),
+              [](const WindowTest& a, const WindowTest& b) { return a.offset < b.offset; });
+    check_window(window_edges(sorted, vdd), "sorted order");
+
+    // the same tests mirrored about ph0 swap the early and late edges and their signs
+    auto mirrored = tests;
+    for (auto& test : mirrored)
+        test.offset = test.offset == 0 ? 0 : -test.offset;
+    const auto flipped = window_edges(mirrored, vdd);
+    check_near(flipped.narrow_early, -20.0 * ps, 0.001 * ps, "mirrored narrow early");
+    check_near(flipped.narrow_late, 29.6 * ps, 0.001 * ps, "mirrored narrow late");
+    check_near(flipped.wide_early, -72.6 * ps, 0.001 * ps, "mirrored wide early");
+    check_near(flipped.wide_late, 61.1 * ps, 0.001 * ps, "mirrored wide late");
+}
+
+void test_window_nearest_tests()
+{
+    // a tighter test on either side of an edge sets the bracket, wherever it comes in the list
+    auto tests = window_search();
+    tests.insert(tests.begin(), window_test(-29.0 * ps));
+    tests.push_back(window_test(-30.5 * ps));
+    const auto edges = window_edges(tests, vdd);
+    check_near(edges.narrow_early, -29.75 * ps, 0.001 * ps, "narrow early from the tightest pair");
+    check_near(edges.widest_bracket, 2.8 * ps, 0.001 * ps, "widest bracket elsewhere");
+
+    // brackets of exactly 3 ps pass
+    tests = window_search();
+    tests[7] = window_test(-28.0 * ps);
+    check_near(window_edges(tests, vdd).widest_bracket, 3.0 * ps, 0.001 * ps, "bracket of 3 ps");
+}
+
+void test_window_failures()
+{
+    const auto base = window_search();
+
+    // a bracket wider than 3 ps, with either of its tests dropped
+    for (size_t drop : {3, 5, 7, 8, 9, 10}) {
+        auto tests = base;
+        tests.erase(tests.begin() + drop);
+        check_throws([&] { window_edges(tests, vdd); }, "bracket without test " + std::to_string(drop));
+    }
+    auto wider = base;
+    wider[7] = window_test(-27.9 * ps);
+    check_throws([&] { window_edges(wider, vdd); }, "bracket of 3.1 ps");
+
+    // no test outside an edge
+    auto inside_only = base;
+    inside_only.erase(inside_only.begin() + 1);
+    inside_only.erase(inside_only.begin() + 5);
+    check_throws([&] { window_edges(inside_only, vdd); }, "no test outside the late edges");
+
+    // flags swapped between the windows, or an inside test beyond an outside one
+    auto swapped = base;
+    for (auto& test : swapped)
+        std::swap(test.win_in, test.win_out);
+    check_throws([&] { window_edges(swapped, vdd); }, "win_in and win_out swapped");
+    auto crossed = base;
+    crossed.push_back({-40.0 * ps, vdd, 0});
+    check_throws([&] { window_edges(crossed, vdd); }, "inside test beyond an outside one");
+
+    // a flag read halfway, and a narrow window outside the wide one
+    auto unsettled = base;
+    unsettled[4].win_in = 0.5 * vdd;
+    check_throws([&] { window_edges(unsettled, vdd); }, "flag not settled");
+    std::vector<WindowTest> outside_wide;
+    for (double offset_ps : {0.0, 217.0, -31.0, -28.2, 18.6, 21.4, -27.0, -25.0, 15.0, 17.0})
+        outside_wide.push_back({offset_ps * ps, 0, 0});
+    for (size_t i = 0; i < outside_wide.size(); ++i) {
+        const double x = outside_wide[i].offset;
+        outside_wide[i].win_in = (x >= narrow_early && x <= narrow_late) ? vdd : 0;
+        outside_wide[i].win_out = (x < -26 * ps || x > 16 * ps) ? vdd : 0;
+    }
+    check_throws([&] { window_edges(outside_wide, vdd); }, "narrow window outside the wide one");
+    check_throws([&] { window_edges({}, vdd); }, "no tests");
+    check_throws([&] { window_edges(base, 0); }, "no supply");
+}
+
+void test_tool_retime_window()
+{
+    const auto tool = [](const std::string& name) {
+        return "retime-window '" + case_file(name) + "' --vdd 0.7";
+    };
+    check_tool_prints(tool("retime_window_good.txt"),
+                      "narrow_early_ps = -29.60\nnarrow_late_ps = 20.00\nwide_early_ps = -61.10\n"
+                      "wide_late_ps = 72.60\nwindow_bracket_ps = 2.80\n");
+    for (const char* name : {"retime_window_cut.txt", "retime_window_garbled.txt",
+                             "retime_window_no_header.txt", "retime_window_short_row.txt",
+                             "retime_window_truncated.txt", "retime_window_empty.txt",
+                             "retime_window_missing.txt"})
+        check_tool_fails(tool(name));
+    check_tool_fails("retime-window '" + case_file("retime_window_good.txt") + "'");
+    check_tool_fails("retime-window '" + case_file("retime_window_good.txt") + "' --vdd x");
+}
+
 struct Test {
     const char* name;
     void (*body)();
@@ -1677,6 +1818,10 @@ const Test tests[] = {
     {"worse order and names", test_worse_order_and_names},
     {"worse from files", test_worse_from_files},
     {"tool worse", test_tool_worse},
+    {"window edges, known answer in any order", test_window_known_answer},
+    {"window edges from the nearest tests", test_window_nearest_tests},
+    {"window edges refused", test_window_failures},
+    {"tool retime window", test_tool_retime_window},
 };
 
 }
