@@ -216,3 +216,10 @@ pick_band() {
   fi
   echo "$chosen"
 }
+
+# A kit inverter that drives a node from a bench source: the same devices and input pin wiring as
+# bench_inverter_load, with its output on the node given.
+bench_inverter_driver() {
+  local name=$1 input=$2 output=$3 size=$4
+  bench_inverter_load "$name" "$input" "$size" | sed "s/ load_$name / $output /"
+}
