@@ -1,66 +1,54 @@
-* retime outputs against ph0 and clk_div, then the window sweep
-* The wrapper gives the reference period (.param period), the number of sweep points
-* (.param points) and ph8's source, Vph8, with one rising edge for each ph0 edge k at the offset
-* it lists. The first eight ph0 edges (0 to 7) run a pattern that moves every output both ways,
-* each time far from any sampling instant, so each change is timed from the ph0 edge that sampled
-* it; the sweep follows from edge 8, one offset an edge.
-*   ph8 against ph0: 0 (inside both windows) at edges 0-2, 4 and 6, T/4 early at 3 and 7, T/4 late at 5
-*   ph3 3/8 of a period after ph0 (D = T), 6/8 (D = 2T) for the ph3 edges 3 to 5, so harm is
-*     high for the ph0 edges 4 to 6
-*   lvl_r high for one edge at 2, 4 and 6, so the races sample ph8 at 3 (high: sign 1), 5 (low: 0)
-*     and 7 (high: 1)
-*   start high from 1.3 to 6.3 periods, released on edge 2; run high from 3.3, through on edge 4
-* The reference drives ref_buf and div4 on the same time axis, so clk_div's rising edge is timed
-* from refp, and a copy of the line's tap buffer on refp gives the buffer between ph0 and pb0.
+* retime at 1200 MHz: release, search races, lock samples and a search for each window edge
+* The wrapper gives the drivers and loads (bare kit-size inverters, named by their nodes) and the
+* hint scale of each window edge (.param hint_ne, hint_nl, hint_we, hint_wl).
+*
+* ph0 starts high, so edge 0 follows a falling edge and the flops hold a known state from edge 0.
+*   edges 0 and 4: ph8 a quarter period early (outside both windows, through the early samplers)
+*   edge 1: release (start_r) and the first launch (lvl_r), ph8 on ph0 (inside both windows)
+*   edges 2, 5 and 7: races launched at 1, 4 and 6 with D = 1.6T, 0.9T and 1.2T (sign 0, 1, 0)
+*   edge 3: a narrow window test, inside the wide window, so win_out rises on edge 4
+*   edges 6 and 8 on: one search test a cycle for one window edge
+*   harm samples ph3 at 3/8 on edge 1 (D = T) and at 6/8 on edge 2 (D = 2T)
+* ph8 comes from two sources in series, one for the even and one for the odd edges. The control
+* script moves each while it is idle, so every test is planned from the flags of the tests before.
 
-.param first=0.5n
+.param first=0.6n
 .param ramp=15p
-.param tstop={first+(8.3+points)*period}
-.param release={first+0.25*period}
+.param slots=22
+.param tstop={first+(slots+1)*period}
 .func at(k) {first+k*period}
-.csparam first={first} period={period} points={points} half={vdd/2} tstop={tstop} release={release}
+.csparam first={first} period={period} ramp={ramp} half={vdd/2} vhigh={vdd} slots={slots}
+.csparam hint_ne={hint_ne} hint_nl={hint_nl} hint_we={hint_we} hint_wl={hint_wl}
 
-* flops power up in any state, so the supply ramps with uic instead of an operating point
+* flops power up in any state, so the supplies ramp with uic instead of an operating point
 Vdd vdd 0 pwl(0 0 100p {vdd})
+Vbench vbench 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
 
-* kit inverters drive the inputs, so each source is the inverse of its input
-xiph0 vss vdd ph0s ph0 INVx2_ASAP7_75t_R
-xiph3 vss vdd ph3s ph3 INVx2_ASAP7_75t_R
-xiph8 vss vdd ph8s ph8 INVx2_ASAP7_75t_R
-xirun vss vdd runs run INVx2_ASAP7_75t_R
-xilvl vss vdd lvls lvl INVx2_ASAP7_75t_R
-xistart vss vdd starts start INVx2_ASAP7_75t_R
+* each input comes through a kit-size inverter, so its source is the inverse of the input
+Vph0 ph0s 0 pulse(0 {vdd} {at(0)-period/2-ramp/2} {ramp} {ramp} {period/2-ramp} {period} {slots+2})
+Vph3a ph3s ph3b pulse({vdd} 0 {at(0)+3*period/8-ramp/2} {ramp} {ramp} {period/2-ramp} {period} 1)
+Vph3b ph3b ph3c pulse(0 {-vdd} {at(1)+6*period/8-ramp/2} {ramp} {ramp} {period/2-ramp} {period} 1)
+Vph3c ph3c 0 pulse(0 {-vdd} {at(2)+3*period/8-ramp/2} {ramp} {ramp} {period/2-ramp} {period} {slots})
+Vstart starts 0 pwl(0 {vdd} {at(0.3)-ramp/2} {vdd} {at(0.3)+ramp/2} 0 {at(3.3)-ramp/2} 0 {at(3.3)+ramp/2} {vdd})
+Vlvl lvls 0 pwl(0 {vdd} {at(0.2)-ramp/2} {vdd} {at(0.2)+ramp/2} 0 {at(1.2)-ramp/2} 0 {at(1.2)+ramp/2} {vdd}
++ {at(3.2)-ramp/2} {vdd} {at(3.2)+ramp/2} 0 {at(4.2)-ramp/2} 0 {at(4.2)+ramp/2} {vdd}
++ {at(5.2)-ramp/2} {vdd} {at(5.2)+ramp/2} 0 {at(6.2)-ramp/2} 0 {at(6.2)+ramp/2} {vdd})
+Vrun runs 0 pwl(0 {vdd} {at(1.3)-ramp/2} {vdd} {at(1.3)+ramp/2} 0)
 
-Vph0 ph0s 0 pulse({vdd} 0 {at(0)-ramp/2} {ramp} {ramp} {period/2-ramp} {period} {9+points})
-
-* ph3 as a sum of sources in series: 3/8, then 6/8 for three edges, then 3/8 again
-Vph3a ph3s ph3b pulse({vdd} 0 {at(0)+3*period/8-ramp/2} {ramp} {ramp} {period/2-ramp} {period} 3)
-Vph3b ph3b ph3c pulse(0 {-vdd} {at(3)+6*period/8-ramp/2} {ramp} {ramp} {period/2-ramp} {period} 3)
-Vph3c ph3c 0 pulse(0 {-vdd} {at(6)+3*period/8-ramp/2} {ramp} {ramp} {period/2-ramp} {period} {3+points})
-
-Vstart starts 0 pwl(0 {vdd} {at(1.3)-ramp/2} {vdd} {at(1.3)+ramp/2} 0 {at(6.3)-ramp/2} 0 {at(6.3)+ramp/2} {vdd})
-Vlvl lvls 0 pulse({vdd} 0 {at(1.2)-ramp/2} {ramp} {ramp} {period-ramp} {2*period} 3)
-Vrun runs 0 pwl(0 {vdd} {at(3.3)-ramp/2} {vdd} {at(3.3)+ramp/2} 0)
+* ph8: the even source idles at vdd, the odd one at 0; edges 0 and 1 are fixed, the rest planned
+Vph8e ph8s ph8m pulse({vdd} 0 {at(0)-period/4-ramp/2} {ramp} {ramp} {period/2-ramp} 1)
+Vph8o ph8m 0 pulse(0 {-vdd} {at(1)-ramp/2} {ramp} {ramp} {period/2-ramp} 1)
 
 xdut ph0 ph3 ph8 run lvl start run_r lvl_r start_r sign win_in win_out harm vdd vss retime
-
-* stage 1 of the line on run_r and lvl_r, the logic's inputs on the rest
-xlrun_r vss vdd run_r lrun_r INVx2_ASAP7_75t_R
-xllvl_r vss vdd lvl_r llvl_r INVx2_ASAP7_75t_R
 Clrun_r run_r vss {0.5f*cscale}
 Cllvl_r lvl_r vss {0.5f*cscale}
-xlstart_r vss vdd start_r lstart_r INVx1_ASAP7_75t_R
-xlsign vss vdd sign lsign INVx1_ASAP7_75t_R
-xlwin_in vss vdd win_in lwin_in INVx1_ASAP7_75t_R
-xlwin_out vss vdd win_out lwin_out INVx1_ASAP7_75t_R
-xlharm vss vdd harm lharm INVx1_ASAP7_75t_R
 
 * reference from a source with 15 ps edges through 150 ohm, rising at each ph0 edge time
-Vref refsrc 0 pulse(0 {vdd} {at(0)-ramp/2} {ramp} {ramp} {period/2-ramp} {period} {9+points})
+Vref refsrc 0 pulse(0 {vdd} {at(0)-ramp/2} {ramp} {ramp} {period/2-ramp} {period} {slots+2})
 Rref refsrc ref 150
 Cref ref vss {1f*cscale}
-Vrst rst_n 0 pwl(0 0 {release-ramp/2} 0 {release+ramp/2} {vdd})
+Vrst rst_n 0 pwl(0 0 {at(0.25)-ramp/2} 0 {at(0.25)+ramp/2} {vdd})
 xrb ref refp refn refd vdd vss ref_buf
 xdiv refd rst_n clk_div vdd vss div4
 Crefp refp vss {1.5f*cscale}
@@ -90,109 +78,370 @@ Ctl2_mil tb_o tb_l2 0.146f $ INVx2 input pin wiring to its output, from the kit 
 
 .options method=trap rshunt=1e9
 .tran 1p {tstop} 0 1p uic
-.save v(ph0) v(start) v(start_r) v(lvl_r) v(run_r) v(sign) v(win_in) v(win_out) v(harm) v(refp) v(clk_div) v(tb_o)
+.save v(ph0) v(ph8) v(start) v(start_r) v(lvl_r) v(run_r) v(sign) v(win_in) v(win_out) v(harm) v(refp) v(clk_div) v(tb_o)
 
 .control
+let e1 = first + period
+let halt = e1 + 0.3 * period
+stop when time = $&halt
 run
-let tend = tstop - 0.5e-12
-meas tran reached_end find v(ph0) at=$&tend
 
-* ph0's rising edges at retime's input, 0 to 8
-let rise = vector(9)
-let k = 0
-while k <= 8
-  let n = k + 1
-  meas tran edge when v(ph0)=$&half rise=$&n
-  let rise[k] = edge
+* release and launch delays on edge 1
+let t = first + 0.5 * period
+meas tran ph0_1 when v(ph0)=$&half rise=1 from=$&t
+meas tran start_r_up when v(start_r)=$&half rise=1 from=$&t
+meas tran lvl_r_up when v(lvl_r)=$&half rise=1 from=$&t
+let launch = lvl_r_up - ph0_1
+let release = start_r_up - ph0_1
+
+* The search starts from the edges of the typical corner scaled by the release delay, which
+* follows the corner's gate delay. A poor hint costs tests, never a wrong bracket.
+let hint = vector(4)
+let hint[0] = hint_ne * release
+let hint[1] = hint_nl * release
+let hint[2] = hint_we * release
+let hint[3] = hint_wl * release
+let outward = vector(4)
+let outward[0] = -1
+let outward[1] = 1
+let outward[2] = -1
+let outward[3] = 1
+
+* per window edge: nearest inside and outside offsets, step, state of the last test
+let inner = vector(4) * 0
+let outer = vector(4) * 0
+let has_outer = vector(4) * 0
+let step = vector(4) * 0 + 2.8e-12
+let tried = vector(4) * 0
+let last_inside = vector(4) * 0
+let pending = vector(4) * 0 - 1
+let finished = vector(4) * 0
+let gap_done = 2.85e-12
+
+* planned ph8 offset of each slot and what it is for: -1 nothing, 0 to 3 the window edge it
+* tests, 4 a fixed offset, 5 the 1.6T race (ph8 low on its own edge)
+let slot_count = slots + 3
+let planned = vector(slot_count) * 0
+let use = vector(slot_count) * 0 - 1
+let planned[0] = -0.25 * period
+let use[0] = 4
+let use[1] = 4
+let fixed = vector(slot_count) * 0
+let fixed[2] = 1
+let fixed[4] = 1
+let fixed[5] = 1
+let fixed[7] = 1
+
+* the 1.6T race on edge 2: ph8 follows the launch on edge 1 and falls again before edge 3's test
+let use[2] = 5
+let planned[2] = 0.6 * period + launch
+let td = first + 2 * period + planned[2] - ramp / 2
+let pw = period / 8 - ramp
+alter @vph8e[pulse] = [ $&vhigh 0 $&td $&ramp $&ramp $&pw 1 ]
+
+let next_edge = 0
+let k = 1
+let stopped = 0
+while k <= slots
+  let halt = first + (k + 0.9) * period
+  stop when time = $&halt
+  resume
+  let now = time[length(time) - 1]
+  if now < halt - 0.5e-12
+    echo "retime deck: the run stopped at $&now before $&halt"
+    quit
+  end
+
+  * flags of slot k, read 0.85 periods after its ph0 edge, narrow all window edges they bound
+  if (use[k] >= 0) & (use[k] < 5)
+    let x = planned[k]
+    let t = first + (k + 0.85) * period
+    meas tran flag_in find v(win_in) at=$&t
+    meas tran flag_out find v(win_out) at=$&t
+    let w = 0
+    while w < 4
+      if ((outward[w] < 0) & (x < 0)) | ((outward[w] > 0) & (x >= 0))
+        if w < 2
+          let inside = flag_in gt half
+        else
+          let inside = flag_out lt half
+        end
+        if inside
+          if outward[w] * x > outward[w] * inner[w]
+            let inner[w] = x
+          end
+        else
+          if (has_outer[w] = 0) | (outward[w] * x < outward[w] * outer[w])
+            let outer[w] = x
+            let has_outer[w] = 1
+          end
+        end
+        if use[k] = w
+          let last_inside[w] = inside
+        end
+      end
+      if pending[w] = k
+        let pending[w] = -1
+      end
+      if has_outer[w] & (outward[w] * (outer[w] - inner[w]) <= gap_done)
+        let finished[w] = 1
+      end
+      let w = w + 1
+    end
+  end
+
+  * done once every edge is bracketed and the last race's held sample is read
+  if (k >= 8) & (finished[0] + finished[1] + finished[2] + finished[3] = 4)
+    let stopped = 1
+    break
+  end
+
+  * plan slot k + 2 on the source that slot k used
+  let slot = k + 2
+  let x = 1
+  if slot = 4
+    let x = -0.25 * period
+    let use[slot] = 4
+  end
+  if slot = 5
+    let x = launch - 0.1 * period
+    let use[slot] = 4
+  end
+  if slot = 7
+    let x = launch + 0.2 * period
+    let use[slot] = 4
+  end
+  if fixed[slot] = 0
+    let look = 0
+    while look < 4
+      let w = next_edge
+      let next_edge = next_edge + 1
+      if next_edge = 4
+        let next_edge = 0
+      end
+      if (finished[w] = 0) & (pending[w] < 0)
+        let d = outward[w]
+        let gap = d * (outer[w] - inner[w])
+        if tried[w] = 0
+          let x = hint[w]
+          let tried[w] = 1
+        else
+          if (has_outer[w] = 0) | ((last_inside[w] = 1) & (gap > 2 * step[w]))
+            let x = inner[w] + d * step[w]
+            let step[w] = 2 * step[w]
+          else
+            if gap > 2 * step[w]
+              let x = outer[w] - d * step[w]
+              let step[w] = 2 * step[w]
+            else
+              let x = (inner[w] + outer[w]) / 2
+            end
+          end
+        end
+        if x > 0.3 * period
+          let x = 0.3 * period
+        end
+        if x < -0.3 * period
+          let x = -0.3 * period
+        end
+        let use[slot] = w
+        let pending[w] = slot
+        let look = 4
+      end
+      let look = look + 1
+    end
+  end
+  let td = 1
+  if x < 1
+    let planned[slot] = x
+    let td = first + slot * period + x - ramp / 2
+  end
+  let pw = period / 2 - ramp
+  if slot - 2 * floor(slot / 2) = 0
+    alter @vph8e[pulse] = [ $&vhigh 0 $&td $&ramp $&ramp $&pw 1 ]
+  else
+    let vlow = -vhigh
+    alter @vph8o[pulse] = [ 0 $&vlow $&td $&ramp $&ramp $&pw 1 ]
+  end
   let k = k + 1
 end
+if stopped = 0
+  echo "retime deck: the search did not bracket every window edge within $&slots slots"
+end
+let last_slot = k
+let now = time[length(time) - 1]
+echo "reached_end = $&now"
+echo "slots_used = $&last_slot"
 
-* release on edge 2, start_r low until then, and its fall when start drops
-let t1 = first + period
-let t2 = first + 2 * period
-meas tran start_r_up when v(start_r)=$&half rise=1 from=$&t1
-meas tran start_r_high max v(start_r) from=$&t1 to=$&t2
-meas tran start_down when v(start)=$&half fall=1 from=$&t2
-meas tran start_r_down when v(start_r)=$&half fall=1 from=$&t2
-let start_r_after_ph0_rise = start_r_up - rise[2]
+* release, alignment and harm
+let t = first
+meas tran start_r_high max v(start_r) from=$&t to=$&ph0_1
+meas tran start_down when v(start)=$&half fall=1 from=$&e1
+meas tran start_r_down when v(start_r)=$&half fall=1 from=$&e1
 let start_r_fall_after_start = start_r_down - start_down
-echo "start_r_after_ph0_rise = $&start_r_after_ph0_rise"
+echo "start_r_after_ph0_rise = $&release"
 echo "start_r_early = $&start_r_high"
 echo "start_r_fall_after_start = $&start_r_fall_after_start"
-
-* lvl_r on edge 2, run_r on edge 4
+echo "lvl_r_after_ph0 = $&launch"
 let t = first + 1.5 * period
-meas tran lvl_r_up when v(lvl_r)=$&half rise=1 from=$&t
-let t = first + 3.5 * period
+meas tran ph0_2 when v(ph0)=$&half rise=1 from=$&t
 meas tran run_r_up when v(run_r)=$&half rise=1 from=$&t
-let lvl_r_after_ph0 = lvl_r_up - rise[2]
-let run_r_after_ph0 = run_r_up - rise[4]
-echo "lvl_r_after_ph0 = $&lvl_r_after_ph0"
+let run_r_after_ph0 = run_r_up - ph0_2
 echo "run_r_after_ph0 = $&run_r_after_ph0"
-
-* harm sampled on edge 3 (ph3 at 3/8, D = T) and on edge 4 (6/8, D = 2T), each read 1.2 periods later
-let t = first + 4.2 * period
+let t = first + 1.85 * period
 meas tran harm_t find v(harm) at=$&t
-let t = first + 5.2 * period
+let t = first + 2.85 * period
 meas tran harm_2t find v(harm) at=$&t
 echo "harm_t = $&harm_t"
 echo "harm_2t = $&harm_2t"
 
-* each output's first and last crossing between a quarter period after the ph0 edge that
-* sampled it and a quarter period after the next, from that ph0 edge
-let k = 3
-while k <= 7
-  let from = first + (k + 0.25) * period
-  let to = first + (k + 1.25) * period
-  if k <= 6
-    meas tran c_first when v(win_in)=$&half cross=1 from=$&from to=$&to
-    meas tran c_last when v(win_in)=$&half cross=LAST from=$&from to=$&to
-    let c_first = c_first - rise[k]
-    let c_last = c_last - rise[k]
-    echo "change_win_in_$&k = $&c_first $&c_last"
-    meas tran c_first when v(win_out)=$&half cross=1 from=$&from to=$&to
-    meas tran c_last when v(win_out)=$&half cross=LAST from=$&from to=$&to
-    let c_first = c_first - rise[k]
-    let c_last = c_last - rise[k]
-    echo "change_win_out_$&k = $&c_first $&c_last"
-  end
-  if (k = 4) | (k = 7)
-    meas tran c_first when v(harm)=$&half cross=1 from=$&from to=$&to
-    meas tran c_last when v(harm)=$&half cross=LAST from=$&from to=$&to
-    let c_first = c_first - rise[k]
-    let c_last = c_last - rise[k]
-    echo "change_harm_$&k = $&c_first $&c_last"
-  end
-  if (k = 5) | (k = 7)
-    meas tran c_first when v(sign)=$&half cross=1 from=$&from to=$&to
-    meas tran c_last when v(sign)=$&half cross=LAST from=$&from to=$&to
-    let c_first = c_first - rise[k]
-    let c_last = c_last - rise[k]
-    echo "change_sign_$&k = $&c_first $&c_last"
-  end
-  let k = k + 1
+* races: 0.9T launched on edge 4, 1.2T on edge 6, 1.6T on edge 1 (placed from its own launch,
+* so its launch error is zero by construction); sign read after the sample and again after the
+* replica clock has fallen
+let race_launch = vector(3)
+let race_launch[0] = 4
+let race_launch[1] = 6
+let race_launch[2] = 1
+let r = 0
+while r < 3
+  let n = race_launch[r]
+  let t = first + (n - 0.5) * period
+  meas tran edge when v(ph0)=$&half rise=1 from=$&t
+  meas tran launch_r when v(lvl_r)=$&half rise=1 from=$&t
+  let t = first + (n + 1.85) * period
+  meas tran sign_a find v(sign) at=$&t
+  let t = first + (n + 2.85) * period
+  meas tran sign_b find v(sign) at=$&t
+  echo "edge$&r = $&edge"
+  echo "launch$&r = $&launch_r"
+  echo "sign_a$&r = $&sign_a"
+  echo "sign_b$&r = $&sign_b"
+  let r = r + 1
 end
 
-* clk_div's second rise out of reset, and the tap buffer, from refp's rise at edge 1
+* Each change of a sample on an edge whose own sample lies far from that sample's flip point,
+* as the first and last crossing between a quarter period after the ph0 edge that sampled it
+* and a quarter period after the next. Edges 1, 2 and 4 move the window flags from and to both
+* sides of the windows, 2 and 3 harm, 5 and 7 sign.
+let change_edge = vector(9)
+let change_node = vector(9)
+let change_edge[0] = 1
+let change_edge[1] = 1
+let change_edge[2] = 2
+let change_edge[3] = 2
+let change_edge[4] = 4
+let change_edge[5] = 4
+let change_edge[6] = 2
+let change_edge[7] = 3
+let change_edge[8] = 5
+let change_node[0] = 0
+let change_node[1] = 1
+let change_node[2] = 0
+let change_node[3] = 1
+let change_node[4] = 0
+let change_node[5] = 1
+let change_node[6] = 2
+let change_node[7] = 2
+let change_node[8] = 3
+let c = 0
+while c < 10
+  if c < 9
+    let n = change_edge[c]
+    let node = change_node[c]
+  else
+    let n = 7
+    let node = 3
+  end
+  let t = first + (n - 0.5) * period
+  meas tran ph0_n when v(ph0)=$&half rise=1 from=$&t
+  let before = first + (n - 0.15) * period
+  let after = first + (n + 0.85) * period
+  let from = first + (n + 0.25) * period
+  let to = first + (n + 1.25) * period
+  if node = 0
+    meas tran level_before find v(win_in) at=$&before
+    meas tran level_after find v(win_in) at=$&after
+  end
+  if node = 1
+    meas tran level_before find v(win_out) at=$&before
+    meas tran level_after find v(win_out) at=$&after
+  end
+  if node = 2
+    meas tran level_before find v(harm) at=$&before
+    meas tran level_after find v(harm) at=$&after
+  end
+  if node = 3
+    meas tran level_before find v(sign) at=$&before
+    meas tran level_after find v(sign) at=$&after
+  end
+  if (level_before - half) * (level_after - half) < 0
+    if node = 0
+      meas tran c_first when v(win_in)=$&half cross=1 from=$&from to=$&to
+      meas tran c_last when v(win_in)=$&half cross=LAST from=$&from to=$&to
+    end
+    if node = 1
+      meas tran c_first when v(win_out)=$&half cross=1 from=$&from to=$&to
+      meas tran c_last when v(win_out)=$&half cross=LAST from=$&from to=$&to
+    end
+    if node = 2
+      meas tran c_first when v(harm)=$&half cross=1 from=$&from to=$&to
+      meas tran c_last when v(harm)=$&half cross=LAST from=$&from to=$&to
+    end
+    if node = 3
+      meas tran c_first when v(sign)=$&half cross=1 from=$&from to=$&to
+      meas tran c_last when v(sign)=$&half cross=LAST from=$&from to=$&to
+    end
+    let c_first = c_first - ph0_n
+    let c_last = c_last - ph0_n
+    if node = 0
+      echo "change_win_in_$&n = $&c_first $&c_last"
+    end
+    if node = 1
+      echo "change_win_out_$&n = $&c_first $&c_last"
+    end
+    if node = 2
+      echo "change_harm_$&n = $&c_first $&c_last"
+    end
+    if node = 3
+      echo "change_sign_$&n = $&c_first $&c_last"
+    end
+  end
+  let c = c + 1
+end
+
+* clk_div's second rise after reset, from the last refp rise before it, and the tap buffer
 let t = first + 0.5 * period
 meas tran refp_up when v(refp)=$&half rise=1 from=$&t
 meas tran tb_up when v(tb_o)=$&half rise=1 from=$&t
-meas tran clk_up when v(clk_div)=$&half rise=2 from=$&release
-let clk_div_after_refp = clk_up - refp_up
+let reset = first + 0.25 * period
+meas tran clk_up when v(clk_div)=$&half rise=2 from=$&reset
+let t = clk_up - period
+meas tran refp_before when v(refp)=$&half rise=1 from=$&t
+if refp_before > clk_up
+  let refp_before = refp_before - period
+end
+let clk_div_after_refp = clk_up - refp_before
 let tap_buffer = tb_up - refp_up
 echo "clk_div_after_refp = $&clk_div_after_refp"
 echo "tap_buffer = $&tap_buffer"
 
-* window flags of the sweep, each read 1.2 periods after the ph0 edge that sampled it
-* The results take names other than win_in and win_out, which would hide the nodes' vectors.
-let point = 1
-while point <= points
-  let t = first + (point + 8.2) * period
-  meas tran in_flag find v(win_in) at=$&t
-  meas tran out_flag find v(win_out) at=$&t
-  echo "win_in_$&point = $&in_flag"
-  echo "win_out_$&point = $&out_flag"
-  let point = point + 1
+* every test with a ph8 edge near its ph0 edge: slot, planned and measured offset of ph8
+* against ph0, both flags
+let s = 1
+while s < last_slot + 1
+  if (use[s] >= 0) & (use[s] < 5)
+    let t = first + (s - 0.45) * period
+    let to = first + (s + 0.45) * period
+    meas tran ph0_n when v(ph0)=$&half rise=1 from=$&t
+    meas tran ph8_n when v(ph8)=$&half rise=LAST from=$&t to=$&to
+    let offset = ph8_n - ph0_n
+    let p = planned[s]
+    let t = first + (s + 0.85) * period
+    meas tran flag_in find v(win_in) at=$&t
+    meas tran flag_out find v(win_out) at=$&t
+    echo "window_test_$&s = $&p $&offset $&flag_in $&flag_out"
+  end
+  let s = s + 1
 end
 quit
 .endc

@@ -102,28 +102,6 @@ pfd_bench() {
     figure pfd_power_uw "$(awk -v a="$(value ilock "$log")" -v v="$vdd" 'BEGIN { print -a * v * 1e6 }')"
 }
 
-# the two offsets around the first change of a sampled flag to the level given; the window edge
-# is taken halfway between them
-flag_bracket() {
-    awk -v want="$1" '{ if (NR > 1 && prev != $2 && $2 == want) { print pe, $1; found = 1; exit } prev = $2; pe = $1 }
-        END { if (!found) exit 1 }'
-}
-
-# ph8's source for the retime decks: for each ph0 edge from EDGE on, a rising edge at the offset
-# listed (an expression in seconds), high for half a period. The kit inverter that drives ph8
-# inverts it, so the source sits at LOW while ph8 is low.
-ph8_source() {
-    local name=$1 plus=$2 minus=$3 edge=$4 low=$5 high=$6 offset t
-    shift 6
-    echo "$name $plus $minus pwl(0 $low"
-    for offset in "$@"; do
-        t="at($edge)+($offset)"
-        echo "+ {$t-ramp/2} $low {$t+ramp/2} $high {$t+period/2-ramp/2} $high {$t+period/2+ramp/2} $low"
-        edge=$((edge + 1))
-    done
-    echo "+ )"
-}
-
 # largest setup and hold of the kit's DFFHQNx1_ASAP7_75t_R, D against the rising edge of CLK, in ps,
 # over every data and clock slew of its tables in the slow and the fast Liberty of the asap7 platform
 dff_constraints() {
@@ -152,24 +130,15 @@ dff_constraints() {
         END { if (n_s < 2 || n_h < 2) exit 1; print setup, hold }' "${libs[@]}" || fail "no DFFHQNx1 setup and hold tables in ${libs[*]}"
 }
 
-# one run of retime.cir: the pattern, then the sweep offsets given in ps
-retime_deck() {
-    local name=$1 period=$2 offsets=() offset
-    shift 2
-    for offset in "$@"; do offsets+=("${offset}e-12"); done
-    simulate "$name" retime.cir ".param period=$period" ".param points=$#" "${clock_cells[@]}" \
-        "$(ph8_source Vph8 ph8s 0 0 '{vdd}' 0 0 0 0 -0.25*period 0 0.25*period 0 -0.25*period "${offsets[@]}")"
-}
-
-# the changes of one run as "sample edge first last" in ps, from the ph0 edge that sampled them
+# the changes of the retime run as "sample edge first last" in ps, from the ph0 edge that sampled them
 retime_changes() {
     awk '$1 ~ /^change_/ && $2 == "=" { name = $1; sub(/^change_/, "", name); k = name; sub(/.*_/, "", k); sub(/_[0-9]+$/, "", name)
         printf "%s %s %.6g %.6g\n", name, k, $3 * 1e12, $4 * 1e12 }' "$1"
 }
 
 retime_bench() {
-    local log table=$dir/window_flags.txt point edge
-    bench_cells INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R
+    local log period=833.333e-12 measure=$root/build/bin/cuatro_measure
+    [ -x "$measure" ] || fail "$measure is missing, run make measure"
 
     # The timing deck drives div4 through ref_buf. Until the bench lists them among its cells, they
     # come from their schematics.
@@ -181,29 +150,24 @@ retime_bench() {
         fi
     done
 
-    # coarse window sweep at 1200 MHz after the pattern: ph8 from -120 to +120 ps in 12 ps steps
-    local coarse=() period=833.333e-12
-    for point in $(seq 0 20); do coarse+=("$((point * 12 - 120))"); done
-    retime_deck window "$period" "${coarse[@]}"
-    log=$dir/window.log
-    : > "$table"
-    for point in $(seq 1 "${#coarse[@]}"); do
-        awk -v o="${coarse[$((point - 1))]}" -v a="$(value "win_in_$point" "$log")" -v b="$(value "win_out_$point" "$log")" -v v="$vdd" \
-            'BEGIN { printf "%.6g %d %d\n", o, (a > v / 2 ? 1 : 0), (b > v / 2 ? 1 : 0) }' >> "$table"
+    # kit-size inverters as bare devices: the drivers of every input, stage 1 of the line on
+    # run_r and lvl_r, the logic's flops on the rest
+    local node stand_ins=()
+    for node in ph0 ph3 ph8 run lvl start; do
+        stand_ins+=("$(bench_inverter_driver "$node" "${node}s" "$node" INVx2)")
     done
+    for node in run_r lvl_r; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx2)"); done
+    for node in start_r sign win_in win_out harm; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx1)"); done
 
-    # three points inside the 12 ps around each edge, swept at the end of the sign deck
-    local fine=() bracket a b
-    for bracket in "2 1 all" "2 0 late" "3 0 all" "3 1 late"; do
-        set -- $bracket
-        edge=$(sort -g "$table" | awk -v c="$1" -v late="$3" 'late != "late" || $1 > 0 { print $1, $c }' | flag_bracket "$2") ||
-            fail "a window flag never changed in the coarse sweep, see $table"
-        read -r a b <<< "$edge"
-        fine+=($(awk -v a="$a" -v b="$b" 'BEGIN { for (x = a + 3; x < b - 0.001; x += 3) print x }'))
-    done
-    fine=($(printf '%s\n' "${fine[@]}" | sort -g -u))
+    # The search starts from the window edges of the typical corner (-28.5, +22.5, -58.5 and
+    # +70.5 ps at a release delay of 49.31 ps), scaled by this corner's release delay.
+    simulate retime retime.cir ".param period=$period" \
+        ".param hint_ne=-0.5780 hint_nl=0.4563 hint_we=-1.1864 hint_wl=1.4297" "${clock_cells[@]}" "${stand_ins[@]}"
+    log=$dir/retime.log
+    grep -q '^slots_used = ' "$log" || fail "the search did not finish, see retime.log"
+    grep '^retime deck:' "$log" >&2 && fail "see retime.log"
 
-    # release and alignment, from the pattern at 1200 MHz
+    # release and alignment, at 1200 MHz
     local launch
     figure start_r_after_ph0_rise_ps "$(awk -v a="$(value start_r_after_ph0_rise "$log")" 'BEGIN { print a * 1e12 }')"
     figure start_r_early_mv "$(awk -v a="$(value start_r_early "$log")" 'BEGIN { print a * 1e3 }')"
@@ -214,12 +178,8 @@ retime_bench() {
     figure harm_at_t "$(awk -v a="$(value harm_t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
     figure harm_at_2t "$(awk -v a="$(value harm_2t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
 
-    # search races, ph8 a delay after each lvl_r edge, then the fine window points
-    local delays=(0.9 1.2 1.6) r fine_offsets=()
-    for point in "${fine[@]}"; do fine_offsets+=("${point}e-12"); done
-    simulate sign retime_sign.cir ".param launch=$launch" ".param fine=${#fine[@]}" \
-        "$(if (( ${#fine[@]} > 0 )); then ph8_source Vph8f ph8f 0 15 0 '{-vdd}' "${fine_offsets[@]}"; else echo "Vph8f ph8f 0 0"; fi)"
-    log=$dir/sign.log
+    # search races, ph8 a delay after each lvl_r edge, placed from the launch on edge 1
+    local delays=(0.9 1.2 1.6) r
     for r in 0 1 2; do
         local tag a b
         tag=$(echo "${delays[$r]}" | tr . p)
@@ -230,52 +190,40 @@ retime_bench() {
         figure "launch_error_ps_d${tag}t" "$(awk -v e="$(value "edge$r" "$log")" -v l="$launch" -v t="$(value "launch$r" "$log")" \
             'BEGIN { print (t - e - l) * 1e12 }')"
     done
-    for point in $(seq 1 "${#fine[@]}"); do
-        awk -v o="${fine[$((point - 1))]}" -v a="$(value "win_in_$point" "$log")" -v b="$(value "win_out_$point" "$log")" -v v="$vdd" \
-            'BEGIN { printf "%.6g %d %d\n", o, (a > v / 2 ? 1 : 0), (b > v / 2 ? 1 : 0) }' >> "$table"
-    done
 
-    # window edges, as offsets of ph8 against ph0 in ps, from both sweeps; the points around each
-    # must be no more than 3 ps apart
-    sort -g -o "$table" "$table"
-    for bracket in "narrow_early_ps 2 1 all" "narrow_late_ps 2 0 late" "wide_early_ps 3 0 all" "wide_late_ps 3 1 late"; do
-        set -- $bracket
-        edge=$(awk -v c="$2" -v late="$4" 'late != "late" || $1 > 0 { print $1, $c }' "$table" | flag_bracket "$3") ||
-            fail "$1: the flag never changed, see $table"
-        read -r a b <<< "$edge"
-        awk -v a="$a" -v b="$b" 'BEGIN { exit !(b - a <= 3.001) }' || fail "$1 is bracketed by $a and $b ps only, see $table"
-        figure "$1" "$(awk -v a="$a" -v b="$b" 'BEGIN { print (a + b) / 2 }')"
-    done
+    # window edges from the search's tests
+    local table=$dir/window_tests.txt
+    { echo "slot planned offset win_in win_out"
+      awk '$1 ~ /^window_test_[0-9]+$/ && $2 == "=" { slot = $1; sub(/^window_test_/, "", slot); print slot, $3, $4, $5, $6 }' "$log"
+    } > "$table"
+    "$measure" retime-window "$table" --vdd "$vdd" > "$dir/window_edges.txt" || fail "no window edges from $table"
+    cat "$dir/window_edges.txt"
+    figure window_tests "$(($(wc -l < "$table") - 1))"
 
-    # the same pattern at 600 MHz, without a sweep
-    retime_deck timing_600 1.666667e-9
-    figure start_r_after_ph0_rise_ps_at_600 "$(awk -v a="$(value start_r_after_ph0_rise "$dir/timing_600.log")" 'BEGIN { print a * 1e12 }')"
-
-    # Each sample changes at a fixed phase of the reference, a flop delay after ph0 falls, and clk_div
-    # rises at a fixed phase too. pb0 lags refp by the line's front stage, T/8 at lock like every
+    # Each sample changes a flop delay after ph0 falls, and clk_div rises a fixed delay after refp,
+    # each the same at any period. pb0 lags refp by the line's front stage, T/8 at lock like every
     # stage, and the tap buffer. Setup is the time from a sample's last crossing to clk_div's rise,
     # hold the time from that rise to the next first crossing, each less the kit flop's figure.
-    local su ho freq changes
+    # The 600 MHz margins take the 1200 MHz run's changes half a period of each frequency after the
+    # ph0 edge, and the same clk_div and tap buffer delays.
+    local su ho freq changes clk tap
     read -r su ho <<< "$(dff_constraints)"
     figure dff_setup_ps "$su"
     figure dff_hold_ps "$ho"
+    changes=$(retime_changes "$log")
+    local sample
+    for sample in sign win_in win_out harm; do
+        awk -v s="$sample" '$1 == s { n++ } END { exit !(n >= 2) }' <<< "$changes" || fail "fewer than two changes of $sample in retime.log"
+    done
+    clk=$(awk -v a="$(value clk_div_after_refp "$log")" 'BEGIN { print a * 1e12 }')
+    tap=$(awk -v a="$(value tap_buffer "$log")" 'BEGIN { print a * 1e12 }')
     for freq in 1200 600; do
-        if [ "$freq" = 1200 ]; then log=$dir/window.log; period=833.333e-12; else log=$dir/timing_600.log; period=1.666667e-9; fi
-        changes=$(retime_changes "$log")
-        local sample
-        for sample in sign win_in win_out harm; do
-            awk -v s="$sample" '$1 == s { n++ } END { exit !(n >= 2) }' <<< "$changes" ||
-                fail "fewer than two changes of $sample in $(basename "$log")"
-        done
-        local clk tap
-        clk=$(value clk_div_after_refp "$log"); tap=$(value tap_buffer "$log")
-        figure "clk_div_after_refp_ps_at_$freq" "$(awk -v a="$clk" 'BEGIN { print a * 1e12 }')"
-        figure "tap_buffer_ps_at_$freq" "$(awk -v a="$tap" 'BEGIN { print a * 1e12 }')"
-        awk -v f="$freq" -v T="$(awk -v p="$period" 'BEGIN { print p * 1e12 }')" -v clk="$(awk -v a="$clk" 'BEGIN { print a * 1e12 }')" \
-            -v tap="$(awk -v a="$tap" 'BEGIN { print a * 1e12 }')" -v su="$su" -v ho="$ho" '
+        figure "clk_div_after_refp_ps_at_$freq" "$clk"
+        figure "tap_buffer_ps_at_$freq" "$tap"
+        awk -v f="$freq" -v T="$(awk -v f="$freq" 'BEGIN { print 1e6 / f }')" -v clk="$clk" -v tap="$tap" -v su="$su" -v ho="$ho" '
             function wrap(x) { x = x % T; return x < 0 ? x + T : x }
             {
-                s = $1; early = $3; late = $4
+                s = $1; shift = (T - 1e6 / 1200) / 2; early = $3 + shift; late = $4 + shift
                 if (!(s in lo) || early < lo[s]) lo[s] = early
                 if (!(s in hi) || late > hi[s]) hi[s] = late
                 setup = wrap(clk - (T / 8 + tap + late)) - su
@@ -295,7 +243,10 @@ retime_bench() {
             }' <<< "$changes"
     done
 
-    figure retime_cpu_s "$(cat "$dir"/window.log.cpu "$dir"/sign.log.cpu "$dir"/timing_600.log.cpu | awk '{ total += $1 } END { print total }')"
+    local cpu
+    cpu=$(cat "$dir/retime.log.cpu")
+    figure retime_cpu_s "$cpu"
+    figure cpu_s "$cpu"
 }
 
 div4_bench() {
