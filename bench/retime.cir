@@ -1,6 +1,7 @@
 * retime at 1200 MHz: release, search races, lock samples and a search for each window edge
 * The wrapper gives the drivers and loads (bare kit-size inverters, named by their nodes) and the
-* hint scale of each window edge (.param hint_ne, hint_nl, hint_we, hint_wl).
+* search's starting point for each window edge (.param hint_ne, hint_nl, hint_we, hint_wl at the
+* release delay hint_release, scaled by its ratio to the power hint_narrow or hint_wide).
 *
 * ph0 starts high, so edge 0 follows a falling edge and the flops hold a known state from edge 0.
 *   edges 0 and 4: ph8 a quarter period early (outside both windows, through the early samplers)
@@ -19,6 +20,7 @@
 .func at(k) {first+k*period}
 .csparam first={first} period={period} ramp={ramp} half={vdd/2} vhigh={vdd} slots={slots}
 .csparam hint_ne={hint_ne} hint_nl={hint_nl} hint_we={hint_we} hint_wl={hint_wl}
+.csparam hint_release={hint_release} hint_narrow={hint_narrow} hint_wide={hint_wide}
 
 * flops power up in any state, so the supplies ramp with uic instead of an operating point
 Vdd vdd 0 pwl(0 0 100p {vdd})
@@ -95,12 +97,14 @@ let launch = lvl_r_up - ph0_1
 let release = start_r_up - ph0_1
 
 * The search starts from the edges of the typical corner scaled by the release delay, which
-* follows the corner's gate delay. A poor hint costs tests, never a wrong bracket.
+* follows the corner's gate delay. A poor hint costs tests, never a wrong bracket. The first test
+* lies half a step outside the hint, so it rarely meets the flip point itself.
+let speed = ln(release / hint_release)
 let hint = vector(4)
-let hint[0] = hint_ne * release
-let hint[1] = hint_nl * release
-let hint[2] = hint_we * release
-let hint[3] = hint_wl * release
+let hint[0] = hint_ne * exp(hint_narrow * speed)
+let hint[1] = hint_nl * exp(hint_narrow * speed)
+let hint[2] = hint_we * exp(hint_wide * speed)
+let hint[3] = hint_wl * exp(hint_wide * speed)
 let outward = vector(4)
 let outward[0] = -1
 let outward[1] = 1
@@ -223,7 +227,7 @@ while k <= slots
         let d = outward[w]
         let gap = d * (outer[w] - inner[w])
         if tried[w] = 0
-          let x = hint[w]
+          let x = hint[w] + d * step[w] / 2
           let tried[w] = 1
         else
           if (has_outer[w] = 0) | ((last_inside[w] = 1) & (gap > 2 * step[w]))

@@ -159,10 +159,12 @@ retime_bench() {
     for node in run_r lvl_r; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx2)"); done
     for node in start_r sign win_in win_out harm; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx1)"); done
 
-    # The search starts from the window edges of the typical corner (-28.5, +22.5, -58.5 and
-    # +70.5 ps at a release delay of 49.31 ps), scaled by this corner's release delay.
+    # The search starts from the window edges of the typical corner at its release delay, scaled
+    # by this corner's release delay, and the wide edges by its 1.2th power, which is how the edges
+    # moved with the release delay at tt, ss and ff in the CI run of commit 96e42a3.
     simulate retime retime.cir ".param period=$period" \
-        ".param hint_ne=-0.5780 hint_nl=0.4563 hint_we=-1.1864 hint_wl=1.4297" "${clock_cells[@]}" "${stand_ins[@]}"
+        ".param hint_ne=-28.5e-12 hint_nl=22.5e-12 hint_we=-58.5e-12 hint_wl=70.5e-12" \
+        ".param hint_release=49.31e-12 hint_narrow=1 hint_wide=1.2" "${clock_cells[@]}" "${stand_ins[@]}"
     log=$dir/retime.log
     grep -q '^slots_used = ' "$log" || fail "the search did not finish, see retime.log"
     grep '^retime deck:' "$log" >&2 && fail "see retime.log"
