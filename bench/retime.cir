@@ -1,17 +1,11 @@
 * retime at 1200 MHz: release, search races, lock samples and a search for each window edge
-* The wrapper gives the drivers and loads (bare kit-size inverters, named by their nodes) and the
-* search's starting point for each window edge (.param hint_ne, hint_nl, hint_we, hint_wl at the
-* release delay hint_release, scaled by its ratio to the power hint_narrow or hint_wide).
-*
-* ph0 starts high, so edge 0 follows a falling edge and the flops hold a known state from edge 0.
-*   edges 0 and 4: ph8 a quarter period early (outside both windows, through the early samplers)
-*   edge 1: release (start_r) and the first launch (lvl_r), ph8 on ph0 (inside both windows)
-*   edges 2, 5 and 7: races launched at 1, 4 and 6 with D = 1.6T, 0.9T and 1.2T (sign 0, 1, 0)
+* ph0 starts high, so edge 0 follows a falling edge and every flop holds a known state from it.
+*   edges 0 and 4: ph8 a quarter period early, outside both windows on the early side
+*   edge 1: release (start_r) and the first launch (lvl_r), ph8 on ph0, inside both windows
+*   edges 2, 5 and 7: races launched on 1, 4 and 6 with D = 1.6T, 0.9T and 1.2T (sign 0, 1, 0)
 *   edge 3: a narrow window test, inside the wide window, so win_out rises on edge 4
-*   edges 6 and 8 on: one search test a cycle for one window edge
+*   edges 6 and 8 on: one search test a cycle, each planned from the flags of the tests before
 *   harm samples ph3 at 3/8 on edge 1 (D = T) and at 6/8 on edge 2 (D = 2T)
-* ph8 comes from two sources in series, one for the even and one for the odd edges. The control
-* script moves each while it is idle, so every test is planned from the flags of the tests before.
 
 .param first=0.6n
 .param ramp=15p
@@ -38,7 +32,9 @@ Vlvl lvls 0 pwl(0 {vdd} {at(0.2)-ramp/2} {vdd} {at(0.2)+ramp/2} 0 {at(1.2)-ramp/
 + {at(5.2)-ramp/2} {vdd} {at(5.2)+ramp/2} 0 {at(6.2)-ramp/2} 0 {at(6.2)+ramp/2} {vdd})
 Vrun runs 0 pwl(0 {vdd} {at(1.3)-ramp/2} {vdd} {at(1.3)+ramp/2} 0)
 
-* ph8: the even source idles at vdd, the odd one at 0; edges 0 and 1 are fixed, the rest planned
+* ph8 from two sources in series, the even edges' idling at vdd and the odd edges' at 0, so the
+* control script can move each while it is idle. Every test keeps ph8 high for half a period,
+* because a test 42 ps after the end of an earlier pulse moved the narrow late edge by over 1 ps.
 Vph8e ph8s ph8m pulse({vdd} 0 {at(0)-period/4-ramp/2} {ramp} {ramp} {period/2-ramp} 1)
 Vph8o ph8m 0 pulse(0 {-vdd} {at(1)-ramp/2} {ramp} {ramp} {period/2-ramp} 1)
 
