@@ -3,7 +3,8 @@
 *   edges 0 and 4: ph8 a quarter period early, outside both windows on the early side
 *   edge 1: release (start_r) and the first launch (lvl_r), ph8 on ph0, inside both windows
 *   edges 2, 5 and 7: races launched on 1, 4 and 6 with D = 1.6T, 0.9T and 1.2T (sign 0, 1, 0)
-*   edge 3: a narrow window test, inside the wide window, so win_out rises on edge 4
+*   edge 3: ph8 on ph0 again, so win_in and win_out leave the windows through the early samplers
+*     on edge 4
 *   edges 6 and 8 on: one search test a cycle, each planned from the flags of the tests before
 *   harm samples ph3 at 3/8 on edge 1 (D = T) and at 6/8 on edge 2 (D = 2T)
 
@@ -14,7 +15,8 @@
 .func at(k) {first+k*period}
 .csparam first={first} period={period} ramp={ramp} half={vdd/2} vhigh={vdd} slots={slots}
 .csparam hint_ne={hint_ne} hint_nl={hint_nl} hint_we={hint_we} hint_wl={hint_wl}
-.csparam hint_release={hint_release} hint_narrow={hint_narrow} hint_wide={hint_wide}
+.csparam hint_release={hint_release} power_ne={power_ne} power_nl={power_nl} power_we={power_we}
+.csparam power_wl={power_wl}
 
 * flops power up in any state, so the supplies ramp with uic instead of an operating point
 Vdd vdd 0 pwl(0 0 100p {vdd})
@@ -33,8 +35,10 @@ Vlvl lvls 0 pwl(0 {vdd} {at(0.2)-ramp/2} {vdd} {at(0.2)+ramp/2} 0 {at(1.2)-ramp/
 Vrun runs 0 pwl(0 {vdd} {at(1.3)-ramp/2} {vdd} {at(1.3)+ramp/2} 0)
 
 * ph8 from two sources in series, the even edges' idling at vdd and the odd edges' at 0, so the
-* control script can move each while it is idle. Every test keeps ph8 high for half a period,
-* because a test 42 ps after the end of an earlier pulse moved the narrow late edge by over 1 ps.
+* control script can move each while it is idle. ph8 is high for a quarter period in a test and
+* in the 0.9T race, and an eighth in the 1.6T and 1.2T races, so it stays low for 380 ps or more
+* before every test, as a clock of half a period would. A falling edge of ph8 42, 90 and 200 ps
+* before a test moved the narrow late and wide early edges by 0.2 to over 1 ps.
 Vph8e ph8s ph8m pulse({vdd} 0 {at(0)-period/4-ramp/2} {ramp} {ramp} {period/2-ramp} 1)
 Vph8o ph8m 0 pulse(0 {-vdd} {at(1)-ramp/2} {ramp} {ramp} {period/2-ramp} 1)
 
@@ -94,13 +98,13 @@ let release = start_r_up - ph0_1
 
 * The search starts from the edges of the typical corner scaled by the release delay, which
 * follows the corner's gate delay. A poor hint costs tests, never a wrong bracket. The first test
-* lies half a step outside the hint, so it rarely meets the flip point itself.
+* lies half a step off the hint, so it rarely meets the flip point itself.
 let speed = ln(release / hint_release)
 let hint = vector(4)
-let hint[0] = hint_ne * exp(hint_narrow * speed)
-let hint[1] = hint_nl * exp(hint_narrow * speed)
-let hint[2] = hint_we * exp(hint_wide * speed)
-let hint[3] = hint_wl * exp(hint_wide * speed)
+let hint[0] = hint_ne * exp(power_ne * speed)
+let hint[1] = hint_nl * exp(power_nl * speed)
+let hint[2] = hint_we * exp(power_we * speed)
+let hint[3] = hint_wl * exp(power_wl * speed)
 let outward = vector(4)
 let outward[0] = -1
 let outward[1] = 1
@@ -128,6 +132,7 @@ let use[0] = 4
 let use[1] = 4
 let fixed = vector(slot_count) * 0
 let fixed[2] = 1
+let fixed[3] = 1
 let fixed[4] = 1
 let fixed[5] = 1
 let fixed[7] = 1
@@ -199,6 +204,10 @@ while k <= slots
   * plan slot k + 2 on the source that slot k used
   let slot = k + 2
   let x = 1
+  if slot = 3
+    let x = 0
+    let use[slot] = 4
+  end
   if slot = 4
     let x = -0.25 * period
     let use[slot] = 4
@@ -256,7 +265,13 @@ while k <= slots
     let planned[slot] = x
     let td = first + slot * period + x - ramp / 2
   end
-  let pw = period / 2 - ramp
+  let pw = period / 4 - ramp
+  if (slot = 3) | (slot = 4)
+    let pw = period / 2 - ramp
+  end
+  if slot = 7
+    let pw = period / 8 - ramp
+  end
   if slot - 2 * floor(slot / 2) = 0
     alter @vph8e[pulse] = [ $&vhigh 0 $&td $&ramp $&ramp $&pw 1 ]
   else

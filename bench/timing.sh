@@ -159,12 +159,12 @@ retime_bench() {
     for node in run_r lvl_r; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx2)"); done
     for node in start_r sign win_in win_out harm; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx1)"); done
 
-    # The search starts from the window edges of the typical corner at its release delay, scaled
-    # by this corner's release delay, and the wide edges by its 1.2th power, which is how the edges
-    # moved with the release delay at tt, ss and ff in the CI run of commit 96e42a3.
+    # The search starts from each window edge at tt and its release delay, scaled by a power of
+    # this corner's release delay, which is how the edges moved with it at tt, ss and ff in this
+    # bench's own runs.
     simulate retime retime.cir ".param period=$period" \
-        ".param hint_ne=-28.5e-12 hint_nl=22.5e-12 hint_we=-58.5e-12 hint_wl=70.5e-12" \
-        ".param hint_release=49.31e-12 hint_narrow=1 hint_wide=1.2" "${clock_cells[@]}" "${stand_ins[@]}"
+        ".param hint_ne=-29.1e-12 hint_nl=22.43e-12 hint_we=-60.4e-12 hint_wl=70.9e-12 hint_release=49.15e-12" \
+        ".param power_ne=1.08 power_nl=1.08 power_we=1.13 power_wl=1.18" "${clock_cells[@]}" "${stand_ins[@]}"
     log=$dir/retime.log
     grep -q '^slots_used = ' "$log" || fail "the search did not finish, see retime.log"
     grep '^retime deck:' "$log" >&2 && fail "see retime.log"
