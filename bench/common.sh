@@ -216,3 +216,23 @@ pick_band() {
   fi
   echo "$chosen"
 }
+
+# A kit inverter as a bench driver, written as the subcircuit bench_SIZE with the kit cell's pins
+# (VSS VDD A Y): the bare devices at the kit size with the input pin's extracted wiring beside them.
+bench_inverter_driver() {
+  local size=$1 fins ground coupled
+  case $size in
+    INVx1) fins=3 ground=0.130f coupled=0.080f ;;
+    INVx2) fins=6 ground=0.230f coupled=0.146f ;;
+    INVx4) fins=12 ground=0.422f coupled=0.286f ;;
+    *) echo "bench_inverter_driver: no kit size $size" >&2; return 1 ;;
+  esac
+  cat <<LINES
+.subckt bench_$size vss vdd a y
+Nn y a vss vss nmos_rvt l=20n nfin=$fins
+Np y a vdd vdd pmos_rvt l=20n nfin=$fins
+Cpin a vss $ground
+Cmil a y $coupled
+.ends
+LINES
+}
