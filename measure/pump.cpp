@@ -583,34 +583,28 @@ LevelFigures measure_levels(const std::vector<double>& current, const std::vecto
     return figures;
 }
 
-// reference current over the last eight cycles at the fast reference and at half of it
+// reference current over the last eight of a run's cycles at one frequency
 
-std::vector<ReferenceWindow> measure_reference(const Waveform& wave, const std::string& current,
-                                               const std::string& voltage, double period,
-                                               int fast, int slow)
+ReferenceWindow measure_reference(const Waveform& wave, const std::string& current,
+                                  const std::string& voltage, double period, int cycles)
 {
-    if (!(period > 0) || fast < 8 || slow < 8)
-        throw MeasureError("the reference needs a period and at least 8 fast and 8 slow cycles");
+    if (!(period > 0) || cycles < 8)
+        throw MeasureError("the reference needs a period and at least 8 cycles");
     const auto& time = wave.time();
-    const double end = (fast + 2 * slow) * period;
+    const double end = cycles * period;
     if (time.back() < end - end_allowance)
         throw MeasureError("the waveform ends at " + format("%g", time.back()) + " s, before " +
                            format("%g", end) + " s");
 
-    const double windows[2][3] = {{(fast - 8.0) * period, fast * period, 1 / period},
-                                  {(fast + 2.0 * (slow - 8)) * period, end, 0.5 / period}};
-    std::vector<ReferenceWindow> result;
-    for (const auto& window : windows) {
-        const double stop = std::min(window[1], time.back());
-        ReferenceWindow reference;
-        reference.frequency = window[2];
-        reference.current = time_average(time, wave.signal(current), window[0], stop);
-        reference.voltage = time_average(time, wave.signal(voltage), window[0], stop);
-        if (reference.current <= 0 || reference.voltage <= 0)
-            throw MeasureError("no reference current or voltage");
-        result.push_back(reference);
-    }
-    return result;
+    const double start = (cycles - 8) * period;
+    const double stop = std::min(end, time.back());
+    ReferenceWindow reference;
+    reference.frequency = 1 / period;
+    reference.current = time_average(time, wave.signal(current), start, stop);
+    reference.voltage = time_average(time, wave.signal(voltage), start, stop);
+    if (reference.current <= 0 || reference.voltage <= 0)
+        throw MeasureError("no reference current or voltage");
+    return reference;
 }
 
 // cycles from first until the held current stays within 2% of its value in the last one
@@ -655,6 +649,12 @@ std::string PumpOptions::text(const std::string& name) const
     if (found == values.end())
         throw MeasureError("missing --" + name);
     return found->second;
+}
+
+std::string PumpOptions::text_or(const std::string& name, const std::string& fallback) const
+{
+    auto found = values.find(name);
+    return found == values.end() ? fallback : found->second;
 }
 
 double PumpOptions::number(const std::string& name) const
@@ -780,13 +780,14 @@ void run_switch(const std::string& file, const PumpOptions& options)
     const auto high = pulses_of(read_wave(file, sweep_end(high_sweep, period)), options);
     const auto low = pulses_of(read_wave(options.text("low"), sweep_end(low_sweep, period)), options);
     const auto figures = measure_switches(high, high_sweep, low, low_sweep);
+    const auto suffix = options.text_or("suffix", "");
 
-    print("overlap_ps", figures.overlap / ps, "%.2f");
-    print("switch_width_high_ps", figures.width_high / ps, "%.2f");
-    print("switch_width_low_ps", figures.width_low / ps, "%.2f");
-    print("switch_min_width_ps", figures.narrowest / ps, "%.2f");
-    print("deadzone_high_ps", figures.deadzone_high_ps, "%.1f");
-    print("deadzone_low_ps", figures.deadzone_low_ps, "%.1f");
+    print("overlap_ps" + suffix, figures.overlap / ps, "%.2f");
+    print("switch_width_high_ps" + suffix, figures.width_high / ps, "%.2f");
+    print("switch_width_low_ps" + suffix, figures.width_low / ps, "%.2f");
+    print("switch_min_width_ps" + suffix, figures.narrowest / ps, "%.2f");
+    print("deadzone_high_ps" + suffix, figures.deadzone_high_ps, "%.1f");
+    print("deadzone_low_ps" + suffix, figures.deadzone_low_ps, "%.1f");
 }
 
 struct ModeRun {
@@ -797,7 +798,7 @@ struct ModeRun {
 
 // one mode's sweep: charge per error, with the steering mode checked in every cycle
 ModeRun mode_run(const std::string& file, const std::string& label, const std::string& first,
-                 const std::string& vc, const std::vector<PumpPoint>& table,
+                 const std::string& vc, const std::vector<PumpPoint>& table, double scale,
                  const PumpOptions& options)
 {
     const double period = positive(options, "period");
@@ -817,7 +818,7 @@ ModeRun mode_run(const std::string& file, const std::string& label, const std::s
     if (run.charge.deadzone_ps < 0)
         throw MeasureError("--deadzone-high must not be negative");
     const auto pump = pump_current_at(table, run.vc);
-    run.charge.icp = (pump.up_ua + pump.dn_ua) / 2 * 1e-6;
+    run.charge.icp = scale * (pump.up_ua + pump.dn_ua) / 2 * 1e-6;
     for (size_t j = 0; j < sweep.errors_ps.size(); ++j) {
         const int cycle = sweep.cycle(j);
         const double level = means.at(cycle, mode);
@@ -856,33 +857,45 @@ void write_charge_table(const std::string& path, const std::string& corner, doub
     close_table(table, path);
 }
 
+// The pump table holds the currents at the reference of its own run. At another reference Icp
+// follows cp_ref's current, so the table scales by the ratio of cp_ref's currents at the two.
+double table_scale(const PumpOptions& options)
+{
+    const bool own = options.values.count("iref") > 0;
+    if (own != (options.values.count("table-iref") > 0))
+        throw MeasureError("--iref and --table-iref go together");
+    return own ? positive(options, "iref") / positive(options, "table-iref") : 1.0;
+}
+
 void run_charge(const std::string& file, const PumpOptions& options)
 {
     const auto table = read_pump_table(options.text("pump-table"));
-    const auto high = mode_run(file, "high", "first-high", "vc-high", table, options);
-    const auto low = mode_run(options.text("low"), "low", "first-low", "vc-low", table, options);
+    const double scale = table_scale(options);
+    const auto high = mode_run(file, "high", "first-high", "vc-high", table, scale, options);
+    const auto low = mode_run(options.text("low"), "low", "first-low", "vc-low", table, scale, options);
     const auto figures = measure_charge(high.charge, low.charge);
     write_charge_table(options.text("table"), options.text("corner"), positive(options, "period"),
                        {high, low});
 
     const std::vector<std::pair<const ModeRun*, const ModeChargeFigures*>> modes = {
         {&high, &figures.high}, {&low, &figures.low}};
+    const auto suffix = options.text_or("suffix", "");
     for (const auto& [run, mode] : modes) {
         const auto& label = run->charge.label;
-        print("halfcharge_" + label + "_ps", mode->halfcharge_ps, "%.1f");
-        print("power_" + label + "_mw", run->power_w * 1e3, "%.4f");
+        print("halfcharge_" + label + "_ps" + suffix, mode->halfcharge_ps, "%.1f");
+        print("power_" + label + "_mw" + suffix, run->power_w * 1e3, "%.4f");
     }
     for (const auto& [run, mode] : modes) {
         const auto& label = run->charge.label;
-        print("icp_" + label + "_ua", run->charge.icp * 1e6, "%.3f");
-        print("charge_ratio_" + label + "_up", mode->ratio_up, "%.4f");
-        print("charge_ratio_" + label + "_dn", mode->ratio_dn, "%.4f");
-        print("charge_ratio_worst_" + label + "_pct", mode->worst_pct, "%.2f");
-        print("charge_ratio_worst_" + label + "_error_ps", mode->worst_error_ps, "%g");
+        print("icp_" + label + "_ua" + suffix, run->charge.icp * 1e6, "%.3f");
+        print("charge_ratio_" + label + "_up" + suffix, mode->ratio_up, "%.4f");
+        print("charge_ratio_" + label + "_dn" + suffix, mode->ratio_dn, "%.4f");
+        print("charge_ratio_worst_" + label + "_pct" + suffix, mode->worst_pct, "%.2f");
+        print("charge_ratio_worst_" + label + "_error_ps" + suffix, mode->worst_error_ps, "%g");
     }
-    print("charge_ratio_worst_pct", figures.worst_pct, "%.2f");
-    print("overlap_cost_pct", figures.overlap_cost_pct, "%.2f");
-    print("overlap_cost_40_pct", figures.overlap_cost_40_pct, "%.2f");
+    print("charge_ratio_worst_pct" + suffix, figures.worst_pct, "%.2f");
+    print("overlap_cost_pct" + suffix, figures.overlap_cost_pct, "%.2f");
+    print("overlap_cost_40_pct" + suffix, figures.overlap_cost_40_pct, "%.2f");
 }
 
 void run_levels(const std::string& file, const PumpOptions& options)
@@ -933,17 +946,15 @@ void run_levels(const std::string& file, const PumpOptions& options)
 void run_reference(const std::string& file, const PumpOptions& options)
 {
     const double period = positive(options, "period");
-    const int fast = options.whole("fast");
-    const int slow = options.whole("slow");
+    const int cycles = options.whole("cycles");
     const double cref = positive(options, "cref");
-    const auto wave = read_wave(file, (fast + 2 * slow) * period);
+    const auto wave = read_wave(file, cycles * period);
 
-    for (const auto& window : measure_reference(wave, options.text("current"),
-                                                options.text("voltage"), period, fast, slow)) {
-        const auto tag = format("%.0f", std::round(window.frequency * 1e-6));
-        print("iref_" + tag + "_ua", window.current * 1e6, "%.3f");
-        print("ref_ratio_" + tag, window.current / (cref * window.voltage * window.frequency), "%.4f");
-    }
+    const auto window = measure_reference(wave, options.text("current"), options.text("voltage"),
+                                          period, cycles);
+    const auto tag = format("%.0f", std::round(window.frequency * 1e-6));
+    print("iref_" + tag + "_ua", window.current * 1e6, "%.3f");
+    print("ref_ratio_" + tag, window.current / (cref * window.voltage * window.frequency), "%.4f");
 }
 
 void run_settle(const std::string& file, const PumpOptions& options)
@@ -952,7 +963,8 @@ void run_settle(const std::string& file, const PumpOptions& options)
     const int from = options.whole("from");
     const int to = options.whole("to");
     const auto means = cycle_means(read_wave(file, (to + 1) * period), period);
-    print_count("ref_settle_cycles", settle_cycles(column_of(means, options.text("current")), from, to));
+    print_count("ref_settle_cycles" + options.text_or("suffix", ""),
+                settle_cycles(column_of(means, options.text("current")), from, to));
 }
 
 void run_preset(const std::string& file, const PumpOptions& options)
@@ -988,17 +1000,20 @@ const std::map<std::string, PumpCommand>& pump_commands()
          {{"period", "end", "threshold", "up-gate", "dn-gate"}, run_pulses,
           "pump-pulses FILE --period T --end T --threshold V --up-gate S --dn-gate S"}},
         {"pump-switch",
-         {{"low", "period", "errors", "first-high", "first-low", "threshold", "up-gate", "dn-gate"},
+         {{"low", "period", "errors", "first-high", "first-low", "threshold", "up-gate", "dn-gate",
+           "suffix"},
           run_switch,
           "pump-switch HIGH --low LOW --period T --errors E1,E2,... --first-high N --first-low N"
-          " --threshold V --up-gate S --dn-gate S"}},
+          " --threshold V --up-gate S --dn-gate S [--suffix TEXT]"}},
         {"pump-charge",
          {{"low", "period", "errors", "first-high", "first-low", "vdd", "current", "supply", "mode",
-           "pump-table", "vc-high", "vc-low", "deadzone-high", "table", "corner"},
+           "pump-table", "vc-high", "vc-low", "deadzone-high", "table", "corner", "iref", "table-iref",
+           "suffix"},
           run_charge,
           "pump-charge HIGH --low LOW --period T --errors E1,E2,... --first-high N --first-low N"
           " --vdd V --current S --supply S --mode S --pump-table FILE --vc-high V --vc-low V"
-          " --deadzone-high PS --table FILE --corner NAME"}},
+          " --deadzone-high PS --table FILE --corner NAME [--iref UA --table-iref UA]"
+          " [--suffix TEXT]"}},
         {"pump-levels",
          {{"period", "levels", "settle", "per-level", "iref", "current", "source-bias", "sink-bias",
            "table", "corner"},
@@ -1006,11 +1021,11 @@ const std::map<std::string, PumpCommand>& pump_commands()
           "pump-levels FILE --period T --levels V1,V2,... --settle N --per-level N --iref UA"
           " --current S --source-bias S --sink-bias S --table FILE --corner NAME"}},
         {"pump-reference",
-         {{"period", "fast", "slow", "cref", "current", "voltage"}, run_reference,
-          "pump-reference FILE --period T --fast N --slow N --cref F --current S --voltage S"}},
+         {{"period", "cycles", "cref", "current", "voltage"}, run_reference,
+          "pump-reference FILE --period T --cycles N --cref F --current S --voltage S"}},
         {"pump-settle",
-         {{"period", "current", "from", "to"}, run_settle,
-          "pump-settle FILE --period T --current S --from N --to N"}},
+         {{"period", "current", "from", "to", "suffix"}, run_settle,
+          "pump-settle FILE --period T --current S --from N --to N [--suffix TEXT]"}},
         {"pump-preset",
          {{"period", "vc", "target", "hold-to", "up-cycle", "dn-cycle"}, run_preset,
           "pump-preset FILE --period T --vc S --target S --hold-to N --up-cycle N --dn-cycle N"}},

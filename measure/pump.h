@@ -132,9 +132,8 @@ struct ReferenceWindow {
     double voltage = 0;
 };
 
-std::vector<ReferenceWindow> measure_reference(const Waveform& wave, const std::string& current,
-                                               const std::string& voltage, double period,
-                                               int fast, int slow);
+ReferenceWindow measure_reference(const Waveform& wave, const std::string& current,
+                                  const std::string& voltage, double period, int cycles);
 
 int settle_cycles(const std::vector<double>& held, int from, int to);
 int preset_cycles(const std::vector<double>& vc, const std::vector<double>& target, int hold_to);
@@ -144,6 +143,7 @@ struct PumpOptions {
     std::map<std::string, std::string> values;
 
     std::string text(const std::string& name) const;
+    std::string text_or(const std::string& name, const std::string& fallback) const;
     double number(const std::string& name) const;
     int whole(const std::string& name) const;
     std::vector<double> list(const std::string& name) const;

@@ -141,6 +141,13 @@ deadzone_high_ps = 10.0
 deadzone_low_ps = 4.0"
 switch zone_ba b a 0,4,6,-4,-10,-20 0 0 || fail "zone_ba: exit $?"
 has zone_ba "deadzone_high_ps = 4.0" "deadzone_low_ps = 10.0"
+switch zone_ab_600 a b 0,4,6,-4,-10,-20 0 0 --suffix _600 || fail "zone_ab_600: exit $?"
+same zone_ab_600 "overlap_ps_600 = 0.00
+switch_width_high_ps_600 = 0.00
+switch_width_low_ps_600 = 0.00
+switch_min_width_ps_600 = 8.00
+deadzone_high_ps_600 = 10.0
+deadzone_low_ps_600 = 4.0"
 switch zone_c c c 0,4,10,20,-4,-6 0 0 || fail "zone_c: exit $?"
 has zone_c "deadzone_high_ps = 10.0" "deadzone_low_ps = 10.0"
 switch zone_zone zone zone 0,4,10,-4,-10,20 0 0 || fail "zone_zone: exit $?"
@@ -255,6 +262,33 @@ charge charge_shortfall $cases/pump_charge_high_shortfall.txt $cases/pump_charge
 has charge_shortfall "halfcharge_high_ps = 6.0" "charge_ratio_high_dn = 1.0829" \
     "charge_ratio_worst_high_pct = 60.00" "charge_ratio_worst_high_error_ps = -20" "charge_ratio_worst_pct = 60.00"
 
+# near NAME FIGURE VALUE TOLERANCE: the output gives the figure within the tolerance
+near() {
+    local value
+    value=$(awk -v n="$2" '$1 == n && $2 == "=" { print $3 }' "$scratch/$1")
+    awk -v v="$value" -v e="$3" -v t="$4" 'BEGIN { exit !(v != "" && v - e <= t && e - v <= t) }' ||
+        fail "$1: $2 = '$value', expected $3 within $4"
+}
+
+# At another reference the table's Icp scales by cp_ref's current there against the table's own:
+# half the current doubles every ratio and twice the current halves it, under the names of the run.
+charge charge_half $cases/pump_charge_high.txt $cases/pump_charge_low.txt $charge_errors 6 \
+    --iref 6 --table-iref 12 --suffix _600 || fail "charge_half: exit $? ($(cat "$scratch/charge_half.err"))"
+has charge_half "icp_high_ua_600 = 10.000" "icp_low_ua_600 = 10.500" "halfcharge_high_ps_600 = 6.0"
+near charge_half charge_ratio_high_up_600 2.0372 0.0002
+near charge_half charge_ratio_high_dn_600 1.9886 0.0002
+near charge_half charge_ratio_low_up_600 2.0086 0.0002
+near charge_half charge_ratio_low_dn_600 1.9788 0.0002
+grep -q '^charge_ratio_low_up = ' "$scratch/charge_half" && fail "charge_half: a name without its suffix"
+charge charge_double $cases/pump_charge_high.txt $cases/pump_charge_low.txt $charge_errors 6 \
+    --iref 12 --table-iref 6 || fail "charge_double: exit $?"
+has charge_double "icp_high_ua = 40.000" "icp_low_ua = 42.000"
+near charge_double charge_ratio_high_up 0.5093 0.0001
+near charge_double charge_ratio_low_dn 0.4947 0.0001
+charge charge_same $cases/pump_charge_high.txt $cases/pump_charge_low.txt $charge_errors 6 \
+    --iref 12 --table-iref 12 || fail "charge_same: exit $?"
+has charge_same "charge_ratio_high_up = 1.0186" "charge_ratio_low_dn = 0.9894"
+
 charge_pair=($cases/pump_charge_high.txt $cases/pump_charge_low.txt)
 rejects charge_swapped charge $cases/pump_charge_low.txt $cases/pump_charge_high.txt $charge_errors 6
 rejects charge_deadzone_20 charge "${charge_pair[@]}" $charge_errors 20
@@ -266,6 +300,10 @@ rejects charge_twice charge "${charge_pair[@]}" 0,2,4,6,10,20,40,-2,-4,-6,-10,-2
 rejects charge_long charge "${charge_pair[@]}" $charge_errors,300 6
 rejects charge_sign charge "$scratch/charge_mirror_high.txt" "$scratch/charge_mirror_low.txt" $charge_errors 6
 rejects charge_outside charge "${charge_pair[@]}" $charge_errors 6 --vc-high 0.05
+rejects charge_iref_alone charge "${charge_pair[@]}" $charge_errors 6 --iref 6
+rejects charge_table_iref_alone charge "${charge_pair[@]}" $charge_errors 6 --table-iref 12
+rejects charge_iref_sign charge "${charge_pair[@]}" $charge_errors 6 --iref -6 --table-iref 12
+rejects charge_iref_garbled charge "${charge_pair[@]}" $charge_errors 6 --iref 6x --table-iref 12
 head -c -2 $cases/pump_charge_table.txt > "$scratch/charge_table_cut.txt"
 rejects charge_table_cut charge "${charge_pair[@]}" $charge_errors 6 --pump-table "$scratch/charge_table_cut.txt"
 sed 's/22.000/22.0x0/' $cases/pump_charge_table.txt > "$scratch/charge_table_garbled.txt"
@@ -327,31 +365,35 @@ rejects levels_even levels $cases/pump_levels_good.txt --levels 0.1,0.2,0.3,0.4
 rejects levels_no_table levels $cases/pump_levels_good.txt --table "$scratch/absent/levels.table"
 rejects_broken $cases/pump_levels_good.txt levels levels
 
-# Reference current over the last eight cycles at 1200 MHz (cycles 2 to 10, 12 uA at 0.35 V) and
-# at 600 MHz (cycles 14 to 30, 6 uA at 0.35 V); other currents and voltages lie outside the windows,
-# and cref gives a ratio of 1 to both.
+# Reference current over the last eight cycles of one frequency's run: at 1200 MHz cycles 2 to 10 hold
+# 12 uA at 0.35 V, and read at 600 MHz over 15 cycles the same file's cycles 7 to 15 hold 6 uA at
+# 0.35 V. Other currents and voltages lie outside both windows, and cref gives a ratio of 1 to both.
 reference() {
     local name=$1 file=$2
     shift 2
-    run "$name" pump-reference "$file" --period 833.333e-12 --fast 10 --slow 10 --cref 2.857142857e-14 \
-        --current 'i(vcopy)' --voltage vref "$@"
+    run "$name" pump-reference "$file" --cref 2.857142857e-14 --current 'i(vcopy)' --voltage vref "$@"
 }
-reference ref_good $cases/pump_ref_good.txt || fail "ref_good: exit $?"
+fast=(--period 833.333e-12 --cycles 10)
+slow=(--period 1666.667e-12 --cycles 15)
+reference ref_good $cases/pump_ref_good.txt "${fast[@]}" || fail "ref_good: exit $?"
 same ref_good "iref_1200_ua = 12.000
-ref_ratio_1200 = 1.0000
-iref_600_ua = 6.000
+ref_ratio_1200 = 1.0000"
+reference ref_slow $cases/pump_ref_good.txt "${slow[@]}" || fail "ref_slow: exit $?"
+same ref_slow "iref_600_ua = 6.000
 ref_ratio_600 = 1.0000"
 awk 'NR == 1 { print; next } { $2 = 2 * $2; print }' $cases/pump_ref_good.txt > "$scratch/ref_twice.txt"
-reference ref_twice "$scratch/ref_twice.txt" || fail "ref_twice: exit $?"
+reference ref_twice "$scratch/ref_twice.txt" "${fast[@]}" || fail "ref_twice: exit $?"
 same ref_twice "iref_1200_ua = 24.000
-ref_ratio_1200 = 2.0000
-iref_600_ua = 12.000
+ref_ratio_1200 = 2.0000"
+reference ref_twice_slow "$scratch/ref_twice.txt" "${slow[@]}" || fail "ref_twice_slow: exit $?"
+same ref_twice_slow "iref_600_ua = 12.000
 ref_ratio_600 = 2.0000"
 awk 'NR == 1 { print; next } { $2 = -$2; print }' $cases/pump_ref_good.txt > "$scratch/ref_sign.txt"
-rejects ref_sign reference "$scratch/ref_sign.txt"
-rejects ref_long reference $cases/pump_ref_good.txt --slow 11
-rejects ref_few reference $cases/pump_ref_good.txt --fast 7
-rejects_broken $cases/pump_ref_good.txt ref reference
+rejects ref_sign reference "$scratch/ref_sign.txt" "${fast[@]}"
+rejects ref_sign_slow reference "$scratch/ref_sign.txt" "${slow[@]}"
+rejects ref_long reference $cases/pump_ref_good.txt --period 1666.667e-12 --cycles 16
+rejects ref_few reference $cases/pump_ref_good.txt --period 833.333e-12 --cycles 7
+rejects_broken $cases/pump_ref_good.txt ref reference "${slow[@]}"
 
 # Reference settling: held current 10, 18, 20.5, 19.5, 20.3, 20.1 uA in cycles 1 to 6 and 20 uA from
 # then on, so the last excursion past 2% is 19.5 uA in cycle 4, below the final current. The mirror
@@ -369,6 +411,8 @@ awk 'NR == 1 { print; next } { $2 = 40e-6 - $2; print }' $cases/pump_settle_good
 settle settle_mirror "$scratch/settle_mirror.txt" --from 1 --to 12 || fail "settle_mirror: exit $?"
 same settle_mirror "ref_settle_cycles = 4"
 awk 'NR == 1 { print; next } { $2 = -$2; print }' $cases/pump_settle_good.txt > "$scratch/settle_sign.txt"
+settle settle_suffix $cases/pump_settle_good.txt --from 1 --to 12 --suffix _600 || fail "settle_suffix: exit $?"
+same settle_suffix "ref_settle_cycles_600 = 4"
 rejects settle_sign settle "$scratch/settle_sign.txt" --from 1 --to 12
 rejects settle_long settle $cases/pump_settle_good.txt --from 1 --to 13
 rejects_broken $cases/pump_settle_good.txt settle settle --from 1 --to 12
