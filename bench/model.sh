@@ -47,12 +47,13 @@ need() {
 }
 need "$dir/dline/run.log" vsearch_v
 need "$dir/pump/run.log" deadzone_high_ps deadzone_low_ps switch_width_high_ps switch_width_low_ps preset_cycles ref_settle_cycles \
-  charge_ratio_low_up charge_ratio_low_dn charge_ratio_high_up charge_ratio_high_dn
+  charge_ratio_low_up charge_ratio_low_dn charge_ratio_high_up charge_ratio_high_dn \
+  charge_ratio_low_up_600 charge_ratio_low_dn_600 charge_ratio_high_up_600 charge_ratio_high_dn_600 iref_1200_ua iref_600_ua
 need "$dir/retime/run.log" start_r_after_ph0_rise_ps narrow_early_ps narrow_late_ps wide_early_ps wide_late_ps harm_at_t harm_at_2t \
   sign_d0p9t sign_d1p2t sign_d1p6t sign_d0p9t_held sign_d1p2t_held sign_d1p6t_held \
   launch_error_ps_d0p9t launch_error_ps_d1p2t launch_error_ps_d1p6t
 
-# The pump bench runs at 1200 MHz and vref_gen sets vref at vdd/2. The loop capacitor is read from
+# The pump bench's table is at 1200 MHz, and vref_gen sets vref at vdd/2. The loop capacitor is read from
 # its netlist at this corner's cscale. In the transistor loop at tt about four fifths of a correction
 # reaches ph8 in the next cycle and the rest a cycle later, since the edge in flight has passed part
 # of the line already, so the model holds one cycle of latency.

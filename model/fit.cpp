@@ -104,6 +104,18 @@ LoopParameters fit_parameters(const FigureFile& figures) {
   parameters.charge_ratios.masking_up = figures.get("charge_ratio_high_up");
   parameters.charge_ratios.masking_down = figures.get("charge_ratio_high_dn");
 
+  // The pump bench takes its 600 MHz ratios against Icp scaled by cp_ref's current at 600 MHz, and the
+  // model scales the pump table by the frequency alone, so the ratios move by the difference.
+  double iref_slow = figures.get("iref_600_ua");
+  double iref_fast = figures.get("iref_1200_ua");
+  if (!(iref_slow > 0 && iref_fast > 0))
+    fail(figures.source(), "cp_ref's currents at 600 and 1200 MHz are not positive");
+  double slow_scale = iref_slow / iref_fast * parameters.pump_reference_mhz / parameters.slow_reference_mhz;
+  parameters.charge_ratios_slow.delayed_up = slow_scale * figures.get("charge_ratio_low_up_600");
+  parameters.charge_ratios_slow.delayed_down = slow_scale * figures.get("charge_ratio_low_dn_600");
+  parameters.charge_ratios_slow.masking_up = slow_scale * figures.get("charge_ratio_high_up_600");
+  parameters.charge_ratios_slow.masking_down = slow_scale * figures.get("charge_ratio_high_dn_600");
+
   double latency = figures.get("latency_cycles");
   if (latency < 0 || latency != std::floor(latency))
     fail(figures.source(), "latency_cycles is not a whole number of cycles");
@@ -120,9 +132,11 @@ LoopParameters fit_parameters(const FigureFile& figures) {
     fail(figures.source(), "pump_reference_mhz is not positive");
   if (parameters.release_ps < 0)
     fail(figures.source(), "start_r_after_ph0_rise_ps is negative");
-  const ChargeRatios& r = parameters.charge_ratios;
-  if (r.delayed_up <= 0 || r.delayed_down <= 0 || r.masking_up <= 0 || r.masking_down <= 0)
-    fail(figures.source(), "a charge ratio is not positive");
+  for (const ChargeRatios& r : {parameters.charge_ratios, parameters.charge_ratios_slow})
+    if (r.delayed_up <= 0 || r.delayed_down <= 0 || r.masking_up <= 0 || r.masking_down <= 0)
+      fail(figures.source(), "a charge ratio is not positive");
+  if (parameters.pump_reference_mhz != 1200)
+    fail(figures.source(), "the pump bench's reference is not 1200 MHz");
   if (parameters.dead_zone_high_ps < 0 || parameters.dead_zone_low_ps < 0)
     fail(figures.source(), "negative dead zone");
   if (parameters.switch_width_high_ps < 0 || parameters.switch_width_low_ps < 0)

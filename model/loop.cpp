@@ -311,11 +311,35 @@ int search_band(const DelayTable& delay, const LoopParameters& parameters, doubl
   return band;
 }
 
-double charge_ratio(const LoopParameters& parameters, double vc, bool up) {
-  const ChargeRatios& r = parameters.charge_ratios;
-  if (vc < parameters.vref)
+namespace {
+
+double mode_ratio(const ChargeRatios& r, bool masking, bool up) {
+  if (masking)
     return up ? r.masking_up : r.masking_down;
   return up ? r.delayed_up : r.delayed_down;
+}
+
+}  // namespace
+
+double charge_ratio(const LoopParameters& parameters, double vc, bool up, double period_ps) {
+  bool masking = vc < parameters.vref;
+  double fast = mode_ratio(parameters.charge_ratios, masking, up);
+  double slow = mode_ratio(parameters.charge_ratios_slow, masking, up);
+  double span = parameters.pump_reference_mhz - parameters.slow_reference_mhz;
+  if (!(span > 0))
+    throw std::runtime_error("the slow reference of the charge ratios is not below the pump's");
+  double share = std::clamp((1e6 / period_ps - parameters.slow_reference_mhz) / span, 0.0, 1.0);
+  return slow + share * (fast - slow);
+}
+
+// g = r Icp (dD/dvc) / C: the charge per ps of error that the pump bench measures in the mode and direction
+// at the lock frequency, r times the DC current, on the loop capacitor, times the local slope D d(ln D)/dvc
+double loop_gain(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, int band,
+                 double vc, bool up) {
+  double period = delay.smooth_delay(band, vc);
+  double current = (up ? pump.up(vc) : pump.down(vc)) * pump_scale(parameters, period);
+  return charge_ratio(parameters, vc, up, period) * current * period * -delay.log_slope(band, vc) * 1e-6 /
+         parameters.capacitance_pf;
 }
 
 std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
@@ -336,12 +360,7 @@ std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, con
       Gain gain{band, up, std::numeric_limits<double>::infinity(), 0.0};
       for (int step = 0; step <= STEPS; ++step) {
         double vc = vc_low + (vc_high - vc_low) * step / STEPS;
-        // g = r Icp (dD/dvc) / C: the charge per ps of error that the pump bench measures in the mode and
-        // direction, r times the DC current, on the loop capacitor, times the local slope D d(ln D)/dvc
-        double period = delay.smooth_delay(band, vc);
-        double current = (up ? pump.up(vc) : pump.down(vc)) * pump_scale(parameters, period);
-        double g = charge_ratio(parameters, vc, up) * current * period * -delay.log_slope(band, vc) * 1e-6 /
-                   parameters.capacitance_pf;
+        double g = loop_gain(delay, pump, parameters, band, vc, up);
         gain.minimum = std::min(gain.minimum, g);
         gain.maximum = std::max(gain.maximum, g);
       }
@@ -349,6 +368,14 @@ std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, con
     }
   }
   return gains;
+}
+
+GainSpan gain_at(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, double period_ps) {
+  int band = search_band(delay, parameters, period_ps);
+  double vc = delay.vc_at(band, period_ps);
+  double up = loop_gain(delay, pump, parameters, band, vc, true);
+  double down = loop_gain(delay, pump, parameters, band, vc, false);
+  return {std::min(up, down), std::max(up, down)};
 }
 
 GainSpan gain_span(const std::vector<Gain>& gains) {

@@ -67,7 +67,8 @@ class PumpTable {
 };
 
 // The pump bench's charge per ps of error over the DC current of the switch, per mode and direction:
-// the delayed mode (s low, vc at or above vref) and the masking mode (s high, vc below vref).
+// the delayed mode (s low, vc at or above vref) and the masking mode (s high, vc below vref), at one
+// reference frequency and against the pump table's current scaled to that frequency.
 struct ChargeRatios {
   double delayed_up = 1.0;
   double delayed_down = 1.0;
@@ -94,7 +95,11 @@ struct LoopParameters {
   double wide_late_ps = 70.5;
   // start reaches the detector this long after a ph0 rising edge (retime bench)
   double release_ps = 0.0;
+  // the ratios at pump_reference_mhz and at slow_reference_mhz, followed linearly in fref between the
+  // two and held at the nearer one outside
   ChargeRatios charge_ratios;
+  ChargeRatios charge_ratios_slow;
+  double slow_reference_mhz = 600.0;
 };
 
 struct Controls {
@@ -113,7 +118,7 @@ struct Samples {
   bool harm = false;
 };
 
-double charge_ratio(const LoopParameters& parameters, double vc, bool up);
+double charge_ratio(const LoopParameters& parameters, double vc, bool up, double period_ps);
 
 struct Gain {
   int band;
@@ -130,9 +135,13 @@ struct GainSpan {
 double pump_scale(const LoopParameters& parameters, double period_ps);
 double band_reach_ps(const DelayTable& delay, const PumpTable& pump, int band, bool slow);
 int search_band(const DelayTable& delay, const LoopParameters& parameters, double period_ps);
+double loop_gain(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, int band,
+                 double vc, bool up);
 std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
                              double fastest_period_ps, double slowest_period_ps);
 GainSpan gain_span(const std::vector<Gain>& gains);
+// both directions at the lock point of the band that the search picks for the period
+GainSpan gain_at(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, double period_ps);
 
 class Loop {
  public:

@@ -175,11 +175,14 @@ int main(int argc, char** argv) {
                 "preset time constant %.2f cycles, latency %d, race offset %.2f ps, release %.1f ps after ph0\n",
                 parameters.vsearch, parameters.vref, parameters.dead_zone_high_ps, parameters.dead_zone_low_ps,
                 parameters.switch_width_high_ps, parameters.switch_width_low_ps, parameters.preset_cycles, parameters.latency, parameters.race_offset_ps, parameters.release_ps);
-    const ChargeRatios& ratios = parameters.charge_ratios;
-    std::printf("model: charge per ps of error over Icp, delayed mode %.3f up and %.3f down, masking mode %.3f up "
-                "and %.3f down; g = r Icp D |d ln D / dvc| / C, the log-slope over %.0f mV on a monotone cubic "
-                "through ln D\n",
-                ratios.delayed_up, ratios.delayed_down, ratios.masking_up, ratios.masking_down, LOG_STEP_V * 1e3);
+    for (const auto& [mhz, ratios] : {std::make_pair(parameters.pump_reference_mhz, parameters.charge_ratios),
+                                      std::make_pair(parameters.slow_reference_mhz, parameters.charge_ratios_slow)})
+      std::printf("model: charge per ps of error over Icp scaled to %.0f MHz, delayed mode %.3f up and %.3f down, "
+                  "masking mode %.3f up and %.3f down\n",
+                  mhz, ratios.delayed_up, ratios.delayed_down, ratios.masking_up, ratios.masking_down);
+    std::printf("model: g = r Icp D |d ln D / dvc| / C with r linear in fref between the two, the log-slope over "
+                "%.0f mV on a monotone cubic through ln D\n",
+                LOG_STEP_V * 1e3);
     check(retime.signs_right, "retime", "sign or harm levels of the retime bench are wrong");
     check(retime.worst_launch_error_ps <= LAUNCH_LIMIT_PS, "retime",
           "launch error " + std::to_string(retime.worst_launch_error_ps) + " ps");
@@ -192,6 +195,8 @@ int main(int argc, char** argv) {
       (gain.up ? up : down).push_back(gain);
     }
     GainSpan all = gain_span(gains);
+    GainSpan at_slowest = gain_at(delay, pump, parameters, period_of(SLOWEST_MHZ));
+    GainSpan at_fastest = gain_at(delay, pump, parameters, period_of(FASTEST_MHZ));
     GainSpan span_up = gain_span(up);
     GainSpan span_down = gain_span(down);
 
@@ -213,6 +218,8 @@ int main(int argc, char** argv) {
     std::printf("g_max = %.4f\n", all.maximum);
     std::printf("g_min_up = %.4f\ng_max_up = %.4f\n", span_up.minimum, span_up.maximum);
     std::printf("g_min_down = %.4f\ng_max_down = %.4f\n", span_down.minimum, span_down.maximum);
+    std::printf("g_min_600 = %.4f\ng_max_600 = %.4f\n", at_slowest.minimum, at_slowest.maximum);
+    std::printf("g_min_1200 = %.4f\ng_max_1200 = %.4f\n", at_fastest.minimum, at_fastest.maximum);
     std::printf("masking_locks = %ld\n", figures_out.masking_locks);
     std::printf("masking_relocks = %ld\n", figures_out.relock_masking);
 

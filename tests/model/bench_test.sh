@@ -49,6 +49,30 @@ for pump in even:130 low_gain:87 high_gain:190; do
     [[ $cycles =~ ^[0-9]+$ ]] && (( cycles <= 12 )) || fail "$name: relock_cycles = '$cycles'"
 done
 
+# g per frequency on the even table at the band the search keeps, 1 at 1200 MHz and 3 at 600 MHz, each
+# locked in the masking mode: at 1200 MHz r is 0.89 down and 0.91 up, and model_figures_slow.txt's
+# 600 MHz ratios of 0.80 up and 1.00 down, with cp_ref 5% over half its 1200 MHz current there, give
+# 0.84 and 1.05. The mirror image trades the 600 MHz directions.
+run slow --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
+    --figures "$cases/model_figures_slow.txt" || fail "slow: exit $?"
+awk '$1 == "charge_ratio_high_up_600" { $3 = "1.00" } $1 == "charge_ratio_high_dn_600" { $3 = "0.80" } { print }' \
+    "$cases/model_figures_slow.txt" > "$scratch/slow_mirror.txt"
+run slow_mirror --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
+    --figures "$scratch/slow_mirror.txt" || fail "slow_mirror: exit $?"
+for name in slow slow_mirror; do
+    log=$scratch/$name.log
+    g() { awk -v r="$1" 'BEGIN { print r * 130 * 0.9 / 300 }'; }
+    within g_min_1200 "$log" "$(g 0.89)" 0.002
+    within g_max_1200 "$log" "$(g 0.91)" 0.002
+    within g_min_600 "$log" "$(g 0.84)" 0.002
+    within g_max_600 "$log" "$(g 1.05)" 0.002
+done
+for pump in even:130 low_gain:87 high_gain:190; do
+    name=${pump%%:*} current=${pump##*:}
+    within g_min_600 "$scratch/$name.log" "$(awk -v i="$current" 'BEGIN { print 0.89 * i * 0.9 / 300 }')" 0.002
+    within g_max_600 "$scratch/$name.log" "$(awk -v i="$current" 'BEGIN { print 0.91 * i * 0.9 / 300 }')" 0.002
+done
+
 # a failed check withholds the acquisition figures: windows that never see a lock
 awk '$1 == "narrow_early_ps" { $3 = "-0.5" } $1 == "narrow_late_ps" { $3 = "0.5" } { print }' \
     "$cases/model_figures_known.txt" > "$scratch/narrow.txt"
@@ -71,7 +95,7 @@ expect_refusal no_delay --delay "$cases/model_dline_absent.txt" "${good[@]}"
 expect_refusal cut_delay --delay "$cases/model_dline_cut.txt" "${good[@]}"
 expect_refusal cut_pump --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_cut.txt" \
     --figures "$cases/model_figures_known.txt"
-for broken in absent cut garbled missing twice; do
+for broken in absent cut garbled missing twice no_600; do
     expect_refusal "figures_$broken" --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
         --figures "$cases/model_figures_$broken.txt"
 done

@@ -417,10 +417,38 @@ void test_gains() {
   parameters.pump_reference_mhz = 1000.0;
   parameters.vref = 0.2;
   parameters.charge_ratios = {0.9, 0.8, 0.7, 0.6};
-  near(charge_ratio(parameters, 0.2, true), 0.9, 0, "vc at vref is the delayed mode, up");
-  near(charge_ratio(parameters, 0.2, false), 0.8, 0, "vc at vref is the delayed mode, down");
-  near(charge_ratio(parameters, 0.199, true), 0.7, 0, "vc under vref is the masking mode, up");
-  near(charge_ratio(parameters, 0.199, false), 0.6, 0, "vc under vref is the masking mode, down");
+  parameters.charge_ratios_slow = parameters.charge_ratios;
+  near(charge_ratio(parameters, 0.2, true, 1000.0), 0.9, 0, "vc at vref is the delayed mode, up");
+  near(charge_ratio(parameters, 0.2, false, 1000.0), 0.8, 0, "vc at vref is the delayed mode, down");
+  near(charge_ratio(parameters, 0.199, true, 1000.0), 0.7, 0, "vc under vref is the masking mode, up");
+  near(charge_ratio(parameters, 0.199, false, 1000.0), 0.6, 0, "vc under vref is the masking mode, down");
+
+  // ratios linear in fref from 600 MHz to the pump's 1000 MHz and held outside; the slow ratio lies above
+  // the fast one for delayed up and masking up and below it for delayed down and masking down
+  LoopParameters mixed = parameters;
+  mixed.charge_ratios_slow = {1.3, 0.4, 1.1, 0.2};
+  near(charge_ratio(mixed, 0.3, true, 1250.0), 1.1, 1e-12, "delayed up halfway at 800 MHz");
+  near(charge_ratio(mixed, 0.3, false, 1250.0), 0.6, 1e-12, "delayed down halfway at 800 MHz");
+  near(charge_ratio(mixed, 0.1, true, 1e6 / 700.0), 1.0, 1e-12, "masking up a quarter of the way at 700 MHz");
+  near(charge_ratio(mixed, 0.1, false, 1e6 / 900.0), 0.5, 1e-12, "masking down three quarters at 900 MHz");
+  near(charge_ratio(mixed, 0.1, false, 1e6 / 600.0), 0.2, 1e-12, "masking down at 600 MHz");
+  near(charge_ratio(mixed, 0.3, true, 2000.0), 1.3, 0, "held at the slow ratio below 600 MHz");
+  near(charge_ratio(mixed, 0.3, false, 500.0), 0.8, 0, "held at the fast ratio above 1000 MHz");
+  LoopParameters inverted = mixed;
+  inverted.slow_reference_mhz = 1000.0;
+  throws([&] { charge_ratio(inverted, 0.3, true, 1000.0); }, "slow reference not below the pump's");
+
+  // at 800 MHz the search keeps band 2 (k = 1.2), locked in the delayed mode, so up gives 0.48 r and
+  // down 0.24 r with r halfway between the two frequencies; the weaker direction is either one
+  DelayTable ladder = exponential_delay({900, 1400, 1700, 2300}, {1.0, 1.5, 1.2, 0.8});
+  check(search_band(ladder, mixed, 1250.0) == 2, "band 2 at 800 MHz");
+  check(ladder.vc_at(2, 1250.0) >= mixed.vref, "delayed mode at 800 MHz");
+  GainSpan strong_up = gain_at(ladder, flat_pump(100, 50, 0.1, 0.6), mixed, 1250.0);
+  near(strong_up.minimum, 0.24 * 0.6, 2e-5, "g at 800 MHz, down the weaker");
+  near(strong_up.maximum, 0.48 * 1.1, 2e-5, "g at 800 MHz, up the stronger");
+  GainSpan strong_down = gain_at(ladder, flat_pump(50, 100, 0.1, 0.6), mixed, 1250.0);
+  near(strong_down.minimum, 0.24 * 1.1, 2e-5, "g at 800 MHz, up the weaker");
+  near(strong_down.maximum, 0.48 * 0.6, 2e-5, "g at 800 MHz, down the stronger");
 
   // bands 0 and 1 span vc 0.239 to 0.455 and 0.234 to 0.455, delayed only; bands 2 and 3 reach 0.1 V,
   // both modes
@@ -574,6 +602,32 @@ void test_figures(const std::string& dir) {
   near(parameters.charge_ratios.delayed_down, 0.93, 0, "charge ratio, delayed mode, down");
   near(parameters.charge_ratios.masking_up, 0.91, 0, "charge ratio, masking mode, up");
   near(parameters.charge_ratios.masking_down, 0.89, 0, "charge ratio, masking mode, down");
+  near(parameters.charge_ratios_slow.delayed_up, 0.97, 1e-12, "charge ratio at 600 MHz, delayed mode, up");
+  near(parameters.charge_ratios_slow.masking_down, 0.89, 1e-12, "charge ratio at 600 MHz, masking mode, down");
+
+  // cp_ref 5% over half its 1200 MHz current at 600 MHz scales the 600 MHz ratios up by 5% for the model,
+  // whose pump table scales with the frequency alone; 5% under scales them down
+  FigureFile slow = FigureFile::read(dir + "/model_figures_slow.txt");
+  LoopParameters over = fit_parameters(slow);
+  near(over.charge_ratios_slow.delayed_up, 1.05 * 1.02, 1e-12, "cp_ref over, delayed mode, up");
+  near(over.charge_ratios_slow.delayed_down, 1.05 * 0.98, 1e-12, "cp_ref over, delayed mode, down");
+  near(over.charge_ratios_slow.masking_up, 1.05 * 0.80, 1e-12, "cp_ref over, masking mode, up");
+  near(over.charge_ratios_slow.masking_down, 1.05 * 1.00, 1e-12, "cp_ref over, masking mode, down");
+  near(over.charge_ratios.masking_up, 0.91, 0, "1200 MHz ratio kept");
+  std::string under_text = read_whole_file(dir + "/model_figures_slow.txt");
+  under_text.replace(under_text.find("iref_600_ua = 6.3"), 17, "iref_600_ua = 5.7");
+  LoopParameters under = fit_parameters(FigureFile::from_text(under_text, "under"));
+  near(under.charge_ratios_slow.masking_up, 0.95 * 0.80, 1e-12, "cp_ref under, masking mode, up");
+  for (const char* name : {"iref_600_ua = 6.3", "iref_1200_ua = 12.0"}) {
+    std::string zero = read_whole_file(dir + "/model_figures_slow.txt");
+    std::string text = name;
+    zero.replace(zero.find(text), text.size(), text.substr(0, text.find('=') + 2) + "0");
+    throws([&] { fit_parameters(FigureFile::from_text(zero, "zero")); }, std::string("zero ") + name);
+  }
+  std::string negative = read_whole_file(dir + "/model_figures_slow.txt");
+  negative.replace(negative.find("charge_ratio_high_dn_600 = 1.00"), 31, "charge_ratio_high_dn_600 = -1.00");
+  throws([&] { fit_parameters(FigureFile::from_text(negative, "negative")); }, "negative ratio at 600 MHz");
+  throws([&] { fit_parameters(FigureFile::read(dir + "/model_figures_no_600.txt")); }, "no 600 MHz ratio");
 
   // preset: e^(-k / tau) of the way left after k cycles, so 5 mV of 455 mV at the measured count
   near(0.455 * std::exp(-8 / preset_time_constant(8, 0.455)), 0.005, 1e-12, "preset reaches 5 mV at its count");
