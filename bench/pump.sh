@@ -5,7 +5,6 @@ set -euo pipefail
 root=$(pwd)
 dir=$(cd "$SIGNOFF_DIR" && pwd)
 vdd=$SIGNOFF_VDD
-period=833.333e-12
 source "$root/bench/common.sh"
 
 fail() { echo "pump bench: $*" >&2; exit 1; }
@@ -14,7 +13,23 @@ measure=$root/build/bin/cuatro_measure
 [ -x "$measure" ] || fail "$measure is missing, run make measure"
 corner=$(sed -n '1s/^\* *//p' "$SIGNOFF_HEADER")
 
-# wrapper around one of the bench's decks, with the .param lines of this run
+declare -A period=([1200]=833.333e-12 [600]=1666.667e-12)
+
+# The 1200 MHz sweep keeps every figure of the pump's charge against error. At 600 MHz, where a
+# cycle costs twice the CPU, the sweep takes every other error up to 20 ps and then 28 and 40 ps,
+# enough for the charge ratios, and leaves out the two largest, which only the overlap cost uses.
+errors_1200=(0 2 4 6 8 10 12 14 16 18 20 24 28 32 36 40 -40 -36 -32 -28 -24 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2
+    -192 192)
+errors_600=(0 4 8 12 16 20 28 40 -40 -28 -20 -16 -12 -8 -4)
+sources=$(grep -cE '^vu[0-9]+ ' "$root/bench/pump_sweep.cir")
+(( ${#errors_1200[@]} <= sources && ${#errors_600[@]} <= sources )) ||
+    fail "an error list is longer than the $sources sources of bench/pump_sweep.cir"
+
+# Zero-error cycles ahead of the sweep. The mode latch takes s at the first falling edge of ph0, and
+# the zero-error charge then holds within 0.001 fC from cycle 1 at tt in both modes.
+lead=3
+
+# wrapper around one of the bench's decks, with the .param lines and presets of this run
 deck() {
     local name=$1 cir=$2 line
     shift 2
@@ -23,6 +38,7 @@ deck() {
         echo "* pump bench $name, $SIGNOFF_CORNER"
         echo ".include \"$SIGNOFF_HEADER\""
         echo ".include \"$SIGNOFF_NETLIST\""
+        bench_inverter_driver INVx2
         for line in "$@"; do echo "$line"; done
         echo ".include \"$root/bench/$cir\""
     } > "$dir/$name/deck.sp"
@@ -39,6 +55,14 @@ check_run() {
     [ -s "$dir/$name/wave.txt" ] || fail "$name: no waveform"
 }
 
+run_decks() {
+    printf '%s\n' "$@" | xargs -P 2 -I{} bash -c 'run_deck {}' || fail "a run failed"
+    local name
+    for name in "$@"; do check_run "$name"; done
+}
+export dir
+export -f run_deck spice_timed fail
+
 # a whole-number .param of one of the bench's decks
 deck_param() {
     local value
@@ -49,84 +73,127 @@ deck_param() {
     echo "$value"
 }
 
-cycles_end() { calc "$1 * $period"; }
+cycles_end() { calc "$1 * $2"; }
 
-# the error list of bench/pump_sweep.cir in its order, in ps
-errors=$(grep -oE '(^|[ +])e[0-9]+=-?[0-9]+p?' "$root/bench/pump_sweep.cir" | tr -d ' +' | sed 's/p$//' |
-    sort -t= -k1.2n | cut -d= -f2 | paste -sd, -)
-count=$(tr ',' '\n' <<< "$errors" | wc -l)
-[ "$count" -eq "$(grep -cE '^vu[0-9]+ ' "$root/bench/pump_sweep.cir")" ] ||
-    fail "bench/pump_sweep.cir lists $count errors against its count of up pulses"
+# cp_ref from enable at each frequency: its settling and current, and the state of its servo and
+# filter at the end of a whole cycle, which presets the sweeps and the window at that frequency. At
+# 1200 MHz the current still rose by 0.04% a cycle after 20 cycles at tt, and at 600 MHz it held
+# within 0.01% from cycle 13.
+declare -A ref_cycles=([1200]=36 [600]=20)
+for mhz in 1200 600; do
+    deck ref_$mhz pump_ref.cir ".param period=${period[$mhz]} cycles=${ref_cycles[$mhz]}"
+done
+run_decks ref_1200 ref_600
 
-# s high: settling from en with up held, then the sweep at 0.20 V. Four zero-error cycles lead,
-# after which the zero-error charge moves by less than 0.001 fC a cycle at tt.
-high_hold_from=1 high_hold_to=13 high_first=18 high_vc=0.20
-deck high pump_sweep.cir \
-    ".param en_at=1 vc_at=13 vc_level=$high_vc hold_level={vdd} hold_from=$high_hold_from hold_to=$high_hold_to" \
-    ".param zero_from=14 sweep_at=$high_first tstop=$((high_first + count))"
+# .ic lines of cp_ref inside the pump from the last row of a cp_ref run, whose cp_ref is xref
+presets() {
+    local state=$1/state.txt
+    [ -s "$state" ] || fail "no cp_ref state in $state"
+    awk 'NR == 1 { for (i = 2; i <= NF; i++) name[i] = $i; next }
+        { for (i = 2; i <= NF; i++) value[i] = $i; time = $1 }
+        END {
+            if (NR < 2) exit 1
+            for (i in name) {
+                node = name[i]
+                sub(/^v\(/, "", node); sub(/\)$/, "", node); sub(/^xref\./, "xref.", node)
+                printf ".ic v(xcp.%s)=%s\n", node, value[i]
+            }
+        }' "$state"
+}
+declare -A preset
+for mhz in 1200 600; do
+    preset[$mhz]=$(presets "$dir/ref_$mhz") || fail "ref_$mhz: no state to preset the pump decks"
+done
 
-# s low: zero-error pulses from the start, then the sweep at 0.50 V. The operating point is solved
-# at the middle of the window, where it converges.
-low_first=12 low_vc=0.50
-deck low pump_sweep.cir ".param en_at=0 vc_at=1 vc_level=$low_vc hold_level=0 hold_from=0 hold_to=1" \
-    ".param zero_from=0 sweep_at=$low_first tstop=$((low_first + count))"
-
+# the sweeps in both steering modes at both frequencies: s high with vc at 0.20 V, s low at 0.50 V;
+# the window at 1200 MHz; vc_preset from an empty loop capacitor with cp_ref from enable
+declare -A vc_of=([high]=0.20 [low]=0.50)
+sweep_params() {
+    local mhz=$1 mode=$2 j list=()
+    declare -n errors=errors_$mhz
+    for (( j = 1; j <= sources; j++ )); do
+        if (( j <= ${#errors[@]} )); then list+=("e$j=${errors[j - 1]}p"); else list+=("e$j=0"); fi
+    done
+    echo ".param period=${period[$mhz]} vc_level=${vc_of[$mode]} sweep_at=$lead tstop=$((lead + ${#errors[@]}))"
+    echo ".param ${list[*]}"
+}
+for mhz in 1200 600; do
+    for mode in high low; do
+        deck ${mode}_$mhz pump_sweep.cir "$(sweep_params $mhz $mode)" "${preset[$mhz]}"
+    done
+done
 settle=$(deck_param pump_window.cir settle) per_level=$(deck_param pump_window.cir per_level)
-deck window pump_window.cir
-deck ref pump_ref.cir
+deck window pump_window.cir "${preset[1200]}"
 preset_cycles=$(deck_param pump_preset.cir cycles)
 deck preset pump_preset.cir
 
 # two runs at a time, longest first
-export dir
-export -f run_deck spice_timed fail
-printf '%s\n' window high low preset ref | xargs -P 2 -I{} bash -c 'run_deck {}' || fail "a run failed"
-for name in window high low ref preset; do check_run "$name"; done
+run_decks high_600 low_600 window low_1200 high_1200 preset
 
-# per-cycle records of the runs
-declare -A cycles=([window]=$((settle + 2 * per_level * 11 + 1)) [high]=$((high_first + count))
-    [low]=$((low_first + count)) [preset]=$preset_cycles)
-for name in window high low preset; do
-    "$measure" pump-cycles "$dir/$name/wave.txt" --period $period --end "$(cycles_end "${cycles[$name]}")" \
-        > "$dir/$name/cycles.txt" || fail "$name: no cycle means"
+# reference current and settling at each frequency
+cref=$(spice_value "$dir/ref_1200/ngspice.log" cref) || fail "ref_1200: no cref in ngspice.log"
+declare -A suffix=([1200]="" [600]=_600)
+for mhz in 1200 600; do
+    "$measure" pump-reference "$dir/ref_$mhz/wave.txt" --period ${period[$mhz]} --cycles ${ref_cycles[$mhz]} \
+        --cref "$cref" --current 'i(vcopy)' --voltage vref > "$dir/ref_$mhz/figures.txt" ||
+        fail "ref_$mhz: no reference figures"
 done
-gates=(--threshold "$(calc "$vdd / 2")" --up-gate xcp.xcore.gupb --dn-gate xcp.xcore.gdnb)
-for name in high low; do
-    "$measure" pump-pulses "$dir/$name/wave.txt" --period $period --end "$(cycles_end "${cycles[$name]}")" \
-        "${gates[@]}" > "$dir/$name/pulses.txt" || fail "$name: no switch pulses"
+cat "$dir"/ref_{1200,600}/figures.txt
+declare -A iref
+for mhz in 1200 600; do
+    iref[$mhz]=$(spice_value "$dir/ref_$mhz/figures.txt" iref_${mhz}_ua) || fail "ref_$mhz: no iref_${mhz}_ua"
 done
-
-# reference current
-cref=$(spice_value "$dir/ref/ngspice.log" cref) || fail "ref: no cref in ngspice.log"
-"$measure" pump-reference "$dir/ref/wave.txt" --period $period --fast "$(deck_param pump_ref.cir fast)" \
-    --slow "$(deck_param pump_ref.cir slow)" --cref "$cref" --current 'i(vcopy)' --voltage vref \
-    > "$dir/ref/figures.txt" || fail "ref: no reference figures"
-cat "$dir/ref/figures.txt"
 
 # currents against vc: eleven levels from 0.12 V to vdd - 0.12 V, the sixth at vdd/2
 levels=$(awk -v v="$vdd" 'BEGIN { for (j = 0; j <= 10; j++) printf "%s%.4f", j ? "," : "", 0.12 + j * (v - 0.24) / 10 }')
-"$measure" pump-levels "$dir/window/wave.txt" --period $period --levels "$levels" \
-    --settle "$settle" --per-level "$per_level" \
-    --iref "$(spice_value "$dir/ref/figures.txt" iref_1200_ua)" --current 'i(vvc)' \
+"$measure" pump-levels "$dir/window/wave.txt" --period ${period[1200]} --levels "$levels" \
+    --settle "$settle" --per-level "$per_level" --iref "${iref[1200]}" --current 'i(vvc)' \
     --source-bias xcp.vbp_cp --sink-bias xcp.vbn_cp --table "$dir/model_pump.txt" --corner "$corner" ||
     fail "window: no currents"
 
-# reference settling, up held from cycle 1
-"$measure" pump-settle "$dir/high/wave.txt" --period $period --current 'i(vvc)' --from $high_hold_from \
-    --to $((high_hold_to - 1)) || fail "high: no reference settling"
+for mhz in 1200 600; do
+    "$measure" pump-settle "$dir/ref_$mhz/wave.txt" --period ${period[$mhz]} --current 'i(vcopy)' --from 0 \
+        --to $((ref_cycles[$mhz] - 1)) --suffix "${suffix[$mhz]}" || fail "ref_$mhz: no reference settling"
+done
 
-# switch pulses and charge against error in both steering modes
-sweep=(--period $period --errors "$errors" --first-high $high_first --first-low $low_first)
-"$measure" pump-switch "$dir/high/wave.txt" --low "$dir/low/wave.txt" "${sweep[@]}" "${gates[@]}" \
-    > "$dir/switch.txt" || fail "no switch figures"
-cat "$dir/switch.txt"
-"$measure" pump-charge "$dir/high/wave.txt" --low "$dir/low/wave.txt" "${sweep[@]}" --vdd "$vdd" \
-    --current 'i(vvc)' --supply 'i(vddp)' --mode xcp.xsteer.mode --pump-table "$dir/model_pump.txt" \
-    --vc-high $high_vc --vc-low $low_vc --deadzone-high "$(spice_value "$dir/switch.txt" deadzone_high_ps)" \
-    --table "$dir/model_charge.txt" --corner "$corner" || fail "no charge figures"
+# per-cycle records of the runs
+declare -A cycles=([window]=$((settle + 2 * per_level * 11 + 1)) [preset]=$preset_cycles
+    [high_1200]=$((lead + ${#errors_1200[@]})) [low_1200]=$((lead + ${#errors_1200[@]}))
+    [high_600]=$((lead + ${#errors_600[@]})) [low_600]=$((lead + ${#errors_600[@]})))
+declare -A period_of=([window]=${period[1200]} [preset]=${period[1200]} [high_1200]=${period[1200]}
+    [low_1200]=${period[1200]} [high_600]=${period[600]} [low_600]=${period[600]})
+for name in window preset high_1200 low_1200 high_600 low_600; do
+    "$measure" pump-cycles "$dir/$name/wave.txt" --period ${period_of[$name]} \
+        --end "$(cycles_end "${cycles[$name]}" ${period_of[$name]})" > "$dir/$name/cycles.txt" ||
+        fail "$name: no cycle means"
+done
+gates=(--threshold "$(calc "$vdd / 2")" --up-gate xcp.xcore.gupb --dn-gate xcp.xcore.gdnb)
+for name in high_1200 low_1200 high_600 low_600; do
+    "$measure" pump-pulses "$dir/$name/wave.txt" --period ${period_of[$name]} \
+        --end "$(cycles_end "${cycles[$name]}" ${period_of[$name]})" "${gates[@]}" > "$dir/$name/pulses.txt" ||
+        fail "$name: no switch pulses"
+done
+
+# switch pulses and charge against error in both steering modes, at each frequency; the 600 MHz
+# ratios are taken against Icp scaled by cp_ref's current at 600 MHz
+for mhz in 1200 600; do
+    unset -n errors
+    declare -n errors=errors_$mhz
+    list=$(IFS=,; echo "${errors[*]}")
+    sweep=(--period ${period[$mhz]} --errors "$list" --first-high $lead --first-low $lead --suffix "${suffix[$mhz]}")
+    "$measure" pump-switch "$dir/high_$mhz/wave.txt" --low "$dir/low_$mhz/wave.txt" "${sweep[@]}" "${gates[@]}" \
+        > "$dir/switch_$mhz.txt" || fail "no switch figures at $mhz MHz"
+    cat "$dir/switch_$mhz.txt"
+    "$measure" pump-charge "$dir/high_$mhz/wave.txt" --low "$dir/low_$mhz/wave.txt" "${sweep[@]}" --vdd "$vdd" \
+        --current 'i(vvc)' --supply 'i(vddp)' --mode xcp.xsteer.mode --pump-table "$dir/model_pump.txt" \
+        --iref "${iref[$mhz]}" --table-iref "${iref[1200]}" --vc-high ${vc_of[high]} --vc-low ${vc_of[low]} \
+        --deadzone-high "$(spice_value "$dir/switch_$mhz.txt" "deadzone_high_ps${suffix[$mhz]}")" \
+        --table "$dir/model_charge${suffix[$mhz]}.txt" --corner "$corner" || fail "no charge figures at $mhz MHz"
+done
+unset -n errors
 
 # preset and direction with vc free on the loop capacitor
-"$measure" pump-preset "$dir/preset/wave.txt" --period $period --vc vc --target xcp.vsearch --hold-to 8 \
+"$measure" pump-preset "$dir/preset/wave.txt" --period ${period[1200]} --vc vc --target xcp.vsearch --hold-to 8 \
     --up-cycle 12 --dn-cycle 15 || fail "preset: no figures"
 
-cat "$dir"/{window,high,low,ref,preset}/ngspice.log.cpu | awk '{ s += $1 } END { printf "cpu_s = %.1f\n", s }'
+cat "$dir"/*/ngspice.log.cpu | awk '{ s += $1 } END { printf "cpu_s = %.1f\n", s }'

@@ -1,43 +1,36 @@
 * charge pump against phase error in one steering mode, vc held by a source
-* the wrapper sets en_at, vc_at, vc_level, hold_level, hold_from, hold_to, zero_from, sweep_at and tstop (cycles)
+* The wrapper sets period, vc_level, sweep_at and tstop (cycles), the errors e1 to e33 and the .ic of
+* cp_ref's servo and filter from a cp_ref run at the same period. An error past the wrapper's list
+* falls after tstop.
 .include ../spice/charge_pump.sp
 
-.param period=833.333p
 .param t0=180p
 .param trst=30p
 .param ramp=15p
-.param mid={vdd/2}
 .func at(k) {k*period+t0}
 .func upw(e) {max(0,e)+trst-ramp}
 .func dnw(e) {max(0,-e)+trst-ramp}
 
-* errors in ps, one cycle each from sweep_at on, growing away from zero on each side and the two
-* largest last, so that the after-effects of a wide pulse reach no fitted cycle
-.param e1=0 e2=2p e3=4p e4=6p e5=8p e6=10p e7=12p e8=14p e9=16p e10=18p e11=20p e12=24p e13=28p
-+ e14=32p e15=36p e16=40p e17=-40p e18=-36p e19=-32p e20=-28p e21=-24p e22=-20p e23=-18p e24=-16p
-+ e25=-14p e26=-12p e27=-10p e28=-8p e29=-6p e30=-4p e31=-2p e32=-192p e33=192p
-
 vddp vddp 0 {vdd}
 vddb vddb 0 {vdd}
 
-* reference and ph0, each through a kit inverter
+* reference and ph0, each through a driver
 vrefd s_refd 0 pulse({vdd} 0 0 {ramp} {ramp} {period/2-ramp} {period})
-xirefd 0 vddb s_refd refd INVx2_ASAP7_75t_R
+xirefd 0 vddb s_refd refd bench_INVx2
 vph0 s_ph0 0 pulse({vdd} 0 150p {ramp} {ramp} {period/2-ramp} {period})
-xiph0 0 vddb s_ph0 ph0 INVx2_ASAP7_75t_R
+xiph0 0 vddb s_ph0 ph0 bench_INVx2
 
-* controls
-ven s_en 0 pwl(0 {vdd} {en_at*period+50p} {vdd} {en_at*period+50p+ramp} 0)
-xien 0 vddb s_en en INVx2_ASAP7_75t_R
+* controls, enabled from the start, since cp_ref starts from its preset state
+ven s_en 0 0
+xien 0 vddb s_en en bench_INVx2
 vhold s_hold 0 {vdd}
-xihold 0 vddb s_hold hold INVx2_ASAP7_75t_R
+xihold 0 vddb s_hold hold bench_INVx2
 vfrz s_frz 0 {vdd}
-xifrz 0 vddb s_frz freeze INVx2_ASAP7_75t_R
+xifrz 0 vddb s_frz freeze bench_INVx2
 
-* detector pulses: inverted sums of one source per block of cycles, then a kit inverter each
-vuh s_up uz pwl(0 {vdd} {at(hold_from)} {vdd} {at(hold_from)+ramp} {vdd-hold_level}
-+ {at(hold_to)} {vdd-hold_level} {at(hold_to)+ramp} {vdd})
-vuz uz u1 pulse(0 {-vdd} {at(zero_from)} {ramp} {ramp} {upw(0)} {period} {sweep_at-zero_from})
+* Detector pulses are inverted sums of one source per block of cycles, then a driver each. Zero-error
+* pulses lead from cycle 0 while the mode latch takes s, and the sweep follows.
+vuz s_up u1 pulse({vdd} 0 {at(0)} {ramp} {ramp} {upw(0)} {period} {sweep_at})
 vu1 u1 u2 pulse(0 {-vdd} {at(sweep_at+0)+max(0,-e1)} {ramp} {ramp} {upw(e1)} {period} 1)
 vu2 u2 u3 pulse(0 {-vdd} {at(sweep_at+1)+max(0,-e2)} {ramp} {ramp} {upw(e2)} {period} 1)
 vu3 u3 u4 pulse(0 {-vdd} {at(sweep_at+2)+max(0,-e3)} {ramp} {ramp} {upw(e3)} {period} 1)
@@ -72,7 +65,7 @@ vu31 u31 u32 pulse(0 {-vdd} {at(sweep_at+30)+max(0,-e31)} {ramp} {ramp} {upw(e31
 vu32 u32 u33 pulse(0 {-vdd} {at(sweep_at+31)+max(0,-e32)} {ramp} {ramp} {upw(e32)} {period} 1)
 vu33 u33 0 pulse(0 {-vdd} {at(sweep_at+32)+max(0,-e33)} {ramp} {ramp} {upw(e33)} {period} 1)
 
-vdz s_dn d1 pulse({vdd} 0 {at(zero_from)} {ramp} {ramp} {dnw(0)} {period} {sweep_at-zero_from})
+vdz s_dn d1 pulse({vdd} 0 {at(0)} {ramp} {ramp} {dnw(0)} {period} {sweep_at})
 vd1 d1 d2 pulse(0 {-vdd} {at(sweep_at+0)+max(0,e1)} {ramp} {ramp} {dnw(e1)} {period} 1)
 vd2 d2 d3 pulse(0 {-vdd} {at(sweep_at+1)+max(0,e2)} {ramp} {ramp} {dnw(e2)} {period} 1)
 vd3 d3 d4 pulse(0 {-vdd} {at(sweep_at+2)+max(0,e3)} {ramp} {ramp} {dnw(e3)} {period} 1)
@@ -110,13 +103,15 @@ vd33 d33 0 pulse(0 {-vdd} {at(sweep_at+32)+max(0,e33)} {ramp} {ramp} {dnw(e33)} 
 * complements from the same sums, so up and upb switch together
 bupb s_upb 0 v={vdd}-v(s_up)
 bdnb s_dnb 0 v={vdd}-v(s_dn)
-xiup 0 vddb s_up up INVx2_ASAP7_75t_R
-xiupb 0 vddb s_upb upb INVx2_ASAP7_75t_R
-xidn 0 vddb s_dn dn INVx2_ASAP7_75t_R
-xidnb 0 vddb s_dnb dnb INVx2_ASAP7_75t_R
+xiup 0 vddb s_up up bench_INVx2
+xiupb 0 vddb s_upb upb bench_INVx2
+xidn 0 vddb s_dn dn bench_INVx2
+xidnb 0 vddb s_dnb dnb bench_INVx2
 
 xcp up upb dn dnb ph0 refd en freeze hold vc vddp 0 charge_pump
-vvc vc 0 pwl(0 {mid} {vc_at*period} {mid} {vc_at*period+100p} {vc_level})
+* vc sits at its level from the operating point, so the bias generators start settled. A step of vc
+* left a drift of the zero-error charge that decayed by a fifth a cycle in the delayed mode at tt.
+vvc vc 0 {vc_level}
 
 .options method=trap rshunt=1e9
 .tran 0.5p {tstop*period} 0 1p

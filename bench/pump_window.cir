@@ -1,14 +1,16 @@
 * pump currents against vc over the window, vc held by a source
-* up is held over every level going up, then dn over every level coming down, two cycles a level
+* Up is held over every level going up, then dn over every level coming down, two cycles a level
 * with the second one measured. The bias loops settle within the cycle of a step of vc (a third
 * cycle agreed with the second within 0.02% at tt), and each hold starts a cycle ahead of its first
-* level, so no measured cycle holds a switching edge.
+* level, so no measured cycle holds a switching edge. The wrapper sets the .ic of cp_ref's servo
+* and filter from a cp_ref run at 1200 MHz, so the settle cycles only let the bias loops and the
+* mode latch start.
 .include ../spice/charge_pump.sp
 
 .param period=833.333p
 .param t0=180p
 .param ramp=15p
-.param settle=14
+.param settle=3
 .param per_level=2
 .param levels=11
 .func at(k) {k*period+t0}
@@ -24,26 +26,26 @@ vddp vddp 0 {vdd}
 vddb vddb 0 {vdd}
 
 vrefd s_refd 0 pulse({vdd} 0 0 {ramp} {ramp} {period/2-ramp} {period})
-xirefd 0 vddb s_refd refd INVx2_ASAP7_75t_R
+xirefd 0 vddb s_refd refd bench_INVx2
 vph0 s_ph0 0 pulse({vdd} 0 150p {ramp} {ramp} {period/2-ramp} {period})
-xiph0 0 vddb s_ph0 ph0 INVx2_ASAP7_75t_R
+xiph0 0 vddb s_ph0 ph0 bench_INVx2
 
-ven s_en 0 pwl(0 {vdd} 50p {vdd} {50p+ramp} 0)
-xien 0 vddb s_en en INVx2_ASAP7_75t_R
+ven s_en 0 0
+xien 0 vddb s_en en bench_INVx2
 vhold s_hold 0 {vdd}
-xihold 0 vddb s_hold hold INVx2_ASAP7_75t_R
+xihold 0 vddb s_hold hold bench_INVx2
 vfrz s_frz 0 {vdd}
-xifrz 0 vddb s_frz freeze INVx2_ASAP7_75t_R
+xifrz 0 vddb s_frz freeze bench_INVx2
 
-* held detector outputs through kit inverters
+* held detector outputs through drivers
 vup s_up 0 pwl(0 {vdd} {at(up_from)} {vdd} {at(up_from)+ramp} 0 {at(dn_from)} 0 {at(dn_from)+ramp} {vdd})
 vupb s_upb 0 pwl(0 0 {at(up_from)} 0 {at(up_from)+ramp} {vdd} {at(dn_from)} {vdd} {at(dn_from)+ramp} 0)
 vdn s_dn 0 pwl(0 {vdd} {at(dn_from)} {vdd} {at(dn_from)+ramp} 0 {at(dn_to)} 0 {at(dn_to)+ramp} {vdd})
 vdnb s_dnb 0 pwl(0 0 {at(dn_from)} 0 {at(dn_from)+ramp} {vdd} {at(dn_to)} {vdd} {at(dn_to)+ramp} 0)
-xiup 0 vddb s_up up INVx2_ASAP7_75t_R
-xiupb 0 vddb s_upb upb INVx2_ASAP7_75t_R
-xidn 0 vddb s_dn dn INVx2_ASAP7_75t_R
-xidnb 0 vddb s_dnb dnb INVx2_ASAP7_75t_R
+xiup 0 vddb s_up up bench_INVx2
+xiupb 0 vddb s_upb upb bench_INVx2
+xidn 0 vddb s_dn dn bench_INVx2
+xidnb 0 vddb s_dnb dnb bench_INVx2
 
 xcp up upb dn dnb ph0 refd en freeze hold vc vddp 0 charge_pump
 
