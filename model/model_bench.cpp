@@ -177,8 +177,8 @@ int main(int argc, char** argv) {
                 parameters.switch_width_high_ps, parameters.switch_width_low_ps, parameters.preset_cycles, parameters.latency, parameters.race_offset_ps, parameters.release_ps);
     for (const auto& [mhz, ratios] : {std::make_pair(parameters.pump_reference_mhz, parameters.charge_ratios),
                                       std::make_pair(parameters.slow_reference_mhz, parameters.charge_ratios_slow)})
-      std::printf("model: charge per ps of error over Icp scaled to %.0f MHz, delayed mode %.3f up and %.3f down, "
-                  "masking mode %.3f up and %.3f down\n",
+      std::printf("model: charge per ps of error over the pump table's current scaled to %.0f MHz, delayed mode "
+                  "%.3f up and %.3f down, masking mode %.3f up and %.3f down\n",
                   mhz, ratios.delayed_up, ratios.delayed_down, ratios.masking_up, ratios.masking_down);
     std::printf("model: g = r Icp D |d ln D / dvc| / C with r linear in fref between the two, the log-slope over "
                 "%.0f mV on a monotone cubic through ln D\n",
