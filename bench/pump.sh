@@ -26,7 +26,7 @@ sources=$(grep -cE '^vu[0-9]+ ' "$root/bench/pump_sweep.cir")
     fail "an error list is longer than the $sources sources of bench/pump_sweep.cir"
 
 # Zero-error cycles ahead of the sweep. The mode latch takes s at the first falling edge of ph0, and
-# the zero-error charge then holds within 0.001 fC from cycle 1 at tt in both modes.
+# the zero-error charge then held within 0.001 fC from cycle 1 in both modes at tt and 1200 MHz.
 lead=3
 
 # wrapper around one of the bench's decks, with the .param lines and presets of this run
@@ -85,6 +85,14 @@ for mhz in 1200 600; do
 done
 run_decks ref_1200 ref_600
 
+# the reference figures first, which also find a run that stopped short before its state is used
+cref=$(spice_value "$dir/ref_1200/ngspice.log" cref) || fail "ref_1200: no cref in ngspice.log"
+for mhz in 1200 600; do
+    "$measure" pump-reference "$dir/ref_$mhz/wave.txt" --period ${period[$mhz]} --cycles ${ref_cycles[$mhz]} \
+        --cref "$cref" --current 'i(vcopy)' --voltage vref > "$dir/ref_$mhz/figures.txt" ||
+        fail "ref_$mhz: no reference figures"
+done
+
 # .ic lines of cp_ref inside the pump from the last row of a cp_ref run, whose cp_ref is xref
 presets() {
     local state=$1/state.txt
@@ -95,7 +103,7 @@ presets() {
             if (NR < 2) exit 1
             for (i in name) {
                 node = name[i]
-                sub(/^v\(/, "", node); sub(/\)$/, "", node); sub(/^xref\./, "xref.", node)
+                sub(/^v\(/, "", node); sub(/\)$/, "", node)
                 printf ".ic v(xcp.%s)=%s\n", node, value[i]
             }
         }' "$state"
@@ -131,13 +139,7 @@ deck preset pump_preset.cir
 run_decks high_600 low_600 window low_1200 high_1200 preset
 
 # reference current and settling at each frequency
-cref=$(spice_value "$dir/ref_1200/ngspice.log" cref) || fail "ref_1200: no cref in ngspice.log"
 declare -A suffix=([1200]="" [600]=_600)
-for mhz in 1200 600; do
-    "$measure" pump-reference "$dir/ref_$mhz/wave.txt" --period ${period[$mhz]} --cycles ${ref_cycles[$mhz]} \
-        --cref "$cref" --current 'i(vcopy)' --voltage vref > "$dir/ref_$mhz/figures.txt" ||
-        fail "ref_$mhz: no reference figures"
-done
 cat "$dir"/ref_{1200,600}/figures.txt
 declare -A iref
 for mhz in 1200 600; do
