@@ -219,13 +219,13 @@ pick_band() {
 
 # A kit inverter as a bench driver, written as the subcircuit bench_SIZE with the kit cell's pins
 # (VSS VDD A Y): the bare devices at the kit size with the input pin's extracted wiring beside them.
-bench_inverter_driver() {
+bench_inverter_cell() {
   local size=$1 fins ground coupled
   case $size in
     INVx1) fins=3 ground=0.130f coupled=0.080f ;;
     INVx2) fins=6 ground=0.230f coupled=0.146f ;;
     INVx4) fins=12 ground=0.422f coupled=0.286f ;;
-    *) echo "bench_inverter_driver: no kit size $size" >&2; return 1 ;;
+    *) echo "bench_inverter_cell: no kit size $size" >&2; return 1 ;;
   esac
   cat <<LINES
 .subckt bench_$size vss vdd a y

@@ -15,12 +15,12 @@ corner=$(sed -n '1s/^\* *//p' "$SIGNOFF_HEADER")
 
 declare -A period=([1200]=833.333e-12 [600]=1666.667e-12)
 
-# The 1200 MHz sweep keeps every figure of the pump's charge against error. At 600 MHz, where a
-# cycle costs twice the CPU, the sweep takes every other error up to 20 ps and then 28 and 40 ps,
-# enough for the charge ratios, and leaves out the two largest, which only the overlap cost uses.
-errors_1200=(0 2 4 6 8 10 12 14 16 18 20 24 28 32 36 40 -40 -36 -32 -28 -24 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2
-    -192 192)
-errors_600=(0 4 8 12 16 20 28 40 -40 -28 -20 -16 -12 -8 -4)
+# The 1200 MHz sweep steps 2 ps up to 16 ps, which resolves the masking mode's dead zone, then 20,
+# 28 and 40 ps for the charge ratios and 192 ps for the overlap cost. At 600 MHz, where a cycle
+# costs twice the CPU, the sweep takes 4, 12, 20 and 40 ps of either sign, enough for the charge
+# ratios beyond the dead zone, and leaves out the two largest, which only the overlap cost uses.
+errors_1200=(0 2 4 6 8 10 12 14 16 20 28 40 -40 -28 -20 -16 -14 -12 -10 -8 -6 -4 -2 -192 192)
+errors_600=(0 4 12 20 40 -40 -20 -12 -4)
 sources=$(grep -cE '^vu[0-9]+ ' "$root/bench/pump_sweep.cir")
 (( ${#errors_1200[@]} <= sources && ${#errors_600[@]} <= sources )) ||
     fail "an error list is longer than the $sources sources of bench/pump_sweep.cir"
@@ -38,7 +38,7 @@ deck() {
         echo "* pump bench $name, $SIGNOFF_CORNER"
         echo ".include \"$SIGNOFF_HEADER\""
         echo ".include \"$SIGNOFF_NETLIST\""
-        bench_inverter_driver INVx2
+        bench_inverter_cell INVx2
         for line in "$@"; do echo "$line"; done
         echo ".include \"$root/bench/$cir\""
     } > "$dir/$name/deck.sp"
@@ -146,8 +146,8 @@ for mhz in 1200 600; do
     iref[$mhz]=$(spice_value "$dir/ref_$mhz/figures.txt" iref_${mhz}_ua) || fail "ref_$mhz: no iref_${mhz}_ua"
 done
 
-# currents against vc: eleven levels from 0.12 V to vdd - 0.12 V, the sixth at vdd/2
-levels=$(awk -v v="$vdd" 'BEGIN { for (j = 0; j <= 10; j++) printf "%s%.4f", j ? "," : "", 0.12 + j * (v - 0.24) / 10 }')
+# currents against vc: seven levels from 0.12 V to vdd - 0.12 V, the fourth at vdd/2
+levels=$(awk -v v="$vdd" 'BEGIN { for (j = 0; j <= 6; j++) printf "%s%.4f", j ? "," : "", 0.12 + j * (v - 0.24) / 6 }')
 "$measure" pump-levels "$dir/window/wave.txt" --period ${period[1200]} --levels "$levels" \
     --settle "$settle" --per-level "$per_level" --iref "${iref[1200]}" --current 'i(vvc)' \
     --source-bias xcp.vbp_cp --sink-bias xcp.vbn_cp --table "$dir/model_pump.txt" --corner "$corner" ||
@@ -159,7 +159,7 @@ for mhz in 1200 600; do
 done
 
 # per-cycle records of the runs
-declare -A cycles=([window]=$((settle + 2 * per_level * 11 + 1)) [preset]=$preset_cycles
+declare -A cycles=([window]=$((settle + 2 * per_level * 7 + 1)) [preset]=$preset_cycles
     [high_1200]=$((lead + ${#errors_1200[@]})) [low_1200]=$((lead + ${#errors_1200[@]}))
     [high_600]=$((lead + ${#errors_600[@]})) [low_600]=$((lead + ${#errors_600[@]})))
 declare -A period_of=([window]=${period[1200]} [preset]=${period[1200]} [high_1200]=${period[1200]}

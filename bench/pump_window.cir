@@ -12,9 +12,9 @@
 .param ramp=15p
 .param settle=3
 .param per_level=2
-.param levels=11
+.param levels=7
 .func at(k) {k*period+t0}
-.func level(j) {0.12+j*(vdd-0.24)/10}
+.func level(j) {0.12+j*(vdd-0.24)/6}
 .func rise_at(j) {(settle+per_level*j)*period}
 .func fall_at(j) {(settle+per_level*levels+1+per_level*j)*period}
 .param up_from={settle-1}
@@ -54,13 +54,9 @@ vvc vc 0 pwl(0 {level(0)}
 + {rise_at(1)} {level(0)} {rise_at(1)+100p} {level(1)} {rise_at(2)} {level(1)} {rise_at(2)+100p} {level(2)}
 + {rise_at(3)} {level(2)} {rise_at(3)+100p} {level(3)} {rise_at(4)} {level(3)} {rise_at(4)+100p} {level(4)}
 + {rise_at(5)} {level(4)} {rise_at(5)+100p} {level(5)} {rise_at(6)} {level(5)} {rise_at(6)+100p} {level(6)}
-+ {rise_at(7)} {level(6)} {rise_at(7)+100p} {level(7)} {rise_at(8)} {level(7)} {rise_at(8)+100p} {level(8)}
-+ {rise_at(9)} {level(8)} {rise_at(9)+100p} {level(9)} {rise_at(10)} {level(9)} {rise_at(10)+100p} {level(10)}
-+ {fall_at(1)} {level(10)} {fall_at(1)+100p} {level(9)} {fall_at(2)} {level(9)} {fall_at(2)+100p} {level(8)}
-+ {fall_at(3)} {level(8)} {fall_at(3)+100p} {level(7)} {fall_at(4)} {level(7)} {fall_at(4)+100p} {level(6)}
-+ {fall_at(5)} {level(6)} {fall_at(5)+100p} {level(5)} {fall_at(6)} {level(5)} {fall_at(6)+100p} {level(4)}
-+ {fall_at(7)} {level(4)} {fall_at(7)+100p} {level(3)} {fall_at(8)} {level(3)} {fall_at(8)+100p} {level(2)}
-+ {fall_at(9)} {level(2)} {fall_at(9)+100p} {level(1)} {fall_at(10)} {level(1)} {fall_at(10)+100p} {level(0)})
++ {fall_at(1)} {level(6)} {fall_at(1)+100p} {level(5)} {fall_at(2)} {level(5)} {fall_at(2)+100p} {level(4)}
++ {fall_at(3)} {level(4)} {fall_at(3)+100p} {level(3)} {fall_at(4)} {level(3)} {fall_at(4)+100p} {level(2)}
++ {fall_at(5)} {level(2)} {fall_at(5)+100p} {level(1)} {fall_at(6)} {level(1)} {fall_at(6)+100p} {level(0)})
 
 .options method=trap rshunt=1e9
 .tran 0.5p {tstop} 0 1p
