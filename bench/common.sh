@@ -222,6 +222,7 @@ pick_band() {
 bench_inverter_driver() {
   local name=$1 input=$2 output=$3 size=$4
   bench_inverter_load "$name" "$input" "$size" | sed "s/ load_$name / $output /"
+}
 
 # A kit inverter as a bench driver, written as the subcircuit bench_SIZE with the kit cell's pins
 # (VSS VDD A Y): the bare devices at the kit size with the input pin's extracted wiring beside them.
