@@ -68,7 +68,20 @@ loop_capacitance_pf = $(awk -v c="$capacitance" -v s="$cscale" 'BEGIN { print c 
 latency_cycles = 1
 FIGURES
 
-build/bin/model_bench --delay "$dir/line/model_dline.txt" --pump "$dir/pump/model_pump.txt" --figures "$figures" \
-  > "$dir/model.log" 2>&1 || { cat "$dir/model.log" >&2; fail "the model did not run"; }
+TIMEFORMAT=%3U+%3S
+{ time build/bin/model_bench --delay "$dir/line/model_dline.txt" --pump "$dir/pump/model_pump.txt" --figures "$figures" \
+  > "$dir/model.log" 2>&1; } 2> "$dir/model.time" || { cat "$dir/model.log" >&2; fail "the model did not run"; }
 grep -q '^failures = [0-9]*$' "$dir/model.log" || { cat "$dir/model.log" >&2; fail "the model gave no result"; }
 cat "$dir/model.log"
+
+# CPU of the block runs and the model
+cpu() { awk -v name="$2" '$1 == name && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$1"; }
+line_cpu=$(cpu "$dir/line/run.log" line_table_cpu_s) || fail "no line_table_cpu_s from the line table"
+pump_cpu=$(cpu "$dir/pump/run.log" cpu_s) || fail "no cpu_s from the pump bench"
+retime_cpu=$(cpu "$dir/retime/run.log" cpu_s) || fail "no cpu_s from the retime bench"
+model_cpu=$(awk -F+ 'END { print $1 + $2 }' "$dir/model.time")
+echo "cpu_s_line = $line_cpu"
+echo "cpu_s_pump = $pump_cpu"
+echo "cpu_s_retime = $retime_cpu"
+echo "cpu_s_model = $model_cpu"
+awk -v a="$line_cpu" -v b="$pump_cpu" -v c="$retime_cpu" -v d="$model_cpu" 'BEGIN { printf "cpu_s = %.1f\n", a + b + c + d }'
