@@ -163,3 +163,27 @@ The dline bench swept every band's Vc down to vlow − 0.08 V, sized by the slow
 ## Logic bench cases tied to the old ladder
 
 Run on the re-placed line's tables from the dline bench, the logic bench failed 5 checks. Among them, band_write_tt found no period at which band 0 is picked and band 3 can hold, and end_stop_tt never pinned Vc at the window's edge, because those cases take their periods from the tables of the ladder before. The band write now takes its pair of bands and its period from the tables (a band the search picks and a band two or more away that holds the same period, band 2 to band 0 at tt), and the end-stop ramp runs for as many edges as the distance to band 3's slow reach needs, plus 4000, instead of a fixed 16000. The logic bench now runs on the re-placed ladder's tables with no failed check.
+
+## Line flights from rest
+
+The first short-deck line table timed each flight with the chain at rest before the edge. In bands 1 to 3 that flight ran 5.5 to 10.7% slower than in a running line at tt (band 3 at vsearch 1737.8 ps from rest against 1542.4 ps with a 600 MHz reference), because the band capacitor behind the output that falls creeps to the rail through its switch while the line is idle, and a running line discharges it from a lower level. The lock points and band picks then moved by up to one band against the running line (600 and 900 MHz at tt), and the least start error at ff fell to 12 ps. Each flight of the line table and at the window's ends now starts after a falling edge at half its expected flight, as in a line locked at that period. Band 3 at vsearch then reads 1544.4 ps at tt, and 10% off in that lead moves the flight by 0.4% (hand-run short decks). Band 0 switches no capacitor in, so its flight does not depend on the edge before, and the whole line's check flights in band 0 still start from rest.
+
+## Comparator sweeps that did not start
+
+With one device of cp_cmp moved by its threshold offset, the first operating point of the DC sweep sometimes failed to converge on the comparator's latch, at random between runs. One failed run left a lower trip of 0 V, which put the lock floor at 0.87 V and failed the dline bench. Each device now runs in its own deck, −10 mV first, then +10 mV, then −5 mV, with the shift scaled to one sigma in the measurement. A run whose log shows a fault gives no trips, the measurement refuses a device that moves the trips by more than ten sigma, and the retried runs keep their messages in files of their own, because signoff fails a bench that prints an ngspice error line even when the retry succeeded.
+
+## ngspice control language in the benches
+
+`let inside = flag > half` wrote a file named half, because `>` is an output redirection there; `gt` and `lt` compare. `alter @vph8[td]` on a pulse source changed nothing without a word; a pulse source takes its whole vector. A vector made in the operating-point plot is gone after a DC sweep, so values kept across analyses go in `set` variables.
+
+## Bench scripts edited while they ran
+
+bash reads a script as it runs, so editing a bench script while a run of it was in progress stopped that run with a syntax error after ngspice had finished (dline at ss, retime at ff), or would have run the new text halfway. Such runs were repeated, and bench scripts are not edited while a run of them is in progress.
+
+## Retime window tests that remember the pulse before
+
+In the one-deck retime bench, a window test 90 ps after the end of a race's ph8 pulse read the wide early edge at ss 0.2 to 4.4 ps further out than tests with 295 ps of ph8 low before them, and a test 200 ps after a pulse moved the narrow late edge at tt. Two tests in one cycle moved the narrow late edge by 1.4 ps. The samplers remember ph8's last falling edge. Every test now has one ph8 edge in its cycle with at least 380 ps of ph8 low before it, as a clock of half a period has. The first one-deck schedule also missed the early-side changes of win_in and win_out, which read win_in's setup margin 11.5 ps high, so two fixed cycles now put ph8 a quarter period early.
+
+## Pump bench settling
+
+Stepping Vc from mid-window in the first cycle of a charge sweep left the zero-error charge drifting for four cycles, which moved the delayed-mode UP ratio at tt from 1.012 to 1.031. Vc now sits at its level from the operating point, where the zero-error current holds within 0.3 nA from the first cycle. cp_ref run alone for 20 cycles at 1200 MHz was still rising by 0.04% a cycle, so its run at 1200 MHz is 36 cycles. With cp_ref's nodes preset and enable high from the start, the preset deck's Vc steps came out 1.422 / −2.211 mV against 1.549 / −2.166 mV from a start at enable, for a cause not found, so that deck keeps its own start from enable.
