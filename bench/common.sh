@@ -105,18 +105,24 @@ band_controls() {
   done
 }
 
+# fins of a kit inverter size and its input pin's extracted wiring to ground and to the output
+kit_inverter() {
+  case $1 in
+    INVx1) echo "3 0.130f 0.080f" ;;
+    INVx2) echo "6 0.230f 0.146f" ;;
+    INVx4) echo "12 0.422f 0.286f" ;;
+    *) echo "no kit inverter size $1" >&2; return 1 ;;
+  esac
+}
+
 # A kit inverter's input as the next stage of a node: the bare devices at the kit size, on the
 # bench supply, with the input pin's extracted wiring from the kit netlist beside them (part to
 # ground, part to the output). The kit cells themselves carry their whole extracted wiring, which
 # slows a transistor deck four to five times.
 bench_inverter_load() {
-  local name=$1 node=$2 size=$3 fins ground coupled
-  case $size in
-    INVx1) fins=3 ground=0.130f coupled=0.080f ;;
-    INVx2) fins=6 ground=0.230f coupled=0.146f ;;
-    INVx4) fins=12 ground=0.422f coupled=0.286f ;;
-    *) echo "bench_inverter_load: no kit size $size" >&2; return 1 ;;
-  esac
+  local name=$1 node=$2 size=$3 fins ground coupled spec
+  spec=$(kit_inverter "$size") || return 1
+  read -r fins ground coupled <<< "$spec"
   cat <<LINES
 Nload_${name}_n load_$name $node 0 0 nmos_rvt l=20n nfin=$fins
 Nload_${name}_p load_$name $node vbench vbench pmos_rvt l=20n nfin=$fins
@@ -227,13 +233,9 @@ bench_inverter_driver() {
 # A kit inverter as a bench driver, written as the subcircuit bench_SIZE with the kit cell's pins
 # (VSS VDD A Y): the bare devices at the kit size with the input pin's extracted wiring beside them.
 bench_inverter_cell() {
-  local size=$1 fins ground coupled
-  case $size in
-    INVx1) fins=3 ground=0.130f coupled=0.080f ;;
-    INVx2) fins=6 ground=0.230f coupled=0.146f ;;
-    INVx4) fins=12 ground=0.422f coupled=0.286f ;;
-    *) echo "bench_inverter_cell: no kit size $size" >&2; return 1 ;;
-  esac
+  local size=$1 fins ground coupled spec
+  spec=$(kit_inverter "$size") || return 1
+  read -r fins ground coupled <<< "$spec"
   cat <<LINES
 .subckt bench_$size vss vdd a y
 Nn y a vss vss nmos_rvt l=20n nfin=$fins

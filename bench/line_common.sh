@@ -51,7 +51,7 @@ cpu_total() {
 
 # Half the flight that a row of TABLE at BAND and VC is expected to take, in seconds, from the
 # nearest rows of the same band and their log-slope (6 /V with one row), or from the band below at
-# the same vc and a band step of 1.55. The lead sets the running line's state before the edge, and
+# the same vc and a band step of 1.55. That advance sets the running line's state before the edge, and
 # 10% off in it moves the flight by 0.4% (band 3 at vsearch, tt).
 flight_lead() {
   awk -v band="$2" -v vc="$3" '

@@ -1,6 +1,6 @@
 * one rising edge through the front of the line with vc held. With lead = 0 the chain is at rest
 * before it. With a lead, the reference starts high and falls that long before the edge, as in a
-* running line at a period of twice the lead. In bands 1 to 3 a flight from rest runs 5 to 11%
+* running line at a period of twice that advance. In bands 1 to 3 a flight from rest runs 5 to 11%
 * slower than in a running line, because the band capacitor behind the output that falls has crept
 * to the rail through its switch. The flight from ph0 to ph2 is a quarter of the line's. The
 * wrapper gives the band code, vc and lead. The run stops at ph2's rising edge, and the limit of
