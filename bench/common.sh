@@ -161,58 +161,88 @@ $(bench_inverter_load pb8 pb8 INVx2)
 LINES
 }
 
-# line alone at vsearch, reference slow enough that one edge at a time runs through it
+# The flight of a rising edge through the line at vsearch, 1.5 ns after a falling one. The run
+# starts from the operating point with the reference high, and stops when ph8 has risen or when
+# the limit has passed without it.
+# The edge before matters: a first flight from the operating point ran 25 ps slower at tt in band 1,
+# because the band switches' nodes sit higher there than the falling flight leaves them.
 line_delay_deck() {
-  local band=$1 root=$PWD
+  local band=$1 limit=$2 root=$PWD half end
+  half=$(calc "$SIGNOFF_VDD/2")
+  end=$(calc "1.7e-9 + $limit")
   cat <<DECK
-* line delay at vsearch, band $band
+* line delay at vsearch, band $band, at most $limit s
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .include "$root/spice/vcdl.sp"
 .param period=3n
-$(line_at_vsearch "$band")
+$(line_at_vsearch "$band" | sed 's/^vsrc_ref .*/vsrc_ref src_ref 0 pulse({vdd} 0 0 15p 15p {period\/2-15p} {period})/')
 $(bench_options)
-.tran 1p 6.5n 0 1p
+.tran 1p $end 0 1p
 .control
+stop when v(ph8) < $half
 run
-meas tran launch when v(ph0)=$(calc "$SIGNOFF_VDD/2") rise=2
-meas tran arrival when v(ph8)=$(calc "$SIGNOFF_VDD/2") rise=1 td=\$&launch
-let line_delay = arrival - launch
-echo "line_delay = \$&line_delay"
+let fall_time = time[length(time)-1]
+if fall_time < $end
+  delete all
+  stop when v(ph8) > $half
+  resume
+end
+let end_time = time[length(time)-1]
+echo "end_time = \$&end_time"
+if end_time < $end
+  meas tran launch when v(ph0)=$half rise=1
+  meas tran arrival when v(ph8)=$half rise=1
+  let line_delay = arrival - launch
+  echo "line_delay = \$&line_delay"
+else
+  echo "line_delay = over"
+end
 quit
 .endc
 .end
 DECK
 }
 
-# line delay at vsearch of one band, simulated once a work folder so that two frequencies share it
+# Line delay of one band at vsearch, or "over" when it exceeds the limit. Runs once a work folder
+# and limit, so two frequencies share a flight, and again only when a longer limit is asked.
 band_delay() {
-  local band=$1 work=$2
+  local band=$1 work=$2 limit=$3 known
   mkdir -p "$work"
-  if [ ! -s "$work/band$band.delay" ]; then
-    line_delay_deck "$band" > "$work/band$band.sp"
-    run_spice "$work/band$band.sp" "$work/band$band.log" || return 1
-    spice_value "$work/band$band.log" line_delay > "$work/band$band.delay" || return 1
+  if [ -s "$work/band$band.delay" ]; then
+    read -r known < "$work/band$band.delay"
+    if [ "$known" != over ] || awk "BEGIN { exit !($(cat "$work/band$band.limit") >= $limit) }"; then
+      echo "$known"
+      return 0
+    fi
   fi
+  line_delay_deck "$band" "$limit" > "$work/band$band.sp"
+  run_spice "$work/band$band.sp" "$work/band$band.log" || return 1
+  spice_value "$work/band$band.log" line_delay > "$work/band$band.delay" || return 1
+  echo "$limit" > "$work/band$band.limit"
   cat "$work/band$band.delay"
 }
 
-# the slowest band whose delay at vsearch is shorter than the period, as the search would pick it
+# The slowest band whose delay at vsearch is shorter than the period, by the search's two binary
+# decisions: band 2 first, then band 3 or band 1. Band 0 wins no race in the search, so its own
+# flight confirms it here.
 pick_band() {
-  local freq=$1 work=$2 band delay chosen=none period
+  local freq=$1 work=$2 period band=2 step delay
   period=$(calc "1/$freq")
-  for band in 0 1 2 3; do
-    delay=$(band_delay "$band" "$work") || return 1
+  for step in 1 0; do
+    delay=$(band_delay "$band" "$work" "$period") || return 1
     echo "$freq Hz: band $band delay $delay" >> "$work/bands.txt"
-    if awk "BEGIN { exit !($delay < $period) }"; then
-      chosen=$band
+    if [ "$delay" != over ] && awk "BEGIN { exit !($delay < $period) }"; then
+      band=$((band + step))
     else
-      break
+      band=$((band - 1))
     fi
   done
-  if [ "$chosen" = none ]; then
+  delay=$(band_delay "$band" "$work" "$period") || return 1
+  echo "$freq Hz: band $band delay $delay" >> "$work/bands.txt"
+  if [ "$delay" = over ] || ! awk "BEGIN { exit !($delay < $period) }"; then
     echo "no band is faster than the period $period at vsearch" >&2
     return 1
   fi
-  echo "$chosen"
+  echo "$band"
 }

@@ -1,12 +1,14 @@
 * cuatro-delay closed loop, released from vsearch
-* the wrapper sets period, release, stop, tmax and the band bits t1lvl, t2lvl and t3lvl (0 or 1)
+* the wrapper sets period, release, stop, window (periods of static phase and power), tmax, the band
+* bits t1lvl, t2lvl and t3lvl (0 or 1), and .ic lines for cp_ref's servo and filter nodes
 .include ../spice/vcdl.sp
 .include ../spice/charge_pump.sp
 .include ../spice/cuatro_delay.sp
 
-* supplies: the IP on vdd_ip, bench drivers on vbench, both rising over 200 ps since the deck starts with uic
-vdd_ip vdd 0 pwl(0 0 200p {vdd})
-vdd_bench vbench 0 pwl(0 0 200p {vdd})
+* The run starts from its operating point with hold high, so vc_preset holds vc at vsearch, and
+* cp_ref's nodes are held at the settled levels of its own run during that point.
+vdd_ip vdd 0 {vdd}
+vdd_bench vbench 0 {vdd}
 
 * reference with 15 ps edges, its route and source resistance
 vsrc_ref src_ref 0 pulse(0 {vdd} 0 15p 15p {period/2-15p} {period})
@@ -17,7 +19,7 @@ croute_ref ref 0 {1f*cscale}
 vsrc_en src_en 0 {vdd}
 rdrv_en src_en en 1k
 cw_en en 0 {0.15f*wire*cscale}
-vsrc_rst_n src_rst_n 0 pwl(0 0 2n 0 2.015n {vdd})
+vsrc_rst_n src_rst_n 0 pwl(0 0 {period/2} 0 {period/2+15p} {vdd})
 rdrv_rst_n src_rst_n rst_n 1k
 cw_rst_n rst_n 0 {0.15f*wire*cscale}
 vsrc_run src_run 0 {vdd}
@@ -74,10 +76,10 @@ Nload_harm_p load_harm harm vbench vbench pmos_rvt l=20n nfin=3 $ INVx1
 Cload_harm_pin harm 0 0.130f
 Cload_harm_mil harm load_harm 0.080f
 
-* power over the last 16 periods
+* power over the window
 .options method=trap rshunt=1e9
-.tran 1p {stop} 0 {tmax} uic
-.meas tran supply_a avg i(vdd_ip) from={stop-16*period} to={stop}
+.tran 1p {stop} 0 {tmax}
+.meas tran supply_a avg i(vdd_ip) from={stop-window*period} to={stop}
 
 .control
 set wr_singlescale

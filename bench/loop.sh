@@ -15,23 +15,28 @@ threshold=$(calc "$vdd/2")
 figures=(settle_cycles start_error_ps static_phase_ps ripple_pp_ps power_mw)
 rules=settle_cycles:larger,start_error_ps:smaller,static_phase_ps:magnitude,ripple_pp_ps:larger,power_mw:larger
 
-# hold and run after the release in reference periods, and the maximum step
-# The hold covers the preset of vc, about 10 ns at tt, and the run covers settling, the 16-cycle
-# window of static phase and ripple, and a margin (tt settled in 10 cycles at 1200 MHz and 19 at
-# 600 MHz). At 600 MHz a 2 ps step moved static phase and ripple by up to 0.4 ps at tt, so both
-# runs take 1 ps.
+# Periods before the release, from the release to the end of the window, and of the window itself,
+# over which static phase, ripple and power are taken. The run ends with the window, so that a later
+# step can follow it in the same run. The hold lets two flights through the line before the one
+# that makes the error at release: the first ph0 edge finds stage 1 still closed by retime, and the
+# next flight runs about 110 ps slow (tt, 1200 MHz) on the band switches' levels from the operating
+# point. preset is the length of cp_ref's own run. A 2 ps step serves at 1200 MHz only, where the
+# 1 ps run of the same deck gave every figure within 0.1 ps at each corner (doc/attempts); at 600 MHz
+# it moved static phase by 0.4 ps.
 # LOOP_FREQUENCIES="1200" (or "600") runs one end alone while working; the sign-off runs both.
 read -r -a frequencies <<< "${LOOP_FREQUENCIES:-600 1200}"
-declare -A hold=([600]=8 [1200]=12)
-declare -A after=([600]=40 [1200]=44)
-declare -A tmax=([600]=1p [1200]=1p)
+window=8
+declare -A hold=([600]=3 [1200]=3)
+declare -A after=([600]=24 [1200]=20)
+declare -A preset=([600]=14 [1200]=16)
+declare -A tmax=([600]=1p [1200]=2p)
 
 # The loop measurement pairs each ph0 edge with the ph8 edge within half a period, so the line
 # must start between T/2 and T. Shorter, ph8 would be paired with its own launch edge.
 declare -A band
 for mhz in "${frequencies[@]}"; do
   band[$mhz]=$(pick_band "${mhz}e6" "$dir/band") || fail "no band picked at $mhz MHz"
-  delay=$(band_delay "${band[$mhz]}" "$dir/band")
+  delay=$(band_delay "${band[$mhz]}" "$dir/band" "$(calc "1e-6/$mhz")")
   if ! awk "BEGIN { exit !($delay > 0.5e-6/$mhz) }"; then
     fail "at $mhz MHz band ${band[$mhz]} delays $delay s at vsearch, under half the period," \
       "so the first comparison would take ph8's own launch edge"
@@ -40,19 +45,52 @@ done
 
 # one run, its figures in RUN/figures.txt
 loop_run() {
-  local mhz=$1 run=$dir/$1 period release stop edges first supply
+  local mhz=$1 run=$dir/$1 period release stop edges first supply node value drift
+  local -a conditions=()
   period=$(calc "1e-6/$mhz")
   release=$(calc "${hold[$mhz]}*$period")
   stop=$(calc "(${hold[$mhz]}+${after[$mhz]})*$period")
   mkdir -p "$run"
   echo "$release" > "$run/release_s"
 
+  # cp_ref alone until its servo and filter have settled
+  cat > "$run/preset.sp" <<DECK
+* cp_ref preset, $SIGNOFF_CORNER, $mhz MHz, band ${band[$mhz]}
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.param period=$period stop=$(calc "${preset[$mhz]}*$period")
+.param t1lvl=$((band[$mhz] >= 1)) t2lvl=$((band[$mhz] >= 2)) t3lvl=$((band[$mhz] >= 3))
+.include "$root/bench/cpref_preset.cir"
+DECK
+  run_spice "$run/preset.sp" "$run/preset.log" || return 1
+
+  # Its last four periods must move iref and the servo's output by less than 5 mV. A servo left at a
+  # rail moves them by tens of millivolts, while at tt the 1200 MHz run's 1.8 mV over those periods
+  # left iref within 0.2 mV of its final level.
+  for node in iref vg; do
+    value=$(spice_value "$run/preset.log" ${node}_end) || return 1
+    drift=$(spice_value "$run/preset.log" ${node}_back) || return 1
+    drift=$(calc "$value - $drift")
+    if ! awk "BEGIN { exit !($drift < 5e-3 && $drift > -5e-3) }"; then
+      echo "loop bench: at $mhz MHz cp_ref's $node moved $drift V over the last four periods of its preset, see $run/preset.log" >&2
+      return 1
+    fi
+  done
+  for node in x vg vgz diode filter; do
+    value=$(spice_value "$run/preset.log" ${node}_end) || return 1
+    conditions+=("v(xdut.xpump.xref.$node)=$value")
+  done
+  value=$(spice_value "$run/preset.log" iref_end) || return 1
+  conditions+=("v(xdut.xpump.iref)=$value")
+
   cat > "$run/loop.sp" <<DECK
 * cuatro-delay closed loop, $SIGNOFF_CORNER, $mhz MHz, band ${band[$mhz]}
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.param period=$period release=$release stop=$stop tmax=${tmax[$mhz]}
+.param period=$period release=$release stop=$stop window=$window tmax=${tmax[$mhz]}
 .param t1lvl=$((band[$mhz] >= 1)) t2lvl=$((band[$mhz] >= 2)) t3lvl=$((band[$mhz] >= 3))
+* cp_ref's servo and filter as its own run at this frequency left them
+.ic ${conditions[*]}
 .include "$root/bench/loop.cir"
 DECK
   run_spice "$run/loop.sp" "$run/loop.log" || return 1
@@ -67,9 +105,9 @@ DECK
   fi
 
   "$measure" loop "$run/loop.txt" --ref ph0 --fb ph8 --threshold "$threshold" \
-    --release "$release" --end "$stop" --window 16 --band 2e-12 > "$run/loop.figures" || return 1
+    --release "$release" --end "$stop" --window $window --band 2e-12 > "$run/loop.figures" || return 1
   if ! grep -q '^settled = 1$' "$run/loop.figures"; then
-    echo "loop bench: at $mhz MHz the phase has not settled before the last 16 cycles, see $run/loop.figures" >&2
+    echo "loop bench: at $mhz MHz the phase has not settled before the last $window cycles, see $run/loop.figures" >&2
     return 1
   fi
 
@@ -121,5 +159,8 @@ for mhz in "${frequencies[@]}"; do
   done
   echo "band_$mhz = ${band[$mhz]}"
   echo "cpu_s_$mhz = $(cat "$dir/$mhz/loop.log.cpu")"
+  echo "cpu_s_preset_$mhz = $(cat "$dir/$mhz/preset.log.cpu")"
 done
-echo "cpu_s = $(cat "$dir"/band/*.log.cpu "$dir"/*/loop.log.cpu | awk '{ total += $1 } END { printf "%.1f", total }')"
+echo "cpu_s_bands = $(cat "$dir"/band/*.log.cpu | awk '{ total += $1 } END { printf "%.1f", total }')"
+echo "cpu_s = $(cat "$dir"/band/*.log.cpu "$dir"/*/preset.log.cpu "$dir"/*/loop.log.cpu |
+  awk '{ total += $1 } END { printf "%.1f", total }')"
