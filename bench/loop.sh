@@ -28,7 +28,7 @@ read -r -a frequencies <<< "${LOOP_FREQUENCIES:-600 1200}"
 window=8
 declare -A hold=([600]=3 [1200]=3)
 declare -A after=([600]=24 [1200]=20)
-declare -A preset=([600]=14 [1200]=16)
+declare -A preset=([600]=14 [1200]=22)
 declare -A tmax=([600]=1p [1200]=2p)
 
 # The loop measurement pairs each ph0 edge with the ph8 edge within half a period, so the line
@@ -65,8 +65,8 @@ DECK
   run_spice "$run/preset.sp" "$run/preset.log" || return 1
 
   # Its last four periods must move iref and the servo's output by less than 5 mV. A servo left at a
-  # rail moves them by tens of millivolts, while at tt the 1200 MHz run's 1.8 mV over those periods
-  # left iref within 0.2 mV of its final level.
+  # rail moves them by tens of millivolts. At ss and 1200 MHz, the slowest case, 22 periods move iref
+  # by 1.0 mV in the last four and leave it within 0.15 mV of its final level.
   for node in iref vg; do
     value=$(spice_value "$run/preset.log" ${node}_end) || return 1
     drift=$(spice_value "$run/preset.log" ${node}_back) || return 1
