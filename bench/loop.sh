@@ -20,16 +20,15 @@ rules=settle_cycles:larger,start_error_ps:smaller,static_phase_ps:magnitude,ripp
 # step can follow it in the same run. The hold lets two flights through the line before the one
 # that makes the error at release: the first ph0 edge finds stage 1 still closed by retime, and the
 # next flight runs about 110 ps slow (tt, 1200 MHz) on the band switches' levels from the operating
-# point. preset is the length of cp_ref's own run. A 2 ps step serves at 1200 MHz only, where the
-# 1 ps run of the same deck gave every figure within 0.1 ps at each corner (doc/attempts); at 600 MHz
-# it moved static phase by 0.4 ps.
+# point. preset is the length of cp_ref's own run. Both runs take 1 ps: a 2 ps step moved static
+# phase by 0.4 ps at 600 MHz and ripple by 0.12 ps at ff and 1200 MHz.
 # LOOP_FREQUENCIES="1200" (or "600") runs one end alone while working; the sign-off runs both.
 read -r -a frequencies <<< "${LOOP_FREQUENCIES:-600 1200}"
 window=8
 declare -A hold=([600]=3 [1200]=3)
 declare -A after=([600]=24 [1200]=20)
 declare -A preset=([600]=14 [1200]=22)
-declare -A tmax=([600]=1p [1200]=2p)
+declare -A tmax=([600]=1p [1200]=1p)
 
 # The loop measurement pairs each ph0 edge with the ph8 edge within half a period, so the line
 # must start between T/2 and T. Shorter, ph8 would be paired with its own launch edge.
