@@ -69,3 +69,35 @@ flight_lead() {
       printf "%.4g\n", 0.5e-12 * d[best] * exp(-slope * (vc - v[best]))
     }' "$1"
 }
+
+# vsearch from vref_gen, then one flight a band at vsearch into DIR/line_table.txt, band 0 from
+# rest and each other band after a falling edge at half the flight that the band below and a band
+# step of 1.55 give. Prints vsearch.
+search_flights() {
+  local dir=$1 vsearch level band lead delay table=$1/line_table.txt
+  mkdir -p "$dir"
+  line_deck "$dir" vsearch dline_vsearch.cir
+  run_spice "$dir/vsearch.sp" "$dir/vsearch.log" || return 1
+  vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch.log")
+  [ -n "$vsearch" ] || { echo "no vsearch in $dir/vsearch.log" >&2; return 1; }
+  level=$(printf '%.4f' "$vsearch")
+  echo "band vc delay_ps" > "$table"
+  for band in 0 1 2 3; do
+    lead=0
+    if (( band > 0 )); then
+      lead=$(flight_lead "$table" "$band" "$level") || { echo "band $band: no lead at $level V" >&2; return 1; }
+    fi
+    line_deck "$dir" "b${band}_v$level" line_flight.cir "$(band_code "$band")" ".param vc=$level lead=$lead"
+    run_decks "$dir" "b${band}_v$level" || return 1
+    delay=$(flight_ps "$dir/b${band}_v$level.log") || { echo "band $band: no edge reached ph2 at $level V" >&2; return 1; }
+    echo "$band $level $delay" >> "$table"
+  done
+  echo "$vsearch"
+}
+
+# The band that the search picks at PERIOD (s) from the flights at vsearch in TABLE: the slowest
+# whose flight is shorter than the period.
+search_band() {
+  awk -v period_ps="$(calc "$2 * 1e12")" 'NR > 1 && $3 < period_ps + 0 { band = $1 }
+    END { if (band == "") exit 1; print band }' "$1"
+}

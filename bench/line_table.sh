@@ -17,29 +17,15 @@ measure_tool=$PWD/build/bin/cuatro_measure
 [ -x "$measure_tool" ] || fail "$measure_tool is missing, run make measure"
 mkdir -p "$dir"
 
-line_deck "$dir" vsearch dline_vsearch.cir
-run_spice "$dir/vsearch.sp" "$dir/vsearch.log" || fail "vsearch run failed"
-vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch.log")
-[ -n "$vsearch" ] || fail "no vsearch in $dir/vsearch.log"
-
 # Rows at vhigh, the top of the pump's window, and from vsearch down each band that the search
 # can leave in use, until the delay passes the band's slowest lock point by 5%. That covers the
 # 2% relock step and the model's cubic past the last lock point.
 # Every flight but band 0's first starts after a falling edge at half its expected flight, as in a
 # running line locked at that period. Band 0 switches no capacitor in, so its first flight runs from
 # rest. The rows at vsearch go first, a band at a time, to give each the band below's flight.
+vsearch=$(search_flights "$dir") || fail "the flights at vsearch failed"
 vhigh=$(calc "$SIGNOFF_VDD - 0.12")
 table=$dir/line_table.txt
-echo "band vc delay_ps" > "$table"
-level=$(printf '%.4f' "$vsearch")
-for band in 0 1 2 3; do
-  lead=0
-  (( band == 0 )) || lead=$(flight_lead "$table" "$band" "$level") || fail "band $band: no lead at $level V"
-  line_deck "$dir" "b${band}_v$level" line_flight.cir "$(band_code "$band")" ".param vc=$level lead=$lead"
-  run_decks "$dir" "b${band}_v$level" || fail "band $band: the flight at vsearch failed"
-  delay=$(flight_ps "$dir/b${band}_v$level.log") || fail "band $band: no edge reached ph2 at $level V"
-  echo "$band $level $delay" >> "$table"
-done
 for round in $(seq 1 20); do
   plan=$("$measure_tool" table-plan "$table" --vsearch "$vsearch" --vhigh "$vhigh" --step "$step" --vfloor 0.12 --margin 0.05) ||
     fail "no plan for the next rows"

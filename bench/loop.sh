@@ -30,13 +30,20 @@ declare -A after=([600]=24 [1200]=20)
 declare -A preset=([600]=14 [1200]=22)
 declare -A tmax=([600]=1p [1200]=1p)
 
-# The loop measurement pairs each ph0 edge with the ph8 edge within half a period, so the line
-# must start between T/2 and T. Shorter, ph8 would be paired with its own launch edge.
+# The band is the search's pick from one flight a band at vsearch on the dline bench's short deck
+# (bench/line_common.sh). The loop measurement pairs each ph0 edge with the ph8 edge within half a
+# period, so the line must start between T/2 and T. Shorter, ph8 would be paired with its own
+# launch edge.
+source "$root/bench/line_common.sh"
+mkdir -p "$dir/band"
+search_flights "$dir/band" > "$dir/band/vsearch_v" 2> "$dir/band.err" ||
+  { cat "$dir/band.err" >&2; fail "the flights at vsearch failed"; }
 declare -A band
 for mhz in "${frequencies[@]}"; do
-  band[$mhz]=$(pick_band "${mhz}e6" "$dir/band") || fail "no band picked at $mhz MHz"
-  delay=$(band_delay "${band[$mhz]}" "$dir/band" "$(calc "1e-6/$mhz")")
-  if ! awk "BEGIN { exit !($delay > 0.5e-6/$mhz) }"; then
+  period=$(calc "1e-6/$mhz")
+  band[$mhz]=$(search_band "$dir/band/line_table.txt" "$period") || fail "no band is faster than $period s at vsearch"
+  delay=$(awk -v b="${band[$mhz]}" 'NR > 1 && $1 == b { print $3 * 1e-12 }' "$dir/band/line_table.txt")
+  if ! awk "BEGIN { exit !($delay > $period / 2) }"; then
     fail "at $mhz MHz band ${band[$mhz]} delays $delay s at vsearch, under half the period," \
       "so the first comparison would take ph8's own launch edge"
   fi

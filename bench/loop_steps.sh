@@ -9,6 +9,7 @@ vdd=${SIGNOFF_VDD:?}
 measure=$root/build/bin/cuatro_measure
 step_bench=$root/build/bin/step_bench
 source "$root/bench/common.sh"
+source "$root/bench/line_common.sh"
 
 fail() { echo "loop steps bench: $*" >&2; exit 1; }
 
@@ -57,7 +58,9 @@ run_spice "$dir/vsearch.sp" "$dir/vsearch.log" || fail "vsearch run failed"
 vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch.log")
 [ -n "$vsearch" ] || fail "no vsearch in $dir/vsearch.log"
 
-band=$(pick_band "$(calc "1/$period")" "$dir/band") || fail "no band picked"
+mkdir -p "$dir/band"
+search_flights "$dir/band" > /dev/null || fail "the flights at vsearch failed"
+band=$(search_band "$dir/band/line_table.txt" "$period") || fail "no band picked"
 band_params=".param bandhi=$((band >> 1)) bandlo=$((band & 1))"
 
 for deck in lock steps; do
