@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, L1 to L14, and a review of the third landing L15 to L20, each with the state of its repair. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
+The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, L1 to L14, a review of the third landing L15 to L20, and a review of the whole-range landing L21 to L24, each with the state of its repair. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ The plan was reviewed against the requirements before design work started, and a
      - At the low end of the range the lock point lay under the comparator's lower trip (Vc 0.307 to 0.345 V at ff from 600 to 750 MHz), so the loop locked in the masking mode and its static phase error was the dead zone, 8 to 12 ps.
      - serious
      - Of the two courses, the ladder and vsearch were placed so that every lock point from 600 to 1200 MHz at every corner lies in the delayed mode, rather than a rebuilt masking mode, because the order steering that would have removed the dead zone failed on the pump bench (Q8) and sizing the masking path alone traded its first points against its far points (pump charge slope attempt 3). vsearch moved to 0.76 vdd and the band steps to about 1.5 at vsearch, with Vref kept at vdd/2 since it also sets cp_ref's current. The comparator still selects the mode from Vc.
-     - dline bench lock_vc_at_600, _750, _900 and _1200 at tt, ss and ff, built: every lock point lies 118 to 173 mV above Vref (the closest, 118 mV, at ff and 900 MHz; dline bench in the CI run of commit 96e42a3). That holds the comparator's upper trip with its hysteresis (42 mV at tt, hand-run DC deck) and three sigma of its offset in hand: a hand-run offset deck of cp_cmp (20 fixed seeds, delvtrand with 10 mV sigma on every device, not a bench of this revision) put the upper trip plus three sigma at Vref + 68.6 mV at ss. The model bench prints each case's mode, and no case locks or relocks in the masking mode (masking_locks = 0 at every corner). The loop bench's static phase at 600 and 1200 MHz at every corner is in the datasheet. The masking mode's dead zone itself stays (steering_dead_zone in signoff/pending).
+     - dline bench lock_vc_at_600, _750, _900 and _1200 and the lowest lock point of each band at tt, ss and ff, built: every lock point lies 100 to 167 mV above Vref, the lowest at ss and 1007 MHz in band 0, and at least 31.2 mV above Vref plus half the hysteresis plus three sigma of cp_cmp's offset, which the bench checks (L23; CI run of commit 02fe124). The model bench prints each case's mode, and no case locks or relocks in the masking mode (masking_locks = 0 at every corner). The loop bench's static phase at 600 and 1200 MHz at every corner is in the datasheet. The masking mode's dead zone itself stays (steering_dead_zone in signoff/pending).
    * - L17
      - The pump's charge per ps of error was 0.59 to 1.39 of its held current, so the g rows did not describe the circuit.
      - serious
@@ -176,12 +176,32 @@ The plan was reviewed against the requirements before design work started, and a
      - The ladder was sized at ss alone: at ff band 3 served 600 to 1200 MHz, cold start at 600 MHz started 677 to 943 ps from lock, and two-flop synchronisers on retime's samples cost 12 reference cycles.
      - serious
      - The bands are placed for the spread of tt, ss and ff together (band capacitors of 9, 10 and 13 fins at 200 nm behind their switches), so that the search picks bands 1 to 3 at tt, 0 to 2 at ss and 2 to 3 at ff over 600 to 1200 MHz, each locking near vsearch. retime's samples go into the logic through one flop on clk_div, since the retime bench shows each sample stable across the logic's setup and hold (DFFHQNx1 at its slow corner, 55.7 ps setup and 69.3 ps hold) with at least 216 ps of setup and 456 ps of hold margin at every corner at 600 and 1200 MHz.
-     - dline bench band_at_600 to band_at_1200 and lock Vc at every corner, with at least 13.9% of fast-side margin for the 2% step, built. The model bench locks from cold within 48 reference cycles and relocks within 7 at every corner. retime bench sample timing against clk_div at tt, ss and ff, built.
+     - dline bench band_at_600 to band_at_1200 and lock Vc at every corner, with at least 14.0% of fast-side margin for the 2% step, built. The model bench locks from cold within 48 reference cycles and relocks within 7 at every corner. retime bench sample timing against clk_div at tt, ss and ff, built.
    * - L20
      - CI took 320 minutes of CPU on 8 cores, so it cannot land on a machine of 2 cores within 120 minutes.
      - blocker
-     - A CPU budget of 200 minutes for the whole CI. The pump bench asks ngspice only for the vectors it writes and two cycles a level, the retime bench sweeps its window coarsely and then only inside each bracket, and the dline bench sweeps each band only down to vsearch − 0.14 V with the window's slow end from one flight at vlow (1846 to 3057 s a corner in the CI run of commit 96e42a3, against 2894 to 4679 s before). The loop bench at 600 MHz, which the range needs, adds about 2100 s a corner.
-     - open (ci_cpu_budget in signoff/pending): the whole CI took 474 minutes of CPU and 78.7 minutes on 8 cores. CPU of each bench a corner in the datasheet.
+     - A CPU budget of 200 minutes for the whole CI, with a ceiling per bench (L21).
+     - open (ci_cpu_budget in signoff/pending), with L21.
+   * - L21
+     - The sign-off cost 358 minutes of CPU on 8 cores. signoff starts every bench of every corner at once, so on 2 cores each long bench would run for about three hours, past its 110-minute time-out. The dline staircases ran twice a corner and made about half of it.
+     - blocker
+     - The dline bench times single flights at the window's ends and at vsearch on a short deck of the line's front, checked against the whole line within 1% in band 0 at every corner, with no staircase. The model bench makes its own delay table on the same short deck from vsearch down past each band's slowest lock point, with no idle periods. The retime bench is one deck at 1200 MHz with a search of its window edges. The pump decks are driven by bare devices, and cp_ref runs alone at each frequency to preset them. The loop bench starts from preset voltages (Vc at vsearch, cp_ref's nodes from its own short run), holds for three periods and stops at the end of an eight-cycle window. Every bench prints cpu_s.
+     - partly met. The CI run of commit 02fe124 (8 cores, SIGNOFF OPEN) gave the CPU of each bench a corner in the datasheet, and the whole CI's CPU and wall time there. No bench is shown within its ceiling on this machine's load (attempts dline_cpu-1 to -4, pump_cpu-1 to -3, retime_cpu-1 to -5, loop_cpu-1). The 600 MHz loop deck is the largest part left, and the specification's two-run form for it is not built (ci_cpu_budget in signoff/pending).
+   * - L22
+     - The pump's charge per ps of error at 600 MHz is not the 1200 MHz figure (at ss, DN 1.347 against 1.257 of Icp), and the model applied the 1200 MHz ratios over the whole range.
+     - serious
+     - The pump bench runs its charge sweeps in both modes at 600 and at 1200 MHz, each against Icp scaled by cp_ref's current at that frequency, and prints cp_ref's settling at both. The model takes r linearly in fref between the two and prints g at each end of the range.
+     - pump bench inside the model bench at tt, ss and ff, CI run of commit 02fe124: delayed-mode DN ratio 1.090 / 1.280 / 1.016 at 1200 MHz and 1.116 / 1.367 / 0.973 at 600 MHz, cp_ref settled in 12 / 10 / 9 and 7 / 10 / 6 cycles. Model bench g at 600 MHz 0.351 to 0.472 and at 1200 MHz 0.335 to 0.414 over the corners, and gain_low and gain_high met at every corner (0.277 to 0.525).
+   * - L23
+     - Lock points at the band edges, where the search hands over to the next band, lie closer to the comparator than the four printed frequencies show (95 mV above Vref at ss and 988 MHz in band 0), and the hysteresis was measured only at tt.
+     - moderate
+     - The dline bench prints the lock Vc at each band's slow edge at every corner beside the four frequencies, runs DC sweeps of cp_cmp for its trips and hysteresis, takes the offset from each device's 10 mV share, and fails when a lock point lies under Vref plus half the hysteresis plus three sigma of the offset.
+     - dline bench at tt, ss and ff, CI run of commit 02fe124: least margin 35.3 / 31.2 / 37.8 mV over floors of 0.422 / 0.402 / 0.439 V, hysteresis 42.0 / 36.5 / 41.0 mV, offset sigma 17.0 / 16.7 / 17.1 mV. The lowest lock point is band 0 at 1007 MHz at ss, 0.433 V. The search's own race, through a line quiet for a logic cycle, is not timed by any bench (search_race_delay in signoff/pending).
+   * - L24
+     - The transistor loop's correction is not one g: it removes a fifth to a third of the error a cycle at 80 to 500 ps and over half near lock, and a slow tail of 0.5 to 3.6 ps follows the settling, largest at ff and 600 MHz.
+     - serious
+     - The model steps Vc by the pump's charge against error over the whole range that the loop meets and carries the slow time constant from the block that sets it, both from block runs.
+     - open (cuatro:spec:model_agreement and model_charge_in_loop in signoff/pending).
 
 Steering change for L6
 ----------------------

@@ -20,25 +20,25 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 ## Results
 
-The whole loop, every analog block as transistors, locks at tt, ss and ff at both ends of the range, 600 and 1200 MHz, each run released from vsearch in the band that the search picks at its frequency. The band ladder puts every lock point from 600 to 1200 MHz at every corner 118 to 173 mV above Vref, in the pump's delayed mode, which has no dead zone. The C++ loop model, fitted at each corner from the block benches, takes its gain from the pump's measured charge per ps of error and the line's local log-slope, holds it between 0.286 and 0.466 and locks from cold within 48 reference cycles. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
+The whole loop, every analog block as transistors, locks at tt, ss and ff at both ends of the range, 600 and 1200 MHz, each run released from vsearch in the band that the search picks at its frequency. The band ladder puts every lock point from 600 to 1200 MHz at every corner 100 to 167 mV above Vref, including the lowest lock point of each band, in the pump's delayed mode, which has no dead zone, and at least 31 mV above the comparator's hysteresis and three sigma of its offset. The C++ loop model, fitted at each corner from the block benches, takes its gain from the pump's measured charge per ps of error at 600 and 1200 MHz and the line's local log-slope, holds it between 0.277 and 0.525 and locks from cold within 48 reference cycles. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest reference | at most 600 MHz | 139.4 MHz | 102.6 MHz | 182.8 MHz | dline bench, schematic |
-| Highest reference | at least 1200 MHz | 2654 MHz | 1695 MHz | 4195 MHz | dline bench, schematic |
-| Least band overlap | at least 10% | 83.2% | 83.7% | 80.6% | dline bench, schematic |
-| Loop gain per cycle, least and greatest | 0.25 to 0.6 | 0.311, 0.438 | 0.286, 0.466 | 0.287, 0.455 | model bench |
+| Lowest reference | at most 600 MHz | 153.9 MHz | 109.2 MHz | 201.2 MHz | dline bench, schematic |
+| Highest reference | at least 1200 MHz | 2659 MHz | 1699 MHz | 4220 MHz | dline bench, schematic |
+| Least band overlap | at least 10% | 85.0% | 85.3% | 82.7% | dline bench, schematic |
+| Loop gain per cycle, least and greatest | 0.25 to 0.6 | 0.319, 0.479 | 0.302, 0.525 | 0.277, 0.451 | model bench |
 | Cold start to lock, relock after a 2% step | at most 64, 12 cycles | 48, 7 | 44, 7 | 48, 7 | model bench |
-| Loop settles within 2 ps (600 and 1200 MHz) | at most 32 cycles | 9 | 10 | 13 | loop bench, schematic |
-| Delay error at release | at least 40 ps | 108.4 ps | 130.4 ps | 83.2 ps | loop bench, schematic |
-| Static phase error | at most 10 ps | 2.20 ps | 2.34 ps | 4.74 ps | loop bench, schematic |
-| Ripple of ph8, peak to peak | at most 3 ps | 0.027 ps | 0.0005 ps | 0.012 ps | loop bench, schematic |
+| Loop settles within 2 ps (600 and 1200 MHz) | at most 32 cycles | 10 | 10 | 13 | loop bench, schematic |
+| Delay error at release | at least 40 ps | 107.9 ps | 146.4 ps | 82.7 ps | loop bench, schematic |
+| Static phase error | at most 10 ps | 2.18 ps | 2.32 ps | 4.60 ps | loop bench, schematic |
+| Ripple of ph8, peak to peak | at most 3 ps | 0.126 ps | 0.249 ps | 0.175 ps | loop bench, schematic |
 | Power at 1200 MHz | at most 12 mW | 0.66 mW | 0.50 mW | 1.02 mW | loop bench, schematic |
 | Logic bench failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench (model with Verilated logic), Icarus |
 
-The figures come from the CI run of commit 96e42a3 on a clean clone, which ended SIGNOFF OPEN with 16 of 22 rows met. The loop figures are the worse of the 600 and 1200 MHz runs at each corner.
+The figures come from the CI run of commit 02fe124 on a clean clone, which ended SIGNOFF OPEN with 16 of 22 rows met and the band-search fault caught. The loop figures are the worse of the 600 and 1200 MHz runs at each corner.
 
-The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and three of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the dead zone of the pump's masking mode, the pump's charge slope at ss, the logic inside the loop bench's deck and CI's CPU budget), and CI prints that list.
+The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and three of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the dead zone of the pump's masking mode, the pump's charge slope at ss, the logic inside the loop bench's deck, the search race's line state and CI's CPU budget), and CI prints that list.
 
 ## Commands
 
@@ -56,4 +56,4 @@ The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under PDK_ROOT, g++ and make, Verilator 5 and Icarus Verilog for the logic, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at every corner. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this revision.
 
-The IP's decks hold none of the kit's standard cells, because signoff supplies them with their extracted wiring, which made the whole-loop deck four to five times slower. Where a kit cell stands for a next stage, its bare devices are written at the kit size with the input pin's extracted capacitance beside them. The block benches of the pfd, retime, div4, pump and clock outputs still drive their inputs through kit cells.
+The IP's decks hold none of the kit's standard cells, because signoff supplies them with their extracted wiring, which made the whole-loop deck four to five times slower. Where a kit cell stands for a next stage or a bench driver, its bare devices are written at the kit size with the input pin's extracted capacitance beside them. The loop, dline, pump and retime benches work that way. The block benches of the pfd, div4 and clock outputs still drive their inputs through kit cells.

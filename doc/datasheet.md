@@ -4,11 +4,11 @@ cuatro-delay locks an eight-stage delay line to one period of a 600 to 1200 MHz 
 
 ## Operation
 
-At power-up the reference runs through the line with Vc held at vsearch by vc_preset and the detector held in reset. vref_gen's resistor string sets vsearch at 0.76 vdd (0.532, 0.506 and 0.558 V at tt, ss and ff) and Vref at vdd/2. The control logic picks the band by a binary search of races through the empty line, then releases the loop. retime samples start on a ph0 falling edge and passes it to the PFD on the next ph0 rising edge, so the detector is released 49.3, 69.0 and 36.8 ps after that edge at tt, ss and ff (retime bench, the same within 0.07 ps at 600 MHz). The first comparison then takes the ph8 edge launched with that ph0 edge for any line delay between the release delay and T. vsearch sits on the fast side of every band, so the loop approaches lock from a line that is too fast and pulls Vc down.
+At power-up the reference runs through the line with Vc held at vsearch by vc_preset and the detector held in reset. vref_gen's resistor string sets vsearch at 0.76 vdd (0.532, 0.506 and 0.558 V at tt, ss and ff) and Vref at vdd/2. The control logic picks the band by a binary search of races through the empty line, then releases the loop. retime samples start on a ph0 falling edge and passes it to the PFD on the next ph0 rising edge, so the detector is released 49.2, 68.9 and 36.7 ps after that edge at tt, ss and ff (retime bench). The first comparison then takes the ph8 edge launched with that ph0 edge for any line delay between the release delay and T. vsearch sits on the fast side of every band, so the loop approaches lock from a line that is too fast and pulls Vc down.
 
-The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches a capacitor onto both outputs of every stage, and each band is 1.48 to 1.65 times slower than the one before at vsearch (dline bench, tt, ss and ff). The ladder is placed so that every frequency from 600 to 1200 MHz at every corner finds a band whose lock point lies 118 to 173 mV above Vref. There cp_cmp's output selects the delayed mode of the pump, which has no dead zone, and the lock point stays clear of the comparator's upper trip and its offset. The masking mode, with its dead zone, acts only in transients with Vc under Vref.
+The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches a capacitor onto both outputs of every stage, and each band is 1.45 to 1.62 times slower than the one before at vsearch (dline bench, tt, ss and ff). The ladder is placed so that every frequency from 600 to 1200 MHz at every corner finds a band whose lock point lies 100 to 167 mV above Vref, including the lowest lock point of each band, where the search hands over to the next. There cp_cmp's output selects the delayed mode of the pump, which has no dead zone. The least margin of a lock point over Vref plus half the comparator's hysteresis plus three sigma of its offset is 35.3, 31.2 and 37.8 mV at tt, ss and ff (dline bench). The masking mode, with its dead zone, acts only in transients with Vc under Vref.
 
-The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fins against the replica's 20 (Icp/Iref of 1.13 to 1.15 on the pump bench). A two-section RC filter between cp_ref's diode and the bias copies removes the servo's ripple at fref, which otherwise put the pulse current 20 to 40% under the held current at tt and ff. The loop gain per cycle at lock, g = r·Icp·D·|d ln D/dVc|/C with r the pump's charge per ps of error against Icp, therefore follows the line's log-slope and the pump's ratio r, and does not change with the reference frequency.
+The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fins against the replica's 20 (Icp/Iref of 1.13 to 1.15 on the pump bench). A two-section RC filter between cp_ref's diode and the bias copies removes the servo's ripple at fref, which otherwise put the pulse current 20 to 40% under the held current at tt and ff. The loop gain per cycle at lock, g = r·Icp·D·|d ln D/dVc|/C with r the pump's charge per ps of error against Icp, therefore follows the line's log-slope and the pump's ratio r, which the pump bench measures at 600 and 1200 MHz.
 
 ## Ports
 
@@ -32,19 +32,19 @@ The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fin
 
 | Row | Limit | tt | ss | ff | Worst margin | Source |
 |---|---|---|---|---|---|---|
-| lowest reference | at most 600 MHz | 139.4 MHz | 102.6 MHz | 182.8 MHz | 417 MHz | dline bench, schematic |
-| highest reference | at least 1200 MHz | 2654 MHz | 1695 MHz | 4195 MHz | 495 MHz | dline bench, schematic |
-| least band overlap | at least 10% | 83.2% | 83.7% | 80.6% | 70.6 points | dline bench, schematic |
-| g_min | at least 0.25 | 0.3112 | 0.2855 | 0.2866 | 0.0355 | model bench (model on the corner's block tables) |
-| g_max | at most 0.6 | 0.4384 | 0.4655 | 0.4554 | 0.1345 | model bench |
+| lowest reference | at most 600 MHz | 153.9 MHz | 109.2 MHz | 201.2 MHz | 399 MHz | dline bench, schematic |
+| highest reference | at least 1200 MHz | 2659 MHz | 1699 MHz | 4220 MHz | 499 MHz | dline bench, schematic |
+| least band overlap | at least 10% | 85.0% | 85.3% | 82.7% | 72.7 points | dline bench, schematic |
+| g_min | at least 0.25 | 0.3187 | 0.3020 | 0.2766 | 0.0266 | model bench (model on the corner's block tables) |
+| g_max | at most 0.6 | 0.4791 | 0.5250 | 0.4509 | 0.0750 | model bench |
 | cold start to the lock flag | at most 64 cycles | 48 | 44 | 48 | 16 cycles | model bench |
 | cold start, stretch | at most 40 cycles | 48 | 44 | 48 | missed by 8 | model bench |
 | relock after a 2% step | at most 12 cycles | 7 | 7 | 7 | 5 cycles | model bench |
-| loop settles within 2 ps, tt | at most 32 cycles | 9 | | | 23 cycles | loop bench, schematic |
-| loop settles within 2 ps, every corner | at most 32 cycles | 9 | 10 | 13 | 19 cycles | loop bench, schematic |
-| delay error removed from release | at least 40 ps | 108.4 ps | 130.4 ps | 83.2 ps | 43.2 ps | loop bench, schematic |
-| static phase error | at most 10 ps | 2.20 ps | 2.34 ps | 4.74 ps | 5.26 ps | loop bench, schematic |
-| ripple of ph8, peak to peak | at most 3 ps | 0.027 ps | 0.0005 ps | 0.012 ps | 2.97 ps | loop bench, schematic |
+| loop settles within 2 ps, tt | at most 32 cycles | 10 | | | 22 cycles | loop bench, schematic |
+| loop settles within 2 ps, every corner | at most 32 cycles | 10 | 10 | 13 | 19 cycles | loop bench, schematic |
+| delay error removed from release | at least 40 ps | 107.9 ps | 146.4 ps | 82.7 ps | 42.7 ps | loop bench, schematic |
+| static phase error | at most 10 ps | 2.18 ps | 2.32 ps | 4.60 ps | 5.40 ps | loop bench, schematic |
+| ripple of ph8, peak to peak | at most 3 ps | 0.126 ps | 0.249 ps | 0.175 ps | 2.75 ps | loop bench, schematic |
 | power at 1200 MHz, tt | at most 12 mW | 0.665 mW | | | 11.3 mW | loop bench, schematic |
 | model against transistor loop | at most 20% | not built | | | | loop bench prints no model_error_pct yet |
 | phase spacing under mismatch, ss | at most 15 ps (8 ps stretch) | | not built | | | spacing bench not built |
@@ -54,62 +54,75 @@ The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fin
 | unknown outputs after reset | 0 | 0 | | | | Icarus reset test |
 | flow violations, setup and hold slack | 0, at least 0 ps, at least 0 ps | not built | | | | flow script not built |
 
-Every figure of this table comes from the CI run of commit 96e42a3 on a clean clone (`bash .ci/run`, SIGNOFF OPEN with 16 of 22 rows met and the band-search fault caught). Each loop figure is the worse of the 600 and 1200 MHz runs at its corner. The rows not met and the parts not built stand in signoff/pending with their reasons.
+Every figure of this table comes from the CI run of commit 02fe124 on a clean clone (`bash .ci/run`, SIGNOFF OPEN with 16 of 22 rows met and the band-search fault caught). Each loop figure is the worse of the 600 and 1200 MHz runs at its corner. The rows not met and the parts not built stand in signoff/pending with their reasons.
 
 ## Loop on transistors
 
-The loop bench (bench/loop.cir through bench/loop.sh, every analog block as its schematic, 0.15 fF on every local net) runs the corner's whole loop at 1200 and at 600 MHz, two ngspice runs side by side. Each run starts with uic, ramps the supplies, holds Vc at vsearch for twelve reference cycles in the band that the search picks at its frequency, and then releases the loop through retime. The controls (start, hold, run, lvl, the band code) come from the bench at preset levels, each through 1 kohm with a 15 ps edge, and the reference through 150 ohm with 15 ps edges. Each figure is printed as the worse of the two runs, with each frequency's own figure beside it.
+The loop bench (bench/loop.cir through bench/loop.sh, every analog block as its schematic, 0.15 fF on every local net) runs the corner's whole loop at 1200 and at 600 MHz, two ngspice runs side by side. Each run first settles cp_ref alone at its frequency (bench/cpref_preset.cir: the reference through ref_buf with the front cell, div4 and cp_ref on its outputs, and the pump's bias blocks on iref with Vc held at vsearch), for 14 periods at 600 MHz and 22 at 1200 MHz. The loop deck then starts from its operating point with hold high, so vc_preset holds Vc at vsearch, and with cp_ref's servo and filter nodes at the levels that the preset run left. It holds for three periods, releases the loop through retime and ends with an eight-cycle window, two periods of clk_div, over which static phase, ripple and power are taken. The band is the one that the search's two decisions pick from single flights at vsearch, each launched 1.5 ns after a falling edge. The controls (start, hold, run, lvl, the band code) come from the bench at preset levels, each through 1 kohm with a 15 ps edge, and the reference through 150 ohm with 15 ps edges. Both runs take a 1 ps maximum step, since a 2 ps step moved the ripple by 0.12 ps at ff and 1200 MHz (doc/attempts/loop_cpu-1.md). Each figure is printed as the worse of the two runs, with each frequency's own figure beside it.
 
 | Figure | tt 600 | tt 1200 | ss 600 | ss 1200 | ff 600 | ff 1200 | Limit |
 |---|---|---|---|---|---|---|---|
 | band | 3 | 1 | 2 | 0 | 3 | 2 | |
-| delay error at release | 108.4 ps | 149.1 ps | 179.4 ps | 130.4 ps | 483.8 ps | 83.2 ps | at least 40 ps |
-| cycles from release to within 2 ps of the final phase | 8 | 9 | 9 | 10 | 13 | 8 | at most 32 |
-| static phase error, mean of the last 16 cycles | 2.20 ps | 0.91 ps | 0.03 ps | 2.34 ps | 4.74 ps | 1.31 ps | at most 10 ps |
-| ripple of ph8 against ph0, last 16 cycles, peak to peak | 0.027 ps | 0.0001 ps | 0.0005 ps | 0.0004 ps | 0.012 ps | 0.0013 ps | at most 3 ps |
+| delay error at release | 107.9 ps | 150.5 ps | 187.3 ps | 146.4 ps | 482.3 ps | 82.7 ps | at least 40 ps |
+| cycles from release to within 2 ps of the final phase | 9 | 10 | 10 | 10 | 13 | 9 | at most 32 |
+| static phase error, mean of the last 8 cycles | 2.18 ps | 0.93 ps | 0.04 ps | 2.32 ps | 4.60 ps | 1.29 ps | at most 10 ps |
+| ripple of ph8 against ph0, last 8 cycles, peak to peak | 0.035 ps | 0.126 ps | 0.026 ps | 0.249 ps | 0.175 ps | 0.055 ps | at most 3 ps |
 | power of the IP | 0.596 mW | 0.665 mW | 0.432 mW | 0.504 mW | 0.770 mW | 1.016 mW | at most 12 mW at tt and 1200 MHz |
-| CPU of the run | 2054 s | 1265 s | 2033 s | 1179 s | 1873 s | 1234 s | |
+| CPU of the loop deck | 1729 s | 812 s | 1722 s | 766 s | 1724 s | 802 s | |
 
-These come from the loop bench in the CI run of commit 96e42a3.
-
-The error at release is the first comparison after the release, with Vc a few millivolts short of vsearch. The loop approaches lock from one side. Every lock point lies above Vref, so the pump runs in the delayed mode, where both switches conduct for the reset pulse in every cycle and there is no dead zone. The static error there is the sum of the pump's mismatch over the reset pulse, the detector's input asymmetry and the load difference of ph0 and ph8. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over a tt run at 1200 MHz (bench/plot_lock.py, which `make plots` runs on the last `make loop`); it was drawn on the circuits before the re-placed ladder and has not been redrawn.
+These come from the loop bench in the CI run of commit 02fe124. The error at release is the first comparison after the release, with Vc a few millivolts short of vsearch. The loop approaches lock from one side. Every lock point lies above Vref, so the pump runs in the delayed mode, where both switches conduct for the reset pulse in every cycle and there is no dead zone. The static error there is the sum of the pump's mismatch over the reset pulse, the detector's input asymmetry and the load difference of ph0 and ph8. The ripple is larger than in the earlier runs from a twelve-period hold over sixteen cycles (0.027 ps at tt, CI run of commit 96e42a3), and at most a twelfth of its limit. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over a tt run at 1200 MHz (bench/plot_lock.py, which `make plots` runs on the last `make loop`); it was drawn on the circuits before the re-placed ladder and has not been redrawn.
 
 ## Delay line
 
-| Corner | Bands 0 to 3 at vsearch | Lowest reference | Highest reference | Least overlap | Least fast-side margin | Line power at 1200 MHz |
-|---|---|---|---|---|---|---|
-| tt | 450, 689, 1056, 1596 ps | 139.4 MHz | 2654 MHz | 83.2% | 16.3% | 0.32 mW |
-| ss | 685, 1012, 1510, 2234 ps | 102.6 MHz | 1695 MHz | 83.7% | 13.9% | 0.23 mW |
-| ff | 284, 468, 764, 1198 ps | 182.8 MHz | 4195 MHz | 80.6% | 16.2% | 0.49 mW |
+| Corner | Bands 0 to 3 at vsearch | Lowest reference | Highest reference | Least overlap | Least fast-side margin |
+|---|---|---|---|---|---|
+| tt | 450, 675, 1023, 1539 ps | 153.9 MHz | 2659 MHz | 85.0% | 16.4% |
+| ss | 685, 993, 1462, 2149 ps | 109.2 MHz | 1699 MHz | 85.3% | 14.0% |
+| ff | 284, 456, 737, 1153 ps | 201.2 MHz | 4220 MHz | 82.7% | 16.6% |
 
 | Corner | 600 MHz | 750 MHz | 900 MHz | 1200 MHz |
 |---|---|---|---|---|
-| tt | band 3, 0.523 V | band 2, 0.487 V | band 2, 0.521 V | band 1, 0.494 V |
-| ss | band 2, 0.485 V | band 1, 0.452 V | band 1, 0.486 V | band 0, 0.464 V |
-| ff | band 3, 0.493 V | band 3, 0.535 V | band 2, 0.485 V | band 2, 0.539 V |
+| tt | band 3, 0.517 V | band 2, 0.483 V | band 2, 0.516 V | band 1, 0.491 V |
+| ss | band 2, 0.481 V | band 1, 0.450 V | band 1, 0.484 V | band 0, 0.465 V |
+| ff | band 3, 0.489 V | band 3, 0.529 V | band 2, 0.483 V | band 2, 0.534 V |
 
-The second table gives the band that the search picks and its lock Vc at each frequency. Both come from the dline bench at each corner (schematic, CI run of commit 96e42a3). The bench holds one edge in flight with Vc at each end of the pump's window for the band's reach, and sweeps Vc on a staircase from above the window down to vsearch − 0.14 V for the delay table; it fails if a lock point lies within 30 mV of the sweep's bottom. The fast-side margin is the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. doc/plots/tuning.png shows the delay against Vc of every band at the three corners on a log scale, drawn by bench/plot_tuning.py (`make tuning`) from the tables in tests/cases of the revision before the re-placed ladder. It has not been redrawn from the present tables, because matplotlib is not installed on the machine that made this revision.
+| Corner | Lowest lock point of each band in use (frequency, Vc) | cp_cmp trips, hysteresis | Offset sigma | Lock floor | Least margin |
+|---|---|---|---|---|---|
+| tt | band 1 at 977 MHz, 0.457 V; band 2 at 650 MHz, 0.460 V; band 3 at 600 MHz, 0.517 V | 0.329 / 0.371 V, 42.0 mV | 17.0 mV | 0.422 V | 35.3 mV |
+| ss | band 0 at 1007 MHz, 0.433 V; band 1 at 684 MHz, 0.435 V; band 2 at 600 MHz, 0.481 V | 0.315 / 0.351 V, 36.5 mV | 16.7 mV | 0.402 V | 31.2 mV |
+| ff | band 2 at 868 MHz, 0.477 V; band 3 at 600 MHz, 0.489 V | 0.347 / 0.388 V, 41.0 mV | 17.1 mV | 0.439 V | 37.8 mV |
+
+All three tables come from the dline bench at each corner in the CI run of commit 02fe124 (schematic). The first gives each band's delay at vsearch, the range of the window's ends (Vc from 0.12 V to vdd − 0.12 V) and the fast-side margin, the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. The second gives the band that the search picks and its lock Vc. The third gives, for each band in use, the slowest period it holds before the search hands over to the next band, where its lock point lies lowest, and the comparator against which those lock points are judged.
+
+The bench times single flights. A short deck of the line's front (bench/line_chain.cir: ref_buf, the front cell and stages 1 to 3 on the line's own bias, each phase loaded as in vcdl, with edge_comb and out_buf) gives four times its flight from ph0 to ph2 for every row: each band at vsearch and at vhigh, in 40 mV steps from vsearch down past its slowest lock point by 5%, and at vlow. Each of those flights starts after a falling edge at half its expected flight, as in a line locked at that period, because a flight from rest runs 5 to 11% slow in bands 1 to 3 (doc/failures.md). The whole line gives band 0 at vlow, vsearch and vhigh, where its flight does not depend on the edge before, and the short deck agrees with it within 0.30%, 0.27% and 0.47% at tt, ss and ff (worst of the three points). The bench fails beyond 1%. Lock points come from the table in ln D.
+
+The comparator's trips come from DC sweeps of cp_cmp with Vref from vref_gen. Its offset is the root sum of squares of each of its 15 devices' share at 10 mV sigma of threshold, each taken from a sweep with that device's delvtrand moved, not from seeded runs. The bench fails when a lock point lies under Vref plus half the hysteresis plus three sigma of the offset, the lock floor in the third table.
+
+The line's power is no longer printed by this bench, which holds no running line. The loop bench's power covers the whole IP. doc/plots/tuning.png shows the delay against Vc of every band at the three corners on a log scale, drawn by bench/plot_tuning.py (`make tuning`) from the tables in tests/cases of the revision before the re-placed ladder. It has not been redrawn from the present tables, because matplotlib is not installed on the machine that made this revision.
 
 ## Charge pump and release
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| detector release after the ph0 rising edge (start_r) | 49.3 ps | 69.0 ps | 36.8 ps |
-| Icp at 1200 MHz | 19.63 µA | 21.35 µA | 17.77 µA |
-| Iref/(Cref·Vref·fref) at 1200 and 600 MHz | 0.986, 0.995 | 0.983, 1.015 | 0.987, 0.965 |
-| worst \|Iup − Idn\| over the window, against Icp | 3.09% | 3.66% | 3.97% |
-| charge ratio, delayed mode, up / down | 1.014 / 1.066 | 1.031 / 1.255 | 0.955 / 1.011 |
-| charge ratio, masking mode, up / down | 1.054 / 1.127 | 1.090 / 1.214 | 0.993 / 1.104 |
-| worst single error, delayed mode | 47.0% at −4 ps | 114.1% at −4 ps | 40.0% at −4 ps |
-| worst single error, masking mode | 58.6% at 12 ps | 67.1% at 16 ps | 42.6% at 10 ps |
-| dead zone (largest error whose leading switch gets no pulse), masking / delayed | 10 / 0 ps | 14 / 0 ps | 8 / 0 ps |
-| switch pulse at zero error, masking / delayed | none / 28.9 ps | none / 26.0 ps | none / 29.2 ps |
-| longest overlap of the two switches, delayed mode | 26.4 ps | 25.3 ps | 26.9 ps |
-| charge lost to that overlap at −192 and −40 ps (negative where the charge exceeds Icp times the error) | −0.8%, −8.6% | −4.5%, −30.5% | 2.4%, −3.6% |
-| cycles to preset Vc, to settle cp_ref | 6, 10 | 8, 9 | 4, 9 |
-| pump power at 1200 MHz, delayed mode | 0.230 mW | 0.220 mW | 0.246 mW |
+| detector release after the ph0 rising edge (start_r) | 49.2 ps | 68.9 ps | 36.7 ps |
+| Icp at 1200 MHz | 19.63 µA | 21.36 µA | 17.77 µA |
+| Iref/(Cref·Vref·fref) at 1200 and 600 MHz | 0.986, 0.995 | 0.983, 1.014 | 0.987, 0.965 |
+| worst \|Iup − Idn\| over the window, against Icp | 2.43% | 3.33% | 3.68% |
+| charge ratio at 1200 MHz, delayed mode, up / down | 1.017 / 1.090 | 1.042 / 1.280 | 0.960 / 1.016 |
+| charge ratio at 1200 MHz, masking mode, up / down | 1.057 / 1.145 | 1.088 / 1.210 | 0.995 / 1.113 |
+| charge ratio at 600 MHz, delayed mode, up / down | 1.011 / 1.116 | 1.102 / 1.367 | 0.879 / 0.973 |
+| charge ratio at 600 MHz, masking mode, up / down | 1.048 / 1.153 | 1.063 / 1.189 | 0.899 / 1.013 |
+| worst single error at 1200 MHz, delayed mode | 51.8% at −4 ps | 110.9% at −4 ps | 37.3% at −4 ps |
+| worst single error at 1200 MHz, masking mode | 59.9% at 12 ps | 67.9% at 16 ps | 44.0% at 10 ps |
+| dead zone (largest error whose leading switch gets no pulse), masking mode, 1200 / 600 MHz | 10 / 4 ps | 14 / 12 ps | 8 / 4 ps |
+| switch pulse at zero error, delayed mode | 28.9 ps | 26.0 ps | 29.2 ps |
+| charge lost to the switches' overlap at −192 ps (negative where the charge exceeds Icp times the error) | −0.8% | −4.7% | 2.4% |
+| cycles to preset Vc | 6 | 8 | 4 |
+| cycles to settle cp_ref, 1200 / 600 MHz | 12 / 7 | 10 / 10 | 9 / 6 |
 
-The charge ratio is the charge per ps of error against Icp, measured at 1200 MHz only and fitted over errors of 0 to 40 ps of either sign, in the delayed mode (Vc 0.50 V) and in the masking mode beyond its dead zone. The worst single error is the largest deviation of one error's charge per ps from Icp. Both come from the pump bench inside the model bench at each corner of the CI run of commit 96e42a3. The delayed mode's slopes are within 10% of Icp at tt and ff, and at ss DN's slope is 1.25. The single errors of −4 ps lose about 2.5 ps of UP whenever DN leads, from a node of dnb loading gupb in cp_steer, which is not repaired in this revision (a repair that holds every delayed-mode slope within 10% on the pump bench is recorded in doc/attempts/pump_charge_slope-5.md). The masking mode keeps its dead zone and passes pulses as narrow as the error (landing review L6, open).
+The charge ratio is the charge per ps of error against Icp, fitted over errors of 0 to 40 ps of either sign, in the delayed mode (Vc 0.50 V) and in the masking mode beyond its dead zone (Vc 0.20 V). At 600 MHz it is taken against Icp scaled by cp_ref's current at 600 MHz. The worst single error is the largest deviation of one error's charge per ps from Icp. Every figure comes from the pump bench inside the model bench at each corner of the CI run of commit 02fe124 (schematic), and the release from the retime bench in the same run. The 1200 MHz sweep steps 2 ps up to 16 ps and then takes 20, 28, 40 and 192 ps of either sign, and the 600 MHz sweep takes 4, 12, 20 and 40 ps, so its dead zone is resolved to those steps only. The drivers of every pump deck are bare devices at the kit's INVx2 size with the input pin's extracted capacitance. Against the kit cells they moved the delayed-mode ratios at tt by 0.1% (hand-run decks). cp_ref runs alone from enable at each frequency, and its end state presets the sweeps and the current window.
+
+The delayed mode's slopes lie within 10% of Icp at tt and ff at 1200 MHz. DN's slope is 1.12 at tt and 600 MHz and 1.28 and 1.37 at ss at 1200 and 600 MHz, and UP's is 0.88 at ff and 600 MHz. The single errors of −4 ps lose about 2.5 ps of UP whenever DN leads, from a node of dnb loading gupb in cp_steer, which is not repaired in this revision (a repair that holds every delayed-mode slope within 10% on the pump bench at 1200 MHz is recorded in doc/attempts/pump_charge_slope-5.md). The masking mode keeps its dead zone and passes pulses as narrow as the error (landing review L6, open).
 
 ## Other blocks
 
@@ -121,21 +134,33 @@ The charge ratio is the charge per ps of error against Icp, measured at 1200 MHz
 | edge_comb, out_buf | x4 edge spacing error against T/8 | 0.05 ps tt, 0.27 ps ss, 0.23 ps ff | clockout bench, ideal-edged phases |
 | pfd | reset delay t_rst | 26.9 ps tt, 38.1 ps ss, 20.0 ps ff | pfd bench |
 | pfd | UP minus DN width against error, gain over ±20 ps | 1.051 tt, 1.084 ss, 1.038 ff | pfd bench |
-| retime | narrow window edges against ph0 | −28.5 / +22.5 ps tt, −40.5 / +31.5 ps ss, −19.5 / +16.5 ps ff | retime bench, 3 ps sweep steps |
-| retime | wide window edges against ph0 | −58.5 / +70.5 ps tt, −85.5 / +103.5 ps ss, −40.5 / +49.5 ps ff | retime bench, 3 ps sweep steps |
-| retime | least setup and hold margin of sign, win_in, win_out and harm at clk_div's rising edge, against DFFHQNx1 at its slow corner (55.7 ps setup, 69.3 ps hold) | 216 / 456 ps, worst over tt, ss, ff at 600 and 1200 MHz | retime bench |
+| retime | narrow window edges against ph0 | −29.1 / +22.4 ps tt, −41.9 / +32.3 ps ss, −21.2 / +16.4 ps ff | retime bench, brackets of at most 3 ps |
+| retime | wide window edges against ph0 | −60.4 / +70.9 ps tt, −88.4 / +105.7 ps ss, −43.4 / +50.2 ps ff | retime bench, brackets of at most 3 ps |
+| retime | least setup and hold margin of sign, win_in, win_out and harm at clk_div's rising edge, against DFFHQNx1 at its slow corner (55.7 ps setup, 69.3 ps hold) | 216 / 456 ps, worst over tt, ss, ff at 600 and 1200 MHz | retime bench, 600 MHz from the 1200 MHz run's delays |
 | retime | sign at D = 0.9T, 1.2T, 1.6T | 1, 0, 0, held, at every corner | retime bench |
 | retime | harm at D = T and 2T | 0 and 1 at every corner | retime bench |
 | div4 | output at 1200 MHz in | 300 MHz, duty 50.1 to 50.3% | div4 bench, tt, ss, ff |
-| cp_cmp | hysteresis | 42 mV tt | hand-run DC deck |
+| cp_cmp | hysteresis, offset sigma | 42.0 mV, 17.0 mV tt, 36.5 mV, 16.7 mV ss, 41.0 mV, 17.1 mV ff | dline bench |
 
-The retime figures come from the retime bench inside the model bench at each corner of the CI run of commit 96e42a3. The clockout, pfd and div4 figures come from earlier runs of the same circuits, which this revision does not change.
+The retime and cp_cmp figures come from the retime bench inside the model bench and from the dline bench at each corner of the CI run of commit 02fe124. The retime bench is one deck at 1200 MHz whose control script places each window test from the flags of the tests before, until every edge lies between two tests no more than 2.85 ps apart. Every test has at least 380 ps of ph8 low before it, because the samplers remember ph8's last falling edge. The 600 MHz margins take that run's flop delays after ph0's fall and clk_div's delay after refp, shifted by the half-period difference, and the earlier bench's own 600 MHz deck matched them within 0.4 ps at tt, ss and ff (hand-run). The clockout, pfd and div4 figures come from earlier runs of the same circuits, which this revision does not change.
 
 ## Loop model
 
-The model (model/) steps once a reference edge. The line delay follows D(band, Vc) from the dline bench's table with one cycle of latency. The pump adds Iup(Vc)·w_up − Idn(Vc)·w_dn to the charge on C from the pump bench's table, where each switch conducts for the mode's switch pulse at zero error and the leading one also for |e| less the mode's dead zone, with s high below Vref as in cp_cmp. The detector is released as the circuit's is: at the first ph0 edge with start high, plus the retime bench's release delay, after which each ph0 edge is paired with the oldest ph8 edge that arrived after the release. sign, win_in, win_out and harm come from edge times against the retime bench's window edges.
+The model (model/) steps once a reference edge. The line delay follows D(band, Vc) from the model bench's own line table with one cycle of latency. The pump adds Iup(Vc)·w_up − Idn(Vc)·w_dn to the charge on C from the pump bench's table, where each switch conducts for the mode's switch pulse at zero error and the leading one also for |e| less the mode's dead zone, with s high below Vref as in cp_cmp. The detector is released as the circuit's is: at the first ph0 edge with start high, plus the retime bench's release delay, after which each ph0 edge is paired with the oldest ph8 edge that arrived after the release. sign, win_in, win_out and harm come from edge times against the retime bench's window edges.
 
-The model bench (bench/model.sh) runs the dline, pump and retime benches at its corner and then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary, each with both 2% steps, and prints each case's mode. It gives g per direction as r·I(Vc)·|d ln D/dVc|/(fpump·C), where r is the pump bench's charge ratio for the mode and direction and I(Vc) the pump table's current scaled to the frequency. The log-slope comes from the delay table as a centred difference over 10 mV on a monotone cubic (Fritsch and Carlson) through ln D of each band, not from a measured 10 mV step. It is taken over the part of each band between its delay at vsearch and the slower of the next band's delay at vsearch and 600 MHz. The ratios r come from the pump bench at 1200 MHz and are applied over the whole range, although cp_ref's ripple filter attenuates less at 600 MHz. The charge ratios enter g alone. The loop that the model steps for cold start and relock still moves Vc by the held current times the pulse widths, so its acquisition figures do not yet see the measured charge per ps of error.
+The model bench (bench/model.sh) makes its line table (bench/line_table.sh, the dline bench's short deck in 20 mV rows from vsearch down past each band's slowest lock point, each flight after a falling edge at half its period), and runs the pump and retime benches at its corner, then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary, each with both 2% steps, and prints each case's mode. It gives g per direction as r·I(Vc)·|d ln D/dVc|/(fpump·C), where r is the pump bench's charge ratio for the mode and direction and I(Vc) the pump table's current scaled to the frequency. r is measured at 600 and 1200 MHz and taken linearly in fref between them, the 600 MHz ratios rescaled by cp_ref's current at the two frequencies, since the model scales the pump table by frequency alone. The log-slope comes from the delay table as a centred difference over 10 mV on a monotone cubic (Fritsch and Carlson) through ln D of each band, not from a measured 10 mV step. It is taken over the part of each band between its delay at vsearch and the slower of the next band's delay at vsearch and 600 MHz. The charge ratios enter g alone. The loop that the model steps for cold start and relock still moves Vc by the held current times the pulse widths, so its acquisition figures do not yet see the measured charge per ps of error.
+
+| Figure (model bench, CI run of commit 02fe124) | tt | ss | ff |
+|---|---|---|---|
+| g over everything, least / greatest | 0.319 / 0.479 | 0.302 / 0.525 | 0.277 / 0.451 |
+| g at 600 MHz, least / greatest | 0.351 / 0.390 | 0.379 / 0.472 | 0.367 / 0.421 |
+| g at 1200 MHz, least / greatest | 0.382 / 0.414 | 0.335 / 0.411 | 0.347 / 0.378 |
+| g of UP, least / greatest | 0.319 / 0.430 | 0.302 / 0.425 | 0.277 / 0.402 |
+| g of DN, least / greatest | 0.348 / 0.479 | 0.378 / 0.525 | 0.308 / 0.451 |
+| cold start to the lock flag, relock | 48, 7 | 44, 7 | 48, 7 |
+| line table rows | 19 | 19 | 17 |
+
+The search's race in the model takes the running line's delay at vsearch from the table, while the circuit's race runs through a line that has been quiet for a logic cycle, whose flight lies between that and the slower flight from rest. No bench times the race itself (search_race_delay in signoff/pending).
 
 ## Control logic
 
@@ -160,21 +185,18 @@ The logic bench (bench/logic.sh) closes the loop around the model on the tt and 
 
 ## CPU time
 
-Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt) with a maximum step of 1 ps, on one thread.
+Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt) with a maximum step of 1 ps, on one thread. Each bench prints its CPU as cpu_s, the sum of its ngspice runs and, in the model bench, of the model itself.
 
-| Run | tt | ss | ff | Note |
-|---|---|---|---|---|
-| loop bench (band choice, 600 and 1200 MHz decks side by side) | 3686 s | 3589 s | 3397 s | |
-| dline bench | 2380 s | 3057 s | 1846 s | four slowest flights, four flights at vlow and four band staircases, two at a time |
-| model bench: dline bench again | 2362 s | 3024 s | 1859 s | in the model bench's own folder |
-| model bench: pump bench | 558 s | 553 s | 558 s | |
-| model bench: retime bench | 484 s | 510 s | 487 s | |
-| whole CI | 78.7 min wall, 474 min CPU (473.4 user, 1.0 system) | | | `bash .ci/run` on a clean clone of commit 96e42a3 on 8 cores, SIGNOFF OPEN |
-| whole CI | 77.1 min wall, 423 min CPU (421.9 user, 0.9 system) | | | `bash .ci/run` on a clean clone of commit 4b1a614 (the logic bench on the re-placed ladder's tables) on 8 cores, SIGNOFF OPEN with every row figure equal to the run of commit 96e42a3 |
+| Bench | Ceiling | tt | ss | ff | Parts at tt |
+|---|---|---|---|---|---|
+| dline | 240 s | 354.7 s | 441.9 s | 310.4 s | line table 152.7 s, the rest the flights at vlow, the whole line's three flights and the comparator's sweeps |
+| model | 500 s | 990.2 s | 1003.7 s | 937.6 s | line table 217.8 s, pump bench 621.0 s, retime bench 151.4 s, model 0.04 s |
+| loop, both frequencies | 1100 s | 2887.7 s | 2898.6 s | 2827.7 s | 600 MHz deck 1729.2 s, 1200 MHz deck 811.8 s, cp_ref presets 152.2 s, band flights 194.5 s |
+| logic | 600 s with the flow | 0.3 s | | | |
 
-The bench figures come from the same CI run, with every bench of every corner sharing the eight cores, which inflates each run's CPU by about 7 to 36% against the same bench run alone (the dline bench took 1680 to 2750 s and the pump bench 406 to 416 s alone). The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The whole CI's 423 to 474 minutes of CPU is well over the 200 minutes within which a machine of 2 cores would finish in 120 minutes (ci_cpu_budget in signoff/pending).
+These figures come from the CI run of commit 02fe124 (`bash .ci/run` on a clean clone on 8 cores, SIGNOFF OPEN), which took 43.2 minutes of wall time and 213.7 minutes of CPU (213.0 user, 0.7 system). signoff starts every bench of every corner at once, so up to about twenty ngspice runs shared the eight cores, and each deck took about twice the CPU a simulated ns that it takes with a core to itself (the 1200 MHz loop deck at 40 s a simulated ns, against 19.7 s in the CI run of commit 96e42a3). Run alone at tt on the same machine after that CI run, the dline bench took 314.7 s and the model bench 880.1 s (line table 219.0 s, pump 515.7 s, retime 145.4 s). No bench is within its ceiling, and the whole CI's CPU is over the 200 minutes within which a machine of 2 cores would be sure to finish in 120 minutes (ci_cpu_budget in signoff/pending). Against the CI run of commit 96e42a3 (474 minutes of CPU, 78.7 minutes of wall time) the benches no longer run staircases or sweeps of runs and the loop no longer waits for its presets.
 
-The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
+The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
 
 ## Not run in this revision
 
