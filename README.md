@@ -42,11 +42,11 @@ The rows not met and the parts not built (the model's agreement with the transis
 
 ## Commands
 
-The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures. `make loop` itself was not run on this revision. Its 600 MHz deck took 2054 s of CPU in the CI run of commit 96e42a3, so the two decks side by side should take about 35 minutes on two cores. On an earlier revision the command ended with make's Error 1 after the figures, because the loop bench prints no model_error_pct yet:
+The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures. `make loop` itself was not run on this revision. In the CI run of commit 02fe124 the loop bench at tt took 2888 s of CPU with about twenty runs sharing 8 cores, its 600 MHz deck 1729 s of it. On an earlier revision the command ended with make's Error 1 after the figures, because the loop bench prints no model_error_pct yet:
 
     make loop
 
-The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 77.1 minutes on 8 cores and 423 minutes of CPU for commit 4b1a614, so not yet within 120 minutes on 2 cores):
+The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 43.2 minutes on 8 cores and 213.7 minutes of CPU for commit 02fe124, over the 200 minutes within which 2 cores would be sure to finish in 120 minutes):
 
     make check
 
