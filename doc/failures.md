@@ -187,3 +187,7 @@ In the one-deck retime bench, a window test 90 ps after the end of a race's ph8 
 ## Pump bench settling
 
 Stepping Vc from mid-window in the first cycle of a charge sweep left the zero-error charge drifting for four cycles, which moved the delayed-mode UP ratio at tt from 1.012 to 1.031. Vc now sits at its level from the operating point, where the zero-error current holds within 0.3 nA from the first cycle. cp_ref run alone for 20 cycles at 1200 MHz was still rising by 0.04% a cycle, so its run at 1200 MHz is 36 cycles. With cp_ref's nodes preset and enable high from the start, the preset deck's Vc steps came out 1.422 / −2.211 mV against 1.549 / −2.166 mV from a start at enable, for a cause not found, so that deck keeps its own start from enable.
+
+## Loop deck from preset voltages
+
+Started from its operating point with cp_ref's nodes preset, the loop deck gave a false start error with a hold of two periods: retime still held stage 1 closed on the first ph0 edge, and the next flight ran about 114 ps slow on the band switches' levels from the operating point, so the error at release at tt and 1200 MHz read 35.6 ps, under the 40 ps row. A flight launched straight from the operating point runs slow for the same reason (721.1 against 696.3 ps, tt, band 1, where the band switches' nodes sit at 0.648 V against about 0.53 V after a falling edge). The hold is three periods, and the third flight agrees with the fourth within 0.5 ps at tt and 1200 MHz. At ss and 1200 MHz, 16 periods of cp_ref's own run left iref moving 14.4 mV over the last four, so that run is 22 periods at 1200 MHz, which brings the drift to 1.0 mV. The preset's measurement at its stop time, written to nine digits, fell just past the simulated end and failed, so it is taken 1 ps before the end.
