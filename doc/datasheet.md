@@ -200,4 +200,4 @@ The sign-off runs only the benches whose figures its rows use, so the clockout, 
 
 ## Not run in this revision
 
-No mismatch run of the line, no jitter estimate, no crossing of corners and no run with wire = 2 exists yet, so the datasheet gives no spacing, jitter or margin-under-doubled-wire figures. The loop bench runs without the control logic and prints no model_error_pct. The steps bench (`make steps`, bench/loop_steps.sh) holds cuatro_ctrl through d_cosim and applies a 5% phase step and a 2% frequency step on transistors against the model; its model_error_pct of 151% at tt is in doc/attempts/model_agreement-3.md. The logic has not been through the OpenROAD flow.
+No mismatch run of the line, no jitter estimate, no crossing of corners and no run with wire = 2 exists yet, so the datasheet gives no spacing, jitter or margin-under-doubled-wire figures. The loop bench runs without the control logic and prints no model_error_pct. The steps bench (`make steps`, bench/loop_steps.sh) holds cuatro_ctrl through d_cosim and applies a 5% phase step and a 2% frequency step on transistors against the model; its model_error_pct of 151% at tt is in doc/attempts/model_agreement-3.md, and it has not been run since its band choice moved to the short deck's flights. The loop bench has not been run alone, and the dline and model benches only at tt. The logic has not been through the OpenROAD flow.
