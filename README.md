@@ -46,7 +46,7 @@ The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures
 
     make loop
 
-The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 43.2 minutes on 8 cores and 213.7 minutes of CPU for commit 02fe124, over the 200 minutes within which 2 cores would be sure to finish in 120 minutes):
+The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 41.2 minutes on 8 cores and 200.4 minutes of CPU for commit 58296f2, just over the 200 minutes within which 2 cores would be sure to finish in 120 minutes):
 
     make check
 

@@ -189,12 +189,12 @@ Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt
 
 | Bench | Ceiling | tt | ss | ff | Parts at tt |
 |---|---|---|---|---|---|
-| dline | 240 s | 354.7 s | 441.9 s | 310.4 s | line table 152.7 s, the rest the flights at vlow, the whole line's three flights and the comparator's sweeps |
-| model | 500 s | 990.2 s | 1003.7 s | 937.6 s | line table 217.8 s, pump bench 621.0 s, retime bench 151.4 s, model 0.04 s |
-| loop, both frequencies | 1100 s | 2887.7 s | 2898.6 s | 2827.7 s | 600 MHz deck 1729.2 s, 1200 MHz deck 811.8 s, cp_ref presets 152.2 s, band flights 194.5 s |
+| dline | 240 s | 341.6 s | 411.0 s | 317.6 s | line table, flights at vlow, the whole line's three flights and the comparator's sweeps |
+| model | 500 s | 934.9 s | 969.6 s | 905.4 s | line table, pump bench, retime bench and the model |
+| loop, both frequencies | 1100 s | 2612.7 s | 2686.1 s | 2677.0 s | at tt the 600 MHz deck 1658.8 s, the 1200 MHz deck 764.0 s, cp_ref presets 152.1 s, band flights 37.8 s |
 | logic | 600 s with the flow | 0.3 s | | | |
 
-These figures come from the CI run of commit 02fe124 (`bash .ci/run` on a clean clone on 8 cores, SIGNOFF OPEN), which took 43.2 minutes of wall time and 213.7 minutes of CPU (213.0 user, 0.7 system). signoff starts every bench of every corner at once, so up to about twenty ngspice runs shared the eight cores, and each deck took about twice the CPU a simulated ns that it takes with a core to itself (the 1200 MHz loop deck at 40 s a simulated ns, against 19.7 s in the CI run of commit 96e42a3). Run alone at tt on the same machine after that CI run, the dline bench took 314.7 s and the model bench 880.1 s (line table 219.0 s, pump 515.7 s, retime 145.4 s). No bench is within its ceiling, and the whole CI's CPU is over the 200 minutes within which a machine of 2 cores would be sure to finish in 120 minutes (ci_cpu_budget in signoff/pending). Against the CI run of commit 96e42a3 (474 minutes of CPU, 78.7 minutes of wall time) the benches no longer run staircases or sweeps of runs and the loop no longer waits for its presets.
+These figures come from the CI run of commit 58296f2 (`bash .ci/run` on a clean clone on 8 cores, SIGNOFF OPEN with every row figure equal to the run of commit 02fe124), which took 41.2 minutes of wall time and 200.4 minutes of CPU (199.8 user, 0.6 system). The run of commit 02fe124, whose loop bench took its band from whole-line flights (137.5 to 238.6 s a corner), took 43.2 minutes and 213.7 minutes of CPU. signoff starts every bench of every corner at once, so up to about twenty ngspice runs shared the eight cores, and each deck took about twice the CPU a simulated ns that it takes with a core to itself (the 1200 MHz loop deck at 40 s a simulated ns, against 19.7 s in the CI run of commit 96e42a3). Run alone at tt on the same machine after the CI run of commit 02fe124, the dline bench took 314.7 s and the model bench 880.1 s (line table 219.0 s, pump 515.7 s, retime 145.4 s). No bench is within its ceiling, and the whole CI's CPU is just over the 200 minutes within which a machine of 2 cores would be sure to finish in 120 minutes, twice the 100 minutes aimed at for the present rows (ci_cpu_budget in signoff/pending). Against the CI run of commit 96e42a3 (474 minutes of CPU, 78.7 minutes of wall time) the benches no longer run staircases or sweeps of runs and the loop no longer waits for its presets.
 
 The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
 
