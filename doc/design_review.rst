@@ -166,7 +166,7 @@ The plan was reviewed against the requirements before design work started, and a
      - The pump's charge per ps of error was 0.59 to 1.39 of its held current, so the g rows did not describe the circuit.
      - serious
      - The pump bench measures the charge against error in both modes from 0 to ±40 ps (and ±192 ps) and prints the slope per mode and direction against Icp, the worst single point and the overlap cost, in cuatro_measure. The model bench takes g per direction from those slopes and the delay table's local log-slope (a 10 mV centred difference on a monotone cubic through ln D). cp_ref's servo ripple, which put the pulse current 20 to 40% under the held current, is filtered by two RC sections before the bias copies. N·Cref was not re-centred, since g's span with the filter (0.286 to 0.466) already sits inside 0.25 to 0.6 with its middle at 0.376, and a re-centred Cref of 58 fF before the filter made the model's relock at ff 13 cycles (gain attempt 3).
-     - pump bench at tt, ss and ff (schematic): delayed-mode slopes 1.014 / 1.066, 1.031 / 1.255 and 0.955 / 1.011 (up / down), built, measured at 1200 MHz only. The model bench's g, built, meets gain_low and gain_high at every corner (datasheet). Open: the ss DN slope and the single errors near −4 ps, where about 2.5 ps of UP is lost whenever DN leads (pump_charge_slope in signoff/pending, attempts 1 to 5). A cp_steer repair of that loss, with a 12-stage lvt To chain, holds every delayed-mode slope within 10% on the pump bench at tt, ss and ff, but has not been through the loop and model benches and is not in this revision (attempt 5).
+     - pump bench at tt, ss and ff (schematic, CI run of commit 58296f2): delayed-mode slopes at 1200 MHz 1.017 / 1.090, 1.042 / 1.280 and 0.960 / 1.016 (up / down), built, and at 600 MHz since L22. The model bench's g, built, meets gain_low and gain_high at every corner (datasheet). Open: the ss DN slope and the single errors near −4 ps, where about 2.5 ps of UP is lost whenever DN leads (pump_charge_slope in signoff/pending, attempts 1 to 5). A cp_steer repair of that loss, with a 12-stage lvt To chain, holds every delayed-mode slope within 10% on the pump bench at tt, ss and ff, but has not been through the loop and model benches and is not in this revision (attempt 5).
    * - L18
      - The model's latency and pump are fitted, not derived, so it cannot match the transistor loop within 20%.
      - blocker
