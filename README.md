@@ -42,7 +42,7 @@ The rows not met and the parts not built (the model's agreement with the transis
 
 ## Commands
 
-The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures. `make loop` itself was not run on this revision. In the CI run of commit 02fe124 the loop bench at tt took 2888 s of CPU with about twenty runs sharing 8 cores, its 600 MHz deck 1729 s of it. On an earlier revision the command ended with make's Error 1 after the figures, because the loop bench prints no model_error_pct yet:
+The typical-corner transistor loop at 600 and 1200 MHz, which prints its figures. `make loop` itself was not run on this revision. The same bench run alone at tt through `signoff sim signoff/cuatro.toml loop --corner tt` on commit 238e05f took 2253.3 s of CPU, its 600 MHz deck 1426.6 s of it, and met its six rows there with the CI run's figures. On an earlier revision the command ended with make's Error 1 after the figures, because the loop bench prints no model_error_pct yet:
 
     make loop
 

@@ -191,3 +191,7 @@ Stepping Vc from mid-window in the first cycle of a charge sweep left the zero-e
 ## Loop deck from preset voltages
 
 Started from its operating point with cp_ref's nodes preset, the loop deck gave a false start error with a hold of two periods: retime still held stage 1 closed on the first ph0 edge, and the next flight ran about 114 ps slow on the band switches' levels from the operating point, so the error at release at tt and 1200 MHz read 35.6 ps, under the 40 ps row. A flight launched straight from the operating point runs slow for the same reason (721.1 against 696.3 ps, tt, band 1, where the band switches' nodes sit at 0.648 V against about 0.53 V after a falling edge). The hold is three periods, and the third flight agrees with the fourth within 0.5 ps at tt and 1200 MHz. At ss and 1200 MHz, 16 periods of cp_ref's own run left iref moving 14.4 mV over the last four, so that run is 22 periods at 1200 MHz, which brings the drift to 1.0 mV. The preset's measurement at its stop time, written to nine digits, fell just past the simulated end and failed, so it is taken 1 ps before the end.
+
+## Two-run form at 600 MHz
+
+The specification's two-run form, tried for the 600 MHz loop run at tt (doc/attempts/loop_cpu-3.md), failed its own check. The settling run with a behavioural line, fitted to two running flights of the whole transistor line 15 mV either side of the lock point, settled as the whole run does (10 cycles, static phase 2.12 ps against 2.18 ps). The ten transistor cycles started from its end state with Vc set for ph8 6 ps early came out 9.1 ps late: in the loop the transistor line runs about 0.8% slower than those flights at the same Vc. From there the transistor loop took the whole ten cycles to come within 2.4 ps, the slow last picoseconds of L24, so its window was not settled. A lock point known within about 1 ps, or a longer transistor run, would be needed, and the longer run gives back the 16% saved. The whole 600 MHz run is kept.
