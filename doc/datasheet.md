@@ -187,14 +187,16 @@ The logic bench (bench/logic.sh) closes the loop around the model on the tt and 
 
 Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt) with a maximum step of 1 ps, on one thread. Each bench prints its CPU as cpu_s, the sum of its ngspice runs and, in the model bench, of the model itself.
 
-| Bench | Ceiling | tt alone | tt in CI | ss in CI | ff in CI | Parts at tt in CI |
-|---|---|---|---|---|---|---|
-| dline | 240 s | 314.7 s | 341.6 s | 411.0 s | 317.6 s | line table, flights at vlow, the whole line's three flights and the comparator's sweeps |
-| model | 500 s | 880.1 s | 934.9 s | 969.6 s | 905.4 s | line table, pump bench, retime bench and the model |
-| loop, both frequencies | 1100 s | 2253.3 s | 2612.7 s | 2686.1 s | 2677.0 s | the 600 MHz deck 1658.8 s, the 1200 MHz deck 764.0 s, cp_ref presets 152.1 s, band flights 37.8 s |
-| logic | 600 s with the flow | | 0.3 s | | | |
+| Bench | Ceiling | tt | ss | ff | tt in CI | ss in CI | ff in CI | Parts at tt in CI |
+|---|---|---|---|---|---|---|---|---|
+| dline | 240 s | 314.7 s | 472.1 s | 340.0 s | 341.6 s | 411.0 s | 317.6 s | line table, flights at vlow, the whole line's three flights and the comparator's sweeps |
+| model | 500 s | 880.1 s | 1024.0 s | 916.2 s | 934.9 s | 969.6 s | 905.4 s | line table, pump bench, retime bench and the model |
+| loop, both frequencies | 1100 s | 2253.3 s | 2790.8 s | 2916.3 s | 2612.7 s | 2686.1 s | 2677.0 s | the 600 MHz deck 1658.8 s, the 1200 MHz deck 764.0 s, cp_ref presets 152.1 s, band flights 37.8 s |
+| logic | 600 s with the flow | | | | 0.3 s | | | |
 
-These figures come from the CI run of commit 58296f2 (`bash .ci/run` on a clean clone on 8 cores, SIGNOFF OPEN with every row figure equal to the run of commit 02fe124), which took 41.2 minutes of wall time and 200.4 minutes of CPU (199.8 user, 0.6 system). The run of commit 02fe124, whose loop bench took its band from whole-line flights (137.5 to 238.6 s a corner), took 43.2 minutes and 213.7 minutes of CPU. signoff starts every bench of every corner at once, so up to about twenty ngspice runs shared the eight cores, and each deck took about twice the CPU a simulated ns that it takes with a core to itself (the 1200 MHz loop deck at 40 s a simulated ns, against 19.7 s in the CI run of commit 96e42a3). Run alone at tt on the same machine, the dline bench took 314.7 s and the model bench 880.1 s (line table 219.0 s, pump 515.7 s, retime 145.4 s) after the CI run of commit 02fe124, and the loop bench 2253.3 s on commit 238e05f (`signoff sim signoff/cuatro.toml loop --corner tt`: the 600 MHz deck 1426.6 s, the 1200 MHz deck 687.5 s, cp_ref presets 59.5 and 50.2 s, band flights 29.5 s), with the same figures as the CI runs; ss and ff were not run alone. The loop deck holds about 1230 transistors, each evaluated about 2.7 times a simulated picosecond at the 1 ps step, so it runs at 31.7 s (600 MHz) and 35.8 s (1200 MHz) of CPU a simulated ns alone, about twice what the CPU budget assumed, and the least that the 600 MHz run can simulate (hold, settling, window) is over the loop's ceiling by itself. The specification's two-run form, tried for that run, saved 16% and failed its own check (doc/attempts/loop_cpu-3.md), so the whole run is kept. No bench is within its ceiling, each after three or more recorded attempts, and the whole CI's CPU is just over the 200 minutes within which a machine of 2 cores would be sure to finish in 120 minutes, twice the 100 minutes aimed at for the present rows (ci_cpu_budget in signoff/pending). Against the CI run of commit 96e42a3 (474 minutes of CPU, 78.7 minutes of wall time) the benches no longer run staircases or sweeps of runs and the loop no longer waits for its presets.
+The tt, ss and ff columns are each bench run by itself through `signoff sim signoff/cuatro.toml BENCH --corner C`: dline and model at tt after the CI run of commit 02fe124, loop at tt on commit 238e05f, and every ss and ff run on commit 3be62e3, whose benches are those of commit 58296f2. The ss and ff runs shared the 8 cores with each other, up to eight ngspice runs at a time (the dline and loop runs together, then the two model runs beside the loop runs' last decks). Every figure that the ss and ff runs print, other than CPU, equals that of the same bench and corner in the CI run of commit 58296f2 (158 figures compared), and the tt loop run's row figures equal that CI run's.
+
+These figures come from the CI run of commit 58296f2 (`bash .ci/run` on a clean clone on 8 cores, SIGNOFF OPEN with every row figure equal to the run of commit 02fe124), which took 41.2 minutes of wall time and 200.4 minutes of CPU (199.8 user, 0.6 system). The run of commit 02fe124, whose loop bench took its band from whole-line flights (137.5 to 238.6 s a corner), took 43.2 minutes and 213.7 minutes of CPU. signoff starts every bench of every corner at once, so up to about twenty ngspice runs shared the eight cores. The runs by themselves took about as much CPU as the same benches in CI, and at ss and ff up to 14% more, so the CPU of a deck on this machine does not depend much on its load: the 1200 MHz loop deck ran at 35.8 s a simulated ns at tt by itself and about 40 s in CI, against 19.7 s for the smaller circuits of the CI run of commit 96e42a3. The loop deck holds about 1230 transistors, each evaluated about 2.7 times a simulated picosecond at the 1 ps step, so the least that the 600 MHz run can simulate (hold, settling, window) is over the loop's ceiling by itself. The specification's two-run form, tried for that run at tt, saved 16% and failed its own check (doc/attempts/loop_cpu-3.md), so the whole run is kept. No bench is within its ceiling, each after three or more recorded attempts, and the whole CI's CPU is just over the 200 minutes within which a machine of 2 cores would be sure to finish in 120 minutes, twice the 100 minutes aimed at for the present rows (ci_cpu_budget in signoff/pending). Against the CI run of commit 96e42a3 (474 minutes of CPU, 78.7 minutes of wall time) the benches no longer run staircases or sweeps of runs and the loop no longer waits for its presets.
 
 The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
 
