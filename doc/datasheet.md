@@ -196,7 +196,7 @@ Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt
 
 The tt, ss and ff columns are each bench run by itself through `signoff sim signoff/cuatro.toml BENCH --corner C`: dline and model at tt after the CI run of commit 02fe124, loop at tt on commit 238e05f, and every ss and ff run on commit 3be62e3, whose benches are those of commit 58296f2. The ss and ff runs shared the 8 cores with each other, up to eight ngspice runs at a time (the dline and loop runs together, then the two model runs beside the loop runs' last decks). Every figure that the ss and ff runs print, other than CPU, equals that of the same bench and corner in the CI run of commit 58296f2 (158 figures compared), and the tt loop run's row figures equal that CI run's.
 
-These figures come from the CI run of commit 58296f2 (`bash .ci/run` on a clean clone on 8 cores, SIGNOFF OPEN with every row figure equal to the run of commit 02fe124), which took 41.2 minutes of wall time and 200.4 minutes of CPU (199.8 user, 0.6 system). The run of commit 02fe124, whose loop bench took its band from whole-line flights (137.5 to 238.6 s a corner), took 43.2 minutes and 213.7 minutes of CPU. signoff starts every bench of every corner at once, so up to about twenty ngspice runs shared the eight cores. The runs by themselves took within 15% of the same benches' CPU in CI, either way (14% less for the loop at tt, 15% more for dline at ss), so the CPU of a deck on this machine does not depend much on its load: the 1200 MHz loop deck ran at 35.8, 43.9 and 47.1 s a simulated ns at tt, ss and ff by itself and about 40 s at tt in CI, against 19.7 s for the smaller circuits of the CI run of commit 96e42a3, and the 600 MHz deck at 31.7, 38.5 and 40.0 s. The loop deck holds about 1230 transistors, each evaluated about 2.7 times a simulated picosecond at the 1 ps step, so the least that the 600 MHz run can simulate (hold, settling, window) is over the loop's ceiling by itself. The specification's two-run form, tried for that run at tt, saved 16% and failed its own check (doc/attempts/loop_cpu-3.md), so the whole run is kept. No bench is within its ceiling, each after three or more recorded attempts, and the whole CI's CPU is just over the 200 minutes within which a machine of 2 cores would be sure to finish in 120 minutes, twice the 100 minutes aimed at for the present rows (ci_cpu_budget in signoff/pending). Against the CI run of commit 96e42a3 (474 minutes of CPU, 78.7 minutes of wall time) the benches no longer run staircases or sweeps of runs and the loop no longer waits for its presets.
+These figures come from the CI run of commit 58296f2 (`bash .ci/run` on a clean clone on 8 cores, SIGNOFF OPEN with every row figure equal to the run of commit 02fe124), which took 41.2 minutes of wall time and 200.4 minutes of CPU (199.8 user, 0.6 system). The run of commit 02fe124, whose loop bench took its band from whole-line flights (137.5 to 238.6 s a corner), took 43.2 minutes and 213.7 minutes of CPU. signoff starts every bench of every corner at once, so up to about twenty ngspice runs shared the eight cores. The runs by themselves took within 15% of the same benches' CPU in CI, either way (14% less for the loop at tt, 15% more for dline at ss), so the CPU of a deck on this machine does not depend much on its load: the 1200 MHz loop deck ran at 35.9, 43.9 and 47.1 s a simulated ns at tt, ss and ff by itself and about 40 s at tt in CI, against 19.7 s for the smaller circuits of the CI run of commit 96e42a3, and the 600 MHz deck at 31.7, 38.5 and 40.0 s. The loop deck holds about 1230 transistors, each evaluated about 2.7 times a simulated picosecond at the 1 ps step, so the least that the 600 MHz run can simulate (hold, settling, window) is over the loop's ceiling by itself. The specification's two-run form, tried for that run at tt, saved 16% and failed its own check (doc/attempts/loop_cpu-3.md), so the whole run is kept. No bench is within its ceiling, each after three or more recorded attempts, and the whole CI's CPU is just over the 200 minutes within which a machine of 2 cores would be sure to finish in 120 minutes, twice the 100 minutes aimed at for the present rows (ci_cpu_budget in signoff/pending). Against the CI run of commit 96e42a3 (474 minutes of CPU, 78.7 minutes of wall time) the benches no longer run staircases or sweeps of runs and the loop no longer waits for its presets.
 
 The sign-off runs only the benches whose figures its rows use, so the clockout, steps, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
 

@@ -39,4 +39,4 @@ The form saved 240 s (16%) of the 600 MHz run and would need a transistor run lo
 
 ## What the three attempts show
 
-Run alone at tt on commit 238e05f the loop bench took 2253.3 s: the 600 MHz deck 1426.6 s (31.7 s a simulated ns), the 1200 MHz deck 687.5 s (35.8 s a simulated ns), cp_ref's presets 59.5 and 50.2 s and the band flights 29.5 s. The deck holds about 1230 transistors (the line with its phase loads about 560, retime about 360, the charge pump about 160), and at a 1 ps maximum step every one of them is evaluated about 2.7 times a picosecond, so CPU follows simulated time at about twice the 18 to 20 s a ns that the CPU budget assumed. The least that the 600 MHz run can simulate is its hold, its settling (up to 13 cycles at ff) and its eight-cycle window, 24 periods or 40 ns, which is about 1270 s alone and over the bench's 1100 s ceiling for both frequencies by itself. A 2 ps step halves it but moved static phase by up to 0.58 ps and ripple by 0.33 ps (attempt 2). The ceiling is therefore out of reach for this deck at a 1 ps step, and ci_cpu_budget stays in signoff/pending with these figures.
+Run alone at tt on commit 238e05f the loop bench took 2253.3 s: the 600 MHz deck 1426.6 s (31.7 s a simulated ns), the 1200 MHz deck 687.5 s (35.9 s a simulated ns), cp_ref's presets 59.5 and 50.2 s and the band flights 29.5 s. The deck holds about 1230 transistors (the line with its phase loads about 560, retime about 360, the charge pump about 160), and at a 1 ps maximum step every one of them is evaluated about 2.7 times a picosecond, so CPU follows simulated time at about twice the 18 to 20 s a ns that the CPU budget assumed. The least that the 600 MHz run can simulate is its hold, its settling (up to 13 cycles at ff) and its eight-cycle window, 24 periods or 40 ns, which is about 1270 s alone and over the bench's 1100 s ceiling for both frequencies by itself. A 2 ps step halves it but moved static phase by up to 0.58 ps and ripple by 0.33 ps (attempt 2). The ceiling is therefore out of reach for this deck at a 1 ps step, and ci_cpu_budget stays in signoff/pending with these figures.
