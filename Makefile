@@ -11,10 +11,11 @@ MEASURE_OBJECTS = $(MEASURE_LIBRARY:%.cpp=$(OBJ)/%.o)
 TEST_OBJECTS = $(OBJ)/tests/test_measure.o
 
 .PHONY: all measure model test clean
+.DEFAULT_GOAL := all
 
-model: $(BIN)/cuatro_model_test $(BIN)/logic_bench $(BIN)/model_bench
+model: $(BIN)/cuatro_model_test $(BIN)/logic_bench $(BIN)/model_bench $(BIN)/step_bench
 
-all: measure model
+all: measure model $(BIN)/cuatro_erc $(BIN)/test_measure
 
 measure: $(BIN)/cuatro_measure
 

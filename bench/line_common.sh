@@ -44,6 +44,13 @@ flight_ps() {
   fi
 }
 
+# the front cell's delay in ps, from ref's rise to ph0's, of a short deck's log
+front_ps() {
+  local value
+  value=$(spice_value "$1" front) || return 1
+  calc "$value * 1e12"
+}
+
 # CPU seconds of every run in the folders given
 cpu_total() {
   cat "$@" /dev/null | awk '{ total += $1 } END { printf "%.1f\n", total }'
@@ -93,6 +100,27 @@ search_flights() {
     echo "$band $level $delay" >> "$table"
   done
   echo "$vsearch"
+}
+
+# "BAND VC" of the running line locked at PERIOD_PS in TABLE (band vc delay_ps, sorted by band and
+# vc): the slowest band whose row at VSEARCH is faster than the period, and the vc at which its rows
+# cross the period.
+lock_point() {
+  awk -v vsearch="$2" -v period="$3" '
+    NR == 1 { next }
+    $2 == vsearch && $3 < period + 0 { band = $1 }
+    { v[$1, ++n[$1]] = $2; d[$1, n[$1]] = $3 }
+    END {
+      if (band == "") exit 1
+      for (i = 2; i <= n[band]; i++) {
+        a = d[band, i - 1]; b = d[band, i]
+        if ((a - period) * (b - period) <= 0 && a != b) {
+          printf "%d %.4f\n", band, v[band, i - 1] + (period - a) / (b - a) * (v[band, i] - v[band, i - 1])
+          exit
+        }
+      }
+      exit 1
+    }' "$1"
 }
 
 # The band that the search picks at PERIOD (s) from the flights at vsearch in TABLE: the slowest

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # usage: bash bench/line_table.sh DIR [STEP]
 # Writes DIR/line_table.txt (band vc delay_ps) of this corner from the short deck, one flight a
-# row, the same table with a title line as DIR/model_dline.txt for the model, and prints
-# vsearch_v and the CPU of its runs. Rows under vsearch lie STEP apart (default 0.02 V).
+# row, the same table with a title line as DIR/model_dline.txt for the model, the front cell's delay
+# of the same runs as DIR/model_front.txt (band vc front_ps), and prints vsearch_v and the CPU of
+# its runs. Rows under vsearch lie STEP apart (default 0.02 V).
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
@@ -51,6 +52,14 @@ mv "$table.sorted" "$table"
   echo "# written by bench/line_table.sh from the short deck on the schematic, $SIGNOFF_CORNER corner, each flight after a falling edge at half its period"
   cat "$table"
 } > "$dir/model_dline.txt"
+{
+  echo "# written by bench/line_table.sh from the short deck on the schematic, $SIGNOFF_CORNER corner, ref's rise to ph0's in the runs of the line table"
+  echo "band vc front_ps"
+  while read -r band vc _; do
+    front=$(front_ps "$dir/b${band}_v$vc.log") || fail "band $band: no front delay in $dir/b${band}_v$vc.log"
+    echo "$band $vc $front"
+  done < <(tail -n +2 "$table")
+} > "$dir/model_front.txt"
 echo "vsearch_v = $vsearch"
 echo "line_table_rows = $(( $(wc -l < "$table") - 1 ))"
 echo "line_table_cpu_s = $(cpu_total "$dir"/*.log.cpu)"

@@ -59,7 +59,8 @@ for mhz in "${frequencies[@]}"; do
 done
 
 # The model comparison's block runs at this corner, beside the transistor runs: the band in use at
-# 1200 MHz, the pump's delayed-mode charge and step run, and dl_bias's step.
+# 1200 MHz with its front cell, the pump's delayed-mode charge and step run, dl_bias's step, and the
+# pump driven by the detector from the line's own taps.
 fit_run=
 if [[ " ${frequencies[*]} " == *" 1200 "* ]]; then
   bash "$root/bench/loop_fit.sh" "$dir/fit" "$dir/band/line_table.txt" "${band[1200]}" > "$dir/fit.log" 2> "$dir/fit.err" &
@@ -309,7 +310,8 @@ if [ -n "$fit_run" ]; then
   make -f Makefile -f model/step.mk build/bin/step_bench > "$dir/step_build.log" 2>&1 ||
     { tail -n 30 "$dir/step_build.log" >&2; fail "step_bench build failed"; }
   echo "model against the transistors after the $step step at 1200 MHz, each from its own settled phase:"
-  "$root/build/bin/step_bench" --delay "$dir/fit/step_delay.txt" --charge "$dir/fit/pump/model_charge.txt" \
+  "$root/build/bin/step_bench" --delay "$dir/fit/step_delay.txt" --front "$dir/fit/step_front.txt" \
+    --charge "$dir/fit/pump/model_charge.txt" \
     --figures "$dir/fit/step_figures.txt" --ref "$dir/1200/step.ph0" --fb "$dir/1200/step.ph8" \
     --band "${band[1200]}" --period 833.333 --step "$step" --cycles "${response[1200]}" > "$dir/step.log" 2>&1 ||
     { cat "$dir/step.log" >&2; fail "the model comparison failed"; }

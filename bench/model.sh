@@ -8,6 +8,8 @@ dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 
 fail() { echo "model bench: $*" >&2; exit 1; }
+source bench/common.sh
+source bench/line_common.sh
 
 make build/bin/cuatro_measure build/bin/model_bench > "$dir/build.log" 2>&1 ||
   { tail -n 30 "$dir/build.log" >&2; fail "build failed"; }
@@ -22,19 +24,37 @@ block_bench line bash bench/line_table.sh "$dir/line" & line=$!
 block_bench pump bash bench/pump.sh & pump=$!
 block_bench retime bash bench/timing.sh retime & retime=$!
 block_bench bias bash bench/bias_step.sh "$dir/bias" & bias=$!
+block_bench race race_flights "$dir/race" & race=$!
 status=0
-for name in line pump retime bias; do
+for name in line pump retime bias race; do
   if ! wait "${!name}"; then
     echo "model bench: the $name bench failed:" >&2
     tail -n 5 "$dir/$name/error.log" >&2
     status=1
   fi
 done
+
+# The charge's timing with the detector driven from the line's own taps, in the band that the running
+# line takes at 1200 MHz and at its lock point there. It runs even when a block bench above failed,
+# so that every table of the corner is written.
+if [ -s "$dir/line/line_table.txt" ] && [ -s "$dir/pump/ref_1200/state.txt" ]; then
+  level=$(printf '%.4f' "$(awk '$1 == "vsearch_v" && $2 == "=" { print $3 }' "$dir/line/run.log")")
+  read -r path_band path_vc < <(lock_point "$dir/line/line_table.txt" "$level" 833.333) ||
+    fail "no lock point at 1200 MHz in $dir/line/line_table.txt"
+  mkdir -p "$dir/path"
+  bash bench/pump_path.sh "$dir/path" "$path_band" "$path_vc" "$dir/pump/ref_1200/state.txt" \
+    > "$dir/path/run.log" 2> "$dir/path/error.log" ||
+    { tail -n 5 "$dir/path/error.log" >&2; fail "the pump path deck failed"; }
+  echo "pump path: band $path_band at $path_vc V"
+fi
 (( status == 0 )) || exit 1
 
 # what the model needs from each
 [ -s "$dir/line/model_dline.txt" ] || fail "the line table wrote no delay table ($dir/line/model_dline.txt)"
+[ -s "$dir/line/model_front.txt" ] || fail "the line table wrote no front table ($dir/line/model_front.txt)"
+[ -s "$dir/race/race_table.txt" ] || fail "the races wrote no race table ($dir/race/race_table.txt)"
 [ -s "$dir/pump/model_pump.txt" ] || fail "the pump bench wrote no pump table ($dir/pump/model_pump.txt)"
+[ -s "$dir/path/run.log" ] || fail "the pump path deck did not run"
 figures=$dir/model_figures.txt
 : > "$figures"
 need() {
@@ -47,13 +67,14 @@ need() {
   done
 }
 need "$dir/line/run.log" vsearch_v
-need "$dir/pump/run.log" deadzone_high_ps deadzone_low_ps switch_width_high_ps switch_width_low_ps preset_cycles ref_settle_cycles \
+need "$dir/pump/run.log" preset_cycles ref_settle_cycles \
   charge_ratio_low_up charge_ratio_low_dn charge_ratio_high_up charge_ratio_high_dn \
   charge_ratio_low_up_600 charge_ratio_low_dn_600 charge_ratio_high_up_600 charge_ratio_high_dn_600 iref_1200_ua iref_600_ua
 need "$dir/retime/run.log" start_r_after_ph0_rise_ps narrow_early_ps narrow_late_ps wide_early_ps wide_late_ps harm_at_t harm_at_2t \
   sign_d0p9t sign_d1p2t sign_d1p6t sign_d0p9t_held sign_d1p2t_held sign_d1p6t_held \
   launch_error_ps_d0p9t launch_error_ps_d1p2t launch_error_ps_d1p6t
 need "$dir/bias/run.log" bias_tau_n_ps bias_tau_p_ps
+need "$dir/path/run.log" path_lead_ps path_centroid_ps_dn path_centroid_ps_up
 
 need "$dir/pump/run.log" charge_vc_high_v charge_vc_low_v
 
@@ -78,8 +99,9 @@ loop_capacitance_pf = $(awk -v c="$capacitance" -v s="$cscale" 'BEGIN { print c 
 FIGURES
 
 TIMEFORMAT=%3U+%3S
-{ time build/bin/model_bench --delay "$dir/line/model_dline.txt" --pump "$dir/pump/model_pump.txt" \
-  --charge "$dir/pump/model_charge.txt" --charge-600 "$dir/pump/model_charge_600.txt" --figures "$figures" \
+{ time build/bin/model_bench --delay "$dir/line/model_dline.txt" --front "$dir/line/model_front.txt" \
+  --pump "$dir/pump/model_pump.txt" --charge "$dir/pump/model_charge.txt" \
+  --charge-600 "$dir/pump/model_charge_600.txt" --race "$dir/race/race_table.txt" --figures "$figures" \
   > "$dir/model.log" 2>&1; } 2> "$dir/model.time" || { cat "$dir/model.log" >&2; fail "the model did not run"; }
 grep -q '^failures = [0-9]*$' "$dir/model.log" || { cat "$dir/model.log" >&2; fail "the model gave no result"; }
 cat "$dir/model.log"
@@ -90,11 +112,15 @@ line_cpu=$(cpu "$dir/line/run.log" line_table_cpu_s) || fail "no line_table_cpu_
 pump_cpu=$(cpu "$dir/pump/run.log" cpu_s) || fail "no cpu_s from the pump bench"
 retime_cpu=$(cpu "$dir/retime/run.log" cpu_s) || fail "no cpu_s from the retime bench"
 bias_cpu=$(cpu "$dir/bias/run.log" cpu_s) || fail "no cpu_s from the bias step"
+path_cpu=$(cpu "$dir/path/run.log" cpu_s) || fail "no cpu_s from the pump path deck"
+compgen -G "$dir/race/*.log.cpu" > /dev/null || fail "no CPU record of the race decks in $dir/race"
+race_cpu=$(cpu_total "$dir"/race/*.log.cpu)
 model_cpu=$(awk -F+ 'END { print $1 + $2 }' "$dir/model.time")
 echo "cpu_s_line = $line_cpu"
 echo "cpu_s_pump = $pump_cpu"
 echo "cpu_s_retime = $retime_cpu"
 echo "cpu_s_bias = $bias_cpu"
+echo "cpu_s_path = $path_cpu"
+echo "cpu_s_race = $race_cpu"
 echo "cpu_s_model = $model_cpu"
-awk -v a="$line_cpu" -v b="$pump_cpu" -v c="$retime_cpu" -v d="$model_cpu" -v e="$bias_cpu" \
-  'BEGIN { printf "cpu_s = %.1f\n", a + b + c + d + e }'
+printf 'cpu_s = %.1f\n' "$(calc "$line_cpu + $pump_cpu + $retime_cpu + $bias_cpu + $path_cpu + $race_cpu + $model_cpu")"

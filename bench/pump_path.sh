@@ -2,8 +2,8 @@
 # usage: bash bench/pump_path.sh DIR BAND VC CPREF_STATE
 # The detector and the pump driven by the line's own taps in BAND at VC, with vc held at VC and
 # cp_ref preset from CPREF_STATE (the last row of the pump bench's 1200 MHz cp_ref run). Prints
-# the centroid of the extra charge from the later tap's edge for a dn lead and an up lead of 40 ps,
-# and cpu_s.
+# the lead (path_lead_ps), the centroid of the extra charge from the later tap's edge for a dn lead
+# and an up lead of that size, and cpu_s.
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
@@ -26,6 +26,7 @@ measure_tool=$PWD/build/bin/cuatro_measure
 
 # Cycles 0 and 1 settle, cycle 2 takes a dn lead (ph8 early), cycle 3 none, cycle 4 an up lead.
 period=833.333e-12
+lead_ps=40
 presets=$(awk 'NR == 1 { for (i = 2; i <= NF; i++) name[i] = $i; next }
   { for (i = 2; i <= NF; i++) value[i] = $i }
   END {
@@ -37,7 +38,7 @@ presets=$(awk 'NR == 1 { for (i = 2; i <= NF; i++) name[i] = $i; next }
   echo ".include \"$SIGNOFF_HEADER\""
   echo ".include \"$SIGNOFF_NETLIST\""
   band_code "$band"
-  echo ".param vc_level=$vc period=$period t0=200p s0=0 s1=0 s2=-40p s3=0 s4=40p s5=0"
+  echo ".param vc_level=$vc period=$period t0=200p s0=0 s1=0 s2=-${lead_ps}p s3=0 s4=${lead_ps}p s5=0"
   echo ".subckt line_front ref vc ph0 refd vdd vline vbench"
   cat "$PWD/bench/line_chain.cir"
   echo ".ends"
@@ -53,4 +54,5 @@ for lead in "dn 2 1" "up 4 3"; do
   "$measure_tool" pump-path "$dir/wave.txt" --period "$period" --current 'i(vvc)' --cycle "$2" --reference "$3" \
     --threshold "$threshold" --reference-tap pha --feedback-tap phb --suffix "_$1" || fail "no centroid of the $1 lead"
 done
+echo "path_lead_ps = $lead_ps"
 echo "cpu_s = $(cat "$dir/pump_path.log.cpu")"

@@ -87,10 +87,6 @@ LoopParameters fit_parameters(const FigureFile& figures) {
   parameters.vsearch = figures.get("vsearch_v");
   parameters.vref = figures.get("vref_v");
   parameters.capacitance_pf = figures.get("loop_capacitance_pf");
-  parameters.dead_zone_high_ps = figures.get("deadzone_high_ps");
-  parameters.dead_zone_low_ps = figures.get("deadzone_low_ps");
-  parameters.switch_width_high_ps = figures.get("switch_width_high_ps");
-  parameters.switch_width_low_ps = figures.get("switch_width_low_ps");
   parameters.pump_reference_mhz = figures.get("pump_reference_mhz");
   parameters.preset_cycles = preset_time_constant(figures.get("preset_cycles"), parameters.vsearch);
   parameters.narrow_early_ps = figures.get("narrow_early_ps");
@@ -116,13 +112,6 @@ LoopParameters fit_parameters(const FigureFile& figures) {
   parameters.charge_ratios_slow.masking_up = slow_scale * figures.get("charge_ratio_high_up_600");
   parameters.charge_ratios_slow.masking_down = slow_scale * figures.get("charge_ratio_high_dn_600");
 
-  // the pump of currents and pulse widths takes a latency in whole cycles; the circuit's equations
-  // have none, and their model bench gives no figure for it
-  double latency = figures.has("latency_cycles") ? figures.get("latency_cycles") : 0.0;
-  if (latency < 0 || latency != std::floor(latency))
-    fail(figures.source(), "latency_cycles is not a whole number of cycles");
-  parameters.latency = static_cast<int>(latency);
-
   double launch = 0.0;
   for (const char* tag : LAUNCH_CASES)
     launch += figures.get(std::string("launch_error_ps_") + tag);
@@ -139,10 +128,6 @@ LoopParameters fit_parameters(const FigureFile& figures) {
       fail(figures.source(), "a charge ratio is not positive");
   if (parameters.pump_reference_mhz != 1200)
     fail(figures.source(), "the pump bench's reference is not 1200 MHz");
-  if (parameters.dead_zone_high_ps < 0 || parameters.dead_zone_low_ps < 0)
-    fail(figures.source(), "negative dead zone");
-  if (parameters.switch_width_high_ps < 0 || parameters.switch_width_low_ps < 0)
-    fail(figures.source(), "negative switch width");
   if (!(parameters.wide_early_ps < parameters.narrow_early_ps && parameters.narrow_early_ps < 0 &&
         0 < parameters.narrow_late_ps && parameters.narrow_late_ps < parameters.wide_late_ps))
     fail(figures.source(), "window edges are not in the order wide early, narrow early, 0, narrow late, wide late");
@@ -178,7 +163,16 @@ void fit_circuit(LoopParameters& parameters, const FigureFile& figures, const st
   if (!(tau_up > 0 && tau_down > 0))
     fail(figures.source(), "the pump's slow time constants are not positive");
   circuit.tail_time_constant_ps = (tau_up + tau_down) / 2;
-  circuit.enabled = true;
+
+  // The path deck holds vc at the 1200 MHz lock point, in the delayed mode, and leads by the same
+  // error either way. Its shift from the delayed table's centroid at that error moves every table.
+  double lead = figures.get("path_lead_ps");
+  if (!(lead > 0))
+    fail(figures.source(), "path_lead_ps is not positive");
+  if (circuit.fast.delayed.empty())
+    fail(charge_path, "no delayed-mode rows to compare the path deck with");
+  circuit.centroid_shift_down_ps = figures.get("path_centroid_ps_dn") - circuit.fast.delayed.centroid(-lead);
+  circuit.centroid_shift_up_ps = figures.get("path_centroid_ps_up") - circuit.fast.delayed.centroid(lead);
 }
 
 RetimeChecks retime_checks(const FigureFile& figures) {

@@ -33,7 +33,8 @@ struct RetimeChecks {
 LoopParameters fit_parameters(const FigureFile& figures);
 RetimeChecks retime_checks(const FigureFile& figures);
 // The circuit's equations from the pump bench's charge tables (the slow one may be left out, which
-// holds the fast table at every frequency), dl_bias's step and the pump's step run.
+// holds the fast table at every frequency), dl_bias's step, the pump's step run and the pump path
+// deck's centroids.
 void fit_circuit(LoopParameters& parameters, const FigureFile& figures, const std::string& charge_path,
                  const std::string& charge_slow_path);
 double preset_time_constant(double preset_cycles, double vsearch);

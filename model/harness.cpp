@@ -40,11 +40,10 @@ void check(bool condition, const std::string& name, const std::string& what) {
   checks().check(condition, name, what);
 }
 
-Bench::Bench(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, double period_ps,
-             double vc)
+Bench::Bench(const LoopTables& tables, const LoopParameters& parameters, double period_ps, double vc)
     : context_(std::make_unique<VerilatedContext>()),
       ctrl_(std::make_unique<Vcuatro_ctrl>(context_.get())),
-      loop_(delay, pump, parameters, period_ps, vc) {
+      loop_(tables, parameters, period_ps, vc) {
   // clock the reset synchroniser high first. Verilator starts every flop at 0, so the internal
   // reset would otherwise never fall and the first reset would not reach the other flops.
   ctrl_->clk = 0;
@@ -91,12 +90,12 @@ void Bench::reference_edge() {
   loop_.edge();
   ++edges_;
 
-  // a race must give the answer of the line at vsearch
+  // a race must give the answer of its flight with vc at vsearch
   const Controls& controls = loop_.controls();
   if (controls.lvl && !lvl_before && !controls.run) {
     double vsearch = loop_.parameters().vsearch;
-    double at_vsearch = loop_.delay_table().delay(controls.band, vsearch);
-    if ((loop_.delay() < loop_.period()) != (at_vsearch < loop_.period()))
+    double expected = race_flight(loop_.tables(), loop_.parameters(), controls.band, loop_.period());
+    if ((loop_.race_flight() < loop_.period()) != (expected < loop_.period()))
       ++wrong_races_;
     ++races_;
     worst_race_vc_error_ = std::max(worst_race_vc_error_, std::fabs(loop_.vc() - vsearch));

@@ -29,8 +29,7 @@ void check(bool condition, const std::string& name, const std::string& what);
 // the verilated controller around the loop model, one reference edge at a time
 class Bench {
  public:
-  Bench(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, double period_ps,
-        double vc = 0.0);
+  Bench(const LoopTables& tables, const LoopParameters& parameters, double period_ps, double vc = 0.0);
   ~Bench();
 
   void reset(int logic_cycles);

@@ -23,17 +23,21 @@ constexpr double SLOWEST_MHZ = 600.0;
 
 constexpr int ADDR_BAND = 1;
 
-// delay and pump tables of one corner with the loop parameters fitted at that corner
+// the tables of one corner with the loop parameters fitted at that corner, as the model bench fits them
 struct Corner {
-  DelayTable delay;
-  PumpTable pump;
+  LoopTables tables;
   LoopParameters parameters;
 };
 
 Corner read_corner(const std::string& dir, const std::string& name) {
-  return {DelayTable::read(dir + "/model_dline_" + name + ".txt"),
-          PumpTable::read(dir + "/model_pump_" + name + ".txt"),
-          fit_parameters(FigureFile::read(dir + "/model_figures_" + name + ".txt"))};
+  std::string prefix = dir + "/model_";
+  std::string figures_path = prefix + "figures_" + name + ".txt";
+  Corner corner{{DelayTable::read(prefix + "dline_" + name + ".txt"), FrontTable::read(prefix + "front_" + name + ".txt"),
+                 PumpTable::read(prefix + "pump_" + name + ".txt"), RaceTable::read(prefix + "race_" + name + ".txt")},
+                fit_parameters(FigureFile::read(figures_path))};
+  fit_circuit(corner.parameters, FigureFile::read(figures_path), prefix + "charge_" + name + ".txt",
+              prefix + "charge_600_" + name + ".txt");
+  return corner;
 }
 
 struct Figures {
@@ -91,18 +95,18 @@ struct BandWrite {
 };
 
 BandWrite band_write_plan(const Corner& corner) {
-  const DelayTable& delay = corner.delay;
-  double vsearch = corner.parameters.vsearch;
+  const DelayTable& delay = corner.tables.delay;
+  std::array<double, BANDS> boundaries = band_boundaries(corner.tables, corner.parameters);
   BandWrite plan;
   double span = 0.0;
   for (int picked = 0; picked < BANDS; ++picked) {
-    double picked_fast = delay.delay(picked, vsearch);
-    double picked_slow = picked + 1 < BANDS ? delay.delay(picked + 1, vsearch) : period_of(SLOWEST_MHZ);
+    double picked_fast = boundaries[picked];
+    double picked_slow = picked + 1 < BANDS ? boundaries[picked + 1] : period_of(SLOWEST_MHZ);
     for (int written = 0; written < BANDS; ++written) {
       if (written == picked)
         continue;
-      double fast = std::max(picked_fast, band_reach_ps(delay, corner.pump, written, false)) * (1.0 + RELOCK_STEP);
-      double slow = std::min(picked_slow, band_reach_ps(delay, corner.pump, written, true)) / (1.0 + RELOCK_STEP);
+      double fast = std::max(picked_fast, band_reach_ps(delay, corner.tables.pump, written, false)) * (1.0 + RELOCK_STEP);
+      double slow = std::min(picked_slow, band_reach_ps(delay, corner.tables.pump, written, true)) / (1.0 + RELOCK_STEP);
       if (fast >= slow || std::abs(written - picked) < 2)
         continue;
       if (plan.picked < 0 || slow / fast > span) {
@@ -118,12 +122,12 @@ BandWrite band_write_plan(const Corner& corner) {
 // cases
 
 void cold_start(const std::string& name, const Corner& corner, double mhz, Figures& figures, bool settles = true) {
-  Bench bench(corner.delay, corner.pump, corner.parameters, period_of(mhz));
+  Bench bench(corner.tables, corner.parameters, period_of(mhz));
   bench.reset(4);
   bench.run(800);
   report(name, bench);
 
-  int expected = search_band(corner.delay, corner.parameters, period_of(mhz));
+  int expected = picked_band(corner.tables, corner.parameters, period_of(mhz));
   check(bench.band() == expected, name, "band " + std::to_string(bench.band()) + ", expected " + std::to_string(expected));
   lock_time(name, bench, figures);
   if (settles)
@@ -134,7 +138,7 @@ void cold_start(const std::string& name, const Corner& corner, double mhz, Figur
 }
 
 void no_false_lock(const std::string& name, const Corner& corner, double mhz, Figures& figures) {
-  Bench bench(corner.delay, corner.pump, corner.parameters, period_of(mhz));
+  Bench bench(corner.tables, corner.parameters, period_of(mhz));
   bench.reset(4);
   bench.run(800);
   report(name, bench);
@@ -143,7 +147,7 @@ void no_false_lock(const std::string& name, const Corner& corner, double mhz, Fi
 }
 
 void unreachable(const std::string& name, const Corner& corner, double period_ps, Figures& figures) {
-  Bench bench(corner.delay, corner.pump, corner.parameters, period_ps);
+  Bench bench(corner.tables, corner.parameters, period_ps);
   bench.reset(4);
   bench.run(800);
   report(name, bench);
@@ -161,7 +165,7 @@ void band_write(const std::string& name, const Corner& corner, Figures& figures)
     check(false, name, "no period at which one band is picked and a band two or more away can hold");
     return;
   }
-  Bench bench(corner.delay, corner.pump, corner.parameters, plan.period_ps);
+  Bench bench(corner.tables, corner.parameters, plan.period_ps);
   bench.reset(4);
   bench.run(600);
   check(bench.band() == plan.picked && bench.locked(), name,
@@ -182,7 +186,7 @@ void band_write(const std::string& name, const Corner& corner, Figures& figures)
 }
 
 void reset_in_search(const std::string& name, const Corner& corner, double mhz, Figures& figures) {
-  Bench bench(corner.delay, corner.pump, corner.parameters, period_of(mhz));
+  Bench bench(corner.tables, corner.parameters, period_of(mhz));
   bench.reset(4);
   bool launched = bench.run_until([&] { return static_cast<bool>(bench.ctrl().lvl); }, 400);
   check(launched, name, "no search launch before the reset");
@@ -193,7 +197,7 @@ void reset_in_search(const std::string& name, const Corner& corner, double mhz, 
   bench.run(800);
   report(name, bench);
 
-  int expected = search_band(corner.delay, corner.parameters, period_of(mhz));
+  int expected = picked_band(corner.tables, corner.parameters, period_of(mhz));
   check(bench.band() == expected, name, "band " + std::to_string(bench.band()) + ", expected " + std::to_string(expected));
   lock_time(name, bench, figures);
   locked_end(name, bench);
@@ -238,9 +242,9 @@ Ramp ramp_to_stop(Bench& bench, double reach, double offset_ps, double watched_e
 void end_stop(const std::string& name, const Corner& corner, Figures& figures) {
   const int band = 3;
   const LoopParameters& parameters = corner.parameters;
-  double reach = band_reach_ps(corner.delay, corner.pump, band, true);
+  double reach = band_reach_ps(corner.tables.delay, corner.tables.pump, band, true);
   double offset = 0.5 * (parameters.narrow_early_ps + parameters.wide_early_ps);
-  Bench bench(corner.delay, corner.pump, parameters, period_of(SLOWEST_MHZ));
+  Bench bench(corner.tables, parameters, period_of(SLOWEST_MHZ));
   bench.reset(4);
   bench.run(600);
   check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
@@ -270,8 +274,8 @@ void end_stop(const std::string& name, const Corner& corner, Figures& figures) {
 void end_stop_out(const std::string& name, const Corner& corner, Figures& figures) {
   const int band = 3;
   const LoopParameters& parameters = corner.parameters;
-  double reach = band_reach_ps(corner.delay, corner.pump, band, true);
-  Bench bench(corner.delay, corner.pump, parameters, period_of(SLOWEST_MHZ));
+  double reach = band_reach_ps(corner.tables.delay, corner.tables.pump, band, true);
+  Bench bench(corner.tables, parameters, period_of(SLOWEST_MHZ));
   bench.reset(4);
   bench.run(600);
   check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
@@ -296,7 +300,7 @@ void end_stop_out(const std::string& name, const Corner& corner, Figures& figure
 }
 
 void relock(const std::string& name, const Corner& corner, double mhz, double step, Figures& figures) {
-  Bench bench(corner.delay, corner.pump, corner.parameters, period_of(mhz));
+  Bench bench(corner.tables, corner.parameters, period_of(mhz));
   bench.reset(4);
   bench.run(600);
   check(bench.locked(), name, "not locked before the step");
@@ -337,18 +341,27 @@ int main(int argc, char** argv) {
     Corner tt = read_corner(dir, "tt");
     Corner ss = read_corner(dir, "ss");
 
-    // The schedule against a loop whose g is inside the specification's range throughout, on the tt
-    // parameters. A dead zone measured at tt can leave ph8 short of 2 ps, so these cases judge lock only.
-    Corner even{DelayTable::read(dir + "/model_dline_even.txt"),
-                PumpTable::read(dir + "/model_pump_low_gain.txt"), tt.parameters};
+    // The schedule against a line whose log-slope is even over every band, on the tt parameters and
+    // charge. Its races take the even line's flight, since the race table belongs to the tt line. A
+    // pump table flat over vc leaves the charge at the table's own.
+    Corner even{{DelayTable::read(dir + "/model_dline_even.txt"), tt.tables.front,
+                 PumpTable::read(dir + "/model_pump_low_gain.txt"), std::nullopt},
+                tt.parameters};
     Figures figures;
 
     const LoopParameters& p = tt.parameters;
-    std::printf("tt parameters: vsearch %.3f V, vref %.3f V, C %.4f pF, dead zone %.1f / %.1f ps, switch width %.1f / %.1f ps, "
-                "windows %.1f / %.1f / %.1f / %.1f ps, latency %d\n",
-                p.vsearch, p.vref, p.capacitance_pf, p.dead_zone_high_ps, p.dead_zone_low_ps, p.switch_width_high_ps, p.switch_width_low_ps,
-                p.wide_early_ps, p.narrow_early_ps, p.narrow_late_ps, p.wide_late_ps, p.latency);
-    std::vector<Gain> gains = loop_gains(tt.delay, tt.pump, tt.parameters, 0.0, period_of(SLOWEST_MHZ));
+    std::printf("tt parameters: vsearch %.3f V, vref %.3f V, C %.4f pF, windows %.1f / %.1f / %.1f / %.1f ps, "
+                "dl_bias %.1f / %.1f ps, centroid shifts %+.1f / %+.1f ps\n",
+                p.vsearch, p.vref, p.capacitance_pf, p.wide_early_ps, p.narrow_early_ps, p.narrow_late_ps,
+                p.wide_late_ps, p.circuit.bias_tau_n_ps, p.circuit.bias_tau_p_ps, p.circuit.centroid_shift_down_ps,
+                p.circuit.centroid_shift_up_ps);
+    for (const auto& [name, corner] : {std::make_pair("tt", &tt), std::make_pair("ss", &ss)}) {
+      std::array<double, BANDS> boundaries = band_boundaries(corner->tables, corner->parameters);
+      std::printf("%s: the search keeps band 1 from %.1f ps, band 2 from %.1f ps and band 3 from %.1f ps\n", name,
+                  boundaries[1], boundaries[2], boundaries[3]);
+    }
+    std::vector<Gain> gains = loop_gains(tt.tables.delay, tt.tables.pump, tt.parameters,
+                                         band_boundaries(tt.tables, tt.parameters), 0.0, period_of(SLOWEST_MHZ));
     for (const Gain& gain : gains)
       std::printf("tt band %d %s: g %.3f to %.3f\n", gain.band, gain.up ? "up" : "down", gain.minimum, gain.maximum);
 
@@ -361,8 +374,8 @@ int main(int argc, char** argv) {
     cold_start("cold_even_900", even, 900, figures, false);
     cold_start("cold_even_1200", even, 1200, figures, false);
 
-    unreachable("fast_tt", tt, band_reach_ps(tt.delay, tt.pump, 0, false) / 1.1, figures);
-    unreachable("slow_tt", tt, band_reach_ps(tt.delay, tt.pump, 3, true) * 1.1, figures);
+    unreachable("fast_tt", tt, band_reach_ps(tt.tables.delay, tt.tables.pump, 0, false) / 1.1, figures);
+    unreachable("slow_tt", tt, band_reach_ps(tt.tables.delay, tt.tables.pump, 3, true) * 1.1, figures);
 
     band_write("band_write_tt", tt, figures);
     reset_in_search("reset_search_tt_900", tt, 900, figures);

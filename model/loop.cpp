@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <limits>
 #include <sstream>
 #include <stdexcept>
@@ -262,6 +263,123 @@ double DelayTable::vc_at(int band, double delay_ps) const {
   return a.vc + (delay_ps - a.delay_ps) / (b.delay_ps - a.delay_ps) * (b.vc - a.vc);
 }
 
+// front table
+
+FrontTable FrontTable::read(const std::string& path) {
+  std::array<std::vector<FrontPoint>, BANDS> bands;
+  int last_band = -1;
+  for (const std::vector<double>& row : read_rows(path, {"band", "vc", "front_ps"})) {
+    double band = row[0];
+    if (band != std::floor(band) || band < 0 || band >= BANDS)
+      fail(path, "band " + std::to_string(band) + " is not 0 to 3");
+    int index = static_cast<int>(band);
+    if (index < last_band)
+      fail(path, "band " + std::to_string(index) + " rows are not together");
+    last_band = index;
+    bands[index].push_back({row[1], row[2]});
+  }
+  return from_points(bands, path);
+}
+
+FrontTable FrontTable::from_points(std::array<std::vector<FrontPoint>, BANDS> bands, const std::string& source) {
+  for (int band = 0; band < BANDS; ++band) {
+    const std::vector<FrontPoint>& points = bands[band];
+    std::string name = "band " + std::to_string(band);
+    if (points.empty())
+      fail(source, name + " has no row");
+    for (std::size_t i = 0; i < points.size(); ++i) {
+      if (!(points[i].delay_ps > 0))
+        fail(source, name + " has a delay that is not positive");
+      if (i > 0 && points[i].vc <= points[i - 1].vc)
+        fail(source, name + " vc does not rise");
+    }
+  }
+  FrontTable table;
+  table.bands_ = std::move(bands);
+  return table;
+}
+
+double FrontTable::delay(int band, double vc) const {
+  const std::vector<FrontPoint>& points = bands_.at(band);
+  if (points.size() == 1)
+    return points.front().delay_ps;
+  return interpolate(points, vc, [](const FrontPoint& p) { return p.delay_ps; });
+}
+
+// race table
+
+RaceTable RaceTable::read(const std::string& path) {
+  std::array<std::vector<RacePoint>, BANDS> bands;
+  for (const std::vector<double>& row : read_rows(path, {"band", "period_ps", "flight_ps"})) {
+    double band = row[0];
+    if (band != std::floor(band) || band < 1 || band >= BANDS)
+      fail(path, "band " + std::to_string(band) + " is not 1 to 3, the bands that the search races");
+    bands[static_cast<int>(band)].push_back({row[1], row[2]});
+  }
+  return from_points(bands, path);
+}
+
+RaceTable RaceTable::from_points(std::array<std::vector<RacePoint>, BANDS> bands, const std::string& source) {
+  if (!bands[0].empty())
+    fail(source, "band 0 is never raced");
+  for (int band = 1; band < BANDS; ++band) {
+    std::vector<RacePoint>& points = bands[band];
+    std::string name = "band " + std::to_string(band);
+    if (points.size() != 2)
+      fail(source, name + " has " + std::to_string(points.size()) + " rows, not two");
+    if (points[1].period_ps < points[0].period_ps)
+      std::swap(points[0], points[1]);
+    if (!(points[0].period_ps > 0) || points[1].period_ps == points[0].period_ps)
+      fail(source, name + " periods are not two positive, different ones");
+    for (const RacePoint& point : points)
+      if (!(point.flight_ps > 0))
+        fail(source, name + " has a flight that is not positive");
+  }
+  RaceTable table;
+  table.bands_ = std::move(bands);
+  return table;
+}
+
+double RaceTable::flight(int band, double period_ps) const {
+  if (band < 1 || band >= BANDS)
+    throw std::runtime_error("band " + std::to_string(band) + " is not raced");
+  const std::vector<RacePoint>& p = bands_[band];
+  if (period_ps <= p[0].period_ps)
+    return p[0].flight_ps;
+  if (period_ps >= p[1].period_ps)
+    return p[1].flight_ps;
+  return p[0].flight_ps +
+         (period_ps - p[0].period_ps) / (p[1].period_ps - p[0].period_ps) * (p[1].flight_ps - p[0].flight_ps);
+}
+
+// Bisection on flight - period, which falls with the period wherever the flight's slope in period is
+// under one, and a race flight moves far less than the period does.
+double RaceTable::boundary(int band) const {
+  double low = 1.0;
+  double high = 1e6;
+  if (flight(band, low) <= low || flight(band, high) >= high)
+    fail("race table", "band " + std::to_string(band) + " has no period at which its flight equals it");
+  for (int i = 0; i < 200; ++i) {
+    double middle = 0.5 * (low + high);
+    (flight(band, middle) > middle ? low : high) = middle;
+  }
+  return 0.5 * (low + high);
+}
+
+namespace {
+
+int binary_search_band(const std::function<double(int)>& flight, double period_ps) {
+  if (flight(2) < period_ps)
+    return flight(3) < period_ps ? 3 : 2;
+  return flight(1) < period_ps ? 1 : 0;
+}
+
+}  // namespace
+
+int race_band(const RaceTable& race, double period_ps) {
+  return binary_search_band([&](int band) { return race.flight(band, period_ps); }, period_ps);
+}
+
 // pump table
 
 PumpTable PumpTable::read(const std::string& path) {
@@ -403,6 +521,26 @@ int search_band(const DelayTable& delay, const LoopParameters& parameters, doubl
   return band;
 }
 
+double race_flight(const LoopTables& tables, const LoopParameters& parameters, int band, double period_ps) {
+  if (tables.race)
+    return tables.race->flight(band, period_ps);
+  return tables.delay.smooth_delay(band, parameters.vsearch) + parameters.race_offset_ps;
+}
+
+int picked_band(const LoopTables& tables, const LoopParameters& parameters, double period_ps) {
+  if (tables.race)
+    return race_band(*tables.race, period_ps);
+  return search_band(tables.delay, parameters, period_ps);
+}
+
+std::array<double, BANDS> band_boundaries(const LoopTables& tables, const LoopParameters& parameters) {
+  std::array<double, BANDS> boundaries;
+  for (int band = 0; band < BANDS; ++band)
+    boundaries[band] = tables.race && band > 0 ? tables.race->boundary(band)
+                                               : tables.delay.delay(band, parameters.vsearch);
+  return boundaries;
+}
+
 namespace {
 
 double mode_ratio(const ChargeRatios& r, bool masking, bool up) {
@@ -435,14 +573,15 @@ double loop_gain(const DelayTable& delay, const PumpTable& pump, const LoopParam
 }
 
 std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
-                             double fastest_period_ps, double slowest_period_ps) {
+                             const std::array<double, BANDS>& boundaries, double fastest_period_ps,
+                             double slowest_period_ps) {
   constexpr int STEPS = 400;
   std::vector<Gain> gains;
   for (int band = 0; band < BANDS; ++band) {
-    double fast = std::max(fastest_period_ps, delay.delay(band, parameters.vsearch));
+    double fast = std::max(fastest_period_ps, boundaries[band]);
     double slow = std::min(slowest_period_ps, band_reach_ps(delay, pump, band, true));
     if (band + 1 < BANDS)
-      slow = std::min(slow, delay.delay(band + 1, parameters.vsearch));
+      slow = std::min(slow, boundaries[band + 1]);
     if (slow <= fast)
       continue;
     double vc_low = delay.vc_at(band, slow);
@@ -462,8 +601,8 @@ std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, con
   return gains;
 }
 
-GainSpan gain_at(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, double period_ps) {
-  int band = search_band(delay, parameters, period_ps);
+GainSpan gain_at(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, int band,
+                 double period_ps) {
   double vc = delay.vc_at(band, period_ps);
   double up = loop_gain(delay, pump, parameters, band, vc, true);
   double down = loop_gain(delay, pump, parameters, band, vc, false);
@@ -483,31 +622,21 @@ GainSpan gain_span(const std::vector<Gain>& gains) {
 
 // loop
 
-Loop::Loop(DelayTable delay, PumpTable pump, LoopParameters parameters, double period_ps, double vc)
-    : delay_table_(std::move(delay)),
-      pump_table_(std::move(pump)),
-      parameters_(parameters),
-      period_(period_ps),
-      vc_(vc) {
-  if (parameters_.latency < 0)
-    throw std::invalid_argument("negative latency");
+Loop::Loop(LoopTables tables, LoopParameters parameters, double period_ps, double vc)
+    : tables_(std::move(tables)), parameters_(std::move(parameters)), period_(period_ps), vc_(vc) {
   steering_ = vc_ < parameters_.vref;
   vc_settled_ = vc_;
   const CircuitParameters& circuit = parameters_.circuit;
-  if (circuit.enabled) {
-    if (circuit.bias_tau_n_ps < 0 || circuit.bias_tau_p_ps < 0 || circuit.tail_time_constant_ps < 0)
-      throw std::invalid_argument("negative time constant");
-    if (circuit.fast.delayed.empty() && circuit.fast.masking.empty())
-      throw std::invalid_argument("no charge table");
-    if (!(circuit.fast.reference_mhz > 0))
-      throw std::invalid_argument("no reference frequency for the charge table");
-    bool slow = !circuit.slow.delayed.empty() || !circuit.slow.masking.empty();
-    if (slow && !(circuit.slow.reference_mhz > 0 && circuit.slow.reference_mhz < circuit.fast.reference_mhz))
-      throw std::invalid_argument("the slow charge table's reference is not below the fast one's");
-    delay_ = delay_table_.smooth_delay(controls_.band, vc_);
-  } else {
-    delay_ = delay_table_.delay(controls_.band, vc_);
-  }
+  if (circuit.bias_tau_n_ps < 0 || circuit.bias_tau_p_ps < 0 || circuit.tail_time_constant_ps < 0)
+    throw std::invalid_argument("negative time constant");
+  if (circuit.fast.delayed.empty() && circuit.fast.masking.empty())
+    throw std::invalid_argument("no charge table");
+  if (!(circuit.fast.reference_mhz > 0))
+    throw std::invalid_argument("no reference frequency for the charge table");
+  bool slow = !circuit.slow.delayed.empty() || !circuit.slow.masking.empty();
+  if (slow && !(circuit.slow.reference_mhz > 0 && circuit.slow.reference_mhz < circuit.fast.reference_mhz))
+    throw std::invalid_argument("the slow charge table's reference is not below the fast one's");
+  delay_ = tables_.delay.smooth_delay(controls_.band, vc_);
 }
 
 void Loop::edge() {
@@ -515,23 +644,15 @@ void Loop::edge() {
   time_ += period_ + shift_;
   shift_ = 0.0;
 
-  if (parameters_.circuit.enabled)
-    arrive();
+  arrive();
+  ph0_ = time_ + front_flight(time_, controls_.band);
   charge();
-
-  if (parameters_.circuit.enabled) {
-    forget_steps();
-    delay_ = delay_table_.smooth_delay(controls_.band, bias(time_));
-  } else {
-    vc_history_.push_back(vc_);
-    while (vc_history_.size() > static_cast<std::size_t>(parameters_.latency) + 1)
-      vc_history_.pop_front();
-    delay_ = delay_table_.delay(controls_.band, vc_history_.front());
-  }
+  forget_steps();
+  delay_ = tables_.delay.smooth_delay(controls_.band, bias(ph0_));
 
   // sign of the race launched at the previous edge
   if (race_pending_) {
-    samples_.sign = race_.ph8 < time_;
+    samples_.sign = race_.ph8 < ph0_;
     race_pending_ = false;
   }
   if (!controls_.lvl)
@@ -547,25 +668,11 @@ void Loop::detector_reset() {
   ph0_waiting_ = false;
 }
 
-// vc step of one detector pulse of the given error, ph8 less ph0
-double Loop::pulse(double error) {
-  // Both switches conduct for the mode's switch width at zero error (none with s high, where the overlap
-  // is masked, the reset time with s low, where DN is delayed) and the leading one for the error as
-  // well, less the dead zone that the pump bench measures in the mode.
-  double dead_zone = steering_ ? parameters_.dead_zone_high_ps : parameters_.dead_zone_low_ps;
-  double switch_width = steering_ ? parameters_.switch_width_high_ps : parameters_.switch_width_low_ps;
-  double excess = std::max(std::fabs(error) - dead_zone, 0.0);
-  double up_width = switch_width + (error > 0 ? excess : 0.0);
-  double down_width = switch_width + (error < 0 ? excess : 0.0);
-  double charge = pump_table_.up(vc_) * up_width - pump_table_.down(vc_) * down_width;
-  return charge * pump_scale(parameters_, period_) * 1e-6 / parameters_.capacitance_pf;
-}
-
 void Loop::move_vc(double step, double time) {
   // the pump table spans the vc window of the dline bench, and vc is held inside it
-  double moved = std::clamp(vc_ + step, pump_table_.vc_low(), pump_table_.vc_high()) - vc_;
+  double moved = std::clamp(vc_ + step, tables_.pump.vc_low(), tables_.pump.vc_high()) - vc_;
   vc_ += moved;
-  if (!parameters_.circuit.enabled || moved == 0.0)
+  if (moved == 0.0)
     return;
   steps_.push_back({time, moved});
   const CircuitParameters& circuit = parameters_.circuit;
@@ -574,12 +681,8 @@ void Loop::move_vc(double step, double time) {
     tail_steps_.push_back({time, tail});
 }
 
-// one comparison's correction: the pulse's charge, in the circuit at its centroid after the later edge
+// one comparison's correction: the pulse's charge at its centroid after the later edge
 void Loop::correct(double error, double ph0, double ph8) {
-  if (!parameters_.circuit.enabled) {
-    move_vc(pulse(error), ph0);
-    return;
-  }
   double charge = pump_charge(error) + tail_charge(std::max(ph0, ph8));
   move_vc(charge / parameters_.capacitance_pf * 1e-3, std::max(ph0, ph8) + charge_centroid(error));
 }
@@ -611,8 +714,8 @@ double Loop::pump_charge(double error) const {
   const CircuitParameters& circuit = parameters_.circuit;
   auto at = [&](const PumpCharge& pump) {
     const ChargeTable& table = mode_table(pump, steering_);
-    double up = pump_table_.up(vc_) / pump_table_.up(table.vc());
-    double down = pump_table_.down(vc_) / pump_table_.down(table.vc());
+    double up = tables_.pump.up(vc_) / tables_.pump.up(table.vc());
+    double down = tables_.pump.down(vc_) / tables_.pump.down(table.vc());
     double scale = error > 0 ? up : (error < 0 ? down : (up + down) / 2);
     return table.charge(error) * scale;
   };
@@ -625,12 +728,15 @@ double Loop::pump_charge(double error) const {
 
 double Loop::charge_centroid(double error) const {
   const CircuitParameters& circuit = parameters_.circuit;
+  double shift = error < 0 ? circuit.centroid_shift_down_ps
+                           : (error > 0 ? circuit.centroid_shift_up_ps
+                                        : 0.5 * (circuit.centroid_shift_down_ps + circuit.centroid_shift_up_ps));
   double share = reference_share(circuit, period_);
   double fast = mode_table(circuit.fast, steering_).centroid(error);
   if (share >= 1.0)
-    return fast;
+    return fast + shift;
   double slow = mode_table(circuit.slow, steering_).centroid(error);
-  return slow + share * (fast - slow);
+  return slow + share * (fast - slow) + shift;
 }
 
 // The pump's zero-error charge after each vc step: the first cycle's shift, then a decay with the
@@ -665,10 +771,16 @@ double Loop::bias(double time) const {
 double Loop::flight(double ph0, int band) const {
   double time = ph0;
   for (int stage = 0; stage < 8; ++stage) {
-    double guess = delay_table_.smooth_delay(band, bias(time)) / 8;
-    time += delay_table_.smooth_delay(band, bias(time + guess / 2)) / 8;
+    double guess = tables_.delay.smooth_delay(band, bias(time)) / 8;
+    time += tables_.delay.smooth_delay(band, bias(time + guess / 2)) / 8;
   }
   return time - ph0;
+}
+
+// the reference through the front cell, at the bias at the middle of its delay
+double Loop::front_flight(double reference, int band) const {
+  double guess = tables_.front.delay(band, bias(reference));
+  return tables_.front.delay(band, bias(reference + guess / 2));
 }
 
 void Loop::arrive() {
@@ -706,7 +818,7 @@ void Loop::charge() {
     // start reaches the detector release_ps after this ph0 edge; ph8 edges still to come after that
     // count from the first
     released_ = true;
-    release_time_ = time_ + parameters_.release_ps;
+    release_time_ = ph0_ + parameters_.release_ps;
     for (const Launch& launch : launches_)
       if (launch.ph8 > release_time_)
         ph8_after_release_.push_back(launch.ph8);
@@ -719,12 +831,12 @@ void Loop::charge() {
       ph0_waiting_ = false;
     }
     if (!ph8_after_release_.empty()) {
-      charge_error_ = ph8_after_release_.front() - time_;
-      correct(charge_error_, time_, ph8_after_release_.front());
+      charge_error_ = ph8_after_release_.front() - ph0_;
+      correct(charge_error_, ph0_, ph8_after_release_.front());
       ph8_after_release_.pop_front();
     } else if (!ph0_waiting_) {
       ph0_waiting_ = true;
-      ph0_waiting_time_ = time_;
+      ph0_waiting_time_ = ph0_;
     }
   }
 
@@ -739,19 +851,18 @@ void Loop::charge() {
 
 void Loop::launch() {
   if (controls_.run) {
-    // the circuit's flight is taken at the next edge, once the steps that it meets are known
-    bool circuit = parameters_.circuit.enabled;
-    launches_.push_back({time_, delay_, time_ + delay_, controls_.band, !circuit});
+    // the flight is taken at the next edge, once the steps that it meets are known
+    launches_.push_back({ph0_, delay_, ph0_ + delay_, controls_.band, false});
     while (launches_.size() > 8)
       launches_.pop_front();
-    if (!circuit && released_ && launches_.back().ph8 > release_time_)
-      ph8_after_release_.push_back(launches_.back().ph8);
   } else {
     // stage 1 gated: the line empties, and only a rising lvl launches an edge
     launches_.clear();
     ph8_after_release_.clear();
     if (controls_.lvl && !lvl_before_) {
-      race_ = {time_, delay_, time_ + parameters_.race_offset_ps + delay_, controls_.band, true};
+      double flight = tables_.race ? tables_.race->flight(controls_.band, period_)
+                                   : delay_ + parameters_.race_offset_ps;
+      race_ = {ph0_, flight, ph0_ + flight, controls_.band, true};
       race_pending_ = true;
     }
   }
@@ -770,9 +881,9 @@ void Loop::retime() {
 
   const Launch* nearest = &launches_.front();
   for (const Launch& launch : launches_)
-    if (std::fabs(launch.ph8 - time_) < std::fabs(nearest->ph8 - time_))
+    if (std::fabs(launch.ph8 - ph0_) < std::fabs(nearest->ph8 - ph0_))
       nearest = &launch;
-  phase_error_ = nearest->ph8 - time_;
+  phase_error_ = nearest->ph8 - ph0_;
   samples_.win_in = phase_error_ >= parameters_.narrow_early_ps && phase_error_ <= parameters_.narrow_late_ps;
   samples_.win_out = phase_error_ < parameters_.wide_early_ps || phase_error_ > parameters_.wide_late_ps;
 
@@ -780,8 +891,8 @@ void Loop::retime() {
   samples_.harm = false;
   for (const Launch& launch : launches_) {
     double rise = launch.ph0 + 3.0 * launch.delay / 8.0;
-    if (rise <= time_)
-      samples_.harm = time_ - rise < period_ / 2.0;
+    if (rise <= ph0_)
+      samples_.harm = ph0_ - rise < period_ / 2.0;
   }
 }
 

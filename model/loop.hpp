@@ -2,6 +2,7 @@
 
 #include <array>
 #include <deque>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -44,6 +45,51 @@ class DelayTable {
 
 // the step of the local log-slope of the delay, 10 mV
 constexpr double LOG_STEP_V = 0.010;
+
+struct FrontPoint {
+  double vc;
+  double delay_ps;
+};
+
+// The front cell's delay from the reference to ph0 against vc, one curve a band. The front is a
+// starved stage on the line's own bias, so ph0 moves with vc.
+class FrontTable {
+ public:
+  static FrontTable read(const std::string& path);
+  static FrontTable from_points(std::array<std::vector<FrontPoint>, BANDS> bands, const std::string& source);
+
+  // linear between rows, held at the end rows
+  double delay(int band, double vc) const;
+
+ private:
+  std::array<std::vector<FrontPoint>, BANDS> bands_;
+};
+
+struct RacePoint {
+  double period_ps;
+  double flight_ps;
+};
+
+// The flights of the search's races, from the launching ph0 edge to ph8, at two logic timings a
+// band: band 2 is the first race, from a line at rest, and bands 3 and 1 the second, after a quiet
+// logic cycle. Band 0 is never raced.
+class RaceTable {
+ public:
+  static RaceTable read(const std::string& path);
+  static RaceTable from_points(std::array<std::vector<RacePoint>, BANDS> bands, const std::string& source);
+
+  // linear in period between the band's two rows, held outside them
+  double flight(int band, double period_ps) const;
+  // the period at which the band's race flight equals it
+  double boundary(int band) const;
+
+ private:
+  std::array<std::vector<RacePoint>, BANDS> bands_;
+};
+
+// the band that the binary search keeps: race band 2, then band 3 if its flight was shorter than
+// the period, band 1 if not, and keep the raced band if its own flight is shorter
+int race_band(const RaceTable& race, double period_ps);
 
 struct PumpPoint {
   double vc;
@@ -111,12 +157,13 @@ struct PumpCharge {
 };
 
 // The circuit's equations. Vc steps at the centroid of each comparison's charge by that charge on
-// the loop capacitor, vbn and vbp follow vc with dl_bias's time constants, and each of the eight
-// stages delays an edge by an eighth of the line at the mean of the two as the edge crosses it. A
-// step of vc also shifts the pump's zero-error charge, which then decays with the slow time
-// constant of its bias generators.
+// the loop capacitor, vbn and vbp follow vc with dl_bias's time constants, and the front cell and
+// each of the eight stages delay an edge at the mean of the two as the edge crosses them. A step of
+// vc also shifts the pump's zero-error charge, which then decays with the slow time constant of its
+// bias generators. The charge tables time their centroids with the detector driven by bench
+// inverters; the shifts move them to the timing of the detector driven by the line's own taps, one
+// for down leading (negative errors) and one for up leading.
 struct CircuitParameters {
-  bool enabled = false;
   PumpCharge fast;
   PumpCharge slow;
   double bias_tau_n_ps = 0.0;
@@ -124,6 +171,8 @@ struct CircuitParameters {
   double tail_up_fc_per_mv = 0.0;
   double tail_down_fc_per_mv = 0.0;
   double tail_time_constant_ps = 0.0;
+  double centroid_shift_down_ps = 0.0;
+  double centroid_shift_up_ps = 0.0;
 };
 
 struct LoopParameters {
@@ -132,12 +181,8 @@ struct LoopParameters {
   double preset_cycles = 6.0;
   double vref = 0.35;
   double hysteresis = 0.042;
-  double dead_zone_high_ps = 12.0;
-  double dead_zone_low_ps = 0.0;
-  double switch_width_high_ps = 0.0;
-  double switch_width_low_ps = 0.0;
   double pump_reference_mhz = 1200.0;
-  int latency = 1;
+  // the retime bench's launch error, added to a race that takes the running line's flight
   double race_offset_ps = 0.0;
   double narrow_early_ps = -28.5;
   double narrow_late_ps = 22.5;
@@ -151,6 +196,14 @@ struct LoopParameters {
   ChargeRatios charge_ratios_slow;
   double slow_reference_mhz = 600.0;
   CircuitParameters circuit;
+};
+
+struct LoopTables {
+  DelayTable delay;
+  FrontTable front;
+  PumpTable pump;
+  // without one, a race takes the running line's flight at its bias
+  std::optional<RaceTable> race;
 };
 
 struct Controls {
@@ -185,18 +238,28 @@ struct GainSpan {
 
 double pump_scale(const LoopParameters& parameters, double period_ps);
 double band_reach_ps(const DelayTable& delay, const PumpTable& pump, int band, bool slow);
+// the slowest band whose running flight at vsearch is shorter than the period
 int search_band(const DelayTable& delay, const LoopParameters& parameters, double period_ps);
+// the search's pick from the race table, or from the running line at vsearch without one
+int picked_band(const LoopTables& tables, const LoopParameters& parameters, double period_ps);
+// the flight that a race of the band takes with vc at vsearch
+double race_flight(const LoopTables& tables, const LoopParameters& parameters, int band, double period_ps);
+// the shortest period at which the search keeps each band: the race boundaries, or the running line's
+// delay at vsearch without a race table; band 0's is its delay at vsearch either way
+std::array<double, BANDS> band_boundaries(const LoopTables& tables, const LoopParameters& parameters);
 double loop_gain(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, int band,
                  double vc, bool up);
 std::vector<Gain> loop_gains(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
-                             double fastest_period_ps, double slowest_period_ps);
+                             const std::array<double, BANDS>& boundaries, double fastest_period_ps,
+                             double slowest_period_ps);
 GainSpan gain_span(const std::vector<Gain>& gains);
-// both directions at the lock point of the band that the search picks for the period
-GainSpan gain_at(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, double period_ps);
+// both directions at the lock point of the band for the period
+GainSpan gain_at(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, int band,
+                 double period_ps);
 
 class Loop {
  public:
-  Loop(DelayTable delay, PumpTable pump, LoopParameters parameters, double period_ps, double vc);
+  Loop(LoopTables tables, LoopParameters parameters, double period_ps, double vc);
 
   void set_period(double period_ps) { period_ = period_ps; }
   void shift_reference(double ps) { shift_ += ps; }
@@ -206,15 +269,19 @@ class Loop {
   const Samples& samples() const { return samples_; }
   double period() const { return period_; }
   double time() const { return time_; }
+  double ph0() const { return ph0_; }
   double vc() const { return vc_; }
   double delay() const { return delay_; }
   double charge_error() const { return charge_error_; }
   double phase_error() const { return phase_error_; }
   bool steering() const { return steering_; }
   bool quiet() const { return launches_.empty(); }
+  // the flight of the last race launched
+  double race_flight() const { return race_.delay; }
   const Controls& controls() const { return controls_; }
-  const DelayTable& delay_table() const { return delay_table_; }
-  const PumpTable& pump_table() const { return pump_table_; }
+  const LoopTables& tables() const { return tables_; }
+  const DelayTable& delay_table() const { return tables_.delay; }
+  const PumpTable& pump_table() const { return tables_.pump; }
   const LoopParameters& parameters() const { return parameters_; }
 
  private:
@@ -233,27 +300,27 @@ class Loop {
 
   void charge();
   void correct(double error, double ph0, double ph8);
-  double pulse(double error);
   void move_vc(double step, double time);
   double pump_charge(double error) const;
   double charge_centroid(double error) const;
   double tail_charge(double time);
   double bias(double time) const;
   double flight(double ph0, int band) const;
+  double front_flight(double reference, int band) const;
   void arrive();
   void forget_steps();
   void detector_reset();
   void launch();
   void retime();
 
-  DelayTable delay_table_;
-  PumpTable pump_table_;
+  LoopTables tables_;
   LoopParameters parameters_;
   Controls controls_;
   Controls next_;
   Samples samples_;
   double period_;
   double time_ = 0.0;
+  double ph0_ = 0.0;
   double shift_ = 0.0;
   double vc_;
   double delay_ = 0.0;
@@ -271,7 +338,6 @@ class Loop {
   std::deque<double> ph8_after_release_;
   bool ph0_waiting_ = false;
   double ph0_waiting_time_ = 0.0;
-  std::deque<double> vc_history_;
   std::deque<Launch> launches_;
   // vc steps that the line's bias and the pump's tail still follow, and vc before them
   std::deque<VcStep> steps_;

@@ -29,13 +29,13 @@ struct Case {
   double period_ps;
 };
 
-// 600, 900 and 1200 MHz, and 0.25% steps either side of every band boundary inside the range
-std::vector<Case> cases(const DelayTable& delay, const LoopParameters& parameters) {
+// 600, 900 and 1200 MHz, and 0.25% steps either side of every band boundary of the search inside the range
+std::vector<Case> cases(const std::array<double, BANDS>& boundaries) {
   std::vector<Case> list;
   for (double mhz : {600.0, 900.0, 1200.0})
     list.push_back({"f" + std::to_string(static_cast<int>(mhz)), period_of(mhz)});
   for (int band = 1; band < BANDS; ++band) {
-    double boundary = delay.delay(band, parameters.vsearch);
+    double boundary = boundaries[band];
     for (int step : {-2, -1, 1, 2}) {
       double period = boundary * (1.0 + BOUNDARY_STEP * step);
       if (period < period_of(FASTEST_MHZ) || period > period_of(SLOWEST_MHZ))
@@ -71,13 +71,13 @@ bool cold_start(const std::string& name, Bench& bench, double ref_settle_cycles,
   report(name, bench);
 
   const Loop& loop = bench.loop();
-  int expected = search_band(loop.delay_table(), loop.parameters(), loop.period());
+  int expected = picked_band(loop.tables(), loop.parameters(), loop.period());
   int failures = checks().failures();
   check(bench.band() == expected, name, "band " + std::to_string(bench.band()) + ", expected " + std::to_string(expected));
   check(bench.races() == 2, name, std::to_string(bench.races()) + " search races");
   check(bench.worst_race_vc_error() <= RACE_VC_LIMIT, name,
         "vc " + std::to_string(1e3 * bench.worst_race_vc_error()) + " mV off vsearch at a race");
-  check(bench.wrong_races() == 0, name, std::to_string(bench.wrong_races()) + " races answer unlike the line at vsearch");
+  check(bench.wrong_races() == 0, name, std::to_string(bench.wrong_races()) + " races answer unlike their flight at vsearch");
   check(bench.false_locks() == 0, name, "lock asserted with |D - T| over 40 ps");
   check(bench.violations() == 0, name, std::to_string(bench.violations()) + " logic edges break the output rules");
   check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked at the end");
@@ -131,7 +131,9 @@ void relock(const std::string& name, Bench& bench, double step, Acquisition& fig
 }
 
 void usage(const char* program) {
-  std::fprintf(stderr, "usage: %s --delay TABLE --pump TABLE --charge TABLE --charge-600 TABLE --figures FILE...\n",
+  std::fprintf(stderr,
+               "usage: %s --delay TABLE --front TABLE --pump TABLE --charge TABLE --charge-600 TABLE "
+               "[--race TABLE] --figures FILE...\n",
                program);
 }
 
@@ -139,6 +141,8 @@ void usage(const char* program) {
 
 int main(int argc, char** argv) {
   std::string delay_path;
+  std::string front_path;
+  std::string race_path;
   std::string pump_path;
   std::string charge_path;
   std::string charge_slow_path;
@@ -151,6 +155,10 @@ int main(int argc, char** argv) {
     }
     if (option == "--delay")
       delay_path = argv[++i];
+    else if (option == "--front")
+      front_path = argv[++i];
+    else if (option == "--race")
+      race_path = argv[++i];
     else if (option == "--pump")
       pump_path = argv[++i];
     else if (option == "--charge")
@@ -164,15 +172,19 @@ int main(int argc, char** argv) {
       return 2;
     }
   }
-  if (delay_path.empty() || pump_path.empty() || charge_path.empty() || charge_slow_path.empty() ||
+  if (delay_path.empty() || front_path.empty() || pump_path.empty() || charge_path.empty() || charge_slow_path.empty() ||
       figure_paths.empty()) {
     usage(argv[0]);
     return 2;
   }
 
   try {
-    DelayTable delay = DelayTable::read(delay_path);
-    PumpTable pump = PumpTable::read(pump_path);
+    LoopTables tables{DelayTable::read(delay_path), FrontTable::read(front_path), PumpTable::read(pump_path),
+                      std::nullopt};
+    if (!race_path.empty())
+      tables.race = RaceTable::read(race_path);
+    const DelayTable& delay = tables.delay;
+    const PumpTable& pump = tables.pump;
 
     FigureFile figures = FigureFile::read_all(figure_paths);
     LoopParameters parameters = fit_parameters(figures);
@@ -190,10 +202,13 @@ int main(int argc, char** argv) {
     RetimeChecks retime = retime_checks(figures);
     double ref_settle = figures.get("ref_settle_cycles");
 
-    std::printf("model: vsearch %.3f V, vref %.3f V, dead zone %.1f / %.1f ps, switch width %.1f / %.1f ps, "
-                "preset time constant %.2f cycles, race offset %.2f ps, release %.1f ps after ph0\n",
-                parameters.vsearch, parameters.vref, parameters.dead_zone_high_ps, parameters.dead_zone_low_ps,
-                parameters.switch_width_high_ps, parameters.switch_width_low_ps, parameters.preset_cycles, parameters.race_offset_ps, parameters.release_ps);
+    std::printf("model: vsearch %.3f V, vref %.3f V, preset time constant %.2f cycles, release %.1f ps after ph0\n",
+                parameters.vsearch, parameters.vref, parameters.preset_cycles, parameters.release_ps);
+    if (tables.race)
+      std::printf("model: races from %s\n", race_path.c_str());
+    else
+      std::printf("model: races on the running line's flight at vsearch, %.2f ps of launch offset\n",
+                  parameters.race_offset_ps);
     for (const auto& [mhz, ratios] : {std::make_pair(parameters.pump_reference_mhz, parameters.charge_ratios),
                                       std::make_pair(parameters.slow_reference_mhz, parameters.charge_ratios_slow)})
       std::printf("model: charge per ps of error over the pump table's current scaled to %.0f MHz, delayed mode "
@@ -205,6 +220,12 @@ int main(int argc, char** argv) {
                 parameters.circuit.bias_tau_n_ps, parameters.circuit.bias_tau_p_ps,
                 parameters.circuit.tail_up_fc_per_mv, parameters.circuit.tail_down_fc_per_mv,
                 parameters.circuit.tail_time_constant_ps);
+    std::printf("model: centroids moved to the path deck's by %+.1f ps (down leading) and %+.1f ps (up leading)\n",
+                parameters.circuit.centroid_shift_down_ps, parameters.circuit.centroid_shift_up_ps);
+    std::array<double, BANDS> boundaries = band_boundaries(tables, parameters);
+    for (int band = 0; band < BANDS; ++band)
+      std::printf("band %d: kept from %.1f ps, front %.1f ps at vsearch\n", band, boundaries[band],
+                  tables.front.delay(band, parameters.vsearch));
     std::printf("model: g = r Icp D |d ln D / dvc| / C with r linear in fref between the two, the log-slope over "
                 "%.0f mV on a monotone cubic through ln D\n",
                 LOG_STEP_V * 1e3);
@@ -213,25 +234,28 @@ int main(int argc, char** argv) {
           "launch error " + std::to_string(retime.worst_launch_error_ps) + " ps");
 
     // gain over the bands and the range, each direction
-    std::vector<Gain> gains = loop_gains(delay, pump, parameters, period_of(FASTEST_MHZ), period_of(SLOWEST_MHZ));
+    std::vector<Gain> gains =
+        loop_gains(delay, pump, parameters, boundaries, period_of(FASTEST_MHZ), period_of(SLOWEST_MHZ));
     std::vector<Gain> up, down;
     for (const Gain& gain : gains) {
       std::printf("band %d %s: g %.3f to %.3f\n", gain.band, gain.up ? "up" : "down", gain.minimum, gain.maximum);
       (gain.up ? up : down).push_back(gain);
     }
     GainSpan all = gain_span(gains);
-    GainSpan at_slowest = gain_at(delay, pump, parameters, period_of(SLOWEST_MHZ));
-    GainSpan at_fastest = gain_at(delay, pump, parameters, period_of(FASTEST_MHZ));
+    GainSpan at_slowest = gain_at(delay, pump, parameters, picked_band(tables, parameters, period_of(SLOWEST_MHZ)),
+                                  period_of(SLOWEST_MHZ));
+    GainSpan at_fastest = gain_at(delay, pump, parameters, picked_band(tables, parameters, period_of(FASTEST_MHZ)),
+                                  period_of(FASTEST_MHZ));
     GainSpan span_up = gain_span(up);
     GainSpan span_down = gain_span(down);
 
     // acquisition
     Acquisition figures_out;
     figures_out.complete = circuit;
-    for (const Case& item : circuit ? cases(delay, parameters) : std::vector<Case>{}) {
+    for (const Case& item : circuit ? cases(boundaries) : std::vector<Case>{}) {
       for (double step : {FREQUENCY_STEP, -FREQUENCY_STEP}) {
         std::string name = item.name + (step > 0 ? "_up" : "_down");
-        Bench bench(delay, pump, parameters, item.period_ps, 0.0);
+        Bench bench(tables, parameters, item.period_ps, 0.0);
         if (!cold_start(name, bench, ref_settle, figures_out)) {
           figures_out.complete = false;
           continue;

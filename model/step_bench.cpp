@@ -76,21 +76,20 @@ std::vector<double> read_edges(const std::string& path) {
   return edges;
 }
 
-// the one band the loop runs in; the other bands copy it, since the table needs all four and the
-// comparison never leaves this band
-DelayTable read_band(const std::string& path, int band) {
+// the rows (vc, value) of the one band the loop runs in, under the header band vc NAME
+std::vector<std::pair<double, double>> read_band_rows(const std::string& path, int band, const std::string& name) {
   std::istringstream stream(read_text(path));
   std::string line;
   bool header = false;
-  std::vector<DelayPoint> points;
+  std::vector<std::pair<double, double>> rows;
   while (std::getline(stream, line)) {
     if (!header && !line.empty() && line[0] == '#')
       continue;
     std::istringstream words(line);
     std::vector<std::string> fields{std::istream_iterator<std::string>(words), std::istream_iterator<std::string>()};
     if (!header) {
-      if (fields != std::vector<std::string>{"band", "vc", "delay_ps"})
-        fail(path + ": header is not 'band vc delay_ps'");
+      if (fields != std::vector<std::string>{"band", "vc", name})
+        fail(path + ": header is not 'band vc " + name + "'");
       header = true;
       continue;
     }
@@ -98,13 +97,31 @@ DelayTable read_band(const std::string& path, int band) {
       fail(path + ": row '" + line + "' does not have three fields");
     if (number(fields[0], path) != band)
       fail(path + ": a row of band " + fields[0] + " in the table of band " + std::to_string(band));
-    points.push_back({number(fields[1], path), number(fields[2], path)});
+    rows.push_back({number(fields[1], path), number(fields[2], path)});
   }
   if (!header)
     fail(path + ": no header");
+  return rows;
+}
+
+// The other bands copy the one in use, since the tables need all four and the comparison never leaves
+// this band.
+DelayTable read_band(const std::string& path, int band) {
+  std::vector<DelayPoint> points;
+  for (const auto& [vc, delay] : read_band_rows(path, band, "delay_ps"))
+    points.push_back({vc, delay});
   std::array<std::vector<DelayPoint>, BANDS> bands;
   bands.fill(points);
   return DelayTable::from_points(bands, path);
+}
+
+FrontTable read_front_band(const std::string& path, int band) {
+  std::vector<FrontPoint> points;
+  for (const auto& [vc, delay] : read_band_rows(path, band, "front_ps"))
+    points.push_back({vc, delay});
+  std::array<std::vector<FrontPoint>, BANDS> bands;
+  bands.fill(points);
+  return FrontTable::from_points(bands, path);
 }
 
 constexpr int SETTLE_EDGES = 400;
@@ -132,9 +149,9 @@ std::vector<double> phase_errors(const std::vector<double>& reference, const std
 // The model on the same step from its own settled state: locked in the band with the logic's lock
 // high, so the steering mode is frozen as in the transistor run, each error taken against its own
 // before the step.
-std::vector<double> model_response(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters,
-                                   int band, double period, bool phase, int cycles, double& before, double& vc) {
-  Loop loop(delay, pump, parameters, period, delay.vc_at(band, period));
+std::vector<double> model_response(const LoopTables& tables, const LoopParameters& parameters, int band,
+                                   double period, bool phase, int cycles, double& before, double& vc) {
+  Loop loop(tables, parameters, period, tables.delay.vc_at(band, period));
   Controls controls;
   controls.start = true;
   controls.hold = false;
@@ -181,12 +198,13 @@ struct Arguments {
 };
 
 const char* USAGE =
-    "usage: step_bench --delay TABLE --charge TABLE --figures FILE --ref PH0_EDGES --fb PH8_EDGES --band B\n"
+    "usage: step_bench --delay TABLE --front TABLE --charge TABLE --figures FILE --ref PH0_EDGES --fb PH8_EDGES\n"
+    "                  --band B"
     "                  --period PS --step phase|frequency --cycles N\n";
 
 Arguments parse(int argc, char** argv) {
-  static const std::vector<std::string> names{"delay", "charge", "figures", "ref", "fb", "band", "period", "step",
-                                              "cycles"};
+  static const std::vector<std::string> names{"delay", "front", "charge", "figures", "ref",
+                                              "fb",    "band",  "period", "step",    "cycles"};
   Arguments arguments;
   for (int i = 1; i < argc; i += 2) {
     std::string word = argv[i];
@@ -216,11 +234,12 @@ int run(const Arguments& arguments) {
     fail("--cycles is not a whole number from 3 to 200");
   int cycles = static_cast<int>(cycles_number);
 
-  // The loop bench's own block runs: the band in use, the pump's charge in the delayed mode at
-  // 1200 MHz, dl_bias's step and the pump's step run. It measures no current table, so the pump's
-  // current is taken as flat over vc, which holds the charge at the table's own vc.
-  DelayTable delay = read_band(arguments.get("delay"), band);
-  PumpTable pump = PumpTable::from_points({{0.0, 1.0, 1.0}, {1.0, 1.0, 1.0}}, "flat current");
+  // The loop bench's own block runs: the band in use with its front cell, the pump's charge in the
+  // delayed mode at 1200 MHz, dl_bias's step, the pump's step run and the pump path deck. It measures
+  // no current table, so the pump's current is taken as flat over vc, which holds the charge at the
+  // table's own vc.
+  LoopTables tables{read_band(arguments.get("delay"), band), read_front_band(arguments.get("front"), band),
+                    PumpTable::from_points({{0.0, 1.0, 1.0}, {1.0, 1.0, 1.0}}, "flat current"), std::nullopt};
   FigureFile figures = FigureFile::read(arguments.get("figures"));
   LoopParameters parameters;
   parameters.vsearch = figures.get("vsearch_v");
@@ -277,8 +296,8 @@ int run(const Arguments& arguments) {
 
   double model_before = 0.0;
   double model_vc = 0.0;
-  std::vector<double> model = model_response(delay, pump, parameters, band, period, phase, cycles, model_before,
-                                             model_vc);
+  std::vector<double> model =
+      model_response(tables, parameters, band, period, phase, cycles, model_before, model_vc);
 
   // The phase step passes through the line for one cycle, so the first correction is the error of the
   // next cycle against the one before the step; the frequency step's is the change over that cycle.
@@ -302,13 +321,15 @@ int run(const Arguments& arguments) {
   double settled_model = phase ? 0.0 : model.back();
   std::printf("%s step at ph0 edge %d: transistor error before %.2f ps, model %.2f ps at vc %.4f V\n", kind.c_str(),
               step_edge, base, model_before, model_vc);
+  const CircuitParameters& circuit = parameters.circuit;
   std::printf("model: dl_bias %.1f / %.1f ps (vbn / vbp), pump tail %.4f / %.4f fC a mV over %.0f ps, charge "
-              "%.3f fC at -20 ps and %.3f fC at +20 ps, centroid %.1f and %.1f ps\n",
-              parameters.circuit.bias_tau_n_ps, parameters.circuit.bias_tau_p_ps,
-              parameters.circuit.tail_up_fc_per_mv, parameters.circuit.tail_down_fc_per_mv,
-              parameters.circuit.tail_time_constant_ps, parameters.circuit.fast.delayed.charge(-20),
-              parameters.circuit.fast.delayed.charge(20), parameters.circuit.fast.delayed.centroid(-20),
-              parameters.circuit.fast.delayed.centroid(20));
+              "%.3f fC at -20 ps and %.3f fC at +20 ps, centroid %.1f and %.1f ps with the path deck's shifts of "
+              "%+.1f and %+.1f ps, front %.2f ps at %.4f V and %.2f ps at %.4f V\n",
+              circuit.bias_tau_n_ps, circuit.bias_tau_p_ps, circuit.tail_up_fc_per_mv, circuit.tail_down_fc_per_mv,
+              circuit.tail_time_constant_ps, circuit.fast.delayed.charge(-20), circuit.fast.delayed.charge(20),
+              circuit.fast.delayed.centroid(-20), circuit.fast.delayed.centroid(20), circuit.centroid_shift_down_ps,
+              circuit.centroid_shift_up_ps, tables.front.delay(band, model_vc - 0.005), model_vc - 0.005,
+              tables.front.delay(band, model_vc + 0.005), model_vc + 0.005);
   std::printf("cycle transistor_ps model_ps\n");
   for (int k = 0; k < cycles; ++k)
     std::printf("%d %.3f %.3f\n", k, transistor[k], model[k]);

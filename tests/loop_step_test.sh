@@ -64,7 +64,8 @@ expected() {
 
 run_case() {
   local name=$1 step=$2
-  "$bench" --delay "$cases/loop_step_delay.txt" --charge "$cases/loop_step_charge.txt" \
+  "$bench" --delay "$cases/loop_step_delay.txt" --front "$cases/loop_step_front.txt" \
+    --charge "$cases/loop_step_charge.txt" \
     --figures "$cases/loop_step_figures.txt" --ref "$work/$name.ph0" --fb "$work/$name.ph8" --band 2 \
     --period 833.333 --step "$step" --cycles 14 > "$work/$name.log" 2>&1
 }

@@ -10,11 +10,12 @@ failed=0
 
 fail() { echo "FAIL $*"; failed=$((failed + 1)); }
 
-# the charge tables go with every run unless CHARGE is set to other tables
+# the charge tables and the front go with every run unless CHARGE or FRONT is set to others
 run() {
     local name=$1; shift
     local charge=(${CHARGE:---charge $cases/model_charge_even.txt --charge-600 $cases/model_charge_even_600.txt})
-    "$bench" "$@" "${charge[@]}" > "$scratch/$name.log" 2> "$scratch/$name.err"
+    local front=(${FRONT:---front $cases/model_front_even.txt})
+    "$bench" "$@" "${charge[@]}" "${front[@]}" > "$scratch/$name.log" 2> "$scratch/$name.err"
 }
 
 # figure NAME LOG: the value printed, empty if absent
@@ -76,6 +77,15 @@ for pump in even:130 low_gain:87 high_gain:190; do
     within g_max_600 "$scratch/$name.log" "$(awk -v i="$current" 'BEGIN { print 0.91 * i * 0.9 / 300 }')" 0.002
 done
 
+# The races of model_race_even.txt keep band 2 from 990.76 ps, where the running line would keep it from
+# 963 ps, so 0.25% under that the search keeps band 1. Band 1 holds up to 1001 ps at the bottom of the window.
+run race --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
+    --figures "$cases/model_figures_known.txt" --race "$cases/model_race_even.txt" || fail "race: exit $?"
+grep -q '^band 2: kept from 990\.8 ps' "$scratch/race.log" || fail "race: band 2 not kept from its race boundary"
+grep -q '^b2m1_up: T 988\.3 ps, band 1,' "$scratch/race.log" || fail "race: band 1 not kept under band 2's race boundary"
+within failures "$scratch/race.log" 0 0
+grep -q '^lock_cycles = ' "$scratch/race.log" || fail "race: no lock_cycles"
+
 # a failed check withholds the acquisition figures: windows that never see a lock
 awk '$1 == "narrow_early_ps" { $3 = "-0.5" } $1 == "narrow_late_ps" { $3 = "0.5" } { print }' \
     "$cases/model_figures_known.txt" > "$scratch/narrow.txt"
@@ -117,6 +127,14 @@ CHARGE="--charge $cases/model_charge_even.txt --charge-600 $cases/model_charge_c
 CHARGE="--charge $cases/model_charge_even.txt" \
     expect_refusal one_charge --delay "$cases/model_dline_even.txt" "${good[@]}"
 expect_refusal no_figures --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt"
+for broken in absent cut garbled missing_band; do
+    FRONT="--front $cases/model_front_$broken.txt" \
+        expect_refusal "front_$broken" --delay "$cases/model_dline_even.txt" "${good[@]}"
+done
+for broken in absent cut garbled missing_band; do
+    expect_refusal "race_$broken" --delay "$cases/model_dline_even.txt" "${good[@]}" \
+        --race "$cases/model_race_$broken.txt"
+done
 
 echo "model bench tests: $failed failed"
 (( failed == 0 ))

@@ -55,13 +55,50 @@ PumpTable flat_pump(double up, double down, double low = 0.0, double high = 0.7)
   return PumpTable::from_points({{low, up, down}, {high, up, down}}, "flat");
 }
 
-// period 700 ps, pump currents as written, no dead zone
-LoopParameters plain(int latency) {
+
+// band 0 of D = 700 e^(5 (0.2 - vc)) ps, so exactly 700 ps at 0.2 V and ln D a straight line that the
+// smooth delay follows exactly; band b is b + 1 times band 0
+constexpr double CIRCUIT_T = 700.0;
+constexpr double CIRCUIT_K = 5.0;
+
+DelayTable circuit_line() {
+  std::array<std::vector<DelayPoint>, BANDS> bands;
+  for (int band = 0; band < BANDS; ++band)
+    for (int row = 0; row <= 70; ++row)
+      bands[band].push_back({row * 0.01, CIRCUIT_T * (band + 1) * std::exp(CIRCUIT_K * (0.2 - row * 0.01))});
+  return DelayTable::from_points(bands, "circuit line");
+}
+
+// vc at which band 0 of the circuit line delays an edge by the given time
+double vc_for(double delay_ps) { return 0.2 - std::log(delay_ps / CIRCUIT_T) / CIRCUIT_K; }
+
+// a front cell of the same delay in every band, linear in vc about 0.2 V
+FrontTable sloped_front(double at_0v2_ps, double ps_per_v) {
+  std::array<std::vector<FrontPoint>, BANDS> bands;
+  for (int band = 0; band < BANDS; ++band)
+    bands[band] = {{0.0, at_0v2_ps + 0.2 * ps_per_v}, {0.4, at_0v2_ps - 0.2 * ps_per_v}};
+  return FrontTable::from_points(bands, "sloped front");
+}
+
+FrontTable flat_front() { return sloped_front(20.0, 0.0); }
+
+LoopTables tables_of(DelayTable delay, PumpTable pump, FrontTable front = flat_front()) {
+  return {std::move(delay), std::move(front), std::move(pump), std::nullopt};
+}
+
+ChargeTable linear_charge(double per_ps, double centroid) {
+  return ChargeTable::from_points({{-40, -40 * per_ps, centroid}, {0, 0, centroid}, {40, 40 * per_ps, centroid}},
+                                  0.5, "linear charge");
+}
+
+// g = 0.4 in band 0 at 700 ps in either mode: 0.2/7 fC a ps on 0.25 pF moves vc by 0.4/3500 V a ps, and
+// D falls 3500 ps a volt there; both biases and the charge at once
+LoopParameters plain() {
   LoopParameters parameters;
-  parameters.latency = latency;
-  parameters.dead_zone_high_ps = 0.0;
-  parameters.dead_zone_low_ps = 0.0;
-  parameters.pump_reference_mhz = 1e6 / 700.0;
+  parameters.pump_reference_mhz = 1e6 / CIRCUIT_T;
+  parameters.circuit.fast.reference_mhz = 1e6 / CIRCUIT_T;
+  parameters.circuit.fast.delayed = linear_charge(0.2 / 7, 0);
+  parameters.circuit.fast.masking = linear_charge(0.2 / 7, 0);
   return parameters;
 }
 
@@ -84,6 +121,8 @@ std::vector<double> errors_after_release(Loop& loop, int edges) {
   }
   return errors;
 }
+
+// tables
 
 // tables
 
@@ -121,187 +160,102 @@ void test_tables(const std::string& dir) {
   throws([&] { PumpTable::read(dir + "/model_pump_short_row.txt"); }, "pump table short row");
   throws([&] { PumpTable::read(dir + "/model_pump_garbled.txt"); }, "pump table garbled number");
   throws([&] { PumpTable::read(dir + "/model_pump_one_row.txt"); }, "pump table with one row");
+
+  // front cell: linear between rows, held outside them, one row a band held everywhere
+  FrontTable front = FrontTable::read(dir + "/model_front_good.txt");
+  near(front.delay(0, 0.2), 100.0, 1e-12, "front of band 0 between rows");
+  near(front.delay(1, 0.15), 143.0, 1e-12, "front of band 1 a quarter of the way");
+  near(front.delay(0, 0.05), 120.0, 0, "front held below its rows");
+  near(front.delay(1, 0.6), 104.0, 0, "front held above its rows");
+  near(front.delay(3, 0.5), 169.0, 0, "front of one row");
+  for (const char* name : {"missing_band", "garbled", "cut", "negative", "absent"})
+    throws([&] { FrontTable::read(dir + "/model_front_" + std::string(name) + ".txt"); },
+           std::string("front table ") + name);
+
+  // race flights: linear in period between a band's two rows and held outside them
+  RaceTable race = RaceTable::read(dir + "/model_race_good.txt");
+  near(race.flight(2, 833.333), 1138.2, 1e-12, "race of band 2 at its first row");
+  near(race.flight(2, 1250.0), 1138.6, 1e-9, "race of band 2 halfway");
+  near(race.flight(3, 1250.0), 1623.5, 1e-9, "race of band 3 halfway, a later flight at the longer period");
+  near(race.flight(1, 1250.0), 699.5, 1e-9, "race of band 1 halfway, an earlier flight at the longer period");
+  near(race.flight(3, 600.0), 1602.0, 0, "race held below its rows");
+  near(race.flight(1, 2000.0), 698.0, 0, "race held above its rows");
+  throws([&] { race.flight(0, 1000.0); }, "band 0 is never raced");
+  for (const char* name : {"missing_band", "garbled", "cut", "one_row", "band_zero", "header", "three_rows", "absent"})
+    throws([&] { RaceTable::read(dir + "/model_race_" + std::string(name) + ".txt"); },
+           std::string("race table ") + name);
 }
 
-// error decay
+// steering and the preset
 
-void test_decay() {
-  // D = 900 - 1000 vc, 100 uA on 0.25 pF: g = 0.4
-  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
-
-  Loop fast(delay, flat_pump(100, 100), plain(0), 700.0, 0.455);
-  std::vector<double> errors = errors_after_release(fast, 6);
-  near(errors[0], 900 - 455 - 700, 1e-9, "first error from the line at release");
-  for (std::size_t k = 1; k < errors.size(); ++k)
-    near(errors[k] / errors[k - 1], 0.6, 1e-9, "early line: error falls by 1 - g, cycle " + std::to_string(k));
-
-  Loop slow(delay, flat_pump(100, 100), plain(0), 700.0, 0.1);
-  errors = errors_after_release(slow, 6);
-  near(errors[0], 100.0, 1e-9, "first error with a late line");
-  for (std::size_t k = 1; k < errors.size(); ++k)
-    near(errors[k] / errors[k - 1], 0.6, 1e-9, "late line: error falls by 1 - g, cycle " + std::to_string(k));
-
-  // each direction has its own current
-  Loop up(delay, flat_pump(100, 50), plain(0), 700.0, 0.1);
-  errors = errors_after_release(up, 3);
-  near(errors[1] / errors[0], 0.6, 1e-9, "late line uses the up current");
-  Loop down(delay, flat_pump(100, 50), plain(0), 700.0, 0.455);
-  errors = errors_after_release(down, 3);
-  near(errors[1] / errors[0], 0.8, 1e-9, "early line uses the down current");
-
-  // one cycle of latency: e(k+1) = e(k) - g e(k-1)
-  Loop late(delay, flat_pump(100, 100), plain(1), 700.0, 0.455);
-  errors = errors_after_release(late, 8);
-  near(errors[1], errors[0], 1e-9, "latency 1: first two errors equal");
-  for (std::size_t k = 2; k < errors.size(); ++k)
-    near(errors[k], errors[k - 1] - 0.4 * errors[k - 2], 1e-9, "latency 1: recurrence, cycle " + std::to_string(k));
-
-  Loop later(delay, flat_pump(100, 100), plain(2), 700.0, 0.455);
-  errors = errors_after_release(later, 5);
-  near(errors[2], errors[0], 1e-9, "latency 2: first three errors equal");
-  near(errors[3], errors[2] - 0.4 * errors[0], 1e-9, "latency 2: first correction");
-
-  // current follows the reference: half the frequency, half the current
-  LoopParameters halved = plain(0);
-  halved.pump_reference_mhz = 2e6 / 700.0;
-  Loop scaled(delay, flat_pump(100, 100), halved, 700.0, 0.455);
-  errors = errors_after_release(scaled, 3);
-  near(errors[1] / errors[0], 0.8, 1e-9, "pump current scales with the reference");
-}
-
-// pump step, dead zone and steering
-
-void test_pump() {
-  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
-  LoopParameters parameters = plain(0);
-  parameters.dead_zone_high_ps = 12.0;
-  parameters.dead_zone_low_ps = 3.0;
-
-  // 20 ps early below vref: s high, 8 ps of charge past the dead zone
-  double vc = 0.25;
-  parameters.pump_reference_mhz = 1e6 / (900 - 1000 * vc + 20);
-  Loop high(delay, flat_pump(100, 100), parameters, 900 - 1000 * vc + 20, vc);
-  check(high.steering(), "s high below vref");
-  errors_after_release(high, 1);
-  near(high.vc() - vc, -100 * 8 * 1e-6 / 0.25, 1e-12, "dead zone of the high mode");
-
-  vc = 0.45;
-  parameters.pump_reference_mhz = 1e6 / (900 - 1000 * vc + 20);
-  Loop low(delay, flat_pump(100, 100), parameters, 900 - 1000 * vc + 20, vc);
-  check(!low.steering(), "s low above vref");
-  errors_after_release(low, 1);
-  near(low.vc() - vc, -100 * 17 * 1e-6 / 0.25, 1e-12, "dead zone of the low mode");
-
-  // the switch width of the mode that vc selects
-  LoopParameters widths = plain(0);
-  widths.switch_width_high_ps = 5.0;
-  widths.switch_width_low_ps = 27.0;
-  for (double at : {0.25, 0.45}) {
-    widths.pump_reference_mhz = 1e6 / (900 - 1000 * at + 20);
-    Loop moded(delay, flat_pump(110, 100), widths, 900 - 1000 * at + 20, at);
-    errors_after_release(moded, 1);
-    double width = at < 0.35 ? 5.0 : 27.0;
-    near(moded.vc() - at, (110 * width - 100 * (width + 20)) * 1e-6 / 0.25, 1e-12,
-         at < 0.35 ? "switch width of the high mode" : "switch width of the low mode");
-  }
-
-  // whole pulses: both switches conduct for the switch width, the leading one for the error as well
-  LoopParameters whole = plain(0);
-  whole.switch_width_high_ps = 27.0;
-  whole.switch_width_low_ps = 27.0;
-  vc = 0.25;
-  whole.pump_reference_mhz = 1e6 / (900 - 1000 * vc + 20);
-  Loop wide(delay, flat_pump(110, 100), whole, 900 - 1000 * vc + 20, vc);
-  errors_after_release(wide, 1);
-  near(wide.vc() - vc, (110 * 27 - 100 * 47) * 1e-6 / 0.25, 1e-12, "switch width with unequal currents");
-  Loop even(delay, flat_pump(100, 100), whole, 900 - 1000 * vc + 20, vc);
-  errors_after_release(even, 1);
-  near(even.vc() - vc, -100 * 20 * 1e-6 / 0.25, 1e-12, "switch width cancels with equal currents");
-
-  whole.dead_zone_high_ps = 3.0;
-  Loop blind(delay, flat_pump(110, 100), whole, 900 - 1000 * vc + 20, vc);
-  errors_after_release(blind, 1);
-  near(blind.vc() - vc, (110 * 27 - 100 * 44) * 1e-6 / 0.25, 1e-12, "dead zone taken from the error part only");
-
-  // Static error in lock from the mismatch: the lagging switch is widened until the charges match,
-  // so e = -w0 (Iup - Idn) / I, with I the current of the switch that conducts for w0 only.
-  for (double up : {105.0, 100.0}) {
-    double down = 205.0 - up;
-    LoopParameters matched = plain(0);
-    matched.switch_width_high_ps = 27.0;
-    matched.switch_width_low_ps = 27.0;
-    Loop locked_loop(delay, flat_pump(up, down), matched, 700.0, 0.2);
-    std::vector<double> errors = errors_after_release(locked_loop, 300);
-    std::string name = up > down ? "up stronger" : "down stronger";
-    near(errors.back(), -27.0 * (up - down) / 100.0, 1e-9, "static error in lock, " + name);
-    near(locked_loop.phase_error(), errors.back(), 1e-9, "phase error equals the pump error in lock, " + name);
-  }
+void test_steering() {
+  DelayTable delay = circuit_line();
+  LoopParameters parameters = plain();
+  parameters.vref = 0.35;
 
   // hysteresis of 42 mV about 0.35 V
-  Loop band(delay, flat_pump(100, 100), parameters, 700.0, 0.34);
+  Loop band(tables_of(delay, flat_pump(100, 100)), parameters, CIRCUIT_T, 0.34);
   check(band.steering(), "s high at a start below vref");
   band.apply(Controls{});
   band.edge();
   check(band.steering(), "s kept inside the hysteresis");
-  Loop above(delay, flat_pump(100, 100), parameters, 700.0, 0.36);
+  Loop above(tables_of(delay, flat_pump(100, 100)), parameters, CIRCUIT_T, 0.36);
   check(!above.steering(), "s low at a start above vref");
   above.apply(Controls{});
   above.edge();
   check(!above.steering(), "s low kept inside the hysteresis");
 
-  // frozen under lock
-  Loop frozen(delay, flat_pump(100, 100), parameters, 300.0, 0.1);
+  // frozen under lock: a line 114 ps fast locks 90 mV lower, below vref less the hysteresis, with s held low
+  LoopParameters frozen_parameters = plain();
+  frozen_parameters.vref = 0.40;
+  Loop frozen(tables_of(delay, flat_pump(100, 100)), frozen_parameters, 314.5, 0.45);
+  check(!frozen.steering(), "s low at a start above vref");
   Controls locked = released();
   locked.lock = true;
   frozen.apply(locked);
-  for (int i = 0; i < 40; ++i)
+  for (int i = 0; i < 60; ++i)
     frozen.edge();
-  check(frozen.vc() > 0.4 && frozen.steering(), "s frozen while lock is high");
+  check(frozen.vc() < 0.37 && !frozen.steering(), "s frozen while lock is high");
   frozen.apply(released());
   frozen.edge();
-  check(!frozen.steering(), "s follows vc after lock falls");
+  check(frozen.steering(), "s follows vc after lock falls");
 
   // vc is held to the pump window
-  Loop pinned(delay, flat_pump(100, 100, 0.12, 0.58), plain(0), 100.0, 0.5);
-  errors_after_release(pinned, 20);
+  Loop pinned(tables_of(delay, flat_pump(100, 100, 0.12, 0.58)), plain(), 100.0, 0.5);
+  errors_after_release(pinned, 100);
   near(pinned.vc(), 0.58, 1e-12, "vc pinned at the top of the window");
 
   // hold presets vc with a time constant of six cycles
-  Loop preset(delay, flat_pump(100, 100), plain(0), 700.0, 0.2);
+  Loop preset(tables_of(delay, flat_pump(100, 100)), plain(), CIRCUIT_T, 0.2);
   for (int i = 0; i < 6; ++i)
     preset.edge();
   near(preset.vc(), 0.455 + (0.2 - 0.455) * std::exp(-1.0), 1e-12, "hold preset time constant");
 }
 
-// reference phase step
+// reference phase step and the front cell
 
 void test_shift() {
-  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
   for (double step : {10.0, -10.0}) {
     std::string name = step > 0 ? "later" : "earlier";
-    Loop loop(delay, flat_pump(100, 100), plain(0), 700.0, 0.2);
+    Loop loop(tables_of(circuit_line(), flat_pump(100, 100)), plain(), CIRCUIT_T, 0.2);
     std::vector<double> errors = errors_after_release(loop, 3);
     near(errors.back(), 0.0, 1e-9, "locked before the step, " + name);
 
-    // one cycle of -step, then the loop's correction of g times the step, decaying by 1 - g
     double before = loop.time();
     loop.shift_reference(step);
     loop.edge();
-    near(loop.time() - before, 700.0 + step, 1e-9, "next edge moved by the step, " + name);
+    near(loop.time() - before, CIRCUIT_T + step, 1e-9, "next edge moved by the step, " + name);
+    near(loop.ph0() - loop.time(), 20.0, 1e-12, "ph0 the front's 20 ps after the reference, " + name);
     near(loop.charge_error(), -step, 1e-9, "error of the step, " + name);
     loop.edge();
-    near(loop.time() - before, 1400.0 + step, 1e-9, "period kept after the step, " + name);
-    near(loop.charge_error(), 0.4 * step, 1e-9, "first correction, " + name);
-    loop.edge();
-    near(loop.charge_error(), 0.6 * 0.4 * step, 1e-9, "correction decays, " + name);
+    near(loop.time() - before, 2 * CIRCUIT_T + step, 1e-9, "period kept after the step, " + name);
   }
 }
 
-// retime samples
+// retime samples on band 0 of the circuit line, which holds vc with start low
 
 Loop line_at(double delay_ps, double period_ps) {
-  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
-  Loop loop(delay, flat_pump(100, 100), plain(0), period_ps, (900 - delay_ps) / 1000);
+  Loop loop(tables_of(circuit_line(), flat_pump(100, 100)), plain(), period_ps, vc_for(delay_ps));
   Controls running;
   running.hold = false;
   running.run = true;
@@ -316,12 +270,13 @@ Samples sampled(double delay_ps, double period_ps) {
   return loop.samples();
 }
 
-bool race(double delay_ps, double period_ps) {
-  DelayTable delay = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
-  Loop loop(delay, flat_pump(100, 100), plain(0), period_ps, (900 - delay_ps) / 1000);
+bool race(double delay_ps, double period_ps, LoopTables tables = tables_of(circuit_line(), flat_pump(100, 100)),
+          int band = 0) {
+  Loop loop(std::move(tables), plain(), period_ps, vc_for(delay_ps));
   Controls quiet;
   quiet.hold = false;
   quiet.run = false;
+  quiet.band = band;
   loop.apply(quiet);
   loop.edge();
   loop.edge();
@@ -353,14 +308,14 @@ void test_samples() {
   Samples twice = sampled(700, 350);
   check(twice.win_in && twice.harm, "D = 2T: in the window, harm high");
 
-  check(sampled(672, 700).win_in, "28 ps early is inside the narrow window");
-  check(!sampled(671, 700).win_in, "29 ps early is outside the narrow window");
-  check(sampled(722, 700).win_in, "22 ps late is inside the narrow window");
-  check(!sampled(723, 700).win_in, "23 ps late is outside the narrow window");
-  check(!sampled(642, 700).win_out, "58 ps early is inside the wide window");
-  check(sampled(641, 700).win_out, "59 ps early is outside the wide window");
-  check(!sampled(770, 700).win_out, "70 ps late is inside the wide window");
-  check(sampled(771, 700).win_out, "71 ps late is outside the wide window");
+  check(sampled(671.6, 700).win_in, "28.4 ps early is inside the narrow window");
+  check(!sampled(671.4, 700).win_in, "28.6 ps early is outside the narrow window");
+  check(sampled(722.4, 700).win_in, "22.4 ps late is inside the narrow window");
+  check(!sampled(722.6, 700).win_in, "22.6 ps late is outside the narrow window");
+  check(!sampled(641.6, 700).win_out, "58.4 ps early is inside the wide window");
+  check(sampled(641.4, 700).win_out, "58.6 ps early is outside the wide window");
+  check(!sampled(770.4, 700).win_out, "70.4 ps late is inside the wide window");
+  check(sampled(770.6, 700).win_out, "70.6 ps late is outside the wide window");
 
   // a quiet line reads in the window
   Loop quiet = line_at(600, 700);
@@ -410,6 +365,11 @@ void test_log_slope() {
   throws([&] { short_band.log_slope(0, 0.3); }, "band narrower than the log-slope step");
 }
 
+
+std::array<double, BANDS> running(const DelayTable& delay, const LoopParameters& parameters) {
+  return band_boundaries(tables_of(delay, flat_pump(100, 100)), parameters);
+}
+
 void test_gains() {
   // g = r I k / (f C), f = 1000 MHz and C = 0.25 pF: up 100 uA gives 0.4 r k, down 50 uA 0.2 r k
   DelayTable delay = exponential_delay({900, 1400, 1700, 2300}, {1.0, 1.5, 1.2, 0.8});
@@ -443,16 +403,17 @@ void test_gains() {
   DelayTable ladder = exponential_delay({900, 1400, 1700, 2300}, {1.0, 1.5, 1.2, 0.8});
   check(search_band(ladder, mixed, 1250.0) == 2, "band 2 at 800 MHz");
   check(ladder.vc_at(2, 1250.0) >= mixed.vref, "delayed mode at 800 MHz");
-  GainSpan strong_up = gain_at(ladder, flat_pump(100, 50, 0.1, 0.6), mixed, 1250.0);
+  GainSpan strong_up = gain_at(ladder, flat_pump(100, 50, 0.1, 0.6), mixed, 2, 1250.0);
   near(strong_up.minimum, 0.24 * 0.6, 2e-5, "g at 800 MHz, down the weaker");
   near(strong_up.maximum, 0.48 * 1.1, 2e-5, "g at 800 MHz, up the stronger");
-  GainSpan strong_down = gain_at(ladder, flat_pump(50, 100, 0.1, 0.6), mixed, 1250.0);
+  GainSpan strong_down = gain_at(ladder, flat_pump(50, 100, 0.1, 0.6), mixed, 2, 1250.0);
   near(strong_down.minimum, 0.24 * 1.1, 2e-5, "g at 800 MHz, up the weaker");
   near(strong_down.maximum, 0.48 * 0.6, 2e-5, "g at 800 MHz, down the stronger");
 
   // bands 0 and 1 span vc 0.239 to 0.455 and 0.234 to 0.455, delayed only; bands 2 and 3 reach 0.1 V,
   // both modes
-  std::vector<Gain> gains = loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, 0.0, 2200.0);
+  std::vector<Gain> gains =
+      loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, running(delay, parameters), 0.0, 2200.0);
   check(gains.size() == 8, "a gain for every band and direction");
   const double k[BANDS] = {1.0, 1.5, 1.2, 0.8};
   for (const Gain& gain : gains) {
@@ -477,9 +438,11 @@ void test_gains() {
   throws([] { gain_span({}); }, "no gain to span");
 
   // band 0 runs from 571 ps at vsearch to 708.9 ps, band 1's delay at vsearch
-  std::vector<Gain> kept = loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, 600.0, 2200.0);
+  std::vector<Gain> kept =
+      loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, running(delay, parameters), 600.0, 2200.0);
   check(kept.front().band == 0, "band 0 kept with the fast end at 600 ps");
-  std::vector<Gain> beyond = loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, 720.0, 2200.0);
+  std::vector<Gain> beyond =
+      loop_gains(delay, flat_pump(100, 50, 0.1, 0.6), parameters, running(delay, parameters), 720.0, 2200.0);
   check(beyond.front().band == 1, "band 0 dropped when it is faster than the range throughout");
 
   DelayTable linear = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
@@ -495,7 +458,7 @@ void test_even_gain(const std::string& dir) {
   PumpTable pump = PumpTable::read(dir + "/model_pump_even.txt");
   LoopParameters parameters;
   parameters.vsearch = 0.455;
-  std::vector<Gain> gains = loop_gains(delay, pump, parameters, 1e6 / 1200, 1e6 / 600);
+  std::vector<Gain> gains = loop_gains(delay, pump, parameters, running(delay, parameters), 1e6 / 1200, 1e6 / 600);
   GainSpan span = gain_span(gains);
   near(span.minimum, 0.39, 2e-4, "even table g_min");
   near(span.maximum, 0.39, 2e-4, "even table g_max");
@@ -513,23 +476,24 @@ Controls running_line() {
 }
 
 void test_release() {
-  // band 0 of 100 - 100 vc ps, a line faster than the release
+  // band 0 falls from 100 ps at 0 V to 30 ps at 0.7 V, ln D a straight line between the two rows
   std::array<std::vector<DelayPoint>, BANDS> bands;
   for (int band = 0; band < BANDS; ++band)
     bands[band] = {{0.0, 100.0 * (band + 1)}, {0.7, 30.0 * (band + 1)}};
   DelayTable short_line = DelayTable::from_points(bands, "short line");
-  LoopParameters parameters = plain(0);
+  auto short_vc = [](double delay_ps) { return 0.7 * std::log(delay_ps / 100.0) / std::log(0.3); };
+  LoopParameters parameters = plain();
   parameters.release_ps = 50.0;
 
   // D = 60 ps, over the release: the first ph0 edge after release meets the ph8 edge of the one before
-  Loop over(short_line, flat_pump(100, 100), parameters, 700.0, 0.4);
+  Loop over(tables_of(short_line, flat_pump(100, 100)), parameters, 700.0, short_vc(60.0));
   near(over.delay(), 60.0, 1e-9, "line at 60 ps");
   std::vector<double> errors = errors_after_release(over, 2);
   near(errors[0], 60.0 - 700.0, 1e-9, "delay over the release: first error D - T");
 
   // D = 40 ps, under the release: the ph8 edge of the release edge comes before start and is not seen,
   // so the next ph0 edge leads the next ph8 edge by D, and the loop is pushed to a shorter delay
-  Loop under(short_line, flat_pump(100, 100), parameters, 700.0, 0.6);
+  Loop under(tables_of(short_line, flat_pump(100, 100)), parameters, 700.0, short_vc(40.0));
   near(under.delay(), 40.0, 1e-9, "line at 40 ps");
   double vc_before = under.vc();
   errors = errors_after_release(under, 3);
@@ -539,11 +503,10 @@ void test_release() {
 
   // D = 445 ps against T = 300 ps, with the line running before release: the ph8 edge launched two edges
   // before the first ph0 edge after release comes after the release, and is the one that it meets
-  DelayTable linear = linear_delay({900, 1400, 1800, 2600}, {1000, 1500, 1000, 1500});
-  LoopParameters harmonic = plain(0);
+  DelayTable line = circuit_line();
+  LoopParameters harmonic = plain();
   harmonic.release_ps = 50.0;
-  harmonic.pump_reference_mhz = 1e6 / 300.0;
-  Loop twice(linear, flat_pump(100, 100), harmonic, 300.0, 0.455);
+  Loop twice(tables_of(line, flat_pump(100, 100)), harmonic, 300.0, vc_for(445.0));
   twice.apply(running_line());
   twice.edge();
   twice.edge();
@@ -556,7 +519,7 @@ void test_release() {
         "the next pair is the next ph8 edge, not one skipped");
 
   // with D = 320 ps the earlier edge's ph8 comes 20 ps after the release edge, before start arrives
-  Loop near_t(linear, flat_pump(100, 100), harmonic, 300.0, (900.0 - 320.0) / 1000.0);
+  Loop near_t(tables_of(line, flat_pump(100, 100)), harmonic, 300.0, vc_for(320.0));
   near_t.apply(running_line());
   near_t.edge();
   near_t.edge();
@@ -566,7 +529,7 @@ void test_release() {
   near(near_t.charge_error(), 20.0, 1e-9, "D - T for a delay between the release and T + release");
 
   // start falling resets the detector, and the first pair after it is again D - T
-  Loop again(linear, flat_pump(100, 100), plain(0), 700.0, 0.455);
+  Loop again(tables_of(line, flat_pump(100, 100)), plain(), 700.0, vc_for(645.0));
   errors_after_release(again, 3);
   again.apply(running_line());
   again.edge();
@@ -576,35 +539,17 @@ void test_release() {
   again.edge();
   near(again.charge_error(), 0.0, 0, "no pair at the release edge");
   again.edge();
-  near(again.charge_error(), delay_then - 700.0, 1e-9, "after a new release, D - T again");
+  near(again.charge_error(), delay_then - 700.0, 1e-6, "after a new release, D - T again");
 }
 
 // circuit's equations
 
-// band 0 of D = 700 e^(5 (0.2 - vc)) ps, so exactly 700 ps at 0.2 V and ln D a straight line that the
-// smooth delay follows exactly; 0.1 fC a ps of error in the delayed mode, vref at 0.1 V
-constexpr double CIRCUIT_T = 700.0;
-constexpr double CIRCUIT_K = 5.0;
-
-DelayTable circuit_line() {
-  std::array<std::vector<DelayPoint>, BANDS> bands;
-  for (int band = 0; band < BANDS; ++band)
-    for (int row = 0; row <= 70; ++row)
-      bands[band].push_back({row * 0.01, CIRCUIT_T * (band + 1) * std::exp(CIRCUIT_K * (0.2 - row * 0.01))});
-  return DelayTable::from_points(bands, "circuit line");
-}
-
-ChargeTable linear_charge(double per_ps, double centroid) {
-  return ChargeTable::from_points({{-40, -40 * per_ps, centroid}, {0, 0, centroid}, {40, 40 * per_ps, centroid}},
-                                  0.5, "linear charge");
-}
-
+// 0.1 fC a ps of error in the delayed mode alone, vref at 0.1 V
 LoopParameters circuit(double centroid, double tau_n, double tau_p) {
-  LoopParameters parameters = plain(0);
+  LoopParameters parameters = plain();
   parameters.vref = 0.1;
-  parameters.circuit.enabled = true;
-  parameters.circuit.fast.reference_mhz = 1e6 / CIRCUIT_T;
   parameters.circuit.fast.delayed = linear_charge(0.1, centroid);
+  parameters.circuit.fast.masking = ChargeTable();
   parameters.circuit.bias_tau_n_ps = tau_n;
   parameters.circuit.bias_tau_p_ps = tau_p;
   return parameters;
@@ -612,8 +557,8 @@ LoopParameters circuit(double centroid, double tau_n, double tau_p) {
 
 // errors of the edges from a phase step on, the loop released in lock at 0.2 V; vc after each in vcs
 std::vector<double> phase_step(const LoopParameters& parameters, double step, std::vector<double>* vcs = nullptr,
-                               const PumpTable& pump = flat_pump(100, 100)) {
-  Loop loop(circuit_line(), pump, parameters, CIRCUIT_T, 0.2);
+                               const PumpTable& pump = flat_pump(100, 100), const FrontTable& front = flat_front()) {
+  Loop loop(tables_of(circuit_line(), pump, front), parameters, CIRCUIT_T, 0.2);
   std::vector<double> before = errors_after_release(loop, 4);
   for (double error : before)
     near(error, 0.0, 1e-9, "in lock before the step");
@@ -708,6 +653,29 @@ void test_circuit(const std::string& dir) {
   masking.circuit.fast.masking = ChargeTable();
   throws([&] { phase_step(masking, 10); }, "no masking table under vref");
 
+  // The front cell: 0.2 ps a mV slower as vc falls, so the 4 mV of the step's charge moves the next ph0
+  // edge 0.8 ps later and the next comparison sees that much less of the correction.
+  errors = phase_step(circuit(0, 0, 0), 10, nullptr, flat_pump(100, 100), sloped_front(100.0, 200.0));
+  near(errors[0], -10, 1e-9, "the step's own cycle with a sloped front");
+  near(errors[1], whole - 0.8, 1e-6, "the next ph0 edge 0.8 ps later after 4 mV down");
+  errors = phase_step(circuit(0, 0, 0), -10, nullptr, flat_pump(100, 100), sloped_front(100.0, 200.0));
+  near(errors[1], CIRCUIT_T * (std::exp(-CIRCUIT_K * 0.004) - 1) + 0.8, 1e-6,
+       "the next ph0 edge 0.8 ps earlier after 4 mV up");
+  errors = phase_step(circuit(0, 0, 0), 10, nullptr, flat_pump(100, 100), sloped_front(100.0, -200.0));
+  near(errors[1], whole + 0.8, 1e-6, "a front that speeds up as vc falls moves ph0 the other way");
+
+  // the path deck's shifts move each sign's centroid: 300 ps and 50 more is the half-line's 350 ps
+  LoopParameters shifted = circuit(300, 0, 0);
+  shifted.circuit.centroid_shift_down_ps = 50;
+  errors = phase_step(shifted, 10);
+  near(errors[1], whole / 2, 1e-6, "down leading takes the down shift");
+  shifted.circuit.centroid_shift_down_ps = 0;
+  shifted.circuit.centroid_shift_up_ps = 50;
+  errors = phase_step(shifted, 10);
+  near(errors[1], whole * 5 / 8, 1e-6, "down leading leaves the up shift alone");
+  errors = phase_step(shifted, -10);
+  near(errors[1], CIRCUIT_T * (std::exp(-CIRCUIT_K * 0.004) - 1) / 2, 1e-6, "up leading takes the up shift");
+
   // tables
   ChargeTable low = ChargeTable::read(dir + "/model_charge_good.txt", "low", 0.5);
   near(low.charge(10), 1.0, 1e-12, "charge between rows");
@@ -730,7 +698,8 @@ void test_circuit(const std::string& dir) {
   LoopParameters fitted = fit_parameters(FigureFile::read(dir + "/model_figures_known.txt"));
   FigureFile known = FigureFile::read(dir + "/model_circuit_known.txt");
   fit_circuit(fitted, known, dir + "/model_charge_good.txt", dir + "/model_charge_low_only.txt");
-  check(fitted.circuit.enabled, "circuit fitted");
+  near(fitted.circuit.centroid_shift_down_ps, 5, 1e-12, "path deck's centroid 5 ps after the table's, down leading");
+  near(fitted.circuit.centroid_shift_up_ps, -8, 1e-12, "path deck's centroid 8 ps before the table's, up leading");
   near(fitted.circuit.bias_tau_n_ps, 40, 0, "vbn's time constant");
   near(fitted.circuit.bias_tau_p_ps, 60, 0, "vbp's time constant");
   near(fitted.circuit.tail_up_fc_per_mv, 0.02, 0, "tail of a step up");
@@ -740,7 +709,8 @@ void test_circuit(const std::string& dir) {
   near(fitted.circuit.fast.delayed.charge(-20), -2.0, 1e-12, "fast delayed table");
   check(fitted.circuit.slow.masking.empty(), "slow table without a masking mode");
   near(fitted.circuit.slow.reference_mhz, 600, 0, "slow table's reference");
-  for (const char* name : {"bias_tau_p_ps", "slow_time_constant_ps_dn", "charge_vc_low_v"}) {
+  for (const char* name : {"bias_tau_p_ps", "slow_time_constant_ps_dn", "charge_vc_low_v", "path_lead_ps",
+                           "path_centroid_ps_dn", "path_centroid_ps_up"}) {
     std::string text;
     std::ifstream file(dir + "/model_circuit_known.txt");
     for (std::string line; std::getline(file, line);)
@@ -752,6 +722,52 @@ void test_circuit(const std::string& dir) {
   }
 }
 
+
+// the search's races
+
+void test_race(const std::string& dir) {
+  RaceTable table = RaceTable::read(dir + "/model_race_good.txt");
+
+  // band 2 first, then band 3 if its flight was shorter than T and band 1 if not
+  check(race_band(table, 650.0) == 0, "race pick at 650 ps: band 2 and band 1 slow, band 0");
+  check(race_band(table, 833.333) == 1, "race pick at 1200 MHz: band 1");
+  check(race_band(table, 1111.111) == 1, "race pick at 900 MHz: band 2 at 1138.5 ps is slow, band 1");
+  check(race_band(table, 1200.0) == 2, "race pick at 1200 ps: band 3 at 1620.9 ps is slow, band 2");
+  check(race_band(table, 1666.667) == 3, "race pick at 600 MHz: band 3 at 1645 ps is fast");
+
+  // the period at which each band's flight equals it, band 1's below its rows where its flight is held
+  double slope2 = 0.8 / 833.334;
+  near(table.boundary(2), (1138.2 - 833.333 * slope2) / (1 - slope2), 1e-6, "band 2's boundary between its rows");
+  double slope3 = 43.0 / 833.334;
+  near(table.boundary(3), (1602.0 - 833.333 * slope3) / (1 - slope3), 1e-6, "band 3's boundary between its rows");
+  near(table.boundary(1), 701.0, 1e-6, "band 1's boundary below its rows");
+
+  // against the running line, band b at vsearch = 340.7 (b + 1) ps: at 900 MHz the running pick is band 2
+  // and the circuit's band 1
+  DelayTable line = circuit_line();
+  LoopParameters parameters = plain();
+  parameters.vsearch = vc_for(340.7);
+  LoopTables running = tables_of(line, flat_pump(100, 100));
+  LoopTables raced = running;
+  raced.race = table;
+  check(picked_band(running, parameters, 1111.111) == 2, "running pick at 900 MHz: band 2");
+  check(picked_band(raced, parameters, 1111.111) == 1, "race pick at 900 MHz: band 1");
+  near(race_flight(raced, parameters, 2, 1250.0), 1138.6, 1e-9, "race flight from the table");
+  parameters.race_offset_ps = 3.0;
+  near(race_flight(running, parameters, 2, 1250.0), 3 * 340.7 + 3.0, 1e-6,
+       "race flight of the running line at vsearch with the launch offset");
+  std::array<double, BANDS> boundaries = band_boundaries(raced, parameters);
+  near(boundaries[0], 340.7, 0.5, "band 0 kept from its running flight at vsearch");
+  near(boundaries[2], table.boundary(2), 0, "band 2 kept from its race boundary");
+
+  // The loop's sign takes the table's flight against the next ph0 edge. Band 2 runs at 1020 ps and races
+  // at 1138.5 ps against 1111 ps; band 1 runs at 1000 ps and races at 701 ps against 833 ps.
+  check(race(340, 1111.111, running, 2), "running band 2 at 1020 ps beats 1111 ps");
+  check(!race(340, 1111.111, raced, 2), "band 2's race at 1138.5 ps loses to 1111 ps");
+  check(!race(500, 833.333, running, 1), "running band 1 at 1000 ps loses to 833 ps");
+  check(race(500, 833.333, raced, 1), "band 1's race at 701 ps beats 833 ps");
+}
+
 // figures and the fitted parameters
 
 void test_figures(const std::string& dir) {
@@ -761,12 +777,7 @@ void test_figures(const std::string& dir) {
 
   LoopParameters parameters = fit_parameters(figures);
   near(parameters.vsearch, 0.455, 0, "vsearch");
-  near(parameters.dead_zone_high_ps, 12.0, 0, "dead zone, s high");
-  near(parameters.dead_zone_low_ps, 0.0, 0, "dead zone, s low");
-  near(parameters.switch_width_high_ps, 0.0, 0, "switch width, s high");
-  near(parameters.switch_width_low_ps, 27.0, 0, "switch width, s low");
   near(parameters.wide_late_ps, 70.5, 0, "wide window late edge");
-  check(parameters.latency == 1, "latency");
   near(parameters.capacitance_pf, 0.25, 0, "loop capacitance");
   near(parameters.race_offset_ps, 1.0, 1e-12, "race offset, mean of the launch errors");
   near(parameters.preset_cycles, 8 / std::log(0.455 / 0.005), 1e-12, "preset time constant");
@@ -841,32 +852,12 @@ void test_figures(const std::string& dir) {
     FigureFile::read_all({dir + "/model_figures_known.txt", dir + "/model_figures_cut.txt"});
   }, "second figure file cut short");
   throws([&] {
-    std::string text = "vsearch_v = 0.455\nvref_v = 0.35\nloop_capacitance_pf = 0.25\npump_reference_mhz = 1200\n"
-                       "latency_cycles = 1.5\n";
-    fit_parameters(FigureFile::from_text(text, "half"));
-  }, "latency that is not whole");
-  throws([&] {
     std::string text;
     std::ifstream file(dir + "/model_figures_known.txt");
     for (std::string line; std::getline(file, line);)
       text += (line == "narrow_late_ps = 22.5" ? std::string("narrow_late_ps = 80.0") : line) + "\n";
     fit_parameters(FigureFile::from_text(text, "order"));
   }, "narrow window outside the wide one");
-  throws([&] {
-    std::string text;
-    std::ifstream file(dir + "/model_figures_known.txt");
-    for (std::string line; std::getline(file, line);)
-      text += (line == "switch_width_low_ps = 27.0" ? std::string("switch_width_low_ps = -1.0") : line) + "\n";
-    fit_parameters(FigureFile::from_text(text, "switch width"));
-  }, "negative switch width");
-  throws([&] {
-    std::string text;
-    std::ifstream file(dir + "/model_figures_known.txt");
-    for (std::string line; std::getline(file, line);)
-      if (line.rfind("switch_width_high_ps", 0) != 0)
-        text += line + "\n";
-    fit_parameters(FigureFile::from_text(text, "no switch width"));
-  }, "switch width missing");
   for (const char* value : {"0", "-0.25"}) {
     throws([&] {
       std::string text;
@@ -888,8 +879,7 @@ int main(int argc, char** argv) {
 
   const std::vector<std::pair<std::string, std::function<void()>>> groups = {
       {"tables", [&] { test_tables(argv[1]); }},
-      {"decay", test_decay},
-      {"pump", test_pump},
+      {"steering", test_steering},
       {"shift", test_shift},
       {"samples", test_samples},
       {"log slope", test_log_slope},
@@ -898,6 +888,7 @@ int main(int argc, char** argv) {
       {"even gain", [&] { test_even_gain(argv[1]); }},
       {"figures", [&] { test_figures(argv[1]); }},
       {"circuit", [&] { test_circuit(argv[1]); }},
+      {"race", [&] { test_race(argv[1]); }},
   };
   for (const auto& [name, body] : groups) {
     try {
