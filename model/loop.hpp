@@ -161,8 +161,8 @@ struct PumpCharge {
 // each of the eight stages delay an edge at the mean of the two as the edge crosses them. A step of
 // vc also shifts the pump's zero-error charge, which then decays with the slow time constant of its
 // bias generators. The charge tables time their centroids with the detector driven by bench
-// inverters; the shifts move them to the timing of the detector driven by the line's own taps, one
-// for down leading (negative errors) and one for up leading.
+// inverters, and the two shifts (down leading and up leading) move them to the timing of the detector
+// driven by the line's own taps.
 struct CircuitParameters {
   PumpCharge fast;
   PumpCharge slow;
@@ -244,8 +244,8 @@ int search_band(const DelayTable& delay, const LoopParameters& parameters, doubl
 int picked_band(const LoopTables& tables, const LoopParameters& parameters, double period_ps);
 // the flight that a race of the band takes with vc at vsearch
 double race_flight(const LoopTables& tables, const LoopParameters& parameters, int band, double period_ps);
-// the shortest period at which the search keeps each band: the race boundaries, or the running line's
-// delay at vsearch without a race table; band 0's is its delay at vsearch either way
+// The shortest period at which the search keeps each band. It is the race boundary of bands 1 to 3,
+// or the running line's delay at vsearch without a race table, and band 0's delay at vsearch.
 std::array<double, BANDS> band_boundaries(const LoopTables& tables, const LoopParameters& parameters);
 double loop_gain(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, int band,
                  double vc, bool up);

@@ -57,7 +57,7 @@ PumpTable flat_pump(double up, double down, double low = 0.0, double high = 0.7)
 
 
 // band 0 of D = 700 e^(5 (0.2 - vc)) ps, so exactly 700 ps at 0.2 V and ln D a straight line that the
-// smooth delay follows exactly; band b is b + 1 times band 0
+// smooth delay follows exactly, and band b is b + 1 times band 0
 constexpr double CIRCUIT_T = 700.0;
 constexpr double CIRCUIT_K = 5.0;
 
@@ -91,8 +91,8 @@ ChargeTable linear_charge(double per_ps, double centroid) {
                                   0.5, "linear charge");
 }
 
-// g = 0.4 in band 0 at 700 ps in either mode: 0.2/7 fC a ps on 0.25 pF moves vc by 0.4/3500 V a ps, and
-// D falls 3500 ps a volt there; both biases and the charge at once
+// g = 0.4 in band 0 at 700 ps in either mode, since 0.2/7 fC a ps on 0.25 pF moves vc by 0.4/3500 V a
+// ps and D falls 3500 ps a volt there, with both biases and the charge at once
 LoopParameters plain() {
   LoopParameters parameters;
   parameters.pump_reference_mhz = 1e6 / CIRCUIT_T;
