@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -29,14 +30,23 @@ struct Corner {
   LoopParameters parameters;
 };
 
+// A corner without a race table races on the running line's flight at vsearch, and says so.
 Corner read_corner(const std::string& dir, const std::string& name) {
   std::string prefix = dir + "/model_";
   std::string figures_path = prefix + "figures_" + name + ".txt";
   Corner corner{{DelayTable::read(prefix + "dline_" + name + ".txt"), FrontTable::read(prefix + "front_" + name + ".txt"),
-                 PumpTable::read(prefix + "pump_" + name + ".txt"), RaceTable::read(prefix + "race_" + name + ".txt")},
+                 PumpTable::read(prefix + "pump_" + name + ".txt"), std::nullopt},
                 fit_parameters(FigureFile::read(figures_path))};
   fit_circuit(corner.parameters, FigureFile::read(figures_path), prefix + "charge_" + name + ".txt",
               prefix + "charge_600_" + name + ".txt");
+  std::string race_path = prefix + "race_" + name + ".txt";
+  if (std::ifstream(race_path)) {
+    corner.tables.race = RaceTable::read(race_path);
+    std::printf("%s: races from %s\n", name.c_str(), race_path.c_str());
+  } else {
+    std::printf("%s: no %s, so the races take the running line's flight at vsearch\n", name.c_str(),
+                race_path.c_str());
+  }
   return corner;
 }
 
