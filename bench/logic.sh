@@ -10,7 +10,7 @@ fail() { echo "logic bench: $*" >&2; exit 1; }
 command -v verilator > /dev/null || fail "verilator is not installed"
 command -v iverilog > /dev/null || fail "iverilog is not installed"
 command -v vvp > /dev/null || fail "vvp is not installed"
-for table in model_{dline,front,pump,charge,charge_600,figures}_{tt,ss} model_dline_even model_pump_low_gain; do
+for table in model_{dline,front,pump,charge,charge_600,figures}_{tt,ss} model_{dline,pump,charge}_even model_charge_even_600; do
   [ -s "tests/cases/$table.txt" ] || fail "tests/cases/$table.txt is missing"
 done
 

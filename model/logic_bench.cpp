@@ -13,7 +13,8 @@ using namespace cuatro;
 
 namespace {
 
-constexpr double LOCK_ERROR_PS = 2.0;
+constexpr double SETTLED_PS = 2.0;
+constexpr double STATIC_PHASE_PS = 10.0;
 constexpr long LOCK_LIMIT = 64;
 constexpr int MISS_SAMPLES = 8;
 constexpr int DROP_SAMPLES = 4;
@@ -80,10 +81,16 @@ void lock_time(const std::string& name, const Bench& bench, Figures& figures) {
   figures.lock_cycles = std::max(figures.lock_cycles, cycles);
 }
 
+// The pump's charge tables leave a static phase error, so ph8 is held to the specification's static
+// phase error and to its own phase of 64 edges before.
 void locked_end(const std::string& name, Bench& bench) {
+  double before = bench.loop().phase_error();
+  bench.run(64);
   double error = bench.loop().phase_error();
   check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked at the end");
-  check(std::fabs(error) <= LOCK_ERROR_PS, name, "ph8 " + std::to_string(error) + " ps from ph0 at the end");
+  check(std::fabs(error) <= STATIC_PHASE_PS, name, "ph8 " + std::to_string(error) + " ps from ph0 at the end");
+  check(std::fabs(error - before) <= SETTLED_PS, name,
+        "ph8 moved " + std::to_string(error - before) + " ps over the last 64 edges");
 }
 
 void report(const std::string& name, Bench& bench) {
@@ -317,19 +324,24 @@ void relock(const std::string& name, const Corner& corner, double mhz, double st
   lock_time(name, bench, figures);
 
   bench.loop().set_period(period_of(mhz * (1.0 + step)));
-  long stepped = bench.edges();
-  long last_out = stepped;
+  std::vector<double> errors;
   for (int edge = 0; edge < 1200; ++edge) {
     bench.run(1);
-    if (std::fabs(bench.loop().phase_error()) > LOCK_ERROR_PS)
-      last_out = bench.edges();
+    errors.push_back(bench.loop().phase_error());
   }
   report(name, bench);
 
-  bool settled = std::fabs(bench.loop().phase_error()) <= LOCK_ERROR_PS;
-  long cycles = last_out - stepped;
+  // counted until ph8 stays within 2 ps of its final phase, as in the model bench
+  double final_error = errors.back();
+  long last_out = 0;
+  for (std::size_t k = 0; k < errors.size(); ++k)
+    if (std::fabs(errors[k] - final_error) > SETTLED_PS)
+      last_out = static_cast<long>(k) + 1;
+  bool settled = last_out + 64 < static_cast<long>(errors.size());
+  long cycles = last_out;
   if (settled) {
-    std::printf("%s: within %.0f ps %ld reference cycles after the step\n", name.c_str(), LOCK_ERROR_PS, cycles);
+    std::printf("%s: within %.0f ps of its final phase (%+.2f ps) %ld reference cycles after the step\n",
+                name.c_str(), SETTLED_PS, final_error, cycles);
     figures.relock_cycles = std::max(figures.relock_cycles, cycles);
   } else {
     figures.relock_missing = true;
@@ -351,12 +363,14 @@ int main(int argc, char** argv) {
     Corner tt = read_corner(dir, "tt");
     Corner ss = read_corner(dir, "ss");
 
-    // The schedule against a line whose log-slope is even over every band, on the tt parameters and
-    // charge. Its races take the even line's flight, since the race table belongs to the tt line. A
-    // pump table flat over vc leaves the charge at the table's own.
+    // The schedule against a line whose log-slope is even over every band, with the charge of 130 uA a
+    // ps of error that gives it a g of about 0.39, on the tt figures otherwise. Its races take the even
+    // line's flight, since a race table belongs to the tt line.
     Corner even{{DelayTable::read(dir + "/model_dline_even.txt"), tt.tables.front,
-                 PumpTable::read(dir + "/model_pump_low_gain.txt"), std::nullopt},
+                 PumpTable::read(dir + "/model_pump_even.txt"), std::nullopt},
                 tt.parameters};
+    fit_circuit(even.parameters, FigureFile::read(dir + "/model_figures_tt.txt"), dir + "/model_charge_even.txt",
+                dir + "/model_charge_even_600.txt");
     Figures figures;
 
     const LoopParameters& p = tt.parameters;
