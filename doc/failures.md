@@ -231,3 +231,11 @@ The specification's two-run form, tried for the 600 MHz loop run at tt (doc/atte
 ## Charge tables in the model
 
 **A sign check that refused measured tables.** The model's reader first required every row with a positive error to put charge in and every negative one to take it out. The pump bench's masking-mode table at tt holds −0.0008 fC at +2 to +6 ps, the leakage inside the dead zone, so the model bench refused its own corner's tables. The reader now checks the sign at the table's two ends only, and the wrong-sign test case (both ends swapped) is still refused.
+
+## Logic bench on the circuit's equations
+
+**Checks written for the older pump.** Once the logic bench closed its loops on the charge tables, ph8 ended 4.0 ps from ph0 at tt and 600 MHz and 2.1 ps at 900 MHz, the static error that the pump's charge leaves, and the check of 2 ps at the end and the relock count against zero failed. The bench now holds ph8 to the specification's static phase error of 10 ps, checks that it stays within 2 ps of itself over the last 64 edges, and counts the relock to within 2 ps of the final phase, as the model bench does.
+
+**A synthetic line with a real pump.** The even line (ln D falling 0.9/V in every band) was sized for a pump of about 100 µA, while the tt charge tables carry about 20 µA, so its g fell to about 0.1 and its cold starts took 68 to 92 reference cycles. It now takes the synthetic charge tables of the model bench's tests (130 µA times the charge ratios), which give it a g of about 0.39.
+
+**A line table that stops short of the window.** The model bench's line table runs from vsearch down past each band's slowest lock point, so no band reached far enough for the band write to find a band two away that holds the same period. The logic bench keeps the dline bench's tables over the whole window (CI run of commit 96e42a3, the same line), and takes the rest from this revision's block runs.
