@@ -450,4 +450,203 @@ void check_search_rows(const std::vector<DelayPoint>& points, double vsearch, do
     }
 }
 
+namespace {
+
+const int first_race_band = 2;
+
+std::array<RaceRow, 2> race_pair(const std::vector<RaceRow>& rows, int band)
+{
+    std::vector<RaceRow> pair;
+    std::copy_if(rows.begin(), rows.end(), std::back_inserter(pair),
+                 [band](const RaceRow& row) { return row.band == band; });
+    if (pair.size() != 2)
+        throw MeasureError("the race table needs two rows of band " + std::to_string(band) + ", not " +
+                           std::to_string(pair.size()));
+    if (pair[0].period_ps > pair[1].period_ps)
+        std::swap(pair[0], pair[1]);
+    if (!(pair[1].period_ps - pair[0].period_ps > 1e-3))
+        throw MeasureError("the two races of band " + std::to_string(band) + " share a period");
+    return {pair[0], pair[1]};
+}
+
+double race_slope(const std::array<RaceRow, 2>& pair)
+{
+    return (pair[1].flight_ps - pair[0].flight_ps) / (pair[1].period_ps - pair[0].period_ps);
+}
+
+bool race_faster(const std::vector<RaceRow>& rows, int band, double period_ps)
+{
+    return race_flight(rows, band, period_ps) < period_ps;
+}
+
+}
+
+std::vector<RaceRow> read_race_table(const std::string& path)
+{
+    const auto lines = read_lines(path);
+    if (split_fields(lines.front()) != std::vector<std::string>{"band", "period_ps", "flight_ps"})
+        throw MeasureError(path + ": header must be 'band period_ps flight_ps'");
+
+    std::vector<RaceRow> rows;
+    for (size_t line = 1; line < lines.size(); ++line) {
+        const auto place = path + ":" + std::to_string(line + 1) + ": ";
+        const auto fields = split_fields(lines[line]);
+        if (fields.size() != 3)
+            throw MeasureError(place + "row needs band, period_ps and flight_ps");
+        std::array<double, 3> values{};
+        for (size_t i = 0; i < fields.size(); ++i)
+            if (!parse_number(fields[i], values[i]))
+                throw MeasureError(place + "field '" + fields[i] + "' is not a number");
+        if (values[0] < 1 || values[0] >= band_count || std::floor(values[0]) != values[0])
+            throw MeasureError(place + "a raced band is 1 to " + std::to_string(band_count - 1));
+        if (!(values[1] > 0 && values[2] > 0))
+            throw MeasureError(place + "period and flight must be positive");
+        rows.push_back({static_cast<int>(values[0]), values[1], values[2]});
+    }
+    check_race_rows(rows);
+    return rows;
+}
+
+void check_race_rows(const std::vector<RaceRow>& rows)
+{
+    for (int b = 1; b < band_count; ++b)
+        if (race_slope(race_pair(rows, b)) >= 1)
+            throw MeasureError("band " + std::to_string(b) +
+                               "'s race flight grows as fast as the period or faster");
+}
+
+double race_flight(const std::vector<RaceRow>& rows, int band, double period_ps)
+{
+    const auto pair = race_pair(rows, band);
+    if (period_ps <= pair[0].period_ps)
+        return pair[0].flight_ps;
+    if (period_ps >= pair[1].period_ps)
+        return pair[1].flight_ps;
+    return pair[0].flight_ps + race_slope(pair) * (period_ps - pair[0].period_ps);
+}
+
+int race_band(const std::vector<RaceRow>& rows, double period_ps)
+{
+    if (!(period_ps > 0))
+        throw MeasureError("the period must be positive");
+    if (race_faster(rows, first_race_band, period_ps))
+        return race_faster(rows, 3, period_ps) ? 3 : 2;
+    return race_faster(rows, 1, period_ps) ? 1 : 0;
+}
+
+double race_crossing(const std::vector<RaceRow>& rows, int band)
+{
+    const auto pair = race_pair(rows, band);
+    const double slope = race_slope(pair);
+    if (slope >= 1)
+        throw MeasureError("band " + std::to_string(band) +
+                           "'s race flight grows as fast as the period or faster");
+    if (pair[0].flight_ps <= pair[0].period_ps)
+        return pair[0].flight_ps;
+    if (pair[1].flight_ps >= pair[1].period_ps)
+        return pair[1].flight_ps;
+    return (pair[0].flight_ps - slope * pair[0].period_ps) / (1 - slope);
+}
+
+// The pick rises with the period, and each band holds a span open at its fast end and closed at
+// its slow end, where its own race, or band 2's, ties with the period. So every slow end is a
+// crossing or the range's slowest period.
+std::array<double, band_count> race_slow_periods(const std::vector<RaceRow>& rows, const Range& range)
+{
+    check_range(range);
+    const double fastest_ps = 1e6 / range.fastest_mhz;
+    const double slowest_ps = 1e6 / range.slowest_mhz;
+    std::vector<double> ends = {slowest_ps};
+    for (int b = 1; b < band_count; ++b) {
+        const double crossing = race_crossing(rows, b);
+        if (crossing >= fastest_ps && crossing <= slowest_ps)
+            ends.push_back(crossing);
+    }
+
+    std::array<double, band_count> slow{};
+    slow.fill(NAN);
+    for (double end : ends) {
+        const int band = race_band(rows, end * (1 - 1e-9));
+        if (std::isnan(slow[band]) || end > slow[band])
+            slow[band] = end;
+    }
+    return slow;
+}
+
+std::vector<LockPoint> race_lock_points(const std::vector<DelayPoint>& points,
+                                        const std::vector<RaceRow>& races,
+                                        const DlineSettings& settings,
+                                        const std::vector<double>& frequencies_mhz)
+{
+    check_race_rows(races);
+    std::vector<LockPoint> locks;
+    for (double mhz : frequencies_mhz) {
+        if (!(mhz > 0))
+            throw MeasureError("frequency " + mhz_text(mhz) + " is not positive");
+        const double period_ps = 1e6 / mhz;
+        const int band = race_band(races, period_ps);
+
+        // a locked line runs, so its lock point comes from the running line's table
+        const auto curve = band_curve(points, band);
+        const double vc = crossing_vc(curve, period_ps, settings.row_gap);
+        if (!(vc >= settings.vlow)) {
+            std::ostringstream message;
+            message << "at " << mhz_text(mhz) << " the race picks band " << band
+                    << ", which does not reach the period of " << period_ps << " ps within its table";
+            throw MeasureError(message.str());
+        }
+        locks.push_back({mhz, band, vc, period_ps - delay_at(curve, settings.vsearch, band)});
+    }
+    return locks;
+}
+
+std::vector<BandEdge> race_band_edges(const std::vector<DelayPoint>& points,
+                                      const std::vector<RaceRow>& races,
+                                      const DlineSettings& settings, const Range& range)
+{
+    const auto slow = race_slow_periods(races, range);
+    std::vector<BandEdge> edges;
+    for (int b = 0; b < band_count; ++b) {
+        if (std::isnan(slow[b]))
+            continue;
+        const double vc = crossing_vc(band_curve(points, b), slow[b], settings.row_gap);
+        if (!(vc >= settings.vlow)) {
+            std::ostringstream message;
+            message << "band " << b << " does not reach its slowest lock point of " << slow[b]
+                    << " ps within its table";
+            throw MeasureError(message.str());
+        }
+        edges.push_back({b, 1e6 / slow[b], vc});
+    }
+    return edges;
+}
+
+std::vector<RowRequest> race_plan_rows(const std::vector<DelayPoint>& points,
+                                       const std::vector<RaceRow>& races, const TablePlan& plan)
+{
+    if (!(plan.step > 0) || !(plan.margin >= 0) || !(plan.vfloor < plan.vsearch))
+        throw MeasureError("table plan needs a positive step and margin and vfloor under vsearch");
+
+    const auto slow = race_slow_periods(races, plan.range);
+    std::vector<RowRequest> requests;
+    for (int b = 0; b < band_count; ++b) {
+        if (std::isnan(slow[b]))
+            continue;
+        const auto curve = band_curve(points, b);
+        const auto& lowest = curve.front();
+        if (lowest.delay_ps >= (1 + plan.margin) * slow[b])
+            continue;
+        const double vc = lowest.vc - plan.step;
+        if (vc < plan.vfloor) {
+            std::ostringstream message;
+            message << "band " << b << " is " << lowest.delay_ps << " ps at " << lowest.vc
+                    << " V, short of " << (1 + plan.margin) * slow[b] << " ps above vfloor = "
+                    << plan.vfloor << " V";
+            throw MeasureError(message.str());
+        }
+        requests.push_back({b, vc});
+    }
+    return requests;
+}
+
 }

@@ -118,4 +118,44 @@ Comparator comparator_floor(const std::vector<TripRow>& rows, double vref, doubl
 
 void check_search_rows(const std::vector<DelayPoint>& points, double vsearch, double within);
 
+// search races as the circuit runs them: the flight of each band raced at the logic timing of a
+// period, the first race (band 2) from rest and the second (band 3 or 1) after a quiet logic cycle
+struct RaceRow {
+    int band = 0;
+    double period_ps = 0;
+    double flight_ps = 0;
+};
+
+std::vector<RaceRow> read_race_table(const std::string& path);
+
+// two rows for each of bands 1 to 3, at two different periods
+void check_race_rows(const std::vector<RaceRow>& rows);
+
+// linear in the period between the band's two rows, held outside them
+double race_flight(const std::vector<RaceRow>& rows, int band, double period_ps);
+
+// band 2 first; then 3 if band 2 is faster than the period, else 1; kept if faster, else the
+// band below
+int race_band(const std::vector<RaceRow>& rows, double period_ps);
+
+// the period equal to the band's race flight; the race finds the band faster than every longer one
+double race_crossing(const std::vector<RaceRow>& rows, int band);
+
+// the longest period of the range at which the race picks each band, NAN for a band it never picks
+std::array<double, band_count> race_slow_periods(const std::vector<RaceRow>& rows, const Range& range);
+
+std::vector<LockPoint> race_lock_points(const std::vector<DelayPoint>& points,
+                                        const std::vector<RaceRow>& races,
+                                        const DlineSettings& settings,
+                                        const std::vector<double>& frequencies_mhz);
+
+std::vector<BandEdge> race_band_edges(const std::vector<DelayPoint>& points,
+                                      const std::vector<RaceRow>& races,
+                                      const DlineSettings& settings, const Range& range);
+
+// rows of the line table still to simulate for the lock points of the race's picks: a step at a
+// time down each band that the race picks, until its delay passes the slowest period it serves
+std::vector<RowRequest> race_plan_rows(const std::vector<DelayPoint>& points,
+                                       const std::vector<RaceRow>& races, const TablePlan& plan);
+
 }

@@ -241,8 +241,12 @@ void run_dline(const Arguments& arguments)
     if (arguments.has("search-within"))
         check_search_rows(points, settings.vsearch, arguments.number("search-within"));
     const auto result = measure_dline(points, settings);
-    const auto locks =
-        lock_points(points, settings, number_list(arguments, "frequencies", "600,750,900,1200"));
+    const auto frequencies = number_list(arguments, "frequencies", "600,750,900,1200");
+    std::vector<RaceRow> races;
+    if (arguments.has("races"))
+        races = read_race_table(arguments.text("races"));
+    const auto locks = races.empty() ? lock_points(points, settings, frequencies)
+                                     : race_lock_points(points, races, settings, frequencies);
 
     print_value("fmax_mhz", result.fmax_mhz, "%.3f");
     print_value("fmin_mhz", result.fmin_mhz, "%.3f");
@@ -256,28 +260,42 @@ void run_dline(const Arguments& arguments)
     for (int b = 0; b < band_count; ++b)
         print_value("band" + std::to_string(b) + "_search_delay_ps", result.search_delay_ps[b], "%.3f");
 
+    if (!races.empty()) {
+        for (int b = 1; b < band_count; ++b)
+            print_value("race_tie_mhz_b" + std::to_string(b), 1e6 / race_crossing(races, b), "%.2f");
+        for (const auto& lock : lock_points(points, settings, frequencies))
+            print_count("running_band_at_" + frequency_label(lock.mhz), lock.band);
+    }
+
     double least_start_error = INFINITY;
-    double lowest_lock = INFINITY;
+    LockPoint lowest;
+    lowest.vc = INFINITY;
     for (const auto& lock : locks) {
         const auto label = frequency_label(lock.mhz);
         print_count("band_at_" + label, lock.band);
         print_value("lock_vc_at_" + label, lock.vc, "%.4f");
         least_start_error = std::min(least_start_error, lock.start_error_ps);
-        lowest_lock = std::min(lowest_lock, lock.vc);
+        if (lock.vc < lowest.vc)
+            lowest = lock;
     }
     print_value("least_start_error_ps", least_start_error, "%.3f");
 
-    for (const auto& edge : band_edges(points, settings, Range{})) {
+    const auto edges = races.empty() ? band_edges(points, settings, Range{})
+                                     : race_band_edges(points, races, settings, Range{});
+    for (const auto& edge : edges) {
         const auto band = std::to_string(edge.band);
         print_value("edge_mhz_b" + band, edge.mhz, "%.2f");
         print_value("lock_vc_edge_b" + band, edge.vc, "%.4f");
-        lowest_lock = std::min(lowest_lock, edge.vc);
+        if (edge.vc < lowest.vc)
+            lowest = {edge.mhz, edge.band, edge.vc, 0};
     }
 
     if (std::isnan(floor))
         return;
-    const double margin_mv = 1e3 * (lowest_lock - floor);
+    const double margin_mv = 1e3 * (lowest.vc - floor);
     print_value("lock_margin_mv", margin_mv, "%.1f");
+    print_value("lock_margin_mhz", lowest.mhz, "%.2f");
+    print_count("lock_margin_band", lowest.band);
     std::fflush(stdout);
     if (margin_mv < 0)
         throw MeasureError("a lock point lies " + std::to_string(-margin_mv) +
@@ -294,6 +312,29 @@ void run_table_plan(const Arguments& arguments)
     plan.margin = arguments.number_or("margin", plan.margin);
     for (const auto& request : plan_rows(read_delay_table(arguments.file), plan))
         std::printf("%d %.4f\n", request.band, request.vc);
+}
+
+void run_race_plan(const Arguments& arguments)
+{
+    TablePlan plan;
+    plan.vsearch = arguments.number("vsearch");
+    plan.step = arguments.number("step");
+    plan.vfloor = arguments.number("vfloor");
+    plan.margin = arguments.number_or("margin", plan.margin);
+    const auto races = read_race_table(arguments.text("races"));
+    for (const auto& request : race_plan_rows(read_delay_table(arguments.file), races, plan))
+        std::printf("%d %.4f\n", request.band, request.vc);
+}
+
+void run_race_band(const Arguments& arguments)
+{
+    const auto races = read_race_table(arguments.file);
+    const double mhz = arguments.number("mhz");
+    if (!(mhz > 0))
+        throw MeasureError("--mhz must be positive");
+    print_count("race_band", race_band(races, 1e6 / mhz));
+    for (int b = 1; b < band_count; ++b)
+        print_value("race_flight_b" + std::to_string(b) + "_ps", race_flight(races, b, 1e6 / mhz), "%.3f");
 }
 
 void run_agree(const Arguments& arguments)
@@ -419,9 +460,11 @@ const std::map<std::string, Command>& commands()
         {"loop", {{"ref", "fb", "threshold", "release", "end", "window", "band", "stop", "flag"}, {},
                   run_loop}},
         {"spacing", {{"taps", "threshold", "from", "end"}, {}, run_spacing}},
-        {"dline", {{"vsearch", "vlow", "vhigh", "frequencies", "search-within", "row-gap", "floor"}, {},
-                   run_dline}},
+        {"dline", {{"vsearch", "vlow", "vhigh", "frequencies", "search-within", "row-gap", "floor", "races"},
+                   {}, run_dline}},
         {"table-plan", {{"vsearch", "vhigh", "step", "vfloor", "margin"}, {}, run_table_plan}},
+        {"race-plan", {{"races", "vsearch", "step", "vfloor", "margin"}, {}, run_race_plan}},
+        {"race-band", {{"mhz"}, {}, run_race_band}},
         {"agree", {{"within"}, {}, run_agree}},
         {"comparator", {{"vref", "sigma"}, {}, run_comparator}},
         {"flights", {{"launch", "arrival", "control", "threshold", "end", "from", "band"}, {},
@@ -439,8 +482,10 @@ const char* usage =
     " [--window 16] [--band 2e-12] [--stop T1] [--flag S]\n"
     "       cuatro_measure spacing FILE --taps PH0,...,PH8 --threshold V --from T1 --end T\n"
     "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2"
-    " [--frequencies 600,750,900,1200] [--search-within DV] [--row-gap DV] [--floor V]\n"
+    " [--frequencies 600,750,900,1200] [--search-within DV] [--row-gap DV] [--floor V] [--races RACES]\n"
     "       cuatro_measure table-plan TABLE --vsearch V --vhigh V2 --step DV --vfloor V0 [--margin 0.05]\n"
+    "       cuatro_measure race-plan TABLE --races RACES --vsearch V --step DV --vfloor V0 [--margin 0.05]\n"
+    "       cuatro_measure race-band RACES --mhz F\n"
     "       cuatro_measure agree ROWS --within PERCENT\n"
     "       cuatro_measure comparator TRIPS --vref V --sigma V\n"
     "       cuatro_measure flights FILE --launch S --arrival S --control S --threshold V --end T"

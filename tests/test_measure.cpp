@@ -1424,6 +1424,170 @@ std::vector<DelayPoint> rows_of(const std::vector<double>& bases, double bottom)
     return points;
 }
 
+// search races
+
+// race_good.txt: band 2 ties with the period at (900 - 40 / 833.334 * 833.333) / (1 - 40 / 833.334)
+// = 903.36 ps, band 3 at 1278.63 ps, band 1 at 700 ps (held below its first row). Against the
+// running bands of lock_table (500, 620, 780, 985 ps), the race picks band 1 at 1200 MHz where the
+// running line gives band 2, and band 2 at 900 MHz where it gives band 3.
+const double tie_two = (900 - 40 / 833.334 * 833.333) / (1 - 40 / 833.334);
+const double tie_three = (1300 + 40 / 833.334 * 833.333) / (1 + 40 / 833.334);
+
+void test_race_table()
+{
+    const auto races = read_race_table(case_file("race_good.txt"));
+    check_equal(races.size(), 6, "six races");
+    check_near(race_flight(races, 2, 833.333), 900, 1e-9, "band 2 at its first row");
+    check_near(race_flight(races, 2, 1250), 920, 1e-3, "band 2 halfway");
+    check_near(race_flight(races, 2, 500), 900, 1e-9, "band 2 held under its rows");
+    check_near(race_flight(races, 2, 3000), 940, 1e-9, "band 2 held over its rows");
+    check_near(race_flight(races, 3, 1250), 1280, 1e-3, "band 3 halfway, falling");
+    check_near(race_crossing(races, 2), tie_two, 1e-9, "band 2 tie");
+    check_near(race_crossing(races, 2), 903.36, 5e-3, "band 2 tie by hand");
+    check_near(race_crossing(races, 3), 1278.63, 5e-3, "band 3 tie by hand");
+    check_near(race_crossing(races, 1), 700, 1e-9, "band 1 tie held at its first row");
+
+    // rows in either order give the same flights
+    const auto swapped = read_race_table(case_file("race_slow_two.txt"));
+    check_near(race_flight(swapped, 2, 1000), 1100, 1e-9, "band 2 rows given slow first");
+    check_near(race_crossing(swapped, 2), 1100, 1e-9, "flat band 2 ties at its flight");
+
+    check_equal(race_band(races, 1e6 / 1200), 1, "1200 MHz: band 2 slow, band 1 fast");
+    check_equal(race_band(races, 1e6 / 1110), 1, "900.9 ps, just under band 2's tie");
+    check_equal(race_band(races, 1e6 / 1100), 2, "909.1 ps, just over band 2's tie");
+    check_equal(race_band(races, 1e6 / 900), 2, "900 MHz: band 3 slow");
+    check_equal(race_band(races, 1e6 / 750), 3, "750 MHz: band 3 fast");
+    check_equal(race_band(races, 1e6 / 600), 3, "600 MHz");
+    check_equal(race_band(races, 650), 0, "650 ps, under band 1's 700 ps race");
+    check_throws([&] { race_band(races, 0); }, "zero period");
+
+    const auto slow = race_slow_periods(races, Range{});
+    check(std::isnan(slow[0]), "band 0 unused from 600 to 1200 MHz");
+    check_near(slow[1], tie_two, 1e-6, "band 1 hands over at band 2's tie");
+    check_near(slow[2], tie_three, 1e-6, "band 2 hands over at band 3's tie");
+    check_near(slow[3], 1e6 / 600, 1e-6, "band 3 runs to 600 MHz");
+
+    const char* broken[] = {"race_missing_band.txt", "race_cut_mid_row.txt", "race_garbled.txt",
+                            "race_band_zero.txt",    "race_bad_header.txt",  "race_same_period.txt",
+                            "race_steep.txt",        "race_three_rows.txt",  "dline_good.txt",
+                            "absent.txt"};
+    for (const char* name : broken)
+        check_throws([&] { read_race_table(case_file(name)); }, name);
+}
+
+void test_race_lock_points()
+{
+    const auto races = read_race_table(case_file("race_good.txt"));
+    const auto table = lock_table(lock_bases);
+    const auto locks = race_lock_points(table, races, lock_window, {1200, 900, 750, 600});
+    const auto running = lock_points(table, lock_window, {1200, 900, 750, 600});
+    const int bands[] = {1, 2, 3, 3};
+    const int running_bands[] = {2, 3, 3, 3};
+    const double mhz[] = {1200, 900, 750, 600};
+    check_equal(locks.size(), 4, "four lock points");
+    for (size_t i = 0; i < locks.size() && i < 4; ++i) {
+        const auto label = std::to_string(static_cast<int>(mhz[i])) + " MHz";
+        check_equal(locks[i].band, bands[i], label + " race band");
+        check_equal(running[i].band, running_bands[i], label + " running band");
+        check_near(locks[i].vc, lock_vc(lock_bases[bands[i]], mhz[i]), 1e-9, label + " lock vc");
+    }
+    check_near(locks.at(0).vc, 0.370714, 1e-6, "1200 MHz in band 1 by hand");
+    check_near(locks.at(0).start_error_ps, 1e6 / 1200 - 620, 1e-9, "start error from the running band");
+
+    const auto edges = race_band_edges(table, races, lock_window, Range{});
+    check_equal(edges.size(), 3, "bands 1 to 3 in use");
+    if (edges.size() == 3) {
+        check_equal(edges[0].band, 1, "first edge in band 1");
+        check_near(edges[0].vc, lock_vc(620, 1e6 / tie_two), 1e-9, "band 1 slow edge");
+        check_near(edges[1].vc, lock_vc(780, 1e6 / tie_three), 1e-9, "band 2 slow edge");
+        check_near(edges[2].mhz, 600, 1e-9, "band 3 to 600 MHz");
+    }
+
+    // a band that the race picks must reach the period within its rows
+    auto short_band = table;
+    short_band.erase(std::remove_if(short_band.begin(), short_band.end(),
+                                    [](const DelayPoint& point) { return point.band == 1 && point.vc < 0.37; }),
+                     short_band.end());
+    check_throws([&] { race_band_edges(short_band, races, lock_window, Range{}); },
+                 "band 1 cut above its slow edge");
+    check(!lock_points(short_band, lock_window, {1200}).empty(), "the running pick needs no band 1");
+}
+
+void test_race_plan()
+{
+    TablePlan plan;
+    plan.vsearch = 0.42;
+    plan.step = 0.02;
+    plan.vfloor = 0.12;
+    const auto races = read_race_table(case_file("race_good.txt"));
+    const auto first = race_plan_rows(rows_of(lock_bases, 0.40), races, plan);
+    check_equal(first.size(), 3, "bands 1 to 3 one step down");
+    for (size_t i = 0; i < first.size(); ++i) {
+        check_equal(first[i].band, static_cast<long>(i) + 1, "band of request " + std::to_string(i));
+        check_near(first[i].vc, 0.38, 1e-9, "request " + std::to_string(i) + " one step down");
+    }
+    // band 1 must pass 1.05 x 903.36 ps: 620 exp(6 x 0.06) = 888.7 ps at 0.36 V, 1001.4 at 0.34 V
+    const auto later = race_plan_rows(rows_of(lock_bases, 0.36), races, plan);
+    check(std::any_of(later.begin(), later.end(), [](const RowRequest& request) {
+              return request.band == 1 && std::abs(request.vc - 0.34) < 1e-9;
+          }), "band 1 still short at 0.36 V");
+    const auto done = race_plan_rows(rows_of(lock_bases, 0.34), races, plan);
+    check(std::none_of(done.begin(), done.end(), [](const RowRequest& request) { return request.band == 1; }),
+          "band 1 covered at 0.34 V");
+    plan.vfloor = 0.39;
+    check_throws([&] { race_plan_rows(rows_of(lock_bases, 0.40), races, plan); }, "floor above the next row");
+}
+
+void test_tool_races()
+{
+    const auto path = write_delay_table("race_lock_table.txt", lock_table(lock_bases));
+    const auto dline = "dline '" + path + "' --vsearch 0.42 --vlow 0.12 --vhigh 0.58 --races '";
+    const auto good = dline + case_file("race_good.txt") + "'";
+    for (const char* line :
+         {"band_at_1200 = 1", "running_band_at_1200 = 2", "lock_vc_at_1200 = 0.3707", "band_at_900 = 2",
+          "running_band_at_900 = 3", "band_at_600 = 3", "race_tie_mhz_b2 = 1106.98",
+          "race_tie_mhz_b3 = 782.09", "race_tie_mhz_b1 = 1428.57", "edge_mhz_b1 = 1106.98",
+          "lock_vc_edge_b1 = 0.3573", "edge_mhz_b2 = 782.09", "lock_vc_edge_b2 = 0.3376",
+          "edge_mhz_b3 = 600.00"})
+        check_tool_passes(good, line);
+
+    // the least margin, with the lowest lock point last (band 3 at 600 MHz) and first (band 1)
+    check_tool_passes(good + " --floor 0.30", "lock_margin_mv = 32.3");
+    check_tool_passes(good + " --floor 0.30", "lock_margin_band = 3");
+    check_tool_passes(good + " --floor 0.30 --frequencies 600,1200", "lock_margin_mv = 32.3");
+    const auto slow_two = dline + case_file("race_slow_two.txt") + "' --floor 0.30";
+    check_tool_passes(slow_two, "lock_margin_mv = 24.4");
+    check_tool_passes(slow_two, "lock_margin_band = 1");
+    check_tool_passes(slow_two, "lock_margin_mhz = 909.09");
+    check_tool_passes(slow_two + " --frequencies 1200,600", "lock_margin_mv = 24.4");
+    check_tool_refuses(good + " --floor 0.34", "lock_margin_mv = -7.7");
+    check_tool_refuses(slow_two + " --floor 0.33", "lock_margin_mv = -5.6");
+
+    for (const char* name : {"race_missing_band.txt", "race_cut_mid_row.txt", "race_garbled.txt",
+                             "race_band_zero.txt", "race_bad_header.txt", "race_steep.txt", "absent.txt"})
+        check_tool_fails(dline + case_file(name) + "'");
+
+    const auto band = [](const std::string& mhz) {
+        return "race-band '" + case_file("race_good.txt") + "' --mhz " + mhz;
+    };
+    check_tool_passes(band("1200"), "race_band = 1");
+    check_tool_passes(band("1100"), "race_band = 2");
+    check_tool_passes(band("1110"), "race_band = 1");
+    check_tool_passes(band("600"), "race_band = 3");
+    check_tool_passes(band("1200"), "race_flight_b2_ps = 900.000");
+    check_tool_fails(band("0"));
+    check_tool_fails(band("x"));
+    check_tool_fails("race-band '" + case_file("race_missing_band.txt") + "' --mhz 900");
+    check_tool_fails("race-band '" + case_file("race_cut_mid_row.txt") + "' --mhz 900");
+
+    const auto plan = write_delay_table("race_plan_table.txt", rows_of(lock_bases, 0.40));
+    check_tool_prints("race-plan '" + plan + "' --races '" + case_file("race_good.txt") +
+                          "' --vsearch 0.42 --step 0.02 --vfloor 0.12",
+                      "1 0.3800\n2 0.3800\n3 0.3800\n");
+    check_tool_fails("race-plan '" + plan + "' --races '" + case_file("race_garbled.txt") +
+                     "' --vsearch 0.42 --step 0.02 --vfloor 0.12");
+}
+
 void test_table_plan()
 {
     TablePlan plan;
@@ -2071,6 +2235,10 @@ const Test tests[] = {
     {"tool lock points", test_tool_lock_points},
     {"dline band edges", test_dline_band_edges},
     {"tool band edges and floor", test_tool_band_edges},
+    {"race table and pick", test_race_table},
+    {"race lock points and edges", test_race_lock_points},
+    {"race table plan", test_race_plan},
+    {"tool races", test_tool_races},
     {"line table plan", test_table_plan},
     {"tool line table plan", test_tool_table_plan},
     {"short deck agreement", test_agreement},
