@@ -30,6 +30,35 @@ bash bench/line_table.sh "$dir/table" 0.04 > "$dir/table.log" || fail "the line 
 vsearch=$(spice_value "$dir/table.log" vsearch_v) || fail "no vsearch from the line table"
 level=$(printf '%.4f' "$vsearch")
 
+# The search picks its band by races through a line that is at rest or has been quiet for a logic
+# cycle, which fly slower than the running line's flights. The picks come from those races, and each
+# lock point from the running line's table, since a locked line runs.
+race_flights "$dir/race" "$vsearch" > "$dir/race.log" 2> "$dir/race.err" ||
+  { cat "$dir/race.err" >&2; fail "the search races failed, see $dir/race"; }
+races=$dir/race/race_table.txt
+
+# rows further down each band that the races pick, to its slowest lock point
+rows=$dir/race_rows.txt
+cp "$dir/table/line_table.txt" "$rows"
+mkdir -p "$dir/rows"
+for round in $(seq 1 20); do
+  plan=$("$measure_tool" race-plan "$rows" --races "$races" --vsearch "$vsearch" --step 0.04 --vfloor 0.12 --margin 0.05) ||
+    fail "no plan for the rows that the races' picks need"
+  [ -n "$plan" ] || break
+  names=()
+  while read -r band vc; do
+    lead=$(flight_lead "$rows" "$band" "$vc") || fail "band $band: no lead at $vc V"
+    line_deck "$dir/rows" "b${band}_v$vc" line_flight.cir "$(band_code "$band")" ".param vc=$vc lead=$lead"
+    names+=("b${band}_v$vc")
+  done <<< "$plan"
+  run_decks "$dir/rows" "${names[@]}" || fail "a flight of round $round under the races' picks failed"
+  while read -r band vc; do
+    delay=$(flight_ps "$dir/rows/b${band}_v$vc.log") || fail "band $band: no edge reached ph2 at $vc V"
+    echo "$band $vc $delay" >> "$rows"
+  done <<< "$plan"
+done
+[ -z "$plan" ] || fail "the rows under the races' picks did not end in 20 rounds"
+
 # comparator trips, nominal and with each device's threshold moved
 mkdir -p "$dir/cmp"
 devices=$(awk '$1 == ".subckt" && $2 == "cp_cmp" { inside = 1; next } $1 == ".ends" { inside = 0 }
@@ -95,7 +124,7 @@ done
 wait "$whole" || { cat "$dir/whole.err" >&2; fail "a flight of the whole line failed"; }
 
 table=$dir/dline_table.txt
-cp "$dir/table/line_table.txt" "$table"
+cp "$rows" "$table"
 for band in 0 1 2 3; do
   echo "$band $vlow $(flight_ps "$dir/low$band.log")" >> "$table"
 done
@@ -113,14 +142,16 @@ agreement=$dir/agreement.txt
 } > "$agreement"
 
 "$measure_tool" dline "$table" --vsearch "$vsearch" --vlow "$vlow" --vhigh "$high" --search-within 0.0005 \
-  --row-gap 0.0405 --floor "$floor" > "$dir/measure.txt" 2> "$dir/measure.err" ||
+  --row-gap 0.0405 --floor "$floor" --races "$races" > "$dir/measure.txt" 2> "$dir/measure.err" ||
   { cat "$dir/measure.txt"; cat "$dir/measure.err" >&2; fail "cuatro_measure dline failed on $table"; }
+cat "$dir/race.log"
 cat "$dir/measure.txt"
 cat "$dir/cmp/figures.txt"
 awk 'NR > 1 { split("vlow vsearch vhigh", label)
   printf "short_b%d_%s_ps = %s\nwhole_b%d_%s_ps = %s\n", $1, label[NR - 1], $3, $1, label[NR - 1], $4 }' "$agreement"
 "$measure_tool" agree "$agreement" --within 1 ||
-  { echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu)"; fail "the short deck is more than 1% off the whole line"; }
+  { echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu "$dir"/race/*.log.cpu "$dir"/rows/*.log.cpu)"; fail "the short deck is more than 1% off the whole line"; }
 echo "vsearch_v = $vsearch"
 echo "line_table_cpu_s = $(cpu_total "$dir"/table/*.log.cpu)"
-echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu)"
+echo "race_rows_cpu_s = $(cpu_total "$dir"/rows/*.log.cpu)"
+echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu "$dir"/race/*.log.cpu "$dir"/rows/*.log.cpu)"

@@ -44,9 +44,12 @@ flight_ps() {
   fi
 }
 
-# CPU seconds of every run in the folders given
+# CPU seconds of every run in the folders given; a pattern that matched no file adds nothing
 cpu_total() {
-  cat "$@" /dev/null | awk '{ total += $1 } END { printf "%.1f\n", total }'
+  local file
+  for file in "$@"; do
+    [[ $file == *'*'* && ! -e $file ]] || cat "$file"
+  done | awk '{ total += $1 } END { printf "%.1f\n", total }'
 }
 
 # Half the flight that a row of TABLE at BAND and VC is expected to take, in seconds, from the
@@ -100,4 +103,83 @@ search_flights() {
 search_band() {
   awk -v period_ps="$(calc "$2 * 1e12")" 'NR > 1 && $3 < period_ps + 0 { band = $1 }
     END { if (band == "") exit 1; print band }' "$1"
+}
+
+# The search's races at vsearch (bench/race.cir, the whole line with retime and div4), at the logic
+# timing of 1200 and 600 MHz, into DIR/race_table.txt (band period_ps flight_ps). Each deck runs band
+# 2's race from rest and then, a quiet logic cycle later, band 3's or band 1's. A row's flight is
+# the period plus the time by which ph8's edge at retime's sampler (ds) trails the sampler's clock
+# (cs), so sign = 1 exactly when the flight is shorter than the period. Prints each race's figures
+# and race_cpu_s. VSEARCH comes from vref_gen when not given.
+race_flights() {
+  local dir=$1 vsearch=${2:-} mhz second race band name period log names=() table=$1/race_table.txt
+  local figure value flight sample half ph0_at lvl_r_at ph8_at ds_at cs_at sample_at
+  local -A rows=()
+  mkdir -p "$dir"
+  if [ -z "$vsearch" ]; then
+    line_deck "$dir" vsearch dline_vsearch.cir
+    run_spice "$dir/vsearch.sp" "$dir/vsearch.log" || return 1
+    vsearch=$(awk '$1 == "v(vsearch)" && $2 == "=" { print $3; exit }' "$dir/vsearch.log")
+    [ -n "$vsearch" ] || { echo "no vsearch in $dir/vsearch.log" >&2; return 1; }
+  fi
+  for mhz in 1200 600; do
+    for second in 3 1; do
+      name=race_${mhz}_b$second
+      line_deck "$dir" "$name" race.cir ".param period=$(calc "1e-6 / $mhz") vc=$vsearch second=$second"
+      names+=("$name")
+    done
+  done
+  run_decks "$dir" "${names[@]}" || return 1
+
+  half=$(calc "$SIGNOFF_VDD / 2")
+  for mhz in 1200 600; do
+    period=$(calc "1e6 / $mhz")
+    for second in 3 1; do
+      log=$dir/race_${mhz}_b$second.log
+      if grep -q '^race deck:' "$log" || ! spice_value "$log" race_end > /dev/null; then
+        echo "the race deck $log did not reach its end" >&2
+        return 1
+      fi
+      for race in 0 1; do
+        for figure in ph0 lvl_r ph8 ds cs sample; do
+          value=$(spice_value "$log" "${figure}_$race") || return 1
+          printf -v "${figure}_at" '%s' "$value"
+        done
+        band=$(( race == 0 ? 2 : second ))
+        flight=$(calc "$period + ($ds_at - $cs_at) * 1e12")
+        sample=$(awk -v s="$sample_at" -v h="$half" 'BEGIN { print (s > h ? 1 : 0) }')
+
+        # the sampler must agree with the flight, except within its setup window
+        if ! awk -v f="$flight" -v p="$period" -v s="$sample" \
+          'BEGIN { d = f - p; exit !((d < -5 && s == 1) || (d > 5 && s == 0) || (d >= -5 && d <= 5)) }'; then
+          echo "$log: race $race in band $band flies $flight ps against $period ps, and the sampler gave $sample" >&2
+          return 1
+        fi
+
+        # band 2's race from rest is the same in both decks of a timing
+        if [ -n "${rows[$band $mhz]:-}" ]; then
+          if ! awk -v a="${rows[$band $mhz]}" -v b="$flight" 'BEGIN { exit !(a - b < 0.5 && b - a < 0.5) }'; then
+            echo "band $band's race at $mhz MHz gave ${rows[$band $mhz]} and $flight ps in two decks" >&2
+            return 1
+          fi
+          continue
+        fi
+        rows[$band $mhz]=$flight
+        echo "race_${mhz}_b${band}_flight_ps = $flight"
+        echo "race_${mhz}_b${band}_ph0_to_ph8_ps = $(calc "($ph8_at - $ph0_at) * 1e12")"
+        echo "race_${mhz}_b${band}_lvl_r_after_ph0_ps = $(calc "($lvl_r_at - $ph0_at) * 1e12")"
+        echo "race_${mhz}_b${band}_sign = $sample"
+      done
+    done
+  done
+
+  {
+    echo "band period_ps flight_ps"
+    for band in 2 3 1; do
+      for mhz in 1200 600; do
+        printf '%d %.3f %.1f\n' "$band" "$(calc "1e6 / $mhz")" "${rows[$band $mhz]}"
+      done
+    done
+  } > "$table"
+  echo "race_cpu_s = $(cpu_total "$dir"/race_*.log.cpu)"
 }

@@ -39,23 +39,33 @@ declare -A response=([600]=0 [1200]=14)
 declare -A preset=([600]=14 [1200]=22)
 declare -A tmax=([600]=1p [1200]=1p)
 
-# The band is the search's pick from one flight a band at vsearch on the dline bench's short deck
-# (bench/line_common.sh). The loop measurement pairs each ph0 edge with the ph8 edge within half a
-# period, so the line must start between T/2 and T. Shorter, ph8 would be paired with its own
-# launch edge.
+# The band is the one that the circuit's search picks at this frequency, from the races at vsearch
+# as cuatro_ctrl launches them (race_flights in bench/line_common.sh): band 2 from rest, then band 3
+# or 1 after a quiet logic cycle. The line table of single running flights at vsearch stays for the
+# model comparison's block runs. The loop measurement pairs each ph0 edge with the ph8 edge within
+# half a period, so the running line must start between T/2 and T. Shorter, ph8 would be paired
+# with its own launch edge.
 source "$root/bench/line_common.sh"
 mkdir -p "$dir/band"
 search_flights "$dir/band" > "$dir/band/vsearch_v" 2> "$dir/band.err" ||
   { cat "$dir/band.err" >&2; fail "the flights at vsearch failed"; }
+race_flights "$dir/band" "$(cat "$dir/band/vsearch_v")" > "$dir/band/race.log" 2> "$dir/band/race.err" ||
+  { cat "$dir/band/race.err" >&2; fail "the search races failed, see $dir/band"; }
 declare -A band
+echo "mhz band" > "$dir/band/picks.txt"
 for mhz in "${frequencies[@]}"; do
   period=$(calc "1e-6/$mhz")
-  band[$mhz]=$(search_band "$dir/band/line_table.txt" "$period") || fail "no band is faster than $period s at vsearch"
+  pick=$("$measure" race-band "$dir/band/race_table.txt" --mhz "$mhz") || fail "no band from the races at $mhz MHz"
+  band[$mhz]=$(awk '$1 == "race_band" { print $3 }' <<< "$pick")
+  [ -n "${band[$mhz]}" ] || fail "no band from the races at $mhz MHz"
+  echo "$mhz ${band[$mhz]}" >> "$dir/band/picks.txt"
   delay=$(awk -v b="${band[$mhz]}" 'NR > 1 && $1 == b { print $3 * 1e-12 }' "$dir/band/line_table.txt")
+  [ -n "$delay" ] || fail "no running flight of band ${band[$mhz]} at vsearch"
   if ! awk "BEGIN { exit !($delay > $period / 2) }"; then
     fail "at $mhz MHz band ${band[$mhz]} delays $delay s at vsearch, under half the period," \
       "so the first comparison would take ph8's own launch edge"
   fi
+  echo "loop bench: $mhz MHz, band ${band[$mhz]} from the races" >&2
 done
 
 # The model comparison's block runs at this corner, beside the transistor runs: the band in use at
@@ -299,6 +309,7 @@ for mhz in "${frequencies[@]}"; do
   echo "cpu_s_$mhz = $(cat "$dir/$mhz/loop.log.cpu")"
   echo "cpu_s_preset_$mhz = $(cat "$dir/$mhz/preset.log.cpu")"
 done
+cat "$dir/band/race.log"
 echo "cpu_s_bands = $(cat "$dir"/band/*.log.cpu | awk '{ total += $1 } END { printf "%.1f", total }')"
 
 # the step at 1200 MHz against the model fitted from this corner's block runs
