@@ -141,17 +141,20 @@ agreement=$dir/agreement.txt
   echo "0 $high $(table_row "$high") $(flight_ps "$dir/whole_high.log")"
 } > "$agreement"
 
+# Every figure and the CPU are printed before a failed check ends the bench.
+measured=0
 "$measure_tool" dline "$table" --vsearch "$vsearch" --vlow "$vlow" --vhigh "$high" --search-within 0.0005 \
-  --row-gap 0.0405 --floor "$floor" --races "$races" > "$dir/measure.txt" 2> "$dir/measure.err" ||
-  { cat "$dir/measure.txt"; cat "$dir/measure.err" >&2; fail "cuatro_measure dline failed on $table"; }
+  --row-gap 0.0405 --floor "$floor" --races "$races" > "$dir/measure.txt" 2> "$dir/measure.err" || measured=$?
 cat "$dir/race.log"
 cat "$dir/measure.txt"
 cat "$dir/cmp/figures.txt"
 awk 'NR > 1 { split("vlow vsearch vhigh", label)
   printf "short_b%d_%s_ps = %s\nwhole_b%d_%s_ps = %s\n", $1, label[NR - 1], $3, $1, label[NR - 1], $4 }' "$agreement"
-"$measure_tool" agree "$agreement" --within 1 ||
-  { echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu "$dir"/race/*.log.cpu "$dir"/rows/*.log.cpu)"; fail "the short deck is more than 1% off the whole line"; }
+agreed=0
+"$measure_tool" agree "$agreement" --within 1 || agreed=$?
 echo "vsearch_v = $vsearch"
 echo "line_table_cpu_s = $(cpu_total "$dir"/table/*.log.cpu)"
 echo "race_rows_cpu_s = $(cpu_total "$dir"/rows/*.log.cpu)"
 echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu "$dir"/race/*.log.cpu "$dir"/rows/*.log.cpu)"
+(( measured == 0 )) || { cat "$dir/measure.err" >&2; fail "cuatro_measure dline failed on $table"; }
+(( agreed == 0 )) || fail "the short deck is more than 1% off the whole line"
