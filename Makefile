@@ -78,7 +78,7 @@ check: test
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-loop dline pump pfd retime div4 clockout kick: measure
+loop dline race pump pfd retime div4 clockout kick: measure
 	signoff sim signoff/cuatro.toml $@ --corner $(CORNER)
 
 # the loop bench's 1200 MHz run with a 2% frequency step in place of the phase step, not run in CI
