@@ -4,6 +4,7 @@
 #include "error.h"
 #include "flights.h"
 #include "loop.h"
+#include "mismatch.h"
 #include "pump.h"
 #include "retime.h"
 #include "spacing.h"
@@ -13,6 +14,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <set>
@@ -195,6 +197,26 @@ void run_spacing(const Arguments& arguments)
     print_value("spacing_ps", result.worst * 1e12);
     print_count("spacing_tap", result.tap);
     print_count("chains", result.chains);
+}
+
+void run_mismatch(const Arguments& arguments)
+{
+    std::ifstream file(arguments.file);
+    if (!file)
+        throw MeasureError("cannot read " + arguments.file);
+    std::ostringstream text;
+    text << file.rdbuf();
+
+    const double seed = arguments.number("seed");
+    if (seed < 0 || seed > 1e9 || std::floor(seed) != seed)
+        throw MeasureError("--seed needs a whole number from 0 to 1e9");
+    const auto top = arguments.text("top");
+    const double sigma = arguments.number("sigma");
+    const auto result = write_mismatch(text.str(), top, static_cast<std::uint64_t>(seed), sigma);
+
+    std::printf("* %s with delvtrand of sigma %g V on each of its %d transistors, seed %.0f\n",
+                top.c_str(), sigma, result.devices, seed);
+    std::fputs(result.netlist.c_str(), stdout);
 }
 
 DlineSettings dline_settings(const Arguments& arguments)
@@ -419,6 +441,7 @@ const std::map<std::string, Command>& commands()
         {"loop", {{"ref", "fb", "threshold", "release", "end", "window", "band", "stop", "flag"}, {},
                   run_loop}},
         {"spacing", {{"taps", "threshold", "from", "end"}, {}, run_spacing}},
+        {"mismatch", {{"top", "seed", "sigma"}, {}, run_mismatch}},
         {"dline", {{"vsearch", "vlow", "vhigh", "frequencies", "search-within", "row-gap", "floor"}, {},
                    run_dline}},
         {"table-plan", {{"vsearch", "vhigh", "step", "vfloor", "margin"}, {}, run_table_plan}},
@@ -438,6 +461,7 @@ const char* usage =
     "       cuatro_measure loop FILE --ref S --fb S --threshold V --release T0 --end T"
     " [--window 16] [--band 2e-12] [--stop T1] [--flag S]\n"
     "       cuatro_measure spacing FILE --taps PH0,...,PH8 --threshold V --from T1 --end T\n"
+    "       cuatro_measure mismatch NETLIST --top SUBCKT --seed N --sigma V\n"
     "       cuatro_measure dline TABLE --vsearch V --vlow V1 --vhigh V2"
     " [--frequencies 600,750,900,1200] [--search-within DV] [--row-gap DV] [--floor V]\n"
     "       cuatro_measure table-plan TABLE --vsearch V --vhigh V2 --step DV --vfloor V0 [--margin 0.05]\n"

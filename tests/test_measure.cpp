@@ -4,6 +4,7 @@
 #include "error.h"
 #include "flights.h"
 #include "loop.h"
+#include "mismatch.h"
 #include "retime.h"
 #include "spacing.h"
 #include "waveform.h"
@@ -2023,6 +2024,124 @@ void test_tool_bias_step()
                      "' --control vc --bias-n xline.vbn --bias-p xline.vbp --up-at 50e-12 --end 1050e-12");
 }
 
+// mismatch netlists
+
+std::vector<double> offsets_in(const std::string& netlist)
+{
+    std::vector<double> offsets;
+    std::istringstream lines(netlist);
+    std::string line;
+    while (std::getline(lines, line)) {
+        const auto at = line.find("delvtrand=");
+        if (at != std::string::npos)
+            offsets.push_back(std::stod(line.substr(at + 10)));
+    }
+    return offsets;
+}
+
+double sample_sigma(const std::vector<double>& values)
+{
+    double sum = 0;
+    for (double value : values)
+        sum += value;
+    const double mean = sum / values.size();
+    double squares = 0;
+    for (double value : values)
+        squares += (value - mean) * (value - mean);
+    return std::sqrt(squares / (values.size() - 1));
+}
+
+void test_gaussian_known_draws()
+{
+    Gaussian first(1);
+    check_near(first.next(), -0.028249746096, 1e-9, "seed 1, first draw");
+    check_near(first.next(), -1.065617648414, 1e-9, "seed 1, second draw");
+    Gaussian twentieth(20);
+    check_near(twentieth.next(), 1.749712866424, 1e-9, "seed 20, first draw");
+}
+
+void test_gaussian_sigma()
+{
+    for (std::uint64_t seed : {1, 7, 20}) {
+        Gaussian draws(seed);
+        std::vector<double> values;
+        for (int i = 0; i < 20000; ++i)
+            values.push_back(draws.next());
+        double sum = 0;
+        for (double value : values)
+            sum += value;
+        check_near(sum / values.size(), 0, 0.03, "mean of 20000 draws, seed " + std::to_string(seed));
+        check_near(sample_sigma(values), 1, 0.03, "sigma of 20000 draws, seed " + std::to_string(seed));
+    }
+}
+
+void test_mismatch_small_netlist()
+{
+    std::ifstream file(case_file("mismatch_small.sp"));
+    std::ostringstream text;
+    text << file.rdbuf();
+    const auto result = write_mismatch(text.str(), "TOP", 1, 0.01);
+    check_equal(result.devices, 5, "transistors under top");
+
+    const auto offsets = offsets_in(result.netlist);
+    check_equal(static_cast<long>(offsets.size()), 5, "offsets written");
+    if (offsets.size() == 5) {
+        // the copies are written ahead of top, whose own device draws first
+        check_near(offsets[4], 0.01 * -0.028249746096, 1e-8, "top's own device takes the first draw");
+        check_near(offsets[0], 0.01 * -1.065617648414, 1e-8, "x1's first device takes the second");
+        check(offsets[0] != offsets[2], "the two copies of the cell differ");
+    }
+    check(result.netlist.find(".subckt cell_x1 a y vdd vss\n") != std::string::npos, "copy of the cell for x1");
+    check(result.netlist.find(".subckt cell_x2 a y vdd vss\n") != std::string::npos, "copy of the cell for x2");
+    check(result.netlist.find("x2 mid out vdd vss cell_x2\n") != std::string::npos, "x2 places its copy");
+    check(result.netlist.find(".subckt top in out vdd vss\n") != std::string::npos, "continued header joined");
+    check(result.netlist.find("Cw y vss 0.15f\n") != std::string::npos, "other lines kept");
+    check(result.netlist.find('$') == std::string::npos, "comments dropped");
+
+    check(write_mismatch(text.str(), "top", 1, 0.01).netlist == result.netlist, "same seed, same netlist");
+    check(offsets_in(write_mismatch(text.str(), "top", 2, 0.01).netlist) != offsets, "another seed, other offsets");
+}
+
+void test_mismatch_sigma_through_tool()
+{
+    const auto path = scratch_file("mismatch_many.sp");
+    {
+        std::ofstream netlist(path);
+        netlist << ".subckt many a y vdd vss\n";
+        for (int i = 0; i < 4000; ++i)
+            netlist << "N" << i << " y a vss vss nmos_lvt l=20n nfin=1\n";
+        netlist << ".ends\n";
+    }
+    for (double sigma : {0.01, 0.02}) {
+        std::string output;
+        std::string errors;
+        std::ostringstream arguments;
+        arguments << "mismatch '" << path << "' --top many --seed 3 --sigma " << sigma;
+        check_equal(run_tool(arguments.str(), output, errors), 0, "exit code of: " + arguments.str());
+        const auto offsets = offsets_in(output);
+        check_equal(static_cast<long>(offsets.size()), 4000, "offsets at sigma " + std::to_string(sigma));
+        if (offsets.size() > 1)
+            check_near(sample_sigma(offsets), sigma, 0.04 * sigma, "sample sigma over 4000 devices");
+        check(output.rfind("* many with delvtrand of sigma", 0) == 0, "title line of the netlist");
+    }
+}
+
+void test_mismatch_failures()
+{
+    const auto small = "'" + case_file("mismatch_small.sp") + "'";
+    check_tool_passes("mismatch " + small + " --top top --seed 1 --sigma 0.01",
+                      "* top with delvtrand of sigma 0.01 V on each of its 5 transistors, seed 1");
+    check_tool_fails("mismatch '" + scratch_file("absent.sp") + "' --top top --seed 1 --sigma 0.01");
+    check_tool_fails("mismatch " + small + " --top vcdl --seed 1 --sigma 0.01");
+    check_tool_fails("mismatch " + small + " --top top --sigma 0.01");
+    check_tool_fails("mismatch " + small + " --top top --seed 1.5 --sigma 0.01");
+    check_tool_fails("mismatch " + small + " --top top --seed 1 --sigma 0");
+    check_tool_fails("mismatch " + small + " --top top --seed 1 --sigma 10m");
+    for (const auto* name : {"mismatch_unknown.sp", "mismatch_cut.sp", "mismatch_already.sp",
+                             "mismatch_short_device.sp", "wave_empty.txt"})
+        check_tool_fails("mismatch '" + case_file(name) + "' --top top --seed 1 --sigma 0.01");
+}
+
 struct Test {
     const char* name;
     void (*body)();
@@ -2056,6 +2175,11 @@ const Test tests[] = {
     {"spacing missing edges", test_spacing_missing_edges},
     {"spacing from a file", test_spacing_from_file},
     {"spacing failures", test_spacing_failures},
+    {"gaussian, known draws", test_gaussian_known_draws},
+    {"gaussian, sigma of many draws", test_gaussian_sigma},
+    {"mismatch, small netlist", test_mismatch_small_netlist},
+    {"tool mismatch, sigma and its double", test_mismatch_sigma_through_tool},
+    {"tool mismatch refused", test_mismatch_failures},
     {"dline least on pair 0", test_dline_least_on_pair_zero},
     {"dline least on pair 2", test_dline_least_on_pair_two},
     {"dline gap", test_dline_gap},
