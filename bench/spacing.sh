@@ -95,7 +95,7 @@ flight_before=$flight_search
 vc=$(calc "$level - log($period / $flight_search) / 6")
 seed_stop=""
 for step in 1 2 3 4 5; do
-  vc=$(awk -v v="$vc" -v lo="$vlow" -v hi="$vhigh" 'BEGIN { printf "%.5f", v < lo ? lo : v > hi ? hi : v }')
+  vc=$(awk -v v="$vc" -v lo="$vlow" -v hi="$vhigh" 'BEGIN { printf "%.5f", (v < lo) ? lo : ((v > hi) ? hi : v) }')
   name=lock$step
   line_run "$name" "$pick" "$vc" "$(calc "20e-12 + 2.75 * $period + 300e-12")" "$line_nominal"
   run_decks "$dir" "$name/run" || fail "the lock run at $vc V failed"
@@ -129,33 +129,85 @@ spacing_of() {
 spacing_of "$dir/$locked" "$lock_stop" > "$dir/systematic.txt" || fail "no spacing in the lock run"
 systematic=$(spice_value "$dir/systematic.txt" spacing_ps) || fail "no systematic spacing"
 
-# one netlist of the line a seed, every transistor of vcdl (cells, dl_bias, phase loads) with its
-# own threshold offset
+# The loop relocks every seed, since the offsets of dl_bias alone move the line's delay by up to a
+# quarter of T. A flight from rest at the nominal lock vc (band 0 switches no capacitor in, so its
+# flight is the running one) and the nominal log-slope give each seed's lock vc. The seed's run
+# must then hold the running flight within 1% of T, or it takes one more secant step.
+slope=$(awk -v v0="$vc_before" -v d0="$flight_before" -v v1="$vc" -v d1="$flight" 'BEGIN {
+  s = (v1 != v0) ? (log(d0) - log(d1)) / (v1 - v0) : 6
+  if (s < 2 || s > 20) s = 6
+  printf "%.4f", s }')
 cat "$SIGNOFF_NETLIST" "$line_nominal" > "$dir/line_cells.sp"
-names=()
+flights=()
 for seed in $seeds; do
   name=$(printf 'seed%02d' "$seed")
   mkdir -p "$dir/$name"
   "$measure_tool" mismatch "$dir/line_cells.sp" --top vcdl --seed "$seed" --sigma "$sigma" > "$dir/$name/line.sp" ||
     fail "seed $seed: no mismatch netlist"
-  line_run "$name" "$pick" "$vc" "$seed_stop" "$dir/$name/line.sp"
+  line_deck "$dir/$name" first spacing_flight.cir "$(band_code "$pick")" ".include \"$dir/$name/line.sp\"" ".param vc=$vc"
+  flights+=("$name/first")
+done
+run_decks "$dir" "${flights[@]}" || fail "a seed's flight from rest failed"
+
+# A seed may lock above the pump's window, where the pump's current falls but the loop still
+# holds, so the relock takes vc up to 10 mV under vdd and the highest seed's vc is printed.
+in_window() {
+  awk -v v="$1" -v lo="$vlow" -v hi="$vdd" 'BEGIN { exit !(v >= lo && v <= hi - 0.01) }'
+}
+names=()
+for seed in $seeds; do
+  name=$(printf 'seed%02d' "$seed")
+  first=$(spice_value "$dir/$name/first.log" flight) || fail "seed $seed: no flight from rest"
+  seed_vc=$(awk -v v="$vc" -v d="$first" -v t="$period" -v s="$slope" 'BEGIN { printf "%.5f", v + log(d / t) / s }')
+  in_window "$seed_vc" || fail "seed $seed: lock vc $seed_vc V lies outside $vlow V to 10 mV under vdd"
+  echo "$seed_vc" > "$dir/$name/vc"
+  line_run "$name" "$pick" "$seed_vc" "$seed_stop" "$dir/$name/line.sp"
   names+=("$name/run")
 done
 run_decks "$dir" "${names[@]}" || fail "a seed's run failed"
 
-echo "seed spacing_ps tap" > "$dir/seeds.txt"
+again=()
+for seed in $seeds; do
+  name=$(printf 'seed%02d' "$seed")
+  seed_flight=$(running_flight "$dir/$name" "$seed_stop") || fail "seed $seed: no running flight"
+  echo "$seed_flight" > "$dir/$name/flight"
+  awk -v d="$seed_flight" -v t="$period" 'BEGIN { e = d / t - 1; exit !(e < 0.01 && e > -0.01) }' && continue
+  seed_vc=$(awk -v v="$(cat "$dir/$name/vc")" -v d="$seed_flight" -v t="$period" -v s="$slope" 'BEGIN {
+    printf "%.5f", v + log(d / t) / s }')
+  in_window "$seed_vc" || fail "seed $seed: lock vc $seed_vc V lies outside $vlow V to 10 mV under vdd"
+  echo "$seed_vc" > "$dir/$name/vc"
+  mv "$dir/$name/spacing.txt" "$dir/$name/spacing_first_step.txt"
+  line_run "$name" "$pick" "$seed_vc" "$seed_stop" "$dir/$name/line.sp"
+  again+=("$name/run")
+done
+if (( ${#again[@]} > 0 )); then
+  for name in "${again[@]}"; do mv "$dir/$name.log.cpu" "$dir/$name.first_step.log.cpu"; done
+  run_decks "$dir" "${again[@]}" || fail "a seed's second lock step failed"
+  for name in "${again[@]}"; do
+    folder=$dir/${name%/run}
+    seed_flight=$(running_flight "$folder" "$seed_stop") || fail "$folder: no running flight"
+    echo "$seed_flight" > "$folder/flight"
+    awk -v d="$seed_flight" -v t="$period" 'BEGIN { e = d / t - 1; exit !(e < 0.01 && e > -0.01) }' ||
+      fail "$folder: the running flight $seed_flight s lies over 1% from T after two lock steps"
+  done
+fi
+
+echo "seed spacing_ps tap vc_v flight_ps" > "$dir/seeds.txt"
 for seed in $seeds; do
   name=$(printf 'seed%02d' "$seed")
   spacing_of "$dir/$name" "$seed_stop" > "$dir/$name/spacing.out" || fail "seed $seed: no spacing"
   chains=$(spice_value "$dir/$name/spacing.out" chains) || fail "seed $seed: no chain count"
   [ "$chains" -eq 2 ] || fail "seed $seed: $chains chains measured, one rising and one falling expected"
-  echo "$seed $(spice_value "$dir/$name/spacing.out" spacing_ps) $(spice_value "$dir/$name/spacing.out" spacing_tap)" >> "$dir/seeds.txt"
+  echo "$seed $(spice_value "$dir/$name/spacing.out" spacing_ps) $(spice_value "$dir/$name/spacing.out" spacing_tap) $(cat "$dir/$name/vc") $(calc "$(cat "$dir/$name/flight") * 1e12")" >> "$dir/seeds.txt"
 done
 
 awk 'NR > 1 && (worst == "" || $2 > worst) { worst = $2; seed = $1 }
   END { printf "spacing_ps = %s\nspacing_worst_seed = %d\n", worst, seed }' "$dir/seeds.txt"
 echo "spacing_systematic_ps = $systematic"
+awk 'NR > 1 && (top == "" || $4 > top) { top = $4; seed = $1 }
+  END { printf "spacing_seed_vc_max_v = %s\nspacing_seed_vc_max_seed = %d\n", top, seed }' "$dir/seeds.txt"
 echo "spacing_band = $pick"
 echo "spacing_lock_vc_v = $vc"
 echo "spacing_lock_flight_ps = $(calc "$flight * 1e12")"
+echo "spacing_second_lock_steps = ${#again[@]}"
 echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/*/*.log.cpu)"
