@@ -130,9 +130,10 @@ spacing_of "$dir/$locked" "$lock_stop" > "$dir/systematic.txt" || fail "no spaci
 systematic=$(spice_value "$dir/systematic.txt" spacing_ps) || fail "no systematic spacing"
 
 # The loop relocks every seed, since the offsets of dl_bias alone move the line's delay by up to a
-# quarter of T. A flight from rest at the nominal lock vc (band 0 switches no capacitor in, so its
-# flight is the running one) and the nominal log-slope give each seed's lock vc. The seed's run
-# must then hold the running flight within 1% of T, or it takes one more secant step.
+# third of T. A flight from rest at the nominal lock vc (band 0 switches no capacitor in, so its
+# flight is the running one) and the nominal log-slope give each seed's first lock step. A seed
+# whose running flight then lies over 1% from T takes secant steps on its own points, three steps
+# at most, because the log-slope is flatter near the top of the window than at the nominal lock.
 slope=$(awk -v v0="$vc_before" -v d0="$flight_before" -v v1="$vc" -v d1="$flight" 'BEGIN {
   s = (v1 != v0) ? (log(d0) - log(d1)) / (v1 - v0) : 6
   if (s < 2 || s > 20) s = 6
@@ -149,56 +150,65 @@ for seed in $seeds; do
 done
 run_decks "$dir" "${flights[@]}" || fail "a seed's flight from rest failed"
 
-# A seed may lock above the pump's window, where the pump's current falls but the loop still
-# holds, so the relock takes vc up to 10 mV under vdd and the highest seed's vc is printed.
+# A seed's points (vc, flight) go to its points file, one a line, the flight from rest first.
 in_window() {
   awk -v v="$1" -v lo="$vlow" -v hi="$vdd" 'BEGIN { exit !(v >= lo && v <= hi - 0.01) }'
 }
-names=()
+next_vc() {
+  awk -v t="$period" -v s="$slope" '{ v[NR] = $1; d[NR] = $2 }
+    END {
+      n = NR
+      if (n >= 2 && v[n] != v[n - 1]) {
+        k = (log(d[n - 1]) - log(d[n])) / (v[n] - v[n - 1])
+        if (k >= 2 && k <= 20) s = k
+      }
+      printf "%.5f", v[n] + log(d[n] / t) / s
+    }' "$1"
+}
+pending=()
 for seed in $seeds; do
   name=$(printf 'seed%02d' "$seed")
   first=$(spice_value "$dir/$name/first.log" flight) || fail "seed $seed: no flight from rest"
-  seed_vc=$(awk -v v="$vc" -v d="$first" -v t="$period" -v s="$slope" 'BEGIN { printf "%.5f", v + log(d / t) / s }')
-  in_window "$seed_vc" || fail "seed $seed: lock vc $seed_vc V lies outside $vlow V to 10 mV under vdd"
-  echo "$seed_vc" > "$dir/$name/vc"
-  line_run "$name" "$pick" "$seed_vc" "$seed_stop" "$dir/$name/line.sp"
-  names+=("$name/run")
+  echo "$vc $first" > "$dir/$name/points"
+  pending+=("$name")
 done
-run_decks "$dir" "${names[@]}" || fail "a seed's run failed"
-
-again=()
-for seed in $seeds; do
-  name=$(printf 'seed%02d' "$seed")
-  seed_flight=$(running_flight "$dir/$name" "$seed_stop") || fail "seed $seed: no running flight"
-  echo "$seed_flight" > "$dir/$name/flight"
-  awk -v d="$seed_flight" -v t="$period" 'BEGIN { e = d / t - 1; exit !(e < 0.01 && e > -0.01) }' && continue
-  seed_vc=$(awk -v v="$(cat "$dir/$name/vc")" -v d="$seed_flight" -v t="$period" -v s="$slope" 'BEGIN {
-    printf "%.5f", v + log(d / t) / s }')
-  in_window "$seed_vc" || fail "seed $seed: lock vc $seed_vc V lies outside $vlow V to 10 mV under vdd"
-  echo "$seed_vc" > "$dir/$name/vc"
-  mv "$dir/$name/spacing.txt" "$dir/$name/spacing_first_step.txt"
-  line_run "$name" "$pick" "$seed_vc" "$seed_stop" "$dir/$name/line.sp"
-  again+=("$name/run")
-done
-if (( ${#again[@]} > 0 )); then
-  for name in "${again[@]}"; do mv "$dir/$name.log.cpu" "$dir/$name.first_step.log.cpu"; done
-  run_decks "$dir" "${again[@]}" || fail "a seed's second lock step failed"
-  for name in "${again[@]}"; do
-    folder=$dir/${name%/run}
-    seed_flight=$(running_flight "$folder" "$seed_stop") || fail "$folder: no running flight"
-    echo "$seed_flight" > "$folder/flight"
-    awk -v d="$seed_flight" -v t="$period" 'BEGIN { e = d / t - 1; exit !(e < 0.01 && e > -0.01) }' ||
-      fail "$folder: the running flight $seed_flight s lies over 1% from T after two lock steps"
+steps=0
+for step in 1 2 3; do
+  (( ${#pending[@]} > 0 )) || break
+  names=()
+  for name in "${pending[@]}"; do
+    seed_vc=$(next_vc "$dir/$name/points")
+    in_window "$seed_vc" || fail "$name: lock vc $seed_vc V lies outside $vlow V to 10 mV under vdd"
+    line_run "$name/step$step" "$pick" "$seed_vc" "$seed_stop" "$dir/$name/line.sp"
+    echo "$seed_vc" > "$dir/$name/step$step/vc"
+    names+=("$name/step$step/run")
   done
-fi
+  run_decks "$dir" "${names[@]}" || fail "a seed's run of lock step $step failed"
+  steps=$((steps + ${#names[@]}))
+  left=()
+  for name in "${pending[@]}"; do
+    folder=$dir/$name/step$step
+    seed_flight=$(running_flight "$folder" "$seed_stop") || fail "$folder: no running flight"
+    echo "$(cat "$folder/vc") $seed_flight" >> "$dir/$name/points"
+    if awk -v d="$seed_flight" -v t="$period" 'BEGIN { e = d / t - 1; exit !(e < 0.01 && e > -0.01) }'; then
+      echo "$folder" > "$dir/$name/locked"
+    else
+      left+=("$name")
+    fi
+  done
+  pending=("${left[@]+"${left[@]}"}")
+done
+(( ${#pending[@]} == 0 )) || fail "${pending[*]}: the running flight lies over 1% from T after three lock steps"
 
-echo "seed spacing_ps tap vc_v flight_ps" > "$dir/seeds.txt"
+echo "seed spacing_ps tap vc_v flight_ps steps" > "$dir/seeds.txt"
 for seed in $seeds; do
   name=$(printf 'seed%02d' "$seed")
-  spacing_of "$dir/$name" "$seed_stop" > "$dir/$name/spacing.out" || fail "seed $seed: no spacing"
-  chains=$(spice_value "$dir/$name/spacing.out" chains) || fail "seed $seed: no chain count"
+  folder=$(cat "$dir/$name/locked")
+  spacing_of "$folder" "$seed_stop" > "$folder/spacing.out" || fail "seed $seed: no spacing"
+  chains=$(spice_value "$folder/spacing.out" chains) || fail "seed $seed: no chain count"
   [ "$chains" -eq 2 ] || fail "seed $seed: $chains chains measured, one rising and one falling expected"
-  echo "$seed $(spice_value "$dir/$name/spacing.out" spacing_ps) $(spice_value "$dir/$name/spacing.out" spacing_tap) $(cat "$dir/$name/vc") $(calc "$(cat "$dir/$name/flight") * 1e12")" >> "$dir/seeds.txt"
+  echo "$seed $(spice_value "$folder/spacing.out" spacing_ps) $(spice_value "$folder/spacing.out" spacing_tap)" \
+    "$(tail -n 1 "$dir/$name/points" | awk '{ printf "%s %.3f", $1, $2 * 1e12 }') $(( $(wc -l < "$dir/$name/points") - 1 ))" >> "$dir/seeds.txt"
 done
 
 awk 'NR > 1 && (worst == "" || $2 > worst) { worst = $2; seed = $1 }
@@ -209,5 +219,5 @@ awk 'NR > 1 && (top == "" || $4 > top) { top = $4; seed = $1 }
 echo "spacing_band = $pick"
 echo "spacing_lock_vc_v = $vc"
 echo "spacing_lock_flight_ps = $(calc "$flight * 1e12")"
-echo "spacing_second_lock_steps = ${#again[@]}"
-echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/*/*.log.cpu)"
+echo "spacing_seed_runs = $steps"
+echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/*/*.log.cpu "$dir"/*/*/*.log.cpu)"

@@ -236,6 +236,6 @@ The specification's two-run form, tried for the 600 MHz loop run at tt (doc/atte
 
 **Seeds measured off lock.** The first spacing bench ran every seed at the nominal lock Vc. The offsets of dl_bias move every stage's bias together, so the seeds' lines ran 629 to 1187 ps from ph0 to ph8 against a period of 833 ps (ss, present line, seeds 1 to 16), and the spacing measurement refused their chains, since ph8 no longer landed one period after ph0. A line in the loop relocks Vc, so the bench now relocks every seed: a flight from rest at the nominal lock Vc and the nominal log-slope give the seed's own lock Vc, and the seed's run must hold its running flight within 1% of T or take a second step.
 
-**Longer starving devices.** Starving devices at 80 nm (four 2-fin parts of pmos and four 1-fin parts of nmos, dl_bias's copies likewise) cut a part's share of a 10 mV offset to 1.1% of the stage delay, against 6.8% for the single 16-fin pmos. The line then ran 22% slower at the same Vc (126.7 against 104.1 ps a stage at ss, band 0, 0.4645 V, hand-run front of the line), because the longer devices leave the starved stack less headroom at 0.665 V, and band 0 at vsearch at ss would have come to about 840 ps, past the 833 ps that 1200 MHz needs. The line keeps 40 nm parts at twice the old density (7% slower at the same Vc).
+**Longer starving devices.** Starving devices at 80 nm (four 2-fin parts of pmos and four 1-fin parts of nmos, dl_bias's copies likewise) cut a part's share of a 10 mV offset to 1.1% of the stage delay, against 6.8% for the single 16-fin pmos. The line then ran 22% slower at the same Vc (126.7 against 104.1 ps a stage at ss, band 0, 0.4645 V, hand-run front of the line), because the longer devices leave the starved stack less headroom at 0.665 V, and band 0 at vsearch at ss would have come to about 840 ps by that ratio, past the 833 ps that 1200 MHz needs. The line keeps 40 nm parts at twice the old density (7% slower at the same Vc).
 
 **Ideal band capacitors sized for equal steps at tt.** The kit's gate capacitors behind the band switches run the other way from the ideal ones over the corners: the first band's pair averaged 4.8 fF at tt, 3.9 fF at ss and 6.3 fF at ff over a full swing (hand-run ramp deck), where an ideal capacitor takes 1.15 at ss and 0.85 at ff. Ideal capacitors that keep the steps at tt would have put ff's 600 MHz lock point in band 3 about 5 mV under the lock floor and left ss about 12 mV over it (estimate from each corner's band delays at vsearch and a log-slope of 5.3 to 5.5 per volt, which gives the committed margins within 2 mV). The three capacitors are sized for the three corners' lock floor margins together instead.
