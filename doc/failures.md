@@ -239,3 +239,5 @@ The specification's two-run form, tried for the 600 MHz loop run at tt (doc/atte
 **Longer starving devices.** Starving devices at 80 nm (four 2-fin parts of pmos and four 1-fin parts of nmos, dl_bias's copies likewise) cut a part's share of a 10 mV offset to 1.1% of the stage delay, against 6.8% for the single 16-fin pmos. The line then ran 22% slower at the same Vc (126.7 against 104.1 ps a stage at ss, band 0, 0.4645 V, hand-run front of the line), because the longer devices leave the starved stack less headroom at 0.665 V, and band 0 at vsearch at ss would have come to about 840 ps by that ratio, past the 833 ps that 1200 MHz needs. The line keeps 40 nm parts at twice the old density (7% slower at the same Vc).
 
 **Ideal band capacitors sized for equal steps at tt.** The kit's gate capacitors behind the band switches run the other way from the ideal ones over the corners: the first band's pair averaged 4.8 fF at tt, 3.9 fF at ss and 6.3 fF at ff over a full swing (hand-run ramp deck), where an ideal capacitor takes 1.15 at ss and 0.85 at ff. Ideal capacitors that keep the steps at tt would have put ff's 600 MHz lock point in band 3 about 5 mV under the lock floor and left ss about 12 mV over it (estimate from each corner's band delays at vsearch and a log-slope of 5.3 to 5.5 per volt, which gives the committed margins within 2 mV). The three capacitors are sized for the three corners' lock floor margins together instead.
+
+**Relock steps on the nominal log-slope.** The first relock step of each seed takes the nominal line's log-slope between its two lock runs (4.0 per volt at 0.48 V, ss, new line). Seeds whose dl_bias offsets slow the line lock high in Vc, where the log-slope is flatter, so the step overshot: 14 of 20 seeds came out 1.0 to 9.6% fast (752.9 to 825 ps against 833.3 ps). A second step on the same slope brought every one of them within 0.7% in that run, but with no margin in the argument, so the bench now takes each later step as a secant on the seed's own points, and stops a seed after three.
