@@ -55,3 +55,12 @@ dline bench, each corner's least lock margin over the comparator's floor against
 | ff | band 3, 0.4553 V | band 3, 0.4948 V | band 3, 0.5341 V | band 2, 0.4918 V |
 
 range_low, range_high and band_overlap hold at every corner with wide margins, and the short deck agreed with the whole line within 0.9% at every corner (0.90% at ff and vhigh). The lock floor check holds, but its least margin fell to about half at every corner. The estimate that chose the capacitors put all three near 29 mV, and the line's log-slope is flatter than that estimate took (4.0 per volt between the spacing bench's two nominal lock runs at ss, against the 5.3 to 5.5 it assumed), which puts the lowest lock points lower. The loop's gain, which follows the same log-slope, has not been rerun on this line.
+
+Loop deck, tt, 1200 MHz, band 1 (bench/loop.cir as bench/loop.sh writes it, with the `.tran` cut to 8 ns), the previous line and this one run side by side on the same machine:
+
+| Line | Transistors in the IP (in vcdl) | CPU for 8 ns | CPU a simulated ns |
+|---|---|---|---|
+| previous, commit 9d357db | 1230 (572) | 522.5 s | 65.3 s |
+| this attempt | 1310 (652) | 630.8 s | 78.8 s |
+
+The split line costs 21% more CPU in the loop deck for 6.5% more transistors, on a machine loaded to about 9 on its 8 cores. Both runs reached 8 ns.
