@@ -241,3 +241,5 @@ The specification's two-run form, tried for the 600 MHz loop run at tt (doc/atte
 **Ideal band capacitors sized for equal steps at tt.** The kit's gate capacitors behind the band switches run the other way from the ideal ones over the corners: the first band's pair averaged 4.8 fF at tt, 3.9 fF at ss and 6.3 fF at ff over a full swing (hand-run ramp deck), where an ideal capacitor takes 1.15 at ss and 0.85 at ff. Ideal capacitors that keep the steps at tt would have put ff's 600 MHz lock point in band 3 about 5 mV under the lock floor and left ss about 12 mV over it (estimate from each corner's band delays at vsearch and a log-slope of 5.3 to 5.5 per volt, which gives the committed margins within 2 mV). The three capacitors are sized for the three corners' lock floor margins together instead.
 
 **Relock steps on the nominal log-slope.** The first relock step of each seed takes the nominal line's log-slope between its two lock runs (4.0 per volt at 0.48 V, ss, new line). Seeds whose dl_bias offsets slow the line lock high in Vc, where the log-slope is flatter, so the step overshot: 14 of 20 seeds came out 1.0 to 9.6% fast (752.9 to 825 ps against 833.3 ps). A second step on the same slope brought every one of them within 0.7% in that run, but with no margin in the argument, so the bench now takes each later step as a secant on the seed's own points, and stops a seed after three.
+
+**A band capacitor fault that stopped the dline bench.** With the third band capacitor planted at ten times its value on a copy of the tree, the dline bench at tt stopped in its line table: band 3's short-deck flight at vsearch starts after a falling edge led by half the flight that band 2 and a step of 1.55 predict (0.84 ns), the front cell and stages had not fallen by then, the deck's stop on ph2 fired on the old high level, and no edge was measured. So the slip ended the bench instead of moving band_overlap. A slip big enough to move that row would also put a lock point under the comparator's floor at ff, where the bench stops as well (estimate). The fault is not planted in the sign-off until the dline bench prints the floor margin and goes on, and times its flights for any band step.
