@@ -21,8 +21,8 @@ taps=ph0,ph1,ph2,ph3,ph4,ph5,ph6,ph7,ph8
 
 # The reference's first rise is at 20 ps. A seed's run holds a rising chain from ph0's second rise
 # and a falling chain from its second fall, each after the line has run a period, and ends a
-# sixteenth of a period and 30 ps past the falling chain's last tap. The band and lock runs need
-# only the rising chain.
+# sixteenth of a period and 30 ps past the falling chain's last tap. The band runs need only the
+# rising chain, and the lock runs, which also give the systematic part, run 2.75 periods.
 search_stop=$(calc "20e-12 + 2 * $period + 300e-12")
 from=$(calc "20e-12 + 0.75 * $period")
 
