@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, L1 to L14, a review of the third landing L15 to L20, and a review of the whole-range landing L21 to L24, each with the state of its repair. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
+The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, L1 to L14, a review of the third landing L15 to L20, a review of the whole-range landing L21 to L24, and a review of the model landing L25 to L28, each with the state of its repair. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +202,26 @@ The plan was reviewed against the requirements before design work started, and a
      - serious
      - The model steps Vc by the pump's charge against error over the whole range that the loop meets and carries the slow time constant from the block that sets it, both from block runs. A Vc step deck of the pump (bench/pump_step.cir) finds the tail in the bias generators: after a 20 mV step the zero-error charge settles as a geometric series with a time constant of 1.4 to 2.0 ns (0.55 to 0.66 a cycle at 1200 MHz) and a first cycle of 0.0003 to 0.0005 fC a mV, which each Vc step of the model carries. The same charge table, centroid and tail serve the model bench's cold start and relock and the loop bench's comparison.
      - built. pump bench loop part at tt, ss and ff (commit 54e6864, schematic); the model bench's lock and relock and the loop bench's comparison in the CI run (datasheet). The tail is small at 1200 MHz (about 0.1 mV of Vc after a 20 mV move at tt), so the comparison does not test it; the drift after settling at ff and 600 MHz is not compared with the model by any bench. model_agreement stays pending (L18).
+   * - L25
+     - The model leaves out the front cell, so ph0 does not move with Vc. At ss the next ph0 edge came 1.78 ps later after a correction of 15.62 ps, so the comparison sees 0.72 of it where the model put 0.82, most of the gap behind model_error_pct of 29.16%.
+     - serious
+     - Each launch's ph0 is the reference edge plus the front cell's delay at the bias that the front sees when the reference crosses it, from the reference-to-ph0 delay of the same short-deck runs that give the line's flights (bench/line_flight.cir, in the line table and in the comparison's block runs). The charge's timing comes from the pump path deck (bench/pump_path.sh), in which the pfd is driven from two copies of the line's front, in place of the pump table's bench inverters. Cold start, relock and the comparison use the same model.
+     - loop bench model_error_pct at every corner, built (doc/attempts/model_agreement-7.md, runs named there): 14.26% at tt, 11.06% at ss and 23.16% at ff, against 3.56, 29.16 and 9.18% without the front. The model now puts 0.47 to 0.49 of the whole correction into the first cycle, the transistors 0.46 (ss) to 0.59 (ff), so a part of the first cycle's correction that grows with the corner's speed is still missing. Open (model_agreement in signoff/pending).
+   * - L26
+     - Phase spacing fails by design under the mismatch rule: every instance takes its own 10 mV of threshold offset, and each starving device was one instance, so the worst of 20 seeds was estimated at 30 to 35 ps against 15 ps.
+     - blocker
+     - LINE_FIX
+     - LINE_COVER
+   * - L27
+     - The circuit's search races an edge through a quiet line, while the model, the dline bench's band choice and lock floor check and the loop bench's band pick took the running line's flight, so the circuit picks a faster band at several frequencies and its lock points lie closer to the floor.
+     - serious
+     - A race deck (bench/race.cir, race_flights in bench/line_common.sh) times the races as cuatro_ctrl launches them, through the whole line with retime and div4 at vsearch: band 2 from rest, then band 3 and band 1 after a quiet logic cycle, at the logic timing of 600 and 1200 MHz. cuatro_measure dline takes the picks from those flights and each lock point from the running line's table, and fails when a lock point at the circuit's own picks lies under the floor. The model reads the same race table (model_bench --race).
+     - make race at tt and ss (the dline bench with DLINE_RACES=1, schematic, runs named in doc/failures.md, "Search races launched through stage 1's level gate"), built, and it found a design fault: the races launch through stage 1's one-fin level gate and keeper and fly about twice as slow as the running line (band 2 at tt 1951 ps from rest against 1023 ps running), so the circuit's search keeps band 1 or 0 and every lock point lies under the floor (least margin −129.2 mV at tt, −59.6 mV at ss). The race decks cost 2600 s of CPU a corner. Open: the level gate must drive ph1 and phn1 about as hard as the stage's own switches, or the race must enter the line where the running edge does; until then the sign-off's dline, model and loop benches pick from running flights (search_race_delay in signoff/pending).
+   * - L28
+     - The loop corrects only ph8 against ph0, so a stage's own low-frequency noise reaches the middle taps and x4 unfiltered, about 2 to 3 ps by a rough estimate, and a jitter estimate that high-passes every source would miss it.
+     - serious
+     - The jitter bench applies the loop's high-pass only to what moves the line's total delay (the shared nets and the sum over stages at ph8), and integrates each stage's own noise unfiltered at the taps and x4 edges that it reaches.
+     - the jitter bench, not built yet (random_jitter and jitter_bias_kicks in signoff/pending).
 
 Steering change for L6
 ----------------------

@@ -241,3 +241,15 @@ The specification's two-run form, tried for the 600 MHz loop run at tt (doc/atte
 **A synthetic line with a real pump.** The even line (ln D falling 0.9/V in every band) was sized for a pump of about 100 µA, while the tt charge tables carry about 20 µA, so its g fell to about 0.1 and its cold starts took 68 to 92 reference cycles. It now takes the synthetic charge tables of the model bench's tests (130 µA times the charge ratios), which give it a g of about 0.39.
 
 **A line table that stops short of the window.** The model bench's line table runs from vsearch down past each band's slowest lock point, so no band reached far enough for the band write to find a band two away that holds the same period. The logic bench keeps the dline bench's tables over the whole window (CI run of commit 96e42a3, the same line), and takes the rest from this revision's block runs.
+
+## Phase spacing under mismatch
+
+**Seeds measured off lock.** The first spacing bench ran every seed at the nominal lock Vc. The offsets of dl_bias move every stage's bias together, so the seeds' lines ran 629 to 1187 ps from ph0 to ph8 against a period of 833 ps (ss, present line, seeds 1 to 16), and the spacing measurement refused their chains, since ph8 no longer landed one period after ph0. A line in the loop relocks Vc, so the bench now relocks every seed: a flight from rest at the nominal lock Vc and the nominal log-slope give the seed's own lock Vc, and the seed's run must hold its running flight within 1% of T or take a second step.
+
+**Longer starving devices.** Starving devices at 80 nm (four 2-fin parts of pmos and four 1-fin parts of nmos, dl_bias's copies likewise) cut a part's share of a 10 mV offset to 1.1% of the stage delay, against 6.8% for the single 16-fin pmos. The line then ran 22% slower at the same Vc (126.7 against 104.1 ps a stage at ss, band 0, 0.4645 V, hand-run front of the line), because the longer devices leave the starved stack less headroom at 0.665 V, and band 0 at vsearch at ss would have come to about 840 ps by that ratio, past the 833 ps that 1200 MHz needs. The line keeps 40 nm parts at twice the old density (7% slower at the same Vc).
+
+**Ideal band capacitors sized for equal steps at tt.** The kit's gate capacitors behind the band switches run the other way from the ideal ones over the corners: the first band's pair averaged 4.8 fF at tt, 3.9 fF at ss and 6.3 fF at ff over a full swing (hand-run ramp deck), where an ideal capacitor takes 1.15 at ss and 0.85 at ff. Ideal capacitors that keep the steps at tt would have put ff's 600 MHz lock point in band 3 about 5 mV under the lock floor and left ss about 12 mV over it (estimate from each corner's band delays at vsearch and a log-slope of 5.3 to 5.5 per volt, which gives the committed margins within 2 mV). The three capacitors are sized for the three corners' lock floor margins together instead.
+
+**Relock steps on the nominal log-slope.** The first relock step of each seed takes the nominal line's log-slope between its two lock runs (4.0 per volt at 0.48 V, ss, new line). Seeds whose dl_bias offsets slow the line lock high in Vc, where the log-slope is flatter, so the step overshot: 14 of 20 seeds came out 1.0 to 9.6% fast (752.9 to 825 ps against 833.3 ps). A second step on the same slope brought every one of them within 0.7% in that run, but with no margin in the argument, so the bench now takes each later step as a secant on the seed's own points, and stops a seed after three.
+
+**A band capacitor fault that stopped the dline bench.** With the third band capacitor planted at ten times its value on a copy of the tree, the dline bench at tt stopped in its line table: band 3's short-deck flight at vsearch starts after a falling edge led by half the flight that band 2 and a step of 1.55 predict (0.84 ns), the front cell and stages had not fallen by then, the deck's stop on ph2 fired on the old high level, and no edge was measured. So the slip ended the bench instead of moving band_overlap. A slip big enough to move that row would also put a lock point under the comparator's floor at ff, where the bench stops as well (estimate). The fault is not planted in the sign-off until the dline bench prints the floor margin and goes on, and times its flights for any band step.
