@@ -10,9 +10,9 @@ Npin2 pin vc vdd vdd pmos_rvt l=200n nfin=1 $ 1 fin at 200n, two in series: so t
 * mirrors
 Npd g1 g1 vdd vdd pmos_lvt l=40n nfin=16 $ 16 fins: enough gm to settle g1 within a quarter period at ss
 Npm vbn g1 vdd vdd pmos_lvt l=40n nfin=24 $ 24 fins: 1.5 times the control current into nnd
-Nnd vbn vbn vss vss nmos_lvt l=40n nfin=4 $ 4 fins at 2l: as many as one cell's nmos starving parts, so they run at its density
-Nrep vbp vbn vss vss nmos_lvt l=40n nfin=12 $ 12 fins at 2l: three times the nmos current
-Npdp vbp vbp vdd vdd pmos_lvt l=40n nfin=24 $ 24 fins at 2l: the current density of the cell's eight 1-fin pmos starving parts
+Nnd vbn vbn vss vss nmos_lvt l=40n nfin=8 $ 8 fins at 2l: one cell starving device, and current to settle vbn fast
+Nrep vbp vbn vss vss nmos_lvt l=40n nfin=24 $ 24 fins at 2l: three times the nmos current, vbp drives 320 cell fins
+Npdp vbp vbp vdd vdd pmos_lvt l=40n nfin=48 $ 48 fins at 2l: the current density of the 16-fin cell starving devices
 
 * A little filtering against the stages' kicks through the starving gates. More slows the bias
 * nets after a step of vc, and the correction would reach ph8 a cycle late.

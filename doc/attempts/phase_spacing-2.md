@@ -64,3 +64,7 @@ Loop deck, tt, 1200 MHz, band 1 (bench/loop.cir as bench/loop.sh writes it, with
 | this attempt | 1310 (652) | 630.8 s | 78.8 s |
 
 The split line costs 21% more CPU in the loop deck for 6.5% more transistors, on a machine loaded to about 9 on its 8 cores. Both runs reached 8 ns.
+
+## Not in this revision
+
+The change is kept as doc/attempts/phase_spacing-2.patch (patch -p1 from the project's root) and is not in this revision's line. The model, loop and kick benches have not run on it, its lock-floor margins fall to 15.3 to 21.5 mV from 31.2 to 37.8 mV, its flatter log-slope near the lock points lowers the loop gain by about a fifth where gain_low had 0.027 of margin at ff, its band picks start the 600 MHz loop runs 520 to 580 ps from lock at tt and ss, and it costs 21% more CPU a simulated ns in the loop deck. The spacing bench of this revision therefore runs on the line of attempt 1, and phase_spacing stays open.
