@@ -104,6 +104,20 @@ The comparator's trips come from DC sweeps of cp_cmp with Vref from vref_gen. It
 
 The line's power is no longer printed by this bench, which holds no running line. The loop bench's power covers the whole IP. doc/plots/tuning.png shows the delay against Vc of every band at the three corners on a log scale, drawn by bench/plot_tuning.py (`make tuning`) from the tables in tests/cases of the revision before the re-placed ladder. It has not been redrawn from the present tables, because matplotlib is not installed on the machine that made this revision.
 
+### Band search
+
+The search's races run through a line that is at rest (band 2, the first trial) or has been quiet for a logic cycle (band 3 or band 1, the second), and stage 1 launches each one from lvl through its level gate while run is low. `make race CORNER=C` (the dline bench with DLINE_RACES=1, not run in the sign-off) times those races as cuatro_ctrl launches them, through the whole line with retime and div4 at vsearch and at the logic timing of 600 and 1200 MHz (bench/race.cir), takes the search's picks from them by the binary search of the logic and each lock point from the running line's table, and fails when a lock point lies under the lock floor. A race's flight is given as retime's sign sampler sees it (the period plus the sampler's data delay less its clock delay, whose clock is a copy of lvl_r a period later), so that sign = 1 exactly when the flight is shorter than T. It is about 43 ps shorter than the flight from ph0 to ph8. Each race also checks retime's own sample against the flight, within 5 ps for the sampler's setup.
+
+| Race flight at vsearch, 1200 MHz logic timing (race deck, schematic) | tt | ss | ff |
+|---|---|---|---|
+| band 2 from rest, against the running line | 1951 / 1023 ps | 2570 / 1462 ps | 1490 / 737 ps |
+| band 3 after a quiet logic cycle, against the running line | 2742 / 1539 ps | 3551 / 2149 ps | 2209 / 1153 ps |
+| band 1 after a quiet logic cycle, against the running line | 1290 / 675 ps | 1762 / 993 ps | 974 / 456 ps |
+| bands that the races pick from 600 to 1200 MHz | band 1 to 688 MHz, band 0 above | band 0 | band 2 at 600 MHz (undecided), band 1 to 1004 MHz, band 0 above |
+| least margin of a lock point over the lock floor | −129.2 mV (band 0 at 688 MHz, 0.293 V) | −59.6 mV (band 0 at 600 MHz) | −207.0 mV (band 0 at 1004 MHz, 0.232 V) |
+
+The races fly about twice as slow as the running line because the level gate is one fin a side. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r, and phn1, which only the one-fin keeper pulls, fell 455 ps after ph1, where a running stage takes about 130 ps. The circuit's search therefore keeps band 1 or band 0, and every lock point lies under the floor (doc/failures.md, "Search races launched through stage 1's level gate"). The level gate is not repaired in this revision. Until it is, the sign-off's dline, model and loop benches take their picks from the running line's flights at vsearch, as the tables above do, and the loop bench writes that band through the BAND register (search_race_delay in signoff/pending). At ff and 600 MHz band 2's race (1665.0 ps at the 600 MHz logic timing) ties with the period within the sampler's setup. The race decks took 2600 to 2935 s of CPU a corner on a loaded machine (dline bench runs of the race branch at tt, ss and ff), so they run only from the make target.
+
 ## Charge pump and release
 
 | Figure | tt | ss | ff |
@@ -175,19 +189,19 @@ The retime and cp_cmp figures come from the retime bench inside the model bench 
 
 ## Loop model
 
-The model (model/) is event-driven on the reference edges and follows the circuit's equations. Each launch's flight is the sum of eight stage delays, each an eighth of D(band, V) at the bias the stage sees when the edge is at its middle, where V is the mean of vbn's and vbp's view of Vc, each a first-order lag with dl_bias's measured time constant. Vc steps at the centroid of each comparison's charge, measured from the later of the two detector edges, by that charge on the loop capacitor. The charge comes from the pump bench's table of charge against error for the steering mode (s high below Vref, as cp_cmp sets it, frozen under lock) at 1200 and 600 MHz, linear in fref between them. Between rows it is interpolated, beyond the table it follows the line through the two end rows of that side, and it is scaled by the pump table's current of the leading switch at Vc against that at the table's own Vc. A step of Vc also shifts the pump's zero-error charge by the pump step deck's charge per mV, which then decays with the bias generators' slow time constant (landing review L24). The flight of an edge is taken at the next reference edge, once the steps that it meets are known; a step that an edge's own comparison makes does not act on that edge. The detector is released as the circuit's is: at the first ph0 edge with start high, plus the retime bench's release delay, after which each ph0 edge is paired with the oldest ph8 edge that arrived after the release. sign, win_in, win_out and harm come from edge times against the retime bench's window edges. The same equations serve the cold start, the relock and the comparison with the transistor loop. The logic bench alone, which closes the logic's loops on committed tables of its own, keeps the older pump of held currents times pulse widths with one cycle of latency.
+The model (model/) is event-driven on the reference edges and follows the circuit's equations. Each launch's ph0 is the reference edge plus the front cell's delay at the bias that the front sees when the reference crosses it, taken from the reference-to-ph0 delay of the same short-deck runs that give the line table (landing review L25). Each launch's flight is the sum of eight stage delays, each an eighth of D(band, V) at the bias the stage sees when the edge is at its middle, where V is the mean of vbn's and vbp's view of Vc, each a first-order lag with dl_bias's measured time constant. Vc steps at the centroid of each comparison's charge, measured from the later of the two detector edges, by that charge on the loop capacitor. The centroids are moved to those of the pump path deck (bench/pump_path.sh), in which the pfd drives the pump from two copies of the line's front in the band in use at the 1200 MHz lock point, so the charge is timed by the detector on the line's own taps rather than by the pump deck's bench inverters. The charge comes from the pump bench's table of charge against error for the steering mode (s high below Vref, as cp_cmp sets it, frozen under lock) at 1200 and 600 MHz, linear in fref between them. Between rows it is interpolated, beyond the table it follows the line through the two end rows of that side, and it is scaled by the pump table's current of the leading switch at Vc against that at the table's own Vc. A step of Vc also shifts the pump's zero-error charge by the pump step deck's charge per mV, which then decays with the bias generators' slow time constant (landing review L24). The flight of an edge is taken at the next reference edge, once the steps that it meets are known; a step that an edge's own comparison makes does not act on that edge. The detector is released as the circuit's is: at the first ph0 edge with start high, plus the retime bench's release delay, after which each ph0 edge is paired with the oldest ph8 edge that arrived after the release. sign, win_in, win_out and harm come from edge times against the retime bench's window edges. The same equations serve the cold start, the relock, the comparison with the transistor loop and the logic bench. The search's races take the running line's flight at vsearch. model_bench reads a table of the circuit's own races with --race, but the sign-off does not give it one, because those races show a launch fault that this revision does not repair (Band search, under Delay line).
 
 The model bench (bench/model.sh) makes its line table (bench/line_table.sh, the dline bench's short deck in 20 mV rows from vsearch down past each band's slowest lock point, each flight after a falling edge at half its period), and runs the pump and retime benches and dl_bias's step deck at its corner, then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary, each with both 2% steps, and prints each case's mode. It gives g per direction as r·I(Vc)·|d ln D/dVc|/(fpump·C), where r is the pump bench's charge ratio for the mode and direction (the slope of the same charge table over 0 to 40 ps) and I(Vc) the pump table's current scaled to the frequency. r is measured at 600 and 1200 MHz and taken linearly in fref between them, the 600 MHz ratios rescaled by cp_ref's current at the two frequencies, since the model scales the pump table by frequency alone. The log-slope comes from the delay table as a centred difference over 10 mV on a monotone cubic (Fritsch and Carlson) through ln D of each band, not from a measured 10 mV step. It is taken over the part of each band between its delay at vsearch and the slower of the next band's delay at vsearch and 600 MHz.
 
-The loop bench compares the model with the transistors on a 5% phase step at 1200 MHz at every corner (model_agreement). In the loop bench's runs of commit 4050dfa at 1200 MHz alone (`LOOP_FREQUENCIES=1200 signoff sim signoff/cuatro.toml loop --corner C`, schematic, the model fitted from the same run's block runs), each response taken against its own phase before the step:
+The loop bench compares the model with the transistors on a 5% phase step at 1200 MHz at every corner (model_agreement), with the model fitted from the same run's block runs. The table gives attempt 7 (doc/attempts/model_agreement-7.md, schematic against the model): at ss and ff the loop bench's runs at 1200 MHz alone (`LOOP_FREQUENCIES=1200 signoff sim signoff/cuatro.toml loop --corner C`, commits 9be8ae2 and aef3700), and at tt the comparison's block runs made by hand on commit 9be8ae2 against the transistor edges of the loop bench's tt run of commit 9d357db, whose transistor deck is the same. Each response is taken against its own phase before the step, in ps (transistors / model).
 
 | Cycle after the step | 0 | 1 | 2 | 3 | 4 | 5 | 6 | model_error_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt, transistors / model | −41.16 / −41.67 | 15.05 / 15.02 | 11.92 / 11.88 | 6.49 / 6.70 | 2.92 / 3.42 | 1.05 / 1.59 | 0.25 / 0.72 | 3.56 |
-| ss, transistors / model | −40.50 / −41.67 | 10.55 / 13.63 | 12.28 / 11.62 | 7.08 / 6.21 | 3.21 / 2.70 | 1.05 / 0.91 | 0.13 / 0.13 | 29.16 |
-| ff, first correction, worst cycle | 16.23 ps | | | | | | | 9.18 (cycle 1) |
+| tt | −41.16 / −41.67 | 15.05 / 12.91 | 11.92 / 13.41 | 6.49 / 7.81 | 2.92 / 3.78 | 1.05 / 1.52 | 0.25 / 0.50 | 14.26 |
+| ss | −40.50 / −41.67 | 10.55 / 11.42 | 12.28 / 12.96 | 7.08 / 7.36 | 3.21 / 3.07 | 1.05 / 0.74 | 0.13 / −0.12 | 11.06 |
+| ff | −41.66 / −41.67 | 16.23 / 12.47 | 11.19 / 12.77 | 6.72 / 8.10 | 3.71 / 4.73 | 1.94 / 2.65 | 1.01 / 1.38 | 23.16 |
 
-The model follows the transistors within 0.5 ps at tt. At ss it puts about 0.81 of the first correction into the next comparison where the transistors put about 0.63, with the whole correction the same (Vc moved 3.75 mV in the model and 3.70 mV on transistors), so the row is missed there (doc/attempts/model_agreement-4.md to -6.md). The 2% frequency step at tt (`make loop-frequency-step`, run on commit 43f4556 before the comparison was in the bench, with step_bench run by hand on its edges against the tt block runs of commit 4050dfa) gave 16.18, 10.51, 5.39, 2.39 and 0.85 ps on transistors and 16.34, 10.39, 5.82, 3.01 and 1.44 ps in the model over cycles 0 to 4, frequency_step_error_pct 10.80% of a first correction of −5.67 ps.
+With the front cell the model puts 0.47 to 0.49 of the whole correction into the first cycle, and the transistors 0.56 at tt, 0.46 at ss and 0.59 at ff. A part of the first cycle's correction that grows with the corner's speed is therefore still missing, and the row is missed at ff. Without the front cell (attempt 4) the figures were 3.56, 29.16 and 9.18%, and the tt figure rested on two errors that cancelled. The front's delay moves by 0.61, 0.48 and 0.52 ps a mV at tt, ss and ff, against 5.2, 4.2 and 4.1 ps a mV for the line, and the path deck moves the charge's centroids by +6.6 to +21.5 ps from the pump table's. The 2% frequency step at tt (`make loop-frequency-step`) was last run on commit 43f4556, before the front cell was in the model, and gave frequency_step_error_pct 10.80% then.
 
 | Figure (model bench, CI run of commit de0e0a2) | tt | ss | ff |
 |---|---|---|---|
@@ -219,7 +233,7 @@ cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it h
 
 Writes take effect when reg_sel and reg_wr are high at a clock edge. reg_rdata is 0 while reg_sel is low, and addresses 4 to 15 read 0.
 
-The logic bench (bench/logic.sh) closes the loop around the model on the tt and ss tables in tests/cases, copied from the model bench of the CI run of commit 96e42a3. The band write takes, from the tables, the pair of a band that the search picks and a band two or more away that can hold the same period with the widest span of such periods (band 2 picked and band 0 written at tt, where band 0 then holds the period at Vc 0.272 V, under Vref, so it locks in the masking mode 10 ps from ph0, the mode's dead zone), and the end-stop cases ramp the period until Vc sits on the bottom of band 3's window. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 52 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh, this revision), and checks that every release follows exactly one logic cycle of run under hold. The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) is caught by the logic bench in the sign-off.
+The logic bench (bench/logic.sh) closes the loop around the same model as the model bench, on tt and ss tables in tests/cases: the charge, pump, bias and front tables from the model bench's block runs of commit aef3700 at tt and ss, each file headed with its run, and the full-window delay tables of the CI run of commit 96e42a3, whose line is this revision's, because the model bench's own table stops short of the window and the band write then finds no pair. No race table is committed (Band search, under Delay line), so its races take the running flight at vsearch. The band write takes, from the tables, the pair of a band that the search picks and a band two or more away that can hold the same period with the widest span of such periods (band 2 picked and band 0 written at tt, holding 1077 to 1565 ps, where band 0 locks at Vc 0.300 V, under Vref, in the masking mode, 4.1 ps from ph0), and the end-stop cases ramp the period until Vc sits on the bottom of band 3's window. Each case's final ph8 is held to the static-phase limit of 10 ps and to its own settled phase, since the charge tables leave a real static error of up to 4 ps. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 52 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh, this revision), and checks that every release follows exactly one logic cycle of run under hold. The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) is caught by the logic bench in the sign-off.
 
 ## CPU time
 
