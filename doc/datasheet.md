@@ -118,6 +118,14 @@ The search's races run through a line that is at rest (band 2, the first trial) 
 
 The races fly about twice as slow as the running line because the level gate is one fin a side. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r, and phn1, which only the one-fin keeper pulls, fell 455 ps after ph1, where a running stage takes about 130 ps. The circuit's search therefore keeps band 1 or band 0, and every lock point lies under the floor (doc/failures.md, "Search races launched through stage 1's level gate"). The level gate is not repaired in this revision. Until it is, the sign-off's dline, model and loop benches take their picks from the running line's flights at vsearch, as the tables above do, and the loop bench writes that band through the BAND register (search_race_delay in signoff/pending). At ff and 600 MHz band 2's race (1665.0 ps at the 600 MHz logic timing) ties with the period within the sampler's setup. The race decks took 2600 to 2935 s of CPU a corner on a loaded machine (dline bench runs of the race branch at tt, ss and ff), so they run only from the make target.
 
+## Phase spacing
+
+The spacing bench (bench/spacing.sh with bench/spacing.cir) runs the whole line (vcdl with dl_bias and every phase load) at ss and 1200 MHz. Nominal runs find the band that the running flights at vsearch pick and that band's lock Vc. For each of seeds 1 to 20, cuatro_measure mismatch writes the line's netlist with one copy of each placed cell for each instance and its own delvtrand on every transistor, drawn with 10 mV sigma by the tool's own generator from the seed. Each seed is then relocked by secant steps on its own running flights (three at most, within 1% of T), because the offsets of dl_bias alone move the whole line's delay by 15 to 69%, and one rising and one falling chain are taken after a period of running. Spacing is the worst over taps 1 to 7 and both edges of |t_k − t_0 − k(t_8 − t_0)/8| (cuatro_measure spacing), and the bench prints the worst seed and the systematic part with no mismatch.
+
+SPACING_TABLE
+
+This revision's line writes each starving device as one instance, so one 10 mV offset moves a stage by about 7 ps at ss, and the row is missed. A line with each starving pmos written as eight 1-fin parts and each starving nmos as four 1-fin parts at twice dl_bias's density, with ideal band capacitors of 3.5, 5.6 and 10.8 fF times cscale behind the switches, gave 12.43 ps worst of 20 seeds (seed 8) with 2.52 ps systematic (spacing bench at ss, commit 1c62a87's line, schematic) and kept range_low, range_high, band_overlap and the lock floor at tt, ss and ff. It is not in this revision, because its flatter log-slope near the lock points lowers the loop gain under gain_low (model bench on its netlists: g_min 0.2517, 0.2487 and 0.2117 at tt, ss and ff), the loop and kick benches have not run on it, its lock-floor margins fall to 21.5, 15.3 and 16.4 mV, and its loop deck costs 21% more CPU a simulated ns (78.8 against 65.3 s at tt, the two loop decks cut to 8 ns and run side by side). doc/attempts/phase_spacing-1.md and -2.md give both attempts, and doc/attempts/phase_spacing-2.patch the change.
+
 ## Charge pump and release
 
 | Figure | tt | ss | ff |

@@ -67,4 +67,4 @@ The split line costs 21% more CPU in the loop deck for 6.5% more transistors, on
 
 ## Not in this revision
 
-The change is kept as doc/attempts/phase_spacing-2.patch (patch -p1 from the project's root) and is not in this revision's line. The model, loop and kick benches have not run on it, its lock-floor margins fall to 15.3 to 21.5 mV from 31.2 to 37.8 mV, its flatter log-slope near the lock points lowers the loop gain by about a fifth where gain_low had 0.027 of margin at ff, its band picks start the 600 MHz loop runs 520 to 580 ps from lock at tt and ss, and it costs 21% more CPU a simulated ns in the loop deck. The spacing bench of this revision therefore runs on the line of attempt 1, and phase_spacing stays open.
+The change is kept as doc/attempts/phase_spacing-2.patch (patch -p1 from the project's root) and is not in this revision's line. Its lock-floor margins fall to 15.3 to 21.5 mV from 31.2 to 37.8 mV, and its flatter log-slope near the lock points lowers the loop gain, so that the model bench on its netlists (signoff sim at tt, ss and ff, schematic, run side by side on a loaded machine) gave g_min 0.2517, 0.2487 and 0.2117 and g_max 0.4452, 0.4889 and 0.4232, missing gain_low at ss and ff (cold start 52 cycles and relock 8, 6 and 10 cycles at the three corners). The loop and kick benches have not run on it, its band picks start the 600 MHz loop runs 520 to 580 ps from lock at tt and ss, and it costs 21% more CPU a simulated ns in the loop deck. The spacing bench of this revision therefore runs on the line of attempt 1, and phase_spacing stays open.
