@@ -158,7 +158,7 @@ agreed=0
 "$measure_tool" agree "$agreement" --within 1 || agreed=$?
 echo "vsearch_v = $vsearch"
 echo "line_table_cpu_s = $(cpu_total "$dir"/table/*.log.cpu)"
-echo "race_rows_cpu_s = $(cpu_total "$dir"/rows/*.log.cpu)"
+[ -z "$races" ] || echo "race_rows_cpu_s = $(cpu_total "$dir"/rows/*.log.cpu)"
 echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu "$dir"/race/*.log.cpu "$dir"/rows/*.log.cpu)"
 (( measured == 0 )) || { cat "$dir/measure.err" >&2; fail "cuatro_measure dline failed on $table"; }
 (( agreed == 0 )) || fail "the short deck is more than 1% off the whole line"
