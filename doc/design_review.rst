@@ -211,7 +211,7 @@ The plan was reviewed against the requirements before design work started, and a
      - Phase spacing fails by design under the mismatch rule: every instance takes its own 10 mV of threshold offset, and each starving device was one instance, so the worst of 20 seeds was estimated at 30 to 35 ps against 15 ps.
      - blocker
      - The spacing bench (bench/spacing.sh) runs vcdl at the 1200 MHz lock point at ss with seeds 1 to 20, every transistor instance with its own delvtrand of 10 mV sigma from cuatro_measure mismatch, and relocks each seed, since dl_bias's offsets alone move the whole line by 15 to 69%. A line that meets the row writes each starving pmos as eight 1-fin parts and each starving nmos as four 1-fin parts at twice dl_bias's density, with ideal band capacitors behind the switches (doc/attempts/phase_spacing-2.patch).
-     - spacing bench at ss, built and run in the sign-off on this revision's line, where the row is missed (attempt 1: seeds 2, 7 and 11 at 24.05, 27.35 and 14.35 ps). The split line gave 12.43 ps worst of 20 seeds with 2.52 ps systematic (attempt 2, schematic) and kept range_low, range_high, band_overlap and the lock floor at tt, ss and ff, but it is not in this revision: its flatter log-slope takes g_min under 0.25 at ss and ff (0.2487 and 0.2117, model bench on its netlists), its lock-floor margins fall to about half and it costs 21% more loop-deck CPU a simulated ns. Open (phase_spacing in signoff/pending).
+     - spacing bench at ss, built and run in the sign-off on this revision's line, where the row is missed: in the clean-clone CI run of commit c565db8 seeds 1 to 9 gave 11.17 to 28.71 ps, and seed 10 stopped the bench with no complete falling chain, so the row has no value. The split line gave 12.43 ps worst of 20 seeds with 2.52 ps systematic (attempt 2, schematic) and kept range_low, range_high, band_overlap and the lock floor at tt, ss and ff, but it is not in this revision: its flatter log-slope takes g_min under 0.25 at ss and ff (0.2487 and 0.2117, model bench on its netlists), its lock-floor margins fall to about half and it costs 21% more loop-deck CPU a simulated ns. Open (phase_spacing in signoff/pending).
    * - L27
      - The circuit's search races an edge through a quiet line, while the model, the dline bench's band choice and lock floor check and the loop bench's band pick took the running line's flight, so the circuit picks a faster band at several frequencies and its lock points lie closer to the floor.
      - serious

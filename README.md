@@ -20,7 +20,7 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 ## Results
 
-The whole loop, every analog block as transistors, locks at tt, ss and ff at both ends of the range, 600 and 1200 MHz, each run released from vsearch in the band that the search picks at its frequency. The band ladder puts every lock point from 600 to 1200 MHz at every corner 100 to 167 mV above Vref, including the lowest lock point of each band, in the pump's delayed mode, which has no dead zone, and at least 31 mV above the comparator's hysteresis and three sigma of its offset. The C++ loop model, fitted at each corner from the block benches, takes its gain from the pump's measured charge per ps of error at 600 and 1200 MHz and the line's local log-slope, holds it between 0.277 and 0.525 and locks from cold within 52 reference cycles. The model follows the circuit's equations (stage delays at the bias each stage sees, dl_bias's lags, the pump's charge table and its centroid, the bias generators' slow tail), and the loop bench, which runs cuatro_ctrl inside its transistor decks, compares it with the transistors on a 5% phase step at 1200 MHz: 3.56% at tt and 9.18% at ff, but 29.16% at ss, over the 20% limit. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
+The whole loop, every analog block as transistors, locks at tt, ss and ff at both ends of the range, 600 and 1200 MHz, each run released from vsearch in the band that the running line's flights at vsearch pick. The C++ loop model, fitted at each corner from the block benches, follows the circuit's equations: each launch's ph0 comes through the front cell at its own bias, the stages delay the edge at the bias each sees, and the pump's charge comes from its measured table, timed by the detector on the line's own taps. It holds the loop gain between 0.25 and 0.6 and locks from cold within 64 reference cycles, and the logic bench closes its loops on the same model. The loop bench compares the model with the transistors on a 5% phase step at 1200 MHz, and the row is still missed at one corner. The spacing bench runs the line with 10 mV of threshold mismatch on every transistor at ss, and this revision's line, with one instance a starving device, misses the 15 ps row. A split line that meets it (12.43 ps) lowers the loop gain under its limit and is kept as an attempt. The search's races, timed as the logic launches them (`make race`), fly about twice as slow as the running line because stage 1's level gate is one fin a side, so the circuit's own search would pick too fast a band. That fault is open, and the sign-off's benches pick from running flights until it is repaired. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -28,30 +28,31 @@ The whole loop, every analog block as transistors, locks at tt, ss and ff at bot
 | Highest reference | at least 1200 MHz | 2659 MHz | 1699 MHz | 4220 MHz | dline bench, schematic |
 | Least band overlap | at least 10% | 85.0% | 85.3% | 82.7% | dline bench, schematic |
 | Loop gain per cycle, least and greatest | 0.25 to 0.6 | 0.319, 0.479 | 0.302, 0.525 | 0.277, 0.451 | model bench |
-| Cold start to lock, relock after a 2% step | at most 64, 12 cycles | 52, 7 | 48, 5 | 52, 8 | model bench |
+| Cold start to lock, relock after a 2% step | at most 64, 12 cycles | 48, 7 | 48, 5 | 52, 8 | model bench |
 | Loop settles within 2 ps (600 and 1200 MHz) | at most 32 cycles | 10 | 10 | 13 | loop bench, schematic |
 | Delay error at release | at least 40 ps | 108.9 ps | 146.9 ps | 83.3 ps | loop bench, schematic |
 | Static phase error | at most 10 ps | 2.18 ps | 2.32 ps | 4.60 ps | loop bench, schematic |
 | Ripple of ph8, peak to peak | at most 3 ps | 0.126 ps | 0.248 ps | 0.174 ps | loop bench, schematic |
 | Power at 1200 MHz | at most 12 mW | 0.67 mW | 0.50 mW | 1.02 mW | loop bench, schematic |
-| Model against the transistor loop, 5% phase step | at most 20% | 3.56% | 29.16% | 9.18% | loop bench, schematic against the model |
+| Model against the transistor loop, 5% phase step | at most 20% | 14.26% | 11.06% | 23.16% | loop bench, schematic against the model |
+| Phase spacing under mismatch, worst of 20 seeds | at most 15 ps | | no value (seeds 1 to 9 up to 28.71 ps, seed 10 stopped the bench) | | spacing bench, schematic |
 | Logic bench failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench (model with Verilated logic), Icarus |
 
-The figures come from the CI run of commit de0e0a2 on a clean clone, which met 16 of 22 rows and ended SIGNOFF FAIL on the pump bias fault, which crashed the model bench instead of moving its row; commit 396e169 mends that, and its clean-clone CI ended SIGNOFF OPEN with both faults caught (65.9 minutes, 396.7 minutes of CPU on 8 cores). The loop figures are the worse of the 600 and 1200 MHz runs at each corner.
+The figures come from the clean-clone CI run of commit c565db8 on 8 cores, which met 16 of 22 rows and ended SIGNOFF CI_VERDICT (CI_WALL, CI_CPU of CPU). The loop figures are the worse of the 600 and 1200 MHz runs at each corner.
 
-The rows not met and the parts not built (the model's agreement with the transistor loop at ss, phase spacing, random jitter, the logic's flow and two of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the dead zone of the pump's masking mode, the pump's charge slope at ss, the search race's line state and CI's CPU budget), and CI prints that list.
+The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and two of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the search's launch through stage 1's level gate, the dead zone of the pump's masking mode, the pump's charge slope at ss and CI's CPU budget), and CI prints that list.
 
 ## Commands
 
-The typical-corner transistor loop at 600 and 1200 MHz under cuatro_ctrl, with the phase step at 1200 MHz against the model, which prints its figures and exits 0. On commit dc25b4f it gave settle 10 cycles, a start error of 108.9 ps, static phase 2.18 ps, lock 16 cycles after the release at both frequencies and model_error_pct 3.56, and took 4453.8 s of CPU (600 MHz deck 2131.3 s, 1200 MHz deck 1604.2 s, the comparison's block runs 492.1 s):
+The typical-corner transistor loop at 600 and 1200 MHz under cuatro_ctrl, with the phase step at 1200 MHz against the model, which prints its figures and exits 0. In the CI run of commit c565db8 the same bench at tt gave settle 10 cycles, a start error of 108.9 ps, static phase 2.18 ps, lock 16 cycles after the release at both frequencies and model_error_pct 14.26, and took 5657.2 s of CPU (600 MHz deck 2638.4 s, 1200 MHz deck 2047.5 s, the comparison's block runs 723.7 s):
 
     make loop
 
-The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 71.5 minutes on 8 cores and 413.1 minutes of CPU for commit de0e0a2, about twice the 200 minutes within which 2 cores would be sure to finish in 120 minutes):
+The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; CI_WALL on 8 cores and CI_CPU of CPU for commit c565db8, over the 200 minutes within which 2 cores would be sure to finish in 120 minutes):
 
     make check
 
-`make plots` draws the lock transient of the last `make loop` run into doc/plots, and `make tuning` the line's tuning curves from the delay tables in tests/cases (both need matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, and `make kick`), the loop bench's 1200 MHz run with a 2% frequency step in place of the phase step (`make loop-frequency-step`, which prints frequency_step_error_pct and ends with make's error, since the phase step's row then has no value), the d_cosim deck of the logic (`make cosim`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
+`make plots` draws the lock transient of the last `make loop` run into doc/plots, and `make tuning` the line's tuning curves from the delay tables in tests/cases (both need matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make race` (the dline bench with the band picks from the search's own races), `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, and `make kick`), the loop bench's 1200 MHz run with a 2% frequency step in place of the phase step (`make loop-frequency-step`, which prints frequency_step_error_pct and ends with make's error, since the phase step's row then has no value), the d_cosim deck of the logic (`make cosim`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
 
 ## Tools
 

@@ -37,24 +37,24 @@ The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fin
 | least band overlap | at least 10% | 85.0% | 85.3% | 82.7% | 72.7 points | dline bench, schematic |
 | g_min | at least 0.25 | 0.3187 | 0.3020 | 0.2766 | 0.0266 | model bench (model on the corner's block tables) |
 | g_max | at most 0.6 | 0.4791 | 0.5250 | 0.4509 | 0.0750 | model bench |
-| cold start to the lock flag | at most 64 cycles | 52 | 48 | 52 | 12 cycles | model bench |
-| cold start, stretch | at most 40 cycles | 52 | 48 | 52 | missed by 12 | model bench |
+| cold start to the lock flag | at most 64 cycles | 48 | 48 | 52 | 12 cycles | model bench |
+| cold start, stretch | at most 40 cycles | 48 | 48 | 52 | missed by 12 | model bench |
 | relock after a 2% step | at most 12 cycles | 7 | 5 | 8 | 4 cycles | model bench |
 | loop settles within 2 ps, tt | at most 32 cycles | 10 | | | 22 cycles | loop bench, schematic |
 | loop settles within 2 ps, every corner | at most 32 cycles | 10 | 10 | 13 | 19 cycles | loop bench, schematic |
 | delay error removed from release | at least 40 ps | 108.9 ps | 146.9 ps | 83.3 ps | 43.3 ps | loop bench, schematic |
 | static phase error | at most 10 ps | 2.18 ps | 2.32 ps | 4.60 ps | 5.40 ps | loop bench, schematic |
-| ripple of ph8, peak to peak | at most 3 ps | 0.126 ps | 0.249 ps | 0.175 ps | 2.75 ps | loop bench, schematic |
-| power at 1200 MHz, tt | at most 12 mW | 0.665 mW | | | 11.3 mW | loop bench, schematic |
-| model against transistor loop | at most 20% | 3.56% | 29.16% | 9.18% | missed by 9.16 points at ss | loop bench, schematic against the model |
-| phase spacing under mismatch, ss | at most 15 ps (8 ps stretch) | | not built | | | spacing bench not built |
+| ripple of ph8, peak to peak | at most 3 ps | 0.126 ps | 0.248 ps | 0.174 ps | 2.75 ps | loop bench, schematic |
+| power at 1200 MHz, tt | at most 12 mW | 0.666 mW | | | 11.3 mW | loop bench, schematic |
+| model against transistor loop | at most 20% | 14.26% | 11.06% | 23.16% | missed by 3.16 points at ff | loop bench, schematic against the model |
+| phase spacing under mismatch, ss | at most 15 ps (8 ps stretch) | | no value: seed 10 stopped the bench, seeds 1 to 9 up to 28.71 ps | | missed | spacing bench, schematic |
 | random jitter at x4 | at most 5 ps | not built | | | | jitter bench not built |
 | logic bench failed checks | 0 | 0 | | | | logic bench (model with Verilated logic) |
 | unreachable reference flagged | 1 | 1 | | | | logic bench |
 | unknown outputs after reset | 0 | 0 | | | | Icarus reset test |
 | flow violations, setup and hold slack | 0, at least 0 ps, at least 0 ps | not built | | | | flow script not built |
 
-Every figure of this table comes from the CI run of commit de0e0a2 on a clean clone (`bash .ci/run`): 16 of 22 rows met and model_agreement missed at ss and in signoff/pending, but SIGNOFF FAIL, because with the pump bias fault planted the pump bench's tail fit refused the faulted tail and the model bench gave no g at tt and ss, which the sign-off does not count as a catch. The model bench now gives its gains in that case with its acquisition figures withheld (commit 396e169), whose clean-clone CI ended SIGNOFF OPEN with both faults caught, in 65.9 minutes of wall time and 396.7 minutes of CPU on 8 cores. Each loop figure is the worse of the 600 and 1200 MHz runs at its corner. The rows not met and the parts not built stand in signoff/pending with their reasons.
+Every figure of this table comes from the CI run of commit c565db8 on a clean clone (`bash .ci/run` on 8 cores): 16 of 22 rows met, and SIGNOFF CI_VERDICT. Each loop figure is the worse of the 600 and 1200 MHz runs at its corner. The rows not met and the parts not built stand in signoff/pending with their reasons.
 
 ## Loop on transistors
 
@@ -71,10 +71,10 @@ Beside the transistor runs the bench fits the model at its corner from its own b
 | ripple of ph8 against ph0, last 8 cycles, peak to peak | 0.049 ps | 0.126 ps | 0.026 ps | 0.248 ps | 0.174 ps | 0.081 ps | at most 3 ps |
 | power of the IP | 0.596 mW | 0.666 mW | 0.432 mW | 0.505 mW | 0.771 mW | 1.017 mW | at most 12 mW at tt and 1200 MHz |
 | reference cycles from the release to the lock flag | 16 | 16 | 16 | 15 | 20 | 16 | |
-| model_error_pct on the phase step | | 3.56 | | 29.16 | | 9.18 | at most 20 |
-| CPU of the loop deck | 2283 s | 1720 s | 2300 s | 1700 s | 2239 s | 1703 s | |
+| model_error_pct on the phase step | | 14.26 | | 11.06 | | 23.16 | at most 20 |
+| CPU of the loop deck | 2638 s | 2048 s | 2618 s | 2021 s | 2564 s | 2065 s | |
 
-These come from the loop bench in the CI run of commit de0e0a2. The error at release is the first comparison after the release, with Vc a few millivolts short of vsearch. The loop approaches lock from one side. Every lock point lies above Vref, so the pump runs in the delayed mode, where both switches conduct for the reset pulse in every cycle and there is no dead zone. The static error there is the sum of the pump's mismatch over the reset pulse, the detector's input asymmetry and the load difference of ph0 and ph8. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over a tt run at 1200 MHz (bench/plot_lock.py, which `make plots` runs on the last `make loop`); it was drawn on the circuits before the re-placed ladder and has not been redrawn.
+These come from the loop bench in the clean-clone CI run of commit c565db8, whose transistor figures repeat those of the CI run of commit de0e0a2 to the digits given. The error at release is the first comparison after the release, with Vc a few millivolts short of vsearch. The loop approaches lock from one side. Every lock point lies above Vref, so the pump runs in the delayed mode, where both switches conduct for the reset pulse in every cycle and there is no dead zone. The static error there is the sum of the pump's mismatch over the reset pulse, the detector's input asymmetry and the load difference of ph0 and ph8. doc/plots/lock_tt.png shows ph8 against ph0 and Vc over a tt run at 1200 MHz (bench/plot_lock.py, which `make plots` runs on the last `make loop`); it was drawn on the circuits before the re-placed ladder and has not been redrawn.
 
 ## Delay line
 
@@ -116,15 +116,22 @@ The search's races run through a line that is at rest (band 2, the first trial) 
 | bands that the races pick from 600 to 1200 MHz | band 1 to 688 MHz, band 0 above | band 0 | band 2 at 600 MHz (undecided), band 1 to 1004 MHz, band 0 above |
 | least margin of a lock point over the lock floor | −129.2 mV (band 0 at 688 MHz, 0.293 V) | −59.6 mV (band 0 at 600 MHz) | −207.0 mV (band 0 at 1004 MHz, 0.232 V) |
 
-The races fly about twice as slow as the running line because the level gate is one fin a side. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r, and phn1, which only the one-fin keeper pulls, fell 455 ps after ph1, where a running stage takes about 130 ps. The circuit's search therefore keeps band 1 or band 0, and every lock point lies under the floor (doc/failures.md, "Search races launched through stage 1's level gate"). The level gate is not repaired in this revision. Until it is, the sign-off's dline, model and loop benches take their picks from the running line's flights at vsearch, as the tables above do, and the loop bench writes that band through the BAND register (search_race_delay in signoff/pending). At ff and 600 MHz band 2's race (1665.0 ps at the 600 MHz logic timing) ties with the period within the sampler's setup. The race decks took 2600 to 2935 s of CPU a corner on a loaded machine (dline bench runs of the race branch at tt, ss and ff), so they run only from the make target.
+The races fly about twice as slow as the running line because the level gate is one fin a side. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r, and phn1, which only the one-fin keeper pulls, fell 455 ps after ph1, where a running stage takes about 130 ps. The circuit's search therefore keeps band 1 or band 0, and every lock point lies under the floor (doc/failures.md, "Search races launched through stage 1's level gate"). The level gate is not repaired in this revision. Until it is, the sign-off's dline, model and loop benches take their picks from the running line's flights at vsearch, as the tables above do, and the loop bench writes that band through the BAND register (search_race_delay in signoff/pending). At ff and 600 MHz band 2's race (1665.0 ps at the 600 MHz logic timing) ties with the period within the sampler's setup. The race decks took 2600 to 2935 s of CPU a corner on a loaded machine (dline bench with the races at tt, ss and ff on commits 06d7157 to 63d8709), so they run only from the make target.
 
 ## Phase spacing
 
 The spacing bench (bench/spacing.sh with bench/spacing.cir) runs the whole line (vcdl with dl_bias and every phase load) at ss and 1200 MHz. Nominal runs find the band that the running flights at vsearch pick and that band's lock Vc. For each of seeds 1 to 20, cuatro_measure mismatch writes the line's netlist with one copy of each placed cell for each instance and its own delvtrand on every transistor, drawn with 10 mV sigma by the tool's own generator from the seed. Each seed is then relocked by secant steps on its own running flights (three at most, within 1% of T), because the offsets of dl_bias alone move the whole line's delay by 15 to 69%, and one rising and one falling chain are taken after a period of running. Spacing is the worst over taps 1 to 7 and both edges of |t_k − t_0 − k(t_8 − t_0)/8| (cuatro_measure spacing), and the bench prints the worst seed and the systematic part with no mismatch.
 
-SPACING_TABLE
+| Figure (spacing bench, ss, 1200 MHz, schematic) | this revision's line, clean-clone CI run of commit c565db8 | split line of attempt 2 |
+|---|---|---|
+| band and lock Vc of the nominal line | band 0, 0.4646 V | band 0, 0.4810 V |
+| spacing with no mismatch | 3.03 ps | 2.52 ps |
+| seeds measured | 1 to 9 (seed 10 stopped the bench) | 1 to 20 |
+| worst seed | 28.71 ps (seed 8) | 12.43 ps (seed 8) |
+| seeds over 15 ps | 7 of 9 | none |
+| seeds' lock Vc | 0.401 to 0.543 V | 0.423 to 0.552 V |
 
-This revision's line writes each starving device as one instance, so one 10 mV offset moves a stage by about 7 ps at ss, and the row is missed. A line with each starving pmos written as eight 1-fin parts and each starving nmos as four 1-fin parts at twice dl_bias's density, with ideal band capacitors of 3.5, 5.6 and 10.8 fF times cscale behind the switches, gave 12.43 ps worst of 20 seeds (seed 8) with 2.52 ps systematic (spacing bench at ss, commit 1c62a87's line, schematic) and kept range_low, range_high, band_overlap and the lock floor at tt, ss and ff. It is not in this revision, because its flatter log-slope near the lock points lowers the loop gain under gain_low (model bench on its netlists: g_min 0.2517, 0.2487 and 0.2117 at tt, ss and ff), the loop and kick benches have not run on it, its lock-floor margins fall to 21.5, 15.3 and 16.4 mV, and its loop deck costs 21% more CPU a simulated ns (78.8 against 65.3 s at tt, the two loop decks cut to 8 ns and run side by side). doc/attempts/phase_spacing-1.md and -2.md give both attempts, and doc/attempts/phase_spacing-2.patch the change.
+This revision's line writes each starving device as one instance, so one 10 mV offset moves a stage by about 7 ps at ss, and the row is missed. In the CI run seed 10 relocked at 0.3966 V in two steps, and its measured run held no complete falling chain through every tap, so the bench stopped there and the row has no value (doc/failures.md, "A seed with no complete falling chain"). A line with each starving pmos written as eight 1-fin parts and each starving nmos as four 1-fin parts at twice dl_bias's density, with ideal band capacitors of 3.5, 5.6 and 10.8 fF times cscale behind the switches, gave 12.43 ps worst of 20 seeds (seed 8) with 2.52 ps systematic (spacing bench at ss, commit 1c62a87's line, schematic) and kept range_low, range_high, band_overlap and the lock floor at tt, ss and ff. It is not in this revision, because its flatter log-slope near the lock points lowers the loop gain under gain_low (model bench on its netlists: g_min 0.2517, 0.2487 and 0.2117 at tt, ss and ff), the loop and kick benches have not run on it, its lock-floor margins fall to 21.5, 15.3 and 16.4 mV, and its loop deck costs 21% more CPU a simulated ns (78.8 against 65.3 s at tt, the two loop decks cut to 8 ns and run side by side). doc/attempts/phase_spacing-1.md and -2.md give both attempts, and doc/attempts/phase_spacing-2.patch the change.
 
 ## Charge pump and release
 
@@ -211,14 +218,14 @@ The loop bench compares the model with the transistors on a 5% phase step at 120
 
 With the front cell the model puts 0.47 to 0.49 of the whole correction into the first cycle, and the transistors 0.56 at tt, 0.46 at ss and 0.59 at ff. A part of the first cycle's correction that grows with the corner's speed is therefore still missing, and the row is missed at ff. Without the front cell (attempt 4) the figures were 3.56, 29.16 and 9.18%, and the tt figure rested on two errors that cancelled. The front's delay moves by 0.61, 0.48 and 0.52 ps a mV at tt, ss and ff, against 5.2, 4.2 and 4.1 ps a mV for the line, and the path deck moves the charge's centroids by +6.6 to +21.5 ps from the pump table's. The 2% frequency step at tt (`make loop-frequency-step`) was last run on commit 43f4556, before the front cell was in the model, and gave frequency_step_error_pct 10.80% then.
 
-| Figure (model bench, CI run of commit de0e0a2) | tt | ss | ff |
+| Figure (model bench, clean-clone CI run of commit c565db8) | tt | ss | ff |
 |---|---|---|---|
 | g over everything, least / greatest | 0.319 / 0.479 | 0.302 / 0.525 | 0.277 / 0.451 |
 | g at 600 MHz, least / greatest | 0.351 / 0.390 | 0.379 / 0.472 | 0.367 / 0.421 |
 | g at 1200 MHz, least / greatest | 0.382 / 0.414 | 0.335 / 0.411 | 0.347 / 0.378 |
 | g of UP, least / greatest | 0.319 / 0.430 | 0.302 / 0.425 | 0.277 / 0.402 |
 | g of DN, least / greatest | 0.348 / 0.479 | 0.378 / 0.525 | 0.308 / 0.451 |
-| cold start to the lock flag, relock | 52, 7 | 48, 5 | 52, 8 |
+| cold start to the lock flag, relock | 48, 7 | 48, 5 | 52, 8 |
 
 The pump bias fault (tests/faults/pump_bias.patch: cp_ref's copy of the servo's current into the reference diode written with 24 fins where the design has 48) halves Icp, and the model bench then gives g_min 0.169 at tt, 0.163 at ss and 0.151 at ff (model bench on a copy with the patch, commit 4231469), under gain_low's 0.25 at every corner, with relock at 15 cycles.
 
@@ -247,17 +254,28 @@ The logic bench (bench/logic.sh) closes the loop around the same model as the mo
 
 Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt) with a maximum step of 1 ps, on one thread. Each bench prints its CPU as cpu_s, the sum of its ngspice runs and, in the model bench, of the model itself.
 
-| Bench | Ceiling | alone | tt in CI | ss in CI | ff in CI | Parts at tt in CI |
-|---|---|---|---|---|---|---|
-| dline | 240 s | 314.7 s at tt (commit 02fe124) | 478.9 s | 566.0 s | 404.0 s | line table, flights at vlow, the whole line's three flights and the comparator's sweeps |
-| model | 500 s | 880.1 s at tt (commit 02fe124, before the step decks) | 1590.6 s | 1584.7 s | 1529.6 s | line table 302.7 s, pump bench 1063.3 s, retime bench 198.4 s, bias step 25.4 s, the model 0.8 s |
-| loop, both frequencies, with the comparison | 1400 s | 4453.8 s at tt (`make loop`, commit dc25b4f) | 4804.6 s | 4801.7 s | 4730.4 s | the 600 MHz deck 2282.6 s, the 1200 MHz deck 1720.2 s, the comparison's block runs 546.6 s, cp_ref presets 205.4 s, band flights 49.8 s |
-| logic | 600 s with the flow | | 0.3 s | | | |
+| Bench | Ceiling | tt in CI | ss in CI | ff in CI | Parts at tt in CI |
+|---|---|---|---|---|---|
+| dline | 240 s | 480.6 s | 577.8 s | 401.3 s | line table 206.7 s, flights at vlow, the whole line's three flights and the comparator's sweeps |
+| model | 500 s | 1765.5 s | 1747.2 s | 1664.5 s | line table 293.5 s, pump bench 1044.5 s, retime bench 202.3 s, bias step 23.4 s, pump path deck 200.9 s, the model 0.9 s |
+| loop, both frequencies, with the comparison | 1400 s | 5657.2 s | 5601.9 s | 5624.6 s | the 600 MHz deck 2638.4 s, the 1200 MHz deck 2047.5 s, the comparison's block runs 723.7 s, cp_ref presets 200.2 s, band flights 47.4 s |
+| spacing | 600 s | | 4035 s to seed 10 (65 runs, summed from the run folder, since the bench stopped before printing cpu_s) | | |
+| logic | 600 s with the flow | 1.1 s | | | |
 
-The CI columns come from the CI run of commit de0e0a2 (`bash .ci/run` on a clean clone on 8 cores), which took 71.5 minutes of wall time and 413.1 minutes of CPU (411.6 user, 1.5 system), against 35 minutes and 140 minutes aimed at. For its last 41 minutes a `make loop` run at tt shared the machine with it (two loop decks and the comparison's block runs), so its wall time is somewhat longer than CI alone would take. The whole CI of commit 58296f2, before the logic went into the loop decks and before the comparison and the pump bias fault, took 41.2 minutes and 200.4 minutes of CPU. The loop bench's cost grew from the fill cycle and the lock flag (about four periods more before and after the release), the 14 cycles of the phase step at 1200 MHz, the comparison's block runs (the pump's delayed-mode sweep and step deck, seven flights and dl_bias's step, 492 to 547 s a corner), and about 10% more CPU a simulated ns with d_cosim in the deck (40 against 36 s at tt and 1200 MHz). The model bench grew by the pump step deck (142 to 202 s) and dl_bias's step, and the pump bias fault reruns it at every corner, about 75 minutes of CPU. The loop deck holds about 1230 transistors, each evaluated about 2.7 times a simulated picosecond at the 1 ps step, so the least that the 600 MHz run can simulate is over the loop's ceiling by itself. The specification's two-run form, tried for that run at tt, saved 16% and failed its own check (doc/attempts/loop_cpu-3.md), so the whole run is kept. No bench is within its ceiling, each after three or more recorded attempts, and the whole CI's CPU is about twice the 200 minutes within which a machine of 2 cores would be sure to finish in 120 minutes (ci_cpu_budget in signoff/pending).
+The CI columns come from the clean-clone CI run of commit c565db8 on 8 cores (`bash .ci/run`), which took CI_WALL of wall time and CI_CPU of CPU. Its first seven minutes shared the machine with a model bench run at tt. The spacing bench is new, and the pump path deck that times the model's charge (landing review L25) adds about 200 s a corner to both the model and the loop bench (the comparison's block runs). The race decks of the band search (about 2600 to 2935 s a corner) run only from `make race`.
 
-The sign-off runs only the benches whose figures its rows use, so the clockout, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
+The same benches at tt of this revision and of commit 9d357db, run on this machine in the same session:
+
+| Bench at tt | commit 9d357db | this revision | Conditions |
+|---|---|---|---|
+| dline | 382.3 s | 410.3 s | 9d357db's three benches side by side with three other workers' runs (load 9 to 17 on 8 cores); this revision's dline and model side by side with each other and three model benches of the split line (load 6 to 17) |
+| model | 1150.8 s | 1380.5 s (pump path deck 111.0 s) | as above |
+| loop | 4853.3 s | 5657.2 s in the CI run above | 9d357db's side by side with its dline and model and the other workers' runs; this revision's inside CI, with up to nine other benches sharing 8 cores |
+
+The split line of phase spacing attempt 2 ran the loop deck at tt and 1200 MHz at 78.8 s of CPU a simulated ns against 65.3 s for this revision's line (both decks cut to 8 ns and run side by side), for 1310 against 1230 transistors, and is not in this revision. No bench is within its ceiling, each after three or more recorded attempts, and the whole CI's CPU is over the 200 minutes within which a machine of 2 cores would be sure to finish in 120 minutes (ci_cpu_budget in signoff/pending).
+
+The sign-off runs only the benches whose figures its rows use, so the clockout, race, pump, pfd, retime, div4 and kick benches do not run in CI except as parts of the model bench. The loop deck holds no kit cell. With the kit cells' extracted wiring in it, the same loop ran four to five times slower and less robustly, which is why the IP's decks write those cells as bare devices with their pins' extracted capacitance.
 
 ## Not run in this revision
 
-No mismatch run of the line, no jitter estimate, no crossing of corners and no run with wire = 2 exists yet, so the datasheet gives no spacing, jitter or margin-under-doubled-wire figures. The loop bench's 600 MHz run has been run at tt alone outside CI, and `make loop-frequency-step` has not been run since the comparison went into the bench. The logic has not been through the OpenROAD flow.
+No jitter estimate, no crossing of corners and no run with wire = 2 exists yet, so the datasheet gives no jitter or margin-under-doubled-wire figures. The spacing bench runs at ss alone, as its row asks. The split line of phase spacing attempt 2 has been through the spacing, dline and model benches only. The race figures come from the dline bench with the races at tt, ss and ff on commits 06d7157 to 63d8709, whose race deck, race measurement and line are this revision's, and `make race` has not been run on this revision's own commit. `make loop-frequency-step` has not been run since the front cell went into the model. The logic has not been through the OpenROAD flow.

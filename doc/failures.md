@@ -244,6 +244,8 @@ The specification's two-run form, tried for the 600 MHz loop run at tt (doc/atte
 
 ## Phase spacing under mismatch
 
+**A seed with no complete falling chain.** In the clean-clone CI run of commit c565db8 the spacing bench measured seeds 1 to 9 on this revision's line (11.17 to 28.71 ps), and then stopped on seed 10, which relocked at 0.3966 V, under the nominal 0.4646 V, in two steps: cuatro_measure spacing found no complete falling chain through every tap in its measured run. Its run was not examined further in this revision, so the cause is not known. Until it is mended the row has no value on this line.
+
 **Seeds measured off lock.** The first spacing bench ran every seed at the nominal lock Vc. The offsets of dl_bias move every stage's bias together, so the seeds' lines ran 629 to 1187 ps from ph0 to ph8 against a period of 833 ps (ss, present line, seeds 1 to 16), and the spacing measurement refused their chains, since ph8 no longer landed one period after ph0. A line in the loop relocks Vc, so the bench now relocks every seed: a flight from rest at the nominal lock Vc and the nominal log-slope give the seed's own lock Vc, and the seed's run must hold its running flight within 1% of T or take a second step.
 
 **Longer starving devices.** Starving devices at 80 nm (four 2-fin parts of pmos and four 1-fin parts of nmos, dl_bias's copies likewise) cut a part's share of a 10 mV offset to 1.1% of the stage delay, against 6.8% for the single 16-fin pmos. The line then ran 22% slower at the same Vc (126.7 against 104.1 ps a stage at ss, band 0, 0.4645 V, hand-run front of the line), because the longer devices leave the starved stack less headroom at 0.665 V, and band 0 at vsearch at ss would have come to about 840 ps by that ratio, past the 833 ps that 1200 MHz needs. The line keeps 40 nm parts at twice the old density (7% slower at the same Vc).
