@@ -2,7 +2,7 @@
 # usage: bash bench/pump_path.sh DIR BAND VC CPREF_STATE
 # The detector and the pump driven by the line's own taps in BAND at VC, with vc held at VC and
 # cp_ref preset from CPREF_STATE (the last row of the pump bench's 1200 MHz cp_ref run). Prints
-# the lead (path_lead_ps), the centroid of the extra charge from the later tap's edge for a dn lead
+# the phase step between the taps (path_lead_ps), the centroid of the extra charge from the later tap's edge for a dn lead
 # and an up lead of that size, and cpu_s.
 set -euo pipefail
 
