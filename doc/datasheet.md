@@ -96,7 +96,7 @@ These come from the loop bench in the clean-clone CI run of commit c565db8, whos
 | ss | band 0 at 1007 MHz, 0.433 V; band 1 at 684 MHz, 0.435 V; band 2 at 600 MHz, 0.481 V | 0.315 / 0.351 V, 36.5 mV | 16.7 mV | 0.402 V | 31.2 mV |
 | ff | band 2 at 868 MHz, 0.477 V; band 3 at 600 MHz, 0.489 V | 0.347 / 0.388 V, 41.0 mV | 17.1 mV | 0.439 V | 37.8 mV |
 
-All three tables come from the dline bench at each corner in the CI run of commit 02fe124 (schematic). The first gives each band's delay at vsearch, the range of the window's ends (Vc from 0.12 V to vdd − 0.12 V) and the fast-side margin, the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. The second gives the band that the search picks and its lock Vc. The third gives, for each band in use, the slowest period it holds before the search hands over to the next band, where its lock point lies lowest, and the comparator against which those lock points are judged.
+All three tables come from the dline bench at each corner in the CI run of commit 02fe124 (schematic). The first gives each band's delay at vsearch, the range of the window's ends (Vc from 0.12 V to vdd − 0.12 V) and the fast-side margin, the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. The second gives the band that the search picks from the running line's flights at vsearch and its lock Vc (the circuit's own races pick otherwise, see Band search). The third gives, for each band in use, the slowest period it holds before the search hands over to the next band, where its lock point lies lowest, and the comparator against which those lock points are judged.
 
 The bench times single flights. A short deck of the line's front (bench/line_chain.cir: ref_buf, the front cell and stages 1 to 3 on the line's own bias, each phase loaded as in vcdl, with edge_comb and out_buf) gives four times its flight from ph0 to ph2 for every row: each band at vsearch and at vhigh, in 40 mV steps from vsearch down past its slowest lock point by 5%, and at vlow. Each of those flights starts after a falling edge at half its expected flight, as in a line locked at that period, because a flight from rest runs 5 to 11% slow in bands 1 to 3 (doc/failures.md). The whole line gives band 0 at vlow, vsearch and vhigh, where its flight does not depend on the edge before, and the short deck agrees with it within 0.30%, 0.27% and 0.47% at tt, ss and ff (worst of the three points). The bench fails beyond 1%. Lock points come from the table in ln D.
 
