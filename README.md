@@ -38,7 +38,7 @@ The whole loop, every analog block as transistors, locks at tt, ss and ff at bot
 | Phase spacing under mismatch, worst of 20 seeds | at most 15 ps | | no value (seeds 1 to 9 up to 28.71 ps, seed 10 stopped the bench) | | spacing bench, schematic |
 | Logic bench failed checks, unreachable reference flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic bench (model with Verilated logic), Icarus |
 
-The figures come from the clean-clone CI run of commit c565db8 on 8 cores, which met 16 of 22 rows and ended SIGNOFF CI_VERDICT (CI_WALL, CI_CPU of CPU). The loop figures are the worse of the 600 and 1200 MHz runs at each corner.
+The figures come from the clean-clone CI run of commit c565db8 on 8 cores, which met 16 of 22 rows and ended SIGNOFF OPEN with both faults caught (81.7 minutes of wall time, 542.0 minutes of CPU). The loop figures are the worse of the 600 and 1200 MHz runs at each corner.
 
 The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and two of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the search's launch through stage 1's level gate, the dead zone of the pump's masking mode, the pump's charge slope at ss and CI's CPU budget), and CI prints that list.
 
@@ -48,7 +48,7 @@ The typical-corner transistor loop at 600 and 1200 MHz under cuatro_ctrl, with t
 
     make loop
 
-The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; CI_WALL on 8 cores and CI_CPU of CPU for commit c565db8, over the 200 minutes within which 2 cores would be sure to finish in 120 minutes):
+The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it needs, builds from source and then runs this; 81.7 minutes on 8 cores and 542.0 minutes of CPU for commit c565db8, over the 200 minutes within which 2 cores would be sure to finish in 120 minutes):
 
     make check
 

@@ -54,7 +54,7 @@ The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fin
 | unknown outputs after reset | 0 | 0 | | | | Icarus reset test |
 | flow violations, setup and hold slack | 0, at least 0 ps, at least 0 ps | not built | | | | flow script not built |
 
-Every figure of this table comes from the CI run of commit c565db8 on a clean clone (`bash .ci/run` on 8 cores): 16 of 22 rows met, and SIGNOFF CI_VERDICT. Each loop figure is the worse of the 600 and 1200 MHz runs at its corner. The rows not met and the parts not built stand in signoff/pending with their reasons.
+Every figure of this table comes from the CI run of commit c565db8 on a clean clone (`bash .ci/run` on 8 cores): 16 of 22 rows met, and SIGNOFF OPEN with both faults caught. Each loop figure is the worse of the 600 and 1200 MHz runs at its corner. The rows not met and the parts not built stand in signoff/pending with their reasons.
 
 ## Loop on transistors
 
@@ -262,7 +262,7 @@ Every deck runs under one solver setting (trap, default tolerances, 1 Gohm shunt
 | spacing | 600 s | | 4035 s to seed 10 (65 runs, summed from the run folder, since the bench stopped before printing cpu_s) | | |
 | logic | 600 s with the flow | 1.1 s | | | |
 
-The CI columns come from the clean-clone CI run of commit c565db8 on 8 cores (`bash .ci/run`), which took CI_WALL of wall time and CI_CPU of CPU. Its first seven minutes shared the machine with a model bench run at tt. The spacing bench is new, and the pump path deck that times the model's charge (landing review L25) adds about 200 s a corner to both the model and the loop bench (the comparison's block runs). The race decks of the band search (about 2600 to 2935 s a corner) run only from `make race`.
+The CI columns come from the clean-clone CI run of commit c565db8 on 8 cores (`bash .ci/run`), which took 81.7 minutes of wall time and 542.0 minutes of CPU (540.3 user, 1.7 system). Its first seven minutes shared the machine with a model bench run at tt. The spacing bench is new, and the pump path deck that times the model's charge (landing review L25) adds about 200 s a corner to both the model and the loop bench (the comparison's block runs). The race decks of the band search (about 2600 to 2935 s a corner) run only from `make race`.
 
 The same benches at tt of this revision and of commit 9d357db, run on this machine in the same session:
 
