@@ -244,7 +244,7 @@ The specification's two-run form, tried for the 600 MHz loop run at tt (doc/atte
 
 ## Phase spacing under mismatch
 
-**A seed with no complete falling chain.** In the clean-clone CI run of commit c565db8 the spacing bench measured seeds 1 to 9 on this revision's line (11.17 to 28.71 ps), and then stopped on seed 10, which relocked at 0.3966 V, under the nominal 0.4646 V, in two steps: cuatro_measure spacing found no complete falling chain through every tap in its measured run. Its run was not examined further in this revision, so the cause is not known. Until it is mended the row has no value on this line.
+**A seed with no complete falling chain.** In the clean-clone CI run of commit c565db8 the spacing bench measured seeds 1 to 9 on this revision's line (11.17 to 28.71 ps), and then stopped on seed 10, which relocked at 0.3966 V, under the nominal 0.4646 V, in two steps: cuatro_measure spacing found no complete falling chain through every tap in its measured run. Read from that run's waveforms afterwards: its rising chain was locked (832.4 ps), but its falling edge took 923.7 ps from ph0's first fall (577.8 ps) to ph8's (1501.9 ps), about 91 ps longer, so the second falling chain, from ph0's fall at 1411.6 ps, would end near 2335 ps, past the run's stop at 2294 ps. The stop is set from the nominal line's fall plus 1.0625 periods and 30 ps, which leaves room for about 82 ps of difference between a seed's falling and rising flights. Such a seed also carries a large falling-edge spacing error on this line. Not mended in this revision: the stop must follow each seed's own falling flight before the row can have a value.
 
 **Seeds measured off lock.** The first spacing bench ran every seed at the nominal lock Vc. The offsets of dl_bias move every stage's bias together, so the seeds' lines ran 629 to 1187 ps from ph0 to ph8 against a period of 833 ps (ss, present line, seeds 1 to 16), and the spacing measurement refused their chains, since ph8 no longer landed one period after ph0. A line in the loop relocks Vc, so the bench now relocks every seed: a flight from rest at the nominal lock Vc and the nominal log-slope give the seed's own lock Vc, and the seed's run must hold its running flight within 1% of T or take a second step.
 
