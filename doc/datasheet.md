@@ -113,6 +113,7 @@ The search's races run through a line that is at rest (band 2, the first trial) 
 | band 2 from rest, against the running line | 1951 / 1023 ps | 2570 / 1462 ps | 1490 / 737 ps |
 | band 3 after a quiet logic cycle, against the running line | 2742 / 1539 ps | 3551 / 2149 ps | 2209 / 1153 ps |
 | band 1 after a quiet logic cycle, against the running line | 1290 / 675 ps | 1762 / 993 ps | 974 / 456 ps |
+| band 2 from rest at the 600 MHz logic timing, band 3 and band 1 there | 2150, 2949, 1509 ps | 2780, 3864, 1961 ps | 1665, 2387, 1089 ps |
 | bands that the races pick from 600 to 1200 MHz | band 1 to 688 MHz, band 0 above | band 0 | band 2 at 600 MHz (undecided), band 1 to 1004 MHz, band 0 above |
 | least margin of a lock point over the lock floor | −129.2 mV (band 0 at 688 MHz, 0.293 V) | −59.6 mV (band 0 at 600 MHz) | −207.0 mV (band 0 at 1004 MHz, 0.232 V) |
 
