@@ -34,7 +34,7 @@ cw_t3 t3 0 {0.15f*wire*cscale}
 * The front cell's own outputs carry their wire alone, since they do not reach refd.
 xrefbuf ref refp refn refd vdd 0 ref_buf
 xbias vc vbn vbp vdd 0 dl_bias
-xfront refp refn ph0 phn0 vbn vbp t1 t2 t3 vdd 0 vdd 0 dl_cell
+xfront refp refn ph0 phn0 vbn vbp t1 t2 t3 0 0 vdd vdd vdd 0 dl_cell
 cw_ph0 ph0 0 {0.15f*wire*cscale}
 cw_phn0 phn0 0 {0.15f*wire*cscale}
 xdiv refd rst_n clk_div vdd 0 div4

@@ -31,37 +31,34 @@ vsearch=$(spice_value "$dir/table.log" vsearch_v) || fail "no vsearch from the l
 level=$(printf '%.4f' "$vsearch")
 
 # The search picks its band by races through a line that is at rest or has been quiet for a logic
-# cycle. With DLINE_RACES=1 (make race, not run in the sign-off) the bench times those races as
-# cuatro_ctrl launches them, takes the picks from them and each lock point from the running line's
-# table, since a locked line runs. Without it the picks come from the running flights at vsearch.
-races=""
+# cycle, which fly slower than the running line in bands 1 to 3. The bench times those races on the
+# short race deck as cuatro_ctrl launches them, takes the picks from them and each lock point from
+# the running line's table, since a locked line runs.
+race_flights "$dir/race" "$vsearch" "$dir/table/line_table.txt" > "$dir/race.log" 2> "$dir/race.err" ||
+  { cat "$dir/race.err" >&2; fail "the search races failed, see $dir/race"; }
+races=$dir/race/race_table.txt
+
+# rows further down each band that the races pick, to its slowest lock point
 rows=$dir/race_rows.txt
 cp "$dir/table/line_table.txt" "$rows"
-if [[ ${DLINE_RACES:-0} == 1 ]]; then
-  race_flights "$dir/race" "$vsearch" > "$dir/race.log" 2> "$dir/race.err" ||
-    { cat "$dir/race.err" >&2; fail "the search races failed, see $dir/race"; }
-  races=$dir/race/race_table.txt
-
-  # rows further down each band that the races pick, to its slowest lock point
-  mkdir -p "$dir/rows"
-  for round in $(seq 1 20); do
-    plan=$("$measure_tool" race-plan "$rows" --races "$races" --vsearch "$vsearch" --step 0.04 --vfloor 0.12 --margin 0.05) ||
-      fail "no plan for the rows that the races' picks need"
-    [ -n "$plan" ] || break
-    names=()
-    while read -r band vc; do
-      lead=$(flight_lead "$rows" "$band" "$vc") || fail "band $band: no lead at $vc V"
-      line_deck "$dir/rows" "b${band}_v$vc" line_flight.cir "$(band_code "$band")" ".param vc=$vc lead=$lead"
-      names+=("b${band}_v$vc")
-    done <<< "$plan"
-    run_decks "$dir/rows" "${names[@]}" || fail "a flight of round $round under the races' picks failed"
-    while read -r band vc; do
-      delay=$(flight_ps "$dir/rows/b${band}_v$vc.log") || fail "band $band: no edge reached ph2 at $vc V"
-      echo "$band $vc $delay" >> "$rows"
-    done <<< "$plan"
-  done
-  [ -z "$plan" ] || fail "the rows under the races' picks did not end in 20 rounds"
-fi
+mkdir -p "$dir/rows"
+for round in $(seq 1 20); do
+  plan=$("$measure_tool" race-plan "$rows" --races "$races" --vsearch "$vsearch" --step 0.04 --vfloor 0.12 --margin 0.05) ||
+    fail "no plan for the rows that the races' picks need"
+  [ -n "$plan" ] || break
+  names=()
+  while read -r band vc; do
+    lead=$(flight_lead "$rows" "$band" "$vc") || fail "band $band: no lead at $vc V"
+    line_deck "$dir/rows" "b${band}_v$vc" line_flight.cir "$(band_code "$band")" ".param vc=$vc lead=$lead"
+    names+=("b${band}_v$vc")
+  done <<< "$plan"
+  run_decks "$dir/rows" "${names[@]}" || fail "a flight of round $round under the races' picks failed"
+  while read -r band vc; do
+    delay=$(flight_ps "$dir/rows/b${band}_v$vc.log") || fail "band $band: no edge reached ph2 at $vc V"
+    echo "$band $vc $delay" >> "$rows"
+  done <<< "$plan"
+done
+[ -z "$plan" ] || fail "the rows under the races' picks did not end in 20 rounds"
 
 # comparator trips, nominal and with each device's threshold moved
 mkdir -p "$dir/cmp"
@@ -148,8 +145,8 @@ agreement=$dir/agreement.txt
 # Every figure and the CPU are printed before a failed check ends the bench.
 measured=0
 "$measure_tool" dline "$table" --vsearch "$vsearch" --vlow "$vlow" --vhigh "$high" --search-within 0.0005 \
-  --row-gap 0.0405 --floor "$floor" ${races:+--races "$races"} > "$dir/measure.txt" 2> "$dir/measure.err" || measured=$?
-[ -z "$races" ] || cat "$dir/race.log"
+  --row-gap 0.0405 --floor "$floor" --races "$races" > "$dir/measure.txt" 2> "$dir/measure.err" || measured=$?
+cat "$dir/race.log"
 cat "$dir/measure.txt"
 cat "$dir/cmp/figures.txt"
 awk 'NR > 1 { split("vlow vsearch vhigh", label)
@@ -158,7 +155,7 @@ agreed=0
 "$measure_tool" agree "$agreement" --within 1 || agreed=$?
 echo "vsearch_v = $vsearch"
 echo "line_table_cpu_s = $(cpu_total "$dir"/table/*.log.cpu)"
-[ -z "$races" ] || echo "race_rows_cpu_s = $(cpu_total "$dir"/rows/*.log.cpu)"
+echo "race_rows_cpu_s = $(cpu_total "$dir"/rows/*.log.cpu)"
 echo "cpu_s = $(cpu_total "$dir"/*.log.cpu "$dir"/table/*.log.cpu "$dir"/cmp/*.log.cpu "$dir"/race/*.log.cpu "$dir"/rows/*.log.cpu)"
 (( measured == 0 )) || { cat "$dir/measure.err" >&2; fail "cuatro_measure dline failed on $table"; }
 (( agreed == 0 )) || fail "the short deck is more than 1% off the whole line"

@@ -6,10 +6,11 @@
 
 xref ref refp refn refd vdd 0 ref_buf
 xbias vc vbn vbp vline 0 dl_bias
-xfront refp refn ph0 phn0 vbn vbp t1 t2 t3 vline 0 vline 0 dl_cell
-xstage1 ph0 phn0 ph1 phn1 vbn vbp t1 t2 t3 run lvl vline 0 dl_cell
-xstage2 ph1 phn1 ph2 phn2 vbn vbp t1 t2 t3 vline 0 vline 0 dl_cell
-xstage3 ph2 phn2 ph3 phn3 vbn vbp t1 t2 t3 vline 0 vline 0 dl_cell
+xgate run lvl hp1 hn1 fp1 fn1 vline 0 dl_gate
+xfront refp refn ph0 phn0 vbn vbp t1 t2 t3 0 0 vline vline vline 0 dl_cell
+xstage1 ph0 phn0 ph1 phn1 vbn vbp t1 t2 t3 hp1 hn1 fp1 fn1 vline 0 dl_cell
+xstage2 ph1 phn1 ph2 phn2 vbn vbp t1 t2 t3 0 0 vline vline vline 0 dl_cell
+xstage3 ph2 phn2 ph3 phn3 vbn vbp t1 t2 t3 0 0 vline vline vline 0 dl_cell
 
 * edge_comb with the later taps at their levels before the edge arrives
 xcomb ph0 ph1 ph2 ph3 0 0 0 0 phn0 phn1 phn2 phn3 vdd vdd vdd vdd x4i vdd 0 edge_comb
@@ -185,19 +186,19 @@ Cload_pb3_pin pb3 0 0.230f
 Cload_pb3_mil pb3 load_pb3 0.146f
 cload_x4 x4 0 {5f*cscale}
 
-* band code, run and lvl through 1k
-vsrc_t1 src_t1 0 {t1lvl*vdd}
+* band code, run and lvl through 1k, as pwl sources that a control script can alter
+vsrc_t1 src_t1 0 pwl(0 {t1lvl*vdd} 1 {t1lvl*vdd})
 rdrv_t1 src_t1 t1 1k
 cw_t1 t1 0 {0.15f*wire*cscale}
-vsrc_t2 src_t2 0 {t2lvl*vdd}
+vsrc_t2 src_t2 0 pwl(0 {t2lvl*vdd} 1 {t2lvl*vdd})
 rdrv_t2 src_t2 t2 1k
 cw_t2 t2 0 {0.15f*wire*cscale}
-vsrc_t3 src_t3 0 {t3lvl*vdd}
+vsrc_t3 src_t3 0 pwl(0 {t3lvl*vdd} 1 {t3lvl*vdd})
 rdrv_t3 src_t3 t3 1k
 cw_t3 t3 0 {0.15f*wire*cscale}
-vsrc_run src_run 0 {vdd}
+vsrc_run src_run 0 pwl(0 {vdd} 1 {vdd})
 rdrv_run src_run run 1k
 cw_run run 0 {0.15f*wire*cscale}
-vsrc_lvl src_lvl 0 0
+vsrc_lvl src_lvl 0 pwl(0 0 1 0)
 rdrv_lvl src_lvl lvl 1k
 cw_lvl lvl 0 {0.15f*wire*cscale}

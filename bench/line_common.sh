@@ -133,15 +133,15 @@ search_band() {
     END { if (band == "") exit 1; print band }' "$1"
 }
 
-# The search's races at vsearch (bench/race.cir, the whole line with retime and div4), at the logic
-# timing of 1200 and 600 MHz, into DIR/race_table.txt (band period_ps flight_ps). Each deck runs band
-# 2's race from rest and then, a quiet logic cycle later, band 3's or band 1's. A row's flight is
-# the period plus the time by which ph8's edge at retime's sampler (ds) trails the sampler's clock
-# (cs), so sign = 1 exactly when the flight is shorter than the period. Prints each race's figures
-# and race_cpu_s. VSEARCH comes from vref_gen when not given.
+# The search's races at vsearch on the short race deck (bench/race_chain.cir), at the logic timing
+# of 1200 and 600 MHz, into DIR/race_table.txt (band period_ps flight_ps). Each deck runs band 2's
+# race from rest and then, a quiet logic cycle later, band 3's or band 1's. A row's flight is four
+# times the deck's from the launching ph0 edge to ph2, the line's from ph0 to ph8. Prints each
+# flight, race_cpu_s and, given the running line's table, each race against the running flight.
+# VSEARCH comes from vref_gen when not given.
 race_flights() {
-  local dir=$1 vsearch=${2:-} mhz second race band name period log names=() table=$1/race_table.txt
-  local figure value flight sample half ph0_at lvl_r_at ph8_at ds_at cs_at sample_at
+  local dir=$1 vsearch=${2:-} running=${3:-} mhz second race band name log flight names=()
+  local table=$1/race_table.txt
   local -A rows=()
   mkdir -p "$dir"
   if [ -z "$vsearch" ]; then
@@ -153,36 +153,24 @@ race_flights() {
   for mhz in 1200 600; do
     for second in 3 1; do
       name=race_${mhz}_b$second
-      line_deck "$dir" "$name" race.cir ".param period=$(calc "1e-6 / $mhz") vc=$vsearch second=$second"
+      line_deck "$dir" "$name" race_chain.cir "$(band_code 2)" \
+        ".param period=$(calc "1e-6 / $mhz") vc=$vsearch second=$second"
       names+=("$name")
     done
   done
   run_decks "$dir" "${names[@]}" || return 1
 
-  half=$(calc "$SIGNOFF_VDD / 2")
   for mhz in 1200 600; do
-    period=$(calc "1e6 / $mhz")
     for second in 3 1; do
       log=$dir/race_${mhz}_b$second.log
-      if grep -q '^race deck:' "$log" || ! spice_value "$log" race_end > /dev/null; then
-        echo "the race deck $log did not reach its end" >&2
+      if grep '^race deck:' "$log" >&2 || ! spice_value "$log" race_end > /dev/null; then
+        echo "the race deck $log did not run to its end" >&2
         return 1
       fi
       for race in 0 1; do
-        for figure in ph0 lvl_r ph8 ds cs sample; do
-          value=$(spice_value "$log" "${figure}_$race") || return 1
-          printf -v "${figure}_at" '%s' "$value"
-        done
         band=$(( race == 0 ? 2 : second ))
-        flight=$(calc "$period + ($ds_at - $cs_at) * 1e12")
-        sample=$(awk -v s="$sample_at" -v h="$half" 'BEGIN { print (s > h ? 1 : 0) }')
-
-        # the sampler must agree with the flight, except within its setup window
-        if ! awk -v f="$flight" -v p="$period" -v s="$sample" \
-          'BEGIN { d = f - p; exit !((d < -5 && s == 1) || (d > 5 && s == 0) || (d >= -5 && d <= 5)) }'; then
-          echo "$log: race $race in band $band flies $flight ps against $period ps, and the sampler gave $sample" >&2
-          return 1
-        fi
+        flight=$(spice_value "$log" "flight_$race") || return 1
+        flight=$(calc "$flight * 1e12")
 
         # band 2's race from rest is the same in both decks of a timing
         if [ -n "${rows[$band $mhz]:-}" ]; then
@@ -193,21 +181,41 @@ race_flights() {
           continue
         fi
         rows[$band $mhz]=$flight
-        echo "race_${mhz}_b${band}_flight_ps = $flight"
-        echo "race_${mhz}_b${band}_ph0_to_ph8_ps = $(calc "($ph8_at - $ph0_at) * 1e12")"
-        echo "race_${mhz}_b${band}_lvl_r_after_ph0_ps = $(calc "($lvl_r_at - $ph0_at) * 1e12")"
-        echo "race_${mhz}_b${band}_sign = $sample"
       done
     done
   done
 
   {
+    echo "# written by race_flights (bench/line_common.sh) from bench/race_chain.cir on the schematic, $SIGNOFF_CORNER corner, vc at vsearch ($(printf '%.4f' "$vsearch") V), flight from ph0 to ph8"
     echo "band period_ps flight_ps"
     for band in 2 3 1; do
       for mhz in 1200 600; do
-        printf '%d %.3f %.1f\n' "$band" "$(calc "1e6 / $mhz")" "${rows[$band $mhz]}"
+        printf '%d %.3f %.2f\n' "$band" "$(calc "1e6 / $mhz")" "${rows[$band $mhz]}"
       done
     done
   } > "$table"
+  for band in 2 3 1; do
+    for mhz in 1200 600; do
+      printf 'race_%d_b%d_flight_ps = %.2f\n' "$mhz" "$band" "${rows[$band $mhz]}"
+    done
+  done
+  [ -z "$running" ] || race_shares "$table" "$running" "$vsearch" || return 1
   echo "race_cpu_s = $(cpu_total "$dir"/race_*.log.cpu)"
+}
+
+# How much slower each race of RACES (band period_ps flight_ps) flies than the running line in its
+# band at VSEARCH in TABLE (band vc delay_ps), in percent, and the running flights
+race_shares() {
+  awk -v vsearch="$3" '
+    function abs(x) { return x < 0 ? -x : x }
+    FNR == 1 { file++ }
+    file == 1 && FNR > 1 && abs($2 - vsearch) < 0.0005 { running[$1] = $3 }
+    file == 2 && /^[0-9]/ {
+      if (!($1 in running)) { print "no running flight of band " $1 " at vsearch" > "/dev/stderr"; failed = 1; exit }
+      printf "race_%d_b%d_from_rest_pct = %.2f\n", 1e6 / $2 + 0.5, $1, 100 * ($3 / running[$1] - 1)
+    }
+    END {
+      if (failed || file < 2) exit 1
+      for (band = 1; band <= 3; band++) printf "running_b%d_ps = %s\n", band, running[band]
+    }' "$2" "$1"
 }

@@ -2,8 +2,9 @@
 * The line sits at rest in band 2 from the operating point, as after reset. div4 runs from refd, and
 * each logic output moves 11 ps after clk_div rises (the loop deck's d_cosim and bridge delays) with a
 * 15 ps edge through 1k. lvl rises on the first clk_div edge, falls on the next and rises again on the
-* third, where the band code takes the second race's band. retime itself aligns lvl to ph0 and drives
-* stage 1's lvl gate. The wrapper gives period, vc and second (3 or 1).
+* third, where the band code takes the second race's band. retime moves lvl_r after a ph0 falling
+* edge, and the race leaves on the ph0 rising edge after that. retime's sign sampler takes ph8 on the
+* ph0 rising edge a period after the launch. The wrapper gives period, vc and second (3 or 1).
 .csparam half={vdd/2} vhigh={vdd} period={period} second={second}
 
 vdd_ip vdd 0 {vdd}
@@ -94,10 +95,12 @@ else
   alter @vsrc_t2[pwl] = [ 0 $&vhigh $&c0 $&vhigh $&c1 0 ]
 end
 
-* the second launch lies within one and a half periods of its logic edge
-let halt = c1 + 1.6 * period
+* the second rise of lvl_r, which comes before its launch
 delete all
-stop when time = $&halt
+stop when time > $&c1
+resume
+delete all
+stop when v(lvl_r) > $&half
 resume
 meas tran lvl_r2 when v(lvl_r)=$&half rise=1 from=$&c0
 
@@ -106,13 +109,13 @@ delete all
 stop when v(ph8) > $&half
 resume
 let now = time[length(time) - 1]
-let halt = lvl_r2 + period + 150p
+let halt = lvl_r2 + 1.5 * period + 150p
 if halt < now + 150p
   let halt = now + 150p
 end
 if now < halt
   delete all
-  stop when time = $&halt
+  stop when time > $&halt
   resume
 end
 let now = time[length(time) - 1]
@@ -121,17 +124,15 @@ if now < halt - 0.5p
   quit
 end
 
-* each race: launching ph0 edge, lvl_r, ph8, and the sample of ds on cs
+* each race: lvl_r, the launching ph0 edge after it, ph8, and the sample of ds on cs
 let r = 0
 while r < 2
   let mark = edge[2 * r]
   meas tran launch_r when v(lvl_r)=$&half rise=1 from=$&mark
-  let mark = launch_r - 0.5 * period
-  meas tran ph0_r when v(ph0)=$&half rise=1 from=$&mark
-  let mark = launch_r
-  meas tran ph8_r when v(ph8)=$&half rise=1 from=$&mark
-  meas tran ds_r when v(xret.ds)=$&half rise=1 from=$&mark
-  let mark = launch_r + 0.5 * period
+  meas tran ph0_r when v(ph0)=$&half rise=1 from=$&launch_r
+  meas tran ph8_r when v(ph8)=$&half rise=1 from=$&ph0_r
+  meas tran ds_r when v(xret.ds)=$&half rise=1 from=$&ph0_r
+  let mark = ph0_r + 0.5 * period
   meas tran cs_r when v(xret.cs)=$&half rise=1 from=$&mark
   let probe = cs_r + 120p
   meas tran sample_r find v(xret.ss_q) at=$&probe

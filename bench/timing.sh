@@ -47,6 +47,22 @@ value() {
     echo "$result"
 }
 
+# the numbers after "name =" in a log, exactly as many as asked, each numeric
+numbers() {
+    local name=$1 count=$2 log=$3 result
+    result=$(awk -v name="$name" -v count="$count" '
+        tolower($1) == tolower(name) && $2 == "=" {
+            found = 1; line = ""
+            if (NF != count + 2) { found = 0; next }
+            for (i = 3; i <= NF; i++) {
+                if ($i !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) { found = 0; next }
+                line = line (i > 3 ? " " : "") $i
+            }
+        }
+        END { if (found) print line; else exit 1 }' "$log") || fail "measure $name missing or short in $(basename "$log")"
+    echo "$result"
+}
+
 figure() {
     [[ ! -e $dir/failed && $2 =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no value for $1"
     awk -v name="$1" -v x="$2" 'BEGIN { printf "%s = %.4g\n", name, x }'
@@ -150,8 +166,8 @@ retime_bench() {
         fi
     done
 
-    # kit-size inverters as bare devices: the drivers of every input, stage 1 of the line on
-    # run_r and lvl_r, the logic's flops on the rest
+    # kit-size inverters as bare devices: the drivers of every input, dl_gate's inputs on run_r
+    # and lvl_r, the logic's flops on the rest
     local node stand_ins=()
     for node in ph0 ph3 ph8 run lvl start; do
         stand_ins+=("$(bench_inverter_driver "$node" "${node}s" "$node" INVx2)")
@@ -159,39 +175,92 @@ retime_bench() {
     for node in run_r lvl_r; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx2)"); done
     for node in start_r sign win_in win_out harm; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx1)"); done
 
-    # The search starts from each window edge at tt and its release delay, scaled by a power of
-    # this corner's release delay, which is how the edges moved with it at tt, ss and ff in this
-    # bench's own runs.
+    # The searches start from each window edge and the sign sampler's flip point at tt and its
+    # release delay, scaled by a power of this corner's release delay, which is how they moved
+    # with it at tt, ss and ff in this bench's own runs.
     simulate retime retime.cir ".param period=$period" \
-        ".param hint_ne=-29.1e-12 hint_nl=22.43e-12 hint_we=-60.4e-12 hint_wl=70.9e-12 hint_release=49.15e-12" \
+        ".param hint_ne=-29.1e-12 hint_nl=22.43e-12 hint_we=-60.4e-12 hint_wl=70.9e-12 hint_release=51.34e-12" \
+        ".param hint_after_0=-7.72e-12 hint_after_1=-6.27e-12 power_sign=1.2" \
         ".param power_ne=1.08 power_nl=1.08 power_we=1.13 power_wl=1.18" "${clock_cells[@]}" "${stand_ins[@]}"
     log=$dir/retime.log
     grep -q '^slots_used = ' "$log" || fail "the search did not finish, see retime.log"
     grep '^retime deck:' "$log" >&2 && fail "see retime.log"
 
     # release and alignment, at 1200 MHz
-    local launch
     figure start_r_after_ph0_rise_ps "$(awk -v a="$(value start_r_after_ph0_rise "$log")" 'BEGIN { print a * 1e12 }')"
     figure start_r_early_mv "$(awk -v a="$(value start_r_early "$log")" 'BEGIN { print a * 1e3 }')"
     figure start_r_fall_after_start_ps "$(awk -v a="$(value start_r_fall_after_start "$log")" 'BEGIN { print a * 1e12 }')"
-    launch=$(value lvl_r_after_ph0 "$log")
-    figure lvl_r_after_ph0_ps "$(awk -v a="$launch" 'BEGIN { print a * 1e12 }')"
-    figure run_r_after_ph0_ps "$(awk -v a="$(value run_r_after_ph0 "$log")" 'BEGIN { print a * 1e12 }')"
+    figure lvl_r_after_ph0_fall_ps "$(awk -v a="$(value lvl_r_after_ph0_fall "$log")" 'BEGIN { print a * 1e12 }')"
+    figure run_r_after_ph0_fall_ps "$(awk -v a="$(value run_r_after_ph0_fall "$log")" 'BEGIN { print a * 1e12 }')"
     figure harm_at_t "$(awk -v a="$(value harm_t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
     figure harm_at_2t "$(awk -v a="$(value harm_2t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
 
-    # search races, ph8 a delay after each lvl_r edge, placed from the launch on edge 1
-    local delays=(0.9 1.2 1.6) r
-    for r in 0 1 2; do
-        local tag a b
-        tag=$(echo "${delays[$r]}" | tr . p)
-        a=$(awk -v x="$(value "sign_a$r" "$log")" -v v="$vdd" 'BEGIN { print (x > v / 2 ? 1 : 0) }')
-        b=$(awk -v x="$(value "sign_b$r" "$log")" -v v="$vdd" 'BEGIN { print (x > v / 2 ? 1 : 0) }')
-        figure "sign_d${tag}t" "$a"
-        figure "sign_d${tag}t_held" "$(( a == b ? 1 : 0 ))"
-        figure "launch_error_ps_d${tag}t" "$(awk -v e="$(value "edge$r" "$log")" -v l="$launch" -v t="$(value "launch$r" "$log")" \
-            'BEGIN { print (t - e - l) * 1e12 }')"
+    # The sign sampler's offset is ph8's delay from the launching edge at its flip point, less
+    # the period, halfway between the latest sample of 1 and the earliest of 0 over the races and
+    # the flip point's search. The sampler's slave kicks its master as it opens, so the flip point
+    # after a sign of 1 differs from that after a sign of 0, and each race takes the one it found.
+    local flips
+    flips=$(awk -v T="$period" -v v="$vdd" '
+        function settled(x) { return x <= 0.1 * v || x >= 0.9 * v }
+        $1 ~ /^sign_test_[0-9]+$/ && $2 == "=" {
+            if (NF != 6) { bad = $1 " has " NF - 2 " fields, not 4"; exit 1 }
+            if (!settled($5) || !settled($6)) { bad = $1 " read " $5 " and " $6 " V, not settled"; exit 1 }
+            s = $5 > v / 2
+            if ($6 > v / 2) { if (!ones[s]++ || $4 > last_one[s]) last_one[s] = $4 }
+            else if (!zeros[s]++ || $4 < first_zero[s]) first_zero[s] = $4
+        }
+        END {
+            for (s = 0; s <= 1 && bad == ""; s++) {
+                if (!ones[s] || !zeros[s]) bad = "no sign test on one side of the flip point after a sign of " s
+                else if (first_zero[s] <= last_one[s]) bad = "sign is 1 after a later delay gave 0, after a sign of " s
+            }
+            if (bad != "") { print bad; exit 1 }
+            for (s = 0; s <= 1; s++)
+                printf "%.6g %.6g ", ((last_one[s] + first_zero[s]) / 2 - T) * 1e12, (first_zero[s] - last_one[s]) * 1e12
+            print ""
+        }' "$log") || fail "no flip point of the sign sampler: $flips"
+    local flip_0 bracket_0 flip_1 bracket_1
+    read -r flip_0 bracket_0 flip_1 bracket_1 <<< "$flips"
+    awk -v a="$bracket_0" -v b="$bracket_1" 'BEGIN { exit !(a <= 0.6 && b <= 0.6) }' \
+        || fail "the sign sampler's flip points are bracketed by $bracket_0 and $bracket_1 ps only"
+    figure sign_flip_after_0_ps "$flip_0"
+    figure sign_flip_after_1_ps "$flip_1"
+    figure sign_flip_bracket_ps "$(awk -v a="$bracket_0" -v b="$bracket_1" 'BEGIN { print (a > b ? a : b) }')"
+    figure sign_tests "$(grep -c '^sign_test_[0-9]* = ' "$log")"
+
+    # search races, ph8 a delay D after the ph0 edge that launches each, and sign from the edge a
+    # period later until the next race's sample
+    local race edge delay tag found level low high sign
+    for race in "3 1.6" "6 0.9" "8 1.2" "10 0.4"; do
+        read -r edge delay <<< "$race"
+        tag=$(echo "$delay" | tr . p)
+        read -r _ _ found level <<< "$(numbers "sign_test_$edge" 4 "$log")"
+        read -r low high <<< "$(numbers "race_$edge" 2 "$log")"
+        sign=$(awk -v x="$level" -v v="$vdd" 'BEGIN { print (x > v / 2 ? 1 : 0) }')
+        figure "sign_d${tag}t" "$sign"
+        figure "sign_d${tag}t_held" "$(awk -v s="$sign" -v lo="$low" -v hi="$high" -v v="$vdd" \
+            'BEGIN { print (((s == 1 && lo > v / 2) || (s == 0 && hi < v / 2)) ? 1 : 0) }')"
+        [ "$delay" = 0.4 ] || figure "launch_error_ps_d${tag}t" \
+            "$(awk -v x="$found" -v v="$vdd" -v a="$flip_0" -v b="$flip_1" 'BEGIN { print (x > v / 2 ? b : a) }')"
     done
+
+    # the sign sampler's clock rises once through 10% and 90% of vdd at each race and nowhere else
+    local clocks
+    clocks=$(awk '
+        function one(x) { return x > 0.99 && x < 1.01 }
+        $1 ~ /^sign_clock_[0-9]+$/ && $2 == "=" { races++; if (!one($3) || !one($4)) bad = bad " " substr($1, 12) }
+        $1 == "sign_clock_all" && $2 == "=" { listed = $3; low = $4; high = $5 }
+        END {
+            if (races == 0 || listed != races) { print "no count of the sign clock'"'"'s rises"; exit 1 }
+            if (bad != "") { print "not one rise of the sign clock at edges" bad; exit 1 }
+            printf "%d %.4g %.4g\n", races, low - races, high - races
+        }' "$log") || fail "$clocks"
+    local races stray_low stray_high
+    read -r races stray_low stray_high <<< "$clocks"
+    figure sign_clock_races "$races"
+    figure sign_clock_stray_rises "$stray_low"
+    awk -v a="$stray_low" -v b="$stray_high" 'BEGIN { exit !(a > -0.01 && a < 0.01 && b > -0.01 && b < 0.01) }' \
+        || fail "the sign sampler's clock rose outside its races ($stray_low at 10% and $stray_high at 90% of vdd)"
 
     # window edges from the search's tests
     local table=$dir/window_tests.txt

@@ -484,11 +484,15 @@ bool race_faster(const std::vector<RaceRow>& rows, int band, double period_ps)
 std::vector<RaceRow> read_race_table(const std::string& path)
 {
     const auto lines = read_lines(path);
-    if (split_fields(lines.front()) != std::vector<std::string>{"band", "period_ps", "flight_ps"})
+    size_t header = 0;
+    while (header < lines.size() && !lines[header].empty() && lines[header][0] == '#')
+        ++header;
+    if (header == lines.size() ||
+        split_fields(lines[header]) != std::vector<std::string>{"band", "period_ps", "flight_ps"})
         throw MeasureError(path + ": header must be 'band period_ps flight_ps'");
 
     std::vector<RaceRow> rows;
-    for (size_t line = 1; line < lines.size(); ++line) {
+    for (size_t line = header + 1; line < lines.size(); ++line) {
         const auto place = path + ":" + std::to_string(line + 1) + ": ";
         const auto fields = split_fields(lines[line]);
         if (fields.size() != 3)
@@ -647,6 +651,23 @@ std::vector<RowRequest> race_plan_rows(const std::vector<DelayPoint>& points,
         requests.push_back({b, vc});
     }
     return requests;
+}
+
+HalfPeriodMargin half_period_margin(const std::vector<DelayPoint>& points, const std::vector<RaceRow>& races,
+                                    const DlineSettings& settings, const Range& range)
+{
+    const auto slow = race_slow_periods(races, range);
+    HalfPeriodMargin least;
+    least.margin_ps = INFINITY;
+    for (int b = 0; b < band_count; ++b) {
+        if (std::isnan(slow[b]))
+            continue;
+        const double delay = delay_at(band_curve(points, b), settings.vsearch, b);
+        const double margin = delay - slow[b] / 2;
+        if (margin < least.margin_ps)
+            least = {margin, 100 * margin / slow[b], 1e6 / slow[b], b};
+    }
+    return least;
 }
 
 }

@@ -126,6 +126,7 @@ struct RaceRow {
     double flight_ps = 0;
 };
 
+// comment lines starting with # may come before the header
 std::vector<RaceRow> read_race_table(const std::string& path);
 
 // two rows for each of bands 1 to 3, at two different periods
@@ -157,5 +158,18 @@ std::vector<BandEdge> race_band_edges(const std::vector<DelayPoint>& points,
 // time down each band that the race picks, until its delay passes the slowest period it serves
 std::vector<RowRequest> race_plan_rows(const std::vector<DelayPoint>& points,
                                        const std::vector<RaceRow>& races, const TablePlan& plan);
+
+// The loop pulls in only while the kept band's running delay at vsearch exceeds half the period
+// by the detector's reset time. Within a band's span the margin shrinks as the period grows, so
+// the least lies at a band's slowest period.
+struct HalfPeriodMargin {
+    double margin_ps = 0;
+    double share_pct = 0;
+    double mhz = 0;
+    int band = 0;
+};
+
+HalfPeriodMargin half_period_margin(const std::vector<DelayPoint>& points, const std::vector<RaceRow>& races,
+                                    const DlineSettings& settings, const Range& range);
 
 }

@@ -312,6 +312,14 @@ void run_dline(const Arguments& arguments)
             lowest = {edge.mhz, edge.band, edge.vc, 0};
     }
 
+    if (!races.empty()) {
+        const auto half = half_period_margin(points, races, settings, Range{});
+        print_value("half_period_margin_ps", half.margin_ps, "%.2f");
+        print_value("half_period_margin_pct", half.share_pct, "%.2f");
+        print_value("half_period_margin_mhz", half.mhz, "%.2f");
+        print_count("half_period_margin_band", half.band);
+    }
+
     if (std::isnan(floor))
         return;
     const double margin_mv = 1e3 * (lowest.vc - floor);

@@ -1,32 +1,30 @@
-.subckt dl_cell inp inn outp outn vbn vbp t1 t2 t3 run lvl vdd vss
+.subckt dl_cell inp inn outp outn vbn vbp t1 t2 t3 hp hn fp fn vdd vss
 
-* run gate
-Nrunbn runb run vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static level only
-Nrunbp runb run vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static level only
-Nhead head runb vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: scaled with the starving devices, small drop at full current
-Nfoot foot run vss vss nmos_lvt l=20n nfin=11 $ 11 fins: scaled with the starving devices, small drop at full current
+* heads and foots, one a half
+* Each half has its own, so that stage 1 can pass a single edge during the search (dl_gate). Only
+* one half pulls up or down at an edge, so each keeps the full fin count.
+Nheadp headp hp vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: scaled with the starving devices, small drop at full current
+Nfootp footp fp vss vss nmos_lvt l=20n nfin=11 $ 11 fins: scaled with the starving devices, small drop at full current
+Nheadn headn hn vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: the same as nheadp
+Nfootn footn fn vss vss nmos_lvt l=20n nfin=11 $ 11 fins: the same as nfootp
 
 * outp half, driven by inn
-Nstpp xp vbp head vdd pmos_lvt l=40n nfin=16 $ 16 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
+Nstpp xp vbp headp vdd pmos_lvt l=40n nfin=16 $ 16 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
 Nswpp outp inn xp vdd pmos_lvt l=20n nfin=8 $ 8 fins: matches the starving device, so the top of the band is not held by the switch
 Nswnp outp inn yp vss nmos_lvt l=20n nfin=8 $ 8 fins: matches the starving device, so the top of the band is not held by the switch
-Nstnp yp vbn foot vss nmos_lvt l=40n nfin=8 $ 8 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
+Nstnp yp vbn footp vss nmos_lvt l=40n nfin=8 $ 8 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
 
 * outn half, driven by inp
-Nstpn xn vbp head vdd pmos_lvt l=40n nfin=16 $ 16 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
+Nstpn xn vbp headn vdd pmos_lvt l=40n nfin=16 $ 16 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
 Nswpn outn inp xn vdd pmos_lvt l=20n nfin=8 $ 8 fins: matches the starving device, so the top of the band is not held by the switch
 Nswnn outn inp yn vss nmos_lvt l=20n nfin=8 $ 8 fins: matches the starving device, so the top of the band is not held by the switch
-Nstnn yn vbn foot vss nmos_lvt l=40n nfin=8 $ 8 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
+Nstnn yn vbn footn vss nmos_lvt l=40n nfin=8 $ 8 fins at 2l: band 0 under 790 ps at ss with vc at vsearch
 
 * keeper
 Nkpp outp outn vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin at 2l: holds the pair without slowing it much
 Nknp outp outn vss vss nmos_lvt l=40n nfin=1 $ 1 fin at 2l: holds the pair without slowing it much
 Nkpn outn outp vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin at 2l: holds the pair without slowing it much
 Nknn outn outp vss vss nmos_lvt l=40n nfin=1 $ 1 fin at 2l: holds the pair without slowing it much
-
-* level forced while run is low
-Ntgn outp runb lvl vss nmos_lvt l=20n nfin=1 $ 1 fin: the keeper completes the swing
-Ntgp outp run lvl vdd pmos_lvt l=20n nfin=1 $ 1 fin: the keeper completes the swing
 
 * band capacitors: a switch onto the gates of a long dummy inverter, parked at vdd while the bit is low.
 * Placed for the spread of tt, ss and ff together: steps near 1.5 at vsearch, so that every
@@ -56,9 +54,10 @@ Npark3n c3n t3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: only holds the idle gate n
 Ncn3n d3n c3n vss vss nmos_lvt l=200n nfin=13 $ 13 fins at 200n: third band step near 1.5 with its pair
 Ncp3n d3n c3n vdd vdd pmos_lvt l=200n nfin=13 $ 13 fins at 200n: third band step near 1.5 with its pair
 
-Cw_runb runb vss {0.15f*wire*cscale}
-Cw_head head vss {0.15f*wire*cscale}
-Cw_foot foot vss {0.15f*wire*cscale}
+Cw_headp headp vss {0.15f*wire*cscale}
+Cw_footp footp vss {0.15f*wire*cscale}
+Cw_headn headn vss {0.15f*wire*cscale}
+Cw_footn footn vss {0.15f*wire*cscale}
 Cw_xp xp vss {0.15f*wire*cscale}
 Cw_yp yp vss {0.15f*wire*cscale}
 Cw_xn xn vss {0.15f*wire*cscale}

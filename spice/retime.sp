@@ -6,15 +6,18 @@ xin3 ph3 d3n vdd vss retime_inv_x2
 xin8 ph8 d8n vdd vss retime_inv_x2
 
 * flop clock, and its twin on the data side
-Ncmp cm c0n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: ten static flops and cmb, about 47 gate fins
+Ncmp cm c0n vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: eleven static flops, two tspc stages and cmb, about 59 gate fins
 Ncmn cm c0n vss vss nmos_lvt l=20n nfin=3 $ 3 fins against the 4-fin pmos: equal rise and fall on cm
-Ncmbp cmb cm vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: ten flops and the run, lvl and start tspc stages, about 52 gate fins
+Ncmbp cmb cm vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: eleven static flops and the start tspc stage, about 48 gate fins
 Ncmbn cmb cm vss vss nmos_lvt l=20n nfin=3 $ 3 fins: cmb crosses cm near mid-swing
 Ndmp dm d8n vdd vdd pmos_lvt l=20n nfin=4 $ copy of ncmp on d8n, so c0n and d8n carry the same load
 Ndmn dm d8n vss vss nmos_lvt l=20n nfin=3 $ copy of ncmn on d8n
 Cw_cm cm vss {0.15f*wire*cscale}
 Cw_cmb cmb vss {0.15f*wire*cscale}
 Cw_dm dm vss {0.15f*wire*cscale}
+
+* twin on d8n of harm's clock inverter on c0n
+xdx d8n dx vdd vss retime_inv_x1
 
 * narrow window, early edge
 * Six extra stages make the sampler see ph8 late, which puts the edge before the lock point.
@@ -89,31 +92,41 @@ xch c0n ch vdd vss retime_inv_x1
 xfh dh ch fh_n vdd vss retime_tspc
 xsh fh_n cmb cm harm_n harm vdd vss retime_flop
 
-* run and lvl to ph0
-* The first stage samples on the ph0 falling edge and the second on the rising edge, so run_r
-* and lvl_r change about 50 ps after a ph0 rising edge at tt.
-xr1 run cmb r1_n vdd vss retime_tspc
-xr2 r1_n cm cmb r2_q r2_qb vdd vss retime_flop
-Nrop run_r r2_q vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives stage 1's run gate in the line
+* run and lvl to ph0 falling edges
+* The first stage samples on the ph0 rising edge and the second on the falling edge, so run_r
+* and lvl_r change about 50 ps after a ph0 falling edge at tt, while ph0 is low, as dl_gate needs.
+xr1 run cm r1_n vdd vss retime_tspc
+xr2 r1_n cmb cm r2_q r2_qb vdd vss retime_flop
+Nrop run_r r2_q vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the run inputs of dl_gate
 Nron run_r r2_q vss vss nmos_lvt l=20n nfin=2 $ 2 fins: run_r falls as fast as it rises
-xl1 lvl cmb l1_n vdd vss retime_tspc
-xl2 l1_n cm cmb l2_q l2_qb vdd vss retime_flop
-Nlop lvl_r l2_q vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: launches the search race into stage 1
+xl1 lvl cm l1_n vdd vss retime_tspc
+xl2 l1_n cmb cm l2_q l2_qb vdd vss retime_flop
+Nlop lvl_r l2_q vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: arms stage 1 through dl_gate
 Nlon lvl_r l2_q vss vss nmos_lvt l=20n nfin=2 $ 2 fins: same as nron, so run_r and lvl_r align
 Cw_run_r run_r vss {0.15f*wire*cscale}
 Cw_lvl_r lvl_r vss {0.15f*wire*cscale}
 
+* search sample window
+* The race leaves on the first ph0 rising edge after lvl_r rises. l2_q delayed by one and by two
+* falling edges opens the window on the falling edge after that launch and closes it a period
+* later, so it holds only the ph0 rising edge a period after the launch and never moves while
+* ph0 is high.
+xw1 l2_q cmb cm w1_q w1_qb vdd vss retime_flop
+xw2 w1_q cmb cm w2_q w2_qb vdd vss retime_flop
+Nwnp1 wn w1_qb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: wn has until the next ph0 rise to settle
+Nwnp2 wn w2_q vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: second pull-up of the nand
+Nwnn1 wn w1_qb wn_s vss nmos_lvt l=20n nfin=1 $ 1 fin: series pull-down, wn drives two gates
+Nwnn2 wn_s w2_q vss vss nmos_lvt l=20n nfin=1 $ 1 fin: series partner of nwnn1
+Cw_wn_s wn_s vss {0.15f*wire*cscale}
+Cw_wn wn vss {0.15f*wire*cscale}
+
 * search sample
-* The replica flop follows the launch flop by one period through a copy of its output inverter
-* and of stage 1's INVx2 load, so the sampler is clocked once for each rise of lvl_r and the
-* launch delay cancels (launch error within 0.2 ps at tt).
-xf2 l2_q cm cmb f2_q f2_qb vdd vss retime_flop
-Nqop q2 f2_q vdd vdd pmos_lvt l=20n nfin=2 $ copy of nlop: the replica launches with lvl_r's delay
-Nqon q2 f2_q vss vss nmos_lvt l=20n nfin=2 $ copy of nlon
-Cw_q2 q2 vss {0.15f*wire*cscale}
-xq2n q2 q2n vdd vss retime_inv_x2
-xcs q2n cs vdd vss retime_inv_x1
-xds d8n ds vdd vss retime_inv_x1
+* Clock and data pass the same input inverter and the same nor, the data's nor with its second
+* input held low, so sign is 1 when ph8 rises before the window's ph0 edge less the setup. The
+* slave kicks the master as it opens, which puts the flip point after a sign of 1 later than after
+* a 0, by 1.5 ps at tt and 3.2 ps at ss.
+xcs c0n wn cs vdd vss retime_nor2
+xds d8n vss ds vdd vss retime_nor2
 xcsb cs csb vdd vss retime_inv
 xss ds cs csb ss_q ss_qb vdd vss retime_flop
 xso ss_q cmb cm sign so_qb vdd vss retime_flop
@@ -200,6 +213,16 @@ Cpin a vss 0.130f $ INVx1 input wiring to ground
 Cmiller a y 0.080f $ INVx1 input wiring to the output
 Cw_y y vss {0.15f*wire*cscale}
 .ends retime_inv_x1
+
+* nor2 with the switching input a next to the output and the held input b next to the supply
+.subckt retime_nor2 a b y vdd vss
+Npb s b vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: on through every sampled edge, so s sits at vdd
+Npa y a s vdd pmos_lvt l=20n nfin=4 $ 4 fins: in series with npb, as strong as the 2-fin pull-down
+Nna y a vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as strong as the series pull-up
+Nnb y b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: holds y low while b is high, cs while the window is shut
+Cw_s s vss {0.15f*wire*cscale}
+Cw_y y vss {0.15f*wire*cscale}
+.ends retime_nor2
 
 .subckt retime_inv a y vdd vss
 Np y a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: drives one or two gates, six in a row set the narrow early edge

@@ -2,18 +2,19 @@
 + phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 pb0 pb3 pb8 vdd vss
 
 xbias vc vbn vbp vdd vss dl_bias
+xgate run lvl hp1 hn1 fp1 fn1 vdd vss dl_gate
 
 * front, stages and tail
-xfront refp refn ph0 phn0 vbn vbp t1 t2 t3 vdd vss vdd vss dl_cell
-xstage1 ph0 phn0 ph1 phn1 vbn vbp t1 t2 t3 run lvl vdd vss dl_cell
-xstage2 ph1 phn1 ph2 phn2 vbn vbp t1 t2 t3 vdd vss vdd vss dl_cell
-xstage3 ph2 phn2 ph3 phn3 vbn vbp t1 t2 t3 vdd vss vdd vss dl_cell
-xstage4 ph3 phn3 ph4 phn4 vbn vbp t1 t2 t3 vdd vss vdd vss dl_cell
-xstage5 ph4 phn4 ph5 phn5 vbn vbp t1 t2 t3 vdd vss vdd vss dl_cell
-xstage6 ph5 phn5 ph6 phn6 vbn vbp t1 t2 t3 vdd vss vdd vss dl_cell
-xstage7 ph6 phn6 ph7 phn7 vbn vbp t1 t2 t3 vdd vss vdd vss dl_cell
-xstage8 ph7 phn7 ph8 phn8 vbn vbp t1 t2 t3 vdd vss vdd vss dl_cell
-xtail ph8 phn8 tailp tailn vbn vbp t1 t2 t3 vdd vss vdd vss dl_cell
+xfront refp refn ph0 phn0 vbn vbp t1 t2 t3 vss vss vdd vdd vdd vss dl_cell
+xstage1 ph0 phn0 ph1 phn1 vbn vbp t1 t2 t3 hp1 hn1 fp1 fn1 vdd vss dl_cell
+xstage2 ph1 phn1 ph2 phn2 vbn vbp t1 t2 t3 vss vss vdd vdd vdd vss dl_cell
+xstage3 ph2 phn2 ph3 phn3 vbn vbp t1 t2 t3 vss vss vdd vdd vdd vss dl_cell
+xstage4 ph3 phn3 ph4 phn4 vbn vbp t1 t2 t3 vss vss vdd vdd vdd vss dl_cell
+xstage5 ph4 phn4 ph5 phn5 vbn vbp t1 t2 t3 vss vss vdd vdd vdd vss dl_cell
+xstage6 ph5 phn5 ph6 phn6 vbn vbp t1 t2 t3 vss vss vdd vdd vdd vss dl_cell
+xstage7 ph6 phn6 ph7 phn7 vbn vbp t1 t2 t3 vss vss vdd vdd vdd vss dl_cell
+xstage8 ph7 phn7 ph8 phn8 vbn vbp t1 t2 t3 vss vss vdd vdd vdd vss dl_cell
+xtail ph8 phn8 tailp tailn vbn vbp t1 t2 t3 vss vss vdd vdd vdd vss dl_cell
 
 * phase loads
 * Each phase drives a sampler clock inverter and a matched buffer towards pfd, retime or a dummy.

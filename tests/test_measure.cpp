@@ -1468,10 +1468,15 @@ void test_race_table()
     check_near(slow[2], tie_three, 1e-6, "band 2 hands over at band 3's tie");
     check_near(slow[3], 1e6 / 600, 1e-6, "band 3 runs to 600 MHz");
 
+    // a title line before the header, as race_flights writes it
+    const auto titled = read_race_table(case_file("race_titled.txt"));
+    check_equal(titled.size(), 6, "six races under a title");
+    check_near(race_crossing(titled, 2), tie_two, 1e-9, "band 2 tie under a title");
+
     const char* broken[] = {"race_missing_band.txt", "race_cut_mid_row.txt", "race_garbled.txt",
                             "race_band_zero.txt",    "race_bad_header.txt",  "race_same_period.txt",
-                            "race_steep.txt",        "race_three_rows.txt",  "dline_good.txt",
-                            "absent.txt"};
+                            "race_steep.txt",        "race_three_rows.txt",  "race_title_only.txt",
+                            "race_title_inside.txt", "dline_good.txt",       "absent.txt"};
     for (const char* name : broken)
         check_throws([&] { read_race_table(case_file(name)); }, name);
 }
@@ -1539,6 +1544,50 @@ void test_race_plan()
     check_throws([&] { race_plan_rows(rows_of(lock_bases, 0.40), races, plan); }, "floor above the next row");
 }
 
+// With race_good.txt the races keep band 1 up to band 2's tie (903.36 ps), band 2 up to band 3's
+// (1278.63 ps) and band 3 to 600 MHz, so the margins there are 620 - 451.68, 780 - 639.31 and
+// 985 - 833.33 ps, least in band 2.
+void test_half_period_margin()
+{
+    const auto races = read_race_table(case_file("race_good.txt"));
+    const auto least = half_period_margin(lock_table(lock_bases), races, lock_window, Range{});
+    check_equal(least.band, 2, "least in band 2");
+    check_near(least.margin_ps, 780 - tie_three / 2, 1e-9, "band 2 margin");
+    check_near(least.margin_ps, 140.687, 1e-3, "band 2 margin by hand");
+    check_near(least.share_pct, 100 * (780 / tie_three - 0.5), 1e-9, "band 2 share of T");
+    check_near(least.share_pct, 11.003, 1e-3, "band 2 share by hand");
+    check_near(least.mhz, 1e6 / tie_three, 1e-9, "at band 3's tie");
+
+    // the least in band 1, the first that the races keep, at 480 ps and 28.32 ps over half its slowest period
+    const auto first = half_period_margin(lock_table({500, 480, 780, 985}), races, lock_window, Range{});
+    check_equal(first.band, 1, "least in band 1");
+    check_near(first.margin_ps, 480 - tie_two / 2, 1e-9, "band 1 margin");
+    check_near(first.mhz, 1e6 / tie_two, 1e-9, "at band 2's tie");
+
+    // the least in band 3, the last, at 870 ps against 833.33 ps at 600 MHz
+    const auto last = half_period_margin(lock_table({500, 620, 780, 870}), races, lock_window, Range{});
+    check_equal(last.band, 3, "least in band 3");
+    check_near(last.margin_ps, 870 - 1e6 / 1200, 1e-9, "band 3 margin at 600 MHz");
+    check_near(last.share_pct, 2.2, 1e-9, "band 3 share of T at 600 MHz");
+    check_near(last.mhz, 600, 1e-9, "at 600 MHz");
+
+    // band 2's flat 1100 ps race keeps band 1 up to 1100 ps, so its margin is 620 - 550 ps
+    const auto flat = half_period_margin(lock_table(lock_bases), read_race_table(case_file("race_slow_two.txt")),
+                                         lock_window, Range{});
+    check_equal(flat.band, 1, "least in band 1 under a flat band 2 race");
+    check_near(flat.margin_ps, 70, 1e-9, "band 1 margin under a flat band 2 race");
+
+    auto missing = lock_table(lock_bases);
+    missing.erase(std::remove_if(missing.begin(), missing.end(),
+                                 [](const DelayPoint& point) { return point.band == 2; }),
+                  missing.end());
+    check_throws([&] { half_period_margin(missing, races, lock_window, Range{}); }, "band 2 missing");
+    auto above = lock_window;
+    above.vsearch = 0.70;
+    check_throws([&] { half_period_margin(lock_table(lock_bases), races, above, Range{}); },
+                 "vsearch above the table");
+}
+
 void test_tool_races()
 {
     const auto path = write_delay_table("race_lock_table.txt", lock_table(lock_bases));
@@ -1564,8 +1613,17 @@ void test_tool_races()
     check_tool_refuses(good + " --floor 0.34", "lock_margin_mv = -7.7");
     check_tool_refuses(slow_two + " --floor 0.33", "lock_margin_mv = -5.6");
 
+    for (const char* line : {"half_period_margin_ps = 140.69", "half_period_margin_pct = 11.00",
+                             "half_period_margin_mhz = 782.09", "half_period_margin_band = 2"})
+        check_tool_passes(good, line);
+    check_tool_passes(slow_two, "half_period_margin_ps = 70.00");
+    check_tool_passes(slow_two, "half_period_margin_band = 1");
+    check_tool_refuses(good + " --floor 0.34", "half_period_margin_ps = 140.69");
+    check_tool_passes(dline + case_file("race_titled.txt") + "'", "half_period_margin_ps = 140.69");
+
     for (const char* name : {"race_missing_band.txt", "race_cut_mid_row.txt", "race_garbled.txt",
-                             "race_band_zero.txt", "race_bad_header.txt", "race_steep.txt", "absent.txt"})
+                             "race_band_zero.txt", "race_bad_header.txt", "race_steep.txt",
+                             "race_title_only.txt", "absent.txt"})
         check_tool_fails(dline + case_file(name) + "'");
 
     const auto band = [](const std::string& mhz) {
@@ -2362,6 +2420,7 @@ const Test tests[] = {
     {"race table and pick", test_race_table},
     {"race lock points and edges", test_race_lock_points},
     {"race table plan", test_race_plan},
+    {"half period margin of the races' picks", test_half_period_margin},
     {"tool races", test_tool_races},
     {"line table plan", test_table_plan},
     {"tool line table plan", test_tool_table_plan},
