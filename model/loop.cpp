@@ -643,10 +643,13 @@ void Loop::edge() {
   controls_ = next_;
   time_ += period_ + shift_;
   shift_ = 0.0;
+  charge_error_ = 0.0;
+  pulses_.clear();
 
-  arrive();
+  detect(time_);
   ph0_ = time_ + front_flight(time_, controls_.band);
-  charge();
+  ph0_rose_ = false;
+  ph0_fell_ = false;
   forget_steps();
   delay_ = tables_.delay.smooth_delay(controls_.band, bias(ph0_));
 
@@ -659,13 +662,15 @@ void Loop::edge() {
     samples_.sign = false;
 
   launch();
-  retime();
-}
 
-void Loop::detector_reset() {
-  released_ = false;
-  ph8_after_release_.clear();
-  ph0_waiting_ = false;
+  // start and hold reach the detector release_ps after ph0 rises
+  detect(ph0_ + parameters_.release_ps);
+  release();
+
+  // UP from this ph0 rise ends by its fall at the latest
+  detect(ph0_ + period_ / 2);
+  steer();
+  retime();
 }
 
 void Loop::move_vc(double step, double time) {
@@ -675,6 +680,7 @@ void Loop::move_vc(double step, double time) {
   if (moved == 0.0)
     return;
   steps_.push_back({time, moved});
+  ++steps_made_;
   const CircuitParameters& circuit = parameters_.circuit;
   double tail = (moved > 0 ? circuit.tail_up_fc_per_mv : circuit.tail_down_fc_per_mv) * moved * 1e3;
   if (circuit.tail_time_constant_ps > 0 && tail != 0.0)
@@ -783,16 +789,87 @@ double Loop::front_flight(double reference, int band) const {
   return tables_.front.delay(band, bias(reference + guess / 2));
 }
 
-void Loop::arrive() {
-  for (Launch& launch : launches_) {
-    if (launch.arrived)
-      continue;
-    launch.delay = flight(launch.ph0, launch.band);
-    launch.ph8 = launch.ph0 + launch.delay;
-    launch.arrived = true;
-    if (released_ && launch.ph8 > release_time_)
-      ph8_after_release_.push_back(launch.ph8);
+// The detector's events in time order up to the given time, rises first on a tie. A flight still open
+// is taken again after each step of vc, so that it meets the steps of the pulses that end before its ph8.
+void Loop::detect(double until) {
+  enum Kind { PH0_RISE, PH8_RISE, PH0_FALL, PH8_FALL };
+  double half = period_ / 2;
+  while (true) {
+    for (Launch& launch : launches_)
+      if (!launch.arrived && launch.steps_seen != steps_made_) {
+        launch.delay = flight(launch.ph0, launch.band);
+        launch.ph8 = launch.ph0 + launch.delay;
+        launch.steps_seen = steps_made_;
+      }
+
+    // next event
+    double time = until;
+    int kind = -1;
+    Launch* source = nullptr;
+    auto consider = [&](double at, Kind what, Launch* launch) {
+      if (at < time || (at == time && (kind < 0 || what < kind))) {
+        time = at;
+        kind = what;
+        source = launch;
+      }
+    };
+    if (!ph0_rose_)
+      consider(ph0_, PH0_RISE, nullptr);
+    if (!ph0_fell_)
+      consider(ph0_ + half, PH0_FALL, nullptr);
+    for (Launch& launch : launches_) {
+      if (!launch.arrived)
+        consider(launch.ph8, PH8_RISE, &launch);
+      else if (!launch.fell)
+        consider(launch.ph8 + half, PH8_FALL, &launch);
+    }
+    if (kind < 0)
+      return;
+
+    // UP and DN, each set by its input's rise and dropped by its fall
+    switch (kind) {
+      case PH0_RISE:
+        ph0_rose_ = true;
+        if (released_ && down_) {
+          end_pulse(time, down_time_, false);
+        } else if (released_) {
+          up_ = true;
+          up_time_ = time;
+        }
+        break;
+      case PH8_RISE:
+        source->arrived = true;
+        if (released_ && up_) {
+          end_pulse(up_time_, time, false);
+        } else if (released_) {
+          down_ = true;
+          down_time_ = time;
+        }
+        break;
+      case PH0_FALL:
+        ph0_fell_ = true;
+        if (up_)
+          end_pulse(up_time_, time, true);
+        break;
+      case PH8_FALL:
+        source->fell = true;
+        if (down_)
+          end_pulse(time, down_time_, true);
+        break;
+    }
   }
+}
+
+// A dropped flag's pulse ends at its input's fall as the missing edge would have ended it, so its
+// error is +T/2 or -T/2 and the table's centroid counts from that fall, the later edge of the pair.
+// Counted from the pulse's start, the table's widest rows (centroids near -70 ps) would put the
+// charge ahead of the pulse.
+void Loop::end_pulse(double ph0, double ph8, bool dropped) {
+  up_ = false;
+  down_ = false;
+  charge_error_ = ph8 - ph0;
+  pulses_.push_back({charge_error_, dropped});
+  correct(charge_error_, ph0, ph8);
 }
 
 // steps that every edge still to be taken has passed by forty time constants are folded into vc
@@ -808,61 +885,42 @@ void Loop::forget_steps() {
   }
 }
 
-void Loop::charge() {
-  charge_error_ = 0.0;
+// Start low or hold high keeps both flags clear. The edge calls this once the detector has taken every
+// event up to release_ps after ph0's rise, so only later rises set a flag.
+void Loop::release() {
   if (controls_.hold || !controls_.start) {
-    detector_reset();
+    released_ = false;
+    up_ = false;
+    down_ = false;
     if (controls_.hold)
       move_vc((parameters_.vsearch - vc_) * (1.0 - std::exp(-1.0 / parameters_.preset_cycles)), time_);
-  } else if (!released_) {
-    // start reaches the detector release_ps after this ph0 edge; ph8 edges still to come after that
-    // count from the first
-    released_ = true;
-    release_time_ = ph0_ + parameters_.release_ps;
-    for (const Launch& launch : launches_)
-      if (launch.ph8 > release_time_)
-        ph8_after_release_.push_back(launch.ph8);
   } else {
-    // a ph0 edge that found no ph8 edge at its own edge takes the first that came since
-    if (ph0_waiting_ && !ph8_after_release_.empty()) {
-      charge_error_ = ph8_after_release_.front() - ph0_waiting_time_;
-      correct(charge_error_, ph0_waiting_time_, ph8_after_release_.front());
-      ph8_after_release_.pop_front();
-      ph0_waiting_ = false;
-    }
-    if (!ph8_after_release_.empty()) {
-      charge_error_ = ph8_after_release_.front() - ph0_;
-      correct(charge_error_, ph0_, ph8_after_release_.front());
-      ph8_after_release_.pop_front();
-    } else if (!ph0_waiting_) {
-      ph0_waiting_ = true;
-      ph0_waiting_time_ = ph0_;
-    }
+    released_ = true;
   }
+}
 
-  // steering comparator, latched every edge and frozen under lock
-  if (!controls_.lock) {
-    if (vc_ < parameters_.vref - parameters_.hysteresis / 2)
-      steering_ = true;
-    else if (vc_ > parameters_.vref + parameters_.hysteresis / 2)
-      steering_ = false;
-  }
+// steering comparator, latched every edge and frozen under lock
+void Loop::steer() {
+  if (controls_.lock)
+    return;
+  if (vc_ < parameters_.vref - parameters_.hysteresis / 2)
+    steering_ = true;
+  else if (vc_ > parameters_.vref + parameters_.hysteresis / 2)
+    steering_ = false;
 }
 
 void Loop::launch() {
   if (controls_.run) {
-    // the flight is taken at the next edge, once the steps that it meets are known
-    launches_.push_back({ph0_, delay_, ph0_ + delay_, controls_.band, false});
+    launches_.push_back({ph0_, delay_, ph0_ + delay_, controls_.band, false, false, -1});
     while (launches_.size() > 8)
       launches_.pop_front();
   } else {
     // stage 1 gated: the line empties, and only a rising lvl launches an edge
     launches_.clear();
-    ph8_after_release_.clear();
     if (controls_.lvl && !lvl_before_) {
       double flight = tables_.race ? tables_.race->flight(controls_.band, period_)
                                    : delay_ + parameters_.race_offset_ps;
-      race_ = {ph0_, flight, ph0_ + flight, controls_.band, true};
+      race_ = {ph0_, flight, ph0_ + flight, controls_.band, true, true, 0};
       race_pending_ = true;
     }
   }

@@ -259,6 +259,12 @@ GainSpan gain_at(const DelayTable& delay, const PumpTable& pump, const LoopParam
 
 class Loop {
  public:
+  // one pulse of the pump: the error is ph8 less ph0, and a dropped flag ends at its input's fall
+  struct Pulse {
+    double error;
+    bool dropped;
+  };
+
   Loop(LoopTables tables, LoopParameters parameters, double period_ps, double vc);
 
   void set_period(double period_ps) { period_ = period_ps; }
@@ -272,8 +278,11 @@ class Loop {
   double ph0() const { return ph0_; }
   double vc() const { return vc_; }
   double delay() const { return delay_; }
+  // the error of the last pulse that the detector ended at this edge, 0 if none
   double charge_error() const { return charge_error_; }
   double phase_error() const { return phase_error_; }
+  // the pulses that the detector ended at this edge, in time order
+  const std::vector<Pulse>& pulses() const { return pulses_; }
   bool steering() const { return steering_; }
   bool quiet() const { return launches_.empty(); }
   // the flight of the last race launched
@@ -285,12 +294,16 @@ class Loop {
   const LoopParameters& parameters() const { return parameters_; }
 
  private:
+  // the flight is final once the detector has taken ph8's rise, and until then it is taken again
+  // whenever vc has stepped since
   struct Launch {
     double ph0;
     double delay;
     double ph8;
     int band;
     bool arrived;
+    bool fell;
+    long steps_seen;
   };
 
   struct VcStep {
@@ -298,7 +311,8 @@ class Loop {
     double step;
   };
 
-  void charge();
+  void detect(double until);
+  void end_pulse(double ph0, double ph8, bool dropped);
   void correct(double error, double ph0, double ph8);
   void move_vc(double step, double time);
   double pump_charge(double error) const;
@@ -307,10 +321,10 @@ class Loop {
   double bias(double time) const;
   double flight(double ph0, int band) const;
   double front_flight(double reference, int band) const;
-  void arrive();
   void forget_steps();
-  void detector_reset();
+  void release();
   void launch();
+  void steer();
   void retime();
 
   LoopTables tables_;
@@ -330,17 +344,20 @@ class Loop {
   bool lvl_before_ = false;
   bool race_pending_ = false;
   Launch race_{};
-  // the detector: released at release_time_, it pairs the n-th ph0 edge after release with the n-th
-  // ph8 edge after release; a ph0 edge with no ph8 edge yet waits, one at a time as in the
-  // three-state detector
+  // the detector: UP is set by a ph0 rise and DN by a ph8 rise after the release, both clear once
+  // both are set, and a flag still alone when its own input falls is dropped
   bool released_ = false;
-  double release_time_ = 0.0;
-  std::deque<double> ph8_after_release_;
-  bool ph0_waiting_ = false;
-  double ph0_waiting_time_ = 0.0;
+  bool up_ = false;
+  double up_time_ = 0.0;
+  bool down_ = false;
+  double down_time_ = 0.0;
+  bool ph0_rose_ = true;
+  bool ph0_fell_ = true;
+  std::vector<Pulse> pulses_;
   std::deque<Launch> launches_;
   // vc steps that the line's bias and the pump's tail still follow, and vc before them
   std::deque<VcStep> steps_;
+  long steps_made_ = 0;
   double vc_settled_ = 0.0;
   std::deque<VcStep> tail_steps_;
 };

@@ -46,11 +46,14 @@ std::vector<Case> cases(const std::array<double, BANDS>& boundaries) {
   return list;
 }
 
+// A case that never locks counts the cycles that it ran, and its failed lock checks are kept apart from
+// the others.
 struct Acquisition {
   long lock_cycles = 0;
   long relock_cycles = 0;
   long masking_locks = 0;
   long relock_masking = 0;
+  int lock_misses = 0;
   bool complete = true;
 };
 
@@ -80,12 +83,23 @@ bool cold_start(const std::string& name, Bench& bench, double ref_settle_cycles,
   check(bench.wrong_races() == 0, name, std::to_string(bench.wrong_races()) + " races answer unlike their flight at vsearch");
   check(bench.false_locks() == 0, name, "lock asserted with |D - T| over 40 ps");
   check(bench.violations() == 0, name, std::to_string(bench.violations()) + " logic edges break the output rules");
-  check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked at the end");
-  check(bench.release_edge() >= 0 && bench.lock_edge() >= 0, name, "no lock after release");
   if (bench.release_edge() >= 0)
     check(bench.release_edge() - bench.reset_release_edge() >= ref_settle_cycles, name,
           "loop released before cp_ref settles");
-  if (checks().failures() != failures)
+  bool others = checks().failures() != failures;
+
+  // lock, held to the end
+  failures = checks().failures();
+  check(bench.locked() && !bench.ctrl().cal_fail, name, "not locked at the end");
+  check(bench.release_edge() >= 0 && bench.lock_edge() >= 0, name, "no lock after release");
+  if (checks().failures() != failures) {
+    long run = bench.edges() - bench.reset_release_edge();
+    std::printf("%s: no lock, counted as the %ld reference cycles run after reset release\n", name.c_str(), run);
+    figures.lock_cycles = std::max(figures.lock_cycles, run);
+    figures.lock_misses += checks().failures() - failures;
+    return false;
+  }
+  if (others)
     return false;
 
   if (masking(bench))
@@ -273,11 +287,12 @@ int main(int argc, char** argv) {
     std::printf("masking_locks = %ld\n", figures_out.masking_locks);
     std::printf("masking_relocks = %ld\n", figures_out.relock_masking);
 
-    // A failed check withholds both acquisition figures, so that their rows have no value and fail.
-    if (figures_out.complete && checks().failures() == 0) {
+    // A case that never locked fails the cold start's row on the cycles that it ran. Any other failed
+    // check withholds both acquisition figures, so that their rows have no value and fail.
+    if (circuit && checks().failures() == figures_out.lock_misses)
       std::printf("lock_cycles = %ld\n", figures_out.lock_cycles);
+    if (figures_out.complete && checks().failures() == 0)
       std::printf("relock_cycles = %ld\n", figures_out.relock_cycles);
-    }
     std::printf("failures = %d\n", checks().failures());
   } catch (const std::exception& error) {
     std::fprintf(stderr, "model bench: %s\n", error.what());

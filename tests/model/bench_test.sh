@@ -86,13 +86,39 @@ grep -q '^b2m1_up: T 988\.3 ps, band 1,' "$scratch/race.log" || fail "race: band
 within failures "$scratch/race.log" 0 0
 grep -q '^lock_cycles = ' "$scratch/race.log" || fail "race: no lock_cycles"
 
-# a failed check withholds the acquisition figures: windows that never see a lock
+# A failed check other than a missing lock withholds both acquisition figures: narrow windows of 0.5 ps
+# that the loop locks into from cold but loses after the 2% step at 600 MHz
 awk '$1 == "narrow_early_ps" { $3 = "-0.5" } $1 == "narrow_late_ps" { $3 = "0.5" } { print }' \
     "$cases/model_figures_known.txt" > "$scratch/narrow.txt"
 run narrow --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" --figures "$scratch/narrow.txt" ||
     fail "narrow: exit $?"
+grep -q '^f600_down: released 32 and locked ' "$scratch/narrow.log" ||
+    fail "narrow: f600_down did not lock from cold"
+grep -q '^FAIL f600_down: not locked at the end$' "$scratch/narrow.log" ||
+    fail "narrow: f600_down kept lock after the step"
 grep -q -E '^(lock_cycles|relock_cycles) ' "$scratch/narrow.log" && fail "narrow: acquisition figures printed"
 awk '$1 == "failures" && $3 > 0 { found = 1 } END { exit !found }' "$scratch/narrow.log" || fail "narrow: no failed check"
+
+# Bands 5 times apart keep band 1, 450 ps at vsearch, over the whole range. At 600 MHz the dropped DN's
+# 200 mV leave the line at about 730 ps, under half the period, and UP pulses as wide as the line then pin
+# vc at the top of the window, so that case never locks. At 900 MHz the same DN takes the line past half
+# the period and the loop pulls in, as at 1200 MHz.
+run half --delay "$cases/model_dline_half.txt" --pump "$cases/model_pump_even.txt" \
+    --figures "$cases/model_figures_known.txt" || fail "half: exit $?"
+log=$scratch/half.log
+for step in up down; do
+    grep -q "^f600_$step: T 1666.7 ps, band 1, vc 0.580 V, D 333.4 ps, ph8 +333.37 ps, lock 0," "$log" ||
+        fail "half: f600_$step not held at the top of the window"
+    grep -q "^f600_$step: no lock, counted as the 800 reference cycles run after reset release$" "$log" ||
+        fail "half: f600_$step not named as a case without lock"
+    for mhz in 900 1200; do
+        grep -q "^f${mhz}_$step: released 32 and locked 48 reference cycles after reset release$" "$log" ||
+            fail "half: f${mhz}_$step did not lock"
+    done
+done
+within lock_cycles "$log" 800 0
+grep -q '^relock_cycles ' "$log" && fail "half: relock_cycles printed"
+within failures "$log" 4 0
 
 # a pump bench that could not fit its slow tail: the gains stand, the acquisition figures are withheld
 grep -v '^slow_' "$cases/model_figures_known.txt" > "$scratch/no_tail.txt"

@@ -220,8 +220,8 @@ void test_steering() {
   frozen.edge();
   check(frozen.steering(), "s follows vc after lock falls");
 
-  // vc is held to the pump window
-  Loop pinned(tables_of(delay, flat_pump(100, 100, 0.12, 0.58)), plain(), 100.0, 0.5);
+  // vc is held to the pump window: a line of 156 ps against 400 ps is pumped up without end
+  Loop pinned(tables_of(delay, flat_pump(100, 100, 0.12, 0.58)), plain(), 400.0, 0.5);
   errors_after_release(pinned, 100);
   near(pinned.vc(), 0.58, 1e-12, "vc pinned at the top of the window");
 
@@ -485,41 +485,43 @@ void test_release() {
   LoopParameters parameters = plain();
   parameters.release_ps = 50.0;
 
-  // D = 60 ps, over the release: the first ph0 edge after release meets the ph8 edge of the one before
+  // D = 60 ps, over the release: DN from the release edge's ph8 falls 410 ps after that edge, before the
+  // next ph0 edge, whose UP its own ph8 then resets. The dropped DN is 350 ps of 0.2/7 fC a ps, 40 mV down.
   Loop over(tables_of(short_line, flat_pump(100, 100)), parameters, 700.0, short_vc(60.0));
   near(over.delay(), 60.0, 1e-9, "line at 60 ps");
-  std::vector<double> errors = errors_after_release(over, 2);
-  near(errors[0], 60.0 - 700.0, 1e-9, "delay over the release: first error D - T");
+  over.apply(released());
+  over.edge();
+  check(over.pulses().empty(), "delay over the release: no pulse at the release edge");
+  over.edge();
+  const std::vector<Loop::Pulse>& first = over.pulses();
+  check(first.size() == 2 && first[0].dropped && !first[1].dropped,
+        "delay over the release: a dropped DN, then an UP reset by its own ph8");
+  double widened = 60.0 * std::pow(0.3, -0.04 / 0.7);
+  if (first.size() == 2) {
+    near(first[0].error, -350.0, 1e-9, "delay over the release: the dropped DN is half a period");
+    near(first[1].error, widened, 1e-6, "delay over the release: UP as wide as the line after 40 mV down");
+  }
+  over.edge();
+  check(over.pulses().size() == 1, "delay over the release: one pulse at the next edge");
+  near(over.charge_error(), widened * std::pow(0.3, 0.2 / 7 * widened / 0.25e3 / 0.7), 1e-6,
+       "delay over the release: the next UP as wide as the line after the last");
 
   // D = 40 ps, under the release: the ph8 edge of the release edge comes before start and is not seen,
-  // so the next ph0 edge leads the next ph8 edge by D, and the loop is pushed to a shorter delay
+  // so each ph0 edge's UP is reset by its own ph8 from the first, and the loop is pushed to a shorter delay
   Loop under(tables_of(short_line, flat_pump(100, 100)), parameters, 700.0, short_vc(40.0));
   near(under.delay(), 40.0, 1e-9, "line at 40 ps");
   double vc_before = under.vc();
-  errors = errors_after_release(under, 3);
-  near(errors[0], 0.0, 0, "delay under the release: no pair at the first edge");
-  near(errors[1], 40.0, 1e-9, "delay under the release: the error is +D");
+  std::vector<double> errors = errors_after_release(under, 3);
+  near(errors[0], 40.0, 1e-9, "delay under the release: the first error is +D");
+  near(errors[1], 40.0 * std::pow(0.3, 0.2 / 7 * 40.0 / 0.25e3 / 0.7), 1e-6,
+       "delay under the release: the next is +D after 4.6 mV up");
   check(under.vc() > vc_before, "delay under the release: vc driven up, to a shorter delay");
 
-  // D = 445 ps against T = 300 ps, with the line running before release: the ph8 edge launched two edges
-  // before the first ph0 edge after release comes after the release, and is the one that it meets
-  DelayTable line = circuit_line();
-  LoopParameters harmonic = plain();
-  harmonic.release_ps = 50.0;
-  Loop twice(tables_of(line, flat_pump(100, 100)), harmonic, 300.0, vc_for(445.0));
-  twice.apply(running_line());
-  twice.edge();
-  twice.edge();
-  twice.apply(released());
-  twice.edge();
-  twice.edge();
-  near(twice.charge_error(), 445.0 - 600.0, 1e-9, "ph8 of two edges before: error D - 2T");
-  twice.edge();
-  check(twice.charge_error() < 445.0 - 600.0 + 1e-9 && twice.charge_error() > -300.0,
-        "the next pair is the next ph8 edge, not one skipped");
-
   // with D = 320 ps the earlier edge's ph8 comes 20 ps after the release edge, before start arrives
-  Loop near_t(tables_of(line, flat_pump(100, 100)), harmonic, 300.0, vc_for(320.0));
+  DelayTable line = circuit_line();
+  LoopParameters later = plain();
+  later.release_ps = 50.0;
+  Loop near_t(tables_of(line, flat_pump(100, 100)), later, 300.0, vc_for(320.0));
   near_t.apply(running_line());
   near_t.edge();
   near_t.edge();
@@ -528,18 +530,190 @@ void test_release() {
   near_t.edge();
   near(near_t.charge_error(), 20.0, 1e-9, "D - T for a delay between the release and T + release");
 
-  // start falling resets the detector, and the first pair after it is again D - T
+  // Start reaches the detector after ph0 has risen, so the comparison of the edge at which start falls
+  // still counts. The next edge has none, and the first pair after a new release is again D - T.
   Loop again(tables_of(line, flat_pump(100, 100)), plain(), 700.0, vc_for(645.0));
   errors_after_release(again, 3);
   again.apply(running_line());
   again.edge();
-  double delay_then = again.delay();
+  check(again.pulses().size() == 1 && again.charge_error() < 0, "the comparison at start's fall still counts");
+  again.edge();
   near(again.charge_error(), 0.0, 0, "no charge with start low");
+  check(again.pulses().empty(), "no pulse with start low");
   again.apply(released());
   again.edge();
   near(again.charge_error(), 0.0, 0, "no pair at the release edge");
+  double delay_then = again.delay();
   again.edge();
   near(again.charge_error(), delay_then - 700.0, 1e-6, "after a new release, D - T again");
+}
+
+// the detector's flags: UP and DN each set by its input's rise and dropped when that input falls first
+
+// up_per_ps for up leading, down_per_ps for down leading, the charge at the later edge
+ChargeTable sided_charge(double up_per_ps, double down_per_ps) {
+  return ChargeTable::from_points({{-40, -40 * down_per_ps, 0}, {0, 0, 0}, {40, 40 * up_per_ps, 0}}, 0.5,
+                                  "sided charge");
+}
+
+LoopParameters sided(double up_per_ps, double down_per_ps, double release_ps = 50.0) {
+  LoopParameters parameters = plain();
+  parameters.circuit.fast.delayed = sided_charge(up_per_ps, down_per_ps);
+  parameters.circuit.fast.masking = sided_charge(up_per_ps, down_per_ps);
+  parameters.release_ps = release_ps;
+  return parameters;
+}
+
+// vc moved by a pulse of the error at the given fC a ps on 0.25 pF
+double vc_step(double error, double per_ps) { return error * per_ps / 0.25 * 1e-3; }
+
+std::string named(const char* line, double up_per_ps, double down_per_ps) {
+  char text[120];
+  std::snprintf(text, sizeof text, "%s, %.3f fC a ps up and %.3f down", line, up_per_ps, down_per_ps);
+  return text;
+}
+
+// band 0 of the circuit line at the delay, running for four edges with start low, then the release edge
+Loop full_line(double delay_ps, double period_ps, const LoopParameters& parameters) {
+  Loop loop(tables_of(circuit_line(), flat_pump(100, 100)), parameters, period_ps, vc_for(delay_ps));
+  loop.apply(running_line());
+  for (int i = 0; i < 4; ++i)
+    loop.edge();
+  loop.apply(released());
+  loop.edge();
+  return loop;
+}
+
+// a loop that reaches lock: the first comparison D - T, then every error smaller than the one before
+void pulls_in(double delay_ps, double up_per_ps, double down_per_ps) {
+  std::string name = named(("D = " + std::to_string(static_cast<int>(delay_ps)) + " ps of 1000 ps").c_str(),
+                           up_per_ps, down_per_ps);
+  Loop loop = full_line(delay_ps, 1000.0, sided(up_per_ps, down_per_ps));
+  check(loop.pulses().empty(), name + ": no pulse at the release edge");
+  double vc = loop.vc();
+  loop.edge();
+  near(loop.charge_error(), delay_ps - 1000.0, 1e-9, name + ": first comparison pairs the ph8 of a period earlier");
+  near(loop.vc() - vc, vc_step(delay_ps - 1000.0, down_per_ps), 1e-12, name + ": down leading takes the down charge");
+  bool falling = true;
+  bool dropped = false;
+  double last = loop.charge_error();
+  for (int k = 0; k < 60; ++k) {
+    loop.edge();
+    for (const Loop::Pulse& pulse : loop.pulses())
+      dropped = dropped || pulse.dropped;
+    if (std::fabs(last) > 0.01)
+      falling = falling && std::fabs(loop.charge_error()) < std::fabs(last);
+    last = loop.charge_error();
+  }
+  check(!dropped, name + ": no flag dropped");
+  check(falling, name + ": the error falls at every comparison");
+  near(loop.charge_error(), 0.0, 0.01, name + ": locked");
+  near(loop.delay(), 1000.0, 0.01, name + ": line at one period");
+}
+
+// Under half a period DN from the release edge's ph8 is dropped as ph8 falls, 500 ps of it, and every
+// later ph0 edge's UP is reset by its own ph8, D later. The down charge is small enough that the line
+// stays under half a period after the dropped DN, and the UP pulses then run vc to the top of the window.
+void runs_away(double delay_ps, double up_per_ps, double down_per_ps) {
+  std::string name = named(("D = " + std::to_string(static_cast<int>(delay_ps)) + " ps of 1000 ps").c_str(),
+                           up_per_ps, down_per_ps);
+  Loop loop = full_line(delay_ps, 1000.0, sided(up_per_ps, down_per_ps));
+  check(loop.pulses().empty(), name + ": no pulse at the release edge");
+  double vc_release = loop.vc();
+
+  // dropped DN, then UP as wide as the line
+  loop.edge();
+  const std::vector<Loop::Pulse>& pulses = loop.pulses();
+  check(pulses.size() == 2 && pulses[0].dropped && !pulses[1].dropped, name + ": a dropped DN, then an UP");
+  if (pulses.size() != 2)
+    return;
+  near(pulses[0].error, -500.0, 1e-9, name + ": the dropped DN is half a period");
+  double delay = delay_ps * std::exp(-CIRCUIT_K * vc_step(-500.0, down_per_ps));
+  near(pulses[1].error, delay, 1e-6, name + ": UP as wide as the line after the dropped DN");
+  near(loop.vc() - vc_release, vc_step(-500.0, down_per_ps) + vc_step(delay, up_per_ps), 1e-12,
+       name + ": charge of the dropped DN and the UP");
+
+  // UP pulses alone, each as wide as the line and each raising vc
+  bool as_wide = true;
+  bool rising = true;
+  for (int k = 1; k < 8; ++k) {
+    double vc = loop.vc();
+    loop.edge();
+    as_wide = as_wide && loop.pulses().size() == 1 && !loop.pulses()[0].dropped &&
+              std::fabs(loop.charge_error() - loop.delay()) < 1e-6;
+    rising = rising && std::fabs(loop.vc() - vc - vc_step(loop.delay(), up_per_ps)) < 1e-12;
+  }
+  check(as_wide, name + ": every later pulse an UP as wide as the line");
+  check(rising, name + ": each UP raises vc by its own charge");
+  check(loop.vc() > vc_release, name + ": vc higher after 8 cycles");
+
+  bool only_up = true;
+  for (int k = 0; k < 400; ++k) {
+    loop.edge();
+    only_up = only_up && loop.charge_error() > 0;
+  }
+  check(only_up, name + ": never a down pulse");
+  near(loop.vc(), 0.7, 1e-12, name + ": vc at the top of the window");
+  check(loop.delay() < 500.0, name + ": the line never reaches the period");
+}
+
+void test_detector() {
+  for (auto [up, down] : {std::pair(0.03, 0.02), std::pair(0.02, 0.03)}) {
+    pulls_in(700.0, up, down);
+    pulls_in(550.0, up, down);
+  }
+  for (auto [up, down] : {std::pair(0.008, 0.005), std::pair(0.005, 0.008)}) {
+    runs_away(450.0, up, down);
+    runs_away(300.0, up, down);
+  }
+
+  // D = 1.2 T with a full line: the ph8 launched a period before the release edge comes 100 ps after it,
+  // and its DN is dropped at 350 ps, before the next ph0 edge. That edge's UP is reset by the release
+  // edge's own ph8, whose last three stages have their middles after the dropped DN's step at 350 ps.
+  for (auto [up, down] : {std::pair(0.006, 0.004), std::pair(0.004, 0.006)}) {
+    std::string name = named("D = 1.2 T", up, down);
+    Loop loop = full_line(600.0, 500.0, sided(up, down));
+    double vc = loop.vc();
+    loop.edge();
+    const std::vector<Loop::Pulse>& pulses = loop.pulses();
+    check(pulses.size() == 2 && pulses[0].dropped && !pulses[1].dropped, name + ": a dropped DN, then an UP");
+    if (pulses.size() == 2) {
+      near(pulses[0].error, -250.0, 1e-9, name + ": the dropped DN is half a period");
+      double late = 75.0 * 3 * std::exp(-CIRCUIT_K * vc_step(-250.0, down));
+      near(pulses[1].error, 375.0 + late - 500.0, 1e-6, name + ": UP from ph0 to the ph8 of a period earlier");
+      near(loop.vc() - vc, vc_step(-250.0, down) + vc_step(pulses[1].error, up), 1e-12,
+           name + ": charge of the dropped DN and the UP");
+    }
+  }
+
+  // D = 1.7 T from an empty line: the first ph0 edge after the release has no ph8 within its high time,
+  // so its UP, 200 ps wide, is dropped as ph0 falls 600 ps after the release edge. The release edge's ph8,
+  // whose last stage has its middle after that step, then sets DN, and the next ph0 edge resets it at D - 2T.
+  for (auto [up, down] : {std::pair(0.006, 0.004), std::pair(0.004, 0.006)}) {
+    std::string name = named("D = 1.7 T", up, down);
+    Loop loop(tables_of(circuit_line(), flat_pump(100, 100)), sided(up, down, 0.0), 400.0, vc_for(680.0));
+    loop.apply(released());
+    loop.edge();
+    double vc = loop.vc();
+    loop.edge();
+    const std::vector<Loop::Pulse>& pulses = loop.pulses();
+    check(pulses.size() == 1 && pulses[0].dropped, name + ": UP dropped as ph0 falls");
+    near(loop.charge_error(), 200.0, 1e-9, name + ": the dropped UP is half a period");
+    near(loop.vc() - vc, vc_step(200.0, up), 1e-12, name + ": charge of the dropped UP");
+    vc = loop.vc();
+    loop.edge();
+    check(loop.pulses().size() == 1 && !loop.pulses()[0].dropped, name + ": then a comparison");
+    double ph8 = 595.0 + 85.0 * std::exp(-CIRCUIT_K * vc_step(200.0, up));
+    near(loop.charge_error(), ph8 - 800.0, 1e-6, name + ": DN from the release edge's ph8, D - 2T");
+    near(loop.vc() - vc, vc_step(ph8 - 800.0, down), 1e-12, name + ": charge of the DN");
+  }
+
+  // D = 1.7 T with a full line: DN from the ph8 launched a period before the release edge is still set
+  // at the first ph0 edge after it, which pairs with it at D - 2T and drops nothing
+  Loop harmonic = full_line(680.0, 400.0, sided(0.006, 0.004));
+  harmonic.edge();
+  check(harmonic.pulses().size() == 1 && !harmonic.pulses()[0].dropped, "D = 1.7 T, full line: one comparison");
+  near(harmonic.charge_error(), 680.0 - 800.0, 1e-9, "D = 1.7 T, full line: ph8 of two edges before, D - 2T");
 }
 
 // circuit's equations
@@ -885,6 +1059,7 @@ int main(int argc, char** argv) {
       {"log slope", test_log_slope},
       {"gains", test_gains},
       {"release", test_release},
+      {"detector", test_detector},
       {"even gain", [&] { test_even_gain(argv[1]); }},
       {"figures", [&] { test_figures(argv[1]); }},
       {"circuit", [&] { test_circuit(argv[1]); }},
