@@ -18,6 +18,8 @@ done
 make -f model/model.mk build/bin/logic_bench > "$dir/build.log" 2>&1 || { tail -n 30 "$dir/build.log" >&2; fail "build failed"; }
 build/bin/logic_bench tests/cases > "$dir/logic.log" 2>&1 || { cat "$dir/logic.log" >&2; fail "harness did not run"; }
 grep -q '^failures = [0-9]*$' "$dir/logic.log" || { cat "$dir/logic.log" >&2; fail "harness gave no result"; }
+grep -q '^listed_misses = [0-9]*$' "$dir/logic.log" ||
+  { cat "$dir/logic.log" >&2; fail "harness gave no count of listed misses"; }
 grep -v '^failures = ' "$dir/logic.log"
 
 # sequences and register port under Icarus, against a stand-in for the line

@@ -72,7 +72,7 @@ need "$dir/retime/run.log" start_r_after_ph0_rise_ps narrow_early_ps narrow_late
   sign_d0p9t sign_d1p2t sign_d1p6t sign_d0p9t_held sign_d1p2t_held sign_d1p6t_held \
   launch_error_ps_d0p9t launch_error_ps_d1p2t launch_error_ps_d1p6t
 need "$dir/bias/run.log" bias_tau_n_ps bias_tau_p_ps
-need "$dir/path/run.log" path_lead_ps path_centroid_ps_dn path_centroid_ps_up
+need "$dir/path/run.log" path_lead_ps path_centroid_ps_dn path_centroid_ps_up path_reset_up_ps path_reset_dn_ps
 
 need "$dir/pump/run.log" charge_vc_high_v charge_vc_low_v
 

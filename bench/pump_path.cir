@@ -50,9 +50,9 @@ vvc vc 0 {vc_level}
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vvc) v(pha) v(phb)
+save i(vvc) v(pha) v(phb) v(up) v(dn)
 run
-wrdata wave.txt i(vvc) v(pha) v(phb)
+wrdata wave.txt i(vvc) v(pha) v(phb) v(up) v(dn)
 quit
 .endc
 .end

@@ -3,7 +3,7 @@
 # The detector and the pump driven by the line's own taps in BAND at VC, with vc held at VC and
 # cp_ref preset from CPREF_STATE (the last row of the pump bench's 1200 MHz cp_ref run). Prints
 # the phase step between the taps (path_lead_ps), the centroid of the extra charge from the later tap's edge for a dn lead
-# and an up lead of that size, and cpu_s.
+# and an up lead of that size, the widths of UP and DN at zero error, and cpu_s.
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
@@ -53,6 +53,13 @@ for lead in "dn 2 1" "up 4 3"; do
   set -- $lead
   "$measure_tool" pump-path "$dir/wave.txt" --period "$period" --current 'i(vvc)' --cycle "$2" --reference "$3" \
     --threshold "$threshold" --reference-tap pha --feedback-tap phb --suffix "_$1" || fail "no centroid of the $1 lead"
+done
+
+# UP and DN at zero error, each as wide as the detector's reset lets it be
+for flag in up dn; do
+  "$measure_tool" pulse-width "$dir/wave.txt" --signal "$flag" --threshold "$threshold" \
+    --from "$(calc "3 * $period")" --to "$(calc "4 * $period")" --name "path_reset_${flag}_ps" ||
+    fail "no width of $flag in the zero-error cycle"
 done
 echo "path_lead_ps = $lead_ps"
 echo "cpu_s = $(cat "$dir/pump_path.log.cpu")"

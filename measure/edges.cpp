@@ -61,6 +61,33 @@ double median_interval(const std::vector<double>& edges)
     return (intervals[middle - 1] + intervals[middle]) / 2;
 }
 
+double pulse_width(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                   double from, double to)
+{
+    if (!(from < to))
+        throw MeasureError("the pulse's window must end after it starts");
+    if (time.size() < 2 || time.back() < from)
+        throw MeasureError("the waveform ends before the pulse's window");
+
+    auto inside = [&](Edge edge) {
+        std::vector<double> found;
+        for (double t : crossings(time, value, threshold, edge))
+            if (t >= from && t < to)
+                found.push_back(t);
+        return found;
+    };
+    const auto rises = inside(Edge::rising);
+    const auto falls = inside(Edge::falling);
+    std::ostringstream window;
+    window << from << " s to " << to << " s";
+    if (rises.size() != 1 || falls.size() != 1)
+        throw MeasureError(std::to_string(rises.size()) + " rising and " + std::to_string(falls.size()) +
+                           " falling crossings from " + window.str() + ", not one pulse");
+    if (falls.front() <= rises.front())
+        throw MeasureError("the signal falls before it rises from " + window.str() + ", a low pulse");
+    return falls.front() - rises.front();
+}
+
 void check_intervals(const std::vector<double>& edges, double period, const std::string& train)
 {
     for (size_t k = 1; k < edges.size(); ++k) {

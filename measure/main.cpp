@@ -137,6 +137,15 @@ void run_edges(const Arguments& arguments)
         print_value("edge_" + std::to_string(k), edges[k], "%.9e");
 }
 
+void run_pulse_width(const Arguments& arguments)
+{
+    const double to = arguments.number("to");
+    const auto wave = read_waveform(arguments.file, to);
+    const double width = pulse_width(wave.time(), wave.signal(arguments.text("signal")),
+                                     arguments.number("threshold"), arguments.number("from"), to);
+    print_value(arguments.text("name"), width * 1e12, "%.2f");
+}
+
 void run_loop(const Arguments& arguments)
 {
     const auto wave = read_waveform(arguments.file, arguments.number("end"));
@@ -479,6 +488,7 @@ const std::map<std::string, Command>& commands()
 {
     static const std::map<std::string, Command> table = with_pump_commands({
         {"edges", {{"signal", "threshold", "end"}, {"falling"}, run_edges}},
+        {"pulse-width", {{"signal", "threshold", "from", "to", "name"}, {}, run_pulse_width}},
         {"loop", {{"ref", "fb", "threshold", "release", "end", "window", "band", "stop", "flag"}, {},
                   run_loop}},
         {"spacing", {{"taps", "threshold", "from", "end"}, {}, run_spacing}},
@@ -501,6 +511,7 @@ const std::map<std::string, Command>& commands()
 
 const char* usage =
     "usage: cuatro_measure edges FILE --signal S --threshold V --end T [--falling]\n"
+    "       cuatro_measure pulse-width FILE --signal S --threshold V --from T1 --to T2 --name NAME\n"
     "       cuatro_measure loop FILE --ref S --fb S --threshold V --release T0 --end T"
     " [--window 16] [--band 2e-12] [--stop T1] [--flag S]\n"
     "       cuatro_measure spacing FILE --taps PH0,...,PH8 --threshold V --from T1 --end T\n"

@@ -117,6 +117,13 @@ LoopParameters fit_parameters(const FigureFile& figures) {
     launch += figures.get(std::string("launch_error_ps_") + tag);
   parameters.race_offset_ps = launch / 3.0;
 
+  // the narrower of UP and DN in the path deck's zero-error cycle
+  double reset_up = figures.get("path_reset_up_ps");
+  double reset_down = figures.get("path_reset_dn_ps");
+  if (!(reset_up > 0 && reset_down > 0))
+    fail(figures.source(), "the path deck's UP or DN width at zero error is not positive");
+  parameters.reset_ps = std::min(reset_up, reset_down);
+
   if (parameters.capacitance_pf <= 0)
     fail(figures.source(), "loop_capacitance_pf is not positive");
   if (parameters.pump_reference_mhz <= 0)

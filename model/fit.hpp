@@ -29,7 +29,8 @@ struct RetimeChecks {
   bool signs_right;
 };
 
-// a corner's loop parameters from the figures of the dline, pump and retime benches
+// a corner's loop parameters from the figures of the dline, pump and retime benches, with the
+// detector's reset time from the pump path deck
 LoopParameters fit_parameters(const FigureFile& figures);
 RetimeChecks retime_checks(const FigureFile& figures);
 // The circuit's equations from the pump bench's charge tables (the slow one may be left out, which

@@ -24,22 +24,6 @@ int therm_band(int therm) {
 
 double period_of(double mhz) { return 1e6 / mhz; }
 
-void Checks::check(bool condition, const std::string& name, const std::string& what) {
-  if (!condition) {
-    ++failures_;
-    std::printf("FAIL %s: %s\n", name.c_str(), what.c_str());
-  }
-}
-
-Checks& checks() {
-  static Checks tally;
-  return tally;
-}
-
-void check(bool condition, const std::string& name, const std::string& what) {
-  checks().check(condition, name, what);
-}
-
 Bench::Bench(const LoopTables& tables, const LoopParameters& parameters, double period_ps, double vc)
     : context_(std::make_unique<VerilatedContext>()),
       ctrl_(std::make_unique<Vcuatro_ctrl>(context_.get())),

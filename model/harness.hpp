@@ -1,6 +1,7 @@
 #pragma once
 
 #include "Vcuatro_ctrl.h"
+#include "checks.hpp"
 #include "loop.hpp"
 #include "verilated.h"
 
@@ -11,20 +12,6 @@ namespace cuatro {
 
 int therm_band(int therm);
 double period_of(double mhz);
-
-// failed checks, each printed as it happens
-class Checks {
- public:
-  void check(bool condition, const std::string& name, const std::string& what);
-  int failures() const { return failures_; }
-
- private:
-  int failures_ = 0;
-};
-
-// one tally for the whole bench program
-Checks& checks();
-void check(bool condition, const std::string& name, const std::string& what);
 
 // the verilated controller around the loop model, one reference edge at a time
 class Bench {

@@ -25,6 +25,16 @@ constexpr double SLOWEST_MHZ = 600.0;
 
 constexpr int ADDR_BAND = 1;
 
+const char* const SHORT_BAND = "a forced band whose delay at vsearch is under half the period cannot pull in";
+const char* const SHORT_RELOCK =
+    "after the end stop the relock runs at a period where every band is under half the period";
+
+const std::vector<ListedMiss> LISTED_MISSES = {
+    {"band_write_tt", "lock after the write", SHORT_BAND},
+    {"end_stop_tt", "vc pinned at the end stop", SHORT_RELOCK},
+    {"end_stop_tt", "ph8 at the end stop", SHORT_RELOCK},
+};
+
 // the tables of one corner with the loop parameters fitted at that corner, as the model bench fits them
 struct Corner {
   LoopTables tables;
@@ -101,38 +111,56 @@ void report(const std::string& name, Bench& bench) {
 
 // settings from the tables
 
-// A write from the band that the search picks to a band at least two away that can hold the same
-// period, the pair with the widest span of such periods. The search picks band p from its delay at
-// vsearch up to band p + 1's, and band w holds from its delay at the top of the window to its delay
-// at the bottom, each end pulled in by the relock step.
+// A write from the band that the search picks to another band that can hold the same period, the pair
+// with the widest span of such periods. The search picks band p from its delay at vsearch up to band
+// p + 1's, and band w holds from its delay at the top of the window to its delay at the bottom, each end
+// pulled in by the relock step. A far write takes a band two or more away. A write within pull-in takes
+// any other band, at periods where the written band's delay at vsearch lies over T/2 and under 3T/2 by
+// more than the detector's reset time, so that its first comparisons complete.
 struct BandWrite {
   int picked = -1;
   int written = -1;
   double period_ps = -1.0;
 };
 
-BandWrite band_write_plan(const Corner& corner) {
+BandWrite band_write_plan(const Corner& corner, bool within_pull_in) {
   const DelayTable& delay = corner.tables.delay;
-  std::array<double, BANDS> boundaries = band_boundaries(corner.tables, corner.parameters);
+  const LoopParameters& parameters = corner.parameters;
+  std::array<double, BANDS> boundaries = band_boundaries(corner.tables, parameters);
   BandWrite plan;
   double span = 0.0;
+  double plan_fast = 0.0;
+  double plan_slow = 0.0;
   for (int picked = 0; picked < BANDS; ++picked) {
     double picked_fast = boundaries[picked];
     double picked_slow = picked + 1 < BANDS ? boundaries[picked + 1] : period_of(SLOWEST_MHZ);
     for (int written = 0; written < BANDS; ++written) {
-      if (written == picked)
+      if (written == picked || (!within_pull_in && std::abs(written - picked) < 2))
         continue;
-      double fast = std::max(picked_fast, band_reach_ps(delay, corner.tables.pump, written, false)) * (1.0 + RELOCK_STEP);
-      double slow = std::min(picked_slow, band_reach_ps(delay, corner.tables.pump, written, true)) / (1.0 + RELOCK_STEP);
-      if (fast >= slow || std::abs(written - picked) < 2)
+      double fast = std::max(picked_fast, band_reach_ps(delay, corner.tables.pump, written, false));
+      double slow = std::min(picked_slow, band_reach_ps(delay, corner.tables.pump, written, true));
+      if (within_pull_in) {
+        double at_vsearch = delay.smooth_delay(written, parameters.vsearch);
+        fast = std::max(fast, (at_vsearch + parameters.reset_ps) / 1.5);
+        slow = std::min(slow, 2.0 * (at_vsearch - parameters.reset_ps));
+      }
+      fast *= 1.0 + RELOCK_STEP;
+      slow /= 1.0 + RELOCK_STEP;
+      if (fast >= slow)
         continue;
       if (plan.picked < 0 || slow / fast > span) {
         span = slow / fast;
         plan = {picked, written, 0.5 * (fast + slow)};
-        std::printf("band write: band %d picked and band %d held from %.1f to %.1f ps\n", picked, written, fast, slow);
+        plan_fast = fast;
+        plan_slow = slow;
       }
     }
   }
+  if (plan.picked >= 0)
+    std::printf("band write%s: band %d picked and band %d held from %.1f to %.1f ps, written at %.1f ps, where "
+                "band %d delays %.1f ps at vsearch\n",
+                within_pull_in ? " within pull-in" : "", plan.picked, plan.written, plan_fast, plan_slow,
+                plan.period_ps, plan.written, delay.smooth_delay(plan.written, parameters.vsearch));
   return plan;
 }
 
@@ -176,10 +204,12 @@ void unreachable(const std::string& name, const Corner& corner, double period_ps
     ++figures.unreachable_passed;
 }
 
-void band_write(const std::string& name, const Corner& corner, Figures& figures) {
-  BandWrite plan = band_write_plan(corner);
+void band_write(const std::string& name, const Corner& corner, bool within_pull_in, Figures& figures) {
+  BandWrite plan = band_write_plan(corner, within_pull_in);
   if (plan.picked < 0) {
-    check(false, name, "no period at which one band is picked and a band two or more away can hold");
+    check(false, name,
+          within_pull_in ? "no period at which one band is picked and another can hold and pull in"
+                         : "no period at which one band is picked and a band two or more away can hold");
     return;
   }
   Bench bench(corner.tables, corner.parameters, plan.period_ps);
@@ -198,7 +228,7 @@ void band_write(const std::string& name, const Corner& corner, Figures& figures)
   check(bench.hold_falls() == hold_falls + 1, name, "loop not released after the write");
   check(bench.band() == plan.written, name, "band " + std::to_string(bench.band()) + " after the write");
   check(bench.locked() && !bench.ctrl().cal_fail, name,
-        "not locked in band " + std::to_string(plan.written) + " after the write");
+        "not locked in band " + std::to_string(plan.written) + " after the write", "lock after the write");
   common_checks(name, bench);
 }
 
@@ -230,7 +260,8 @@ struct Ramp {
 
 // The period is ramped slowly from the slowest reference of the range, so the loop tracks it until vc
 // sits on the bottom of the window, and then on to band 3's slow reach with ph8 early by the offset.
-Ramp ramp_to_stop(Bench& bench, double reach, double offset_ps, double watched_edge_ps) {
+// With stop_at_drop the ramp ends at the edge where lock falls.
+Ramp ramp_to_stop(Bench& bench, double reach, double offset_ps, double watched_edge_ps, bool stop_at_drop = false) {
   Ramp ramp;
   double period = bench.loop().period();
   double target = reach - offset_ps;
@@ -246,16 +277,33 @@ Ramp ramp_to_stop(Bench& bench, double reach, double offset_ps, double watched_e
       ramp.pinned = -1;
     if (ramp.passed < 0 && bench.loop().phase_error() < watched_edge_ps)
       ramp.passed = bench.edges();
-    if (ramp.passed >= 0 && ramp.lock_fell < 0 && !bench.locked())
+    if (ramp.passed >= 0 && ramp.lock_fell < 0 && !bench.locked()) {
       ramp.lock_fell = bench.edges();
+      if (stop_at_drop)
+        break;
+    }
     if (period >= target && ramp.pinned >= 0 && bench.edges() - ramp.pinned > 400)
       break;
   }
   return ramp;
 }
 
+// the count of win_in samples from ph8 leaving the narrow window to lock falling
+void drop_count(const std::string& name, const Ramp& ramp) {
+  long after = ramp.lock_fell - ramp.passed;
+  if (ramp.lock_fell >= 0)
+    std::printf("%s: lock dropped %ld reference cycles after ph8 left the narrow window\n", name.c_str(), after);
+  check(ramp.lock_fell >= 0 && ramp.passed >= 0 && after <= 4 * (MISS_SAMPLES + 4) &&
+            after >= 4 * (MISS_SAMPLES - 1),
+        name,
+        ramp.lock_fell < 0 ? "lock never dropped at the end stop"
+                           : "lock dropped " + std::to_string(after) +
+                                 " reference cycles after ph8 left the narrow window");
+}
+
 // S3 with win_in: ph8 settles between the narrow and the wide window, where only the count of
-// samples with win_in low can drop lock, and it must not drop before that count
+// samples with win_in low can drop lock, and it must not drop before that count. The checks of vc
+// and ph8 read the end of the run, after the relock that follows the drop.
 void end_stop(const std::string& name, const Corner& corner, Figures& figures) {
   const int band = 3;
   const LoopParameters& parameters = corner.parameters;
@@ -270,19 +318,40 @@ void end_stop(const std::string& name, const Corner& corner, Figures& figures) {
   Ramp ramp = ramp_to_stop(bench, reach, offset, parameters.narrow_early_ps);
   report(name, bench);
 
-  check(ramp.pinned >= 0, name, "vc never pinned at the window edge");
+  check(ramp.pinned >= 0, name, "vc never pinned at the window edge", "vc pinned at the end stop");
   check(std::fabs(bench.loop().phase_error() - offset) < 1.0, name,
         "ph8 " + std::to_string(bench.loop().phase_error()) + " ps from ph0 at the end stop, expected " +
-            std::to_string(offset) + " ps");
-  long after = ramp.lock_fell - ramp.passed;
-  if (ramp.lock_fell >= 0)
-    std::printf("%s: lock dropped %ld reference cycles after ph8 left the narrow window\n", name.c_str(), after);
-  check(ramp.lock_fell >= 0 && ramp.passed >= 0 && after <= 4 * (MISS_SAMPLES + 4) &&
-            after >= 4 * (MISS_SAMPLES - 1),
-        name,
-        ramp.lock_fell < 0 ? "lock never dropped at the end stop"
-                           : "lock dropped " + std::to_string(after) +
-                                 " reference cycles after ph8 left the narrow window");
+            std::to_string(offset) + " ps",
+        "ph8 at the end stop");
+  drop_count(name, ramp);
+  common_checks(name, bench);
+}
+
+// The same end stop with its checks read at the edge where lock drops. Lock falls while the ramp is still
+// moving, so with vc pinned ph8 lies RAMP_PS an edge beyond the narrow window for each edge since it left
+// it, and at the offset once the ramp has ended.
+void end_stop_at_drop(const std::string& name, const Corner& corner, Figures& figures) {
+  const int band = 3;
+  const LoopParameters& parameters = corner.parameters;
+  double reach = band_reach_ps(corner.tables.delay, corner.tables.pump, band, true);
+  double offset = 0.5 * (parameters.narrow_early_ps + parameters.wide_early_ps);
+  Bench bench(corner.tables, parameters, period_of(SLOWEST_MHZ));
+  bench.reset(4);
+  bench.run(600);
+  check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
+  lock_time(name, bench, figures);
+
+  Ramp ramp = ramp_to_stop(bench, reach, offset, parameters.narrow_early_ps, true);
+  report(name, bench);
+
+  check(ramp.lock_fell >= 0 && ramp.pinned >= 0, name, "vc not pinned at the window edge where lock drops");
+  double expected = std::max(offset, parameters.narrow_early_ps - RAMP_PS * (ramp.lock_fell - ramp.passed));
+  check(ramp.lock_fell >= 0 && std::fabs(bench.loop().phase_error() - expected) < 1.0, name,
+        "ph8 " + std::to_string(bench.loop().phase_error()) + " ps from ph0 where lock drops, expected " +
+            std::to_string(expected) + " ps");
+  check(bench.loop().phase_error() > parameters.wide_early_ps, name,
+        "ph8 " + std::to_string(bench.loop().phase_error()) + " ps from ph0 where lock drops, beyond the wide window");
+  drop_count(name, ramp);
   common_checks(name, bench);
 }
 
@@ -372,6 +441,7 @@ int main(int argc, char** argv) {
     fit_circuit(even.parameters, FigureFile::read(dir + "/model_figures_tt.txt"), dir + "/model_charge_even.txt",
                 dir + "/model_charge_even_600.txt");
     Figures figures;
+    checks().list(LISTED_MISSES);
 
     const LoopParameters& p = tt.parameters;
     std::printf("tt parameters: vsearch %.3f V, vref %.3f V, C %.4f pF, windows %.1f / %.1f / %.1f / %.1f ps, "
@@ -401,9 +471,11 @@ int main(int argc, char** argv) {
     unreachable("fast_tt", tt, band_reach_ps(tt.tables.delay, tt.tables.pump, 0, false) / 1.1, figures);
     unreachable("slow_tt", tt, band_reach_ps(tt.tables.delay, tt.tables.pump, 3, true) * 1.1, figures);
 
-    band_write("band_write_tt", tt, figures);
+    band_write("band_write_tt", tt, false, figures);
+    band_write("band_write_pull_in_tt", tt, true, figures);
     reset_in_search("reset_search_tt_900", tt, 900, figures);
     end_stop("end_stop_tt", tt, figures);
+    end_stop_at_drop("end_stop_drop_tt", tt, figures);
     end_stop_out("end_stop_out_tt", tt, figures);
 
     relock("relock_tt_600_up", tt, 600, RELOCK_STEP, figures);
@@ -411,10 +483,14 @@ int main(int argc, char** argv) {
     relock("relock_tt_1200_up", tt, 1200, RELOCK_STEP, figures);
     relock("relock_tt_1200_down", tt, 1200, -RELOCK_STEP, figures);
 
+    checks().close();
+
     // -1 marks a figure that a case never reached
     std::printf("lock_cycles = %ld\n", figures.lock_missing ? -1L : figures.lock_cycles);
     std::printf("relock_cycles = %ld\n", figures.relock_missing ? -1L : figures.relock_cycles);
     std::printf("unreachable_flagged = %d\n", figures.unreachable_passed == 2 ? 1 : 0);
+    std::printf("listed_misses = %d\n", checks().listed_misses());
+    std::printf("listed_passes = %d\n", checks().listed_passes());
     std::printf("failures = %d\n", checks().failures());
   } catch (const std::exception& error) {
     std::fprintf(stderr, "logic bench: %s\n", error.what());

@@ -352,16 +352,17 @@ double RaceTable::flight(int band, double period_ps) const {
          (period_ps - p[0].period_ps) / (p[1].period_ps - p[0].period_ps) * (p[1].flight_ps - p[0].flight_ps);
 }
 
-// Bisection on flight - period, which falls with the period wherever the flight's slope in period is
-// under one, and a race flight moves far less than the period does.
-double RaceTable::boundary(int band) const {
+// Bisection on flight + offset - period, which falls with the period wherever the flight's slope in
+// period is under one, and a race flight moves far less than the period does.
+double RaceTable::boundary(int band, double offset_ps) const {
+  auto sampled = [&](double period) { return flight(band, period) + offset_ps; };
   double low = 1.0;
   double high = 1e6;
-  if (flight(band, low) <= low || flight(band, high) >= high)
+  if (sampled(low) <= low || sampled(high) >= high)
     fail("race table", "band " + std::to_string(band) + " has no period at which its flight equals it");
   for (int i = 0; i < 200; ++i) {
     double middle = 0.5 * (low + high);
-    (flight(band, middle) > middle ? low : high) = middle;
+    (sampled(middle) > middle ? low : high) = middle;
   }
   return 0.5 * (low + high);
 }
@@ -376,8 +377,8 @@ int binary_search_band(const std::function<double(int)>& flight, double period_p
 
 }  // namespace
 
-int race_band(const RaceTable& race, double period_ps) {
-  return binary_search_band([&](int band) { return race.flight(band, period_ps); }, period_ps);
+int race_band(const RaceTable& race, double offset_ps, double period_ps) {
+  return binary_search_band([&](int band) { return race.flight(band, period_ps) + offset_ps; }, period_ps);
 }
 
 // pump table
@@ -522,21 +523,21 @@ int search_band(const DelayTable& delay, const LoopParameters& parameters, doubl
 }
 
 double race_flight(const LoopTables& tables, const LoopParameters& parameters, int band, double period_ps) {
-  if (tables.race)
-    return tables.race->flight(band, period_ps);
-  return tables.delay.smooth_delay(band, parameters.vsearch) + parameters.race_offset_ps;
+  double line =
+      tables.race ? tables.race->flight(band, period_ps) : tables.delay.smooth_delay(band, parameters.vsearch);
+  return line + parameters.race_offset_ps;
 }
 
 int picked_band(const LoopTables& tables, const LoopParameters& parameters, double period_ps) {
   if (tables.race)
-    return race_band(*tables.race, period_ps);
+    return race_band(*tables.race, parameters.race_offset_ps, period_ps);
   return search_band(tables.delay, parameters, period_ps);
 }
 
 std::array<double, BANDS> band_boundaries(const LoopTables& tables, const LoopParameters& parameters) {
   std::array<double, BANDS> boundaries;
   for (int band = 0; band < BANDS; ++band)
-    boundaries[band] = tables.race && band > 0 ? tables.race->boundary(band)
+    boundaries[band] = tables.race && band > 0 ? tables.race->boundary(band, parameters.race_offset_ps)
                                                : tables.delay.delay(band, parameters.vsearch);
   return boundaries;
 }
@@ -629,6 +630,8 @@ Loop::Loop(LoopTables tables, LoopParameters parameters, double period_ps, doubl
   const CircuitParameters& circuit = parameters_.circuit;
   if (circuit.bias_tau_n_ps < 0 || circuit.bias_tau_p_ps < 0 || circuit.tail_time_constant_ps < 0)
     throw std::invalid_argument("negative time constant");
+  if (!(parameters_.reset_ps >= 0))
+    throw std::invalid_argument("the detector's reset time is negative");
   if (circuit.fast.delayed.empty() && circuit.fast.masking.empty())
     throw std::invalid_argument("no charge table");
   if (!(circuit.fast.reference_mhz > 0))
@@ -830,34 +833,53 @@ void Loop::detect(double until) {
     switch (kind) {
       case PH0_RISE:
         ph0_rose_ = true;
-        if (released_ && down_) {
+        if (!released_)
+          break;
+        if (down_ && !up_ && resets(down_time_, time)) {
+          up_ = false;
+          down_ = false;
           end_pulse(time, down_time_, false);
-        } else if (released_) {
+        } else {
           up_ = true;
           up_time_ = time;
         }
         break;
       case PH8_RISE:
         source->arrived = true;
-        if (released_ && up_) {
+        if (!released_)
+          break;
+        if (up_ && !down_ && resets(up_time_, time)) {
+          up_ = false;
+          down_ = false;
           end_pulse(up_time_, time, false);
-        } else if (released_) {
+        } else {
           down_ = true;
           down_time_ = time;
         }
         break;
       case PH0_FALL:
         ph0_fell_ = true;
-        if (up_)
+        if (up_) {
+          up_ = false;
           end_pulse(up_time_, time, true);
+        }
         break;
       case PH8_FALL:
         source->fell = true;
-        if (down_)
+        if (down_) {
+          down_ = false;
           end_pulse(time, down_time_, true);
+        }
         break;
     }
   }
+}
+
+// The reset acts only if the earlier flag is still set reset_ps after the later one rises, and the
+// earlier flag's input falls half a period after its rise. A comparison that misses this drops the
+// earlier flag at that fall and leaves the later one set alone.
+bool Loop::resets(double earlier, double later) const {
+  return later + parameters_.reset_ps <= earlier + period_ / 2;
 }
 
 // A dropped flag's pulse ends at its input's fall as the missing edge would have ended it, so its
@@ -865,8 +887,6 @@ void Loop::detect(double until) {
 // Counted from the pulse's start, the table's widest rows (centroids near -70 ps) would put the
 // charge ahead of the pulse.
 void Loop::end_pulse(double ph0, double ph8, bool dropped) {
-  up_ = false;
-  down_ = false;
   charge_error_ = ph8 - ph0;
   pulses_.push_back({charge_error_, dropped});
   correct(charge_error_, ph0, ph8);
@@ -918,8 +938,8 @@ void Loop::launch() {
     // stage 1 gated: the line empties, and only a rising lvl launches an edge
     launches_.clear();
     if (controls_.lvl && !lvl_before_) {
-      double flight = tables_.race ? tables_.race->flight(controls_.band, period_)
-                                   : delay_ + parameters_.race_offset_ps;
+      double line = tables_.race ? tables_.race->flight(controls_.band, period_) : delay_;
+      double flight = line + parameters_.race_offset_ps;
       race_ = {ph0_, flight, ph0_ + flight, controls_.band, true, true, 0};
       race_pending_ = true;
     }

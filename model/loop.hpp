@@ -70,9 +70,10 @@ struct RacePoint {
   double flight_ps;
 };
 
-// The flights of the search's races, from the launching ph0 edge to ph8, at two logic timings a
-// band: band 2 is the first race, from a line at rest, and bands 3 and 1 the second, after a quiet
-// logic cycle. Band 0 is never raced.
+// The line's flights in the search's races, from the launching ph0 edge to ph8, at two logic timings
+// a band: band 2 is the first race, from a line at rest, and bands 3 and 1 the second, after a quiet
+// logic cycle. Band 0 is never raced. retime's sampler is not in these flights, so every use adds its
+// launch error (race_offset_ps) before the flight meets the period.
 class RaceTable {
  public:
   static RaceTable read(const std::string& path);
@@ -80,16 +81,16 @@ class RaceTable {
 
   // linear in period between the band's two rows, held outside them
   double flight(int band, double period_ps) const;
-  // the period at which the band's race flight equals it
-  double boundary(int band) const;
+  // the period at which the band's race flight plus the offset equals it
+  double boundary(int band, double offset_ps) const;
 
  private:
   std::array<std::vector<RacePoint>, BANDS> bands_;
 };
 
-// the band that the binary search keeps: race band 2, then band 3 if its flight was shorter than
-// the period, band 1 if not, and keep the raced band if its own flight is shorter
-int race_band(const RaceTable& race, double period_ps);
+// the band that the binary search keeps: race band 2, then band 3 if its flight plus the offset was
+// shorter than the period, band 1 if not, and keep the raced band if its own is shorter
+int race_band(const RaceTable& race, double offset_ps, double period_ps);
 
 struct PumpPoint {
   double vc;
@@ -182,7 +183,7 @@ struct LoopParameters {
   double vref = 0.35;
   double hysteresis = 0.042;
   double pump_reference_mhz = 1200.0;
-  // the retime bench's launch error, added to a race that takes the running line's flight
+  // the retime bench's launch error, added to every race's flight
   double race_offset_ps = 0.0;
   double narrow_early_ps = -28.5;
   double narrow_late_ps = 22.5;
@@ -190,6 +191,8 @@ struct LoopParameters {
   double wide_late_ps = 70.5;
   // start reaches the detector this long after a ph0 rising edge (retime bench)
   double release_ps = 0.0;
+  // UP and DN must both stay high this long for pfd's reset to clear them (pump path deck)
+  double reset_ps = 0.0;
   // the ratios at pump_reference_mhz and at slow_reference_mhz, followed linearly in fref between the
   // two and held at the nearer one outside
   ChargeRatios charge_ratios;
@@ -242,10 +245,11 @@ double band_reach_ps(const DelayTable& delay, const PumpTable& pump, int band, b
 int search_band(const DelayTable& delay, const LoopParameters& parameters, double period_ps);
 // the search's pick from the race table, or from the running line at vsearch without one
 int picked_band(const LoopTables& tables, const LoopParameters& parameters, double period_ps);
-// the flight that a race of the band takes with vc at vsearch
+// the flight that a race of the band takes with vc at vsearch, with retime's launch error
 double race_flight(const LoopTables& tables, const LoopParameters& parameters, int band, double period_ps);
 // The shortest period at which the search keeps each band. It is the race boundary of bands 1 to 3,
-// or the running line's delay at vsearch without a race table, and band 0's delay at vsearch.
+// or the running line's delay at vsearch without a race table, and band 0's delay at vsearch. A race
+// boundary takes the table's flight with retime's launch error.
 std::array<double, BANDS> band_boundaries(const LoopTables& tables, const LoopParameters& parameters);
 double loop_gain(const DelayTable& delay, const PumpTable& pump, const LoopParameters& parameters, int band,
                  double vc, bool up);
@@ -312,6 +316,7 @@ class Loop {
   };
 
   void detect(double until);
+  bool resets(double earlier, double later) const;
   void end_pulse(double ph0, double ph8, bool dropped);
   void correct(double error, double ph0, double ph8);
   void move_vc(double step, double time);
@@ -345,7 +350,7 @@ class Loop {
   bool race_pending_ = false;
   Launch race_{};
   // the detector: UP is set by a ph0 rise and DN by a ph8 rise after the release, both clear once
-  // both are set, and a flag still alone when its own input falls is dropped
+  // both have been set for reset_ps, and a flag whose own input falls before that is dropped
   bool released_ = false;
   bool up_ = false;
   double up_time_ = 0.0;

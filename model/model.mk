@@ -6,7 +6,7 @@ VERILATOR ?= verilator
 VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 VERILATED_DIR = build/obj/verilator
 
-MODEL_LIBRARY = $(MODEL_OBJ)/loop.o $(MODEL_OBJ)/fit.o
+MODEL_LIBRARY = $(MODEL_OBJ)/loop.o $(MODEL_OBJ)/fit.o $(MODEL_OBJ)/checks.o
 MODEL_TEST_OBJECTS = $(MODEL_OBJ)/tests/test_model.o
 LOGIC_OBJECTS = $(MODEL_OBJ)/logic_bench.o $(MODEL_OBJ)/harness.o
 MODEL_BENCH_OBJECTS = $(MODEL_OBJ)/model_bench.o $(MODEL_OBJ)/harness.o

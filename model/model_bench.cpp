@@ -216,10 +216,12 @@ int main(int argc, char** argv) {
     RetimeChecks retime = retime_checks(figures);
     double ref_settle = figures.get("ref_settle_cycles");
 
-    std::printf("model: vsearch %.3f V, vref %.3f V, preset time constant %.2f cycles, release %.1f ps after ph0\n",
-                parameters.vsearch, parameters.vref, parameters.preset_cycles, parameters.release_ps);
+    std::printf("model: vsearch %.3f V, vref %.3f V, preset time constant %.2f cycles, release %.1f ps after ph0, "
+                "detector reset %.1f ps\n",
+                parameters.vsearch, parameters.vref, parameters.preset_cycles, parameters.release_ps,
+                parameters.reset_ps);
     if (tables.race)
-      std::printf("model: races from %s\n", race_path.c_str());
+      std::printf("model: races from %s, %.2f ps of launch offset\n", race_path.c_str(), parameters.race_offset_ps);
     else
       std::printf("model: races on the running line's flight at vsearch, %.2f ps of launch offset\n",
                   parameters.race_offset_ps);

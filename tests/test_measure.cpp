@@ -298,6 +298,73 @@ void test_edges_from_file()
                       "edges = 3");
 }
 
+// pulse widths
+
+void test_pulse_width_known_answer()
+{
+    const std::vector<double> time = {0, 10, 20, 30, 40, 50, 60};
+    const std::vector<double> value = {0, 0, 0.7, 0.7, 0, 0, 0};
+    check_near(pulse_width(time, value, 0.35, 0, 60), 20, 1e-9, "width at vdd/2");
+    check_near(pulse_width(time, value, 0.175, 0, 60), 25, 1e-9, "width at vdd/4");
+    check_near(pulse_width(time, value, 0.35, 12, 38), 20, 1e-9, "a window just around the pulse");
+
+    const std::vector<double> low = {0.7, 0.7, 0, 0, 0.7, 0.7, 0.7};
+    check_throws([&] { pulse_width(time, low, 0.35, 0, 60); }, "a low pulse, its fall first");
+    check_throws([&] { pulse_width(time, value, 0.35, 0, 30); }, "a pulse cut by the window's end");
+    check_throws([&] { pulse_width(time, value, 0.35, 20, 60); }, "a pulse cut by the window's start");
+    check_throws([&] { pulse_width(time, value, 0.35, 40, 60); }, "no pulse in the window");
+    check_throws([&] { pulse_width(time, value, 0.35, 60, 0); }, "a window that ends before it starts");
+    check_throws([&] { pulse_width({0}, {0}, 0.35, 0, 60); }, "a single row");
+
+    const std::vector<double> twice = {0, 0, 0.7, 0, 0.7, 0, 0};
+    check_throws([&] { pulse_width(time, twice, 0.35, 0, 60); }, "two pulses in the window");
+}
+
+// UP and DN of a pump path deck: a pulse in every cycle, 300 ps after the cycle starts, with UP 27 ps
+// and DN 31 ps wide in cycle 3 and both 67 ps wide in the others
+std::string write_flags(const std::string& name, double end)
+{
+    std::vector<double> up_rise, up_fall, dn_rise, dn_fall, upb_rise, upb_fall;
+    for (int k = 0; k < 6; ++k) {
+        const double rise = k * period + 300 * ps;
+        up_rise.push_back(rise);
+        dn_rise.push_back(rise);
+        up_fall.push_back(rise + (k == 3 ? 27 : 67) * ps);
+        dn_fall.push_back(rise + (k == 3 ? 31 : 67) * ps);
+    }
+    const auto path = scratch_file(name);
+    write_table(path,
+                {clock_trace("up", up_rise, up_fall), clock_trace("dn", dn_rise, dn_fall),
+                 clock_trace("upb", up_fall, up_rise), clock_trace("quiet", {5 * period}, {})},
+                end);
+    return path;
+}
+
+void test_tool_pulse_width()
+{
+    const auto file = write_flags("flags.txt", 6 * period);
+    const auto width = [&](const std::string& path, const std::string& signal, double from, double to) {
+        std::ostringstream arguments;
+        arguments << "pulse-width '" << path << "' --signal " << signal << " --threshold 0.35 --from " << from
+                  << " --to " << to << " --name path_reset_" << signal << "_ps";
+        return arguments.str();
+    };
+    check_tool_prints(width(file, "up", 3 * period, 4 * period), "path_reset_up_ps = 27.00\n");
+    check_tool_prints(width(file, "dn", 3 * period, 4 * period), "path_reset_dn_ps = 31.00\n");
+    check_tool_prints(width(file, "up", 2 * period, 3 * period), "path_reset_up_ps = 67.00\n");
+
+    check_tool_fails(width(file, "upb", 3 * period, 4 * period));
+    check_tool_fails(width(file, "quiet", 3 * period, 4 * period));
+    check_tool_fails(width(file, "ph0", 3 * period, 4 * period));
+    check_tool_fails(width(file, "up", 2 * period, 4 * period));
+    check_tool_fails(width(file, "up", 3 * period, 3 * period + 310 * ps));
+    check_tool_fails(width(file, "up", 4 * period, 3 * period));
+    check_tool_fails(width(write_flags("flags_cut.txt", 3 * period + 310 * ps), "up", 3 * period, 4 * period));
+    check_tool_fails(width(case_file("absent.txt"), "up", 3 * period, 4 * period));
+    check_tool_fails(width(case_file("wave_cut_mid_row.txt"), "ph0", 0, 1e-9));
+    check_tool_fails("pulse-width '" + file + "' --signal up --threshold 0.35 --from 2.5e-9 --to 3.3e-9");
+}
+
 // waveform reader
 
 void test_reader_end_allowance()
@@ -2316,6 +2383,8 @@ const Test tests[] = {
     {"crossings on a sample", test_crossings_on_sample},
     {"crossings on repeated time", test_crossings_repeated_time},
     {"edges from a file", test_edges_from_file},
+    {"pulse width, known answer and refusals", test_pulse_width_known_answer},
+    {"tool pulse width", test_tool_pulse_width},
     {"reader end allowance", test_reader_end_allowance},
     {"reader rejects cases", test_reader_rejects_cases},
     {"tool rejects waveforms", test_tool_rejects_waveforms},

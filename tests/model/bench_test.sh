@@ -77,12 +77,14 @@ for pump in even:130 low_gain:87 high_gain:190; do
     within g_max_600 "$scratch/$name.log" "$(awk -v i="$current" 'BEGIN { print 0.91 * i * 0.9 / 300 }')" 0.002
 done
 
-# The races of model_race_even.txt keep band 2 from 990.76 ps, where the running line would keep it from
-# 963 ps, so 0.25% under that the search keeps band 1. Band 1 holds up to 1001 ps at the bottom of the window.
+# The races of model_race_even.txt with model_figures_known.txt's launch error of 1 ps keep band 2 from
+# 991.76 ps, where the running line would keep it from 963 ps, so 0.25% under that the search keeps band 1.
+# Band 1 holds up to 1001 ps at the bottom of the window. Without the launch error band 2 would be kept
+# from 990.76 ps.
 run race --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
     --figures "$cases/model_figures_known.txt" --race "$cases/model_race_even.txt" || fail "race: exit $?"
-grep -q '^band 2: kept from 990\.8 ps' "$scratch/race.log" || fail "race: band 2 not kept from its race boundary"
-grep -q '^b2m1_up: T 988\.3 ps, band 1,' "$scratch/race.log" || fail "race: band 1 not kept under band 2's race boundary"
+grep -q '^band 2: kept from 991\.8 ps' "$scratch/race.log" || fail "race: band 2 not kept from its race boundary"
+grep -q '^b2m1_up: T 989\.3 ps, band 1,' "$scratch/race.log" || fail "race: band 1 not kept under band 2's race boundary"
 within failures "$scratch/race.log" 0 0
 grep -q '^lock_cycles = ' "$scratch/race.log" || fail "race: no lock_cycles"
 
@@ -142,6 +144,10 @@ expect_refusal no_delay --delay "$cases/model_dline_absent.txt" "${good[@]}"
 expect_refusal cut_delay --delay "$cases/model_dline_cut.txt" "${good[@]}"
 expect_refusal cut_pump --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_cut.txt" \
     --figures "$cases/model_figures_known.txt"
+grep -q '^model: .*, detector reset 27\.0 ps$' "$scratch/even.log" || fail "even: the reset time is not DN's 27 ps"
+grep -v '^path_reset_dn_ps ' "$cases/model_figures_known.txt" > "$scratch/no_reset.txt"
+expect_refusal no_reset --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
+    --figures "$scratch/no_reset.txt"
 for broken in absent cut garbled missing twice no_600; do
     expect_refusal "figures_$broken" --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
         --figures "$cases/model_figures_$broken.txt"

@@ -1,3 +1,4 @@
+#include "checks.hpp"
 #include "fit.hpp"
 #include "loop.hpp"
 
@@ -271,8 +272,10 @@ Samples sampled(double delay_ps, double period_ps) {
 }
 
 bool race(double delay_ps, double period_ps, LoopTables tables = tables_of(circuit_line(), flat_pump(100, 100)),
-          int band = 0) {
-  Loop loop(std::move(tables), plain(), period_ps, vc_for(delay_ps));
+          int band = 0, double offset_ps = 0.0) {
+  LoopParameters parameters = plain();
+  parameters.race_offset_ps = offset_ps;
+  Loop loop(std::move(tables), parameters, period_ps, vc_for(delay_ps));
   Controls quiet;
   quiet.hold = false;
   quiet.run = false;
@@ -585,10 +588,14 @@ Loop full_line(double delay_ps, double period_ps, const LoopParameters& paramete
 }
 
 // a loop that reaches lock: the first comparison D - T, then every error smaller than the one before
-void pulls_in(double delay_ps, double up_per_ps, double down_per_ps) {
-  std::string name = named(("D = " + std::to_string(static_cast<int>(delay_ps)) + " ps of 1000 ps").c_str(),
+void pulls_in(double delay_ps, double up_per_ps, double down_per_ps, double reset_ps = 0.0) {
+  std::string name = named(("D = " + std::to_string(static_cast<int>(delay_ps)) + " ps of 1000 ps, reset " +
+                            std::to_string(static_cast<int>(reset_ps)) + " ps")
+                               .c_str(),
                            up_per_ps, down_per_ps);
-  Loop loop = full_line(delay_ps, 1000.0, sided(up_per_ps, down_per_ps));
+  LoopParameters parameters = sided(up_per_ps, down_per_ps);
+  parameters.reset_ps = reset_ps;
+  Loop loop = full_line(delay_ps, 1000.0, parameters);
   check(loop.pulses().empty(), name + ": no pulse at the release edge");
   double vc = loop.vc();
   loop.edge();
@@ -714,6 +721,89 @@ void test_detector() {
   harmonic.edge();
   check(harmonic.pulses().size() == 1 && !harmonic.pulses()[0].dropped, "D = 1.7 T, full line: one comparison");
   near(harmonic.charge_error(), 680.0 - 800.0, 1e-9, "D = 1.7 T, full line: ph8 of two edges before, D - 2T");
+}
+
+// The reset clears both flags only when the earlier one is still set reset_ps after the later one rises.
+// With T = 1000 ps and a reset of 30 ps, DN set by an early ph8 completes a comparison for D from 530 ps,
+// and UP against a late ph8 for D up to 1470 ps. Half or twice the reset moves either limit by 15 ps or
+// more, past the cases 5 ps either side.
+void test_detector_reset() {
+  constexpr double RESET = 30.0;
+  for (auto [up, down] : {std::pair(0.03, 0.02), std::pair(0.02, 0.03)}) {
+    LoopParameters parameters = sided(up, down);
+    parameters.reset_ps = RESET;
+
+    // DN from the release edge's ph8 falls 1035 ps after that edge, 35 ps after the next ph0 rise
+    std::string name = named("D = T/2 + reset + 5 ps", up, down);
+    Loop early = full_line(535.0, 1000.0, parameters);
+    double vc = early.vc();
+    early.edge();
+    check(early.pulses().size() == 1 && !early.pulses()[0].dropped, name + ": one comparison");
+    near(early.charge_error(), 535.0 - 1000.0, 1e-9, name + ": DN reset with UP, D - T");
+    near(early.vc() - vc, vc_step(535.0 - 1000.0, down), 1e-12, name + ": charge of the DN");
+
+    // DN falls 25 ps after the next ph0 rise, before the reset acts, and UP is left alone until ph0 falls.
+    // The next ph8 comes after that fall, since the dropped DN slows the line.
+    name = named("D = T/2 + reset - 5 ps", up, down);
+    Loop short_of = full_line(525.0, 1000.0, parameters);
+    vc = short_of.vc();
+    short_of.edge();
+    const std::vector<Loop::Pulse>& pulses = short_of.pulses();
+    check(pulses.size() == 2 && pulses[0].dropped && pulses[1].dropped, name + ": DN dropped, then UP dropped");
+    if (pulses.size() == 2) {
+      near(pulses[0].error, -500.0, 1e-9, name + ": the dropped DN is half a period");
+      near(pulses[1].error, 500.0, 1e-9, name + ": the dropped UP is half a period");
+    }
+    near(short_of.vc() - vc, vc_step(-500.0, down) + vc_step(500.0, up), 1e-12, name + ": charge of both flags");
+
+    // without the reset time the same line completes its comparison
+    Loop at_once = full_line(525.0, 1000.0, sided(up, down));
+    at_once.edge();
+    check(at_once.pulses().size() == 1 && !at_once.pulses()[0].dropped, name + ", no reset time: one comparison");
+    near(at_once.charge_error(), 525.0 - 1000.0, 1e-9, name + ", no reset time: D - T");
+
+    // From an empty line, the first ph0 edge after the release sets UP and the release edge's ph8 sets DN
+    // D - T later. The reset acts if ph8 comes at least 30 ps before ph0 falls.
+    name = named("D = 3T/2 - reset - 5 ps", up, down);
+    LoopParameters empty = sided(up, down, 0.0);
+    empty.reset_ps = RESET;
+    Loop late(tables_of(circuit_line(), flat_pump(100, 100)), empty, 1000.0, vc_for(1465.0));
+    late.apply(released());
+    late.edge();
+    vc = late.vc();
+    late.edge();
+    check(late.pulses().size() == 1 && !late.pulses()[0].dropped, name + ": one comparison");
+    near(late.charge_error(), 465.0, 1e-9, name + ": UP reset with DN, D - T");
+    near(late.vc() - vc, vc_step(465.0, up), 1e-12, name + ": charge of the UP");
+
+    name = named("D = 3T/2 - reset + 5 ps", up, down);
+    Loop later(tables_of(circuit_line(), flat_pump(100, 100)), empty, 1000.0, vc_for(1475.0));
+    later.apply(released());
+    later.edge();
+    vc = later.vc();
+    later.edge();
+    check(later.pulses().size() == 1 && later.pulses()[0].dropped, name + ": UP dropped as ph0 falls");
+    near(later.charge_error(), 500.0, 1e-9, name + ": the dropped UP is half a period");
+    near(later.vc() - vc, vc_step(500.0, up), 1e-12, name + ": charge of the UP alone");
+
+    // DN, left set alone, falls 975 ps after that ph0 rise and is dropped before the next one
+    later.edge();
+    check(!later.pulses().empty() && later.pulses()[0].dropped && later.pulses()[0].error == -500.0,
+          name + ": DN left alone, then dropped as ph8 falls");
+
+    // a line 5 ps over the limit pulls in with every comparison complete
+    pulls_in(535.0, up, down, RESET);
+  }
+
+  LoopParameters negative = plain();
+  negative.reset_ps = -1.0;
+  bool refused = false;
+  try {
+    Loop loop(tables_of(circuit_line(), flat_pump(100, 100)), negative, 1000.0, 0.2);
+  } catch (const std::invalid_argument&) {
+    refused = true;
+  }
+  check(refused, "a negative reset time refused");
 }
 
 // circuit's equations
@@ -903,18 +993,21 @@ void test_race(const std::string& dir) {
   RaceTable table = RaceTable::read(dir + "/model_race_good.txt");
 
   // band 2 first, then band 3 if its flight was shorter than T and band 1 if not
-  check(race_band(table, 650.0) == 0, "race pick at 650 ps: band 2 and band 1 slow, band 0");
-  check(race_band(table, 833.333) == 1, "race pick at 1200 MHz: band 1");
-  check(race_band(table, 1111.111) == 1, "race pick at 900 MHz: band 2 at 1138.5 ps is slow, band 1");
-  check(race_band(table, 1200.0) == 2, "race pick at 1200 ps: band 3 at 1620.9 ps is slow, band 2");
-  check(race_band(table, 1666.667) == 3, "race pick at 600 MHz: band 3 at 1645 ps is fast");
+  check(race_band(table, 0.0, 650.0) == 0, "race pick at 650 ps: band 2 and band 1 slow, band 0");
+  check(race_band(table, 0.0, 833.333) == 1, "race pick at 1200 MHz: band 1");
+  check(race_band(table, 0.0, 1111.111) == 1, "race pick at 900 MHz: band 2 at 1138.5 ps is slow, band 1");
+  check(race_band(table, 0.0, 1200.0) == 2, "race pick at 1200 ps: band 3 at 1620.9 ps is slow, band 2");
+  check(race_band(table, 0.0, 1666.667) == 3, "race pick at 600 MHz: band 3 at 1645 ps is fast");
 
   // the period at which each band's flight equals it, band 1's below its rows where its flight is held
   double slope2 = 0.8 / 833.334;
-  near(table.boundary(2), (1138.2 - 833.333 * slope2) / (1 - slope2), 1e-6, "band 2's boundary between its rows");
+  near(table.boundary(2, 0.0), (1138.2 - 833.333 * slope2) / (1 - slope2), 1e-6, "band 2's boundary between its rows");
   double slope3 = 43.0 / 833.334;
-  near(table.boundary(3), (1602.0 - 833.333 * slope3) / (1 - slope3), 1e-6, "band 3's boundary between its rows");
-  near(table.boundary(1), 701.0, 1e-6, "band 1's boundary below its rows");
+  near(table.boundary(3, 0.0), (1602.0 - 833.333 * slope3) / (1 - slope3), 1e-6,
+       "band 3's boundary between its rows");
+  near(table.boundary(1, 0.0), 701.0, 1e-6, "band 1's boundary below its rows");
+  near(table.boundary(2, 20.0), (1158.2 - 833.333 * slope2) / (1 - slope2), 1e-6, "band 2's boundary 20 ps later");
+  near(table.boundary(1, -20.0), 681.0, 1e-6, "band 1's boundary 20 ps earlier");
 
   // against the running line, band b at vsearch = 340.7 (b + 1) ps: at 900 MHz the running pick is band 2
   // and the circuit's band 1
@@ -930,9 +1023,39 @@ void test_race(const std::string& dir) {
   parameters.race_offset_ps = 3.0;
   near(race_flight(running, parameters, 2, 1250.0), 3 * 340.7 + 3.0, 1e-6,
        "race flight of the running line at vsearch with the launch offset");
+  near(race_flight(raced, parameters, 2, 1250.0), 1138.6 + 3.0, 1e-9, "race flight from the table with the offset");
   std::array<double, BANDS> boundaries = band_boundaries(raced, parameters);
   near(boundaries[0], 340.7, 0.5, "band 0 kept from its running flight at vsearch");
-  near(boundaries[2], table.boundary(2), 0, "band 2 kept from its race boundary");
+  near(boundaries[2], table.boundary(2, 3.0), 0, "band 2 kept from its race boundary with the offset");
+  near(boundaries[1], 704.0, 1e-6, "band 1 kept from its held flight plus the offset");
+
+  // Band 2's race flies 1108.111 ps, 3 ps under T at 900 MHz, and 1114.111 ps, 3 ps over it. retime's
+  // launch error of +5 ps reads the first as slower than T, and one of -5 ps the second as faster.
+  auto flat_race = [](double band_2_ps) {
+    return RaceTable::from_points({std::vector<RacePoint>{},
+                                   {{833.333, 701.0}, {1666.667, 701.0}},
+                                   {{833.333, band_2_ps}, {1666.667, band_2_ps}},
+                                   {{833.333, 1602.0}, {1666.667, 1602.0}}},
+                                  "flat race");
+  };
+  const double t900 = 1111.111;
+  for (auto [flight, offset] : {std::pair(1108.111, 5.0), std::pair(1114.111, -5.0)}) {
+    bool slower = offset > 0;
+    std::string name = "band 2's race " + std::string(slower ? "3 ps under" : "3 ps over") + " T with " +
+                       (slower ? "+5" : "-5") + " ps of launch error";
+    LoopTables tables = running;
+    tables.race = flat_race(flight);
+    LoopParameters offset_parameters = plain();
+    offset_parameters.vsearch = vc_for(340.7);
+    offset_parameters.race_offset_ps = offset;
+    near(race_flight(tables, offset_parameters, 2, t900), flight + offset, 1e-9, name + ": flight plus the offset");
+    check(race_band(*tables.race, offset, t900) == (slower ? 1 : 2), name + ": the search's pick");
+    check(race_band(*tables.race, 0.0, t900) == (slower ? 2 : 1), name + ": the opposite pick without the offset");
+    check(picked_band(tables, offset_parameters, t900) == (slower ? 1 : 2), name + ": picked band");
+    near(band_boundaries(tables, offset_parameters)[2], flight + offset, 1e-6, name + ": band 2's boundary");
+    check(race(340, t900, tables, 2, offset) == !slower, name + ": the loop's sign");
+    check(race(340, t900, tables, 2, 0.0) == slower, name + ": the loop's sign without the offset");
+  }
 
   // The loop's sign takes the table's flight against the next ph0 edge. Band 2 runs at 1020 ps and races
   // at 1138.5 ps against 1111 ps; band 1 runs at 1000 ps and races at 701 ps against 833 ps.
@@ -956,6 +1079,7 @@ void test_figures(const std::string& dir) {
   near(parameters.race_offset_ps, 1.0, 1e-12, "race offset, mean of the launch errors");
   near(parameters.preset_cycles, 8 / std::log(0.455 / 0.005), 1e-12, "preset time constant");
   near(parameters.release_ps, 49.3, 0, "release after ph0");
+  near(parameters.reset_ps, 27.0, 0, "detector reset, DN the narrower");
   near(parameters.charge_ratios.delayed_up, 0.97, 0, "charge ratio, delayed mode, up");
   near(parameters.charge_ratios.delayed_down, 0.93, 0, "charge ratio, delayed mode, down");
   near(parameters.charge_ratios.masking_up, 0.91, 0, "charge ratio, masking mode, up");
@@ -986,6 +1110,26 @@ void test_figures(const std::string& dir) {
   negative.replace(negative.find("charge_ratio_high_dn_600 = 1.00"), 31, "charge_ratio_high_dn_600 = -1.00");
   throws([&] { fit_parameters(FigureFile::from_text(negative, "negative")); }, "negative ratio at 600 MHz");
   throws([&] { fit_parameters(FigureFile::read(dir + "/model_figures_no_600.txt")); }, "no 600 MHz ratio");
+
+  // the reset time is the narrower of UP and DN in either order, and both must be positive
+  auto with_widths = [&](const std::string& up, const std::string& down) {
+    std::string text;
+    std::ifstream file(dir + "/model_figures_known.txt");
+    for (std::string line; std::getline(file, line);) {
+      if (line.rfind("path_reset_up_ps", 0) == 0)
+        line = up.empty() ? "" : "path_reset_up_ps = " + up;
+      else if (line.rfind("path_reset_dn_ps", 0) == 0)
+        line = down.empty() ? "" : "path_reset_dn_ps = " + down;
+      text += line + "\n";
+    }
+    return FigureFile::from_text(text, "widths " + up + " / " + down);
+  };
+  near(fit_parameters(with_widths("25.5", "38.0")).reset_ps, 25.5, 0, "detector reset, UP the narrower");
+  near(fit_parameters(with_widths("38.0", "25.5")).reset_ps, 25.5, 0, "detector reset, DN the narrower");
+  for (auto [up, down] : {std::pair("", "27.0"), std::pair("29.0", ""), std::pair("0", "27.0"),
+                          std::pair("29.0", "-27.0")})
+    throws([&] { fit_parameters(with_widths(up, down)); },
+           std::string("path deck's widths '") + up + "' and '" + down + "'");
 
   // preset: e^(-k / tau) of the way left after k cycles, so 5 mV of 455 mV at the measured count
   near(0.455 * std::exp(-8 / preset_time_constant(8, 0.455)), 0.005, 1e-12, "preset reaches 5 mV at its count");
@@ -1043,6 +1187,54 @@ void test_figures(const std::string& dir) {
   }
 }
 
+// listed misses: printed and counted apart from the failures, and a listed check that never ran fails
+
+void test_listed_misses() {
+  std::FILE* out = std::tmpfile();
+  if (!out) {
+    check(false, "no scratch file for the listed misses' lines");
+    return;
+  }
+  Checks tally(out);
+  tally.list({{"case_a", "lock", "reason a"}, {"case_b", "phase", "reason b"}, {"case_c", "vc", "reason c"}});
+  tally.check(false, "case_a", "not locked", "lock");
+  tally.check(true, "case_b", "ph8 off", "phase");
+  tally.check(false, "case_b", "an unlabelled check of a listed case");
+  tally.check(false, "case_a", "a listed label of another case", "phase");
+  tally.check(false, "case_d", "a case with nothing listed", "lock");
+  tally.check(true, "case_d", "a passing check");
+  check(tally.listed_misses() == 1, "one listed miss");
+  check(tally.listed_passes() == 1, "one listed check that passed");
+  check(tally.failures() == 3, "three failures outside the list");
+  tally.close();
+  check(tally.failures() == 4, "the listed check that never ran fails");
+  tally.close();
+  check(tally.failures() == 4, "closed twice, counted once");
+
+  std::rewind(out);
+  std::string printed;
+  for (int c; (c = std::fgetc(out)) != EOF;)
+    printed += static_cast<char>(c);
+  std::fclose(out);
+  check(printed == "MISS case_a: not locked (listed: reason a)\n"
+                   "LISTED PASS case_b: phase passed, listed as a miss because reason b\n"
+                   "FAIL case_b: an unlabelled check of a listed case\n"
+                   "FAIL case_a: a listed label of another case\n"
+                   "FAIL case_d: a case with nothing listed\n"
+                   "FAIL case_c: the listed check 'vc' never ran\n",
+        "lines printed for the listed misses:\n" + printed);
+
+  for (const ListedMiss& broken : {ListedMiss{"case_a", "", "reason"}, ListedMiss{"case_a", "lock", ""}}) {
+    bool refused = false;
+    try {
+      Checks().list({broken});
+    } catch (const std::invalid_argument&) {
+      refused = true;
+    }
+    check(refused, "a listed miss without a label or a reason refused");
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1060,6 +1252,8 @@ int main(int argc, char** argv) {
       {"gains", test_gains},
       {"release", test_release},
       {"detector", test_detector},
+      {"detector reset", test_detector_reset},
+      {"listed misses", test_listed_misses},
       {"even gain", [&] { test_even_gain(argv[1]); }},
       {"figures", [&] { test_figures(argv[1]); }},
       {"circuit", [&] { test_circuit(argv[1]); }},
