@@ -1,7 +1,7 @@
 * cuatro-delay closed loop under cuatro_ctrl, released from vsearch
 * the wrapper sets period, stop, window and window_end (cycles and end of the power window), tmax,
-* the band bits bandhi and bandlo, the reference source vsrc_ref, and .ic lines for cp_ref's servo
-* and filter nodes and the logic's reset levels
+* the reference source vsrc_ref, and .ic lines for cp_ref's servo and filter nodes and the logic's
+* reset levels
 .include ../spice/vcdl.sp
 .include ../spice/charge_pump.sp
 .include ../spice/cuatro_delay.sp
@@ -22,27 +22,21 @@ rdrv_rst_n src_rst_n rst_n 1k
 cw_rst_n rst_n 0 {0.15f*wire*cscale}
 
 * cuatro_ctrl through d_cosim, in the wrapper of tb/cuatro_loop_cosim.v
-* Its reset and the band write run on a bench clock of four pulses in the first 250 ps, while the
-* line is quiet and Vc and cp_ref sit at their presets, because the same edges on clk_div would
-* cost several logic cycles of transistor time. The search race that the reset starts holds lvl
-* high from the third pulse to the fourth, which ends before ph0's first falling edge, so retime
-* never passes it on (bench/loop.sh checks lvl_r). At 280 ps the d_cosim wrapper hands its clock to
-* clk_div, which the divider's reset still holds low, so the switch falls while both clocks are
-* low. From then on the logic runs on clk_div alone: run rises on its first edge and start, with
-* hold falling, on the next.
+* The bench clock stops after two pulses, the two edges that the reset synchroniser needs, so the
+* sequencer leaves QUIET and launches the first race on clk_div's first edge. Its registers keep
+* their reset values and it runs its own search, two races under hold, then fills the line and
+* releases the loop, one state a clk_div cycle. At 180 ps the wrapper hands its clock to clk_div,
+* which the divider's reset still holds low, so the switch falls while both clocks are low.
 vsrc_ctrl_rst_n ctrl_rst_n 0 pwl(0 0 20p 0 35p {vdd})
-vsrc_bench_clk bench_clk 0 pwl(0 0 50p 0 65p {vdd} 75p {vdd} 90p 0 100p 0 115p {vdd} 125p {vdd} 140p 0
-+ 150p 0 165p {vdd} 175p {vdd} 190p 0 200p 0 215p {vdd} 225p {vdd} 240p 0)
-vsrc_handover handover 0 pwl(0 0 280p 0 295p {vdd})
-vsrc_band_high band_high 0 {bandhi*vdd}
-vsrc_band_low band_low 0 {bandlo*vdd}
+vsrc_bench_clk bench_clk 0 pwl(0 0 50p 0 65p {vdd} 75p {vdd} 90p 0 100p 0 115p {vdd} 125p {vdd} 140p 0)
+vsrc_handover handover 0 pwl(0 0 180p 0 195p {vdd})
 
 .model ctrl d_cosim simulation="./cuatro_loop_cosim.so" delay=10p
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
-actrl_in [band_high band_low harm win_out win_in sign ctrl_rst_n handover bench_clk clk_div]
-+ [d_band_high d_band_low d_harm d_win_out d_win_in d_sign d_rst_n d_handover d_bench_clk d_clk_div] to_digital
-actrl [d_band_high d_band_low d_harm d_win_out d_win_in d_sign d_rst_n d_handover d_bench_clk d_clk_div]
+actrl_in [harm win_out win_in sign ctrl_rst_n handover bench_clk clk_div]
++ [d_harm d_win_out d_win_in d_sign d_rst_n d_handover d_bench_clk d_clk_div] to_digital
+actrl [d_harm d_win_out d_win_in d_sign d_rst_n d_handover d_bench_clk d_clk_div]
 + [d_cal_fail d_lock d_t3 d_t2 d_t1 d_lvl d_run d_hold d_start] ctrl
 actrl_out [d_cal_fail d_lock d_t3 d_t2 d_t1 d_lvl d_run d_hold d_start]
 + [cal_fail src_lock src_t3 src_t2 src_t1 src_lvl src_run src_hold src_start] to_analog
@@ -101,7 +95,7 @@ Cload_harm_mil harm load_harm 0.080f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(ph0) v(ph8) v(vc) v(start) v(freeze) v(cal_fail) v(clk_div) v(xdut.start_r) v(xdut.lvl_r)
+wrdata loop.txt v(ph0) v(ph8) v(vc) v(start) v(freeze) v(cal_fail) v(clk_div) v(xdut.start_r) v(xdut.lvl_r) v(t1) v(t2) v(t3)
 quit
 .endc
 .end

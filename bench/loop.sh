@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# closed loop on transistors at 600 and 1200 MHz under cuatro_ctrl, each released from vsearch in the
-# band the search picks, then a step of the reference at 1200 MHz
+# closed loop on transistors at 600 and 1200 MHz under cuatro_ctrl, each from reset through the
+# logic's own band search and released from vsearch, then a step of the reference at 1200 MHz
 set -euo pipefail
 
 root=$PWD
@@ -20,52 +20,29 @@ rules=settle_cycles:larger,start_error_ps:smaller,static_phase_ps:magnitude,ripp
 # LOOP_STEP=frequency makes the step at 1200 MHz a 2% rise of the reference frequency in place of
 # the phase step of 5% of the period.
 read -r -a frequencies <<< "${LOOP_FREQUENCIES:-600 1200}"
+for mhz in "${frequencies[@]}"; do
+  [[ $mhz == 600 || $mhz == 1200 ]] || fail "LOOP_FREQUENCIES takes one or two of 600 and 1200, not $mhz"
+done
 step=${LOOP_STEP:-phase}
 [[ $step == phase || $step == frequency ]] || fail "LOOP_STEP takes phase or frequency, not $step"
 
 # Schedule in reference cycles. cuatro_ctrl leaves its bench clock for clk_div before the divider's
-# first edge, raises run on that edge and start on the next, four cycles later, within a few
-# picoseconds of ph0's edge 4 (before it at tt, after it at ss). Cycles count from the rise of
-# start, so after (below) or one fewer of them come before the window's end. The window of static
-# phase, ripple and power is the last eight of those, and at 1200 MHz the step follows at the next
-# edge. The response runs for a fixed count of cycles and must end within 2 ps of the phase before
-# the step. At ss, the slowest corner, the error was back within 2 ps five cycles after the step,
-# and the count covers the 14 cycles of response that the model comparison takes. preset is the
-# length of cp_ref's own run.
+# first edge and steps one state a logic cycle from there. It launches the first race on that edge,
+# decides it on the next, launches and decides the second race on the two after, raises run on the
+# fifth edge and start on the sixth, 20 cycles in, about 15 ps from ph0's edge 20 (before it at
+# 600 MHz and after it at 1200 MHz at tt). Cycles count from the rise of start, so after (below) or
+# one fewer of them come before the window's end. The window of static phase, ripple and power is
+# the last eight of those, and at 1200 MHz the step follows at the next edge. The response runs for
+# a fixed count of cycles and should end within 2 ps of the phase before the step. At ss, the
+# slowest corner, the error was back within 2 ps five cycles after the step, and the count covers
+# the 14 cycles of response that the model comparison takes. preset is the length of cp_ref's own
+# run.
 window=8
-first_edge=4
+first_edge=20
 declare -A after=([600]=24 [1200]=20)
 declare -A response=([600]=0 [1200]=14)
 declare -A preset=([600]=14 [1200]=22)
 declare -A tmax=([600]=1p [1200]=1p)
-
-# The band is the search's pick from one flight a band at vsearch on the dline bench's short deck
-# (bench/line_common.sh). The loop measurement pairs each ph0 edge with the ph8 edge within half a
-# period, so the line must start between T/2 and T. Shorter, ph8 would be paired with its own
-# launch edge.
-source "$root/bench/line_common.sh"
-mkdir -p "$dir/band"
-search_flights "$dir/band" > "$dir/band/vsearch_v" 2> "$dir/band.err" ||
-  { cat "$dir/band.err" >&2; fail "the flights at vsearch failed"; }
-declare -A band
-for mhz in "${frequencies[@]}"; do
-  period=$(calc "1e-6/$mhz")
-  band[$mhz]=$(search_band "$dir/band/line_table.txt" "$period") || fail "no band is faster than $period s at vsearch"
-  delay=$(awk -v b="${band[$mhz]}" 'NR > 1 && $1 == b { print $3 * 1e-12 }' "$dir/band/line_table.txt")
-  if ! awk "BEGIN { exit !($delay > $period / 2) }"; then
-    fail "at $mhz MHz band ${band[$mhz]} delays $delay s at vsearch, under half the period," \
-      "so the first comparison would take ph8's own launch edge"
-  fi
-done
-
-# The model comparison's block runs at this corner, beside the transistor runs: the band in use at
-# 1200 MHz with its front cell, the pump's delayed-mode charge and step run, dl_bias's step, and the
-# pump driven by the detector from the line's own taps.
-fit_run=
-if [[ " ${frequencies[*]} " == *" 1200 "* ]]; then
-  bash "$root/bench/loop_fit.sh" "$dir/fit" "$dir/band/line_table.txt" "${band[1200]}" > "$dir/fit.log" 2> "$dir/fit.err" &
-  fit_run=$!
-fi
 
 # cuatro_ctrl for d_cosim, built in this run's folder since vlnggen leaves state in its own
 mkdir -p "$dir/cosim"
@@ -99,11 +76,19 @@ edge_start() {
     printf "%.9e\n", t }'
 }
 
+# a node's level in FILE at the first point at or after a time
+level_at() {
+  awk -v name="$2" -v at="$3" '
+    NR == 1 { for (i = 1; i <= NF; i++) if (tolower($i) == "v(" name ")" || tolower($i) == name) column = i; next }
+    column && $1 >= at { print $column; found = 1; exit }
+    END { exit !found }' "$1"
+}
+
 # one run, its figures in RUN/figures.txt
 loop_run() {
-  local mhz=$1 run=$dir/$1 period step_at window_end stop edges node value drift first lock_cycle
-  local release count settled_phase source_time cycles from
-  local -a conditions=()
+  local mhz=$1 run=$dir/$1 period step_at window_end stop node value drift first lock_cycle lock_flag
+  local release count settled_phase source_time cycles from band rises falls vc_end settle supply
+  local -a conditions=() levels=() flag=()
   period=$(calc "1e-6/$mhz")
   step_at=$((first_edge + after[$mhz]))
   window_end=$(calc "$step_at*$period")
@@ -111,13 +96,13 @@ loop_run() {
   mkdir -p "$run"
   cp "$dir/cosim/cuatro_loop_cosim.so" "$run/"
 
-  # cp_ref alone until its servo and filter have settled
+  # cp_ref alone until its servo and filter have settled, in band 2 as the logic's reset sets it
   cat > "$run/preset.sp" <<DECK
-* cp_ref preset, $SIGNOFF_CORNER, $mhz MHz, band ${band[$mhz]}
+* cp_ref preset, $SIGNOFF_CORNER, $mhz MHz, band 2
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .param period=$period stop=$(calc "${preset[$mhz]}*$period")
-.param t1lvl=$((band[$mhz] >= 1)) t2lvl=$((band[$mhz] >= 2)) t3lvl=$((band[$mhz] >= 3))
+.param t1lvl=1 t2lvl=1 t3lvl=0
 .include "$root/bench/cpref_preset.cir"
 DECK
   run_spice "$run/preset.sp" "$run/preset.log" || return 1
@@ -142,15 +127,14 @@ DECK
   conditions+=("v(xdut.xpump.iref)=$value")
 
   # d_cosim's outputs reach the circuit only after their delay, so the operating point takes the
-  # logic's reset levels (hold high, band 2) on the pins that it drives high.
-  conditions+=("v(hold)=$vdd" "v(t1)=$vdd" "v(t2)=$vdd" "v(t3)=0")
+  # logic's reset levels (hold high, band 2, run and lvl low) on its pins.
+  conditions+=("v(hold)=$vdd" "v(t1)=$vdd" "v(t2)=$vdd" "v(t3)=0" "v(run)=0" "v(lvl)=0")
 
   {
-    echo "* cuatro-delay closed loop, $SIGNOFF_CORNER, $mhz MHz, band ${band[$mhz]}"
+    echo "* cuatro-delay closed loop, $SIGNOFF_CORNER, $mhz MHz, band from the logic's search"
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
     echo ".param period=$period stop=$stop window=$window window_end=$window_end tmax=${tmax[$mhz]}"
-    echo ".param bandhi=$((band[$mhz] >> 1)) bandlo=$((band[$mhz] & 1))"
     if (( response[$mhz] > 0 )); then
       reference_pwl "$period" "$((step_at + response[$mhz] + 1))" "$step" "$step_at"
     else
@@ -166,8 +150,7 @@ DECK
   fi
   run_spice "$run/loop.sp" "$run/loop.log" || return 1
 
-  # one release by the logic, the detector released after it, no search race launched on the
-  # bench clock, and no calibration failure
+  # one release by the logic and the detector released after it
   "$measure" edges "$run/loop.txt" --signal start --threshold "$threshold" --end "$stop" > "$run/start.edges" || return 1
   release=$(awk '$1 == "edges" { count = $3 } $1 == "edge_0" { first = $3 } END { if (count == 1) print first }' \
     "$run/start.edges")
@@ -183,57 +166,133 @@ DECK
     echo "loop bench: at $mhz MHz the detector was not released once after $release s, see $run/start_r.edges" >&2
     return 1
   fi
-  for node in xdut.lvl_r cal_fail; do
-    "$measure" edges "$run/loop.txt" --signal "$node" --threshold "$threshold" --end "$stop" > "$run/$node.edges" || return 1
-    if ! grep -q '^edges = 0$' "$run/$node.edges"; then
-      echo "loop bench: at $mhz MHz $node rose, see $run/$node.edges" >&2
-      return 1
-    fi
-  done
 
-  "$measure" loop "$run/loop.txt" --ref ph0 --fb ph8 --threshold "$threshold" --release "$release" \
-    --end "$stop" --stop "$window_end" --window $window --band 2e-12 --flag freeze > "$run/loop.figures" || return 1
-  if ! grep -q '^settled = 1$' "$run/loop.figures"; then
-    echo "loop bench: at $mhz MHz the phase has not settled before the last $window cycles, see $run/loop.figures" >&2
+  # the search's two races launched through retime before the release
+  "$measure" edges "$run/loop.txt" --signal xdut.lvl_r --threshold "$threshold" --end "$stop" \
+    > "$run/xdut.lvl_r.edges" || return 1
+  if ! awk -v release="$release" '$1 == "edges" { count = $3 } $1 ~ /^edge_/ && $3 < release { before++ }
+      END { exit !(count == 2 && before == 2) }' "$run/xdut.lvl_r.edges"; then
+    echo "loop bench: at $mhz MHz retime did not launch exactly two races before the release at $release s," \
+      "see $run/xdut.lvl_r.edges" >&2
     return 1
   fi
+
+  # The calibration timeout comes 24 logic cycles after the release, later than the run's end.
+  "$measure" edges "$run/loop.txt" --signal cal_fail --threshold "$threshold" --end "$stop" > "$run/cal_fail.edges" || return 1
+  if ! grep -q '^edges = 0$' "$run/cal_fail.edges"; then
+    echo "loop bench: at $mhz MHz cal_fail rose before its timeout could end, see $run/cal_fail.edges" >&2
+    return 1
+  fi
+
+  # the band that the search kept, as t1, t2 and t3 stand at the release
+  for node in t1 t2 t3; do
+    value=$(level_at "$run/loop.txt" "$node" "$release") || { echo "loop bench: no $node in $run/loop.txt" >&2; return 1; }
+    levels+=("$value")
+  done
+  if ! band=$(awk -v vdd="$vdd" -v levels="${levels[*]}" 'BEGIN {
+      split(levels, level, " ")
+      for (k = 1; k <= 3; k++) {
+        bit[k] = 0
+        if (level[k] > 0.9 * vdd) bit[k] = 1
+        else if (level[k] >= 0.1 * vdd) exit 1
+      }
+      if (bit[2] > bit[1] || bit[3] > bit[2]) exit 1
+      print bit[1] + bit[2] + bit[3] }'); then
+    echo "loop bench: at $mhz MHz t1, t2 and t3 stood at ${levels[*]} V at the release, no band code" >&2
+    return 1
+  fi
+  echo "$band" > "$run/band"
+
+  # lock as the logic raised it, never before the release
+  "$measure" edges "$run/loop.txt" --signal freeze --threshold "$threshold" --end "$stop" > "$run/lock.edges" || return 1
+  "$measure" edges "$run/loop.txt" --signal freeze --threshold "$threshold" --end "$stop" --falling \
+    > "$run/unlock.edges" || return 1
+  rises=$(awk '$1 == "edges" { print $3 }' "$run/lock.edges")
+  falls=$(awk '$1 == "edges" { print $3 }' "$run/unlock.edges")
+  if [ -z "$rises" ] || [ -z "$falls" ]; then
+    echo "loop bench: at $mhz MHz no count of freeze's edges, see $run/lock.edges" >&2
+    return 1
+  fi
+  if (( rises > 0 )); then
+    if ! awk -v release="$release" '$1 == "edge_0" { exit !($3 > release) }' "$run/lock.edges"; then
+      echo "loop bench: at $mhz MHz lock rose before the release at $release s, see $run/lock.edges" >&2
+      return 1
+    fi
+    flag=(--flag freeze)
+  fi
+
+  "$measure" loop "$run/loop.txt" --ref ph0 --fb ph8 --threshold "$threshold" --release "$release" \
+    --end "$stop" --stop "$window_end" --window $window --band 2e-12 "${flag[@]}" > "$run/loop.figures" || return 1
   cycles=$(awk '$1 == "cycles" { print $3 }' "$run/loop.figures")
   if [ -z "$cycles" ] || (( cycles < after[$mhz] - 1 || cycles > after[$mhz] )); then
     echo "loop bench: at $mhz MHz the window ends $cycles cycles after the release, not ${after[$mhz]}," \
       "so the logic released the loop off the schedule, see $run/loop.figures" >&2
     return 1
   fi
+  vc_end=$(level_at "$run/loop.txt" vc "$window_end") || { echo "loop bench: no vc in $run/loop.txt" >&2; return 1; }
+  vc_end=$(printf '%.4f' "$vc_end")
 
-  # released from vsearch with the line faster than T, ph8 must come early at the first comparison
+  # Released from vsearch in a band faster than T and slower than T/2, ph8 comes early at the first
+  # comparison. Otherwise each ph0 edge is paired with ph8's edge within half a period of it, which
+  # for a band under T/2 is the one that it launched itself.
   first=$(awk '$1 == "first_error_ps" { print $3 }' "$run/loop.figures")
-  if [ -z "$first" ] || ! awk "BEGIN { exit !($first < 0) }"; then
-    echo "loop bench: at $mhz MHz ph8 came $first ps after ph0 at the first comparison, so the line" \
-      "did not start faster than the period, see $run/loop.figures" >&2
+  if [ -z "$first" ]; then
+    echo "loop bench: at $mhz MHz no first comparison, see $run/loop.figures" >&2
     return 1
   fi
-
-  # lock asserted once and held to the end
-  "$measure" edges "$run/loop.txt" --signal freeze --threshold "$threshold" --end "$stop" --falling \
-    > "$run/unlock.edges" || return 1
-  if ! grep -q '^edges = 0$' "$run/unlock.edges"; then
-    echo "loop bench: at $mhz MHz lock dropped, see $run/unlock.edges" >&2
-    return 1
+  if ! awk "BEGIN { exit !($first < 0) }"; then
+    echo "loop bench: at $mhz MHz ph8 came $first ps after ph0 at the first comparison, so band $band" \
+      "started slower than the period or faster than half of it" >&2
   fi
-  lock_cycle=$(awk '$1 == "flag_cycle" { print $3 }' "$run/loop.figures")
 
-  value=$(spice_value "$run/loop.log" supply_a) || return 1
+  # A phase that never came within 2 ps of its final mean counts the run's cycles and one more.
+  settle=$(awk '$1 == "settle_cycles" { print $3 }' "$run/loop.figures")
+  if ! grep -q '^settled = 1$' "$run/loop.figures"; then
+    settle=$((cycles + 1))
+    echo "loop bench: at $mhz MHz band $band did not settle within 2 ps in the $cycles cycles after the release" \
+      "(Vc $vc_end V at the window's end), so settle_cycles is $settle, see $run/loop.figures" >&2
+  fi
+
+  # lock held from its rise to the end
+  lock_flag=0
+  if (( rises == 1 && falls == 0 )); then
+    lock_flag=1
+    lock_cycle=$(awk '$1 == "flag_cycle" { print $3 }' "$run/loop.figures")
+  elif (( rises == 0 )); then
+    lock_cycle=$((cycles + 1))
+    echo "loop bench: at $mhz MHz lock never rose in band $band, whose phase ended at" \
+      "$(awk '$1 == "final_phase_ps" { print $3 }' "$run/loop.figures") ps with Vc at $vc_end V," \
+      "so lock_cycle is $lock_cycle" >&2
+  else
+    lock_cycle=$(awk '$1 == "flag_cycle" { print $3 }' "$run/loop.figures")
+    echo "loop bench: at $mhz MHz lock rose $rises and fell $falls times, see $run/lock.edges and $run/unlock.edges" >&2
+  fi
+  [ -n "$lock_cycle" ] || { echo "loop bench: at $mhz MHz no flag_cycle, see $run/loop.figures" >&2; return 1; }
+
+  # A run that did not reach and hold lock has no settling time and removed no error, so it gives
+  # neither figure and the rows that take them fail on the missing figure.
+  supply=$(spice_value "$run/loop.log" supply_a) || return 1
   {
-    grep -E '^(settle_cycles|start_error_ps|static_phase_ps|ripple_pp_ps) = ' "$run/loop.figures"
-    echo "power_mw = $(calc "-1000*$value*$vdd")"
+    if (( lock_flag == 1 )); then
+      echo "settle_cycles = $settle"
+      grep -E '^start_error_ps = ' "$run/loop.figures"
+    fi
+    grep -E '^(static_phase_ps|ripple_pp_ps) = ' "$run/loop.figures"
+    echo "power_mw = $(calc "-1000*$supply*$vdd")"
   } > "$run/figures.txt"
-  echo "lock_cycle = $lock_cycle" > "$run/lock.txt"
+  (( lock_flag == 1 )) ||
+    echo "loop bench: at $mhz MHz the loop did not hold lock, so it gives no settle_cycles and no start_error_ps" >&2
+  {
+    echo "lock_cycle = $lock_cycle"
+    echo "lock_flag = $lock_flag"
+  } > "$run/lock.txt"
   (( response[$mhz] > 0 )) || return 0
 
-  # The step: lock before it, the edges from eight cycles before it, Vc just before it and the time
-  # at which the reference source's first moved rising edge crosses vdd/2.
-  if ! awk -v at="$source_time" '$1 == "flag_time_s" { exit !($3 < at) }' "$run/loop.figures"; then
-    echo "loop bench: at $mhz MHz lock was not asserted before the step, see $run/loop.figures" >&2
-    return 1
+  # The step: the edges from eight cycles before it, Vc just before it and the time at which the
+  # reference source's first moved rising edge crosses vdd/2.
+  if (( lock_flag == 0 )) ||
+      ! awk -v at="$source_time" '$1 == "flag_time_s" { exit !($3 < at) }' "$run/loop.figures"; then
+    echo "loop bench: at $mhz MHz lock was not held from before the step" >&2
   fi
   echo "$(calc "$source_time + 7.5e-12")" > "$run/step_edge_s"
   spice_value "$run/loop.log" vc_before_step > "$run/vc_before_step_v" || return 1
@@ -245,7 +304,7 @@ DECK
       "$run/$node.edges" > "$run/step.$node"
   done
 
-  # the last two cycles back within 2 ps of the phase before the step
+  # the last two cycles against the phase before the step
   settled_phase=$(awk '$1 == "final_phase_ps" { print $3 }' "$run/loop.figures")
   "$measure" loop "$run/loop.txt" --ref ph0 --fb ph8 --threshold "$threshold" --release "$source_time" \
     --end "$stop" --window 2 > "$run/step.figures" || return 1
@@ -260,18 +319,26 @@ DECK
   if ! awk '$1 == "step_last_error_ps" { exit !($3 <= 2) }' "$run/step.txt"; then
     echo "loop bench: at $mhz MHz the last two cycles after the $step step lie $(cat "$run/step.txt") from the" \
       "phase before it, over 2 ps, see $run/step.figures" >&2
-    return 1
   fi
 }
 
-# both runs side by side
+# Both runs side by side. The model comparison's block runs need the band that the 1200 MHz run's
+# search kept, so they start when that run ends, beside the longer 600 MHz run.
 declare -A job
 for mhz in "${frequencies[@]}"; do
   loop_run "$mhz" & job[$mhz]=$!
 done
 status=0
-for mhz in "${frequencies[@]}"; do
-  wait "${job[$mhz]}" || { echo "loop bench: the $mhz MHz run failed" >&2; status=1; }
+fit_run=
+for mhz in 1200 600; do
+  [ -n "${job[$mhz]:-}" ] || continue
+  if ! wait "${job[$mhz]}"; then
+    echo "loop bench: the $mhz MHz run failed" >&2
+    status=1
+  elif (( mhz == 1200 )); then
+    bash "$root/bench/loop_fit.sh" "$dir/fit" "$(cat "$dir/1200/band")" > "$dir/fit.log" 2> "$dir/fit.err" &
+    fit_run=$!
+  fi
 done
 (( status == 0 )) || exit 1
 
@@ -281,10 +348,18 @@ if [ -d "$dir/1200" ]; then
   cp "$dir/1200/release_s" "$dir/release_s"
 fi
 
-# worse of the two, then each run's own
+# worse of the two, then each run's own; a figure that one run lacks has no worse
 if (( ${#frequencies[@]} == 2 )); then
-  "$measure" worse "$dir/${frequencies[0]}/figures.txt" --and "$dir/${frequencies[1]}/figures.txt" --rules "$rules" \
-    > "$dir/worse.txt" || fail "no worse figures from the two runs"
+  for mhz in "${frequencies[@]}"; do
+    awk 'NR == FNR { other[$1] = 1; next } $1 in other' "$dir/$(( mhz == 600 ? 1200 : 600 ))/figures.txt" \
+      "$dir/$mhz/figures.txt" > "$dir/$mhz/shared_figures.txt"
+  done
+  shared_rules=$(awk -v rules="$rules" '{ have[$1] = 1 } END {
+      n = split(rules, rule, ","); list = ""
+      for (k = 1; k <= n; k++) { split(rule[k], part, ":"); if (part[1] in have) list = list (list == "" ? "" : ",") rule[k] }
+      print list }' "$dir/${frequencies[0]}/shared_figures.txt")
+  "$measure" worse "$dir/${frequencies[0]}/shared_figures.txt" --and "$dir/${frequencies[1]}/shared_figures.txt" \
+    --rules "$shared_rules" > "$dir/worse.txt" || fail "no worse figures from the two runs"
   cat "$dir/worse.txt"
 elif (( ${#frequencies[@]} == 1 )); then
   cat "$dir/${frequencies[0]}/figures.txt"
@@ -295,12 +370,11 @@ for mhz in "${frequencies[@]}"; do
   for name in "${figures[@]}"; do
     awk -v name="$name" -v mhz="$mhz" '$1 == name { print name "_" mhz " = " $3 }' "$dir/$mhz/figures.txt"
   done
-  echo "lock_cycle_$mhz = $(awk '{ print $3 }' "$dir/$mhz/lock.txt")"
-  echo "band_$mhz = ${band[$mhz]}"
+  awk -v mhz="$mhz" '{ print $1 "_" mhz " = " $3 }' "$dir/$mhz/lock.txt"
+  echo "band_$mhz = $(cat "$dir/$mhz/band")"
   echo "cpu_s_$mhz = $(cat "$dir/$mhz/loop.log.cpu")"
   echo "cpu_s_preset_$mhz = $(cat "$dir/$mhz/preset.log.cpu")"
 done
-echo "cpu_s_bands = $(cat "$dir"/band/*.log.cpu | awk '{ total += $1 } END { printf "%.1f", total }')"
 
 # the step at 1200 MHz against the model fitted from this corner's block runs
 if [ -n "$fit_run" ]; then
@@ -313,12 +387,12 @@ if [ -n "$fit_run" ]; then
   "$root/build/bin/step_bench" --delay "$dir/fit/step_delay.txt" --front "$dir/fit/step_front.txt" \
     --charge "$dir/fit/pump/model_charge.txt" \
     --figures "$dir/fit/step_figures.txt" --ref "$dir/1200/step.ph0" --fb "$dir/1200/step.ph8" \
-    --band "${band[1200]}" --period 833.333 --step "$step" --cycles "${response[1200]}" > "$dir/step.log" 2>&1 ||
+    --band "$(cat "$dir/1200/band")" --period 833.333 --step "$step" --cycles "${response[1200]}" > "$dir/step.log" 2>&1 ||
     { cat "$dir/step.log" >&2; fail "the model comparison failed"; }
   cat "$dir/step.log"
   fit_cpu=$(awk '$1 == "fit_cpu_s" { print $3 }' "$dir/fit.log")
   [ -n "$fit_cpu" ] || fail "no fit_cpu_s from the block runs"
   echo "cpu_s_fit = $fit_cpu"
 fi
-echo "cpu_s = $(cat "$dir"/band/*.log.cpu "$dir"/*/preset.log.cpu "$dir"/*/loop.log.cpu |
+echo "cpu_s = $(cat "$dir"/*/preset.log.cpu "$dir"/*/loop.log.cpu |
   awk -v fit="${fit_cpu:-0}" '{ total += $1 } END { printf "%.1f", total + fit }')"

@@ -1,49 +1,63 @@
 #!/usr/bin/env bash
-# usage: bash bench/loop_fit.sh DIR BAND_TABLE BAND
+# usage: bash bench/loop_fit.sh DIR BAND
 # The blocks that the loop bench's model comparison needs at this corner, each in its own folder
 # under DIR: the band in use around the 1200 MHz lock point with its front cell, the pump's
 # delayed-mode charge and its step run, dl_bias's step, and the pump driven by the detector from the
-# line's own taps. BAND_TABLE's folder holds the logs of its flights. Writes DIR/step_delay.txt,
-# DIR/step_front.txt and DIR/step_figures.txt for step_bench, and prints fit_cpu_s.
+# line's own taps. Writes DIR/step_delay.txt, DIR/step_front.txt and DIR/step_figures.txt for
+# step_bench, and prints fit_cpu_s.
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
 dir=${1:?work folder}
-band_table=${2:?flights at vsearch}
-band=${3:?band in use}
+band=${2:?band in use}
 root=$PWD
 source "$root/bench/common.sh"
 source "$root/bench/line_common.sh"
 
 fail() { echo "loop fit: $*" >&2; exit 1; }
 
-mkdir -p "$dir/line" "$dir/pump" "$dir/bias" "$dir/path"
+mkdir -p "$dir/band" "$dir/line" "$dir/pump" "$dir/bias" "$dir/path"
 
 # the pump beside the flights, and dl_bias's step after them at the band's 1200 MHz lock point
 SIGNOFF_DIR=$dir/pump bash "$root/bench/pump.sh" loop > "$dir/pump/run.log" 2> "$dir/pump/error.log" & pump_run=$!
 
-# The band's flight at vsearch from the band flights, then six more 15 mV apart below it. Every 1200 MHz
-# lock point that the dline bench prints lies 10 to 65 mV under vsearch.
+# the band's flight at vsearch, whose lead comes from the bands below
+search_flights "$dir/band" > "$dir/band/vsearch_v" || fail "the flights at vsearch failed"
+band_table=$dir/band/line_table.txt
 vsearch=$(awk -v b="$band" 'NR > 1 && $1 == b { print $2 }' "$band_table")
 [ -n "$vsearch" ] || fail "no flight of band $band in $band_table"
 table=$dir/line/line_table.txt
 { echo "band vc delay_ps"; awk -v b="$band" 'NR > 1 && $1 == b' "$band_table"; } > "$table"
+
+# Six flights 15 mV apart below vsearch, then two at a time until one is slower than the 1200 MHz
+# period. The running line's picks lock 10 to 65 mV under vsearch, but the band that the search
+# keeps can lock well under that (band 0 at tt about 115 mV).
 names=()
-for step in 1 2 3 4 5 6; do
-  vc=$(printf '%.4f' "$(calc "$vsearch - 0.015 * $step")")
-  lead=$(flight_lead "$table" "$band" "$vc") || fail "no lead at $vc V"
-  line_deck "$dir/line" "b${band}_v$vc" line_flight.cir "$(band_code "$band")" ".param vc=$vc lead=$lead"
-  names+=("b${band}_v$vc")
+batch=()
+step=0
+while (( step < 6 )) || ! awk 'NR > 1 && $3 > 833.333 { found = 1 } END { exit !found }' "$table"; do
+  (( step < 16 )) || fail "no flight of band $band is slower than 833 ps down to $vc V, see $table"
+  while (( step < 6 || ${#batch[@]} < 2 )); do
+    step=$((step + 1))
+    vc=$(printf '%.4f' "$(calc "$vsearch - 0.015 * $step")")
+    lead=$(flight_lead "$table" "$band" "$vc") || fail "no lead at $vc V"
+    line_deck "$dir/line" "b${band}_v$vc" line_flight.cir "$(band_code "$band")" ".param vc=$vc lead=$lead"
+    batch+=("b${band}_v$vc")
+  done
+  run_decks "$dir/line" "${batch[@]}" || fail "a flight of band $band failed"
+  for name in "${batch[@]}"; do
+    delay=$(flight_ps "$dir/line/$name.log") || fail "no edge reached ph2 in $dir/line/$name.log"
+    echo "$band ${name#*_v} $delay" >> "$table"
+  done
+  names+=("${batch[@]}")
+  batch=()
 done
-run_decks "$dir/line" "${names[@]}" || fail "a flight of band $band failed"
-band_dir=$(dirname "$band_table")
+band_dir=$dir/band
 front=$dir/line/front_table.txt
 echo "band vc front_ps" > "$front"
 value=$(front_ps "$band_dir/b${band}_v$vsearch.log") || fail "no front delay in $band_dir/b${band}_v$vsearch.log"
 echo "$band $vsearch $value" >> "$front"
 for name in "${names[@]}"; do
-  delay=$(flight_ps "$dir/line/$name.log") || fail "no edge reached ph2 in $dir/line/$name.log"
-  echo "$band ${name#*_v} $delay" >> "$table"
   value=$(front_ps "$dir/line/$name.log") || fail "no front delay in $dir/line/$name.log"
   echo "$band ${name#*_v} $value" >> "$front"
 done
@@ -88,7 +102,7 @@ need() {
 need "$dir/pump/run.log" charge_vc_low_v slow_charge_fc_per_mv_up slow_charge_fc_per_mv_dn \
   slow_time_constant_ps_up slow_time_constant_ps_dn
 need "$dir/bias/run.log" bias_tau_n_ps bias_tau_p_ps
-need "$dir/path/run.log" path_lead_ps path_centroid_ps_dn path_centroid_ps_up
+need "$dir/path/run.log" path_lead_ps path_centroid_ps_dn path_centroid_ps_up path_reset_up_ps path_reset_dn_ps
 cscale=$(awk -F= 'tolower($1) == ".param cscale" { print $2 }' "$SIGNOFF_HEADER")
 [ -n "$cscale" ] || fail "no cscale in $SIGNOFF_HEADER"
 capacitance=$(awk '$1 == "Cloop" { sub(/^\{/, "", $4); sub(/p\*cscale\}$/, "", $4); print $4 }' "$root/spice/loop_cap.sp")
@@ -106,8 +120,9 @@ bias_cpu=$(awk '$1 == "cpu_s" && $2 == "=" { value = $3 } END { if (value == "")
   fail "no cpu_s from the dl_bias step"
 path_cpu=$(awk '$1 == "cpu_s" && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$dir/path/run.log") ||
   fail "no cpu_s from the pump path deck"
+echo "fit_cpu_s_band = $(cpu_total "$dir"/band/*.log.cpu)"
 echo "fit_cpu_s_line = $(cpu_total "$dir"/line/*.log.cpu)"
 echo "fit_cpu_s_pump = $pump_cpu"
 echo "fit_cpu_s_bias = $bias_cpu"
 echo "fit_cpu_s_path = $path_cpu"
-echo "fit_cpu_s = $(calc "$(cpu_total "$dir"/line/*.log.cpu) + $pump_cpu + $bias_cpu + $path_cpu")"
+echo "fit_cpu_s = $(calc "$(cpu_total "$dir"/band/*.log.cpu) + $(cpu_total "$dir"/line/*.log.cpu) + $pump_cpu + $bias_cpu + $path_cpu")"

@@ -24,8 +24,11 @@ block_bench line bash bench/line_table.sh "$dir/line" & line=$!
 block_bench pump bash bench/pump.sh & pump=$!
 block_bench retime bash bench/timing.sh retime & retime=$!
 block_bench bias bash bench/bias_step.sh "$dir/bias" & bias=$!
+# the search's races as cuatro_ctrl and retime launch them, for the model's band picks
+mkdir -p "$dir/race"
+race_flights "$dir/race" > "$dir/race/run.log" 2> "$dir/race/error.log" & race=$!
 status=0
-for name in line pump retime bias; do
+for name in line pump retime bias race; do
   if ! wait "${!name}"; then
     echo "model bench: the $name bench failed:" >&2
     tail -n 5 "$dir/$name/error.log" >&2
@@ -52,6 +55,7 @@ fi
 [ -s "$dir/line/model_dline.txt" ] || fail "the line table wrote no delay table ($dir/line/model_dline.txt)"
 [ -s "$dir/line/model_front.txt" ] || fail "the line table wrote no front table ($dir/line/model_front.txt)"
 [ -s "$dir/pump/model_pump.txt" ] || fail "the pump bench wrote no pump table ($dir/pump/model_pump.txt)"
+[ -s "$dir/race/race_table.txt" ] || fail "the search's races wrote no race table ($dir/race/race_table.txt)"
 [ -s "$dir/path/run.log" ] || fail "the pump path deck did not run"
 figures=$dir/model_figures.txt
 : > "$figures"
@@ -99,7 +103,7 @@ FIGURES
 TIMEFORMAT=%3U+%3S
 { time build/bin/model_bench --delay "$dir/line/model_dline.txt" --front "$dir/line/model_front.txt" \
   --pump "$dir/pump/model_pump.txt" --charge "$dir/pump/model_charge.txt" \
-  --charge-600 "$dir/pump/model_charge_600.txt" --figures "$figures" \
+  --charge-600 "$dir/pump/model_charge_600.txt" --race "$dir/race/race_table.txt" --figures "$figures" \
   > "$dir/model.log" 2>&1; } 2> "$dir/model.time" || { cat "$dir/model.log" >&2; fail "the model did not run"; }
 grep -q '^failures = [0-9]*$' "$dir/model.log" || { cat "$dir/model.log" >&2; fail "the model gave no result"; }
 cat "$dir/model.log"
@@ -111,11 +115,13 @@ pump_cpu=$(cpu "$dir/pump/run.log" cpu_s) || fail "no cpu_s from the pump bench"
 retime_cpu=$(cpu "$dir/retime/run.log" cpu_s) || fail "no cpu_s from the retime bench"
 bias_cpu=$(cpu "$dir/bias/run.log" cpu_s) || fail "no cpu_s from the bias step"
 path_cpu=$(cpu "$dir/path/run.log" cpu_s) || fail "no cpu_s from the pump path deck"
+race_cpu=$(cpu "$dir/race/run.log" race_cpu_s) || fail "no race_cpu_s from the search's races"
 model_cpu=$(awk -F+ 'END { print $1 + $2 }' "$dir/model.time")
 echo "cpu_s_line = $line_cpu"
 echo "cpu_s_pump = $pump_cpu"
 echo "cpu_s_retime = $retime_cpu"
 echo "cpu_s_bias = $bias_cpu"
 echo "cpu_s_path = $path_cpu"
+echo "cpu_s_race = $race_cpu"
 echo "cpu_s_model = $model_cpu"
-printf 'cpu_s = %.1f\n' "$(calc "$line_cpu + $pump_cpu + $retime_cpu + $bias_cpu + $path_cpu + $model_cpu")"
+printf 'cpu_s = %.1f\n' "$(calc "$line_cpu + $pump_cpu + $retime_cpu + $bias_cpu + $path_cpu + $race_cpu + $model_cpu")"

@@ -252,6 +252,11 @@ int run(const Arguments& arguments) {
     fail("the step runs at " + std::to_string(1e6 / period) + " MHz, away from the charge table's " +
          std::to_string(parameters.pump_reference_mhz) + " MHz");
   fit_circuit(parameters, figures, arguments.get("charge"), "");
+  double reset_up = figures.get("path_reset_up_ps");
+  double reset_down = figures.get("path_reset_dn_ps");
+  if (!(reset_up > 0 && reset_down > 0))
+    fail(figures.source() + ": the detector's reset widths must be positive");
+  parameters.reset_ps = std::min(reset_up, reset_down);
 
   std::vector<double> reference = read_edges(arguments.get("ref"));
   std::vector<double> feedback = read_edges(arguments.get("fb"));

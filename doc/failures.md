@@ -20,7 +20,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **vbp collapse in dl_bias.** With a one-fin pmos diode, vbp fell to 0.07 V and its replica went into triode. vbp is now taken through an nmos replica into a two-fin diode, and the cell's starving pmos devices have six fins.
 
-**Search races launched through stage 1's level gate.** During the search run is low, so stage 1's head and foot are off, and ph1 follows lvl_r through a transmission gate of one fin a side while phn1 follows through the one-fin keeper. In bands 1 to 3 that gate also charges stage 1's band capacitors. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r and phn1 fell 455 ps after ph1, where a running stage takes about 130 ps (hand-run race deck, schematic, vsearch, 1200 MHz logic timing). The races therefore fly far slower than the running line: at tt 1951 ps in band 2 from rest, 2742 ps in band 3 and 1290 ps in band 1 after a quiet logic cycle (1200 MHz logic timing), against 1023, 1539 and 675 ps running (dline bench, bench/race.cir). The search then finds band 2 slower than the period everywhere from 600 to 1200 MHz, keeps band 1 up to 688 MHz and band 0 above, and every lock point lies under the lock floor (least margin −129.2 mV, band 0 at 688 MHz and 0.293 V). At ss the races take 2570, 3551 and 1762 ps (bands 2, 3 and 1, 1200 MHz logic timing), so band 0 is kept from 600 to 1200 MHz and its lock point at 600 MHz lies 59.6 mV under the floor. At ff they take 1490, 2209 and 974 ps, band 0 is kept above 1004 MHz, and its lock point there lies 207.0 mV under the floor. At ff and 600 MHz band 2's race (1665.0 ps) ties with the period within the sampler's setup, so that pick is undecided. This is open. The level gate must drive ph1 and phn1 about as hard as the stage's own switches in band 3, or the race must enter the line where the running edge does, so that its flight is the running one. Until then the sign-off's benches pick their bands from running flights, and the races run from `make race`.
+**Search races launched through stage 1's level gate.** During the search run is low, so stage 1's head and foot are off, and ph1 follows lvl_r through a transmission gate of one fin a side while phn1 follows through the one-fin keeper. In bands 1 to 3 that gate also charges stage 1's band capacitors. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r and phn1 fell 455 ps after ph1, where a running stage takes about 130 ps (hand-run race deck, schematic, vsearch, 1200 MHz logic timing). The races therefore fly far slower than the running line: at tt 1951 ps in band 2 from rest, 2742 ps in band 3 and 1290 ps in band 1 after a quiet logic cycle (1200 MHz logic timing), against 1023, 1539 and 675 ps running (dline bench, bench/race.cir). The search then finds band 2 slower than the period everywhere from 600 to 1200 MHz and keeps band 1 up to 688 MHz and band 0 above. That costs lock, not only margin: where the kept band delays less than half the period at vsearch, pfd's state nodes precharge with ph8 low before the ph0 edge that should reset DN, so every later comparison is an UP pulse as wide as the line delay, and Vc runs to the rail. The loop bench with cuatro_ctrl's own search showed it at tt and 600 MHz (band 1, 691 ps at vsearch against T/2 of 833 ps, Vc at 0.698 V, phase 444 ps, no lock), and a deck of the whole IP with kit buffers on the logic's pins and a supply ramp from zero showed it at ss and 600 MHz and at ff and 1010 MHz. At ss the races take 2570, 3551 and 1762 ps (bands 2, 3 and 1, 1200 MHz logic timing), so band 0 is kept from 600 to 1200 MHz and its lock point at 600 MHz lies 59.6 mV under the floor. At ff they take 1490, 2209 and 974 ps, band 0 is kept above 1004 MHz, and its lock point there lies 207.0 mV under the floor. At ff and 600 MHz band 2's race (1665.0 ps) ties with the period within the sampler's setup, so that pick is undecided. This is open. The level gate must drive ph1 and phn1 about as hard as the stage's own switches in band 3, or the race must enter the line where the running edge does, so that its flight is the running one. Until then the sign-off's benches pick their bands from running flights, and the races run from `make race`.
 
 ## Clock outputs
 
