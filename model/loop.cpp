@@ -352,16 +352,17 @@ double RaceTable::flight(int band, double period_ps) const {
          (period_ps - p[0].period_ps) / (p[1].period_ps - p[0].period_ps) * (p[1].flight_ps - p[0].flight_ps);
 }
 
-// Bisection on flight - period, which falls with the period wherever the flight's slope in period is
-// under one, and a race flight moves far less than the period does.
-double RaceTable::boundary(int band) const {
+// Bisection on flight + offset - period, which falls with the period wherever the flight's slope in
+// period is under one, and a race flight moves far less than the period does.
+double RaceTable::boundary(int band, double offset_ps) const {
+  auto sampled = [&](double period) { return flight(band, period) + offset_ps; };
   double low = 1.0;
   double high = 1e6;
-  if (flight(band, low) <= low || flight(band, high) >= high)
+  if (sampled(low) <= low || sampled(high) >= high)
     fail("race table", "band " + std::to_string(band) + " has no period at which its flight equals it");
   for (int i = 0; i < 200; ++i) {
     double middle = 0.5 * (low + high);
-    (flight(band, middle) > middle ? low : high) = middle;
+    (sampled(middle) > middle ? low : high) = middle;
   }
   return 0.5 * (low + high);
 }
@@ -376,8 +377,8 @@ int binary_search_band(const std::function<double(int)>& flight, double period_p
 
 }  // namespace
 
-int race_band(const RaceTable& race, double period_ps) {
-  return binary_search_band([&](int band) { return race.flight(band, period_ps); }, period_ps);
+int race_band(const RaceTable& race, double offset_ps, double period_ps) {
+  return binary_search_band([&](int band) { return race.flight(band, period_ps) + offset_ps; }, period_ps);
 }
 
 // pump table
@@ -522,21 +523,21 @@ int search_band(const DelayTable& delay, const LoopParameters& parameters, doubl
 }
 
 double race_flight(const LoopTables& tables, const LoopParameters& parameters, int band, double period_ps) {
-  if (tables.race)
-    return tables.race->flight(band, period_ps);
-  return tables.delay.smooth_delay(band, parameters.vsearch) + parameters.race_offset_ps;
+  double line =
+      tables.race ? tables.race->flight(band, period_ps) : tables.delay.smooth_delay(band, parameters.vsearch);
+  return line + parameters.race_offset_ps;
 }
 
 int picked_band(const LoopTables& tables, const LoopParameters& parameters, double period_ps) {
   if (tables.race)
-    return race_band(*tables.race, period_ps);
+    return race_band(*tables.race, parameters.race_offset_ps, period_ps);
   return search_band(tables.delay, parameters, period_ps);
 }
 
 std::array<double, BANDS> band_boundaries(const LoopTables& tables, const LoopParameters& parameters) {
   std::array<double, BANDS> boundaries;
   for (int band = 0; band < BANDS; ++band)
-    boundaries[band] = tables.race && band > 0 ? tables.race->boundary(band)
+    boundaries[band] = tables.race && band > 0 ? tables.race->boundary(band, parameters.race_offset_ps)
                                                : tables.delay.delay(band, parameters.vsearch);
   return boundaries;
 }
@@ -629,6 +630,8 @@ Loop::Loop(LoopTables tables, LoopParameters parameters, double period_ps, doubl
   const CircuitParameters& circuit = parameters_.circuit;
   if (circuit.bias_tau_n_ps < 0 || circuit.bias_tau_p_ps < 0 || circuit.tail_time_constant_ps < 0)
     throw std::invalid_argument("negative time constant");
+  if (!(parameters_.reset_ps >= 0))
+    throw std::invalid_argument("the detector's reset time is negative");
   if (circuit.fast.delayed.empty() && circuit.fast.masking.empty())
     throw std::invalid_argument("no charge table");
   if (!(circuit.fast.reference_mhz > 0))
@@ -643,10 +646,13 @@ void Loop::edge() {
   controls_ = next_;
   time_ += period_ + shift_;
   shift_ = 0.0;
+  charge_error_ = 0.0;
+  pulses_.clear();
 
-  arrive();
+  detect(time_);
   ph0_ = time_ + front_flight(time_, controls_.band);
-  charge();
+  ph0_rose_ = false;
+  ph0_fell_ = false;
   forget_steps();
   delay_ = tables_.delay.smooth_delay(controls_.band, bias(ph0_));
 
@@ -659,13 +665,15 @@ void Loop::edge() {
     samples_.sign = false;
 
   launch();
-  retime();
-}
 
-void Loop::detector_reset() {
-  released_ = false;
-  ph8_after_release_.clear();
-  ph0_waiting_ = false;
+  // start and hold reach the detector release_ps after ph0 rises
+  detect(ph0_ + parameters_.release_ps);
+  release();
+
+  // UP from this ph0 rise ends by its fall at the latest
+  detect(ph0_ + period_ / 2);
+  steer();
+  retime();
 }
 
 void Loop::move_vc(double step, double time) {
@@ -675,6 +683,7 @@ void Loop::move_vc(double step, double time) {
   if (moved == 0.0)
     return;
   steps_.push_back({time, moved});
+  ++steps_made_;
   const CircuitParameters& circuit = parameters_.circuit;
   double tail = (moved > 0 ? circuit.tail_up_fc_per_mv : circuit.tail_down_fc_per_mv) * moved * 1e3;
   if (circuit.tail_time_constant_ps > 0 && tail != 0.0)
@@ -783,16 +792,104 @@ double Loop::front_flight(double reference, int band) const {
   return tables_.front.delay(band, bias(reference + guess / 2));
 }
 
-void Loop::arrive() {
-  for (Launch& launch : launches_) {
-    if (launch.arrived)
-      continue;
-    launch.delay = flight(launch.ph0, launch.band);
-    launch.ph8 = launch.ph0 + launch.delay;
-    launch.arrived = true;
-    if (released_ && launch.ph8 > release_time_)
-      ph8_after_release_.push_back(launch.ph8);
+// The detector's events in time order up to the given time, rises first on a tie. A flight still open
+// is taken again after each step of vc, so that it meets the steps of the pulses that end before its ph8.
+void Loop::detect(double until) {
+  enum Kind { PH0_RISE, PH8_RISE, PH0_FALL, PH8_FALL };
+  double half = period_ / 2;
+  while (true) {
+    for (Launch& launch : launches_)
+      if (!launch.arrived && launch.steps_seen != steps_made_) {
+        launch.delay = flight(launch.ph0, launch.band);
+        launch.ph8 = launch.ph0 + launch.delay;
+        launch.steps_seen = steps_made_;
+      }
+
+    // next event
+    double time = until;
+    int kind = -1;
+    Launch* source = nullptr;
+    auto consider = [&](double at, Kind what, Launch* launch) {
+      if (at < time || (at == time && (kind < 0 || what < kind))) {
+        time = at;
+        kind = what;
+        source = launch;
+      }
+    };
+    if (!ph0_rose_)
+      consider(ph0_, PH0_RISE, nullptr);
+    if (!ph0_fell_)
+      consider(ph0_ + half, PH0_FALL, nullptr);
+    for (Launch& launch : launches_) {
+      if (!launch.arrived)
+        consider(launch.ph8, PH8_RISE, &launch);
+      else if (!launch.fell)
+        consider(launch.ph8 + half, PH8_FALL, &launch);
+    }
+    if (kind < 0)
+      return;
+
+    // UP and DN, each set by its input's rise and dropped by its fall
+    switch (kind) {
+      case PH0_RISE:
+        ph0_rose_ = true;
+        if (!released_)
+          break;
+        if (down_ && !up_ && resets(down_time_, time)) {
+          up_ = false;
+          down_ = false;
+          end_pulse(time, down_time_, false);
+        } else {
+          up_ = true;
+          up_time_ = time;
+        }
+        break;
+      case PH8_RISE:
+        source->arrived = true;
+        if (!released_)
+          break;
+        if (up_ && !down_ && resets(up_time_, time)) {
+          up_ = false;
+          down_ = false;
+          end_pulse(up_time_, time, false);
+        } else {
+          down_ = true;
+          down_time_ = time;
+        }
+        break;
+      case PH0_FALL:
+        ph0_fell_ = true;
+        if (up_) {
+          up_ = false;
+          end_pulse(up_time_, time, true);
+        }
+        break;
+      case PH8_FALL:
+        source->fell = true;
+        if (down_) {
+          down_ = false;
+          end_pulse(time, down_time_, true);
+        }
+        break;
+    }
   }
+}
+
+// The reset acts only if the earlier flag is still set reset_ps after the later one rises, and the
+// earlier flag's input falls half a period after its rise. A comparison that misses this drops the
+// earlier flag at that fall and leaves the later one set alone.
+bool Loop::resets(double earlier, double later) const {
+  return later + parameters_.reset_ps <= earlier + period_ / 2;
+}
+
+// A dropped flag's pulse ends at its input's fall as the missing edge would have ended it, so its
+// error is +T/2 or -T/2 and the table's centroid counts from that fall, the later edge of the pair.
+// Counted from the pulse's start, the table's widest rows (centroids near -70 ps) would put the
+// charge ahead of the pulse.
+void Loop::end_pulse(double ph0, double ph8, bool dropped) {
+  charge_error_ = ph8 - ph0;
+  pulses_.push_back({charge_error_, dropped});
+  correct(charge_error_, ph0, ph8);
 }
 
 // steps that every edge still to be taken has passed by forty time constants are folded into vc
@@ -808,61 +905,42 @@ void Loop::forget_steps() {
   }
 }
 
-void Loop::charge() {
-  charge_error_ = 0.0;
+// Start low or hold high keeps both flags clear. The edge calls this once the detector has taken every
+// event up to release_ps after ph0's rise, so only later rises set a flag.
+void Loop::release() {
   if (controls_.hold || !controls_.start) {
-    detector_reset();
+    released_ = false;
+    up_ = false;
+    down_ = false;
     if (controls_.hold)
       move_vc((parameters_.vsearch - vc_) * (1.0 - std::exp(-1.0 / parameters_.preset_cycles)), time_);
-  } else if (!released_) {
-    // start reaches the detector release_ps after this ph0 edge; ph8 edges still to come after that
-    // count from the first
-    released_ = true;
-    release_time_ = ph0_ + parameters_.release_ps;
-    for (const Launch& launch : launches_)
-      if (launch.ph8 > release_time_)
-        ph8_after_release_.push_back(launch.ph8);
   } else {
-    // a ph0 edge that found no ph8 edge at its own edge takes the first that came since
-    if (ph0_waiting_ && !ph8_after_release_.empty()) {
-      charge_error_ = ph8_after_release_.front() - ph0_waiting_time_;
-      correct(charge_error_, ph0_waiting_time_, ph8_after_release_.front());
-      ph8_after_release_.pop_front();
-      ph0_waiting_ = false;
-    }
-    if (!ph8_after_release_.empty()) {
-      charge_error_ = ph8_after_release_.front() - ph0_;
-      correct(charge_error_, ph0_, ph8_after_release_.front());
-      ph8_after_release_.pop_front();
-    } else if (!ph0_waiting_) {
-      ph0_waiting_ = true;
-      ph0_waiting_time_ = ph0_;
-    }
+    released_ = true;
   }
+}
 
-  // steering comparator, latched every edge and frozen under lock
-  if (!controls_.lock) {
-    if (vc_ < parameters_.vref - parameters_.hysteresis / 2)
-      steering_ = true;
-    else if (vc_ > parameters_.vref + parameters_.hysteresis / 2)
-      steering_ = false;
-  }
+// steering comparator, latched every edge and frozen under lock
+void Loop::steer() {
+  if (controls_.lock)
+    return;
+  if (vc_ < parameters_.vref - parameters_.hysteresis / 2)
+    steering_ = true;
+  else if (vc_ > parameters_.vref + parameters_.hysteresis / 2)
+    steering_ = false;
 }
 
 void Loop::launch() {
   if (controls_.run) {
-    // the flight is taken at the next edge, once the steps that it meets are known
-    launches_.push_back({ph0_, delay_, ph0_ + delay_, controls_.band, false});
+    launches_.push_back({ph0_, delay_, ph0_ + delay_, controls_.band, false, false, -1});
     while (launches_.size() > 8)
       launches_.pop_front();
   } else {
     // stage 1 gated: the line empties, and only a rising lvl launches an edge
     launches_.clear();
-    ph8_after_release_.clear();
     if (controls_.lvl && !lvl_before_) {
-      double flight = tables_.race ? tables_.race->flight(controls_.band, period_)
-                                   : delay_ + parameters_.race_offset_ps;
-      race_ = {ph0_, flight, ph0_ + flight, controls_.band, true};
+      double line = tables_.race ? tables_.race->flight(controls_.band, period_) : delay_;
+      double flight = line + parameters_.race_offset_ps;
+      race_ = {ph0_, flight, ph0_ + flight, controls_.band, true, true, 0};
       race_pending_ = true;
     }
   }

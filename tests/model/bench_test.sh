@@ -77,22 +77,50 @@ for pump in even:130 low_gain:87 high_gain:190; do
     within g_max_600 "$scratch/$name.log" "$(awk -v i="$current" 'BEGIN { print 0.91 * i * 0.9 / 300 }')" 0.002
 done
 
-# The races of model_race_even.txt keep band 2 from 990.76 ps, where the running line would keep it from
-# 963 ps, so 0.25% under that the search keeps band 1. Band 1 holds up to 1001 ps at the bottom of the window.
+# The races of model_race_even.txt with model_figures_known.txt's launch error of 1 ps keep band 2 from
+# 991.76 ps, where the running line would keep it from 963 ps, so 0.25% under that the search keeps band 1.
+# Band 1 holds up to 1001 ps at the bottom of the window. Without the launch error band 2 would be kept
+# from 990.76 ps.
 run race --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
     --figures "$cases/model_figures_known.txt" --race "$cases/model_race_even.txt" || fail "race: exit $?"
-grep -q '^band 2: kept from 990\.8 ps' "$scratch/race.log" || fail "race: band 2 not kept from its race boundary"
-grep -q '^b2m1_up: T 988\.3 ps, band 1,' "$scratch/race.log" || fail "race: band 1 not kept under band 2's race boundary"
+grep -q '^band 2: kept from 991\.8 ps' "$scratch/race.log" || fail "race: band 2 not kept from its race boundary"
+grep -q '^b2m1_up: T 989\.3 ps, band 1,' "$scratch/race.log" || fail "race: band 1 not kept under band 2's race boundary"
 within failures "$scratch/race.log" 0 0
 grep -q '^lock_cycles = ' "$scratch/race.log" || fail "race: no lock_cycles"
 
-# a failed check withholds the acquisition figures: windows that never see a lock
+# A failed check other than a missing lock withholds both acquisition figures: narrow windows of 0.5 ps
+# that the loop locks into from cold but loses after the 2% step at 600 MHz
 awk '$1 == "narrow_early_ps" { $3 = "-0.5" } $1 == "narrow_late_ps" { $3 = "0.5" } { print }' \
     "$cases/model_figures_known.txt" > "$scratch/narrow.txt"
 run narrow --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" --figures "$scratch/narrow.txt" ||
     fail "narrow: exit $?"
+grep -q '^f600_down: released 32 and locked ' "$scratch/narrow.log" ||
+    fail "narrow: f600_down did not lock from cold"
+grep -q '^FAIL f600_down: not locked at the end$' "$scratch/narrow.log" ||
+    fail "narrow: f600_down kept lock after the step"
 grep -q -E '^(lock_cycles|relock_cycles) ' "$scratch/narrow.log" && fail "narrow: acquisition figures printed"
 awk '$1 == "failures" && $3 > 0 { found = 1 } END { exit !found }' "$scratch/narrow.log" || fail "narrow: no failed check"
+
+# Bands 5 times apart keep band 1, 450 ps at vsearch, over the whole range. At 600 MHz the dropped DN's
+# 200 mV leave the line at about 730 ps, under half the period, and UP pulses as wide as the line then pin
+# vc at the top of the window, so that case never locks. At 900 MHz the same DN takes the line past half
+# the period and the loop pulls in, as at 1200 MHz.
+run half --delay "$cases/model_dline_half.txt" --pump "$cases/model_pump_even.txt" \
+    --figures "$cases/model_figures_known.txt" || fail "half: exit $?"
+log=$scratch/half.log
+for step in up down; do
+    grep -q "^f600_$step: T 1666.7 ps, band 1, vc 0.580 V, D 333.4 ps, ph8 +333.37 ps, lock 0," "$log" ||
+        fail "half: f600_$step not held at the top of the window"
+    grep -q "^f600_$step: no lock, counted as the 800 reference cycles run after reset release$" "$log" ||
+        fail "half: f600_$step not named as a case without lock"
+    for mhz in 900 1200; do
+        grep -q "^f${mhz}_$step: released 32 and locked 48 reference cycles after reset release$" "$log" ||
+            fail "half: f${mhz}_$step did not lock"
+    done
+done
+within lock_cycles "$log" 800 0
+grep -q '^relock_cycles ' "$log" && fail "half: relock_cycles printed"
+within failures "$log" 4 0
 
 # a pump bench that could not fit its slow tail: the gains stand, the acquisition figures are withheld
 grep -v '^slow_' "$cases/model_figures_known.txt" > "$scratch/no_tail.txt"
@@ -116,6 +144,10 @@ expect_refusal no_delay --delay "$cases/model_dline_absent.txt" "${good[@]}"
 expect_refusal cut_delay --delay "$cases/model_dline_cut.txt" "${good[@]}"
 expect_refusal cut_pump --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_cut.txt" \
     --figures "$cases/model_figures_known.txt"
+grep -q '^model: .*, detector reset 27\.0 ps$' "$scratch/even.log" || fail "even: the reset time is not DN's 27 ps"
+grep -v '^path_reset_dn_ps ' "$cases/model_figures_known.txt" > "$scratch/no_reset.txt"
+expect_refusal no_reset --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
+    --figures "$scratch/no_reset.txt"
 for broken in absent cut garbled missing twice no_600; do
     expect_refusal "figures_$broken" --delay "$cases/model_dline_even.txt" --pump "$cases/model_pump_even.txt" \
         --figures "$cases/model_figures_$broken.txt"

@@ -1,3 +1,4 @@
+#include "checks.hpp"
 #include "fit.hpp"
 #include "loop.hpp"
 
@@ -220,8 +221,8 @@ void test_steering() {
   frozen.edge();
   check(frozen.steering(), "s follows vc after lock falls");
 
-  // vc is held to the pump window
-  Loop pinned(tables_of(delay, flat_pump(100, 100, 0.12, 0.58)), plain(), 100.0, 0.5);
+  // vc is held to the pump window: a line of 156 ps against 400 ps is pumped up without end
+  Loop pinned(tables_of(delay, flat_pump(100, 100, 0.12, 0.58)), plain(), 400.0, 0.5);
   errors_after_release(pinned, 100);
   near(pinned.vc(), 0.58, 1e-12, "vc pinned at the top of the window");
 
@@ -271,8 +272,10 @@ Samples sampled(double delay_ps, double period_ps) {
 }
 
 bool race(double delay_ps, double period_ps, LoopTables tables = tables_of(circuit_line(), flat_pump(100, 100)),
-          int band = 0) {
-  Loop loop(std::move(tables), plain(), period_ps, vc_for(delay_ps));
+          int band = 0, double offset_ps = 0.0) {
+  LoopParameters parameters = plain();
+  parameters.race_offset_ps = offset_ps;
+  Loop loop(std::move(tables), parameters, period_ps, vc_for(delay_ps));
   Controls quiet;
   quiet.hold = false;
   quiet.run = false;
@@ -485,41 +488,43 @@ void test_release() {
   LoopParameters parameters = plain();
   parameters.release_ps = 50.0;
 
-  // D = 60 ps, over the release: the first ph0 edge after release meets the ph8 edge of the one before
+  // D = 60 ps, over the release: DN from the release edge's ph8 falls 410 ps after that edge, before the
+  // next ph0 edge, whose UP its own ph8 then resets. The dropped DN is 350 ps of 0.2/7 fC a ps, 40 mV down.
   Loop over(tables_of(short_line, flat_pump(100, 100)), parameters, 700.0, short_vc(60.0));
   near(over.delay(), 60.0, 1e-9, "line at 60 ps");
-  std::vector<double> errors = errors_after_release(over, 2);
-  near(errors[0], 60.0 - 700.0, 1e-9, "delay over the release: first error D - T");
+  over.apply(released());
+  over.edge();
+  check(over.pulses().empty(), "delay over the release: no pulse at the release edge");
+  over.edge();
+  const std::vector<Loop::Pulse>& first = over.pulses();
+  check(first.size() == 2 && first[0].dropped && !first[1].dropped,
+        "delay over the release: a dropped DN, then an UP reset by its own ph8");
+  double widened = 60.0 * std::pow(0.3, -0.04 / 0.7);
+  if (first.size() == 2) {
+    near(first[0].error, -350.0, 1e-9, "delay over the release: the dropped DN is half a period");
+    near(first[1].error, widened, 1e-6, "delay over the release: UP as wide as the line after 40 mV down");
+  }
+  over.edge();
+  check(over.pulses().size() == 1, "delay over the release: one pulse at the next edge");
+  near(over.charge_error(), widened * std::pow(0.3, 0.2 / 7 * widened / 0.25e3 / 0.7), 1e-6,
+       "delay over the release: the next UP as wide as the line after the last");
 
   // D = 40 ps, under the release: the ph8 edge of the release edge comes before start and is not seen,
-  // so the next ph0 edge leads the next ph8 edge by D, and the loop is pushed to a shorter delay
+  // so each ph0 edge's UP is reset by its own ph8 from the first, and the loop is pushed to a shorter delay
   Loop under(tables_of(short_line, flat_pump(100, 100)), parameters, 700.0, short_vc(40.0));
   near(under.delay(), 40.0, 1e-9, "line at 40 ps");
   double vc_before = under.vc();
-  errors = errors_after_release(under, 3);
-  near(errors[0], 0.0, 0, "delay under the release: no pair at the first edge");
-  near(errors[1], 40.0, 1e-9, "delay under the release: the error is +D");
+  std::vector<double> errors = errors_after_release(under, 3);
+  near(errors[0], 40.0, 1e-9, "delay under the release: the first error is +D");
+  near(errors[1], 40.0 * std::pow(0.3, 0.2 / 7 * 40.0 / 0.25e3 / 0.7), 1e-6,
+       "delay under the release: the next is +D after 4.6 mV up");
   check(under.vc() > vc_before, "delay under the release: vc driven up, to a shorter delay");
 
-  // D = 445 ps against T = 300 ps, with the line running before release: the ph8 edge launched two edges
-  // before the first ph0 edge after release comes after the release, and is the one that it meets
-  DelayTable line = circuit_line();
-  LoopParameters harmonic = plain();
-  harmonic.release_ps = 50.0;
-  Loop twice(tables_of(line, flat_pump(100, 100)), harmonic, 300.0, vc_for(445.0));
-  twice.apply(running_line());
-  twice.edge();
-  twice.edge();
-  twice.apply(released());
-  twice.edge();
-  twice.edge();
-  near(twice.charge_error(), 445.0 - 600.0, 1e-9, "ph8 of two edges before: error D - 2T");
-  twice.edge();
-  check(twice.charge_error() < 445.0 - 600.0 + 1e-9 && twice.charge_error() > -300.0,
-        "the next pair is the next ph8 edge, not one skipped");
-
   // with D = 320 ps the earlier edge's ph8 comes 20 ps after the release edge, before start arrives
-  Loop near_t(tables_of(line, flat_pump(100, 100)), harmonic, 300.0, vc_for(320.0));
+  DelayTable line = circuit_line();
+  LoopParameters later = plain();
+  later.release_ps = 50.0;
+  Loop near_t(tables_of(line, flat_pump(100, 100)), later, 300.0, vc_for(320.0));
   near_t.apply(running_line());
   near_t.edge();
   near_t.edge();
@@ -528,18 +533,277 @@ void test_release() {
   near_t.edge();
   near(near_t.charge_error(), 20.0, 1e-9, "D - T for a delay between the release and T + release");
 
-  // start falling resets the detector, and the first pair after it is again D - T
+  // Start reaches the detector after ph0 has risen, so the comparison of the edge at which start falls
+  // still counts. The next edge has none, and the first pair after a new release is again D - T.
   Loop again(tables_of(line, flat_pump(100, 100)), plain(), 700.0, vc_for(645.0));
   errors_after_release(again, 3);
   again.apply(running_line());
   again.edge();
-  double delay_then = again.delay();
+  check(again.pulses().size() == 1 && again.charge_error() < 0, "the comparison at start's fall still counts");
+  again.edge();
   near(again.charge_error(), 0.0, 0, "no charge with start low");
+  check(again.pulses().empty(), "no pulse with start low");
   again.apply(released());
   again.edge();
   near(again.charge_error(), 0.0, 0, "no pair at the release edge");
+  double delay_then = again.delay();
   again.edge();
   near(again.charge_error(), delay_then - 700.0, 1e-6, "after a new release, D - T again");
+}
+
+// the detector's flags: UP and DN each set by its input's rise and dropped when that input falls first
+
+// up_per_ps for up leading, down_per_ps for down leading, the charge at the later edge
+ChargeTable sided_charge(double up_per_ps, double down_per_ps) {
+  return ChargeTable::from_points({{-40, -40 * down_per_ps, 0}, {0, 0, 0}, {40, 40 * up_per_ps, 0}}, 0.5,
+                                  "sided charge");
+}
+
+LoopParameters sided(double up_per_ps, double down_per_ps, double release_ps = 50.0) {
+  LoopParameters parameters = plain();
+  parameters.circuit.fast.delayed = sided_charge(up_per_ps, down_per_ps);
+  parameters.circuit.fast.masking = sided_charge(up_per_ps, down_per_ps);
+  parameters.release_ps = release_ps;
+  return parameters;
+}
+
+// vc moved by a pulse of the error at the given fC a ps on 0.25 pF
+double vc_step(double error, double per_ps) { return error * per_ps / 0.25 * 1e-3; }
+
+std::string named(const char* line, double up_per_ps, double down_per_ps) {
+  char text[120];
+  std::snprintf(text, sizeof text, "%s, %.3f fC a ps up and %.3f down", line, up_per_ps, down_per_ps);
+  return text;
+}
+
+// band 0 of the circuit line at the delay, running for four edges with start low, then the release edge
+Loop full_line(double delay_ps, double period_ps, const LoopParameters& parameters) {
+  Loop loop(tables_of(circuit_line(), flat_pump(100, 100)), parameters, period_ps, vc_for(delay_ps));
+  loop.apply(running_line());
+  for (int i = 0; i < 4; ++i)
+    loop.edge();
+  loop.apply(released());
+  loop.edge();
+  return loop;
+}
+
+// a loop that reaches lock: the first comparison D - T, then every error smaller than the one before
+void pulls_in(double delay_ps, double up_per_ps, double down_per_ps, double reset_ps = 0.0) {
+  std::string name = named(("D = " + std::to_string(static_cast<int>(delay_ps)) + " ps of 1000 ps, reset " +
+                            std::to_string(static_cast<int>(reset_ps)) + " ps")
+                               .c_str(),
+                           up_per_ps, down_per_ps);
+  LoopParameters parameters = sided(up_per_ps, down_per_ps);
+  parameters.reset_ps = reset_ps;
+  Loop loop = full_line(delay_ps, 1000.0, parameters);
+  check(loop.pulses().empty(), name + ": no pulse at the release edge");
+  double vc = loop.vc();
+  loop.edge();
+  near(loop.charge_error(), delay_ps - 1000.0, 1e-9, name + ": first comparison pairs the ph8 of a period earlier");
+  near(loop.vc() - vc, vc_step(delay_ps - 1000.0, down_per_ps), 1e-12, name + ": down leading takes the down charge");
+  bool falling = true;
+  bool dropped = false;
+  double last = loop.charge_error();
+  for (int k = 0; k < 60; ++k) {
+    loop.edge();
+    for (const Loop::Pulse& pulse : loop.pulses())
+      dropped = dropped || pulse.dropped;
+    if (std::fabs(last) > 0.01)
+      falling = falling && std::fabs(loop.charge_error()) < std::fabs(last);
+    last = loop.charge_error();
+  }
+  check(!dropped, name + ": no flag dropped");
+  check(falling, name + ": the error falls at every comparison");
+  near(loop.charge_error(), 0.0, 0.01, name + ": locked");
+  near(loop.delay(), 1000.0, 0.01, name + ": line at one period");
+}
+
+// Under half a period DN from the release edge's ph8 is dropped as ph8 falls, 500 ps of it, and every
+// later ph0 edge's UP is reset by its own ph8, D later. The down charge is small enough that the line
+// stays under half a period after the dropped DN, and the UP pulses then run vc to the top of the window.
+void runs_away(double delay_ps, double up_per_ps, double down_per_ps) {
+  std::string name = named(("D = " + std::to_string(static_cast<int>(delay_ps)) + " ps of 1000 ps").c_str(),
+                           up_per_ps, down_per_ps);
+  Loop loop = full_line(delay_ps, 1000.0, sided(up_per_ps, down_per_ps));
+  check(loop.pulses().empty(), name + ": no pulse at the release edge");
+  double vc_release = loop.vc();
+
+  // dropped DN, then UP as wide as the line
+  loop.edge();
+  const std::vector<Loop::Pulse>& pulses = loop.pulses();
+  check(pulses.size() == 2 && pulses[0].dropped && !pulses[1].dropped, name + ": a dropped DN, then an UP");
+  if (pulses.size() != 2)
+    return;
+  near(pulses[0].error, -500.0, 1e-9, name + ": the dropped DN is half a period");
+  double delay = delay_ps * std::exp(-CIRCUIT_K * vc_step(-500.0, down_per_ps));
+  near(pulses[1].error, delay, 1e-6, name + ": UP as wide as the line after the dropped DN");
+  near(loop.vc() - vc_release, vc_step(-500.0, down_per_ps) + vc_step(delay, up_per_ps), 1e-12,
+       name + ": charge of the dropped DN and the UP");
+
+  // UP pulses alone, each as wide as the line and each raising vc
+  bool as_wide = true;
+  bool rising = true;
+  for (int k = 1; k < 8; ++k) {
+    double vc = loop.vc();
+    loop.edge();
+    as_wide = as_wide && loop.pulses().size() == 1 && !loop.pulses()[0].dropped &&
+              std::fabs(loop.charge_error() - loop.delay()) < 1e-6;
+    rising = rising && std::fabs(loop.vc() - vc - vc_step(loop.delay(), up_per_ps)) < 1e-12;
+  }
+  check(as_wide, name + ": every later pulse an UP as wide as the line");
+  check(rising, name + ": each UP raises vc by its own charge");
+  check(loop.vc() > vc_release, name + ": vc higher after 8 cycles");
+
+  bool only_up = true;
+  for (int k = 0; k < 400; ++k) {
+    loop.edge();
+    only_up = only_up && loop.charge_error() > 0;
+  }
+  check(only_up, name + ": never a down pulse");
+  near(loop.vc(), 0.7, 1e-12, name + ": vc at the top of the window");
+  check(loop.delay() < 500.0, name + ": the line never reaches the period");
+}
+
+void test_detector() {
+  for (auto [up, down] : {std::pair(0.03, 0.02), std::pair(0.02, 0.03)}) {
+    pulls_in(700.0, up, down);
+    pulls_in(550.0, up, down);
+  }
+  for (auto [up, down] : {std::pair(0.008, 0.005), std::pair(0.005, 0.008)}) {
+    runs_away(450.0, up, down);
+    runs_away(300.0, up, down);
+  }
+
+  // D = 1.2 T with a full line: the ph8 launched a period before the release edge comes 100 ps after it,
+  // and its DN is dropped at 350 ps, before the next ph0 edge. That edge's UP is reset by the release
+  // edge's own ph8, whose last three stages have their middles after the dropped DN's step at 350 ps.
+  for (auto [up, down] : {std::pair(0.006, 0.004), std::pair(0.004, 0.006)}) {
+    std::string name = named("D = 1.2 T", up, down);
+    Loop loop = full_line(600.0, 500.0, sided(up, down));
+    double vc = loop.vc();
+    loop.edge();
+    const std::vector<Loop::Pulse>& pulses = loop.pulses();
+    check(pulses.size() == 2 && pulses[0].dropped && !pulses[1].dropped, name + ": a dropped DN, then an UP");
+    if (pulses.size() == 2) {
+      near(pulses[0].error, -250.0, 1e-9, name + ": the dropped DN is half a period");
+      double late = 75.0 * 3 * std::exp(-CIRCUIT_K * vc_step(-250.0, down));
+      near(pulses[1].error, 375.0 + late - 500.0, 1e-6, name + ": UP from ph0 to the ph8 of a period earlier");
+      near(loop.vc() - vc, vc_step(-250.0, down) + vc_step(pulses[1].error, up), 1e-12,
+           name + ": charge of the dropped DN and the UP");
+    }
+  }
+
+  // D = 1.7 T from an empty line: the first ph0 edge after the release has no ph8 within its high time,
+  // so its UP, 200 ps wide, is dropped as ph0 falls 600 ps after the release edge. The release edge's ph8,
+  // whose last stage has its middle after that step, then sets DN, and the next ph0 edge resets it at D - 2T.
+  for (auto [up, down] : {std::pair(0.006, 0.004), std::pair(0.004, 0.006)}) {
+    std::string name = named("D = 1.7 T", up, down);
+    Loop loop(tables_of(circuit_line(), flat_pump(100, 100)), sided(up, down, 0.0), 400.0, vc_for(680.0));
+    loop.apply(released());
+    loop.edge();
+    double vc = loop.vc();
+    loop.edge();
+    const std::vector<Loop::Pulse>& pulses = loop.pulses();
+    check(pulses.size() == 1 && pulses[0].dropped, name + ": UP dropped as ph0 falls");
+    near(loop.charge_error(), 200.0, 1e-9, name + ": the dropped UP is half a period");
+    near(loop.vc() - vc, vc_step(200.0, up), 1e-12, name + ": charge of the dropped UP");
+    vc = loop.vc();
+    loop.edge();
+    check(loop.pulses().size() == 1 && !loop.pulses()[0].dropped, name + ": then a comparison");
+    double ph8 = 595.0 + 85.0 * std::exp(-CIRCUIT_K * vc_step(200.0, up));
+    near(loop.charge_error(), ph8 - 800.0, 1e-6, name + ": DN from the release edge's ph8, D - 2T");
+    near(loop.vc() - vc, vc_step(ph8 - 800.0, down), 1e-12, name + ": charge of the DN");
+  }
+
+  // D = 1.7 T with a full line: DN from the ph8 launched a period before the release edge is still set
+  // at the first ph0 edge after it, which pairs with it at D - 2T and drops nothing
+  Loop harmonic = full_line(680.0, 400.0, sided(0.006, 0.004));
+  harmonic.edge();
+  check(harmonic.pulses().size() == 1 && !harmonic.pulses()[0].dropped, "D = 1.7 T, full line: one comparison");
+  near(harmonic.charge_error(), 680.0 - 800.0, 1e-9, "D = 1.7 T, full line: ph8 of two edges before, D - 2T");
+}
+
+// The reset clears both flags only when the earlier one is still set reset_ps after the later one rises.
+// With T = 1000 ps and a reset of 30 ps, DN set by an early ph8 completes a comparison for D from 530 ps,
+// and UP against a late ph8 for D up to 1470 ps. Half or twice the reset moves either limit by 15 ps or
+// more, past the cases 5 ps either side.
+void test_detector_reset() {
+  constexpr double RESET = 30.0;
+  for (auto [up, down] : {std::pair(0.03, 0.02), std::pair(0.02, 0.03)}) {
+    LoopParameters parameters = sided(up, down);
+    parameters.reset_ps = RESET;
+
+    // DN from the release edge's ph8 falls 1035 ps after that edge, 35 ps after the next ph0 rise
+    std::string name = named("D = T/2 + reset + 5 ps", up, down);
+    Loop early = full_line(535.0, 1000.0, parameters);
+    double vc = early.vc();
+    early.edge();
+    check(early.pulses().size() == 1 && !early.pulses()[0].dropped, name + ": one comparison");
+    near(early.charge_error(), 535.0 - 1000.0, 1e-9, name + ": DN reset with UP, D - T");
+    near(early.vc() - vc, vc_step(535.0 - 1000.0, down), 1e-12, name + ": charge of the DN");
+
+    // DN falls 25 ps after the next ph0 rise, before the reset acts, and UP is left alone until ph0 falls.
+    // The next ph8 comes after that fall, since the dropped DN slows the line.
+    name = named("D = T/2 + reset - 5 ps", up, down);
+    Loop short_of = full_line(525.0, 1000.0, parameters);
+    vc = short_of.vc();
+    short_of.edge();
+    const std::vector<Loop::Pulse>& pulses = short_of.pulses();
+    check(pulses.size() == 2 && pulses[0].dropped && pulses[1].dropped, name + ": DN dropped, then UP dropped");
+    if (pulses.size() == 2) {
+      near(pulses[0].error, -500.0, 1e-9, name + ": the dropped DN is half a period");
+      near(pulses[1].error, 500.0, 1e-9, name + ": the dropped UP is half a period");
+    }
+    near(short_of.vc() - vc, vc_step(-500.0, down) + vc_step(500.0, up), 1e-12, name + ": charge of both flags");
+
+    // without the reset time the same line completes its comparison
+    Loop at_once = full_line(525.0, 1000.0, sided(up, down));
+    at_once.edge();
+    check(at_once.pulses().size() == 1 && !at_once.pulses()[0].dropped, name + ", no reset time: one comparison");
+    near(at_once.charge_error(), 525.0 - 1000.0, 1e-9, name + ", no reset time: D - T");
+
+    // From an empty line, the first ph0 edge after the release sets UP and the release edge's ph8 sets DN
+    // D - T later. The reset acts if ph8 comes at least 30 ps before ph0 falls.
+    name = named("D = 3T/2 - reset - 5 ps", up, down);
+    LoopParameters empty = sided(up, down, 0.0);
+    empty.reset_ps = RESET;
+    Loop late(tables_of(circuit_line(), flat_pump(100, 100)), empty, 1000.0, vc_for(1465.0));
+    late.apply(released());
+    late.edge();
+    vc = late.vc();
+    late.edge();
+    check(late.pulses().size() == 1 && !late.pulses()[0].dropped, name + ": one comparison");
+    near(late.charge_error(), 465.0, 1e-9, name + ": UP reset with DN, D - T");
+    near(late.vc() - vc, vc_step(465.0, up), 1e-12, name + ": charge of the UP");
+
+    name = named("D = 3T/2 - reset + 5 ps", up, down);
+    Loop later(tables_of(circuit_line(), flat_pump(100, 100)), empty, 1000.0, vc_for(1475.0));
+    later.apply(released());
+    later.edge();
+    vc = later.vc();
+    later.edge();
+    check(later.pulses().size() == 1 && later.pulses()[0].dropped, name + ": UP dropped as ph0 falls");
+    near(later.charge_error(), 500.0, 1e-9, name + ": the dropped UP is half a period");
+    near(later.vc() - vc, vc_step(500.0, up), 1e-12, name + ": charge of the UP alone");
+
+    // DN, left set alone, falls 975 ps after that ph0 rise and is dropped before the next one
+    later.edge();
+    check(!later.pulses().empty() && later.pulses()[0].dropped && later.pulses()[0].error == -500.0,
+          name + ": DN left alone, then dropped as ph8 falls");
+
+    // a line 5 ps over the limit pulls in with every comparison complete
+    pulls_in(535.0, up, down, RESET);
+  }
+
+  LoopParameters negative = plain();
+  negative.reset_ps = -1.0;
+  bool refused = false;
+  try {
+    Loop loop(tables_of(circuit_line(), flat_pump(100, 100)), negative, 1000.0, 0.2);
+  } catch (const std::invalid_argument&) {
+    refused = true;
+  }
+  check(refused, "a negative reset time refused");
 }
 
 // circuit's equations
@@ -729,18 +993,21 @@ void test_race(const std::string& dir) {
   RaceTable table = RaceTable::read(dir + "/model_race_good.txt");
 
   // band 2 first, then band 3 if its flight was shorter than T and band 1 if not
-  check(race_band(table, 650.0) == 0, "race pick at 650 ps: band 2 and band 1 slow, band 0");
-  check(race_band(table, 833.333) == 1, "race pick at 1200 MHz: band 1");
-  check(race_band(table, 1111.111) == 1, "race pick at 900 MHz: band 2 at 1138.5 ps is slow, band 1");
-  check(race_band(table, 1200.0) == 2, "race pick at 1200 ps: band 3 at 1620.9 ps is slow, band 2");
-  check(race_band(table, 1666.667) == 3, "race pick at 600 MHz: band 3 at 1645 ps is fast");
+  check(race_band(table, 0.0, 650.0) == 0, "race pick at 650 ps: band 2 and band 1 slow, band 0");
+  check(race_band(table, 0.0, 833.333) == 1, "race pick at 1200 MHz: band 1");
+  check(race_band(table, 0.0, 1111.111) == 1, "race pick at 900 MHz: band 2 at 1138.5 ps is slow, band 1");
+  check(race_band(table, 0.0, 1200.0) == 2, "race pick at 1200 ps: band 3 at 1620.9 ps is slow, band 2");
+  check(race_band(table, 0.0, 1666.667) == 3, "race pick at 600 MHz: band 3 at 1645 ps is fast");
 
   // the period at which each band's flight equals it, band 1's below its rows where its flight is held
   double slope2 = 0.8 / 833.334;
-  near(table.boundary(2), (1138.2 - 833.333 * slope2) / (1 - slope2), 1e-6, "band 2's boundary between its rows");
+  near(table.boundary(2, 0.0), (1138.2 - 833.333 * slope2) / (1 - slope2), 1e-6, "band 2's boundary between its rows");
   double slope3 = 43.0 / 833.334;
-  near(table.boundary(3), (1602.0 - 833.333 * slope3) / (1 - slope3), 1e-6, "band 3's boundary between its rows");
-  near(table.boundary(1), 701.0, 1e-6, "band 1's boundary below its rows");
+  near(table.boundary(3, 0.0), (1602.0 - 833.333 * slope3) / (1 - slope3), 1e-6,
+       "band 3's boundary between its rows");
+  near(table.boundary(1, 0.0), 701.0, 1e-6, "band 1's boundary below its rows");
+  near(table.boundary(2, 20.0), (1158.2 - 833.333 * slope2) / (1 - slope2), 1e-6, "band 2's boundary 20 ps later");
+  near(table.boundary(1, -20.0), 681.0, 1e-6, "band 1's boundary 20 ps earlier");
 
   // against the running line, band b at vsearch = 340.7 (b + 1) ps: at 900 MHz the running pick is band 2
   // and the circuit's band 1
@@ -756,9 +1023,39 @@ void test_race(const std::string& dir) {
   parameters.race_offset_ps = 3.0;
   near(race_flight(running, parameters, 2, 1250.0), 3 * 340.7 + 3.0, 1e-6,
        "race flight of the running line at vsearch with the launch offset");
+  near(race_flight(raced, parameters, 2, 1250.0), 1138.6 + 3.0, 1e-9, "race flight from the table with the offset");
   std::array<double, BANDS> boundaries = band_boundaries(raced, parameters);
   near(boundaries[0], 340.7, 0.5, "band 0 kept from its running flight at vsearch");
-  near(boundaries[2], table.boundary(2), 0, "band 2 kept from its race boundary");
+  near(boundaries[2], table.boundary(2, 3.0), 0, "band 2 kept from its race boundary with the offset");
+  near(boundaries[1], 704.0, 1e-6, "band 1 kept from its held flight plus the offset");
+
+  // Band 2's race flies 1108.111 ps, 3 ps under T at 900 MHz, and 1114.111 ps, 3 ps over it. retime's
+  // launch error of +5 ps reads the first as slower than T, and one of -5 ps the second as faster.
+  auto flat_race = [](double band_2_ps) {
+    return RaceTable::from_points({std::vector<RacePoint>{},
+                                   {{833.333, 701.0}, {1666.667, 701.0}},
+                                   {{833.333, band_2_ps}, {1666.667, band_2_ps}},
+                                   {{833.333, 1602.0}, {1666.667, 1602.0}}},
+                                  "flat race");
+  };
+  const double t900 = 1111.111;
+  for (auto [flight, offset] : {std::pair(1108.111, 5.0), std::pair(1114.111, -5.0)}) {
+    bool slower = offset > 0;
+    std::string name = "band 2's race " + std::string(slower ? "3 ps under" : "3 ps over") + " T with " +
+                       (slower ? "+5" : "-5") + " ps of launch error";
+    LoopTables tables = running;
+    tables.race = flat_race(flight);
+    LoopParameters offset_parameters = plain();
+    offset_parameters.vsearch = vc_for(340.7);
+    offset_parameters.race_offset_ps = offset;
+    near(race_flight(tables, offset_parameters, 2, t900), flight + offset, 1e-9, name + ": flight plus the offset");
+    check(race_band(*tables.race, offset, t900) == (slower ? 1 : 2), name + ": the search's pick");
+    check(race_band(*tables.race, 0.0, t900) == (slower ? 2 : 1), name + ": the opposite pick without the offset");
+    check(picked_band(tables, offset_parameters, t900) == (slower ? 1 : 2), name + ": picked band");
+    near(band_boundaries(tables, offset_parameters)[2], flight + offset, 1e-6, name + ": band 2's boundary");
+    check(race(340, t900, tables, 2, offset) == !slower, name + ": the loop's sign");
+    check(race(340, t900, tables, 2, 0.0) == slower, name + ": the loop's sign without the offset");
+  }
 
   // The loop's sign takes the table's flight against the next ph0 edge. Band 2 runs at 1020 ps and races
   // at 1138.5 ps against 1111 ps; band 1 runs at 1000 ps and races at 701 ps against 833 ps.
@@ -782,6 +1079,7 @@ void test_figures(const std::string& dir) {
   near(parameters.race_offset_ps, 1.0, 1e-12, "race offset, mean of the launch errors");
   near(parameters.preset_cycles, 8 / std::log(0.455 / 0.005), 1e-12, "preset time constant");
   near(parameters.release_ps, 49.3, 0, "release after ph0");
+  near(parameters.reset_ps, 27.0, 0, "detector reset, DN the narrower");
   near(parameters.charge_ratios.delayed_up, 0.97, 0, "charge ratio, delayed mode, up");
   near(parameters.charge_ratios.delayed_down, 0.93, 0, "charge ratio, delayed mode, down");
   near(parameters.charge_ratios.masking_up, 0.91, 0, "charge ratio, masking mode, up");
@@ -812,6 +1110,26 @@ void test_figures(const std::string& dir) {
   negative.replace(negative.find("charge_ratio_high_dn_600 = 1.00"), 31, "charge_ratio_high_dn_600 = -1.00");
   throws([&] { fit_parameters(FigureFile::from_text(negative, "negative")); }, "negative ratio at 600 MHz");
   throws([&] { fit_parameters(FigureFile::read(dir + "/model_figures_no_600.txt")); }, "no 600 MHz ratio");
+
+  // the reset time is the narrower of UP and DN in either order, and both must be positive
+  auto with_widths = [&](const std::string& up, const std::string& down) {
+    std::string text;
+    std::ifstream file(dir + "/model_figures_known.txt");
+    for (std::string line; std::getline(file, line);) {
+      if (line.rfind("path_reset_up_ps", 0) == 0)
+        line = up.empty() ? "" : "path_reset_up_ps = " + up;
+      else if (line.rfind("path_reset_dn_ps", 0) == 0)
+        line = down.empty() ? "" : "path_reset_dn_ps = " + down;
+      text += line + "\n";
+    }
+    return FigureFile::from_text(text, "widths " + up + " / " + down);
+  };
+  near(fit_parameters(with_widths("25.5", "38.0")).reset_ps, 25.5, 0, "detector reset, UP the narrower");
+  near(fit_parameters(with_widths("38.0", "25.5")).reset_ps, 25.5, 0, "detector reset, DN the narrower");
+  for (auto [up, down] : {std::pair("", "27.0"), std::pair("29.0", ""), std::pair("0", "27.0"),
+                          std::pair("29.0", "-27.0")})
+    throws([&] { fit_parameters(with_widths(up, down)); },
+           std::string("path deck's widths '") + up + "' and '" + down + "'");
 
   // preset: e^(-k / tau) of the way left after k cycles, so 5 mV of 455 mV at the measured count
   near(0.455 * std::exp(-8 / preset_time_constant(8, 0.455)), 0.005, 1e-12, "preset reaches 5 mV at its count");
@@ -869,6 +1187,54 @@ void test_figures(const std::string& dir) {
   }
 }
 
+// listed misses: printed and counted apart from the failures, and a listed check that never ran fails
+
+void test_listed_misses() {
+  std::FILE* out = std::tmpfile();
+  if (!out) {
+    check(false, "no scratch file for the listed misses' lines");
+    return;
+  }
+  Checks tally(out);
+  tally.list({{"case_a", "lock", "reason a"}, {"case_b", "phase", "reason b"}, {"case_c", "vc", "reason c"}});
+  tally.check(false, "case_a", "not locked", "lock");
+  tally.check(true, "case_b", "ph8 off", "phase");
+  tally.check(false, "case_b", "an unlabelled check of a listed case");
+  tally.check(false, "case_a", "a listed label of another case", "phase");
+  tally.check(false, "case_d", "a case with nothing listed", "lock");
+  tally.check(true, "case_d", "a passing check");
+  check(tally.listed_misses() == 1, "one listed miss");
+  check(tally.listed_passes() == 1, "one listed check that passed");
+  check(tally.failures() == 3, "three failures outside the list");
+  tally.close();
+  check(tally.failures() == 4, "the listed check that never ran fails");
+  tally.close();
+  check(tally.failures() == 4, "closed twice, counted once");
+
+  std::rewind(out);
+  std::string printed;
+  for (int c; (c = std::fgetc(out)) != EOF;)
+    printed += static_cast<char>(c);
+  std::fclose(out);
+  check(printed == "MISS case_a: not locked (listed: reason a)\n"
+                   "LISTED PASS case_b: phase passed, listed as a miss because reason b\n"
+                   "FAIL case_b: an unlabelled check of a listed case\n"
+                   "FAIL case_a: a listed label of another case\n"
+                   "FAIL case_d: a case with nothing listed\n"
+                   "FAIL case_c: the listed check 'vc' never ran\n",
+        "lines printed for the listed misses:\n" + printed);
+
+  for (const ListedMiss& broken : {ListedMiss{"case_a", "", "reason"}, ListedMiss{"case_a", "lock", ""}}) {
+    bool refused = false;
+    try {
+      Checks().list({broken});
+    } catch (const std::invalid_argument&) {
+      refused = true;
+    }
+    check(refused, "a listed miss without a label or a reason refused");
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -885,6 +1251,9 @@ int main(int argc, char** argv) {
       {"log slope", test_log_slope},
       {"gains", test_gains},
       {"release", test_release},
+      {"detector", test_detector},
+      {"detector reset", test_detector_reset},
+      {"listed misses", test_listed_misses},
       {"even gain", [&] { test_even_gain(argv[1]); }},
       {"figures", [&] { test_figures(argv[1]); }},
       {"circuit", [&] { test_circuit(argv[1]); }},
