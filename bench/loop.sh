@@ -130,6 +130,16 @@ DECK
   # logic's reset levels (hold high, band 2, run and lvl low) on its pins.
   conditions+=("v(hold)=$vdd" "v(t1)=$vdd" "v(t2)=$vdd" "v(t3)=0" "v(run)=0" "v(lvl)=0")
 
+  # Each latch of retime's launch, window and sign flops holds either level at the operating
+  # point, which then fails in gmin and source stepping, so they start as after reset.
+  for node in xr2.m1 r2_q xl2.m1 l2_q xw1.m1 w1_q xw2.m1 w2_q xt2.m1 t2_q; do
+    conditions+=("v(xdut.xret.$node)=$vdd")
+  done
+  for node in xss.m1 ss_q xso.m1; do
+    conditions+=("v(xdut.xret.$node)=0")
+  done
+  conditions+=("v(sign)=0")
+
   {
     echo "* cuatro-delay closed loop, $SIGNOFF_CORNER, $mhz MHz, band from the logic's search"
     echo ".include \"$SIGNOFF_HEADER\""

@@ -69,6 +69,13 @@ Cload_refd_pin refd 0 0.230f $ INVx2 input pin wiring to ground, from the kit ne
 Cload_refd_mil refd load_refd 0.146f $ INVx2 input pin wiring to its output, from the kit netlist
 
 .save v(ph0) v(ph8) v(lvl_r) v(clk_div) v(xret.cs) v(xret.ds) v(xret.ss_q)
+
+* retime's launch, window and sign flops as after reset, with run, lvl, start and ph8 low
+* Each of their latches holds either level at the operating point, and with these left free the
+* operating point fails in gmin and source stepping.
+.ic v(xret.xr2.m1)={vdd} v(xret.r2_q)={vdd} v(xret.xl2.m1)={vdd} v(xret.l2_q)={vdd}
+.ic v(xret.xw1.m1)={vdd} v(xret.w1_q)={vdd} v(xret.xw2.m1)={vdd} v(xret.w2_q)={vdd}
+.ic v(xret.xt2.m1)={vdd} v(xret.t2_q)={vdd} v(xret.xss.m1)=0 v(xret.ss_q)=0 v(xret.xso.m1)=0 v(sign)=0
 .options method=trap rshunt=1e9
 .tran 1p {20*period+4n} 0 1p
 

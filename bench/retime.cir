@@ -11,7 +11,7 @@
 .csparam hint_ne={hint_ne} hint_nl={hint_nl} hint_we={hint_we} hint_wl={hint_wl} hint_after_0={hint_after_0}
 .csparam hint_after_1={hint_after_1}
 .csparam hint_release={hint_release} power_ne={power_ne} power_nl={power_nl} power_we={power_we}
-.csparam power_wl={power_wl} power_sign={power_sign}
+.csparam power_wl={power_wl} power_after_0={power_after_0} power_after_1={power_after_1}
 
 * flops power up in any state, so the supplies ramp with uic instead of an operating point
 Vdd vdd 0 pwl(0 0 100p {vdd})
@@ -82,7 +82,7 @@ Ctl2_mil tb_o tb_l2 0.146f $ INVx2 input pin wiring to its output, from the kit 
 .options method=trap rshunt=1e9
 .tran 1p {tstop} 0 1p uic
 .save v(ph0) v(ph8) v(start) v(start_r) v(lvl_r) v(run_r) v(sign) v(win_in) v(win_out) v(harm) v(refp)
-+ v(clk_div) v(tb_o) v(xdut.cs) v(xdut.ds)
++ v(clk_div) v(tb_o) v(xdut.csd) v(xdut.ds)
 
 .control
 let e1 = first + period
@@ -105,8 +105,8 @@ let hint[0] = hint_ne * exp(power_ne * speed)
 let hint[1] = hint_nl * exp(power_nl * speed)
 let hint[2] = hint_we * exp(power_we * speed)
 let hint[3] = hint_wl * exp(power_wl * speed)
-let hint[4] = hint_after_0 * exp(power_sign * speed)
-let hint[5] = hint_after_1 * exp(power_sign * speed)
+let hint[4] = hint_after_0 * exp(power_after_0 * speed)
+let hint[5] = hint_after_1 * exp(power_after_1 * speed)
 let outward = vector(6)
 let outward[0] = -1
 let outward[1] = 1
@@ -124,15 +124,15 @@ let inner[5] = -period
 let outer = vector(6) * 0
 let has_outer = vector(6) * 0
 let step = vector(6) * 0 + 2.8e-12
-let step[4] = 0.5e-12
-let step[5] = 0.5e-12
+let step[4] = 0.9e-12
+let step[5] = 0.9e-12
 let tried = vector(6) * 0
 let last_inside = vector(6) * 0
 let pending = vector(6) * 0 - 1
 let finished = vector(6) * 0
 let gap_done = vector(6) * 0 + 2.85e-12
-let gap_done[4] = 0.55e-12
-let gap_done[5] = 0.55e-12
+let gap_done[4] = 0.95e-12
+let gap_done[5] = 0.95e-12
 
 * per slot: the planned ph8 offset from its own ph0 edge, what the slot is for (-1 nothing, 0 to 3
 * the window edge it tests, 4 a fixed window test, 5 a race), whether its ph0 edge clocks the
@@ -247,17 +247,18 @@ while k <= slots
     break
   end
 
-  * lvl first rises 1.2 periods on, so the first race of the flip point's search samples on edge
-  * k + 4. lvl is parked while the second source is idle, and the race that lvl launched on the
-  * edge after still samples two edges on.
+  * lvl first rises just after this pause, about 65 ps before edge k + 1, so the first race of the
+  * flip point's search samples on edge k + 3. Slot k + 1 holds no window test once the windows are
+  * done. lvl is parked while the second source is idle, and the race that lvl launched on the edge
+  * after still samples two edges on.
   let vlow = -vhigh
   let pw = period - ramp
   let per = 2 * period
   if (k >= 9) & windows_done & (toggling = 0)
-    let td = first + (k + 1.2) * period - ramp / 2
+    let td = first + (k + 0.92) * period - ramp / 2
     alter @vlvl2[pulse] = [ 0 $&vlow $&td $&ramp $&ramp $&pw $&per ]
     let toggling = 1
-    let sign_start = k + 4
+    let sign_start = k + 3
   end
   if (toggling = 1) & finished[4] & finished[5]
     alter @vlvl2[pulse] = [ 0 $&vlow 1 $&ramp $&ramp $&pw $&per ]
@@ -429,6 +430,7 @@ echo "harm_2t = $&harm_2t"
 
 * every sign sample: ph8's delay from the launching ph0 edge, sign before and after the sample, and
 * for the fixed races the lowest and highest sign from then until the next race moves it
+let tests = 0
 let s = 3
 while s < last_slot + 1
   if sign_test[s]
@@ -444,9 +446,11 @@ while s < last_slot + 1
     let t = first + (s + 0.85) * period
     meas tran level find v(sign) at=$&t
     echo "sign_test_$&s = $&p $&delay $&found $&level"
+    let tests = tests + 1
   end
   let s = s + 1
 end
+echo "sign_test_count = $&tests"
 let race_sample = vector(4)
 let race_sample[0] = 3
 let race_sample[1] = 6
@@ -469,10 +473,10 @@ end
 
 * rises of the sign sampler's clock through 10% and 90% of vdd, within half a period of each
 * sampling edge and in all, from the falling edge after edge 1, where its window flops are known
-let cs = v(xdut.cs)
-let points = length(cs)
-let above_low = cs gt (0.1 * vhigh)
-let above_high = cs gt (0.9 * vhigh)
+let clock = v(xdut.csd)
+let points = length(clock)
+let above_low = clock gt (0.1 * vhigh)
+let above_high = clock gt (0.9 * vhigh)
 let rise_low = above_low[1,points-1] gt above_low[0,points-2]
 let rise_high = above_high[1,points-1] gt above_high[0,points-2]
 let moment = time[1,points-1]

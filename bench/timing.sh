@@ -175,12 +175,14 @@ retime_bench() {
     for node in run_r lvl_r; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx2)"); done
     for node in start_r sign win_in win_out harm; do stand_ins+=("$(bench_inverter_load "$node" "$node" INVx1)"); done
 
-    # The searches start from each window edge and the sign sampler's flip point at tt and its
-    # release delay, scaled by a power of this corner's release delay, which is how they moved
-    # with it at tt, ss and ff in this bench's own runs.
+    # The searches start from each window edge at tt and its release delay, scaled by a power of
+    # this corner's release delay, which is how they moved with it at tt, ss and ff in this bench's
+    # own runs. The flip point's first race after each sign lies just past its flip point, 2 ps
+    # after T after a 1 and 0.1 ps (tt) to 1.1 ps (ss) before T after a 0, so the signs found
+    # alternate and the search closes in four races with no race spent turning the sign over.
     simulate retime retime.cir ".param period=$period" \
         ".param hint_ne=-29.1e-12 hint_nl=22.43e-12 hint_we=-60.4e-12 hint_wl=70.9e-12 hint_release=51.34e-12" \
-        ".param hint_after_0=-7.72e-12 hint_after_1=-6.27e-12 power_sign=1.2" \
+        ".param hint_after_0=-0.55e-12 hint_after_1=1.55e-12 power_after_0=3.1 power_after_1=0" \
         ".param power_ne=1.08 power_nl=1.08 power_we=1.13 power_wl=1.18" "${clock_cells[@]}" "${stand_ins[@]}"
     log=$dir/retime.log
     grep -q '^slots_used = ' "$log" || fail "the search did not finish, see retime.log"
@@ -195,72 +197,34 @@ retime_bench() {
     figure harm_at_t "$(awk -v a="$(value harm_t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
     figure harm_at_2t "$(awk -v a="$(value harm_2t "$log")" -v v="$vdd" 'BEGIN { print (a > v / 2 ? 1 : 0) }')"
 
-    # The sign sampler's offset is ph8's delay from the launching edge at its flip point, less
-    # the period, halfway between the latest sample of 1 and the earliest of 0 over the races and
-    # the flip point's search. The sampler's slave kicks its master as it opens, so the flip point
-    # after a sign of 1 differs from that after a sign of 0, and each race takes the one it found.
-    local flips
-    flips=$(awk -v T="$period" -v v="$vdd" '
-        function settled(x) { return x <= 0.1 * v || x >= 0.9 * v }
-        $1 ~ /^sign_test_[0-9]+$/ && $2 == "=" {
-            if (NF != 6) { bad = $1 " has " NF - 2 " fields, not 4"; exit 1 }
-            if (!settled($5) || !settled($6)) { bad = $1 " read " $5 " and " $6 " V, not settled"; exit 1 }
-            s = $5 > v / 2
-            if ($6 > v / 2) { if (!ones[s]++ || $4 > last_one[s]) last_one[s] = $4 }
-            else if (!zeros[s]++ || $4 < first_zero[s]) first_zero[s] = $4
-        }
-        END {
-            for (s = 0; s <= 1 && bad == ""; s++) {
-                if (!ones[s] || !zeros[s]) bad = "no sign test on one side of the flip point after a sign of " s
-                else if (first_zero[s] <= last_one[s]) bad = "sign is 1 after a later delay gave 0, after a sign of " s
-            }
-            if (bad != "") { print bad; exit 1 }
-            for (s = 0; s <= 1; s++)
-                printf "%.6g %.6g ", ((last_one[s] + first_zero[s]) / 2 - T) * 1e12, (first_zero[s] - last_one[s]) * 1e12
-            print ""
-        }' "$log") || fail "no flip point of the sign sampler: $flips"
-    local flip_0 bracket_0 flip_1 bracket_1
-    read -r flip_0 bracket_0 flip_1 bracket_1 <<< "$flips"
-    awk -v a="$bracket_0" -v b="$bracket_1" 'BEGIN { exit !(a <= 0.6 && b <= 0.6) }' \
-        || fail "the sign sampler's flip points are bracketed by $bracket_0 and $bracket_1 ps only"
-    figure sign_flip_after_0_ps "$flip_0"
-    figure sign_flip_after_1_ps "$flip_1"
-    figure sign_flip_bracket_ps "$(awk -v a="$bracket_0" -v b="$bracket_1" 'BEGIN { print (a > b ? a : b) }')"
-    figure sign_tests "$(grep -c '^sign_test_[0-9]* = ' "$log")"
+    # sign sampler's flip points, clock rises and launch errors
+    # A launch error is the period less ph8's delay at the flip point that follows the race's own
+    # earlier sign. It is positive when the sampler reads a race as longer than it is, since the
+    # loop model adds it to each flight.
+    local flips=$dir/sign_flip.txt
+    "$measure" retime-sign "$log" --period "$period" --vdd "$vdd" --races 3:d1p6t,6:d0p9t,8:d1p2t > "$flips" \
+        || fail "no flip point or clock count of the sign sampler from retime.log"
+    local name
+    for name in sign_flip_after_0_ps sign_flip_after_1_ps sign_flip_bracket_ps sign_tests; do
+        figure "$name" "$(value "$name" "$flips")"
+    done
 
     # search races, ph8 a delay D after the ph0 edge that launches each, and sign from the edge a
     # period later until the next race's sample
-    local race edge delay tag found level low high sign
+    local race edge delay tag level low high sign
     for race in "3 1.6" "6 0.9" "8 1.2" "10 0.4"; do
         read -r edge delay <<< "$race"
         tag=$(echo "$delay" | tr . p)
-        read -r _ _ found level <<< "$(numbers "sign_test_$edge" 4 "$log")"
+        read -r _ _ _ level <<< "$(numbers "sign_test_$edge" 4 "$log")"
         read -r low high <<< "$(numbers "race_$edge" 2 "$log")"
         sign=$(awk -v x="$level" -v v="$vdd" 'BEGIN { print (x > v / 2 ? 1 : 0) }')
         figure "sign_d${tag}t" "$sign"
         figure "sign_d${tag}t_held" "$(awk -v s="$sign" -v lo="$low" -v hi="$high" -v v="$vdd" \
             'BEGIN { print (((s == 1 && lo > v / 2) || (s == 0 && hi < v / 2)) ? 1 : 0) }')"
-        [ "$delay" = 0.4 ] || figure "launch_error_ps_d${tag}t" \
-            "$(awk -v x="$found" -v v="$vdd" -v a="$flip_0" -v b="$flip_1" 'BEGIN { print (x > v / 2 ? b : a) }')"
+        [ "$delay" = 0.4 ] || figure "launch_error_ps_d${tag}t" "$(value "launch_error_ps_d${tag}t" "$flips")"
     done
-
-    # the sign sampler's clock rises once through 10% and 90% of vdd at each race and nowhere else
-    local clocks
-    clocks=$(awk '
-        function one(x) { return x > 0.99 && x < 1.01 }
-        $1 ~ /^sign_clock_[0-9]+$/ && $2 == "=" { races++; if (!one($3) || !one($4)) bad = bad " " substr($1, 12) }
-        $1 == "sign_clock_all" && $2 == "=" { listed = $3; low = $4; high = $5 }
-        END {
-            if (races == 0 || listed != races) { print "no count of the sign clock'"'"'s rises"; exit 1 }
-            if (bad != "") { print "not one rise of the sign clock at edges" bad; exit 1 }
-            printf "%d %.4g %.4g\n", races, low - races, high - races
-        }' "$log") || fail "$clocks"
-    local races stray_low stray_high
-    read -r races stray_low stray_high <<< "$clocks"
-    figure sign_clock_races "$races"
-    figure sign_clock_stray_rises "$stray_low"
-    awk -v a="$stray_low" -v b="$stray_high" 'BEGIN { exit !(a > -0.01 && a < 0.01 && b > -0.01 && b < 0.01) }' \
-        || fail "the sign sampler's clock rose outside its races ($stray_low at 10% and $stray_high at 90% of vdd)"
+    figure sign_clock_races "$(value sign_clock_races "$flips")"
+    figure sign_clock_stray_rises "$(value sign_clock_stray_rises "$flips")"
 
     # window edges from the search's tests
     local table=$dir/window_tests.txt

@@ -445,6 +445,49 @@ void run_retime_window(const Arguments& arguments)
     print_value("window_bracket_ps", edges.widest_bracket * 1e12, "%.2f");
 }
 
+// races as SLOT:TAG, each printed as launch_error_ps_TAG
+std::vector<std::pair<int, std::string>> race_tags(const std::string& list)
+{
+    std::vector<std::pair<int, std::string>> races;
+    for (const auto& item : split_list(list)) {
+        const auto colon = item.find(':');
+        double slot = 0;
+        if (colon == std::string::npos || colon + 1 == item.size() ||
+            !parse_number(item.substr(0, colon), slot) || slot < 0 || std::floor(slot) != slot)
+            throw MeasureError("--races needs SLOT:TAG items, not '" + item + "'");
+        races.push_back({static_cast<int>(slot), item.substr(colon + 1)});
+    }
+    if (races.empty())
+        throw MeasureError("--races is empty");
+    return races;
+}
+
+void run_retime_sign(const Arguments& arguments)
+{
+    const double vdd = arguments.number("vdd");
+    const auto record = read_sign_record(arguments.file);
+    const auto flip = sign_flip(record.tests, arguments.number("period"), vdd);
+    const int races = sign_clock_races(record);
+
+    std::vector<std::pair<std::string, double>> errors;
+    for (const auto& [slot, tag] : race_tags(arguments.text("races"))) {
+        const auto race = std::find_if(record.tests.begin(), record.tests.end(),
+                                       [slot = slot](const SignTest& test) { return test.slot == slot; });
+        if (race == record.tests.end())
+            throw MeasureError("no sign test on edge " + std::to_string(slot) + " for " + tag);
+        errors.push_back({"launch_error_ps_" + tag, launch_error(flip, *race, vdd)});
+    }
+
+    print_value("sign_flip_after_0_ps", flip.after_0 * 1e12, "%.4g");
+    print_value("sign_flip_after_1_ps", flip.after_1 * 1e12, "%.4g");
+    print_value("sign_flip_bracket_ps", std::max(flip.bracket_0, flip.bracket_1) * 1e12, "%.4g");
+    print_count("sign_tests", static_cast<long>(record.tests.size()));
+    for (const auto& [name, error] : errors)
+        print_value(name, error * 1e12, "%.4g");
+    print_count("sign_clock_races", races);
+    print_value("sign_clock_stray_rises", record.all_low - races, "%.4g");
+}
+
 void run_bias_step(const Arguments& arguments)
 {
     const double up_at = arguments.number("up-at");
@@ -512,6 +555,7 @@ const std::map<std::string, Command>& commands()
                      run_flights}},
         {"worse", {{"and", "rules"}, {}, run_worse}},
         {"retime-window", {{"vdd"}, {}, run_retime_window}},
+        {"retime-sign", {{"period", "vdd", "races"}, {}, run_retime_sign}},
         {"bias-step", {{"control", "bias-n", "bias-p", "up-at", "down-at", "end"}, {}, run_bias_step}},
     });
     return table;
@@ -535,6 +579,7 @@ const char* usage =
     " [--from T1] [--band B]\n"
     "       cuatro_measure worse FIGURES --and FIGURES --rules NAME:larger|smaller|magnitude,...\n"
     "       cuatro_measure retime-window TESTS --vdd V\n"
+    "       cuatro_measure retime-sign LOG --period T --vdd V --races SLOT:TAG,...\n"
     "       cuatro_measure bias-step FILE --control S --bias-n S --bias-p S --up-at T1 --down-at T2"
     " --end T\n";
 

@@ -122,13 +122,15 @@ Cw_wn wn vss {0.15f*wire*cscale}
 
 * search sample
 * Clock and data pass the same input inverter and the same nor, the data's nor with its second
-* input held low, so sign is 1 when ph8 rises before the window's ph0 edge less the setup. The
-* slave kicks the master as it opens, which puts the flip point after a sign of 1 later than after
-* a 0, by 1.5 ps at tt and 3.2 ps at ss.
+* input held low. Two inverters then delay the clock by about the flop's setup, so sign is 1 when
+* ph8 rises before the window's ph0 edge. The slave kicks the master as it opens, which puts the
+* flip point after a sign of 1 later than after a 0, by about 2 ps at tt and 3.5 ps at ss.
 xcs c0n wn cs vdd vss retime_nor2
 xds d8n vss ds vdd vss retime_nor2
-xcsb cs csb vdd vss retime_inv
-xss ds cs csb ss_q ss_qb vdd vss retime_flop
+xcd1 cs csn vdd vss retime_inv3
+xcd2 csn csd vdd vss retime_inv3
+xcsb csd csb vdd vss retime_inv
+xss ds csd csb ss_q ss_qb vdd vss retime_flop
 xso ss_q cmb cm sign so_qb vdd vss retime_flop
 
 * release on the rising edge of ph0
@@ -223,6 +225,12 @@ Nnb y b vss vss nmos_lvt l=20n nfin=2 $ 2 fins: holds y low while b is high, cs 
 Cw_s s vss {0.15f*wire*cscale}
 Cw_y y vss {0.15f*wire*cscale}
 .ends retime_nor2
+
+.subckt retime_inv3 a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: two in a row delay the sign sampler's clock by its setup at every corner
+Nn y a vss vss nmos_lvt l=20n nfin=3 $ 3 fins, equal to np
+Cw_y y vss {0.15f*wire*cscale}
+.ends retime_inv3
 
 .subckt retime_inv a y vdd vss
 Np y a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: drives one or two gates, six in a row set the narrow early edge

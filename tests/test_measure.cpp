@@ -2158,6 +2158,199 @@ void test_tool_retime_window()
     check_tool_fails("retime-window '" + case_file("retime_window_good.txt") + "' --vdd x");
 }
 
+// retime sign sampler
+
+// a race of the flip point's search, delay in ps from the period, signs as read a few mV off the rails
+SignTest sign_test(int slot, double offset_ps, int before, int after)
+{
+    return {slot, period + offset_ps * ps, before ? vdd - 0.003 : 0.002, after ? vdd - 0.001 : 0.004};
+}
+
+// The fixed races at 1.6T, 0.9T, 1.2T and 0.4T, then a search whose flip points lie at +1.2 ps after
+// a sign of 0 (bracket 0.8 ps) and -0.75 ps after a sign of 1 (bracket 0.9 ps).
+std::vector<SignTest> sign_search()
+{
+    return {sign_test(3, 0.6 * period / ps, 1, 0), sign_test(6, -0.1 * period / ps, 0, 1),
+            sign_test(8, 0.2 * period / ps, 1, 0), sign_test(10, -0.6 * period / ps, 0, 1),
+            sign_test(22, -1.2, 1, 1), sign_test(24, -0.3, 1, 0), sign_test(26, 0.8, 0, 1),
+            sign_test(28, 0.2, 1, 0), sign_test(30, 1.6, 0, 0)};
+}
+
+void check_flip(const SignFlip& flip, const std::string& label)
+{
+    check_near(flip.after_0, 1.2 * ps, 0.001 * ps, label + ": flip after 0");
+    check_near(flip.after_1, -0.75 * ps, 0.001 * ps, label + ": flip after 1");
+    check_near(flip.bracket_0, 0.8 * ps, 0.001 * ps, label + ": bracket after 0");
+    check_near(flip.bracket_1, 0.9 * ps, 0.001 * ps, label + ": bracket after 1");
+}
+
+void test_sign_known_answer()
+{
+    const auto tests = sign_search();
+    const auto flip = sign_flip(tests, period, vdd);
+    check_flip(flip, "search order");
+
+    auto reversed = tests;
+    std::reverse(reversed.begin(), reversed.end());
+    check_flip(sign_flip(reversed, period, vdd), "reversed order");
+    auto sorted = tests;
+    std::sort(sorted.begin(), sorted.end(),
+              [](const SignTest& a, const SignTest& b) { return a.delay < b.delay; });
+    check_flip(sign_flip(sorted, period, vdd), "sorted order");
+
+    // the launch error is the period less the flip delay, so a flip before T reads positive
+    check_near(launch_error(flip, tests[0], vdd), 0.75 * ps, 0.001 * ps, "launch error after a 1");
+    check_near(launch_error(flip, tests[1], vdd), -1.2 * ps, 0.001 * ps, "launch error after a 0");
+
+    // a period twice as long moves both flips by a whole period
+    const auto doubled = sign_flip(tests, 2 * period, vdd);
+    check_near(doubled.after_0, 1.2 * ps - period, 0.001 * ps, "flip after 0 against twice the period");
+}
+
+void test_sign_nearest_tests()
+{
+    // the nearest 1 and 0 on either side set each flip point, wherever they come in the list
+    auto tests = sign_search();
+    tests.insert(tests.begin(), sign_test(32, 1.0, 0, 1));
+    tests.push_back(sign_test(34, 1.3, 0, 0));
+    auto flip = sign_flip(tests, period, vdd);
+    check_near(flip.after_0, 1.15 * ps, 0.001 * ps, "flip after 0 from the tightest pair");
+    check_near(flip.bracket_0, 0.3 * ps, 0.001 * ps, "tightest bracket after 0");
+    check_near(flip.after_1, -0.75 * ps, 0.001 * ps, "flip after 1 untouched");
+
+    tests = sign_search();
+    tests.push_back(sign_test(32, -0.9, 1, 1));
+    tests.insert(tests.begin(), sign_test(34, -0.5, 1, 0));
+    flip = sign_flip(tests, period, vdd);
+    check_near(flip.after_1, -0.7 * ps, 0.001 * ps, "flip after 1 from the tightest pair");
+    check_near(flip.bracket_1, 0.4 * ps, 0.001 * ps, "tightest bracket after 1");
+
+    // brackets of exactly the resolution pass
+    tests = sign_search();
+    tests[8] = sign_test(30, 1.8, 0, 0);
+    check_near(sign_flip(tests, period, vdd).bracket_0, 1.0 * ps, 0.001 * ps, "bracket of 1 ps");
+}
+
+void test_sign_failures()
+{
+    const auto base = sign_search();
+
+    // a bracket wider than the resolution, or a side with no test
+    auto wide = base;
+    wide[8] = sign_test(30, 1.9, 0, 0);
+    check_throws([&] { sign_flip(wide, period, vdd); }, "bracket of 1.1 ps");
+    for (size_t drop : {4, 5, 6, 8}) {
+        auto tests = base;
+        tests.erase(tests.begin() + drop);
+        check_throws([&] { sign_flip(tests, period, vdd); }, "flip without test " + std::to_string(drop));
+    }
+
+    // a 1 beyond a 0 after the same sign, and every sign turned over
+    auto crossed = base;
+    crossed[7] = sign_test(28, 0.2, 1, 1);
+    check_throws([&] { sign_flip(crossed, period, vdd); }, "1 after a shorter delay gave 0");
+    auto inverted = base;
+    for (auto& test : inverted)
+        test.after = vdd - test.after;
+    check_throws([&] { sign_flip(inverted, period, vdd); }, "sign turned over");
+    auto swapped = base;
+    for (auto& test : swapped)
+        std::swap(test.before, test.after);
+    check_throws([&] { sign_flip(swapped, period, vdd); }, "signs before and after swapped");
+
+    // a sign read halfway, before or after
+    auto unsettled = base;
+    unsettled[5].after = 0.5 * vdd;
+    check_throws([&] { sign_flip(unsettled, period, vdd); }, "sign after not settled");
+    unsettled = base;
+    unsettled[2].before = 0.2 * vdd;
+    check_throws([&] { sign_flip(unsettled, period, vdd); }, "sign before not settled");
+
+    check_throws([&] { sign_flip({}, period, vdd); }, "no tests");
+    check_throws([&] { sign_flip(base, period, 0); }, "no supply");
+    check_throws([&] { sign_flip(base, 0, vdd); }, "no period");
+}
+
+SignRecord clock_record(const std::vector<ClockRises>& clocks, double listed, double low, double high)
+{
+    SignRecord record;
+    record.clocks = clocks;
+    record.listed_races = listed;
+    record.all_low = low;
+    record.all_high = high;
+    return record;
+}
+
+void test_sign_clock()
+{
+    const std::vector<ClockRises> clocks = {{3, 1, 1}, {6, 1, 1}, {8, 1, 1}, {10, 1, 1}};
+    check_equal(sign_clock_races(clock_record(clocks, 4, 4, 4)), 4, "four races");
+    check_equal(sign_clock_races(clock_record({clocks[0]}, 1, 1, 1)), 1, "one race");
+
+    // a runt through 10% only, a second rise, no rise, in either race of a pair
+    for (const ClockRises bad : {ClockRises{6, 2, 1}, ClockRises{6, 1, 2}, ClockRises{6, 0, 0},
+                                 ClockRises{6, 1, 0}}) {
+        auto first = clocks;
+        first[0] = bad;
+        check_throws([&] { sign_clock_races(clock_record(first, 4, 4, 4)); }, "bad count in the first race");
+        auto last = clocks;
+        last[3] = bad;
+        check_throws([&] { sign_clock_races(clock_record(last, 4, 4, 4)); }, "bad count in the last race");
+    }
+
+    // a rise outside the races at either level, counts that disagree with the list, no races
+    check_throws([&] { sign_clock_races(clock_record(clocks, 4, 5, 4)); }, "stray rise through 10%");
+    check_throws([&] { sign_clock_races(clock_record(clocks, 4, 4, 5)); }, "stray rise through 90%");
+    check_throws([&] { sign_clock_races(clock_record(clocks, 4, 3, 3)); }, "fewer rises in all than races");
+    check_throws([&] { sign_clock_races(clock_record(clocks, 5, 4, 4)); }, "a race not counted");
+    check_throws([&] { sign_clock_races(clock_record({}, 0, 0, 0)); }, "no races");
+}
+
+void test_sign_record()
+{
+    const auto record = read_sign_record(case_file("retime_sign_good.log"));
+    check_equal(static_cast<long>(record.tests.size()), 9, "sign tests read");
+    check_equal(record.tests[4].slot, 22, "slot of the first search test");
+    check_near(record.tests[4].delay, 832.133 * ps, 1e-6 * ps, "delay of the first search test");
+    check(record.tests[4].before > 0.69 && record.tests[4].after > 0.69, "signs of the first search test");
+    check_equal(static_cast<long>(record.clocks.size()), 9, "clock counts read");
+    check_near(record.listed_races, 9, 0, "races listed");
+    check_flip(sign_flip(record.tests, 833.333 * ps, vdd), "from the log");
+
+    for (const char* name : {"retime_sign_cut.log", "retime_sign_cut_tests.log", "retime_sign_cut_row.log",
+                             "retime_sign_short_row.log", "retime_sign_garbled.log", "retime_sign_dropped.log",
+                             "retime_sign_twice.log", "retime_sign_empty.log", "retime_sign_missing.log"})
+        check_throws([&] { read_sign_record(case_file(name)); }, name);
+}
+
+void test_tool_retime_sign()
+{
+    const auto tool = [](const std::string& name, const std::string& options) {
+        return "retime-sign '" + case_file(name) + "'" + options;
+    };
+    const std::string options = " --period 833.333e-12 --vdd 0.7 --races 3:d1p6t,6:d0p9t,8:d1p2t";
+    check_tool_prints(tool("retime_sign_good.log", options),
+                      "sign_flip_after_0_ps = 1.2\nsign_flip_after_1_ps = -0.75\nsign_flip_bracket_ps = 0.9\n"
+                      "sign_tests = 9\nlaunch_error_ps_d1p6t = 0.75\nlaunch_error_ps_d0p9t = -1.2\n"
+                      "launch_error_ps_d1p2t = 0.75\nsign_clock_races = 9\nsign_clock_stray_rises = 0\n");
+    check_tool_prints(tool("retime_sign_good.log", " --period 833.333e-12 --vdd 0.7 --races 6:d0p9t,3:d1p6t"),
+                      "sign_flip_after_0_ps = 1.2\nsign_flip_after_1_ps = -0.75\nsign_flip_bracket_ps = 0.9\n"
+                      "sign_tests = 9\nlaunch_error_ps_d0p9t = -1.2\nlaunch_error_ps_d1p6t = 0.75\n"
+                      "sign_clock_races = 9\nsign_clock_stray_rises = 0\n");
+    for (const char* name : {"retime_sign_cut.log", "retime_sign_cut_tests.log", "retime_sign_cut_row.log",
+                             "retime_sign_short_row.log", "retime_sign_garbled.log", "retime_sign_dropped.log",
+                             "retime_sign_twice.log", "retime_sign_wide.log", "retime_sign_unbracketed.log",
+                             "retime_sign_not_monotone.log", "retime_sign_swapped.log", "retime_sign_stray.log",
+                             "retime_sign_double_clock.log", "retime_sign_empty.log", "retime_sign_missing.log"})
+        check_tool_fails(tool(name, options));
+    check_tool_fails(tool("retime_sign_good.log", " --period 833.333e-12 --vdd 0.7"));
+    check_tool_fails(tool("retime_sign_good.log", " --vdd 0.7 --races 3:d1p6t"));
+    check_tool_fails(tool("retime_sign_good.log", " --period 833.333e-12 --races 3:d1p6t"));
+    check_tool_fails(tool("retime_sign_good.log", " --period 833.333e-12 --vdd 0.7 --races 4:d1p6t"));
+    check_tool_fails(tool("retime_sign_good.log", " --period 833.333e-12 --vdd 0.7 --races d1p6t"));
+    check_tool_fails(tool("retime_sign_good.log", " --period 833.333e-12 --vdd 0.7 --races 3:"));
+}
+
 // bias step
 
 struct BiasCase {
@@ -2505,6 +2698,12 @@ const Test tests[] = {
     {"window edges from the nearest tests", test_window_nearest_tests},
     {"window edges refused", test_window_failures},
     {"tool retime window", test_tool_retime_window},
+    {"sign flip, known answer in any order", test_sign_known_answer},
+    {"sign flip from the nearest tests", test_sign_nearest_tests},
+    {"sign flip refused", test_sign_failures},
+    {"sign clock, one rise a race", test_sign_clock},
+    {"sign record from a log", test_sign_record},
+    {"tool retime sign", test_tool_retime_sign},
     {"bias step, known first-order answer", test_bias_known_answer},
     {"bias step, doubled time constant", test_bias_doubled_time_constant},
     {"bias step refused", test_bias_refused},
