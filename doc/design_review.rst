@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, L1 to L14, a review of the third landing L15 to L20, a review of the whole-range landing L21 to L24, and a review of the model landing L25 to L28, each with the state of its repair. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
+The plan was reviewed against the requirements before design work started, and a second review of the plan added four cases (S1 to S4). A review of the first landed design added the L rows, L1 to L14, a review of the third landing L15 to L20, a review of the whole-range landing L21 to L24, a review of the model landing L25 to L28, and a review of the search race through stage 1 G1 to G8, each with the state of its repair. Each row gives the failing case, its severity, the fix carried into the design and the test or run that covers it. The status column says whether that test or run exists in this revision. Rows whose covering run is not built yet are also listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -215,8 +215,8 @@ The plan was reviewed against the requirements before design work started, and a
    * - L27
      - The circuit's search races an edge through a quiet line, while the model, the dline bench's band choice and lock floor check and the loop bench's band pick took the running line's flight, so the circuit picks a faster band at several frequencies and its lock points lie closer to the floor.
      - serious
-     - A race deck (bench/race.cir, race_flights in bench/line_common.sh) times the races as cuatro_ctrl launches them, through the whole line with retime and div4 at vsearch: band 2 from rest, then band 3 and band 1 after a quiet logic cycle, at the logic timing of 600 and 1200 MHz. cuatro_measure dline takes the picks from those flights and each lock point from the running line's table, and fails when a lock point at the circuit's own picks lies under the floor. The model reads the same race table (model_bench --race).
-     - make race at tt and ss (the dline bench with DLINE_RACES=1, schematic, runs named in doc/failures.md, "Search races launched through stage 1's level gate"), built, and it found a design fault: the races launch through stage 1's one-fin level gate and keeper and fly about twice as slow as the running line (band 2 at tt 1951 ps from rest against 1023 ps running), so the circuit's search keeps band 1 or 0 and every lock point lies under the floor (least margin −129.2 mV at tt, −59.6 mV at ss). The race decks cost 2600 s of CPU a corner. Open: the level gate must drive ph1 and phn1 about as hard as the stage's own switches, or the race must enter the line where the running edge does; until then the sign-off's dline, model and loop benches pick from running flights (search_race_delay in signoff/pending).
+     - Race decks time the races as cuatro_ctrl and retime launch them: band 2 from rest, then band 3 and band 1 after a quiet logic cycle, at the logic timing of 600 and 1200 MHz, on the short deck (ref_buf, the front cell, dl_gate and stages 1 to 3). cuatro_measure dline takes the picks from them and each lock point from the running line's table. The model reads the same table, and the loop bench runs cuatro_ctrl's own search.
+     - Race decks built (short deck in the dline and model benches, whole line by make race). They found the level-gate launch keeping bands under T/2, where the loop did not lock; repaired by the search race through stage 1 below.
    * - L28
      - The loop corrects only ph8 against ph0, so a stage's own low-frequency noise reaches the middle taps and x4 unfiltered, about 2 to 3 ps by a rough estimate, and a jitter estimate that high-passes every source would miss it.
      - serious
@@ -321,3 +321,60 @@ The second steering change keeps cp_cmp, the latched and frozen s and both modes
      - pump bench at tt (build/sim/h4_pump_lvt_tt, schematic): deadzone_low_ps 42.0, deadzone_high_ps 0.0.
 
 The review found sound: no dead zone in either mode, since w_up − w_dn equals the error; a clean change of s between cycles; a start state of the element that does not matter while the detector is held; and s selecting the delayed pulse in lock, as the specification's technique has it.
+
+Search race through stage 1
+---------------------------
+
+A change of the search's race was put to review before any design work: every dl_cell with a head and a foot for each half, a new block dl_gate that decodes run_r and lvl_r into stage 1's four gates, run_r and lvl_r aligned to ph0's falling edge, the race launched by the ph0 rising edge after lvl_r, and sign's sampler clocked by ph0 gated by a window of two flops on ph0's falling edge. The review got the specification and the changed plan, and worked stage 1's states, the timing from a clk_div edge to sign, the gated clock, the bias of races from rest against the band steps, the pull-in limit and the CPU through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - G1
+     - The plan's loop section sizes the pump for a log-slope of 0.9 /V, where the line measures 5.1 to 5.7 /V near its lock points, which would give g of about 2.4.
+     - blocker
+     - The same stale plan text as P3 and Q4. The pump was re-centred on the measured log-slope (Cref 41.7 fF, the core at 1.1 times Iref), and the change of the race does not touch it.
+     - model bench g_min and g_max at every corner, built ({{G1}}).
+   * - G2
+     - start_r follows a ph0 rising edge and run_r now a falling one, so a release that raised both at one clk_div edge would set UP a period before the first running edge reached ph8, a lone UP of T/2 that moves Vc by about 217 mV.
+     - serious
+     - None needed in the circuit: cuatro_ctrl raises run a logic cycle before start on every path into tracking (FILL), so run_r leads start_r by about four periods.
+     - ctrl_test and the logic bench check the fill cycle before every release; the loop bench checks at every corner that start rises once, after two races, and that the detector is released once after it, built.
+   * - G3
+     - A loop bench that runs the search from reset and race decks in the dline and model benches cannot meet their CPU ceilings.
+     - serious
+     - The loop decks run the search (16 more reference cycles, while the line is mostly quiet); the races run on the short deck (four decks a corner) in place of the whole line with retime and div4, which runs from make race alone.
+     - cpu_s of every bench in CI ({{G3}}); over the ceilings, ci_cpu_budget in signoff/pending.
+   * - G4
+     - The NAND reset clears both flags only if they overlap for about the reset time, so the loop pulls in only above T/2 plus that time, while a drop rule at T/2 alone lets the model lock where the circuit runs to a rail.
+     - moderate
+     - The model's detector completes a comparison only while both flags stay high for the reset time, taken from the zero-error widths of UP and DN in the pump path deck. The dline bench prints the least margin of the kept band's delay at vsearch over half the period.
+     - model tests on either side of T/2 plus the reset time, built; dline bench half_period_margin_ps at every corner, built: 140.8 ps at tt, 202.3 ps at ss and 117.9 ps at ff over T/2, against reset times of 21.8 and 30.3 ps at tt and ss (pump path deck, hand-run).
+   * - G5
+     - If the races keep a faster band at a boundary (ss near 615 MHz, band 1 from 634 ps of error), pull-in at g of 0.25 and the lock samples would pass 64 cycles from reset.
+     - moderate
+     - The races launched through stage 1 fly within −2.3% and +8.6% of the running line, so they keep the running line's band at the ladder's points, and the cold start is measured at the boundaries.
+     - model bench cold_start at every corner on the races of its own corner, built ({{G5}}).
+   * - G6
+     - Nothing checks that a band written through BAND can lock: band 3 written at 1200 MHz on ss tables delays 2.6 T at vsearch, and band 0 at 600 MHz at ff 0.17 T.
+     - moderate
+     - The BAND register's claim is narrowed to a band whose delay at vsearch lies between T/2 plus the detector's reset time and T. No check was added to the logic.
+     - logic bench band_write_pull_in_tt (a band that can pull in), built; band_write_tt (band 0 written at 0.34 T) stays a listed miss.
+   * - G7
+     - New flops on ph0's falling edge and the gated clock's NOR2 would load pb0 and unbalance it against pb8 by several ps.
+     - moderate
+     - The flops hang on retime's own cm and cmb behind its ph0 inverter, and c0n and d8n carry the same loads, with a dummy inverter on d8n for the NOR2 on c0n.
+     - retime bench at tt, ss and ff: every window edge within 0.16 ps of its value before the change, built.
+   * - G8
+     - Disarming makes a falling edge on ph1, the rest bias reaches 13% in band 3 at tt, the band switches one to two periods before the launch, and dl_gate needs lvl inverted.
+     - minor
+     - The falling edge passes within the quiet logic cycle; the short race deck times each race as the logic and retime launch it, with the band switched at the logic edge; dl_gate inverts lvl itself.
+     - short race deck at every corner, which checks that ph1 stays quiet before each launch and that each race passes one edge, built.
+
+The review found sound: stage 1 holds ph1 low whatever ph0 does while quiet, arming and the change to running happen while ph0 is low and make no edge, one edge passes when armed, the gated clock gives one rise a race and no runt pulse, sign settles 150 to 250 ps before the next clk_div edge at 1200 MHz at ss, and every pick that it worked at a band boundary cleared the lock floor by more than a 2% step.

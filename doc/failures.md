@@ -20,7 +20,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **vbp collapse in dl_bias.** With a one-fin pmos diode, vbp fell to 0.07 V and its replica went into triode. vbp is now taken through an nmos replica into a two-fin diode, and the cell's starving pmos devices have six fins.
 
-**Search races launched through stage 1's level gate.** During the search run is low, so stage 1's head and foot are off, and ph1 follows lvl_r through a transmission gate of one fin a side while phn1 follows through the one-fin keeper. In bands 1 to 3 that gate also charges stage 1's band capacitors. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r and phn1 fell 455 ps after ph1, where a running stage takes about 130 ps (hand-run race deck, schematic, vsearch, 1200 MHz logic timing). The races therefore fly far slower than the running line: at tt 1951 ps in band 2 from rest, 2742 ps in band 3 and 1290 ps in band 1 after a quiet logic cycle (1200 MHz logic timing), against 1023, 1539 and 675 ps running (dline bench, bench/race.cir). The search then finds band 2 slower than the period everywhere from 600 to 1200 MHz and keeps band 1 up to 688 MHz and band 0 above. That costs lock, not only margin: where the kept band delays less than half the period at vsearch, pfd's state nodes precharge with ph8 low before the ph0 edge that should reset DN, so every later comparison is an UP pulse as wide as the line delay, and Vc runs to the rail. The loop bench with cuatro_ctrl's own search showed it at tt and 600 MHz (band 1, 691 ps at vsearch against T/2 of 833 ps, Vc at 0.698 V, phase 444 ps, no lock), and a deck of the whole IP with kit buffers on the logic's pins and a supply ramp from zero showed it at ss and 600 MHz and at ff and 1010 MHz. At ss the races take 2570, 3551 and 1762 ps (bands 2, 3 and 1, 1200 MHz logic timing), so band 0 is kept from 600 to 1200 MHz and its lock point at 600 MHz lies 59.6 mV under the floor. At ff they take 1490, 2209 and 974 ps, band 0 is kept above 1004 MHz, and its lock point there lies 207.0 mV under the floor. At ff and 600 MHz band 2's race (1665.0 ps) ties with the period within the sampler's setup, so that pick is undecided. This is open. The level gate must drive ph1 and phn1 about as hard as the stage's own switches in band 3, or the race must enter the line where the running edge does, so that its flight is the running one. Until then the sign-off's benches pick their bands from running flights, and the races run from `make race`.
+**Search races launched through stage 1's level gate.** Stage 1 was unpowered during the search (run low turned off its shared head and foot), and ph1 followed lvl_r through a one-fin transmission gate, with phn1 pulled only by the one-fin keeper. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r and phn1 fell 455 ps after ph1, where a running stage takes about 130 ps, so the races flew about twice as slow as the running line (race deck at vsearch and the 1200 MHz logic timing: band 2 from rest 1951 ps against 1023 ps running at tt, 2570 ps at ss and 1490 ps at ff). The search then kept band 1 up to 688 MHz and band 0 above at tt, band 0 everywhere at ss, and band 1 or 0 at ff. That cost lock, not only margin. Where the kept band delays less than half the period at vsearch, pfd's state nodes precharge with ph8 low before the ph0 edge that should reset DN, so every later comparison is an UP pulse as wide as the line delay, and Vc runs to the rail. The loop bench with cuatro_ctrl's own search showed it at tt and 600 MHz (band 1, 691 ps at vsearch against a half period of 833 ps, Vc at 0.698 V, phase 444 ps, no lock; make loop at tt with the bench of commit 099e684), and a deck of the whole IP with kit buffers on the logic's pins and a supply ramp from zero showed it at ss and 600 MHz and at ff and 1010 MHz. No bench had seen it, because the loop bench wrote a band picked from running flights and refused one under half the period, the model's detector kept every ph8 edge until its ph0 edge came, and the race deck judged its picks against the lock floor alone. Every dl_cell now has a head and a foot for each half, and dl_gate decodes run_r and lvl_r into stage 1's four gates, so that an armed stage 1 passes exactly one ph0 rising edge through its own starved path. retime changes run_r and lvl_r after a ph0 falling edge, so arming makes no edge, and sign's sampler is clocked by ph0 gated by a window of two flops, which holds the ph0 edge one period after the launch. The races now fly within −2.3% and +8.6% of the running line and pick the running line's band at 600, 750, 900 and 1200 MHz at tt, ss and ff (dline bench).
 
 ## Clock outputs
 
@@ -41,6 +41,10 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 **TSPC output dip.** A TSPC flop's output dips at each clock edge while it holds a 1, which would clock the sign sampler by mistake or chop start_r. Every flop whose output leaves retime or clocks another flop is static, and the second stages are clocked on the falling edge of ph0.
 
 **Window centred late.** The TSPC sampler decides 3 to 6 ps after its clock edge, which moved the lock window late by that much. The early-edge data chain has four more stages than the late-edge chain to centre it again.
+
+**Flop setup left in the search's sample.** With the search sampler's clock (ph0 gated by its window) and data (ph8) through matched NOR2s, the flop's own setup stayed in the sample, so sign read a race as slower than the period once ph8 came later than 7.7, 12.0 and 5.4 ps before the sampling edge at tt, ss and ff (retime bench), over the 5 ps that launch and sampler may take together. Two 3-fin inverters between the clock's NOR2 and the flop delay the clock by about that setup, and the flip point now lies within 1.6 ps of T at every corner. The rest of the spread is the slave's kick on the master, which moves the flip by 1 to 3 ps with the previous sign.
+
+**Operating point with the window flops.** With the sampler's two window flops added, the whole-line race deck and the loop deck no longer found their starting solution (gmin and source stepping failed, then a time step too small), because retime's static flops can each hold either level and the solver could not settle on a set. Both decks now give the launch, window and sign flops their reset levels as initial conditions (run, lvl, start and ph8 low), and both start in dynamic gmin stepping.
 
 ## Charge pump
 
@@ -130,6 +134,10 @@ Seven to eight logic bench cases (cold start and relock at 900 and 1200 MHz) end
 
 **Ripple every four cycles.** In lock at tt the error repeats −3.45, −2.40, +1.26, +0.14 ps with the period of clk_div, 4.7 ps peak to peak, and never stays within 2 ps of its mean, so settle_cycles reaches the end of the record. The same cells under the bench's own controls, without cuatro_ctrl, gave the same pattern within 0.01 ps (build/sim/h2_base_tt against build/sim/h2_loop_a_tt, schematic), so it does not come from the logic. Both runs used an intermediate build of the order steering (cp_steer md5 75a4c0a0), with both switches conducting every cycle, while the masking steering on the same blocks gave 0.001 ps (loop bench at tt in the CI run of the previous revision). The four-cycle period points at clk_div's switching reaching vc or the line, whose delay moves about 4.8 ps per mV of vc near the lock point, and the pump's order-dependent charge makes the loop respond to it. Not fixed; the order steering was withdrawn.
 
+## A loop on the rail read as settled
+
+With cuatro_ctrl's own search in the loop bench, the 600 MHz run at tt kept a band under half the period and ran Vc to the rail, where the phase stopped at +444 ps. The loop measurement called that settled after 13 cycles and printed the 691 ps of the first comparison as the error removed, so lock_corners and lock_pull_in read as met. The bench now gives settle_cycles and start_error_ps only for a run whose lock flag rose after the release and held to the end, and the worse of the two runs leaves out a figure that either run lacks, so those rows fail on the missing figure.
+
 ## Acquisition figures printed for a model that never locked
 
 The model bench printed lock_cycles = -1 and relock_cycles = -1 when a case failed, and signoff took -1 as a value under the 64 and 12 cycle limits, so the CI run of the previous commit passed cold_start and relock at ff while the model at ff had 12 failed checks and no lock at 600 and 900 MHz. The model bench now prints neither figure when any check fails, so the rows have no value and fail.
@@ -176,7 +184,7 @@ With one device of cp_cmp moved by its threshold offset, the first operating poi
 
 ## ngspice control language in the benches
 
-`let inside = flag > half` wrote a file named half, because `>` is an output redirection there; `gt` and `lt` compare. `alter @vph8[td]` on a pulse source changed nothing without a word; a pulse source takes its whole vector. A vector made in the operating-point plot is gone after a DC sweep, so values kept across analyses go in `set` variables.
+`let inside = flag > half` wrote a file named half, because `>` is an output redirection there; `gt` and `lt` compare. `alter @vph8[td]` on a pulse source changed nothing without a word; a pulse source takes its whole vector. A vector made in the operating-point plot is gone after a DC sweep, so values kept across analyses go in `set` variables. In the race decks `stop when time = X` sometimes never fired, so the run went to its end and the next `resume` started a new run from zero without a word; the decks stop on `time > X` and check the time reached.
 
 ## Bench scripts edited while they ran
 
