@@ -24,7 +24,56 @@ xcap vc 0 loop_cap
 
 .include line_chain.cir
 
-.save v(ph0) v(ph1) v(ph2)
+* stages 3 to 8 of a race meet a line that the race before left at rest, while stage 1 has seen
+* ph0 at its inputs all along, so the flight takes stages 3 and 4 three times over, with stage 5
+* loading ph4 and each of ph3 and ph4 loaded as in vcdl
+xstage4 ph3 phn3 ph4 phn4 vbn vbp t1 t2 t3 0 0 vline vline vline 0 dl_cell
+xstage5 ph4 phn4 ph5 phn5 vbn vbp t1 t2 t3 0 0 vline vline vline 0 dl_cell
+xcomb4 0 0 0 0 ph4 0 0 0 vdd vdd vdd vdd phn4 vdd vdd vdd x4j vdd 0 edge_comb
+Cw_x4j x4j 0 {0.15f*wire*cscale}
+
+Nsmpn_ph4 smp_ph4 ph4 0 0 nmos_rvt l=20n nfin=6 $ INVx2 size: sampler clock buffer
+Nsmpp_ph4 smp_ph4 ph4 vline vline pmos_rvt l=20n nfin=6 $ INVx2 size: sampler clock buffer
+Cpin_smp_ph4 ph4 0 0.230f $ INVx2 input pin wiring to ground, from the kit netlist
+Cmil_smp_ph4 ph4 smp_ph4 0.146f $ INVx2 input pin wiring to its output, from the kit netlist
+Nbufan_ph4 bi_ph4 ph4 0 0 nmos_rvt l=20n nfin=2 $ BUFx2 size: first stage
+Nbufap_ph4 bi_ph4 ph4 vline vline pmos_rvt l=20n nfin=2 $ BUFx2 size: first stage
+Nbufbn_ph4 bo_ph4 bi_ph4 0 0 nmos_rvt l=20n nfin=6 $ BUFx2 size: output stage
+Nbufbp_ph4 bo_ph4 bi_ph4 vline vline pmos_rvt l=20n nfin=6 $ BUFx2 size: output stage
+Cpin_buf_ph4 ph4 0 0.131f $ BUFx2 input pin wiring to ground, from the kit netlist
+Cmil_buf_ph4 ph4 bi_ph4 0.092f $ BUFx2 input pin wiring to its inner node, from the kit netlist
+Nboln_ph4 bol_ph4 bo_ph4 0 0 nmos_rvt l=20n nfin=6 $ INVx2 size: dummy for the pfd and retime inputs
+Nbolp_ph4 bol_ph4 bo_ph4 vline vline pmos_rvt l=20n nfin=6 $ INVx2 size: dummy for the pfd and retime inputs
+Cpin_bol_ph4 bo_ph4 0 0.230f $ dummy INVx2 input pin wiring to ground, from the kit netlist
+Cmil_bol_ph4 bo_ph4 bol_ph4 0.146f $ dummy INVx2 input pin wiring to its output, from the kit netlist
+Cld_ph4 ph4 0 {2f*cscale} $ 2f: the sampler wiring of every phase
+
+Nsmpn_phn4 smp_phn4 phn4 0 0 nmos_rvt l=20n nfin=6 $ INVx2 size: sampler clock buffer
+Nsmpp_phn4 smp_phn4 phn4 vline vline pmos_rvt l=20n nfin=6 $ INVx2 size: sampler clock buffer
+Cpin_smp_phn4 phn4 0 0.230f $ INVx2 input pin wiring to ground, from the kit netlist
+Cmil_smp_phn4 phn4 smp_phn4 0.146f $ INVx2 input pin wiring to its output, from the kit netlist
+Nbufan_phn4 bi_phn4 phn4 0 0 nmos_rvt l=20n nfin=2 $ BUFx2 size: first stage
+Nbufap_phn4 bi_phn4 phn4 vline vline pmos_rvt l=20n nfin=2 $ BUFx2 size: first stage
+Nbufbn_phn4 bo_phn4 bi_phn4 0 0 nmos_rvt l=20n nfin=6 $ BUFx2 size: output stage
+Nbufbp_phn4 bo_phn4 bi_phn4 vline vline pmos_rvt l=20n nfin=6 $ BUFx2 size: output stage
+Cpin_buf_phn4 phn4 0 0.131f $ BUFx2 input pin wiring to ground, from the kit netlist
+Cmil_buf_phn4 phn4 bi_phn4 0.092f $ BUFx2 input pin wiring to its inner node, from the kit netlist
+Nboln_phn4 bol_phn4 bo_phn4 0 0 nmos_rvt l=20n nfin=6 $ INVx2 size: dummy for the pfd and retime inputs
+Nbolp_phn4 bol_phn4 bo_phn4 vline vline pmos_rvt l=20n nfin=6 $ INVx2 size: dummy for the pfd and retime inputs
+Cpin_bol_phn4 bo_phn4 0 0.230f $ dummy INVx2 input pin wiring to ground, from the kit netlist
+Cmil_bol_phn4 bo_phn4 bol_phn4 0.146f $ dummy INVx2 input pin wiring to its output, from the kit netlist
+Cld_phn4 phn4 0 {2f*cscale} $ 2f: the sampler wiring of every phase
+
+Cw_smp_ph4 smp_ph4 0 {0.15f*wire*cscale}
+Cw_bi_ph4 bi_ph4 0 {0.15f*wire*cscale}
+Cw_bo_ph4 bo_ph4 0 {0.15f*wire*cscale}
+Cw_bol_ph4 bol_ph4 0 {0.15f*wire*cscale}
+Cw_smp_phn4 smp_phn4 0 {0.15f*wire*cscale}
+Cw_bi_phn4 bi_phn4 0 {0.15f*wire*cscale}
+Cw_bo_phn4 bo_phn4 0 {0.15f*wire*cscale}
+Cw_bol_phn4 bol_phn4 0 {0.15f*wire*cscale}
+
+.save v(ph0) v(ph1) v(ph2) v(ph4)
 .options method=trap rshunt=1e9
 .tran 1p {first+11*period+4n} 0 1p
 
@@ -97,18 +146,18 @@ while k < 3
   end
 end
 
-* the second race to ph2, and on until ph2 has settled
+* the second race to ph4, and on until ph4 has settled
 delete all
-stop when v(ph2) > $&high
+stop when v(ph4) > $&high
 resume
 let halt = time[length(time) - 1] + 10p
 delete all
 stop when time > $&halt
 resume
 let now = time[length(time) - 1]
-let level = v(ph2)[length(time) - 1]
+let level = v(ph4)[length(time) - 1]
 if now < halt - 0.5p or level < high
-  echo "race deck: the run stopped at $&now before the second race reached ph2"
+  echo "race deck: the run stopped at $&now before the second race reached ph4"
   quit
 end
 
@@ -131,6 +180,7 @@ while r < 2
   meas tran launch when v(ph0)=$&half rise=1 from=$&mark
   meas tran lift when v(ph1)=$&half rise=1 from=$&launch
   meas tran arrival when v(ph2)=$&half rise=1 from=$&launch
+  meas tran further when v(ph4)=$&half rise=1 from=$&arrival
   meas tran ph1_high when v(ph1)=$&high rise=1 from=$&launch
   meas tran ph2_high when v(ph2)=$&high rise=1 from=$&launch
   let mark = quiet1[r]
@@ -149,7 +199,7 @@ while r < 2
   if lift > launch + period
     echo "race deck: race $&r did not pass stage 1 at its launching edge"
   end
-  let flight = 4 * (arrival - launch)
+  let flight = arrival - launch + 3 * (further - arrival)
   let lag = launch - ramp[2 * r]
   echo "flight_$&r = $&flight"
   echo "launch_$&r = $&launch"

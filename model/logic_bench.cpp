@@ -251,6 +251,13 @@ void reset_in_search(const std::string& name, const Corner& corner, double mhz, 
   common_checks(name, bench);
 }
 
+// The end-stop cases start locked in band 3, at the slowest reference of the range or, where the
+// races keep band 2 there, 2% beyond band 3's race boundary.
+double band3_period(const Corner& corner) {
+  std::array<double, BANDS> boundaries = band_boundaries(corner.tables, corner.parameters);
+  return std::max(period_of(SLOWEST_MHZ), 1.02 * boundaries[3]);
+}
+
 // edges at which vc reached the end stop, ph8 passed the watched edge and lock fell, -1 for never
 struct Ramp {
   long pinned = -1;
@@ -258,7 +265,7 @@ struct Ramp {
   long lock_fell = -1;
 };
 
-// The period is ramped slowly from the slowest reference of the range, so the loop tracks it until vc
+// The period is ramped slowly from the case's start, so the loop tracks it until vc
 // sits on the bottom of the window, and then on to band 3's slow reach with ph8 early by the offset.
 // With stop_at_drop the ramp ends at the edge where lock falls.
 Ramp ramp_to_stop(Bench& bench, double reach, double offset_ps, double watched_edge_ps, bool stop_at_drop = false) {
@@ -309,7 +316,7 @@ void end_stop(const std::string& name, const Corner& corner, Figures& figures) {
   const LoopParameters& parameters = corner.parameters;
   double reach = band_reach_ps(corner.tables.delay, corner.tables.pump, band, true);
   double offset = 0.5 * (parameters.narrow_early_ps + parameters.wide_early_ps);
-  Bench bench(corner.tables, parameters, period_of(SLOWEST_MHZ));
+  Bench bench(corner.tables, parameters, band3_period(corner));
   bench.reset(4);
   bench.run(600);
   check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
@@ -335,7 +342,7 @@ void end_stop_at_drop(const std::string& name, const Corner& corner, Figures& fi
   const LoopParameters& parameters = corner.parameters;
   double reach = band_reach_ps(corner.tables.delay, corner.tables.pump, band, true);
   double offset = 0.5 * (parameters.narrow_early_ps + parameters.wide_early_ps);
-  Bench bench(corner.tables, parameters, period_of(SLOWEST_MHZ));
+  Bench bench(corner.tables, parameters, band3_period(corner));
   bench.reset(4);
   bench.run(600);
   check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");
@@ -361,7 +368,7 @@ void end_stop_out(const std::string& name, const Corner& corner, Figures& figure
   const int band = 3;
   const LoopParameters& parameters = corner.parameters;
   double reach = band_reach_ps(corner.tables.delay, corner.tables.pump, band, true);
-  Bench bench(corner.tables, parameters, period_of(SLOWEST_MHZ));
+  Bench bench(corner.tables, parameters, band3_period(corner));
   bench.reset(4);
   bench.run(600);
   check(bench.band() == band && bench.locked(), name, "not locked in band 3 before the ramp");

@@ -20,7 +20,7 @@ The circuits are hand-written SPICE subcircuits in spice/, one leaf block a file
 
 ## Results
 
-The whole loop, every analog block as transistors, locks at tt, ss and ff at both ends of the range, 600 and 1200 MHz, each run released from vsearch in the band that the running line's flights at vsearch pick. The C++ loop model, fitted at each corner from the block benches, follows the circuit's equations: each launch's ph0 comes through the front cell at its own bias, the stages delay the edge at the bias each sees, and the pump's charge comes from its measured table, timed by the detector on the line's own taps. It holds the loop gain between 0.25 and 0.6 and locks from cold within 64 reference cycles, and the logic bench closes its loops on the same model. The loop bench compares the model with the transistors on a 5% phase step at 1200 MHz, and the row is still missed at one corner. The spacing bench runs the line with 10 mV of threshold mismatch on every transistor at ss, and this revision's line, with one instance a starving device, misses the 15 ps row. A split line that meets it (12.43 ps) lowers the loop gain under its limit and is kept as an attempt. The search's races, timed as the logic launches them (`make race`), fly about twice as slow as the running line because stage 1's level gate is one fin a side, so the circuit's own search would pick too fast a band. That fault is open, and the sign-off's benches pick from running flights until it is repaired. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
+The whole loop, every analog block as transistors, runs the control logic's own band search from reset and locks at tt, ss and ff at both ends of the range, 600 and 1200 MHz. A search race is one edge launched by a ph0 rising edge into stage 1, which passes exactly one edge while it is armed, so the race flies through the line as a running edge does and the search keeps a band that delays more than half the period at vsearch, where the detector can pull in. The C++ loop model, fitted at each corner from the block benches, follows the circuit's equations: each launch's ph0 comes through the front cell at its own bias, the stages delay the edge at the bias each sees, the pump's charge comes from its measured table, timed by the detector on the line's own taps, the detector drops a flag whose input falls before the other flag comes, as pfd does, and the search's races take the race deck's flights. It holds the loop gain between 0.25 and 0.6 and locks from cold within 64 reference cycles, and the logic bench closes its loops on the same model. The loop bench compares the model with the transistors on a 5% phase step at 1200 MHz. The spacing bench runs the line with 10 mV of threshold mismatch on every transistor at ss, and this revision's line, with one instance a starving device, misses the 15 ps row. A split line that meets it (12.43 ps) lowers the loop gain under its limit and is kept as an attempt. doc/datasheet.md gives every figure with the run that made it, doc/design_review.rst the review cases and their state, and doc/failures.md the failures met on the way.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The whole loop, every analog block as transistors, locks at tt, ss and ff at bot
 
 The figures come from the clean-clone CI run of commit c565db8 on 8 cores, which met 16 of 22 rows and ended SIGNOFF OPEN with both faults caught (81.7 minutes of wall time, 542.0 minutes of CPU). The loop figures are the worse of the 600 and 1200 MHz runs at each corner.
 
-The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and two of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the search's launch through stage 1's level gate, the dead zone of the pump's masking mode, the pump's charge slope at ss and CI's CPU budget), and CI prints that list.
+The rows not met and the parts not built (the model's agreement with the transistor loop, phase spacing, random jitter, the logic's flow and two of the four faults) stand in signoff/pending with their reasons, as do the open repairs (the dead zone of the pump's masking mode, the pump's charge slope at ss and CI's CPU budget), and CI prints that list.
 
 ## Commands
 
@@ -52,7 +52,7 @@ The tests and the whole sign-off, which CI runs (`bash .ci/run` installs what it
 
     make check
 
-`make plots` draws the lock transient of the last `make loop` run into doc/plots, and `make tuning` the line's tuning curves from the delay tables in tests/cases (both need matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make race` (the dline bench with the band picks from the search's own races), `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, and `make kick`), the loop bench's 1200 MHz run with a 2% frequency step in place of the phase step (`make loop-frequency-step`, which prints frequency_step_error_pct and ends with make's error, since the phase step's row then has no value), the d_cosim deck of the logic (`make cosim`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
+`make plots` draws the lock transient of the last `make loop` run into doc/plots, and `make tuning` the line's tuning curves from the delay tables in tests/cases (both need matplotlib). Other make targets run one bench at one corner (`make dline CORNER=ss`, `make race` (the search's races through the whole line with retime and div4, against the race deck's flights), `make pump`, `make pfd`, `make retime`, `make div4`, `make clockout`, and `make kick`), the loop bench's 1200 MHz run with a 2% frequency step in place of the phase step (`make loop-frequency-step`, which prints frequency_step_error_pct and ends with make's error, since the phase step's row then has no value), the d_cosim deck of the logic (`make cosim`), the behavioural loop (`make behavioural`), the logic bench (`make logic`), and the C++ tests alone (`make test`).
 
 ## Tools
 

@@ -4,9 +4,11 @@ cuatro-delay locks an eight-stage delay line to one period of a 600 to 1200 MHz 
 
 ## Operation
 
-At power-up the reference runs through the line with Vc held at vsearch by vc_preset and the detector held in reset. vref_gen's resistor string sets vsearch at 0.76 vdd (0.532, 0.506 and 0.558 V at tt, ss and ff) and Vref at vdd/2. The control logic picks the band by a binary search of races through the empty line, then releases the loop. retime samples start on a ph0 falling edge and passes it to the PFD on the next ph0 rising edge, so the detector is released 49.2, 68.9 and 36.7 ps after that edge at tt, ss and ff (retime bench). The first comparison then takes the ph8 edge launched with that ph0 edge for any line delay between the release delay and T. vsearch sits on the fast side of every band, so the loop approaches lock from a line that is too fast and pulls Vc down.
+At power-up the reference runs through the line with Vc held at vsearch by vc_preset and the detector held in reset. vref_gen's resistor string sets vsearch at 0.76 vdd (0.532, 0.506 and 0.558 V at tt, ss and ff) and Vref at vdd/2. The control logic picks the band by a binary search of races through the empty line, then fills the line for a logic cycle and releases the loop. retime samples start on a ph0 falling edge and passes it to the PFD on the next ph0 rising edge, so the detector is released 51.3, 71.9 and 38.4 ps after that edge at tt, ss and ff (retime bench). The first comparison then takes the ph8 edge launched with that ph0 edge for any line delay between the release delay and T. Later comparisons pair the right edges only while the line delay exceeds T/2 plus the detector's reset time (21.8 ps at tt and 30.3 ps at ss, the zero-error width of UP in the pump path deck), because pfd's state nodes precharge while their input is low: a DN flag set by an early ph8 edge is lost when ph8 falls before the next ph0 edge, and from then on each ph0 edge is paired with its own ph8 edge. So the loop pulls in only from a release above that delay, and the search keeps a band that delays more than it at vsearch (by 117.9 to 202.3 ps at the worst frequency of each corner, dline bench). vsearch sits on the fast side of every band, so the loop approaches lock from a line that is too fast and pulls Vc down.
 
-The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches a capacitor onto both outputs of every stage, and each band is 1.45 to 1.62 times slower than the one before at vsearch (dline bench, tt, ss and ff). The ladder is placed so that every frequency from 600 to 1200 MHz at every corner finds a band whose lock point lies 100 to 167 mV above Vref, including the lowest lock point of each band, where the search hands over to the next. There cp_cmp's output selects the delayed mode of the pump, which has no dead zone. The least margin of a lock point over Vref plus half the comparator's hysteresis plus three sigma of its offset is 35.3, 31.2 and 37.8 mV at tt, ss and ff (dline bench). The masking mode, with its dead zone, acts only in transients with Vc under Vref.
+A search race is one rising edge through the empty line. Stage 1 has a head and a foot for each half, like every stage, and dl_gate drives its four gates from run_r and lvl_r. With run low and lvl low stage 1 holds ph1 low whatever ph0 does. With lvl high it is armed, and the next ph0 rising edge passes it through its own starved path, after which ph1 stays high, so the race enters the line exactly where a running edge does. retime changes run_r and lvl_r about 50 ps after a ph0 falling edge, while ph0 is low, so arming and disarming make no edge, and sign's sampler is clocked by ph0 gated by a window that holds only the ph0 edge one period after the launch. sign = 1 means that ph8 rose before that edge, within 1.6 ps at every corner (retime bench).
+
+The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches a capacitor onto both outputs of every stage, and each band is 1.45 to 1.61 times slower than the one before at vsearch (dline bench, tt, ss and ff). The ladder is placed so that every frequency from 600 to 1200 MHz at every corner finds a band whose lock point lies 98 to 169 mV above Vref, including the lowest lock point of each band, where the search hands over to the next. There cp_cmp's output selects the delayed mode of the pump, which has no dead zone. The least margin of a lock point over Vref plus half the comparator's hysteresis plus three sigma of its offset, at the bands that the races pick, is 27.5, 32.6 and 26.6 mV at tt, ss and ff (dline bench). The masking mode, with its dead zone, acts only in transients with Vc under Vref.
 
 The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fins against the replica's 20 (Icp/Iref of 1.13 to 1.15 on the pump bench). A two-section RC filter between cp_ref's diode and the bias copies removes the servo's ripple at fref, which otherwise put the pulse current 20 to 40% under the held current at tt and ff. The loop gain per cycle at lock, g = r·Icp·D·|d ln D/dVc|/C with r the pump's charge per ps of error against Icp, therefore follows the line's log-slope and the pump's ratio r, which the pump bench measures at 600 and 1200 MHz.
 
@@ -19,7 +21,7 @@ The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fin
 | rst_n | in | resets div4, low active |
 | start | in | releases the detector (retimed inside) |
 | hold | in | holds Vc at vsearch |
-| run, lvl | in | stage 1 gate for the search race (retimed to ph0 inside) |
+| run, lvl | in | stage 1 gate for the search race (retimed to ph0's falling edge inside) |
 | t1, t2, t3 | in | band code, thermometer |
 | freeze | in | holds the pump's steering mode (lock) |
 | ph0 to ph7 | out | the eight phases, ph8 the line's end |
@@ -80,25 +82,25 @@ These come from the loop bench in the clean-clone CI run of commit c565db8, whos
 
 | Corner | Bands 0 to 3 at vsearch | Lowest reference | Highest reference | Least overlap | Least fast-side margin |
 |---|---|---|---|---|---|
-| tt | 450, 675, 1023, 1539 ps | 153.9 MHz | 2659 MHz | 85.0% | 16.4% |
-| ss | 685, 993, 1462, 2149 ps | 109.2 MHz | 1699 MHz | 85.3% | 14.0% |
-| ff | 284, 456, 737, 1153 ps | 201.2 MHz | 4220 MHz | 82.7% | 16.6% |
+| tt | 456, 684, 1036, 1556 ps | 153.3 MHz | 2623 MHz | 84.8% | 16.4% |
+| ss | 697, 1010, 1486, 2183 ps | 108.7 MHz | 1670 MHz | 85.1% | 14.0% |
+| ff | 289, 462, 745, 1164 ps | 200.2 MHz | 4158 MHz | 82.5% | 16.7% |
 
 | Corner | 600 MHz | 750 MHz | 900 MHz | 1200 MHz |
 |---|---|---|---|---|
-| tt | band 3, 0.517 V | band 2, 0.483 V | band 2, 0.516 V | band 1, 0.491 V |
-| ss | band 2, 0.481 V | band 1, 0.450 V | band 1, 0.484 V | band 0, 0.465 V |
-| ff | band 3, 0.489 V | band 3, 0.529 V | band 2, 0.483 V | band 2, 0.534 V |
+| tt | band 3, 0.519 V | band 2, 0.485 V | band 2, 0.519 V | band 1, 0.493 V |
+| ss | band 2, 0.484 V | band 1, 0.453 V | band 1, 0.487 V | band 0, 0.468 V |
+| ff | band 3, 0.491 V | band 3, 0.531 V | band 2, 0.484 V | band 2, 0.536 V |
 
-| Corner | Lowest lock point of each band in use (frequency, Vc) | cp_cmp trips, hysteresis | Offset sigma | Lock floor | Least margin |
-|---|---|---|---|---|---|
-| tt | band 1 at 977 MHz, 0.457 V; band 2 at 650 MHz, 0.460 V; band 3 at 600 MHz, 0.517 V | 0.329 / 0.371 V, 42.0 mV | 17.0 mV | 0.422 V | 35.3 mV |
-| ss | band 0 at 1007 MHz, 0.433 V; band 1 at 684 MHz, 0.435 V; band 2 at 600 MHz, 0.481 V | 0.315 / 0.351 V, 36.5 mV | 16.7 mV | 0.402 V | 31.2 mV |
-| ff | band 2 at 868 MHz, 0.477 V; band 3 at 600 MHz, 0.489 V | 0.347 / 0.388 V, 41.0 mV | 17.1 mV | 0.439 V | 37.8 mV |
+| Corner | Lowest lock point of each band in use (frequency, Vc) | cp_cmp trips, hysteresis | Offset sigma | Lock floor | Least margin | Least margin of the kept band's delay at vsearch over T/2 |
+|---|---|---|---|---|---|---|
+| tt | band 1 at 921 MHz, 0.449 V; band 2 at 613 MHz, 0.452 V; band 3 at 600 MHz, 0.519 V | 0.329 / 0.371 V, 42.0 mV | 17.0 mV | 0.422 V | 27.5 mV | 140.8 ps, 13.0% of T (band 1 at 921 MHz) |
+| ss | band 0 at 1011 MHz, 0.436 V; band 1 at 672 MHz, 0.434 V; band 2 at 600 MHz, 0.484 V | 0.315 / 0.351 V, 36.5 mV | 16.7 mV | 0.402 V | 32.6 mV | 202.3 ps, 20.5% of T (band 0 at 1011 MHz) |
+| ff | band 2 at 798 MHz, 0.466 V; band 3 at 600 MHz, 0.491 V | 0.347 / 0.388 V, 41.0 mV | 17.1 mV | 0.439 V | 26.6 mV | 117.9 ps, 9.4% of T (band 2 at 798 MHz) |
 
-All three tables come from the dline bench at each corner in the CI run of commit 02fe124 (schematic). The first gives each band's delay at vsearch, the range of the window's ends (Vc from 0.12 V to vdd − 0.12 V) and the fast-side margin, the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. The second gives the band that the search picks from the running line's flights at vsearch and its lock Vc (the circuit's own races pick otherwise, see Band search). The third gives, for each band in use, the slowest period it holds before the search hands over to the next band, where its lock point lies lowest, and the comparator against which those lock points are judged.
+All three tables come from the dline bench at each corner on this revision's line (`signoff sim signoff/cuatro.toml dline --corner C`, schematic). The first gives each band's delay at vsearch, the range of the window's ends (Vc from 0.12 V to vdd − 0.12 V) and the fast-side margin, the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. The second gives the band that the search's races pick and its lock Vc on the running line. The third gives, for each band in use, the slowest period it holds before the races hand over to the next band, where its lock point lies lowest, the comparator against which those lock points are judged, and the least margin of the kept band's delay at vsearch over half the period, which the loop needs to pull in (see Operation).
 
-The bench times single flights. A short deck of the line's front (bench/line_chain.cir: ref_buf, the front cell and stages 1 to 3 on the line's own bias, each phase loaded as in vcdl, with edge_comb and out_buf) gives four times its flight from ph0 to ph2 for every row: each band at vsearch and at vhigh, in 40 mV steps from vsearch down past its slowest lock point by 5%, and at vlow. Each of those flights starts after a falling edge at half its expected flight, as in a line locked at that period, because a flight from rest runs 5 to 11% slow in bands 1 to 3 (doc/failures.md). The whole line gives band 0 at vlow, vsearch and vhigh, where its flight does not depend on the edge before, and the short deck agrees with it within 0.30%, 0.27% and 0.47% at tt, ss and ff (worst of the three points). The bench fails beyond 1%. Lock points come from the table in ln D.
+The bench times single flights. A short deck of the line's front (bench/line_chain.cir: ref_buf, the front cell and stages 1 to 3 on the line's own bias, each phase loaded as in vcdl, with edge_comb and out_buf) gives four times its flight from ph0 to ph2 for every row: each band at vsearch and at vhigh, in 40 mV steps from vsearch down past its slowest lock point by 5%, and at vlow. Each of those flights starts after a falling edge at half its expected flight, as in a line locked at that period, because a flight from rest runs 5 to 11% slow in bands 1 to 3 (doc/failures.md). The whole line gives band 0 at vlow, vsearch and vhigh, where its flight does not depend on the edge before, and the short deck agrees with it within 0.33%, 0.30% and 0.47% at tt, ss and ff (worst of the three points). The bench fails beyond 1%. Lock points come from the table in ln D.
 
 The comparator's trips come from DC sweeps of cp_cmp with Vref from vref_gen. Its offset is the root sum of squares of each of its 15 devices' share at 10 mV sigma of threshold, each taken from a sweep with that device's delvtrand moved, not from seeded runs. The bench fails when a lock point lies under Vref plus half the hysteresis plus three sigma of the offset, the lock floor in the third table.
 
@@ -106,18 +108,18 @@ The line's power is no longer printed by this bench, which holds no running line
 
 ### Band search
 
-The search's races run through a line that is at rest (band 2, the first trial) or has been quiet for a logic cycle (band 3 or band 1, the second), and stage 1 launches each one from lvl through its level gate while run is low. `make race CORNER=C` (the dline bench with DLINE_RACES=1, not run in the sign-off) times those races as cuatro_ctrl launches them, through the whole line with retime and div4 at vsearch and at the logic timing of 600 and 1200 MHz (bench/race.cir), takes the search's picks from them by the binary search of the logic and each lock point from the running line's table, and fails when a lock point lies under the lock floor. A race's flight is given as retime's sign sampler sees it (the period plus the sampler's data delay less its clock delay, whose clock is a copy of lvl_r a period later), so that sign = 1 exactly when the flight is shorter than T. It is about 43 ps shorter than the flight from ph0 to ph8. Each race also checks retime's own sample against the flight, within 5 ps for the sampler's setup.
+The search's races run through a line that is at rest (band 2, the first trial) or has been quiet for a logic cycle (band 3 or band 1, the second), and each is launched by the ph0 rising edge after lvl_r rises, through stage 1's own starved path. A short race deck (bench/race_chain.cir, on the short deck of the line's front with dl_gate) times them as cuatro_ctrl and retime launch them: the logic's edges every four periods, lvl at a logic edge plus 60 ps, taken by the first ph0 rising edge at least 20 ps later, lvl_r 50 ps after the next ph0 falling edge, and the second race's band switched at its logic edge. It runs at vsearch at the logic timing of 600 and 1200 MHz, four times its flight from the launching ph0 edge to ph2, and checks that ph1 stays low while stage 1 is quiet and that each race passes one edge. The dline and model benches run it at their corner, and cuatro_measure dline takes the picks from its flights by the binary search of the logic and each lock point from the running line's table.
 
-| Race flight at vsearch, 1200 MHz logic timing (race deck, schematic) | tt | ss | ff |
+| Race flight at vsearch (race deck, schematic), 1200 / 600 MHz logic timing | tt | ss | ff |
 |---|---|---|---|
-| band 2 from rest, against the running line | 1951 / 1023 ps | 2570 / 1462 ps | 1490 / 737 ps |
-| band 3 after a quiet logic cycle, against the running line | 2742 / 1539 ps | 3551 / 2149 ps | 2209 / 1153 ps |
-| band 1 after a quiet logic cycle, against the running line | 1290 / 675 ps | 1762 / 993 ps | 974 / 456 ps |
-| band 2 from rest at the 600 MHz logic timing, band 3 and band 1 there | 2150, 2949, 1509 ps | 2780, 3864, 1961 ps | 1665, 2387, 1089 ps |
-| bands that the races pick from 600 to 1200 MHz | band 1 to 688 MHz, band 0 above | band 0 | band 2 at 600 MHz (undecided), band 1 to 1004 MHz, band 0 above |
-| least margin of a lock point over the lock floor | −129.2 mV (band 0 at 688 MHz, 0.293 V) | −59.6 mV (band 0 at 600 MHz) | −207.0 mV (band 0 at 1004 MHz, 0.232 V) |
+| band 2 from rest | 1083.7 / 1089.9 ps | 1468.4 / 1492.2 ps | 793.3 / 796.6 ps |
+| band 3 after a quiet logic cycle | 1599.9 / 1631.8 ps | 2217.3 / 2162.5 ps | 1242.6 / 1263.7 ps |
+| band 1 after a quiet logic cycle | 688.5 / 694.0 ps | 987.0 / 997.4 ps | 472.5 / 475.6 ps |
+| against the running line at vsearch, bands 1, 2 and 3 | +0.7 to +5.2% | −2.3 to +1.6% | +2.4 to +8.6% |
+| frequency at which each band's race equals the period, bands 1, 2 and 3 | 1452, 921, 613 MHz | 1011, 672, 462 MHz | 2116, 1261, 798 MHz |
+| bands that the races pick from 600 to 1200 MHz | band 3 to 613 MHz, band 2 to 921 MHz, band 1 above | band 2 to 672 MHz, band 1 to 1011 MHz, band 0 above | band 3 to 798 MHz, band 2 above |
 
-The races fly about twice as slow as the running line because the level gate is one fin a side. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r, and phn1, which only the one-fin keeper pulls, fell 455 ps after ph1, where a running stage takes about 130 ps. The circuit's search therefore keeps band 1 or band 0, and every lock point lies under the floor (doc/failures.md, "Search races launched through stage 1's level gate"). The level gate is not repaired in this revision. Until it is, the sign-off's dline, model and loop benches take their picks from the running line's flights at vsearch, as the tables above do, and the loop bench writes that band through the BAND register (search_race_delay in signoff/pending). At ff and 600 MHz band 2's race (1665.0 ps at the 600 MHz logic timing) ties with the period within the sampler's setup. The race decks took 2600 to 2935 s of CPU a corner on a loaded machine (dline bench with the races at tt, ss and ff on commits 06d7157 to 63d8709), so they run only from the make target.
+These come from the dline bench at each corner on this revision (schematic). A flight from rest runs slower than a running one in bands 1 to 3 because the band capacitor behind the falling output creeps towards the rail while the line idles, and at ss the race of band 1 after its band switch runs faster. The races pick the running line's band at 600, 750, 900 and 1200 MHz at every corner, and the lock points at their picks lie 26.6 to 32.6 mV over the lock floor (third table above). retime's sampler flips within 1.6 ps of T at every corner, earlier or later with the previous sign (retime bench), and the model adds the mean of its offsets to each race. {{RACE}}
 
 ## Phase spacing
 
@@ -138,7 +140,7 @@ This revision's line writes each starving device as one instance, so one 10 mV o
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| detector release after the ph0 rising edge (start_r) | 49.2 ps | 68.9 ps | 36.7 ps |
+| detector release after the ph0 rising edge (start_r) | 51.3 ps | 71.9 ps | 38.4 ps |
 | Icp at 1200 MHz | 19.63 µA | 21.36 µA | 17.77 µA |
 | Iref/(Cref·Vref·fref) at 1200 and 600 MHz | 0.986, 0.995 | 0.983, 1.014 | 0.987, 0.965 |
 | worst \|Iup − Idn\| over the window, against Icp | 2.43% | 3.33% | 3.68% |
@@ -194,20 +196,22 @@ These come from the bias step alone at each corner, and the same figures from in
 | pfd | reset delay t_rst | 26.9 ps tt, 38.1 ps ss, 20.0 ps ff | pfd bench |
 | pfd | UP minus DN width against error, gain over ±20 ps | 1.051 tt, 1.084 ss, 1.038 ff | pfd bench |
 | retime | narrow window edges against ph0 | −29.1 / +22.4 ps tt, −41.9 / +32.3 ps ss, −21.2 / +16.4 ps ff | retime bench, brackets of at most 3 ps |
-| retime | wide window edges against ph0 | −60.4 / +70.9 ps tt, −88.4 / +105.7 ps ss, −43.4 / +50.2 ps ff | retime bench, brackets of at most 3 ps |
-| retime | least setup and hold margin of sign, win_in, win_out and harm at clk_div's rising edge, against DFFHQNx1 at its slow corner (55.7 ps setup, 69.3 ps hold) | 216 / 456 ps, worst over tt, ss, ff at 600 and 1200 MHz | retime bench, 600 MHz from the 1200 MHz run's delays |
-| retime | sign at D = 0.9T, 1.2T, 1.6T | 1, 0, 0, held, at every corner | retime bench |
+| retime | wide window edges against ph0 | −60.4 / +70.9 ps tt, −88.3 / +105.5 ps ss, −43.5 / +50.3 ps ff | retime bench, brackets of at most 3 ps |
+| retime | least setup and hold margin of sign, win_in, win_out and harm at clk_div's rising edge, against DFFHQNx1 at its slow corner (55.7 ps setup, 69.3 ps hold) | 212.6 / 459.0 ps, worst over tt, ss, ff at 600 and 1200 MHz | retime bench, 600 MHz from the 1200 MHz run's delays |
+| retime | sign at D = 0.4T, 0.9T, 1.2T, 1.6T from the launching ph0 edge | 1, 1, 0, 0, held, at every corner | retime bench |
+| retime | sign's flip point less T, after a 0 and after a 1 | −0.5 / +1.5 ps tt, −1.6 / +1.6 ps ss, −0.2 / +1.6 ps ff | retime bench, brackets of 1 ps |
+| retime | run_r and lvl_r after a ph0 falling edge | 49.3 and 49.7 ps tt, 69.7 and 70.4 ps ss, 36.5 and 36.8 ps ff | retime bench |
 | retime | harm at D = T and 2T | 0 and 1 at every corner | retime bench |
 | div4 | output at 1200 MHz in | 300 MHz, duty 50.1 to 50.3% | div4 bench, tt, ss, ff |
 | cp_cmp | hysteresis, offset sigma | 42.0 mV, 17.0 mV tt, 36.5 mV, 16.7 mV ss, 41.0 mV, 17.1 mV ff | dline bench |
 
-The retime and cp_cmp figures come from the retime bench inside the model bench and from the dline bench at each corner of the CI run of commit 02fe124. The retime bench is one deck at 1200 MHz whose control script places each window test from the flags of the tests before, until every edge lies between two tests no more than 2.85 ps apart. Every test has at least 380 ps of ph8 low before it, because the samplers remember ph8's last falling edge. The 600 MHz margins take that run's flop delays after ph0's fall and clk_div's delay after refp, shifted by the half-period difference, and the earlier bench's own 600 MHz deck matched them within 0.4 ps at tt, ss and ff (hand-run). The clockout, pfd and div4 figures come from earlier runs of the same circuits, which this revision does not change.
+The retime figures come from the retime bench at each corner on this revision (`signoff sim signoff/cuatro.toml retime --corner C`, schematic), and the cp_cmp figures from the dline bench. The retime bench is one deck at 1200 MHz whose control script places each window test from the flags of the tests before, until every edge lies between two tests no more than 2.85 ps apart, and then brackets sign's flip point after a 0 and after a 1 within 1 ps by races launched every other edge (cuatro_measure retime-sign reads them, and checks that the sampler's clock rose exactly once a race). The search sampler's flop kicks its master as its slave opens, so the flip point moves by 1 to 3 ps with the previous sign. Every test has at least 380 ps of ph8 low before it, because the samplers remember ph8's last falling edge. The 600 MHz margins take that run's flop delays after ph0's fall and clk_div's delay after refp, shifted by the half-period difference, and the earlier bench's own 600 MHz deck matched them within 0.4 ps at tt, ss and ff (hand-run). The clockout, pfd and div4 figures come from earlier runs of the same circuits, which this revision does not change.
 
 ## Loop model
 
-The model (model/) is event-driven on the reference edges and follows the circuit's equations. Each launch's ph0 is the reference edge plus the front cell's delay at the bias that the front sees when the reference crosses it, taken from the reference-to-ph0 delay of the same short-deck runs that give the line table (landing review L25). Each launch's flight is the sum of eight stage delays, each an eighth of D(band, V) at the bias the stage sees when the edge is at its middle, where V is the mean of vbn's and vbp's view of Vc, each a first-order lag with dl_bias's measured time constant. Vc steps at the centroid of each comparison's charge, measured from the later of the two detector edges, by that charge on the loop capacitor. The centroids are moved to those of the pump path deck (bench/pump_path.sh), in which the pfd drives the pump from two copies of the line's front in the band in use at the 1200 MHz lock point, so the charge is timed by the detector on the line's own taps rather than by the pump deck's bench inverters. The charge comes from the pump bench's table of charge against error for the steering mode (s high below Vref, as cp_cmp sets it, frozen under lock) at 1200 and 600 MHz, linear in fref between them. Between rows it is interpolated, beyond the table it follows the line through the two end rows of that side, and it is scaled by the pump table's current of the leading switch at Vc against that at the table's own Vc. A step of Vc also shifts the pump's zero-error charge by the pump step deck's charge per mV, which then decays with the bias generators' slow time constant (landing review L24). The flight of an edge is taken at the next reference edge, once the steps that it meets are known; a step that an edge's own comparison makes does not act on that edge. The detector is released as the circuit's is: at the first ph0 edge with start high, plus the retime bench's release delay, after which each ph0 edge is paired with the oldest ph8 edge that arrived after the release. sign, win_in, win_out and harm come from edge times against the retime bench's window edges. The same equations serve the cold start, the relock, the comparison with the transistor loop and the logic bench. The search's races take the running line's flight at vsearch. model_bench reads a table of the circuit's own races with --race, but the sign-off does not give it one, because those races show a launch fault that this revision does not repair (Band search, under Delay line).
+The model (model/) is event-driven on the reference edges and follows the circuit's equations. Each launch's ph0 is the reference edge plus the front cell's delay at the bias that the front sees when the reference crosses it, taken from the reference-to-ph0 delay of the same short-deck runs that give the line table (landing review L25). Each launch's flight is the sum of eight stage delays, each an eighth of D(band, V) at the bias the stage sees when the edge is at its middle, where V is the mean of vbn's and vbp's view of Vc, each a first-order lag with dl_bias's measured time constant. Vc steps at the centroid of each comparison's charge, measured from the later of the two detector edges, by that charge on the loop capacitor. The centroids are moved to those of the pump path deck (bench/pump_path.sh), in which the pfd drives the pump from two copies of the line's front in the band in use at the 1200 MHz lock point, so the charge is timed by the detector on the line's own taps rather than by the pump deck's bench inverters. The charge comes from the pump bench's table of charge against error for the steering mode (s high below Vref, as cp_cmp sets it, frozen under lock) at 1200 and 600 MHz, linear in fref between them. Between rows it is interpolated, beyond the table it follows the line through the two end rows of that side, and it is scaled by the pump table's current of the leading switch at Vc against that at the table's own Vc. A step of Vc also shifts the pump's zero-error charge by the pump step deck's charge per mV, which then decays with the bias generators' slow time constant (landing review L24). The flight of an edge is taken at the next reference edge, once the steps that it meets are known; a step that an edge's own comparison makes does not act on that edge. The detector is released as the circuit's is: at the first ph0 edge with start high, plus the retime bench's release delay. After that it follows pfd's edges in time order. A ph0 rising edge sets UP and a ph8 rising edge sets DN, each falling half a period after its rise. A comparison completes when both flags stay high together for the detector's reset time, the zero-error width of UP in the pump path deck, and a flag still alone when its input falls is dropped, its switch having run for as long as it was set. So a release with the line delay under half the period plus the reset time turns every later comparison into an UP pulse as wide as the line delay, as in the circuit. sign, win_in, win_out and harm come from edge times against the retime bench's window edges. The search's races take the race deck's flights at the corner (Band search, under Delay line) plus the retime bench's mean launch error, linear in the period between the 600 and 1200 MHz logic timings. The same equations serve the cold start, the relock, the comparison with the transistor loop and the logic bench.
 
-The model bench (bench/model.sh) makes its line table (bench/line_table.sh, the dline bench's short deck in 20 mV rows from vsearch down past each band's slowest lock point, each flight after a falling edge at half its period), and runs the pump and retime benches and dl_bias's step deck at its corner, then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary, each with both 2% steps, and prints each case's mode. It gives g per direction as r·I(Vc)·|d ln D/dVc|/(fpump·C), where r is the pump bench's charge ratio for the mode and direction (the slope of the same charge table over 0 to 40 ps) and I(Vc) the pump table's current scaled to the frequency. r is measured at 600 and 1200 MHz and taken linearly in fref between them, the 600 MHz ratios rescaled by cp_ref's current at the two frequencies, since the model scales the pump table by frequency alone. The log-slope comes from the delay table as a centred difference over 10 mV on a monotone cubic (Fritsch and Carlson) through ln D of each band, not from a measured 10 mV step. It is taken over the part of each band between its delay at vsearch and the slower of the next band's delay at vsearch and 600 MHz.
+The model bench (bench/model.sh) makes its line table (bench/line_table.sh, the dline bench's short deck in 20 mV rows from vsearch down past each band's slowest lock point, each flight after a falling edge at half its period), and runs the pump and retime benches, dl_bias's step deck and the race decks at its corner, then build/bin/model_bench, which runs the model with the Verilated logic at 600, 900 and 1200 MHz and either side of every band boundary, each with both 2% steps, and prints each case's mode. It gives g per direction as r·I(Vc)·|d ln D/dVc|/(fpump·C), where r is the pump bench's charge ratio for the mode and direction (the slope of the same charge table over 0 to 40 ps) and I(Vc) the pump table's current scaled to the frequency. r is measured at 600 and 1200 MHz and taken linearly in fref between them, the 600 MHz ratios rescaled by cp_ref's current at the two frequencies, since the model scales the pump table by frequency alone. The log-slope comes from the delay table as a centred difference over 10 mV on a monotone cubic (Fritsch and Carlson) through ln D of each band, not from a measured 10 mV step. It is taken over the part of each band between its delay at vsearch and the slower of the next band's delay at vsearch and 600 MHz.
 
 The loop bench compares the model with the transistors on a 5% phase step at 1200 MHz at every corner (model_agreement), with the model fitted from the same run's block runs. The table gives attempt 7 (doc/attempts/model_agreement-7.md, schematic against the model): at ss and ff the loop bench's runs at 1200 MHz alone (`LOOP_FREQUENCIES=1200 signoff sim signoff/cuatro.toml loop --corner C`, commits 9be8ae2 and aef3700), and at tt the comparison's block runs made by hand on commit 9be8ae2 against the transistor edges of the loop bench's tt run of commit 9d357db, whose transistor deck is the same. Each response is taken against its own phase before the step, in ps (transistors / model).
 
@@ -232,14 +236,14 @@ The pump bias fault (tests/faults/pump_bias.patch: cp_ref's copy of the servo's 
 
 ## Control logic
 
-cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it holds Vc at vsearch, keeps stage 1 quiet (run low) and sets the first trial band (band 2, thermometer 011), so the first race is launched on the first logic edge after the reset synchroniser. Each decision holds stage 1 low for at least one logic cycle so the line empties, raises lvl for one logic cycle to launch an edge and reads sign at the logic edge after the launch, through one flop. sign = 0 (the line slower than T) clears the bit on trial. After bit 0 run rises with hold still high, so stage 1 fills the line for one logic cycle while Vc stays at vsearch, and the loop is released a logic cycle later (hold low, start high), 32 reference cycles after rst_n rises. A forced band, a relock and a band write go through the same fill cycle, so the first comparison always finds the line full. Lock is asserted after LOCK_CFG samples with win_in = 1 and harm = 0, counted from the second logic cycle after the release, and dropped after LOCK_CFG samples with win_out = 1 or eight with win_in = 0. cal_fail is set when lock has not been asserted 24 logic cycles after the release. With auto_relock a lock loss restarts the search. A BAND write while enabled applies the written band through the same hold and release. Every output is a flop with an asynchronous reset, and rst_n is released through two flops. retime's samples are synchronous to the reference and change 444 to 503 ps after ph0 at 1200 MHz, far from clk_div's rising edge, so each enters the logic through one flop (retime bench, which drives ref_buf and div4 from the same reference).
+cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it holds Vc at vsearch, keeps stage 1 quiet (run low) and sets the first trial band (band 2, thermometer 011), so the first race is launched on the first logic edge after the reset synchroniser. Each decision holds stage 1 quiet for at least one logic cycle so the line empties, raises lvl for one logic cycle, which arms stage 1 so that the next ph0 rising edge after lvl_r launches the race, and reads sign at the logic edge after that, through one flop. sign = 0 (the line slower than T) clears the bit on trial. After bit 0 run rises with hold still high, so stage 1 fills the line for one logic cycle while Vc stays at vsearch, and the loop is released a logic cycle later (hold low, start high), 32 reference cycles after rst_n rises. A forced band, a relock and a band write go through the same fill cycle, so the first comparison always finds the line full. Lock is asserted after LOCK_CFG samples with win_in = 1 and harm = 0, counted from the second logic cycle after the release, and dropped after LOCK_CFG samples with win_out = 1 or eight with win_in = 0. cal_fail is set when lock has not been asserted 24 logic cycles after the release. With auto_relock a lock loss restarts the search. A BAND write while enabled applies the written band through the same hold and release. A written band pulls in only if its delay at vsearch lies between T/2 plus the detector's reset time and T (see Operation), and the logic does not check that. Every output is a flop with an asynchronous reset, and rst_n is released through two flops. retime's samples are synchronous to the reference and change 444 to 503 ps after ph0 at 1200 MHz, far from clk_div's rising edge, so each enters the logic through one flop (retime bench, which drives ref_buf and div4 from the same reference).
 
 | Address | Register | Bits | Field | Access | Reset |
 |---|---|---|---|---|---|
 | 0 | CTRL | 0 | enable | RW | 1 |
 | | | 1 | auto_relock | RW | 1 |
 | | | 2 | band_force | RW | 0 |
-| 1 | BAND | 1:0 | forced band on write, current band on read | W, R | 2 |
+| 1 | BAND | 1:0 | forced band on write (it locks only where its delay at vsearch lies between T/2 plus the detector's reset time and T), current band on read | W, R | 2 |
 | 2 | STATUS | 0 | lock | R | 0 |
 | | | 1 | cal_fail | R | 0 |
 | | | 2 | lost_lock, sticky, write 1 to clear | R, W1C | 0 |
@@ -249,7 +253,7 @@ cuatro_ctrl (rtl/) runs on clk_div, the reference divided by four. In reset it h
 
 Writes take effect when reg_sel and reg_wr are high at a clock edge. reg_rdata is 0 while reg_sel is low, and addresses 4 to 15 read 0.
 
-The logic bench (bench/logic.sh) closes the loop around the same model as the model bench, on tt and ss tables in tests/cases: the charge, pump, bias and front tables from the model bench's block runs of commit aef3700 at tt and ss, each file headed with its run, and the full-window delay tables of the CI run of commit 96e42a3, whose line is this revision's, because the model bench's own table stops short of the window and the band write then finds no pair. No race table is committed (Band search, under Delay line), so its races take the running flight at vsearch. The band write takes, from the tables, the pair of a band that the search picks and a band two or more away that can hold the same period with the widest span of such periods (band 2 picked and band 0 written at tt, holding 1077 to 1565 ps, where band 0 locks at Vc 0.300 V, under Vref, in the masking mode, 4.1 ps from ph0), and the end-stop cases ramp the period until Vc sits on the bottom of band 3's window. Each case's final ph8 is held to the static-phase limit of 10 ps and to its own settled phase, since the charge tables leave a real static error of up to 4 ps. It gives no failed check, unreachable_flagged = 1 and x_outputs = 0, with lock 52 reference cycles after reset at the worst and relock within 7 cycles (bench/logic.sh, this revision), and checks that every release follows exactly one logic cycle of run under hold. The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) is caught by the logic bench in the sign-off.
+The logic bench (bench/logic.sh) closes the loop around the same model as the model bench, on tt and ss tables in tests/cases: the front, pump, charge, race and figure files from the model bench's block runs at tt and ss on this revision's line, and the full-window delay tables of the dline bench at tt and ss on the same line, because the model bench's own table stops short of the window and the band write then finds no pair. Each file is headed with its run. band_write_pull_in_tt writes, from a locked band 2, a band that holds the same period and delays more than T/2 plus the reset time at vsearch, and it locks. band_write_tt writes band 0 where it delays 0.34 T at vsearch, which cannot pull in, and end_stop_tt reads its end-stop checks at the end of a relock at a period where every band delays under half the period; those three checks stay in the bench as listed misses, printed with their reasons and counted apart from the failures, and end_stop_drop_tt takes the same end-stop checks at the edge where lock drops. Each case's final ph8 is held to the static-phase limit of 10 ps and to its own settled phase, since the charge tables leave a real static error of up to 4 ps. It gives no failed check, three listed misses, unreachable_flagged = 1 and x_outputs = 0, with lock 52 reference cycles after reset at the worst and relock within 6 cycles (bench/logic.sh, this revision), and checks that every release follows exactly one logic cycle of run under hold. The band-search fault (tests/faults/band_search_sign.patch, the sign read with the wrong polarity) is caught by the logic bench in the sign-off.
 
 ## CPU time
 

@@ -174,6 +174,8 @@ The dline bench swept every band's Vc down to vlow − 0.08 V, sized by the slow
 
 Run on the re-placed line's tables from the dline bench, the logic bench failed 5 checks. Among them, band_write_tt found no period at which band 0 is picked and band 3 can hold, and end_stop_tt never pinned Vc at the window's edge, because those cases take their periods from the tables of the ladder before. The band write now takes its pair of bands and its period from the tables (a band the search picks and a band two or more away that holds the same period, band 2 to band 0 at tt), and the end-stop ramp runs for as many edges as the distance to band 3's slow reach needs, plus 4000, instead of a fixed 16000. The logic bench now runs on the re-placed ladder's tables with no failed check.
 
+On the tables of the race through stage 1, the three end-stop cases failed their first check, because the races keep band 2 at 600 MHz at tt (band 3's race is 1711 ps there) where the cases took band 3 for granted. They now start 2% beyond band 3's race boundary when that lies past the slowest reference of the range (573 MHz at tt).
+
 ## Line flights from rest
 
 The first short-deck line table timed each flight with the chain at rest before the edge. In bands 1 to 3 that flight ran 5.5 to 10.7% slower than in a running line at tt (band 3 at vsearch 1737.8 ps from rest against 1542.4 ps with a 600 MHz reference), because the band capacitor behind the output that falls creeps to the rail through its switch while the line is idle, and a running line discharges it from a lower level. The lock points and band picks then moved by up to one band against the running line (600 and 900 MHz at tt), and the least start error at ff fell to 12 ps. Each flight of the line table and at the window's ends now starts after a falling edge at half its expected flight, as in a line locked at that period. Band 3 at vsearch then reads 1544.4 ps at tt, and 10% off in that lead moves the flight by 0.4% (hand-run short decks). Band 0 switches no capacitor in, so its flight does not depend on the edge before, and the whole line's check flights in band 0 still start from rest.
