@@ -355,11 +355,11 @@ A change of the search's race was put to review before any design work: every dl
      - The NAND reset clears both flags only if they overlap for about the reset time, so the loop pulls in only above T/2 plus that time, while a drop rule at T/2 alone lets the model lock where the circuit runs to a rail.
      - moderate
      - The model's detector completes a comparison only while both flags stay high for the reset time, taken from the zero-error widths of UP and DN in the pump path deck. The dline bench prints the least margin of the kept band's delay at vsearch over half the period.
-     - model tests on either side of T/2 plus the reset time, built; dline bench half_period_margin_ps at every corner, built: 140.8 ps at tt, 202.3 ps at ss and 117.9 ps at ff over T/2, against reset times of 21.8 and 30.3 ps at tt and ss (pump path deck, hand-run).
+     - model tests on either side of T/2 plus the reset time, built; dline bench half_period_margin_ps at every corner, built: 117.0 ps at tt, 181.6 ps at ss and 87.1 ps at ff over T/2 (dline bench on this revision), against reset times of 21.8 and 30.3 ps at tt and ss (pump path deck in the model bench).
    * - G5
      - If the races keep a faster band at a boundary (ss near 615 MHz, band 1 from 634 ps of error), pull-in at g of 0.25 and the lock samples would pass 64 cycles from reset.
      - moderate
-     - The races launched through stage 1 fly within −2.3% and +8.6% of the running line, so they keep the running line's band at the ladder's points, and the cold start is measured at the boundaries.
+     - The races launched through stage 1 fly 1.6 to 13.5% slower than the running line, so near a boundary they keep the next faster band, and the model bench measures the cold start on either side of every race boundary.
      - model bench cold_start at every corner on the races of its own corner, built ({{G5}}).
    * - G6
      - Nothing checks that a band written through BAND can lock: band 3 written at 1200 MHz on ss tables delays 2.6 T at vsearch, and band 0 at 600 MHz at ff 0.17 T.

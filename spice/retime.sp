@@ -124,7 +124,7 @@ Cw_wn wn vss {0.15f*wire*cscale}
 * Clock and data pass the same input inverter and the same nor, the data's nor with its second
 * input held low. Two inverters then delay the clock by about the flop's setup, so sign is 1 when
 * ph8 rises before the window's ph0 edge. The slave kicks the master as it opens, which puts the
-* flip point after a sign of 1 later than after a 0, by about 2 ps at tt and 3.5 ps at ss.
+* flip point after a sign of 1 later than after a 0, by about 2 ps at tt and 3 ps at ss.
 xcs c0n wn cs vdd vss retime_nor2
 xds d8n vss ds vdd vss retime_nor2
 xcd1 cs csn vdd vss retime_inv3

@@ -4,11 +4,11 @@ cuatro-delay locks an eight-stage delay line to one period of a 600 to 1200 MHz 
 
 ## Operation
 
-At power-up the reference runs through the line with Vc held at vsearch by vc_preset and the detector held in reset. vref_gen's resistor string sets vsearch at 0.76 vdd (0.532, 0.506 and 0.558 V at tt, ss and ff) and Vref at vdd/2. The control logic picks the band by a binary search of races through the empty line, then fills the line for a logic cycle and releases the loop. retime samples start on a ph0 falling edge and passes it to the PFD on the next ph0 rising edge, so the detector is released 51.3, 71.9 and 38.4 ps after that edge at tt, ss and ff (retime bench). The first comparison then takes the ph8 edge launched with that ph0 edge for any line delay between the release delay and T. Later comparisons pair the right edges only while the line delay exceeds T/2 plus the detector's reset time (21.8 ps at tt and 30.3 ps at ss, the zero-error width of UP in the pump path deck), because pfd's state nodes precharge while their input is low: a DN flag set by an early ph8 edge is lost when ph8 falls before the next ph0 edge, and from then on each ph0 edge is paired with its own ph8 edge. So the loop pulls in only from a release above that delay, and the search keeps a band that delays more than it at vsearch (by 117.9 to 202.3 ps at the worst frequency of each corner, dline bench). vsearch sits on the fast side of every band, so the loop approaches lock from a line that is too fast and pulls Vc down.
+At power-up the reference runs through the line with Vc held at vsearch by vc_preset and the detector held in reset. vref_gen's resistor string sets vsearch at 0.76 vdd (0.532, 0.506 and 0.558 V at tt, ss and ff) and Vref at vdd/2. The control logic picks the band by a binary search of races through the empty line, then fills the line for a logic cycle and releases the loop. retime samples start on a ph0 falling edge and passes it to the PFD on the next ph0 rising edge, so the detector is released 51.3, 71.9 and 38.4 ps after that edge at tt, ss and ff (retime bench). The first comparison then takes the ph8 edge launched with that ph0 edge for any line delay between the release delay and T. Later comparisons pair the right edges only while the line delay exceeds T/2 plus the detector's reset time (21.8 ps at tt and 30.3 ps at ss, the zero-error width of UP in the pump path deck), because pfd's state nodes precharge while their input is low: a DN flag set by an early ph8 edge is lost when ph8 falls before the next ph0 edge, and from then on each ph0 edge is paired with its own ph8 edge. So the loop pulls in only from a release above that delay, and the search keeps a band that delays more than it at vsearch (by 87.1 to 181.6 ps at the worst frequency of each corner, dline bench). vsearch sits on the fast side of every band, so the loop approaches lock from a line that is too fast and pulls Vc down.
 
 A search race is one rising edge through the empty line. Stage 1 has a head and a foot for each half, like every stage, and dl_gate drives its four gates from run_r and lvl_r. With run low and lvl low stage 1 holds ph1 low whatever ph0 does. With lvl high it is armed, and the next ph0 rising edge passes it through its own starved path, after which ph1 stays high, so the race enters the line exactly where a running edge does. retime changes run_r and lvl_r about 50 ps after a ph0 falling edge, while ph0 is low, so arming and disarming make no edge, and sign's sampler is clocked by ph0 gated by a window that holds only the ph0 edge one period after the launch. sign = 1 means that ph8 rose before that edge, within 1.6 ps at every corner (retime bench).
 
-The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches a capacitor onto both outputs of every stage, and each band is 1.45 to 1.61 times slower than the one before at vsearch (dline bench, tt, ss and ff). The ladder is placed so that every frequency from 600 to 1200 MHz at every corner finds a band whose lock point lies 98 to 169 mV above Vref, including the lowest lock point of each band, where the search hands over to the next. There cp_cmp's output selects the delayed mode of the pump, which has no dead zone. The least margin of a lock point over Vref plus half the comparator's hysteresis plus three sigma of its offset, at the bands that the races pick, is 27.5, 32.6 and 26.6 mV at tt, ss and ff (dline bench). The masking mode, with its dead zone, acts only in transients with Vc under Vref.
+The band is a two-bit code sent as a thermometer (t1, t2, t3). Each bit switches a capacitor onto both outputs of every stage, and each band is 1.45 to 1.61 times slower than the one before at vsearch (dline bench, tt, ss and ff). The ladder is placed so that every frequency from 600 to 1200 MHz at every corner finds a band whose lock point lies 91 to 168 mV above Vref, including the lowest lock point of each band, where the search hands over to the next. There cp_cmp's output selects the delayed mode of the pump, which has no dead zone. The least margin of a lock point over Vref plus half the comparator's hysteresis plus three sigma of its offset, at the bands that the races pick, is 20.9, 22.2 and 19.3 mV at tt, ss and ff (dline bench). The masking mode, with its dead zone, acts only in transients with Vc under Vref.
 
 The pump's current is Icp = N·Cref·Vref·fref, with N set by the core's 22 fins against the replica's 20 (Icp/Iref of 1.13 to 1.15 on the pump bench). A two-section RC filter between cp_ref's diode and the bias copies removes the servo's ripple at fref, which otherwise put the pulse current 20 to 40% under the held current at tt and ff. The loop gain per cycle at lock, g = r·Icp·D·|d ln D/dVc|/C with r the pump's charge per ps of error against Icp, therefore follows the line's log-slope and the pump's ratio r, which the pump bench measures at 600 and 1200 MHz.
 
@@ -60,9 +60,9 @@ Every figure of this table comes from the CI run of commit c565db8 on a clean cl
 
 ## Loop on transistors
 
-The loop bench (bench/loop.cir through bench/loop.sh, every analog block as its schematic, 0.15 fF on every local net) runs the corner's whole loop at 1200 and at 600 MHz, two ngspice runs side by side, with cuatro_ctrl in each deck through d_cosim (tb/cuatro_loop_cosim.v). Each run first settles cp_ref alone at its frequency (bench/cpref_preset.cir: the reference through ref_buf with the front cell, div4 and cp_ref on its outputs, and the pump's bias blocks on iref with Vc held at vsearch), for 14 periods at 600 MHz and 22 at 1200 MHz. The loop deck then starts from its operating point with hold high, so vc_preset holds Vc at vsearch, and with cp_ref's servo and filter nodes at the levels that the preset run left. The logic's reset and its write of the band (BAND, then CTRL) run on four pulses of a bench clock in the first 250 ps, while Vc and cp_ref sit at their presets, and the wrapper then hands the logic's clock to clk_div through a latch that switches only while both clocks are low. From there the logic acts as in the product: run rises on clk_div's first edge with hold still high, so the line fills, and start rises and hold falls on the next, a logic cycle later. lock drives freeze. The band written is the one that the search's two decisions pick from single flights at vsearch, each launched 1.5 ns after a falling edge; the search itself runs in the model. The bench checks that start rises once, that retime releases the detector once after it, that no search race is launched and cal_fail stays low, that lock rises and never falls, and prints the reference cycle of the lock flag's rise after the release. The run ends with an eight-cycle window, two periods of clk_div, over which static phase, ripple and power are taken. At 1200 MHz the reference then takes a phase step of T/20, every later edge moving by the same amount, and the run goes on for 14 cycles, whose last two must lie within 2 ps of the phase before the step. The reference comes from a PWL source through 150 ohm with 15 ps edges, and every logic output reaches its pin through 1 kohm with a 15 ps edge. Both runs take a 1 ps maximum step, since a 2 ps step moved the ripple by 0.12 ps at ff and 1200 MHz (doc/attempts/loop_cpu-1.md). Each figure is printed as the worse of the two runs, with each frequency's own figure beside it.
+The loop bench (bench/loop.cir through bench/loop.sh, every analog block as its schematic, 0.15 fF on every local net) runs the corner's whole loop at 1200 and at 600 MHz, two ngspice runs side by side, with cuatro_ctrl in each deck through d_cosim (tb/cuatro_loop_cosim.v). Each run first settles cp_ref alone at its frequency (bench/cpref_preset.cir: the reference through ref_buf with the front cell, div4 and cp_ref on its outputs, and the pump's bias blocks on iref with Vc held at vsearch), for 14 periods at 600 MHz and 22 at 1200 MHz. The loop deck then starts from its operating point with the logic's reset levels on its pins (hold high, band 2, run and lvl low), retime's launch, window and sign flops at their reset levels, and cp_ref's servo and filter nodes at the levels that the preset run left. The logic's reset runs on two pulses of a bench clock in the first 150 ps, and the wrapper then hands the logic's clock to clk_div through a latch that switches only while both clocks are low. No register is written, so from there the logic acts as in the product: it launches band 2's race on clk_div's first edge, decides it on the next, races band 3 or band 1 and decides that, raises run with hold still high so that the line fills, and raises start and drops hold a logic cycle later, 20 reference cycles in. lock drives freeze. The bench reads the band that the search kept from t1 to t3 at the release, and checks that retime launched exactly two races before it, that start rises once, that retime releases the detector once after it and that cal_fail stays low. A run whose lock flag does not rise after the release and hold to the end gives no settle_cycles and no start_error_ps, so lock_corners and lock_pull_in fail on the missing figure. The run ends with an eight-cycle window, two periods of clk_div, over which static phase, ripple and power are taken. At 1200 MHz the reference then takes a phase step of T/20, every later edge moving by the same amount, and the run goes on for 14 cycles, whose last two must lie within 2 ps of the phase before the step. The reference comes from a PWL source through 150 ohm with 15 ps edges, and every logic output reaches its pin through 1 kohm with a 15 ps edge. Both runs take a 1 ps maximum step, since a 2 ps step moved the ripple by 0.12 ps at ff and 1200 MHz (doc/attempts/loop_cpu-1.md). Each figure is printed as the worse of the two runs, with each frequency's own figure beside it.
 
-Beside the transistor runs the bench fits the model at its corner from its own block runs (bench/loop_fit.sh): the band in use at 1200 MHz in seven short-deck flights 15 mV apart from vsearch down, the pump bench's short run (cp_ref, the delayed-mode charge sweep and the Vc step deck at 1200 MHz, bench/pump.sh loop), and dl_bias's step at the band's lock point (bench/bias_step.sh). step_bench then runs the model from its own settled state in the same band through the same step and prints both responses cycle by cycle, each against its own phase before the step, and model_error_pct, the largest difference of the two as a share of the transistor loop's first correction. The pump's short run measures no current against Vc, so the comparison holds the charge table at its own Vc of 0.50 V, within 36 mV of every 1200 MHz lock point.
+Once the 1200 MHz run has ended, while the 600 MHz run goes on, the bench fits the model at its corner from its own block runs (bench/loop_fit.sh): the band that the 1200 MHz run's search kept, in short-deck flights 15 mV apart from vsearch down past its lock point, the pump bench's short run (cp_ref, the delayed-mode charge sweep and the Vc step deck at 1200 MHz, bench/pump.sh loop), and dl_bias's step at the band's lock point (bench/bias_step.sh). step_bench then runs the model from its own settled state in the same band through the same step and prints both responses cycle by cycle, each against its own phase before the step, and model_error_pct, the largest difference of the two as a share of the transistor loop's first correction. The pump's short run measures no current against Vc, so the comparison holds the charge table at its own Vc of 0.50 V, within 36 mV of every 1200 MHz lock point.
 
 | Figure | tt 600 | tt 1200 | ss 600 | ss 1200 | ff 600 | ff 1200 | Limit |
 |---|---|---|---|---|---|---|---|
@@ -88,15 +88,15 @@ These come from the loop bench in the clean-clone CI run of commit c565db8, whos
 
 | Corner | 600 MHz | 750 MHz | 900 MHz | 1200 MHz |
 |---|---|---|---|---|
-| tt | band 3, 0.519 V | band 2, 0.485 V | band 2, 0.519 V | band 1, 0.493 V |
+| tt | band 2, 0.449 V | band 2, 0.485 V | band 1, 0.446 V | band 1, 0.493 V |
 | ss | band 2, 0.484 V | band 1, 0.453 V | band 1, 0.487 V | band 0, 0.468 V |
 | ff | band 3, 0.491 V | band 3, 0.531 V | band 2, 0.484 V | band 2, 0.536 V |
 
 | Corner | Lowest lock point of each band in use (frequency, Vc) | cp_cmp trips, hysteresis | Offset sigma | Lock floor | Least margin | Least margin of the kept band's delay at vsearch over T/2 |
 |---|---|---|---|---|---|---|
-| tt | band 1 at 921 MHz, 0.449 V; band 2 at 613 MHz, 0.452 V; band 3 at 600 MHz, 0.519 V | 0.329 / 0.371 V, 42.0 mV | 17.0 mV | 0.422 V | 27.5 mV | 140.8 ps, 13.0% of T (band 1 at 921 MHz) |
-| ss | band 0 at 1011 MHz, 0.436 V; band 1 at 672 MHz, 0.434 V; band 2 at 600 MHz, 0.484 V | 0.315 / 0.351 V, 36.5 mV | 16.7 mV | 0.402 V | 32.6 mV | 202.3 ps, 20.5% of T (band 0 at 1011 MHz) |
-| ff | band 2 at 798 MHz, 0.466 V; band 3 at 600 MHz, 0.491 V | 0.347 / 0.388 V, 41.0 mV | 17.1 mV | 0.439 V | 26.6 mV | 117.9 ps, 9.4% of T (band 2 at 798 MHz) |
+| tt | band 1 at 882 MHz, 0.443 V; band 2 at 600 MHz, 0.449 V | 0.329 / 0.371 V, 42.0 mV | 17.0 mV | 0.422 V | 20.9 mV | 117.0 ps, 10.3% of T (band 1 at 882 MHz) |
+| ss | band 0 at 971 MHz, 0.428 V; band 1 at 632 MHz, 0.424 V; band 2 at 600 MHz, 0.484 V | 0.315 / 0.351 V, 36.5 mV | 16.7 mV | 0.402 V | 22.2 mV | 181.6 ps, 17.6% of T (band 0 at 971 MHz) |
+| ff | band 2 at 761 MHz, 0.458 V; band 3 at 600 MHz, 0.491 V | 0.347 / 0.388 V, 41.0 mV | 17.1 mV | 0.439 V | 19.3 mV | 87.1 ps, 6.6% of T (band 2 at 761 MHz) |
 
 All three tables come from the dline bench at each corner on this revision's line (`signoff sim signoff/cuatro.toml dline --corner C`, schematic). The first gives each band's delay at vsearch, the range of the window's ends (Vc from 0.12 V to vdd − 0.12 V) and the fast-side margin, the distance from a band's delay at vsearch to its fastest delay, which must exceed the 2% relock step. The second gives the band that the search's races pick and its lock Vc on the running line. The third gives, for each band in use, the slowest period it holds before the races hand over to the next band, where its lock point lies lowest, the comparator against which those lock points are judged, and the least margin of the kept band's delay at vsearch over half the period, which the loop needs to pull in (see Operation).
 
@@ -112,14 +112,14 @@ The search's races run through a line that is at rest (band 2, the first trial) 
 
 | Race flight at vsearch (race deck, schematic), 1200 / 600 MHz logic timing | tt | ss | ff |
 |---|---|---|---|
-| band 2 from rest | 1083.7 / 1089.9 ps | 1468.4 / 1492.2 ps | 793.3 / 796.6 ps |
-| band 3 after a quiet logic cycle | 1599.9 / 1631.8 ps | 2217.3 / 2162.5 ps | 1242.6 / 1263.7 ps |
-| band 1 after a quiet logic cycle | 688.5 / 694.0 ps | 987.0 / 997.4 ps | 472.5 / 475.6 ps |
-| against the running line at vsearch, bands 1, 2 and 3 | +0.7 to +5.2% | −2.3 to +1.6% | +2.4 to +8.6% |
-| frequency at which each band's race equals the period, bands 1, 2 and 3 | 1452, 921, 613 MHz | 1011, 672, 462 MHz | 2116, 1261, 798 MHz |
-| bands that the races pick from 600 to 1200 MHz | band 3 to 613 MHz, band 2 to 921 MHz, band 1 above | band 2 to 672 MHz, band 1 to 1011 MHz, band 0 above | band 3 to 798 MHz, band 2 above |
+| band 2 from rest | 1130.1 / 1138.6 ps | 1575.8 / 1582.2 ps | 820.2 / 825.4 ps |
+| band 3 after a quiet logic cycle | 1693.0 / 1711.1 ps | 2304.5 / 2316.5 ps | 1306.3 / 1321.0 ps |
+| band 1 after a quiet logic cycle | 705.2 / 712.1 ps | 1025.8 / 1044.9 ps | 482.0 / 484.9 ps |
+| against the running line at vsearch, bands 1, 2 and 3 | +3.2 to +9.9% | +1.6 to +6.5% | +4.4 to +13.5% |
+| frequency at which each band's race equals the period, bands 1, 2 and 3 | 1418, 882, 584 MHz | 971, 632, 432 MHz | 2075, 1219, 761 MHz |
+| bands that the races pick from 600 to 1200 MHz | band 2 to 882 MHz, band 1 above | band 2 to 632 MHz, band 1 to 971 MHz, band 0 above | band 3 to 761 MHz, band 2 above |
 
-These come from the dline bench at each corner on this revision (schematic). A flight from rest runs slower than a running one in bands 1 to 3 because the band capacitor behind the falling output creeps towards the rail while the line idles, and at ss the race of band 1 after its band switch runs faster. The races pick the running line's band at 600, 750, 900 and 1200 MHz at every corner, and the lock points at their picks lie 26.6 to 32.6 mV over the lock floor (third table above). retime's sampler flips within 1.6 ps of T at every corner, earlier or later with the previous sign (retime bench), and the model adds the mean of its offsets to each race. {{RACE}}
+These come from the dline bench at each corner on this revision (schematic). A flight from rest runs slower than a running one in bands 1 to 3 because the band capacitor behind each falling output creeps towards the rail while the line idles, so near a boundary the races keep the next faster band: at tt they keep band 2 at 600 MHz and band 1 at 900 MHz, where the running line would hold band 3 and band 2. The lock points at their picks lie 19.3 to 22.2 mV over the lock floor, and the kept band delays 87.1 to 181.6 ps more than half the period at vsearch (third table above). Stage 1 sees ph0 at its inputs through the quiet cycle while stages 2 to 8 meet a line that the race before left at rest, so the deck takes the flight of stages 1 and 2 once and that of stages 3 and 4, loaded by stage 5, three times. `make race` times the same races through the whole line with retime and div4, as cuatro_ctrl launches them (bench/race.cir), and at tt its flights lie within 0.6% of the race deck's: 1136.5, 1700.1 and 704.4 ps in bands 2, 3 and 1 at the 1200 MHz logic timing and 1137.9, 1717.8 and 712.1 ps at the 600 MHz one (make race at tt against the dline bench's race deck at tt, this revision). retime's sampler flips within 1.6 ps of T at every corner, earlier or later with the previous sign (retime bench), and the model adds the mean of its offsets to each race.
 
 ## Phase spacing
 

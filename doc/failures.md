@@ -20,7 +20,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **vbp collapse in dl_bias.** With a one-fin pmos diode, vbp fell to 0.07 V and its replica went into triode. vbp is now taken through an nmos replica into a two-fin diode, and the cell's starving pmos devices have six fins.
 
-**Search races launched through stage 1's level gate.** Stage 1 was unpowered during the search (run low turned off its shared head and foot), and ph1 followed lvl_r through a one-fin transmission gate, with phn1 pulled only by the one-fin keeper. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r and phn1 fell 455 ps after ph1, where a running stage takes about 130 ps, so the races flew about twice as slow as the running line (race deck at vsearch and the 1200 MHz logic timing: band 2 from rest 1951 ps against 1023 ps running at tt, 2570 ps at ss and 1490 ps at ff). The search then kept band 1 up to 688 MHz and band 0 above at tt, band 0 everywhere at ss, and band 1 or 0 at ff. That cost lock, not only margin. Where the kept band delays less than half the period at vsearch, pfd's state nodes precharge with ph8 low before the ph0 edge that should reset DN, so every later comparison is an UP pulse as wide as the line delay, and Vc runs to the rail. The loop bench with cuatro_ctrl's own search showed it at tt and 600 MHz (band 1, 691 ps at vsearch against a half period of 833 ps, Vc at 0.698 V, phase 444 ps, no lock; make loop at tt with the bench of commit 099e684), and a deck of the whole IP with kit buffers on the logic's pins and a supply ramp from zero showed it at ss and 600 MHz and at ff and 1010 MHz. No bench had seen it, because the loop bench wrote a band picked from running flights and refused one under half the period, the model's detector kept every ph8 edge until its ph0 edge came, and the race deck judged its picks against the lock floor alone. Every dl_cell now has a head and a foot for each half, and dl_gate decodes run_r and lvl_r into stage 1's four gates, so that an armed stage 1 passes exactly one ph0 rising edge through its own starved path. retime changes run_r and lvl_r after a ph0 falling edge, so arming makes no edge, and sign's sampler is clocked by ph0 gated by a window of two flops, which holds the ph0 edge one period after the launch. The races now fly within −2.3% and +8.6% of the running line and pick the running line's band at 600, 750, 900 and 1200 MHz at tt, ss and ff (dline bench).
+**Search races launched through stage 1's level gate.** Stage 1 was unpowered during the search (run low turned off its shared head and foot), and ph1 followed lvl_r through a one-fin transmission gate, with phn1 pulled only by the one-fin keeper. At tt in band 2, ph1 crossed vdd/2 501 ps after lvl_r and phn1 fell 455 ps after ph1, where a running stage takes about 130 ps, so the races flew about twice as slow as the running line (race deck at vsearch and the 1200 MHz logic timing: band 2 from rest 1951 ps against 1023 ps running at tt, 2570 ps at ss and 1490 ps at ff). The search then kept band 1 up to 688 MHz and band 0 above at tt, band 0 everywhere at ss, and band 1 or 0 at ff. That cost lock, not only margin. Where the kept band delays less than half the period at vsearch, pfd's state nodes precharge with ph8 low before the ph0 edge that should reset DN, so every later comparison is an UP pulse as wide as the line delay, and Vc runs to the rail. The loop bench with cuatro_ctrl's own search showed it at tt and 600 MHz (band 1, 691 ps at vsearch against a half period of 833 ps, Vc at 0.698 V, phase 444 ps, no lock; make loop at tt with the bench of commit 099e684), and a deck of the whole IP with kit buffers on the logic's pins and a supply ramp from zero showed it at ss and 600 MHz and at ff and 1010 MHz. No bench had seen it, because the loop bench wrote a band picked from running flights and refused one under half the period, the model's detector kept every ph8 edge until its ph0 edge came, and the race deck judged its picks against the lock floor alone. Every dl_cell now has a head and a foot for each half, and dl_gate decodes run_r and lvl_r into stage 1's four gates, so that an armed stage 1 passes exactly one ph0 rising edge through its own starved path. retime changes run_r and lvl_r after a ph0 falling edge, so arming makes no edge, and sign's sampler is clocked by ph0 gated by a window of two flops, which holds the ph0 edge one period after the launch. The races now fly 1.6 to 13.5% slower than the running line (the band capacitors creep while the line idles), the band they keep delays 87.1 to 181.6 ps more than half the period at vsearch at the worst frequency of each corner, and its lock point lies 19.3 to 22.2 mV over the lock floor (dline bench at tt, ss and ff).
 
 ## Clock outputs
 
