@@ -41,24 +41,8 @@ races=$dir/race/race_table.txt
 # rows further down each band that the races pick, to its slowest lock point
 rows=$dir/race_rows.txt
 cp "$dir/table/line_table.txt" "$rows"
-mkdir -p "$dir/rows"
-for round in $(seq 1 20); do
-  plan=$("$measure_tool" race-plan "$rows" --races "$races" --vsearch "$vsearch" --step 0.04 --vfloor 0.12 --margin 0.05) ||
-    fail "no plan for the rows that the races' picks need"
-  [ -n "$plan" ] || break
-  names=()
-  while read -r band vc; do
-    lead=$(flight_lead "$rows" "$band" "$vc") || fail "band $band: no lead at $vc V"
-    line_deck "$dir/rows" "b${band}_v$vc" line_flight.cir "$(band_code "$band")" ".param vc=$vc lead=$lead"
-    names+=("b${band}_v$vc")
-  done <<< "$plan"
-  run_decks "$dir/rows" "${names[@]}" || fail "a flight of round $round under the races' picks failed"
-  while read -r band vc; do
-    delay=$(flight_ps "$dir/rows/b${band}_v$vc.log") || fail "band $band: no edge reached ph2 at $vc V"
-    echo "$band $vc $delay" >> "$rows"
-  done <<< "$plan"
-done
-[ -z "$plan" ] || fail "the rows under the races' picks did not end in 20 rounds"
+race_rows "$dir/rows" "$rows" "$races" "$vsearch" 0.04 2> "$dir/rows.err" ||
+  { cat "$dir/rows.err" >&2; fail "the rows under the races' picks failed"; }
 
 # comparator trips, nominal and with each device's threshold moved
 mkdir -p "$dir/cmp"

@@ -219,3 +219,49 @@ race_shares() {
       for (band = 1; band <= 3; band++) printf "running_b%d_ps = %s\n", band, running[band]
     }' "$2" "$1"
 }
+
+# Rows further down each band that the races in RACES pick, to its slowest lock point by MARGIN,
+# appended to TABLE (band vc delay_ps) from flights in DIR, STEP volts apart under vsearch.
+race_rows() {
+  local dir=$1 table=$2 races=$3 vsearch=$4 step=$5 margin=${6:-0.05} round plan band vc lead delay
+  local names=() measure_tool=$PWD/build/bin/cuatro_measure
+  mkdir -p "$dir"
+  for round in $(seq 1 20); do
+    plan=$("$measure_tool" race-plan "$table" --races "$races" --vsearch "$vsearch" --step "$step" --vfloor 0.12 \
+      --margin "$margin") || { echo "no plan for the rows that the races' picks need" >&2; return 1; }
+    [ -n "$plan" ] || return 0
+    names=()
+    while read -r band vc; do
+      lead=$(flight_lead "$table" "$band" "$vc") || { echo "band $band: no lead at $vc V" >&2; return 1; }
+      line_deck "$dir" "b${band}_v$vc" line_flight.cir "$(band_code "$band")" ".param vc=$vc lead=$lead"
+      names+=("b${band}_v$vc")
+    done <<< "$plan"
+    run_decks "$dir" "${names[@]}" || { echo "a flight of round $round under the races' picks failed" >&2; return 1; }
+    while read -r band vc; do
+      delay=$(flight_ps "$dir/b${band}_v$vc.log") || { echo "band $band: no edge reached ph2 at $vc V" >&2; return 1; }
+      echo "$band $vc $delay" >> "$table"
+    done <<< "$plan"
+  done
+  echo "the rows under the races' picks did not end in 20 rounds" >&2
+  return 1
+}
+
+# DIR/model_dline.txt and DIR/model_front.txt for the model from DIR/line_table.txt, sorted by band
+# and vc, with the front cell's delay of each row's run in DIR
+model_tables() {
+  local dir=$1 table=$1/line_table.txt band vc front
+  { head -n 1 "$table"; tail -n +2 "$table" | sort -k1,1n -k2,2g; } > "$table.sorted"
+  mv "$table.sorted" "$table"
+  {
+    echo "# written by bench/line_table.sh from the short deck on the schematic, $SIGNOFF_CORNER corner, each flight after a falling edge at half its period"
+    cat "$table"
+  } > "$dir/model_dline.txt"
+  {
+    echo "# written by bench/line_table.sh from the short deck on the schematic, $SIGNOFF_CORNER corner, ref's rise to ph0's in the runs of the line table"
+    echo "band vc front_ps"
+    while read -r band vc _; do
+      front=$(front_ps "$dir/b${band}_v$vc.log") || { echo "band $band: no front delay in $dir/b${band}_v$vc.log" >&2; return 1; }
+      echo "$band $vc $front"
+    done < <(tail -n +2 "$table")
+  } > "$dir/model_front.txt"
+}

@@ -46,20 +46,7 @@ for round in $(seq 1 20); do
 done
 [ -z "$plan" ] || fail "the plan did not end in 20 rounds"
 
-{ head -n 1 "$table"; tail -n +2 "$table" | sort -k1,1n -k2,2g; } > "$table.sorted"
-mv "$table.sorted" "$table"
-{
-  echo "# written by bench/line_table.sh from the short deck on the schematic, $SIGNOFF_CORNER corner, each flight after a falling edge at half its period"
-  cat "$table"
-} > "$dir/model_dline.txt"
-{
-  echo "# written by bench/line_table.sh from the short deck on the schematic, $SIGNOFF_CORNER corner, ref's rise to ph0's in the runs of the line table"
-  echo "band vc front_ps"
-  while read -r band vc _; do
-    front=$(front_ps "$dir/b${band}_v$vc.log") || fail "band $band: no front delay in $dir/b${band}_v$vc.log"
-    echo "$band $vc $front"
-  done < <(tail -n +2 "$table")
-} > "$dir/model_front.txt"
+model_tables "$dir" || fail "no model tables"
 echo "vsearch_v = $vsearch"
 echo "line_table_rows = $(( $(wc -l < "$table") - 1 ))"
 echo "line_table_cpu_s = $(cpu_total "$dir"/*.log.cpu)"

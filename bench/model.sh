@@ -34,6 +34,16 @@ for name in line pump retime bias race; do
   fi
 done
 
+# The line table runs from vsearch down past each band's slowest lock point where the running line
+# hands over, and the races, slower than the running line, keep some bands for longer periods, so
+# the table takes rows further down those bands too.
+if [ -s "$dir/line/line_table.txt" ] && [ -s "$dir/race/race_table.txt" ]; then
+  level=$(awk '$1 == "vsearch_v" && $2 == "=" { print $3 }' "$dir/line/run.log")
+  race_rows "$dir/line" "$dir/line/line_table.txt" "$dir/race/race_table.txt" "$level" 0.02 2> "$dir/line/rows.err" &&
+    model_tables "$dir/line" 2>> "$dir/line/rows.err" ||
+    { cat "$dir/line/rows.err" >&2; fail "the line table's rows under the races' picks failed"; }
+fi
+
 # The charge's timing with the detector driven from the line's own taps, in the band that the running
 # line takes at 1200 MHz and at its lock point there. It runs even when a block bench above failed,
 # so that every table of the corner is written.
@@ -110,7 +120,7 @@ cat "$dir/model.log"
 
 # CPU of the block runs and the model
 cpu() { awk -v name="$2" '$1 == name && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$1"; }
-line_cpu=$(cpu "$dir/line/run.log" line_table_cpu_s) || fail "no line_table_cpu_s from the line table"
+line_cpu=$(cpu_total "$dir"/line/*.log.cpu)
 pump_cpu=$(cpu "$dir/pump/run.log" cpu_s) || fail "no cpu_s from the pump bench"
 retime_cpu=$(cpu "$dir/retime/run.log" cpu_s) || fail "no cpu_s from the retime bench"
 bias_cpu=$(cpu "$dir/bias/run.log" cpu_s) || fail "no cpu_s from the bias step"

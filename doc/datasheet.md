@@ -283,4 +283,4 @@ The sign-off runs only the benches whose figures its rows use, so the clockout, 
 
 ## Not run in this revision
 
-No jitter estimate, no crossing of corners and no run with wire = 2 exists yet, so the datasheet gives no jitter or margin-under-doubled-wire figures. The spacing bench runs at ss alone, as its row asks. The split line of phase spacing attempt 2 has been through the spacing, dline and model benches only. The race figures come from the dline bench with the races at tt, ss and ff on commits 06d7157 to 63d8709, whose race deck, race measurement and line are this revision's, and `make race` has not been run on this revision's own commit. `make loop-frequency-step` has not been run since the front cell went into the model. The logic has not been through the OpenROAD flow.
+No jitter estimate, no crossing of corners and no run with wire = 2 exists yet, so the datasheet gives no jitter or margin-under-doubled-wire figures. The spacing bench runs at ss alone, as its row asks. The split line of phase spacing attempt 2 has been through the spacing, dline and model benches only. `make race` ran at tt alone, on this revision's circuits with the race deck before its stages 3 and 4 went in, so its whole-line flights are compared with this revision's race deck from the dline bench at tt; it has not run at ss or ff. The split heads and foots of dl_cell are not in the split line of phase spacing attempt 2, and the kick bench has not run on this revision's line. `make loop-frequency-step` has not been run since the front cell went into the model. The logic has not been through the OpenROAD flow.
