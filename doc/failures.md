@@ -134,6 +134,10 @@ Seven to eight logic bench cases (cold start and relock at 900 and 1200 MHz) end
 
 **Ripple every four cycles.** In lock at tt the error repeats −3.45, −2.40, +1.26, +0.14 ps with the period of clk_div, 4.7 ps peak to peak, and never stays within 2 ps of its mean, so settle_cycles reaches the end of the record. The same cells under the bench's own controls, without cuatro_ctrl, gave the same pattern within 0.01 ps (build/sim/h2_base_tt against build/sim/h2_loop_a_tt, schematic), so it does not come from the logic. Both runs used an intermediate build of the order steering (cp_steer md5 75a4c0a0), with both switches conducting every cycle, while the masking steering on the same blocks gave 0.001 ps (loop bench at tt in the CI run of the previous revision). The four-cycle period points at clk_div's switching reaching vc or the line, whose delay moves about 4.8 ps per mV of vc near the lock point, and the pump's order-dependent charge makes the loop respond to it. Not fixed; the order steering was withdrawn.
 
+## Model table short of the races' picks
+
+The model bench's line table ran each band from vsearch down to where the running line hands over to the next band, plus 5%. The races fly slower than the running line, so they keep some bands for longer periods, and there the model ran off the end of its table. At tt it pinned Vc at the bottom of band 2's table at 600 MHz and never locked (lock_cycles counted as 800), and at ss and ff the relocks near band boundaries took 348 and 78 cycles (clean-clone CI run of commit 0ac8cf0). The model bench now adds the rows under the races' picks that the dline bench already took (race_rows in bench/line_common.sh), and gives cold start in 52, 48 and 52 cycles and relock in 5, 5 and 7 at tt, ss and ff (model bench at each corner, commit 964a9fa).
+
 ## A loop on the rail read as settled
 
 With cuatro_ctrl's own search in the loop bench, the 600 MHz run at tt kept a band under half the period and ran Vc to the rail, where the phase stopped at +444 ps. The loop measurement called that settled after 13 cycles and printed the 691 ps of the first comparison as the error removed, so lock_corners and lock_pull_in read as met. The bench now gives settle_cycles and start_error_ps only for a run whose lock flag rose after the release and held to the end, and the worse of the two runs leaves out a figure that either run lacks, so those rows fail on the missing figure.
